@@ -1,0 +1,95 @@
+"""Pieces of ngspice decks that the qclk benches share: the corner's files, sources, loads.
+
+Every clock a bench feeds comes through a real source impedance with real edges; I and Q each
+drive one sky130_fd_sc_hd__clkbuf_16 (the root of the PHY's clock tree) through 100 fF of wire;
+iref is 10 uA from outside with a finite output resistance. The clock-tree buffers run from their
+own supply (vddl), so the IP's power is what its own vdd source delivers.
+"""
+import os
+import pathlib
+import re
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORE = ROOT / "analog" / "qclk_core.spice"
+KIT_HD = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Sources and loads outside the IP.
+REF_EDGE = 100e-12        # 10-90 % edge of the reference generator
+REF_R = 100.0             # its source resistance, ohm
+REF_PAD_C = 50e-15        # pad and wire at refin
+IREF = 10e-6              # pump reference current from outside
+IREF_ROUT = 10e6          # its output resistance
+WIRE_IQ = 100e-15         # wire from I or Q to the clock-tree root
+TREE_LOAD = 200e-15       # what the clock-tree root itself drives
+CMPCLK_HZ = 12.5e6        # comparator clock from the logic (reference / 8)
+
+
+def kit_cell(name, folder):
+    """Copy one kit standard cell's subcircuit out of the kit's library into folder.
+
+    The library is large; a bench includes only the cell it uses. Raises if the cell is missing.
+    """
+    text = KIT_HD.read_text()
+    m = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+    if not m:
+        raise FileNotFoundError(f"{name} is not in {KIT_HD}")
+    out = pathlib.Path(folder) / f"{name}.spice"
+    out.write_text(f"* {name}, copied at run time from the kit's library\n{m.group(0)}\n")
+    return out
+
+
+def header(env, extra_includes=()):
+    """The corner's models and cells, then anything else the deck includes."""
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {p}" for p in extra_includes]
+    return "\n".join(lines) + "\n"
+
+
+def level(bit, vdd):
+    return f"{vdd:.4f}" if bit else "0"
+
+
+def code_sources(prefix, value, width, vdd):
+    """Static CMOS code bits as DC sources, LSB first: prefix0 .. prefix{width-1}."""
+    return "".join(f"V{prefix}{k} {prefix}{k} 0 {level((value >> k) & 1, vdd)}\n"
+                   for k in range(width))
+
+
+def reference(node, vdd, f_hz, delay_s):
+    """A clock behind REF_R with REF_EDGE edges (pulse source edges are 0-100 %)."""
+    edge = REF_EDGE / 0.8
+    period = 1.0 / f_hz
+    return (f"Vrefgen refgen 0 pulse(0 {vdd:.4f} {delay_s:.6e} {edge:.3e} {edge:.3e} "
+            f"{period / 2 - edge:.6e} {period:.6e})\n"
+            f"Rrefgen refgen {node} {REF_R:g}\n"
+            f"Cpadref {node} 0 {REF_PAD_C:.3e}\n")
+
+
+def iref_source(node):
+    """10 uA pushed into the IP's iref pin from vdd, with a finite output resistance."""
+    return (f"Iref vdd {node} {IREF:.3e}\n"
+            f"Rirefout vdd {node} {IREF_ROUT:.3e}\n")
+
+
+def iq_loads(nodes=("i", "q")):
+    """Each output: 100 fF of wire, then one clkbuf_16 on its own supply, loaded by the tree."""
+    out = ""
+    for n in nodes:
+        out += (f"Cwire{n} {n} 0 {WIRE_IQ:.3e}\n"
+                f"Xtree{n} {n} 0 0 vddl vddl tree{n} sky130_fd_sc_hd__clkbuf_16\n"
+                f"Ctree{n} tree{n} 0 {TREE_LOAD:.3e}\n")
+    return out
+
+
+def slow_clock(name, node, vdd, f_hz, r=200.0, edge=200e-12):
+    period = 1.0 / f_hz
+    return (f"V{name} {name}gen 0 pulse(0 {vdd:.4f} {period / 4:.6e} {edge:.3e} {edge:.3e} "
+            f"{period / 2 - edge:.6e} {period:.6e})\n"
+            f"R{name} {name}gen {node} {r:g}\n")
+
+
+def alter_codes(prefix, value, width, vdd):
+    """ngspice control lines that set code sources made by code_sources() to a new value."""
+    return "".join(f"alter v{prefix}{k} dc = {level((value >> k) & 1, vdd)}\n"
+                   for k in range(width))

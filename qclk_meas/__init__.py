@@ -1,0 +1,1 @@
+"""Measurement code of the qclk benches: running ngspice, reading its output, edge timing, lock."""

@@ -1,0 +1,127 @@
+"""Running ngspice decks from a bench, and reading what they wrote.
+
+A bench writes its deck into its own run folder and calls run(). run() fails (SimulationError) on a
+non-zero exit, on any line of the log that ngspice writes for a failed analysis or a failed
+measure, and when a file the deck was to write is missing: a check that can't run fails.
+"""
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed, or left out what it was to write."""
+
+
+# Lines of an ngspice log that void a run.
+FATAL = [
+    re.compile(p, re.I) for p in (
+        r"^\s*error\b",
+        r"\berror:",
+        r"timestep too small",
+        r"simulation\(s\) aborted",
+        r"doanalyses:",
+        r"singular matrix",
+        r"could not find a valid modelname",
+        r"unknown subckt",
+        r"unable to find definition of model",
+        r"measure .* failed",
+        r"meas.*: failed",
+        r"no such vector",
+        r"fatal",
+    )
+]
+
+
+def corner_env():
+    """The corner's files and figures from the environment that signoff sets for a command bench."""
+    need = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+            "SIGNOFF_CORNER"]
+    missing = [name for name in need if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: missing " + ", ".join(missing))
+    env = {name[len("SIGNOFF_"):].lower(): os.environ[name] for name in need}
+    for key in ("header", "netlist"):
+        if not pathlib.Path(env[key]).is_file():
+            raise SimulationError(f"{key} file {env[key]} is missing")
+    env["vdd"] = float(env["vdd"])
+    env["temp"] = float(env["temp"])
+    env["dir"] = pathlib.Path(env["dir"])
+    return env
+
+
+def check_log(text, name="ngspice"):
+    for line in text.splitlines():
+        for pattern in FATAL:
+            if pattern.search(line):
+                raise SimulationError(f"{name}: {line.strip()}")
+
+
+def run(deck_text, folder, name, expect=(), timeout_s=3600):
+    """Write deck_text to folder/name.sp, run ngspice in batch mode there, check the log.
+
+    expect: file names the deck must have written (relative to folder). The time-out only guards
+    against a hung process: a run's length is set by the deck's own step and stop time.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    for f in expect:
+        p = folder / f
+        if p.exists():
+            p.unlink()
+    log = folder / f"{name}.log"
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice did not finish in {timeout_s} s") from exc
+    text = proc.stdout + proc.stderr
+    log.write_text(text)
+    if proc.returncode != 0:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError(f"{name}: ngspice exited {proc.returncode}\n{tail}")
+    check_log(text, name)
+    for f in expect:
+        if not (folder / f).is_file():
+            raise SimulationError(f"{name}: ngspice did not write {f}")
+    return text
+
+
+def read_wrdata(path):
+    """Read a file written by `wrdata` under `set wr_singlescale` and `set wr_vecnames`.
+
+    Returns a dict: column name -> numpy array; the first column (the scale) is also under "time".
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as exc:
+        raise SimulationError(f"{path}: unreadable data: {exc}") from exc
+    if data.shape[1] != len(names):
+        raise SimulationError(f"{path}: {len(names)} names but {data.shape[1]} columns")
+    out = {n: data[:, k] for k, n in enumerate(names)}
+    out["time"] = data[:, 0]
+    return out
+
+
+def control_header():
+    """Lines every bench's .control block starts with: one thread, readable wrdata files."""
+    return "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+
+
+def figure(name, value):
+    """Print a figure line as signoff reads it: 'name = number'."""
+    if value is None or not np.isfinite(value):
+        raise SimulationError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,101 @@
+"""Known-answer tests of the edge measurements (qclk_meas.wave)."""
+import numpy as np
+import pytest
+
+from qclk_meas import wave
+from qclk_meas.wave import MeasurementError
+
+
+def square(f, duty, t_stop, edge=20e-12, step=1e-12, delay=0.0, vdd=1.8):
+    """A trapezoidal clock: rises at delay + k/f, falls duty/f later, with linear edges."""
+    t = np.arange(0.0, t_stop, step)
+    phase = ((t - delay) * f) % 1.0
+    period = 1.0 / f
+    tr = edge / period
+    v = np.where(phase < tr, phase / tr,
+                 np.where(phase < duty, 1.0,
+                          np.where(phase < duty + tr, 1.0 - (phase - duty) / tr, 0.0)))
+    return t, vdd * v
+
+
+def test_frequency_of_a_700_mhz_clock():
+    t, v = square(700e6, 0.5, 30e-9)
+    f = wave.frequency(wave.crossings(t, v, 0.9, "rise"))
+    assert f == pytest.approx(700e6, rel=1e-5)
+
+
+def test_rising_and_falling_edges_are_not_swapped():
+    # one ramp up crossing 0.9 V at 1 ns, down crossing at 3 ns
+    t = np.linspace(0, 4e-9, 4001)
+    v = np.interp(t, [0, 0.5e-9, 1.5e-9, 2.5e-9, 3.5e-9, 4e-9], [0, 0, 1.8, 1.8, 0, 0])
+    rise = wave.crossings(t, v, 0.9, "rise")
+    fall = wave.crossings(t, v, 0.9, "fall")
+    assert rise == pytest.approx([1e-9], abs=1e-13)
+    assert fall == pytest.approx([3e-9], abs=1e-13)
+    assert len(wave.crossings(t, v, 0.9, "both")) == 2
+
+
+def test_duty_of_a_30_percent_clock():
+    t, v = square(500e6, 0.30, 40e-9)
+    d = wave.duty(wave.crossings(t, v, 0.9, "rise"), wave.crossings(t, v, 0.9, "fall"))
+    assert d == pytest.approx(0.30, abs=2e-3)  # edges swapped would read 0.70
+
+
+def test_differential_crossing_sign():
+    t, vp = square(700e6, 0.5, 20e-9)
+    vn = 1.8 - vp
+    rp = wave.diff_crossings(t, vp, vn, "rise")
+    rs = wave.crossings(t, vp, 0.9, "rise")
+    assert rp == pytest.approx(rs, abs=1e-13)
+    rn = wave.diff_crossings(t, vn, vp, "rise")
+    assert rn == pytest.approx(wave.crossings(t, vp, 0.9, "fall"), abs=1e-13)
+
+
+def test_pair_offsets_sign_and_nearest_edge():
+    ref = np.array([10e-9, 20e-9, 30e-9])
+    late = ref + 20e-12
+    assert wave.pair_offsets(ref, late, 1e-9) == pytest.approx([20e-12] * 3, abs=1e-18)
+    early = ref - 35e-12
+    assert wave.pair_offsets(ref, early, 1e-9) == pytest.approx([-35e-12] * 3, abs=1e-18)
+    # unequal neighbours, in both orders: the nearer one wins
+    fb = np.sort(np.concatenate([ref - 3e-9, ref + 1e-9]))
+    assert wave.pair_offsets(ref, fb, 5e-9) == pytest.approx([1e-9] * 3, abs=1e-18)
+    fb = np.sort(np.concatenate([ref - 1e-9, ref + 3e-9]))
+    assert wave.pair_offsets(ref, fb, 5e-9) == pytest.approx([-1e-9] * 3, abs=1e-18)
+
+
+def test_pair_offsets_fails_without_a_partner():
+    with pytest.raises(MeasurementError):
+        wave.pair_offsets(np.array([10e-9]), np.array([14e-9]), 1e-9)
+    with pytest.raises(MeasurementError):
+        wave.pair_offsets(np.array([10e-9]), np.array([]), 1e-9)
+
+
+def test_mean_power_of_a_known_current():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.where((t >= 2e-9) & (t < 4e-9), 5e-3, 1e-3)  # 1 mA with a 5 mA pulse 2 ns long
+    p = wave.mean_power(t, i, 1.8, 0.0, 10e-9)
+    assert p == pytest.approx(1.8 * (1e-3 + 4e-3 * 0.2), rel=2e-3)
+    assert wave.mean_power(t, i, 1.8, 5e-9, 10e-9) == pytest.approx(1.8e-3, rel=1e-9)
+
+
+def test_too_few_edges_fail():
+    t, v = square(100e6, 0.5, 25e-9)
+    with pytest.raises(MeasurementError):
+        wave.frequency(wave.crossings(t, v, 0.9, "rise"), min_cycles=5)
+    with pytest.raises(MeasurementError):
+        wave.frequency(wave.crossings(t, np.zeros_like(t), 0.9, "rise"))
+
+
+def test_garbled_waveforms_fail():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasurementError):
+        wave.crossings(t, np.full(11, np.nan), 0.9)
+    with pytest.raises(MeasurementError):
+        wave.crossings(t[::-1], np.zeros(11), 0.9)
+    with pytest.raises(MeasurementError):
+        wave.crossings(t, np.zeros(5), 0.9)
+    with pytest.raises(MeasurementError):
+        wave.mean_power(t, np.zeros(11), 1.8, 0.0, 2e-9)
+    with pytest.raises(MeasurementError):
+        wave.duty(np.array([0.0, 1e-9, 2e-9]), np.array([0.2e-9, 0.3e-9, 1.5e-9]))

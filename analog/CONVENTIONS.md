@@ -1,0 +1,32 @@
+# How the analog blocks are written
+
+One block a file, `analog/qclk_<block>.spice`, a hand-written SPICE subcircuit with the ports of
+the block table (signals first, then `vdd vss`; bus bits LSB first). The ring file holds
+`qclk_stage` and `qclk_ring`.
+
+- Devices are the kit's only: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`,
+  `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po_*`, `sky130_fd_pr__cap_mim_m3_1`, as `X`
+  instances with `w`, `l` in um and `mult` (or `m`) for parallel copies. No B, E, F, G, H, S, W,
+  A or V element inside a block: no ideal source, switch, delay or amplifier.
+- Every MOS carries junction areas and perimeters for its drain and source: for a finger of width
+  W with a contacted diffusion 0.29 um long, `ad = as = 0.29*W`, `pd = ps = 2*(W+0.29)` (shared
+  inner diffusion of folded devices may use half that); state the rule in the header.
+- Wire loads not yet drawn are plain capacitors to `vss` named `Cw<net>` with a comment giving the
+  estimate (about 0.1 fF per um of first metal); they are parasitic estimates, not designed parts.
+  Designed capacitors are `sky130_fd_pr__cap_mim_m3_1` (about 2 fF/um^2) or MOS capacitors.
+- The header comment gives: what the block is, its topology, its ports, and the reason for every
+  size, from the gm/ID and delay tables that `make tables` simulates on the kit (docs/tables) and
+  from the block's own simulations (named by bench and corner).
+- Signal levels: codes and clocks are static CMOS levels, 0 and vdd.
+
+## Interfaces between blocks
+
+- Control voltage `vctrl` is referenced to `vdd`: the ring's symmetric loads swing from `vdd` down
+  to about `vctrl`; a lower `vctrl` gives more current and a higher frequency.
+- The loop filter returns to `vdd`. The pump's `up` (reference ahead of feedback) must raise the
+  frequency, so `up` pulls charge out of `vctrl` (toward `vss`) and `dn` pushes charge into it.
+- Ring stage outputs swing between about `vctrl` and `vdd`; each stage output pair drives the next
+  stage and one `qclk_d2s` (I from s1, feedback from s2, Q from s3, dummy on s4).
+- `iref` is 10 uA sunk into the IP's `iref` pin from outside (the pin is a diode-connected NMOS
+  inside the pump: current flows from the outside source into the pin).
+- Trim codes are 5-bit binary, mid-code 16 (`xt4 = 1`, the rest 0).
