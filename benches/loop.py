@@ -30,11 +30,11 @@ from qclk_meas import lock, spice, wave  # noqa: E402
 
 F_REF = 100e6
 PHASE_STEP = 1.5e-9          # feedback leads the reference by this much at the start
-OPEN_STOP = 30e-9            # open-loop run length
+OPEN_STOP = 45e-9            # open-loop run length
 OPEN_FROM = 12e-9            # frequency measured from here on
 SECANT_STEPS = 4             # at most this many secant steps for the control voltage
 TOLERANCE = 0.002            # relative frequency error that ends the secant search
-LOOP_STOP = 3.5e-6           # closed-loop run length
+LOOP_STOP = 3.0e-6           # closed-loop run length
 STEPS_PER_CYCLE = 50         # maximum time step: this many per output cycle
 
 
@@ -76,7 +76,7 @@ def measure_open(folder, name, t_from):
             raise spice.SimulationError(f"{name}: no column {key}")
     vdd2 = 0.5 * (np.max(d["v(fbclk)"]) + np.min(d["v(fbclk)"]))
     ring = wave.window(wave.crossings(t, d["v(fbclk)"], vdd2, "rise"), t_from)
-    f = wave.frequency(ring, min_cycles=8)
+    f = wave.frequency(ring, min_cycles=6)
     fb = wave.crossings(t, d["v(fb)"], vdd2, "rise")
     return f, fb
 

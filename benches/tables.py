@@ -11,8 +11,10 @@ Writes Markdown tables to docs/tables/ (or --out):
   ring_stage_tt.md      differential symmetric-load stage (NMOS pair, diode PMOS parallel to a
                         PMOS biased at vbp, NMOS tail; widths in the ratios of J. G. Maneatis,
                         Precise Delay Generation Using Coupled Oscillators, section 3.3.1) in a
-                        4-stage ring with one twist: frequency, stage delay, swing versus tail
-                        current and vbp, for L = 0.15 and 0.3 um, at tt.
+                        4-stage ring with one twist, for L = 0.15 and 0.3 um, at tt: frequency,
+                        stage delay and swing on the symmetric-load locus (vbn from a half-stage
+                        replica, so the low level sits at vbp) versus vbp, and versus a tail
+                        current from a plain mirror at fixed vbp.
 
 Every figure is a schematic-level device simulation: junction areas and perimeters from the
 project's rule (ad = as = 0.29*W, pd = ps = 2*(W+0.29)), no extracted wiring; the ring stage carries
@@ -27,12 +29,14 @@ One ngspice process at a time; every run is bounded by its sweep points or a fix
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 import tempfile
 
 import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from qclk_meas import spice, wave  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
@@ -56,12 +60,19 @@ INV_L = 0.15
 
 RING_L = (0.15, 0.3)
 RING_WTAIL = 4.0                       # um: pair 2 x Wtail/2, loads 4 x Wtail/2 (section 3.3.1)
-RING_VBP = (0.5, 0.7, 0.9)             # V, gate of the biased PMOS loads (vctrl)
-RING_ITAIL = (25e-6, 50e-6, 100e-6, 200e-6, 400e-6)
-RING_CW = 5e-15                        # F per stage output: estimated wire load (about 50 um of met1)
-RING_TSTOP = 30e-9
-RING_TSTEP = 5e-12
-RING_TMEAS = 12e-9                     # measure from here to RING_TSTOP
+RING_CW = 5e-15                        # F per stage output in the current sweep (about 50 um of met1)
+RING_CW_REPLICA = (5e-15, 20e-15)      # F per stage output in the replica-biased tuning curves
+RING_VBP_REPLICA = {0.15: (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9),
+                    0.3: (0.2, 0.3, 0.4, 0.5, 0.6, 0.7)}
+RING_VBP_MIRROR = {0.15: (0.5, 0.7, 0.9), 0.3: (0.3, 0.5, 0.7)}
+RING_ITAIL = (25e-6, 50e-6, 100e-6, 200e-6, 300e-6)
+# two transient groups: (step, stop, measure from); the fast rings (L = 0.15 um, Cw = 5 fF) at
+# 5 ps (about 60 points in the fastest cycle), the others at 10 ps for twice as long
+RING_RUNS = {"fast": (5e-12, 20e-9, 6e-9), "slow": (10e-12, 40e-9, 10e-9)}
+
+
+def ring_group(L, cw):
+    return "fast" if (L == 0.15 and cw <= 5e-15) else "slow"
 
 COMMAND = "python3 benches/tables.py"
 
@@ -102,30 +113,23 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(deck, workdir, name):
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(deck)
-    proc = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    log = proc.stdout + proc.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
-    bad = [l for l in log.splitlines()
-           if re.search(r"\berror\b|singular|timestep too small|no such vector", l, re.I)
-           and "warning" not in l.lower()]
-    if proc.returncode != 0 or bad:
-        sys.stderr.write(log[-4000:])
-        raise RuntimeError("ngspice failed on %s (rc %d): %s" % (name, proc.returncode, bad[:3]))
-    return log
+def run_ngspice(deck, workdir, name, expect):
+    """One ngspice run through the project's runner (fails on a bad exit, a fatal log line or a
+    missing output file)."""
+    return spice.run(deck, workdir, name, expect=expect)
 
 
 def read_wrdata(path, ncols):
-    """wrdata with wr_singlescale and wr_vecnames: header line, then scale + ncols columns."""
+    """A wrdata file (wr_singlescale, wr_vecnames) as (names, array) in the file's column order."""
+    d = spice.read_wrdata(path)
     with open(path) as f:
         names = f.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != ncols + 1 or len(names) != ncols + 1 or data.shape[0] < 2:
-        raise RuntimeError("%s: expected %d columns, got %s" % (path, ncols + 1, data.shape))
+    if len(names) != ncols + 1:
+        raise spice.SimulationError("%s: expected %d columns, got %d" % (path, ncols + 1,
+                                                                          len(names)))
+    data = np.column_stack([d[n] for n in names])
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise spice.SimulationError("%s: too few rows or non-finite samples" % path)
     return names, data
 
 
@@ -139,8 +143,8 @@ def mos(name, d, g, s, b, model, w, l, m=1):
 
 
 def first_line(what, corner_text):
-    return ("<!-- Generated by benches/tables.py (command: `%s`, from the repository root) at %s. "
-            "Schematic-level device simulations on the SKY130 kit with ngspice; do not edit. -->\n"
+    return ("Generated by benches/tables.py (command `%s`, from the repository root) at %s; "
+            "schematic-level device simulations on the SKY130 kit with ngspice; do not edit.\n"
             % (COMMAND, corner_text)) + "\n# %s\n\n" % what
 
 
@@ -168,15 +172,15 @@ def gmid_sweeps(corner, workdir):
     nvecs = {"n": [], "p": []}
     for key, (dev, pol) in inst.items():
         nvecs[pol] += ["%s[%s]" % (dev, q) for q in QTY]
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7"]
+    lines += [".control", spice.control_header()]
     for pol, src in (("n", "vgn"), ("p", "vsgp")):
         lines.append("save " + " ".join(nvecs[pol]))
         lines.append("dc %s 0 1.8 %g" % (src, VGS_STEP))
         lines.append("wrdata gmid_%s.txt %s" % (pol, " ".join(nvecs[pol])))
         lines.append("destroy all")
     lines += [".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", workdir, "gmid_" + corner)
+    run_ngspice("\n".join(lines) + "\n", workdir, "gmid_" + corner,
+                ["gmid_n.txt", "gmid_p.txt"])
     out = {}
     for pol in ("n", "p"):
         names, data = read_wrdata(os.path.join(workdir, "gmid_%s.txt" % pol), len(nvecs[pol]))
@@ -268,12 +272,7 @@ def write_gmid(corner, sweeps, outdir):
 # ----------------------------------------------------------------------------------------------
 def crossings(t, v, level, direction):
     """Times where v crosses level (direction +1 rising, -1 falling), linear interpolation."""
-    s = v - level
-    if direction > 0:
-        k = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
-    else:
-        k = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+    return wave.crossings(t, v, level, "rise" if direction > 0 else "fall")
 
 
 def first_after(times, t0):
@@ -309,11 +308,10 @@ def inverter_fo4(corner, workdir):
                              "sky130_fd_pr__pfet_01v8", wp, INV_L, m))
         nodes.append(("b%d" % i, "c%d" % i))
     vecs = " ".join("v(%s) v(%s)" % n for n in nodes)
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "option numdgt=7",
+    lines += [".control", spice.control_header(),
               "tran 1p %g 0 1p" % (2.2 * INV_PERIOD + 0.2e-9),
               "wrdata inv.txt %s" % vecs, ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", workdir, "inv_" + corner)
+    run_ngspice("\n".join(lines) + "\n", workdir, "inv_" + corner, ["inv.txt"])
     names, data = read_wrdata(os.path.join(workdir, "inv.txt"), 2 * len(nodes))
     t = data[:, 0]
     res = []
@@ -364,10 +362,11 @@ def write_inverter(results, outdir):
 # ----------------------------------------------------------------------------------------------
 # differential symmetric-load stage in a 4-stage ring
 # ----------------------------------------------------------------------------------------------
-def stage_subckt(L, wt):
+def stage_subckt(L, wt, cw):
     wp, wn = wt / 2, wt / 2
     n, p = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
-    s = [".subckt tstage_%s inp inn outp outn vbn vbp vdd vss" % str(L).replace(".", "p"),
+    name = "tstage_%s_%d" % (str(L).replace(".", "p"), round(cw * 1e15))
+    s = [".subckt %s inp inn outp outn vbn vbp vdd vss" % name,
          "* NMOS source-coupled pair (each Wtail/2), NMOS tail (Wtail), symmetric loads: diode",
          "* PMOS parallel to a PMOS biased at vbp (each Wtail/2): J. G. Maneatis, Precise Delay",
          "* Generation Using Coupled Oscillators, section 3.3.1",
@@ -378,71 +377,152 @@ def stage_subckt(L, wt):
          mos("xb1", "outn", "vbp", "vdd", "vdd", p, wp, L),
          mos("xd2", "outp", "outp", "vdd", "vdd", p, wp, L),
          mos("xb2", "outp", "vbp", "vdd", "vdd", p, wp, L),
-         "Cwp outp vss %g" % RING_CW,
-         "Cwn outn vss %g" % RING_CW,
+         "* estimated wire load per output (bench estimate, see the table's notes)",
+         "Cwp outp vss %g" % cw,
+         "Cwn outn vss %g" % cw,
          ".ends"]
-    return "\n".join(s)
+    return name, "\n".join(s)
+
+
+def ring_cases():
+    """(mode, L, Cw, vbp, Itail): mode 'mirror' feeds the tail from a bench current through a diode
+    NMOS; mode 'replica' holds vbn at the value found by replica_vbn(), where a half-stage
+    replica's low level equals vbp (the symmetric-load condition)."""
+    cases = []
+    for L in RING_L:
+        for cw in RING_CW_REPLICA:
+            for vbp in RING_VBP_REPLICA[L]:
+                cases.append(("replica", L, cw, vbp, None))
+    for L in RING_L:
+        for vbp in RING_VBP_MIRROR[L]:
+            for it in RING_ITAIL:
+                cases.append(("mirror", L, RING_CW, vbp, it))
+    return cases
+
+
+def replica_vbn(cases, workdir, tag):
+    """For each replica case, the tail gate voltage vbn at which a half-stage replica (pair device
+    with its gate at vdd, the stage's load with its biased device at vbp, a tail equal to the
+    stage's) has its output at vbp: one .dc sweep of vbn shared by all replicas."""
+    corner = tag.split("_")[0]
+    section, vdd, temp = CORNERS[corner]
+    n, p = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+    lines = ["* half-stage replicas, %s" % tag, header(corner),
+             "vdd vdd 0 %g" % vdd, "vbn vbn 0 0"]
+    idx = [k for k, c in enumerate(cases) if c[0] == "replica"]
+    for k in idx:
+        mode, L, cw, vbp, it = cases[k]
+        sfx = "_%d" % k
+        lines += ["vbp%s vbp%s 0 %g" % (sfx, sfx, vbp),
+                  mos("xrm%s" % sfx, "rep" + sfx, "vdd", "rtl" + sfx, "0", n, RING_WTAIL / 2, L),
+                  mos("xrt%s" % sfx, "rtl" + sfx, "vbn", "0", "0", n, RING_WTAIL, L),
+                  mos("xrd%s" % sfx, "rep" + sfx, "rep" + sfx, "vdd", "vdd", p, RING_WTAIL / 2, L),
+                  mos("xrb%s" % sfx, "rep" + sfx, "vbp" + sfx, "vdd", "vdd", p, RING_WTAIL / 2, L)]
+    vecs = ["v(rep_%d)" % k for k in idx]
+    lines += [".control", spice.control_header(), "dc vbn 0 %g 0.001" % vdd,
+              "wrdata replica.txt " + " ".join(vecs), ".endc", ".end"]
+    run_ngspice("\n".join(lines) + "\n", workdir, "replica_" + tag, ["replica.txt"])
+    names, data = read_wrdata(os.path.join(workdir, "replica.txt"), len(vecs))
+    out = {}
+    for j, k in enumerate(idx):
+        vbp = cases[k][3]
+        v = data[:, 1 + j]
+        c = crossings(data[:, 0], v, vbp, -1)   # the replica output falls as vbn rises
+        if not np.all(np.isfinite(v)):
+            raise RuntimeError("replica case %d: sweep garbled" % k)
+        # a tuple: the replica cannot pull its output down to vbp (its lowest output is kept)
+        out[k] = float(c[0]) if len(c) else ("unreachable", float(np.min(v)))
+    return out
 
 
 def ring_sweep(workdir, corner="tt"):
+    allc = ring_cases()
+    out = {}
+    for g in RING_RUNS:
+        idx = [k for k, c in enumerate(allc) if ring_group(c[1], c[2]) == g]
+        for k, r in zip(idx, ring_run([allc[k] for k in idx], g, workdir, corner)):
+            out[k] = r
+    return [out[k] for k in range(len(allc))]
+
+
+def ring_run(cases, group, workdir, corner):
     section, vdd, temp = CORNERS[corner]
-    lines = ["* symmetric-load rings, corner %s" % corner, header(corner),
-             "vbias vb 0 %g" % vdd]
-    for L in RING_L:
-        lines.append(stage_subckt(L, RING_WTAIL))
-    cases, vecs, ics = [], [], []
-    for L in RING_L:
-        sub = "tstage_%s" % str(L).replace(".", "p")
-        for vbp in RING_VBP:
-            for it in RING_ITAIL:
-                k = len(cases)
-                sfx = "_%d" % k
-                lines.append("vdd%s vdd%s 0 %g" % (sfx, sfx, vdd))
-                lines.append("vbp%s vbp%s 0 %g" % (sfx, sfx, vbp))
-                # tail bias: a diode NMOS equal to the tail, fed from an ideal bench current
-                lines.append("ib%s vb vbn%s dc %g" % (sfx, sfx, it))
-                lines.append(mos("xnb%s" % sfx, "vbn" + sfx, "vbn" + sfx, "0", "0",
-                                 "sky130_fd_pr__nfet_01v8", RING_WTAIL, L))
-                nd = lambda j, pn: "s%d%s%s" % (j, pn, sfx)
-                for j in range(1, 5):
-                    a, b = j - 1 if j > 1 else 4, j
-                    if j == 1:   # the twist: stage 4's outputs crossed into stage 1
-                        inp, inn = nd(4, "n"), nd(4, "p")
-                    else:
-                        inp, inn = nd(a, "p"), nd(a, "n")
-                    lines.append("xs%d%s %s %s %s %s vbn%s vbp%s vdd%s 0 %s"
-                                 % (j, sfx, inp, inn, nd(b, "p"), nd(b, "n"), sfx, sfx, sfx, sub))
-                ics.append("v(%s)=%g v(%s)=%g" % (nd(1, "p"), vdd, nd(1, "n"), vbp))
-                vecs += ["v(%s)" % nd(1, "p"), "v(%s)" % nd(1, "n"), "i(vdd%s)" % sfx]
-                cases.append((L, vbp, it))
+    tstep, tstop, tmeas = RING_RUNS[group]
+    n = "sky130_fd_pr__nfet_01v8"
+    p = "sky130_fd_pr__pfet_01v8"
+    vbns = replica_vbn(cases, workdir, corner + "_" + group)
+    lines = ["* symmetric-load rings, corner %s" % corner, header(corner), "vbias vb 0 %g" % vdd]
+    subs = {}
+    for mode, L, cw, vbp, it in cases:
+        if (L, cw) not in subs:
+            name, txt = stage_subckt(L, RING_WTAIL, cw)
+            subs[(L, cw)] = name
+            lines.append(txt)
+    vecs, ics, sim = [], [], []
+    for k, (mode, L, cw, vbp, it) in enumerate(cases):
+        sfx = "_%d" % k
+        if mode == "replica" and isinstance(vbns[k], tuple):
+            continue
+        sim.append(k)
+        lines.append("vdd%s vdd%s 0 %g" % (sfx, sfx, vdd))
+        lines.append("vbp%s vbp%s 0 %g" % (sfx, sfx, vbp))
+        if mode == "mirror":
+            # tail bias: a diode NMOS equal to the tail, fed from an ideal bench current
+            lines.append("ib%s vb vbn%s dc %g" % (sfx, sfx, it))
+            lines.append(mos("xnb%s" % sfx, "vbn" + sfx, "vbn" + sfx, "0", "0", n, RING_WTAIL, L))
+        else:
+            # vbn found by replica_vbn(): the half replica's output sits at vbp
+            lines.append("vbn%s vbn%s 0 %.6g" % (sfx, sfx, vbns[k]))
+        nd = lambda j, pn: "s%d%s%s" % (j, pn, sfx)
+        for j in range(1, 5):
+            if j == 1:   # the twist: stage 4's outputs crossed into stage 1
+                inp, inn = nd(4, "n"), nd(4, "p")
+            else:
+                inp, inn = nd(j - 1, "p"), nd(j - 1, "n")
+            lines.append("xs%d%s %s %s %s %s vbn%s vbp%s vdd%s 0 %s"
+                         % (j, sfx, inp, inn, nd(j, "p"), nd(j, "n"), sfx, sfx, sfx, subs[(L, cw)]))
+        ics.append("v(%s)=%g v(%s)=%g" % (nd(1, "p"), vdd, nd(1, "n"), vbp))
+        vecs += ["v(%s)" % nd(1, "p"), "v(%s)" % nd(1, "n"), "i(vdd%s)" % sfx, "v(vbn%s)" % sfx]
     lines.append(".ic " + " ".join(ics))
-    lines += [".options method=trap", ".control", "set num_threads=1", "set wr_singlescale",
-              "set wr_vecnames", "option numdgt=7",
+    lines += [".options method=trap", ".control", spice.control_header(),
               "save " + " ".join(vecs),
-              "tran %g %g 0 %g" % (RING_TSTEP, RING_TSTOP, RING_TSTEP),
+              "tran %g %g 0 %g" % (tstep, tstop, tstep),
               "linearize " + " ".join(vecs),
               "wrdata ring.txt " + " ".join(vecs), ".endc", ".end"]
-    run_ngspice("\n".join(lines) + "\n", workdir, "ring_" + corner)
+    run_ngspice("\n".join(lines) + "\n", workdir, "ring_%s_%s" % (corner, group), ["ring.txt"])
     names, data = read_wrdata(os.path.join(workdir, "ring.txt"), len(vecs))
     t = data[:, 0]
-    w = t >= RING_TMEAS
+    w = t >= tmeas
+    tw = t[w]
     res = []
-    for k, (L, vbp, it) in enumerate(cases):
-        vp, vn, idd = data[w, 1 + 3 * k], data[w, 2 + 3 * k], -data[w, 3 + 3 * k]
-        tw = t[w]
+    for k, (mode, L, cw, vbp, it) in enumerate(cases):
+        if k not in sim:
+            res.append({"mode": mode, "L": L, "cw": cw, "vbp": vbp, "itail": it,
+                        "unreachable": vbns[k][1], "f": None})
+            continue
+        j = sim.index(k)
+        vp, vn = data[w, 1 + 4 * j], data[w, 2 + 4 * j]
+        idd, vbn = -data[w, 3 + 4 * j], data[w, 4 + 4 * j]
         diff = vp - vn
-        r = {"L": L, "vbp": vbp, "itail": it, "istage": float(np.mean(idd)) / 4,
+        r = {"mode": mode, "L": L, "cw": cw, "vbp": vbp, "itail": it,
+             "istage": float(np.mean(idd)) / 4, "vbn": float(np.mean(vbn)),
              "vhigh": float(np.max(vp)), "vlow": float(np.min(vp)),
-             "vdiff": float(np.max(diff) - np.min(diff)) / 2}
+             "vdiff": float(np.max(diff) - np.min(diff)) / 2, "f": None}
         ups = crossings(tw, diff, 0.0, +1)
         if len(ups) >= 3 and r["vdiff"] > 0.05:
-            f = (len(ups) - 1) / (ups[-1] - ups[0])
-            r["f"] = f
-            r["td"] = 1.0 / (8 * f)
-        else:
-            r["f"] = None
+            r["f"] = (len(ups) - 1) / (ups[-1] - ups[0])
+            r["td"] = 1.0 / (8 * r["f"])
+            # settling check: the period of the last cycle against the window's mean
+            r["settled"] = abs((ups[-1] - ups[-2]) * r["f"] - 1.0) < 0.02
         res.append(r)
     return res
+
+
+def _fmt_f(r):
+    if r["f"] is None:
+        return "no oscillation", ""
+    mark = "" if r["settled"] else " (not settled)"
+    return "%.0f%s" % (r["f"] / 1e6, mark), "%.1f" % (r["td"] * 1e12)
 
 
 def write_ring(res, outdir, corner="tt"):
@@ -455,28 +535,68 @@ def write_ring(res, outdir, corner="tt"):
             "width and the sum of all load widths is twice the tail width, as in J. G. Maneatis, "
             "Precise Delay Generation Using Coupled Oscillators, section 3.3.1.  Wtail = %g um, one "
             "finger each, all devices at the listed L, ad = as = 0.29 W, pd = ps = 2 (W + 0.29).  "
-            "Each stage output carries the next stage's gates and an estimated wire load of %g fF "
-            "(about 50 um of met1); nothing else (no converter load).  Four stages in a ring with "
-            "one twist.  The tail gate comes from a diode nfet_01v8 equal to the tail, fed with "
-            "the listed bench current; the stage current is measured (mean supply current / 4).  "
-            "Transient: trap, fixed %g ps step, %g ns, measured from %g ns.  f from the zero "
-            "crossings of s1p - s1n; stage delay = 1/(8 f); high/low are the extremes of s1p; "
-            "swing is the differential amplitude (half of the peak-to-peak of s1p - s1n).  A "
-            "symmetric-load operating point (the replica bias's target) has the low level at "
-            "about vbp: the column low - vbp shows how far a row is from it.\n\n"
-            % (RING_WTAIL, RING_CW * 1e15, RING_TSTEP * 1e12, RING_TSTOP * 1e9, RING_TMEAS * 1e9))
+            "Each stage output carries the next stage's gates and the listed capacitance Cw to "
+            "ground (an estimated wire and converter load; nothing else).  Four stages in a ring "
+            "with one twist, each ring with its own supply source.  Transient: trap, fixed step "
+            "of %s.  f from the zero crossings of s1p - s1n; stage "
+            "delay = 1/(8 f); high and low are the extremes of s1p; amplitude is half the "
+            "peak-to-peak of s1p - s1n; stage current is the ring's mean supply current / 4.  "
+            "A frequency marked not settled has its last period more than 2 %% from the window's "
+            "mean; no oscillation means fewer than three rising zero crossings in the window or "
+            "an amplitude under 50 mV.\n\n"
+            % (RING_WTAIL, "; ".join("%g ps for %g ns, measured from %g ns (%s)"
+                                     % (a * 1e12, b * 1e9, c * 1e9,
+                                        "L = 0.15 um with Cw = 5 fF" if g == "fast"
+                                        else "the other rings")
+                                     for g, (a, b, c) in RING_RUNS.items())))
+    txt += ("## Symmetric-load operating points (replica bias), frequency versus vbp\n\n"
+            "vbn is a fixed bench voltage, found first by a .dc sweep of a half-stage replica "
+            "(pair device with its gate at vdd, the same load, a tail equal to the stage's): the "
+            "vbn at which the replica's output sits at vbp, the condition that a replica-feedback "
+            "bias holds (here without its amplifier or its offset; a bench estimate, not the "
+            "IP's bias), as in "
+            "J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 3.3.5.  "
+            "This is the tuning curve f(vbp) of the stage with an ideal bias; the gain column is "
+            "-df/dvbp between neighbouring rows (a first oscillator-gain figure; the ring's own "
+            "bench replaces it).\n\n")
     for L in RING_L:
-        txt += "## L = %g um\n\n" % L
-        txt += ("| vbp (V) | tail bench current (uA) | stage current (uA) | f (MHz) "
-                "| stage delay (ps) | high (V) | low (V) | low - vbp (V) | diff. amplitude (V) |\n"
+        for cw in RING_CW_REPLICA:
+            rows = [r for r in res if r["mode"] == "replica" and r["L"] == L and r["cw"] == cw]
+            txt += "### L = %g um, Cw = %g fF\n\n" % (L, cw * 1e15)
+            txt += ("| vbp (V) | vbn (V) | stage current (uA) | f (MHz) | stage delay (ps) "
+                    "| high (V) | low (V) | low - vbp (V) | amplitude (V) | gain -df/dvbp (MHz/V) |\n"
+                    "|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n")
+            for i, r in enumerate(rows):
+                if "unreachable" in r:
+                    txt += ("| %.2f | replica output cannot reach vbp (lowest %.3f V at vbn = "
+                            "%g V): not simulated | | | | | | | | |\n"
+                            % (r["vbp"], r["unreachable"], vdd))
+                    continue
+                fs, ds = _fmt_f(r)
+                g = ""
+                if i > 0 and r["f"] and rows[i - 1]["f"]:
+                    g = "%.0f" % (-(r["f"] - rows[i - 1]["f"]) / (r["vbp"] - rows[i - 1]["vbp"])
+                                  / 1e6)
+                txt += ("| %.2f | %.3f | %.1f | %s | %s | %.3f | %.3f | %+.3f | %.3f | %s |\n"
+                        % (r["vbp"], r["vbn"], r["istage"] * 1e6, fs, ds, r["vhigh"], r["vlow"],
+                           r["vlow"] - r["vbp"], r["vdiff"], g))
+            txt += "\n"
+    txt += ("## Delay versus tail current at fixed vbp (current-mirror bias)\n\n"
+            "The tail gate comes from a diode nfet_01v8 equal to the tail, fed with the listed "
+            "bench current, so the tail current follows the bench current only while the tail "
+            "stays saturated (compare the measured stage current).  Cw = %g fF.  Rows far from "
+            "low - vbp = 0 are not symmetric-load operating points: there the swing is set by the "
+            "pair's incomplete switching or by the tail leaving saturation, not by vbp.\n\n"
+            % (RING_CW * 1e15))
+    for L in RING_L:
+        txt += "### L = %g um\n\n" % L
+        txt += ("| vbp (V) | bench current (uA) | stage current (uA) | f (MHz) "
+                "| stage delay (ps) | high (V) | low (V) | low - vbp (V) | amplitude (V) |\n"
                 "|---:|---:|---:|---:|---:|---:|---:|---:|---:|\n")
         for r in res:
-            if r["L"] != L:
+            if r["mode"] != "mirror" or r["L"] != L:
                 continue
-            if r["f"] is None:
-                fs, ds = "no oscillation", ""
-            else:
-                fs, ds = "%.0f" % (r["f"] / 1e6), "%.1f" % (r["td"] * 1e12)
+            fs, ds = _fmt_f(r)
             txt += ("| %.2f | %.0f | %.1f | %s | %s | %.3f | %.3f | %+.3f | %.3f |\n"
                     % (r["vbp"], r["itail"] * 1e6, r["istage"] * 1e6, fs, ds, r["vhigh"],
                        r["vlow"], r["vlow"] - r["vbp"], r["vdiff"]))

@@ -1,0 +1,100 @@
+"""Write the README's table of results from the last whole signoff run.
+
+Usage: python3 scripts/results_table.py build/signoff/qclk/report.json README.md
+
+Reads the report (row statuses), the per-corner values that signoff wrote beside it
+(spec/values.csv: row, corner, value, unit, netlist) and the locked limits, and replaces the text
+between the README's results markers. This file's output in the README is generated: edit this
+script, not the table.
+"""
+import csv
+import datetime
+import json
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+START = "<!-- results:start -->"
+END = "<!-- results:end -->"
+CORNERS = ("tt", "ss", "ff")
+
+
+def limit_text(spec):
+    parts = []
+    if "min" in spec:
+        parts.append(f">= {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"<= {spec['max']:g}")
+    text = " and ".join(parts) or "reported"
+    if spec.get("stretch"):
+        text += " (stretch)"
+    return text
+
+
+def source_of(spec, netlists):
+    if spec["figure"].startswith("model."):
+        return "model" if not spec.get("about", "").startswith("estimate") else "estimate (model)"
+    if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
+        return "RTL / flow"
+    return ", ".join(sorted(netlists)) if netlists else "schematic"
+
+
+def main(report_path, readme_path):
+    report_path = pathlib.Path(report_path)
+    report = json.loads(report_path.read_text())
+    values_path = report_path.parent / "spec" / "values.csv"
+    values = {}
+    netlists = {}
+    if values_path.is_file():
+        for row in csv.DictReader(open(values_path)):
+            values.setdefault(row["row"], {}).setdefault(row["where"], []).append(row["value"])
+            netlists.setdefault(row["row"], set()).add(row.get("netlist") or "schematic")
+    limits = tomllib.loads(pathlib.Path("signoff/qclk.limits.toml").read_text())
+    status = {i["name"]: i for i in report["checks"].get("spec", {}).get("items", [])}
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                                text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown"
+    stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.UTC)
+    lines = [
+        f"From `signoff run signoff/qclk.toml`, report of {stamp:%Y-%m-%d %H:%M} UTC, "
+        f"verdict {report.get('verdict')}, on commit {commit}.",
+        "",
+        "| row | limit | unit | tt | ss | ff | source | status |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for spec in limits["spec"]:
+        name = spec["name"]
+        vals = values.get(name, {})
+        cells = []
+        for c in CORNERS:
+            v = vals.get(c)
+            if v is None:
+                # sampled rows and rows with parameters are written under other keys
+                keys = [k for k in vals if k.startswith(c)]
+                v = [x for k in keys for x in vals[k]]
+            cells.append(" / ".join(f"{float(x):.4g}" for x in v) if v else "-")
+        item = status.get(name, {})
+        st = item.get("status", "not run")
+        text = item.get("text", "").replace("|", "/")
+        if len(text) > 90:
+            text = text[:87] + "..."
+        lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
+                     + " | ".join(cells)
+                     + f" | {source_of(spec, netlists.get(name, set()))} | {st}: {text} |")
+    readme = pathlib.Path(readme_path)
+    text = readme.read_text()
+    if START not in text or END not in text:
+        raise SystemExit(f"{readme} has no results markers")
+    head, rest = text.split(START, 1)
+    _, tail = rest.split(END, 1)
+    readme.write_text(head + START + "\n" + "\n".join(lines) + "\n" + END + tail)
+    print(f"wrote {len(limits['spec'])} rows into {readme}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit(__doc__)
+    main(sys.argv[1], sys.argv[2])

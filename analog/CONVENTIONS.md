@@ -6,7 +6,9 @@ the block table (signals first, then `vdd vss`; bus bits LSB first). The ring fi
 
 - Devices are the kit's only: `sky130_fd_pr__nfet_01v8`, `sky130_fd_pr__nfet_01v8_lvt`,
   `sky130_fd_pr__pfet_01v8`, `sky130_fd_pr__res_high_po_*`, `sky130_fd_pr__cap_mim_m3_1`, as `X`
-  instances with `w`, `l` in um and `mult` (or `m`) for parallel copies. No B, E, F, G, H, S, W,
+  instances with `w`, `l` in um; parallel copies take `m = N` (which multiplies the device)
+  together with `mult = N` (which only scales the kit's mismatch term, and multiplies nothing).
+  No B, E, F, G, H, S, W,
   A or V element inside a block: no ideal source, switch, delay or amplifier.
 - Every MOS carries junction areas and perimeters for its drain and source: for a finger of width
   W with a contacted diffusion 0.29 um long, `ad = as = 0.29*W`, `pd = ps = 2*(W+0.29)` (shared
