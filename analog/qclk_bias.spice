@@ -1,21 +1,66 @@
-* qclk_bias: self-biased replica-feedback bias with control-voltage buffering, band legs and
-* enable (first version). J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators,
-* section 3.3.5 (Figures 3-5 to 3-8) and section 4.2.1 (Figure 4-10).
+* qclk_bias: self-biased replica-feedback bias of the ring, with control-voltage buffering,
+* band legs, enable and start-up. J. G. Maneatis, Precise Delay Generation Using Coupled
+* Oscillators, section 3.3.5 (Figures 3-5 to 3-8) and section 4.2.1 (Figure 4-10).
 *
-* Ports: vctrl en band0 band1 band2 vbn vbp vdd vss
-*   feedback replica: half stage (pair device on, tail at vbn, load as the ring's with its biased
-*     PMOS at vbp) plus a res_high_po from vdd in parallel with its load; the amplifier sets vbn
-*     so that the replica's output equals vctrl. The resistor adds a current linear in
-*     (vdd - vctrl) that flattens the tuning curve; both parts are referenced to vdd.
-*   vbp buffer (Figure 3-8): half stage at vbn with a diode-connected load gives vbp, so that
-*     the ring's load gates do not load the filter.
-*   bands: three binary-weighted tail legs of the feedback replica, each on when its band bit is
-*     0; a larger replica tail gives the ring a smaller share of the replica's current (lower band).
-*   amplifier: PMOS pair from the supply through a switch, NMOS mirror load, output vbn.
-*   en low: amplifier switched off and vbn pulled to vss; the vbp buffer's pair device off and
-*     vbp pulled to vdd; no switch in series with vbn or vbp.
-*   start-up: lifts vbn while it is below an NMOS threshold.
-* First version: sizes from scratch runs (ring/tb.py, tt); corners not yet run.
+* Ports: vctrl  control voltage, referenced to vdd (the loop filter returns to vdd); lower vctrl
+*               gives a higher frequency; it drives one PMOS gate only (Xaa).
+*        en     high: run; low: park the ring (vbn at vss, vbp at vdd, no current).
+*        band0 band1 band2  band code, LSB first; a higher code gives a higher band.
+*        vbn vbp  the ring's tail and load bias; vdd vss.
+*
+* Topology
+*   Feedback replica (Figure 3-5/3-6): a half stage whose pair devices are on (gates at vdd),
+*     tails at vbn, load as the ring's (diode PMOS Xfrld and PMOS Xfrlb whose gate is vbp) plus
+*     a res_high_po Xfrr from vdd in parallel with the load. The amplifier sets vbn so that the
+*     replica's output rep equals vctrl. The replica's current is therefore
+*     I(load at vdd - vctrl, vbp) + (vdd - vctrl)/R: every part is set by voltages referenced to
+*     vdd, so the current, and the ring's share of it through vbn, do not follow the supply.
+*     The resistor is this design's addition: the PMOS load alone gives a current that rises
+*     about 20 times from vctrl = vdd - 0.6 V to 0.5 V (one band spanning 240-1850 MHz, KVCO
+*     3.5 GHz/V at 700 MHz; scratch run ring/s1 sweep1.py); the part linear in (vdd - vctrl)
+*     flattens each band to about 2.5:1 and KVCO to about 0.9 GHz/V at 700 MHz.
+*   Bands: the replica is built of units (pair lvt 0.42/0.3 on a tail 1/0.3); 8 units always on,
+*     legs of 3, 6 and 12 units switched on when band bit 0, 1, 2 is 0. A larger replica takes
+*     a larger share of the replica current, so the ring (whose tail is 16 units' worth) gets
+*     less: band 7 (no leg) is the fastest, band 0 (29 units) the slowest. A leg is switched at
+*     its tail gate only (transmission gate to vbn, or pulled to vss): no switch carries current
+*     and none is in the ring's bias lines. Pair and tail are split per unit, so the replica's
+*     tail sees the same drain voltage in every band.
+*   vbp buffer (Figure 3-8): a half stage at vbn (tail 4 x 2/0.3, a quarter of the ring's) with
+*     both load devices diode-connected (2 x 2/0.15, a quarter of the ring's two) gives vbp, so
+*     that the ring's load gates do not load the filter. Xbrx (0.42/0.15) widens that load by
+*     10 %, so that a ring load's biased device carries a little less than half the tail current:
+*     with exactly half, the short-channel PMOS is in triode at the ring's balance point, the
+*     stage gain there is below the 2 that four stages need, and the ring stayed at its balance
+*     point at the highest currents (band 7, vctrl 0.5 V, tt; scratch runs v5, v6, v7).
+*   Amplifier: a PMOS pair (Xaa at vctrl, Xab at rep, 1/0.15) from the supply through the
+*     switch Xasw, with an NMOS mirror load (2 x 2/0.5) on Xab's side, output vbn. The pair has
+*     no tail current source: with the kit's PMOS threshold (0.54 V at 0.15 um) a tail leaves no
+*     headroom for inputs up to vdd - 0.6 V, and an NMOS pair none for inputs down to 0.5 V.
+*     The balance point is rep = vctrl whatever the common mode; the amplifier's current follows
+*     vdd - vctrl as the loads' does (self-biased); its offset is -12 to +24 mV over the range
+*     (tt). The mirror's 0.5 um length puts its diode near vbn at the amplifier's current.
+*   en (Figure 4-10, adapted): en low opens the amplifier's supply switch and pulls vbn to vss
+*     (Xapd), turns off the vbp buffer's pair device (its gate is enh) and pulls vbp to vdd (Xbru),
+*     and holds the start-up off: the ring's tails and biased loads are off and no current flows
+*     (parked current about 0.01 uA, tt). Figure 4-10 turns vbn off by supplementing the
+*     replica's current; here the amplifier itself is switched off instead, because that
+*     supplement would keep the replica loads and the amplifier drawing 0.2-0.5 mA while parked.
+*     There is no switch in series with vbn or vbp.
+*   Start-up (Figure 3-7, in function): the amplifier is biased from vctrl, so the loop has no
+*     stable zero-current state; the start-up only speeds the first charge of vbn: while vbn is
+*     below the lvt detector's threshold (Xsud), sy is pulled up by the weak Xsul (0.42/8) and
+*     the source follower Xsui lifts vbn; above it Xsud holds sy near vss and Xsui is off.
+*     From en rising the ring is at full swing in 0.05 us (tt, slowest band, slow end).
+*   Compensation: the dominant pole is the amplifier's output at vbn (the ring's 64 um of tail
+*     gates plus the replica's), as section 3.3.5 describes; no capacitor is added.
+*
+* Sizes (um, W/L): enable and band inverters 1/0.15 and 0.5/0.15; band transmission gates and
+* pull-downs 0.42/0.15. Feedback replica loads 0.5/0.15 (an eighth of a ring load),
+* resistor 0.35 x 16.5 (about 16 kohm). Currents (bench ring, tt, 700 MHz in band 5 at 0.85 V):
+* ring 0.32 mA, bias 0.13 mA.
+* Junction areas: each finger of width W has ad = as = 0.29*W um^2 and pd = ps = 2*(W+0.29) um;
+* parallel fingers by mult = m. Wire load: Cwrep, the replica output (about 20 um), 2 fF.
 
 .subckt qclk_bias vctrl en band0 band1 band2 vbn vbp vdd vss
 * enable: enb = not en, enh = en restored to the local rails
@@ -37,34 +82,38 @@ Xib2an lon2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 Xib2bp loff2 lon2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xib2bn loff2 lon2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * feedback replica (half stage): pair device on, tail at vbn (base plus band legs), load as the ring's
-Xfrp rep vdd frs vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfrt frs vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfrl0 frs lg0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfrp rep vdd frs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrt frs vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfrq0 rep vdd fru0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl0 fru0 lg0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtgn0 vbn lon0 lg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtgp0 vbn loff0 lg0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlgd0 lg0 loff0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrl1 frs lg1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfrq1 rep vdd fru1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=6 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl1 fru1 lg1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=6 m=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtgn1 vbn lon1 lg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtgp1 vbn loff1 lg1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlgd1 lg1 loff1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrl2 frs lg2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xfrq2 rep vdd fru2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=12 m=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl2 fru2 lg2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 mult=12 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtgn2 vbn lon2 lg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xtgp2 vbn loff2 lg2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xlgd2 lg2 loff2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrld rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfrlb rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xfrr vdd rep vdd sky130_fd_pr__res_high_po w=0.35 l=16
+Xfrld rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfrlb rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfrr vdd rep vdd sky130_fd_pr__res_high_po w=0.35 l=16.5
 * vbp buffer replica (Figure 3-8): half stage with both load devices diode-connected
-Xbrp vbp enh brs vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbrt brs vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbrp vbp enh brs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbrt brs vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbrl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbrx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbru vbp enh vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * amplifier: PMOS pair from the supply (switched), NMOS mirror; output vbn
 Xasw asrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xaa vbn vctrl asrc vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xab nd rep asrc vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xand nd nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xano vbn nd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xaa vbn vctrl asrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xab nd rep asrc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xand nd nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xano vbn nd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xapd vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up: while vbn is below an NMOS threshold, sy is high and Xsui lifts vbn
 Xsul sy enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1,4 +1,56 @@
-* qclk_lpf (first version; header to be completed)
+* qclk_lpf: passive second-order loop filter with a hold preset.
+* J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.6.1 (Figure 4-15:
+* R1 in series with C1 gives the zero, C2 in shunt gives the higher-order roll-off).
+*
+* Ports: vctrl hold vdd vss
+*   vctrl: the pump output and the ring bias's control input. The filter returns to vdd, because
+*          the ring's control voltage is referenced to vdd (analog/CONVENTIONS.md).
+*   hold:  CMOS level from the logic. High: vctrl and the C1 plate are pulled to the preset
+*          (about vdd/2 = vdd - 0.9 V at tt) for the band search. Low: the preset network is
+*          disconnected and the filter is left alone.
+*
+* Topology:
+*   XR1  vctrl - nc1   res_high_po_1p41, l = 24.85 um: R1 = 6.0 kohm at tt (kit: 230.3 ohm per um
+*        of length plus 278 ohm of heads for the 1.41 um variant, scratch run pfdcp/t3, tt).
+*        To change R1: l = (R1 - 278) / 230.3 um. res corners: about +14 % (high), -15 % (low).
+*   XC1  nc1 - vdd     cap_mim_m3_1, unit 20 x 20 um, m = 49 units: C1 = 39.8 pF (one unit is
+*        (20 + 0.15)^2 um^2 x 2 fF/um^2 = 0.812 pF in the kit model at cap nominal, +/- 11 % at
+*        cap high/low). To change C1: m = C1 / 0.812 pF.
+*   XC2  vctrl - vdd   cap_mim_m3_1, unit 10 x 10 um, m = 15 units: C2 = 3.09 pF (0.206 pF a unit).
+*        To change C2: m = C2 / 0.206 pF.
+*   MIM terminals: c0 is the top plate (capm, contacted from met4 through via3), c1 the bottom
+*   plate (met3), as in the Magic extraction rule of the kit's tech file (device
+*   sky130_fd_pr__cap_mim_m3_1 *mimcap *m3). The bottom plates, which carry the larger parasitic
+*   to substrate, are on vdd; the top plates are on vctrl and nc1.
+*   The kit's `mult` parameter does not make parallel copies (it only scales the mismatch
+*   term); parallel units are ngspice `m`.
+*   Zero at 1/(2 pi R1 C1) = 0.67 MHz; pole at (C1 + C2)/(2 pi R1 C1 C2) = 9.3 MHz.
+*
+* Hold preset (mid-rail; no static current while hold is low):
+*   vdd - XRT (res_high_po_1p41, l = 16 um, 3.96 kohm) - tap - XRB (same) - foot - MNF - vss.
+*   MNF (nfet_01v8 4/0.15, gate hold) closes the divider only while hold is high: 220 uA at tt
+*   while hold is high, none while it is low. Thevenin source of about 2 kohm.
+*   MNP1 / MNP2 (nfet_01v8_lvt 8/0.15, gate hold) connect the tap to vctrl and to the C1 plate nc1,
+*   so that C1 is charged directly and not through R1 (R1 C1 = 240 ns alone would take too
+*   long). A transmission gate of standard devices does not conduct at mid-rail here: the
+*   pfet_01v8 threshold is about 1 V and the nfet_01v8 with 0.9 V of source-body bias is close
+*   to 0.9 V; the LVT NMOS has about 0.2 V of overdrive left at ss, 1.71 V.
+*   MPK (pfet_01v8 0.84/0.15, gate hold) parks the tap at vdd while hold is low, so that the pass
+*   devices see Vgs = -vctrl <= -0.5 V and stay deeply off; with the footer off the divider
+*   carries no current.
+*
+* Figures (scratch bench pfdcp/lpftb.py, ngspice, corner as named):
+*   preset 0.922 V at tt (vdd - 0.878), 0.884 V at ss 1.71 V (vdd - 0.826), 0.965 V at ff 1.89 V
+*   (vdd - 0.925); from vctrl = nc1 = 0.3 V it is within 10 mV of the preset 0.87 us after hold
+*   rises at tt, 1.13 us at ss (res and cap high), 0.53 us at ff. Supply current while hold is
+*   high: 221 uA at tt, 202 uA at ss, 276 uA at ff; while hold is low: leakage only.
+*   |Z(vctrl)| at tt: 37.5 kohm at 100 kHz, 6.6 kohm at 1 MHz, 5.4 kohm at 3 MHz, 3.8 kohm at
+*   10 MHz, 0.51 kohm at 100 MHz.
+*   hold low: leakage into vctrl 1.0 pA (vctrl 0.5 V) and 2.4 pA (1.2 V) at tt, 39-40 pA at ss
+*   105 C; with 43 pF that is a drift under 1e-3 mV/us (0.9 mV/ms) at ss.
+*
+* Junction areas: every MOS finger has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (contacted
+* diffusion 0.29 um long). Wire loads are estimates (0.1 fF per um of first metal), named Cw*.
 
 .subckt qclk_lpf vctrl hold vdd vss
 * loop filter: R1 in series with C1, and C2, from vctrl to vdd (c0 = top plate, c1 = bottom plate on vdd)

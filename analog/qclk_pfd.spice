@@ -1,4 +1,63 @@
-* qclk_pfd (first version; header to be completed)
+* qclk_pfd: tri-state phase-frequency detector with a delay in its reset (no dead band).
+* J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.6.1, Figure 4-16:
+* two resettable flip-flops with D = 1, clocked by ref and fb, reset together by the AND of
+* their outputs through a delay, so that in phase both outputs give equal, non-zero pulses.
+*
+* Ports: ref fb up upb dn dnb vdd vss
+*   ref, fb: CMOS clocks (from qclk_refbuf and qclk_div); rising edges count.
+*   up (upb): high (low) from a ref rising edge until the reset; up is wider when ref leads fb.
+*   dn (dnb): high (low) from a fb rising edge until the reset.
+*   up/upb and dn/dnb are complementary with matched edges (both drive qclk_cp: up and dnb its
+*   switches, upb and dn its dummies).
+*
+* Topology (static CMOS, every node driven at all times):
+*   input buffers: two inverters on each input (0.84/1.68), so the outside sees one small gate.
+*   flip-flop (one clocked by ref_i, one by fb_i), D = 1, asynchronous reset rst / rstb:
+*     master  ma  = NOT(rst + clk . mab),  mab = NOT(ma): ma is set while clk is low, holds
+*             while clk is high, and is cleared by rst;
+*     slave   qb  = NOT((clk . ma + q) . rstb),  q = NOT(qb): q rises at the clock edge once ma
+*             is set, holds, and is cleared by rstb.
+*     After a reset with clk still high, ma stays cleared, so the flop waits for the next edge.
+*   reset: rstb = two inverters after NAND(qu, qd) (two series stacks in parallel with the inputs
+*     in swapped order, so that neither input is faster); rst = NOT(rstb). The NAND, the two
+*     inverters (1.26/2.52) and the flop's reset path make the reset delay.
+*   outputs: up = two inverters after qu; upb = an always-on transmission gate and one inverter
+*     after qu (the gate matches the first inverter's delay); dn/dnb the same after qd, with the
+*     last stages 1.5 times larger (they drive the PMOS switches and dummies of the pump).
+*
+* Sizes and reasons:
+*   Reset delay: the minimum pulse (both outputs, in phase) was set from the PFD + pump bench
+*     (pfdcp/quick.py). With the reset taken straight from the NAND the minimum pulse was 165 ps
+*     at tt, and the detector's gain within +/- 20 ps of zero was 1.56 times its large-signal
+*     gain (the later pulse is cut while its buffers are still switching, and the pump's nodes
+*     have not settled); two inverters more (about 210 ps at tt) bring it to 1.13 times, and
+*     270 ps to 1.03 times. 210 ps is kept as the compromise with the ripple of the overlap.
+*   Slave reset pull-up 2.52 um, q inverter 1.26/2.52, NAND 1.68: fast reset path, so that the
+*     pulse width is set by the inserted delay rather than by slow edges.
+*   Other gates near minimum (0.42-0.84 NMOS, 0.84-1.68 PMOS): the PMOS of the kit is about
+*     2-3 times weaker, so PMOS are 2 times the NMOS (docs/tables/inverter_fo4.md: FO4 about
+*     70 ps at tt, 90 ps at ss).
+*
+* Figures (scratch benches in the run folder pfdcp, ngspice, trap; code 3 pump as load):
+*   Minimum pulse (in phase, at the pump's switch gates, vdd/2): up 216 ps, dnb low 209 ps at tt;
+*     288 / 280 ps at ss 1.71 V 105 C; 172 / 163 ps at ff 1.89 V -20 C.
+*   Gain, PFD + pump at code 3 (10 uA), mean pump current versus ref-to-fb offset dt
+*     (dt > 0: ref leads), from -500 to +500 ps: tt 0.954 nA/ps (nominal 10 uA / 10 ns =
+*     1 nA/ps); within +/- 20 ps of zero 1.14 nA/ps, +/- 5 ps 1.15 nA/ps: no dead band, and the
+*     small-signal gain is about 1.2 times the large-signal one. ss 0.946 and 1.08 nA/ps; ff
+*     0.965 and 1.19 nA/ps. The up - dn width difference follows dt with a slope of 1.0 for
+*     large offsets and about 1.13 near zero.
+*   Static offset (dt at which the mean pump current is zero): about +1 ps at tt, +55 ps at ss,
+*     -60 ps at ff (charge exchanged by the pump's intermediate nodes, see qclk_cp).
+*   Works from 20 MHz to 250 MHz (tt; at 250 MHz: pulses 313 / 200 ps for dt = 100 ps, gain
+*     2.6 nA/ps against 2.5 nominal), and detects frequency: ref 100 MHz against fb 80 MHz gives
+*     a mean pump current of -4.8 uA (up), 80 against 100 MHz +4.7 uA (pfdcp/freqtb.py).
+*   Supply current at 100 MHz, in phase, driving the pump (pfdcp/power.py): 49.7 uA at tt
+*     (89 uW), 48.5 uA at ss, 51.7 uA at ff.
+*   Bench sources: PULSE with 50 ps edges behind 200 ohm on ref and fb; pump output held at 0.9 V.
+*
+* Junction areas: every MOS finger has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (contacted
+* diffusion 0.29 um long). Wire loads are estimates (0.1 fF per um of first metal), named Cw*.
 
 .subckt qclk_pfd ref fb up upb dn dnb vdd vss
 * input buffers
@@ -49,10 +108,16 @@ XMS4Pd qbd qd s3d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMQdN qd qbd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMQdP qd qbd vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * reset: NAND(qu, qd), delay chain, rstb/rst
-XMR1N rstb qu r1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMR2N r1 qd vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMR1P rstb qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMR2P rstb qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMR1N n0 qu r1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR2N r1 qd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR3N n0 qd r2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR4N r2 qu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMR1P n0 qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMR2P n0 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMDL0N dl0 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMDL0P dl0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMDL1N rstb dl0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMDL1P rstb dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMRIN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMRIP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * outputs
