@@ -2,43 +2,41 @@
 *
 * Ports: clk  comparator clock from the logic (up to 100 MHz); low: precharge, rising: decide
 *        inp inn  inputs (a detector's outp/outn, common mode about vdd/2)
-*        out  1 when inp > inn, held from a clk rising edge to the next one
+*        out  1 when inp > inn, held from one clk rising edge to the next
 *        vdd vss
 *
 * Topology: StrongARM latch: NMOS input pair M1/M2 on the clocked tail Mt, cross-coupled NMOS
-* M3/M4 and PMOS M5/M6, precharge PMOS M7..M10 on xa, xb, da, db while clk is low.  xa falls
+* M3/M4 and PMOS M5/M6, precharge PMOS M7..M10 on xa, xb, da, db while clk is low; xa falls
 * first when inp > inn.  Inverters sa = not xa, sb = not xb (Mia*, Mib*) feed a NOR SR latch
-* (q = nor(sb, qb), qb = nor(sa, q)); out = not qb through Mo*, with an equal dummy inverter Md*
-* on q.
+* (q = nor(sb, qb), qb = nor(sa, q)); out = not qb through Mo*, with an equal dummy Md* on q.
 *
 * Sizes and reasons (scratch runs of this design, bench cmp: clk 100 MHz with 100 ps edges behind
-* 500 ohm; inputs alternating +v/-v each cycle behind 500 ohm; or static behind 60 kohm into
-* 500 fF, as the detectors present them):
-*   M1/M2 2 x 2/0.5 (4/0.5, 2 um^2 each): sized for offset.  From the kit's mismatch figure
-*       (nfet_01v8 Vth: 3.356 mV*um over sqrt(W*L*mult), with the kit's small-size factors,
-*       1.28 at 2/0.5): sigma Vth about 3.0 mV per device, 4.3 mV for the pair.
-*   M3/M4 1/0.15, M5/M6 1/0.15: fast regeneration; their mismatch is divided by the input pair's
-*       gain.
-*   Mt 2/0.15, precharge 0.5/0.15.
-*   The first version fed xa/xb straight into a NAND SR latch: a NAND input's capacitance depends
-*       on the other input's state, so the latch's last state loaded xa and xb unequally and gave
-*       a 5-10 mV hysteresis (every decision at +/-5 mV repeated the previous one).  The
-*       inverters sa/sb isolate xa/xb: decisions right at +/-0.1 mV (tt, ss, ff).
-*   Delay clk (50 %) to out (50 %): 0.61 ns at 1 mV, 0.49 ns at 50 mV (tt); 0.76 ns at 1 mV
-*       (ss), 0.48 ns (ff).
-*   Kickback into the 60 kohm / 500 fF detector outputs: +/-2 mV transient, 20 uV left at the
-*       next sampling instant (tt).
-*   Supply: about 18 uW at 100 MHz (tt).
+* 500 ohm; inputs alternating +v/-v every cycle behind 500 ohm, or static behind 60 kohm into
+* 500 fF as the detectors present them; offset from a slow input ramp under the kit's mismatch
+* models with fixed seeds):
+*   M1/M2 4 x 2/0.5 (4 um^2 each): for offset.  From the kit's figure (nfet_01v8 Vth
+*       3.356 mV*um / sqrt(W*L*mult), with its small-size factors, 1.28 at 2/0.5): sigma Vth
+*       about 2.2 mV per device, 3.0 mV for the pair.
+*   M3/M4 2/0.3, M5/M6 2/0.3: with 1/0.15 latch devices (their sigma Vth 20 and 36 mV) the
+*       offset was 5.3 mV sigma (24 seeds); with 2/0.3 it is 3.3 mV sigma (16 seeds, mean 0.0 mV),
+*       i.e. 0.09 % of duty on a duty detector and 0.16 deg on the quadrature detector.
+*   Mt 2/0.15, precharge 0.5/0.15, latch and output inverters near minimum.
+*   A NAND SR latch straight on xa/xb gave 5-10 mV of hysteresis (a NAND input's capacitance
+*       depends on its other input); the inverters sa/sb isolate xa/xb.
+*   Resolution: every decision right at +/-0.2 mV (tt, ss, ff) and at +/-0.1 mV (tt).
+*   Delay clk (50 %) to out (50 %): 0.73 ns at 1 mV, 0.55 ns at 50 mV (tt); 0.92/0.70 ns (ss);
+*       0.58/0.44 ns (ff).
+*   Supply: about 26 uW at 100 MHz (tt).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal; out 20 um).
 .subckt qclk_cmp clk inp inn out vdd vss
 XMt tl clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM1 da inp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XM2 db inn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2
-XM3 xa xb da vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 xb xa db vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM5 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM6 xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1 da inp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XM2 db inn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XM3 xa xb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4 xb xa db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM5 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 xb xa vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM7 xa clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM8 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM9 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

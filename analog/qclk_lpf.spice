@@ -10,21 +10,26 @@
 *          disconnected and the filter is left alone.
 *
 * Topology:
-*   XR1  vctrl - nc1   res_high_po_1p41, l = 24.85 um: R1 = 6.0 kohm at tt (kit: 230.3 ohm per um
+*   XR1  vctrl - nc1   res_high_po_1p41, l = 32.2 um: R1 = 7.69 kohm at tt (kit: 230.3 ohm per um
 *        of length plus 278 ohm of heads for the 1.41 um variant, scratch run pfdcp/t3, tt).
 *        To change R1: l = (R1 - 278) / 230.3 um. res corners: about +14 % (high), -15 % (low).
-*   XC1  nc1 - vdd     cap_mim_m3_1, unit 20 x 20 um, m = 49 units: C1 = 39.8 pF (one unit is
+*   XC1  nc1 - vdd     cap_mim_m3_1, unit 20 x 20 um, m = 64 units: C1 = 52.0 pF (one unit is
 *        (20 + 0.15)^2 um^2 x 2 fF/um^2 = 0.812 pF in the kit model at cap nominal, +/- 11 % at
 *        cap high/low). To change C1: m = C1 / 0.812 pF.
-*   XC2  vctrl - vdd   cap_mim_m3_1, unit 10 x 10 um, m = 15 units: C2 = 3.09 pF (0.206 pF a unit).
+*   XC2  vctrl - vdd   cap_mim_m3_1, unit 10 x 10 um, m = 16 units: C2 = 3.30 pF (0.206 pF a unit).
 *        To change C2: m = C2 / 0.206 pF.
 *   MIM terminals: c0 is the top plate (capm, contacted from met4 through via3), c1 the bottom
 *   plate (met3), as in the Magic extraction rule of the kit's tech file (device
 *   sky130_fd_pr__cap_mim_m3_1 *mimcap *m3). The bottom plates, which carry the larger parasitic
 *   to substrate, are on vdd; the top plates are on vctrl and nc1.
 *   The kit's `mult` parameter does not make parallel copies (it only scales the mismatch
-*   term); parallel units are ngspice `m`.
-*   Zero at 1/(2 pi R1 C1) = 0.67 MHz; pole at (C1 + C2)/(2 pi R1 C1 C2) = 9.3 MHz.
+*   term); parallel units are ngspice `m`, and `mult` is given the same value so that a
+*   mismatch run sees the area of all the units.
+*   Values: the loop design note (docs/loop-design.md) asks R1 = 7.7 kohm, C1 = 51.6 pF,
+*   C2 = 3.4 pF for the ring's measured gain (0.9-1.0 GHz/V at 700 MHz, 0.6 GHz/V at 400 MHz, tt)
+*   with the pump at 10 uA: about 2.4-2.6 MHz of bandwidth and 62 deg of phase margin; C2 is
+*   0.1 pF short of it for the wire, pump and bias input on vctrl.
+*   Zero at 1/(2 pi R1 C1) = 0.40 MHz; pole at (C1 + C2)/(2 pi R1 C1 C2) = 6.7 MHz.
 *
 * Hold preset (mid-rail; no static current while hold is low):
 *   vdd - XRT (res_high_po_1p41, l = 16 um, 3.96 kohm) - tap - XRB (same) - foot - MNF - vss.
@@ -54,9 +59,9 @@
 
 .subckt qclk_lpf vctrl hold vdd vss
 * loop filter: R1 in series with C1, and C2, from vctrl to vdd (c0 = top plate, c1 = bottom plate on vdd)
-XR1 vctrl nc1 vss sky130_fd_pr__res_high_po_1p41 l=24.85
-XC1 nc1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=49
-XC2 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=15
+XR1 vctrl nc1 vss sky130_fd_pr__res_high_po_1p41 l=32.2
+XC1 nc1 vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=64 m=64
+XC2 vctrl vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=16 m=16
 * preset divider for hold: vdd - Rtop - tap - Rbot - foot - NMOS footer (hold) - vss
 XRT vdd tap vss sky130_fd_pr__res_high_po_1p41 l=16
 XRB tap foot vss sky130_fd_pr__res_high_po_1p41 l=16

@@ -18,6 +18,9 @@
 *     slave   qb  = NOT((clk . ma + q) . rstb),  q = NOT(qb): q rises at the clock edge once ma
 *             is set, holds, and is cleared by rstb.
 *     After a reset with clk still high, ma stays cleared, so the flop waits for the next edge.
+*     The state is held in qu/qbu (ref side) and qd/qbd (fb side); the DC solution may leave
+*     either flop set (there is no reset pin), so a bench that wants the PFD reset at t = 0 sets
+*     qu = qd = 0 and qbu = qbd = vdd by .ic (up/dn alone are two inverters downstream).
 *   reset: rstb = two inverters after NAND(qu, qd) (two series stacks in parallel with the inputs
 *     in swapped order, so that neither input is faster); rst = NOT(rstb). The NAND, the two
 *     inverters (1.26/2.52) and the flop's reset path make the reset delay.
@@ -28,10 +31,12 @@
 * Sizes and reasons:
 *   Reset delay: the minimum pulse (both outputs, in phase) was set from the PFD + pump bench
 *     (pfdcp/quick.py). With the reset taken straight from the NAND the minimum pulse was 165 ps
-*     at tt, and the detector's gain within +/- 20 ps of zero was 1.56 times its large-signal
-*     gain (the later pulse is cut while its buffers are still switching, and the pump's nodes
-*     have not settled); two inverters more (about 210 ps at tt) bring it to 1.13 times, and
-*     270 ps to 1.03 times. 210 ps is kept as the compromise with the ripple of the overlap.
+*     at tt, and the detector's gain within +/- 20 ps of zero was 1.56 nA/ps against the nominal
+*     0.98 nA/ps of the 9.8 uA pump used there (the later pulse is cut while its buffers are
+*     still switching, and the pump's nodes have not settled); two inverters more (about 210 ps
+*     at tt) bring it to 1.13 nA/ps, and 270 ps to 1.03 nA/ps. 210 ps is kept as the compromise
+*     with the ripple and noise of the overlap; it is a little above the 100-200 ps first aimed
+*     at, for the linearity of the gain.
 *   Slave reset pull-up 2.52 um, q inverter 1.26/2.52, NAND 1.68: fast reset path, so that the
 *     pulse width is set by the inserted delay rather than by slow edges.
 *   Other gates near minimum (0.42-0.84 NMOS, 0.84-1.68 PMOS): the PMOS of the kit is about

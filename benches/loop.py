@@ -144,7 +144,8 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes):
     ics = [f"v(xcore.{n})={vpre:.5f}" for n in lpf_nodes]
     ics += [f"v(xcore.s1p)={vdd:.4f}", f"v(xcore.s1n)={vdd - 0.6:.4f}"]
     # the PFD starts reset (neither up nor dn), so the first edges see the preset phase error
-    ics += ["v(xcore.up)=0", "v(xcore.dn)=0", f"v(xcore.upb)={vdd:.4f}", f"v(xcore.dnb)={vdd:.4f}"]
+    ics += ["v(xcore.xpfd.qu)=0", "v(xcore.xpfd.qd)=0",
+            f"v(xcore.xpfd.qbu)={vdd:.4f}", f"v(xcore.xpfd.qbd)={vdd:.4f}"]
     text += ".ic " + " ".join(ics) + "\n"
     step = 1.0 / (STEPS_PER_CYCLE * f_out)
     text += ".options method=trap\n.control\n" + spice.control_header()

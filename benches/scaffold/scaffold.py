@@ -67,19 +67,21 @@ C_TOTAL = 55e-12              # F, C1 + C2: 5 pF under the budget for the wiring
                               # the bias input's capacitance on vctrl, which adds to C2
 
 # Kvco (Hz/V) per output frequency: (band, vctrl at that frequency, local slope), from the ring's
-# first tuning curve (quadratic fit through the three nearest points of each band).
+# tuning curve at tt (quadratic fit through the three nearest points of each band): the ring and
+# bias whose feedback replica carries a resistor beside its load (analog/qclk_bias.spice), each
+# ring output loaded by the real qclk_d2s, 0.1 V steps of vctrl.
 KVCO_BANDS = {
-    400e6: [(0, 0.720, 0.930e9), (1, 0.757, 0.956e9), (2, 0.795, 0.982e9), (3, 0.841, 1.001e9),
-            (4, 0.891, 1.007e9), (5, 0.958, 0.966e9), (6, 1.047, 0.819e9), (7, 1.189, 0.665e9)],
-    500e6: [(0, 0.620, 1.076e9), (1, 0.660, 1.103e9), (2, 0.701, 1.142e9), (3, 0.750, 1.186e9),
-            (4, 0.802, 1.226e9), (5, 0.867, 1.254e9), (6, 0.949, 1.218e9), (7, 1.072, 1.010e9)],
-    600e6: [(0, 0.533, 1.211e9), (1, 0.574, 1.239e9), (2, 0.619, 1.272e9), (3, 0.670, 1.313e9),
-            (4, 0.727, 1.374e9), (5, 0.792, 1.437e9), (6, 0.874, 1.481e9), (7, 0.985, 1.388e9)],
-    700e6: [(2, 0.544, 1.393e9), (3, 0.596, 1.434e9), (4, 0.657, 1.483e9), (5, 0.727, 1.563e9),
-            (6, 0.810, 1.649e9), (7, 0.921, 1.663e9)],
+    400e6: [(0, 0.860, 0.611e9), (1, 0.915, 0.608e9), (2, 0.979, 0.598e9), (3, 1.056, 0.574e9),
+            (4, 1.147, 0.568e9)],
+    500e6: [(0, 0.707, 0.708e9), (1, 0.766, 0.722e9), (2, 0.830, 0.732e9), (3, 0.901, 0.734e9),
+            (4, 0.988, 0.717e9), (5, 1.097, 0.693e9)],
+    600e6: [(0, 0.574, 0.789e9), (1, 0.635, 0.810e9), (2, 0.701, 0.833e9), (3, 0.776, 0.853e9),
+            (4, 0.863, 0.865e9), (5, 0.967, 0.851e9), (6, 1.103, 0.822e9)],
+    700e6: [(1, 0.517, 0.888e9), (2, 0.587, 0.916e9), (3, 0.666, 0.948e9), (4, 0.754, 0.979e9),
+            (5, 0.859, 0.999e9), (6, 0.991, 0.975e9), (7, 1.178, 0.967e9)],
 }
-KVCO_SOURCE = ("the ring's first tuning curve (qclk_ring + qclk_bias first version, tt 1.8 V 25 C, "
-               "schematic with estimated wire loads)")
+KVCO_SOURCE = ("the ring's tuning curve (qclk_ring + qclk_bias with the replica resistor, tt 1.8 V "
+               "25 C, schematic with estimated wire loads, real converters as loads)")
 ASSUMED_KVCO = {700e6: 1.0e9, 400e6: 0.8e9}
 
 

@@ -42,22 +42,26 @@ N times this, with the same shape).
 
 ## Oscillator gain used
 
-The gain comes from the ring's first tuning curve: the first version of qclk_ring with qclk_bias,
-at tt, 1.8 V, 25 C, as a schematic with estimated wire loads. That curve comes from a scratch band
-sweep that is not yet a project bench. The value used is the local slope at each output frequency,
-for every band that reaches that frequency (a quadratic through the three nearest points). The
-design value is the geometric middle of the spread across bands:
+The gain comes from the ring's tuning curve at tt, 1.8 V, 25 C (schematic with estimated wire
+loads, each ring output loaded by the real converter): the ring and bias as they now stand, whose
+feedback replica carries a resistor beside its load, which lowered the gain from the first
+version's 1.4-1.7 GHz/V at 700 MHz to under 1 GHz/V. The curve came from the ring designer's
+scratch band sweep in 0.1 V steps (the same circuit as bench `ring`, which takes four points a
+band). The value used is the local slope at each output frequency, for every band that reaches
+that frequency (a quadratic through the three nearest points). The design value is the geometric
+middle of the spread across bands:
 
 | fout (MHz) | bands reaching it | Kvco across bands (GHz/V) | design value (GHz/V) |
 |---:|---|---:|---:|
-| 400 | 0..7 | 0.67 .. 1.01 | 0.82 |
-| 500 | 0..7 | 1.01 .. 1.25 | 1.13 |
-| 600 | 0..7 | 1.21 .. 1.48 | 1.34 |
-| 700 | 2..7 | 1.39 .. 1.66 | 1.52 |
+| 400 | 0..4 | 0.57 .. 0.61 | 0.59 |
+| 500 | 0..5 | 0.69 .. 0.73 | 0.71 |
+| 600 | 0..6 | 0.79 .. 0.86 | 0.83 |
+| 700 | 1..7 | 0.89 .. 1.00 | 0.94 |
 
-Before that curve existed, the design assumed 1.0 GHz/V at 700 MHz and 0.8 GHz/V at 400 MHz. The
-figures are typed into `scaffold.py`. `--curve FILE` recomputes them from a newer curve in the same
-format (band, vctrl in V, f in MHz).
+The first version of the ring (1.52 GHz/V at 700 MHz, 0.82 GHz/V at 400 MHz) gave R = 7.15 kOhm
+and code 2; before any curve existed the design assumed 1.0 GHz/V at 700 MHz and 0.8 GHz/V at
+400 MHz. The figures are typed into `scaffold.py`. `--curve FILE` recomputes them from a newer
+curve in the same format (band, vctrl in V, f in MHz).
 
 ## Chosen values
 
@@ -65,38 +69,37 @@ format (band, vctrl in V, f in MHz).
 |---|---|---|
 | C1 | 51.6 pF | C1 + C2 = 55 pF: under the 60 pF MIM budget, with 5 pF left for the wiring and for the pump's and the bias input's capacitance on vctrl, which add to C2 |
 | C2 | 3.4 pF | C1/C2 = 15.2 puts the phase peak at 62.1 deg. That is about 60 deg with 2 deg kept for poles the scaffold leaves out (the bias's response to vctrl, the divider's delay); sampling costs only 0.2 deg here |
-| R | 7.15 kOhm | places the phase peak (fz = 0.431 MHz, fp = 6.98 MHz) at the geometric mean of the crossovers that the chosen codes give (1.74 MHz) |
-| pump code, N = 4, 5, 6, 7 | 2, 2, 2, 2 (Icp = 7.5 uA) | the code nearest the current that puts the bandwidth at 2.5 MHz with the design Kvco. Icp/(N Kvco) hardly changes across the ratios, because Kvco grows with frequency about as fast as N, so every ratio gets the same code |
+| R | 7.7 kOhm | places the phase peak (fz = 0.401 MHz, fp = 6.48 MHz) at the geometric mean of the crossovers that the chosen codes give (1.61 MHz) |
+| pump code, N = 4, 5, 6, 7 | 3, 3, 3, 3 (Icp = 10 uA) | the code nearest the current that puts the bandwidth at 2.5 MHz with the design Kvco. Icp/(N Kvco) hardly changes across the ratios, because Kvco grows with frequency about as fast as N, so every ratio gets the same code |
 
-For a fixed filter capacitance, Icp scales with wc^2 (C1 + C2). Code 3 (10 uA, equal to iref) would
-need about 73 pF for the same bandwidth, which is over the budget. Code 1 (5 uA) gives
-about 2.2 MHz.
+The filter as built (analog/qclk_lpf.spice): R1 = 7.69 kOhm, C1 = 52.0 pF (64 MIM units),
+C2 = 3.30 pF (16 units) at tt.
 
 ## Bandwidth and phase margin per ratio
 
-The table gives the sampled model (`_z`) and the continuous loop (`_s`), at tt, with the first
-curve's Kvco. Min and max are the extremes across the bands that reach each frequency.
+The table gives the sampled model (`_z`) and the continuous loop (`_s`), at tt, with this curve's
+Kvco. Min and max are the extremes across the bands that reach each frequency.
 
 | N | fout (MHz) | code | Kvco case | Kvco (GHz/V) | BW_z (MHz) | PM_z (deg) | BW_s (MHz) | PM_s (deg) |
 |---:|---:|---:|---|---:|---:|---:|---:|---:|
-| 4 | 400 | 2 | min | 0.67 | 2.07 | 61.3 | 2.06 | 61.4 |
-| 4 | 400 | 2 | design | 0.82 | 2.53 | 61.9 | 2.52 | 62.0 |
-| 4 | 400 | 2 | max | 1.01 | 3.11 | 61.6 | 3.09 | 61.9 |
-| 5 | 500 | 2 | min | 1.01 | 2.50 | 61.8 | 2.48 | 62.0 |
-| 5 | 500 | 2 | design | 1.13 | 2.78 | 61.9 | 2.76 | 62.1 |
-| 5 | 500 | 2 | max | 1.25 | 3.10 | 61.6 | 3.07 | 61.9 |
-| 6 | 600 | 2 | min | 1.21 | 2.50 | 61.8 | 2.48 | 62.0 |
-| 6 | 600 | 2 | design | 1.34 | 2.76 | 61.9 | 2.74 | 62.1 |
-| 6 | 600 | 2 | max | 1.48 | 3.05 | 61.7 | 3.03 | 61.9 |
-| 7 | 700 | 2 | min | 1.39 | 2.46 | 61.8 | 2.45 | 62.0 |
-| 7 | 700 | 2 | design | 1.52 | 2.69 | 61.9 | 2.67 | 62.1 |
-| 7 | 700 | 2 | max | 1.66 | 2.94 | 61.8 | 2.91 | 62.0 |
+| 4 | 400 | 3 | min | 0.57 | 2.52 | 61.9 | 2.50 | 62.1 |
+| 4 | 400 | 3 | design | 0.59 | 2.61 | 61.9 | 2.59 | 62.1 |
+| 4 | 400 | 3 | max | 0.61 | 2.71 | 61.8 | 2.69 | 62.0 |
+| 5 | 500 | 3 | min | 0.69 | 2.46 | 61.9 | 2.44 | 62.1 |
+| 5 | 500 | 3 | design | 0.71 | 2.53 | 61.9 | 2.51 | 62.1 |
+| 5 | 500 | 3 | max | 0.73 | 2.60 | 61.9 | 2.59 | 62.1 |
+| 6 | 600 | 3 | min | 0.79 | 2.34 | 61.9 | 2.32 | 62.0 |
+| 6 | 600 | 3 | design | 0.83 | 2.44 | 61.9 | 2.43 | 62.1 |
+| 6 | 600 | 3 | max | 0.86 | 2.56 | 61.9 | 2.54 | 62.1 |
+| 7 | 700 | 3 | min | 0.89 | 2.25 | 61.8 | 2.24 | 62.0 |
+| 7 | 700 | 3 | design | 0.94 | 2.39 | 61.9 | 2.37 | 62.1 |
+| 7 | 700 | 3 | max | 1.00 | 2.53 | 61.9 | 2.52 | 62.1 |
 
-Crossover is 1.37 to 1.99 MHz, so fc/fref is at most 0.02. Every sampled loop is stable: the largest
-closed-loop eigenvalue magnitude is at most 0.964. wn^2 is at most 0.07 of Gardner's second-order
-limit. At tt and with this curve, every row lies within the specification's 1 to 5 MHz and 50 deg
-in every band and ratio. The specification's rows are judged by the project's model at every corner
-(bench `model`). This note does not judge them.
+Every sampled loop is stable: the largest closed-loop eigenvalue magnitude is at most 0.965.
+wn^2 is at most 0.06 of Gardner's second-order limit. At tt and with this curve, every row lies
+within the specification's 1 to 5 MHz and 50 deg in every band and ratio. The specification's rows
+are judged by the project's model at every corner (bench `model`, not built yet). This note does
+not judge them.
 
 ### If the oscillator gain moves
 
@@ -105,11 +108,11 @@ These are the codes that bring the sampled bandwidth back near 2.5 MHz, with the
 
 | Kvco / design value | N = 7: code, BW_z, PM_z | N = 4: code, BW_z, PM_z |
 |---:|---|---|
-| 0.45 | 5, 2.42 MHz, 61.8 deg | 6, 2.66 MHz, 61.9 deg |
-| 0.6 | 4, 2.69 MHz, 61.9 deg | 4, 2.53 MHz, 61.9 deg |
-| 0.8 | 3, 2.87 MHz, 61.8 deg | 3, 2.70 MHz, 61.9 deg |
-| 1.0 | 2, 2.69 MHz, 61.9 deg | 2, 2.53 MHz, 61.9 deg |
-| 1.25 | 1, 2.25 MHz, 61.6 deg | 1, 2.12 MHz, 61.4 deg |
+| 0.45 | 8, 2.42 MHz, 61.9 deg | 8, 2.65 MHz, 61.9 deg |
+| 0.6 | 6, 2.51 MHz, 61.9 deg | 5, 2.35 MHz, 61.9 deg |
+| 0.8 | 4, 2.39 MHz, 61.9 deg | 4, 2.61 MHz, 61.9 deg |
+| 1.0 | 3, 2.39 MHz, 61.9 deg | 3, 2.61 MHz, 61.9 deg |
+| 1.25 | 2, 2.24 MHz, 61.8 deg | 2, 2.45 MHz, 61.9 deg |
 
 The pump law covers this range. The register table per ratio has to be set again from the
 extracted ring's measured gain.
@@ -131,18 +134,17 @@ Bench `benches/scaffold/loop_behav.sp` (ngspice, trap, maximum step 20 ps, 7 us)
 
 | N | fout | code | Kvco (GHz/V) | first offset | overshoot | settling to 10 ps p-p | sampled model | largest difference from the model |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 7 | 700 MHz | 2 | 1.52 | -1000 ps | +172 ps | 1.10 us | 1.11 us | 2.2 ps |
-| 4 | 400 MHz | 2 | 0.82 | -1000 ps | +176 ps | 1.12 us | 1.12 us | 2.1 ps |
+| 7 | 700 MHz | 3 | 0.94 | -1000 ps | +175 ps | 1.20 us | 1.20 us | 2.2 ps |
+| 4 | 400 MHz | 3 | 0.59 | -1000 ps | +169 ps | 1.18 us | 1.19 us | 2.2 ps |
 
-The same run with a 10 ps maximum step gives the same settling times, within 0.001 us, and the same
-overshoot.
+With the first ring's values, the same run with a 10 ps maximum step gave the same settling
+times, within 0.001 us, and the same overshoot; that check was not repeated for these values.
 
 ## Not done here
 
-- No corner other than tt. The Kvco comes from the first curve at tt only.
+- No corner other than tt. The Kvco comes from the ring's curve at tt only.
 - No pump mismatch, leakage or output resistance.
 - No noise.
 - No extracted ring.
-- No transistor loop.
 - The specification's loop rows are not judged here. The project's model and the loop bench judge
   them.
