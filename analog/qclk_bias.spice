@@ -26,8 +26,9 @@
 *     its tail gate only (transmission gate to vbn, or pulled to vss): no switch carries current
 *     and none is in the ring's bias lines. Pair and tail are split per unit, so the replica's
 *     tail sees the same drain voltage in every band.
-*   vbp buffer (Figure 3-8): a half stage at vbn (tail 4 x 2/0.3, a quarter of the ring's) with
-*     both load devices diode-connected (2 x 2/0.15, a quarter of the ring's two) gives vbp, so
+*   vbp buffer (Figure 3-8): a half stage at vbn (tail 4 x 2/0.3 = 8 um, half a ring stage's
+*     16 um) with both load devices diode-connected (2 x 2/0.15 = 4 um, half of the 8 um of a
+*     ring output's two load devices) gives vbp, so
 *     that the ring's load gates do not load the filter. Xbrx (0.42/0.15) widens that load by
 *     10 %, so that a ring load's biased device carries a little less than half the tail current:
 *     with exactly half, the short-channel PMOS is in triode at the ring's balance point, the
@@ -58,7 +59,50 @@
 * Sizes (um, W/L): enable and band inverters 1/0.15 and 0.5/0.15; band transmission gates and
 * pull-downs 0.42/0.15. Feedback replica loads 0.5/0.15 (an eighth of a ring load),
 * resistor 0.35 x 16.5 (about 16 kohm). Currents (bench ring, tt, 700 MHz in band 5 at 0.85 V):
-* ring 0.32 mA, bias 0.13 mA.
+* ring 0.32 mA, bias 0.13 mA. (With the present qclk_d2s load 700 MHz in band 5 needs vctrl =
+* 0.819 V: ring 0.343 mA running, bias 0.144 mA; below.)
+*
+* Operating point and gm/ID (tt, from the tables)
+*   Command: python3 benches/oppoint.py (from the repository root): the ring bench's circuit,
+*   band 5 (leg 1 on: 14 replica units), vctrl = 0.819 V (699.7 MHz), .op with the ring at its
+*   balance point; the bias has no DC path from the ring, so these are its values while the
+*   ring runs (apart from ripple).
+*   vbn 0.755 V, vbp 0.898 V, rep - vctrl = +2.9 mV. Tables: docs/tables/gmid_tt.md (|VDS| =
+*   0.9 V, VSB = 0).
+*   amplifier pair Xaa/Xab 1/0.15: gm/ID 6.2 /V, 14 uA/um (14 uA each): docs/tables/gmid_tt.md,
+*       pfet_01v8 L = 0.15 um, the gm/ID = 5 row (16.8 uA/um at this gm/ID there, fT 14.5 GHz):
+*       saturated (|VDS| 0.99 V, vdsat 0.28 V). Speed and headroom over gain: gm/gds 8.2, and
+*       the gain at vbn, gm(Xaa) / (gds(Xaa) + gds(Xano)), is 7.1: each 0.1 V that vbn moves
+*       over the bands and the control range takes about 14 mV between rep and vctrl, the
+*       order of the offset range quoted above.
+*   supply switch Xasw 2/0.15: triode, 43 mV at 28 uA (on resistance x W 3.2 kohm um): a switch.
+*   mirror Xand/Xano 4/0.5: gm/ID 14.1 /V, 3.5 uA/um: docs/tables/gmid_tt.md, nfet_01v8
+*       L = 0.5 um, the gm/ID = 15 row (3.7 uA/um): diode at 0.734 V against vbn 0.755 V on the
+*       output side, both saturated (vdsat 0.11 V); gm/gds 120: gain and a 1:1 mirror over speed
+*       (fT 2.7 GHz, far above the loop's dominant pole at vbn).
+*   replica pair units Xfrp (8 x 0.42/0.3, lvt; leg units the same): gate at vdd, triode by
+*       design (|VDS| 47 mV, 11.9 uA/um, on resistance x W 4.3 kohm um, below the table's
+*       rows): a switch that puts the replica tail's drain about 50 mV under rep.
+*   replica tail units Xfrt (8 x 1/0.3; leg units the same): gm/ID 13.9 /V, 5.0 uA/um
+*       (40.1 + 30.1 uA): docs/tables/gmid_tt.md, nfet_01v8 L = 0.3 um, the gm/ID = 15 row
+*       (6.7 uA/um): saturated (VDS 0.77 V, vdsat 0.10 V). The same density as the ring's tail
+*       at the same vbn (4.99 uA/um at its balance point, 5.35 uA/um averaged while running),
+*       although its drain sits at 0.77 V against the ring tail's 0.33 V there.
+*   replica loads Xfrld/Xfrlb 0.5/0.15: gm/ID 5.8 and 7.2 /V, 17.1 and 10.7 uA/um (8.6 and
+*       5.3 uA) at |VDS| = vdd - rep = 0.98 V: docs/tables/gmid_tt.md, pfet_01v8 L = 0.15 um,
+*       the gm/ID = 5 and 8 rows; saturated. The resistor Xfrr carries the other 56 uA of the
+*       replica's 70 uA (80 %).
+*   vbp buffer pair Xbrp 2/0.3 (lvt, gate enh at vdd): triode by design (|VDS| 96 mV, 22 uA/um).
+*   vbp buffer tail Xbrt 8/0.3: gm/ID 14.2 /V, 5.6 uA/um (44.7 uA): docs/tables/gmid_tt.md,
+*       nfet_01v8 L = 0.3 um, the gm/ID = 15 row (6.2 uA/um): saturated (VDS 0.80 V).
+*   vbp buffer diodes Xbrl 4/0.15 and Xbrx 0.42/0.15: gm/ID 7.4 /V, 10.2 uA/um (40.8 + 3.9 uA):
+*       docs/tables/gmid_tt.md, pfet_01v8 L = 0.15 um, the gm/ID = 8 row (11.5 uA/um): VSG
+*       0.900 V gives vbp; a ring load's biased device at that VSG and its lower |VDS| (0.72 V)
+*       carries 8.6 uA/um, 34.5 uA, 43 % of its tail's 80 uA, as the 10 % wider diode intends.
+*   start-up: Xsud 2/0.3 (lvt) at VGS = vbn, 0.20 V over its 0.556 V threshold: triode, holding
+*       sy at 4.5 mV; Xsui 1/0.15 off (VGS = -0.75 V); Xsul 0.42/8 saturated at 1.4 uA (gm/ID
+*       2.3 /V; no table at L = 8 um): the start-up's standing current while the ring runs.
+*
 * Junction areas: each finger of width W has ad = as = 0.29*W um^2 and pd = ps = 2*(W+0.29) um;
 * parallel fingers by mult = m. Wire load: Cwrep, the replica output (about 20 um), 2 fF.
 

@@ -84,6 +84,45 @@
 * ss 0.66 ns, ff 0.41 ns.
 * Transistors: 100 (four flops of 18, NOR2 x2, NAND2, NAND3, five inverters).
 *
+* Operating point and gm/ID (tt, from the tables)
+*   Command: python3 benches/oppoint.py (from the repository root): qclk_div at N = 7 with clk
+*   held at the switching point of its first clock inverter (0.810 V, from a self-biased copy
+*   of that inverter), so that both clock inverters sit at theirs; self-biased copies of the
+*   other inverter sizes; and four copies with clk and Q1 held low or high (static states set
+*   by .nodeset and checked at the rails) for the Q1 flop's clocked-on devices.
+*   Tables: docs/tables/gmid_tt.md (|VDS| = 0.9 V, VSB = 0) and docs/tables/inverter_fo4.md
+*   (nfet_01v8, not LVT, with Wp = 2 Wn).
+*   clk inverters XCK1, XCK2 0.84/1.68 at their switching point: n (lvt) gm/ID 8.8 /V,
+*     38 uA/um: docs/tables/gmid_tt.md, nfet_01v8_lvt L = 0.15 um, the gm/ID = 8 row
+*     (40.6 uA/um, fT 46 GHz); p gm/ID 5.4 /V, 19 uA/um: pfet_01v8 L = 0.15 um, the gm/ID = 5
+*     row (fT 16 GHz); both saturated (|VDS| 0.80 and 0.98 V, vdsat 0.15 and 0.30 V). The
+*     switching point is below vdd/2 because the LVT n is the stronger side.
+*     Delay: docs/tables/inverter_fo4.md, tt, the Wn = 0.65 and 1.0 um rows (0.84 lies between):
+*     FO4 delay 69.9 and 67.5 ps, edges (20-80 %) 52-55 ps falling and 68-70 ps rising. Here
+*     the fan-out is below 4: XCK1 drives XCK2 (2.52 um of gate), the ckb gates of two flops
+*     (2 x 1.84 um) and 2 fF, XCK2 the ck gates (3.68 um) and 2 fF; with this inverter's input
+*     capacitance of 1.24 fF per um of gate (3.13 fF, scratch run sizing/cg.sp: charge into a
+*     0.84/1.68 input over a full swing, tt) that is a fan-out of about 3.1 and 2.1. In place
+*     (scratch run sizing/ckd.sp: qclk_div at 700 MHz, clk from the div bench's 0.5/1.3 driver,
+*     tt) XCK1 takes 41 ps (falling output) and 55 ps (rising), XCK2 32 and 37 ps; ck1 edges
+*     (20-80 %) are 25-32 ps, ckb1 35-53 ps: faster and sharper than the table's FO4 figures,
+*     for a load on clk of 3.13 fF (the "about 3 fF" above).
+*   flop and gate inverters at their switching points (self-biased copies): lvt 0.5/1.0,
+*     0.6/1.2, 0.42/0.84: n gm/ID 8.8-8.9 /V, 38-39 uA/um (nfet_01v8_lvt L = 0.15 um, the
+*     gm/ID = 8 row), p gm/ID 5.3 /V, 19 uA/um (pfet_01v8 L = 0.15 um, the gm/ID = 5 row),
+*     switching points 0.814-0.821 V; standard-NMOS XCK4 0.5/1.0 and XO 0.84/1.68: n gm/ID
+*     9.1-9.4 /V, 26 uA/um (nfet_01v8 L = 0.15 um, the gm/ID = 10 row), p gm/ID 6.4-6.6 /V,
+*     13 uA/um, switching points 0.872-0.881 V. All saturated at the switching point.
+*   flop TGs 0.5 n (lvt) / 0.5 p, clocked on: switches in triode, as they should be. Passing a 0
+*     the n conducts alone (on resistance x W 0.66 kohm um: 1.3 kohm), passing a 1 the p alone
+*     (3.19 kohm um: 6.4 kohm): with equal widths the p side has 4.8 times the n side's
+*     resistance, so a rising D ends on the p alone. Into the next inverter's gate (0.5/1.0,
+*     about 1.9 fF at 1.24 fF/um, with diffusion about 2.5 fF) that is an RC of about 16 ps
+*     (an estimate from these figures, not a simulation), small beside the flop's clk-to-Q
+*     above (95 ps at tt).
+*   keepers 0.42/0.42, clocked on: triode; n stack 0.69 kohm um (1.6 kohm), p 3.16 kohm um
+*     (7.5 kohm): minimum size, they only hold a node that no TG drives.
+*
 * Wire loads (estimates, not drawn; about 0.1 fF per um of first metal): clock nets 2 fF
 * (about 20 um across two flops), flop outputs 1 fF (about 10 um), L 2 fF (about 20 um from
 * cell 2 back to cell 1), out 1 fF inside the block.

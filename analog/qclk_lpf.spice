@@ -54,6 +54,28 @@
 *   hold low: leakage into vctrl 1.0 pA (vctrl 0.5 V) and 2.4 pA (1.2 V) at tt, 39-40 pA at ss
 *   105 C; with 43 pF that is a drift under 1e-3 mV/us (0.9 mV/ms) at ss.
 *
+* Operating point and gm/ID (tt, from the tables)
+*   Command: python3 benches/oppoint.py (from the repository root): qclk_lpf with hold high,
+*   .op (nothing loads vctrl at DC, so the preset has settled: vctrl = nc1 = tap = 0.922 V), and
+*   the first point of the preset from vctrl = nc1 held at either end of the control range
+*   (0.5 V and vdd - 0.6 V = 1.2 V, by .ic). Table: docs/tables/gmid_tt.md (|VDS| = 0.9 V,
+*   VSB = 0).
+*   MNP1, MNP2 8/0.15 (lvt), settled: triode with VDS = 0 and no current, as a pass device
+*     should be; VGS 0.878 V over a threshold of 0.674 V (raised by 0.92 V of source-body bias):
+*     0.20 V of overdrive at tt; on resistance x W 3.39 kohm um, 0.42 kohm each, small beside
+*     the divider's 2 kohm.
+*   MNP1, MNP2 at the start from 0.5 V: triode, 100 uA each (12.6 uA/um, |VDS| 12 mV, on
+*     resistance x W 0.97 kohm um): the divider sets the pull.
+*   MNP1, MNP2 at the start from 1.2 V: saturated near threshold (VGS 0.74 V with the tap lifted
+*     to 1.06 V): gm/ID 19.6 /V, 4.3 uA/um (34 uA each), above the top row (gm/ID = 18,
+*     6.2 uA/um) of docs/tables/gmid_tt.md, nfet_01v8_lvt L = 0.15 um: weak inversion. From
+*     above, the pull starts on the pass devices rather than on the divider; it costs no time
+*     at tt: in a scratch run (sizing/lpfset.sp: three qclk_lpf with hold high, no pump and no
+*     bias input, tt) vctrl came within 10 mV of the preset in 0.50 us from 0.3 V, 0.45 us from
+*     0.5 V and 0.49 us from 1.2 V.
+*   MNF 4/0.15 (hold high): triode, 36 mV at 222 uA (55 uA/um, on resistance x W 0.68 kohm um):
+*     a footer switch. MPK 0.84/0.15 (gate hold, high): off (VSG 0), 23 pA.
+*
 * Junction areas: every MOS finger has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (contacted
 * diffusion 0.29 um long). Wire loads are estimates (0.1 fF per um of first metal), named Cw*.
 

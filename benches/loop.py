@@ -8,7 +8,9 @@ Run by signoff as a command bench (every block a cell) at one corner, with SIGNO
    control voltage for it. The same run gives the time of the divider's first edge.
 2. Closed loop: qclk_core from those preset codes, with vctrl (and the filter's series capacitor)
    preset to that voltage, the reference's first edge placed so that the feedback leads it by
-   1.5 ns (a phase error of at least 1 ns), run for a fixed time at a fixed maximum step.
+   1.5 ns (a phase error of at least 1 ns), run for a fixed time at a fixed maximum step. The
+   comparators' clock is idle, as it is while the logic waits for lock (the calibration, which
+   clocks them, runs after lock).
 3. Figures: locked (the criterion of the row: last 100 reference cycles, mean output frequency
    within 100 ppm of N x 100 MHz, reference-to-feedback offset moving under 10 ps peak to peak),
    power_mw (mean supply power of the IP over those cycles, I and Q driving their loads), and the
@@ -34,7 +36,7 @@ OPEN_STOP = 45e-9            # open-loop run length
 OPEN_FROM = 12e-9            # frequency measured from here on
 SECANT_STEPS = 4             # at most this many secant steps for the control voltage
 TOLERANCE = 0.002            # relative frequency error that ends the secant search
-LOOP_STOP = 3.0e-6           # closed-loop run length
+LOOP_STOP = 2.7e-6           # closed-loop run length: settling (about 1.2 us) and the 1 us window
 STEPS_PER_CYCLE = 50         # maximum time step: this many per output cycle
 
 
@@ -135,7 +137,8 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes):
     text += decks.code_sources("ixt", 16, 5, vdd)
     text += decks.code_sources("qxt", 16, 5, vdd)
     text += decks.code_sources("qdt", 16, 5, vdd)
-    text += decks.slow_clock("cmpclk", "cmpclk", vdd, decks.CMPCLK_HZ)
+    # the comparators are clocked by the calibration only, which runs after lock: idle here
+    text += "Vcmpclk cmpclk 0 0\n"
     text += ("Xcore refin iref ratio0 ratio1 band0 band1 band2 ic0 ic1 ic2 ic3 en hold "
              "ixt0 ixt1 ixt2 ixt3 ixt4 qxt0 qxt1 qxt2 qxt3 qxt4 qdt0 qdt1 qdt2 qdt3 qdt4 "
              "cmpclk i q fb cmpi cmpq cmpqd vdd 0 qclk_core\n")

@@ -77,6 +77,8 @@ RF, CF1, CF2 = 7150.0, 51.6e-12, 3.4e-12
 TSTOP = 3.0e-6
 TMAX = 1.0 / (50 * NDIV * FREF)
 PH_STEP = 1e-9                 # feedback leads the reference by this much at the start
+PRE_REF = 60e-9                # reference held back this long in the short run that finds ...
+PRE_STOP = 25e-9               # ... the feedback's first edge (run this long)
 V_MID = VDD - 0.9              # the filter's mid-range (benches/loop_codes.py HOLD_BELOW_VDD)
 OPEN_DV = 0.03                 # the three open-loop points around the estimate
 PRE = {"band": BAND}
@@ -330,8 +332,10 @@ def preset(args, folder):
     return {"band": band, "vpre": vpre, "kvco": kvco, "tfb0": float(fb[0])}
 
 
-def closed_deck(name, args, folder, pre):
-    vpre, kvco, t_fb0 = pre["vpre"], pre["kvco"], pre["tfb0"]
+def closed_deck(name, args, folder, pre, t_ref=None, tstop=TSTOP, out=None):
+    """The closed loop `name`; the reference's first edge at t_ref (default: 1 ns after the
+    feedback's first edge), run to tstop, written to `out` (default swap_<name>.txt)."""
+    vpre, kvco = pre["vpre"], pre["kvco"]
     blocks = BLOCKS[name]
     title = {
         "0": "all behavioural (the scaffold), same preset and phase step",
@@ -346,7 +350,8 @@ def closed_deck(name, args, folder, pre):
         txt += kit_header(args) + includes(blocks, folder)
     txt += f"Vdd vdd 0 {VDD}\n"
     tr_osc = "qclk_ring" in blocks
-    t_ref = (t_fb0 if tr_osc else BEH_TFB0) + PH_STEP
+    if t_ref is None:
+        t_ref = (pre["tfb0"] if tr_osc else BEH_TFB0) + PH_STEP
     refnode = "refin" if name in ("2", "3", "4") else "ref"
     txt += reference(t_ref).replace("{REFNODE}", refnode)
     ics = [f"v(vctrl)={vpre:.5f}"]
@@ -392,7 +397,7 @@ def closed_deck(name, args, folder, pre):
     saves += ["v(i)"] if tr_osc else ["v(phx)"]
     # the behavioural PFD's latches need the scaffold's tolerances; decks without it keep the
     # simulator's defaults, as the loop bench does
-    txt += control(saves, TSTOP, TMAX, f"swap_{name}.txt", tight=name in ("0", "1", "cp"))
+    txt += control(saves, tstop, TMAX, out or f"swap_{name}.txt", tight=name in ("0", "1", "cp"))
     return txt
 
 
@@ -559,10 +564,12 @@ def pulse_widths(t, up, dn, edges):
 
 
 def main(argv=None):
+    global ICP_CODE, ICP
     ap = argparse.ArgumentParser(description="qclk block swaps in the behavioural scaffold (tt)")
     ap.add_argument("--work", required=True, help="run folder (decks and outputs go here)")
     ap.add_argument("--header", help="kit model file to .include (default: .lib of the kit, tt)")
     ap.add_argument("--swap", nargs="*", default=list(SWAPS), choices=SWAPS)
+    ap.add_argument("--code", type=int, default=ICP_CODE, help="pump code (default 2)")
     ap.add_argument("--band", type=int, default=BAND)
     ap.add_argument("--vpre", type=float)
     ap.add_argument("--kvco", type=float)
@@ -572,6 +579,9 @@ def main(argv=None):
                     help="use FILE for block NAME instead of analog/NAME.spice (a trial of a fix; "
                          "the result is then not the block's)")
     args = ap.parse_args(argv)
+    ICP_CODE = args.code
+    ICP = IREF * (1 + ICP_CODE) / 4
+    print(f"pump code {ICP_CODE}: Icp = {ICP * 1e6:.2f} uA (behavioural pump and the law)", flush=True)
     folder = pathlib.Path(args.work)
     folder.mkdir(parents=True, exist_ok=True)
     # The blocks are read once, here, and copied into the run folder: every deck of this
@@ -604,7 +614,22 @@ def main(argv=None):
             if not args.write_only:
                 run_pump(args, folder)
             continue
-        txt = closed_deck(name, args, folder, pre)
+        p = dict(pre)
+        if "qclk_ring" in BLOCKS[name] and not args.write_only:
+            # The divider's state at t = 0 comes from this deck's own DC solution, so its first
+            # edge is found in a short run of the same deck (the reference held back until after
+            # it; nothing differs before that edge), and the reference placed 1 ns after it.
+            txt = closed_deck(name, args, folder, pre, t_ref=PRE_REF, tstop=PRE_STOP,
+                              out=f"swap_{name}_pre.txt")
+            (folder / f"swap_{name}_pre.sp").write_text(txt)
+            spice.run(txt, folder, f"swap_{name}_pre", expect=[f"swap_{name}_pre.txt"])
+            d = spice.read_wrdata(folder / f"swap_{name}_pre.txt")
+            fbe = wave.crossings(d["time"], d["v(fb)"], VDD / 2, "rise")
+            if fbe.size == 0:
+                raise spice.SimulationError(f"swap {name}: no feedback edge in {PRE_STOP * 1e9:.0f} ns")
+            p["tfb0"] = float(fbe[0])
+            print(f"  first feedback edge of this deck: {p['tfb0'] * 1e9:.3f} ns", flush=True)
+        txt = closed_deck(name, args, folder, p)
         (folder / f"swap_{name}.sp").write_text(txt)
         if args.write_only:
             continue
