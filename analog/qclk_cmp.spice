@@ -26,6 +26,8 @@
 *   Resolution: every decision right at +/-0.2 mV (tt, ss, ff) and at +/-0.1 mV (tt).
 *   Delay clk (50 %) to out (50 %): 0.73 ns at 1 mV, 0.55 ns at 50 mV (tt); 0.92/0.70 ns (ss);
 *       0.58/0.44 ns (ff).
+*   Kickback into the 60 kohm / 500 fF detector outputs: +/-2.6 mV transient, under 0.04 mV
+*       left at the next sampling instant (tt).
 *   Supply: about 26 uW at 100 MHz (tt).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal; out 20 um).

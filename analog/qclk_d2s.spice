@@ -51,6 +51,26 @@
 *         -10/+6 %, 24 gave -4/+4.5 % with 0.27 % steps only near mid; 18 balances range and step.
 *   Mi3 2.5/6.5, Mi4 2 x 3/8: out edges 115 ps rise / 89 ps fall (10-90 %) at tt.
 *   dt unit 0.42/0.15: 0.72 ps per step at tt (0.57 ff, 0.90 ss).
+*
+* Figures (scratch runs above; swing 1.0 V unless named; delay from the input crossing to out at
+* vdd/2, mean of both edges; code ranges are xt 0 and 31, dt 0 and 31, against mid-code 16):
+*   corner/f    delay   duty@16  xt range      xt step (min..max)  dt range      dt step   P
+*   tt 700 MHz  485 ps  50.44 %  44.28..54.99  0.26..0.64 %        -11.9/+10.5   0.72 ps   0.76 mW
+*   tt 400 MHz  506 ps  50.39 %  47.52..52.68  0.13..0.27 %        -11.9/+10.5   0.72 ps   0.50 mW
+*   ss 700 MHz  623 ps  50.14 %  39.74..58.21  0.44..1.09 %        -14.9/+13.0   0.90 ps   0.66 mW
+*   ss 400 MHz  645 ps  50.28 %  45.90..53.74  0.20..0.43 %        -14.9/+13.0   0.90 ps   0.43 mW
+*   ff 700 MHz  377 ps  50.63 %  46.69..53.59  0.17..0.39 %        -9.3/+8.3     0.57 ps   0.87 mW
+*   ff 400 MHz  394 ps  50.49 %  48.52..52.06  0.09..0.18 %        -9.3/+8.3     0.57 ps   0.58 mW
+*   (P: this converter with the I/Q load; with a 10 fF load, as the feedback and dummy
+*   converters, 0.51 mW at tt 700 MHz: the four together about 2.5 mW.)
+*   Swing 0.6 / 1.3 V at 700 MHz: duty@16 51.26 / 50.10 % (tt), 51.11 / 49.73 (ss), 51.32 / 50.38 (ff).
+*   The dt trim moves the duty by -0.18/+0.19 % over its range (tt 700 MHz).
+*   Under mismatch (seeds 1-12, tt, mid-code): 700 MHz duty 49.0..51.0 %, sigma 0.65 %, delay
+*   sigma 5.1 ps; 400 MHz duty 49.3..50.8 %, delay sigma 4.6 ps.  Every seed's xt range held
+*   50 %.  Two converters' delay difference then has a sigma of about 7 ps, against the +/-11 ps
+*   of dt at tt.
+*   Out edges (10-90 %): 115/89 ps (tt), 145/121 (ss), 95/71 (ff).
+*   Input capacitance: 3.9 fF on each input, equal within 0.1 % (tt 700 MHz).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um
 * (contacted diffusion 0.29 um long); parallel fingers by mult (mismatch area) and m (current).
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal; 10 um nets, o3 15, out 20 um).

@@ -18,15 +18,18 @@
 * 200 ohm, duty 48/50/52 %, 700 and 400 MHz, tt/ss/ff):
 *   Mg* nand: PMOS 2/0.15, NMOS 1.15/0.15 (stack of two): its switching threshold sets where the
 *       duty is read.  With NMOS 0.84 the reading was 1.1 % high at tt 700 MHz; a sweep of the
-*       NMOS width (0.42 to 1.6) at PMOS 2.0 put the zero at 1.15.  Residual offset: tt +0.05 %,
-*       ss -0.26 %, ff +0.20 % at 700 MHz; tt -0.03 %, ss +0.15 %, ff -0.11 % at 400 MHz.
-*       Input capacitance on clk about 4 fF.
+*       NMOS width (0.42 to 1.6) at PMOS 2.0 put the zero at 1.15.  Reading of a true 50 %
+*       clock ((outp - outn) / gain): tt +0.05 %, ss -0.28 %, ff +0.19 % at 700 MHz; tt +0.03 %,
+*       ss -0.15 %, ff +0.11 % at 400 MHz.
+*       Under the kit's mismatch (seeds 1-8, tt 700 MHz): offset mean +0.17 %, sigma 0.31 %.
+*       Input capacitance on clk about 5 fF.
 *   Mc, Mp, Mn, Md 0.42/1.0: balanced inverters (equal rise/fall delay at fan-out 2, inverter
 *       sweep at tt); they drive only the 60 kohm resistors.
-*   RC: time constants about 12 ns and 31 ns: ripple of outp - outn 0.7 mV pp at 700 MHz and
-*       1.8 mV pp at 400 MHz (tt; 2.8 mV at ff 400 MHz); step settling to 1 mV of a 10 mV step
-*       (about one trim step) in about 170 ns, of a 70 mV step in about 300 ns.
-*   Gain: 35.9 mV/% (tt 700 MHz), 33.3 (ss), 37.9 (ff): 2*vdd per unit of duty.
+*   RC: time constants about 12 ns and 31 ns: ripple of outp - outn at 50 % duty 0.5 mV pp at
+*       700 MHz and 1.5 mV pp at 400 MHz (tt), 2.7 mV pp at ff 400 MHz; a duty step of 4 %
+*       (146 mV) settles to within 1 mV in 370 ns, a step of 1.7 % (63 mV) in 330 ns (tt).
+*   Gain: 35.9 mV/% (tt 700 MHz), 33.5 (ss), 38.0 (ff): 2*vdd per unit of duty.
+*   Supply: 36 uA at 700 MHz with en high (tt); 0.11 uA with en low.
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 5 um nets).
 .subckt qclk_ddet clk en outp outn vdd vss

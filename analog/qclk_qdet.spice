@@ -1,53 +1,60 @@
 * qclk_qdet: XOR quadrature detector of the output path
 *
 * Ports: i q   the I and Q converter outputs (full CMOS)
-*        en    enable; low: ic = qc = 1, it = qt = 0, every node static, no supply current
+*        en    enable; low: ic = qc = 1, it = qt = 0, every node static, 0.12 uA (leakage)
 *              (outp settles to vss, outn to vdd)
 *        outp  low-passed XOR(i, q), outn  low-passed XNOR(i, q):
 *              outp - outn = vdd*(2*phi/180 - 1) for a spacing phi (0..180 deg) of q after i;
 *              zero at 90 deg; outp > outn when q lags i by more than 90 degrees.
-*              About 20.5 mV per degree at tt.
+*              About 20.6 mV per degree at tt.
 *        vdd vss
 *
-* Topology: each input is gated and split into complement and true: ic = nand(i, en) (Mgi*),
-* it = not ic (Mti*), the same for q.  Static CMOS XOR (node xo) and XNOR (node yo) from the
-* four rails it, ic, qt, qc: every series pair of the pull-up and pull-down networks is split
+* Topology: each input is gated and split into complement and true rails: ic = nand(i, en)
+* (Mgi*), it = not ic (Mti*), the same for q.  Static CMOS XOR (node xo) and XNOR (node yo) from
+* the four rails it, ic, qt, qc: every series pair of the pull-up and pull-down networks is split
 * into two half branches with the order of its two gates swapped (suffix a: i-side gate next to
 * the output, b: q-side gate next to the output), so i and q sit in the same positions and both
-* edges of i and q act alike.  Each of it, ic, qt, qc drives the same gates in XOR and XNOR.
-* Output inverters dp = not yo (= XOR), dn = not xo (= XNOR) give both RC inputs sharp, equal
-* edges.  RC low-pass as in qclk_ddet: R1 = R2 = res_high_po 0.35 x 64 um (about 60 kohm),
-* C1 = cap_mim_m3_1 10 x 10 um, C2 = 16 x 16 um.  Gate asymmetries common to XOR and XNOR cancel
-* in outp - outn.
+* edges of i and q act alike; each rail drives the same gates in XOR and XNOR.  Output inverters
+* dp = not yo (= XOR), dn = not xo (= XNOR).  Two-section RC low-pass as in qclk_ddet:
+* R1 = R2 = res_high_po 0.35 x 64 um (about 60 kohm), C1 = cap_mim_m3_1 10 x 10 um (0.2 pF),
+* C2 = 16 x 16 um (0.52 pF).  Gate asymmetries common to XOR and XNOR cancel in outp - outn.
 *
 * Sizes and reasons (scratch runs of this design, bench qdet: i and q with 90 ps edges behind
-* 200 ohm, q delayed by 85/90/95 deg, 700 and 400 MHz, tt/ss/ff):
-*   Mg* nand: PMOS 2/0.15, NMOS 1.15/0.15, as in qclk_ddet.
-*   Mti*/Mtq* true-rail inverters 1.26/3.0: the skew between a signal's true and complement
-*       rails is what shifts the zero; with 0.42/1.0 the zero sat 0.51 deg off at ss 700 MHz,
-*       and larger XOR devices (more load on the rails) made it worse (1.7 deg).  With 1.26/3.0
-*       and XOR PMOS 0.6: zero within 0.15 deg at tt/ss/ff, 700 and 400 MHz, and 0.16 deg at ss
-*       with 130 ps input edges.
-*   XOR/XNOR devices: NMOS 0.42/0.15, PMOS 0.6/0.15 per half branch (minimum; light rail load).
-*   Output inverters 0.42/1.0: drive only the 60 kohm resistors.
-*   Gain: 20.5 mV/deg (tt 700 MHz), 20.5 (ss), 21.4 (ff); 20.1 at tt 400 MHz.
-*   Ripple of outp - outn: under 1 mV pp at 90 deg (the XOR runs at twice the clock), up to
-*       3-5 mV pp 5 deg away from 90 deg.
+* 200 ohm, q delayed by 85/90/95 deg, 700 and 400 MHz, tt/ss/ff; mismatch from the kit's models
+* with fixed seeds 1-8 at tt 700 MHz):
+*   Mg* nand PMOS 4/0.15, NMOS 2.3/0.15 and Mt* true-rail inverters 2.52/6: the skew between a
+*       signal's true and complement rails shifts the zero; with 0.42/1.0 rails the zero sat
+*       0.51 deg off at ss 700 MHz, and larger XOR devices (more rail load) made it worse.
+*       Systematic zero with these sizes: +0.04 (tt), +0.10 (ss), +0.01 (ff) deg at 700 MHz;
+*       +0.04, +0.10, +0.01 deg at 400 MHz.
+*   Under mismatch the zero spreads with sigma 0.87 deg (8 seeds, -1.6 .. +1.1 deg); the first
+*       version (nand 2/1.15, rails 1.26/3.0) gave 1.03 deg.  A width sweep at tt shows the
+*       input nand, the rail inverters and the output inverters as the largest terms (0.2-0.5
+*       deg per 10 % of a device's width); four times larger XOR devices made it worse (1.36 deg
+*       on 4 seeds, heavier rails), as did a second buffer stage.  This spread is not within the
+*       budget of a 2 deg quadrature error after trim, and is stated as open.
+*   XOR/XNOR devices NMOS 0.42/0.15, PMOS 0.6/0.15 per half branch (light rail load).
+*   Output inverters 0.42/1.0: larger ones (1.68/4.0) loaded xo/yo and moved both duties by
+*       about 10 % (common mode), with no clear gain in spread.
+*   Gain: 20.6 mV/deg (tt 700 MHz), 20.0 (ss), 21.5 (ff); 20.2, 18.9, 21.2 at 400 MHz.
+*   Ripple of outp - outn at 90 deg: 0.7 mV pp (tt 700 MHz), 1.0 (ss), 0.5 (ff); 3-5 mV pp at
+*       5 deg from 90 deg.
+*   Supply: 152 uA at 700 MHz with en high (tt); 0.12 uA with en low.
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 10 um nets).
 .subckt qclk_qdet i q en outp outn vdd vss
-XMgi1p ic i vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgi2p ic en vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgi1n ic i ig vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMgi2n ig en vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMtin it ic vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMtip it ic vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMgq1p qc q vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgq2p qc en vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgq1n qc q qg vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMgq2n qg en vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMtqn qt qc vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMtqp qt qc vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMgi1p ic i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgi2p ic en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgi1n ic i ig vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMgi2n ig en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMtin it ic vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMtip it ic vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMgq1p qc q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgq2p qc en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgq1n qc q qg vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMgq2n qg en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMtqn qt qc vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMtqp qt qc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMxp1a1 xo it xp1a vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMxp1a2 xp1a qc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 XMxp1b1 xo qc xp1b vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

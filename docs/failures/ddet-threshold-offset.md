@@ -10,5 +10,5 @@ in opposite directions: a duty error of about 2*(dV/vdd)*(edge time/period). The
 put the threshold well below vdd/2; halving it overshot to -1.6 %.
 
 **Fix.** The nand sized PMOS 2.0 / NMOS 1.15 (from a width sweep: zero near 1.15). Residual
-offset +0.05 % at tt, -0.26 % at ss, +0.20 % at ff (700 MHz); the corner spread is the threshold
+reading of a true 50 % clock +0.05 % at tt, -0.28 % at ss, +0.19 % at ff (700 MHz); the corner spread is the threshold
 moving with process, supply and temperature, and is stated in the block header.

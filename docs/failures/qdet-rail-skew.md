@@ -8,5 +8,8 @@ Depending on the state of the other input, an XOR transition is started by the t
 complement rail, so the skew between them, which differs for rising and falling inputs and grows
 with the rails' load and at the slow corner, does not cancel completely between XOR and XNOR.
 
-**Fix.** Stronger true-rail inverters (1.26/3.0) and minimum XOR PMOS (0.6 um), which shorten the
-skew: zero within 0.15 deg at tt, ss and ff, at 700 and 400 MHz.
+**Fix.** Stronger gating nands (4/2.3) and true-rail inverters (2.52/6) and minimum XOR PMOS
+(0.6 um), which shorten the skew: zero within 0.10 deg at tt, ss and ff, at 700 and 400 MHz.
+
+**Still open.** Under the kit's mismatch models the zero spreads with a sigma of 0.87 deg
+(8 seeds, tt, 700 MHz); the sizes tried so far moved it between 0.7 and 1.4 deg.
