@@ -4,14 +4,15 @@
 #   make test      set-up, then the tests of the project's own measurement code (pytest)
 #   make signoff   the whole sign-off: signoff run on each configuration in signoff/
 #   make tables    gm/ID and delay tables simulated on the kit, into docs/tables/
-#   make plots     tuning curves per band at each corner, and the lock transient, into docs/plots/
+#   make plots     tuning curves per band at each corner, and the lock transient at tt, 700 MHz,
+#                  from the last whole signoff run, into docs/plots/
 #   make results   the README's table of results, from the last signoff run's report
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results tuning-plots lock-plot
+.PHONY: setup loop test signoff tables plots results
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -32,17 +33,10 @@ signoff: $(STAMP)
 tables: $(STAMP)
 	$(PYTHON) benches/tables.py
 
-tuning-plots: $(STAMP)
-	for c in tt ss ff; do \
-	  signoff sim $(CONFIG) ring --corner $$c || exit 1; \
-	  rm -rf build/tuning/$$c; mkdir -p build/tuning/$$c; \
-	  cp -r build/signoff/qclk.sim.ring/spec/ring/$$c/. build/tuning/$$c/; \
-	done
-	$(PYTHON) scripts/plot_tuning.py build/tuning docs/plots/tuning.png
-
-lock-plot: loop
-
-plots: tuning-plots lock-plot
+# plots from the last whole signoff run (make signoff): its run folders hold each bench's output
+plots: $(STAMP)
+	$(PYTHON) scripts/plot_tuning.py build/signoff/qclk/spec/ring docs/plots/tuning.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/qclk/spec/loop/tt_fout_mhz_700.0 docs/plots/lock_tt_700.png
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md

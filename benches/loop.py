@@ -5,10 +5,12 @@ Run by signoff as a command bench (every block a cell) at one corner, with SIGNO
 1. Open loop, as a band search would: the bias, ring, the four converters and the divider, with
    vctrl driven from a source, give the ring frequency in each band at the filter's mid-range
    voltage; the band nearest the wanted frequency is chosen, and a few secant steps find the
-   control voltage for it. The same run gives the time of the divider's first edge.
+   control voltage for it.
 2. Closed loop: qclk_core from those preset codes, with vctrl (and the filter's series capacitor)
-   preset to that voltage, the reference's first edge placed so that the feedback leads it by
-   1.5 ns (a phase error of at least 1 ns), run for a fixed time at a fixed maximum step. The
+   preset to that voltage and the PFD reset; a short run of the same deck with the reference
+   held low gives the divider's first edge, and the reference's first edge is placed so that the
+   feedback leads it by 1.25 ns (a phase error of at least 1 ns); the loop then runs for a fixed
+   time at a fixed maximum step. The
    comparators' clock is idle, as it is while the logic waits for lock (the calibration, which
    clocks them, runs after lock).
 3. Figures: locked (the criterion of the row: last 100 reference cycles, mean output frequency
@@ -31,13 +33,14 @@ import loop_codes  # noqa: E402
 from qclk_meas import lock, spice, wave  # noqa: E402
 
 F_REF = 100e6
-PHASE_STEP = 1.5e-9          # feedback leads the reference by this much at the start
+PHASE_STEP = 1.25e-9         # feedback leads the reference by this much at the start
 OPEN_STOP = 45e-9            # open-loop run length
 OPEN_FROM = 12e-9            # frequency measured from here on
 SECANT_STEPS = 4             # at most this many secant steps for the control voltage
 TOLERANCE = 0.002            # relative frequency error that ends the secant search
-LOOP_STOP = 2.7e-6           # closed-loop run length: settling (about 1.2 us) and the 1 us window
+LOOP_STOP = 3.0e-6           # closed-loop run length: settling (1.2-1.8 us) and the 1 us window
 STEPS_PER_CYCLE = 50         # maximum time step: this many per output cycle
+PRE_RUN_CYCLES = 2.5         # reference periods of the run that finds the first feedback edge
 
 
 def open_loop_deck(env, band, vctrl, ratio, t_stop, files):
@@ -123,7 +126,8 @@ def preset(env, f_want, ratio):
     return band, v1, f1, fb_edges
 
 
-def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes):
+def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_stop=None,
+                     record=None):
     vdd = env["vdd"]
     text = "qclk closed loop: the whole core from preset codes and control voltage\n"
     text += decks.header(env, [decks.CORE, env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
@@ -152,8 +156,10 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes):
     text += ".ic " + " ".join(ics) + "\n"
     step = 1.0 / (STEPS_PER_CYCLE * f_out)
     text += ".options method=trap\n.control\n" + spice.control_header()
-    text += f"tran {step:.4e} {LOOP_STOP:.4e} 0 {step:.4e}\n"
-    text += "wrdata loop.txt v(xcore.ref) v(fb) v(i) v(q) v(xcore.vctrl) i(vdd)\n"
+    t_stop = LOOP_STOP if t_stop is None else t_stop
+    record = record or ("loop.txt", "v(xcore.ref) v(fb) v(i) v(q) v(xcore.vctrl) i(vdd)")
+    text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
+    text += f"wrdata {record[0]} {record[1]}\n"
     text += ".endc\n.end\n"
     return text
 
@@ -168,16 +174,26 @@ def main():
     icp = loop_codes.PUMP_CODE[n_div]
     vdd = env["vdd"]
 
-    band, vpre, f_pre, fb_edges = preset(env, f_out, ratio)
-    if fb_edges.size < 2:
-        raise spice.SimulationError("the divider gave fewer than two edges open-loop")
-    t_ref0 = float(fb_edges[0]) + PHASE_STEP
+    band, vpre, f_pre, _ = preset(env, f_out, ratio)
     print(f"band = {band}")
     print(f"vctrl_preset_v = {vpre:.5g}")
     print(f"f_preset_mhz = {f_pre / 1e6:.6g}")
     print(f"icp_code = {icp}")
 
     decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", env["dir"])
+    # The divider powers up in whatever state the DC solution gives, which differs from one
+    # deck to another. A short run of the same closed-loop deck with the reference held low
+    # gives the first feedback edge: until that edge the PFD sees nothing and the pump is idle,
+    # so the full run follows the same path up to it.
+    t_pre = PRE_RUN_CYCLES / F_REF
+    deck = closed_loop_deck(env, band, ratio, icp, vpre, 1.0, f_out, loop_codes.LPF_NODES,
+                            t_stop=t_pre, record=("first.txt", "v(fb)"))
+    spice.run(deck, env["dir"], "first", expect=["first.txt"])
+    d0 = spice.read_wrdata(env["dir"] / "first.txt")
+    fb0 = wave.window(wave.crossings(d0["time"], d0["v(fb)"], vdd / 2, "rise"), 0.2e-9)
+    if fb0.size < 1:
+        raise spice.SimulationError(f"no feedback edge in the first {t_pre * 1e9:.0f} ns")
+    t_ref0 = float(fb0[0]) + PHASE_STEP
     deck = closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, loop_codes.LPF_NODES)
     spice.run(deck, env["dir"], "loop", expect=["loop.txt"])
     d = spice.read_wrdata(env["dir"] / "loop.txt")
@@ -193,15 +209,16 @@ def main():
     vctrl_end = float(np.mean(d["v(xcore.vctrl)"][(t >= t0) & (t <= t1)]))
 
     spice.figure("start_error_ns", -first * 1e9)
-    if abs(first) < 1e-9:
-        raise spice.SimulationError(f"the start phase error is only {first * 1e12:.0f} ps")
+    if abs(first) < 1e-9 or abs(first + PHASE_STEP) > 0.15e-9:
+        raise spice.SimulationError(
+            f"the start phase error is {first * 1e12:.0f} ps, not -{PHASE_STEP * 1e12:.0f} ps")
     for k, v in r.figures().items():
         spice.figure(k, v)
     spice.figure("power_mw", power * 1e3)
     spice.figure("vctrl_final_v", vctrl_end)
 
     # A thinned record for the lock-transient plot.
-    offs = wave.pair_offsets(ref, fb, 0.5 / F_REF)
+    offs = wave.pair_offsets(ref, fb, np.inf)
     with open(env["dir"] / "lock_transient.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["t_ns", "vctrl_v", "offset_ps"])
