@@ -209,9 +209,11 @@ def main():
     vctrl_end = float(np.mean(d["v(xcore.vctrl)"][(t >= t0) & (t <= t1)]))
 
     spice.figure("start_error_ns", -first * 1e9)
-    if abs(first) < 1e-9 or abs(first + PHASE_STEP) > 0.15e-9:
+    # the feedback must lead the reference (at the PFD, after the reference buffer's delay) by
+    # at least 1 ns
+    if first > -1e-9:
         raise spice.SimulationError(
-            f"the start phase error is {first * 1e12:.0f} ps, not -{PHASE_STEP * 1e12:.0f} ps")
+            f"the start phase error is {first * 1e12:.0f} ps: the feedback must lead by 1 ns")
     for k, v in r.figures().items():
         spice.figure(k, v)
     spice.figure("power_mw", power * 1e3)

@@ -23,12 +23,15 @@ the block table (signals first, then `vdd vss`; bus bits LSB first). The ring fi
 
 ## Interfaces between blocks
 
-- Control voltage `vctrl` is referenced to `vdd`: the ring's symmetric loads swing from `vdd` down
-  to about `vctrl`; a lower `vctrl` gives more current and a higher frequency.
+- Control voltage `vctrl` is referenced to `vdd`: a lower `vctrl` gives more current and a higher
+  frequency. The ring's loads swing from `vdd` down to about `vctrl` in a pure replica bias; the
+  resistor beside the feedback replica's load (qclk_bias) gives the ring more current than its
+  loads carry at `vctrl`, so the swing is set by the ring current: about 0.8 V peak to peak at
+  700 MHz, tt, and as little as 0.37 V at the slow end at ff.
 - The loop filter returns to `vdd`. The pump's `up` (reference ahead of feedback) must raise the
   frequency, so `up` pulls charge out of `vctrl` (toward `vss`) and `dn` pushes charge into it.
-- Ring stage outputs swing between about `vctrl` and `vdd`; each stage output pair drives the next
-  stage and one `qclk_d2s` (I from s1, feedback from s2, Q from s3, dummy on s4).
+- Each ring stage output pair drives the next stage and one `qclk_d2s` (I from s1, feedback from
+  s2, Q from s3, dummy on s4).
 - `iref` is 10 uA sunk into the IP's `iref` pin from outside (the pin is a diode-connected NMOS
   inside the pump: current flows from the outside source into the pin).
 - Trim codes are 5-bit binary, mid-code 16 (`xt4 = 1`, the rest 0).
