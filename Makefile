@@ -36,7 +36,7 @@ tables: $(STAMP)
 # plots from the last whole signoff run (make signoff): its run folders hold each bench's output
 plots: $(STAMP)
 	$(PYTHON) scripts/plot_tuning.py build/signoff/qclk/spec/ring docs/plots/tuning.png
-	$(PYTHON) scripts/plot_lock.py build/signoff/qclk/spec/loop/tt_fout_mhz_700.0 docs/plots/lock_tt_700.png
+	$(PYTHON) scripts/plot_lock.py build/signoff/qclk/spec/loop/tt_fout_mhz_700 docs/plots/lock_tt_700.png
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md

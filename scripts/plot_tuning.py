@@ -38,9 +38,8 @@ def main(folder, out):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=7, ncol=2)
-    fig.suptitle("qclk ring and bias tuning curves per band, schematic transistors "
-                 "(bench ring, `signoff sim signoff/qclk.toml ring --corner tt|ss|ff`); "
-                 "shaded: 400-700 MHz", fontsize=8)
+    fig.suptitle("qclk ring and bias tuning curves per band, schematic transistors; shaded: "
+                 f"400-700 MHz\nrun: bench ring, {folder}/{{tt,ss,ff}}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out}")

@@ -407,9 +407,9 @@ PUMP_PERIODS = 8
 
 
 def pump_dc_deck(args, folder):
-    """qclk_cp at code 2 with its output on a source: output current against output voltage with
+    """qclk_cp at the pump code with its output on a source: output current against output voltage with
     up alone, dn alone, both and neither switched on (static levels behind DRV_R)."""
-    txt = "qclk swap: pump characterisation, DC (code 2, iref 10 uA behind 10 Mohm)\n"
+    txt = f"qclk swap: pump characterisation, DC (code {ICP_CODE}, iref 10 uA behind 10 Mohm)\n"
     txt += kit_header(args) + includes(["qclk_cp"], folder)
     txt += f"Vdd vdd 0 {VDD}\nVout out 0 {PRE['vpre']:.4f}\n" + code("ic", ICP_CODE, 4)
     for pin in ("up", "upb", "dn", "dnb"):
@@ -428,10 +428,10 @@ def pump_dc_deck(args, folder):
 
 
 def pump_pulse_deck(args, folder, w_up, w_dn):
-    """qclk_cp at code 2, output held at PUMP_VOUT; up and dn pulsed once a reference period with
+    """qclk_cp at the pump code, output held at the preset vctrl; up and dn pulsed once a period with
     widths w_up and w_dn (0: not pulsed), rising together, 50 ps edges behind DRV_R."""
     txt = (f"qclk swap: pump characterisation, pulses up {w_up * 1e12:.0f} ps, dn "
-           f"{w_dn * 1e12:.0f} ps (code 2)\n")
+           f"{w_dn * 1e12:.0f} ps (code {ICP_CODE})\n")
     txt += kit_header(args) + includes(["qclk_cp"], folder)
     txt += f"Vdd vdd 0 {VDD}\nVout out 0 {PRE['vpre']:.4f}\n" + code("ic", ICP_CODE, 4)
     e = PUMP_EDGE
@@ -468,7 +468,7 @@ def run_pump(args, folder):
         print(f"  out = {vv:.4f} V: up alone sinks {-row['up']:.3f} uA, dn alone sources "
               f"{row['dn']:.3f} uA, both {row['both']:+.3f} uA, neither {row['off']:+.4f} uA "
               "(signed: positive is current pushed into out)", flush=True)
-    print("  pulses (output held at %.4f V, charge per reference period, positive: into out):"
+    print("  pulses (output held at %.4f V, charge per reference period, positive: pushed into out):"
           % PRE["vpre"], flush=True)
     cases = [(w, 0) for w in PUMP_W] + [(0, w) for w in PUMP_W] + [(w, w) for w in PUMP_W]
     q = {}
@@ -483,8 +483,14 @@ def run_pump(args, folder):
         for k in range(PUMP_PERIODS - 4, PUMP_PERIODS):
             qs.append(wave.mean_power(t, i, 1.0, k * T, (k + 1) * T - 1e-13) * T)
         q[(wu, wd)] = float(np.mean(qs))
+        # how much of it arrives while the pulse lasts (to 50 ps after its end) and how much later
+        k = PUMP_PERIODS - 1
+        t_end = k * T + 2e-9 + max(wu, wd) + 50e-12
+        q_in = wave.mean_power(t, i, 1.0, k * T, t_end) * (t_end - k * T)
+        q_after = wave.mean_power(t, i, 1.0, t_end, (k + 1) * T - 1e-13) * ((k + 1) * T - 1e-13 - t_end)
         print(f"    up {wu * 1e12:3.0f} ps, dn {wd * 1e12:3.0f} ps: {q[(wu, wd)] * 1e15:+8.3f} fC "
-              f"(spread over 4 periods {np.ptp(qs) * 1e15:.3f} fC)", flush=True)
+              f"(spread over 4 periods {np.ptp(qs) * 1e15:.3f} fC; {q_in * 1e15:+.3f} fC up to 50 ps "
+              f"after the pulse, {q_after * 1e15:+.3f} fC later in the period)", flush=True)
     for side, sel in (("up", lambda w: (w, 0)), ("dn", lambda w: (0, w))):
         ws = np.array(PUMP_W)
         qs = np.array([q[sel(w)] for w in PUMP_W])
@@ -564,12 +570,13 @@ def pulse_widths(t, up, dn, edges):
 
 
 def main(argv=None):
-    global ICP_CODE, ICP
+    global ICP_CODE, ICP, RF
     ap = argparse.ArgumentParser(description="qclk block swaps in the behavioural scaffold (tt)")
     ap.add_argument("--work", required=True, help="run folder (decks and outputs go here)")
     ap.add_argument("--header", help="kit model file to .include (default: .lib of the kit, tt)")
     ap.add_argument("--swap", nargs="*", default=list(SWAPS), choices=SWAPS)
     ap.add_argument("--code", type=int, default=ICP_CODE, help="pump code (default 2)")
+    ap.add_argument("--rf", type=float, default=RF, help="behavioural filter's R (ohm, default 7150)")
     ap.add_argument("--band", type=int, default=BAND)
     ap.add_argument("--vpre", type=float)
     ap.add_argument("--kvco", type=float)
@@ -581,7 +588,9 @@ def main(argv=None):
     args = ap.parse_args(argv)
     ICP_CODE = args.code
     ICP = IREF * (1 + ICP_CODE) / 4
-    print(f"pump code {ICP_CODE}: Icp = {ICP * 1e6:.2f} uA (behavioural pump and the law)", flush=True)
+    RF = args.rf
+    print(f"pump code {ICP_CODE}: Icp = {ICP * 1e6:.2f} uA (behavioural pump and the law); behavioural "
+          f"filter R = {RF:.0f} ohm, C1 = {CF1 * 1e12:.1f} pF, C2 = {CF2 * 1e12:.2f} pF", flush=True)
     folder = pathlib.Path(args.work)
     folder.mkdir(parents=True, exist_ok=True)
     # The blocks are read once, here, and copied into the run folder: every deck of this
