@@ -46,19 +46,19 @@ figures below are the ones its benches had printed, copied from their run folder
 | supply_sensitivity (ring.vsup_pct_per_pct) | <= 0.2 %/% | 0.136 | 0.090 | 0.137 | schematic, bench ring |
 | bias_start (ring.start_us) | <= 1 us | 0.051 | 0.027 | 0.043 | schematic, bench ring |
 | divider_margin (div.margin_pct) | >= 10 % | 145.4 | 114.0 | 147.5 | schematic, bench div |
-| lock_tt (loop.locked, 700 MHz) | >= 1 | not finished when committed | - | - | schematic, bench loop |
-| lock_pvt (loop.locked, 700 MHz) | >= 1 | not finished when committed | 0: offset moved 11.0 ps p-p, 13 ppm | not finished when committed | schematic, bench loop |
-| lock_400 (loop.locked, 400 MHz) | >= 1 | not finished when committed | 0: offset moved 31.3 ps p-p, 13 ppm | not finished when committed | schematic, bench loop |
-| power (loop.power_mw, 700 MHz) | <= 10 mW | not finished when committed | (3.67 at ss, not judged there) | - | schematic, bench loop |
+| lock_tt (loop.locked, 700 MHz) | >= 1 | 1: 0.52 ppm, offset moved 4.6 ps p-p, static offset +17 ps, settled in 1.67 us | - | - | schematic, bench loop |
+| lock_pvt (loop.locked, 700 MHz) | >= 1 | 1 (as lock_tt) | 0: offset moved 11.0 ps p-p, 13 ppm | not finished when committed | schematic, bench loop |
+| lock_400 (loop.locked, 400 MHz) | >= 1 | 0: offset moved 41.4 ps p-p, 25 ppm | 0: offset moved 31.3 ps p-p, 13 ppm | not finished when committed | schematic, bench loop |
+| power (loop.power_mw, 700 MHz) | <= 10 mW | 4.10 | (3.67 at ss, not judged there) | - | schematic, bench loop |
 
 Rows of the model, the output-path bench, the logic and the flow have no bench yet (signoff/pending).
-The loop at tt, 700 MHz, in an earlier run of the same circuit with a 2.7 us run and a 1.6 ns
-start error (a scratch copy, `signoff sim signoff/qclk.toml loop --corner tt --at fout_mhz=700`):
-13.9 ppm, offset 12.6 ps p-p (not yet settled in that shorter window), 4.03 mW. The lock
-transient plot docs/plots/lock_tt_700.png comes from that earlier run and names it.
+The lock transient plot docs/plots/lock_tt_700.png comes from an earlier run of the same circuit
+with a 2.7 us run and a 1.6 ns start error (a scratch copy, `signoff sim signoff/qclk.toml loop
+--corner tt --at fout_mhz=700`: 13.9 ppm, offset 12.6 ps p-p, not yet settled in that shorter
+window, 4.03 mW), and names that run; `make loop` plots it anew.
 <!-- results:end -->
 
-## Design in brief
+## Design summary
 
 | block | what it is (schematic, in analog/) |
 |---|---|

@@ -22,8 +22,13 @@ moves 3 to 6 ps peak to peak).
 
 ## Attempt 2
 
-The whole-CI run of this commit's parent (3.0 us run, 1.25 ns start error at the pump's source,
-about 1.4 ns at the PFD after the reference buffer): see the README's table for its figure.
+The whole-CI run of commit 755a127 (3.0 us run, 1.25 ns start error at the reference source,
+about 1.4 ns at the PFD after the reference buffer). At 400 MHz it missed at tt too (offset moving
+41.4 ps peak to peak, 25 ppm, static offset +20 ps) and at ss (31.3 ps, 13 ppm, +58 ps); its ff run
+had not finished when these figures were written down. At 700 MHz the same loop met the row at tt
+(4.6 ps) and missed at ss by little (11.0 ps): the wander is worse at 400 MHz at every corner, which
+points at what changes with the output frequency (the maximum step, 50 ps against 28.6 ps; the
+band, here band 0 near the top of the control range), not at the corner alone.
 
 ## Next
 
