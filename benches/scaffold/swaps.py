@@ -5,43 +5,56 @@ at a time in an otherwise behavioural loop, to find which block brings which fau
 Run from the repository root:
     python3 benches/scaffold/swaps.py --work DIR [--header FILE] [--swap NAME ...]
         [--band B --vpre V --kvco HZ_PER_V --tfb0 S]  (skip the open-loop runs)
-        [--write-only]                            (write the decks, run nothing)
+        [--code C] [--rf OHM]                         (pump code, behavioural filter's R)
+        [--block NAME=FILE ...]                       (a trial copy of a block, not the block)
+        [--write-only]                                (write the decks, run nothing)
+FILE is the kit's model include for tt (for instance the lines `signoff sim` writes at the top of
+its decks); without it the deck calls the kit's .lib at tt, which takes longer to load.
 
-tt only: 1.8 V, 25 C, N = 7 (700 MHz), band 7, pump code 2 (Icp = 7.5 uA on iref = 10 uA), filter
-R = 7.15 kohm, C1 = 51.6 pF, C2 = 3.4 pF (docs/loop-design.md) wherever the filter is behavioural.
+tt only: 1.8 V, 25 C, N = 7 (700 MHz). Defaults: pump code 2 (Icp = 7.5 uA on iref = 10 uA) and,
+wherever the filter is behavioural, R = 7.15 kohm, C1 = 51.6 pF, C2 = 3.4 pF. The blocks are read
+from analog/ once, at the start, and copied into DIR/blocks, so that every deck of one invocation
+sees the same version of each block; their md5 are printed.
 
-Decks (each written into --work as swap_<name>.sp and run there, one ngspice at a time):
-  open  open loop: qclk_bias + qclk_ring + four qclk_d2s (trims at mid-code) + qclk_div, vctrl from
-        a source behind 1 kohm at three voltages: the ring frequency and the gain at band 7, and the
-        time of the divider's first rising edge (the preset all the closed loops start from).
-  0     all behavioural: the scaffold's PFD, pump, filter and phase-integrator VCO (Kvco and vctrl0
-        from the open-loop run), a 100 MHz reference behind 100 ohm.
+Decks (each written into DIR as swap_<name>.sp and run there, one ngspice at a time):
+  open  (always, unless --vpre is given) open loop as benches/loop.py does it: qclk_bias +
+        qclk_ring + four qclk_d2s (trims at mid-code) + qclk_div, vctrl from a source behind
+        1 kohm; every band at 0.9 V, the nearest band to 700 MHz, then three points around the
+        estimate for the control voltage (vpre) and the gain (Kvco) there.
+  pump  qclk_cp at the pump code, output held at vpre: DC currents of each side, and the charge a
+        reference period of up alone, dn alone and both pulsed 200, 400 and 600 ps (complementary
+        drive behind 500 ohm, 50 ps edges), how much of it comes after the pulse, the charge
+        left by equal pulses and the offset the loop needs to balance it.
+  0     all behavioural: PFD, pump, filter and phase-integrator VCO (Kvco and vpre from the open
+        loop), a 100 MHz reference with 100 ps edges behind 100 ohm.
   1     oscillator in transistors (bias, ring, four converters, divider; I and Q loaded as in the
         loop bench), behavioural PFD, pump and filter.
   2     + qclk_refbuf and qclk_pfd. The pump stays behavioural and reads the PFD's up (its NMOS
         switches' gate) and dnb (its PMOS switches' gate); the PFD's four outputs are loaded by a
         transistor qclk_cp whose output is held at v(vctrl) by a voltage follower, so the PFD sees
-        its real load, and that pump's current is measured at the same time (i(vcpl): what the
-        transistor pump would deliver at the behavioural pump's balance).
+        its real load, and that pump's mean current is recorded (what the transistor pump would
+        deliver at the behavioural pump's balance).
   3     + qclk_cp (its iref pin fed 10 uA with 10 Mohm), behavioural filter.
   4     + qclk_lpf (hold low): the whole loop in transistors but for the detectors and comparators.
-  cp    reverse check: the transistor pump alone in an otherwise behavioural loop (the scaffold's
+  cp    reverse check: the transistor pump alone in an otherwise behavioural loop (the behavioural
         PFD drives up, upb, dn, dnb through 500 ohm; behavioural filter and VCO).
 Every closed loop starts from the same preset: vctrl and the filter's C1 plate at vpre, the ring
-kicked as in the loop bench, the reference's first edge 1 ns after the feedback's first edge (the
-feedback leads by 1 ns: a 1 ns phase step, the reference late, as in the scaffold), and runs for
-3 us at a 28.6 ps maximum step (50 points a 700 MHz cycle), trap.
+kicked as in the loop bench, the PFD reset, and the reference's first edge 1 ns after the deck's
+own first feedback edge (found in a 25 ns run of the same deck with the reference held back): a
+1 ns phase step with the reference late, as in the scaffold. 3 us at a 28.6 ps maximum step (50
+points a 700 MHz cycle), trap; decks with the behavioural PFD at the scaffold's tolerances.
 
 Figures per closed loop (offset = feedback edge minus reference edge at the PFD's inputs, vdd/2
 crossings; positive: feedback late): locked (the loop bench's criterion: last 100 reference cycles,
-output frequency within 100 ppm, offset moving under 10 ps p-p), first offset, overshoot, settling
-time (from the first reference edge to the first edge after which the offset stays within 10 ps p-p
-to the end of the run, as scaffold.py measures it), static offset (mean over the last 100 cycles),
-vctrl ripple (p-p over the last 100 cycles, and the mean p-p within one reference cycle), and for
-swap 2 the transistor pump's mean current at the PFD's balance.
+output frequency within 100 ppm, offset moving under 10 ps p-p), first offset, largest offset,
+settling time (from the first reference edge to the first edge after which the offset stays
+within 10 ps p-p to the end of the run, as scaffold.py measures it), static offset (mean over the
+last 100 cycles), vctrl ripple (p-p over the last 100 cycles, and the mean p-p within one
+reference cycle), the mean up and dn pulse (area / vdd a cycle of the signals the pump uses), and
+for swap 2 the held transistor pump's mean current (positive: it sinks).
 
-B sources and ideal parts are only in the behavioural remainder; the IP blocks are included from
-analog/ unchanged (their md5 is printed with each run).
+B sources and ideal parts are only in the behavioural remainder; the IP blocks are included
+unchanged.
 """
 import argparse
 import hashlib
@@ -551,7 +564,7 @@ def measure_closed(name, folder):
         # current of the held pump out of its output node (vcpl) into the follower: i(vcpl) flows
         # from vcplx to vcpl through the ammeter, i.e. into the pump's out pin
         i = d["i(vcpl)"]
-        res["cpl_in_ua"] = float(wave.mean_power(t, i, 1.0, t0w, t1w)) * 1e6
+        res["cpl_sink_ua"] = float(wave.mean_power(t, i, 1.0, t0w, t1w)) * 1e6
     if "v(up)" in d and "v(dnb)" in d:
         res["up_w_ps"], res["dn_w_ps"] = pulse_widths(t, d["v(up)"], VDD - d["v(dnb)"], ref[-101:])
     elif "v(bup)" in d:
