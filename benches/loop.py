@@ -10,7 +10,8 @@ Run by signoff as a command bench (every block a cell) at one corner, with SIGNO
    preset to that voltage and the PFD reset; a short run of the same deck with the reference
    held low gives the divider's first edge, and the reference's first edge is placed so that the
    feedback leads it by 1.25 ns (a phase error of at least 1 ns); the loop then runs for a fixed
-   time at a fixed maximum step. The
+   time at a fixed maximum step of 20 ps, a whole number (500) of steps in each reference period
+   (see MAX_STEP). The
    comparators' clock is idle, as it is while the logic waits for lock (the calibration, which
    clocks them, runs after lock).
 3. Figures: locked (the criterion of the row: last 100 reference cycles, mean output frequency
@@ -39,7 +40,15 @@ OPEN_FROM = 12e-9            # frequency measured from here on
 SECANT_STEPS = 4             # at most this many secant steps for the control voltage
 TOLERANCE = 0.002            # relative frequency error that ends the secant search
 LOOP_STOP = 3.0e-6           # closed-loop run length: settling (1.2-1.8 us) and the 1 us window
-STEPS_PER_CYCLE = 50         # maximum time step: this many per output cycle
+STEPS_PER_CYCLE = 50         # open-loop runs: maximum time step, this many per 1.5 GHz cycle
+# Closed loop: the maximum time step, the same at every output frequency. A step tied to the
+# output cycle (50 a cycle: 50 ps at 400 MHz, 28.6 ps at 700 MHz) left numerical jitter in the
+# ring's edges that the loop read as phase wander: open loop at tt, band 2 near 400 MHz, the
+# divided clock's period varied by 5.4 ps rms at a 50 ps step, 0.27 ps at 28.6 ps, 0.02 ps at
+# 20 ps and 0.07 ps at 14.3 ps (docs/failures/loop-step-jitter.md). 20 ps is 1/500 of the
+# reference period, so in lock every feedback edge sees the same pattern of steps.
+MAX_STEP = 1.0 / (500 * F_REF)
+LOOP_GUARD_S = 4 * 3600      # a hung ngspice is stopped after this; the run's length is its step count
 PRE_RUN_CYCLES = 2.5         # reference periods of the run that finds the first feedback edge
 
 
@@ -154,10 +163,12 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_st
     ics += ["v(xcore.xpfd.qu)=0", "v(xcore.xpfd.qd)=0",
             f"v(xcore.xpfd.qbu)={vdd:.4f}", f"v(xcore.xpfd.qbd)={vdd:.4f}"]
     text += ".ic " + " ".join(ics) + "\n"
-    step = 1.0 / (STEPS_PER_CYCLE * f_out)
+    step = MAX_STEP
     text += ".options method=trap\n.control\n" + spice.control_header()
     t_stop = LOOP_STOP if t_stop is None else t_stop
     record = record or ("loop.txt", "v(xcore.ref) v(fb) v(i) v(q) v(xcore.vctrl) i(vdd)")
+    # only what the bench reads is kept: a 3 us run that kept every node would hold gigabytes
+    text += f"save {record[1]}\n"
     text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
     text += f"wrdata {record[0]} {record[1]}\n"
     text += ".endc\n.end\n"
@@ -195,7 +206,7 @@ def main():
         raise spice.SimulationError(f"no feedback edge in the first {t_pre * 1e9:.0f} ns")
     t_ref0 = float(fb0[0]) + PHASE_STEP
     deck = closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, loop_codes.LPF_NODES)
-    spice.run(deck, env["dir"], "loop", expect=["loop.txt"])
+    spice.run(deck, env["dir"], "loop", expect=["loop.txt"], timeout_s=LOOP_GUARD_S)
     d = spice.read_wrdata(env["dir"] / "loop.txt")
     t = d["time"]
     half = vdd / 2
