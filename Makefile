@@ -7,12 +7,14 @@
 #   make plots     tuning curves per band at each corner, and the lock transient at tt, 700 MHz,
 #                  from the last whole signoff run, into docs/plots/
 #   make results   the README's table of results, from the last signoff run's report
+#   make step-study  the ring's numerical jitter against ngspice's maximum time step, open loop
+#                  at tt (why the loop bench steps at 20 ps), into docs/tables/step_jitter.md
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results
+.PHONY: setup loop test signoff tables plots results step-study
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -40,3 +42,9 @@ plots: $(STAMP)
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md
+
+# the div bench at tt leaves the corner's header and the ring, bias, converter and divider cells
+step-study: $(STAMP)
+	signoff sim $(CONFIG) div --corner tt
+	$(PYTHON) benches/step_study.py --from build/signoff/qclk.sim.div/spec/div/tt \
+		--out docs/tables/step_jitter.md

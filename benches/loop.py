@@ -43,17 +43,21 @@ LOOP_STOP = 3.0e-6           # closed-loop run length: settling (1.2-1.8 us) and
 STEPS_PER_CYCLE = 50         # open-loop runs: maximum time step, this many per 1.5 GHz cycle
 # Closed loop: the maximum time step, the same at every output frequency. A step tied to the
 # output cycle (50 a cycle: 50 ps at 400 MHz, 28.6 ps at 700 MHz) left numerical jitter in the
-# ring's edges that the loop read as phase wander: open loop at tt, band 2 near 400 MHz, the
-# divided clock's period varied by 5.4 ps rms at a 50 ps step, 0.27 ps at 28.6 ps, 0.02 ps at
-# 20 ps and 0.07 ps at 14.3 ps (docs/failures/loop-step-jitter.md). 20 ps is 1/500 of the
-# reference period, so in lock every feedback edge sees the same pattern of steps.
+# ring's edges that the loop read as phase wander. Open loop at tt (make step-study, table in
+# docs/tables/step_jitter.md), the divided clock's period varied by 4.4 ps rms near 400 MHz at a
+# 50 ps step and by 1.5 ps near 700 MHz at 28.6 ps; at 20 ps, by 0.004 and 0.94 ps
+# (docs/failures/loop-step-jitter.md). 20 ps is 1/500 of the reference period, so in lock every
+# feedback edge sees the same pattern of steps.
 MAX_STEP = 1.0 / (500 * F_REF)
 LOOP_GUARD_S = 4 * 3600      # a hung ngspice is stopped after this; the run's length is its step count
 PRE_RUN_CYCLES = 2.5         # reference periods of the run that finds the first feedback edge
 
 
-def open_loop_deck(env, band, vctrl, ratio, t_stop, files):
-    """Bias, ring, four converters and the divider, vctrl from a source behind 1 kohm."""
+def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None):
+    """Bias, ring, four converters and the divider, vctrl from a source behind 1 kohm.
+
+    files: output file name -> (band, vctrl), one run each; step: the maximum time step (default:
+    STEPS_PER_CYCLE steps a cycle of 1.5 GHz)."""
     vdd = env["vdd"]
     mid = "vss vss vss vss vdd"
     text = "qclk open loop: ring and divider at a forced control voltage\n"
@@ -71,7 +75,7 @@ def open_loop_deck(env, band, vctrl, ratio, t_stop, files):
              "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
              "Cwi i 0 100f\nCwq q 0 100f\nCwfb fb 0 10f\nCwdum dum 0 8f\n")
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
-    step = 1.0 / (STEPS_PER_CYCLE * 1.5e9)
+    step = 1.0 / (STEPS_PER_CYCLE * 1.5e9) if step is None else step
     text += ".options method=trap\n.control\n" + spice.control_header()
     for name, (b, v) in files.items():
         text += decks.alter_codes("band", b, 3, vdd) + f"alter vctl dc = {v:.5f}\n"

@@ -129,3 +129,31 @@ def mean_power(t, current, vdd, t_start, t_stop):
     i = np.concatenate(([np.interp(t_start, t, current)], current[inside],
                         [np.interp(t_stop, t, current)]))
     return float(vdd * np.trapezoid(i, grid) / (t_stop - t_start))
+
+
+def _edge_train(edges, min_edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < min_edges:
+        raise MeasurementError(f"{edges.size} edges given, at least {min_edges} needed")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError("the edge times hold NaN or infinite values")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError("edge times do not advance")
+    return edges
+
+
+def period_jitter_rms(edges, min_edges=8):
+    """Root-mean-square deviation of the periods (spacings of successive edges) from their mean."""
+    periods = np.diff(_edge_train(edges, min_edges))
+    return float(np.sqrt(np.mean((periods - periods.mean()) ** 2)))
+
+
+def phase_wander_pp(edges, min_edges=8):
+    """Peak-to-peak deviation of the edge times from the straight line k -> t0 + k T that fits
+    them best (least squares): how far the edges move against an ideal clock of the same mean
+    frequency and phase."""
+    edges = _edge_train(edges, min_edges)
+    k = np.arange(edges.size, dtype=float)
+    slope, intercept = np.polyfit(k, edges, 1)
+    resid = edges - (intercept + slope * k)
+    return float(resid.max() - resid.min())

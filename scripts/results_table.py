@@ -11,6 +11,7 @@ import csv
 import datetime
 import json
 import pathlib
+import re
 import subprocess
 import sys
 import tomllib
@@ -38,6 +39,43 @@ def source_of(spec, netlists):
     if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
         return "RTL / flow"
     return ", ".join(sorted(netlists)) if netlists else "schematic"
+
+
+LOOP_FIGURES = [("locked", "locked", "{:.0f}"), ("freq_err_ppm", "frequency error (ppm)", "{:+.2f}"),
+                ("offset_pp_ps", "offset movement (ps p-p)", "{:.2f}"),
+                ("static_offset_ps", "static offset (ps)", "{:+.1f}"),
+                ("settle_ns", "settled (us)", "{:.2f}"), ("power_mw", "power (mW)", "{:.2f}"),
+                ("band", "band", "{:.0f}"), ("vctrl_final_v", "vctrl (V)", "{:.3f}")]
+
+
+def loop_figures(loop_dir):
+    """The figures under the lock rows, as bench loop printed them in each run's command.log."""
+    runs = sorted(loop_dir.glob("*/command.log")) if loop_dir.is_dir() else []
+    if not runs:
+        return ["", "No run folder of bench loop was found beside the report."]
+    cols, found = [], []
+    for log in runs:
+        vals = {}
+        for line in log.read_text(errors="replace").splitlines():
+            m = re.match(r"^(\w+) = (\S+)$", line.strip())
+            if m:
+                try:
+                    vals[m.group(1)] = float(m.group(2))
+                except ValueError:
+                    pass
+        cols.append(log.parent.name.replace("_fout_mhz_", " ").replace(".0", "") + " MHz")
+        found.append(vals)
+    out = ["", "Bench loop, the figures under the lock rows (schematic; each run's command.log; "
+           "the window is the last 100 reference cycles of a 3 us run; settled: the last reference "
+           "edge whose offset lies more than 5 ps from the window's mean offset):", "",
+           "| figure | " + " | ".join(cols) + " |", "|---" * (len(cols) + 1) + "|"]
+    for key, label, fmt in LOOP_FIGURES:
+        if key == "settle_ns":
+            cells = [fmt.format(v[key] / 1e3) if key in v else "-" for v in found]
+        else:
+            cells = [fmt.format(v[key]) if key in v else "-" for v in found]
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    return out
 
 
 def main(report_path, readme_path):
@@ -84,6 +122,7 @@ def main(report_path, readme_path):
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cells)
                      + f" | {source_of(spec, netlists.get(name, set()))} | {st}: {text} |")
+    lines += loop_figures(report_path.parent / "spec" / "loop")
     readme = pathlib.Path(readme_path)
     text = readme.read_text()
     if START not in text or END not in text:

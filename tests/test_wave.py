@@ -99,3 +99,53 @@ def test_garbled_waveforms_fail():
         wave.mean_power(t, np.zeros(11), 1.8, 0.0, 2e-9)
     with pytest.raises(MeasurementError):
         wave.duty(np.array([0.0, 1e-9, 2e-9]), np.array([0.2e-9, 0.3e-9, 1.5e-9]))
+
+
+def jittered_edges(period, amp, cycles_per_wobble, n):
+    """Edges k*period + amp*sin(2 pi k / cycles_per_wobble): a known sinusoidal phase wobble."""
+    k = np.arange(n)
+    return k * period + amp * np.sin(2 * np.pi * k / cycles_per_wobble)
+
+
+def test_period_jitter_of_a_sinusoidal_wobble():
+    # periods are amp*(sin(2pi(k+1)/M) - sin(2pi k/M)): rms = sqrt(2) * amp * sin(pi / M)
+    amp, m = 5e-12, 20
+    e = jittered_edges(10e-9, amp, m, 400)
+    want = np.sqrt(2) * amp * np.sin(np.pi / m)
+    # compared in ps: pytest.approx also allows 1e-12 absolute, which would hide a factor of 2 in s
+    assert wave.period_jitter_rms(e) * 1e12 == pytest.approx(want * 1e12, rel=0.01)
+
+
+def test_period_jitter_of_an_ideal_clock_is_zero_and_grows_with_the_wobble():
+    ideal = jittered_edges(10e-9, 0.0, 20, 100)
+    assert wave.period_jitter_rms(ideal) < 1e-18
+    small = wave.period_jitter_rms(jittered_edges(10e-9, 1e-12, 20, 400))
+    large = wave.period_jitter_rms(jittered_edges(10e-9, 2e-12, 20, 400))
+    assert large / small == pytest.approx(2.0, rel=1e-3)
+
+
+def test_phase_wander_of_a_sinusoidal_wobble_is_twice_its_amplitude():
+    e = jittered_edges(2.5e-9, 5e-12, 25, 2500)       # 100 whole wobbles: the fitted line stays flat
+    assert wave.phase_wander_pp(e) * 1e12 == pytest.approx(10.0, rel=0.02)
+
+
+def test_phase_wander_ignores_a_frequency_offset_but_not_a_drift():
+    k = np.arange(200)
+    offset = k * 1.001e-9                               # a clean clock at another frequency
+    assert wave.phase_wander_pp(offset) < 1e-18
+    drift = k * 1e-9 + 1e-16 * k ** 2                   # frequency changing: 1 ps/cycle at the end
+    # a parabola a x^2 on [0, L] less its least-squares line is a (x^2 - L x + L^2 / 6): from
+    # a L^2 / 6 at the ends to -a L^2 / 12 in the middle, a L^2 / 4 peak to peak
+    assert wave.phase_wander_pp(drift) * 1e12 == pytest.approx(1e-4 * 199 ** 2 / 4, rel=0.01)
+
+
+@pytest.mark.parametrize("bad", [
+    [1e-9, 2e-9, 3e-9],                                 # too few edges
+    [1e-9, 3e-9, 2e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9],   # out of order
+    [1e-9, 2e-9, np.nan, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9],
+])
+def test_jitter_measurements_refuse_a_bad_edge_list(bad):
+    with pytest.raises(MeasurementError):
+        wave.period_jitter_rms(bad)
+    with pytest.raises(MeasurementError):
+        wave.phase_wander_pp(bad)

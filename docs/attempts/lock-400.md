@@ -1,4 +1,4 @@
-# Row lock_400 at ff (transistor loop at 400 MHz, 1.89 V, -20 C)
+# Row lock_400 (transistor loop at 400 MHz; attempts 1 and 2 at ff, tt and ss)
 
 The row asks, over the last 100 reference cycles, for the mean output frequency within 100 ppm of
 400 MHz and the reference-to-feedback offset moving under 10 ps peak to peak. Bench loop, schematic
@@ -30,8 +30,19 @@ had not finished when these figures were written down. At 700 MHz the same loop 
 points at what changes with the output frequency (the maximum step, 50 ps against 28.6 ps; the
 band, here band 0 near the top of the control range), not at the corner alone.
 
-## Next
+## Attempt 3
 
-A third attempt is to run the same corner with a 20 ps maximum step, which separates the two
-causes above; only then is a circuit change (pump compliance at ff, band choice nearer the middle
-of the control range) chosen.
+The cause was looked for first in the simulation. Open loop (bias, ring, converters and divider
+at a fixed control voltage, tt, `make step-study`, docs/tables/step_jitter.md), the divided
+clock's period varied by 4.4 ps rms near 400 MHz at the 50 ps step the bench used there, and by
+0.004 ps at 20 ps: the wander of attempts 1 and 2 was the integration's, not the circuit's
+(docs/failures/loop-step-jitter.md). The bench now steps at 20 ps at every output frequency
+(1/500 of the reference period); no circuit was changed.
+
+Run: the whole `.ci/run` on a clean clone of commit f7bd971 (3.0 us run, 1.25 ns start error at
+the reference source). At 400 MHz: tt locked = 1 (0.59 ppm, offset moving 0.27 ps peak to peak,
+static offset +22 ps, settled in 1.29 us), ss locked = 1 (4.3 ppm, 3.5 ps, +63 ps, 1.81 us), ff
+locked = 1 (0.08 ppm, 0.08 ps, -26 ps, 0.96 us). At 700 MHz in the same run: tt 1.6 ps and ss
+5.0 ps peak to peak, both locked; ff as in the README's table.
+
+The row is met at every corner on the schematic.
