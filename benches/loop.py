@@ -39,7 +39,7 @@ OPEN_STOP = 45e-9            # open-loop run length
 OPEN_FROM = 12e-9            # frequency measured from here on
 SECANT_STEPS = 4             # at most this many secant steps for the control voltage
 TOLERANCE = 0.002            # relative frequency error that ends the secant search
-LOOP_STOP = 3.0e-6           # closed-loop run length: settling (1.2-1.8 us) and the 1 us window
+LOOP_STOP = 3.0e-6           # closed-loop run length: settling (1.0-1.9 us) and the 1 us window
 STEPS_PER_CYCLE = 50         # open-loop runs: maximum time step, this many per 1.5 GHz cycle
 # Closed loop: the maximum time step, the same at every output frequency. A step tied to the
 # output cycle (50 a cycle: 50 ps at 400 MHz, 28.6 ps at 700 MHz) left numerical jitter in the

@@ -124,7 +124,8 @@ yet: the SystemVerilog logic, the loop model in Python, the output-path bench wi
 calibration, the ring's layout, the flow script, the datasheet and the faults. signoff/pending
 lists each of them and each row not met, with its reason.
 
-CI misses its aim of 30 minutes: the run above took 96 minutes for the sign-off on 8 cores. Each
+CI misses its aim of 30 minutes: the run above took 96 minutes for the sign-off on 8 cores (with
+another job beside it), and the clean-clone run of the commit that followed it 81 minutes. Each
 of the six closed-loop runs (about 700 transistors, 3 us at a 20 ps maximum step, one thread)
 takes 60 to 75 minutes; ngspice spends about three quarters of it evaluating the kit's transistor
 models, at about four Newton iterations a time point. A coarser step costs the same or less but
