@@ -133,7 +133,7 @@ def test_phase_wander_ignores_a_frequency_offset_but_not_a_drift():
     k = np.arange(200)
     offset = k * 1.001e-9                               # a clean clock at another frequency
     assert wave.phase_wander_pp(offset) < 1e-18
-    drift = k * 1e-9 + 1e-16 * k ** 2                   # frequency changing: 1 ps/cycle at the end
+    drift = k * 1e-9 + 1e-16 * k ** 2   # the period grows by 0.0002 ps a cycle: 4 ps of phase by k = 199
     # a parabola a x^2 on [0, L] less its least-squares line is a (x^2 - L x + L^2 / 6): from
     # a L^2 / 6 at the ends to -a L^2 / 12 in the middle, a L^2 / 4 peak to peak
     assert wave.phase_wander_pp(drift) * 1e12 == pytest.approx(1e-4 * 199 ** 2 / 4, rel=0.01)
