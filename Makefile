@@ -20,12 +20,15 @@
 #   make reset     the Icarus reset test of qclk_ctrl (signoff sim of bench reset)
 #   make quad      the output path's calibration on transistors at tt, 700 MHz (bench quad, from
 #                  signoff/study/qclk_study.toml: not in CI, see signoff/pending)
+#   make quad-samples  bench quad under the locked rows' 8 mismatch samples at tt, 400 and 700 MHz
+#                  (and each frequency without mismatch), six runs at a time: about two hours
+#                  here, not in CI; its table goes to docs/tables/quad_samples.md
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad model
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples model
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -34,7 +37,7 @@ $(STAMP): requirements.txt .ci/setup
 setup: $(STAMP)
 
 model: $(STAMP)
-	signoff sim signoff/study/qclk_study.toml model --corner tt
+	signoff sim $(CONFIG) model --corner tt
 
 loop: $(STAMP)
 	signoff sim $(CONFIG) loop --corner tt --at fout_mhz=700
@@ -53,8 +56,8 @@ tables: $(STAMP)
 plots: $(STAMP)
 	$(PYTHON) scripts/plot_tuning.py build/signoff/qclk/spec/ring docs/plots/tuning.png
 	$(PYTHON) scripts/plot_lock.py build/signoff/qclk/spec/loop/tt_fout_mhz_700* docs/plots/lock_tt_700.png
-	$(PYTHON) scripts/plot_phase_noise.py build/signoff/qclk.sim.model/spec/model/tt/jitter docs/plots/phase_noise.png \
-		"estimate from .noise and simulated impulse sensitivities, bench model (make model)"
+	$(PYTHON) scripts/plot_phase_noise.py build/signoff/qclk/spec/model/tt/jitter docs/plots/phase_noise.png \
+		"estimate from .noise and simulated impulse sensitivities, bench model (make signoff)"
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md
@@ -80,3 +83,13 @@ reset: $(STAMP)
 # configuration: the bench is not in CI's sign-off, see signoff/study/qclk_study.toml)
 quad: $(STAMP)
 	signoff sim signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=700
+
+# the locked rows' mismatch samples at tt (16 runs, and the two without mismatch); six at a time.
+# The table is written whatever the rows' verdict (failures are recorded too); make then exits
+# with signoff sim's status.
+quad-samples: $(STAMP)
+	signoff sim signoff/study/qclk_study.toml quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
+	status=$$?; \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md \
+		"Schematic transistors, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
+	exit $$status

@@ -401,7 +401,8 @@ def pfd_deck(env, offsets_s, code, tag):
         text += f"Vo{k} out{k} 0 {vop:.5f}\n"
         text += (f"Xpfd{k} ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} vdd 0 qclk_pfd\n"
                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} ic0 ic1 ic2 ic3 iref{k} out{k} vdd 0 qclk_cp\n")
-        text += f".ic v(xpfd{k}.qu)=0 v(xpfd{k}.qd)=0 v(xpfd{k}.qbu)={vdd:.4f} v(xpfd{k}.qbd)={vdd:.4f}\n"
+        # both inputs start low, so both sides arm at once from this start
+        text += ".ic " + " ".join(decks.pfd_reset_ics(f"xpfd{k}", vdd)) + "\n"
     stop = PD_CYCLES * T
     cols = " ".join(f"i(vo{k}) v(ref{k}) v(up{k}) v(dn{k})" for k in range(len(offsets_s)))
     text += ".options method=trap\n.control\n" + spice.control_header()

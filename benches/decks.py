@@ -93,3 +93,21 @@ def alter_codes(prefix, value, width, vdd):
     """ngspice control lines that set code sources made by code_sources() to a new value."""
     return "".join(f"alter v{prefix}{k} dc = {level((value >> k) & 1, vdd)}\n"
                    for k in range(width))
+
+
+# The PFD's state nodes (analog/qclk_pfd.spice): each side has its flop (qu/qbu, qd/qbd) and its
+# arming latch (mau/mabu, mad/mabd), which arms while that side's input is low; an armed side
+# whose input is high sets its flop. A deck starts the PFD with both flops reset and both sides
+# disarmed: each side arms when its input is first low, whatever level the DC state gives it.
+# With only the flops reset, a closed-loop deck whose DC state had fb high and the DN side armed
+# set DN at once (ss, 700 MHz: DN held from 0.3 ns to the first reference edge, vctrl 47 mV
+# above its preset there, and step_err_pct 50.9; docs/failures/loop-pfd-arming.md).
+PFD_STATE = (("qu", 0), ("qd", 0), ("qbu", 1), ("qbd", 1),
+             ("mau", 0), ("mad", 0), ("mabu", 1), ("mabd", 1))
+
+
+def pfd_reset_ics(instance, vdd):
+    """.ic entries that start the PFD instance (its hierarchical name, such as xcore.xpfd)
+    reset and disarmed (PFD_STATE; 1 is vdd)."""
+    return [f"v({instance}.{n})={vdd * lvl:.4f}" for n, lvl in PFD_STATE]
+

@@ -423,21 +423,13 @@ def loop_core(folder, core=decks.CORE):
     return dest
 
 
-# The PFD's state nodes (analog/qclk_pfd.spice): each side has its flop (qu/qbu, qd/qbd) and its
-# arming latch (mau/mabu, mad/mabd), which arms while that side's input is low; an armed side
-# whose input is high sets its flop. The closed loop starts with both flops reset and both sides
-# disarmed: the reference starts low, so its side arms at once, and the feedback's side arms
-# when fb is first low, whatever level the divider's DC state gives fb. With only the flops
-# reset, a deck whose DC state had fb high and the DN side armed set DN at once (ss, 700 MHz:
-# DN held from 0.3 ns to the first reference edge, vctrl 47 mV above its preset there, and
-# step_err_pct 50.9; docs/failures/loop-pfd-arming.md).
-PFD_STATE = (("qu", 0), ("qd", 0), ("qbu", 1), ("qbd", 1),
-             ("mau", 0), ("mad", 0), ("mabu", 1), ("mabd", 1))
+# The PFD starts reset and disarmed (decks.PFD_STATE, with the reason).
+PFD_STATE = decks.PFD_STATE
 
 
 def pfd_reset_ics(vdd):
-    """.ic entries that start the PFD reset and disarmed (PFD_STATE; 1 is vdd)."""
-    return [f"v(xcore.xpfd.{n})={vdd * level:.4f}" for n, level in PFD_STATE]
+    """.ic entries that start the core's PFD reset and disarmed."""
+    return decks.pfd_reset_ics("xcore.xpfd", vdd)
 
 
 def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_stop,

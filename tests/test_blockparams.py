@@ -100,3 +100,15 @@ def test_extra_capacitance_of_loads():
     assert bp.extra_capacitance(f, za, zb) == pytest.approx(0.2e-12, rel=1e-6)
     with pytest.raises(spice.SimulationError):            # loads taking capacitance away
         bp.extra_capacitance(f, zb, za)
+
+
+def test_pfd_gain_deck_starts_each_pfd_reset_and_disarmed():
+    # the same start as the closed loop (decks.PFD_STATE), on each of the deck's own PFDs
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.8}
+    deck = bp.pfd_deck(env, (-10e-12, 10e-12), 3, "pd")
+    ics = [ln.split()[1:] for ln in deck.splitlines() if ln.startswith(".ic ")]
+    assert len(ics) == 2
+    for k, entries in enumerate(ics):
+        got = dict(e[len(f"v(xpfd{k}."):].split(")=") for e in entries)
+        assert got == {"qu": "0.0000", "qd": "0.0000", "qbu": "1.8000", "qbd": "1.8000",
+                       "mau": "0.0000", "mad": "0.0000", "mabu": "1.8000", "mabd": "1.8000"}
