@@ -154,17 +154,17 @@ topology, its sizes and their reasons; the gm/ID and delay tables are in docs/ta
 Built: every analog block as transistors (6-bit output trims, chopped detectors), the ring,
 divider and whole-loop benches, the SystemVerilog logic (rtl/) with its cocotb bench around the
 loop model and its Icarus reset test, the loop model (qclk_model/) with bench model (block
-parameters simulated at the corner, bandwidth, phase margin, cold start, jitter estimate), the
-model's step response against the transistor loop (bench loop's step_err_pct), and three faults
-(one in the logic, two in circuits). Built but not in the sign-off, for CI's time: the
-output-path bench quad, whose 22 runs cost about 13 hours of one core (signoff/study/
-qclk_study.toml, `make quad`); bench model, whose three runs of 16-22 minutes each came beside
-six loop runs of 75-85 minutes (`make model`; its rows stand in signoff/pending with the figures
-of its runs on the present filter, which meet them at every corner); and the two circuit faults'
-entries (each reruns a bench at every corner; the patches are in tests/faults). Not built yet:
-the ring's layout, the flow script, the datasheet, the second output pair. Missed: the jitter
-estimate (41.7 ps rms at tt against 10; three attempts recorded in docs/attempts/jitter.md, on
-the first filter). signoff/pending lists each of these with its reason.
+parameters simulated at the corner, bandwidth, phase margin, cold start, jitter estimate; in the
+sign-off at every corner), the model's step response against the transistor loop (bench loop's
+step_err_pct), and three faults (one in the logic, two in circuits). Built but not in the
+sign-off, for CI's time: the output-path bench quad, whose 22 runs cost 23-35 minutes each here
+(signoff/study/qclk_study.toml; `make quad` for one run, `make quad-samples` for the locked rows'
+mismatch samples at tt, whose results are in docs/tables/quad_samples.md), and the two circuit
+faults' entries (signoff runs the faults after the spec group, and each reruns a bench at every
+corner; the patches are in tests/faults, each caught by its bench on a patched copy at tt). Not
+built yet: the ring's layout, the flow script, the datasheet, the second output pair. Missed: the
+jitter estimate (41.7 ps rms at tt against 10; three attempts recorded in docs/attempts/jitter.md,
+on the first filter). signoff/pending lists each of these with its reason.
 
 CI misses its aim of 30 minutes. The sign-off's length is the longest closed-loop run of bench
 loop: about 960 transistors (5383 equations with the comparators left out) at a 25 ps maximum
@@ -203,7 +203,9 @@ curves, lock transient and phase noise by source, `make tables` the gm/ID and de
 writes the tables above from the last sign-off report. One bench at one corner: `make model`
 (bench model at tt), `make logic` (the cocotb bench), `make reset` (the Icarus reset test),
 `make quad` (the output path at tt, 700 MHz; not in CI), `make loop-margin` (after `make loop`:
-the closed loop started about 5 % slow, not in CI). CI (`.ci/run`) runs the tests and then `signoff run` on
+the closed loop started about 5 % slow, not in CI). `make quad-samples` runs bench quad under the
+locked rows' 8 mismatch samples at tt, 400 and 700 MHz, six runs at a time (about 80 minutes
+here; not in CI) and writes docs/tables/quad_samples.md. CI (`.ci/run`) runs the tests and then `signoff run` on
 each configuration in signoff/, and prints signoff/pending.
 
 ## Tools this project needs
@@ -224,7 +226,7 @@ each configuration in signoff/, and prints signoff/pending.
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
 | benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
 | qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature) |
-| signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending`, `study/qclk_study.toml` (benches quad and model, not in CI) |
+| signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending`, `study/qclk_study.toml` (bench quad, not in CI) |
 | docs/ | design notes, tables, plots, `failures/` (design failures, cause and fix), `attempts/` |
 | tests/ | pytest tests of the measurement code and the model; `cases/` own inputs, `fixtures/` outside files, `faults/` the planted bugs (patches) |
 
