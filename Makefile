@@ -21,7 +21,7 @@
 #   make quad      the output path's calibration on transistors at tt, 700 MHz (bench quad, from
 #                  signoff/study/qclk_study.toml: not in CI, see signoff/pending)
 #   make quad-samples  bench quad under the locked rows' 8 mismatch samples at tt, 400 and 700 MHz
-#                  (and each frequency without mismatch), six runs at a time: about two hours
+#                  (and each frequency without mismatch), six runs at a time: about 100 minutes
 #                  here, not in CI; its table goes to docs/tables/quad_samples.md
 
 PYTHON ?= python3

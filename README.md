@@ -38,19 +38,21 @@ model's step response agreed with the transistors' within 9.6-15.5 % at 700 MHz 
 Bench times (scripts/bench_times.py, wall minutes of each bench's longest run): loop 83.7 (ff,
 700 MHz; the sum of its six runs 430.5), ring 63.3, div 43.4, logic 10.0, the logic fault 1.6.
 
-Bench model is not in CI's sign-off. Its figures come from its own runs on the present filter
-(`signoff sim` of bench model at each corner in a clone of commit e9a30b0, 2026-12-19 17:15 UTC;
-"model" is the loop model fed by block simulations of that run at that corner; "estimate" is
-device noise from `.noise` and simulated sensitivities through the model, not a simulated random
-jitter); the blocks it simulates have not changed since:
+Bench quad (the output path's calibration under mismatch) is not in CI's sign-off, for its
+cost. `make quad-samples` ran it once at tt in a clone of commit 18fc9fd (2026-12-20 04:03-05:44
+UTC): the locked rows' 8 mismatch samples and one run without mismatch at 400 and at 700 MHz,
+schematic transistors, with the logic's calibration search stepped inside one transient
+(docs/tables/quad_samples.md has every run). Every run's calibration ended inside the trims'
+range (cal_fail 0); ss and ff were not run:
 
-| row | limit | source | tt | ss | ff |
-|---|---|---|---|---|---|
-| bandwidth_min (MHz) | >= 1 | model (bench model, not CI) | 2.99 | 3.41 | 2.84 |
-| bandwidth_max (MHz) | <= 5 | model (bench model, not CI) | 3.56 | 4.13 | 3.47 |
-| phase_margin (deg) | >= 50 | model (bench model, not CI) | 60.9 | 63.0 | 54.8 |
-| cold_start (us) | <= 50 | model, the logic on Verilator (not CI) | 30.8 | 30.8 | 33.4 |
-| jitter (ps rms) | <= 10 (tt) | estimate (bench model, not CI) | 41.7 | 38.3 (stretch row) | 44.7 (stretch row) |
+| row | limit | tt, 400 MHz | tt, 700 MHz |
+|---|---|---|---|
+| quad_error, 8 samples (deg) | <= 2 | 0.02-1.14 | 0.03-1.51 |
+| quad error before trim, 8 samples (deg) | reported | 0.01-4.64 | 0.93-6.28 |
+| duty_i, 8 samples (%) | 49-51 | 49.79-50.13 | 49.46-49.96 |
+| duty_q, 8 samples (%) | 49-51 | 49.83-50.21 | 49.44-50.20 |
+| quad_error_pvt, no mismatch (deg) | <= 2 | 0.19 | 0.015 |
+| quad_error_fine (stretch), 8 samples (deg) | <= 1 | missed: 1.14 (sample 4) | missed: 1.51 and 1.04 (samples 4 and 5) |
 
 Two rows that the landing run of a69d055 had failed are met in this run: model_agreement at ss,
 700 MHz (9.56 %; it was 50.9 % when the PFD started with DN armed, docs/failures/
@@ -204,7 +206,7 @@ writes the tables above from the last sign-off report. One bench at one corner: 
 (bench model at tt), `make logic` (the cocotb bench), `make reset` (the Icarus reset test),
 `make quad` (the output path at tt, 700 MHz; not in CI), `make loop-margin` (after `make loop`:
 the closed loop started about 5 % slow, not in CI). `make quad-samples` runs bench quad under the
-locked rows' 8 mismatch samples at tt, 400 and 700 MHz, six runs at a time (about 80 minutes
+locked rows' 8 mismatch samples at tt, 400 and 700 MHz, six runs at a time (about 100 minutes
 here; not in CI) and writes docs/tables/quad_samples.md. CI (`.ci/run`) runs the tests and then `signoff run` on
 each configuration in signoff/, and prints signoff/pending.
 

@@ -19,3 +19,9 @@ code change.
 code change; running the search on the logic's model of the output path and the transistors only
 at the codes found and their neighbours; fewer devices on the deck (the comparators and the
 detectors not read by a search are needed only for their loads).
+
+**Since.** `make quad-samples` (a clone of 18fc9fd, 2026-12-20 04:03-05:44 UTC, six runs at a
+time at a load of 7 to 9) ran the 16 mismatch runs and the 2 without mismatch at tt: 23-26
+minutes a run at 700 MHz and 33-36 at 400 MHz, every one to its end (docs/tables/
+quad_samples.md). The 22 runs that the rows ask for would still cost about 10 hours of one core,
+so the bench stays out of CI.
