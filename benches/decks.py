@@ -110,4 +110,3 @@ def pfd_reset_ics(instance, vdd):
     """.ic entries that start the PFD instance (its hierarchical name, such as xcore.xpfd)
     reset and disarmed (PFD_STATE; 1 is vdd)."""
     return [f"v({instance}.{n})={vdd * lvl:.4f}" for n, lvl in PFD_STATE]
-

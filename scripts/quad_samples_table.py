@@ -32,7 +32,9 @@ COLUMNS = [
     ("cal_fail", "cal_fail", "{:.0f}"),
     ("settle_resid_max_mv", "largest preset residual (mV)", "{:.1f}"),
 ]
-# worst of a figure over the runs: the largest |x - 90| for spacings, |x - 50| for duties
+# codes: their range over the runs; every other figure: its worst, the largest |x - 90| for
+# spacings, |x - 50| for duties, the largest value for the rest
+RANGED = ("ixt_code", "qxt_code", "qdt_code")
 CENTRE = {"space_rise_deg": 90.0, "space_fall_deg": 90.0, "duty_i_pct": 50.0,
           "duty_q_pct": 50.0, "duty_i_raw_pct": 50.0, "duty_q_raw_pct": 50.0}
 
@@ -88,6 +90,13 @@ def collect(runs_dir):
     return out
 
 
+def summary(values, figure, fmt):
+    """A code's range over the runs (lowest-highest), or the figure's worst."""
+    if figure in RANGED:
+        return f"{fmt.format(min(values))}-{fmt.format(max(values))}"
+    return fmt.format(worst(values, figure))
+
+
 def worst(values, figure):
     """The value furthest from the figure's centre (|x - centre|), or the largest."""
     c = CENTRE.get(figure)
@@ -108,14 +117,14 @@ def render(runs, what):
         else:
             lines.append(head + "".join(f" {fmt.format(figs[c])} |" for c, _, fmt in COLUMNS))
     lines += ["", "Worst over the runs that finished (spacings and duties: furthest from 90 deg and "
-              "50 %):", "", "| fout (MHz) | runs | failed | " +
+              "50 %; codes: their range):", "", "| fout (MHz) | runs | failed | " +
               " | ".join(h for _, h, _ in COLUMNS) + " |", "|---:|---:|---:|" + "---:|" * len(COLUMNS)]
     for fout in sorted({r[1] for r in runs}):
         sel = [r for r in runs if r[1] == fout]
         done = [r[3] for r in sel if r[3] is not None]
         row = f"| {fout:.0f} | {len(sel)} | {len(sel) - len(done)} |"
         if done:
-            row += "".join(f" {fmt.format(worst([f[c] for f in done], c))} |" for c, _, fmt in COLUMNS)
+            row += "".join(f" {summary([f[c] for f in done], c, fmt)} |" for c, _, fmt in COLUMNS)
         else:
             row += " - |" * len(COLUMNS)
         lines.append(row)

@@ -34,7 +34,7 @@ def test_rows_and_worst_in_both_orders(tmp_path):
     write(tmp_path, "tt_fout_mhz_700_sample_1", figures(duty_i_pct=48.8, space_rise_deg=90.3,
                                                          qerr_deg=0.2))
     write(tmp_path, "tt_fout_mhz_700_sample_2", figures(duty_i_pct=51.1, space_rise_deg=91.4,
-                                                         qerr_deg=1.5))
+                                                         qerr_deg=1.5, ixt_code=12))
     runs = qst.collect(tmp_path)
     assert [r[2] for r in runs] == [1, 2]
     text = qst.render(runs, "what")
@@ -45,10 +45,12 @@ def test_rows_and_worst_in_both_orders(tmp_path):
     assert cells[3 + heads.index("duty I after (%)")] == "48.80"
     assert cells[3 + heads.index("rise spacing (deg)")] == "91.40"
     assert cells[3 + heads.index("error after trim (deg)")] == "1.500"
+    assert cells[3 + heads.index("qxt")] == "33-33"
+    assert cells[3 + heads.index("ixt")] == "12-30"
     # the same with the samples' values exchanged: the same worst
     other = tmp_path / "b"
     write(other, "tt_fout_mhz_700_sample_1", figures(duty_i_pct=51.1, space_rise_deg=91.4,
-                                                      qerr_deg=1.5))
+                                                      qerr_deg=1.5, ixt_code=12))
     write(other, "tt_fout_mhz_700_sample_2", figures(duty_i_pct=48.8, space_rise_deg=90.3,
                                                       qerr_deg=0.2))
     assert [x for x in qst.render(qst.collect(other), "what").splitlines()

@@ -43,7 +43,9 @@ cost. `make quad-samples` ran it once at tt in a clone of commit 18fc9fd (2026-1
 UTC): the locked rows' 8 mismatch samples and one run without mismatch at 400 and at 700 MHz,
 schematic transistors, with the logic's calibration search stepped inside one transient
 (docs/tables/quad_samples.md has every run). Every run's calibration ended inside the trims'
-range (cal_fail 0); ss and ff were not run:
+range (cal_fail 0), but at 400 MHz the crossing trims came to code 4 of 0-63 in two samples:
+without mismatch the converters' duty before trim is 51.7 % there, so that systematic offset
+takes half the range on its side. ss and ff were not run:
 
 | row | limit | tt, 400 MHz | tt, 700 MHz |
 |---|---|---|---|

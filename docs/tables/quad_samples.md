@@ -24,9 +24,9 @@ Schematic transistors, bench quad (make quad-samples: signoff sim of signoff/stu
 | tt | 700 | 7 | 0.93 | 51.38 | 54.45 | 0.534 | 89.64 | 91.43 | 49.70 | 50.19 | 24 | 15 | 21 | 0 | 28.8 |
 | tt | 700 | 8 | 1.29 | 52.52 | 49.47 | 0.524 | 90.31 | 90.74 | 49.55 | 49.67 | 21 | 33 | 38 | 0 | 31.8 |
 
-Worst over the runs that finished (spacings and duties: furthest from 90 deg and 50 %):
+Worst over the runs that finished (spacings and duties: furthest from 90 deg and 50 %; codes: their range):
 
 | fout (MHz) | runs | failed | error before trim (deg) | duty I before (%) | duty Q before (%) | error after trim (deg) | rise spacing (deg) | fall spacing (deg) | duty I after (%) | duty Q after (%) | ixt | qxt | qdt | cal_fail | largest preset residual (mV) |
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| 400 | 9 | 0 | 4.64 | 54.11 | 54.29 | 1.141 | 88.96 | 88.75 | 49.79 | 50.21 | 29 | 38 | 51 | 0 | 27.2 |
-| 700 | 9 | 0 | 6.28 | 54.30 | 54.45 | 1.506 | 88.44 | 88.19 | 49.46 | 49.44 | 29 | 33 | 44 | 0 | 31.8 |
+| 400 | 9 | 0 | 4.64 | 54.11 | 54.29 | 1.141 | 88.96 | 88.75 | 49.79 | 50.21 | 4-29 | 4-38 | 18-51 | 0 | 27.2 |
+| 700 | 9 | 0 | 6.28 | 54.30 | 54.45 | 1.506 | 88.44 | 88.19 | 49.46 | 49.44 | 14-29 | 15-33 | 21-44 | 0 | 31.8 |
