@@ -92,9 +92,12 @@ def main(report_path, readme_path):
             netlists.setdefault(row["row"], set()).add(row.get("netlist") or "schematic")
     limits = tomllib.loads(pathlib.Path("signoff/qclk.limits.toml").read_text())
     status = {i["name"]: i for i in report["checks"].get("spec", {}).get("items", [])}
+    # the commit of the checkout whose sign-off wrote the report (ROOT/build/signoff/NAME/),
+    # which need not be this one
+    run_root = report_path.resolve().parents[3]
     try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
-                                text=True, check=True).stdout.strip()
+        commit = subprocess.run(["git", "-C", str(run_root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit = "unknown"
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.UTC)

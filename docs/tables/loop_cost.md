@@ -253,3 +253,32 @@ corner, div 43.4, logic 10.0); each loop run's ngspice held a core at 99 %. The 
 The landing run of a69d055 took 7005 s for about the same work on the landing machine. At ss,
 400 MHz the window still held the settling's tail (the last edge more than 5 ps from the window's
 mean at 1.33 us, the window from 1.15 us): 6.99 ps against the row's 10.
+
+## The clean-clone run of commit 3651259: bench model in the sign-off
+
+`.ci/run` on a clean clone of 3651259, empty HOME, from 05:46 UTC on 2026-12-20, alone on this
+machine (`signoff run -j 16`: the six loop runs at nice 0; ring, div, model, logic and reset at
+nice 10, 16 runs on 8 cores, load 15 to 16 for the first 75 minutes). Wall minutes of each run
+(scripts/bench_times.py), against the run of af10fd0 without bench model:
+
+| run | af10fd0 | 3651259 |
+|---|---:|---:|
+| loop ff, 700 MHz | 83.7 | 97.1 |
+| loop ff, 400 MHz | 79.4 | 88.7 |
+| loop tt, 700 MHz | 72.2 | 78.9 |
+| loop ss, 700 MHz | 68.8 | 76.5 |
+| loop ss, 400 MHz | 66.5 | 73.4 |
+| loop tt, 400 MHz | 59.9 | 64.8 |
+| ring (longest of three) | 63.3 | 85.8 |
+| div (longest of three) | 43.4 | 67.3 |
+| model tt / ss / ff | - | 74.5 / 72.4 / 79.6 |
+| logic | 10.0 | 16.0 |
+| spec group (s) | 5025 | 5827 |
+| whole `.ci/run` (minutes) | 85.6 | 99.7 |
+| user CPU of the whole run (minutes) | 553 | 661 |
+
+The loop runs are the same simulations in both (their figures agree to the last digit printed);
+each took 8-16 % longer with bench model's three runs (about 16 minutes of one core each alone
+at a load of 1, 14-17 at a load of 8) beside them, although each loop run kept a core of its
+own at nice 0: the machine's cores slow one another down, not only the scheduler. The CPU time
+of the whole run rose by 108 minutes for about 50 minutes of bench model's work.
