@@ -258,7 +258,7 @@ mean at 1.33 us, the window from 1.15 us): 6.99 ps against the row's 10.
 
 `.ci/run` on a clean clone of 3651259, empty HOME, from 05:46 UTC on 2026-12-20, alone on this
 machine (`signoff run -j 16`: the six loop runs at nice 0; ring, div, model, logic and reset at
-nice 10, 16 runs on 8 cores, load 15 to 16 for the first 75 minutes). Wall minutes of each run
+nice 10, 16 runs on 8 cores, a load of 15 to 16 for the first hour). Wall minutes of each run
 (scripts/bench_times.py), against the run of af10fd0 without bench model:
 
 | run | af10fd0 | 3651259 |
@@ -278,7 +278,7 @@ nice 10, 16 runs on 8 cores, load 15 to 16 for the first 75 minutes). Wall minut
 | user CPU of the whole run (minutes) | 553 | 661 |
 
 The loop runs are the same simulations in both (their figures agree to the last digit printed);
-each took 8-16 % longer with bench model's three runs (about 16 minutes of one core each alone
-at a load of 1, 14-17 at a load of 8) beside them, although each loop run kept a core of its
+each took 8-16 % longer with bench model's three runs beside them (bench model alone took 822 s
+at tt and 988 s at ff of one core in signoff sim runs of 04:39 and 05:28 UTC that day), although each loop run kept a core of its
 own at nice 0: the machine's cores slow one another down, not only the scheduler. The CPU time
-of the whole run rose by 108 minutes for about 50 minutes of bench model's work.
+of the whole run rose by 108 minutes for about 45-50 minutes of bench model's work.
