@@ -277,8 +277,10 @@ nice 10, 16 runs on 8 cores, a load of 15 to 16 for the first hour). Wall minute
 | whole `.ci/run` (minutes) | 85.6 | 99.7 |
 | user CPU of the whole run (minutes) | 553 | 661 |
 
-The loop runs are the same simulations in both (their figures agree to the last digit printed);
-each took 8-16 % longer with bench model's three runs beside them (bench model alone took 822 s
-at tt and 988 s at ff of one core in signoff sim runs of 04:39 and 05:28 UTC that day), although each loop run kept a core of its
-own at nice 0: the machine's cores slow one another down, not only the scheduler. The CPU time
-of the whole run rose by 108 minutes for about 45-50 minutes of bench model's work.
+The loop runs are the same closed-loop decks in both (their lock figures agree to the digits
+printed; step_err_pct at ff, 700 MHz 15.4588 against 15.4589); each took 8-16 % longer with bench
+model's three runs beside them (bench model alone took 822 s at tt and 988 s at ff of one core
+in signoff sim runs of 04:39 and 05:28 UTC that day), although the loop runs ran at nice 0 and
+the rest at nice 10. Whether the loss comes from the scheduler or from runs sharing the machine's
+memory and cache was not measured. The CPU time of the whole run rose by 108 minutes for about
+45-50 minutes of bench model's own work.
