@@ -423,12 +423,9 @@ def loop_core(folder, core=decks.CORE):
     return dest
 
 
-# The PFD starts reset and disarmed (decks.PFD_STATE, with the reason).
-PFD_STATE = decks.PFD_STATE
-
-
 def pfd_reset_ics(vdd):
-    """.ic entries that start the core's PFD reset and disarmed."""
+    """.ic entries that start the core's PFD reset and disarmed (decks.PFD_STATE, with the
+    reason)."""
     return decks.pfd_reset_ics("xcore.xpfd", vdd)
 
 

@@ -125,3 +125,26 @@ def figure(name, value):
     if value is None or not np.isfinite(value):
         raise SimulationError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+_FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*(\S+)$")
+
+
+def read_figures(path):
+    """{name: value} of the figure lines ('name = number', as figure() prints them) in a bench's
+    command.log. Comment lines (#) and prose are left; a figure line whose value is not a number
+    raises ValueError, and a later line of the same name replaces an earlier one."""
+    figs = {}
+    for n, line in enumerate(pathlib.Path(path).read_text(errors="replace").splitlines(), 1):
+        line = line.strip()
+        if line.startswith("#"):
+            continue
+        m = _FIGURE_LINE.match(line)
+        if not m:
+            continue
+        try:
+            figs[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise ValueError(f"{path}:{n}: figure {m.group(1)} is not a number: "
+                             f"{m.group(2)!r}") from None
+    return figs

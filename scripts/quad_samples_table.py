@@ -14,7 +14,9 @@ import pathlib
 import re
 import sys
 
-LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas.spice import read_figures  # noqa: E402
+
 FOLDER = re.compile(r"^(tt|ss|ff)_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
 # (figure, heading, format)
 COLUMNS = [
@@ -43,22 +45,6 @@ class TableError(Exception):
     pass
 
 
-def parse_log(path):
-    """{figure: value} from a command.log; a figure line that does not parse is an error."""
-    figs = {}
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        if "=" not in line or line.startswith("#"):
-            continue
-        m = LINE.match(line)
-        if not m:
-            continue            # prose (notes, ngspice messages) carries no figure
-        try:
-            figs[m.group(1)] = float(m.group(2))
-        except ValueError:
-            raise TableError(f"{path}:{n}: figure {m.group(1)} is not a number: {m.group(2)!r}")
-    return figs
-
-
 def collect(runs_dir):
     """[(corner, fout, sample or None, figures or None, last log line)] sorted; raises when the
     folder holds no run or a run folder has no command.log."""
@@ -73,7 +59,10 @@ def collect(runs_dir):
         log = d / "command.log"
         if not log.is_file():
             raise TableError(f"{log} is missing")
-        figs = parse_log(log)
+        try:
+            figs = read_figures(log)
+        except ValueError as exc:
+            raise TableError(str(exc)) from None
         lines = [x for x in log.read_text().splitlines() if x.strip()]
         last = lines[-1] if lines else "(empty log)"
         if "qerr_deg" not in figs:

@@ -11,10 +11,12 @@ import csv
 import datetime
 import json
 import pathlib
-import re
 import subprocess
 import sys
 import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas.spice import read_figures  # noqa: E402
 
 START = "<!-- results:start -->"
 END = "<!-- results:end -->"
@@ -57,14 +59,7 @@ def loop_figures(loop_dir):
         return ["", "No run folder of bench loop was found beside the report."]
     cols, found = [], []
     for log in runs:
-        vals = {}
-        for line in log.read_text(errors="replace").splitlines():
-            m = re.match(r"^(\w+) = (\S+)$", line.strip())
-            if m:
-                try:
-                    vals[m.group(1)] = float(m.group(2))
-                except ValueError:
-                    pass
+        vals = read_figures(log)      # a figure that is not a number stops the table
         cols.append(log.parent.name.replace("_fout_mhz_", " ").replace(".0", "") + " MHz")
         found.append(vals)
     out = ["", "Bench loop, the figures under the lock rows (schematic; each run's command.log; "

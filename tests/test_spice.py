@@ -74,3 +74,15 @@ def test_figure_refuses_nan(capsys):
     assert capsys.readouterr().out.strip() == "x = 1.25"
     with pytest.raises(SimulationError):
         spice.figure("y", float("nan"))
+
+
+def test_read_figures_known_lines_and_garbled_value(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("# loop: band = 6 (a comment)\nnote: prose, no figure\n"
+                   "band = 6\nvctrl_v=0.95\n  power_mw = 5.24  \nband = 4\n")
+    assert spice.read_figures(log) == {"band": 4.0, "vctrl_v": 0.95, "power_mw": 5.24}
+    log.write_text("offset_pp_ps = 3.4x\n")
+    with pytest.raises(ValueError):
+        spice.read_figures(log)
+    with pytest.raises(FileNotFoundError):
+        spice.read_figures(tmp_path / "none.log")
