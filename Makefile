@@ -18,17 +18,21 @@
 #   make logic     the logic bench: lint, synthesis and the cocotb cases of qclk_ctrl around the
 #                  loop model (signoff sim of bench logic)
 #   make reset     the Icarus reset test of qclk_ctrl (signoff sim of bench reset)
-#   make quad      the output path's calibration on transistors at tt, 700 MHz (bench quad, from
-#                  signoff/study/qclk_study.toml: not in CI, see signoff/pending)
+#   make quad      the output path's calibration on transistors at tt, 700 MHz, one run without
+#                  mismatch (bench quad, from signoff/study/qclk_study.toml: not in CI, see
+#                  signoff/pending)
 #   make quad-samples  bench quad under the locked rows' 8 mismatch samples at tt, 400 and 700 MHz
 #                  (and each frequency without mismatch), six runs at a time: about 100 minutes
 #                  here, not in CI; its table goes to docs/tables/quad_samples.md
+#   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
+#                  once (about 40 minutes here): not in CI; its table goes to
+#                  docs/tables/quad_pvt.md
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples model
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -82,7 +86,7 @@ reset: $(STAMP)
 # the output path's calibration on transistors at tt, 700 MHz (bench quad, from its own study
 # configuration: the bench is not in CI's sign-off, see signoff/study/qclk_study.toml)
 quad: $(STAMP)
-	signoff sim signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=700
+	signoff sim signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=700 --samples 0 -j 1
 
 # the locked rows' mismatch samples at tt (16 runs, and the two without mismatch); six at a time.
 # The table is written whatever the rows' verdict (failures are recorded too); make then exits
@@ -92,4 +96,13 @@ quad-samples: $(STAMP)
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md \
 		"Schematic transistors, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
+	exit $$status
+
+# the rows' corners without mismatch: tt, ss and ff at 400 and 700 MHz, six runs at once.
+# As quad-samples, the table is written whatever the verdict; make exits with signoff sim's status.
+quad-pvt: $(STAMP)
+	signoff sim signoff/study/qclk_study.toml quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
+	status=$$?; \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md \
+		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status

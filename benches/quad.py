@@ -78,7 +78,7 @@ VCTRL_MIN = 0.5              # V, fast end of the usable control range
 VCTRL_BELOW_VDD_MAX = 0.6    # V, slow end: vctrl = vdd - this
 VCTRL_MID_BELOW_VDD = 0.9    # V, the filter's mid-range (hold) voltage: a new band starts here
 VCTRL_START_BELOW_VDD = 0.87  # V, the first band starts here (near where tt holds 400 and 700 MHz)
-SECANT_STEPS = 10            # frequency measurements at most (band moves included)
+SECANT_STEPS = 12            # frequency measurements at most (band moves included)
 START_S = 8e-9               # first run: the ring starts and the bias settles
 SETTLE_S = 3e-9              # after each change of vctrl or band
 PERIOD_CYCLES = 3            # cycles of I a period is taken over
@@ -100,9 +100,13 @@ FINAL_SETTLE_S = 3e-9        # after the final codes, before the last window
 # number to 1 / (fout x 20 ps) (125 steps at 400 MHz, 71 at 700 MHz: 704.2 MHz): every cycle of
 # the ring then sees the same pattern of time steps, so that the cycle-to-cycle numerical jitter
 # that a step unrelated to the period leaves (docs/failures/loop-step-jitter.md) does not enter the
-# one-cycle means. TOLERANCE_HOLD: how close the secant search holds that frequency.
+# one-cycle means. TOLERANCE_HOLD: how close the secant search holds that frequency. Held
+# within e, the pattern slips by N x e steps a cycle: at 1e-3 and 400 MHz a whole step every 8
+# cycles, which moved the drivers' one-cycle means by up to 15 mV from cycle to cycle (ff,
+# 400 MHz, held 0.99e-3 low) and failed the preset check (docs/failures/quad-hold-slip.md); at
+# 1e-4, a step every 80 cycles at 400 MHz and every 140 at 700 MHz.
 STEP_MAX = 20e-12            # s
-TOLERANCE_HOLD = 1e-3
+TOLERANCE_HOLD = 1e-4
 VCTRL_R_LEN = 10.0           # um, the 0.35 um res_high_po in series with vctrl
 CMPCLK_R = 500.0             # ohm, behind the comparator clock's source
 # detectors in the READS order of quad_search: (tag, instance, output nodes p and n)
