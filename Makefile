@@ -25,7 +25,7 @@
 #                  (and each frequency without mismatch), six runs at a time: about 100 minutes
 #                  here, not in CI; its table goes to docs/tables/quad_samples.md
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
-#                  once (about 40 minutes here): not in CI; its table goes to
+#                  once (about 30 minutes here): not in CI; its table goes to
 #                  docs/tables/quad_pvt.md
 
 PYTHON ?= python3

@@ -103,8 +103,8 @@ FINAL_SETTLE_S = 3e-9        # after the final codes, before the last window
 # one-cycle means. TOLERANCE_HOLD: how close the secant search holds that frequency. Held
 # within e, the pattern slips by N x e steps a cycle: at 1e-3 and 400 MHz a whole step every 8
 # cycles, which moved the drivers' one-cycle means by up to 15 mV from cycle to cycle (ff,
-# 400 MHz, held 0.99e-3 low) and failed the preset check (docs/failures/quad-hold-slip.md); at
-# 1e-4, a step every 80 cycles at 400 MHz and every 140 at 700 MHz.
+# 400 MHz, held 0.99e-3 low; docs/failures/quad-hold-slip.md); at 1e-4, a step every 80 cycles
+# at 400 MHz and every 140 at 700 MHz.
 STEP_MAX = 20e-12            # s
 TOLERANCE_HOLD = 1e-4
 VCTRL_R_LEN = 10.0           # um, the 0.35 um res_high_po in series with vctrl

@@ -55,7 +55,7 @@ schematic transistors, with the logic's calibration search stepped inside one tr
 (docs/tables/quad_samples.md has every run). Every run's calibration ended inside the trims'
 range (cal_fail 0), but at 400 MHz the crossing trims came to code 4 of 0-63 in two samples:
 without mismatch the converters' duty before trim is 51.7 % there, so that systematic offset
-takes half the range on its side. ss and ff were not run:
+takes half the range on its side:
 
 | row | limit | tt, 400 MHz | tt, 700 MHz |
 |---|---|---|---|
@@ -65,6 +65,24 @@ takes half the range on its side. ss and ff were not run:
 | duty_q, 8 samples (%) | 49-51 | 49.83-50.21 | 49.44-50.20 |
 | quad_error_pvt, no mismatch (deg) | <= 2 | 0.19 | 0.015 |
 | quad_error_fine (stretch), 8 samples (deg) | <= 1 | missed: 1.14 (sample 4) | missed: 1.51 and 1.04 (samples 4 and 5) |
+
+`make quad-pvt` ran bench quad without mismatch at tt, ss and ff in a clone of commit 39812c1
+(2026-12-20 09:47-10:18 UTC, six runs at once; docs/tables/quad_pvt.md), schematic transistors.
+That commit holds the ring within 1e-4 of the frequency whose period is a whole number of time
+steps (1e-3 before; at ff, 400 MHz the step pattern slipped every 8 cycles), so its tt figures
+differ from the table above by up to 0.27 deg. Five runs met every row; at ff, 400 MHz the bench
+stopped at its first decision: its presets of the duty detector drifted 0.3 mV a cycle against
+the comparator's 0.2 mV, because in the stopped and resumed transient the detector's drivers read
+about 15 mV (0.4 % of duty) above what a free-running scratch run of the same deck settles to, for
+a reason not found (docs/failures/quad-hold-slip.md). At ff, 700 MHz the duty before trim was
+53.1 % and the crossing trims came to code 12 of 0-63:
+
+| row | limit | tt, 400 | tt, 700 | ss, 400 | ss, 700 | ff, 400 | ff, 700 |
+|---|---|---|---|---|---|---|---|
+| quad_error_pvt (deg) | <= 2 | 0.160 | 0.284 | 0.573 | 0.130 | bench failed | 0.523 |
+| duty_i_pvt (%) | 49-51 | 49.85 | 49.70 | 50.27 | 50.11 | bench failed | 49.66 |
+| duty_q_pvt (%) | 49-51 | 50.08 | 49.83 | 50.25 | 50.47 | bench failed | 49.79 |
+| duty I before trim (%) | reported | 51.74 | 51.53 | 50.94 | 50.47 | - | 53.07 |
 
 ### Generated table
 
@@ -163,9 +181,10 @@ loop model and its Icarus reset test, the loop model (qclk_model/) with bench mo
 parameters simulated at the corner, bandwidth, phase margin, cold start, jitter estimate; in the
 sign-off at every corner), the model's step response against the transistor loop (bench loop's
 step_err_pct), and three faults (one in the logic, two in circuits). Built but not in the
-sign-off, for CI's time: the output-path bench quad, whose 22 runs cost 23-35 minutes each here
+sign-off, for CI's time: the output-path bench quad, whose 22 runs cost 20-36 minutes each here
 (signoff/study/qclk_study.toml; `make quad` for one run, `make quad-samples` for the locked rows'
-mismatch samples at tt, whose results are in docs/tables/quad_samples.md), and the two circuit
+mismatch samples at tt and `make quad-pvt` for the corners without mismatch, whose results are in
+docs/tables/quad_samples.md and docs/tables/quad_pvt.md; it fails at ff, 400 MHz), and the two circuit
 faults' entries (signoff runs the faults after the spec group, and each reruns a bench at every
 corner; the patches are in tests/faults, each caught by its bench on a patched copy at tt). Not
 built yet: the ring's layout, the flow script, the datasheet, the second output pair. Missed: the
@@ -186,7 +205,11 @@ run under `nice`. In the clean-clone run of af10fd0 (without bench model) the wh
 took 85.6 minutes here, the slowest loop run (ff, 700 MHz) 83.7, and the landing run of its
 successor 18fc9fd 87 minutes (5239 s). With bench model's three runs beside them (run of
 3651259) the loop runs took 8-16 % longer on the same cores (ff, 700 MHz: 97.1 minutes) and the
-whole `.ci/run` 99.7 minutes. ngspice settings that would cut the work (bypass=1, xmu=0.4) moved
+whole `.ci/run` 99.7 minutes; the landing run of that work (to fb9be77) took 5782 s, 96.4
+minutes. Timed one at a time at tt beside other runs, bench ring cost 22 minutes of one core,
+div 11, model 13 and a run of bench quad 21 to 31 (docs/tables/loop_cost.md): the sign-off asks
+about 660 minutes of one core against the 800 that 8 cores give in 100 minutes, and the quad
+rows' 22 runs would add about 600 more. ngspice settings that would cut the work (bypass=1, xmu=0.4) moved
 the ring's frequency or added wander in the step study and are not used. A coarser step leaves
 numerical jitter that the loop reads as phase wander (docs/failures/loop-step-jitter.md,
 loop-step-400.md). `.ci/run` prints each bench's wall time and the sum of its runs' times after
@@ -212,8 +235,10 @@ writes the tables above from the last sign-off report. One bench at one corner: 
 `make quad` (the output path at tt, 700 MHz; not in CI), `make loop-margin` (after `make loop`:
 the closed loop started about 5 % slow, not in CI). `make quad-samples` runs bench quad under the
 locked rows' 8 mismatch samples at tt, 400 and 700 MHz, six runs at a time (about 100 minutes
-here; not in CI) and writes docs/tables/quad_samples.md. CI (`.ci/run`) runs the tests and then `signoff run` on
-each configuration in signoff/, and prints signoff/pending.
+here; not in CI) and writes docs/tables/quad_samples.md; `make quad-pvt` runs it without
+mismatch at tt, ss and ff, 400 and 700 MHz, six runs at a time (about 30 minutes here; not in
+CI), into docs/tables/quad_pvt.md. CI (`.ci/run`) runs the tests and then `signoff run` on each
+configuration in signoff/, and prints signoff/pending.
 
 ## Tools this project needs
 

@@ -24,4 +24,6 @@ detectors not read by a search are needed only for their loads).
 time at a load of 7 to 9) ran the 16 mismatch runs and the 2 without mismatch at tt: 23-26
 minutes a run at 700 MHz and 33-36 at 400 MHz, every one to its end (docs/tables/
 quad_samples.md). The 22 runs that the rows ask for would still cost about 10 hours of one core,
-so the bench stays out of CI.
+so the bench stays out of CI. `make quad-pvt` (a clone of 39812c1, 2026-12-20 09:47-10:18 UTC,
+six runs at a time) ran the six runs without mismatch at tt, ss and ff in 20-31 minutes each; the
+one at ff, 400 MHz stopped at its first decision (docs/failures/quad-hold-slip.md).

@@ -284,3 +284,25 @@ in signoff sim runs of 04:39 and 05:28 UTC that day), although the loop runs ran
 the rest at nice 10. Whether the loss comes from the scheduler or from runs sharing the machine's
 memory and cache was not measured. The CPU time of the whole run rose by 108 minutes for about
 45-50 minutes of bench model's own work.
+
+## Each bench's cost at tt beside the others (2026-12-20, from 09:12 UTC)
+
+`signoff sim` of one bench at tt in a clone of fb9be77 each (the same circuits and benches as
+3651259's), all started together on this machine with bench quad's runs beside them (a load of
+7 to 8 on the 8 cores, as in the second half of a CI run), timed by `/usr/bin/time`. User CPU is
+the work of the run's ngspice and Python; the wall time includes its waits for a core.
+
+| bench, tt | wall (min) | user CPU (min) |
+|---|---:|---:|
+| ring | 23.6 | 22.0 |
+| div | 11.9 | 10.6 |
+| model | 14.5 | 13.1 |
+| quad, 700 MHz, no mismatch (as bench quad stood at fb9be77) | 21.5 | 21.4 |
+
+With the loop's six runs (60-97 minutes each in the clean-clone run of 3651259), ring, div and
+model at three corners each and the logic, the present sign-off asks about 660 minutes of one
+core (the user CPU of that whole run: 661), against 800 in 100 minutes of 8 cores. The quad rows'
+22 runs would add about 10 hours of one core (20-36 minutes a run here: 20-31 in make quad-pvt,
+six at a time, and 23-36 in make quad-samples), and the two circuit faults, which signoff runs
+after the spec group, bench div's and bench model's three corners each (12 and 15 minutes a run
+here) after the loop's last run ends.
