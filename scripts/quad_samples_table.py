@@ -7,8 +7,9 @@ RUNS_DIR is signoff sim's folder of bench quad (build/signoff/quad_mc/spec/quad 
 build/signoff/quad_pvt/spec/quad): one folder a run, named CORNER_fout_mhz_F[_sample_K], each
 with the command.log that the bench printed. Every run folder must hold a command.log whose
 figure lines all parse and that gives every figure of COLUMNS; a run that printed no qerr_deg
-(it failed) is listed as failed with the last line of its log, never left out. The table gives each run's figures before and after trim, the codes found
-and the calibration's flags, then the worst of each figure over the runs at each frequency.
+(it failed) is listed as failed with the last line of its log, never left out. The table gives
+each run's figures before and after trim, the codes found and the calibration's flags, then the
+worst of each figure over the runs at each frequency (over every corner that the folder holds).
 It is a report, not a check: the sign-off's rows judge bench quad where it is configured.
 """
 import pathlib

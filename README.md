@@ -183,10 +183,11 @@ sign-off at every corner), the model's step response against the transistor loop
 step_err_pct), and three faults (one in the logic, two in circuits). Built but not in the
 sign-off, for CI's time: the output-path bench quad, whose 22 runs cost 20-36 minutes each here
 (signoff/study/qclk_study.toml; `make quad` for one run, `make quad-samples` for the locked rows'
-mismatch samples at tt and `make quad-pvt` for the corners without mismatch, whose results are in
-docs/tables/quad_samples.md and docs/tables/quad_pvt.md; it fails at ff, 400 MHz), and the two circuit
-faults' entries (signoff runs the faults after the spec group, and each reruns a bench at every
-corner; the patches are in tests/faults, each caught by its bench on a patched copy at tt). Not
+mismatch samples at tt and `make quad-pvt` for the corners without mismatch, whose results are
+in docs/tables/quad_samples.md and docs/tables/quad_pvt.md; it fails at ff, 400 MHz), and the
+two circuit faults' entries (signoff runs the faults after the spec group, and each reruns a
+bench at every corner; the patches are in tests/faults, each caught by its bench on a patched
+copy at tt). Not
 built yet: the ring's layout, the flow script, the datasheet, the second output pair. Missed: the
 jitter estimate (41.7 ps rms at tt against 10; three attempts recorded in docs/attempts/jitter.md,
 on the first filter). signoff/pending lists each of these with its reason.
@@ -206,11 +207,12 @@ took 85.6 minutes here, the slowest loop run (ff, 700 MHz) 83.7, and the landing
 successor 18fc9fd 87 minutes (5239 s). With bench model's three runs beside them (run of
 3651259) the loop runs took 8-16 % longer on the same cores (ff, 700 MHz: 97.1 minutes) and the
 whole `.ci/run` 99.7 minutes; the landing run of that work (to fb9be77) took 5782 s, 96.4
-minutes. Timed one at a time at tt beside other runs, bench ring cost 22 minutes of one core,
-div 11, model 13 and a run of bench quad 21 to 31 (docs/tables/loop_cost.md): the sign-off asks
-about 660 minutes of one core against the 800 that 8 cores give in 100 minutes, and the quad
-rows' 22 runs would add about 600 more. ngspice settings that would cut the work (bypass=1, xmu=0.4) moved
-the ring's frequency or added wander in the step study and are not used. A coarser step leaves
+minutes. Timed at tt, one run of each started together with runs of bench quad, bench ring
+cost 22 minutes of one core, div 11 and model 13, and a run of bench quad costs 20 to 36
+(docs/tables/loop_cost.md): the sign-off asks about 660 minutes of one core against the 800 that
+8 cores give in 100 minutes, and the quad rows' 22 runs would add about 600 more. ngspice settings
+that would cut the work (bypass=1, xmu=0.4) moved the ring's frequency or added wander in the
+step study and are not used. A coarser step leaves
 numerical jitter that the loop reads as phase wander (docs/failures/loop-step-jitter.md,
 loop-step-400.md). `.ci/run` prints each bench's wall time and the sum of its runs' times after
 the sign-off (scripts/bench_times.py). signoff/pending carries this as the project's row

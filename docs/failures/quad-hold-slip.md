@@ -1,32 +1,32 @@
 # bench quad at ff, 400 MHz: presets that drift 0.25-0.3 mV a cycle, preset after preset
 
-**Seen.** Bench quad at ff, 400 MHz, without mismatch stopped at a decision with "detector ddi
-moved -0.252 mV in a cycle after each of 4 presets (codes (8, 32, 32, 0))" (signoff sim of
+**Seen.** Bench quad at ff, 400 MHz, without mismatch stopped at a decision with "detector ddi moved
+-0.252 mV in a cycle after each of 4 presets (codes (8, 32, 32, 0))" (signoff sim of
 signoff/study/qclk_study.toml at ss and ff, 400 and 700 MHz, `--samples 0`, in a clone of commit
-fb9be77, 2026-12-20 from 09:15 UTC; the other three runs ended). Its four presets landed on the
-same differential value (-0.38, -0.36, -0.36 mV after the first), and each drifted -0.23 to
--0.26 mV over the next cycle, against the comparator's 0.2 mV. With the first fix below (make
-quad-pvt in a clone of 39812c1, from 09:47 UTC) the run stopped earlier, at its first decision:
-"detector ddi moved -0.297 mV in a cycle after each of 4 presets (codes (32, 32, 32, 0))", its
-presets converging on 92.2-92.5 mV.
+fb9be77, 2026-12-20 from 09:15 UTC; the other three runs ended). Its four presets landed on the same
+differential value (-0.38, -0.36, -0.36 mV after the first), and each drifted -0.23 to -0.26 mV over
+the next cycle, against the comparator's 0.2 mV. With the first fix below (make quad-pvt in a clone
+of 39812c1, from 09:47 UTC) the run stopped earlier, at its first decision: "detector ddi moved
+-0.297 mV in a cycle after each of 4 presets (codes (32, 32, 32, 0))", its presets converging on
+92.2-92.5 mV.
 
-**First cause found, and its fix.** In the first run the ring was held at 399.605 MHz, 0.99e-3
-below the frequency whose period is 125 of the 20 ps maximum time steps (the hold's tolerance was
-1e-3), so the pattern of time steps slipped by a step every 8 cycles. A scratch run of the same
-deck (the codes switched from 32 to 8 at 60 ns, 260 ns at 20 ps, no stops) gave the mean of the
-drivers' dp - dn over single cycles between about -5 and -20 mV in a pattern repeating every 20 ns,
-while I's duty stayed within 0.02 % from 14 ns after the change on. The hold's tolerance is now
-1e-4 (benches/quad.py, TOLERANCE_HOLD; SECANT_STEPS 12 for the extra secant step): a step every 80
-cycles at 400 MHz, every 140 at 700 MHz. That was not what failed the run: held at 400.001 MHz,
-it failed at its first decision.
+**First cause found, and its fix.** In the first run the ring was held at 399.605 MHz, 0.99e-3 below
+the frequency whose period is 125 of the 20 ps maximum time steps (the hold's tolerance was 1e-3),
+so the pattern of time steps slipped by a step every 8 cycles. A scratch run of the same deck (the
+codes switched from 32 to 8 at 60 ns, 260 ns at 20 ps, no stops) gave the mean of the drivers' dp -
+dn over single cycles between about -5 and -20 mV in a pattern repeating every 20 ns, while I's duty
+stayed within 0.02 % from 14 ns after the change on. The hold's tolerance is now 1e-4
+(benches/quad.py, TOLERANCE_HOLD; SECANT_STEPS 12 for the extra secant step): a step every 80 cycles
+at 400 MHz, every 140 at 700 MHz. That was not what failed the run: held at 400.001 MHz, it failed
+at its first decision.
 
 **What remains.** A second scratch run of the ff, 400 MHz deck at the second run's control voltage
-and codes (32, 32, 32, 0), free running for 250 ns at 20 ps with ddi's capacitors preset once at
-40 ns, settled to 77.6 mV (both sections within 0.1 mV of it from 70 ns on; the drivers' one-cycle
-means alternating between 77.0 and 78.0 mV). In the bench, where the transient is stopped and
-resumed for every measure and preset, the drivers' two-cycle mean read 92.5 mV with the
-capacitors near 90 mV: 15 mV, about 0.4 % of duty, above the free run's, so the presets went to
-the wrong value and the drift check refused them, as it should. Why the drivers read higher in the
-stopped and resumed transient was not found; a candidate not tested is the time steps at the
+and codes (32, 32, 32, 0), free running for 250 ns at 20 ps with ddi's capacitors preset once at 40
+ns, settled to 77.6 mV (both sections within 0.3 mV of it from 70 ns on and within 0.1 mV from 100
+ns; the drivers' one-cycle means alternating between 77.0 and 78.0 mV). In the bench, where the
+transient is stopped and resumed for every measure and preset, the drivers' two-cycle mean read 92.5
+mV with the capacitors at 87-91 mV: 15 mV, about 0.4 % of duty, above the free run's, so the presets
+went to the wrong value and the drift check refused them, as it should. Why the drivers read higher
+in the stopped and resumed transient was not found; a candidate not tested is the time steps at the
 drivers' fast edges after each resume. Bench quad has no figure at ff, 400 MHz; the rows
 quad_error_pvt, duty_i_pvt and duty_q_pvt stand open there (signoff/pending).

@@ -299,7 +299,7 @@ the work of the run's ngspice and Python; the wall time includes its waits for a
 | model | 14.5 | 13.1 |
 | quad, 700 MHz, no mismatch (as bench quad stood at fb9be77) | 21.5 | 21.4 |
 
-With the loop's six runs (60-97 minutes each in the clean-clone run of 3651259), ring, div and
+With the loop's six runs (65-97 minutes each in the clean-clone run of 3651259), ring, div and
 model at three corners each and the logic, the present sign-off asks about 660 minutes of one
 core (the user CPU of that whole run: 661), against 800 in 100 minutes of 8 cores. The quad rows'
 22 runs would add about 10 hours of one core (20-36 minutes a run here: 20-31 in make quad-pvt,
