@@ -30,3 +30,21 @@ went to the wrong value and the drift check refused them, as it should. Why the 
 in the stopped and resumed transient was not found; a candidate not tested is the time steps at the
 drivers' fast edges after each resume. Bench quad has no figure at ff, 400 MHz; the rows
 quad_error_pvt, duty_i_pvt and duty_q_pvt stand open there (signoff/pending).
+
+**Since (scratch variants, not adopted).** Bench quad at ff, 400 MHz without mismatch in clones of
+b7c7c23 with one change each to benches/quad.py, 2026-12-20 from 12:00 UTC (the gear run again from
+12:26: its first run was stopped by mistake after twelve decisions), two or three runs at once: with
+a 10 ps maximum step (250 steps a period, held within 1e-4 as the bench now holds), with ngspice's
+gear integration (maxord 2) in place of trap, and with trtol=1, each passed the decision at which
+the bench stops, its second preset landing at 82.6, 87.9 and 78.3 mV (the bench: 92.2-92.5; the free
+run: 77.6), at a cost a decision of roughly 2 to 4 times the bench's (the runs shared the machine
+with fewer others than make quad-pvt's six). The 10 ps run went to its end in 56 minutes: quad error
+after trim 0.17 deg, duties 49.84 % (I) and 49.92 % (Q), duty before trim 52.47 %, largest preset
+residual 8.5 mV (20-24 mV in the 20 ps runs of make quad-pvt), and the crossing trims at code 6 of
+0-63 on both I and Q: at ff, 400 MHz the converters' systematic duty offset leaves six codes on that
+side. The gear run went to its end in 48 minutes, with one or two runs on the machine: 0.38 deg,
+duties 49.83 and 49.87 %, before trim 52.44 and 52.53 % and a quad error of 0.10 deg (trap gives
+0.003 to 0.04 deg before trim without mismatch), the crossing trims at codes 6 and 5, largest preset
+residual 24.8 mV. The trtol=1 run was stopped after six decisions. None of the variants is in the
+bench: each would change every run's figures and double or more the bench's cost, and a choice
+between them wants the mismatch runs too.
