@@ -74,8 +74,8 @@ steps (1e-3 before; at ff, 400 MHz the step pattern slipped every 8 cycles), so 
 differ from the table above by up to 0.27 deg. Five runs met every row; at ff, 400 MHz the bench
 stopped at its first decision: its presets of the duty detector drifted 0.3 mV a cycle against
 the comparator's 0.2 mV, because in the stopped and resumed transient the detector's drivers read
-about 15 mV (0.4 % of duty) above what a free-running scratch run of the same deck settles to, for
-a reason not found (docs/failures/quad-hold-slip.md). At ff, 700 MHz the duty before trim was
+about 15 mV (0.4 % of duty) above what a free-running scratch run of the same deck settles to
+(docs/failures/quad-hold-slip.md; below). At ff, 700 MHz the duty before trim was
 53.1 % and the crossing trims came to code 12 of 0-63:
 
 | row | limit | tt, 400 | tt, 700 | ss, 400 | ss, 700 | ff, 400 | ff, 700 |
