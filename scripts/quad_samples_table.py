@@ -10,10 +10,14 @@ figure lines all parse and that gives every figure of COLUMNS; a run that printe
 (it failed) is listed as failed with the last line of its log, never left out. The table gives
 each run's figures before and after trim, the codes found and the calibration's flags, then the
 worst of each figure over the runs at each frequency (over every corner that the folder holds).
+The run that made it is named under the description: the commit of the checkout that holds
+RUNS_DIR and the times at which the runs' command.logs were last written (their ends).
 It is a report, not a check: the sign-off's rows judge bench quad where it is configured.
 """
+import datetime
 import pathlib
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
@@ -127,12 +131,30 @@ def render(runs, what):
     return "\n".join(lines) + "\n"
 
 
+def run_stamp(runs_dir):
+    """'Runs in a checkout of COMMIT, ended A to B UTC.' from RUNS_DIR's git checkout and the
+    modification times of its run folders' command.logs."""
+    runs_dir = pathlib.Path(runs_dir)
+    try:
+        commit = subprocess.run(["git", "-C", str(runs_dir), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "unknown (not a git checkout)"
+    ends = sorted(log.stat().st_mtime for log in runs_dir.glob("*/command.log"))
+    if not ends:
+        raise TableError(f"{runs_dir} holds no command.log")
+    fmt = "%Y-%m-%d %H:%M"
+    a, b = (datetime.datetime.fromtimestamp(x, datetime.UTC).strftime(fmt)
+            for x in (ends[0], ends[-1]))
+    return f"Runs in a checkout of {commit}, ended {a} to {b} UTC."
+
+
 def main(argv):
     if len(argv) != 4:
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        text = render(collect(argv[1]), argv[3])
+        text = render(collect(argv[1]), argv[3] + " " + run_stamp(argv[1]))
     except TableError as exc:
         print(f"quad_samples_table: {exc}", file=sys.stderr)
         return 1

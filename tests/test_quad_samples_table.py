@@ -104,3 +104,17 @@ def test_title_and_target_follow_the_runs(tmp_path):
     text = qst.render(qst.collect(tmp_path), "what")
     assert "(make quad-samples)" in text.splitlines()[0]
     assert "# Bench quad under mismatch" in text
+
+
+def test_run_stamp_names_the_checkout_and_the_runs_ends(tmp_path):
+    import os
+    write(tmp_path, "tt_fout_mhz_700_sample_1", figures())
+    write(tmp_path, "tt_fout_mhz_700_sample_2", figures())
+    # the later run first in name order: the span is by time, not by name
+    os.utime(tmp_path / "tt_fout_mhz_700_sample_1" / "command.log", (1766230000, 1766230000))
+    os.utime(tmp_path / "tt_fout_mhz_700_sample_2" / "command.log", (1766220000, 1766220000))
+    stamp = qst.run_stamp(tmp_path)
+    assert stamp == ("Runs in a checkout of unknown (not a git checkout), "
+                     "ended 2025-12-20 08:40 to 2025-12-20 11:26 UTC.")
+    with pytest.raises(qst.TableError):
+        qst.run_stamp(tmp_path / "empty_missing")

@@ -87,7 +87,8 @@ about 15 mV (0.4 % of duty) above what a free-running scratch run of the same de
 
 The failure at ff, 400 MHz looks numerical: scratch variants of the bench with a 10 ps maximum step,
 gear integration or trtol=1 pass the decision where it stops, at roughly 2 to 4 times its cost a
-decision. The 10 ps and gear variants (not the bench, and not adopted) ran to their ends there:
+decision. The 10 ps and gear variants (not the bench, and not adopted; clones of b7c7c23,
+2026-12-20 from 12:00 UTC, docs/failures/quad-hold-slip.md) ran to their ends there:
 quad error 0.17 and 0.38 deg, duties 49.84/49.92 and 49.83/49.87 %, from about 52.5 % before trim
 with the crossing trims at codes 5-6 of 0-63, five or six codes from the end of their range.
 
