@@ -30,10 +30,13 @@ so far after bit 0: the highest code whose decision read 0 (or 0 if none did). W
 decision read 1 (the code found is 0), one more decision is taken at code 0 itself, in the same
 chop state: if it still reads 1, the search ran out of range low. A search whose six decisions
 all read 0 ends at code 63 with the decision at 63 still 0: out of range high. An out-of-range
-search (its decision never flipped) still gives its end code as the code found, the trim is set
-from the two codes found (the codes nearest balance that the range allows), and the
-calibration's fail flag is raised when it is done (failed lists the (trim, chop) of each such
-search; results the code each search found).
+search (its decision never flipped) still gives its end code as the code found, and the trim is
+set from the two codes found (the codes nearest balance that the range allows). A trim is out of
+range, and the calibration's fail flag raised when it is done, only when one of its searches ran
+out and the rounded mean of its two codes is the end code itself (0 or 63), as qclk_cal judges
+it: a search that ran out counts at the end code, so the true mean lies at or beyond the mean
+found, and the mean is what the trim sets (failed lists the (trim, chop) of each search that ran
+out; fail_trims the trims out of range; results the code each search found).
 In all, 36 decisions (3 trims x 2 chop states x 6 bits), plus one for each search that ends at
 code 0; the other trims keep their codes while one is searched. The codes found sit on the low
 side of each crossing (the highest code that reads "not too high"), so the result lies within
@@ -65,7 +68,8 @@ class State:
     done: bool = False
     fail: bool = False
     zero_check: bool = False         # the extra decision at code 0 is due
-    failed: tuple = ()               # (trim name, chop) of every failed search
+    failed: tuple = ()               # (trim name, chop) of every search that ran out of range
+    fail_trims: tuple = ()           # trims whose mean lies at an end after a search ran out
     results: tuple = ()              # (trim name, chop, code found) of every finished search
 
     def trial(self):
@@ -117,11 +121,16 @@ def step(state, cmp_duty_i, cmp_duty_q, cmp_quad):
         return replace(state, chop=1, bit=WIDTH - 1, found=0, zero_check=False, first=found,
                        failed=failed, results=results)
     trims = list(state.trims)
-    trims[state.trim] = mean_code(state.first, found)
+    mean = mean_code(state.first, found)
+    trims[state.trim] = mean
+    fail_trims = state.fail_trims
+    if any(f[0] == name for f in failed) and mean in (0, TOP):
+        fail_trims = fail_trims + (name,)
     if state.trim + 1 < len(TRIMS):
-        return State(trims=tuple(trims), trim=state.trim + 1, failed=failed, results=results)
-    return State(trims=tuple(trims), trim=state.trim, done=True, fail=bool(failed),
-                 failed=failed, results=results)
+        return State(trims=tuple(trims), trim=state.trim + 1, failed=failed,
+                     fail_trims=fail_trims, results=results)
+    return State(trims=tuple(trims), trim=state.trim, done=True, fail=bool(fail_trims),
+                 failed=failed, fail_trims=fail_trims, results=results)
 
 
 def run(decide, state=None):

@@ -16,9 +16,19 @@ Polarity as the interface gives it: a higher ixt (qxt) raises I's (Q's) duty; a 
 delays Q (more spacing); a decision of 1 means above 50 % (above 90 degrees).
 
 Figures, all typed in, none measured by this module:
-- Trim steps: 0.25 % of duty a code and 0.25 degree a code at 700 MHz, assumed until the
-  output-path bench gives the converters' figures; a code is a fixed time step, so both scale
-  with the output frequency (0.143 % and 0.143 degree a code at 400 MHz).
+- Trim steps, from the converter's header (qclk_d2s, as of commit 8837cc2 of 2026-12-19:
+  scratch sweeps on bench quad's deck, ring, bias and the four converters held at 700 or
+  400 MHz, tt, schematic transistors with estimated wire loads, I and Q loaded as in the loop,
+  codes stepped in one transient; the mean step over codes 28-36 (xt) and 24-40 (dt); the
+  header names no run folder): the crossing trim moves the duty 0.21 % a code at 700 MHz and
+  0.11 % a code at 400 MHz; between and beyond these two points the step is the straight line
+  through them (an interpolation, not a run; it is used here at 560 and 910 MHz too). The
+  delay trim moves the spacing 0.33 degree (1.3 ps) a code at 700 MHz (run with the crossing
+  DACs' earlier base of 14 units; the delay loads are the same); at 400 MHz the header gives
+  no run, and its estimate, a fixed 1.3 ps a code, is used at every frequency: 0.33 degree x
+  f / 700 MHz (0.19 degree at 400 MHz). The model is linear in the code: the converters' range
+  is not (at 700 MHz the duty runs from 38.04 % at code 0 to 59.57 % at 63, against
+  50 +/- 6.7 % here).
 - Offsets (seeded, normal): duty detector and comparator 0.32 % sigma (the duty detector's
   header: 0.31 % under mismatch; the comparator's header: 3.3 mV, 0.09 %); quadrature detector
   and comparator 0.88 degree sigma (0.87 and 0.16 degree from the same headers).
@@ -26,7 +36,12 @@ Figures, all typed in, none measured by this module:
   to need trimming, not a figure of the converters.
 - tau_s 75 ns: the slow time constant of the detectors' two-section RC (the duty detector's
   header gives 12 ns and 31 ns sections and a 4 % step settling to 1 mV in 370 ns).
-The model has no coupling between the trims (qxt does not move the spacing, qdt no duty).
+The model has no coupling between the trims (qxt does not move the spacing, qdt no duty; the
+converter's header gives -0.2 degree of spacing a crossing code at 700 MHz, which the delay trim,
+searched last, takes up on the transistors).
+What changed and why (this version): the trim steps were 0.25 % and 0.25 degree a code at
+700 MHz, scaled with the frequency, assumed before the converters were simulated; they are now
+the converter's figures above.
 """
 import math
 
@@ -36,8 +51,30 @@ MID = 32
 CODES = 64
 NAMES = ("duty_i", "duty_q", "quad")
 
-STEP_DUTY_PCT_700 = 0.25      # % of duty per code at 700 MHz (assumed, see above)
-STEP_DEG_700 = 0.25           # degree per code at 700 MHz (assumed, see above)
+STEP_DUTY_PCT_700 = 0.21      # % of duty per code at 700 MHz (the converter's header)
+STEP_DUTY_PCT_400 = 0.11      # % of duty per code at 400 MHz (the converter's header)
+STEP_DEG_700 = 0.33           # degree per code at 700 MHz (the converter's header)
+F_MIN_MHZ, F_MAX_MHZ = 200.0, 1000.0   # where the straight line above is used at all
+
+
+def duty_step_pct(f_mhz):
+    """Duty change (%) a code of the crossing trim at f_mhz: the straight line through the
+    converter's 400 and 700 MHz figures."""
+    f = _freq(f_mhz)
+    return STEP_DUTY_PCT_400 + (STEP_DUTY_PCT_700 - STEP_DUTY_PCT_400) * (f - 400.0) / 300.0
+
+
+def spacing_step_deg(f_mhz):
+    """Spacing change (degrees) a code of the delay trim at f_mhz: a fixed time step."""
+    return STEP_DEG_700 * _freq(f_mhz) / 700.0
+
+
+def _freq(f_mhz):
+    f = float(f_mhz)
+    if not F_MIN_MHZ <= f <= F_MAX_MHZ:
+        raise ValueError(f"f_mhz = {f_mhz!r}: the trim steps are modelled from {F_MIN_MHZ:g} to "
+                         f"{F_MAX_MHZ:g} MHz only")
+    return f
 SIGMA_OFF_DUTY_PCT = 0.32
 SIGMA_OFF_DEG = 0.88
 SIGMA_ERR_DUTY_PCT = 1.5
@@ -51,14 +88,14 @@ class OutPath:
 
     def __init__(self, seed=None, f_mhz=700.0, err=None, off=None, tau_s=TAU_S,
                  step_duty_pct=None, step_deg=None):
-        if not f_mhz > 0:
-            raise ValueError(f"f_mhz must be positive, not {f_mhz!r}")
-        self.f_mhz = float(f_mhz)
+        self.f_mhz = _freq(f_mhz)
         self.step = {
             "duty_i": step_duty_pct if step_duty_pct is not None
-            else STEP_DUTY_PCT_700 * self.f_mhz / 700.0,
-            "quad": step_deg if step_deg is not None else STEP_DEG_700 * self.f_mhz / 700.0,
+            else duty_step_pct(self.f_mhz),
+            "quad": step_deg if step_deg is not None else spacing_step_deg(self.f_mhz),
         }
+        if not (self.step["duty_i"] > 0 and self.step["quad"] > 0):
+            raise ValueError(f"trim steps must be positive, not {self.step}")
         self.step["duty_q"] = self.step["duty_i"]
         rng = np.random.default_rng(seed) if seed is not None else None
         sig_e = {"duty_i": SIGMA_ERR_DUTY_PCT, "duty_q": SIGMA_ERR_DUTY_PCT, "quad": SIGMA_ERR_DEG}

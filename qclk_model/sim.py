@@ -23,13 +23,24 @@ The ring's phase is the integral of f(band, vctrl(t)) over that exact vctrl(t) (
 The static offset of the PFD and pump (the ref-ahead offset at which the net charge is zero) is
 an extra delay on the ref side (offset > 0) or the fb side (offset < 0), less what the up/dn
 mismatch over the reset pulse already gives. With hold = 1 both
-filter nodes approach hold_v with the time constant hold_tau_s and the pump is overridden. With
-en = 0 the ring is parked (no phase, no fb edge); after en rises it runs after ring_start_s.
+filter nodes approach hold_v with the time constant hold_tau_s, and the PFD is held reset, as
+qclk_core wires it (hold drives the PFD's rst): up and dn stay low, every edge that reaches the
+PFD meanwhile is ignored, a reset under way is dropped, and the pump is idle. When hold falls
+the PFD starts from its reset: the first edge to reach it after the release (ref or fb, each
+after its lag) sets its side. The codes act from the time the loop has been simulated to (in the
+logic bench: the next reference rising edge, whose own ref edge reaches the PFD pfd_delay_s
+after it, so after the release). With en = 0 the ring is parked (no phase, no fb edge); after en
+rises it runs after ring_start_s. (The logic holds hold high whenever en is low.)
 The pump stops pulling (pushing) once vctrl reaches vctrl_lo (vctrl_hi), its compliance.
 
 What it leaves out: pump mismatch other than icp_up against icp_dn, leakage, noise, the ring's
 response time to vctrl and band changes, and the pump's charge sharing other than through
 pd_gain (the measured small-signal gain near zero offset).
+
+What changed and why (this version): under hold the PFD is held reset. Before, its state ran on
+under hold and only the pump was idle, so at the release it could start with up or dn already
+high from an edge that came during hold; the circuit's PFD is held reset by hold (qclk_core), so
+the closed loop starts from the PFD's reset on the transistors and here alike.
 """
 import heapq
 import math
@@ -83,7 +94,17 @@ class LoopSim:
             self.ring_on_at = now + self.p.ring_start_s
         if not en:
             self.ring_on_at = math.inf
+        if hold:
+            self._pfd_reset()
         self.en, self.hold, self.band, self.ratio, self.code = en, hold, band, ratio, icp
+
+    def _pfd_reset(self):
+        """The PFD held reset: up and dn low, a reset under way dropped."""
+        self.up = self.dn = False
+        self._reset_pending = False
+        if any(k == "reset" for _, _, k in self._events):
+            self._events = [e for e in self._events if e[2] != "reset"]
+            heapq.heapify(self._events)
 
     @property
     def freq(self):
@@ -134,7 +155,8 @@ class LoopSim:
         return self.en and t >= self.ring_on_at
 
     def _current(self):
-        """Pump current into vctrl (A) for the PFD state now."""
+        """Pump current into vctrl (A) for the PFD state now (none while hold resets the PFD;
+        the filter then follows the preset)."""
         if self.hold:
             return 0.0
         g = self.p.pd_gain
@@ -198,6 +220,9 @@ class LoopSim:
         return x
 
     def _event(self, kind):
+        if self.hold:
+            # the PFD is held reset: an edge that reaches it now is lost
+            return
         if kind == "up":
             if not self._reset_pending:
                 self.up = True

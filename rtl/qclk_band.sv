@@ -3,7 +3,7 @@
 // What it does
 //   With hold high (the sequencer holds it: the filter presets vctrl to the hold voltage), it
 //   tries every band 0..7 in turn: sets the band, waits SETTLE reference cycles for the bias and
-//   ring to follow (and for fb_inc's 3-cycle lag), then sums fb_inc (fb rising edges per
+//   ring to follow (and for fb_inc's lag of 3.5 cycles), then sums fb_inc (fb rising edges per
 //   reference cycle, from qclk_lockdet) over WB reference cycles. At lock the divided feedback
 //   runs at the reference, so the wanted count is WB.
 //   Rule: the band chosen is the one whose count at the hold voltage lies nearest to WB
@@ -19,6 +19,9 @@
 //   8 bands x (SETTLE + WB) = 8 x (16 + 32) = 384 cycles = 3.84 us from `start` to `done`
 //   (a one-cycle pulse); `band` holds the trial band during the search and the chosen band
 //   after it. `start` during a search restarts it.
+//
+// What changed (this version): only this header (fb_inc's lag, now 3.5 cycles: qclk_lockdet
+//   samples the fb counter on the falling edge of clk).
 `timescale 1ns / 1ps
 module qclk_band #(
     parameter int unsigned WB     = 32,   // count window (reference cycles)

@@ -19,9 +19,17 @@
 //     each decision once, so the settle count must cover the largest step (half the range).
 //   - Range: a search that ends at code 63 with the decision at 63 still "too low", or at code
 //     0 with the decision at 0 still "too high" (one extra step at code 0 checks this), did
-//     not see the decision flip: the trim is out of range. The trim is still set to the
-//     rounded mean of its two searches (the end code when both ran out), the code nearest
-//     balance that the range allows, and `fail` (and that trim's bit of fail_bits) is set.
+//     not see the decision flip: it ran out, and its code is the end code. The trim is set to
+//     the rounded mean of its two searches, the code nearest balance that the range allows. The
+//     trim is out of range (`fail`, and that trim's bit of fail_bits) only when the mean is
+//     judged beyond the range: a search ran out and the rounded mean is the end code itself
+//     (0 or 63). A search that ran out counts at the end code, so the true mean lies at or
+//     beyond the mean found; when that is the end code, balance is at or beyond the end. One
+//     search alone running out is the detector's and comparator's offset taking it past the
+//     end: the mean of the two is what the trim sets, and it still lies inside. (Judging each
+//     search, as before, narrowed the usable range by the offset at both ends.) Near the end
+//     the trim found is then low of the balance by up to half the part of the offset that
+//     the range cut off, since the search that ran out stopped at the end code.
 //   - cmp_clk is the reference divided by 8 (12.5 MHz at 100 MHz), made here from a flop; it
 //     runs only during a calibration. The comparator decides on its rising edge.
 //   - After every trim or chop change the search waits `settle` rising edges of cmp_clk (the
@@ -34,15 +42,21 @@
 //   A trim change is made 3 cycles after a cmp_clk rising edge; the S-th rising edge after it
 //   comes (8 S - 3) cycles later: 610 ns for S = 8. The duty detector's header gives a 4 %
 //   duty step (146 mV) settling within 1 mV in 370 ns at tt, a slow time constant of about
-//   75 ns; the largest step of a search (32 codes, about 8 % or 290 mV at 0.25 % a code)
-//   needs about one time constant more, and the ss corner's resistors and capacitors are
-//   slower by some 26 % (res +14 %, cap +11 %): 610 ns is about 6.5 such time constants, which
-//   leaves under 0.5 mV of a 290 mV step (the first decision after det_en rises starts from
-//   the disabled reading, -vdd: about 3 mV, a third of a code, is left; single-pole estimate).
+//   75 ns; the largest step of a search (32 codes, about 6.7 % or 250 mV at the converters'
+//   0.21 % a code at 700 MHz) needs about one time constant more, and the ss corner's
+//   resistors and capacitors are slower by some 26 % (res +14 %, cap +11 %): 610 ns is about
+//   6.5 such time constants, which leaves under 0.5 mV of a 250 mV step (the first decision
+//   after det_en rises starts from the disabled reading, -vdd: about 3 mV, under half a code
+//   of 7.7 mV, is left; single-pole estimate).
 //   One decision takes 8 S cycles (0.64 us for S = 8).
 //   Calibration: 3 trims x 2 chops x 6 decisions x 8 S = 288 S cycles = 23.04 us for S = 8,
 //   plus 8 S cycles for each search that ends at code 0 (its range check). `done` is a one-
 //   cycle pulse; `busy` is high from `start` to `done`.
+//
+// What changed and why (this version): a trim is out of range only when the mean of its two
+//   searches is (before: when either search ran out, which narrowed the usable range by the
+//   offset at both ends); det_chop is a flop (it was decoded from the search state, and it
+//   drives the detectors in the analog core).
 `timescale 1ns / 1ps
 module qclk_cal (
     input  logic       clk,
@@ -103,7 +117,9 @@ module qclk_cal (
     assign ixt = ixt_r;
     assign qxt = qxt_r;
     assign qdt = qdt_r;
-    assign det_chop = (st != ST_IDLE) && phase;
+    // det_chop is a flop (it drives the detectors directly), set and cleared at the edges where
+    // phase changes or a search starts or stops: det_chop = (st != ST_IDLE) && phase after
+    // every edge
 
     logic raw, hi;
     assign raw = (trim == 2'd0) ? cs2[0] : ((trim == 2'd1) ? cs2[1] : cs2[2]);
@@ -131,10 +147,14 @@ module qclk_cal (
     assign sar_last   = (bitk == 3'd0);
     assign out_hi     = (kept == 6'd63);                  // decision at 63 still "too low"
     logic [5:0] mean;          // (c0 + c1 + 1) / 2
-    logic       sar_fail;
+    logic       sar_fail, mean_out;
     assign sar_fail   = (st == ST_SAR) ? out_hi : hi;     // ST_ZERO: still "too high" at 0
     assign final_code = (st == ST_SAR) ? kept : 6'd0;
     assign mean       = 6'(({1'b0, c0} + {1'b0, final_code} + 7'd1) >> 1);
+    // out of range: a search ran out and the mean sits at the end code (a search that ran out
+    // high ended at 63, one that ran out low at 0, so a mean at 63 (0) can only come with a
+    // search that ran out high (low))
+    assign mean_out   = (f0 || sar_fail) && ((mean == 6'd63) || (mean == 6'd0));
 
     task automatic set_trim(input logic [1:0] which, input logic [5:0] value);
         case (which)
@@ -161,18 +181,21 @@ module qclk_cal (
             done      <= 1'b0;
             fail      <= 1'b0;
             fail_bits <= '0;
+            det_chop  <= 1'b0;
         end else begin
             done <= 1'b0;
             if (abort) begin
                 if (st != ST_IDLE) set_trim(trim, saved);
-                st    <= ST_IDLE;
-                busy  <= 1'b0;
-                phase <= 1'b0;
+                st       <= ST_IDLE;
+                busy     <= 1'b0;
+                phase    <= 1'b0;
+                det_chop <= 1'b0;
             end else if (start && st == ST_IDLE) begin
                 st        <= ST_SAR;
                 busy      <= 1'b1;
                 trim      <= 2'd0;
                 phase     <= 1'b0;
+                det_chop  <= 1'b0;
                 bitk      <= 3'd5;
                 saved     <= ixt_r;
                 ixt_r     <= 6'd32;
@@ -197,16 +220,18 @@ module qclk_cal (
                             c0    <= final_code;
                             f0    <= sar_fail;
                             phase <= 1'b1;
+                            det_chop <= 1'b1;
                             st    <= ST_SAR;
                             bitk  <= 3'd5;
                             set_trim(trim, 6'd32);
                         end else begin
                             set_trim(trim, mean);
-                            if (f0 || sar_fail) begin
+                            if (mean_out) begin
                                 fail <= 1'b1;
                                 fail_bits[trim] <= 1'b1;
                             end
                             phase <= 1'b0;
+                            det_chop <= 1'b0;
                             bitk  <= 3'd5;
                             if (trim == 2'd2) begin
                                 st   <= ST_IDLE;

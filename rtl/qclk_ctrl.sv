@@ -7,21 +7,33 @@
 //   band_ovr), ratio and icp (the pump table entry of the ratio). Output trims ixt, qxt, qdt
 //   (6 bits, mid-code 32; the calibration's, or the registers' with trim_ovr), det_en (the
 //   detectors on during calibration), det_chop (the detectors' chop), cmp_clk (reference / 8,
-//   during calibration). Status: locked, lost_lock (sticky), cal_done, cal_fail.
+//   during calibration). Status: locked, lost_lock (sticky), lock_fail (the sequencer gave up:
+//   no lock in its attempts), cal_done, cal_fail.
+//   The outputs that switch the analog core's state, en (ring parked), hold (filter preset and
+//   PFD reset), det_en (detectors), det_chop (their chop) and cmp_clk (the comparators'
+//   clock), come straight from flops, with no gate between flop and pin: they can't glitch.
+//   The codes (band, ratio, icp, trims) are static levels chosen by register bits through a
+//   multiplexer; they change only at a register write, a band trial or a calibration step.
 //
 // Clocks and reset
 //   clk is the reference (100 MHz). rst_n is asynchronous: it clears every flop at once; its
 //   release reaches the reference-domain flops through a 2-flop reset synchroniser. The fb
-//   domain (a 6-bit Johnson counter in qclk_lockdet) takes the same reset, asynchronous to fb. fb and the three
-//   comparator outputs enter the reference domain through 2-flop synchronisers; the bus inputs
-//   are synchronous to clk.
+//   domain (a 6-bit self-correcting Johnson counter in qclk_lockdet) takes the same reset,
+//   asynchronous to fb; its state is sampled on the falling edge of clk and crosses through a
+//   2-flop synchroniser. The three comparator outputs enter the reference domain through
+//   2-flop synchronisers; the bus inputs are synchronous to clk.
 //
 // Timing: cold start from the release of rst_n to cal_done, at 100 MHz and the default
 //   settle of 8: 2 (reset synchroniser) + 1 (OFF) + 128 (PRESET) + 385 (band search, 8 bands
 //   x (16 + 32)) + the loop's acquisition + 256 (8 lock windows of 32) + 2304 (calibration:
 //   6 searches x 6 decisions x 64) + 3 (hand-overs) = 3079 cycles = 30.8 us plus the
 //   acquisition (and 0.64 us for each search that ends at code 0); the loop model's
-//   acquisition at 700 MHz is given by benches/logic/cold_start.py.
+//   acquisition at 700 MHz is given by benches/logic/cold_start.py. A loop that never locks:
+//   the sequencer gives up after 3 attempts of 25.6 us (lock_fail).
+//
+// What changed and why (this version): the output lock_fail (new, with STATUS[7]); the
+//   commands cal_start and relock moved to the command register CMD (0xC); en, hold, det_en
+//   and det_chop are flops (they were decoded from state); see each module's header.
 `timescale 1ns / 1ps
 module qclk_ctrl (
     input  logic       clk,
@@ -49,6 +61,7 @@ module qclk_ctrl (
     output logic       det_chop,
     output logic       locked,
     output logic       lost_lock,
+    output logic       lock_fail,
     output logic       cal_done,
     output logic       cal_fail
 );
@@ -138,6 +151,7 @@ module qclk_ctrl (
         .det_en      (det_en),
         .state       (state),
         .lost_lock   (lost_lock),
+        .lock_fail   (lock_fail),
         .cal_done    (cal_done),
         .cal_fail    (cal_fail)
     );
@@ -172,6 +186,7 @@ module qclk_ctrl (
         .clr_lost      (clr_lost),
         .st_locked     (ld_locked),
         .st_lost       (lost_lock),
+        .st_lock_fail  (lock_fail),
         .st_cal_done   (cal_done),
         .st_cal_fail   (cal_fail),
         .st_state      (state),

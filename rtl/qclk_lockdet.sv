@@ -3,40 +3,68 @@
 // What it does
 //   Counts the divided feedback clock `fb` against the reference `clk` and decides lock:
 //   - In the fb domain a 6-bit Johnson (twisted-ring) counter advances on every rising edge
-//     of fb (12 states). A Johnson counter changes one bit an edge and has no logic between
-//     its flops, so it runs as fast as a flop toggles and its bits can be sampled by another
-//     clock: a sample is always the state before or after the edge in flight.
-//   - Each of its bits crosses into the reference domain through a 2-flop synchroniser. The
-//     synchronised state is decoded (0..11) and differenced against the previous cycle's,
+//     of fb (12 states). A Johnson counter changes one bit an edge and has at most one gate
+//     between its flops, so it runs as fast as a flop toggles and its bits can be sampled by
+//     another clock: a sample is always the state before or after the edge in flight.
+//     It is self-correcting: bit 0 takes not(bit 5) and (bit 1 or not bit 4) instead of
+//     not(bit 5) alone. On the 12 states of the count the extra term is always 1 (a state of
+//     the count with bit 4 set and bit 5 clear is 011111), so the count is unchanged; from any
+//     of the 52 other states (which a plain Johnson counter never leaves: they form five other
+//     cycles, and only reset would end them) it reaches the count within 19 fb edges (every
+//     one of the 64 states simulated).
+//   - Each of its bits is sampled on the falling edge of clk and then crosses into the
+//     reference domain through a 2-flop synchroniser on the rising edge. At lock the divided
+//     feedback's edges sit next to the reference's rising edges (the PFD aligns them, within
+//     its static offset of tens of picoseconds, the reference buffer's and the routes'
+//     delays), so the falling-edge sample, half a reference period from them, sees a settled
+//     count: the count of a locked loop has no sampling ambiguity, and a slip is counted
+//     exactly. (While the loop is far from lock the sample may fall next to an fb edge: then
+//     it is the state before or after it, as above.)
+//     The synchronised state is decoded (0..11) and differenced against the previous cycle's,
 //     modulo 12: `fb_inc` is the number of fb rising edges in the last reference cycle (0..11).
 //     fb itself is not sampled by clk: at lock fb runs at the reference frequency, so sampling
 //     it with clk would alias (every sample would fall at the same phase of fb).
 //   - Over windows of W reference cycles the increments are summed. Acquiring (en = 1, not
 //     locked): a window is good when its count is within +/-1 of W (the divided feedback runs
 //     at the reference frequency at lock; +/-1 is the sampling ambiguity of a fb edge that sits
-//     next to a reference edge). `locked` rises after K consecutive good windows whose summed
-//     slip (count - W, added over those windows) is also within +/-1, i.e. a frequency error
-//     below 1/(K W) = 0.4 %.
-//   - Locked: every window adds its slip (count - W) to an accumulator. Over a locked loop
-//     the slips telescope (each window's error is the difference of two sampling ambiguities),
-//     so the sum stays within +/-1. Loss of lock: a window whose count is off by more than 2,
-//     or a summed slip beyond +/-2 (a slow frequency error, caught after 3 / (W x error)
-//     windows). Then `loss` pulses for one cycle, `locked` falls and acquisition starts again.
+//     next to the sampling edge while the loop still pulls in). `locked` rises after K
+//     consecutive good windows whose summed slip (count - W, added over those windows) is also
+//     within +/-1, i.e. a frequency error below 1/(K W) = 0.4 %.
+//   - Locked: every window's slip (count - W) is added to an accumulator, which counts the
+//     cycles the feedback has slipped against the reference since lock. It leaks: after LEAK
+//     windows in a row without a slip, it moves one count toward zero (LEAK = 32 windows:
+//     1024 reference cycles, 10.24 us). Loss of lock: a window whose count is off by more than
+//     2, or an accumulator beyond +/-1 after a window's slip. So one slip is forgiven after
+//     10.24 us without another; two slips of the same sign less than LEAK windows apart drop
+//     lock, two that are more than LEAK windows apart do not. A frequency error is caught
+//     after two slips when it slips at least one cycle every LEAK windows (an error of at
+//     least 1/(LEAK W) = 0.1 %: below it the leak keeps up, and the error is not flagged; the
+//     lock criterion above already holds the loop within 0.4 %). Then `loss` pulses for one
+//     cycle, `locked` falls and acquisition starts again.
 //   - en = 0 clears the windows, the accumulator and `locked` (the sequencer holds it low while
 //     hold presets the loop); fb_inc runs regardless (the band search uses it).
 //
 // Timing (clk = reference, 100 MHz)
-//   fb_inc lags fb by 3 reference cycles (2 synchroniser flops and the difference register).
-//   Window W = 32 cycles (0.32 us); lock after K = 8 good windows: 256 cycles = 2.56 us from
-//   the first window in which the loop is within +/-1 count; a gross loss (count off by > 2) is
-//   flagged at the end of the window it happens in, at most W + 3 cycles later.
+//   fb_inc lags fb by 3.5 reference cycles (the falling-edge sample, 2 synchroniser flops and
+//   the difference register). Window W = 32 cycles (0.32 us); lock after K = 8 good windows:
+//   256 cycles = 2.56 us from the first window in which the loop is within +/-1 count; a gross
+//   loss (count off by > 2) is flagged at the end of the window it happens in, at most W + 4
+//   cycles later; a second slip at the end of its window.
 //   The fb domain's counter takes the same asynchronous reset; its release is asynchronous to
 //   fb, and one next to an fb edge can lose that one edge, which only shifts the first count.
-//   A Johnson counter leaves its valid cycle only by an upset; reset puts it back.
+//
+// What changed and why (this version): the Johnson counter is self-correcting (an upset could
+//   leave it in one of five other cycles, which only rst_n ended, and the lock time-outs would
+//   have repeated for ever); the accumulator leaks, and tolerates +/-1 instead of +/-2 (before,
+//   it never leaked, so slips however far apart added up to a loss, and two close together did
+//   not: it took three); the count is sampled on the falling edge of clk (before: the rising
+//   edge, next to the locked fb edges), which makes the locked count exact and the tighter
+//   tolerance safe.
 `timescale 1ns / 1ps
 module qclk_lockdet #(
-    parameter int unsigned W = 32,   // window length (reference cycles)
-    parameter int unsigned K = 8     // good windows for lock
+    parameter int unsigned W    = 32,   // window length (reference cycles)
+    parameter int unsigned K    = 8,    // good windows for lock
+    parameter int unsigned LEAK = 32    // windows without a slip before the accumulator leaks
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -50,23 +78,28 @@ module qclk_lockdet #(
     localparam int unsigned CW = 10;                // window count width (up to 11*W)
     localparam int unsigned WW = $clog2(W);
     localparam int unsigned KW = $clog2(K + 1);
+    localparam int unsigned LW = $clog2(LEAK);
 
     // ---- fb domain: Johnson counter ----------------------------------------------------------
     logic [JW-1:0] jc;
     always_ff @(posedge fb or negedge rst_n) begin
         if (!rst_n) jc <= '0;
-        else        jc <= {jc[JW-2:0], ~jc[JW-1]};
+        else        jc <= {jc[JW-2:0], ~jc[JW-1] & (jc[1] | ~jc[JW-2])};
     end
 
-    // ---- reference domain: synchroniser, decode, increment ----------------------------------
-    logic [JW-1:0] s1, s2;
+    // ---- reference domain: falling-edge sample, synchroniser, decode, increment ------------
+    logic [JW-1:0] s0, s1, s2;
     logic [3:0]    v_prev;
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) s0 <= '0;
+        else        s0 <= jc;
+    end
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             s1 <= '0;
             s2 <= '0;
         end else begin
-            s1 <= jc;
+            s1 <= s0;
             s2 <= s1;
         end
     end
@@ -102,11 +135,13 @@ module qclk_lockdet #(
     logic [CW-1:0]   cnt;
     logic [KW-1:0]   good;
     logic signed [5:0] acc;
+    logic [LW-1:0]   lk;          // locked windows in a row without a slip, while acc != 0
 
     logic [CW-1:0]        wcount;
     logic signed [CW+1:0] slip;       // count - W
     logic signed [CW+1:0] acc_new;
-    logic                 win_end, within1, within2, acc1, acc2;
+    logic signed [5:0]    acc_leak;   // acc one count nearer zero
+    logic                 win_end, within1, within2, acc1;
 
     assign win_end = (cyc == WW'(W - 1));
     assign wcount  = cnt + {{(CW - 4){1'b0}}, fb_inc};
@@ -115,7 +150,7 @@ module qclk_lockdet #(
     assign within1 = (slip >= -1) && (slip <= 1);
     assign within2 = (slip >= -2) && (slip <= 2);
     assign acc1    = (acc_new >= -1) && (acc_new <= 1);
-    assign acc2    = (acc_new >= -2) && (acc_new <= 2);
+    assign acc_leak = (acc > 0) ? acc - 6'sd1 : acc + 6'sd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -123,6 +158,7 @@ module qclk_lockdet #(
             cnt    <= '0;
             good   <= '0;
             acc    <= '0;
+            lk     <= '0;
             locked <= 1'b0;
             loss   <= 1'b0;
         end else if (!en) begin
@@ -130,6 +166,7 @@ module qclk_lockdet #(
             cnt    <= '0;
             good   <= '0;
             acc    <= '0;
+            lk     <= '0;
             locked <= 1'b0;
             loss   <= 1'b0;
         end else begin
@@ -145,6 +182,7 @@ module qclk_lockdet #(
                         if (good == KW'(K - 1)) begin
                             good <= '0;
                             acc  <= '0;
+                            lk   <= '0;
                             if (acc1) locked <= 1'b1;
                         end else begin
                             good <= good + 1'b1;
@@ -155,8 +193,18 @@ module qclk_lockdet #(
                         acc  <= '0;
                     end
                 end else begin
-                    if (within2 && acc2) begin
-                        acc <= acc_new[5:0];
+                    if (within2 && acc1) begin
+                        if (slip != 0) begin
+                            acc <= acc_new[5:0];
+                            lk  <= '0;
+                        end else if (acc == 6'sd0) begin
+                            lk  <= '0;
+                        end else if (lk == LW'(LEAK - 1)) begin
+                            acc <= acc_leak;        // LEAK windows without a slip: leak
+                            lk  <= '0;
+                        end else begin
+                            lk  <= lk + 1'b1;
+                        end
                     end else begin
                         locked <= 1'b0;
                         loss   <= 1'b1;

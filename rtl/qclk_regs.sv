@@ -13,10 +13,11 @@
 //                 [2]   band_ovr (0)       1: use BAND.value instead of the band search
 //                 [3]   trim_ovr (0)       1: use the IXT/QXT/QDT values instead of calibration
 //                 [4]   auto_cal (1)       1: calibrate after every lock
-//                 [5]   cal_start (W1)     write 1: calibrate now (in run); reads 0
-//                 [6]   relock (W1)        write 1: restart the sequence; reads 0
+//                 [7:5] -                  read 0, writes ignored
 //   0x1   STATUS  [0] locked [1] lost_lock (write 1 to clear) [2] cal_done [3] cal_fail
-//                 [6:4] sequencer state (0 off, 1 preset, 2 band, 3 lock, 4 cal, 5 run)
+//                 [6:4] sequencer state (0 off, 1 preset, 2 band, 3 lock, 4 cal, 5 run, 6 fail)
+//                 [7] lock_fail (the sequencer gave up after its lock attempts; cleared by a
+//                 relock or a ratio change); the other bits are read-only
 //   0x2   BAND    write [2:0] override value (4); read [2:0] band in use, [6:4] override value
 //   0x3   PUMP4   [3:0] pump code for N = 4   (reset: rtl/qclk_pump_table.svh)
 //   0x4   PUMP5   [3:0] pump code for N = 5
@@ -30,10 +31,18 @@
 //                 as 1)
 //   0xB   CALRES  read [0] ixt out of range [1] qxt out of range [2] qdt out of range
 //                 [3] calibration busy
-//   0xC-F         read 0
+//   0xC   CMD     write 1 to act, reads 0 (no state): [0] cal_start: calibrate now (in RUN,
+//                 without trim_ovr; ignored elsewhere); [1] relock: restart the sequence (from
+//                 any state); [7:2] ignored
+//   0xD-F         read 0
 //
 // Timing: every register is a flop on clk (the reference); the requests (relock, cal_start,
 // clr_lost) are high during the write's access phase and act at its closing edge.
+//
+// What changed and why (this version): cal_start and relock moved from CTRL[5] and CTRL[6] to
+// the command register CMD (0xC): in CTRL, a write that started a calibration or a relock also
+// wrote the ratio and the overrides (a calibration command with ratio 0 set N = 4 and
+// relocked); STATUS[7] reads lock_fail.
 `timescale 1ns / 1ps
 module qclk_regs (
     input  logic       clk,
@@ -61,6 +70,7 @@ module qclk_regs (
     // read back
     input  logic       st_locked,
     input  logic       st_lost,
+    input  logic       st_lock_fail,
     input  logic       st_cal_done,
     input  logic       st_cal_fail,
     input  logic [2:0] st_state,
@@ -119,8 +129,9 @@ module qclk_regs (
 
     // one-cycle requests, in the access phase of the write itself: they act at the same edge
     // as the write, so a read that follows at once sees their effect
-    assign cal_req    = wr && (paddr == 4'h0) && pwdata[5];
-    assign relock_req = wr && (paddr == 4'h0) && (pwdata[6] || (pwdata[1:0] != ratio));
+    assign cal_req    = wr && (paddr == 4'hC) && pwdata[0];
+    assign relock_req = (wr && (paddr == 4'hC) && pwdata[1]) ||
+                        (wr && (paddr == 4'h0) && (pwdata[1:0] != ratio));
     assign clr_lost   = wr && (paddr == 4'h1) && pwdata[1];
 
     assign icp = pump[ratio];
@@ -129,7 +140,7 @@ module qclk_regs (
     always_comb begin
         case (paddr)
             4'h0:    rdata = {3'b000, auto_cal, trim_ovr, band_ovr, ratio};
-            4'h1:    rdata = {1'b0, st_state, st_cal_fail, st_cal_done, st_lost, st_locked};
+            4'h1:    rdata = {st_lock_fail, st_state, st_cal_fail, st_cal_done, st_lost, st_locked};
             4'h2:    rdata = {1'b0, band_val, 1'b0, band_use};
             4'h3:    rdata = {4'h0, pump[0]};
             4'h4:    rdata = {4'h0, pump[1]};

@@ -150,3 +150,40 @@ def test_en_low_gives_no_edges_and_bad_codes_fail():
         sim.set_codes(1, 0, 3, 4, 3)
     with pytest.raises(ValueError):
         sim.ref_edge(0.0)                                   # time going backwards
+
+
+def test_hold_keeps_pfd_reset_and_pump_idle():
+    """Under hold the PFD is held reset (qclk_core drives its rst from hold): with a ring at
+    less than half the wanted rate, every window ends with up and dn low and no reset pending,
+    where a free PFD would hold up high; at the release the PFD starts from reset, and the
+    first reference edge's up pulls vctrl down."""
+    p = load()
+    sim = LoopSim(p)
+    sim.set_codes(1, 1, 0, 3, 3)         # band 0 at the hold voltage: about 330 MHz, N = 7
+    ups = []
+    for k in range(40):
+        sim.ref_edge(k * T)
+        ups.append(sim.up or sim.dn or sim._reset_pending)
+        assert not any(e[2] == "reset" for e in sim._events)
+    assert not any(ups)
+    assert sim.vctrl == pytest.approx(p.hold_v, abs=1e-6)
+    # release: nothing pumps until the next reference edge reaches the PFD
+    v0 = sim.vctrl
+    sim.set_codes(1, 0, 0, 3, 3)
+    assert not (sim.up or sim.dn)
+    sim.ref_edge(40 * T)
+    assert sim.vctrl < v0 - 1e-4           # up first: the slow ring is pumped faster
+
+
+def test_hold_drops_reset_under_way():
+    """A reset of the PFD pending when hold rises is dropped with the rest of its state."""
+    p = load()
+    sim = LoopSim(p, vctrl0=p.vctrl_for(6, 700e6))
+    sim.set_codes(1, 0, 6, 3, 3)
+    sim.ref_edge(0.0)
+    sim._push(sim.t + 1e-9, "reset")
+    sim._reset_pending = True
+    sim.up = sim.dn = True
+    sim.set_codes(1, 1, 6, 3, 3)
+    assert not (sim.up or sim.dn or sim._reset_pending)
+    assert not any(e[2] == "reset" for e in sim._events)

@@ -63,6 +63,21 @@ def test_out_of_range_fails_high_and_low():
     assert trace[18][0] == (30, 0, 32, 0)
 
 
+def test_a_search_out_of_range_with_the_mean_inside_is_no_failure():
+    # crossing at 58.5 with an offset of -8 codes: the chop-0 search reads "too low" up to 63
+    # (58.5 + 8 = 66.5 lies beyond the range) and ends there, the chop-1 search finds 50; the
+    # mean (63 + 50 + 1) // 2 = 57 lies inside, so the trim is set there and nothing fails
+    state, _ = qs.run(plant(58.5, 30.5, 30.5, off_i=-8))
+    assert ("ixt", 0) in state.failed and not state.fail and state.fail_trims == ()
+    assert state.codes()[0] == 57
+    # the same low: crossing at 4.5, offset +8: chop 0 runs out at 0, chop 1 finds 12, mean 6
+    state, _ = qs.run(plant(30.5, 4.5, 30.5, off_q=8))
+    assert ("qxt", 0) in state.failed and not state.fail and state.codes()[1] == 6
+    # a mean at the end code after a search ran out is a failure, on that trim only
+    state, _ = qs.run(plant(30.5, 30.5, 70.5, off_d=-2))
+    assert state.fail and state.fail_trims == ("qdt",) and state.codes()[2] == 63
+
+
 def test_a_crossing_just_above_code_0_is_no_failure():
     state, trace = qs.run(plant(0.5, 30.5, 30.5))
     assert not state.fail and state.codes()[0] == 0

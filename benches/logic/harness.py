@@ -33,10 +33,11 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
 # sequencer states (STATUS[6:4])
-S_OFF, S_PRESET, S_BAND, S_LOCK, S_CAL, S_RUN = range(6)
+S_OFF, S_PRESET, S_BAND, S_LOCK, S_CAL, S_RUN, S_FAIL = range(7)
 # registers
 A_CTRL, A_STATUS, A_BAND, A_PUMP4, A_PUMP5, A_PUMP6, A_PUMP7 = range(7)
-A_IXT, A_QXT, A_QDT, A_SETTLE, A_CALRES = 7, 8, 9, 10, 11
+A_IXT, A_QXT, A_QDT, A_SETTLE, A_CALRES, A_CMD = 7, 8, 9, 10, 11, 12
+CMD_CAL, CMD_RELOCK = 0x01, 0x02     # CMD bits: calibrate now, restart the sequence
 WB = 32          # band search window (reference cycles), as qclk_band
 
 
@@ -203,6 +204,17 @@ class Harness:
                 return k + 1
         return None
 
+    # ---- disturbances of the logic's fb input ---------------------------------------------------
+    def fb_glitch(self, at_ps, width_ps=500):
+        """An extra pulse on the logic's fb input (not in the loop: LoopSim's PFD does not see
+        it), from at_ps picoseconds after the current time: the fb counter counts one edge
+        more, a slip as the lock detector sees it. At lock fb is low from about the falling
+        edge of clk to the next rising edge, so a pulse T/4 after a falling edge is a whole
+        pulse of its own."""
+        t = self.now + int(at_ps)
+        heapq.heappush(self.fb_events, (t, 1))
+        heapq.heappush(self.fb_events, (t + int(width_ps), 0))
+
     # ---- reference disturbances ----------------------------------------------------------------
     async def stop_ref(self, ps):
         """No reference edge for ps picoseconds (from the current falling edge on)."""
@@ -247,6 +259,14 @@ class Harness:
 
     def state(self):
         return int(self.dut.u_seq.st.value) if hasattr(self.dut, "u_seq") else None
+
+    def status_now(self):
+        """STATUS as the register map defines it, from the status outputs and the sequencer's
+        state now: what a read started at this point must return (a read captures at the
+        rising edge that begins it, from the values the last edge left)."""
+        return ((self.sig("lock_fail") << 7) | (self.state() << 4) | (self.sig("cal_fail") << 3)
+                | (self.sig("cal_done") << 2) | (self.sig("lost_lock") << 1)
+                | self.sig("locked"))
 
     def us_since_release(self):
         return (self.now - self.t_release) * 1e-6

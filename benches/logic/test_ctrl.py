@@ -1,16 +1,27 @@
 """Cases of the logic bench (cocotb 2 on Verilator): qclk_ctrl closed around LoopSim and the
 output-path model. Each case is one cocotb test and starts from a reset of the logic and a new
-loop. run.py runs them and prints the counts; cold_start.py runs `cold_start_from_params`."""
+loop. run.py runs them and prints the counts; cold_start.py runs `cold_start_from_params`.
+
+The cases after loss_during_calibration each hold one repair of the logic: the fb counter's
+upset (counter_upset_recovers), the outputs to the analog core from flops (outputs_from_flops),
+the lock attempts' limit (lock_never_gives_up), the bound of BAND (band_override_cleared), the
+command register (command_register_keeps_ratio), the lock detector's leak (slips_leak), the
+range judged on the mean (cal_edge_mean), and a reset between clock edges
+(reset_between_edges). Each but the last misses on a copy of the logic with its repair undone.
+Trim errors and offsets are given in codes of the converters' steps (qclk_model.outpath)."""
 import os
+import pathlib
 
 import cocotb
 
-from harness import (A_BAND, A_CALRES, A_CTRL, A_IXT, A_PUMP4, A_QDT, A_QXT, A_SETTLE,
-                     A_STATUS, S_CAL, S_PRESET, S_RUN, Harness, expected_bands, load_params,
-                     pump_table)
-from qclk_model.outpath import OutPath
+from harness import (A_BAND, A_CALRES, A_CMD, A_CTRL, A_IXT, A_PUMP4, A_QDT, A_QXT,
+                     A_SETTLE, A_STATUS, CMD_CAL, CMD_RELOCK, S_BAND, S_CAL, S_FAIL, S_LOCK,
+                     S_OFF, S_PRESET, S_RUN, Harness, expected_bands, load_params, pump_table)
+from qclk_model.outpath import OutPath, duty_step_pct, spacing_step_deg
 
 COLD_LIMIT_US = 50.0
+SD700 = duty_step_pct(700.0)        # duty (%) a crossing code at 700 MHz
+SQ700 = spacing_step_deg(700.0)     # spacing (degrees) a delay code at 700 MHz
 
 
 def check(cond, msg):
@@ -176,9 +187,20 @@ async def loss_ref_stopped(dut):
     check(cyc is not None, "no relock and calibration after the loss")
     check(h.sig("lost_lock") == 1, "lost_lock did not stay set")
     await check_locked_run(h, 7, params)
-    await h.write(A_STATUS, 0x02)
+    # STATUS is read-only but for lost_lock's write-1-to-clear: a write of every other bit
+    # (0xfd) changes nothing, a write of bit 1 clears lost_lock alone
+    await h.write(A_STATUS, 0xFD)
+    want = h.status_now()
     st = await h.read(A_STATUS)
-    check(st & 0x02 == 0, f"lost_lock not cleared by writing 1 (STATUS {st:#04x})")
+    check(h.sig("lost_lock") == 1 and st == want,
+          f"after writing 0xfd: STATUS {st:#04x}, expected {want:#04x} with lost_lock still set "
+          f"(lost_lock {h.sig('lost_lock')})")
+    await h.write(A_STATUS, 0x02)
+    want = h.status_now()
+    st = await h.read(A_STATUS)
+    check(st & 0x02 == 0 and h.sig("lost_lock") == 0,
+          f"lost_lock not cleared by writing 1 (STATUS {st:#04x})")
+    check(st == want, f"STATUS {st:#04x} after the clear, expected {want:#04x}")
     check(st & 0x05 == 0x05, f"STATUS {st:#04x}: locked and cal_done expected")
 
 
@@ -223,7 +245,8 @@ async def registers(dut):
         await expect(a, 32, f"{nm} reset")
     await expect(A_SETTLE, 8, "SETTLE reset")
     await expect(A_CALRES, 0, "CALRES reset")
-    for a in range(12, 16):
+    await expect(A_CMD, 0, "CMD reads 0")
+    for a in range(13, 16):
         await expect(a, 0, "unmapped")
     if h.sig("icp") != pt[7]:
         errs.append(f"icp {h.sig('icp')} at reset, pump code for N=7 is {pt[7]}")
@@ -256,22 +279,33 @@ async def registers(dut):
     for a, v, nm in ((A_IXT, 10, "IXT"), (A_QXT, 50, "QXT"), (A_QDT, 63, "QDT")):
         await expect(a, v, f"{nm} override read-back")
     await expect(A_CTRL, 0x1F, "CTRL with both overrides")
-    # self-clearing bits and read-only registers
-    await h.write(A_CTRL, 0x7F)
-    await expect(A_CTRL, 0x1F, "CTRL after writing cal_start and relock (they read 0)")
+    # CTRL's bits 7:5 hold nothing (the commands are in CMD), and read-only registers
+    await h.write(A_CTRL, 0xFF)
+    await expect(A_CTRL, 0x1F, "CTRL after writing bits 7:5 (they read 0)")
     await h.write(A_SETTLE, 0x2A)
     await expect(A_SETTLE, 0x2A, "SETTLE written")
     await h.write(A_CALRES, 0xFF)
     await expect(A_CALRES, 0x00, "CALRES is read-only")
     await h.write(13, 0xFF)
     await expect(13, 0x00, "unmapped after a write")
-    st = await h.read(A_STATUS)
-    await h.write(A_STATUS, 0xFD)
-    st2 = await h.read(A_STATUS)
-    if (st2 & 0x0D) != (st & 0x0D):
-        errs.append(f"STATUS changed by a write of 0xfd: {st:#04x} -> {st2:#04x}")
+    await h.write(A_CMD, 0xFC)
+    await expect(A_CMD, 0x00, "CMD after writing its unused bits")
+    # STATUS: each bit as the status outputs and the sequencer's state give it, before and
+    # after writes of ones: here locked, lost_lock, cal_done, cal_fail and lock_fail are 0
+    # (a written 1 that stuck would show), and only lost_lock is writable (1 clears it)
+    for wv in (None, 0xFF, 0xFD, 0x00):
+        if wv is not None:
+            await h.write(A_STATUS, wv)
+        want = h.status_now()
+        if want & 0x8F:
+            errs.append(f"premise: status bits {want:#04x} not all clear in this case")
+        got = await h.read(A_STATUS)
+        if got != want:
+            errs.append(f"STATUS read {got:#04x} after writing "
+                        f"{'nothing' if wv is None else hex(wv)}, the status is {want:#04x}")
     # with trims overridden the sequence runs to RUN without calibrating
     await h.write(A_CTRL, 0x1B)        # band search again, trims overridden
+    await h.write(A_CMD, CMD_RELOCK)
     cyc = await h.run(until=lambda x: x.state() == S_RUN, max_cycles=4000)
     if cyc is None:
         errs.append("trim override: the sequence did not reach RUN")
@@ -283,7 +317,7 @@ async def registers(dut):
 # ---- calibration -------------------------------------------------------------------------------
 async def recalibrate(h, op, max_us=40):
     h.op = op
-    await h.write(A_CTRL, 0x30 | h.sig("ratio"))
+    await h.write(A_CMD, CMD_CAL)
     cyc = await h.run(until=lambda x: x.state() == S_CAL, max_cycles=10)
     check(cyc is not None, "cal_start did not start a calibration")
     t0 = h.now
@@ -301,7 +335,9 @@ async def calibration_offsets(dut):
     cases = [
         OutPath(seed=22, f_mhz=700.0, off={"duty_i": 2.5, "duty_q": -2.0, "quad": 3.0}),
         OutPath(seed=23, f_mhz=700.0, off={"duty_i": -3.0, "duty_q": 2.2, "quad": -2.6}),
-        OutPath(seed=24, f_mhz=700.0, err={"duty_i": -6.5, "duty_q": 6.0, "quad": 7.2}),
+        # errors of 26, 24 and 29 codes, most of the trims' half range (32 codes)
+        OutPath(seed=24, f_mhz=700.0, err={"duty_i": -26 * SD700, "duty_q": 24 * SD700,
+                                           "quad": 29 * SQ700}),
     ]
     for op2 in cases:
         t = await recalibrate(h, op2)
@@ -313,10 +349,11 @@ async def calibration_offsets(dut):
 
 @cocotb.test()
 async def calibration_fails(dut):
-    """Errors past the trim range (I duty +10 %, spacing -11 degrees): cal_fail, the failing
-    trims at their best codes (the range ends), the other trim calibrated."""
+    """Errors past the trim range (I duty +10 %, 48 codes; spacing -42 codes, -13.9 degrees):
+    cal_fail, the failing trims at their best codes (the range ends), the other trim
+    calibrated."""
     h, op, params, _ = await cold_start(dut, "tt", seed=25)
-    op2 = OutPath(seed=26, f_mhz=700.0, err={"duty_i": 10.0, "quad": -11.0})
+    op2 = OutPath(seed=26, f_mhz=700.0, err={"duty_i": 10.0, "quad": -42 * SQ700})
     check(not op2.in_range("duty_i") and not op2.in_range("quad") and op2.in_range("duty_q"),
           "premise: duty_i and quad out of range, duty_q in range")
     await recalibrate(h, op2)
@@ -335,7 +372,7 @@ async def calibration_fails(dut):
 # ---- reset in the middle ----------------------------------------------------------------------------
 RESET_VALUES = {"en": 0, "hold": 1, "band": 4, "ratio": 3, "ixt": 32, "qxt": 32, "qdt": 32,
                 "det_en": 0, "det_chop": 0, "cmp_clk": 0, "locked": 0, "lost_lock": 0,
-                "cal_done": 0, "cal_fail": 0, "prdata": 0}
+                "lock_fail": 0, "cal_done": 0, "cal_fail": 0, "prdata": 0}
 
 
 @cocotb.test()
@@ -402,7 +439,8 @@ async def search_matches_quad_search(dut):
     params = load_params("tt")
     cases = [OutPath(seed=31, f_mhz=700.0, tau_s=1e-12),
              OutPath(seed=32, f_mhz=700.0, tau_s=1e-12,
-                     err={"duty_i": -10.0, "duty_q": 1.3, "quad": 11.0})]
+                     err={"duty_i": -48 * SD700, "duty_q": 6 * SD700,
+                          "quad": 42 * SQ700})]
     h = None
     for op in cases:
         if h is None:
@@ -474,7 +512,7 @@ async def loss_during_calibration(dut):
     sequence relocks and calibrates again."""
     h, op, params, _ = await cold_start(dut, "tt", seed=43)
     before = trims(h)
-    await h.write(A_CTRL, 0x30 | 3)                 # calibrate again
+    await h.write(A_CMD, CMD_CAL)                   # calibrate again
     cyc = await h.run(until=lambda x: x.state() == S_CAL, max_cycles=10)
     check(cyc is not None, "no calibration started")
     await h.run(300)                                # into the ixt search
@@ -491,3 +529,309 @@ async def loss_during_calibration(dut):
     check(cyc is not None, "no relock and calibration after the loss")
     check_trims(h, op)
     await check_locked_run(h, 7, params)
+
+
+# ---- helpers of the cases below -------------------------------------------------------------
+async def run_states(h, n, stop=None):
+    """Run up to n cycles, recording each state entered; stop(h) ends the run early. Returns
+    (the states entered in order, the cycles run)."""
+    seen, prev = [], h.state()
+    for k in range(n):
+        await h.cycle()
+        st = h.state()
+        if st != prev:
+            seen.append(st)
+            prev = st
+        if stop is not None and stop(h):
+            return seen, k + 1
+    return seen, n
+
+
+async def to_run_trims_held(h, ratio=3, max_cycles=3000):
+    """From reset: trims held by the registers (trim_ovr, so no calibration), the sequence on
+    to RUN with the loop locked."""
+    await h.write(A_CTRL, 0x18 | ratio)
+    cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                      max_cycles=max_cycles)
+    check(cyc is not None, f"not locked in RUN within {max_cycles} cycles (state {h.state()})")
+
+
+def johnson_valid(v, bits=6):
+    """A state of the 6-bit Johnson counter's count: at most one change between adjacent bits."""
+    b = [(v >> i) & 1 for i in range(bits)]
+    return sum(b[i] != b[i + 1] for i in range(bits - 1)) <= 1
+
+
+# ---- the fb counter's upset -----------------------------------------------------------------
+@cocotb.test()
+async def counter_upset_recovers(dut):
+    """Locked in RUN, the fb-domain Johnson counter is forced into a state outside its count
+    (000010, on one of the five other cycles of a plain Johnson counter, which only reset
+    leaves): it must be back in its count within 19 fb edges, and the sequence locked in RUN
+    again (through a loss and a relock, if the jump in the count drops lock)."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    dut.u_lockdet.jc.value = 0b000010
+    # fb runs at 100 MHz at lock: 19 edges within 20 reference cycles
+    await h.run(20)
+    jc = int(dut.u_lockdet.jc.value)
+    check(johnson_valid(jc), f"counter still outside its count 20 cycles after the upset: "
+                             f"{jc:06b}")
+    # the lock detector judges the window the jump fell in, at most 32 cycles on
+    seen, _ = await run_states(h, 3 * 32)
+    seen2, cyc = await run_states(h, 4000, stop=lambda x: x.state() == S_RUN
+                                  and x.sig("locked") == 1)
+    seen += seen2
+    cyc += 3 * 32
+    check(h.state() == S_RUN and h.sig("locked") == 1,
+          f"not locked in RUN 4000 cycles after the upset (states {seen}, now {h.state()})")
+    seen3, _ = await run_states(h, 10 * 32)
+    check(not seen3 and h.sig("locked") == 1, f"lock not held after the recovery ({seen3})")
+    dut._log.info("upset: counter %s after 20 cycles, locked in RUN %d cycles after that "
+                  "(states passed %s, lost_lock %d)", f"{jc:06b}", cyc, seen, h.sig("lost_lock"))
+
+
+# ---- outputs to the analog core straight from flops ------------------------------------------
+@cocotb.test()
+async def outputs_from_flops(dut):
+    """en, hold, det_en, det_chop and cmp_clk switch the analog core's state: in the logic
+    synthesised (Yosys, flattened, generic cells), every bit of each comes from a flop's Q
+    with no gate between (a decode of the state could glitch, e.g. en low on LOCK -> CAL)."""
+    import netcheck
+    from simrun import RTL, TOP, sources
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "/tmp/qclk_logic") / "netcheck"
+    net = netcheck.synth_json(sources(), work, TOP, includes=[RTL])
+    ports = ["en", "hold", "det_en", "det_chop", "cmp_clk"]
+    drv = netcheck.port_drivers(net, TOP, ports)
+    bad = {p: d for p, d in drv.items()
+           if not all(netcheck.is_flop(t) and pin == "Q" for t, pin in d)}
+    check(not bad, "outputs not driven by a flop: " + ", ".join(f"{p} by {d}"
+                                                               for p, d in bad.items()))
+    dut._log.info("flop-driven outputs: %s", ", ".join(f"{p} {d[0][0]}" for p, d in drv.items()))
+
+
+# ---- a loop that never locks ------------------------------------------------------------------
+@cocotb.test()
+async def lock_never_gives_up(dut):
+    """A 15 MHz reference at N = 7 wants 105 MHz, below band 0 at the pump's upper compliance:
+    the loop never locks. After 3 attempts (the first and 2 retries) the sequencer gives up:
+    state FAIL, lock_fail set (STATUS[7]), the ring parked (en low), hold high, detectors off,
+    and it stays there. The relock command (with the reference back at 100 MHz) starts again,
+    clears lock_fail and locks."""
+    params = load_params("tt", f_ref=15e6)
+    f_low = float(params.freq(0, params.vctrl_hi))
+    check(f_low > 7 * 15e6, f"premise: band 0 reaches {f_low / 1e6:.1f} MHz at "
+                            f"{params.vctrl_hi} V, not above 105 MHz")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    attempt = 2561                          # PRESET 128 + BAND 385 + LOCK_TO 2048 cycles
+    seen, cyc = await run_states(h, 3 * attempt + 200, stop=lambda x: x.state() == S_FAIL)
+    check(h.state() == S_FAIL, f"no FAIL within {3 * attempt + 200} cycles (states {seen})")
+    check(seen.count(S_LOCK) == 3 and S_RUN not in seen and S_CAL not in seen,
+          f"states {seen}: expected 3 attempts (PRESET, BAND, LOCK) and then FAIL")
+    check(abs(cyc - 3 * attempt) <= 10, f"gave up after {cyc} cycles, expected about "
+                                        f"{3 * attempt}")
+    cyc_fail = cyc
+    outs = {k: h.sig(k) for k in ("lock_fail", "en", "hold", "det_en", "locked", "cmp_clk")}
+    check(outs == {"lock_fail": 1, "en": 0, "hold": 1, "det_en": 0, "locked": 0, "cmp_clk": 0},
+          f"outputs in FAIL: {outs}")
+    want = h.status_now()
+    st = await h.read(A_STATUS)
+    check(st == want and st & 0xF0 == 0x80 | (S_FAIL << 4),
+          f"STATUS {st:#04x} in FAIL, expected lock_fail and state 6 ({want:#04x})")
+    seen2, _ = await run_states(h, 300)
+    check(not seen2 and h.sig("en") == 0, f"left FAIL by itself: {seen2}")
+    # back to a reachable reference, then the relock command
+    h.set_period(100e6)
+    await h.write(A_CTRL, 0x18 | 3)
+    await h.write(A_CMD, CMD_RELOCK)
+    check(h.state() == S_PRESET and h.sig("lock_fail") == 0,
+          f"relock from FAIL: state {h.state()}, lock_fail {h.sig('lock_fail')}")
+    cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                      max_cycles=3000)
+    check(cyc is not None, "no lock after the relock command")
+    ok, _ = expected_bands(params, 7, f_ref=100e6)
+    check(h.band in ok, f"band {h.band} after the relock, expected one of {ok}")
+    dut._log.info("gave up after %d cycles (states %s); relocked in %d cycles, band %d",
+                  cyc_fail, seen, cyc, h.band)
+
+
+# ---- the band state is bounded ---------------------------------------------------------------
+@cocotb.test()
+async def band_override_cleared(dut):
+    """band_ovr set from reset, and cleared while the sequencer waits in BAND on the override:
+    no search was started, so no band_done comes. BAND must end within its bound (512 cycles)
+    as a failed attempt, and the next attempt's search finds the band and locks."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await h.write(A_CTRL, 0x1C | 3)                  # band_ovr, trim_ovr, auto_cal, N = 7
+    cyc = await h.run(until=lambda x: x.state() == S_BAND, max_cycles=200)
+    check(cyc is not None, "BAND not reached")
+    await h.write(A_CTRL, 0x18 | 3)                  # band_ovr cleared, within the 16 cycles
+    check(h.state() == S_BAND, f"premise: still in BAND after the write (state {h.state()})")
+    seen, cyc = await run_states(h, 600, stop=lambda x: x.state() != S_BAND)
+    check(h.state() != S_BAND, "still in BAND 600 cycles after band_ovr was cleared")
+    check(h.state() == S_PRESET, f"BAND ended in state {h.state()}, not PRESET")
+    cyc2 = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                       max_cycles=3000)
+    check(cyc2 is not None, "no lock after the band time-out")
+    ok, _ = expected_bands(params, 7)
+    check(h.band in ok, f"band {h.band} chosen, expected one of {ok}")
+    dut._log.info("BAND left after %d cycles; locked %d cycles later in band %d", cyc, cyc2,
+                  h.band)
+
+
+# ---- the command register ----------------------------------------------------------------------
+@cocotb.test()
+async def command_register_keeps_ratio(dut):
+    """Locked at N = 5: a write of CTRL's bits 7:5 with the same ratio is no command (before,
+    bits 5 and 6 were cal_start and relock); CMD's cal_start calibrates with the ratio, the
+    lock and CTRL untouched; CMD's relock restarts from PRESET with the ratio kept."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=53, f_mhz=500.0))
+    await h.start()
+    await to_run_trims_held(h, ratio=1)
+    await h.write(A_CTRL, 0x10 | 1)                  # trims from the calibration again
+    await h.write(A_CTRL, 0xF0 | 1)
+    seen, _ = await run_states(h, 20)
+    check(not seen and h.state() == S_RUN, f"a CTRL write of bits 7:5 moved the sequence: "
+                                           f"states {seen}, now {h.state()}")
+    await h.write(A_CMD, CMD_CAL)
+    check(h.state() == S_CAL, f"state {h.state()} after CMD cal_start, not CAL")
+    seen, cyc = await run_states(h, 4000, stop=lambda x: x.sig("cal_done") == 1)
+    check(h.sig("cal_done") == 1, f"calibration did not finish (states {seen})")
+    check(seen == [S_RUN], f"states during the calibration: {seen}, expected CAL then RUN")
+    check(h.sig("ratio") == 1 and h.sig("locked") == 1 and h.sig("lost_lock") == 0,
+          f"ratio {h.sig('ratio')}, locked {h.sig('locked')}, lost_lock {h.sig('lost_lock')}")
+    ctrl = await h.read(A_CTRL)
+    check(ctrl == 0x11, f"CTRL {ctrl:#04x} after the calibration, expected 0x11")
+    check_trims(h, h.op)
+    await h.write(A_CMD, CMD_RELOCK)
+    check(h.state() == S_PRESET, f"state {h.state()} after CMD relock, not PRESET")
+    check(h.sig("ratio") == 1, f"ratio {h.sig('ratio')} after the relock")
+    cmd = await h.read(A_CMD)
+    check(cmd == 0, f"CMD reads {cmd:#04x}")
+    dut._log.info("calibration by CMD: %d cycles, ratio kept", cyc)
+
+
+# ---- slips and the lock detector's leak ----------------------------------------------------
+async def slip(h):
+    """One extra pulse on the logic's fb input, T/4 after this falling edge."""
+    h.fb_glitch(h.T // 4)
+
+
+@cocotb.test()
+async def slips_leak(dut):
+    """Locked in RUN, single extra pulses on the logic's fb input (each a slip of one cycle as
+    the lock detector counts): two slips 36 windows apart (11.5 us, more than the leak's 32
+    windows) keep lock, and a third 36 windows later too; then two slips 8 windows apart
+    (2.6 us) drop it."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    await h.run(4 * 32)
+    far = 36 * 32
+    for k in range(3):
+        await slip(h)
+        await h.run(far)
+        check(h.sig("locked") == 1 and h.sig("lost_lock") == 0,
+              f"lock dropped after slip {k + 1}, each {far} cycles after the last "
+              f"(accumulator {int(dut.u_lockdet.acc.value.to_signed())})")
+    acc_far = int(dut.u_lockdet.acc.value.to_signed())
+    await slip(h)
+    await h.run(8 * 32)
+    check(h.sig("locked") == 1, "lock dropped by a single slip after the leak")
+    await slip(h)
+    cyc = await h.run(until=lambda x: x.sig("lost_lock") == 1, max_cycles=2 * 32 + 8)
+    check(cyc is not None, "two slips 8 windows apart did not drop lock")
+    dut._log.info("slips %d cycles apart kept lock (accumulator %d after the leak); two 8 "
+                  "windows apart dropped it %d cycles after the second", far, acc_far, cyc)
+
+
+# ---- the calibration's range judged on the mean ------------------------------------------------
+def search_codes(op, name):
+    """The codes the chop-0 and chop-1 searches end at on settled decisions (the highest code
+    whose decision reads "not too high"; the end code when the decision never flips), whether
+    each ran out, and the rounded mean."""
+    ends, out = [], []
+    for chop in (0, 1):
+        high = [op.settled_decision(name, c, chop) ^ chop for c in range(64)]   # "too high"
+        if high[63] == 0:
+            ends.append(63)
+            out.append(True)
+        elif high[0] == 1:
+            ends.append(0)
+            out.append(True)
+        else:
+            ends.append(max(c for c in range(64) if high[c] == 0))
+            out.append(False)
+    return ends, out, (ends[0] + ends[1] + 1) // 2
+
+
+@cocotb.test()
+async def cal_edge_mean(dut):
+    """Trims near the ends of their range, with offsets that take one chop search past the end
+    while the mean of the two lies inside: no cal_fail, each trim at the mean (I: balance at
+    code 61.6, offset +4.5 codes; Q: at code 2.4, offset -4.5 codes). Then I's balance beyond
+    the end (code 63.6) and the spacing's below it (code -0.6, offset +1 code: one search
+    still in range, the mean at 0): cal_fail with those two trims' bits."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    await h.write(A_CTRL, 0x10 | 3)                  # trims from the calibration
+    s, q = SD700, SQ700
+    inside = OutPath(f_mhz=700.0, err={"duty_i": -29.6 * s, "duty_q": 29.6 * s, "quad": 0.3 * q},
+                     off={"duty_i": 4.5 * s, "duty_q": -4.5 * s, "quad": 0.2 * q})
+    beyond = OutPath(f_mhz=700.0, err={"duty_i": -31.6 * s, "duty_q": 0.3 * s, "quad": 32.6 * q},
+                     off={"duty_i": 0.5 * s, "duty_q": 0.2 * s, "quad": 1.0 * q})
+    for op, want_fail, want_res in ((inside, 0, 0x0), (beyond, 1, 0x5)):
+        exp = {n: search_codes(op, n) for n in ("duty_i", "duty_q", "quad")}
+        await recalibrate(h, op)
+        got = dict(zip(("duty_i", "duty_q", "quad"), trims(h)))
+        res = await h.read(A_CALRES)
+        dut._log.info("edge calibration: trims %s, searches %s, CALRES %#04x", got, exp, res)
+        for n, (ends, out, mean) in exp.items():
+            check(got[n] == mean, f"{n}: trim {got[n]}, the mean of the searches' codes {ends} "
+                                  f"is {mean}")
+        if op is inside:
+            check(exp["duty_i"][1] == [False, True] and exp["duty_q"][1] == [False, True],
+                  f"premise: one search of each duty trim runs out ({exp})")
+        check(h.sig("cal_fail") == want_fail and res & 0x7 == want_res,
+              f"cal_fail {h.sig('cal_fail')}, CALRES {res:#04x}: expected {want_fail} and "
+              f"{want_res:#x}")
+
+
+# ---- reset between clock edges ----------------------------------------------------------------
+@cocotb.test()
+async def reset_between_edges(dut):
+    """rst_n falls 1.7 ns after a falling edge of clk, 3.3 ns before the next rising edge: 0.8 ns
+    later, with no clock edge between, every output is at its reset value and the fb counter
+    is clear (the reset is asynchronous). The release, 2.1 ns after a falling edge, acts
+    through the reset synchroniser: the sequencer stays in OFF for the two rising edges after
+    it, and the sequence then starts and locks."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    await h._goto(h.now + 1700)
+    dut.rst_n.value = 0
+    await h._goto(h.now + 800)
+    bad = {k: h.sig(k) for k, v in RESET_VALUES.items() if h.sig(k) != v}
+    check(not bad, f"0.8 ns after rst_n fell between edges, outputs not at reset: {bad}")
+    check(int(dut.u_lockdet.jc.value) == 0, "fb counter not cleared")
+    await h.run(3)
+    await h._goto(h.now + 2100)
+    dut.rst_n.value = 1
+    h.t_release = h.now
+    sts = []
+    for _ in range(3):
+        await h.cycle()
+        sts.append(h.state())
+    check(sts[:2] == [S_OFF, S_OFF] and sts[2] in (S_OFF, S_PRESET),
+          f"states after the release {sts}: OFF for two rising edges expected")
+    await to_run_trims_held(h)
