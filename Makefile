@@ -1,6 +1,7 @@
 # qclk: quadrature clock generator IP for SKY130. Targets:
 #   make loop      set-up, then the main job: the whole transistor loop locking at 700 MHz at the
-#                  typical corner (signoff sim of bench loop), and its lock-transient plot
+#                  typical corner (signoff sim of bench loop, about 50-60 minutes here; its
+#                  stages shown as they pass), and its lock-transient plot in build/plots/
 #   make test      set-up, then the tests of the project's own measurement code (pytest)
 #   make signoff   the whole sign-off: signoff run on each configuration in signoff/
 #   make tables    gm/ID and delay tables simulated on the kit, into docs/tables/
@@ -24,6 +25,8 @@
 #   make quad-samples  bench quad under the locked rows' 8 mismatch samples at tt, 400 and 700 MHz
 #                  (and each frequency without mismatch), six runs at a time: about 100 minutes
 #                  here, not in CI; its table goes to docs/tables/quad_samples.md
+#   make ring-start  the bias's start from the filter's power-up state in every band at tt, ss
+#                  and ff (bench ring's start-up alone), into docs/tables/ring_start.md
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
 #                  once (about 30 minutes here): not in CI; its table goes to
 #                  docs/tables/quad_pvt.md
@@ -43,9 +46,27 @@ setup: $(STAMP)
 model: $(STAMP)
 	signoff sim $(CONFIG) model --corner tt
 
+# signoff sim prints a bench's output only when the bench ends, so the recipe follows the run
+# folder's command.log while signoff sim runs (the bench's stages as they pass; the log stops
+# when signoff sim ends, and Ctrl-C stops both), then prints signoff sim's own output and exits
+# with its status. The plot goes to build/plots/ (docs/plots/ only through make plots).
+LOOP_OUT := build/signoff/qclk.sim.loop
+LOOP_LOG := $(LOOP_OUT)/spec/loop/tt_fout_mhz_700.0/command.log
 loop: $(STAMP)
-	signoff sim $(CONFIG) loop --corner tt --at fout_mhz=700
-	$(PYTHON) scripts/plot_lock.py build/signoff/qclk.sim.loop/spec docs/plots/lock_tt_700.png
+	@mkdir -p build/plots && touch build/.loop_start; start=$$(date +%s); \
+	echo "signoff sim $(CONFIG) loop --corner tt --at fout_mhz=700 --out $(LOOP_OUT)"; \
+	echo "(the bench's stages follow as they pass, from $(LOOP_LOG))"; \
+	signoff sim $(CONFIG) loop --corner tt --at fout_mhz=700 --out $(LOOP_OUT) \
+		> build/loop_sim.txt 2>&1 & pid=$$!; \
+	trap 'kill $$pid 2>/dev/null; exit 130' INT TERM HUP; \
+	fresh() { [ -n "$$(find $(LOOP_LOG) -newer build/.loop_start 2>/dev/null)" ]; }; \
+	while kill -0 $$pid 2>/dev/null && ! fresh; do sleep 1; done; \
+	if fresh; then tail -n +1 -f --pid=$$pid $(LOOP_LOG); fi; \
+	wait $$pid; status=$$?; trap - INT TERM HUP; \
+	echo "---- signoff sim's output ($$(( ($$(date +%s) - start) / 60 )) minutes):"; \
+	cat build/loop_sim.txt; \
+	[ $$status -eq 0 ] || { echo "make loop: signoff sim exited $$status"; exit $$status; }; \
+	$(PYTHON) scripts/plot_lock.py $(LOOP_OUT)/spec build/plots/lock_tt_700.png
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
@@ -106,3 +127,16 @@ quad-pvt: $(STAMP)
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md \
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
+
+# The bias's start from the filter's power-up state (vctrl and its C1 plate at vdd, the preset
+# on) in every band at tt, ss and ff: bench ring's start-up alone (its parameter start_study),
+# the three corners at once (8 runs of 1 us a corner, about 4 minutes of one core each here);
+# not in CI. The table goes to docs/tables/ring_start.md. signoff sim judges every row of bench
+# ring, whose other figures the study does not print, so its exit status is not make's: the
+# table's is, and the table fails where a corner's run folder or a band's figures are missing (a
+# failed band is listed with its reason only where the bench printed one).
+.PHONY: ring-start
+ring-start: $(STAMP)
+	-signoff sim $(CONFIG) ring --corner tt,ss,ff --at start_study=1 -j 3 --out build/signoff/ring_start
+	$(PYTHON) benches/ring.py --start-table build/signoff/ring_start/spec/ring docs/tables/ring_start.md \
+		"The runs: make ring-start (the three corners at once)."

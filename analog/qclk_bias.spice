@@ -2,6 +2,10 @@
 * band legs, enable and start-up. J. G. Maneatis, Precise Delay Generation Using Coupled
 * Oscillators, section 3.3.5 (Figures 3-5 to 3-8) and section 4.2.1 (Figure 4-10).
 *
+* Changed: no device; the header gives the resistor Xfrr as the kit simulates it (17.4 kohm at
+* tt, not about 16) and the start from the filter's power-up state (vctrl at vdd), which
+* bench ring now runs, in place of a start from a held vctrl.
+*
 * Ports: vctrl  control voltage, referenced to vdd (the loop filter returns to vdd); lower vctrl
 *               gives a higher frequency; it drives one PMOS gate only (Xaa).
 *        en     high: run; low: park the ring (vbn at vss, vbp at vdd, no current).
@@ -48,17 +52,37 @@
 *     replica's current; here the amplifier itself is switched off instead, because that
 *     supplement would keep the replica loads and the amplifier drawing 0.2-0.5 mA while parked.
 *     There is no switch in series with vbn or vbp.
-*   Start-up (Figure 3-7, in function): the amplifier is biased from vctrl, so the loop has no
-*     stable zero-current state; the start-up only speeds the first charge of vbn: while vbn is
-*     below the lvt detector's threshold (Xsud), sy is pulled up by the weak Xsul (0.42/8) and
-*     the source follower Xsui lifts vbn; above it Xsud holds sy near vss and Xsui is off.
-*     From en rising the ring is at full swing in 0.05 us (tt, slowest band, slow end).
+*   Start-up (Figure 3-7, in function): the amplifier is biased from vctrl, so inside the
+*     control range (vctrl at most vdd - 0.6 V) the loop has no stable zero-current state; the
+*     start-up only speeds the first charge of vbn: while vbn is below the lvt detector's
+*     threshold (Xsud), sy is pulled up by the weak Xsul (0.42/8) and the source follower Xsui
+*     lifts vbn; above it Xsud holds sy near vss and Xsui is off. Above the control range the
+*     bias is starved: with vdd - vctrl below the PMOS threshold the amplifier's pair and the
+*     replica's loads carry almost nothing, vbn stays near the detector's threshold (0.53 V
+*     at tt) and the ring draws a few uA. At power-up vctrl is at vdd (the filter's capacitors
+*     return to vdd) and the logic raises en with hold high, so the ring starts as the filter's
+*     preset pulls vctrl down: at tt, band 7, its current rises once vctrl is below about
+*     1.23 V, and over the bands and corners its swing is at 90 % of the settled peak at
+*     vctrl = 1.07-1.18 V. Start from en rising in that state (schematic; bench ring's start-up
+*     deck with qclk_lpf, vctrl and its C1 plate at vdd, every band: signoff sim of bench ring
+*     with start_study = 1 as make ring-start runs it, docs/tables/ring_start.md, runs of
+*     2026-12-20 ending 22:03 UTC): 0.228-0.248 us at tt, 0.323-0.346 us at ss, 0.136-0.157 us
+*     at ff; slowest band 6 at tt and band 7 at ss and ff. The start follows the preset's pull
+*     on vctrl (the same runs with the filter before its preset was moved to C1's plate alone:
+*     0.143-0.190, 0.185-0.223 and 0.113-0.154 us), so the start-up circuit was left as it is:
+*     it has vbn at its threshold within about 10 ns of en (0.47 V at 10 ns, tt, band 7), long
+*     before vctrl comes into range. (With vctrl held at vdd - 0.6 V by a source, the earlier
+*     bench deck, the ring was at full swing 0.05 us after en rose, tt, band 0.)
 *   Compensation: the dominant pole is the amplifier's output at vbn (the ring's 64 um of tail
 *     gates plus the replica's), as section 3.3.5 describes; no capacitor is added.
 *
 * Sizes (um, W/L): enable and band inverters 1/0.15 and 0.5/0.15; band transmission gates and
 * pull-downs 0.42/0.15. Feedback replica loads 0.5/0.15 (an eighth of a ring load),
-* resistor 0.35 x 16.5 (about 16 kohm). Currents (bench ring, tt, 700 MHz in band 5 at 0.85 V):
+* resistor 0.35 x 16.5: 17.36 kohm at tt, 25 C (it was given as about 16 kohm here before),
+* 20.00 kohm at ss (res high, 105 C), 15.03 kohm at ff (res low, -20 C): the kit's model of
+* Xfrr alone, body at its vdd end, DC operating points at 0.3 to 1.2 V across it, the same
+* within 0.01 % (scratch deck ring/res, ngspice with the corner headers that signoff sim
+* writes, 2026-12-20). Currents (bench ring, tt, 700 MHz in band 5 at 0.85 V):
 * ring 0.32 mA, bias 0.13 mA. (With the present qclk_d2s load 700 MHz in band 5 needs vctrl =
 * 0.819 V: ring 0.343 mA running, bias 0.144 mA; below.)
 *

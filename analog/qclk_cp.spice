@@ -4,6 +4,15 @@
 * rails; the NMOS and PMOS sources are both switched on in every reference cycle (the PFD's
 * reset pulse), so that their charge injection cancels to first order.
 *
+* Changed: wire-load estimates on the legs' inner nodes (nxn, nyn, pxp, pyp), which had none;
+* the figures below are re-run with iref's 10 Mohm output resistance (the outside source of the
+* benches, decks.iref_source; this header assumed 300 kohm) and with qclk_pfd as it now is (rst
+* pin); the resistors are checked against the kit at their own bias. Topology and sizes are
+* unchanged: the steering pumps tried in its place (switches at the cascodes' drains, or a
+* steering pair that is also the cascode, with a dump node held at out) missed the aims set for
+* a replacement (static offset within 20 ps, gain 1.0 +/- 0.1 at tt, ss, ff, codes 0, 3, 15,
+* out 0.5 V to vdd - 0.6 V, within about 12 MOS more), docs/failures/cp-intermediate-node-charge.md.
+*
 * Ports: up upb dn dnb ic0 ic1 ic2 ic3 iref out vdd vss
 *   up/upb: from qclk_pfd. up high turns the NMOS side on: current is pulled OUT of `out`
 *           (vctrl falls, the ring speeds up). upb drives the NMOS dummies.
@@ -25,7 +34,8 @@
 *     pass (MNG, MPG, gate ic_k) connects them to vbn / vbp, and a MIM (XCGN, XCGP, 4 x 4 um a
 *     unit) holds them against the switching kicks. The switch and the dummy of an off leg still
 *     toggle, so the load on up/upb/dn/dnb does not depend on the code.
-*   NMOS reference (4 units, 10 uA): iref - XRBN (res_high_po_0p35, l = 29.2 um, 30 kohm) - vbn
+*   NMOS reference (4 units, 10 uA): iref - XRBN (res_high_po_0p35, l = 29.2 um, 30 kohm; see the
+*     figures) - vbn
 *     = drain of MRC (cascode, gate iref) - MRS (gate vbn) - MRW (switch replica, gate vdd) -
 *     vss. The resistor puts the cascode gates 0.30 V above vbn (iref x 30 kohm), so the source
 *     devices sit at VDS = 0.28 V and the output keeps its current down to 0.4 V.
@@ -57,26 +67,55 @@
 *   term); parallel units are ngspice `m`, and `mult` is given the same value so that a
 *   mismatch run sees the area of all the units.
 *
-* Figures (scratch benches in the run folder pfdcp, ngspice, trap):
-*   DC (pfdcp/cpcode.py: out swept by a source, one side on at a time, iref an ideal 10 uA):
-*     tt: Icp at 0.9 V = 2.501, 5.002, 7.503, 10.004, 12.505, 15.006, 17.506, 20.007, 22.508,
-*     25.009, 27.510, 30.011, 32.512, 35.013, 37.514, 40.015 uA (up) for codes 0..15; dn is
-*     0.3 % lower. Up/down mismatch (Iup - Idn) / mean at out = 0.5 V and at vdd - 0.6 V:
-*       tt 1.8 V 25 C:   +0.10 % and +0.48 % (every code)
-*       ss 1.71 V 105 C: +0.80 % and +1.18 %
+* Figures (schematic; scratch runs of 2026-12-20, run folders under pump/, ngspice, trap; iref
+* 10 uA from vdd with 10 Mohm beside it; corners as signed off: tt 1.8 V 25 C, ss 1.71 V 105 C
+* res and cap high, ff 1.89 V -20 C res and cap low):
+*   Resistors alone at their own bias (pump/res, .op, 18:20 UTC): XRBN and XRBP 29.99 kohm at
+*     10.07 uA (0.302 V) at tt, 34.57 kohm at ss, 25.94 kohm at ff (the kit's model has no
+*     voltage dependence). The cascode gates sit 0.302 V above vbn at tt (0.348 ss, 0.262 ff).
+*   DC (pump/runs/dcn_<corner>, 19:21 UTC, and .op runs of each code, 20:07 UTC: out swept by a
+*     source or held, one side on at a time):
+*     tt: Icp at 0.9 V = 2.519, 5.038, 7.557, 10.076, 12.595, 15.115, 17.634, 20.153, 22.672,
+*     25.191, 27.710, 30.229, 32.748, 35.267, 37.786, 40.305 uA (up) for codes 0..15 (the
+*     10 Mohm adds 0.07 uA to iref); dn is 0.35 % lower at every code. Up/down mismatch
+*     (Iup - Idn) / mean at out = 0.5 V and at vdd - 0.6 V, code 3 (every code the same to
+*     0.01 % at tt, codes 0 and 15 checked):
+*       tt 1.8 V 25 C:   +0.12 % and +0.49 %
+*       ss 1.71 V 105 C: +0.85 % and +1.24 %
 *       ff 1.89 V -20 C: -0.04 % and +0.42 %
-*     1 % compliance: up side down to 0.33 V (tt), 0.39 V (ss), 0.29 V (ff); dn side up to
-*     vdd - 0.32 V (tt), vdd - 0.36 V (ss), vdd - 0.29 V (ff).
-*     With the outside source's 300 kohm output resistance the iref pin sits at 1.06 V (tt).
-*   Transient with qclk_pfd (pfdcp/quick.py, code 3, out held at 0.9 V): see qclk_pfd for the
-*     gain. The intermediate nodes do not settle within the 200 ps minimum pulse; they give back
-*     their charge through the cascodes over the following nanoseconds, so the charge of each
-*     side is about twice I x width, and the two excesses cancel at tt (net +1 ps of static
-*     offset at codes 0, 3, 15 and at out = 0.5, 0.9, 1.2 V) but not at the corners: +55 ps at
-*     ss, -60 ps at ff (+66 / -59 ps at code 0, +45 / -76 ps at code 15). Temperature alone
-*     (tt models at 105 C and -20 C) accounts for +30 / -15 ps of it.
-*   Supply current at 100 MHz, code 3, in phase (pfdcp/power.py): 10.2 uA from vdd (the PMOS
-*     reference leg and the pulses) plus the 10 uA of iref, at every corner.
+*     1 % compliance (code 3, against the current at vdd - 0.9 V): up side down to 0.33 V (tt),
+*     0.39 V (ss), 0.29 V (ff); dn side up to vdd - 0.32 V (tt), vdd - 0.36 V (ss),
+*     vdd - 0.29 V (ff). The iref pin sits at 1.074 V (tt), 1.131 V (ss), 1.016 V (ff).
+*   Transient with qclk_pfd (with its rst pin, md5 46b87f58 of 19:22 UTC; pump/runs/fin_*,
+*     19:22-20:05 UTC: one PFD and pump for each ref-to-fb offset of -50, -20, -10, 0, +10, +20,
+*     +50 ps, ref and fb at 100 MHz with 100 ps edges behind 200 ohm, rst released at 1 ns, out
+*     held by a source, 10 ps maximum step, the net charge a cycle over cycles 5 and 6). Static
+*     offset (fb late; the crossing of zero net charge) at out = vdd - 0.9 V, codes 0 / 3 / 15:
+*       tt +51.6 / +46.8 / +41.8 ps; ss +94.3 / +89.9 / +84.5 ps; ff -2.0 / -8.0 / -13.8 ps;
+*     at out = 0.5 V up to 4.9 ps later and at vdd - 0.6 V up to 1.5 ps earlier than that (tt
+*     +52.4 / +47.7 / +43.3, ss +98.0 / +93.8 / +89.4, ff -1.7 / -7.6 / -13.1 ps at 0.5 V).
+*     Gain (slope of the charge against offset over -20..+20 ps, of nominal Icp a ps), codes
+*     0 / 3 / 15: tt 1.24 / 1.21 / 1.18, ss 1.16 / 1.13 / 1.11, ff 1.27 / 1.23 / 1.19 (within
+*     0.002 over out); within 20 ps of the static offset tt 1.16 / 1.14 / 1.11, ss 1.10 / 1.07 /
+*     1.05, ff 1.25 / 1.20 / 1.09. At code 15 the net charge still moved 0.03-0.07 fC a cycle
+*     in the last cycle (about 1-2 ps of offset); at codes 0 and 3 under 0.01 fC. The PFD's own
+*     width difference (mean of up and upb less mean of dn and dnb) is +1.3 ps at zero offset and
+*     has a slope of 1.13 near zero (tt), so most of the offset and of the gain's excess is the
+*     pump's: the intermediate nodes do not settle within the 210 ps minimum pulse and give back
+*     their charge through the cascodes over the following nanoseconds, and on this bench the
+*     two sides' excesses do not cancel at tt (code 3, out 0.9 V: +38.5 ps with qclk_pfd before
+*     its rst pin, started by .ic, and this pump before the new wire loads, run
+*     pump/runs/orighead_tt_c3_0.9). The dummies were balanced
+*     on an earlier bench (pfdcp/quick.py: 50 ps edges, an ideal iref, the PFD of then), which
+*     gave +1 ps at tt, +55 ps at ss and -60 ps at ff.
+*   On bench model's own PFD-and-pump deck (benches/blockparams.py pump_dc and pfd_gain, called
+*     from a scratch script on the corner headers: code 3, out vdd - 0.9 V, offsets -10 and
+*     +10 ps, 5 cycles; run folders pump/runs/bp_<corner>, 20:08-20:10 UTC), the figures the
+*     loop model is given: gain near zero 1.198 / 1.133 / 1.253 of nominal and static offset
+*     +44.7 / +87.5 / -7.8 ps at tt / ss / ff. Without the inner nodes' wire loads (the same
+*     deck, pump/runs/bporig_tt) tt gave 1.197 and +36.9 ps: the loads add about 8 ps.
+*   Supply current at 100 MHz, code 3, in phase (pfdcp/power.py, before these changes; not re-run):
+*     10.2 uA from vdd (the PMOS reference leg and the pulses) plus the 10 uA of iref.
 *
 * Junction areas: every MOS finger has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (contacted
 * diffusion 0.29 um long); ngspice `m` multiplies them with the device. Wire loads are estimates
@@ -189,4 +228,28 @@ Cwiref iref vss 6f
 * iref (NMOS cascode gates): 60 um
 Cwvcp vcp vss 6f
 * vcp (PMOS cascode gates): 60 um
+* inner nodes of the switched legs: a leg's units stand in one row, about 3 um a unit on the NMOS
+* side and 4 um on the PMOS side, and each inner node runs along its leg (3 m - 1 um, 4 m - 1 um)
+Cwnxnb nxnb vss 0.2f
+Cwnynb nynb vss 0.2f
+Cwnxn0 nxn0 vss 0.2f
+Cwnyn0 nyn0 vss 0.2f
+Cwnxn1 nxn1 vss 0.5f
+Cwnyn1 nyn1 vss 0.5f
+Cwnxn2 nxn2 vss 1.1f
+Cwnyn2 nyn2 vss 1.1f
+Cwnxn3 nxn3 vss 2.3f
+Cwnyn3 nyn3 vss 2.3f
+* nxn, nyn: 2, 2, 5, 11, 23 um (base, legs 0-3)
+Cwpxpb pxpb vss 0.3f
+Cwpypb pypb vss 0.3f
+Cwpxp0 pxp0 vss 0.3f
+Cwpyp0 pyp0 vss 0.3f
+Cwpxp1 pxp1 vss 0.7f
+Cwpyp1 pyp1 vss 0.7f
+Cwpxp2 pxp2 vss 1.5f
+Cwpyp2 pyp2 vss 1.5f
+Cwpxp3 pxp3 vss 3.1f
+Cwpyp3 pyp3 vss 3.1f
+* pxp, pyp: 3, 3, 7, 15, 31 um (base, legs 0-3)
 .ends qclk_cp

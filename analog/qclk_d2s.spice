@@ -1,12 +1,22 @@
-* qclk_d2s: differential-to-single-ended converter of the output path (I, Q, feedback, dummy)
+* qclk_d2s: the differential-to-single-ended converters of the output path, one on each ring
+* stage, as qclk_core wires them: Q (qclk_d2s, on s3), I (qclk_d2s_i, on s1), the feedback
+* converter (qclk_d2s_fb, on s2, into qclk_div) and the dummy (qclk_d2s_dum, on s4).
 *
-* Ports: inp inn   a ring stage's output pair (symmetric-load swing from vdd down to about vctrl)
-*        xt0..xt5  crossing (duty) trim, 6-bit binary, LSB first; mid-code 32 (xt5 = 1) is the
-*                  centre; a higher code raises the duty cycle of out
-*        dt0..dt5  delay trim, 6-bit binary, LSB first; mid-code 32 is the centre; a higher code
-*                  adds delay
-*        out       full CMOS clock, in phase with inp - inn (high while inp > inn)
-*        vdd vss
+* Ports:
+*   qclk_d2s      inp inn xt0..xt5 dt0..dt5 out vdd vss   (Q: crossing and delay trims)
+*   qclk_d2s_i    inp inn xt0..xt5 out vdd vss            (I: crossing trim)
+*   qclk_d2s_fb   inp inn out vdd vss                     (feedback: no trims, drives the divider)
+*   qclk_d2s_dum  inp inn vdd vss                         (dummy: input stage only, no output)
+*   inp inn   a ring stage's output pair (symmetric-load swing from vdd down to about vctrl)
+*   xt0..xt5  crossing (duty) trim, 6-bit binary, LSB first; mid-code 32 (xt5 = 1) is the
+*             centre; a higher code raises the duty cycle of out
+*   dt0..dt5  delay trim, 6-bit binary, LSB first; mid-code 32 is the centre; a higher code adds
+*             delay
+*   out       full CMOS clock, in phase with inp - inn (high while inp > inn)
+* Shared children (one definition each, so that every ring stage sees the same converter input):
+*   qclk_d2s_in  inp inn na nb nbias vdd vss   bias, tail, pair, load resistors (every variant)
+*   qclk_d2s_rs  na nb pa pb vdd vss           restoring inverters, cross-coupled (Q, I, feedback)
+*   qclk_d2s_bk  nbias pa pb xt0..xt5 o3 out vdd vss   crossing trim and output inverters (Q, I)
 *
 * Topology.  J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.1.1,
 * shows how a bandwidth-limited output channel turns small device mismatches into duty-cycle
@@ -14,9 +24,9 @@
 * is not in the text held by the project, only its caption).  This converter keeps the first
 * stage of that kind (an NMOS source-coupled pair, as in the ring) and converts to CMOS through a
 * symmetric path in which no node slews on a mirrored current, then CMOS inverters:
-*   M1/M2    NMOS pair on inp/inn, tail Mt (48 units of 1/1 on nbias, about 70 uA at tt).
-*   XRla/XRlb  res_high_po load resistors (0.35 x 21.8 um, about 21 kohm): na/nb swing from vdd
-*            to about 0.6 V with equal rising and falling time constants.
+*   M1/M2    NMOS pair on inp/inn, tail Mt (48 units of 1/1 on nbias).
+*   XRla/XRlb  res_high_po load resistors (0.35 x 21.8 um): na/nb swing from vdd down to about
+*            0.6 V with equal rising and falling time constants.
 *   Mra/Mrb  restoring inverters pa = not na, pb = not nb (PMOS-heavy: threshold near the
 *            crossing level of na/nb, about 1.2 V), cross-coupled by the weaker Mka/Mkb, so that
 *            pa/pb switch at the crossing of na and nb rather than at each one's own threshold.
@@ -29,25 +39,53 @@
 *            Mns*).  A higher code makes o2 rise faster and fall slower: the duty moves, the mean
 *            delay less.  The DACs carry only DC; no trim device sits on a signal node.
 *   Mi3, Mi4  inverters o2 -> o3 -> out (Mi4: 2 x 3/8, for the clkbuf_16 + 100 fF load).
-*   dt       delay trim: binary-weighted loads on o3, each a transmission gate (Mdn* NMOS on dt,
-*            Mdp* PMOS on its local complement dtb from Mdi*) from o3 to a floating diffusion
-*            node dl*: when on, the two channels and the far diffusions load o3 over the whole
-*            swing (an NMOS alone loads only the lower part, which moved the duty with the code).
-*   Bias     XRb (res_high_po 0.35 x 126 um, about 118 kohm) into Mb (8 x 1/1): about 9 uA.
 *   Mda      dummy inverter on pa, equal to T's input.
+*   Bias     XRb (res_high_po 0.35 x 126 um) into Mb (8 x 1/1).
+* The variants:
+*   Q (qclk_d2s)  input stage, restoring pair, T, Mi3, Mi4, and the delay trim dt: binary-weighted
+*            loads on o3, each a transmission gate (Mdn* NMOS on dt, Mdp* PMOS on its local
+*            complement dtb from Mdi*) from o3 to a floating diffusion node dl*: when on, the two
+*            channels and the far diffusions load o3 over the whole swing (an NMOS alone loads
+*            only the lower part, which moved the duty with the code).
+*   I (qclk_d2s_i)  as Q, with the delay trim's mid-code load on o3 in place of the trim: the 32
+*            units of bit 5 on (XMdnon, gate at vdd; XMdpon, gate dtb5 held low by XMdi5n, the
+*            pull-down of Q's bit-5 inverter) and the 31 units of bits 0-4 off (XMdnoff, gate at
+*            vss; XMdpoff, gate at vdd), their far diffusions on dlon and dloff.  In Q at
+*            mid-code the five off bits' nodes dl0..dl4 each carry NMOS and PMOS units in the same
+*            proportion, so they sit at one voltage and one node stands for them.  The on PMOS's
+*            gate is held through the NMOS, not tied to vss: its gate follows o3 through the
+*            channel capacitance in Q, and a gate tied to vss loaded o3 more
+*            (docs/failures/d2s-i-fixed-load.md).
+*   feedback (qclk_d2s_fb)  input stage and restoring pair, then one inverter on pb (Mon/Mop)
+*            to out: fbclk, high while inp > inn, into qclk_div.
+*   dummy (qclk_d2s_dum)  input stage, with MOS gates of the restoring inverters' sizes on na and
+*            nb (Mgan/Mgap, Mgbn/Mgbp: drain and source at their rail) and no back end: nothing
+*            in it switches rail to rail.
 *
-* The first version of this block (the symmetric mirror converter) met the trim aims but its duty
-* spread 4-8 % (sigma) under the kit's mismatch; the second (this topology with 5-bit trims, DAC
-* units 0.42/4 and 0.42/3 on a 2/0.5 diode, NMOS-only delay loads) had too little range at 400 MHz
-* for the spacing error before trim under mismatch (delay trim +/-1.6 deg at 400 MHz) and settled
-* slowly after a code change (docs/failures/d2s-trim-range.md).
+* What changed (2026-12-20).  Every ring stage drove a full qclk_d2s (76 MOS instances each, 304
+* for the four): I's delay trim sat fixed at mid-code and the feedback and dummy converters'
+* trims at mid-code, and the dummy's full back end switched rail to rail every cycle for
+* nothing, at the cost of Newton iterations in every deck with the ring.  Now Q keeps the whole
+* converter (76), I keeps its crossing trim and carries the delay trim's mid-code load as fixed
+* devices (57), the feedback converter is the input stage, the restoring pair and one inverter
+* (14), and the dummy the input stage with its gate loads (8): 155 in all, one input stage shared
+* by the four.  Wire loads were added where the converter had none: nbias, gp, gn, vq, vp, vn
+* (below).  Q's function and sizes are unchanged.
 *
-* Sizes and reasons (scratch runs on the quad bench's deck: ring, bias and the four converters
-* held at 700 or 400 MHz at tt, I and Q loaded as in the loop; codes stepped in one transient,
-* duty and spacing from the edges of I and Q over 4 cycles after 4 ns):
+* Sizes and reasons (figures from scratch runs on the quad bench's deck of earlier versions of
+* this file: ring, bias and four converters held at 700 or 400 MHz at tt, I and Q loaded as in
+* the loop; except where a run of this version is named):
 *   M1/M2 3/0.15: sigma(Vth) about 8 mV per device from the kit's figure; input capacitance
-*         3.9 fF large-signal on each input (charge per cycle, tt 700 MHz, 1.0 V swing).
-*   Mt 48/1 units, XRla/XRlb 21 kohm: swing about 1.2 V on na/nb; RC about 150 ps.
+*         3.9 fF large-signal on each input (charge per cycle, tt 700 MHz, 1.0 V swing; run of an
+*         earlier version of this file, not repeated).
+*   XRb 0.35 x 126 um: 126.2 kohm, XRla/XRlb 0.35 x 21.8 um: 22.63 kohm (each resistor alone on
+*         the kit at tt, 25 C, a DC sweep of 0.05-1.3 V across it with its body at 0 V: the same
+*         to 7 digits over the sweep; scratch decks /tmp/conv/t/res.sp and res2.sp, 2026-12-20).
+*         The earlier header gave 118 and 21 kohm.  At tt (.op, scratch deck /tmp/conv/t/op.sp,
+*         2026-12-20): XRb carries 8.94 uA into Mb (nbias 0.672 V), Mt 48/1 units mirror it to
+*         52.9 uA (the earlier header gave about 9 and about 70 uA), and na falls to 0.603 V with
+*         the pair fully switched: a swing of 1.20 V (52.9 uA x 22.63 kohm); at balance na = nb =
+*         1.203 V.  The load's time constant with na's capacitance was not measured here.
 *   Mra/Mrb 0.84/3.4, Mka/Mkb 0.42/1.7: 0.6/2.4 and 0.42/1.2 saved 30 uW but widened the
 *         duty spread from 0.65 % to 0.98 % (sigma, 12 seeds) and the delay spread from 5 to
 *         7.7 ps (5-bit version); kept larger.
@@ -59,7 +97,8 @@
 *         with diodes four times wider and the output mirrors at the same size: a code change
 *         then settles with a time constant of about one cycle at 700 MHz (32 -> 16, duty within
 *         0.05 % after 3 cycles) against about 3.5 cycles (5 ns) before.  Msn 16 (17 in the
-*         5-bit version; 15 gave 51.5 % at mid-code) sets the duty at mid-code near 50 %.
+*         5-bit version; 15 gave 51.5 % at mid-code) sets the duty at mid-code, 51.7-51.9 % at tt
+*         (figures below).
 *   Mi3 3.3/6.5 (NMOS 2.5 before): with 2.5 the delay trim's load slowed o3's falling edge more
 *         than its rising one and the Q duty fell by 1.7 % over the delay trim's range; with 3.3,
 *         0.2 % between codes 24 and 40 and 0.6 % from code 0 to 32.
@@ -67,9 +106,22 @@
 *   dt unit 0.42/0.15 NMOS + 0.42/0.15 PMOS: 1.3 ps a code at tt (0.33 deg at 700 MHz); the
 *         range, +/-40 ps, covers the spacing error before trim at 400 MHz (where the 5-bit
 *         version's +/-11 ps gave only +/-1.6 deg).
+*   I's fixed load XMdi5n 0.42/0.15: the size of Q's bit-5 inverter NMOS, which holds Q's dtb5
+*         low at mid-code; with it I's duty and delay at mid-code equal Q's (figures below); its
+*         PMOS, off at mid-code, is left out (with it: the same to 0.002 %).
+*   Feedback Mon/Mop 1.0/4.0: T's input size, so that pb carries the same gate load as in I and
+*         Q (pa lacks Mda's 1.0/4.0 there); it drives fbclk, 3 fF of wire and qclk_div's
+*         0.84/1.68 clock inverter (about 3 fF): fbclk edges 48 ps rise, 41 ps fall (10-90 %) at
+*         tt, 700 MHz (figures below).
+*   Dummy Mgan/Mgbn 0.84/0.15, Mgap/Mgbp 3.4/0.15: the restoring inverters' gates.  The
+*         inverters' drain overlap, which in the others swings against na, is not there; the
+*         four stages' crossings stay within 0.05 deg of 45 deg apart (figures below).
 *
-* Figures (scratch runs above, tt; duty and spacing of I and Q, Q delay trim against I; code
-* steps near mid-code are the mean over codes 28-36 (xt) and 24-40 (dt)):
+* Figures, trims (scratch runs on the quad bench's deck of the version before this one: ring,
+* bias and four full converters at 700 or 400 MHz, tt, I and Q loaded as in the loop; codes
+* stepped in one transient, duty and spacing from the edges of I and Q over 4 cycles after 4 ns;
+* code steps near mid-code are the mean over codes 28-36 (xt) and 24-40 (dt).  Not rerun with the
+* wire loads added here, which moved the duty at mid-code by +0.1-0.26 %, below):
 *   crossing trim xt (others at mid-code 32):
 *     700 MHz: duty 51.56 % at code 32; 0.21 % a code near mid-code (50.71 % at 28, 52.38 % at
 *              36); 47.52 % at 16, 54.86 % at 48; range 38.04 % (code 0) .. 59.57 % (code 63)
@@ -84,15 +136,49 @@
 *     (run with the earlier crossing DAC base of 14 units; the delay loads are the same)
 *     400 MHz: not simulated; the trim is a fixed load, so its step in picoseconds should stay
 *              about 1.3 ps (0.19 deg a code, +/-6 deg over the range) - an estimate, not a run
-*   Supply: the four converters, each on 20 fF, draw 1.70 mA at tt (bench ring, its point
-*   nearest 700 MHz: band 6, 684 MHz), the larger crossing DACs included.
 *   After a code change the duty of I settled within 0.05 % in 3 cycles (32 -> 16, bench quad's
 *   deck, tt 700 MHz, with the earlier DAC base of 14 units), but the detectors' drivers on that
 *   deck still moved by several millivolts 4-8 ns after a change (bench quad's presets).
+*
+* Figures, this version against the one before (schematic; scratch runs of /tmp/conv/meas.py on
+* snapshot /tmp/conv/snap3, 2026-12-20 18:35-18:58 UTC, run folders /tmp/conv/scratch/A_* (this
+* version) and B_* (the version before, four qclk_d2s at mid-code, the dummy's output on 8 fF):
+* qclk_bias, qclk_ring and the four converters as qclk_core wires them, qclk_div (N = 7) on
+* fbclk with 3 fF of wire, I and Q each on 100 fF and a clkbuf_16 (benches/decks.py iq_loads),
+* vctrl behind 1 kohm, trims at mid-code; trap, 5 ps maximum step, 12 ns to settle, then 114 ns
+* measured; the converters on a supply of their own; the loop's lock points of README's bench
+* loop table):
+*   corner, vctrl    ring (MHz)       duty I (%)     duty Q (%)     I-to-Q (deg)   stages (deg)
+*   tt b6 0.950 V  700.72 / 700.64  51.54 / 51.74  51.55 / 51.74  90.00 / 89.97  0.003 / 0.022
+*   tt b2 0.931 V  399.97 / 400.14  51.75 / 51.85  51.75 / 51.86  90.00 / 89.97  0.004 / 0.031
+*   ss b6 0.815 V  683.67 / 683.43  50.52 / 50.78  50.52 / 50.78  90.00 / 89.95  0.004 / 0.042
+*   ff b4 1.022 V  728.41 / 728.29  53.18 / 53.30  53.19 / 53.30  90.00 / 89.95  0.007 / 0.044
+*   (before / after; bK: band K; I-to-Q: the mean of the rising and the falling edges' spacing,
+*   each within 0.01 deg of the mean; stages: the largest distance in deg of the eight differential
+*   crossings of s1..s4 (rising and falling) from 45 deg apart.)  s1's differential crossing to I's
+*   rising edge: 591.1 / 588.0 ps at tt, 700 MHz, and the same to 0.2 ps for s3 to Q (I and Q
+*   alike, as before).  A run of this version without the added wire loads (snapshot
+*   /tmp/conv/snap2, folder /tmp/conv/scratch/v_iA2, 57 ns measured) gave 51.54 % and 591.2 ps: the
+*   wire loads of nbias, gp, gn, vq, vp and vn together, not separated, moved the duty at mid-code
+*   by +0.20 % and the delay by -3.1 ps at tt, 700 MHz.
+*   Supply of the four converters: 1.92 / 1.30 mA at tt, 700 MHz; 1.36 / 0.94 mA at 400 MHz;
+*   1.68 / 1.13 mA at ss and 2.27 / 1.53 mA at ff, 700 MHz.
+*   fbclk (10-90 %): 53 / 48 ps rise, 37 / 41 ps fall at tt; 69 / 54 and 49 / 56 ps at ss;
+*   42 / 51 and 30 / 36 ps at ff; the divider divides by 7 in every run.
+*   Cost of the same deck at the loop's 25 ps maximum step, 100 ns, tt, 700 MHz (rusage all;
+*   both runs at once on a loaded machine, folders /tmp/conv/scratch/C_B_tt700, C_A_tt700):
+*   Newton iterations 20427 / 19192 (-6.0 %) over 4353 / 4215 time points (4.69 / 4.55 a point);
+*   transient time 51.1 / 28.1 s (-45 %), of it device load 38.8 / 20.8 s.  At the 5 ps step
+*   (the runs above, tt, 700 MHz): 81457 / 79815 iterations over 25266 points each.
+*
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um
 * (contacted diffusion 0.29 um long); parallel fingers by mult (mismatch area) and m (current).
-* Wire loads Cw* are estimates (about 0.1 fF per um of first metal; 10 um nets, o3 15, out 20 um).
-.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
+* Wire loads Cw* are estimates (about 0.1 fF per um of first metal): na, nb, pa, pb, o2 10 um,
+* o3 15 um, out 20 um; nbias 15 um in the input stage (XRb, Mb, Mt) and 45 um more along the
+* DACs (Mrb, Mru*, Mrq); gp, gn and vq about 40 um each (the 85-unit DACs' drains or gates and
+* their mirrors); vp and vn about 10 um (Msp, Msn to the starved inverter).
+
+.subckt qclk_d2s_in inp inn na nb nbias vdd vss
 XRb vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=126
 XMb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
 XMt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=48 m=48
@@ -100,6 +186,12 @@ XM1 na inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 p
 XM2 nb inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRla vdd na vss sky130_fd_pr__res_high_po_0p35 l=21.8
 XRlb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=21.8
+Cwna na vss 1f
+Cwnb nb vss 1f
+Cwnbias nbias vss 1.5f
+.ends qclk_d2s_in
+
+.subckt qclk_d2s_rs na nb pa pb vdd vss
 XMran pa na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMrap pa na vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XMrbn pb nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -108,6 +200,11 @@ XMkan pb pa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 XMkap pb pa vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
 XMkbn pa pb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMkbp pa pb vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+Cwpa pa vss 1f
+Cwpb pb vss 1f
+.ends qclk_d2s_rs
+
+.subckt qclk_d2s_bk nbias pa pb xt0 xt1 xt2 xt3 xt4 xt5 o3 out vdd vss
 XMgp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 XMrb gp nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=22 m=22
 XMru0 ru0 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,6 +245,21 @@ XMi3n o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 ad=0.957 as=0.957 pd=7.
 XMi3p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 XMi4n out o3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
 XMi4p out o3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
+Cwo2 o2 vss 1f
+Cwo3 o3 vss 1.5f
+Cwout out vss 2f
+Cwnbias nbias vss 4.5f
+Cwgp gp vss 4f
+Cwgn gn vss 4f
+Cwvq vq vss 4f
+Cwvp vp vss 1f
+Cwvn vn vss 1f
+.ends qclk_d2s_bk
+
+.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
+Xin inp inn na nb nbias vdd vss qclk_d2s_in
+Xrs na nb pa pb vdd vss qclk_d2s_rs
+Xbk nbias pa pb xt0 xt1 xt2 xt3 xt4 xt5 o3 out vdd vss qclk_d2s_bk
 XMdn0 dl0 dt0 o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdp0 dl0 dtb0 o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdi0n dtb0 dt0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -172,11 +284,30 @@ XMdn5 dl5 dt5 o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMdp5 dl5 dtb5 o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
 XMdi5n dtb5 dt5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMdi5p dtb5 dt5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwna na vss 1f
-Cwnb nb vss 1f
-Cwpa pa vss 1f
-Cwpb pb vss 1f
-Cwo2 o2 vss 1f
-Cwo3 o3 vss 1.5f
-Cwout out vss 2f
 .ends qclk_d2s
+
+.subckt qclk_d2s_i inp inn xt0 xt1 xt2 xt3 xt4 xt5 out vdd vss
+Xin inp inn na nb nbias vdd vss qclk_d2s_in
+Xrs na nb pa pb vdd vss qclk_d2s_rs
+Xbk nbias pa pb xt0 xt1 xt2 xt3 xt4 xt5 o3 out vdd vss qclk_d2s_bk
+XMdnon dlon vdd o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+XMdpon dlon dtb5 o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=32 m=32
+XMdi5n dtb5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMdnoff dloff vss o3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=31 m=31
+XMdpoff dloff vdd o3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=31 m=31
+.ends qclk_d2s_i
+
+.subckt qclk_d2s_fb inp inn out vdd vss
+Xin inp inn na nb nbias vdd vss qclk_d2s_in
+Xrs na nb pa pb vdd vss qclk_d2s_rs
+XMon out pb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMop out pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends qclk_d2s_fb
+
+.subckt qclk_d2s_dum inp inn vdd vss
+Xin inp inn na nb nbias vdd vss qclk_d2s_in
+XMgan vss na vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgap vdd na vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XMgbn vss nb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgbp vdd nb vdd vdd sky130_fd_pr__pfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38
+.ends qclk_d2s_dum

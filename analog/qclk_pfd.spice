@@ -3,8 +3,19 @@
 * two resettable flip-flops with D = 1, clocked by ref and fb, reset together by the AND of
 * their outputs through a delay, so that in phase both outputs give equal, non-zero pulses.
 *
-* Ports: ref fb up upb dn dnb vdd vss
+* Changed: a reset pin rst (the reset chain's last inverter is a NOR with it), so that qclk_core
+* holds the PFD reset and the pump idle while the filter is preset (hold) and the closed loop
+* starts from the circuit's own reset instead of an .ic of its state nodes; the NOR is sized so
+* that the minimum pulse and the gain near zero stay as they were (figures below). Wire-load
+* estimates added on the reset path (n0, dl0, rst); the internal reset node is rsti (was rst).
+*
+* Ports: ref fb rst up upb dn dnb vdd vss
 *   ref, fb: CMOS clocks (from qclk_refbuf and qclk_div); rising edges count.
+*   rst: reset (static CMOS level; qclk_core drives it from hold, which the logic holds high
+*     whenever en is low): high holds both flops reset and disarmed, so up = dn = 0 (the pump
+*     idle) with both clocks running; released, each side arms once its input is low and sets
+*     at its next rising edge, as after the internal reset (a side whose input is high at the
+*     release waits for its next rising edge).
 *   up (upb): high (low) from a ref rising edge until the reset; up is wider when ref leads fb.
 *   dn (dnb): high (low) from a fb rising edge until the reset.
 *   up/upb and dn/dnb are complementary with matched edges (both drive qclk_cp: up and dnb its
@@ -18,12 +29,14 @@
 *     slave   qb  = NOT((clk . ma + q) . rstb),  q = NOT(qb): q rises at the clock edge once ma
 *             is set, holds, and is cleared by rstb.
 *     After a reset with clk still high, ma stays cleared, so the flop waits for the next edge.
-*     The state is held in qu/qbu (ref side) and qd/qbd (fb side); the DC solution may leave
-*     either flop set (there is no reset pin), so a bench that wants the PFD reset at t = 0 sets
-*     qu = qd = 0 and qbu = qbd = vdd by .ic (up/dn alone are two inverters downstream).
-*   reset: rstb = two inverters after NAND(qu, qd) (two series stacks in parallel with the inputs
-*     in swapped order, so that neither input is faster); rst = NOT(rstb). The NAND, the two
-*     inverters (1.26/2.52) and the flop's reset path make the reset delay.
+*     The state is held in qu/qbu (ref side) and qd/qbd (fb side). With rst high the DC
+*     solution is the reset state (qu = qd = 0, mau = mad = 0), so a bench starts the PFD from
+*     its own reset by holding rst high at t = 0 and releasing it; no .ic is needed.
+*   reset: n0 = NAND(qu, qd) (two series stacks in parallel with the inputs in swapped order,
+*     so that neither input is faster), dl0 = NOT(n0), rstb = NOR(dl0, rst), rsti = NOT(rstb)
+*     (rstb low and rsti high reset the flops). The NAND, the inverter, the NOR and the flop's
+*     reset path make the reset delay; rst's PMOS sits at the vdd end of the NOR's stack, so in
+*     normal operation the stack acts as one PMOS switched by dl0.
 *   outputs: up = two inverters after qu; upb = an always-on transmission gate and one inverter
 *     after qu (the gate matches the first inverter's delay); dn/dnb the same after qd, with the
 *     last stages 1.5 times larger (they drive the PMOS switches and dummies of the pump).
@@ -39,11 +52,45 @@
 *     at, for the linearity of the gain.
 *   Slave reset pull-up 2.52 um, q inverter 1.26/2.52, NAND 1.68: fast reset path, so that the
 *     pulse width is set by the inserted delay rather than by slow edges.
+*   rst pin (the NOR that was the chain's last inverter, 1.26/2.52): dl0's NMOS 1.47, rst's
+*     NMOS 0.84, PMOS stack 2.52 + 2.52. The NOR's falling edge (the reset's assertion) sets the
+*     minimum pulse; its rising edge (the release) only re-arms the flops, so its PMOS stack
+*     keeps the old inverter's gate load on dl0 and has half its pull-up. Tried at tt on the
+*     PFD-and-pump deck (below): PMOS 5.04 + 5.04 with NMOS 1.26 + 1.26 gave a minimum pulse of
+*     235 ps and a gain near zero of 1.08 (dl0 more loaded); PMOS 2.52 + 2.52 with NMOS 1.26 +
+*     1.26, 217 ps and 1.15; NMOS 1.68 + 0.84, 206 ps and 1.20; NMOS 1.47 + 0.84 (kept), 210 ps
+*     and 1.20, as before the pin (209 ps, 1.20).
 *   Other gates near minimum (0.42-0.84 NMOS, 0.84-1.68 PMOS): the PMOS of the kit is about
 *     2-3 times weaker, so PMOS are 2 times the NMOS (docs/tables/inverter_fo4.md: FO4 about
 *     70 ps at tt, 90 ps at ss).
 *
-* Figures (scratch benches in the run folder pfdcp, ngspice, trap; code 3 pump as load):
+* Figures with the rst pin (schematic, scratch runs of 2026-12-20 18:18-18:23 UTC in
+* /tmp/det/runs/pfd_<corner>_E, against the design before the pin started by .ic as before in
+* pfd_<corner>_old: the PFD-and-pump deck of benches/blockparams.py, pfd_deck and pfd_gain, code 3
+* pump of analog/qclk_cp.spice as committed then, out held at vdd - 0.9 V, ref and fb at 100 MHz
+* with 100 ps edges behind 200 ohm, offsets -10 and +10 ps, rst released at 1 ns):
+*   corner                 minimum pulse   gain near zero (of nominal)   static offset   delay
+*   tt 1.8 V 25 C          210.0 ps        1.197                         +36.9 ps        282 ps
+*   ss 1.71 V 105 C        280.9 ps        1.132                         +80.0 ps        367 ps
+*   ff 1.89 V -20 C        167.1 ps        1.251                         -15.0 ps        225 ps
+*   before the pin: tt 208.7 ps, 1.203, +36.9 ps; ss 279.8 ps, 1.142, +79.1 ps; ff 166.1 ps,
+*   1.242, -15.0 ps (the same deck). The static offsets differ from the pfdcp figures below
+*   (other bench, offsets and pump).
+* rst (schematic, scratch runs /tmp/det/runs/pfd_rst_tt, 2026-12-20 18:25 UTC, pfd_rst_ss and
+* pfd_rst_ff, 19:07 UTC: four PFD + pump copies on one ref and fb, fb 3 ns after ref, rst high
+* for the first 4 cycles from the DC point with both clocks running, then released in one copy
+* each with ref high and fb low, fb high and ref low, both high, both low): while rst is high,
+* up and dn stay below 22 uV and upb and dnb within 0.3 mV of vdd at tt, ss and ff, and the
+* pump's net charge is 0.0004 fC a cycle at tt (0.015 at ss, 0.0001 at ff); after the release
+* no up (dn) pulse starts before the next rising edge of ref (fb): at tt the first up rises
+* 281-283 ps after ref's next edge and the first dn 296-298 ps after fb's (ss 367-369 / 388-390
+* ps, ff 225-226 / 235-237 ps). Released with ref high and fb low, fb's edge comes first and the
+* PFD reads fb leading by 7 ns (dn 7.2 ns wide, up at the minimum pulse, 208 ps at tt), as a
+* tri-state PFD does after any reset at that phase; in the other three copies up leads by
+* 3.2 ns and dn is the minimum pulse (198-199 ps at tt).
+*
+* Figures of the design before the rst pin (scratch benches in the run folder pfdcp, ngspice,
+* trap; code 3 pump as load; not re-run with the pin):
 *   Minimum pulse (in phase, at the pump's switch gates, vdd/2): up 216 ps, dnb low 209 ps at tt;
 *     288 / 280 ps at ss 1.71 V 105 C; 172 / 163 ps at ff 1.89 V -20 C.
 *   Gain, PFD + pump at code 3 (10 uA), mean pump current versus ref-to-fb offset dt
@@ -64,7 +111,7 @@
 * Junction areas: every MOS finger has ad = as = 0.29 W, pd = ps = 2 (W + 0.29) (contacted
 * diffusion 0.29 um long). Wire loads are estimates (0.1 fF per um of first metal), named Cw*.
 
-.subckt qclk_pfd ref fb up upb dn dnb vdd vss
+.subckt qclk_pfd ref fb rst up upb dn dnb vdd vss
 * input buffers
 XMIR1N refb_i ref vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIR1P refb_i ref vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -75,10 +122,10 @@ XMIF1P fbb_i fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.487
 XMIF2N fb_i fbb_i vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMIF2P fb_i fbb_i vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * flip-flop clocked by ref (up)
-XMA1Nu mau rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA1Nu mau rsti vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA2Nu mau ref_i a1u vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA3Nu a1u mabu vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA1Pu a2u rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA1Pu a2u rsti vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA2Pu mau ref_i a2u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA3Pu mau mabu a2u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBuN mabu mau vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -94,10 +141,10 @@ XMS4Pu qbu qu s3u vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMQuN qu qbu vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMQuP qu qbu vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 * flip-flop clocked by fb (dn)
-XMA1Nd mad rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA1Nd mad rsti vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA2Nd mad fb_i a1d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMA3Nd a1d mabd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMA1Pd a2d rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMA1Pd a2d rsti vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA2Pd mad fb_i a2d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMA3Pd mad mabd a2d vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBdN mabd mad vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,10 +168,13 @@ XMR1P n0 qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd
 XMR2P n0 qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMDL0N dl0 n0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMDL0P dl0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMDL1N rstb dl0 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMDL1P rstb dl0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMRIN rst rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRIP rst rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+* rstb = NOR(dl0, rst): the external reset rst (high) holds rstb low, both flops reset
+XMDL1N rstb dl0 vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=0.15 ad=0.4263 as=0.4263 pd=3.52 ps=3.52
+XMDL2N rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMDL1P rstb dl0 dlp vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMDL2P dlp rst vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMRIN rsti rstb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMRIP rsti rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 * outputs
 XMO1uN o1u qu vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMO1uP o1u qu vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -153,8 +203,14 @@ Cwdnb dnb vss 5f
 * dnb: 50 um
 Cwrstb rstb vss 2f
 * rstb: 20 um, spans both flip-flops
-Cwrst rst vss 2f
-* rst: 20 um
+Cwrsti rsti vss 2f
+* rsti: 20 um
+Cwn0 n0 vss 0.5f
+* n0: 5 um, the NAND to the first delay inverter
+Cwdl0 dl0 vss 0.5f
+* dl0: 5 um, the first delay inverter to the NOR
+Cwrst rst vss 1f
+* rst: 10 um, the pin to the NOR
 Cwrefi ref_i vss 1f
 * ref_i: 10 um
 Cwfbi fb_i vss 1f

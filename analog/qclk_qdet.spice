@@ -1,32 +1,40 @@
 * qclk_qdet: XOR quadrature detector of the output path, chopped
 *
 * Ports: i q   the I and Q converter outputs (full CMOS)
-*        en    enable; low: every gate static (ip = qp = 0, ic = qc = 1, it = qt = 0), 0.12 uA
-*              of leakage (outp settles to vss, outn to vdd)
-*        chop  chop (static CMOS level, from the logic's det_chop): high exchanges the
-*              detector's inputs (the i side reads q, the q side reads i) and its two XOR
-*              outputs, so that it reads the spacing of not-i after q, 180 deg - phi: its output
-*              (and the comparator's decision) inverts while the offsets of its i and q sides
-*              keep their sign
+*        s0 s1 the decoded enable and chop from qclk_detdec (static CMOS levels; one decode
+*              serves the three detectors): s0 = en and not chop, s1 = en and chop, where en is
+*              the core's det_en (high during the calibration only).  s0 = s1 = 0 (det_en
+*              low): every gate is static (ip = qp = 0, ic = qc = 1, it = qt = 0, xo = 0,
+*              yo = 1) and the block draws leakage only (outp and outn settle to the rails)
+*        chop chopb  chop (the logic's det_chop) and its complement (from qclk_detdec), for the
+*              output exchange: chop high exchanges the detector's inputs (the i side reads q,
+*              the q side reads i, through s1) and its two XOR outputs, so that it reads the
+*              spacing of not-i after q, 180 deg - phi: its output (and the comparator's
+*              decision) inverts while the offsets of its i and q sides keep their sign
 *        outp  low-passed XOR(i, q), outn  low-passed XNOR(i, q) (chop = 0):
 *              outp - outn = vdd*(2*phi/180 - 1) for a spacing phi (0..180 deg) of q after i;
 *              zero at 90 deg; outp > outn when q lags i by more than 90 degrees (chop = 0;
 *              the opposite at chop = 1).  About 20.6 mV per degree at tt.
 *        vdd vss
 *
-* Topology.  Chop and enable logic as in qclk_ddet: s0 = en and not chop, s1 = en and chop.
+* Topology.  The chop and enable decode (s0, s1, chopb) is qclk_detdec, shared with the two
+* qclk_ddet (it was in each detector, 12 MOS each).
 * Input exchange of four equal nand paths: ip = nand(nand(i, s0), nand(q, s1)) (Mai0*, Maq1*,
 * Mip*) is i at chop 0 and q at chop 1; qp = nand(nand(q, s0), nand(i, s1)) (Maq0*, Mai1*,
-* Mqp*) is q at chop 0 and i at chop 1.  Then, as the unchopped detector, each side is gated and
-* split into complement and true rails: ic = nand(ip, en) (Mgi*), it = not ic (Mti*), the same for
-* qp.  Static CMOS XOR (node xo) and XNOR (node yo) from the four rails: every series pair of the
-* pull-up and pull-down networks is split into two half branches with the order of its two gates
-* swapped (suffix a: i-side gate next to the output, b: q-side gate next to the output), so both
-* sides and both edges act alike; each rail drives the same gates in XOR and XNOR.  Output
-* exchange: transmission gates (Msw1-4) take yo to the output inverter of dp and xo to that of dn
-* at chop 0, and the other way round at chop 1; dp, dn = those inverters' outputs.  Two-section
-* RC low-pass as in qclk_ddet: R1 = R2 = res_high_po 0.35 x 64 um (about 60 kohm), C1 =
-* cap_mim_m3_1 10 x 10 um (0.2 pF), C2 = 16 x 16 um (0.52 pF).
+* Mqp*) is q at chop 0 and i at chop 1; both are 0 while s0 = s1 = 0.  Then each side is split
+* into complement and true rails: ic = not ip (Mgi*), it = not ic (Mti*), the same for qp.  (The
+* detector gated each side here with nand(ip, en) before; with the input exchange in front,
+* ip = qp = 0 whenever the detector is disabled, so that nand's en input did nothing and it is an
+* inverter now.)  Static CMOS XOR (node xo) and XNOR (node yo) from the four rails: every series
+* pair of the pull-up and pull-down networks is split into two half branches with the order of
+* its two gates swapped (suffix a: i-side gate next to the output, b: q-side gate next to the
+* output), so both sides and both edges act alike; each rail drives the same gates in XOR and
+* XNOR.  Output exchange: transmission gates (Msw1-4) take yo to the output inverter of dp and
+* xo to that of dn at chop 0, and the other way round at chop 1; dp, dn = those inverters'
+* outputs.  Two-section RC low-pass as in qclk_ddet: R1 = R2 = res_high_po 0.35 x 64 um
+* (64.6 kohm at tt, 74.5 at ss, 55.8 at ff: the kit's model alone, DC, as in qclk_ddet's header;
+* it said "about 60 kohm" before), C1 = cap_mim_m3_1 10 x 10 um (0.2 pF), C2 = 16 x 16 um
+* (0.52 pF).
 *
 * Chopping.  A delay t_i on the i side and t_q on the q side shift the spacing the XOR reads by
 * t_q - t_i.  At chop 1 the i side carries q and the q side carries i, so the XOR (symmetric in its
@@ -46,8 +54,10 @@
 *   first input nands Mai*/Maq* PMOS 4/0.15, NMOS 2.3/0.15: they see I's and Q's slow edges
 *       (115/89 ps) and are not cancelled by the chop, so they take the input nand's size of the
 *       unchopped design, whose input nand was among its largest mismatch terms.
-*   Mip*/Mqp* PMOS 2/0.15, NMOS 1.15/0.15: drive the gating nands from sharp edges.
-*   Mg* nand PMOS 4/0.15, NMOS 2.3/0.15 and Mt* true-rail inverters 2.52/6: the skew between a
+*   Mip*/Mqp* PMOS 2/0.15, NMOS 1.15/0.15: drive the rail inverters from sharp edges.
+*   Mg* complement-rail inverters PMOS 4/0.15, NMOS 1.5/0.15 (they replace nands of PMOS 4,
+*       NMOS stack 2 x 2.3: 1.5 um is the single device whose zero came nearest the nand's, see
+*       below) and Mt* true-rail inverters 2.52/6: the skew between a
 *       signal's true and complement rails shifts the zero; with 0.42/1.0 rails the zero sat
 *       0.51 deg off at ss 700 MHz, and larger XOR devices (more rail load) made it worse.
 *       Unchopped systematic zero with these sizes: +0.04 (tt), +0.10 (ss), +0.01 (ff) deg at
@@ -65,22 +75,40 @@
 * mismatch: codes 32 (chop 0) and 31 (chop 1), an offset of -0.5 code (about -0.16 deg at 0.33 deg
 * a code); spacing after trim 90.013 deg (rising edges) and 90.016 deg (falling edges) (run
 * build/signoff/qclk.sim.quad.tt700b).  Its spread under mismatch after chop was not run.
+* Changed (the core's det_en): the enable and chop decode moved into qclk_detdec, shared with
+* the two qclk_ddet (12 MOS), and the gating nands on en became inverters (4 MOS): 92 MOS here
+* before, 76 now.  Figures of the changed detector, schematic, scratch runs of 2026-12-20 in
+* /tmp/det/runs (not a project bench):
+*   Zero (qz_<variant>_<corner>, 18:24-18:32 UTC): i and q from pulse sources with 90 ps edges
+*     behind 200 ohm at 704.2 MHz, q 90 and 93 deg after i, at chop 0 and chop 1, the RC
+*     sections preset to vdd/2 by .ic; the reading is the mean of dp - dn over 10 cycles after
+*     20 ns, the zero where the line through the two phases crosses 0.  Zero at chop 0 / chop 1
+*     / their mean (deg):
+*       before (nands on en, decode inside)     tt 90.112 / 90.162 / 90.137   ss 90.337 /
+*                                               90.420 / 90.379   ff 90.052 / 90.085 / 90.068
+*       decode outside, nands kept (en at vdd)  tt 90.090 / 90.164 / 90.127
+*       inverters NMOS 1.15                     tt 90.071 / 90.134 / 90.102
+*       inverters NMOS 1.5 (kept)               tt 90.086 / 90.154 / 90.120   ss 90.310 /
+*                                               90.397 / 90.353   ff 90.023 / 90.079 / 90.051
+*     so the change moves the zero by less than 0.03 deg.  These sources' sharp edges and the
+*     preset RC make the slope of this reading 22-30 mV/deg (not the gain above); only the
+*     comparison between designs is meant.
+*   Idle (idle_tt, 18:48 UTC, tt; as in qclk_ddet's header): with s0 = s1 = 0 and I and Q
+*     running, every node is static (ip, qp within 2 mV of vss, ic, qc within 0.2 mV of vdd,
+*     xo, yo, dpi, dni, dp, dn at their rails) but for the first input nands' outputs (1.77-1.84
+*     V, the clocks' coupling) and their inner stack nodes (0.91-1.25 V); the three detectors
+*     and their decode draw 0.023 uA together (leakage); outp and outn sit at the rails (outp at
+*     vss at chop 0, at vdd at chop 1).
+*   Bench quad (the run named in qclk_ddet's header, tt, 700 MHz, no mismatch, 2026-12-20
+*     18:50-19:03 UTC, /tmp/det/runs/quad_tt700): the qdt searches found 32 at chop 0 and at
+*     chop 1 (offset 0 codes; before: 32 and 31), qdt 32 after the mean; spacing after trim
+*     89.368 deg (rising edges) and 90.215 deg (falling edges), quad error 0.208 deg (0.284 deg
+*     in docs/tables/quad_pvt.md's tt, 700 MHz run before these changes, whose converters
+*     differ too).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
-* Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 10 um nets).
-.subckt qclk_qdet i q en chop outp outn vdd vss
-* chop and enable logic: s0 = en and not chop, s1 = en and chop
-XMien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMicn chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMicp chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs0n1 s0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs0n2 s0 chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs0p1 s0x enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs0p2 s0 chop s0x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1n1 s1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs1n2 s1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMs1p1 s1x enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1p2 s1 chopb s1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 10 um nets); s0, s1 and
+* chopb are routed from qclk_detdec, whose header carries their estimates.
+.subckt qclk_qdet i q s0 s1 chop chopb outp outn vdd vss
 * input exchange: ip = i, qp = q at chop 0; ip = q, qp = i at chop 1 (four equal nand paths)
 XMai01p ai0o i vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMai02p ai0o s0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -107,15 +135,11 @@ XMqp2p qp ai1o vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 XMqp1n qp aq0o sqp vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMqp2n sqp ai1o vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMgi1p ic ip vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgi2p ic en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgi1n ic ip ig vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMgi2n ig en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMgi1n ic ip vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMtin it ic vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMtip it ic vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMgq1p qc qp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgq2p qc en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgq1n qc qp qg vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMgq2n qg en vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMgq1n qc qp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMtqn qt qc vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMtqp qt qc vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMxp1a1 xo it xp1a vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78

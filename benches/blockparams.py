@@ -77,9 +77,11 @@ PD_STEP = 10e-12             # s, maximum time step of the PFD runs. The net cha
                              # in the slope)
 REF_R = 200.0                # ohm, source resistance of ref and fb in the PFD runs
 REF_EDGE = 100e-12           # s, their 0-100 % edges
+PD_RST_END = 1e-9            # s, the PFDs' reset (rst) is released here, before the first edge
 AC_FREQS = (1e4, 1e8, 10)    # .ac: from, to (Hz), points a decade
 HOLD_START_V = 0.3           # V, the hold transient's start
 HOLD_STOP = 4e-6             # s, its length
+HOLD_RISE_S = 10e-9          # s, hold rises here (low at the transient's operating point)
 IREF = 10e-6
 
 
@@ -101,21 +103,29 @@ def subckt_ports(env, name):
     return [p for p in m.group(1).split() if "=" not in p]
 
 
-def d2s_mid(env):
-    """The converter's trim pins at mid-code (MSB high, the rest low), in port order, from the
-    netlist: 'vss vss vss vss vdd vss ...' for xt and dt."""
-    ports = subckt_ports(env, "qclk_d2s")
-    out = []
-    for prefix in ("xt", "dt"):
-        bits = sorted((int(p[2:]), p) for p in ports if re.fullmatch(prefix + r"\d+", p))
-        if not bits or [b for b, _ in bits] != list(range(len(bits))):
-            raise spice.SimulationError(f"qclk_d2s: no {prefix}0..{prefix}K pins")
-        out += ["vdd" if b == len(bits) - 1 else "vss" for b, _ in bits]
-    expect = ["inp", "inn"] + [p for p in ports if re.fullmatch(r"(xt|dt)\d+", p)] + \
-        ["out", "vdd", "vss"]
-    if ports != expect:
-        raise spice.SimulationError(f"qclk_d2s: unexpected ports {ports}")
-    return " ".join(out)
+# The converters' pins as decks.converters() wires them (analog/qclk_d2s.spice): Q with both
+# trims, I with its crossing trim, the feedback converter and the dummy without trims.
+def converter_ports(bits=decks.TRIM_BITS):
+    """{subcircuit: port list} of the four converters whose trims are `bits` wide."""
+    xt = [f"xt{k}" for k in range(bits)]
+    dt = [f"dt{k}" for k in range(bits)]
+    return {"qclk_d2s": ["inp", "inn"] + xt + dt + ["out", "vdd", "vss"],
+            "qclk_d2s_i": ["inp", "inn"] + xt + ["out", "vdd", "vss"],
+            "qclk_d2s_fb": ["inp", "inn", "out", "vdd", "vss"],
+            "qclk_d2s_dum": ["inp", "inn", "vdd", "vss"]}
+
+
+def converters(env, vdd="vdd", vss="vss"):
+    """decks.converters() at mid-code (I on s1, Q on s3, feedback on s2 to fbclk, dummy on s4),
+    after checking that the netlist's four converters have the ports it wires: a converter
+    missing from the netlist, or one with other ports (another trim width), fails."""
+    want = converter_ports()
+    for name, ports in want.items():
+        got = subckt_ports(env, name)
+        if got != ports:
+            raise spice.SimulationError(f"{name}: ports {' '.join(got)}, not the "
+                                        f"{' '.join(ports)} that decks.converters() wires")
+    return decks.converters(vdd=vdd, vss=vss)
 
 
 # ---- 1. ring tuning -------------------------------------------------------------------------------
@@ -125,7 +135,7 @@ def ring_deck(env, band, vlist, f_lo, f_hi, out, settle, with_div=False,
     MEASURE_CYCLES + 1 cycles of f_lo(v) (a lower bound of the frequency); the maximum step is
     STEPS_PER_CYCLE a cycle of the largest f_hi(v). Returns (deck, measuring windows)."""
     vdd = env["vdd"]
-    mid = d2s_mid(env)
+    conv = converters(env)
     t, pwl, windows = 0.0, [], []
     for k, v in enumerate(vlist):
         t0 = t
@@ -140,12 +150,8 @@ def ring_deck(env, band, vlist, f_lo, f_hi, out, settle, with_div=False,
     text += f"Vctl vctl 0 pwl({pwl_text})\nRctl vctl vctrl 1k\n"
     text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n"
-             f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s\n"
-             f"Xd2sq s3p s3n {mid} q vdd vss qclk_d2s\n"
-             f"Xd2sf s2p s2n {mid} fbclk vdd vss qclk_d2s\n"
-             f"Xd2sd s4p s4n {mid} dum vdd vss qclk_d2s\n"
-             "Cwi i 0 100f\nCwq q 0 100f\nCwdum dum 0 8f\nCwfbclk fbclk 0 3f\n")
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    text += conv + "Cwi i 0 100f\nCwq q 0 100f\nCwfbclk fbclk 0 3f\n"
     if with_div:
         text += decks.code_sources("ratio", DIV_N - 4, 2, vdd)
         text += "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\nCwfb fb 0 10f\n"
@@ -389,6 +395,10 @@ def pfd_deck(env, offsets_s, code, tag):
     text = f"qclk model bench: PFD and pump gain, code {code}\n" + decks.header(env)
     text += f"Vdd vdd 0 {vdd:.4f}\n"
     text += decks.code_sources("ic", code, 4, vdd)
+    # the PFDs start from their own reset (rst high at the operating point), released with
+    # both inputs low, so both sides arm at once
+    text += (f"Vprst prst 0 pwl(0 {vdd:.4f} {PD_RST_END:.3e} {vdd:.4f} "
+             f"{PD_RST_END + REF_EDGE:.3e} 0)\n")
     hi = T / 2 - REF_EDGE
     for k, off in enumerate(offsets_s):
         t_ref = T / 4
@@ -399,10 +409,8 @@ def pfd_deck(env, offsets_s, code, tag):
                  f"{hi:.6e} {T:.6e})\nRf{k} fg{k} fb{k} {REF_R:g}\n")
         text += (f"Iref{k} vdd iref{k} {IREF:.3e}\nRirefout{k} vdd iref{k} {decks.IREF_ROUT:.3e}\n")
         text += f"Vo{k} out{k} 0 {vop:.5f}\n"
-        text += (f"Xpfd{k} ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} vdd 0 qclk_pfd\n"
+        text += (f"Xpfd{k} ref{k} fb{k} prst up{k} upb{k} dn{k} dnb{k} vdd 0 qclk_pfd\n"
                  f"Xcp{k} up{k} upb{k} dn{k} dnb{k} ic0 ic1 ic2 ic3 iref{k} out{k} vdd 0 qclk_cp\n")
-        # both inputs start low, so both sides arm at once from this start
-        text += ".ic " + " ".join(decks.pfd_reset_ics(f"xpfd{k}", vdd)) + "\n"
     stop = PD_CYCLES * T
     cols = " ".join(f"i(vo{k}) v(ref{k}) v(up{k}) v(dn{k})" for k in range(len(offsets_s)))
     text += ".options method=trap\n.control\n" + spice.control_header()
@@ -572,31 +580,68 @@ def fit_filter(f, z):
 
 
 # ---- 5. hold preset ----------------------------------------------------------------------------------
-def hold_preset(env):
+def hold_deck(env):
+    """Two qclk_lpf on one hold: an operating point with hold high (the preset's voltage), then
+    a transient from each filter's vctrl and C1 plate at one start (HOLD_START_V, inside the
+    control range, and vdd, the power-up state: the capacitors return to vdd) with hold low at
+    its operating point, hold rising at HOLD_RISE_S (the preset switched on, as the logic's
+    PRESET state does)."""
     vdd = env["vdd"]
     text = "qclk model bench: hold preset\n" + decks.header(env)
-    text += f"Vdd vdd 0 {vdd:.4f}\nVhold hold 0 {vdd:.4f}\n"
-    text += "Xlpf vctrl hold vdd 0 qclk_lpf\n"
-    text += f".ic v(vctrl)={HOLD_START_V} v(xlpf.nc1)={HOLD_START_V}\n"
+    text += (f"Vdd vdd 0 {vdd:.4f}\nVhold hold 0 dc {vdd:.4f} pwl(0 0 {HOLD_RISE_S:.3e} 0 "
+             f"{HOLD_RISE_S + 50e-12:.3e} {vdd:.4f})\n")
+    text += "Xlpf vctrl hold vdd 0 qclk_lpf\nXlpfu vctrlu hold vdd 0 qclk_lpf\n"
+    # the operating point takes the sources' dc values (hold high, no .ic); the transient starts
+    # from its own operating point at t = 0 (hold low), with vctrl and nc1 held there by .ic
+    text += (f".ic v(vctrl)={HOLD_START_V} v(xlpf.nc1)={HOLD_START_V} "
+             f"v(vctrlu)={vdd:.4f} v(xlpfu.nc1)={vdd:.4f}\n")
     text += ".options method=trap\n.control\n" + spice.control_header()
     text += "op\nprint v(vctrl) > hold_op.txt\n"
-    text += f"tran 2e-9 {HOLD_STOP:.3e} 0 5e-9 uic\nwrdata hold_tran.txt v(vctrl) v(xlpf.nc1)\n"
+    text += (f"tran 2e-9 {HOLD_STOP:.3e} 0 5e-9\n"
+             "wrdata hold_tran.txt v(vctrl) v(xlpf.nc1) v(vctrlu)\n")
     text += ".endc\n.end\n"
-    spice.run(text, env["dir"], "hold", expect=["hold_op.txt", "hold_tran.txt"])
+    return text
+
+
+def hold_time_constant(t, v, hv, t_start, v_start, band=0.01):
+    """(t10, tau): the time from t_start until v comes within `band` of hv for good, and the
+    single-pole time constant that gives it from v_start. Fails when v never stays within the
+    band, does not start outside it, or comes within it before t_start."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 3 or t.size != v.size or not np.all(np.isfinite(v)):
+        raise spice.SimulationError("hold: no usable transient of vctrl")
+    if not abs(v_start - hv) > band:
+        raise spice.SimulationError("hold: the start lies within the band of the preset")
+    far = np.nonzero(np.abs(v - hv) > band)[0]
+    if far.size == 0 or far[-1] >= len(t) - 1:
+        raise spice.SimulationError("hold: vctrl does not come within 10 mV of the preset")
+    t10 = float(t[far[-1] + 1]) - t_start
+    if not t10 > 0:
+        raise spice.SimulationError("hold: vctrl came within the band before hold rose")
+    return t10, t10 / math.log(abs(hv - v_start) / band)
+
+
+def hold_preset(env):
+    """The preset's voltage and the time constant of its approach: the slower of the starts
+    from HOLD_START_V and from vdd."""
+    vdd = env["vdd"]
+    spice.run(hold_deck(env), env["dir"], "hold", expect=["hold_op.txt", "hold_tran.txt"])
     m = re.search(r"v\(vctrl\)\s*=\s*(\S+)", (env["dir"] / "hold_op.txt").read_text())
     if not m:
         raise spice.SimulationError("hold: no operating point of vctrl")
     hv = float(m.group(1))
     d = spice.read_wrdata(env["dir"] / "hold_tran.txt")
-    t, v = d["time"], d["v(vctrl)"]
-    far = np.nonzero(np.abs(v - hv) > 0.01)[0]
-    if far.size == 0 or far[-1] >= len(t) - 1:
-        raise spice.SimulationError("hold: vctrl does not come within 10 mV of the preset")
-    t10 = float(t[far[-1] + 1])
-    tau = t10 / math.log(abs(hv - HOLD_START_V) / 0.01)
-    log(f"hold preset {hv:.4f} V, within 10 mV after {t10 * 1e6:.3f} us from "
-        f"{HOLD_START_V} V (time constant {tau * 1e9:.0f} ns)")
-    return hv, tau
+    out = []
+    for col, v0 in (("v(vctrl)", HOLD_START_V), ("v(vctrlu)", vdd)):
+        if col not in d:
+            raise spice.SimulationError(f"hold: no column {col}")
+        if abs(d[col][0] - v0) > 0.01:
+            raise spice.SimulationError(f"hold: {col} starts at {d[col][0]:.3f} V, not {v0:.3f} V")
+        t10, tau = hold_time_constant(d["time"], d[col], hv, HOLD_RISE_S, v0)
+        log(f"hold preset {hv:.4f} V, within 10 mV after {t10 * 1e6:.3f} us from {v0:.2f} V "
+            f"(time constant {tau * 1e9:.0f} ns)")
+        out.append(tau)
+    return hv, max(out)
 
 
 # ---- all ------------------------------------------------------------------------------------------

@@ -95,18 +95,32 @@ def alter_codes(prefix, value, width, vdd):
                    for k in range(width))
 
 
-# The PFD's state nodes (analog/qclk_pfd.spice): each side has its flop (qu/qbu, qd/qbd) and its
-# arming latch (mau/mabu, mad/mabd), which arms while that side's input is low; an armed side
-# whose input is high sets its flop. A deck starts the PFD with both flops reset and both sides
-# disarmed: each side arms when its input is first low, whatever level the DC state gives it.
-# With only the flops reset, a closed-loop deck whose DC state had fb high and the DN side armed
-# set DN at once (ss, 700 MHz: DN held from 0.3 ns to the first reference edge, vctrl 47 mV
-# above its preset there, and step_err_pct 50.9; docs/failures/loop-pfd-arming.md).
-PFD_STATE = (("qu", 0), ("qd", 0), ("qbu", 1), ("qbd", 1),
-             ("mau", 0), ("mad", 0), ("mabu", 1), ("mabd", 1))
+# The converters on the ring's stage outputs, as qclk_core wires them (analog/qclk_d2s.spice):
+# I on s1 (crossing trim only), Q on s3 (crossing and delay trims), the feedback converter on s2
+# (no trims, output fbclk), the dummy on s4 (input stage only, no output).
+TRIM_BITS = 6
 
 
-def pfd_reset_ics(instance, vdd):
-    """.ic entries that start the PFD instance (its hierarchical name, such as xcore.xpfd)
-    reset and disarmed (PFD_STATE; 1 is vdd)."""
-    return [f"v({instance}.{n})={vdd * lvl:.4f}" for n, lvl in PFD_STATE]
+def mid_code(vdd="vdd", vss="vss"):
+    """A 6-bit trim at mid-code 32, LSB first: bit 5 high, the rest low (node names)."""
+    return [vss] * (TRIM_BITS - 1) + [vdd]
+
+
+def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss"):
+    """Instance lines of the four converters on s1p/s1n .. s4p/s4n, outputs i, q and fbclk.
+
+    ixt, qxt, qdt: the trims' 6 node names each, LSB first (a list or a blank-separated
+    string); None puts that trim at mid-code on the given rails. vdd, vss: the converters'
+    supply nodes. A trim of any other width fails."""
+    def bus(nodes, name):
+        if nodes is None:
+            return mid_code(vdd, vss)
+        nodes = nodes.split() if isinstance(nodes, str) else list(nodes)
+        if len(nodes) != TRIM_BITS:
+            raise ValueError(f"{name}: {len(nodes)} nodes, not {TRIM_BITS}")
+        return nodes
+    ix, qx, qd = bus(ixt, "ixt"), bus(qxt, "qxt"), bus(qdt, "qdt")
+    return (f"Xd2si s1p s1n {' '.join(ix)} i {vdd} {vss} qclk_d2s_i\n"
+            f"Xd2sq s3p s3n {' '.join(qx)} {' '.join(qd)} q {vdd} {vss} qclk_d2s\n"
+            f"Xd2sf s2p s2n fbclk {vdd} {vss} qclk_d2s_fb\n"
+            f"Xd2sd s4p s4n {vdd} {vss} qclk_d2s_dum\n")

@@ -30,7 +30,8 @@ power, mean over the last CHECK_PERIODS output periods) and delay_700_ps (clk ri
 rising, both at vdd/2, the largest of the four), printed only when every ratio divides right
 there.
 
-Margin: when the bench's cells also hold qclk_ring, qclk_bias and qclk_d2s, the ring's highest
+Margin: when the bench's cells also hold qclk_ring, qclk_bias and the four converters
+(qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum; a part of them fails), the ring's highest
 reachable frequency is simulated here as the ring bench defines it (benches/ring.py: band 7 at
 the fast end of the control range, vctrl = VCTRL_MIN, run_point), and ring_fmax_mhz and
 margin_pct = 100 * (fmax_all / ring_fmax - 1) are printed. Without those cells a note says so
@@ -161,9 +162,22 @@ def ring_fmax(env):
     return f
 
 
+RING_CELLS = ("qclk_ring", "qclk_bias")
+CONVERTERS = ("qclk_d2s", "qclk_d2s_i", "qclk_d2s_fb", "qclk_d2s_dum")   # as qclk_core wires them
+
+
 def has_ring(env):
+    """True when the netlist holds the ring, the bias and the four converters that the ring
+    bench's circuit wires; False when it holds none of them. Part of them fails: the margin
+    would be left out silently."""
     text = open(env["netlist"]).read().lower()
-    return all(f".subckt {c} " in text for c in ("qclk_ring", "qclk_bias", "qclk_d2s"))
+    have = {c: f".subckt {c} " in text for c in RING_CELLS + CONVERTERS}
+    if all(have.values()):
+        return True
+    if not any(have.values()):
+        return False
+    raise spice.SimulationError("the netlist holds " + ", ".join(c for c in have if have[c])
+                                + " but not " + ", ".join(c for c in have if not have[c]))
 
 
 def main():
@@ -230,7 +244,7 @@ def main():
         spice.figure("ring_fmax_mhz", fring / 1e6)
         spice.figure("margin_pct", 100.0 * (min(lo.values()) / fring - 1.0))
     else:
-        print("note: the netlist holds no qclk_ring, qclk_bias and qclk_d2s: no margin_pct",
+        print("note: the netlist holds no qclk_ring, qclk_bias or converters: no margin_pct",
               flush=True)
     return 0
 

@@ -12,24 +12,24 @@ through its transfer to the output); the combination math is qclk_model.noise.
    from params' tuning table) and vctrl from params' table. If the reference run below is more
    than REF_TOLERANCE from 700 MHz, secant steps on short transients of the same circuit (as
    benches/loop.py does) bring it within TOLERANCE, and the reference runs again.
-2. Impulse sensitivity: qclk_bias, qclk_ring and the four qclk_d2s (trims at mid-code, outputs
-   loaded as in the loop bench), vctrl from a source behind 1 kohm, two transients of the same
-   deck, length and maximum step (trap, STEPS_PER_CYCLE steps a cycle): the reference, unkicked,
-   and the kick run, in which after SETTLE_CYCLES KICKS_OUT + KICKS_TAIL charge kicks of Q_KICK
-   (a current pulse of KICK_WIDTH) go into stage 1's output s1p and into its tail node, one
-   every SPACING cycles and one over the number of kicks of a cycle later each time, so that
-   each kick comes at a different phase of a different cycle. Kick k's steady time shift dt is
-   the mean offset of the kick run's zero crossings of s1p - s1n (both directions) from the
-   reference's, over the crossings from SKIP cycles after it (while the swing and the bias
-   recover) to the next kick, less that mean for the interval before it. Gamma(x) = -2 pi (dt /
-   T) q_max / q_kick, x the kick's phase after the reference's last rising crossing; q_max =
-   C_node * (half the peak-to-peak swing of s1p), C_node from the voltage step that the kicks
-   into s1p leave against the reference (Gamma's scale only; the phase noise uses dt / q_kick).
-   By the stage's symmetry the ISF of s1n is that of s1p half a cycle on, and the tail node's
-   repeats every half cycle. Checked once at tt (scratch runs): the ISF's mean at s1p and at the
-   tail came within 31 % and 2 % of the values given by the frequency shift under a steady
-   +/- 2 uA into each node; the mean from 10-12 kicks moves by 20-30 % from run to run with the
-   kicks' phases.
+2. Impulse sensitivity: qclk_bias, qclk_ring and the four converters as qclk_core wires them
+   (blockparams.converters(); trims at mid-code; I and Q on 100 fF, fbclk on 15 fF), vctrl from a
+   source behind 1 kohm, two transients of the same deck, length and maximum step (trap,
+   STEPS_PER_CYCLE steps a cycle): the reference, unkicked, and the kick run, in which after
+   SETTLE_CYCLES KICKS_OUT + KICKS_TAIL charge kicks of Q_KICK (a current pulse of KICK_WIDTH) go
+   into stage 1's output s1p and into its tail node, one every SPACING cycles and one over the
+   number of kicks of a cycle later each time, so that each kick comes at a different phase of a
+   different cycle. Kick k's steady time shift dt is the mean offset of the kick run's zero
+   crossings of s1p - s1n (both directions) from the reference's, over the crossings from SKIP
+   cycles after it (while the swing and the bias recover) to the next kick, less that mean for the
+   interval before it. Gamma(x) = -2 pi (dt / T) q_max / q_kick, x the kick's phase after the
+   reference's last rising crossing; q_max = C_node * (half the peak-to-peak swing of s1p), C_node
+   from the voltage step that the kicks into s1p leave against the reference (Gamma's scale only;
+   the phase noise uses dt / q_kick). By the stage's symmetry the ISF of s1n is that of s1p half a
+   cycle on, and the tail node's repeats every half cycle. Checked once at tt (scratch runs): the
+   ISF's mean at s1p and at the tail came within 31 % and 2 % of the values given by the frequency
+   shift under a steady +/- 2 uA into each node; the mean from 10-12 kicks moves by 20-30 % from
+   run to run with the kicks' phases.
 3. Device noise: each device of ring stage 1, at NOISE_PHASES points of the reference run's last
    whole cycle, alone with its terminals held at the voltages of that point; `.noise` of its
    short-circuit drain current (held drain, the current read by a 1 ohm transresistance). White
@@ -73,6 +73,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import blockparams  # noqa: E402
 import decks  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 from qclk_model import noise  # noqa: E402
@@ -140,43 +141,19 @@ def subckt(text, name):
     return ports, [ln.strip() for ln in body.splitlines() if ln.strip() and not ln.startswith("*")]
 
 
-def d2s_trims(text, vdd):
-    """The trim nodes of qclk_d2s at mid-code, in port order: for each trim bus (ports between
-    the input pair and `out`, named by a prefix and a bit index), its top bit high and the rest
-    low (mid-code 16 of 5 bits, 32 of 6)."""
-    ports, _ = subckt(text, "qclk_d2s")
-    if ports[:2] != ["inp", "inn"] or "out" not in ports:
-        raise spice.SimulationError(f"qclk_d2s ports not understood: {ports}")
-    trims = ports[2:ports.index("out")]
-    buses = {}
-    for p in trims:
-        m = re.fullmatch(r"([a-z]+)(\d+)", p)
-        if not m:
-            raise spice.SimulationError(f"qclk_d2s trim port {p} not understood")
-        buses.setdefault(m.group(1), []).append(int(m.group(2)))
-    out = []
-    for p in trims:
-        m = re.fullmatch(r"([a-z]+)(\d+)", p)
-        out.append("vdd" if int(m.group(2)) == max(buses[m.group(1)]) else "vss")
-    return " ".join(out)
-
-
 def ring_circuit(env, band, vctrl):
-    """Bias, ring and the four converters (mid-code trims, outputs loaded as in the loop bench),
-    vctrl from a source behind 1 kohm."""
+    """Bias, ring and the four converters as qclk_core wires them (blockparams.converters: I,
+    Q, the feedback converter, the dummy; mid-code trims), I and Q on 100 fF, fbclk on 15 fF
+    (its wire and the divider's input), vctrl from a source behind 1 kohm."""
     vdd = env["vdd"]
-    mid = d2s_trims(netlist_text(env), vdd)
+    conv = blockparams.converters(env)
     text = decks.header(env)
     text += f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\n"
     text += f"Vctl vctl 0 {vctrl:.5f}\nRctl vctl vctrl 1k\n"
     text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n"
-             f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s\n"
-             f"Xd2sf s2p s2n {mid} fbclk vdd vss qclk_d2s\n"
-             f"Xd2sq s3p s3n {mid} q vdd vss qclk_d2s\n"
-             f"Xd2sd s4p s4n {mid} dum vdd vss qclk_d2s\n"
-             "Cwi i 0 100f\nCwq q 0 100f\nCwfb fbclk 0 15f\nCwdum dum 0 8f\n")
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    text += conv + "Cwi i 0 100f\nCwq q 0 100f\nCwfb fbclk 0 15f\n"
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
     return text
 

@@ -3,32 +3,35 @@ model's step response against it.
 
 Run by signoff as a command bench (every block a cell) at one corner, with SIGNOFF_FOUT_MHZ set.
 
-1. Open loop, as a band search would (bias, ring, the four converters and the divider, vctrl
-   from a source behind 1 kohm, at the closed loop's time step): a bisection over the bands at
-   the filter's mid-range voltage finds the band nearest the wanted frequency, and secant steps
-   find the control voltage for it within TOLERANCE. The same runs give the band's tuning
-   points, the ring's gain at the lock voltage and the divider's delay.
+1. Open loop, as a band search would (bias, ring, the four converters as qclk_core wires them
+   and the divider, vctrl from a source behind 1 kohm, at the closed loop's time step): a
+   bisection over the bands at the filter's mid-range voltage finds the band nearest the wanted
+   frequency, and secant steps find the control voltage for it within TOLERANCE. The same runs
+   give the band's tuning points, the ring's gain at the lock voltage and the divider's delay.
 2. Block parameters of the loop model at the corner, only those this band and ratio need, by
    the model bench's own functions (benches/blockparams.py; this bench runs them itself): the
    filter, the hold preset, the pump's currents, and the PFD and pump's gain and static offset
    at this ratio's pump code. With the tuning points of step 1 they make a LoopParams.
-3. Closed loop: qclk_core (without its three idle comparators, LOOP_CORE below) from those
-   preset codes, with vctrl (and the filter's series capacitor)
-   preset to that voltage and the PFD reset; a short run of the same deck with the reference
-   held low gives the divider's first edge, and the reference's first edge is placed so that the
-   feedback leads it by 1.25 ns (a phase error of at least 1 ns). The run's length is the model's
-   settling (qclk_model.sampled.settling_cycles: reference cycles until the phase error stays
-   within SETTLE_BOUND_S of its final value, from the same preset and start) plus the row's
-   window of WINDOW_CYCLES reference cycles and GUARD_CYCLES; without the model the bench fails.
-   The maximum step is 25 ps, a whole number (400) of steps in each reference period
-   (max_step; MAX_STEP, 20 ps, is the step study's reference).
-   The comparators are left out: their clock is idle while the logic waits for lock (the
-   calibration, which clocks them, runs after lock), and at tt they cost a third of the
-   simulator's iterations in this deck.
+3. Closed loop: analog/qclk_core.spice itself, every block in (the three comparators too),
+   from those preset codes, with vctrl (and the filter's series capacitor) preset to that
+   voltage by .ic. The logic's levels while it waits for lock: en high, det_en, chop and
+   cmpclk low (the detectors off, the comparators idle), the trims at mid-code, and hold high
+   at the operating point, falling within HOLD_FALL_S of the transient's start (hold_source()):
+   the core drives the PFD's rst from hold, so the PFD starts from its own reset with the pump
+   idle, and no .ic touches it. cmpi, cmpq and cmpqd carry the logic's input capacitance.
+   A short run of the same deck with the reference held low gives the divider's first edge, and
+   the reference's first edge is placed so that the feedback leads it by 1.25 ns (a phase error
+   of at least 1 ns). The run's length is the model's settling
+   (qclk_model.sampled.settling_cycles: reference cycles until the phase error stays within
+   SETTLE_BOUND_S of its final value, from the same preset and start) plus the row's window of
+   WINDOW_CYCLES reference cycles and GUARD_CYCLES; without the model the bench fails. The
+   maximum step is 25 ps, a whole number (400) of steps in each reference period, and 20 ps at
+   ff, 400 MHz (max_step).
 4. Figures: locked (the criterion of the row: last 100 reference cycles, mean output frequency
    within 100 ppm of N x 100 MHz, reference-to-feedback offset moving under 10 ps peak to peak),
-   power_mw (mean supply power of the IP over those cycles, I and Q driving their loads; the
-   idle comparators' leakage is not in it),
+   power_mw (mean power that the IP's vdd source delivers over those cycles: every block of
+   qclk_core, the idle detectors' and comparators' leakage included, with I and Q driving their
+   loads; the clock-tree buffers run from their own supply),
    step_err_pct (the model's phase-error response against the transistors', at every reference
    edge of the run, as a share of the step), spur_dbc (the reference spur from the control
    voltage's ripple in the window through the measured ring gain; a noiseless run, so the
@@ -57,35 +60,17 @@ from qclk_meas import lock, spice, spur, step, wave  # noqa: E402
 
 F_REF = 100e6
 PHASE_STEP = 1.25e-9         # feedback leads the reference by this much at the start
-# MAX_STEP, 20 ps: the closed loop's step until the change below, and the step study's reference
-# (make step-study). The step is the same at every output frequency. A step tied to the
-# output cycle (50 a cycle: 50 ps at 400 MHz, 28.6 ps at 700 MHz) left numerical jitter in the
-# ring's edges that the loop read as phase wander. Open loop at tt (make step-study; its first
-# run, since replaced in docs/tables/step_jitter.md by a later one), the divided clock's period
-# varied by 4.4 ps rms near 400 MHz at a 50 ps step and by 1.5 ps near 700 MHz at 28.6 ps; at
-# 20 ps, by 0.004 and 0.94 ps
-# (docs/failures/loop-step-jitter.md). 20 ps is 1/500 of the reference period, so in lock every
-# feedback edge sees the same pattern of steps.
+# MAX_STEP, 20 ps, 1/500 of the reference period: a step tied to the output cycle left numerical
+# jitter that the loop read as phase wander; with a whole number of steps in each reference
+# period every feedback edge in lock sees the same pattern of steps
+# (docs/failures/loop-step-jitter.md). The step study's reference (make step-study).
 MAX_STEP = 1.0 / (500 * F_REF)
-# For CI's time every run steps at 25 ps, 1/400 of the reference period (MAX_STEP_CI): six
-# runs at 20 ps came near CI's 120 minutes (docs/tables/loop_cost.md). In the step study (open
-# loop, tt; docs/tables/step_jitter.md, run of 2026-12-20 from 00:46 UTC) 25 ps left 0.017 ps of
-# wander peak to peak near 400 MHz and 0.73 ps near 700 MHz (28.57 ps: 1.8 and 4.0 ps; 20 ps:
-# 1.5 and 1.5 ps). The figures move from one run to the next with the ring's exact frequency
-# against the step (an earlier run at tt gave 0.04 ps at 20 ps near 400 MHz). Closed-loop runs
-# at 25 ps (2026-12-19, present filter, 2 ps settling bound): offset movement in the window
-# 3.45 ps at tt, 700 MHz, 0.04 ps at ss, 700 MHz, and 1.32 ps at ss, 400 MHz (5 ps bound); in
-# the clean-clone run of af10fd0, 3.41, 0.04 and 6.99 ps, and 4.45 ps at tt, 400 MHz. The 400 MHz runs at 28.57 ps
-# (1/350 of the reference period) moved 8.18 ps at tt and 11.76 ps at ff, edge to edge about a flat
-# mean, and missed the row at ff (docs/failures/loop-step-400.md): that step is not used.
+# 25 ps, 1/400 of the reference period, at every other corner and ratio, for CI's time: open loop
+# at tt it left 0.017 ps of wander peak to peak near 400 MHz and 0.73 ps near 700 MHz
+# (docs/tables/step_jitter.md); the history, 28.57 ps among it: docs/failures/loop-step-400.md.
 MAX_STEP_CI = 1.0 / (400 * F_REF)
-# Where the step study at a corner showed wander at 25 ps, that corner and ratio step at 20 ps
-# (MAX_STEP). ff, 400 MHz: open loop at ff (band 0, 1.125 V), 25 ps left 2.06 ps rms in the
-# divided clock's period and 5.93 ps of wander peak to peak, and the closed loop at 25 ps moved
-# 11.58 ps in its window and missed the row (signoff sim of a69d055, 2026-12-19 from 23:31 UTC;
-# edge to edge jumps of up to 7 ps about a flat mean); at 20 ps the same open-loop run left 0.058
-# ps rms and 0.17 ps, and took 4 % longer (docs/tables/loop_cost.md). ff, 700 MHz at 25 ps: 2.33
-# ps open loop, 4.36 ps closed (clean-clone run of 02af84f); 20 ps would cost 19 % more there.
+# ff, 400 MHz steps at 20 ps: there 25 ps left 5.93 ps of wander open loop and the closed loop
+# missed the row, 20 ps 0.17 ps for 4 % more time (docs/failures/loop-step-400.md).
 STEP_BY_CORNER = {("ff", 0): MAX_STEP}
 
 
@@ -112,18 +97,15 @@ SECANT_START_DV = 0.15
 SECANT_MIN_DV = 0.02
 BRACKET_DV = 0.02            # V, the extra point's distance from the secant's last point
 # Run length: the model's settling to within SETTLE_BOUND_S of the final offset, then the row's
-# window and a guard. The loop is underdamped (the present filter: 60-63 deg of phase margin in
-# the model at tt and ss, 55 at ff), so an error that stays within the bound can still move by
-# twice the bound in the window, and the transistors settle more slowly than the model: at tt,
-# 700 MHz, with a 5 ps bound (69 cycles) the transistor loop's offset moved 11.0 ps in the window
-# (the model's 4 ps), its tail still rising from 9.7 to 15.7 ps (run of 2026-12-19 17:15 UTC;
-# step_err_pct 13.0). With 2 ps (the pump table's bound) the model gives 99 cycles at tt and
-# 113-114 at ss; from 99 cycles to its end that tt run's offset moved by 3.3 ps.
-# MAX_RUN_CYCLES bounds it: the model predicting no settling within that many cycles fails the
-# bench.
-SETTLE_BOUND_S = 2e-12
+# window and a guard. The transistors settle more slowly than the model (the pump's charge
+# sharing, docs/failures/cp-intermediate-node-charge.md): at tt and ff, 700 MHz they came within
+# 1 ps of their final offset about 0.3 us after the model's settling to 2 ps, and their tail
+# moved 10.5 and 17.4 ps in the window; the model's settling to 0.5 ps lies past theirs at both
+# (docs/failures/loop-window-tail.md). The model predicting no settling within MAX_RUN_CYCLES
+# fails the bench.
+SETTLE_BOUND_S = 0.5e-12
 WINDOW_CYCLES = 100
-GUARD_CYCLES = 3             # the last, partial reference cycles of the record (was 10; CI's time)
+GUARD_CYCLES = 3             # the last, partial reference cycles of the record (few: CI's time)
 MAX_RUN_CYCLES = 600
 REFBUF_ALLOW = 0.25e-9       # the reference buffer's delay, added to the step for the run length
 LOOP_GUARD_S = 4 * 3600      # a hung ngspice is stopped after this; the run's length is its step count
@@ -170,14 +152,15 @@ def pump_code(n_div, path=PUMP_TABLE, svh=PUMP_SVH):
 
 
 def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None, options=""):
-    """Bias, ring, four converters and the divider, vctrl from a source behind 1 kohm.
+    """Bias, ring, the four converters as qclk_core wires them (decks.converters(): I, Q, the
+    feedback converter driving the divider, the dummy on s4) and the divider, vctrl from a
+    source behind 1 kohm.
 
     files: output file name -> (band, vctrl), one run each; step: the maximum time step (default:
     max_step at this ratio and env's corner, the closed loop's); options: more ngspice options
-    (make step-study tries them).
-    The converters' trims are at mid-code, read from the netlist's pins."""
+    (make step-study tries them). The trims are at mid-code; I and Q carry 100 fF each, fb
+    10 fF."""
     vdd = env["vdd"]
-    mid = blockparams.d2s_mid(env)
     text = "qclk open loop: ring and divider at a forced control voltage\n"
     text += decks.header(env)
     text += f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\n"
@@ -185,13 +168,10 @@ def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None, options=""
     text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
     text += decks.code_sources("ratio", ratio, 2, vdd)
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n"
-             f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s\n"
-             f"Xd2sq s3p s3n {mid} q vdd vss qclk_d2s\n"
-             f"Xd2sf s2p s2n {mid} fbclk vdd vss qclk_d2s\n"
-             f"Xd2sd s4p s4n {mid} dum vdd vss qclk_d2s\n"
-             "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
-             "Cwi i 0 100f\nCwq q 0 100f\nCwfb fb 0 10f\nCwdum dum 0 8f\nCwfbclk fbclk 0 3f\n")
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    text += decks.converters()
+    text += ("Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
+             "Cwi i 0 100f\nCwq q 0 100f\nCwfb fb 0 10f\nCwfbclk fbclk 0 3f\n")
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
     step = max_step(ratio, env["corner"]) if step is None else step
     text += f".options method=trap {options}".rstrip() + "\n.control\n" + spice.control_header()
@@ -386,80 +366,83 @@ def block_params(env, band, n_div, code, table, kvco, v_lock, div_delays):
     return p
 
 
-# The closed loop runs qclk_core without its three comparators (LOOP_CORE, written into the run
-# folder from analog/qclk_core.spice by loop_core()). They are clocked only by the calibration,
-# which runs after lock; while the logic waits for lock their clock is low and they only load
-# the detectors' filtered outputs, which do not feed the loop. At tt they cost a third of the
-# deck's Newton iterations (15 ns slices of the tt, 700 MHz deck: 3217 iterations with them,
-# 2013 without; 60 ns: 12 756 and 8341; docs/tables/loop_cost.md), a cause not found; at ff the
-# first-edge run went only from 5.8 to 5.4 iterations a point. With them the slowest run (ff,
-# 700 MHz) took 115 minutes, past CI's time. Their idle supply current (leakage) is therefore
-# not in power_mw. The detectors stay, loading I and Q. This works round a simulator cost in the
-# bench, not in the circuit: signoff/pending row loop_comparators.
-LOOP_CORE = "qclk_core_loop"
-LOOP_CORE_FILE = "qclk_core_loop.spice"
-CMP_INSTANCES = ("Xcmpi ", "Xcmpq ", "Xcmpqd ")
+# qclk_core's pins as the closed loop wires them (the .subckt line of analog/qclk_core.spice;
+# core_pins() reads it, and the deck fails where the two differ).
+TRIM_PINS = tuple(f"{t}{k}" for t in ("ixt", "qxt", "qdt") for k in range(decks.TRIM_BITS))
+CORE_PINS = (("refin", "iref", "ratio0", "ratio1", "band0", "band1", "band2",
+              "ic0", "ic1", "ic2", "ic3", "en", "hold", "det_en", "chop") + TRIM_PINS
+             + ("cmpclk", "i", "q", "fb", "cmpi", "cmpq", "cmpqd", "vdd", "vss"))
+# hold: high at the operating point (the logic holds it high whenever en is low), so the PFD,
+# whose rst the core drives from hold, starts from its own reset with the pump idle; it falls
+# at the transient's start, within HOLD_FALL_S. While high it also holds the filter's preset on
+# C1's plate (vctrl follows through R1); its fall leaves vctrl within 0.06 mV of the .ic preset
+# and up and dn low until the first edges (docs/failures/loop-hold-release-kick.md).
+HOLD_FALL_S = 20e-12
+# The logic's input capacitance and wire on each comparator output (cmpi, cmpq, cmpqd).
+CMP_LOAD_C = 5e-15
 
 
-def loop_core(folder, core=decks.CORE):
-    """Write qclk_core without the comparators' instances, as subcircuit LOOP_CORE, into folder.
-    Fails unless exactly the three comparator instances and one qclk_core subcircuit are found."""
-    text = pathlib.Path(core).read_text()
-    lines = text.splitlines()
-    dropped = [ln for ln in lines if ln.startswith(CMP_INSTANCES)]
-    if len(dropped) != 3:
-        raise spice.SimulationError(f"{core}: {len(dropped)} comparator instances, not 3")
-    kept = [ln for ln in lines if not ln.startswith(CMP_INSTANCES)]
-    out = "\n".join(kept) + "\n"
-    n_sub = len(re.findall(r"^\.subckt qclk_core\b", out, re.M))
-    n_end = len(re.findall(r"^\.ends qclk_core\b", out, re.M))
-    if n_sub != 1 or n_end != 1:
-        raise spice.SimulationError(f"{core}: no single qclk_core subcircuit")
-    out = re.sub(r"^\.subckt qclk_core\b", f".subckt {LOOP_CORE}", out, flags=re.M)
-    out = re.sub(r"^\.ends qclk_core\b", f".ends {LOOP_CORE}", out, flags=re.M)
-    dest = pathlib.Path(folder) / LOOP_CORE_FILE
-    dest.write_text(f"* qclk_core without its comparators, written by benches/loop.py for the "
-                    f"closed loop\n" + out)
-    return dest
+def core_pins(path=decks.CORE):
+    """The pins of the .subckt qclk_core line (with its + continuation lines) in path. A file
+    without exactly one qclk_core subcircuit fails."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    starts = [k for k, ln in enumerate(lines)
+              if re.match(r"\.subckt\s+qclk_core\s", ln + " ", re.I)]
+    if len(starts) != 1:
+        raise spice.SimulationError(f"{path}: {len(starts)} .subckt qclk_core lines, not 1")
+    words = lines[starts[0]].split()[2:]
+    for ln in lines[starts[0] + 1:]:
+        if not ln.startswith("+"):
+            break
+        words += ln[1:].split()
+    return tuple(w for w in words if "=" not in w)
 
 
-def pfd_reset_ics(vdd):
-    """.ic entries that start the core's PFD reset and disarmed (decks.PFD_STATE, with the
-    reason)."""
-    return decks.pfd_reset_ics("xcore.xpfd", vdd)
+def core_line(path=decks.CORE):
+    """The deck's instance of qclk_core, every pin on the node of its own name (vss on 0). Fails
+    unless the netlist's pin list is CORE_PINS, in order."""
+    pins = core_pins(path)
+    if pins != CORE_PINS:
+        extra = [p for p in pins if p not in CORE_PINS]
+        gone = [p for p in CORE_PINS if p not in pins]
+        raise spice.SimulationError(
+            f"{path}: qclk_core's pins are not those the closed loop wires (not in the bench: "
+            f"{extra or 'none'}; not in the netlist: {gone or 'none'}; or in another order)")
+    return "Xcore " + " ".join("0" if p == "vss" else p for p in pins) + " qclk_core\n"
+
+
+def hold_source(vdd):
+    """hold: vdd at the operating point, falling to 0 over HOLD_FALL_S from the start."""
+    return f"Vhold hold 0 pwl(0 {vdd:.4f} {HOLD_FALL_S:.3e} 0)\n"
 
 
 def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_stop,
                      record=None):
+    """The closed loop: qclk_core with the logic's levels while it waits for lock, from vctrl
+    (and lpf_nodes) preset to vpre and the PFD's own reset; the reference's first edge at
+    t_ref0. record: (file, vectors) that the run writes (default: the bench's)."""
     vdd = env["vdd"]
-    text = "qclk closed loop: the core without its comparators, from preset codes and voltage\n"
-    text += decks.header(env, [loop_core(env["dir"]),
-                               env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
+    text = "qclk closed loop: the core from preset codes and voltage, the PFD from its reset\n"
+    text += decks.header(env, [decks.CORE, env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
     text += f"Vdd vdd 0 {vdd:.4f}\nVddl vddl 0 {vdd:.4f}\n"
     text += decks.reference("refin", vdd, F_REF, t_ref0)
     text += decks.iref_source("iref")
     text += decks.code_sources("ratio", ratio, 2, vdd)
     text += decks.code_sources("band", band, 3, vdd)
     text += decks.code_sources("ic", icp, 4, vdd)
-    text += f"Ven en 0 {vdd:.4f}\nVhold hold 0 0\n"
-    # qclk_core's pins: trims at mid-code, the comparators' clock idle (core line below)
+    text += f"Ven en 0 {vdd:.4f}\n" + hold_source(vdd)
+    # the trims at mid-code; the detectors off and the comparators idle: the logic raises
+    # det_en and clocks the comparators in calibration only, after lock
     text += decks.code_sources("ixt", 32, 6, vdd)
     text += decks.code_sources("qxt", 32, 6, vdd)
     text += decks.code_sources("qdt", 32, 6, vdd)
-    # the comparators are clocked by the calibration only, which runs after lock: idle here
-    text += "Vcmpclk cmpclk 0 0\nVchop chop 0 0\n"
-    text += ("Xcore refin iref ratio0 ratio1 band0 band1 band2 ic0 ic1 ic2 ic3 en hold "
-             "ixt0 ixt1 ixt2 ixt3 ixt4 ixt5 qxt0 qxt1 qxt2 qxt3 qxt4 qxt5 "
-             "qdt0 qdt1 qdt2 qdt3 qdt4 qdt5 "
-             f"cmpclk chop i q fb cmpi cmpq cmpqd vdd 0 {LOOP_CORE}\n")
+    text += "Vdet_en det_en 0 0\nVchop chop 0 0\nVcmpclk cmpclk 0 0\n"
+    text += core_line()
     text += decks.iq_loads()
-    text += "Cwfbpin fb 0 10f\nCwcmp1 cmpi 0 5f\nCwcmp2 cmpq 0 5f\nCwcmp3 cmpqd 0 5f\n"
-    # with the comparators out of LOOP_CORE nothing drives cmpi, cmpq and cmpqd: 1 Mohm gives
-    # each a DC path (without it the operating point at ff had not converged after 9 minutes)
-    text += "Rcmpi cmpi 0 1meg\nRcmpq cmpq 0 1meg\nRcmpqd cmpqd 0 1meg\n"
+    text += "Cwfbpin fb 0 10f\n" + "".join(f"Cw{n} {n} 0 {CMP_LOAD_C:.3e}\n"
+                                          for n in ("cmpi", "cmpq", "cmpqd"))
     ics = [f"v(xcore.{n})={vpre:.5f}" for n in lpf_nodes]
     ics += [f"v(xcore.s1p)={vdd:.4f}", f"v(xcore.s1n)={vdd - 0.6:.4f}"]
-    ics += pfd_reset_ics(vdd)
     text += ".ic " + " ".join(ics) + "\n"
     step = max_step(ratio, env["corner"])
     text += ".options method=trap\n.control\n" + spice.control_header()

@@ -13,8 +13,9 @@ BSIM4 devices' operating-point values (`@m.<instance path>.m<model>[gm]`, as ben
 reads them); id, gm and gds include the instance's m.  Operating points:
 
   ring and bias  the ring bench's circuit (benches/ring.py circuit(): qclk_bias drives
-                 qclk_ring, each stage output loads one qclk_d2s with its trims at mid-code and
-                 20 fF on its output, vctrl behind a kit resistor) in band --band at --vctrl
+                 qclk_ring, whose stage outputs load the four converters as qclk_core wires
+                 them, I, Q, feedback and dummy, trims at mid-code, with the outputs' loads of
+                 that circuit; vctrl behind a kit resistor) in band --band at --vctrl
                  (default band 5 at 0.819 V: 700 MHz at tt with the present blocks).  .op holds
                  the ring at its balance point (a symmetric ring of silent devices); the stage
                  figures are stage 1's there.  The bias has no DC path from the ring, so its
@@ -113,8 +114,8 @@ LATCH_ON = {0: [("master TG n XTN1", "xtn1", NL), ("master TG p XTP1", "xtp1", P
                 ("master keeper n XF1N2", "xf1n2", NL),
                 ("master keeper p XF1P2", "xf1p2", P)]}
 LPF_DEVS = [
-    ("pass to vctrl XMNP1", "xlpf.xmnp1", NL),
     ("pass to nc1 XMNP2", "xlpf.xmnp2", NL),
+    ("dummy on nc1 XMDP2", "xlpf.xmdp2", NL),
     ("divider footer XMNF", "xlpf.xmnf", N),
     ("tap park XMPK", "xlpf.xmpk", P),
 ]

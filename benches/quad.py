@@ -3,19 +3,22 @@ after it.
 
 Run by signoff as a command bench at one corner and one output frequency (SIGNOFF_FOUT_MHZ),
 once for each mismatch sample where the row asks for samples. Cells: qclk_ring, qclk_bias,
-qclk_d2s, qclk_div, qclk_ddet, qclk_qdet, qclk_cmp. One ngspice session (pipe mode) runs one
-transient from start to end, stopped and resumed at every step of the search
-(qclk_meas.pipe), so that every node keeps its state from one step to the next.
+qclk_d2s (with qclk_d2s_i, qclk_d2s_fb and qclk_d2s_dum), qclk_div, qclk_detdec, qclk_ddet,
+qclk_qdet, qclk_cmp. One ngspice session (pipe mode) runs one transient from start to end,
+stopped and resumed at every step of the search (qclk_meas.pipe), so that every node keeps its
+state from one step to the next.
 
 Circuit, wired as in qclk_core: qclk_bias drives qclk_ring; each stage's outputs drive the next
-stage and one qclk_d2s (I on s1 with the ixt trim and its delay trim at mid-code, Q on s3 with the
-qxt and qdt trims, feedback on s2 into qclk_div at the ratio N = fout / 100 MHz, dummy on s4,
-both at mid-code); I and Q each drive the clock-tree root as in the loop (decks.iq_loads: 100 fF
-of wire and a clkbuf_16 on its own supply) and the detectors: qclk_ddet on I and on Q, qclk_qdet
-on (I, Q), each read by a qclk_cmp. The comparators' clock comes from a kit inverter driven from
-a source behind REF_R; chop, en and the trims are static CMOS levels from sources. vctrl comes
-from a source referenced to vdd through a kit resistor (as in bench ring), so the ring is held at
-the frequency that the loop would hold.
+stage and one converter, through decks.converters (I on s1: qclk_d2s_i with the ixt trim; Q on
+s3: qclk_d2s with the qxt and qdt trims; feedback on s2: qclk_d2s_fb into qclk_div at the ratio
+N = fout / 100 MHz; the dummy qclk_d2s_dum on s4); I and Q each drive the clock-tree root as in
+the loop (decks.iq_loads: 100 fF of wire and a clkbuf_16 on its own supply) and the detectors:
+qclk_ddet on I and on Q, qclk_qdet on (I, Q), all three enabled and chopped through one
+qclk_detdec from det_en and chop, each read by a qclk_cmp. The comparators' clock comes from a
+kit inverter driven from a source behind CMPCLK_R; chop, det_en (high: the calibration), the
+bias's en and the trims are static CMOS levels from sources. vctrl comes from a source
+referenced to vdd through a kit resistor (as in bench ring), so the ring is held at the frequency
+that the loop would hold.
 
 1. Frequency, as the loop would hold it: from band START_BAND at the filter's mid-range voltage,
    secant steps on vctrl (at most SECANT_STEPS, inside one transient: alter, SETTLE_S, measure
@@ -118,7 +121,6 @@ RUN_GUARD_S = 3600           # a hung session is stopped after this
 def circuit(env, ratio, band, vctrl):
     """The bench deck (codes at mid-code, det_chop 0, comparator clock low)."""
     vdd = env["vdd"]
-    mid = " ".join(["vss"] * 5 + ["vdd"])
     text = "qclk output path: calibration and spacing\n"
     text += decks.header(env, [env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
     text += f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\nVddl vddl 0 {vdd:.5f}\n"
@@ -128,7 +130,7 @@ def circuit(env, ratio, band, vctrl):
     text += decks.code_sources("ratio", ratio, 2, vdd)
     for p in ("ixt", "qxt", "qdt"):
         text += decks.code_sources(p, quad_search.MID, quad_search.WIDTH, vdd)
-    text += "Vchop chop 0 0\n"
+    text += f"Vchop chop 0 0\nVdet_en det_en 0 {vdd:.5f}\n"
     # comparator clock: a kit inverter (nfet 0.5 / pfet 1.3) from a source behind CMPCLK_R;
     # the source is high while the clock is low
     text += (f"Vcg cmpg 0 {vdd:.5f}\nRcg cmpg cmpgr {CMPCLK_R:g}\n"
@@ -136,22 +138,20 @@ def circuit(env, ratio, band, vctrl):
              "pd=1.58 ps=1.58\n"
              "XCGP cmpclk cmpgr vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 "
              "pd=3.18 ps=3.18\nCwcmpclk cmpclk 0 10f\n")
-    i6 = lambda p: " ".join(f"{p}{k}" for k in range(quad_search.WIDTH))  # noqa: E731
+    i6 = lambda p: [f"{p}{k}" for k in range(quad_search.WIDTH)]  # noqa: E731
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n"
-             f"Xd2si s1p s1n {i6('ixt')} {mid} i vdd vss qclk_d2s\n"
-             f"Xd2sq s3p s3n {i6('qxt')} {i6('qdt')} q vdd vss qclk_d2s\n"
-             f"Xd2sf s2p s2n {mid} {mid} fbclk vdd vss qclk_d2s\n"
-             f"Xd2sd s4p s4n {mid} {mid} dum vdd vss qclk_d2s\n"
-             "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
-             "Xddi i en chop ddip ddin vdd vss qclk_ddet\n"
-             "Xddq q en chop ddqp ddqn vdd vss qclk_ddet\n"
-             "Xqdet i q en chop qdp qdn vdd vss qclk_qdet\n"
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    text += decks.converters(ixt=i6("ixt"), qxt=i6("qxt"), qdt=i6("qdt"))
+    text += ("Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
+             "Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec\n"
+             "Xddi i dets0 dets1 ddip ddin vdd vss qclk_ddet\n"
+             "Xddq q dets0 dets1 ddqp ddqn vdd vss qclk_ddet\n"
+             "Xqdet i q dets0 dets1 chop chopb qdp qdn vdd vss qclk_qdet\n"
              "Xcmpi cmpclk ddip ddin cmpi vdd vss qclk_cmp\n"
              "Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp\n"
              "Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp\n")
-    # the core's estimated routes on the feedback and dummy outputs, the divider's output pin
-    text += "Cwfbclk fbclk 0 3f\nCwdum dum 0 8f\nCwfb fb 0 15f\n"
+    # the core's estimated route on the feedback converter's output, the divider's output pin
+    text += "Cwfbclk fbclk 0 3f\nCwfb fb 0 15f\n"
     text += "Cwcmp1 cmpi 0 5f\nCwcmp2 cmpq 0 5f\nCwcmp3 cmpqd 0 5f\n"
     text += decks.iq_loads()
     # bench switches that preset the detectors' capacitors (outside the IP)

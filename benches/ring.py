@@ -1,14 +1,18 @@
 """Bench `ring`: the ring oscillator and its bias, band sweep, supply sensitivity and start-up.
 
-Run by signoff as a command bench (cells qclk_ring, qclk_bias, qclk_d2s) at one corner. The
-decks include $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the cells).
+Run by signoff as a command bench (cells qclk_ring, qclk_bias, qclk_d2s, qclk_lpf) at one
+corner. The decks include $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the
+cells).
 
 Circuit (as in qclk_core): qclk_bias drives qclk_ring; each ring stage output pair drives the next
-stage and one qclk_d2s (I on s1, feedback on s2, Q on s3, dummy on s4), every converter's trims at
-mid-code 32 (xt5 = dt5 = vdd, the rest vss) and its output loaded with 20 fF. vctrl comes from a
-source referenced to vdd (vctrl = vdd - offset, as the loop filter holds it) through a kit
-resistor (res_high_po, about 9.6 kohm). The ring and the bias have their own 0 V supply sources
-for their currents.
+stage and one converter, as decks.converters() wires them (qclk_d2s_i on s1, qclk_d2s_fb on s2,
+qclk_d2s with both trims on s3, qclk_d2s_dum on s4), every trim at mid-code 32 (bit 5 high, the
+rest low) and the outputs i, q and fbclk loaded with 20 fF each (the dummy has none). The
+converters have their own 0 V supply source (vddc), as have the ring and the bias, for their
+currents. In the sweep and supply runs vctrl comes from a source referenced to vdd (vctrl = vdd -
+offset, as the loop filter holds it) through a kit resistor (res_high_po 0.35 x 10 um: 10.9 kohm
+at tt in a DC run of the resistor alone; it was given as about 9.6 kohm here before); in the
+start-up runs it comes from qclk_lpf, as in qclk_core.
 
 1. Band sweep: every band 0..7 at SWEEP_POINTS control voltages from VCTRL_MIN up to
    vdd - VCTRL_BELOW_VDD_MAX (the pump's compliance). Each point starts from the operating
@@ -22,16 +26,35 @@ for their currents.
    vdd - 1 % and vdd + 1 %, vctrl at the same offset below vdd, each settled VSUP_SETTLE and
    measured over MEASURE_CYCLES cycles at the sweep point's step;
    sensitivity = (f(+1 %) - f(-1 %)) / f(nominal) / 2 %, in %/%.
-3. Start-up: from the power-down state (en low: vbn at vss, vbp at vdd, checked), en rises at
-   EN_RISE; start time = time from en rising until every half-cycle peak of |s1p - s1n| stays
-   at or above 90 % of the settled peak. Run at the lowest band at the slow
-   end (the smallest currents, the slowest start) and at the highest band at the fast end. A
-   seeded Gaussian current (trrandom, 0.2 uA rms) into s1p stands in for device noise.
+3. Start-up from the power-up state: the filter's capacitors, returned to vdd, leave vctrl at
+   vdd, and the logic raises en with hold high, so the filter's preset pulls vctrl down to its
+   mid-rail tap while the bias and ring start. The run: qclk_lpf with hold high, vctrl and its
+   C1 plate at vdd by .ic; from the power-down state (en low: vbn at vss, vbp at vdd, checked)
+   en rises at EN_RISE; start time = time from en rising until every half-cycle peak of
+   |s1p - s1n| stays at or above 90 % of the settled peak (the mean of the last 10 half-cycle
+   peaks of a START_STOP run, checked to have moved by at most SWING_SETTLE_MAX over the last
+   SWING_SETTLE_WINDOW). Run in START_BANDS, the band(s) that the start study (below) shows
+   slowest. A seeded Gaussian current (trrandom, 0.2 uA rms) into s1p stands in for device
+   noise.
+
+Start study (not the sign-off; make ring-start): with the parameter start_study = 1 (signoff sim
+... ring --at start_study=1) the bench runs the start-up of 3. alone, in every band, and prints
+each band's figures (start_b{k}_us, start_vctrl_full_b{k}_v: vctrl when full swing is reached,
+start_vctrl_end_b{k}_v, start_swing_change_b{k}_pct, start_f_end_b{k}_mhz, parked_b{k}_ua: the
+mean ring and bias supply current while en is low, which takes in the charge that the falling
+vctrl draws through the bias's input, a fraction of a uA either way),
+start_run_us, start_step_ps and start_us (the slowest); a band that fails is printed as a comment
+line '# start_b{k} failed: ...' and the bench then exits non-zero. It prints none of the other
+rows' figures. `python3 benches/ring.py --start-table RUNS_DIR OUT.md ["what was run"]` writes the
+study's table from signoff sim's run folders (one a corner, CORNER_start_study_1.0, each with its
+command.log), naming the run: the text given, the commit of the checkout that holds RUNS_DIR and
+the times at which the runs' command.logs were last written.
 
 Figures (name = number): fmin_mhz (band 0 at the slow end), fmax_mhz (band 7 at the fast end),
 overlap_min_pct (smallest overlap of adjacent bands: band k's highest frequency minus band
 k+1's lowest, as a share of the middle of that overlap), vsup_pct_per_pct (largest magnitude over
-bands and 400-700 MHz points), start_us; and, for information, per band fmin/fmax, KVCO at
+bands and 400-700 MHz points), start_us (the slowest of START_BANDS); and, for information, the
+start-up's figures in each of START_BANDS (as in the study), per band fmin/fmax, KVCO at
 700 MHz and 400 MHz (secant over the sweep points around it), the bias voltages and supply
 currents at the point nearest 700 MHz. The tuning table (band, vctrl, frequency, peak of
 s1p - s1n, ring, bias and converter supply currents, vbn, vbp) goes to ring_tuning.csv in
@@ -40,6 +63,8 @@ Any failed simulation, missing output or unmeasurable figure exits non-zero.
 """
 import csv
 import os
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -48,7 +73,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import decks  # noqa: E402
-from qclk_meas import spice, wave  # noqa: E402
+from qclk_meas import runinfo, spice, wave  # noqa: E402
 
 VCTRL_MIN = 0.5              # V, fast end of the usable control range
 VCTRL_BELOW_VDD_MAX = 0.6    # V, slow end: vctrl = vdd - this (the pump's compliance)
@@ -63,43 +88,62 @@ MIN_SWING = 0.3              # V, smallest peak differential swing that counts a
 F_LO, F_HI = 400e6, 700e6    # the output frequencies the supply row is judged over
 VSUP_STEP = 0.01             # relative supply step (+1 %)
 EN_RISE = 5e-9               # s, en rises here in the start-up runs
-# s, start-up run length. Not a whole number of START_STEP: at ss, with the 6-bit converters,
-# the run that stopped at exactly 120 ns (6000 steps) failed at its last point ('timestep too
-# small' at 1.2e-07 s, 2.5e-23 s left; docs/failures/ring-start-stop-time.md).
-START_STOP = 120.01e-9
-START_STEP = 20e-12          # s, its maximum time step
+# Start-up runs: from the filter's power-up state (vctrl and its C1 plate at vdd, hold high), so
+# that the run must last until the preset has pulled vctrl to its mid-rail tap and the swing has
+# settled there. The stop time is not a whole number of START_STEP: at ss, a run that stopped at
+# exactly 6000 steps failed at its last point ('timestep too small', 2.5e-23 s left;
+# docs/failures/ring-start-stop-time.md).
+# The swing grows slowly with vctrl near full amplitude, so the start time follows the settled
+# peak closely: at ss, band 0 (an earlier converter load), runs of 0.6, 0.8 and 1.0 us gave 0.186,
+# 0.198 and 0.204 us, their settled peaks still moving 0.52 %, 0.075 % and 0.011 % over their
+# last 50 ns (scratch runs ring/explore, 2026-12-20).
+START_STOP = 1.00001e-6      # s, run length
+START_STEP = 20e-12          # s, its maximum time step (10 ps: 1.7 % earlier, tt, band 0, scratch)
+# The bands run in the bench: band 7 is the slowest to start at ss and ff and the slowest of all
+# (ss); at tt band 6 starts 2 % later than band 7 (0.248 against 0.244 us,
+# docs/tables/ring_start.md), left out for the bench's cost: at tt the band 7 run took 4.6 of
+# the bench's 13.4 minutes (2026-12-20).
+START_BANDS = (7,)
+SWING_SETTLE_WINDOW = 50e-9  # s, the swing counts as settled where its settled peak moved by
+SWING_SETTLE_MAX = 0.001     # at most this share over the last SWING_SETTLE_WINDOW of the run
+STUDY = "SIGNOFF_START_STUDY"   # parameter (--at start_study=1): the start-up in every band only
 VCTRL_R_LEN = 10.0           # um, length of the 0.35 um res_high_po in series with vctrl
 D2S_LOAD = 20e-15            # F, load on each converter output
+D2S_OUTPUTS = ("i", "q", "fbclk")   # the converters with an output (the dummy has none)
 NOISE = "Inoise s1p 0 dc 0 trrandom(2 50p 0 0.2u 0)\n"
 NODES = ["v(s1p)", "v(s1n)", "i(vring)", "i(vbias)", "i(vd2s)", "v(vbn)", "v(vbp)", "v(vctrl)"]
 
 
-def circuit(env, band):
-    """The bench circuit; .param vddb (supply), voff (vctrl below vdd), ten (en rise, or 0)."""
-    mid = "vss vss vss vss vss vdd"
+def circuit(env, band, preset=False):
+    """The bench circuit; .param vddb (supply), voff (vctrl below vdd), ten (en rise, or 0).
+
+    preset: vctrl comes from qclk_lpf with hold high (the filter's preset pulls it to its
+    mid-rail tap; voff is then unused) in place of the source behind a kit resistor."""
     text = decks.header(env)
     text += ".param vddb={:.5f} voff=0.6 ten=0\n".format(env["vdd"])
     text += "Vdd vdd 0 {vddb}\nVss vss 0 0\n"
     text += "Vring vddr vdd 0\nVbias vddi vdd 0\nVd2s vddc vdd 0\n"
-    # vctrl: a source referenced to vdd, through a kit resistor (body on vdd, as the filter's)
-    text += "Vctl vctls vdd {-voff}\n"
-    text += (f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n")
+    if preset:
+        # the loop filter as in qclk_core, returned to vdd, its preset held on (hold high)
+        text += "Vhold hold 0 {vddb}\nXlpf vctrl hold vdd vss qclk_lpf\n"
+    else:
+        # vctrl: a source referenced to vdd, through a kit resistor (body on vdd, as the filter's)
+        text += "Vctl vctls vdd {-voff}\n"
+        text += (f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n")
     text += (f"Ven en 0 pwl(0 {{(1-ten)*vddb}} {EN_RISE:.4e} {{(1-ten)*vddb}} "
              f"{EN_RISE + 50e-12:.4e} {{vddb}})\n")
     text += "".join(f"Vband{k} band{k} 0 {{{(band >> k) & 1}*vddb}}\n" for k in range(3))
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vddi vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n"
-             f"Xd2si s1p s1n {mid} {mid} i vddc vss qclk_d2s\n"
-             f"Xd2sf s2p s2n {mid} {mid} fbclk vddc vss qclk_d2s\n"
-             f"Xd2sq s3p s3n {mid} {mid} q vddc vss qclk_d2s\n"
-             f"Xd2sd s4p s4n {mid} {mid} dum vddc vss qclk_d2s\n")
-    text += "".join(f"Cl{n} {n} 0 {D2S_LOAD:.3e}\n" for n in ("i", "fbclk", "q", "dum"))
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n")
+    text += decks.converters(vdd="vddc")
+    text += "".join(f"Cl{n} {n} 0 {D2S_LOAD:.3e}\n" for n in D2S_OUTPUTS)
     return text
 
 
-def point_deck(env, band, vddb, voff, ten, t_stop, step, start, out):
-    """One run: supply vddb, vctrl = vddb - voff, en rising at EN_RISE if ten = 1 else high."""
-    text = f"qclk ring bench, band {band}\n" + circuit(env, band).replace(
+def point_deck(env, band, vddb, voff, ten, t_stop, step, start, out, preset=False):
+    """One run: supply vddb, vctrl = vddb - voff (or from the filter's preset), en rising at
+    EN_RISE if ten = 1 else high."""
+    text = f"qclk ring bench, band {band}\n" + circuit(env, band, preset).replace(
         ".param vddb={:.5f} voff=0.6 ten=0".format(env["vdd"]),
         f".param vddb={vddb:.6f} voff={voff:.6f} ten={ten}")
     text += start
@@ -162,9 +206,8 @@ def measure(data, t_from):
     return f, a2, mean, edges.size - 1
 
 
-def envelope_start(data, t_rise):
-    """Time from t_rise until every half-cycle peak of |s1p - s1n| is at least 90 % of the
-    settled peak (the mean half-cycle peak over the last 10 half cycles)."""
+def half_cycle_peaks(data, t_rise):
+    """Zero crossings of s1p - s1n after t_rise and the peak of |s1p - s1n| between each pair."""
     t = data["time"]
     d = data["v(s1p)"] - data["v(s1n)"]
     keep = t >= t_rise
@@ -174,6 +217,13 @@ def envelope_start(data, t_rise):
         raise wave.MeasurementError("the ring does not oscillate after en rises")
     peaks = np.array([np.abs(d[(t >= a) & (t < b)]).max(initial=0.0)
                       for a, b in zip(zc[:-1], zc[1:])])
+    return zc, peaks
+
+
+def envelope_start(data, t_rise):
+    """Time from t_rise until every half-cycle peak of |s1p - s1n| is at least 90 % of the
+    settled peak (the mean half-cycle peak over the last 10 half cycles)."""
+    zc, peaks = half_cycle_peaks(data, t_rise)
     settled = float(np.mean(peaks[-10:]))
     if settled < MIN_SWING:
         raise wave.MeasurementError(f"ring not running at full swing ({settled:.3f} V)")
@@ -183,6 +233,112 @@ def envelope_start(data, t_rise):
     if low[-1] >= peaks.size - 10:
         raise wave.MeasurementError("the swing is still growing at the end of the start-up run")
     return zc[low[-1] + 1] - t_rise
+
+
+def swing_settled(data, t_rise, window=SWING_SETTLE_WINDOW, tol=SWING_SETTLE_MAX):
+    """Relative change of the settled peak (the mean of the last 10 half-cycle peaks) against the
+    same mean over the 10 half cycles that ended one window earlier. Raises MeasurementError
+    where it exceeds tol either way: the swing still moving at the end of the run (the filter's
+    preset still pulling vctrl), so that the settled peak is not yet the one the ring keeps."""
+    zc, peaks = half_cycle_peaks(data, t_rise)
+    earlier = np.nonzero(zc[1:] <= zc[-1] - window)[0]
+    if earlier.size < 10:
+        raise wave.MeasurementError("the run is too short to see whether the swing has settled")
+    k = earlier[-1]
+    now, before = float(np.mean(peaks[-10:])), float(np.mean(peaks[k - 9:k + 1]))
+    change = (now - before) / now
+    if abs(change) > tol:
+        raise wave.MeasurementError(
+            f"the settled peak moved {100 * change:+.2f} % over the run's last "
+            f"{window * 1e9:.0f} ns: the swing has not settled")
+    return change
+
+
+def start_deck(env, band, tag):
+    """Start-up run: the filter with hold high, vctrl and its C1 plate at vdd by .ic, en rising
+    at EN_RISE from the power-down state, the seeded noise current into s1p."""
+    vdd = env["vdd"]
+    ic = f".ic v(vctrl)={vdd:.4f} v(xlpf.nc1)={vdd:.4f}\n"
+    return point_deck(env, band, vdd, 0.0, 1, START_STOP, START_STEP, NOISE + ic, tag + ".txt",
+                      preset=True)
+
+
+def start_result(data, vdd):
+    """Figures of one start-up run: start_s (envelope_start from EN_RISE), parked_ua (ring and
+    bias supply current while en is low), vctrl_full_v (vctrl when the swing reached full
+    amplitude), vctrl_end_v, swing_change_pct (swing_settled), f_end_hz (over the last
+    SWING_SETTLE_WINDOW). Raises where the ring was not parked while en was low, vctrl did not
+    start at vdd, the start is not resolved or the swing has not settled by the end of the run."""
+    t = data["time"]
+    parked = t < EN_RISE
+    if np.count_nonzero(parked) < 2:
+        raise wave.MeasurementError("no samples before en rises")
+    if data["v(vbn)"][parked].max() > 0.05 or data["v(vbp)"][parked].min() < vdd - 0.05:
+        raise wave.MeasurementError("the ring is not parked while en is low")
+    if data["v(vctrl)"][0] < vdd - 0.01:
+        raise wave.MeasurementError(
+            f"vctrl starts at {data['v(vctrl)'][0]:.3f} V, not at vdd {vdd:.3f} V")
+    ts = envelope_start(data, EN_RISE)
+    change = swing_settled(data, EN_RISE)
+    edges = wave.window(wave.diff_crossings(t, data["v(s1p)"], data["v(s1n)"], "rise"),
+                        t[-1] - SWING_SETTLE_WINDOW)
+    return {"start_s": ts,
+            "parked_ua": -float(np.mean((data["i(vring)"] + data["i(vbias)"])[parked])) * 1e6,
+            "vctrl_full_v": float(np.interp(EN_RISE + ts, t, data["v(vctrl)"])),
+            "vctrl_end_v": float(data["v(vctrl)"][-1]),
+            "swing_change_pct": 100 * change,
+            "f_end_hz": wave.frequency(edges, min_cycles=4)}
+
+
+def run_start(env, band, tag):
+    """One start-up run (start_deck) in band; its start_result. Raises SimulationError on a
+    failed run or an unmeasurable start."""
+    work = env["dir"]
+    spice.run(start_deck(env, band, tag), work, tag, expect=[tag + ".txt"])
+    try:
+        return start_result(spice.read_wrdata(work / f"{tag}.txt"), env["vdd"])
+    except wave.MeasurementError as exc:
+        raise spice.SimulationError(f"start-up, band {band}: {exc}") from exc
+
+
+def start_figures(band, res):
+    spice.figure(f"start_b{band}_us", res["start_s"] * 1e6)
+    spice.figure(f"parked_b{band}_ua", res["parked_ua"])
+    spice.figure(f"start_vctrl_full_b{band}_v", res["vctrl_full_v"])
+    spice.figure(f"start_vctrl_end_b{band}_v", res["vctrl_end_v"])
+    spice.figure(f"start_swing_change_b{band}_pct", res["swing_change_pct"])
+    spice.figure(f"start_f_end_b{band}_mhz", res["f_end_hz"] / 1e6)
+
+
+def study_requested():
+    """True where signoff passes the parameter start_study (--at start_study=1) as non-zero;
+    a value that is not a number raises ValueError."""
+    value = os.environ.get(STUDY)
+    return value is not None and float(value) != 0.0
+
+
+def start_study(env):
+    """The start-up in every band (study, not the sign-off): each band's figures, then start_us,
+    the slowest. A band whose run fails is printed as a comment line and the study goes on; the
+    study then exits non-zero."""
+    spice.figure("start_run_us", START_STOP * 1e6)
+    spice.figure("start_step_ps", START_STEP * 1e12)
+    starts, failed = [], []
+    for b in range(8):
+        try:
+            res = run_start(env, b, f"start_b{b}")
+        except (spice.SimulationError, wave.MeasurementError) as exc:
+            why = " ".join(str(exc).split())
+            print(f"# start_b{b} failed: {why[:300]}", flush=True)
+            failed.append(b)
+            continue
+        start_figures(b, res)
+        starts.append(res["start_s"])
+    if starts:
+        spice.figure("start_us", max(starts) * 1e6)
+    if failed:
+        raise spice.SimulationError(f"start-up failed in band(s) {failed}")
+    return 0
 
 
 def kvco_at(v, f, target):
@@ -217,8 +373,128 @@ def worst_magnitude(values):
     return max(values, key=abs)
 
 
+STUDY_FOLDER = re.compile(r"^(tt|ss|ff)_start_study_1(?:\.0)?$")
+CORNERS = ("tt", "ss", "ff")
+
+
+def study_runs(runs_dir):
+    """{corner: (figures, failure lines)} of the start study's run folders in runs_dir (signoff
+    sim's folder of bench ring, one folder a corner named CORNER_start_study_1.0, each with its
+    command.log). Raises ValueError where the folder, a corner or a command.log is missing, or
+    a figure line does not parse."""
+    runs_dir = pathlib.Path(runs_dir)
+    if not runs_dir.is_dir():
+        raise ValueError(f"{runs_dir} is not a folder")
+    runs = {}
+    for folder in sorted(runs_dir.iterdir()):
+        m = STUDY_FOLDER.match(folder.name)
+        if not m:
+            continue
+        log = folder / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{log} is missing")
+        fails = [line.strip()[2:] for line in log.read_text(errors="replace").splitlines()
+                 if re.match(r"^# start_b[0-7] failed:", line.strip())]
+        runs[m.group(1)] = (spice.read_figures(log), fails)
+    missing = [c for c in CORNERS if c not in runs]
+    if missing:
+        raise ValueError(f"{runs_dir}: no start-study run at {', '.join(missing)}")
+    return runs
+
+
+def study_table(runs, stamp):
+    """Markdown table of the start study: start time, vctrl at full swing and settled frequency
+    for each band at each corner, then the slowest band of each corner. A band with no figure
+    must have a failure line, which the table gives in its place; else ValueError."""
+    def cell(figs, fails, b, name, fmt):
+        if name.format(b) in figs:
+            return fmt.format(figs[name.format(b)])
+        why = [f for f in fails if f.startswith(f"start_b{b} failed")]
+        if not why:
+            raise ValueError(f"band {b}: no {name.format(b)} and no failure line")
+        return "failed: " + why[0].split(":", 1)[1].strip()
+
+    def same(name):
+        values = {runs[c][0].get(name) for c in CORNERS}
+        if len(values) != 1 or None in values:
+            raise ValueError(f"{name} is missing or differs between the corners: {values}")
+        return values.pop()
+
+    run_us, step_ps = same("start_run_us"), same("start_step_ps")
+    lines = ["<!-- generated by benches/ring.py --start-table (make ring-start); do not edit -->",
+             "# Bias start-up from the filter's power-up state, every band and corner", "",
+             "Schematic transistors, bench ring's start-up deck in every band (signoff sim of "
+             "bench ring with start_study = 1 at tt, ss and ff): qclk_lpf with hold high, vctrl "
+             "and its C1 plate at vdd by .ic, qclk_bias, qclk_ring and the four converters; en "
+             f"rises at {EN_RISE * 1e9:g} ns from the power-down state; run {run_us:.2f} us at a "
+             f"{step_ps:g} ps maximum step. Start: from "
+             "en rising until every half-cycle peak of s1p - s1n stays at or above 90 % of the "
+             "settled peak (the mean of the last 10). " + stamp, "",
+             "| band | " + " | ".join(f"{c} start (us) | {c} vctrl at full swing (V) | "
+                                      f"{c} settled (MHz)" for c in CORNERS) + " |",
+             "|---:|" + "---:|---:|---:|" * len(CORNERS)]
+    worst = {}
+    for b in range(8):
+        row = [str(b)]
+        for c in CORNERS:
+            figs, fails = runs[c]
+            row += [cell(figs, fails, b, "start_b{}_us", "{:.4f}"),
+                    cell(figs, fails, b, "start_vctrl_full_b{}_v", "{:.3f}"),
+                    cell(figs, fails, b, "start_f_end_b{}_mhz", "{:.1f}")]
+            key = f"start_b{b}_us"
+            if key in figs and (c not in worst or figs[key] > worst[c][1]):
+                worst[c] = (b, figs[key])
+        lines.append("| " + " | ".join(row) + " |")
+    lines += ["", "At the end of each corner's runs (over the bands that ran): vctrl, the filter's "
+              "preset; the largest change of the settled peak over the run's last "
+              f"{SWING_SETTLE_WINDOW * 1e9:.0f} ns (the bench fails a run above "
+              f"{100 * SWING_SETTLE_MAX:g} %); the ring's and bias's supply current while en is "
+              "low "
+              f"(the mean over the first {EN_RISE * 1e9:g} ns, which takes in the charge that the "
+              "falling vctrl draws through the bias's input):",
+              "", "| corner | vctrl at the end (V) | settled peak's last change (%) | "
+              "parked current (uA) |", "|---|---:|---:|---:|"]
+    for c in CORNERS:
+        figs = runs[c][0]
+
+        def span(name, fmt):
+            vals = [figs[name.format(b)] for b in range(8) if name.format(b) in figs]
+            if not vals:
+                return "-"
+            lo, hi = min(vals), max(vals)
+            return fmt.format(lo) if fmt.format(lo) == fmt.format(hi) else \
+                f"{fmt.format(lo)}-{fmt.format(hi)}"
+
+        changes = [figs[f"start_swing_change_b{b}_pct"] for b in range(8)
+                   if f"start_swing_change_b{b}_pct" in figs]
+        lines.append(f"| {c} | {span('start_vctrl_end_b{}_v', '{:.4f}')} | "
+                     + (f"{max(changes, key=abs):+.3f}" if changes else "-")
+                     + f" | {span('parked_b{}_ua', '{:.3f}')} |")
+    lines += ["", "Slowest start at each corner: " + "; ".join(
+        f"{c}: band {worst[c][0]}, {worst[c][1]:.4f} us" if c in worst else f"{c}: no band ran"
+        for c in CORNERS) + ".", ""]
+    return "\n".join(lines)
+
+
+def study_stamp(runs_dir):
+    """'Runs in a checkout of COMMIT, ended A to B UTC.' from the git checkout that holds
+    runs_dir and the modification times of the runs' command.logs (qclk_meas.runinfo)."""
+    stamp = runinfo.run_stamp(runs_dir)
+    return stamp[0].upper() + stamp[1:] + "."
+
+
+def start_table_main(runs_dir, out, what=""):
+    stamp = study_stamp(runs_dir)
+    text = study_table(study_runs(runs_dir), f"{what} {stamp}" if what else stamp)
+    pathlib.Path(out).write_text(text)
+    print(text)
+    return 0
+
+
 def main():
     env = spice.corner_env()
+    if study_requested():
+        return start_study(env)
     work = env["dir"]
     vdd = env["vdd"]
     vmax = vdd - VCTRL_BELOW_VDD_MAX
@@ -305,29 +581,27 @@ def main():
         raise spice.SimulationError("no sweep point lies in 400-700 MHz: supply row not measurable")
     spice.figure("vsup_pct_per_pct", abs(worst))
 
-    # 3. start-up from the power-down state
+    # 3. start-up from the power-down state, vctrl from the filter's power-up state
     starts = []
-    for b, v in ((0, vmax), (7, VCTRL_MIN)):
-        tag = f"start_b{b}"
-        spice.run(point_deck(env, b, vdd, vdd - v, 1, START_STOP, START_STEP, NOISE,
-                             tag + ".txt"), work, tag, expect=[tag + ".txt"])
-        data = spice.read_wrdata(work / f"{tag}.txt")
-        parked = data["time"] < EN_RISE
-        if data["v(vbn)"][parked].max() > 0.05 or data["v(vbp)"][parked].min() < vdd - 0.05:
-            raise spice.SimulationError("the ring is not parked while en is low")
-        spice.figure(f"parked_b{b}_ua", -float(np.mean(
-            (data["i(vring)"] + data["i(vbias)"])[parked])) * 1e6)
-        try:
-            ts = envelope_start(data, EN_RISE)
-        except wave.MeasurementError as exc:
-            raise spice.SimulationError(f"start-up, band {b}: {exc}") from exc
-        spice.figure(f"start_b{b}_us", ts * 1e6)
-        starts.append(ts)
+    for b in START_BANDS:
+        res = run_start(env, b, f"start_b{b}")
+        start_figures(b, res)
+        starts.append(res["start_s"])
     spice.figure("start_us", max(starts) * 1e6)
     return 0
 
 
 if __name__ == "__main__":
+    if len(sys.argv) > 1:
+        if len(sys.argv) not in (4, 5) or sys.argv[1] != "--start-table":
+            print('usage: python3 benches/ring.py [--start-table RUNS_DIR OUT.md ["what was run"]]',
+                  file=sys.stderr)
+            sys.exit(2)
+        try:
+            sys.exit(start_table_main(*sys.argv[2:]))
+        except (ValueError, OSError) as exc:
+            print(f"ring start table: {exc}", file=sys.stderr)
+            sys.exit(1)
     try:
         sys.exit(main())
     except (spice.SimulationError, wave.MeasurementError, OSError, ValueError) as exc:

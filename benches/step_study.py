@@ -18,8 +18,10 @@ into the loop bench only if it adds no jitter or wander beyond the default's at 
 
 Usage (make step-study): python3 benches/step_study.py --from RUN --out FILE [--corner C]
 [--only-settings]
-RUN is a run folder that signoff made for a bench holding the ring, bias, converter and divider
-cells (the div bench at tt): its header.spice (the corner's models) and cells.spice are used.
+RUN is a run folder that signoff made for a bench holding the ring, bias, divider and the four
+converter cells (qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum: the div bench at tt): its
+header.spice (the corner's models) and cells.spice are used; a RUN without the four converters
+fails.
 --only-settings runs the loop's step alone, with the default and each of SETTINGS. --corner names
 RUN's corner (default tt): the presets step as the loop bench would there.
 Every simulation runs in its own folder, one thread each, at most --jobs (JOBS) at a time.
@@ -34,6 +36,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import blockparams  # noqa: E402
 import loop  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
@@ -59,8 +62,10 @@ def run_env(run_dir, work, corner):
     m = re.search(r"^\.param vdd=([0-9.]+)", header.read_text(), re.M)
     if not m:
         raise spice.SimulationError(f"{header} gives no vdd")
-    return {"header": str(header), "netlist": str(cells), "vdd": float(m.group(1)),
-            "dir": pathlib.Path(work).resolve(), "corner": corner}
+    env = {"header": str(header), "netlist": str(cells), "vdd": float(m.group(1)),
+           "dir": pathlib.Path(work).resolve(), "corner": corner}
+    blockparams.converters(env)     # fails unless RUN holds the four converters the deck wires
+    return env
 
 
 def preset(env, f_out, ratio):

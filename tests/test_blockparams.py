@@ -75,22 +75,47 @@ def test_line_fit_gain_offset_and_sign():
         bp.line_fit(offs[:1], q[:1], icp)
 
 
-def test_d2s_mid_reads_trim_width(tmp_path):
-    for width in (5, 6):
-        xt = " ".join(f"xt{k}" for k in range(width))
-        dt = " ".join(f"dt{k}" for k in range(width))
-        net = tmp_path / f"cells{width}.spice"
-        net.write_text(f"* cells\n.subckt qclk_d2s inp inn {xt}\n+ {dt} out vdd vss\n.ends\n")
-        mid = bp.d2s_mid({"netlist": str(net)}).split()
-        assert len(mid) == 2 * width
-        assert mid[width - 1] == "vdd" and mid[-1] == "vdd"
-        assert mid.count("vdd") == 2
-    bad = tmp_path / "bad.spice"
-    bad.write_text(".subckt qclk_d2s inp inn xt0 xt2 dt0 out vdd vss\n.ends\n")
+def converter_cells(bits=6, drop=None, q_ports=None):
+    """A netlist of the four converters' .subckt lines, trims `bits` wide; `drop` leaves one
+    out, `q_ports` gives qclk_d2s other ports (continuation lines as the kit's netlists)."""
+    xt = " ".join(f"xt{k}" for k in range(bits))
+    dt = " ".join(f"dt{k}" for k in range(bits))
+    cells = {"qclk_d2s": q_ports or f"inp inn {xt}\n+ {dt} out vdd vss",
+             "qclk_d2s_i": f"inp inn {xt} out vdd vss",
+             "qclk_d2s_fb": "inp inn out vdd vss",
+             "qclk_d2s_dum": "inp inn vdd vss"}
+    return "* cells\n" + "".join(f".subckt {n} {p}\nR1 inp inn 1k\n.ends {n}\n"
+                                   for n, p in cells.items() if n != drop)
+
+
+def test_converters_checks_the_netlist_ports(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(converter_cells())
+    lines = bp.converters({"netlist": str(net)}).splitlines()
+    mid = "vss vss vss vss vss vdd"
+    assert lines == [f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s_i",
+                     f"Xd2sq s3p s3n {mid} {mid} q vdd vss qclk_d2s",
+                     "Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb",
+                     "Xd2sd s4p s4n vdd vss qclk_d2s_dum"]
+    # on other supply nodes (the ring bench's own converter supply)
+    assert " vddc vss qclk_d2s_fb" in bp.converters({"netlist": str(net)}, vdd="vddc")
+
+
+def test_converters_refuse_other_netlists(tmp_path):
+    bad = {"five_bit": converter_cells(bits=5),
+           "no_dummy": converter_cells(drop="qclk_d2s_dum"),
+           "no_fb": converter_cells(drop="qclk_d2s_fb"),
+           "gap": converter_cells(q_ports="inp inn xt0 xt2 xt3 xt4 xt5 xt1 dt0 dt1 dt2 dt3 "
+                                  "dt4 dt5 out vdd vss"),
+           "old_four": ".subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 "
+                       "dt5 out vdd vss\n.ends\n"}
+    for name, text in bad.items():
+        net = tmp_path / f"{name}.spice"
+        net.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            bp.converters({"netlist": str(net)})
     with pytest.raises(spice.SimulationError):
-        bp.d2s_mid({"netlist": str(bad)})
-    with pytest.raises(spice.SimulationError):
-        bp.d2s_mid({"netlist": str(tmp_path / "cells5.spice").replace("cells5", "none")})
+        bp.converters({"netlist": str(tmp_path / "none.spice")})
 
 
 def test_extra_capacitance_of_loads():
@@ -102,13 +127,70 @@ def test_extra_capacitance_of_loads():
         bp.extra_capacitance(f, zb, za)
 
 
-def test_pfd_gain_deck_starts_each_pfd_reset_and_disarmed():
-    # the same start as the closed loop (decks.PFD_STATE), on each of the deck's own PFDs
+def test_pfd_gain_deck_starts_each_pfd_from_its_reset():
+    # no .ic: each PFD's rst is high at the operating point and falls before the first edge
     env = {"header": "h.spice", "netlist": "c.spice", "vdd": 1.8}
-    deck = bp.pfd_deck(env, (-10e-12, 10e-12), 3, "pd")
-    ics = [ln.split()[1:] for ln in deck.splitlines() if ln.startswith(".ic ")]
-    assert len(ics) == 2
-    for k, entries in enumerate(ics):
-        got = dict(e[len(f"v(xpfd{k}."):].split(")=") for e in entries)
-        assert got == {"qu": "0.0000", "qd": "0.0000", "qbu": "1.8000", "qbd": "1.8000",
-                       "mau": "0.0000", "mad": "0.0000", "mabu": "1.8000", "mabd": "1.8000"}
+    offsets = (-10e-12, 10e-12)
+    deck = bp.pfd_deck(env, offsets, 3, "pd")
+    assert not [ln for ln in deck.splitlines() if ln.startswith(".ic")]
+    pfds = [ln.split() for ln in deck.splitlines() if ln.startswith("Xpfd")]
+    assert len(pfds) == 2 and all(w[3] == "prst" and w[-1] == "qclk_pfd" for w in pfds)
+    src = [ln for ln in deck.splitlines() if ln.startswith("Vprst prst 0 pwl(")]
+    assert len(src) == 1
+    pts = [float(x) for x in src[0].split("pwl(")[1].rstrip(")").split()]
+    times, levels = pts[0::2], pts[1::2]
+    assert levels[0] == pytest.approx(1.8) and levels[-1] == 0.0          # high, then released
+    release = times[levels.index(0.0)]
+    first_edge = 0.25 / bp.F_REF + min(offsets)
+    assert 0 < release < first_edge
+
+
+def _approach(v0, hv, tau, t_start=10e-9, stop=2e-6, n=4001):
+    t = np.linspace(0, stop, n)
+    v = np.where(t < t_start, v0, hv + (v0 - hv) * np.exp(-(t - t_start) / tau))
+    return t, v
+
+
+def test_hold_time_constant_known_approach_from_below_and_above():
+    for v0, tau in ((0.3, 60e-9), (1.8, 120e-9)):
+        t, v = _approach(v0, 0.92, tau)
+        t10, got = bp.hold_time_constant(t, v, 0.92, 10e-9, v0)
+        assert got == pytest.approx(tau, rel=0.02)
+        assert t10 == pytest.approx(tau * math.log(abs(0.92 - v0) / 0.01), rel=0.02)
+    # twice the time constant reads twice
+    t, v = _approach(0.3, 0.92, 120e-9)
+    assert bp.hold_time_constant(t, v, 0.92, 10e-9, 0.3)[1] == pytest.approx(120e-9, rel=0.02)
+
+
+def test_hold_time_constant_fails_on_what_it_cannot_judge():
+    t, v = _approach(0.3, 0.92, 60e-9, stop=0.1e-6)          # never within 10 mV
+    with pytest.raises(spice.SimulationError):
+        bp.hold_time_constant(t, v, 0.92, 10e-9, 0.3)
+    t, v = _approach(0.925, 0.92, 60e-9)                     # starts inside the band
+    with pytest.raises(spice.SimulationError):
+        bp.hold_time_constant(t, v, 0.92, 10e-9, 0.925)
+    t, v = _approach(0.3, 0.92, 60e-9)
+    v = v.copy()
+    v[100] = np.nan
+    with pytest.raises(spice.SimulationError):
+        bp.hold_time_constant(t, v, 0.92, 10e-9, 0.3)
+    t, v = _approach(0.3, 0.92, 1e-12, t_start=0.0)          # within the band before hold rose
+    with pytest.raises(spice.SimulationError):
+        bp.hold_time_constant(t, v, 0.92, 1e-6, 0.3)
+
+
+def test_hold_preset_takes_the_slower_start_in_either_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(bp.spice, "run", lambda *a, **k: None)
+    env = {"vdd": 1.8, "dir": tmp_path, "header": "h", "netlist": "n"}
+    for tau_lo, tau_hi in ((60e-9, 130e-9), (130e-9, 60e-9)):
+        t, lo = _approach(0.3, 0.92, tau_lo)
+        _, hi = _approach(1.8, 0.92, tau_hi)
+        (tmp_path / "hold_op.txt").write_text("v(vctrl) = 9.200000e-01\n")
+        rows = "\n".join(f"{a:.9e} {b:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(t, lo, hi))
+        (tmp_path / "hold_tran.txt").write_text(
+            "time v(vctrl) v(xlpf.nc1) v(vctrlu)\n" + rows + "\n")
+        hv, tau = bp.hold_preset(env)
+        assert hv == pytest.approx(0.92) and tau == pytest.approx(130e-9, rel=0.02)
+    (tmp_path / "hold_op.txt").write_text("no operating point here\n")
+    with pytest.raises(spice.SimulationError):
+        bp.hold_preset(env)

@@ -76,22 +76,38 @@ def test_kick_schedule_spreads_phases_and_keeps_spacing():
         assert np.max(np.diff(np.concatenate((f, [f[0] + 1])))) < 0.2
 
 
-D2S5 = """.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 dt0 dt1 dt2 dt3 dt4 out vdd vss
+CONVERTERS6 = """* the four converters, 6-bit trims
+.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
 .ends
-"""
-D2S6 = """.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
+.subckt qclk_d2s_i inp inn xt0 xt1 xt2 xt3 xt4 xt5 out vdd vss
+.ends
+.subckt qclk_d2s_fb inp inn out vdd vss
+.ends
+.subckt qclk_d2s_dum inp inn vdd vss
 .ends
 """
 
 
-def test_d2s_mid_code_for_five_and_six_bit_trims():
-    assert jitter.d2s_trims(D2S5, 1.8) == "vss vss vss vss vdd vss vss vss vss vdd"
-    six = jitter.d2s_trims(D2S6, 1.8).split()
-    assert six == ["vss"] * 5 + ["vdd"] + ["vss"] * 5 + ["vdd"]
+def test_ring_circuit_wires_the_four_converters(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(CONVERTERS6)
+    env = {"header": "h.spice", "netlist": str(net), "vdd": 1.8}
+    text = jitter.ring_circuit(env, 6, 0.95)
+    mid = "vss vss vss vss vss vdd"
+    assert f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s_i\n" in text
+    assert f"Xd2sq s3p s3n {mid} {mid} q vdd vss qclk_d2s\n" in text
+    assert "Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb\n" in text
+    assert "Xd2sd s4p s4n vdd vss qclk_d2s_dum\n" in text
+    assert "dum " not in text.replace("qclk_d2s_dum", "")       # no dummy output any more
+    # a netlist of the old converters only (or 5-bit trims) fails
+    old = tmp_path / "old.spice"
+    old.write_text(CONVERTERS6.split(".subckt qclk_d2s_i")[0])
     with pytest.raises(spice.SimulationError):
-        jitter.d2s_trims(".subckt qclk_d2s a b out vdd vss\n.ends\n", 1.8)
+        jitter.ring_circuit(dict(env, netlist=str(old)), 6, 0.95)
+    five = tmp_path / "five.spice"
+    five.write_text(CONVERTERS6.replace(" xt5", "").replace(" dt5", ""))
     with pytest.raises(spice.SimulationError):
-        jitter.d2s_trims("* nothing here\n", 1.8)
+        jitter.ring_circuit(dict(env, netlist=str(five)), 6, 0.95)
 
 
 def test_edge_times_of_a_trapezoid():

@@ -1,5 +1,6 @@
 """Known-answer tests of bench loop's own helpers (benches/loop.py): the band bisection, the
-preset's tuning points and gain, and the pump code's source."""
+preset's tuning points and gain, the pump code's source, and the open-loop preset deck's
+converters."""
 import math
 import os
 import sys
@@ -79,3 +80,21 @@ def test_pump_code_garbled_or_missing_fails(tmp_path):
     svh.write_text("localparam logic [3:0] PUMP_CODE_N4 = 4'd3;\n")
     with pytest.raises(SimulationError):
         loop.pump_code(7, str(js), str(svh))
+
+
+def test_open_loop_deck_wires_the_converters_as_the_core(tmp_path):
+    import decks
+    for corner, ratio, step in (("tt", 3, "2.5000e-11"), ("ff", 0, "2.0000e-11")):
+        env = {"dir": tmp_path, "header": "h.spice", "netlist": "c.spice", "vdd": 1.8,
+               "corner": corner}
+        deck = loop.open_loop_deck(env, 6, 0.95, ratio, 30e-9, {"a.txt": (6, 0.95)})
+        conv = [ln for ln in deck.splitlines() if ln.startswith("Xd2s")]
+        assert "\n".join(conv) + "\n" == decks.converters()
+        assert [ln.split()[-1] for ln in conv] == ["qclk_d2s_i", "qclk_d2s", "qclk_d2s_fb",
+                                                   "qclk_d2s_dum"]
+        # the feedback converter drives the divider; nothing is left on a dummy output
+        assert any(ln.startswith("Xdiv fbclk ") for ln in deck.splitlines())
+        assert "dum" not in " ".join(ln.split()[0] for ln in deck.splitlines()
+                                     if ln[:1] in "CRcr")
+        assert [ln for ln in deck.splitlines() if ln.startswith("tran ")] == [
+            f"tran {step} 3.0000e-08 0 {step}"]

@@ -97,3 +97,156 @@ def test_supply_sensitivity_known_answer_and_sign():
     # +1 % supply raises 700 MHz by 0.7 MHz, -1 % lowers it by 0.7 MHz: 0.1 %/%
     assert ring.supply_sensitivity(699.3e6, 700e6, 700.7e6, 0.01) == pytest.approx(0.1)
     assert ring.supply_sensitivity(700.7e6, 700e6, 699.3e6, 0.01) == pytest.approx(-0.1)
+
+
+# ---- start-up from the filter's power-up state (start_result, preset_settled) and the study ----
+
+VDD = 1.8
+
+
+def start_data(f=500e6, amp=0.5, t_on=100e-9, grow=20e-9, t_stop=600e-9, n=120001,
+               v_end=0.92, tau=60e-9, parked=True, v0=VDD, creep=0.0):
+    """en rises at ring.EN_RISE; vctrl falls from v0 to v_end (time constant tau) from t = 0;
+    the swing is zero until t_on, then grows linearly to amp over grow, and then by creep (a
+    share of amp) for each 100 ns more."""
+    t = np.linspace(0, t_stop, n)
+    a = amp * np.clip((t - t_on) / grow, 0, 1) * (1 + creep * np.clip(t - t_on, 0, None) / 100e-9)
+    d = a * np.sin(2 * np.pi * f * t)
+    on = t >= ring.EN_RISE
+    data = {"time": t, "v(s1p)": 1.3 + d / 2, "v(s1n)": 1.3 - d / 2,
+            "v(vctrl)": v_end + (v0 - v_end) * np.exp(-t / tau),
+            "v(vbn)": np.where(on | (not parked), 0.7, 0.0),
+            "v(vbp)": np.where(on, 1.0, VDD),
+            "i(vring)": np.where(on, -3e-4, -1e-8), "i(vbias)": np.where(on, -1e-4, -2e-8),
+            "i(vd2s)": np.full_like(t, -1e-4)}
+    return data
+
+
+def test_start_result_known_answer():
+    r = ring.start_result(start_data(), VDD)
+    # full swing 90 % reached 0.9 * 20 ns after the swing appears at 100 ns: 113 ns after en
+    assert r["start_s"] == pytest.approx(100e-9 + 18e-9 - ring.EN_RISE, abs=2e-9)
+    assert r["f_end_hz"] == pytest.approx(500e6, rel=1e-3)
+    assert r["parked_ua"] == pytest.approx(0.03, rel=1e-3)
+    assert r["vctrl_end_v"] == pytest.approx(0.92, abs=1e-4)
+    assert r["vctrl_full_v"] == pytest.approx(0.92 + 0.88 * np.exp(-118e-9 / 60e-9), abs=5e-3)
+
+
+def test_start_result_later_start_and_factor_two_frequency():
+    early = ring.start_result(start_data(t_on=100e-9), VDD)
+    late = ring.start_result(start_data(t_on=200e-9, f=1e9), VDD)
+    assert late["start_s"] - early["start_s"] == pytest.approx(100e-9, abs=2e-9)
+    assert late["f_end_hz"] / early["f_end_hz"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_start_result_rejects_bad_starts():
+    with pytest.raises(wave.MeasurementError):        # not parked while en is low
+        ring.start_result(start_data(parked=False), VDD)
+    with pytest.raises(wave.MeasurementError):        # vctrl not at vdd at the start
+        ring.start_result(start_data(v0=1.2), VDD)
+    with pytest.raises(wave.MeasurementError):        # the swing still growing at the end
+        ring.start_result(start_data(creep=0.05), VDD)
+    with pytest.raises(wave.MeasurementError):        # the ring never oscillates
+        ring.start_result(start_data(amp=0.0), VDD)
+
+
+def test_swing_settled_limit_and_sign():
+    # a creep of c a 100 ns moves the settled peak by about c / 2 over the last 50 ns
+    tol = ring.SWING_SETTLE_MAX
+    data = start_data(creep=0.8 * tol, t_stop=300e-9, n=60001)
+    assert ring.swing_settled(data, ring.EN_RISE) == pytest.approx(0.4 * tol, rel=0.3)
+    with pytest.raises(wave.MeasurementError):
+        ring.swing_settled(start_data(creep=2.4 * tol, t_stop=300e-9, n=60001), ring.EN_RISE)
+    with pytest.raises(wave.MeasurementError):        # a shrinking swing fails too
+        ring.swing_settled(start_data(creep=-2.4 * tol, t_stop=300e-9, n=60001), ring.EN_RISE)
+    assert ring.swing_settled(start_data(), ring.EN_RISE) == pytest.approx(0.0, abs=tol / 10)
+    with pytest.raises(wave.MeasurementError):        # too short to judge
+        ring.swing_settled(start_data(t_stop=140e-9, n=28001), ring.EN_RISE)
+
+
+def test_study_requested(monkeypatch):
+    monkeypatch.delenv(ring.STUDY, raising=False)
+    assert not ring.study_requested()
+    monkeypatch.setenv(ring.STUDY, "1.0")
+    assert ring.study_requested()
+    monkeypatch.setenv(ring.STUDY, "0")
+    assert not ring.study_requested()
+    monkeypatch.setenv(ring.STUDY, "yes")
+    with pytest.raises(ValueError):
+        ring.study_requested()
+
+
+def test_circuit_preset_and_converters():
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD}
+    plain, preset = ring.circuit(env, 5), ring.circuit(env, 5, preset=True)
+    assert "Vctl " in plain and "Xlpf" not in plain
+    assert "Xlpf vctrl hold vdd vss qclk_lpf" in preset and "Vctl " not in preset
+    assert "Vhold hold 0 {vddb}" in preset
+    for text in (plain, preset):
+        assert "qclk_d2s_dum" in text and "qclk_d2s_fb" in text and "qclk_d2s_i" in text
+        assert " vddc vss qclk_d2s\n" in text                  # Q with both trims
+        loads = [ln.split()[1] for ln in text.splitlines() if ln.startswith("Cl")]
+        assert sorted(loads) == ["fbclk", "i", "q"]             # the dummy has no output
+        assert "Vband0 band0 0 {1*vddb}" in text and "Vband1 band1 0 {0*vddb}" in text
+
+
+def write_study(folder, corner, figs, extra=""):
+    d = folder / f"{corner}_start_study_1.0"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in figs.items()) + extra)
+
+
+def study_figs(starts, run_us=0.6, step_ps=50):
+    figs = {"start_run_us": run_us, "start_step_ps": step_ps}
+    for b, s in enumerate(starts):
+        figs.update({f"start_b{b}_us": s, f"start_vctrl_full_b{b}_v": 1.1,
+                     f"start_f_end_b{b}_mhz": 300 + 100 * b})
+    return figs
+
+
+def test_study_table_known_answer_and_worst_in_both_orders(tmp_path):
+    up = [0.2, 0.18, 0.16, 0.14, 0.12, 0.1, 0.08, 0.06]
+    write_study(tmp_path, "tt", study_figs(up))
+    write_study(tmp_path, "ss", study_figs(up[::-1]))
+    write_study(tmp_path, "ff", study_figs([0.1] * 3 + [0.3] + [0.1] * 4))
+    text = ring.study_table(ring.study_runs(tmp_path), "stamp.")
+    assert "| 0 | 0.2000 | 1.100 | 300.0 | 0.0600 |" in text
+    assert "tt: band 0, 0.2000 us; ss: band 7, 0.2000 us; ff: band 3, 0.3000 us." in text
+    assert "run 0.60 us at a 50 ps maximum step" in text
+
+
+def test_study_table_failed_band_and_missing_inputs(tmp_path):
+    starts = [0.2] * 8
+    figs = study_figs(starts)
+    for k in ("start_b2_us", "start_vctrl_full_b2_v", "start_f_end_b2_mhz"):
+        del figs[k]
+    write_study(tmp_path / "a", "tt", figs, "# start_b2 failed: start-up, band 2: no swing\n")
+    write_study(tmp_path / "a", "ss", study_figs(starts))
+    write_study(tmp_path / "a", "ff", study_figs(starts))
+    text = ring.study_table(ring.study_runs(tmp_path / "a"), "stamp.")
+    assert "failed: start-up, band 2: no swing" in text
+    # the same band missing without a failure line
+    write_study(tmp_path / "b", "tt", figs)
+    write_study(tmp_path / "b", "ss", study_figs(starts))
+    write_study(tmp_path / "b", "ff", study_figs(starts))
+    with pytest.raises(ValueError):
+        ring.study_table(ring.study_runs(tmp_path / "b"), "stamp.")
+    # a corner missing
+    write_study(tmp_path / "c", "tt", study_figs(starts))
+    write_study(tmp_path / "c", "ss", study_figs(starts))
+    with pytest.raises(ValueError):
+        ring.study_runs(tmp_path / "c")
+    # a garbled figure line
+    write_study(tmp_path / "d", "tt", study_figs(starts), "start_b0_us = 0.2x\n")
+    write_study(tmp_path / "d", "ss", study_figs(starts))
+    write_study(tmp_path / "d", "ff", study_figs(starts))
+    with pytest.raises(ValueError):
+        ring.study_runs(tmp_path / "d")
+    # runs of different lengths at the corners
+    write_study(tmp_path / "e", "tt", study_figs(starts, run_us=0.5))
+    write_study(tmp_path / "e", "ss", study_figs(starts))
+    write_study(tmp_path / "e", "ff", study_figs(starts))
+    with pytest.raises(ValueError):
+        ring.study_table(ring.study_runs(tmp_path / "e"), "stamp.")
+    with pytest.raises(ValueError):
+        ring.study_runs(tmp_path / "nothing")

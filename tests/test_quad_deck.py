@@ -1,0 +1,94 @@
+"""Tests of bench quad's deck (benches/quad.py, circuit): the output path wired as qclk_core
+wires it, with the detectors' shared decode on det_en and chop."""
+import os
+import re
+import sys
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
+import quad  # noqa: E402
+
+
+def ports(name):
+    """The port list of a subcircuit of analog/ (continuation lines joined)."""
+    for fn in os.listdir(os.path.join(ROOT, "analog")):
+        text = open(os.path.join(ROOT, "analog", fn)).read().replace("\n+", " ")
+        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", text, re.M)
+        if m:
+            return m.group(1).split()
+    raise KeyError(name)
+
+
+def instances(deck):
+    """{instance name: (nodes, subcircuit)} of the deck's X lines of project subcircuits."""
+    out = {}
+    for ln in deck.splitlines():
+        w = ln.split()
+        if w and w[0].startswith("X") and w[-1].startswith("qclk_"):
+            out[w[0]] = (w[1:-1], w[-1])
+    return out
+
+
+def deck(tmp_path, vdd=1.8):
+    env = {"dir": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": vdd}
+    return quad.circuit(env, 3, 6, 0.93)
+
+
+def test_every_instance_matches_its_subcircuits_ports(tmp_path):
+    inst = instances(deck(tmp_path))
+    for name, (nodes, sub) in inst.items():
+        assert len(nodes) == len(ports(sub)), (name, sub)
+    # a garbled instance (a node left out) is caught by the same comparison
+    nodes, sub = inst["Xqdet"]
+    assert len(nodes[:-1]) != len(ports(sub))
+
+
+def test_detectors_share_one_decode_on_det_en_and_chop(tmp_path):
+    text = deck(tmp_path, vdd=1.71)
+    inst = instances(text)
+    decs = [k for k, (_, s) in inst.items() if s == "qclk_detdec"]
+    assert decs == ["Xdetdec"]
+    dec = dict(zip(ports("qclk_detdec"), inst["Xdetdec"][0]))
+    assert dec["en"] == "det_en" and dec["chop"] == "chop"
+    for name, clk in (("Xddi", "i"), ("Xddq", "q")):
+        p = dict(zip(ports("qclk_ddet"), inst[name][0]))
+        assert p["clk"] == clk
+        assert (p["s0"], p["s1"]) == (dec["s0"], dec["s1"])
+    p = dict(zip(ports("qclk_qdet"), inst["Xqdet"][0]))
+    assert (p["i"], p["q"]) == ("i", "q")
+    assert (p["s0"], p["s1"], p["chop"], p["chopb"]) == (dec["s0"], dec["s1"], "chop",
+                                                        dec["chopb"])
+    # det_en high (the calibration), chop low at the start
+    assert "Vdet_en det_en 0 1.71000" in text.splitlines()
+    assert "Vchop chop 0 0" in text.splitlines()
+
+
+def test_converters_carry_the_trims_and_the_dummy_has_no_output(tmp_path):
+    inst = instances(deck(tmp_path))
+    assert inst["Xd2si"] == (["s1p", "s1n"] + [f"ixt{k}" for k in range(6)] + ["i", "vdd", "vss"],
+                             "qclk_d2s_i")
+    assert inst["Xd2sq"][0][2:14] == [f"qxt{k}" for k in range(6)] + [f"qdt{k}" for k in range(6)]
+    assert inst["Xd2sq"][0][14] == "q"
+    assert inst["Xd2sf"] == (["s2p", "s2n", "fbclk", "vdd", "vss"], "qclk_d2s_fb")
+    assert inst["Xd2sd"] == (["s4p", "s4n", "vdd", "vss"], "qclk_d2s_dum")
+    assert not any(" dum " in f" {ln} " for ln in deck(tmp_path).splitlines())
+
+
+def test_comparators_read_the_detectors_they_are_named_for(tmp_path):
+    inst = instances(deck(tmp_path))
+    want = {"Xcmpi": ("ddip", "ddin", "cmpi"), "Xcmpq": ("ddqp", "ddqn", "cmpq"),
+            "Xcmpqd": ("qdp", "qdn", "cmpqd")}
+    for name, (inp, inn, out) in want.items():
+        p = dict(zip(ports("qclk_cmp"), inst[name][0]))
+        assert (p["clk"], p["inp"], p["inn"], p["out"]) == ("cmpclk", inp, inn, out)
+    # the detectors' outputs that the presets and the comparators use are the same nodes
+    for tag, det, outp, outn in quad.DETS:
+        p = dict(zip(ports(inst["X" + det[1:]][1]), inst["X" + det[1:]][0]))
+        assert (p["outp"], p["outn"]) == (outp, outn)
+
+
+def test_missing_subcircuit_is_an_error():
+    with pytest.raises(KeyError):
+        ports("qclk_nosuch")

@@ -21,3 +21,8 @@ Fix: the closed loop starts both sides disarmed as well as reset (benches/loop.p
 pfd_reset_ics, with a test): the reference starts low and arms its side at once; the feedback's
 side arms when fb is first low. The same 12 ns slice with the fix kept vctrl at 0.815 V until
 fb's first rising edge at about 8.4 ns, with mad armed from about 4 ns, when fb first went low.
+
+Then: the PFD has a reset input, which the core drives from hold; bench loop holds hold high at
+the operating point and lets it fall at the transient's start, so the closed loop starts the
+PFD from its own reset, and PFD_STATE and pfd_reset_ics are gone
+(docs/failures/loop-hold-release-kick.md).

@@ -52,3 +52,28 @@ with ff, 700 MHz at 115): bench loop runs qclk_core without the three comparator
 is understood and they are put back. Their output nets, then driven by nothing, carry 1 Mohm to
 ground in the deck: with only their wire capacitance the operating point of the ff, 400 MHz
 first-edge run had not converged after 9 minutes (with the resistors: 28 s for a 0.5 ns run).
+
+Fourth part (2026-12-20): the comparators are back. Bench loop runs analog/qclk_core.spice
+itself, every block in, with the logic's levels while it waits for lock (det_en, chop and
+cmpclk low: the detectors off and the comparators idle; cmpi, cmpq and cmpqd loaded by 5 fF
+each, with no resistor), and the PFD starts from its own reset (hold, no .ic). The history, as
+the bench's comment held it: in 15 ns slices of the tt, 700 MHz deck the three comparators had
+cost 3217 iterations against 2013 without them, and in 60 ns slices 12 756 against 8341; at ff
+the first-edge run went only from 5.8 to 5.4 iterations a point; with them the slowest run (ff,
+700 MHz) took 115 minutes. The bench's guard after the window is 3 reference cycles (10 before,
+for CI's time). With the core as it now stands (the feedback and dummy converters without back
+ends, the detectors enabled by det_en; the later snapshot decodes det_en and chop once for the
+three detectors), `signoff sim signoff/qclk.toml loop --corner tt --at fout_mhz=700` on two
+snapshots of the working tree (schematic; beside other runs, a load of 4-8 in the first and 2-5
+in the second):
+
+| snapshot (UTC) | equations | 15 ns first-edge run: iterations (time points) | closed loop (us) | time points (rejected) | iterations | it. a point | closed loop (s) | bench (min) |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|
+| 18:19 (run 18:21-19:17) | 4569 | 2887 (618) | 2.13 | 89 095 (2803) | 423 116 | 4.6 | 3200 | 55.7 |
+| 19:27 (run 19:28-20:17) | 4436 | 2859 (616) | 2.04 | 85 120 (2506) | 402 904 | 4.6 | 2804 | 48.9 |
+
+against 85 307 (4222), 453 751 iterations and 5.1 a point for the 2.03 us run at tt, 700 MHz
+of the clean-clone run of af10fd0 (without the comparators, with the detectors on, which en
+enabled then). Time points are the accepted ones, iterations a point over accepted and rejected
+points, seconds the closed loop's `rusage`; which change of the core brought the iterations a
+point down was not isolated.

@@ -27,3 +27,17 @@ run's folder (docs/tables/loop_cost.md) showed what the tt study had not: at ff,
 400 MHz run steps at 20 ps (benches/loop.py, STEP_BY_CORNER); the other runs keep 25 ps. The
 numerical error arises in the converters: the ring's differential crossings varied by 0.07 ps
 rms at 25 ps where the feedback converter's output varied by 1.1 ps.
+
+The step settings' history, as the bench's comments held it (benches/loop.py, MAX_STEP_CI and
+STEP_BY_CORNER): 25 ps was taken because six runs at 20 ps came near CI's 120 minutes
+(docs/tables/loop_cost.md). In the step study (open loop, tt; docs/tables/step_jitter.md, run
+of 2026-12-20 from 00:46 UTC) 25 ps left 0.017 ps of wander peak to peak near 400 MHz and
+0.73 ps near 700 MHz (28.57 ps: 1.8 and 4.0 ps; 20 ps: 1.5 and 1.5 ps); these figures move from
+one run to the next with the ring's exact frequency against the step (an earlier run at tt gave
+0.04 ps at 20 ps near 400 MHz). Closed-loop runs at 25 ps (2026-12-19, present filter, 2 ps
+settling bound): offset movement in the window 3.45 ps at tt, 700 MHz, 0.04 ps at ss, 700 MHz,
+and 1.32 ps at ss, 400 MHz (5 ps bound); in the clean-clone run of af10fd0, 3.41, 0.04 and
+6.99 ps, and 4.45 ps at tt, 400 MHz. At ff, 400 MHz (band 0, 1.125 V) 25 ps left 2.06 ps rms
+in the divided clock's period and 5.93 ps of wander open loop, 20 ps 0.058 ps rms and 0.17 ps.
+At ff, 700 MHz, 25 ps left 2.33 ps open loop and 4.36 ps closed (clean-clone run of 02af84f);
+20 ps would cost 19 % more there, so that run keeps 25 ps.

@@ -30,3 +30,8 @@ in lock every feedback edge then sees the same pattern of time points. The close
 takes about as many Newton iterations as it did at 28.6 ps (fewer points are rejected), and 2.5
 times as many as at 50 ps for 400 MHz. The figures with the new step are in docs/attempts (lock
 at 400 MHz, attempt 3) and in the README's table.
+
+Then: the open-loop figures above at 50, 28.6 and 20 ps are from the step study's first run,
+since replaced in docs/tables/step_jitter.md by a later one. For CI's time the bench later
+stepped at 25 ps (1/400 of the reference period) at every corner but ff, 400 MHz, which keeps
+20 ps; that history is in loop-step-400.md.
