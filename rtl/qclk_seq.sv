@@ -91,6 +91,7 @@ module qclk_seq #(
     logic [11:0]   tmr, tmr_n;
     logic [NW-1:0] tries, tries_n;    // failed attempts so far in this sequence
     logic        band_start_n, cal_start_n, cal_abort_n, cal_done_n, lock_fail_n;
+    logic        attempt_over;        // this cycle's BAND or LOCK time-out
 
     assign state    = st;
     assign lock_en  = (st == S_LOCK) || (st == S_CAL) || (st == S_RUN);
@@ -113,6 +114,7 @@ module qclk_seq #(
         cal_abort_n  = 1'b0;
         cal_done_n   = cal_done;
         lock_fail_n  = lock_fail;
+        attempt_over = 1'b0;
         if (relock_req || lose) begin
             cal_abort_n = (st == S_CAL);
             cal_done_n  = 1'b0;
@@ -140,14 +142,7 @@ module qclk_seq #(
                         st_n  = S_LOCK;
                         tmr_n = '0;
                     end else if (tmr == 12'(BAND_TO - 1)) begin
-                        tmr_n = '0;
-                        if (last_try) begin
-                            st_n        = S_FAIL;
-                            lock_fail_n = 1'b1;
-                        end else begin
-                            st_n    = S_PRESET;
-                            tries_n = tries + 1'b1;
-                        end
+                        attempt_over = 1'b1;
                     end else begin
                         tmr_n = tmr + 1'b1;
                     end
@@ -164,14 +159,7 @@ module qclk_seq #(
                             st_n = S_RUN;
                         end
                     end else if (tmr == 12'(LOCK_TO - 1)) begin
-                        tmr_n = '0;
-                        if (last_try) begin
-                            st_n        = S_FAIL;
-                            lock_fail_n = 1'b1;
-                        end else begin
-                            st_n    = S_PRESET;
-                            tries_n = tries + 1'b1;
-                        end
+                        attempt_over = 1'b1;
                     end else begin
                         tmr_n = tmr + 1'b1;
                     end
@@ -194,6 +182,18 @@ module qclk_seq #(
                     st_n = S_OFF;
                 end
             endcase
+            // a BAND or LOCK time-out ends the attempt: another from PRESET, or FAIL after
+            // the last
+            if (attempt_over) begin
+                tmr_n = '0;
+                if (last_try) begin
+                    st_n        = S_FAIL;
+                    lock_fail_n = 1'b1;
+                end else begin
+                    st_n    = S_PRESET;
+                    tries_n = tries + 1'b1;
+                end
+            end
         end
     end
 
