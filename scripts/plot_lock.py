@@ -3,8 +3,9 @@ lock_transient.csv that bench loop writes in its run folder.
 
 Usage: python3 scripts/plot_lock.py RUN_FOLDER OUT.png
 RUN_FOLDER is searched for lock_transient.csv (signoff sim's spec folder of bench loop); the plot
-names the run folder it came from, and shows the loop model's response from the same start where
-the file holds it.
+names the run it came from (the commit of the checkout that ran it and when its log was last
+written, qclk_meas.runinfo), and shows the loop model's response from the same start where the
+file holds it.
 """
 import csv
 import pathlib
@@ -14,6 +15,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 
 
 def main(folder, out):
@@ -40,8 +44,8 @@ def main(folder, out):
     a2.set_xlabel("time (us)")
     a2.grid(alpha=0.3)
     a2.set_ylim(max(min(o), -1600), min(max(o), 1600))
-    run = src.parent.relative_to(pathlib.Path(folder).parent) if src.parent != pathlib.Path(folder) else src.parent
-    fig.suptitle(f"qclk loop lock transient, schematic transistors\nrun: {run}", fontsize=9)
+    run = f"bench loop, {src.parent.name}: {runinfo.run_stamp(src.parent, 'command.log')}"
+    fig.suptitle(f"qclk loop lock transient, schematic transistors\n{run}", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     print(f"lock-transient plot: {pathlib.Path(out).resolve()} (from {src})")

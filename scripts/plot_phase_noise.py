@@ -3,8 +3,9 @@ folder) into a small PNG.
 
 Usage: python3 scripts/plot_phase_noise.py RUN_FOLDER OUT.png [NOTE]
 RUN_FOLDER is the folder of the run that wrote phase_noise.csv (bench model's run folder at tt,
-for docs/plots/phase_noise.png); the plot names it, prints the table's own first line (corner,
-loop parameters) and NOTE, and says that the figures are an estimate.
+for docs/plots/phase_noise.png); the plot names its run (the commit of the checkout that ran it
+and when the run's log was last written, qclk_meas.runinfo), prints the table's own first line
+(corner, loop parameters) and NOTE, and says that the figures are an estimate.
 """
 import csv
 import pathlib
@@ -16,6 +17,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 
 
 def read(path):
@@ -56,7 +60,11 @@ def main():
     ax.legend(fontsize=7, loc="lower left")
     ax.set_title("Phase noise by source: ESTIMATE (.noise and simulated ISF, loop model)",
                  fontsize=9)
-    foot = textwrap.wrap(f"run: {folder}  |  {first.strip(chr(34))}", 150)
+    logs = [d for d in (folder, folder.parent) if (d / "command.log").is_file()]
+    if not logs:
+        raise SystemExit(f"no command.log in {folder} or its parent: the run can't be named")
+    run = f"{logs[0].name} run: {runinfo.run_stamp(logs[0], 'command.log')}"
+    foot = textwrap.wrap(f"{run}  |  {first.strip(chr(34))}", 150)
     foot += textwrap.wrap(note, 150)
     fig.text(0.01, 0.005, "\n".join(foot), fontsize=5.5, color="0.3")
     fig.tight_layout(rect=(0, 0.018 * len(foot) + 0.005, 1, 1))

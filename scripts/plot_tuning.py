@@ -3,7 +3,8 @@ ring_tuning.csv files that bench ring writes in its run folders.
 
 Usage: python3 scripts/plot_tuning.py FOLDER OUT.png
 FOLDER holds one sub-folder a corner (tt, ss, ff), each with the ring bench's ring_tuning.csv;
-the plot names the runs it came from.
+the plot names the runs it came from (the commit of the checkout that ran them and when their
+logs were last written, qclk_meas.runinfo).
 """
 import csv
 import pathlib
@@ -13,6 +14,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -39,7 +43,8 @@ def main(folder, out):
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=7, ncol=2)
     fig.suptitle("qclk ring and bias tuning curves per band, schematic transistors; shaded: "
-                 f"400-700 MHz\nrun: bench ring, {folder}/{{tt,ss,ff}}", fontsize=8)
+                 f"400-700 MHz\nbench ring at tt, ss and ff: {runinfo.run_stamp(folder)}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     print(f"wrote {out}")

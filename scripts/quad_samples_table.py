@@ -14,13 +14,12 @@ The run that made it is named under the description: the commit of the checkout 
 RUNS_DIR and the times at which the runs' command.logs were last written (their ends).
 It is a report, not a check: the sign-off's rows judge bench quad where it is configured.
 """
-import datetime
 import pathlib
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 from qclk_meas.spice import read_figures  # noqa: E402
 
 FOLDER = re.compile(r"^(tt|ss|ff)_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
@@ -133,20 +132,12 @@ def render(runs, what):
 
 def run_stamp(runs_dir):
     """'Runs in a checkout of COMMIT, ended A to B UTC.' from RUNS_DIR's git checkout and the
-    modification times of its run folders' command.logs."""
-    runs_dir = pathlib.Path(runs_dir)
+    modification times of its run folders' command.logs (qclk_meas.runinfo)."""
     try:
-        commit = subprocess.run(["git", "-C", str(runs_dir), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown (not a git checkout)"
-    ends = sorted(log.stat().st_mtime for log in runs_dir.glob("*/command.log"))
-    if not ends:
-        raise TableError(f"{runs_dir} holds no command.log")
-    fmt = "%Y-%m-%d %H:%M"
-    a, b = (datetime.datetime.fromtimestamp(x, datetime.UTC).strftime(fmt)
-            for x in (ends[0], ends[-1]))
-    return f"Runs in a checkout of {commit}, ended {a} to {b} UTC."
+        stamp = runinfo.run_stamp(runs_dir)
+    except ValueError as exc:
+        raise TableError(str(exc)) from None
+    return stamp[0].upper() + stamp[1:] + "."
 
 
 def main(argv):

@@ -11,11 +11,11 @@ import csv
 import datetime
 import json
 import pathlib
-import subprocess
 import sys
 import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 from qclk_meas.spice import read_figures  # noqa: E402
 
 START = "<!-- results:start -->"
@@ -48,7 +48,7 @@ LOOP_FIGURES = [("locked", "locked", "{:.0f}"), ("freq_err_ppm", "frequency erro
                 ("static_offset_ps", "static offset (ps)", "{:+.1f}"),
                 ("settle_ns", "settled (us)", "{:.2f}"), ("power_mw", "power (mW)", "{:.2f}"),
                 ("band", "band", "{:.0f}"), ("vctrl_final_v", "vctrl (V)", "{:.3f}"),
-                ("model_settle_us", "model's settling to 2 ps (us)", "{:.2f}"),
+                ("model_settle_us", "model's settling (us)", "{:.2f}"),
                 ("run_us", "run (us)", "{:.2f}")]
 
 
@@ -64,7 +64,9 @@ def loop_figures(loop_dir):
         found.append(vals)
     out = ["", "Bench loop, the figures under the lock rows (schematic; each run's command.log; "
            "the window is the last 100 reference cycles of each run; settled: the last reference "
-           "edge whose offset lies more than 5 ps from the window's mean offset):", "",
+           "edge whose offset lies more than 5 ps from the window's mean offset; the model's "
+           "settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's "
+           "length is set):", "",
            "| figure | " + " | ".join(cols) + " |", "|---" * (len(cols) + 1) + "|"]
     for key, label, fmt in LOOP_FIGURES:
         if key == "settle_ns":
@@ -90,11 +92,7 @@ def main(report_path, readme_path):
     # the commit of the checkout whose sign-off wrote the report (ROOT/build/signoff/NAME/),
     # which need not be this one
     run_root = report_path.resolve().parents[3]
-    try:
-        commit = subprocess.run(["git", "-C", str(run_root), "rev-parse", "--short", "HEAD"],
-                                capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit = "unknown"
+    commit = runinfo.checkout_commit(run_root) or "unknown"
     stamp = datetime.datetime.fromtimestamp(report_path.stat().st_mtime, datetime.UTC)
     lines = [
         f"From `signoff run signoff/qclk.toml`, report of {stamp:%Y-%m-%d %H:%M} UTC, "

@@ -114,7 +114,6 @@ def test_run_stamp_names_the_checkout_and_the_runs_ends(tmp_path):
     os.utime(tmp_path / "tt_fout_mhz_700_sample_1" / "command.log", (1766230000, 1766230000))
     os.utime(tmp_path / "tt_fout_mhz_700_sample_2" / "command.log", (1766220000, 1766220000))
     stamp = qst.run_stamp(tmp_path)
-    assert stamp == ("Runs in a checkout of unknown (not a git checkout), "
-                     "ended 2025-12-20 08:40 to 2025-12-20 11:26 UTC.")
+    assert stamp == "Runs outside a git checkout, ended 2025-12-20 08:40 to 2025-12-20 11:26 UTC."
     with pytest.raises(qst.TableError):
         qst.run_stamp(tmp_path / "empty_missing")

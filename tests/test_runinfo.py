@@ -1,0 +1,47 @@
+"""Tests of the run stamp that tables and plots carry (qclk_meas.runinfo)."""
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from qclk_meas import runinfo  # noqa: E402
+
+T0 = 1797724800        # 2026-12-20 00:00 UTC
+
+
+def logs(root, times):
+    for k, t in enumerate(times):
+        d = root / f"run{k}"
+        d.mkdir()
+        (d / "command.log").write_text("x = 1\n")
+        os.utime(d / "command.log", (t, t))
+
+
+def test_stamp_outside_a_checkout_gives_first_and_last_end_in_either_order(tmp_path):
+    logs(tmp_path, [T0 + 3600 * 5 + 60, T0 + 3600 * 3])
+    s = runinfo.run_stamp(tmp_path)
+    assert s == "runs outside a git checkout, ended 2026-12-20 03:00 to 2026-12-20 05:01 UTC"
+
+
+def test_stamp_in_a_checkout_names_its_commit(tmp_path):
+    env = dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t", GIT_COMMITTER_NAME="t",
+               GIT_COMMITTER_EMAIL="t@t")
+    subprocess.run(["git", "init", "-q", str(tmp_path)], check=True)
+    (tmp_path / "f").write_text("1\n")
+    subprocess.run(["git", "-C", str(tmp_path), "add", "f"], check=True)
+    subprocess.run(["git", "-C", str(tmp_path), "commit", "-qm", "c"], check=True, env=env)
+    head = subprocess.run(["git", "-C", str(tmp_path), "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    runs = tmp_path / "build"
+    runs.mkdir()
+    logs(runs, [T0 + 60, T0 + 60])
+    assert runinfo.run_stamp(runs) == f"runs in a checkout of {head}, ended 2026-12-20 00:01 UTC"
+
+
+def test_a_folder_without_logs_fails(tmp_path):
+    with pytest.raises(ValueError):
+        runinfo.run_stamp(tmp_path)
+    with pytest.raises(ValueError):
+        runinfo.run_stamp(tmp_path / "missing")
