@@ -77,7 +77,8 @@ tri-state PFD and pump edge by edge, the filter solved exactly between events
 (d = v2 - v1 decays as e^(-lambda h), lambda = (C1 + C2)/(R1 C1 C2), the charge-weighted mean
 rises by i h/(C1 + C2)), the ring's phase integrated over that exact vctrl(t) from the tuning
 table, the divider's N-th cycle found by Newton's method, the static offset as a delay on one
-side, hold as an exponential approach to the preset, the pump stopping at its compliance. On the
+side, hold as an exponential approach to the preset with the PFD held reset and the pump idle
+(as the core holds its PFD reset from hold), the pump stopping at its compliance. On the
 example parameters its 1.25 ns phase-step response agrees with the sampled model's within
 5.4 ps at every corner (tests/test_model_linear.py holds it to 2 % of the step).
 
@@ -161,7 +162,8 @@ leading) until the error stays within 2 ps of the static offset, in us, slowest 
 | jitter_ps (jitter, <= 10 at tt, estimate) | 41.7 | 38.3 | 44.7 | 50.1 / 46.7 / 52.7 |
 
 The settling to 2 ps is 0.90-1.25 us in the slowest band (1.18-2.24 us with the first filter).
-Bench loop runs the transistor loop from such a start, to its own 5 ps bound.
+Bench loop runs the transistor loop from such a start, for the model's settling to its own
+2 ps bound (benches/loop.py, SETTLE_BOUND_S) and then the row's 100-cycle window.
 
 ## Filter values and their reasons
 
@@ -170,7 +172,7 @@ the continuous-time closed forms above: with b = C1/C2 the phase margin peaks at
 wc = sqrt(wz wp), wz = 1/(R1 C1), wp = wz (1 + b), at PMmax = atan(sqrt(1 + b)) -
 atan(1/sqrt(1 + b)), and |G(j wc)| = 1 gives wc^2 = Icp Kvco sqrt(1 + b)/(N (C1 + C2)),
 R1 = sqrt(1 + b)/(wc C1). It met the bandwidth and phase margin rows at every corner (the tables
-above), but its zero sat at 0.40 MHz, a seventh of the crossover, and the slow pole that the
+above), but its zero sat at 0.40 MHz, a seventh of the closed-loop bandwidth, and the slow pole that the
 closed loop puts near that zero set the settling of a phase step: the tail of R1 C1 = 400 ns.
 From 1.25 ns of phase error it took 149 reference cycles at tt, 700 MHz, to come within 5 ps
 (bench loop's model_settle_us in a run started 2026-12-19 17:00 UTC, `signoff sim signoff/qclk.toml loop --corner tt --at fout_mhz=700`), and every closed-loop run of
@@ -186,8 +188,8 @@ kept where the bandwidth stays within 1.1-4.5 MHz (10 % inside the rows) and the
 
 | part | value at tt | reason |
 |---|---|---|
-| R1 | 8.0 kohm (res_high_po_1p41, 33.5 um) | with code 3, puts the crossover near 3-4 MHz at the ring's gain of about 1 GHz/V |
-| C1 | 24.4 pF (30 units of 20 x 20 um) | zero at 0.82 MHz, a quarter of the crossover: the slow pole's tail settles about twice as fast |
+| R1 | 8.0 kohm (res_high_po_1p41, 33.5 um) | with code 3, puts the closed-loop bandwidth near 3-4 MHz at the ring's gain of about 1 GHz/V (the open-loop gain's crossover, where the loop gain falls through 1, lies at 2.1-2.3 MHz at tt: model, qclk_model.linear.Loop.crossover_hz on the example parameters of tests/cases, code 3) |
+| C1 | 24.4 pF (30 units of 20 x 20 um) | zero at 0.82 MHz, a quarter of the closed-loop bandwidth (0.4 of the crossover at tt): the slow pole's tail settles about twice as fast |
 | C2 | 1.03 pF (5 units of 10 x 10 um), about 1.08 pF with the loads on vctrl | C1/C2 = 24: the phase peak stays broad, the third pole near 19 MHz |
 
 On the scan's parameters the filter gives 2.81-4.15 MHz and >= 55.0 deg over every band, ratio
