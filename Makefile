@@ -30,12 +30,15 @@
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
 #                  once (about 30 minutes here): not in CI; its table goes to
 #                  docs/tables/quad_pvt.md
+#   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
+#                  samples at tt, 400 and 700 MHz (bench conv_spread, 48 runs of 1-2 minutes, three
+#                  at a time): not in CI; its table goes to docs/tables/conv_spread.md
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -126,6 +129,16 @@ quad-pvt: $(STAMP)
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md \
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
+	exit $$status
+
+# the converters before trim: 24 mismatch samples at tt, 400 and 700 MHz (48 runs of 1-2
+# minutes, three at a time); not in CI. The table is written whatever the verdict; make exits
+# with signoff sim's status.
+conv-spread: $(STAMP)
+	signoff sim $(CONFIG) conv_spread --corner tt --at fout_mhz=400,700 --samples 24 -j 3 --out build/signoff/conv_spread; \
+	status=$$?; \
+	$(PYTHON) scripts/conv_spread_table.py build/signoff/conv_spread/spec/conv_spread docs/tables/conv_spread.md \
+		"signoff sim signoff/qclk.toml conv_spread --corner tt --at fout_mhz=400,700 --samples 24 -j 3" || exit 1; \
 	exit $$status
 
 # The bias's start from the filter's power-up state (vctrl and its C1 plate at vdd, the preset

@@ -4,12 +4,18 @@ Shared code of bench `model` and bench `loop` (each runs its own simulations: no
 shared and nothing is cached). Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST; every
 simulation failure, missing output or unmeasurable figure raises spice.SimulationError.
 
-1. Ring tuning (bias, ring, the four converters at mid-code, as wired in qclk_core; vctrl from a
-   source behind 1 kohm): one transient a band in which vctrl steps through GRID_POINTS plateaus
-   from VCTRL_MIN to vdd - VCTRL_BELOW_VDD_MAX; the frequency is taken from the rising crossings
-   of s2p - s2n over the last MEASURE_CYCLES cycles of each plateau, after SETTLE_CYCLES cycles
-   (a plateau whose periods still spread by SETTLED is run again alone, with twice the
-   settling). Kvco at each
+1. Ring tuning (bias, ring, the feedback converter on s2 and, on s1, s3 and s4, the input stage
+   that every converter has, its outputs loaded by the restoring inverters' gates: qclk_d2s_dum,
+   as on s4 in qclk_core, in place of I's and Q's converters, whose back ends the ring does not
+   see (tuning_loads); against I's and Q's whole converters, outputs on 100 fF, the plateaus'
+   frequencies came out within 0.5 % and Kvco within 1.7 %, bench model's bw_min_mhz 2.902
+   against 2.945 and pm_min_deg 60.69 against 60.89 at tt, the block simulations 1.7 minutes of
+   one core against 5.3 (2026-12-21: signoff sim at nice 19 against the clean-clone CI run of
+   20c2b3e); vctrl from a source behind 1 kohm): one transient a band in which vctrl
+   steps through GRID_POINTS plateaus from VCTRL_MIN to vdd - VCTRL_BELOW_VDD_MAX; the
+   frequency is taken from the rising crossings of s2p - s2n over the last MEASURE_CYCLES
+   cycles of each plateau, after SETTLE_CYCLES cycles (a plateau whose periods still spread by
+   SETTLED is run again alone, with twice the settling). Kvco at each
    N x 100 MHz that a band reaches is the slope there of PCHIP through log f (as the model
    interpolates the table); in a scratch check at tt (bands 0-2, 11 points) it agreed within 1.1 % with
    secants over +/- 20 mV simulated around each point. A capacitor stands for the divider's
@@ -129,13 +135,27 @@ def converters(env, vdd="vdd", vss="vss"):
 
 
 # ---- 1. ring tuning -------------------------------------------------------------------------------
+def tuning_loads(env, vdd="vdd", vss="vss"):
+    """The ring's loads in the tuning runs: the feedback converter on s2 (its fbclk drives the
+    divider, or the divider's input capacitance), and on s1, s3 and s4 the input stage that
+    every converter has, its outputs loaded as the restoring inverters load them (qclk_d2s_dum,
+    as on s4 in qclk_core): the ring sees nothing of I's and Q's converters past their input
+    stages but through those gate loads, and a run costs about half as much without them. The
+    netlist's converters must have the ports that decks.converters() wires (converters())."""
+    converters(env, vdd=vdd, vss=vss)
+    return (f"Xd2si s1p s1n {vdd} {vss} qclk_d2s_dum\n"
+            f"Xd2sq s3p s3n {vdd} {vss} qclk_d2s_dum\n"
+            f"Xd2sf s2p s2n fbclk {vdd} {vss} qclk_d2s_fb\n"
+            f"Xd2sd s4p s4n {vdd} {vss} qclk_d2s_dum\n")
+
+
 def ring_deck(env, band, vlist, f_lo, f_hi, out, settle, with_div=False,
               cycles=MEASURE_CYCLES):
     """One transient: vctrl at each of vlist for a plateau of settle x SETTLE_CYCLES +
     MEASURE_CYCLES + 1 cycles of f_lo(v) (a lower bound of the frequency); the maximum step is
     STEPS_PER_CYCLE a cycle of the largest f_hi(v). Returns (deck, measuring windows)."""
     vdd = env["vdd"]
-    conv = converters(env)
+    conv = tuning_loads(env)
     t, pwl, windows = 0.0, [], []
     for k, v in enumerate(vlist):
         t0 = t
@@ -151,7 +171,7 @@ def ring_deck(env, band, vlist, f_lo, f_hi, out, settle, with_div=False,
     text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
              "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
-    text += conv + "Cwi i 0 100f\nCwq q 0 100f\nCwfbclk fbclk 0 3f\n"
+    text += conv + "Cwfbclk fbclk 0 3f\n"
     if with_div:
         text += decks.code_sources("ratio", DIV_N - 4, 2, vdd)
         text += "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\nCwfb fb 0 10f\n"

@@ -1,7 +1,10 @@
 """Pieces of ngspice decks that the qclk benches share: the corner's files, sources, loads.
 
 Every clock a bench feeds comes through a real source impedance with real edges; I and Q each
-drive one sky130_fd_sc_hd__clkbuf_16 (the root of the PHY's clock tree) through 100 fF of wire;
+drive one sky130_fd_sc_hd__clkbuf_16 (the root of the PHY's clock tree) through 100 fF of wire,
+the kit's cell with its 40 equal fingers merged into 4 instances (merge_fingers: the same delays
+to the seven digits that ngspice prints, in a scratch transient at tt of both side by side, each
+behind an inverter on 100 fF, 2026-12-21);
 iref is 10 uA from outside with a finite output resistance. The clock-tree buffers run from their
 own supply (vddl), so the IP's power is what its own vdd source delivers.
 """
@@ -25,8 +28,47 @@ TREE_LOAD = 200e-15       # what the clock-tree root itself drives
 CMPCLK_HZ = 12.5e6        # comparator clock from the logic (reference / 8)
 
 
+def merge_fingers(subckt):
+    """A kit cell's subcircuit text with its identical parallel fingers merged into one instance.
+
+    The kit draws a large cell as many equal fingers, each its own instance line (clkbuf_16:
+    40 MOS instances, two gate sizes). Fingers whose terminals, device and parameters are the
+    same, drain and source in either order (the kit's MOS are symmetric and these fingers carry
+    no junction areas), are parallel copies of one device: they become one instance with m = N (which
+    multiplies the device) and mult = N (which scales the kit's mismatch term as for N devices),
+    named after the first of them. Nothing else in the text changes. ngspice's cost follows its
+    instances, not their m, so a deck with the merged cell evaluates 4 devices where the kit's
+    has 40. Raises ValueError on an instance line it can't read or on a finger that already
+    carries m, mult or junction areas (whose drain and source could not be swapped).
+    """
+    lines = subckt.strip().splitlines()
+    head, body, tail = lines[0], lines[1:-1], lines[-1]
+    groups, order, other = {}, [], []
+    for line in body:
+        if not line.strip() or line.startswith("*"):
+            other.append(line)
+            continue
+        if not line[0] in "Xx":
+            raise ValueError(f"not a device instance: {line!r}")
+        parts = line.split()
+        if len(parts) < 6 or any(re.match(r"(m|mult|ad|as|pd|ps)=", t) for t in parts[6:]):
+            raise ValueError(f"can't merge instance line {line!r}")
+        d, g, src, b = parts[1:5]
+        key = (min(d, src), g, max(d, src), b) + tuple(parts[5:])
+        if key not in groups:
+            groups[key] = [parts[0], 0]
+            order.append(key)
+        groups[key][1] += 1
+    out = [head] + other
+    for key in order:
+        name, n = groups[key]
+        out.append(" ".join((name,) + key) + (f" mult={n} m={n}" if n > 1 else ""))
+    return "\n".join(out + [tail]) + "\n"
+
+
 def kit_cell(name, folder):
-    """Copy one kit standard cell's subcircuit out of the kit's library into folder.
+    """Write one kit standard cell's subcircuit, its parallel fingers merged (merge_fingers),
+    out of the kit's library into folder.
 
     The library is large; a bench includes only the cell it uses. Raises if the cell is missing.
     """
@@ -35,7 +77,8 @@ def kit_cell(name, folder):
     if not m:
         raise FileNotFoundError(f"{name} is not in {KIT_HD}")
     out = pathlib.Path(folder) / f"{name}.spice"
-    out.write_text(f"* {name}, copied at run time from the kit's library\n{m.group(0)}\n")
+    out.write_text(f"* {name}, from the kit's library at run time, its equal parallel fingers "
+                   f"merged (benches/decks.py merge_fingers)\n{merge_fingers(m.group(0))}")
     return out
 
 

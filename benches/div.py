@@ -16,8 +16,9 @@ lowest of them, at STEPS_PER_CYCLE steps a period of the highest. A copy divides
 gives at least MIN_RISES rising edges of out (at vdd/2) and each of the last CHECK_PERIODS
 output periods is N input periods within TOLERANCE of an input period.
 
-Search (bounded): first the fixed ascending grid GRID_HZ, every copy at the same frequency, in
-runs of CHUNK probes, until every copy has failed once or the grid ends. For each ratio the
+Search (bounded): first the fixed ascending grid GRID_HZ (400 MHz, 700 MHz, then 1.4 GHz and
+steps of 2), every copy at the same frequency, CHUNK probes in the first ngspice run and one in
+each later run, until every copy has failed once or the grid ends. For each ratio the
 bracket is the last passing grid frequency below its first failure, and that failure. Then
 BISECT_STEPS bisection steps (geometric middle) inside each bracket, all ratios in one probe a
 step. A ratio's figure is the highest frequency found that passed, with every grid frequency
@@ -28,7 +29,8 @@ Figures (name = number): fmax_n4_mhz .. fmax_n7_mhz, fmax_all_mhz (the lowest of
 for information, at 700 MHz input: power_700_uw (the largest of the four copies' supply
 power, mean over the last CHECK_PERIODS output periods) and delay_700_ps (clk rising to out
 rising, both at vdd/2, the largest of the four), printed only when every ratio divides right
-there.
+there (at 25 steps a period the delay comes out 7 % longer than at 50: 538 against 502 ps at tt,
+2026-12-21).
 
 Margin: when the bench's cells also hold qclk_ring, qclk_bias and the four converters
 (qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum; a part of them fails), the ring's highest
@@ -38,8 +40,14 @@ margin_pct = 100 * (fmax_all / ring_fmax - 1) are printed. Without those cells a
 and margin_pct is not printed. Any failed simulation or missing output exits
 non-zero, as does a search in which no copy gives a single output edge.
 
-Bisection takes pass and fail as monotonic inside a bracket (a sqrt(2) step). Run time: 8 to
-13 probes of four copies; about 3.5 to 5 minutes a corner on this machine with the ring run.
+Bisection takes pass and fail as monotonic inside a bracket (a step of 2); six steps leave
+2 ** (1/64), 1.1 %, as the five steps in a sqrt(2) grid did before. Cost: 11 probes at tt (5
+grid probes in 2 ngspice runs, 6 bisection steps) and the ring's run (benches/ring.py's
+run_point, the ring loaded by the converters' input stages): 5.6 minutes of user CPU of one
+core, against 10.2 minutes for the 13 probes of 65 periods at 50 steps before; 5.8 at ss (11
+probes) and 7.2 at ff (12 probes: N = 4 and 6 divide right at 5.6 GHz there). `signoff sim` at
+nice 19 beside 14 to 22 other jobs on this machine's 8 cores, 2026-12-21; docs/tables/
+loop_cost.md, section "Ring, div and model benches made cheaper".
 """
 import math
 import os
@@ -55,16 +63,20 @@ from qclk_meas import spice, wave  # noqa: E402
 
 RATIOS = (0, 1, 2, 3)          # N = 4 + ratio
 F_POWER = 700e6                # Hz, the input frequency of the power and delay figures
-# ascending grid: the loop's lowest output frequency, the power point, then steps of sqrt(2)
-GRID_HZ = [400e6, F_POWER] + [1.0e9 * 2 ** (k / 2) for k in range(0, 7)]   # to 8 GHz
-CHUNK = 4                      # grid probes per ngspice run
-BISECT_STEPS = 5               # bisection steps after the grid: sqrt(2) ** (1/32), 1.1 %
-RUN_CYCLES = 65                # input periods a probe runs (9 output periods at N = 7, + 2)
-STEPS_PER_CYCLE = 50           # time steps per input period (of the highest frequency)
+# ascending grid: the loop's lowest output frequency, the power point, then steps of 2
+GRID_HZ = [400e6, F_POWER] + [1.4e9 * 2 ** k for k in range(0, 4)]   # to 11.2 GHz
+CHUNK = 4                      # grid probes of the first ngspice run; each later run holds one
+BISECT_STEPS = 6               # bisection steps after the grid: 2 ** (1/64), 1.1 %
+# A probe's length and step (were 65 periods, 50 steps a period and 8 rises): at tt, each
+# ratio's last passing and first failing frequency of the search at 65 and 50 (4268.6 and
+# 4315.0 MHz for N = 4 and 6, 3956.9 and 4000 MHz for N = 5 and 7) were judged the same at 50
+# periods and 25 steps (one probe each, scratch, 2026-12-21), at 0.6 of a probe's cost.
+RUN_CYCLES = 50                # input periods a probe runs (7 output periods at N = 7, + 1)
+STEPS_PER_CYCLE = 25           # time steps per input period (of the highest frequency)
 EDGE = 50e-12                  # s, pulse source edge (0-100 %)
 CLK_WIRE = 3e-15               # F, wire on clk
 OUT_LOAD = 8e-15               # F, PFD feedback input (about 5 fF) and its wire
-MIN_RISES = 8                  # rising edges of out that a run must give
+MIN_RISES = 6                  # rising edges of out that a run must give (CHECK_PERIODS + 1)
 CHECK_PERIODS = 5              # output periods checked at the end of a run
 TOLERANCE = 0.05               # input periods
 
@@ -188,7 +200,7 @@ def main():
     power = delay = None
     k = 0
     while k < len(GRID_HZ):
-        chunk = GRID_HZ[k:k + CHUNK]
+        chunk = GRID_HZ[k:k + (CHUNK if k == 0 else 1)]
         results = run_probes(env, [tuple([f] * len(RATIOS)) for f in chunk], f"div_grid{k}")
         for f, (ok, counts, data) in zip(chunk, results):
             any_edges |= any(n > 0 for n in counts)

@@ -37,8 +37,33 @@ through its transfer to the output); the combination math is qclk_model.noise.
    ISF is that of its drain node less that of its source node; the four stages are alike and
    their noise independent, so the ring's phase noise is four times stage 1's.
 4. The bias (qclk_bias with the ring at its operating point): `.noise` at vbn, referred to
-   vctrl, then as a voltage in series with the ring's control input (the noise of the vbp
-   buffer's own devices, which reaches vbp but not vbn, is not counted).
+   vctrl, then as a voltage in series with the ring's control input. This counts the noise that
+   reaches vbn, and vbp through the vbp buffer from vbn; the vbp buffer's own devices put
+   0.5-0.6 % of vbn's noise there (tt, band 6, vctrl 0.949 V, 10 kHz-50 MHz; a scratch `.noise`
+   run of this deck at vbn with ngspice's per-device summary, 2026-12-21) and are counted in
+   step 4b instead.
+4b. The vbp buffer's own devices (VBP_BUFFER: its tail Xbrt, pair Xbrp, diode loads Xbrl and
+   Xbrx, pull-up Xbru), whose noise reaches vbp and moves all eight biased loads of the ring
+   together: `.noise` at vbp of the same circuit as step 4, the contributions of those devices
+   alone (ngspice's per-device noise summary), V^2/Hz at vbp. Their transfer to the ring's
+   frequency, k_vbp (Hz/V), is simulated: two transients of step 2's circuit with a steady
+   -/+ VBP_STEP_A into vbp (the way the buffer's noise currents enter it), the ring's frequency
+   against the mean of vbp over the same whole cycles (at least VBP_CYCLES of them, from
+   VBP_SETTLE_CYCLES on; each run VBP_SETTLE_CYCLES + VBP_CYCLES + VBP_SPARE_CYCLES periods of
+   the reference run's ring long: a fixed 12 ns window gave 7 cycles at ss, where the -3 uA run
+   ran at 718 MHz and its first edge fell late in the window). The bias loop is closed in those
+   runs, so k_vbp includes vbn's answer to vbp through the replica's load (Xfrlb); it is a DC gain,
+   used at every offset: an ac run of the same circuit with a current into vbp (scratch, tt,
+   band 6, 0.949 V, 2026-12-21) gave vbp 2.95 kohm and vbn -4.6 % of vbp, both flat within
+   0.1 % to 10 MHz and 4 % at 50 MHz. The source then acts as a voltage in series with the
+   control input of that noise times (k_vbp / Kvco)^2. At tt (bench model,
+   `signoff sim signoff/qclk.toml model --corner tt`, 2026-12-21 01:22 UTC): k_vbp +0.88 GHz/V
+   (vbp 17.7 mV apart for 6 uA), the buffer 49 % of vbp's noise at 1 MHz, its tail Xbrt 95 %
+   of that (at 1 MHz 12 times its floor at 100 MHz: flicker), 7.7 ps of the 43.3 ps. With the
+   window in periods (schematic; bench model at each corner, `--out /tmp/hjit2/runs/model_<c>`,
+   2026-12-21, ended 03:00 ss, 03:10 ff, 03:16 UTC tt): k_vbp +0.88, -1.25 and +2.95 GHz/V at
+   tt, ss (band 6) and ff (band 3), its sign not the same at every corner (not studied); the
+   buffer 7.7 of 42.5 ps, 11.2 of 39.4 ps and 24.3 of 50.7 ps.
 5. The pump (qclk_cp with up and dn on, out held at the 700 MHz vctrl): `.noise` of its output
    current, gated by the share of the reference cycle it is on ((reset_delay + |static
    offset|) / T_ref, from params).
@@ -49,14 +74,17 @@ through its transfer to the output); the combination math is qclk_model.noise.
    transient of the block), divided by its drive current; the divider as its output gate taken
    DIV_PATH_GATES times (the gates from clk to out). Both act at the PFD as reference phase noise.
 8. Each source through qclk_model.linear.noise_transfer to the output's time offset (the ring's
-   own phase noise as the free-running ring's time offset, the bias as vctrl, the pump as a
-   current into vctrl, R1's noise in series with R1, the buffer's and divider's edges as the
-   reference's time offset); integrated from F_LO to F_HI; jitter_ps = the rms of the output's
-   time offset over that band, in ps, at 700 MHz.
+   own phase noise as the free-running ring's time offset, S_t = 2 L / (2 pi f_ring)^2; the bias
+   and the vbp buffer as vctrl, the pump as a current into vctrl, R1's noise in series with R1,
+   the buffer's and divider's edges as the reference's time offset; output_phase_psd);
+   integrated from F_LO to F_HI; jitter_ps = the rms of the output's time offset over that
+   band, in ps, at 700 MHz. Sources are independent: each one's share of the jitter's variance
+   is (<source>_ps / jitter_ps)^2.
 Not counted: the converters' own noise (I, Q and the feedback converter), supply noise, the
 PFD's noise.
 
-Writes phase_noise.csv (offset frequency, L(f) of each source and the total, dBc/Hz) and
+Writes phase_noise.csv (offset frequency; L(f) of each source after the loop and their total;
+the free-running ring's L(f) from its own devices, the bias and the vbp buffer; dBc/Hz) and
 isf.csv (kick phases, ISF samples) into the folder. Any failed simulation or unmeasurable figure
 raises (spice.SimulationError or wave.MeasurementError).
 """
@@ -106,6 +134,13 @@ DIV_PATH_GATES = 8            # gates from clk to out in qclk_div (two clock inv
                               # slave and qb inverters, the output inverter)
 PER_DECADE = 40               # offset grid of the result
 TAIL_NODE = "xring.xs1.tail"
+VBP_BUFFER = ("Xbrp", "Xbrt", "Xbrl", "Xbrx", "Xbru")   # the vbp buffer's devices in qclk_bias
+VBP_STEP_A = 3e-6             # steady current into vbp, each sign, for k_vbp (about 9 mV of vbp)
+VBP_SETTLE_CYCLES = 6         # those runs, in periods of the reference run's ring: measured
+VBP_CYCLES = 8                # from the 6th, over at least 8 whole cycles, in a window of 8 + 2
+VBP_SPARE_CYCLES = 2          # periods (8 whole cycles at any phase while the step run's period
+                              # stays within 10/9 of the reference's; vbp moves it by about 2 %)
+VBP_STEPS = 100               # their steps a cycle (of 700 MHz)
 STAGE_PORTS = ["inp", "inn", "outp", "outn", "vbn", "vbp", "vdd", "vss"]
 
 
@@ -420,8 +455,9 @@ def device_noise(env, folder, data, rises, t_end, period):
 
 
 def ring_phase_noise(f, isf, q_max, dev):
-    """L(f) of the ring (four stages, each device's own ISF), white and flicker parts summed:
-    returns (L_white, L_flicker) arrays and per-device white L at 1 MHz."""
+    """L(f) of the free-running ring (no loop; four stages, each device's own ISF): returns
+    (L_white, L_flicker) arrays and, per device, its L (white and flicker, the four stages'
+    copies together), free-running."""
     xo, ho = isf["s1p"]
     xt, ht = isf[TAIL_NODE]
     go = ho * q_max
@@ -467,6 +503,119 @@ def bias_noise(env, folder, band, vctrl, f):
     spice.run(text, folder, "biasnoise", expect=["biasnoise.txt"])
     d = spice.read_wrdata(folder / "biasnoise.txt")
     return np.exp(np.interp(np.log(f), np.log(d["time"]), np.log(d["inoise_spectrum"] ** 2)))
+
+
+# ---- 4b. the vbp buffer's own devices --------------------------------------------------------
+
+def buffer_vectors(text):
+    """ngspice's names of the per-device noise vectors of the vbp buffer's devices, from the
+    netlist's qclk_bias lines: {instance: 'onoise.m.xbias.<instance>.m<model>'}."""
+    _, lines = subckt(text, "qclk_bias")
+    out = {}
+    for name in VBP_BUFFER:
+        tok = next((ln.split() for ln in lines if ln.split()[0] == name), None)
+        if tok is None or len(tok) < 6 or "fet" not in tok[5]:
+            raise spice.SimulationError(f"qclk_bias has no transistor {name}")
+        out[name] = f"onoise.m.xbias.{name.lower()}.m{tok[5].lower()}"
+    return out
+
+
+def buffer_psd(data, vectors):
+    """Sum of the squared noise densities (V/rtHz, as ngspice writes them) of the named vectors:
+    the buffer's devices' PSD at vbp (V^2/Hz), and each one's share of it at every frequency.
+    A vector missing from the data raises."""
+    missing = [v for v in vectors.values() if v not in data]
+    if missing:
+        raise spice.SimulationError("the vbp noise run did not write " + ", ".join(missing))
+    parts = {k: np.asarray(data[v], dtype=float) ** 2 for k, v in vectors.items()}
+    total = sum(parts.values())
+    if not (np.all(np.isfinite(total)) and np.all(total > 0)):
+        raise spice.SimulationError("the vbp buffer's noise is not finite and positive")
+    return total, {k: p / total for k, p in parts.items()}
+
+
+def vbp_buffer_noise(env, folder, band, vctrl, f):
+    """PSD (V^2/Hz) at vbp of the vbp buffer's own devices, at the offsets f (step 4's circuit),
+    the share of vbp's whole noise that they give at 1 MHz, and each device's share of theirs."""
+    vdd = env["vdd"]
+    vectors = buffer_vectors(netlist_text(env))
+    text = "qclk jitter: noise at vbp of the vbp buffer's devices\n" + decks.header(env)
+    text += f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\nVctl vctrl 0 dc {vctrl:.5f} ac 1\n"
+    text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
+    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    text += ".options sparse\n.control\n" + spice.control_header()
+    text += (f"noise v(vbp) Vctl dec {NOISE_F[2]} {NOISE_F[0]:g} {F_HI * 2:g} 1\n"
+             "setplot noise1\nwrdata vbpnoise.txt onoise_spectrum "
+             + " ".join(vectors.values()) + "\n.endc\n.end\n")
+    spice.run(text, folder, "vbpnoise", expect=["vbpnoise.txt"])
+    d = spice.read_wrdata(folder / "vbpnoise.txt")
+    psd, shares = buffer_psd(d, vectors)
+    fd = d["time"]
+    i1 = int(np.argmin(abs(np.log(fd / 1e6))))
+    of_vbp = float(psd[i1] / d["onoise_spectrum"][i1] ** 2)
+    at_f = np.exp(np.interp(np.log(f), np.log(fd), np.log(psd)))
+    return at_f, of_vbp, {k: float(v[i1]) for k, v in shares.items()}
+
+
+def vbp_gain(f_lo, f_hi, v_lo, v_hi):
+    """d f / d vbp (Hz/V) from the two runs (less and more current into vbp): the central
+    difference. vbp that did not move, or a non-finite figure, raises."""
+    vals = np.array([f_lo, f_hi, v_lo, v_hi], dtype=float)
+    if not np.all(np.isfinite(vals)):
+        raise wave.MeasurementError("a vbp step run gave no finite figure")
+    if abs(v_hi - v_lo) < 1e-4:
+        raise wave.MeasurementError(f"vbp moved by {abs(v_hi - v_lo) * 1e3:.3f} mV only")
+    return float((f_hi - f_lo) / (v_hi - v_lo))
+
+
+def vbp_window(period):
+    """Start of the measured window and the end of a vbp step run (s), for a ring of the given
+    period (the reference run's): both follow the ring's period at the corner, not a fixed time."""
+    return (VBP_SETTLE_CYCLES * period,
+            (VBP_SETTLE_CYCLES + VBP_CYCLES + VBP_SPARE_CYCLES) * period)
+
+
+def vbp_figures(d, t_from, tag):
+    """The ring's frequency over the whole cycles of the record d (wrdata columns v(s1p),
+    v(s1n), v(vbp)) from t_from on, at least VBP_CYCLES of them, and the mean of vbp over the
+    same cycles."""
+    edges = wave.window(wave.diff_crossings(d["time"], d["v(s1p)"], d["v(s1n)"], "rise"),
+                        t_from)
+    try:
+        freq = wave.frequency(edges, min_cycles=VBP_CYCLES)
+    except wave.MeasurementError as exc:
+        raise wave.MeasurementError(f"{tag}: {exc}") from exc
+    t = d["time"]
+    keep = (t >= edges[0]) & (t <= edges[-1])
+    if np.count_nonzero(keep) < 10:
+        raise wave.MeasurementError(f"{tag}: too few points between the window's edges")
+    v_mean = float(np.trapezoid(d["v(vbp)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    return freq, v_mean
+
+
+def vbp_step_run(env, folder, band, vctrl, period, i_in, tag):
+    """The ring's frequency and the mean of vbp over the same whole cycles, with a steady
+    current i_in (A) into vbp (step 2's circuit); the run's length and window from the
+    reference run's period (vbp_window)."""
+    step = 1.0 / F_OUT / VBP_STEPS
+    t_from, t_stop = vbp_window(period)
+    text = f"qclk jitter: ring with {i_in * 1e6:+.2f} uA into vbp\n{ring_circuit(env, band, vctrl)}"
+    text += f"Ivbp 0 vbp dc {i_in:.4e}\n"
+    text += ".options method=trap\n.control\n" + spice.control_header()
+    text += f"save v(s1p) v(s1n) v(vbp)\ntran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
+    text += f"wrdata {tag}.txt v(s1p) v(s1n) v(vbp)\n.endc\n.end\n"
+    spice.run(text, folder, tag, expect=[tag + ".txt"])
+    return vbp_figures(spice.read_wrdata(folder / f"{tag}.txt"), t_from, tag)
+
+
+def vbp_sensitivity(env, folder, band, vctrl, period):
+    """k_vbp (Hz/V, the ring's frequency against vbp, the bias loop closed), the frequency per
+    current into vbp (Hz/A), and vbp's movement between the two runs (V); period: the
+    reference run's."""
+    f_lo, v_lo = vbp_step_run(env, folder, band, vctrl, period, -VBP_STEP_A, "vbpstep_lo")
+    f_hi, v_hi = vbp_step_run(env, folder, band, vctrl, period, +VBP_STEP_A, "vbpstep_hi")
+    return vbp_gain(f_lo, f_hi, v_lo, v_hi), (f_hi - f_lo) / (2 * VBP_STEP_A), v_hi - v_lo
 
 
 def pump_code():
@@ -644,11 +793,27 @@ def transfers(params, band, code, f):
     return {k: np.abs(v) ** 2 for k, v in h.items()}
 
 
+def output_phase_psd(h, inputs, f_out=F_OUT):
+    """The output's phase PSD (rad^2/Hz at f_out) of each source: inputs maps a source to
+    (transfer, input PSD in that transfer's units: s^2/Hz for 'reference' and 'vco', V^2/Hz for
+    'vctrl' and 'resistor', A^2/Hz for 'pump'); h holds |H|^2 of each transfer (transfers())."""
+    out = {}
+    for name, (path, s_in) in inputs.items():
+        if path not in h:
+            raise spice.SimulationError(f"source {name}: no transfer {path}")
+        out[name] = noise.phase_from_time(h[path] * np.asarray(s_in, dtype=float), f_out)
+    return out
+
+
 def estimate(env, params, folder):
     """The jitter estimate at env's corner. Returns a dict: jitter_ps (all sources), <source>_ps
-    (each source alone, rms over the band), pn_<source>_1mhz_dbc and pn_total_1mhz_dbc (L at
-    1 MHz, after the loop), ring_<device>_1mhz_dbc, the ISF figures (gamma_rms_*, gamma_dc_*,
-    q_max_fc), the operating point, and the times (s from the start; cpu_s). Writes
+    (each source alone, rms over the band) and <source>_share_pct (its share of the jitter's
+    variance), pn_<source>_1mhz_dbc and pn_total_1mhz_dbc (L at 1 MHz, after the loop);
+    free-running (before the loop, no loop): free_running_1mhz_dbc (the ring's own devices, the
+    bias and the vbp buffer) and ring_free_<device>_1mhz_dbc (each device of the four stages);
+    the vbp buffer's gain and noise (k_vbp_ghz_per_v, k_vbp_ghz_per_ma, vbp_step_mv,
+    vbp_buffer_share_of_vbp_pct, vbp_<device>_share_pct), the ISF figures (gamma_rms_*,
+    gamma_dc_*, q_max_fc), the operating point, and the times (s from the start; cpu_s). Writes
     phase_noise.csv and isf.csv into folder."""
     clock = _Clock()
     folder = pathlib.Path(folder)
@@ -689,6 +854,9 @@ def estimate(env, params, folder):
     kvco = params.kvco_at(N_DIV, band)
     s_bias = bias_noise(env, folder, band, vctrl, f)
     l_bias = noise.ssb_from_phase(noise.vctrl_to_phase(s_bias, kvco, f))   # free running
+    k_vbp, k_vbp_i, dvbp = vbp_sensitivity(env, folder, band, vctrl, period)
+    s_vbp, vbp_of_total, vbp_shares = vbp_buffer_noise(env, folder, band, vctrl, f)
+    l_vbp = noise.ssb_from_phase(noise.vctrl_to_phase(s_vbp, k_vbp, f))    # free running
 
     code, code_from = pump_code()
     cp_w, cp_fl = pump_noise(env, folder, vctrl, code, f)
@@ -714,17 +882,16 @@ def estimate(env, params, folder):
     clock.mark("other_noise_s")
 
     h = transfers(params, band, code, f)
-    # the output's time-offset PSD (s^2/Hz) by source, then in rad^2/Hz of the 700 MHz output
-    w0 = 2 * np.pi * F_OUT
-    s_t_out = {
-        "ring_devices": h["vco"] * 2 * (l_ring_w + l_ring_f) / (2 * np.pi * f0) ** 2,
-        "bias": h["vctrl"] * s_bias,
-        "pump": h["pump"] * s_icp,
-        "filter_resistor": h["resistor"] * s_r1,
-        "reference_buffer": h["reference"] * s_t_ref,
-        "divider": h["reference"] * s_t_div,
-    }
-    s_out = {k: v * w0 ** 2 for k, v in s_t_out.items()}
+    # each source as its transfer's input, then the output's phase PSD (rad^2/Hz at 700 MHz)
+    s_out = output_phase_psd(h, {
+        "ring_devices": ("vco", noise.time_from_ssb(l_ring_w + l_ring_f, f0)),
+        "bias": ("vctrl", s_bias),
+        "vbp_buffer": ("vctrl", noise.as_vctrl(s_vbp, k_vbp, kvco)),
+        "pump": ("pump", s_icp),
+        "filter_resistor": ("resistor", s_r1),
+        "reference_buffer": ("reference", s_t_ref),
+        "divider": ("reference", s_t_div),
+    })
     s_total = sum(s_out.values())
     l_out = {k: noise.ssb_from_phase(v) for k, v in s_out.items()}
     l_total = noise.ssb_from_phase(s_total)
@@ -734,10 +901,12 @@ def estimate(env, params, folder):
         w.writerow(["# estimate: device noise (.noise) and simulated impulse sensitivity through "
                     f"the loop model; corner {env.get('corner', '?')}, 700 MHz, N = 7, band "
                     f"{band}, pump code {code} ({pathlib.Path(code_from).name}); loop parameters: "
-                    f"{params.source[:60]}; dBc/Hz"])
+                    f"{params.source[:60]}; dBc/Hz; each source and total after the loop, "
+                    "ring_free_running before it (the ring's devices, the bias and the vbp "
+                    "buffer, no loop)"])
         names = list(l_out) + ["total", "ring_free_running"]
         w.writerow(["f_hz"] + names)
-        free = l_ring_w + l_ring_f + l_bias
+        free = l_ring_w + l_ring_f + l_bias + l_vbp
         for i, fi in enumerate(f):
             row = [l_out[k][i] for k in l_out] + [l_total[i], free[i]]
             w.writerow([f"{fi:.6g}"] + [f"{noise.dbc(v):.2f}" for v in row])
@@ -751,15 +920,21 @@ def estimate(env, params, folder):
         "gamma_rms_tail": noise.isf_rms(xt, ht * q_max),
         "gamma_dc_tail": noise.isf_dc(xt, ht * q_max),
         "q_max_fc": q_max * 1e15, "c_node_ff": c_node * 1e15,
-        "free_running_1mhz_dbc": float(noise.dbc(l_ring_w[i1] + l_ring_f[i1] + l_bias[i1])),
+        "free_running_1mhz_dbc": float(noise.dbc(l_ring_w[i1] + l_ring_f[i1] + l_bias[i1]
+                                                 + l_vbp[i1])),
+        "k_vbp_ghz_per_v": k_vbp / 1e9, "k_vbp_ghz_per_ma": k_vbp_i / 1e12,
+        "vbp_step_mv": dvbp * 1e3, "vbp_buffer_share_of_vbp_pct": 100 * vbp_of_total,
         "pump_duty": duty, "pump_code": code,
     }
     for k, v in l_out.items():
         res[f"pn_{k}_1mhz_dbc"] = float(noise.dbc(v[i1]))
         res[f"{k}_ps"] = noise.jitter_rms_s(f, v, F_OUT) * 1e12
+        res[f"{k}_share_pct"] = 100 * (res[f"{k}_ps"] * 1e-12 / jitter) ** 2
     res["pn_total_1mhz_dbc"] = float(noise.dbc(l_total[i1]))
-    for name, v in per_dev.items():
-        res[f"ring_{name.lower()}_1mhz_dbc"] = float(noise.dbc(v[i1]))
+    for name, v in per_dev.items():          # free-running: the ring's devices without the loop
+        res[f"ring_free_{name.lower()}_1mhz_dbc"] = float(noise.dbc(v[i1]))
+    for name, v in vbp_shares.items():
+        res[f"vbp_{name.lower()}_share_pct"] = 100 * v
     res.update(clock.marks)
     res["cpu_s"] = round(clock.cpu() - clock.c0, 1)
     return res

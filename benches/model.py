@@ -17,6 +17,15 @@ Run by signoff as a command bench (every block a cell) at each corner:
 
 Any failed simulation, missing input or unmeasurable figure exits non-zero (every row of the
 bench then fails: a check that can't run fails).
+
+Cost (user CPU of one core; the bench prints its parts as time_*_s, *_cpu_s and bench_cpu_s): at
+tt 5.8 minutes (block simulations 1.7, in 1.9 minutes of wall time of which the ring tuning
+took 1.1 and the PFD runs 0.7; cold start 0.8; jitter estimate 3.3), in a `signoff sim` at
+nice 19 beside 14 to 22 other jobs on this machine's 8 cores, 2026-12-21; the block
+simulations took 5.3 minutes in the clean-clone CI run of 20c2b3e (2026-12-21, at nice 10 beside
+15 other runs) with I's and Q's whole converters in the tuning runs. At ss 5.5 and at ff 5.9
+minutes (block simulations 1.8 and 2.1, against 5.0 and 8.0 in that CI run; docs/tables/
+loop_cost.md, section "Ring, div and model benches made cheaper").
 """
 import importlib.util
 import math

@@ -3,50 +3,67 @@ after it.
 
 Run by signoff as a command bench at one corner and one output frequency (SIGNOFF_FOUT_MHZ),
 once for each mismatch sample where the row asks for samples. Cells: qclk_ring, qclk_bias,
-qclk_d2s (with qclk_d2s_i, qclk_d2s_fb and qclk_d2s_dum), qclk_div, qclk_detdec, qclk_ddet,
-qclk_qdet, qclk_cmp. One ngspice session (pipe mode) runs one transient from start to end,
-stopped and resumed at every step of the search (qclk_meas.pipe), so that every node keeps its
-state from one step to the next.
+qclk_d2s (with qclk_d2s_i, qclk_d2s_fb and qclk_d2s_dum), qclk_div (its clock inverter cell
+only, below), qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp. One ngspice session (pipe mode) runs
+one transient from start to end, stopped and resumed at every step of the search
+(qclk_meas.pipe), so that every node keeps its state from one step to the next.
 
 Circuit, wired as in qclk_core: qclk_bias drives qclk_ring; each stage's outputs drive the next
 stage and one converter, through decks.converters (I on s1: qclk_d2s_i with the ixt trim; Q on
-s3: qclk_d2s with the qxt and qdt trims; feedback on s2: qclk_d2s_fb into qclk_div at the ratio
-N = fout / 100 MHz; the dummy qclk_d2s_dum on s4); I and Q each drive the clock-tree root as in
-the loop (decks.iq_loads: 100 fF of wire and a clkbuf_16 on its own supply) and the detectors:
-qclk_ddet on I and on Q, qclk_qdet on (I, Q), all three enabled and chopped through one
-qclk_detdec from det_en and chop, each read by a qclk_cmp. The comparators' clock comes from a
-kit inverter driven from a source behind CMPCLK_R; chop, det_en (high: the calibration), the
-bias's en and the trims are static CMOS levels from sources. vctrl comes from a source
-referenced to vdd through a kit resistor (as in bench ring), so the ring is held at the frequency
-that the loop would hold.
+s3: qclk_d2s with the qxt and qdt trims; feedback on s2: qclk_d2s_fb; the dummy qclk_d2s_dum on
+s4); I and Q each drive the clock-tree root as in the loop (decks.iq_loads: 100 fF of wire and a
+clkbuf_16 on its own supply) and the detectors: qclk_ddet on I and on Q, qclk_qdet on (I, Q),
+all three enabled and chopped through one qclk_detdec from det_en and chop, each read by a
+qclk_cmp. The feedback converter drives what qclk_div presents to it (divider_load: the
+divider's own first clock pair, qclk_div_inv 0.84/1.68 twice, with its wires and cell 1's flop
+clock gates as capacitors); the rest of the divider drives only the PFD, which is not on this
+deck, and switched here for nothing (scratch slices of 30 ns, tt, 700 MHz, /tmp/hquad/prof,
+2026-12-21: 7281 Newton iterations with the whole divider, 7061 with its clock pair). The
+comparators' clock comes from a kit inverter driven from a source behind CMPCLK_R; chop, det_en
+(high: the calibration), the bias's en and the trims are static CMOS levels from sources. vctrl
+comes from a source referenced to vdd through a kit resistor (as in bench ring), so the ring is
+held at the frequency that the loop would hold.
 
 1. Frequency, as the loop would hold it: from band START_BAND at the filter's mid-range voltage,
    secant steps on vctrl (at most SECANT_STEPS, inside one transient: alter, SETTLE_S, measure
-   the period of I over PERIOD_CYCLES cycles) until I runs within TOLERANCE_HOLD of f_hold, the
-   frequency nearest fout whose period is a whole number of maximum time steps (STEP_MAX); a
-   band whose control range can't reach it is left for the next one up or down.
+   the period of I over PERIOD_CYCLES cycles; the first step from the ring's typical slope,
+   FIRST_SLOPE) until I runs within TOLERANCE_HOLD of f_hold, the frequency nearest fout whose
+   period is a whole number of maximum time steps (STEP_MAX); a band whose control range can't
+   reach it is left for the next one up or down.
 2. Before trim (every trim at mid-code 32, det_chop 0): I and Q edges over RAW_CYCLES cycles.
 3. Calibration: the search of benches/quad_search.py (the logic's: ixt, then qxt, then qdt, each
    searched at det_chop 0 and 1 and set to the mean), 36 decisions (one more for each search
-   that ends at code 0). Waiting for the RC detectors
-   (330-370 ns a step) at every step would not fit the bench's time, so for each decision the
-   codes are applied and, CODE_SETTLE_S later, the mean of each detector's two driver outputs
-   (dp, dn: the voltages that its two-section RC low-pass settles to; corrected for the small
-   dependence of a driver's mean on the RC it drives, G_DRIVER) is taken over WINDOW_CYCLES
-   whole cycles of I; each capacitor is moved by the difference between that value and its own
+   that ends at code 0). Waiting for the RC detectors (330-370 ns a step) at every step would
+   not fit the bench's time, so for each decision (decide) the codes are applied and,
+   CODE_SETTLE_S later (the converters' trims take that long: a 16-code step left 4-5 % of
+   itself in the drivers' one-cycle means 4.3-5.7 ns after it at 700 MHz and 7 % at 5-7.6 ns at
+   400 MHz, scratch runs /tmp/hquad/exp/tt700, tt400 of 2026-12-21), the read detector's two
+   driver outputs (dp, dn), first sections and outputs are averaged over the whole ring periods
+   nearest WINDOW_S (2 at 700 MHz, 1 at 400 MHz). The drivers' mean is the voltage that the
+   two-section RC low-pass settles to, corrected for a driver's small dependence on the RC it
+   drives (G_DRIVER); each capacitor is moved by the difference between that value and its own
    mean over the window, from the value it has at that moment (so that it keeps its ripple),
-   through bench switches (1 ohm, PRESET_S). The decision counts once the read detector's
-   differential output, sampled at I's rising edges at the start and end of CHECK_CYCLES of free
-   running, moved by at most RESOLUTION_V (the comparator's resolution); otherwise the preset is
-   made again, at most PRESET_TRIES times, after which the bench fails. Then one rising edge of
-   the comparator clock; the decisions are read DECIDE_S later. What the check shows: the
-   capacitors stayed within the comparator's resolution of their preset until the decision. What
-   it does not show: that the preset equals the settled value to that resolution. A two-cycle
-   mean of the drivers carries a few millivolts of numerical noise (edges moved by the time
-   steps: docs/failures/quad-preset-ripple.md), so each decision's residual (the drivers' mean
-   minus the output's mean over the free cycle) is printed in the trace and as
-   settle_resid_max_mv / settle_resid_mean_mv; one code step is about 7.5 mV on a duty detector
-   at 700 MHz (4 mV at 400 MHz) and 7 mV on the quadrature detector at 700 MHz.
+   through bench switches (1 ohm, PRESET_S). Every mean is ngspice's integ over the window
+   divided by its length: ngspice's avg read such windows several millivolts off
+   (docs/failures/quad-meas-avg.md), which is what had left the presets 10-30 mV from the
+   settled value and failed the ff, 400 MHz run (docs/failures/quad-hold-slip.md).
+   A preset whose target lies FAR_CODES code steps or more from zero (beyond the error its move
+   may leave, PRESET_MOVE_ERR) is decided at once: a preset error of a few millivolts can't turn
+   it. Every other is checked: the detector runs free for as many periods, over which the
+   residual (the drivers' differential mean minus the output's: zero once the detector has
+   settled) must lie within RESID_CODES code steps (resid_max: 3.8 mV at 700 MHz, 2.1 mV at 400
+   MHz); otherwise the detector is preset again from the free run's means, at most PRESET_TRIES
+   times, after which the bench fails. Then one rising edge of the comparator clock; the
+   decisions are read DECIDE_S later. What the check shows: the preset lay within half a code
+   step of what the drivers settled the detector to over the next periods. What it does not
+   show: a residual down to the comparator's resolution (0.2 mV): after each alter of the
+   transient the drivers' one-cycle means move by 1-6 mV from one cycle to the next for several
+   cycles (/tmp/hquad/exp), a numerical disturbance of the stopped and changed transient that a
+   free run does not show (/tmp/hquad/exp/s700: within 0.34 mV from cycle to cycle over 45
+   cycles with stops, no alters), which the 34 ns RC averages out but a window of a cycle or
+   two does not. Each checked decision's residual is in the trace and in settle_resid_max_mv /
+   settle_resid_mean_mv; one code step is about 7.5 mV on a duty detector at 700 MHz (4 mV at
+   400 MHz) and 7 mV on the quadrature detector at 700 MHz.
 4. After trim (final codes, det_chop 0): I and Q edges over FINAL_CYCLES cycles.
 
 Figures (name = number), from the edges of I and Q at vdd/2 (qclk_meas.wave, qclk_meas.quad):
@@ -56,13 +73,30 @@ duty_q_pct (after trim); and for information: f_mhz, band, vctrl_v, duty_i_raw_p
 duty_q_raw_pct, the codes found (ixt_code, qxt_code, qdt_code and each search's chop-0 and chop-1
 codes), offset_*_codes (half the difference of the chop-1 and chop-0 codes: the detector's and
 comparator's offset in code steps, cancelled by the mean), cal_fail (1 when a search ended at 0
-or 63 with its decision never flipped), settle_drift_max_mv, settle_resid_max_mv,
-settle_resid_mean_mv (of the detector that each decision reads) and preset_rounds_max.
+or 63 with its decision never flipped), decisions, decisions_far (decided without a check),
+decisions_checked, settle_drift_max_mv, settle_resid_max_mv, settle_resid_mean_mv (of the
+detector that each checked decision reads), preset_rounds_max, sim_time_ns, wall_s, and
+ngspice's counts of the session (run_stats: tran_points, tran_rejected, tran_iterations,
+tran_s: the transient's seconds by ngspice's clock, which here counts elapsed time: 988 s
+against 703 s of user CPU in run /tmp/hquad/runs/f_tt700, where the figure was named tran_cpu_s).
 The decision trace goes to quad_trace.csv in SIGNOFF_DIR.
 Any failed simulation, failed measure or unmeasurable figure exits non-zero.
+
+Cost (docs/tables/quad_cost.md): before these changes a run at tt, 700 MHz without mismatch took
+628.7 ns simulated, 32 709 time points, 20.2 minutes of wall and 16.6 of user CPU at a load of
+about 20 on the 8 cores (signoff sim, /tmp/hquad/runs/base_tt700, 2026-12-21 01:10-01:30 UTC;
+12.7 minutes at a load of 7-8 on 2026-12-20, /tmp/det/runs/quad_tt700). This version, the
+same circuits (signoff sim from snapshot /tmp/hquad/snap7, 2026-12-21 from 01:50 UTC, three runs
+at a time at a load of 10 to 24, nice 19): 36 decisions (12 to 18 of them far) and 463-518 ns a
+run, 10.7-14.5 minutes of user CPU (15.6-33.9 of wall): tt, 700 MHz 481.7 ns, 24 918 time
+points, 117 078 Newton iterations, 11.7 minutes (run /tmp/hquad/runs/f_tt700); tt, 400 MHz
+10.8 (f_tt400); ss 10.7 and 10.9 (f_ss400, f_ss700); ff 14.5 at 700 MHz (f_ff700) and 12.8 at
+400 MHz (f_ff400), which gave a figure for the first time. Not the 5-6 minutes a run asked for; where the rest goes:
+docs/failures/quad-bench-cost.md.
 """
 import csv
 import os
+import re
 import sys
 import time
 
@@ -87,17 +121,38 @@ SETTLE_S = 3e-9              # after each change of vctrl or band
 PERIOD_CYCLES = 3            # cycles of I a period is taken over
 RAW_CYCLES = 6               # cycles of I and Q before trim
 FINAL_CYCLES = 6             # cycles of I and Q after trim
-CODE_SETTLE_S = 4.0e-9       # after a code change, before the first window: the converter's
-                             # output takes 4-8 ns to settle after a code change (its current
-                             # DACs and the ring stage it loads)
-WINDOW_CYCLES = 2            # whole cycles of I each preset's mean is taken over
-CHECK_CYCLES = 1             # whole cycles of free running before a decision
+CODE_SETTLE_S = 5.0e-9       # after a code change, before the first window: after a 16-code
+                             # step of ixt the drivers' one-cycle means lay 4.3 % of the step
+                             # from their final value 4.3-5.7 ns after it at 700 MHz, 7 % at
+                             # 5-7.6 ns at 400 MHz (tt; /tmp/hquad/exp/tt700, tt400)
+WINDOW_S = 2.5e-9            # each window (before a preset and the check after it) spans the
+                             # whole ring periods nearest this (2 at 700 MHz, 1 at 400 MHz), at
+                             # least one: after a preset the drivers' one-cycle means alternated
+                             # by 6 mV from one cycle to the next at 700 MHz (21.0, 27.6, 21.6 mV)
 PRESET_S = 5e-12              # switches closed this long (1 ohm: 0.5 ps into the 0.52 pF)
 G_DRIVER = 0.03              # a driver's mean output moves 0.03 V per volt of its RC's (tt,
                              # 700 MHz: 15.7 mV for 519 mV on the first preset of this bench)
-PRESET_TRIES = 4             # presets at most before a decision
-RESOLUTION_V = 0.2e-3        # comparator resolution (qclk_cmp: right at +/-0.2 mV, tt/ss/ff)
+PRESET_TRIES = 8             # presets at most before a decision (a code change sometimes leaves
+                             # a tail of 2-3 mV a cycle for 10 ns at 400 MHz: ixt 32 -> 16 at
+                             # det_chop 1, tt, /tmp/hquad/runs/v5_tt400)
+CODE_STEP_700_V = 7.5e-3     # a detector's differential output a code near mid-code at 700 MHz
+                             # (duty: 0.21 % a code at 36 mV/%; quadrature: 0.33 deg at 20.6
+                             # mV/deg); about proportional to the frequency (400 MHz: 0.11 %,
+                             # 4 mV)
+RESID_CODES = 0.5            # a decision counts when the read detector's residual is within
+                             # this many code steps
+FAR_CODES = 4.0              # a preset this many code steps or more from zero is decided without
+                             # the check, when the detector was near the target before it (the
+                             # comparator's offset is 3.3 mV sigma under mismatch: 0.8 code at
+                             # 400 MHz)
+PRESET_MOVE_ERR = 0.05       # a first preset's error per volt that the output moved (tt, 700 and
+                             # 400 MHz: residuals of 27.7 and 26.5 mV after moves of 0.80 and
+                             # 0.74 V, 3.5 %)
 DECIDE_S = 1.2e-9            # comparator clock edge to reading its output
+DIV_CK_GATES_F = 6e-15       # cell 1's two flops on ck1 (and on ckb1): 3.7 um of 0.15 um gate
+                             # (an estimate, about 1.7 fF/um)
+FIRST_SLOPE = 1.4            # 1/V: -(df/f)/dvctrl for the lock's first step (tt, 700 MHz:
+                             # 720.4 MHz at 0.93 V, 704.2 at 0.946 V)
 FINAL_SETTLE_S = 3e-9        # after the final codes, before the last window
 # The maximum time step, 20 ps, and the frequency held, 1 / (N x 20 ps) with N the nearest whole
 # number to 1 / (fout x 20 ps) (125 steps at 400 MHz, 71 at 700 MHz: 704.2 MHz): every cycle of
@@ -116,6 +171,20 @@ CMPCLK_R = 500.0             # ohm, behind the comparator clock's source
 DETS = (("ddi", "xddi", "ddip", "ddin"), ("ddq", "xddq", "ddqp", "ddqn"),
         ("qd", "xqdet", "qdp", "qdn"))
 RUN_GUARD_S = 3600           # a hung session is stopped after this
+
+
+def divider_load():
+    """The feedback converter's load: qclk_div's own clock input, its first clock pair (XCK1,
+    XCK2: qclk_div_inv 0.84/1.68, the cell that qclk_div instantiates) with the pair's wires
+    (qclk_div's Cwck1, Cwckb1) and the clock gates of cell 1's two flops on ck1 and ckb1 as
+    capacitors (DIV_CK_GATES_F each). The rest of the divider (its flops and gates, about 60
+    MOS switching at the ring's rate or a third of it) drives only the PFD, which this bench does
+    not hold, and loads fbclk through nothing but this pair."""
+    return ("Xdivck1 fbclk dvckb1 vdd vss qclk_div_inv wn=0.84 wp=1.68\n"
+            "Xdivck2 dvckb1 dvck1 vdd vss qclk_div_inv wn=0.84 wp=1.68\n"
+            f"Cwdvck1 dvck1 0 2f\nCwdvckb1 dvckb1 0 2f\n"
+            f"Cgdvck1 dvck1 0 {DIV_CK_GATES_F * 1e15:g}f\n"
+            f"Cgdvckb1 dvckb1 0 {DIV_CK_GATES_F * 1e15:g}f\n")
 
 
 def circuit(env, ratio, band, vctrl):
@@ -142,16 +211,16 @@ def circuit(env, ratio, band, vctrl):
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
              "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
     text += decks.converters(ixt=i6("ixt"), qxt=i6("qxt"), qdt=i6("qdt"))
-    text += ("Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div\n"
-             "Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec\n"
+    text += divider_load()
+    text += ("Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec\n"
              "Xddi i dets0 dets1 ddip ddin vdd vss qclk_ddet\n"
              "Xddq q dets0 dets1 ddqp ddqn vdd vss qclk_ddet\n"
              "Xqdet i q dets0 dets1 chop chopb qdp qdn vdd vss qclk_qdet\n"
              "Xcmpi cmpclk ddip ddin cmpi vdd vss qclk_cmp\n"
              "Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp\n"
              "Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp\n")
-    # the core's estimated route on the feedback converter's output, the divider's output pin
-    text += "Cwfbclk fbclk 0 3f\nCwfb fb 0 15f\n"
+    # the core's estimated route on the feedback converter's output
+    text += "Cwfbclk fbclk 0 3f\n"
     text += "Cwcmp1 cmpi 0 5f\nCwcmp2 cmpq 0 5f\nCwcmp3 cmpqd 0 5f\n"
     text += decks.iq_loads()
     # bench switches that preset the detectors' capacitors (outside the IP)
@@ -264,7 +333,20 @@ class Bench:
         return t0, t1
 
     def avg(self, node, t0, t1):
-        return self.meas(f"avg v({node}) from={t0:.6e} to={t1:.6e}")
+        """The mean of v(node) over [t0, t1]: ngspice's integ / (t1 - t0). (Its `avg` is not
+        used: over a window whose ends fall between time points it read 0.2-0.8 % off a known
+        answer, tests/test_quad_meas.py.)"""
+        if not t1 > t0:
+            raise spice.SimulationError(f"mean of {node}: empty window {t0:.6e}..{t1:.6e}")
+        return self.meas(f"integ v({node}) from={t0:.6e} to={t1:.6e}") / (t1 - t0)
+
+    def span(self, periods):
+        """From now, `periods` ring periods (whole periods of every clock of the ring, so a mean
+        over them is that of the periodic signal wherever it starts); runs just past its end."""
+        t0 = self.t
+        t1 = t0 + periods * self.period
+        self.run_until(t1 + 2 * self.step)
+        return t0, t1
 
 
 def lock_frequency(b, f_want, band, v):
@@ -285,7 +367,8 @@ def lock_frequency(b, f_want, band, v):
             (v0, f0), (v1, f1) = pts[-2], pts[-1]
             v_new = v1 + (f_want - f1) * (v1 - v0) / (f1 - f0)
         else:
-            v_new = v + (0.08 if f > f_want else -0.08)
+            # a first step from the ring's typical slope (the secant takes over from the second)
+            v_new = v + (f - f_want) / (FIRST_SLOPE * f)
         seen.add(band)
         if v_new > vmax + 0.05 or v_new < VCTRL_MIN - 0.05:
             # out of this band's reach: the next band down (too fast) or up (too slow)
@@ -303,68 +386,151 @@ def lock_frequency(b, f_want, band, v):
                                 f"{SECANT_STEPS} steps (last {pts[-1][1] / 1e6:.2f} MHz)")
 
 
-def decide(b, codes, log):
-    """Apply codes; after CODE_SETTLE_S, preset every detector's capacitors to its drivers' mean
-    over WINDOW_CYCLES; let them run free for CHECK_CYCLES; the decision counts when the read
-    detector's differential output, sampled at the same point of the cycle (I's rising edges)
-    at the start and the end of that free run, moved by at most RESOLUTION_V; otherwise the
-    preset is made again (at most PRESET_TRIES times). Then one comparator clock; return the
-    three decisions.
+def detector_means(b, det, t0, t1):
+    """Means over [t0, t1] of a detector's drivers (dp, dn), first sections (mp, mn) and
+    outputs."""
+    _, inst, outp, outn = det
+    nodes = (("dp", f"{inst}.dp"), ("dn", f"{inst}.dn"), ("mp", f"{inst}.mp"),
+             ("mn", f"{inst}.mn"), ("outp", outp), ("outn", outn))
+    return {n: b.avg(node, t0, t1) for n, node in nodes}
 
-    A driver's mean output depends a little on the voltage of the RC it drives (its on
-    resistance against the 60 kohm), so each window's mean m, taken while the first section's
-    mean is u, gives the settled value as (m - g u) / (1 - g), g = G_DRIVER."""
+
+def preset_targets(m, g=G_DRIVER):
+    """The settled value of each side's capacitors from one window's means: a driver's mean m_d,
+    taken while its first section's mean is u, gives (m_d - g u) / (1 - g)."""
+    return {side: (m[f"d{side}"] - g * m[f"m{side}"]) / (1 - g) for side in ("p", "n")}
+
+
+def settled_value(m0, m1):
+    """The settled value of each side from two windows: the mean of their preset_targets."""
+    t0, t1 = preset_targets(m0), preset_targets(m1)
+    return {side: 0.5 * (t0[side] + t1[side]) for side in ("p", "n")}
+
+
+def residual(m):
+    """The drivers' differential mean minus the output's, over one window (V): zero once the
+    detector has settled (neither RC section carries a DC current)."""
+    return (m["dp"] - m["dn"]) - (m["outp"] - m["outn"])
+
+
+def preset(b, det, m, target=None):
+    """Move each capacitor of det by the difference between the settled value (target, by
+    default preset_targets(m)) and its own mean over the window m, from the value it has now (so
+    that it keeps its ripple): the switches close for PRESET_S onto sources set so."""
+    tag, inst, outp, outn = det
+    target = target or preset_targets(m)
+    for side, out_node in (("p", outp), ("n", outn)):
+        now1 = b.s.last(f"v({inst}.m{side})")
+        now2 = b.s.last(f"v({out_node})")
+        b.alter(f"vpre{tag}{side}1", now1 + target[side] - m[f"m{side}"])
+        b.alter(f"vpre{tag}{side}2", now2 + target[side] - m[f"out{side}"])
+    b.alter("vpc", b.env["vdd"])
+    b.run(PRESET_S)
+    b.alter("vpc", 0.0)
+
+
+def window_periods(period):
+    """Whole ring periods of the first window: those nearest WINDOW_S, at least one."""
+    return max(1, int(round(WINDOW_S / period)))
+
+
+def resid_max(f_hz):
+    """The residual within which a decision counts: RESID_CODES code steps at f_hz."""
+    return RESID_CODES * CODE_STEP_700_V * f_hz / 700e6
+
+
+def far_enough(m, f_hz):
+    """Whether a preset from the means m decides without a check: its target differential
+    lies FAR_CODES code steps or more from zero, beyond the error that the move itself may leave
+    (PRESET_MOVE_ERR times the distance between the output and the target)."""
+    t = preset_targets(m)
+    target = t["p"] - t["n"]
+    move = abs(target - (m["outp"] - m["outn"]))
+    step = CODE_STEP_700_V * f_hz / 700e6
+    return abs(target) >= FAR_CODES * step + PRESET_MOVE_ERR * move
+
+
+def decide(b, codes, log):
+    """Apply codes; CODE_SETTLE_S later, preset the read detector's capacitors to the settled
+    value from its drivers' means over window_periods() ring periods (one stop of the transient
+    for both). A target FAR_CODES code steps or more from zero (far_enough) is decided at once;
+    otherwise the detector runs free for as many periods and the same means are taken again: the
+    decision counts when the residual (the settled value from the last two windows, minus the
+    output's differential mean over the free run) is within resid_max(); otherwise the detector
+    is preset again to that settled value (at most PRESET_TRIES presets, then the bench fails).
+    Then one comparator clock;
+    return the three decisions. The detectors that the decision does not read run on (each is
+    preset when its own search reads it)."""
     vdd = b.env["vdd"]
     ixt, qxt, qdt, chop = codes
     b.set_codes(ixt, qxt, qdt, chop)
     read = quad_search.READS[quad_search.TRIMS[log["state"].trim]]
-    tag, inst_r, outp_r, outn_r = DETS[read]
-    not_before = b.t + CODE_SETTLE_S
+    det = DETS[read]
+    tag, inst_r, outp_r, outn_r = det
+    t0 = b.t + CODE_SETTLE_S
+    t1 = t0 + window_periods(b.period) * b.period
+    b.run_until(t1 + 2 * b.step)
+    m = detector_means(b, det, t0, t1)
+    bound = resid_max(1.0 / b.period)
     drift = resid = None
+    last = [m]
+    target = None
     for rounds in range(1, PRESET_TRIES + 1):
-        t0, t1 = b.window(WINDOW_CYCLES, not_before)
-        not_before = None
-        m = {}
-        for tg, inst, outp, outn in DETS:
-            for n, node in (("dp", f"{inst}.dp"), ("dn", f"{inst}.dn"), ("mp", f"{inst}.mp"),
-                            ("mn", f"{inst}.mn"), ("outp", outp), ("outn", outn)):
-                m[tg, n] = b.avg(node, t0, t1)
-        # each node keeps its ripple: it is moved by the difference between the settled value
-        # and its own mean over the window, from where it is now
-        for tg, inst, outp, outn in DETS:
-            for side, out_node in (("p", outp), ("n", outn)):
-                mid, out = f"m{side}", f"out{side}"
-                target = (m[tg, f"d{side}"] - G_DRIVER * m[tg, mid]) / (1 - G_DRIVER)
-                now1 = b.s.last(f"v({inst}.m{side})")
-                now2 = b.s.last(f"v({out_node})")
-                b.alter(f"vpre{tg}{side}1", now1 + target - m[tg, mid])
-                b.alter(f"vpre{tg}{side}2", now2 + target - m[tg, out])
-        b.alter("vpc", vdd)
-        b.run(PRESET_S)
-        b.alter("vpc", 0.0)
-        h0, h1 = b.window(CHECK_CYCLES)
+        if rounds == 1 and far_enough(m, 1.0 / b.period):
+            preset(b, det, m)
+            rounds = 0          # decided on the preset alone: no check
+            break
+        preset(b, det, m, target)
+        h0, h1 = b.span(window_periods(b.period))
+        m_now = detector_means(b, det, h0, h1)
         v0 = b.meas(f"find v({outp_r}) at={h0:.6e}") - b.meas(f"find v({outn_r}) at={h0:.6e}")
         v1 = b.meas(f"find v({outp_r}) at={h1:.6e}") - b.meas(f"find v({outn_r}) at={h1:.6e}")
         drift = v1 - v0
-        resid = ((b.avg(f"{inst_r}.dp", h0, h1) - b.avg(f"{inst_r}.dn", h0, h1))
-                 - (b.avg(outp_r, h0, h1) - b.avg(outn_r, h0, h1)))
-        if abs(drift) <= RESOLUTION_V:
+        # the settled value from the last two windows (the drivers' means alternate from one
+        # window to the next after a preset), against the output now
+        target = settled_value(last[-1], m_now)
+        last.append(m_now)
+        m = m_now
+        resid = (target["p"] - target["n"]) - (m_now["outp"] - m_now["outn"])
+        if abs(resid) <= bound:
             break
     else:
         raise spice.SimulationError(
-            f"detector {tag} moved {drift * 1e3:.3f} mV in a cycle after each of "
-            f"{PRESET_TRIES} presets (codes {codes})")
+            f"detector {tag}: residual {resid * 1e3:.3f} mV (bound {bound * 1e3:.2f}) after "
+            f"each of {PRESET_TRIES} presets (codes {codes})")
     # one comparator clock: the source falls, the inverter's output (cmpclk) rises
     b.alter("vcg", 0.0)
     b.run(DECIDE_S)
     dec = tuple(int(b.s.last(f"v({n})") > vdd / 2) for n in ("cmpi", "cmpq", "cmpqd"))
     b.alter("vcg", vdd)
-    log["drift"].append(abs(drift))
-    log["resid"].append(abs(resid))
-    log["rounds"].append(rounds)
-    log["rows"].append(list(codes) + list(dec) + [f"{drift * 1e3:.4f}", f"{resid * 1e3:.3f}",
-                                                  rounds, f"{b.t * 1e9:.3f}"])
+    if rounds:
+        log["drift"].append(abs(drift))
+        log["resid"].append(abs(resid))
+    log["rounds"].append(max(rounds, 1))
+    log["far"].append(int(rounds == 0))
+    t = target or preset_targets(m)
+    log["rows"].append(list(codes) + list(dec) + [
+        "" if drift is None or not rounds else f"{drift * 1e3:.4f}",
+        "" if not rounds else f"{resid * 1e3:.3f}", rounds,
+        f"{(t['p'] - t['n']) * 1e3:.3f}", f"{b.t * 1e9:.3f}"])
     return dec
+
+
+RUN_STATS = (("tran_points", "Transient timepoints"), ("tran_rejected", "Rejected timepoints"),
+             ("tran_iterations", "Transient iterations"), ("tran_s", "Transient analysis time"))
+
+
+def run_stats(text):
+    """ngspice's counts of the session's transient from `rusage all`: time points, rejected
+    points, Newton iterations and the transient's seconds by ngspice's clock. A count missing
+    fails."""
+    out = {}
+    for name, label in RUN_STATS:
+        m = re.search(rf"^{re.escape(label)}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not m:
+            raise spice.SimulationError(f"rusage: no '{label}' line")
+        out[name] = float(m.group(1))
+    return out
 
 
 def edges_in(data, node, half, t0, t1):
@@ -384,11 +550,10 @@ def figures_of(data, half, t0, t1):
             "duty_i": 100 * wave.duty(ir, i_f), "duty_q": 100 * wave.duty(qr, qf)}
 
 
-def main():
-    t_wall = time.time()
-    env = spice.corner_env()
-    work = env["dir"]
-    vdd = env["vdd"]
+def output_point(step=STEP_MAX):
+    """The run's output frequency (SIGNOFF_FOUT_MHZ, in MHz), its ratio N (4..7), N x 100 MHz
+    and the frequency held: the nearest to it whose period is a whole number of maximum time
+    steps `step`. Raises when the frequency is not set or needs a ratio outside 4..7."""
     f_mhz = float(os.environ.get("SIGNOFF_FOUT_MHZ", "0"))
     if f_mhz <= 0:
         raise spice.SimulationError("SIGNOFF_FOUT_MHZ is not set")
@@ -396,14 +561,22 @@ def main():
     if not 4 <= n_div <= 7:
         raise spice.SimulationError(f"fout {f_mhz} MHz needs N = {n_div}, outside 4..7")
     f_want = n_div * F_REF
+    n_steps = int(round(1.0 / (f_want * step)))
+    return f_mhz, n_div, f_want, 1.0 / (n_steps * step)
+
+
+def main():
+    t_wall = time.time()
+    env = spice.corner_env()
+    work = env["dir"]
+    vdd = env["vdd"]
+    f_mhz, n_div, f_want, f_hold = output_point()
     decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", work)
     band = START_BAND.get(int(round(f_mhz / 100.0)) * 100, 4)
     v = vdd - VCTRL_START_BELOW_VDD
     step = STEP_MAX
-    n_steps = int(round(1.0 / (f_want * step)))
-    f_hold = 1.0 / (n_steps * step)
     deck = circuit(env, n_div - 4, band, v)
-    log = {"drift": [], "resid": [], "rounds": [], "rows": []}
+    log = {"drift": [], "resid": [], "rounds": [], "far": [], "rows": []}
     with pipe.Session(deck, work, "quad", timeout_s=RUN_GUARD_S) as s:
         s.cmd(spice.control_header())
         b = Bench(env, s, step)
@@ -429,6 +602,7 @@ def main():
         b.set_codes(*state.codes())
         fin0, fin1 = b.window(FINAL_CYCLES, b.t + FINAL_SETTLE_S)
         s.cmd("wrdata quad_edges.txt v(i) v(q)")
+        stats = run_stats(s.cmd("rusage all"))
     data = spice.read_wrdata(work / "quad_edges.txt")
     half = vdd / 2
     try:
@@ -439,7 +613,7 @@ def main():
     with open(work / "quad_trace.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["ixt", "qxt", "qdt", "det_chop", "cmp_duty_i", "cmp_duty_q", "cmp_quad",
-                    "drift_mv", "resid_mv", "presets", "t_ns"])
+                    "drift_mv", "resid_mv", "checks", "target_mv", "t_ns"])
         w.writerows(log["rows"])
     spice.figure("qerr_raw_deg", raw["qerr"])
     spice.figure("space_rise_raw_deg", raw["rise"])
@@ -456,16 +630,22 @@ def main():
     for name in quad_search.TRIMS:
         spice.figure(f"offset_{name}_codes", 0.5 * (found[name, 1] - found[name, 0]))
     spice.figure("cal_fail", int(state.fail))
-    spice.figure("settle_drift_max_mv", 1e3 * max(log["drift"]))
-    spice.figure("settle_resid_max_mv", 1e3 * max(log["resid"]))
-    spice.figure("settle_resid_mean_mv", 1e3 * float(np.mean(log["resid"])))
+    spice.figure("decisions_checked", len(log["resid"]))
+    if log["resid"]:
+        spice.figure("settle_drift_max_mv", 1e3 * max(log["drift"]))
+        spice.figure("settle_resid_max_mv", 1e3 * max(log["resid"]))
+        spice.figure("settle_resid_mean_mv", 1e3 * float(np.mean(log["resid"])))
     spice.figure("preset_rounds_max", max(log["rounds"]))
+    spice.figure("decisions_far", sum(log["far"]))
     spice.figure("space_rise_deg", fin["rise"])
     spice.figure("space_fall_deg", fin["fall"])
     spice.figure("duty_i_pct", fin["duty_i"])
     spice.figure("duty_q_pct", fin["duty_q"])
     spice.figure("qerr_deg", fin["qerr"])
     spice.figure("sim_time_ns", b.t * 1e9)
+    spice.figure("decisions", len(log["rows"]))
+    for name, value in stats.items():
+        spice.figure(name, value)
     spice.figure("wall_s", time.time() - t_wall)
     return 0
 

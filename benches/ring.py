@@ -4,27 +4,38 @@ Run by signoff as a command bench (cells qclk_ring, qclk_bias, qclk_d2s, qclk_lp
 corner. The decks include $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the
 cells).
 
-Circuit (as in qclk_core): qclk_bias drives qclk_ring; each ring stage output pair drives the next
-stage and one converter, as decks.converters() wires them (qclk_d2s_i on s1, qclk_d2s_fb on s2,
-qclk_d2s with both trims on s3, qclk_d2s_dum on s4), every trim at mid-code 32 (bit 5 high, the
-rest low) and the outputs i, q and fbclk loaded with 20 fF each (the dummy has none). The
-converters have their own 0 V supply source (vddc), as have the ring and the bias, for their
-currents. In the sweep and supply runs vctrl comes from a source referenced to vdd (vctrl = vdd -
-offset, as the loop filter holds it) through a kit resistor (res_high_po 0.35 x 10 um: 10.9 kohm
-at tt in a DC run of the resistor alone; it was given as about 9.6 kohm here before); in the
-start-up runs it comes from qclk_lpf, as in qclk_core.
+Circuit (as in qclk_core; in the sweep and start-up runs the converters' input stages alone):
+qclk_bias drives qclk_ring; each ring stage output pair drives the next stage and one converter.
+In the supply runs these are the four converters as decks.converters() wires them (qclk_d2s_i on
+s1, qclk_d2s_fb on s2, qclk_d2s with both trims on s3, qclk_d2s_dum on s4), every trim at
+mid-code 32 (bit 5 high, the rest low) and the outputs i, q and fbclk loaded with 20 fF each. In
+the sweep and start-up runs each stage drives qclk_d2s_dum, the input stage that every converter
+has (pair, tail, load resistors), its outputs loaded by the gates of the restoring inverters
+that the others have, as qclk_core puts it on s4 (ring_loads(): against the four converters the
+ring ran 0.11 % faster at band 7's fast end and 0.12 % slower at band 0's slow end at tt, at half
+the cost; the supply sensitivity came out up to 0.016 %/% lower, so the supply runs keep the
+converters). The converters have their own 0 V supply source (vddc), as have the ring and the
+bias, for their currents. In the sweep and supply runs vctrl comes from a source referenced to
+vdd (vctrl = vdd - offset, as the loop filter holds it) through a kit resistor (res_high_po
+0.35 x 10 um: 10.9 kohm at tt in a DC run of the resistor alone; it was given as about 9.6 kohm
+here before); in the start-up runs it comes from qclk_lpf, as in qclk_core.
 
 1. Band sweep: every band 0..7 at SWEEP_POINTS control voltages from VCTRL_MIN up to
    vdd - VCTRL_BELOW_VDD_MAX (the pump's compliance). Each point starts from the operating
    point with s1p - s1n held at 0.6 V (.ic; the simulated devices are silent, so a symmetric
    ring would sit at its balance point) and runs SETTLE_CYCLES + MEASURE_CYCLES cycles of the
-   frequency expected from the previous point, at STEPS_PER_CYCLE steps a cycle (run again,
-   longer or finer, if the ring is slower or faster than expected); the frequency is taken from
+   frequency expected for it, at STEPS_PER_CYCLE steps a cycle; the frequency is taken from
    the crossings of s1p - s1n after the settling time. A point counts only if the differential
-   swing is at least MIN_SWING and the same (within 5 %) in both halves of the window.
+   swing is at least MIN_SWING and the same (within 5 %) in both halves of the window. A band's
+   points run in one ngspice process (batch_deck: `alter` between the runs, each run from its
+   own operating point and .ic, the same as a run of its own), their expected frequencies from
+   the band below (band 0's from its fast end, run first alone; sweep_guesses); a point that
+   holds too few cycles, runs faster than 1.25 times its guess or fails its measurement is run
+   again alone, longer or finer (run_point).
 2. Supply sensitivity: every sweep point whose frequency lies in 400-700 MHz is run again at
    vdd - 1 % and vdd + 1 %, vctrl at the same offset below vdd, each settled VSUP_SETTLE and
-   measured over MEASURE_CYCLES cycles at the sweep point's step;
+   measured over MEASURE_CYCLES cycles at the sweep point's step (all the -1 % runs in one
+   process, all the +1 % runs in another);
    sensitivity = (f(+1 %) - f(-1 %)) / f(nominal) / 2 %, in %/%.
 3. Start-up from the power-up state: the filter's capacitors, returned to vdd, leave vctrl at
    vdd, and the logic raises en with hold high, so the filter's preset pulls vctrl down to its
@@ -57,9 +68,17 @@ bands and 400-700 MHz points), start_us (the slowest of START_BANDS); and, for i
 start-up's figures in each of START_BANDS (as in the study), per band fmin/fmax, KVCO at
 700 MHz and 400 MHz (secant over the sweep points around it), the bias voltages and supply
 currents at the point nearest 700 MHz. The tuning table (band, vctrl, frequency, peak of
-s1p - s1n, ring, bias and converter supply currents, vbn, vbp) goes to ring_tuning.csv in
-SIGNOFF_DIR.
+s1p - s1n, ring, bias and converter input stages' supply currents, vbn, vbp) goes to
+ring_tuning.csv in SIGNOFF_DIR.
 Any failed simulation, missing output or unmeasurable figure exits non-zero.
+
+Cost (user CPU of one core, ngspice 45, `signoff sim` at nice 19 on this machine beside 14 to 22
+other jobs on its 8 cores, 2026-12-21): at tt 7.5 minutes in 13 ngspice processes (sweep 1.3,
+supply runs 4.5, start-up 1.6), against 12.8 minutes in 62 processes of the bench before these
+changes (sweep 4.2, supply 4.2, start-up 4.3); at ss 6.9 and at ff 7.5 minutes
+(docs/tables/loop_cost.md, section "Ring, div and model benches made cheaper"). Each ngspice
+process spends about 3 s loading the kit's models; a time point of the sweep and start-up decks
+costs about half of one with the four converters.
 """
 import csv
 import os
@@ -87,6 +106,9 @@ STEP_MAX = 50e-12            # s, and never more than this
 MIN_SWING = 0.3              # V, smallest peak differential swing that counts as running
 F_LO, F_HI = 400e6, 700e6    # the output frequencies the supply row is judged over
 VSUP_STEP = 0.01             # relative supply step (+1 %)
+# Guesses of a batch's frequencies (sweep_guesses; a point far from its guess is run again alone):
+BAND0_RATIO = 0.7            # band 0's frequency from one grid point to the next (tt: 0.68-0.72)
+BAND1_RATIO = 1.1            # band 1 against band 0 at the same vctrl (tt: 1.08-1.10)
 EN_RISE = 5e-9               # s, en rises here in the start-up runs
 # Start-up runs: from the filter's power-up state (vctrl and its C1 plate at vdd, hold high), so
 # that the run must last until the preset has pulled vctrl to its mid-rail tap and the swing has
@@ -102,23 +124,27 @@ START_STEP = 20e-12          # s, its maximum time step (10 ps: 1.7 % earlier, t
 # The bands run in the bench: band 7 is the slowest to start at ss and ff and the slowest of all
 # (ss); at tt band 6 starts 2 % later than band 7 (0.248 against 0.244 us,
 # docs/tables/ring_start.md), left out for the bench's cost: at tt the band 7 run took 4.6 of
-# the bench's 13.4 minutes (2026-12-20).
+# the bench's 13.4 minutes (2026-12-20). That study ran with the four converters on the ring;
+# with their input stages alone (ring_loads()) band 7's start at tt came out 0.2427 us against
+# 0.2439 us with the converters (2026-12-21); the study has not been run again with them.
 START_BANDS = (7,)
 SWING_SETTLE_WINDOW = 50e-9  # s, the swing counts as settled where its settled peak moved by
 SWING_SETTLE_MAX = 0.001     # at most this share over the last SWING_SETTLE_WINDOW of the run
 STUDY = "SIGNOFF_START_STUDY"   # parameter (--at start_study=1): the start-up in every band only
 VCTRL_R_LEN = 10.0           # um, length of the 0.35 um res_high_po in series with vctrl
-D2S_LOAD = 20e-15            # F, load on each converter output
+D2S_LOAD = 20e-15            # F, load on each converter output (supply runs: ring_loads(full))
 D2S_OUTPUTS = ("i", "q", "fbclk")   # the converters with an output (the dummy has none)
 NOISE = "Inoise s1p 0 dc 0 trrandom(2 50p 0 0.2u 0)\n"
 NODES = ["v(s1p)", "v(s1n)", "i(vring)", "i(vbias)", "i(vd2s)", "v(vbn)", "v(vbp)", "v(vctrl)"]
 
 
-def circuit(env, band, preset=False):
+def circuit(env, band, preset=False, full=True):
     """The bench circuit; .param vddb (supply), voff (vctrl below vdd), ten (en rise, or 0).
 
     preset: vctrl comes from qclk_lpf with hold high (the filter's preset pulls it to its
-    mid-rail tap; voff is then unused) in place of the source behind a kit resistor."""
+    mid-rail tap; voff is then unused) in place of the source behind a kit resistor. full: the
+    ring loaded by the four converters, else by their input stages alone (ring_loads; the
+    bench's own sweep and start-up runs, point_deck, take the input stages)."""
     text = decks.header(env)
     text += ".param vddb={:.5f} voff=0.6 ten=0\n".format(env["vdd"])
     text += "Vdd vdd 0 {vddb}\nVss vss 0 0\n"
@@ -135,15 +161,31 @@ def circuit(env, band, preset=False):
     text += "".join(f"Vband{k} band{k} 0 {{{(band >> k) & 1}*vddb}}\n" for k in range(3))
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vddi vss qclk_bias\n"
              "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n")
-    text += decks.converters(vdd="vddc")
-    text += "".join(f"Cl{n} {n} 0 {D2S_LOAD:.3e}\n" for n in D2S_OUTPUTS)
+    text += ring_loads(full)
     return text
+
+
+def ring_loads(full=False):
+    """The ring stages' loads on their own supply vddc. full: the four converters as qclk_core
+    wires them (decks.converters(), trims at mid-code, outputs i, q and fbclk on D2S_LOAD; the
+    supply runs). Else on each stage the input stage that every converter has, its outputs
+    loaded by the gates of the restoring inverters that the others have (qclk_d2s_dum, the
+    converter that qclk_core puts on s4; the sweep and start-up runs): against the four
+    converters the ring ran 0.11 % faster at band 7's fast end and 0.12 % slower at band 0's
+    slow end (tt, one run each, scratch, 2026-12-21), at half the cost of a run. The converters'
+    back ends do move the supply sensitivity: with the input stages alone it came out 0.005 to
+    0.016 %/% lower at most points (tt, the worst 0.115 against 0.131), so the supply runs keep
+    the four converters."""
+    if full:
+        return (decks.converters(vdd="vddc")
+                + "".join(f"Cl{n} {n} 0 {D2S_LOAD:.3e}\n" for n in D2S_OUTPUTS))
+    return "".join(f"Xd2s{k} s{k}p s{k}n vddc vss qclk_d2s_dum\n" for k in range(1, 5))
 
 
 def point_deck(env, band, vddb, voff, ten, t_stop, step, start, out, preset=False):
     """One run: supply vddb, vctrl = vddb - voff (or from the filter's preset), en rising at
-    EN_RISE if ten = 1 else high."""
-    text = f"qclk ring bench, band {band}\n" + circuit(env, band, preset).replace(
+    EN_RISE if ten = 1 else high; the ring loaded by the converters' input stages."""
+    text = f"qclk ring bench, band {band}\n" + circuit(env, band, preset, full=False).replace(
         ".param vddb={:.5f} voff=0.6 ten=0".format(env["vdd"]),
         f".param vddb={vddb:.6f} voff={voff:.6f} ten={ten}")
     text += start
@@ -174,14 +216,131 @@ def run_point(env, band, vddb, voff, f_guess, tag):
     raise wave.MeasurementError(f"band {band}: frequency did not settle into the run length")
 
 
-def rerun(env, band, vddb, voff, t_stop, step, t_settle, tag):
-    """The same run length and step as a sweep point, at another supply."""
+def batch_deck(env, runs, tag, full=False):
+    """One ngspice process for several runs (the circuit of circuit(), en high, vctrl from the
+    source behind the kit resistor; full: the four converters, ring_loads(full)): runs =
+    [(band, vddb, voff, t_stop, step)], all at one supply vddb; run k writes {tag}_{k}.txt.
+    Between runs `alter` sets the band bits and vctrl's offset below vdd, and every run starts
+    from its own operating point with s1p - s1n held at 0.6 V (.ic), as a run of point_deck
+    does. Saves the kit's model load (about 3 s of one core)
+    of each run after the first."""
+    if not runs or len({r[1] for r in runs}) != 1:
+        raise ValueError("a batch needs one or more runs at one supply")
+    band0, vddb, voff0 = runs[0][:3]
+    text = f"qclk ring bench, batch {tag}\n" + decks.header(env)
+    text += f"Vdd vdd 0 dc {vddb:.6f}\nVss vss 0 0\n"
+    text += "Vring vddr vdd 0\nVbias vddi vdd 0\nVd2s vddc vdd 0\n"
+    text += f"Vctl vctls vdd dc {-voff0:.6f}\n"
+    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n"
+    text += f"Ven en 0 dc {vddb:.6f}\n"
+    text += "".join(f"Vband{k} band{k} 0 dc {((band0 >> k) & 1) * vddb:.6f}\n" for k in range(3))
+    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vddi vss qclk_bias\n"
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n")
+    text += ring_loads(full)
+    text += f".ic v(s1p)={vddb:.4f} v(s1n)={vddb - 0.6:.4f}\n"
+    text += ".control\n" + spice.control_header() + "set rndseed=7\n"
+    for k, (band, _, voff, t_stop, step) in enumerate(runs):
+        if k:
+            text += "destroy all\n"
+            text += "".join(f"alter vband{j} dc = {((band >> j) & 1) * vddb:.6f}\n"
+                            for j in range(3))
+            text += f"alter vctl dc = {-voff:.6f}\n"
+        text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
+        text += f"wrdata {tag}_{k}.txt " + " ".join(NODES) + "\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def run_batch(env, runs, tag, full=False):
+    """Run batch_deck; the data of each run, in order."""
     work = env["dir"]
-    start = f".ic v(s1p)={vddb:.4f} v(s1n)={vddb - 0.6:.4f}\n"
-    spice.run(point_deck(env, band, vddb, voff, 0, t_stop, step, start, tag + ".txt"),
-              work, tag, expect=[tag + ".txt"])
-    f, _, _, _ = measure(spice.read_wrdata(work / f"{tag}.txt"), t_settle)
-    return f
+    names = [f"{tag}_{k}.txt" for k in range(len(runs))]
+    spice.run(batch_deck(env, runs, tag, full), work, tag, expect=names)
+    out = []
+    for name, r in zip(names, runs):
+        data = spice.read_wrdata(work / name)
+        if data["time"][-1] < 0.999 * r[3]:
+            raise spice.SimulationError(f"{name}: the run stopped at {data['time'][-1]:.3e} s")
+        out.append(data)
+    return out
+
+
+def point_length(f_guess):
+    """(t_settle, t_stop, step) of a sweep point run for a ring expected at f_guess."""
+    period = 1.0 / f_guess
+    step = min(STEP_MAX, period / STEPS_PER_CYCLE)
+    t_settle = max(SETTLE_MIN, SETTLE_CYCLES * period)
+    return t_settle, t_settle + (MEASURE_CYCLES + 1) * period, step
+
+
+def accepted(res, f_guess):
+    """True where a sweep run's (f, swing, means, cycles) holds enough cycles at a frequency
+    not far above the guess (as run_point asks)."""
+    f, _, _, cycles = res
+    return cycles >= MEASURE_CYCLES - 2 and f <= 1.25 * f_guess
+
+
+def sweep_guesses(pred, first=None):
+    """Frequency guesses (Hz) of a band's points from predicted frequencies pred (one per point,
+    fast end first), by run_point's sequence: the first point at `first` (or pred[0]), the
+    second at 0.95 x 0.8 of the first's, each later one at 0.95 x the previous one's times the
+    last ratio, with the predictions standing for the frequencies not yet simulated."""
+    g = [pred[0] if first is None else first]
+    for k in range(1, len(pred)):
+        g.append(0.95 * pred[k - 1] * (pred[k - 1] / pred[k - 2] if k > 1 else 0.8))
+    return g
+
+
+def sweep_band(env, band, vgrid, guesses, tag):
+    """The band's points in one batch at the given guesses; a point whose run does not hold
+    enough cycles, runs faster than 1.25 x its guess or fails its measurement is run again alone
+    by run_point from its measured frequency (or its guess). Returns [(f, swing, means, t_stop,
+    step, t_settle)] as run_point does."""
+    vdd = env["vdd"]
+    runs, lengths = [], []
+    for v, g in zip(vgrid, guesses):
+        t_settle, t_stop, step = point_length(g)
+        runs.append((band, vdd, vdd - v, t_stop, step))
+        lengths.append((t_settle, t_stop, step))
+    datas = run_batch(env, runs, tag)
+    out = []
+    for k, (v, g, data, (t_settle, t_stop, step)) in enumerate(zip(vgrid, guesses, datas,
+                                                                       lengths)):
+        try:
+            res = measure(data, t_settle)
+        except wave.MeasurementError as exc:
+            log_note(f"band {band}, vctrl {v:.3f} V: {exc}; run again alone")
+            res = None
+        if res is not None and accepted(res, g):
+            f, sw, mean, _ = res
+            out.append((f, sw, mean, t_stop, step, t_settle))
+            continue
+        again = res[0] if res is not None and res[0] > g else (0.9 * res[0] if res else g)
+        out.append(run_point(env, band, vdd, vdd - v, again, f"{tag}_again{k}"))
+    return out
+
+
+def log_note(msg):
+    print(f"# ring: {msg}", flush=True)
+
+
+def supply_runs(env, points, sign):
+    """The supply runs at vdd x (1 + sign x VSUP_STEP) of the sweep points [(band, vctrl, f0,
+    step)] in one batch, each VSUP_SETTLE + MEASURE_CYCLES / f0 long at its sweep point's step,
+    the ring loaded by the four converters (ring_loads(full)); their frequencies (Hz), in
+    order."""
+    vdd = env["vdd"]
+    vddb = vdd * (1 + sign * VSUP_STEP)
+    runs = [(b, vddb, vdd - v, VSUP_SETTLE + MEASURE_CYCLES / f0, step)
+            for b, v, f0, step in points]
+    tag = "vs_" + ("p" if sign > 0 else "m")
+    out = []
+    for (b, v, _, _), data in zip(points, run_batch(env, runs, tag, full=True)):
+        try:
+            out.append(measure(data, VSUP_SETTLE)[0])
+        except wave.MeasurementError as exc:
+            raise spice.SimulationError(f"supply run, band {b}, vctrl {v:.3f} V: {exc}") from exc
+    return out
 
 
 def measure(data, t_from):
@@ -502,19 +661,23 @@ def main():
     bands = range(8)
     table = {}        # band -> list of (vctrl, f, swing, means, t_stop, step, t_settle)
 
-    # 1. band sweep, each band from the fast end to the slow end
-    f_guess = 1.0e9
+    # 1. band sweep, each band from the fast end to the slow end, a band's points in one batch
+    #    (band 0's fast end first, alone: it sets the guesses of the rest)
     for b in bands:
-        rows = []
-        for k, v in enumerate(vgrid):
-            try:
-                res = run_point(env, b, vdd, vdd - v, f_guess, f"sw_b{b}_{k}")
-            except wave.MeasurementError as exc:
-                raise spice.SimulationError(f"band {b}, vctrl {v:.3f} V: {exc}") from exc
-            rows.append((float(v),) + res)
-            f_guess = 0.95 * res[0] * (res[0] / rows[-2][1] if len(rows) > 1 else 0.8)
-        table[b] = rows
-        f_guess = rows[0][1] * 1.3
+        try:
+            if b == 0:
+                first = run_point(env, 0, vdd, vdd - vgrid[0], 1.0e9, "sw_b0_0")
+                pred = [first[0] * BAND0_RATIO ** k for k in range(len(vgrid))]
+                res = [first] + sweep_band(env, 0, vgrid[1:], sweep_guesses(pred)[1:],
+                                           "sw_b0")
+            else:
+                prev = [r[1] for r in table[b - 1]]
+                q = prev[0] / table[b - 2][0][1] if b > 1 else BAND1_RATIO
+                res = sweep_band(env, b, vgrid, sweep_guesses([x * q for x in prev],
+                                                              first=1.3 * prev[0]), f"sw_b{b}")
+        except wave.MeasurementError as exc:
+            raise spice.SimulationError(f"band {b}: {exc}") from exc
+        table[b] = [(float(v),) + r for v, r in zip(vgrid, res)]
 
     with open(work / "ring_tuning.csv", "w", newline="") as fh:
         w = csv.writer(fh)
@@ -560,25 +723,18 @@ def main():
 
     # 2. supply sensitivity: vdd -1 % and +1 %, vctrl kept at the same offset below vdd, each
     #    run settled VSUP_SETTLE (the bias shifts while the oscillation builds up)
-    worst = None
-    for b in bands:
-        for k, (v, f0, _, _, _, step, _) in enumerate(table[b]):
-            if not F_LO <= f0 <= F_HI:
-                continue
-            t_stop = VSUP_SETTLE + MEASURE_CYCLES / f0
-            fs = []
-            for sign, s_tag in ((-1, "m"), (1, "p")):
-                try:
-                    fs.append(rerun(env, b, vdd * (1 + sign * VSUP_STEP), vdd - v, t_stop, step,
-                                    VSUP_SETTLE, f"vs_b{b}_{k}{s_tag}"))
-                except wave.MeasurementError as exc:
-                    raise spice.SimulationError(
-                        f"supply run, band {b}, vctrl {v:.3f} V: {exc}") from exc
-            sens = supply_sensitivity(fs[0], f0, fs[1], VSUP_STEP)
-            spice.figure(f"vsup_b{b}_v{k}_pct_per_pct", sens)
-            worst = sens if worst is None else worst_magnitude([worst, sens])
-    if worst is None:
+    #    (all the -1 % runs in one batch, all the +1 % runs in another)
+    points = [(b, k, v, f0, step) for b in bands
+              for k, (v, f0, _, _, _, step, _) in enumerate(table[b]) if F_LO <= f0 <= F_HI]
+    if not points:
         raise spice.SimulationError("no sweep point lies in 400-700 MHz: supply row not measurable")
+    runs = [(b, v, f0, step) for b, _, v, f0, step in points]
+    f_minus, f_plus = supply_runs(env, runs, -1), supply_runs(env, runs, 1)
+    worst = None
+    for (b, k, _, f0, _), fm, fp in zip(points, f_minus, f_plus):
+        sens = supply_sensitivity(fm, f0, fp, VSUP_STEP)
+        spice.figure(f"vsup_b{b}_v{k}_pct_per_pct", sens)
+        worst = sens if worst is None else worst_magnitude([worst, sens])
     spice.figure("vsup_pct_per_pct", abs(worst))
 
     # 3. start-up from the power-down state, vctrl from the filter's power-up state

@@ -3,6 +3,7 @@ times at which its runs' logs were last written (UTC). Tables and plots name the
 never by a folder of the machine that made them."""
 import datetime
 import pathlib
+import re
 import subprocess
 
 
@@ -29,3 +30,51 @@ def run_stamp(folder, pattern="*/command.log"):
     a, b = (datetime.datetime.fromtimestamp(x, datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
             for x in (ends[0], ends[-1]))
     return f"{where}, ended {a} UTC" if a == b else f"{where}, ended {a} to {b} UTC"
+
+
+class RunFolderError(ValueError):
+    """A folder of signoff sim's runs that can't be read as one."""
+
+
+RUN_FOLDER = re.compile(r"^(tt|ss|ff)_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
+
+
+def collect_runs(runs_dir, key, names):
+    """The runs of one bench in signoff sim's folder RUNS_DIR (one folder a run, named
+    CORNER_fout_mhz_F[_sample_K], each with the command.log that the bench printed), as
+    [(corner, fout, sample or None, figures or None, last log line)], sorted by corner, fout
+    and sample (the run without mismatch first). A run whose log has no `key` figure failed: its
+    figures are None and its last log line says why; a run that has `key` must have every
+    figure of `names`. Raises RunFolderError when the folder holds no run, a folder is not a run
+    folder, a run folder has no command.log, a figure line does not parse or a figure is
+    missing."""
+    from qclk_meas.spice import read_figures
+    runs_dir = pathlib.Path(runs_dir)
+    if not runs_dir.is_dir():
+        raise RunFolderError(f"{runs_dir} is not a folder")
+    out = []
+    for d in sorted(p for p in runs_dir.iterdir() if p.is_dir()):
+        m = RUN_FOLDER.match(d.name)
+        if not m:
+            raise RunFolderError(f"{d}: not a run folder name (CORNER_fout_mhz_F[_sample_K])")
+        log = d / "command.log"
+        if not log.is_file():
+            raise RunFolderError(f"{log} is missing")
+        try:
+            figs = read_figures(log)
+        except ValueError as exc:
+            raise RunFolderError(str(exc)) from None
+        lines = [x for x in log.read_text().splitlines() if x.strip()]
+        last = lines[-1] if lines else "(empty log)"
+        if key not in figs:
+            figs = None
+        else:
+            missing = [c for c in names if c not in figs]
+            if missing:
+                raise RunFolderError(f"{log}: no {', '.join(missing)}")
+        sample = int(m.group(3)) if m.group(3) else None
+        out.append((m.group(1), float(m.group(2)), sample, figs, last))
+    if not out:
+        raise RunFolderError(f"{runs_dir} holds no run")
+    out.sort(key=lambda r: (r[0], r[1], -1 if r[2] is None else r[2]))
+    return out

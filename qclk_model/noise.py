@@ -222,6 +222,35 @@ def ssb_from_phase(s_phi):
     return 0.5 * np.asarray(s_phi, dtype=float)
 
 
+def phase_from_ssb(l_lin):
+    """S_phi(f) = 2 L(f): the inverse of ssb_from_phase."""
+    return 2.0 * np.asarray(l_lin, dtype=float)
+
+
+def time_from_ssb(l_lin, f0):
+    """One-sided PSD (s^2/Hz) of the time offset of a clock at f0 whose SSB phase noise is L(f):
+    S_t(f) = S_phi(f) / (2 pi f0)^2 = 2 L(f) / (2 pi f0)^2."""
+    if not f0 > 0:
+        raise NoiseError(f"clock frequency {f0} is not positive")
+    return phase_from_ssb(l_lin) / (TWO_PI * f0) ** 2
+
+
+def phase_from_time(s_t, f0):
+    """S_phi(f) (rad^2/Hz) of a clock at f0 from its time offset's PSD S_t (s^2/Hz)."""
+    if not f0 > 0:
+        raise NoiseError(f"clock frequency {f0} is not positive")
+    return np.asarray(s_t, dtype=float) * (TWO_PI * f0) ** 2
+
+
+def as_vctrl(s_node, k_node_hz_per_v, kvco_hz_per_v):
+    """A noise voltage of PSD s_node (V^2/Hz) at a node whose voltage moves the ring's frequency by
+    k_node (Hz/V), as the voltage in series with the control input (gain kvco) that moves the
+    frequency alike: s_node (k_node / kvco)^2."""
+    if not (np.isfinite(k_node_hz_per_v) and np.isfinite(kvco_hz_per_v) and kvco_hz_per_v != 0):
+        raise NoiseError(f"gains {k_node_hz_per_v} and {kvco_hz_per_v} Hz/V are not usable")
+    return np.asarray(s_node, dtype=float) * (k_node_hz_per_v / kvco_hz_per_v) ** 2
+
+
 def dbc(l_lin):
     """10 log10 L, in dBc/Hz."""
     return 10.0 * np.log10(np.asarray(l_lin, dtype=float))

@@ -15,14 +15,11 @@ RUNS_DIR and the times at which the runs' command.logs were last written (their 
 It is a report, not a check: the sign-off's rows judge bench quad where it is configured.
 """
 import pathlib
-import re
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from qclk_meas import runinfo  # noqa: E402
-from qclk_meas.spice import read_figures  # noqa: E402
 
-FOLDER = re.compile(r"^(tt|ss|ff)_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
 # (figure, heading, format)
 COLUMNS = [
     ("qerr_raw_deg", "error before trim (deg)", "{:.2f}"),
@@ -53,35 +50,10 @@ class TableError(Exception):
 def collect(runs_dir):
     """[(corner, fout, sample or None, figures or None, last log line)] sorted; raises when the
     folder holds no run or a run folder has no command.log."""
-    runs_dir = pathlib.Path(runs_dir)
-    if not runs_dir.is_dir():
-        raise TableError(f"{runs_dir} is not a folder")
-    out = []
-    for d in sorted(p for p in runs_dir.iterdir() if p.is_dir()):
-        m = FOLDER.match(d.name)
-        if not m:
-            raise TableError(f"{d}: not a run folder name (CORNER_fout_mhz_F[_sample_K])")
-        log = d / "command.log"
-        if not log.is_file():
-            raise TableError(f"{log} is missing")
-        try:
-            figs = read_figures(log)
-        except ValueError as exc:
-            raise TableError(str(exc)) from None
-        lines = [x for x in log.read_text().splitlines() if x.strip()]
-        last = lines[-1] if lines else "(empty log)"
-        if "qerr_deg" not in figs:
-            figs = None
-        else:
-            missing = [c for c, _, _ in COLUMNS if c not in figs]
-            if missing:
-                raise TableError(f"{log}: no {', '.join(missing)}")
-        sample = int(m.group(3)) if m.group(3) else None
-        out.append((m.group(1), float(m.group(2)), sample, figs, last))
-    if not out:
-        raise TableError(f"{runs_dir} holds no run")
-    out.sort(key=lambda r: (r[0], r[1], -1 if r[2] is None else r[2]))
-    return out
+    try:
+        return runinfo.collect_runs(runs_dir, "qerr_deg", [c for c, _, _ in COLUMNS])
+    except runinfo.RunFolderError as exc:
+        raise TableError(str(exc)) from None
 
 
 def summary(values, figure, fmt):

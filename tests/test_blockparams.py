@@ -118,6 +118,35 @@ def test_converters_refuse_other_netlists(tmp_path):
         bp.converters({"netlist": str(tmp_path / "none.spice")})
 
 
+def test_tuning_loads_feedback_converter_and_input_stages(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(converter_cells())
+    lines = bp.tuning_loads({"netlist": str(net)}).splitlines()
+    assert lines == ["Xd2si s1p s1n vdd vss qclk_d2s_dum",
+                     "Xd2sq s3p s3n vdd vss qclk_d2s_dum",
+                     "Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb",
+                     "Xd2sd s4p s4n vdd vss qclk_d2s_dum"]
+    # the netlist's converters are still checked: a five-bit Q or a missing one fails
+    for text in (converter_cells(bits=5), converter_cells(drop="qclk_d2s_i")):
+        net.write_text(text)
+        with pytest.raises(spice.SimulationError):
+            bp.tuning_loads({"netlist": str(net)})
+
+
+def test_ring_deck_holds_the_tuning_loads(tmp_path):
+    net = tmp_path / "cells.spice"
+    net.write_text(converter_cells())
+    env = {"netlist": str(net), "header": "h.spice", "vdd": 1.8}
+    text, windows = bp.ring_deck(env, 3, [0.5, 0.8], lambda v: 500e6, lambda v: 800e6, "o.txt",
+                                 1.0)
+    assert "qclk_d2s_i" not in text and text.count("qclk_d2s_dum") == 3
+    assert "Cdivin fbclk 0" in text and "Xdiv" not in text
+    assert len(windows) == 2 and windows[0][1] <= windows[1][0]
+    text, _ = bp.ring_deck(env, 3, [0.5], lambda v: 500e6, lambda v: 800e6, "o.txt", 1.0,
+                           with_div=True)
+    assert "Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div" in text and "Cdivin" not in text
+
+
 def test_extra_capacitance_of_loads():
     f = np.logspace(4, 8, 41)
     za = z_model(f, 7.69e3, 52e-12, 3.3e-12)

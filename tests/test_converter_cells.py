@@ -59,3 +59,45 @@ def test_step_study_run_needs_the_four_converters(tmp_path):
     (run / "cells.spice").unlink()
     with pytest.raises(spice.SimulationError):
         step_study.run_env(run, tmp_path / "work", "tt")
+
+
+def _subckts(path):
+    """{subckt name: [instance lines]} of a SPICE file (continuation lines not used here)."""
+    out, cur = {}, None
+    for line in open(path).read().splitlines():
+        if line.startswith(".subckt"):
+            cur = line.split()[1]
+            out[cur] = []
+        elif line.startswith(".ends"):
+            cur = None
+        elif cur and line[:1] in "XxCc":
+            out[cur].append(line)
+    return out
+
+
+def _param(line, key):
+    for word in line.split():
+        if word.startswith(key + "="):
+            return float(word.split("=", 1)[1])
+    return None
+
+
+def test_i_fixed_load_matches_q_delay_trim_at_mid_code():
+    """I's fixed delay-trim load is Q's at mid-code: the same unit width and length on o3, 32
+    units on (bit 5) and 31 off (bits 0-4), for NMOS and PMOS alike; a unit resized in one
+    converter and not the other moves I against Q."""
+    cells = _subckts(os.path.join(ROOT, "analog", "qclk_d2s.spice"))
+    q = {ln.split()[0]: ln for ln in cells["qclk_d2s"]}
+    i = {ln.split()[0]: ln for ln in cells["qclk_d2s_i"]}
+    for kind in ("n", "p"):
+        units = [q[f"XMd{kind}{k}"] for k in range(6)]
+        assert [_param(u, "m") or 1 for u in units] == [1, 2, 4, 8, 16, 32]
+        w = {_param(u, "w") for u in units}
+        ln = {_param(u, "l") for u in units}
+        assert len(w) == 1 and len(ln) == 1
+        on, off = i[f"XMd{kind}on"], i[f"XMd{kind}off"]
+        assert _param(on, "m") == 32 and _param(off, "m") == 31
+        for dev in (on, off):
+            assert (_param(dev, "w"), _param(dev, "l")) == (next(iter(w)), next(iter(ln)))
+            # junction areas follow the width (ad = 0.29 W)
+            assert _param(dev, "ad") == pytest.approx(0.29 * _param(dev, "w"), rel=1e-3)

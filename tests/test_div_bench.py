@@ -1,4 +1,5 @@
 """Known-answer tests of the divider bench's own measurements (benches/div.py)."""
+import math
 import os
 import sys
 
@@ -59,3 +60,32 @@ def test_power_and_delay_fail_without_clock_edges():
     d["v(clk2)"] = np.zeros_like(d["time"])
     with pytest.raises(MeasurementError):
         div.power_and_delay(d, 2, f, VDD)
+
+
+def test_a_run_of_the_bench_length_judges_n7_and_the_last_periods_only():
+    # RUN_CYCLES input periods at N = 7 give at least MIN_RISES output rises, and a slip before
+    # the last CHECK_PERIODS output periods does not fail a run whose last periods are right
+    f = 2e9
+    d = data_for(f, 7, 3, cycles=div.RUN_CYCLES)
+    ok, rises = div.judge(d, 3, f, VDD)
+    assert ok and rises >= div.MIN_RISES == div.CHECK_PERIODS + 1
+    d = data_for(f, 7, 3, cycles=div.RUN_CYCLES)
+    t = d["time"]
+    early = t < 10 / f              # the first output period runs at 6, not 7
+    d["v(out3)"] = np.where(early, clock(t, f / 6, 0.2 / f + 150e-12), d["v(out3)"])
+    assert div.judge(d, 3, f, VDD)[0]
+    late = t > (div.RUN_CYCLES - 12) / f  # a slip inside the checked periods fails
+    d["v(out3)"] = np.where(late, clock(t, f / 6, 0.2 / f + 150e-12), d["v(out3)"])
+    assert not div.judge(d, 3, f, VDD)[0]
+
+
+def test_grid_and_bisection_resolution():
+    # 400 MHz and 700 MHz, then steps of 2; six bisection steps of a factor-2 bracket leave
+    # 2 ** (1/64), the 1.1 % of the bench's header
+    assert div.GRID_HZ[:2] == [400e6, div.F_POWER]
+    steps = np.array(div.GRID_HZ[2:])
+    assert np.allclose(steps[1:] / steps[:-1], 2.0) and steps[0] == 1.4e9
+    lo, hi = 1.4e9, 2.8e9
+    for _ in range(div.BISECT_STEPS):
+        lo = math.sqrt(lo * hi)         # every step passes: lo climbs toward hi
+    assert hi / lo == pytest.approx(2 ** (1 / 64), rel=1e-9)

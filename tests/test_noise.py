@@ -127,3 +127,33 @@ def test_other_sources():
     # a gate: S = 2e-22 A^2/Hz over 40 ps, 100 uA: sigma^2 = 1e-22 * 40e-12 / 1e-8
     assert noise.gate_edge_sigma(2e-22, 40e-12, 100e-6) == pytest.approx(math.sqrt(4e-25), rel=1e-12)
     assert noise.dbc(1e-12) == pytest.approx(-120.0)
+
+
+def test_time_and_phase_conversions_keep_the_factor_of_two():
+    # L = S_phi / 2, S_t = S_phi / (2 pi f0)^2: white L0 over a band B gives
+    # sigma_t^2 = integral S_t df = 2 L0 B / (2 pi f0)^2, as jitter_rms_s has it
+    l0 = 1e-12
+    f = noise.log_grid(10e3, 50e6, 20)
+    s_t = noise.time_from_ssb(np.full_like(f, l0), F0)
+    assert s_t[0] == pytest.approx(2 * l0 / (2 * math.pi * F0) ** 2, rel=1e-12)
+    assert math.sqrt(noise.integrate_loglog(f, s_t)) == pytest.approx(
+        noise.jitter_rms_s(f, np.full_like(f, l0), F0), rel=1e-9)
+    assert noise.phase_from_ssb(l0) == pytest.approx(2 * l0)
+    assert noise.ssb_from_phase(noise.phase_from_time(s_t, F0))[0] == pytest.approx(l0, rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.time_from_ssb(l0, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.phase_from_time(s_t, -1.0)
+
+
+def test_a_node_noise_as_vctrl_moves_the_frequency_alike():
+    # 1e-15 V^2/Hz at a node of 0.9 GHz/V against a control gain of -1.2 GHz/V
+    f = np.array([1e5, 1e6])
+    s = noise.as_vctrl(np.full(2, 1e-15), 0.9e9, -1.2e9)
+    assert s == pytest.approx(1e-15 * 0.5625, rel=1e-12)
+    assert noise.vctrl_to_phase(s, -1.2e9, f) == pytest.approx(
+        noise.vctrl_to_phase(np.full(2, 1e-15), 0.9e9, f), rel=1e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.as_vctrl(1e-15, 0.9e9, 0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.as_vctrl(1e-15, float("nan"), 1e9)

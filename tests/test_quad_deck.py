@@ -92,3 +92,24 @@ def test_comparators_read_the_detectors_they_are_named_for(tmp_path):
 def test_missing_subcircuit_is_an_error():
     with pytest.raises(KeyError):
         ports("qclk_nosuch")
+
+
+def test_feedback_converter_drives_the_dividers_own_clock_pair(tmp_path):
+    text = deck(tmp_path)
+    lines = text.splitlines()
+    # no whole divider (it drives only the PFD, which the bench does not hold)
+    assert not any(ln.split()[-1:] == ["qclk_div"] for ln in lines if ln.startswith("X"))
+    ck = [ln.split() for ln in lines if ln.startswith("Xdivck")]
+    assert len(ck) == 2
+    # fbclk -> inverter -> inverter, qclk_div's XCK1/XCK2 cell and sizes
+    (n1, a1, y1, *_), (n2, a2, y2, *_) = ck
+    assert a1 == "fbclk" and a2 == y1 and y2 != y1
+    div = open(os.path.join(ROOT, "analog", "qclk_div.spice")).read()
+    for w in ck:
+        assert w[5] == "qclk_div_inv" and "wn=0.84" in w and "wp=1.68" in w
+        assert f"XCK1 clk ckb1 vdd vss qclk_div_inv wn=0.84 wp=1.68" in div
+    # each node of the pair carries its wire and the flops' clock gates
+    for node in (y1, y2):
+        caps = [ln for ln in lines if ln.startswith("C") and ln.split()[1] == node]
+        assert len(caps) == 2
+    assert "Cwfbclk fbclk 0 3f" in lines

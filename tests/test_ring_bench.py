@@ -178,16 +178,71 @@ def test_study_requested(monkeypatch):
 
 def test_circuit_preset_and_converters():
     env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD}
-    plain, preset = ring.circuit(env, 5), ring.circuit(env, 5, preset=True)
+    plain, preset = ring.circuit(env, 5, full=False), ring.circuit(env, 5, preset=True,
+                                                                  full=False)
     assert "Vctl " in plain and "Xlpf" not in plain
     assert "Xlpf vctrl hold vdd vss qclk_lpf" in preset and "Vctl " not in preset
     assert "Vhold hold 0 {vddb}" in preset
     for text in (plain, preset):
-        assert "qclk_d2s_dum" in text and "qclk_d2s_fb" in text and "qclk_d2s_i" in text
-        assert " vddc vss qclk_d2s\n" in text                  # Q with both trims
-        loads = [ln.split()[1] for ln in text.splitlines() if ln.startswith("Cl")]
-        assert sorted(loads) == ["fbclk", "i", "q"]             # the dummy has no output
+        # every stage loaded by a converter's input stage (the dummy), on the converters' supply
+        for k in range(1, 5):
+            assert f"Xd2s{k} s{k}p s{k}n vddc vss qclk_d2s_dum\n" in text
+        assert "qclk_d2s_fb" not in text and "qclk_d2s_i" not in text
         assert "Vband0 band0 0 {1*vddb}" in text and "Vband1 band1 0 {0*vddb}" in text
+    full = ring.ring_loads(full=True)
+    assert full in ring.circuit(env, 5)                         # the default: four converters
+    assert "qclk_d2s_dum" in full and "qclk_d2s_fb" in full and "qclk_d2s_i" in full
+    assert " vddc vss qclk_d2s\n" in full                      # Q with both trims
+    loads = [ln.split()[1] for ln in full.splitlines() if ln.startswith("Cl")]
+    assert sorted(loads) == ["fbclk", "i", "q"]                # the dummy has no output
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD}
+    batch = ring.batch_deck(env, [(5, 1.8, 1.3, 20e-9, 20e-12)], "b", full=True)
+    assert "qclk_d2s_i" in batch and "Clq q 0" in batch
+    assert "qclk_d2s_i" not in ring.batch_deck(env, [(5, 1.8, 1.3, 20e-9, 20e-12)], "b")
+    deck = ring.point_deck(env, 5, 1.8, 1.3, 0, 20e-9, 20e-12, "", "o.txt")
+    assert "qclk_d2s_dum" in deck and "qclk_d2s_i" not in deck   # sweep runs: input stages
+
+
+def test_batch_deck_alters_each_run_and_starts_each_from_the_kick():
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD}
+    runs = [(5, 1.8, 1.3, 20e-9, 20e-12), (6, 1.8, 0.9, 30e-9, 25e-12)]
+    text = ring.batch_deck(env, runs, "sw_b5")
+    assert "Vband0 band0 0 dc 1.800000" in text and "Vband1 band1 0 dc 0.000000" in text
+    assert "Vctl vctls vdd dc -1.300000" in text
+    assert ".ic v(s1p)=1.8000 v(s1n)=1.2000" in text
+    ctl = text.split(".control")[1]
+    # band 6 = 110: bit 0 low, bits 1 and 2 high; vctrl 0.9 V below vdd
+    assert "alter vband0 dc = 0.000000" in ctl and "alter vband1 dc = 1.800000" in ctl
+    assert "alter vctl dc = -0.900000" in ctl
+    assert ctl.index("wrdata sw_b5_0.txt") < ctl.index("alter vctl") < ctl.index(
+        "tran 2.5000e-11 3.0000e-08") < ctl.index("wrdata sw_b5_1.txt")
+    with pytest.raises(ValueError):
+        ring.batch_deck(env, [(5, 1.8, 1.3, 20e-9, 20e-12), (5, 1.782, 1.3, 20e-9, 20e-12)], "x")
+    with pytest.raises(ValueError):
+        ring.batch_deck(env, [], "x")
+
+
+def test_sweep_guesses_follow_run_point_sequence():
+    pred = [1000e6, 700e6, 490e6, 343e6]
+    g = ring.sweep_guesses(pred)
+    assert g[0] == pytest.approx(1000e6)
+    assert g[1] == pytest.approx(0.95 * 0.8 * 1000e6)           # no ratio known yet
+    assert g[2] == pytest.approx(0.95 * 700e6 * 0.7)
+    assert g[3] == pytest.approx(0.95 * 490e6 * 0.7)
+    assert ring.sweep_guesses(pred, first=1.3e9)[0] == pytest.approx(1.3e9)
+
+
+def test_accepted_and_point_length():
+    assert ring.accepted((700e6, 0.8, {}, 10), 700e6)
+    assert not ring.accepted((700e6, 0.8, {}, 7), 700e6)         # too few cycles
+    assert not ring.accepted((900e6, 0.8, {}, 12), 700e6)        # far faster than guessed
+    t_settle, t_stop, step = ring.point_length(1e9)
+    assert t_settle == pytest.approx(ring.SETTLE_MIN)
+    assert t_stop == pytest.approx(ring.SETTLE_MIN + (ring.MEASURE_CYCLES + 1) * 1e-9)
+    assert step == pytest.approx(1e-9 / ring.STEPS_PER_CYCLE)
+    t_settle, _, step = ring.point_length(200e6)                # slow: capped step, 6 cycles
+    assert step == pytest.approx(ring.STEP_MAX)
+    assert t_settle == pytest.approx(ring.SETTLE_CYCLES * 5e-9)
 
 
 def write_study(folder, corner, figs, extra=""):
@@ -250,3 +305,45 @@ def test_study_table_failed_band_and_missing_inputs(tmp_path):
         ring.study_table(ring.study_runs(tmp_path / "e"), "stamp.")
     with pytest.raises(ValueError):
         ring.study_runs(tmp_path / "nothing")
+
+
+def test_sweep_band_runs_a_point_again_alone_where_its_guess_was_off(monkeypatch, tmp_path):
+    # the batch's second point runs at 900 MHz against a guess of 600: more than 1.25 times
+    # faster, so it is run again alone from its measured frequency; the first is kept
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD, "dir": tmp_path}
+    truth = [700e6, 900e6]
+    monkeypatch.setattr(ring, "run_batch", lambda e, runs, tag, full=False: [
+        wave_data(f, 0.8, t_stop=r[3], n=int(r[3] / 5e-12)) for f, r in zip(truth, runs)])
+    again = []
+
+    def run_point(e, band, vddb, voff, f_guess, tag):
+        again.append((band, round(voff, 6), f_guess, tag))
+        return (f_guess, 0.8, {}, 1e-8, 1e-11, 1e-9)
+    monkeypatch.setattr(ring, "run_point", run_point)
+    out = ring.sweep_band(env, 3, [0.5, 0.7], [700e6, 600e6], "sw_b3")
+    assert out[0][0] == pytest.approx(700e6, rel=1e-3)
+    assert len(again) == 1 and again[0][0] == 3 and again[0][1] == pytest.approx(VDD - 0.7)
+    assert again[0][2] == pytest.approx(900e6, rel=1e-3) and again[0][3] == "sw_b3_again1"
+    assert out[1][0] == pytest.approx(900e6, rel=1e-3)
+
+
+def test_supply_runs_one_batch_a_sign_at_the_shifted_supply(monkeypatch, tmp_path):
+    env = {"header": "h.spice", "netlist": "c.spice", "vdd": VDD, "dir": tmp_path}
+    seen = {}
+
+    def run_batch(e, runs, tag, full=False):
+        assert full                                        # the four converters load the ring
+        seen[tag] = runs
+        return [wave_data(500e6 if tag == "vs_m" else 510e6, 0.8, t_stop=r[3], n=40001)
+                for r in runs]
+    monkeypatch.setattr(ring, "run_batch", run_batch)
+    points = [(2, 0.8, 500e6, 20e-12), (5, 1.0, 600e6, 25e-12)]
+    fm, fp = ring.supply_runs(env, points, -1), ring.supply_runs(env, points, 1)
+    assert fm == pytest.approx([500e6, 500e6], rel=1e-3)
+    assert fp == pytest.approx([510e6, 510e6], rel=1e-3)
+    for tag, vddb in (("vs_m", 0.99 * VDD), ("vs_p", 1.01 * VDD)):
+        (b0, v0, voff0, stop0, step0), (b1, *_rest) = seen[tag]
+        assert (b0, b1) == (2, 5) and v0 == pytest.approx(vddb)
+        assert voff0 == pytest.approx(VDD - 0.8)          # vctrl's offset below nominal vdd
+        assert stop0 == pytest.approx(ring.VSUP_SETTLE + ring.MEASURE_CYCLES / 500e6)
+        assert step0 == 20e-12

@@ -134,10 +134,12 @@ Built: every analog block as transistors, the ring, divider and whole-loop bench
 qclk_core as it stands, comparators in, the PFD from its own reset), the SystemVerilog logic
 (rtl/) with its cocotb bench around the loop model and its Icarus reset test, the loop model
 (qclk_model/) with bench model (in the sign-off at every corner), the model's step response
-against the transistors (bench loop's step_err_pct), and three faults (one in the logic, two in
-circuits). Built but out of CI's sign-off: bench quad (the output path's calibration under
-mismatch; signoff/study/qclk_study.toml, `make quad`, `make quad-samples`, `make quad-pvt`) and
-the two circuit faults' entries. Not built yet: the ring's layout, the flow script, the
+against the transistors (bench loop's step_err_pct), and three faults in the sign-off (one in
+the logic, two in circuits: the divider's flops, caught by bench div, and the filter's C1, caught
+by bench model). Built but out of CI's sign-off: bench quad (the output path's calibration under
+mismatch; signoff/study/qclk_study.toml, `make quad`, `make quad-samples`, `make quad-pvt`: 22
+runs of 11-15 minutes of one core, which the sign-off's CPU time does not hold yet) and the
+converters' spread study (`make conv-spread`). Not built yet: the ring's layout, the flow script, the
 datasheet, the second output pair. Missed: the jitter estimate (three attempts recorded in
 docs/attempts/jitter.md). signoff/pending lists each of these with its reason and figure; the
 cost of each bench and of CI is in docs/tables/loop_cost.md.
@@ -165,8 +167,9 @@ ring's numerical jitter against the simulator's time step. One bench at one corn
 `make quad` (the output path at tt, 700 MHz). Studies outside CI, whose results are recorded in
 docs/tables/: `make ring-start` (the bias's start from the filter's power-up state in every band
 and corner), `make loop-margin` (after `make loop`: the closed loop started about 5 % slow),
-`make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt) and `make
-quad-pvt` (bench quad without mismatch at tt, ss and ff). CI (`.ci/run`) runs the tests and then
+`make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt), `make
+quad-pvt` (bench quad without mismatch at tt, ss and ff) and `make conv-spread` (the converters'
+duty and I-to-Q spacing before trim under 24 mismatch samples at tt, docs/tables/conv_spread.md). CI (`.ci/run`) runs the tests and then
 `signoff run` on each configuration in signoff/, prints each bench's time and the sum of its
 runs' times (scripts/bench_times.py), and prints signoff/pending.
 
@@ -186,7 +189,7 @@ runs' times (scripts/bench_times.py), and prints signoff/pending.
 | analog/ | one block a file, hand-written SPICE subcircuits; `qclk_core.spice` wires them |
 | rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
-| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
+| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (study only), `conv_spread.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
 | qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature) |
 | signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending`, `study/qclk_study.toml` (bench quad, not in CI) |
 | docs/ | design notes, tables, plots, `failures/` (design failures, cause and fix), `attempts/` |

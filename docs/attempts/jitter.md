@@ -41,8 +41,8 @@ Bias noise: 153 nV/rtHz (from 231).
 
 Estimate (tt, run folder /tmp/jit2/run_a1, 12.3 min, 676 s of one core; band 6, vctrl 0.908 V,
 703 MHz): **30.6 ps rms**. By source: bias 27.6 ps, ring devices 13.0 ps (tails -87.4 dBc/Hz at
-1 MHz after the loop, from -82.9), filter resistor 2.0, pump 0.7, reference buffer and divider
-under 0.05 ps each.
+1 MHz free-running, before the loop, from -82.9), filter resistor 2.0, pump 0.7, reference
+buffer and divider under 0.05 ps each.
 
 Bench ring at tt (build/signoff/qclk.sim.ring in the copy /tmp/jit2/tree): the run did not finish
 within signoff's 30-minute time-out for the bench, so signoff recorded no row. The figures the
@@ -72,7 +72,8 @@ legs' larger gates small. Without XCvbn these sizes gave a 16.5 dB peak of vbn /
 
 Estimate (tt, run folder /tmp/jit2/run_a2, 11.0 min, 625 s of one core; band 6, vctrl 0.909 V,
 699 MHz): **18.1 ps rms**. By source: bias 13.2 ps, ring devices 12.2 ps (tails -88.4 dBc/Hz at
-1 MHz after the loop), filter resistor 2.0, pump 0.7, reference buffer and divider under 0.05 ps.
+1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer and
+divider under 0.05 ps.
 
 Bench ring at tt (build/signoff/qclk.sim.ring in the copy /tmp/jit2/tree2; a `minutes = 20`
 entry for bench ring was added to the copy's signoff/qclk.toml, which set the time-out to 20
@@ -110,7 +111,8 @@ XCvbn: 1.7 dB at 45 MHz.
 
 Estimate (tt, run folder /tmp/jit2/run_a3, 10.6 min, 622 s of one core; band 6, vctrl 0.850 V,
 700 MHz): **14.1 ps rms**. By source: bias 10.9 ps, ring devices 8.7 ps (tails -92.6 dBc/Hz at
-1 MHz after the loop), filter resistor 2.0, pump 0.7, reference buffer and divider under 0.05 ps.
+1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer and
+divider under 0.05 ps.
 
 Bench ring: not run (the two cores were taken by attempt 2's ring runs). Attempt 1's supply
 sensitivity rose with the tail's length, so this attempt's supply sensitivity is the row to
@@ -129,3 +131,12 @@ the length; why, with the same saturation voltage and a lower output conductance
 yet), and a wider loop within the specification's 5 MHz. The ring term moves by about +/- 2 dB
 from run to run with the kicks' phases (the failure note), so differences under about 2 ps in it
 are not significant.
+
+The three attempts' figures leave out the noise of the vbp buffer's own devices, which the
+estimate did not count then. It counts them since 2026-12-21: on the present sizes (vbp
+buffer tail Xbrt 4 x 2/0.3, as at the attempts' start) they add 7.7 ps in quadrature, 3.1 % of
+the variance, and the estimate is 43.3 ps at tt, 42.7 ps from the other sources (bench model,
+`signoff sim signoff/qclk.toml model --corner tt`, folder /tmp/hjit/runs/model_tt_vbp,
+2026-12-21 01:22 UTC; the failure note). Attempts 1 and 3 made that tail longer with the others
+(4 x 4/0.6, 4 x 6/0.9), more gate area at the same density, which lowers its flicker; the term
+was not run on them. The row stays missed.

@@ -6,12 +6,13 @@ impulse sensitivities through the loop model) gave 44.9 ps rms at tt, 700 MHz, 1
 devices, the loop's shaping from the example loop parameters of tests/cases (params_tt.json,
 params_ss.json, params_ff.json) and the model's pump code 4 (qclk_model/pump_table.json). By
 source at tt: the bias 40.5 ps, the ring's own devices 19.4 ps (the four tail transistors most:
--82.9 dBc/Hz at 1 MHz after the loop), the filter resistor 2.0 ps, the pump 0.7 ps, the
-reference buffer and the divider under 0.05 ps each. Every large term is flicker noise: the
-free-running ring and bias reach -75 dBc/Hz at 1 MHz and fall as 1/f^3 up to 10 MHz, so the loop
-(3.6 MHz in the model) leaves a peak of about -81 dBc/Hz near 1 MHz. Repeated runs moved the
-ring's share by about +/- 2 dB (the ISF's mean from 10-12 kicks a node); the bias's share does
-not depend on the kicks.
+-82.9 dBc/Hz at 1 MHz free-running, the ring alone before the loop shapes it: the estimate's
+figure ring_free_xmt_1mhz_dbc, then named ring_xmt_1mhz_dbc), the filter resistor 2.0 ps, the
+pump 0.7 ps, the reference buffer and the divider under 0.05 ps each. Every large term is
+flicker noise: the free-running ring and bias reach -75 dBc/Hz at 1 MHz and fall as 1/f^3 up
+to 10 MHz, so the loop (3.6 MHz in the model) leaves a peak of about -81 dBc/Hz near 1 MHz.
+Repeated runs moved the ring's share by about +/- 2 dB (the ISF's mean from 10-12 kicks a
+node); the bias's share does not depend on the kicks.
 
 **Cause.** The ring's frequency follows its tail current, and that current is set by vbn.
 - The bias's noise at vbn, referred to vctrl (`.noise` of qclk_bias with the ring at its
@@ -23,11 +24,20 @@ not depend on the kicks.
   adds its own flicker current; the ISF's mean at the tail node turns it into phase noise (its
   phase shift per charge, -1.25e13 rad/C in the tt run above, against -1.23e13 rad/C from the
   frequency shift of a steady +/- 2 uA injected into that node in a scratch run at tt).
+- The vbp buffer's own devices, which the figures above leave out: the estimate counts them
+  since 2026-12-21 (`.noise` at vbp, those devices' share, through the ring's simulated
+  frequency gain to vbp with the bias loop closed, +0.88 GHz/V at tt). Bench model at tt
+  (`signoff sim signoff/qclk.toml model --corner tt`, folder /tmp/hjit/runs/model_tt_vbp,
+  2026-12-21 01:22 UTC, on the present sizes and filter): 43.3 ps rms in all, 42.7 ps from the
+  run's other sources alone; by share of the variance the bias 75.4 % (37.6 ps), the ring's
+  devices 21.1 % (19.9 ps), the vbp buffer 3.1 % (7.7 ps; its tail Xbrt, 4 x 2/0.3, gives 95 %
+  of it, flicker), the filter resistor 0.3 % (2.2 ps), the pump 0.03 % (0.8 ps). Still an
+  estimate, and the row is still missed.
 
-**Fix (not made yet).** Lower the flicker at vbn and in the tails:
-larger gate area in the replica's tail units and the mirror (at a given current a device's
-flicker current noise falls with its gate area in weak inversion, and with its length squared
-in strong inversion), the ring's tail and the replica tail longer where the headroom at the
+**Fix (not made yet).** Lower the flicker at vbn and in the tails: larger gate area in the
+replica's tail units, the mirror and the vbp buffer's tail (at a given current a device's
+flicker current noise falls with its gate area in weak inversion, and with its length squared in
+strong inversion), the ring's tail and the replica tail longer where the headroom at the
 crossing allows (qclk_ring's header: 0.6 um raised the supply sensitivity), or a wider loop
 within the specification's 5 MHz. Bench model runs the estimate at each corner
 (`signoff sim signoff/qclk.toml model --corner tt`), so any change is judged there.

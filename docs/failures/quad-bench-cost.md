@@ -27,3 +27,33 @@ quad_samples.md). The 22 runs that the rows ask for would still cost about 10 ho
 so the bench stays out of CI. `make quad-pvt` (a clone of 39812c1, 2026-12-20 09:47-10:18 UTC,
 six runs at a time) ran the six runs without mismatch at tt, ss and ff in 20-31 minutes each; the
 one at ff, 400 MHz stopped at its first decision (docs/failures/quad-hold-slip.md).
+
+**Since (2026-12-21): what was found and changed, and what it costs now.** Runs and slices in
+docs/tables/quad_cost.md. On the present core, before these changes, a run at tt, 700 MHz took
+628.7 ns of simulated time (32 709 time points) and 16.6 minutes of user CPU at a load of about
+20 (20.2 of wall). Found on the way: the presets' means were ngspice's `avg`, several millivolts
+off (docs/failures/quad-meas-avg.md); re-presets chased the drivers' cycle-to-cycle numerical
+noise after every alter and the converters' settling tail (docs/failures/quad-alter-noise.md).
+Changed: the divider beyond its first clock pair is off the deck (it drove only the PFD, which
+the bench does not hold; 3 % fewer iterations in a 30 ns slice); the frequency hold's first step
+is taken from the ring's slope (50.4 ns in place of 87.4 at tt, 700 MHz); windows are whole ring
+periods from any start, so no cycle is spent waiting for I's next edge; the first window starts
+5 ns after a code change (4 before, but a cycle or more later in practice); a preset four code
+steps or more from zero is decided without a check (12 to 14 of the 36 decisions); every other is
+checked over the next window. A decision now takes about 11 ns at 700 MHz and 400 MHz (11-18 ns
+at 700 MHz and 15-20 at 400 before), a run 463-507 ns. At tt, 700 MHz: 481.7 ns, 24 918 time
+points, 117 078 Newton iterations, 11.7 minutes of user CPU (16.8 of wall) at a load of 22 to
+24; tt, 400 MHz 10.8 minutes; ss 10.7 and 10.9; ff 12.8 at 400 MHz and 14.5 at 700 MHz. That is about 30 % less than before, not the
+5-6 minutes asked for.
+
+What the rest is: 5 ns of each decision waits for the converters' trims (a 16-code step of ixt
+left 12 % of itself in the drivers' one-period means 2.8-4.3 ns after it and 4-5 % at 4.3-5.7 ns,
+tt, 700 MHz; at 400 MHz 7 % at 5-7.6 ns, with a tail of 2-3 mV a period for 10 ns after ixt 32 ->
+16 at det_chop 1); a trim that settled to 5 % within 2 ns would take about 3 ns off each of the
+36 decisions, 22 % of a run. The deck's cost a simulated nanosecond is what the circuit asks: in
+the 30 ns slices the three comparators took 24 % of the transient's seconds (the same iterations)
+and the two detectors that a search does not read, with their comparators, about 47 % together;
+all of them are the circuit's during the calibration. A deck for each search without them would
+roughly halve a run's cost, but a run must stay one mismatch sample, and whether separate decks
+would draw the same sample for the ring and converters was not checked, so it was not done. The hold (50 ns) and the edges before and after trim (about 20 ns) are
+the rest.

@@ -48,3 +48,17 @@ duties 49.83 and 49.87 %, before trim 52.44 and 52.53 % and a quad error of 0.10
 residual 24.8 mV. The trtol=1 run was stopped after six decisions. None of the variants is in the
 bench: each would change every run's figures and double or more the bench's cost, and a choice
 between them wants the mismatch runs too.
+
+**Cause found (2026-12-21), and the fix.** The drivers' means that the bench presets from were
+taken with ngspice's `meas avg`, which reads a window whose ends fall between time points several
+millivolts off (9.8 mV on a clock pair's differential mean over two periods at a 20 ps step in a
+known-answer test: docs/failures/quad-meas-avg.md). The free run's 77.6 mV was read from the
+saved waveform directly; the bench's 92.5 mV was `avg`. Where the window's ends fall among the
+time points changes with the step and the integration, which is why 10 ps, gear and trtol=1 each
+moved the presets. The bench now takes every mean as `integ` over the window divided by its length
+(exact to 0.0004 mV on that test), over whole ring periods from any start. With that alone (and
+the previous decision procedure's other settings), bench quad at ff, 400 MHz without mismatch
+passed the decision at which it had stopped and went on through fourteen decisions, each check's
+residual between -5.8 and +2.3 mV (scratch run /tmp/hquad/runs/v5_ff400 from snapshot
+/tmp/hquad/snap5, 2026-12-21 01:40-01:50 UTC, stopped to make room for the runs of the finished
+bench). The hold's tolerance stays 1e-4.

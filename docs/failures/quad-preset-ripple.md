@@ -17,3 +17,12 @@ yet the settled one.
 **Fix.** Each capacitor is moved by the difference between the settled value and its own mean over
 the window, from the value it has at that moment (so it keeps its ripple), through 1 ohm for 5 ps;
 the first window after a code change starts 6 ns after it and spans two cycles.
+
+**Since (2026-12-21).** The means that the presets and the check use were off by several
+millivolts in themselves: ngspice's `avg` over a window whose ends fall between time points
+(docs/failures/quad-meas-avg.md). The bench now takes them as `integ` over whole ring periods from
+any start; the first window starts 5 ns after a code change, and a decision counts when the
+settled value from the last two windows lies within half a code step of the output
+(docs/failures/quad-alter-noise.md); the moves keep each node's ripple as above. At tt, 400 and
+700 MHz without mismatch the largest check residual was 2.0 and 3.6 mV (runs
+/tmp/hquad/runs/f_tt400, f_tt700, docs/tables/quad_cost.md).

@@ -306,3 +306,115 @@ core (the user CPU of that whole run: 661), against 800 in 100 minutes of 8 core
 six at a time, and 23-36 in make quad-samples), and the two circuit faults, which signoff runs
 after the spec group, bench div's and bench model's three corners each (12 and 15 minutes a run
 here) after the loop's last run ends.
+
+## Ring, div and model benches made cheaper
+
+What was run: `signoff sim signoff/qclk.toml BENCH --corner C --out /tmp/hcost/runs/NAME`, one
+bench at one corner, under `nice -n 19` and `/usr/bin/time` (user CPU of one core; the wall time
+includes the waits for a core), on 2026-12-21 from 01:13 to about 02:50 UTC, beside a clean-clone
+CI run and other jobs (a load of 14 to 23 on the 8 cores; like decks' CPU time varied with it:
+the bisection probes of one div run, alike in length, took 24 to 42 s each, so a single figure
+is good to a fifth or so). Each ngspice process was timed on its own as well. "Before" is the benches as they stood at commit 20c2b3e (a snapshot of
+the working tree at 01:13 UTC, equal to that commit, and the clean-clone CI run of 20c2b3e that
+was running at the same time); "after" is the benches as changed here (snapshot of 01:36 UTC; the
+model's tt run from the snapshot of 01:28 UTC, whose model and block simulations are the same).
+All figures are schematic (bench model's: the model fed by the schematic's block simulations).
+
+What changed:
+- Bench ring: a band's four sweep points run in one ngspice process (`alter` between the runs,
+  each from its own operating point and kick, the same as a run of its own: 1613.785 and
+  1218.502 MHz in both ways at tt, band 7), their expected frequencies from the band below; the
+  supply runs in two processes (one a sign); 13 processes in place of 62, each of which spent
+  about 3 s loading the kit's models. In the sweep and start-up runs each ring stage drives a
+  converter's input stage alone (qclk_d2s_dum, which loads it as the others' input stages do)
+  in place of the four converters, at half the cost of a time point; the supply runs keep the
+  four converters, because without their back ends the supply sensitivity came out up to
+  0.016 %/% lower (0.115 against 0.131 at tt, run new2_ring_tt).
+- Bench div: the grid 400 MHz, 700 MHz, then 1.4 GHz and steps of 2 (was steps of sqrt(2) from
+  1 GHz), six bisection steps (2 ** (1/64), the same 1.1 % as before), four grid probes in the
+  first process and one in each later one; a probe lasts 50 input periods at 25 steps a period
+  of its highest frequency, with at least 6 output rises (was 65 periods, 50 steps, 8 rises;
+  the last 5 output periods are checked as before). At tt the last passing and first failing
+  frequency of each ratio in the old search were judged the same at the new length and step.
+  11 probes at tt in place of 13, each about 0.6 of the cost. Its ring run (benches/ring.py's
+  run_point) has the input-stage loads.
+- Bench model (benches/blockparams.py, ring tuning): I's and Q's converters replaced by input
+  stages (qclk_d2s_dum) on s1 and s3, the feedback converter kept on s2 (it drives the divider
+  in the divider's delay run); the same 5 plateaus a band. Fewer plateaus were not taken:
+  through 3 of the 5 plateaus (every other one) Kvco moved by up to 6 % at tt (the CI run's
+  tuning table), against 1.7 % for the new loads. The PFD, pump, filter and hold runs, which
+  bench loop shares, are unchanged, as is benches/jitter.py (not changed here).
+
+Cost, user CPU minutes of one core (`/usr/bin/time` of each `signoff sim`; bench model's own
+bench_cpu_s and blockparams_cpu_s agree with it within a few seconds):
+
+| bench | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| ring | 12.8 (base_ring_tt) | 7.5 (new3_ring_tt) | not timed | 6.9 (new3_ring_ss) | not timed | 7.5 (new3_ring_ff) |
+| ring: sweep / supply / start-up | 4.2 / 4.2 / 4.3 | 1.3 / 4.5 / 1.6 | | 1.3 / 4.0 / 1.5 | | 1.3 / 4.2 / 1.9 |
+| ring: ngspice processes | 62 | 13 | | 13 | | 12 |
+| div | 10.2 (base_div_tt) | 5.6 (new1_div_tt) | not timed | 5.8 (new3_div_ss) | not timed | 7.2 (new3_div_ff) |
+| div: probes | 13 | 11 |  | 11 |  | 12 |
+| model | 9.7 (CI) | 5.8 (new2_model_tt) | 9.4 (CI) | 5.5 (new4_model_ss) | 12.5 (CI) | 5.9 (new3_model_ff) |
+| model: block simulations | 5.3 (CI) | 1.7 | 5.0 (CI) | 1.8 | 8.0 (CI) | 2.1 |
+
+Bench model's "before" is bench_cpu_s and blockparams_cpu_s of the clean-clone CI run of 20c2b3e
+(at nice 10 beside 15 other runs, from 00:36 UTC). After, the rest of bench model: cold start
+0.7-0.8 minutes, jitter estimate 2.9-3.3 (benches/jitter.py is not changed here: the tt run had
+the working tree's jitter.py of 01:28 UTC, being changed at the time; the ss run had commit
+20c2b3e's, because the working tree's then stopped at ss with "7 whole cycles found, at least 8
+needed" in its new vbp step runs (run new3_model_ss), and the ff run's snapshot got 20c2b3e's
+while that run was in its cold start, before its jitter step). Benches ring and div "before" at
+ss and ff are the CI run's figures (its runs ended at 02:40-02:50 UTC; their CPU time was not
+recorded, and runs of the snapshot of today's code were left out for the time: from about 02:30
+UTC each run got about 7 % of a core beside the other jobs). A scratch rerun of the old bench's
+supply runs at ss from the CI run's sweep decks gave the CI run's 0.0768776; at ff the same
+rerun met a second steady state of the bias at one point (docs/failures/
+ring-bias-second-state-ff.md), which neither bench's own run met.
+
+Figures, before against after. Ring and div: before at tt is base_ring_tt and base_div_tt
+(the ring's sweep figures equal the CI run's), at ss and ff the CI run's.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---:|---:|---:|---:|---:|---:|
+| ring fmin_mhz | 212.93 | 212.672 | 185.366 | 185.17 | 290.156 | 289.394 |
+| ring fmax_mhz | 1613.79 | 1615.49 | 1351.6 | 1353.75 | 2097.45 | 2099.4 |
+| ring overlap_min_pct | 66.4246 | 66.5612 | 58.9898 | 59.0594 | 66.4111 | 66.5824 |
+| ring vsup_pct_per_pct | 0.130707 | 0.134182 | 0.0768776 | 0.078351 | 0.125472 | 0.123166 |
+| ring start_us | 0.243908 | 0.242723 | 0.345576 | 0.342181 | 0.156884 | 0.156147 |
+| div fmax_all_mhz | 3956.91 | 3959.8 | 2890.36 | 2861.31 | 5187.36 | 5191.14 |
+| div fmax_n4 / n5 / n6 / n7 (MHz) | 4268.6 / 3956.9 / 4268.6 / 3956.9 | 4271.7 / 3959.8 / 4271.7 / 3959.8 | 3084.4 / 2890.4 / 3084.4 / 2890.4 | 3086.7 / 2892.5 / 3086.7 / 2861.3 | 5595.9 / 5187.4 / 5595.9 / 5187.4 | 5600 / 5191.1 / 5600 / 5191.1 |
+| div ring_fmax_mhz | 1613.08 | 1614.78 | 1351.93 | 1354.1 | not printed | 2098.88 |
+| div margin_pct | 145.301 | 145.223 | 113.795 | 111.308 | not printed | 147.329 |
+| model bw_min_mhz | 2.94498 | 2.90244 | 3.3483 | 3.32665 | 2.84581 | 2.85004 |
+| model bw_max_mhz | 3.53727 | 3.55213 | 4.07865 | 4.06854 | 3.47834 | 3.48864 |
+| model pm_min_deg | 60.8911 | 60.6875 | 63.1406 | 63.0874 | 55.0203 | 55.0474 |
+| model cold_start_us | 31.12 | 30.8 | 30.8 | 30.8 | 31.12 | 31.12 |
+| model jitter_ps | 42.6603 | 42.5322 | 38.1729 | 37.8059 | 44.4304 | 45.7668 |
+
+Model before: the CI run of 20c2b3e; that run's div at ff had not printed its ring run's
+figures when this was written. Distances: the ring's frequencies within 0.27 % (the input
+stages in place of the converters, and the step, which follows each point's guess), the overlap
+within 0.2 points; the supply sensitivity within 0.0035 %/% (2.7 %, 1.9 % and 1.8 % at tt, ss
+and ff; at tt the points' values moved by up to 0.005 %/% either way with the step: the figure
+is a difference of two frequencies 2 % of supply apart) and the start-up within 1.0 %; the
+divider's frequencies within 0.1 % but for N = 7 at ss, one step of the search (1.0 %) lower,
+and the margin 2.5 points lower at ss (111.3 against 113.8 %, within 0.1 point at tt); bench
+model's bandwidths within 1.5 % (the tuning's Kvco, up to 1.7 % at tt), its phase margins
+within 0.21 deg, the cold start within 0.32 us, the jitter estimate within 3.0 % (the tt run with
+the working tree's jitter.py of 01:28 UTC).
+
+The two circuit faults on patched copies of the after snapshot (`patch -p1`):
+
+| fault | figure | tt | ss | ff | cost tt / ss / ff (min) |
+|---|---|---:|---:|---:|---|
+| div_flop_tg_long | div margin_pct (>= 10) | -14.2346 | -29.2295 | -7.69017 | 6.9 / 4.7 / 6.6 |
+| div_flop_tg_long | div fmax_all_mhz, ring_fmax_mhz | 1384.92, 1614.78 | 958.302, 1354.1 | 1937.47, 2098.88 | |
+| lpf_c1_units | model pm_min_deg (>= 50) | 32.0167 | 36.2441 | 27.0964 | 5.6 / 5.4 / 5.5 |
+
+Both are caught at every corner (runs fdiv_C and flpf_C, from 01:44 to 02:44 UTC); at ff the lpf
+fault also fails bandwidth_max (5.07824 MHz against at most 5). The lpf fault's ss and ff model
+runs had commit 20c2b3e's jitter.py. Together the two faults ask about 35 minutes of one core
+after the spec group (six runs, the longest 6.9 minutes), against about 70 with the benches
+before (bench div 10.2 minutes at tt in base_div_tt, bench model 13.1 at tt in the section
+"Each bench's cost at tt beside the others").
