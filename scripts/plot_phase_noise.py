@@ -48,7 +48,7 @@ def main():
     for k, name in enumerate(head[1:], start=1):
         style = {"total": dict(color="k", lw=2.2),
                  "ring_free_running": dict(color="0.5", ls=":", lw=1.2)}.get(name, dict(lw=1.2))
-        label = {"ring_free_running": "ring + bias, free running (no loop)"}.get(
+        label = {"ring_free_running": "ring + bias + vbp buffer, free running (no loop)"}.get(
             name, name.replace("_", " "))
         ax.semilogx(f, data[:, k], label=label, **style)
     ax.set_xlabel("offset frequency (Hz)")

@@ -34,20 +34,21 @@ checkout that ran it. Sources: "schematic" is transistors with junction areas an
 loads (no block is drawn yet); "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the core before the present one (the clean-clone run of
-commit 8f0976e); the present core's whole sign-off has not run yet.
+logic's benches. The table below is of the clean-clone `.ci/run` of commit 221b4b3 (empty HOME,
+2026-12-21 03:31-04:54 UTC, 82.5 minutes, the machine to itself but for light work in other
+sessions held at nice 19): SIGNOFF OPEN, every failure on signoff/pending.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-20 11:57 UTC, verdict OPEN, on commit 8f0976e.
+From `signoff run signoff/qclk.toml`, report of 2026-12-21 04:54 UTC, verdict OPEN, on commit 221b4b3.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 400 | MHz | 212.9 | 185.4 | 290.2 | schematic | pass: 290.174 MHz (at most 400) at ff; 3 values from 185.4 to 290.17 |
-| range_high | >= 700 | MHz | 1613 | 1351 | 2096 | schematic | pass: 1350.55 MHz (at least 700) at ss; 3 values from 1350.5 to 2096.2 |
-| band_overlap | >= 5 | % | 66.4 | 58.96 | 66.35 | schematic | pass: 58.9561 % (at least 5) at ss; 3 values from 58.956 to 66.402 |
-| supply_sensitivity | <= 0.2 | %/% | 0.1315 | 0.07378 | 0.1317 | schematic | pass: 0.131726 %/% (at most 0.2) at ff; 3 values from 0.07378 to 0.13173 |
-| bias_start | <= 1 | us | 0.04714 | 0.02634 | 0.04466 | schematic | pass: 0.0471356 us (at most 1) at tt; 3 values from 0.026342 to 0.047136 |
-| divider_margin | >= 10 | % | 145.5 | 114 | 147.5 | schematic | pass: 113.96 % (at least 10) at ss; 3 values from 113.96 to 147.53 |
+| range_low | <= 400 | MHz | 212.7 | 185.2 | 289.4 | schematic | pass: 289.394 MHz (at most 400) at ff; 3 values from 185.17 to 289.39 |
+| range_high | >= 700 | MHz | 1615 | 1354 | 2099 | schematic | pass: 1353.75 MHz (at least 700) at ss; 3 values from 1353.8 to 2099.4 |
+| band_overlap | >= 5 | % | 66.56 | 59.06 | 66.58 | schematic | pass: 59.0594 % (at least 5) at ss; 3 values from 59.059 to 66.582 |
+| supply_sensitivity | <= 0.2 | %/% | 0.1208 | 0.07561 | 0.1157 | schematic | pass: 0.120813 %/% (at most 0.2) at tt; 3 values from 0.075608 to 0.12081 |
+| bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
+| divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
 | quad_error | <= 2 | deg | - | - | - | schematic | fail: there is no [[bench]] named quad yet |
 | quad_error_pvt | <= 2 | deg | - | - | - | schematic | fail: there is no [[bench]] named quad yet |
 | quad_error_fine | <= 1 (stretch) | deg | - | - | - | schematic | not run:  |
@@ -58,22 +59,22 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-20 11:57 UTC, verdict OP
 | duty_q | >= 49 and <= 51 | % | - | - | - | schematic | fail: there is no [[bench]] named quad yet |
 | duty_i_pvt | >= 49 and <= 51 | % | - | - | - | schematic | fail: there is no [[bench]] named quad yet |
 | duty_q_pvt | >= 49 and <= 51 | % | - | - | - | schematic | fail: there is no [[bench]] named quad yet |
-| cold_start | <= 50 | us | 30.8 | 30.8 | 33.36 | model | pass: 33.36 us (at most 50) at ff; 3 values from 30.8 to 33.36 |
-| bandwidth_min | >= 1 | MHz | 2.99 | 3.406 | 2.839 | model | pass: 2.83917 MHz (at least 1) at ff; 3 values from 2.8392 to 3.406 |
-| bandwidth_max | <= 5 | MHz | 3.564 | 4.127 | 3.473 | model | pass: 4.12669 MHz (at most 5) at ss; 3 values from 3.4732 to 4.1267 |
-| phase_margin | >= 50 | deg | 60.92 | 62.99 | 54.85 | model | pass: 54.8494 deg (at least 50) at ff; 3 values from 54.849 to 62.991 |
-| jitter | <= 10 | ps rms | 41.67 | - | - | estimate (model) | fail: 41.6722 ps rms (at most 10) at tt |
-| jitter_pvt | <= 10 (stretch) | ps rms | 41.67 | 38.34 | 44.72 | model | not run:  |
+| cold_start | <= 50 | us | 30.8 | 30.8 | 31.12 | model | pass: 31.12 us (at most 50) at ff; 3 values from 30.8 to 31.12 |
+| bandwidth_min | >= 1 | MHz | 2.902 | 3.327 | 2.85 | model | pass: 2.85004 MHz (at least 1) at ff; 3 values from 2.85 to 3.3266 |
+| bandwidth_max | <= 5 | MHz | 3.552 | 4.069 | 3.489 | model | pass: 4.06854 MHz (at most 5) at ss; 3 values from 3.4886 to 4.0685 |
+| phase_margin | >= 50 | deg | 60.69 | 63.09 | 55.05 | model | pass: 55.0474 deg (at least 50) at ff; 3 values from 55.047 to 63.087 |
+| jitter | <= 10 | ps rms | 42.54 | - | - | estimate (model) | fail: 42.5376 ps rms (at most 10) at tt |
+| jitter_pvt | <= 10 (stretch) | ps rms | 42.54 | 39.44 | 51.8 | model | not run:  |
 | lock_tt | >= 1 |  | 1 | - | - | schematic | pass: 1 (at least 1) at tt fout_mhz=700 |
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
-| power | <= 10 | mW | 5.24 | - | - | schematic | pass: 5.24026 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 13.01 | 9.559 | 15.46 | schematic | pass: 15.4588 % (at most 20) at ff fout_mhz=700; 3 values from 9.5586 to 15.459 |
-| reference_spur | <= -35 (stretch) | dBc | -51.87 | - | - | schematic | not run:  |
+| power | <= 10 | mW | 3.649 | - | - | schematic | pass: 3.64914 mW (at most 10) at tt fout_mhz=700 |
+| model_agreement | <= 20 | % | 12.67 | 9.244 | 13.91 | schematic | pass: 13.9091 % (at most 20) at ff fout_mhz=700; 3 values from 9.244 to 13.909 |
+| reference_spur | <= -35 (stretch) | dBc | -51.45 | - | - | schematic | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
-| logic_cases | >= 6 |  | 15 | - | - | RTL / flow | pass: 15 (at least 6) at tt |
+| logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
-| reset_checked | >= 16 |  | 44 | - | - | RTL / flow | pass: 44 (at least 16) at tt |
+| reset_checked | >= 16 |  | 45 | - | - | RTL / flow | pass: 45 (at least 16) at tt |
 | route_violations | <= 0 |  | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 | antenna_violations | <= 0 |  | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 | setup_slow | >= 0 | ns | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
@@ -83,27 +84,33 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-20 11:57 UTC, verdict OP
 | flow_derate | >= 5 | % | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 | flow_clock | >= 100 | MHz | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 
-Bench loop, the figures under the lock rows (schematic; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset):
+Bench loop, the figures under the lock rows (schematic; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
 
 | figure | ff 400 MHz | ff 700 MHz | ss 400 MHz | ss 700 MHz | tt 400 MHz | tt 700 MHz |
 |---|---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 | 1 |
-| frequency error (ppm) | -3.72 | +1.62 | +7.69 | +1.25 | -1.85 | -2.44 |
-| offset movement (ps p-p) | 7.28 | 4.35 | 6.99 | 0.04 | 4.45 | 3.41 |
-| static offset (ps) | -26.6 | -22.7 | +59.3 | +58.3 | +15.9 | +15.0 |
-| settled (us) | 0.93 | 0.90 | 1.33 | 0.95 | 0.70 | 0.85 |
-| power (mW) | 4.17 | 5.90 | 3.09 | 4.62 | 3.56 | 5.24 |
+| frequency error (ppm) | -0.11 | +0.61 | +4.10 | +2.08 | -3.98 | -0.85 |
+| offset movement (ps p-p) | 1.62 | 4.89 | 0.84 | 0.69 | 4.84 | 1.36 |
+| static offset (ps) | -20.0 | -36.4 | +72.7 | +72.0 | +22.8 | +22.9 |
+| settled (us) | 0.85 | 0.96 | 0.89 | 0.91 | 0.98 | 0.89 |
+| power (mW) | 2.83 | 4.00 | 2.19 | 3.26 | 2.47 | 3.65 |
 | band | 0 | 4 | 2 | 6 | 2 | 6 |
 | vctrl (V) | 1.098 | 1.022 | 0.776 | 0.815 | 0.931 | 0.950 |
-| model's settling to 2 ps (us) | 0.89 | 0.94 | 1.14 | 1.13 | 0.74 | 0.99 |
-| run (us) | 1.93 | 1.98 | 2.18 | 2.17 | 1.78 | 2.03 |
+| model's settling (us) | 1.16 | 1.30 | 1.39 | 1.36 | 1.09 | 1.17 |
+| run (us) | 2.20 | 2.34 | 2.43 | 2.40 | 2.13 | 2.21 |
 <!-- results:end -->
-Bench quad, outside CI: docs/tables/quad_samples.md (the locked rows' 8 mismatch samples at tt)
-and docs/tables/quad_pvt.md (every corner without mismatch) were made on the core before the
-present one; on the present core it ran once, at tt, 700 MHz without mismatch (schematic,
-`signoff sim signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=700 --samples 0`
-from a snapshot of the working tree of 2026-12-20 18:50 UTC): quadrature error after trim
-0.208 deg, duties 49.71 and 49.94 %, cal_fail 0.
+Bench quad, outside CI (schematic, `signoff sim signoff/study/qclk_study.toml quad` from
+snapshots of the working tree, 2026-12-21; docs/tables/quad_cost.md): on the present core with
+the converters of 20c2b3e, without mismatch, quadrature error after trim 0.022-0.063 deg and
+duties 49.89-50.74 % at tt, ss and ff, 400 and 700 MHz; under mismatch seeds 1 and 2 at tt
+0.15-0.59 deg and 49.88-50.32 %; with the resized trims of 221b4b3 one run at tt, 400 MHz,
+0.034 deg and 50.01 / 50.01 %; cal_fail 0 in every run. docs/tables/quad_samples.md (the
+locked rows' 8 samples) and quad_pvt.md are of an earlier bench and core. The converters'
+spread before trim (24 samples at tt, docs/tables/conv_spread.md): duty sigma 1.39 / 1.80 % (I /
+Q) at 400 MHz and 1.19 / 1.68 % at 700 MHz, spacing sigma 1.79 and 2.65 deg; the crossing trim
+reaches 45.4-57.4 % at tt, 400 MHz and 37.9-65.0 % at 704 MHz (0.11 and 0.21 % a code), the
+delay trim -8.6/+7.9 deg and -15.0/+13.1 deg (1.6-1.7 ps a code): 4 sigma plus a code at tt,
+700 MHz and at ss, not at tt, 400 MHz downwards or at ff (signoff/pending, trim_reach).
 
 ## Design summary
 

@@ -84,22 +84,22 @@ example parameters its 1.25 ns phase-step response agrees with the sampled model
 
 ## Block parameters by corner
 
-From each run's params.json (schematic, model's inputs):
+From each run's params.json (schematic, model's inputs; bench model in the clean-clone .ci/run of 221b4b3, 2026-12-21):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | vdd, temperature | 1.8 V, 25 C | 1.71 V, 105 C | 1.89 V, -20 C |
 | R1 (kohm) | 7.985 | 9.439 | 6.730 |
-| C1 (pF) | 24.38 | 27.44 | 21.49 |
-| C2 with the loads on vctrl (pF) | 1.081 | 1.423 | 0.947 |
+| C1 (pF) | 24.40 | 27.46 | 21.51 |
+| C2 with the loads on vctrl (pF) | 1.076 | 1.426 | 0.943 |
 | Icp code 3, up / dn (uA) | 10.076 / 10.042 | 10.057 / 9.946 | 10.094 / 10.070 |
-| PFD and pump gain near zero (of nominal) | 1.203 | 1.143 | 1.228 |
-| static offset, ref ahead (ps) | +36.9 | +79.7 | -14.1 |
-| PFD delay / minimum pulse (ps) | 282 / 209 | 367 / 280 | 225 / 166 |
-| divider delay, stage 2 to fb (ps) | 1059 | 1382 | 821 |
-| hold preset (V) / time constant (ns) | 0.922 / 127 | 0.880 / 207 | 0.965 / 75 |
+| PFD and pump gain near zero (of nominal) | 1.198 | 1.133 | 1.236 |
+| static offset, ref ahead (ps) | +44.7 | +88.2 | -6.8 |
+| PFD delay / minimum pulse (ps) | 282 / 210 | 367 / 281 | 224 / 167 |
+| divider delay, stage 2 to fb (ps) | 873 | 1115 | 667 |
+| hold preset (V) / time constant (ns) | 0.922 / 95 | 0.880 / 154 | 0.965 / 57 |
 | pump compliance (V) | 0.33-1.48 | 0.39-1.35 | 0.29-1.60 |
-| band 0 / band 7 (MHz, vdd - 0.6 V to 0.5 V) | 213-622 / 643-1594 | 185-500 / 584-1335 | 290-948 / 858-2070 |
+| band 0 / band 7 (MHz, vdd - 0.6 V to 0.5 V) | 213-621 / 643-1587 | 185-499 / 584-1330 | 290-939 / 854-2064 |
 
 The ring, bias, pump, PFD and divider did not change with the filter, and these runs gave the
 same figures for them as the first filter's runs (the Kvco at 400-700 MHz is 0.60-1.05 GHz/V at
@@ -107,10 +107,11 @@ every corner). The hold
 preset's time constant is the filter's: about half of what it was with the first filter's 55 pF.
 
 The divider's delay (stage 2's crossing through the feedback converter and the divider to fb)
-is 0.8-1.4 ns, longer than a 700 MHz cycle, and with the PFD's delay makes the loop delay D of
-1.1-1.7 ns: about 1.5 deg of phase margin at 3 MHz. The static offset at the PFD (+37 ps at tt)
-is not the pump's header's +1 ps at tt (a scratch bench of its own); the transistor loop's
-offset at the core's pins, which include the reference buffer's delay, was +21 ps at tt.
+is 0.67-1.1 ns, about a 700 MHz cycle or more, and with the PFD's delay makes the loop delay D
+of 0.9-1.5 ns: about 1.3 deg of phase margin at 3 MHz. The static offset at the PFD (+45 ps at
+tt) is not the pump's header's +1 ps at tt (a scratch bench of its own); the transistor loop's
+offset at the core's pins, which include the reference buffer's delay, was +23 ps at tt, 700 MHz
+(bench loop in the same run).
 
 ## The pump table
 

@@ -418,3 +418,34 @@ runs had commit 20c2b3e's jitter.py. Together the two faults ask about 35 minute
 after the spec group (six runs, the longest 6.9 minutes), against about 70 with the benches
 before (bench div 10.2 minutes at tt in base_div_tt, bench model 13.1 at tt in the section
 "Each bench's cost at tt beside the others").
+
+## The clean-clone run of 221b4b3: the leaner core, the cheaper benches and two faults
+
+`.ci/run` on a clean clone of 221b4b3 with an empty HOME, 2026-12-21 03:31-04:54 UTC, the
+machine to itself but for light work in other sessions held at nice 19 (their scheduler groups,
+docs/failures/ci-autogroup-share.md). Times as `.ci/run` printed them (scripts/bench_times.py:
+wall minutes from a run's first tool start to its last end; user CPU by bash's `time` over the
+whole `signoff run`):
+
+| | this run (221b4b3) | 3651259 |
+|---|---:|---:|
+| loop ff, 700 MHz | 75.3 | 97.1 |
+| loop ff, 400 MHz | 69.9 | |
+| loop ss, 700 / 400 MHz | 61.4 / 59.2 | 76.5 / 73.4 |
+| loop tt, 700 / 400 MHz | 61.6 / 55.0 | - / 64.8 |
+| ring (longest of three) | 43.4 | 85.8 |
+| div (longest of three) | 42.8 | 67.3 |
+| model tt / ss / ff | 38.6 / 38.7 / 40.1 | 74.5 / 72.4 / 79.6 |
+| logic | 21.0 | 16.0 |
+| faults (logic, div, model; after the spec group) | 6.9 | 3.0 (logic alone) |
+| spec group (s) | 4516 | 5827 |
+| signoff run, wall (s) | 4930 | |
+| whole `.ci/run` (minutes) | 82.5 | 99.7 |
+| user CPU of signoff run (minutes) | 476.5 | 661 (whole run) |
+
+The loops run at nice 0 and ring, div and model at nice 10 beside them, so those three take
+the two cores that the loops leave and their wall times are not their cost (5.5-7.5 minutes of
+one core a corner alone, section above). The closed-loop deck is the core (714 MOS) and the two
+clock-tree roots, now 4 instances each (the kit cell's 40 equal fingers merged,
+benches/decks.py merge_fingers); its transient at tt, 700 MHz: 2.210 us in 3498.5 s. The two
+circuit faults' six runs took 5.3-6.8 minutes each, run after the spec group on the 8 cores.
