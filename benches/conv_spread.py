@@ -94,13 +94,7 @@ def circuit(env, ratio, band, vctrl, codes):
     vdd = env["vdd"]
     text = "qclk converters: duty and spacing before trim\n"
     text += decks.header(env, [env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
-    text += f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\nVddl vddl 0 {vdd:.5f}\n"
-    text += f"Vctl vctls vdd {vctrl - vdd:.6f}\n"
-    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n"
-    text += f"Ven en 0 {vdd:.5f}\n" + decks.code_sources("band", band, 3, vdd)
-    text += decks.code_sources("ratio", ratio, 2, vdd)
-    for p, c in zip(("ixt", "qxt", "qdt"), codes):
-        text += decks.code_sources(p, c, WIDTH, vdd)
+    text += decks.held_ring_sources(vdd, vctrl, VCTRL_R_LEN, ratio, band, codes, WIDTH)
     i6 = lambda p: [f"{p}{k}" for k in range(WIDTH)]  # noqa: E731
     text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
              "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")

@@ -132,6 +132,21 @@ def slow_clock(name, node, vdd, f_hz, r=200.0, edge=200e-12):
             f"R{name} {name}gen {node} {r:g}\n")
 
 
+def held_ring_sources(vdd, vctrl, r_len, ratio, band, codes, width):
+    """The sources of a bench that holds the ring at one frequency with the output path's trims
+    set (benches quad and conv_spread): supplies (vdd, and vddl for the clock-tree roots), vctrl
+    from a source referenced to vdd through a 0.35 um res_high_po of length r_len (um), en high,
+    the band and ratio codes, and the ixt, qxt and qdt codes (codes: their three values)."""
+    text = f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\nVddl vddl 0 {vdd:.5f}\n"
+    text += f"Vctl vctls vdd {vctrl - vdd:.6f}\n"
+    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={r_len:g}\n"
+    text += f"Ven en 0 {vdd:.5f}\n" + code_sources("band", band, 3, vdd)
+    text += code_sources("ratio", ratio, 2, vdd)
+    for p, c in zip(("ixt", "qxt", "qdt"), codes):
+        text += code_sources(p, c, width, vdd)
+    return text
+
+
 def alter_codes(prefix, value, width, vdd):
     """ngspice control lines that set code sources made by code_sources() to a new value."""
     return "".join(f"alter v{prefix}{k} dc = {level((value >> k) & 1, vdd)}\n"

@@ -489,15 +489,21 @@ def ring_phase_noise(f, isf, q_max, dev):
 
 # ---- 4. bias, 5. pump --------------------------------------------------------------------------
 
+def bias_ring_noise_deck(vdd, band, vctrl):
+    """The circuit of steps 4 and 4b: qclk_bias with qclk_ring at its operating point, vctrl
+    from a source that carries the .noise input (ac 1), then the opening of the control block."""
+    text = f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\nVctl vctrl 0 dc {vctrl:.5f} ac 1\n"
+    text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
+    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
+    return text + ".options sparse\n.control\n" + spice.control_header()
+
+
 def bias_noise(env, folder, band, vctrl, f):
     """vctrl-referred noise PSD (V^2/Hz) of the bias at vbn, at the offsets f."""
     vdd = env["vdd"]
     text = "qclk jitter: bias noise at vbn, referred to vctrl\n" + decks.header(env)
-    text += f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\nVctl vctrl 0 dc {vctrl:.5f} ac 1\n"
-    text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
-    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
-    text += ".options sparse\n.control\n" + spice.control_header()
+    text += bias_ring_noise_deck(vdd, band, vctrl)
     text += (f"noise v(vbn) Vctl dec {NOISE_F[2]} {NOISE_F[0]:g} {F_HI * 2:g}\n"
              "setplot noise1\nwrdata biasnoise.txt inoise_spectrum\n.endc\n.end\n")
     spice.run(text, folder, "biasnoise", expect=["biasnoise.txt"])
@@ -540,11 +546,7 @@ def vbp_buffer_noise(env, folder, band, vctrl, f):
     vdd = env["vdd"]
     vectors = buffer_vectors(netlist_text(env))
     text = "qclk jitter: noise at vbp of the vbp buffer's devices\n" + decks.header(env)
-    text += f"Vdd vdd 0 {vdd:.4f}\nVss vss 0 0\nVctl vctrl 0 dc {vctrl:.5f} ac 1\n"
-    text += f"Ven en 0 {vdd:.4f}\n" + decks.code_sources("band", band, 3, vdd)
-    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
-    text += ".options sparse\n.control\n" + spice.control_header()
+    text += bias_ring_noise_deck(vdd, band, vctrl)
     text += (f"noise v(vbp) Vctl dec {NOISE_F[2]} {NOISE_F[0]:g} {F_HI * 2:g} 1\n"
              "setplot noise1\nwrdata vbpnoise.txt onoise_spectrum "
              + " ".join(vectors.values()) + "\n.endc\n.end\n")

@@ -192,13 +192,8 @@ def circuit(env, ratio, band, vctrl):
     vdd = env["vdd"]
     text = "qclk output path: calibration and spacing\n"
     text += decks.header(env, [env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
-    text += f"Vdd vdd 0 {vdd:.5f}\nVss vss 0 0\nVddl vddl 0 {vdd:.5f}\n"
-    text += f"Vctl vctls vdd {vctrl - vdd:.6f}\n"
-    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n"
-    text += f"Ven en 0 {vdd:.5f}\n" + decks.code_sources("band", band, 3, vdd)
-    text += decks.code_sources("ratio", ratio, 2, vdd)
-    for p in ("ixt", "qxt", "qdt"):
-        text += decks.code_sources(p, quad_search.MID, quad_search.WIDTH, vdd)
+    text += decks.held_ring_sources(vdd, vctrl, VCTRL_R_LEN, ratio, band, (quad_search.MID,) * 3,
+                                    quad_search.WIDTH)
     text += f"Vchop chop 0 0\nVdet_en det_en 0 {vdd:.5f}\n"
     # comparator clock: a kit inverter (nfet 0.5 / pfet 1.3) from a source behind CMPCLK_R;
     # the source is high while the clock is low
