@@ -20,15 +20,14 @@
 #                  loop model (signoff sim of bench logic)
 #   make reset     the Icarus reset test of qclk_ctrl (signoff sim of bench reset)
 #   make quad      the output path's calibration on transistors at tt, 700 MHz, one run without
-#                  mismatch (bench quad, from signoff/study/qclk_study.toml: not in CI, see
-#                  signoff/pending)
+#                  mismatch (signoff sim of bench quad, about 3-4 minutes)
 #   make quad-samples  bench quad under the locked rows' 8 mismatch samples at tt, 400 and 700 MHz
-#                  (and each frequency without mismatch), six runs at a time: about 100 minutes
-#                  here, not in CI; its table goes to docs/tables/quad_samples.md
+#                  (and each frequency without mismatch), six runs at a time: the sign-off's runs
+#                  of it, outside the sign-off, with their table in docs/tables/quad_samples.md
 #   make ring-start  the bias's start from the filter's power-up state in every band at tt, ss
 #                  and ff (bench ring's start-up alone), into docs/tables/ring_start.md
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
-#                  once (about 30 minutes here): not in CI; its table goes to
+#                  once (the sign-off's runs of it, outside the sign-off); its table goes to
 #                  docs/tables/quad_pvt.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
 #                  samples at tt, 400 and 700 MHz (bench conv_spread, 48 runs of 1-2 minutes, three
@@ -107,16 +106,15 @@ logic: $(STAMP)
 reset: $(STAMP)
 	signoff sim $(CONFIG) reset
 
-# the output path's calibration on transistors at tt, 700 MHz (bench quad, from its own study
-# configuration: the bench is not in CI's sign-off, see signoff/study/qclk_study.toml)
+# the output path's calibration on transistors at tt, 700 MHz (bench quad)
 quad: $(STAMP)
-	signoff sim signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=700 --samples 0 -j 1
+	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 0 -j 1
 
 # the locked rows' mismatch samples at tt (16 runs, and the two without mismatch); six at a time.
 # The table is written whatever the rows' verdict (failures are recorded too); make then exits
 # with signoff sim's status.
 quad-samples: $(STAMP)
-	signoff sim signoff/study/qclk_study.toml quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
+	signoff sim $(CONFIG) quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md \
 		"Schematic transistors, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
@@ -125,7 +123,7 @@ quad-samples: $(STAMP)
 # the rows' corners without mismatch: tt, ss and ff at 400 and 700 MHz, six runs at once.
 # As quad-samples, the table is written whatever the verdict; make exits with signoff sim's status.
 quad-pvt: $(STAMP)
-	signoff sim signoff/study/qclk_study.toml quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
+	signoff sim $(CONFIG) quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md \
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \

@@ -15,6 +15,8 @@
 *                                                       qclk_ring: s1 s2 s3 s4 (one twist)
 *   s1 -> qclk_d2s_i (ixt crossing trim; the delay trim's mid-code load, fixed) -> i
 *   s3 -> qclk_d2s (qxt crossing trim, qdt delay trim)                        -> q
+*   vbn -> qclk_d2s_i, qclk_d2s: the crossing trims' DAC reference (one gate in each, Mrq),
+*         so that the trims' currents follow the ring's tail current
 *   s2 -> qclk_d2s_fb (no trims) -> fbclk -> qclk_div (ratio) -> fb
 *   s4 -> qclk_d2s_dum (the converters' input stage, its outputs loaded as in the others), so
 *         that every ring stage sees the same converter load and the four phases stay evenly
@@ -43,8 +45,8 @@ Xbias vctrl en band0 band1 band2 vbn vbp vdd vss qclk_bias
 Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring
 
 * I and Q converters with their trims; the feedback converter and the dummy without.
-Xd2si s1p s1n ixt0 ixt1 ixt2 ixt3 ixt4 ixt5 i vdd vss qclk_d2s_i
-Xd2sq s3p s3n qxt0 qxt1 qxt2 qxt3 qxt4 qxt5 qdt0 qdt1 qdt2 qdt3 qdt4 qdt5 q vdd vss qclk_d2s
+Xd2si s1p s1n vbn ixt0 ixt1 ixt2 ixt3 ixt4 ixt5 i vdd vss qclk_d2s_i
+Xd2sq s3p s3n vbn qxt0 qxt1 qxt2 qxt3 qxt4 qxt5 qdt0 qdt1 qdt2 qdt3 qdt4 qdt5 q vdd vss qclk_d2s
 Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb
 Xd2sd s4p s4n vdd vss qclk_d2s_dum
 
@@ -61,8 +63,8 @@ Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp
 Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp
 
 * Estimated core routes: vctrl from the filter to the bias (about 60 um), vbn and vbp along the
-* ring (about 80 um each), ref and fb to the PFD (about 50 um each), fbclk to the divider
-* (about 30 um).
+* ring (about 80 um each; vbn's branches to I's and Q's converters are in qclk_d2s, 2 fF
+* each), ref and fb to the PFD (about 50 um each), fbclk to the divider (about 30 um).
 Cwvctrl vctrl vss 6f
 Cwvbn vbn vss 8f
 Cwvbp vbp vss 8f

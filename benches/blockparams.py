@@ -115,8 +115,8 @@ def converter_ports(bits=decks.TRIM_BITS):
     """{subcircuit: port list} of the four converters whose trims are `bits` wide."""
     xt = [f"xt{k}" for k in range(bits)]
     dt = [f"dt{k}" for k in range(bits)]
-    return {"qclk_d2s": ["inp", "inn"] + xt + dt + ["out", "vdd", "vss"],
-            "qclk_d2s_i": ["inp", "inn"] + xt + ["out", "vdd", "vss"],
+    return {"qclk_d2s": ["inp", "inn", "vbn"] + xt + dt + ["out", "vdd", "vss"],
+            "qclk_d2s_i": ["inp", "inn", "vbn"] + xt + ["out", "vdd", "vss"],
             "qclk_d2s_fb": ["inp", "inn", "out", "vdd", "vss"],
             "qclk_d2s_dum": ["inp", "inn", "vdd", "vss"]}
 

@@ -164,12 +164,13 @@ def mid_code(vdd="vdd", vss="vss"):
     return [vss] * (TRIM_BITS - 1) + [vdd]
 
 
-def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss"):
+def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss", vbn="vbn"):
     """Instance lines of the four converters on s1p/s1n .. s4p/s4n, outputs i, q and fbclk.
 
     ixt, qxt, qdt: the trims' 6 node names each, LSB first (a list or a blank-separated
     string); None puts that trim at mid-code on the given rails. vdd, vss: the converters'
-    supply nodes. A trim of any other width fails."""
+    supply nodes. vbn: the ring's tail bias (qclk_bias's vbn), the reference of I's and Q's
+    crossing-trim DACs. A trim of any other width fails."""
     def bus(nodes, name):
         if nodes is None:
             return mid_code(vdd, vss)
@@ -178,7 +179,7 @@ def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss"):
             raise ValueError(f"{name}: {len(nodes)} nodes, not {TRIM_BITS}")
         return nodes
     ix, qx, qd = bus(ixt, "ixt"), bus(qxt, "qxt"), bus(qdt, "qdt")
-    return (f"Xd2si s1p s1n {' '.join(ix)} i {vdd} {vss} qclk_d2s_i\n"
-            f"Xd2sq s3p s3n {' '.join(qx)} {' '.join(qd)} q {vdd} {vss} qclk_d2s\n"
+    return (f"Xd2si s1p s1n {vbn} {' '.join(ix)} i {vdd} {vss} qclk_d2s_i\n"
+            f"Xd2sq s3p s3n {vbn} {' '.join(qx)} {' '.join(qd)} q {vdd} {vss} qclk_d2s\n"
             f"Xd2sf s2p s2n fbclk {vdd} {vss} qclk_d2s_fb\n"
             f"Xd2sd s4p s4n {vdd} {vss} qclk_d2s_dum\n")

@@ -4,27 +4,46 @@ after it.
 Run by signoff as a command bench at one corner and one output frequency (SIGNOFF_FOUT_MHZ),
 once for each mismatch sample where the row asks for samples. Cells: qclk_ring, qclk_bias,
 qclk_d2s (with qclk_d2s_i, qclk_d2s_fb and qclk_d2s_dum), qclk_div (its clock inverter cell
-only, below), qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp. One ngspice session (pipe mode) runs
-one transient from start to end, stopped and resumed at every step of the search
-(qclk_meas.pipe), so that every node keeps its state from one step to the next.
+only, below), qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp. Each of the calibration's three
+searches (ixt, qxt, qdt) runs in a deck of its own, one ngspice session (pipe mode) each: one
+transient from start to end, stopped and resumed at every step of the search (qclk_meas.pipe),
+so that every node keeps its state from one step to the next. A search reads one detector
+through one comparator; the other two detectors and comparators, which run during the
+calibration in qclk_core but are not read by it, took about 70 % of a time point of the deck
+that held them all (docs/failures/quad-bench-cost.md). Each search's deck has its own detector
+and comparator whole, and the other two detectors as stand-ins (below).
 
 Circuit, wired as in qclk_core: qclk_bias drives qclk_ring; each stage's outputs drive the next
 stage and one converter, through decks.converters (I on s1: qclk_d2s_i with the ixt trim; Q on
 s3: qclk_d2s with the qxt and qdt trims; feedback on s2: qclk_d2s_fb; the dummy qclk_d2s_dum on
 s4); I and Q each drive the clock-tree root as in the loop (decks.iq_loads: 100 fF of wire and a
 clkbuf_16 on its own supply) and the detectors: qclk_ddet on I and on Q, qclk_qdet on (I, Q),
-all three enabled and chopped through one qclk_detdec from det_en and chop, each read by a
-qclk_cmp. The feedback converter drives what qclk_div presents to it (divider_load: the
-divider's own first clock pair, qclk_div_inv 0.84/1.68 twice, with its wires and cell 1's flop
-clock gates as capacitors); the rest of the divider drives only the PFD, which is not on this
-deck, and switched here for nothing (scratch slices of 30 ns, tt, 700 MHz, /tmp/hquad/prof,
-2026-12-21: 7281 Newton iterations with the whole divider, 7061 with its clock pair). The
-comparators' clock comes from a kit inverter driven from a source behind CMPCLK_R; chop, det_en
-(high: the calibration), the bias's en and the trims are static CMOS levels from sources. vctrl
-comes from a source referenced to vdd through a kit resistor (as in bench ring), so the ring is
-held at the frequency that the loop would hold.
+all three enabled and chopped through one qclk_detdec from det_en and chop. In each search's
+deck the read detector is whole, with its qclk_cmp; the two others are stand-ins (qclk_ddet_in,
+qclk_qdet_in: the detector's own devices whose gates are on I or Q, its first NAND gates, with
+the gates they drive as capacitors), which load I and Q as the detectors do, and the two absent
+comparators' clock gates sit on cmpclk as a capacitor. ngspice draws each device's mismatch in
+the order the instances come in the deck, so every part that the three decks share (ring, bias,
+converters, the divider's clock pair, the clock-tree roots) comes first and in one order: under
+a mismatch sample it is the same draw in all three (seen in a scratch deck of three nfets: one
+left out, or one added at the end, kept the draws of those before it). The read detector and its
+comparator come last, at the same place in the two duty decks, so those two detectors (and their
+comparators) draw alike in a sample; the chop cancels each one's offset. Each run checks the
+draw: Q's duty at the start of the second deck (qxt still at mid-code) against the first deck's
+before trim, and I's at the start of the third against the second's, must agree within
+SAME_DRAW_TOL_PCT (figures same_draw_q_pct, same_draw_i_pct). The feedback converter drives what
+qclk_div presents to it (divider_load: the divider's own first clock pair, qclk_div_inv
+0.84/1.68 twice, with its wires and cell 1's flop clock gates as capacitors); the rest of the
+divider drives only the PFD, which is not on this deck, and switched here for nothing (scratch
+slices of 30 ns, tt, 700 MHz, /tmp/hquad/prof, 2026-12-21: 7281 Newton iterations with the whole
+divider, 7061 with its clock pair). The comparators' clock comes from a kit inverter driven from
+a source behind CMPCLK_R; chop, det_en (high: the calibration), the bias's en and the trims are
+static CMOS levels from sources. vctrl comes from a source referenced to vdd through a kit
+resistor (as in bench ring), so the ring is held at the frequency that the loop would hold.
 
-1. Frequency, as the loop would hold it: from band START_BAND at the filter's mid-range voltage,
+1. Frequency, as the loop would hold it (the first deck; the second and third start at its band
+   and vctrl, START_NEXT_S from the start, and measure again, a secant step where the ring is not
+   within TOLERANCE_HOLD): from band START_BAND at the filter's mid-range voltage,
    secant steps on vctrl (at most SECANT_STEPS, inside one transient: alter, SETTLE_S, measure
    the period of I over PERIOD_CYCLES cycles; the first step from the ring's typical slope,
    FIRST_SLOPE) until I runs within TOLERANCE_HOLD of f_hold, the frequency nearest fout whose
@@ -53,7 +72,15 @@ held at the frequency that the loop would hold.
    residual (the drivers' differential mean minus the output's: zero once the detector has
    settled) must lie within RESID_CODES code steps (resid_max: 3.8 mV at 700 MHz, 2.1 mV at 400
    MHz); otherwise the detector is preset again from the free run's means, at most PRESET_TRIES
-   times, after which the bench fails. Then one rising edge of the comparator clock; the
+   times, after which it runs free for FREE_SETTLE_S (3.3 of the RC's slow time constants) and the
+   decision is taken on it as the circuit would take it, once its output moves by no more than a
+   quarter of the bound over a window (else the bench fails; decisions_free counts them). A
+   residual that stays put through the presets (2.9 and 3.3 mV, against a bound of 2.1 mV, on the
+   quadrature detector in two runs at 400 MHz of 2026-12-21, /tmp/lead/runs/qmc4 sample 5 and
+   qpvt4 ff) is the drivers' mean standing off the settled output, not a detector still moving:
+   after the free settling the same decisions gave 5.3 and 2.7 mV with the output still
+   (/tmp/lead/runs/q6mc sample 5, q6ff; free_resid_max_mv). The drivers' mean is thus an estimate
+   of the settled output good to a few millivolts, about a code step, near a decision's zero. Then one rising edge of the comparator clock; the
    decisions are read DECIDE_S later. What the check shows: the preset lay within half a code
    step of what the drivers settled the detector to over the next periods. What it does not
    show: a residual down to the comparator's resolution (0.2 mV): after each alter of the
@@ -117,6 +144,10 @@ VCTRL_MID_BELOW_VDD = 0.9    # V, the filter's mid-range (hold) voltage: a new b
 VCTRL_START_BELOW_VDD = 0.87  # V, the first band starts here (near where tt holds 400 and 700 MHz)
 SECANT_STEPS = 12            # frequency measurements at most (band moves included)
 START_S = 8e-9               # first run: the ring starts and the bias settles
+START_NEXT_S = 20e-9         # the second and third decks' first run, at the first deck's vctrl:
+                             # the ring's period still moves by about 3e-4 at 8 ns from the start
+                             # (tt, 700 MHz: 1.4204 ns over 8.8-13.0 ns, 1.4196 ns later), so a
+                             # measurement there would move vctrl away from the held value
 SETTLE_S = 3e-9              # after each change of vctrl or band
 PERIOD_CYCLES = 3            # cycles of I a period is taken over
 RAW_CYCLES = 6               # cycles of I and Q before trim
@@ -132,13 +163,22 @@ WINDOW_S = 2.5e-9            # each window (before a preset and the check after 
 PRESET_S = 5e-12              # switches closed this long (1 ohm: 0.5 ps into the 0.52 pF)
 G_DRIVER = 0.03              # a driver's mean output moves 0.03 V per volt of its RC's (tt,
                              # 700 MHz: 15.7 mV for 519 mV on the first preset of this bench)
+FREE_SETTLE_S = 250e-9       # after PRESET_TRIES presets without the residual within its bound,
+                             # the detector runs free this long before the decision: 3.3 times
+                             # the RC's slow time constant, about 75 ns (rtl/qclk_cal.sv)
 PRESET_TRIES = 8             # presets at most before a decision (a code change sometimes leaves
                              # a tail of 2-3 mV a cycle for 10 ns at 400 MHz: ixt 32 -> 16 at
                              # det_chop 1, tt, /tmp/hquad/runs/v5_tt400)
 CODE_STEP_700_V = 7.5e-3     # a detector's differential output a code near mid-code at 700 MHz
-                             # (duty: 0.21 % a code at 36 mV/%; quadrature: 0.33 deg at 20.6
-                             # mV/deg); about proportional to the frequency (400 MHz: 0.11 %,
-                             # 4 mV)
+                             # with the converters of 2026-12-20 (duty: 0.21 % a code at 36
+                             # mV/%; quadrature: 0.33 deg at 20.6 mV/deg), scaled with the
+                             # frequency (400 MHz: 4.3 mV). The present converters' steps are
+                             # larger (0.25 % and 0.39 deg a code at 704 MHz: 9.0 and 8.0 mV;
+                             # 0.17 % and 0.26 deg at 400 MHz: 6.1 and 5.4 mV); the bounds
+                             # set in this unit below are kept in millivolts: the check's
+                             # residual bound (RESID_CODES) is now under half a present code
+                             # step, and the far threshold (FAR_CODES) 30 mV at 700 MHz, about
+                             # nine times the comparator's offset sigma
 RESID_CODES = 0.5            # a decision counts when the read detector's residual is within
                              # this many code steps
 FAR_CODES = 4.0              # a preset this many code steps or more from zero is decided without
@@ -153,6 +193,11 @@ DIV_CK_GATES_F = 6e-15       # cell 1's two flops on ck1 (and on ckb1): 3.7 um o
                              # (an estimate, about 1.7 fF/um)
 FIRST_SLOPE = 1.4            # 1/V: -(df/f)/dvctrl for the lock's first step (tt, 700 MHz:
                              # 720.4 MHz at 0.93 V, 704.2 at 0.946 V)
+CHECK_CYCLES = 4            # cycles of I and Q at the start of the second and third decks
+SAME_DRAW_TOL_PCT = 0.1      # the duty there against the deck before (same trims on that side):
+                             # within 0.019 % in the 16 mismatch runs at tt (2026-12-21,
+                             # /tmp/lead/runs/qmc), where another draw would move it by about the
+                             # converters' sigma, 1.2-1.8 % (docs/tables/conv_spread.md)
 FINAL_SETTLE_S = 3e-9        # after the final codes, before the last window
 # The maximum time step, 20 ps, and the frequency held, 1 / (N x 20 ps) with N the nearest whole
 # number to 1 / (fout x 20 ps) (125 steps at 400 MHz, 71 at 700 MHz: 704.2 MHz): every cycle of
@@ -170,6 +215,7 @@ CMPCLK_R = 500.0             # ohm, behind the comparator clock's source
 # detectors in the READS order of quad_search: (tag, instance, output nodes p and n)
 DETS = (("ddi", "xddi", "ddip", "ddin"), ("ddq", "xddq", "ddqp", "ddqn"),
         ("qd", "xqdet", "qdp", "qdn"))
+CMP_OUT = ("cmpi", "cmpq", "cmpqd")   # the comparator that reads each detector
 RUN_GUARD_S = 3600           # a hung session is stopped after this
 
 
@@ -187,12 +233,66 @@ def divider_load():
             f"Cgdvckb1 dvckb1 0 {DIV_CK_GATES_F * 1e15:g}f\n")
 
 
-def circuit(env, ratio, band, vctrl):
-    """The bench deck (codes at mid-code, det_chop 0, comparator clock low)."""
+# Stand-ins for a detector that a search does not read (its own deck has it whole): the devices
+# whose gates sit on I or Q, as the detector has them (the first NAND gates, which tests/
+# test_quad_deck.py holds equal to the detector's own lines), each NAND's output loaded by the
+# gates it drives there as capacitors (STANDIN_GATE_F_PER_UM of 0.15 um gate, an estimate) and by
+# the detector's own wire estimate. What they leave out switches only inside the detector.
+STANDIN_GATE_F_PER_UM = 1.7e-15
+# ddet: ga = NAND(clk, s0) drives Mgx1p/Mgx1n (1 + 1 um), gc = NAND(clk, s1) Mgb1p/Mgb1n (1 + 1)
+DDET_INPUT = ("XMga1p", "XMga2p", "XMga1n", "XMga2n", "XMgc1p", "XMgc2p", "XMgc1n", "XMgc2n")
+DDET_LOADS = (("ga", 2.0, "Cwga"), ("gc", 2.0, "Cwgc"))
+# qdet: ai0o, aq1o drive ip's NAND (Mip1p/n, Mip2p/n: 2 + 1.15 um each); aq0o, ai1o qp's
+QDET_INPUT = ("XMai01p", "XMai02p", "XMai01n", "XMai02n", "XMaq11p", "XMaq12p", "XMaq11n",
+              "XMaq12n", "XMaq01p", "XMaq02p", "XMaq01n", "XMaq02n", "XMai11p", "XMai12p",
+              "XMai11n", "XMai12n")
+QDET_LOADS = (("ai0o", 3.15, None), ("aq1o", 3.15, None), ("aq0o", 3.15, None),
+              ("ai1o", 3.15, None))
+# a comparator's clock gates (Mt 2, Mtp 0.5, M7-M10 0.5 um each), for each one off the deck
+CMP_CLK_GATE_UM = 4.5
+
+
+def subckt_lines(name):
+    """{instance or element name: line} of subcircuit `name` in analog/ (continuations joined)."""
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "analog")
+    for fn in sorted(os.listdir(folder)):
+        if not fn.endswith(".spice"):
+            continue
+        text = open(os.path.join(folder, fn)).read().replace("\n+", " ")
+        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S)
+        if m:
+            body = [ln for ln in m.group(0).splitlines()[1:-1]
+                    if ln.strip() and not ln.startswith("*")]
+            return {ln.split()[0]: ln for ln in body}
+    raise spice.SimulationError(f"no subcircuit {name} in analog/")
+
+
+def standin(name, ports, devices, loads):
+    """A stand-in subcircuit `name` with the given ports: the listed device lines of the
+    detector (as it has them) and its NAND outputs' loads."""
+    lines = subckt_lines(name.replace("_in", ""))
+    text = f".subckt {name} {ports}\n"
+    for d in devices:
+        text += lines[d] + "\n"
+    for node, gate_um, wire in loads:
+        text += f"Cg{node} {node} vss {gate_um * STANDIN_GATE_F_PER_UM * 1e15:.4g}f\n"
+        if wire:
+            text += lines[wire] + "\n"
+    return text + f".ends {name}\n"
+
+
+def circuit(env, ratio, band, vctrl, read=0, codes=(quad_search.MID,) * 3):
+    """The deck of one search: the detector DETS[read] and its comparator whole, the other two
+    detectors as their input stand-ins (qclk_ddet_in, qclk_qdet_in) and the other comparators'
+    clock gates on cmpclk as a capacitor; trims at `codes`, det_chop 0, comparator clock low.
+    Every part that all three decks share comes first, in one order, so that under a mismatch
+    sample (ngspice draws each device's mismatch in the order the instances come in the deck)
+    the ring, bias, converters and clock-tree roots are the same draw in all three; the search's
+    own detector and comparator come last."""
     vdd = env["vdd"]
     text = "qclk output path: calibration and spacing\n"
     text += decks.header(env, [env["dir"] / "sky130_fd_sc_hd__clkbuf_16.spice"])
-    text += decks.held_ring_sources(vdd, vctrl, VCTRL_R_LEN, ratio, band, (quad_search.MID,) * 3,
+    text += decks.held_ring_sources(vdd, vctrl, VCTRL_R_LEN, ratio, band, codes,
                                     quad_search.WIDTH)
     text += f"Vchop chop 0 0\nVdet_en det_en 0 {vdd:.5f}\n"
     # comparator clock: a kit inverter (nfet 0.5 / pfet 1.3) from a source behind CMPCLK_R;
@@ -207,32 +307,41 @@ def circuit(env, ratio, band, vctrl):
              "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss qclk_ring\n")
     text += decks.converters(ixt=i6("ixt"), qxt=i6("qxt"), qdt=i6("qdt"))
     text += divider_load()
-    text += ("Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec\n"
-             "Xddi i dets0 dets1 ddip ddin vdd vss qclk_ddet\n"
-             "Xddq q dets0 dets1 ddqp ddqn vdd vss qclk_ddet\n"
-             "Xqdet i q dets0 dets1 chop chopb qdp qdn vdd vss qclk_qdet\n"
-             "Xcmpi cmpclk ddip ddin cmpi vdd vss qclk_cmp\n"
-             "Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp\n"
-             "Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp\n")
     # the core's estimated route on the feedback converter's output
     text += "Cwfbclk fbclk 0 3f\n"
-    text += "Cwcmp1 cmpi 0 5f\nCwcmp2 cmpq 0 5f\nCwcmp3 cmpqd 0 5f\n"
     text += decks.iq_loads()
-    # bench switches that preset the detectors' capacitors (outside the IP)
+    text += "Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec\n"
+    # the two detectors this search does not read, as stand-ins
+    text += standin("qclk_ddet_in", "clk s0 s1 vdd vss", DDET_INPUT, DDET_LOADS)
+    text += standin("qclk_qdet_in", "i q s0 s1 vdd vss", QDET_INPUT, QDET_LOADS)
+    whole = {0: "Xddi i dets0 dets1 ddip ddin vdd vss qclk_ddet\n",
+             1: "Xddq q dets0 dets1 ddqp ddqn vdd vss qclk_ddet\n",
+             2: "Xqdet i q dets0 dets1 chop chopb qdp qdn vdd vss qclk_qdet\n"}
+    part = {0: "Xddi i dets0 dets1 vdd vss qclk_ddet_in\n",
+            1: "Xddq q dets0 dets1 vdd vss qclk_ddet_in\n",
+            2: "Xqdet i q dets0 dets1 vdd vss qclk_qdet_in\n"}
+    cmp = {0: "Xcmpi cmpclk ddip ddin cmpi vdd vss qclk_cmp\nCwcmp1 cmpi 0 5f\n",
+           1: "Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp\nCwcmp2 cmpq 0 5f\n",
+           2: "Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp\nCwcmp3 cmpqd 0 5f\n"}
+    for k in range(3):
+        if k != read:
+            text += part[k]
+    off = 2 * CMP_CLK_GATE_UM * STANDIN_GATE_F_PER_UM
+    text += f"Ccmpclk_off cmpclk 0 {off * 1e15:.4g}f\n"
+    text += whole[read] + cmp[read]
+    # bench switches that preset the read detector's capacitors (outside the IP)
     text += ".model swpre sw vt=0.9 vh=0.05 ron=1 roff=1e14\nVpc pc 0 0\n"
     # (the first section's node inside the instance, the second's at the output port); OFF: the
     # switches start open
-    for tag, inst, outp, outn in DETS:
-        for side, out in (("p", outp), ("n", outn)):
-            for k, node in ((1, f"{inst}.m{side}"), (2, out)):
-                text += f"Vpre{tag}{side}{k} pre{tag}{side}{k} 0 {vdd / 2:.4f}\n"
-                text += f"Spre{tag}{side}{k} {node} pre{tag}{side}{k} pc 0 swpre OFF\n"
+    tag, inst, outp, outn = DETS[read]
+    for side, out in (("p", outp), ("n", outn)):
+        for k, node in ((1, f"{inst}.m{side}"), (2, out)):
+            text += f"Vpre{tag}{side}{k} pre{tag}{side}{k} 0 {vdd / 2:.4f}\n"
+            text += f"Spre{tag}{side}{k} {node} pre{tag}{side}{k} pc 0 swpre OFF\n"
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
     text += ".options method=trap\n"
-    saves = ["v(i)", "v(q)", "v(cmpi)", "v(cmpq)", "v(cmpqd)"]
-    for _, inst, outp, outn in DETS:
-        saves += [f"v({inst}.dp)", f"v({inst}.dn)", f"v({inst}.mp)", f"v({inst}.mn)",
-                  f"v({outp})", f"v({outn})"]
+    saves = ["v(i)", "v(q)", f"v({CMP_OUT[read]})", f"v({inst}.dp)", f"v({inst}.dn)",
+             f"v({inst}.mp)", f"v({inst}.mn)", f"v({outp})", f"v({outn})"]
     text += ".save " + " ".join(saves) + "\n"
     text += ".end\n"
     return text
@@ -241,12 +350,12 @@ def circuit(env, ratio, band, vctrl):
 class Bench:
     """The running session and the bench's time in it."""
 
-    def __init__(self, env, session, step):
+    def __init__(self, env, session, step, codes=(quad_search.MID,) * 3):
         self.env = env
         self.s = session
         self.step = step
         self.t = 0.0
-        self.codes = {"ixt": quad_search.MID, "qxt": quad_search.MID, "qdt": quad_search.MID}
+        self.codes = dict(zip(("ixt", "qxt", "qdt"), codes))   # as the deck sets them
         self.chop = 0
         self.half = env["vdd"] / 2
         self.period = None
@@ -453,9 +562,9 @@ def decide(b, codes, log):
     decision counts when the residual (the settled value from the last two windows, minus the
     output's differential mean over the free run) is within resid_max(); otherwise the detector
     is preset again to that settled value (at most PRESET_TRIES presets, then the bench fails).
-    Then one comparator clock;
-    return the three decisions. The detectors that the decision does not read run on (each is
-    preset when its own search reads it)."""
+    Then one comparator clock; return the three decisions as quad_search.step takes them (the
+    read one, and 0 for the two that are not on this search's deck; the trace leaves those
+    blank)."""
     vdd = b.env["vdd"]
     ixt, qxt, qdt, chop = codes
     b.set_codes(ixt, qxt, qdt, chop)
@@ -490,13 +599,31 @@ def decide(b, codes, log):
         if abs(resid) <= bound:
             break
     else:
-        raise spice.SimulationError(
-            f"detector {tag}: residual {resid * 1e3:.3f} mV (bound {bound * 1e3:.2f}) after "
-            f"each of {PRESET_TRIES} presets (codes {codes})")
-    # one comparator clock: the source falls, the inverter's output (cmpclk) rises
+        # the presets did not come within the bound: the detector settles on its own, as it
+        # does in the circuit, for FREE_SETTLE_S; the decision is taken on it once its output
+        # moves by no more than a quarter of the bound over a window
+        b.run(FREE_SETTLE_S)
+        h0, h1 = b.span(window_periods(b.period))
+        m_now = detector_means(b, det, h0, h1)
+        v0 = b.meas(f"find v({outp_r}) at={h0:.6e}") - b.meas(f"find v({outn_r}) at={h0:.6e}")
+        v1 = b.meas(f"find v({outp_r}) at={h1:.6e}") - b.meas(f"find v({outn_r}) at={h1:.6e}")
+        drift = v1 - v0
+        if abs(drift) > 0.25 * bound:
+            raise spice.SimulationError(
+                f"detector {tag}: residual {resid * 1e3:.3f} mV (bound {bound * 1e3:.2f}) after "
+                f"each of {PRESET_TRIES} presets, and its output still moved {drift * 1e3:.3f} mV "
+                f"over a window {FREE_SETTLE_S * 1e9:.0f} ns later (codes {codes})")
+        target = preset_targets(m_now)
+        m = m_now
+        resid = residual(m_now)
+        log["free"].append(resid)
+        rounds = PRESET_TRIES + 1
+    # one comparator clock: the source falls, the inverter's output (cmpclk) rises; only the
+    # read detector's comparator is on this search's deck (the search reads no other)
     b.alter("vcg", 0.0)
     b.run(DECIDE_S)
-    dec = tuple(int(b.s.last(f"v({n})") > vdd / 2) for n in ("cmpi", "cmpq", "cmpqd"))
+    d = int(b.s.last(f"v({CMP_OUT[read]})") > vdd / 2)
+    dec = tuple(d if k == read else 0 for k in range(3))
     b.alter("vcg", vdd)
     if rounds:
         log["drift"].append(abs(drift))
@@ -504,7 +631,7 @@ def decide(b, codes, log):
     log["rounds"].append(max(rounds, 1))
     log["far"].append(int(rounds == 0))
     t = target or preset_targets(m)
-    log["rows"].append(list(codes) + list(dec) + [
+    log["rows"].append(list(codes) + [d if k == read else "" for k in range(3)] + [
         "" if drift is None or not rounds else f"{drift * 1e3:.4f}",
         "" if not rounds else f"{resid * 1e3:.3f}", rounds,
         f"{(t['p'] - t['n']) * 1e3:.3f}", f"{b.t * 1e9:.3f}"])
@@ -545,6 +672,21 @@ def figures_of(data, half, t0, t1):
             "duty_i": 100 * wave.duty(ir, i_f), "duty_q": 100 * wave.duty(qr, qf)}
 
 
+def same_draw(raw, chk1, chk2, tol=SAME_DRAW_TOL_PCT):
+    """(Q's, I's) duty change (%) from one search's deck to the next: Q's at the start of the
+    second deck (qxt still at mid-code) against the first deck's before trim, I's at the start of
+    the third (ixt as found) against the second's. The same converters give the same duty;
+    either change beyond tol means a deck drew another mismatch sample, and fails."""
+    same_q = chk1["duty_q"] - raw["duty_q"]
+    same_i = chk2["duty_i"] - chk1["duty_i"]
+    for name, diff in (("Q", same_q), ("I", same_i)):
+        if not abs(diff) <= tol:
+            raise spice.SimulationError(
+                f"{name}'s duty moved by {diff:.4f} % from one search's deck to the next "
+                f"(bound {tol} %): the decks are not the same circuit")
+    return same_q, same_i
+
+
 def output_point(step=STEP_MAX):
     """The run's output frequency (SIGNOFF_FOUT_MHZ, in MHz), its ratio N (4..7), N x 100 MHz
     and the frequency held: the nearest to it whose period is a whole number of maximum time
@@ -570,41 +712,62 @@ def main():
     band = START_BAND.get(int(round(f_mhz / 100.0)) * 100, 4)
     v = vdd - VCTRL_START_BELOW_VDD
     step = STEP_MAX
-    deck = circuit(env, n_div - 4, band, v)
-    log = {"drift": [], "resid": [], "rounds": [], "far": [], "rows": []}
-    with pipe.Session(deck, work, "quad", timeout_s=RUN_GUARD_S) as s:
-        s.cmd(spice.control_header())
-        b = Bench(env, s, step)
-        b.period = 1.0 / f_want
-        b.run(START_S, first=True)
-        band, v, f = lock_frequency(b, f_hold, band, v)
-        spice.figure("band", band)
-        spice.figure("vctrl_v", v)
-        spice.figure("f_mhz", f / 1e6)
-        print(f"note: frequency held at {b.t * 1e9:.1f} ns simulated, "
-              f"{time.time() - t_wall:.0f} s", file=sys.stderr, flush=True)
-        # before trim
-        raw0, raw1 = b.window(RAW_CYCLES, b.t + b.period)
-        # calibration
-        state = quad_search.start()
-        while not state.done:
-            log["state"] = state
-            dec = decide(b, state.codes(), log)
-            if len(log["rows"]) % 6 == 0:
-                print(f"note: {len(log['rows'])} decisions, {b.t * 1e9:.1f} ns simulated, "
-                      f"{time.time() - t_wall:.0f} s", file=sys.stderr, flush=True)
-            state = quad_search.step(state, *dec)
-        b.set_codes(*state.codes())
-        fin0, fin1 = b.window(FINAL_CYCLES, b.t + FINAL_SETTLE_S)
-        s.cmd("wrdata quad_edges.txt v(i) v(q)")
-        stats = run_stats(s.cmd("rusage all"))
-    data = spice.read_wrdata(work / "quad_edges.txt")
+    log = {"drift": [], "resid": [], "rounds": [], "far": [], "free": [], "rows": []}
+    state = quad_search.start()
+    stats = {name: 0.0 for name, _ in RUN_STATS}
+    sim_t = 0.0
+    chk, period = {}, {}
+    # one session (and deck) for each search's detector: ixt reads ddi, qxt ddq, qdt qdet
+    for read in range(3):
+        codes = state.trims
+        deck = circuit(env, n_div - 4, band, v, read, codes)
+        with pipe.Session(deck, work, f"quad_{DETS[read][0]}", timeout_s=RUN_GUARD_S) as s:
+            s.cmd(spice.control_header())
+            b = Bench(env, s, step, codes)
+            b.period = 1.0 / f_want
+            b.run(START_S if read == 0 else START_NEXT_S, first=True)
+            # the first deck finds the band and vctrl; the next start there, where the same
+            # ring (the same draw) runs within TOLERANCE_HOLD at the first measurement
+            band, v, f = lock_frequency(b, f_hold, band, v)
+            if read == 0:
+                spice.figure("band", band)
+                spice.figure("vctrl_v", v)
+                spice.figure("f_mhz", f / 1e6)
+                raw0, raw1 = b.window(RAW_CYCLES, b.t + b.period)
+            else:
+                # the check that this deck's ring and converters are the first deck's draw
+                chk[read] = b.window(CHECK_CYCLES, b.t + b.period)
+            print(f"note: deck {DETS[read][0]}: frequency held at {b.t * 1e9:.1f} ns simulated, "
+                  f"{time.time() - t_wall:.0f} s", file=sys.stderr, flush=True)
+            while not state.done and state.trim == read:
+                log["state"] = state
+                dec = decide(b, state.codes(), log)
+                if len(log["rows"]) % 6 == 0:
+                    print(f"note: {len(log['rows'])} decisions, {sim_t + b.t:.3e} s simulated, "
+                          f"{time.time() - t_wall:.0f} s", file=sys.stderr, flush=True)
+                state = quad_search.step(state, *dec)
+            if read == 2:
+                if not state.done:
+                    raise spice.SimulationError("the search did not end on the last deck")
+                b.set_codes(*state.codes())
+                fin0, fin1 = b.window(FINAL_CYCLES, b.t + FINAL_SETTLE_S)
+            s.cmd(f"wrdata quad_edges_{read}.txt v(i) v(q)")
+            for name, value in run_stats(s.cmd("rusage all")).items():
+                stats[name] += value
+            sim_t += b.t
+            period[read] = b.period
     half = vdd / 2
     try:
-        raw = figures_of(data, half, raw0, raw1 + 0.2 * b.period)
-        fin = figures_of(data, half, fin0, fin1 + 0.2 * b.period)
+        data = [spice.read_wrdata(work / f"quad_edges_{k}.txt") for k in range(3)]
+        raw = figures_of(data[0], half, raw0, raw1 + 0.2 * period[0])
+        fin = figures_of(data[2], half, fin0, fin1 + 0.2 * period[2])
+        chk1 = figures_of(data[1], half, chk[1][0], chk[1][1] + 0.2 * period[1])
+        chk2 = figures_of(data[2], half, chk[2][0], chk[2][1] + 0.2 * period[2])
     except wave.MeasurementError as exc:
         raise spice.SimulationError(f"edges of I and Q: {exc}") from exc
+    same_q, same_i = same_draw(raw, chk1, chk2)
+    spice.figure("same_draw_q_pct", same_q)
+    spice.figure("same_draw_i_pct", same_i)
     with open(work / "quad_trace.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["ixt", "qxt", "qdt", "det_chop", "cmp_duty_i", "cmp_duty_q", "cmp_quad",
@@ -632,12 +795,18 @@ def main():
         spice.figure("settle_resid_mean_mv", 1e3 * float(np.mean(log["resid"])))
     spice.figure("preset_rounds_max", max(log["rounds"]))
     spice.figure("decisions_far", sum(log["far"]))
+    # decisions taken on a detector left to settle on its own (the presets' residual stayed
+    # over its bound), and the largest residual there (the drivers' mean against the settled
+    # output)
+    spice.figure("decisions_free", len(log["free"]))
+    if log["free"]:
+        spice.figure("free_resid_max_mv", 1e3 * max(abs(r) for r in log["free"]))
     spice.figure("space_rise_deg", fin["rise"])
     spice.figure("space_fall_deg", fin["fall"])
     spice.figure("duty_i_pct", fin["duty_i"])
     spice.figure("duty_q_pct", fin["duty_q"])
     spice.figure("qerr_deg", fin["qerr"])
-    spice.figure("sim_time_ns", b.t * 1e9)
+    spice.figure("sim_time_ns", sim_t * 1e9)
     spice.figure("decisions", len(log["rows"]))
     for name, value in stats.items():
         spice.figure(name, value)
@@ -649,7 +818,7 @@ def codes_found(rows):
     """The code each (trim, chop) search found, replayed from the decision trace."""
     state = quad_search.start()
     for r in rows:
-        state = quad_search.step(state, r[4], r[5], r[6])
+        state = quad_search.step(state, *(int(x) if x != "" else 0 for x in r[4:7]))
     return {(name, chop): code for name, chop, code in state.results}
 
 

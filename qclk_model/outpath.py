@@ -16,19 +16,16 @@ Polarity as the interface gives it: a higher ixt (qxt) raises I's (Q's) duty; a 
 delays Q (more spacing); a decision of 1 means above 50 % (above 90 degrees).
 
 Figures, all typed in, none measured by this module:
-- Trim steps, from the converter's header (qclk_d2s, as of commit 8837cc2 of 2026-12-19:
-  scratch sweeps on bench quad's deck, ring, bias and the four converters held at 700 or
-  400 MHz, tt, schematic transistors with estimated wire loads, I and Q loaded as in the loop,
-  codes stepped in one transient; the mean step over codes 28-36 (xt) and 24-40 (dt); the
-  header names no run folder): the crossing trim moves the duty 0.21 % a code at 700 MHz and
-  0.11 % a code at 400 MHz; between and beyond these two points the step is the straight line
-  through them (an interpolation, not a run; it is used here at 560 and 910 MHz too). The
-  delay trim moves the spacing 0.33 degree (1.3 ps) a code at 700 MHz (run with the crossing
-  DACs' earlier base of 14 units; the delay loads are the same); at 400 MHz the header gives
-  no run, and its estimate, a fixed 1.3 ps a code, is used at every frequency: 0.33 degree x
-  f / 700 MHz (0.19 degree at 400 MHz). The model is linear in the code: the converters' range
-  is not (at 700 MHz the duty runs from 38.04 % at code 0 to 59.57 % at 63, against
-  50 +/- 6.7 % here).
+- Trim steps, from the converter's header (analog/qclk_d2s.spice: bench conv_spread with the
+  codes set from the start, ring, bias and the four converters held at 400 or 704 MHz, tt,
+  schematic transistors with estimated wire loads, I and Q loaded as in the loop, no mismatch,
+  2026-12-21, runs w075_* of the header): the crossing trim moves the duty 0.249 % a code near
+  mid-code (codes 28-36) at 704 MHz, taken here as 0.25 % at 700 MHz, and 0.169 % a code at
+  400 MHz (0.17); the delay trim moves the spacing 0.391 degree a code at 704 MHz (0.39 here)
+  and 0.260 degree at 400 MHz (0.26). Between and beyond the two points each step is the
+  straight line through them (an interpolation, not a run; it is used here at 560 and 910 MHz
+  too). The model is linear in the code: the converters' range is not (at 704 MHz, tt, the duty
+  runs from 31.91 % at code 0 to 70.23 % at 63, against 50 +/- 8 % here).
 - Offsets (seeded, normal): duty detector and comparator 0.32 % sigma (the duty detector's
   header: 0.31 % under mismatch; the comparator's header: 3.3 mV, 0.09 %); quadrature detector
   and comparator 0.88 degree sigma (0.87 and 0.16 degree from the same headers).
@@ -39,9 +36,14 @@ Figures, all typed in, none measured by this module:
 The model has no coupling between the trims (qxt does not move the spacing, qdt no duty; the
 converter's header gives -0.2 degree of spacing a crossing code at 700 MHz, which the delay trim,
 searched last, takes up on the transistors).
-What changed and why (this version): the trim steps were 0.25 % and 0.25 degree a code at
-700 MHz, scaled with the frequency, assumed before the converters were simulated; they are now
-the converter's figures above.
+What changed and why (this version): the converters' crossing trims now take their DACs'
+reference mostly from the ring's tail bias, so the duty step grows at 400 MHz (0.11 % a code
+before) and a little at 700 MHz (0.21); the delay trim's units are 0.75/0.15 um (0.42/0.15
+before: 0.33 degree, 1.3 ps, a code at 700 MHz, which the model took as a fixed time step at
+every frequency; the step in picoseconds is not fixed, 1.54 ps at 704 MHz and 1.81 ps at 400
+MHz now, so the delay step is a straight line too). Before that the trim steps were 0.25 % and
+0.25 degree a code at 700 MHz, scaled with the frequency, assumed before the converters were
+simulated.
 """
 import math
 
@@ -51,9 +53,10 @@ MID = 32
 CODES = 64
 NAMES = ("duty_i", "duty_q", "quad")
 
-STEP_DUTY_PCT_700 = 0.21      # % of duty per code at 700 MHz (the converter's header)
-STEP_DUTY_PCT_400 = 0.11      # % of duty per code at 400 MHz (the converter's header)
-STEP_DEG_700 = 0.33           # degree per code at 700 MHz (the converter's header)
+STEP_DUTY_PCT_700 = 0.25      # % of duty per code at 700 MHz (the converter's header)
+STEP_DUTY_PCT_400 = 0.17      # % of duty per code at 400 MHz (the converter's header)
+STEP_DEG_700 = 0.39           # degree per code at 700 MHz (the converter's header)
+STEP_DEG_400 = 0.26           # degree per code at 400 MHz (the converter's header)
 F_MIN_MHZ, F_MAX_MHZ = 200.0, 1000.0   # where the straight line above is used at all
 
 
@@ -65,8 +68,10 @@ def duty_step_pct(f_mhz):
 
 
 def spacing_step_deg(f_mhz):
-    """Spacing change (degrees) a code of the delay trim at f_mhz: a fixed time step."""
-    return STEP_DEG_700 * _freq(f_mhz) / 700.0
+    """Spacing change (degrees) a code of the delay trim at f_mhz: the straight line through the
+    converter's 400 and 700 MHz figures."""
+    f = _freq(f_mhz)
+    return STEP_DEG_400 + (STEP_DEG_700 - STEP_DEG_400) * (f - 400.0) / 300.0
 
 
 def _freq(f_mhz):

@@ -42,12 +42,12 @@
 //   A trim change is made 3 cycles after a cmp_clk rising edge; the S-th rising edge after it
 //   comes (8 S - 3) cycles later: 610 ns for S = 8. The duty detector's header gives a 4 %
 //   duty step (146 mV) settling within 1 mV in 370 ns at tt, a slow time constant of about
-//   75 ns; the largest step of a search (32 codes, about 6.7 % or 250 mV at the converters'
-//   0.21 % a code at 700 MHz) needs about one time constant more, and the ss corner's
+//   75 ns; the largest step of a search (32 codes, about 8 % or 290 mV at the converters'
+//   0.25 % a code at 700 MHz) needs about one time constant more, and the ss corner's
 //   resistors and capacitors are slower by some 26 % (res +14 %, cap +11 %): 610 ns is about
-//   6.5 such time constants, which leaves under 0.5 mV of a 250 mV step (the first decision
+//   6.5 such time constants, which leaves under 0.5 mV of a 290 mV step (the first decision
 //   after det_en rises starts from the disabled reading, -vdd: about 3 mV, under half a code
-//   of 7.7 mV, is left; single-pole estimate).
+//   of 9 mV, is left; single-pole estimate).
 //   One decision takes 8 S cycles (0.64 us for S = 8).
 //   Calibration: 3 trims x 2 chops x 6 decisions x 8 S = 288 S cycles = 23.04 us for S = 8,
 //   plus 8 S cycles for each search that ends at code 0 (its range check). `done` is a one-

@@ -80,8 +80,8 @@ def converter_cells(bits=6, drop=None, q_ports=None):
     out, `q_ports` gives qclk_d2s other ports (continuation lines as the kit's netlists)."""
     xt = " ".join(f"xt{k}" for k in range(bits))
     dt = " ".join(f"dt{k}" for k in range(bits))
-    cells = {"qclk_d2s": q_ports or f"inp inn {xt}\n+ {dt} out vdd vss",
-             "qclk_d2s_i": f"inp inn {xt} out vdd vss",
+    cells = {"qclk_d2s": q_ports or f"inp inn vbn {xt}\n+ {dt} out vdd vss",
+             "qclk_d2s_i": f"inp inn vbn {xt} out vdd vss",
              "qclk_d2s_fb": "inp inn out vdd vss",
              "qclk_d2s_dum": "inp inn vdd vss"}
     return "* cells\n" + "".join(f".subckt {n} {p}\nR1 inp inn 1k\n.ends {n}\n"
@@ -93,8 +93,8 @@ def test_converters_checks_the_netlist_ports(tmp_path):
     net.write_text(converter_cells())
     lines = bp.converters({"netlist": str(net)}).splitlines()
     mid = "vss vss vss vss vss vdd"
-    assert lines == [f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s_i",
-                     f"Xd2sq s3p s3n {mid} {mid} q vdd vss qclk_d2s",
+    assert lines == [f"Xd2si s1p s1n vbn {mid} i vdd vss qclk_d2s_i",
+                     f"Xd2sq s3p s3n vbn {mid} {mid} q vdd vss qclk_d2s",
                      "Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb",
                      "Xd2sd s4p s4n vdd vss qclk_d2s_dum"]
     # on other supply nodes (the ring bench's own converter supply)
@@ -105,8 +105,10 @@ def test_converters_refuse_other_netlists(tmp_path):
     bad = {"five_bit": converter_cells(bits=5),
            "no_dummy": converter_cells(drop="qclk_d2s_dum"),
            "no_fb": converter_cells(drop="qclk_d2s_fb"),
-           "gap": converter_cells(q_ports="inp inn xt0 xt2 xt3 xt4 xt5 xt1 dt0 dt1 dt2 dt3 "
+           "gap": converter_cells(q_ports="inp inn vbn xt0 xt2 xt3 xt4 xt5 xt1 dt0 dt1 dt2 dt3 "
                                   "dt4 dt5 out vdd vss"),
+           "no_bias": converter_cells(q_ports="inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 "
+                                      "dt4 dt5 out vdd vss"),
            "old_four": ".subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 "
                        "dt5 out vdd vss\n.ends\n"}
     for name, text in bad.items():

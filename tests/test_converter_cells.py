@@ -17,8 +17,8 @@ DT = "dt0 dt1 dt2 dt3 dt4 dt5"
 CELLS = {
     "qclk_ring": "vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss",
     "qclk_bias": "vctrl en band0 band1 band2 vbn vbp vdd vss",
-    "qclk_d2s": f"inp inn {XT} {DT} out vdd vss",
-    "qclk_d2s_i": f"inp inn {XT} out vdd vss",
+    "qclk_d2s": f"inp inn vbn {XT} {DT} out vdd vss",
+    "qclk_d2s_i": f"inp inn vbn {XT} out vdd vss",
     "qclk_d2s_fb": "inp inn out vdd vss",
     "qclk_d2s_dum": "inp inn vdd vss",
     "qclk_div": "clk ratio0 ratio1 out vdd vss",
@@ -101,3 +101,26 @@ def test_i_fixed_load_matches_q_delay_trim_at_mid_code():
             assert (_param(dev, "w"), _param(dev, "l")) == (next(iter(w)), next(iter(ln)))
             # junction areas follow the width (ad = 0.29 W)
             assert _param(dev, "ad") == pytest.approx(0.29 * _param(dev, "w"), rel=1e-3)
+
+
+def test_crossing_trim_reference_is_on_the_ring_bias():
+    """The crossing DACs' reference: Mrq on the back end's vbn port (the ring's tail bias, as
+    qclk_core wires it), the one gate there (the ring's bias sees no DAC unit); no DAC unit or
+    base on nbias (their gate charge moved the input stage's tail bias on a code change); Q and
+    I pass their vbn port to the back end, and qclk_core wires both to the ring's vbn."""
+    cells = _subckts(os.path.join(ROOT, "analog", "qclk_d2s.spice"))
+    bk = {ln.split()[0]: ln for ln in cells["qclk_d2s_bk"] if ln.split()}
+    on_vbn = [n for n, ln in bk.items() if n.startswith("XM") and ln.split()[2] == "vbn"]
+    assert on_vbn == ["XMrq"] and (_param(bk["XMrq"], "m") or 1) == 1
+    for name, ln in bk.items():
+        if name.startswith(("XMru", "XMrb")):
+            assert ln.split()[2] == "vr", ln
+    assert [n for n, ln in bk.items() if n.startswith("XM") and ln.split()[2] == "nbias"] == ["XMrn"]
+    for conv in ("qclk_d2s", "qclk_d2s_i"):
+        xbk = next(ln for ln in cells[conv] if ln.split()[0] == "Xbk").split()
+        assert xbk[1] == "vbn" and xbk[-1] == "qclk_d2s_bk"
+    core = [ln for ln in _subckts(os.path.join(ROOT, "analog", "qclk_core.spice"))["qclk_core"]
+            if ln.split()]
+    for inst in ("Xd2si", "Xd2sq"):
+        assert next(ln for ln in core if ln.split()[0] == inst).split()[3] == "vbn"
+    assert next(ln for ln in core if ln.split()[0] == "Xring").split()[1] == "vbn"

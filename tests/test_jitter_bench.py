@@ -79,9 +79,9 @@ def test_kick_schedule_spreads_phases_and_keeps_spacing():
 
 
 CONVERTERS6 = """* the four converters, 6-bit trims
-.subckt qclk_d2s inp inn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
+.subckt qclk_d2s inp inn vbn xt0 xt1 xt2 xt3 xt4 xt5 dt0 dt1 dt2 dt3 dt4 dt5 out vdd vss
 .ends
-.subckt qclk_d2s_i inp inn xt0 xt1 xt2 xt3 xt4 xt5 out vdd vss
+.subckt qclk_d2s_i inp inn vbn xt0 xt1 xt2 xt3 xt4 xt5 out vdd vss
 .ends
 .subckt qclk_d2s_fb inp inn out vdd vss
 .ends
@@ -96,8 +96,8 @@ def test_ring_circuit_wires_the_four_converters(tmp_path):
     env = {"header": "h.spice", "netlist": str(net), "vdd": 1.8}
     text = jitter.ring_circuit(env, 6, 0.95)
     mid = "vss vss vss vss vss vdd"
-    assert f"Xd2si s1p s1n {mid} i vdd vss qclk_d2s_i\n" in text
-    assert f"Xd2sq s3p s3n {mid} {mid} q vdd vss qclk_d2s\n" in text
+    assert f"Xd2si s1p s1n vbn {mid} i vdd vss qclk_d2s_i\n" in text
+    assert f"Xd2sq s3p s3n vbn {mid} {mid} q vdd vss qclk_d2s\n" in text
     assert "Xd2sf s2p s2n fbclk vdd vss qclk_d2s_fb\n" in text
     assert "Xd2sd s4p s4n vdd vss qclk_d2s_dum\n" in text
     assert "dum " not in text.replace("qclk_d2s_dum", "")       # no dummy output any more

@@ -11,33 +11,33 @@ from qclk_model.outpath import OutPath, duty_step_pct, spacing_step_deg  # noqa:
 
 
 def test_path_known_values():
-    # the converter's steps at 700 MHz: 0.21 % of duty and 0.33 degree a code
-    op = OutPath(f_mhz=700.0, err={"duty_i": 0.84, "duty_q": -1.68, "quad": 3.96},
+    # the converter's steps at 700 MHz: 0.25 % of duty and 0.39 degree a code
+    op = OutPath(f_mhz=700.0, err={"duty_i": 1.0, "duty_q": -2.0, "quad": 4.68},
                  off={"duty_i": 0.0, "duty_q": 0.0, "quad": 0.0})
-    assert op.step == pytest.approx({"duty_i": 0.21, "duty_q": 0.21, "quad": 0.33})
-    assert op.duty_i_pct(32) == pytest.approx(50.84)
-    assert op.duty_i_pct(36) == pytest.approx(51.68)       # higher code, more duty
-    assert op.duty_q_pct(24) == pytest.approx(46.64)
-    assert op.spacing_deg(20) == pytest.approx(90.0)       # 3.96 - 12 x 0.33 = 0: Q less late
+    assert op.step == pytest.approx({"duty_i": 0.25, "duty_q": 0.25, "quad": 0.39})
+    assert op.duty_i_pct(32) == pytest.approx(51.0)
+    assert op.duty_i_pct(36) == pytest.approx(52.0)        # higher code, more duty
+    assert op.duty_q_pct(24) == pytest.approx(46.0)
+    assert op.spacing_deg(20) == pytest.approx(90.0)       # 4.68 - 12 x 0.39 = 0: Q less late
     assert op.best_code("duty_i") == 28
     assert op.best_code("duty_q") == 40
     assert op.best_code("quad") == 20
 
 
 def test_step_from_the_converter_figures():
-    """0.21 % and 0.11 % a code at 700 and 400 MHz, the straight line between (0.16 % at
-    550 MHz); the delay trim a fixed 1.3 ps: 0.33 degree at 700 MHz, 4/7 of it at 400."""
+    """0.25 % and 0.17 % a code at 700 and 400 MHz, the straight line between (0.21 % at
+    550 MHz); the delay trim 0.39 and 0.26 degree, the straight line too."""
     z = {"duty_i": 0, "duty_q": 0, "quad": 0}
     a = OutPath(f_mhz=700.0, err=z)
     b = OutPath(f_mhz=400.0, err=z)
     c = OutPath(f_mhz=550.0, err=z)
-    assert a.error("duty_i", 42) == pytest.approx(2.1)
-    assert b.error("duty_i", 42) == pytest.approx(1.1)
-    assert c.error("duty_q", 22) == pytest.approx(-1.6)
-    assert a.error("quad", 40) == pytest.approx(2.64)
-    assert b.error("quad", 40) == pytest.approx(2.64 * 4 / 7)
-    assert duty_step_pct(700.0) == pytest.approx(0.21)
-    assert spacing_step_deg(350.0) == pytest.approx(0.165)
+    assert a.error("duty_i", 42) == pytest.approx(2.5)
+    assert b.error("duty_i", 42) == pytest.approx(1.7)
+    assert c.error("duty_q", 22) == pytest.approx(-2.1)
+    assert a.error("quad", 40) == pytest.approx(3.12)
+    assert b.error("quad", 40) == pytest.approx(2.08)
+    assert duty_step_pct(700.0) == pytest.approx(0.25)
+    assert spacing_step_deg(350.0) == pytest.approx(0.26 - 0.13 / 6)
     for f in (150.0, 1200.0):
         with pytest.raises(ValueError):
             OutPath(f_mhz=f)
@@ -73,10 +73,13 @@ def test_detector_lag():
 
 
 def test_range():
-    # 700 MHz: the crossing trim reaches -6.72 / +6.51 %, the delay trim -10.56 / +10.23 deg
-    op = OutPath(err={"duty_i": 10.0, "duty_q": 0.0, "quad": -11.0})
+    # 700 MHz: the crossing trim reaches -8.0 / +7.75 %, the delay trim -12.48 / +12.09 deg
+    op = OutPath(err={"duty_i": 10.0, "duty_q": 0.0, "quad": -14.0})
     assert not op.in_range("duty_i") and op.in_range("duty_q") and not op.in_range("quad")
     assert op.best_code("duty_i") == 0 and op.best_code("quad") == 63
+    # just inside the delay trim's reach (-12.0 deg: code 62.8), and unequal errors the other way
+    op = OutPath(err={"duty_i": -6.0, "duty_q": 8.5, "quad": -12.0})
+    assert op.in_range("duty_i") and not op.in_range("duty_q") and op.in_range("quad")
 
 
 def test_seeded():

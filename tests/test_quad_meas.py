@@ -219,3 +219,28 @@ def test_far_decisions_need_distance_beyond_the_moves_error():
     assert quad_bench.resid_max(700e6) == pytest.approx(0.5 * step)
     assert quad_bench.resid_max(400e6) == pytest.approx(0.5 * step * 4 / 7)
     assert quad_bench.window_periods(1 / 700e6) == 2 and quad_bench.window_periods(1 / 400e6) == 1
+
+
+def test_same_draw_check_between_the_search_decks():
+    """Q's duty on the second deck against the first's, I's on the third against the second's:
+    a known answer, each side failing alone in both orders, and a garbled figure failing."""
+    raw = {"duty_i": 51.20, "duty_q": 48.70}
+    chk1 = {"duty_i": 50.02, "duty_q": 48.72}        # ixt found: I moved, Q did not
+    chk2 = {"duty_i": 50.01, "duty_q": 50.03}        # qxt found: Q moved, I did not
+    q, i = quad_bench.same_draw(raw, chk1, chk2)
+    assert q == pytest.approx(0.02) and i == pytest.approx(-0.01)
+    # a second deck whose Q runs 0.3 % off (another draw): fails, either sign
+    for dq in (+0.3, -0.3):
+        with pytest.raises(quad_bench.spice.SimulationError, match="Q's duty"):
+            quad_bench.same_draw(raw, dict(chk1, duty_q=48.70 + dq), chk2)
+    # the third deck's I off, either sign, with the second deck's Q fine
+    for di in (+0.3, -0.3):
+        with pytest.raises(quad_bench.spice.SimulationError, match="I's duty"):
+            quad_bench.same_draw(raw, chk1, dict(chk2, duty_i=50.02 + di))
+    # the swapped comparison (I's change taken from the wrong decks) would pass 1.18 %: caught
+    with pytest.raises(quad_bench.spice.SimulationError, match="I's duty"):
+        quad_bench.same_draw(raw, chk1, dict(chk2, duty_i=raw["duty_i"]))
+    with pytest.raises(quad_bench.spice.SimulationError):
+        quad_bench.same_draw(raw, dict(chk1, duty_q=float("nan")), chk2)
+    with pytest.raises(KeyError):
+        quad_bench.same_draw(raw, {"duty_i": 50.0}, chk2)

@@ -99,18 +99,21 @@ Bench loop, the figures under the lock rows (schematic; each run's command.log; 
 | model's settling (us) | 1.16 | 1.30 | 1.39 | 1.36 | 1.09 | 1.17 |
 | run (us) | 2.20 | 2.34 | 2.43 | 2.40 | 2.13 | 2.21 |
 <!-- results:end -->
-Bench quad, outside CI (schematic, `signoff sim signoff/study/qclk_study.toml quad` from
-snapshots of the working tree, 2026-12-21; docs/tables/quad_cost.md): on the present core with
-the converters of 20c2b3e, without mismatch, quadrature error after trim 0.022-0.063 deg and
-duties 49.89-50.74 % at tt, ss and ff, 400 and 700 MHz; under mismatch seeds 1 and 2 at tt
-0.15-0.59 deg and 49.88-50.32 %; with the resized trims of 221b4b3 one run at tt, 400 MHz,
-0.034 deg and 50.01 / 50.01 %; cal_fail 0 in every run. docs/tables/quad_samples.md (the
-locked rows' 8 samples) and quad_pvt.md are of an earlier bench and core. The converters'
-spread before trim (24 samples at tt, docs/tables/conv_spread.md): duty sigma 1.39 / 1.80 % (I /
-Q) at 400 MHz and 1.19 / 1.68 % at 700 MHz, spacing sigma 1.79 and 2.65 deg; the crossing trim
-reaches 45.4-57.4 % at tt, 400 MHz and 37.9-65.0 % at 704 MHz (0.11 and 0.21 % a code), the
-delay trim -8.6/+7.9 deg and -15.0/+13.1 deg (1.6-1.7 ps a code): 4 sigma plus a code at tt,
-700 MHz and at ss, not at tt, 400 MHz downwards or at ff (signoff/pending, trim_reach).
+Bench quad is in the sign-off (the rows quad_error, quad_error_pvt and the duties; the table
+above is of the CI run named in its first line). Its runs outside the sign-off (schematic,
+`signoff sim signoff/qclk.toml quad` from snapshots of the working tree, 2026-12-21 08:03-08:28
+UTC; docs/tables/quad_samples.md and quad_pvt.md): under the locked rows' 8 mismatch samples
+at tt, quadrature error after trim 0.010-0.876 deg at 400 MHz and 0.061-1.171 deg at 700 MHz
+(4.56 and 5.95 deg at most before), duties 49.75-50.38 % (46.81-53.19 % before); without
+mismatch at tt, ss and ff 0.039-0.164 deg and 49.68-50.46 %; cal_fail 0 in every run; about 3-4
+minutes of one core a run (docs/tables/quad_cost.md). The converters' spread before trim (24
+samples at tt, docs/tables/conv_spread.md): duty sigma 1.37 / 1.60 % (I / Q) at 400 MHz and 1.30
+/ 1.52 % at 700 MHz, spacing sigma 2.06 and 2.90 deg. The trims (analog/qclk_d2s.spice, no
+mismatch) reach 38.7-60.7 % of duty at tt, 400 MHz and 31.9-70.2 % at 704 MHz (0.17 and 0.25 % a
+code), the delay trim -10.1/+9.1 deg and -16.1/+14.0 deg (0.26 and 0.39 deg a code): 4 sigma
+of the spread plus a code at both frequencies at tt (at least 6.66 % and 8.60 deg needed at
+400 MHz, 7.15 % and 12.19 deg at 704 MHz), and at ss and at ff, 704 MHz against those corners'
+own spread; not at ff, 400 MHz against ff's own spread (signoff/pending, trim_reach).
 
 ## Design summary
 
@@ -118,15 +121,15 @@ delay trim -8.6/+7.9 deg and -15.0/+13.1 deg (1.6-1.7 ps a code): 4 sigma plus a
 |---|---|
 | qclk_stage, qclk_ring | NMOS pair (LVT, 2 x 2/0.3 um a side), symmetric loads of 2 x 2/0.15 um diode PMOS beside 2 x 2/0.15 um PMOS biased at vbp, 16/0.3 um tail at vbn; four stages, one twist |
 | qclk_bias | replica-feedback bias: half-stage replica whose load is biased at vbp, a one-stage amplifier setting vbn so that the replica's output sits at vctrl, vbp buffered by a diode-loaded half-stage (control-voltage buffering); band legs switch the replica's tail units; a res_high_po beside the replica's load adds a current linear in vdd - vctrl, which lowers the ring's gain to about 1.0 GHz/V at 700 MHz |
-| qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim of DC-biased current DACs (xt) and a 6-bit delay trim of switched transmission-gate loads (dt), I's (qclk_d2s_i) with the crossing trim and the delay trim's mid-code load fixed, the feedback converter (qclk_d2s_fb) with a plain inverter to the divider, the dummy (qclk_d2s_dum) the input stage alone with its outputs loaded as in the others; 155 MOS for the four (304 before) |
+| qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim of DC-biased current DACs (xt) whose reference comes mostly from the ring's tail bias vbn, so that the trim's step follows the ring's period, and a 6-bit delay trim of switched transmission-gate loads (dt), I's (qclk_d2s_i) with the crossing trim and the delay trim's mid-code load fixed, the feedback converter (qclk_d2s_fb) with a plain inverter to the divider, the dummy (qclk_d2s_dum) the input stage alone with its outputs loaded as in the others; 161 MOS for the four |
 | qclk_div | two cascaded divide-by-2/3 cells, static transmission-gate flops, LVT NMOS in the first cell: N = 4 + ratio |
 | qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |
 | qclk_cp | cascoded pump with the current sources at the output and the switches at the rails, unit cells of iref / 4: Icp = iref (1 + code) / 4; its inner nodes share charge with the output after each pulse (gain near zero about 1.2 of nominal, static offset -15 to +87 ps over the corners); the repairs tried are in docs/failures/cp-intermediate-node-charge.md, none adopted |
 | qclk_lpf | R1 8.0 kOhm (res_high_po) in series with C1 24.4 pF, and C2 1.03 pF (cap_mim_m3_1), returned to vdd (zero 0.82 MHz; sizes from the model's filter scan, docs/tables/filter_scan.md); hold presets C1's plate through an LVT pass device with a charge-cancelling dummy, and vctrl follows through R1, so that hold's fall leaves vctrl where it was |
 | qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; one enable and chop decode for the three detectors; RC duty detectors and an XOR quadrature detector, enabled by det_en (calibration only) and chopped (the signal inverts, the detector's and comparator's offsets keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low |
 
-qclk_core wires them: 714 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
-counts them; tests/test_netlist.py holds the core to at most 740), 884 before this version. The
+qclk_core wires them: 720 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
+counts them; tests/test_netlist.py holds the core to at most 740). The
 pump table (one code per ratio, the register table's reset values in rtl/qclk_pump_table.svh)
 is chosen by the loop model (`python3 -m qclk_model.pump_table --write`, docs/loop-design.md)
 from block parameters simulated at tt, ss and ff, so that bandwidth and phase margin hold in
@@ -143,12 +146,13 @@ qclk_core as it stands, comparators in, the PFD from its own reset), the SystemV
 (qclk_model/) with bench model (in the sign-off at every corner), the model's step response
 against the transistors (bench loop's step_err_pct), and three faults in the sign-off (one in
 the logic, two in circuits: the divider's flops, caught by bench div, and the filter's C1, caught
-by bench model). Built but out of CI's sign-off: bench quad (the output path's calibration under
-mismatch; signoff/study/qclk_study.toml, `make quad`, `make quad-samples`, `make quad-pvt`: 22
-runs of 11-15 minutes of one core, which the sign-off's CPU time does not hold yet) and the
-converters' spread study (`make conv-spread`). Not built yet: the ring's layout, the flow script, the
+by bench model), and bench quad (the output path's calibration on transistors, each of its three
+searches in a deck of its own: the locked rows' 8 mismatch samples at tt and every corner
+without mismatch, 22 runs of about 3-4 minutes of one core each). Studies outside CI: the
+converters' spread before trim (`make conv-spread`). Not built yet: the ring's layout, the flow script, the
 datasheet, the second output pair. Missed: the jitter estimate (three attempts recorded in
-docs/attempts/jitter.md). signoff/pending lists each of these with its reason and figure; the
+docs/attempts/jitter.md); the trims' reach at ff, 400 MHz against that corner's own spread
+(trim_reach). signoff/pending lists each of these with its reason and figure; the
 cost of each bench and of CI is in docs/tables/loop_cost.md.
 
 ## Using it
@@ -174,8 +178,9 @@ ring's numerical jitter against the simulator's time step. One bench at one corn
 `make quad` (the output path at tt, 700 MHz). Studies outside CI, whose results are recorded in
 docs/tables/: `make ring-start` (the bias's start from the filter's power-up state in every band
 and corner), `make loop-margin` (after `make loop`: the closed loop started about 5 % slow),
-`make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt), `make
-quad-pvt` (bench quad without mismatch at tt, ss and ff) and `make conv-spread` (the converters'
+`make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt, the sign-off's
+runs of it with a table), `make quad-pvt` (bench quad without mismatch at tt, ss and ff, the
+same) and `make conv-spread` (the converters'
 duty and I-to-Q spacing before trim under 24 mismatch samples at tt, docs/tables/conv_spread.md). CI (`.ci/run`) runs the tests and then
 `signoff run` on each configuration in signoff/, prints each bench's time and the sum of its
 runs' times (scripts/bench_times.py), and prints signoff/pending.
@@ -196,9 +201,9 @@ runs' times (scripts/bench_times.py), and prints signoff/pending.
 | analog/ | one block a file, hand-written SPICE subcircuits; `qclk_core.spice` wires them |
 | rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
-| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (study only), `conv_spread.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
+| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `conv_spread.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
 | qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature) |
-| signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending`, `study/qclk_study.toml` (bench quad, not in CI) |
+| signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending` |
 | docs/ | design notes, tables, plots, `failures/` (design failures, cause and fix), `attempts/` |
 | tests/ | pytest tests of the measurement code and the model; `cases/` own inputs, `fixtures/` outside files, `faults/` the planted bugs (patches) |
 
@@ -206,8 +211,8 @@ runs' times (scripts/bench_times.py), and prints signoff/pending.
 
 | block | ports (signals, then `vdd vss`; bus bits LSB first) |
 |---|---|
-| `qclk_d2s` | `inp inn xt0..xt5 dt0..dt5 out vdd vss` (Q's converter; 6-bit trims, mid-code 32) |
-| `qclk_d2s_i` | `inp inn xt0..xt5 out vdd vss` (I's converter; the delay trim's mid-code load fixed) |
+| `qclk_d2s` | `inp inn vbn xt0..xt5 dt0..dt5 out vdd vss` (Q's converter; 6-bit trims, mid-code 32; vbn: the ring's tail bias, the crossing trim's reference) |
+| `qclk_d2s_i` | `inp inn vbn xt0..xt5 out vdd vss` (I's converter; the delay trim's mid-code load fixed) |
 | `qclk_d2s_fb` | `inp inn out vdd vss` (the feedback converter, to the divider) |
 | `qclk_d2s_dum` | `inp inn vdd vss` (the dummy's input stage on stage 4) |
 | `qclk_pfd` | `ref fb rst up upb dn dnb vdd vss` (`rst` high: both flops reset, up = dn = 0) |

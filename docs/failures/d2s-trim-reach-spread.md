@@ -68,3 +68,130 @@ against 8.38 %), nor at ff (400 MHz: 5.67 % short down, 1.14 % up; 704 MHz: 1.87
 4 sigma down at tt, 400 MHz. What each corner reaches is in the converter's header. A DAC
 reference that tracks the ring's current (and so the period) would take most of the corner
 spread out of the trim's step; it needs a bias port that the converters do not have.
+
+**The trim's reference from the ring's bias (2026-12-21, later).** Tried: the crossing DACs'
+reference taken from the ring's tail bias vbn (a new port of qclk_d2s and qclk_d2s_i, wired in
+analog/qclk_core.spice and benches/decks.py converters()): Mrq, an NMOS of the ring's tail
+length (0.3 um) with its gate on vbn, into the PMOS diode Mgq (vq, the pull-down DAC's gate),
+and through Mqr (Mgq's size) into a new NMOS diode Mgr (16 units of 0.42/1; vr, the pull-up
+DAC's gate, in place of nbias). The ring's period is its swing times its load over its tail
+current, so a trim current that follows the tail current moves the edges by about a fixed part
+of the period. Bench conv_spread with the codes set from the environment (no mismatch; folders
+/tmp/h_trim/runs/VARIANT_CF_xK, 2026-12-21 06:17-06:50 UTC; the need is 4 sigma of Q's duty, 7.19 %
+at 400 MHz and 6.74 % at 704 MHz, plus one step, from the mid-code point):
+- All on vbn, Mrq 1.34/0.3 (its current at tt, 704 MHz that of the earlier Mrq on nbias, 7.2 uA),
+  bases 22 and 9: the reach went from short to about twice the need everywhere (13.8-21.8 %),
+  but the duty at mid-code spread over 45.66-50.98 %.
+- All on vbn, Mrq 1.74/0.3, pull-down base 10 (variant A): every reach met (9.93 % the least,
+  tt 400 MHz up, against 7.37 %), 0.185 % a code near mid-code at tt, 704 MHz, 41.1 % at code 0 at
+  ss, 704 MHz; but the duty at mid-code spread over 47.52-52.59 %, 1.9-3.5 % higher at 704 MHz
+  than at 400 at every corner (tt 48.72 / 51.21 %). **Cause** (inferred from these figures, not measured
+  apart): the converter's offset outside the trim's currents is fixed in picoseconds, so in % it grows with
+  the frequency; the fixed reference's trim offset, also in picoseconds, had cancelled it at both
+  frequencies (51.08 / 50.46 % at tt), a tracking one can't.
+- A fixed part beside Mrq: Mrn, units of 0.42/1 on nbias, in parallel into Mgq. With 6 units
+  (a third of the current at tt, 704 MHz; variant C, bases 22 and 10) the mid-code duty lay within
+  49.63-51.98 %, but the reach fell short at ff, 400 MHz (5.89 / 5.70 % against 7.37 %), where
+  nbias gives the larger part of the current (the ring's tail current is lowest there), and just
+  short at tt, 400 MHz; with 3 units (D) ff, 400 MHz up was 7.05 % against 7.43 %; with 2 (E) all
+  were met, mid-code 49.12-52.42 %. Lower bases with stronger mirrors (Mrb 10, Mnb 4, Msn 26; F)
+  widened the range too far (23.8-77.0 % at tt, 704 MHz) and stopped I's clock at code 63 at ss,
+  704 MHz.
+
+- Mrq 1.22/0.3 with Mrn 6 x 0.42/1, bases 16 (pull-up) and 7 (pull-down) (G): without mismatch
+  every reach met and mid-code within 49.01-51.20 %, but under mismatch (bench conv_spread, 24
+  samples at tt, trims at mid-code, folder /tmp/h_trim/runs/G_mc) the I-to-Q spacing's sigma grew
+  to 2.65 / 3.67 deg at 400 / 704 MHz against 1.79 / 2.65 deg in docs/tables/conv_spread.md.
+  **Cause:** the reference's own mismatch (Mrq has 0.37 um^2 of gate) sets both DAC currents of
+  one converter and so its mean delay, independently in I and Q: with the reference devices'
+  mismatch taken out (mult raised, m kept; Gd_mc) the sigma at 704 MHz was 2.54 deg; Mrq four
+  times as wide, with four times the reference current (H_mc), gave 3.08 deg.
+
+**Fix.** Mrq 1.84/1.2 on vbn (the same current as G's at tt, 704 MHz, six times the gate area)
+with Mrn 12 x 0.42/3 on nbias (six times G's area), bases 16 and 7, the mirrors as before
+(variant J; folders /tmp/h_trim/runs/J_*, 07:13-07:26 UTC). Duty of I (Q within 0.02 %) at codes
+0 / 32 / 63, the step, and the reach down and up against the need:
+
+| point | code 0 | code 32 | code 63 | step (% a code) | down: have / need | up: have / need |
+|---|---:|---:|---:|---:|---:|---:|
+| tt 400 MHz | 39.15 | 49.77 | 60.24 | 0.163 (28-36) | 10.62 / 7.35 | 10.47 / 7.35 |
+| tt 704 MHz | 32.53 | 50.22 | 69.16 | 0.241 (28-36) | 17.70 / 6.98 | 18.94 / 6.98 |
+| ss 400 MHz | 35.59 | 49.18 | 63.48 | 0.443 (0-63) | 13.59 / 7.63 | 14.30 / 7.63 |
+| ss 704 MHz | 26.68 | 50.70 | 78.44 | 0.822 (0-63) | 24.01 / 7.56 | 27.75 / 7.56 |
+| ff 400 MHz | 41.48 | 50.31 | 58.19 | 0.265 (0-63) | 8.83 / 7.46 | 7.87 / 7.46 |
+| ff 704 MHz | 34.65 | 50.47 | 65.79 | 0.494 (0-63) | 15.82 / 7.23 | 15.32 / 7.23 |
+
+Every reach is met (the tightest ff, 400 MHz up, 0.41 % spare); the mid-code duty lies within
+49.18-50.70 % (48.92-52.42 % before); the clock runs at every code run (ss, 704 MHz: 26.68,
+29.20, 31.30 % at codes 0, 1, 2 and 69.73, 73.23, 78.44 % at 61, 62, 63); the step near mid-code at
+tt, 704 MHz is 0.241 % a code. The ring's frequency at a held vctrl (0.94669 V, tt, trims at
+mid-code, no mismatch) is 703.73 MHz against 703.66 MHz with the version before (+0.01 %). After a
+code change at tt, 704 MHz (codes stepped 32 -> 16 -> 48 -> 0 -> 32 -> 63 -> 32 in one transient,
+scratch decks /tmp/h_trim/settle/J_tt700.sp and base_tt700.sp) I's duty is within 0.05 % of its
+settled value from cycle 6-9; the version before took 6-11 cycles and after 48 -> 0 and
+32 -> 63 still drifted 0.13-0.18 % over the 9th-12th cycles (the DAC units' gate charge on
+nbias, which no longer carries them). Under mismatch (J_mc, 24 samples at tt): sigma of the duty
+1.37 / 1.60 % (I / Q) at 400 MHz and 1.29 / 1.49 % at 704 MHz (the table's 1.39 / 1.80 and
+1.19 / 1.68 %), so the crossing trim's need stands; sigma of the spacing 2.02 / 2.87 deg (the
+table's 1.79 / 2.65).
+
+**Still open.** The spacing's 4 sigma plus a code at tt, 400 MHz is now 8.32 deg against the delay
+trim's +7.88 / -8.55 deg there (of the version with the pull-up base of 16, not rerun): short
+upwards by about 0.4 deg; at 704 MHz 11.9 deg against -14.95 / +13.07. A larger reference area
+(longer Mrq, at more load on vbn) or one reference shared by I and Q (its mismatch then moves
+both alike) would take the rest of the spacing's growth out; neither was tried. The mid-code
+duty still rises from 400 to 704 MHz (tt +0.45 %, ss +1.52 %, ff +0.16 %): the fixed part is a
+compromise between that and the reach at ff, 400 MHz. Bench quad, the loop benches and bench ring
+have not run on this version. Figures and sizes in analog/qclk_d2s.spice's header.
+
+**The delay trim against the larger spacing spread (2026-12-21, later).** Seen: with variant J the
+I-to-Q spacing's sigma at tt is 2.02 / 2.87 deg (400 / 704 MHz, J_mc), and the delay trim with
+units of 0.65/0.15 reached +8.23 deg up at tt, 400 MHz against 8.32 deg (4 sigma plus one code;
+bench conv_spread, `SIGNOFF_QDT=K`, no mismatch, runs /tmp/h_delay/runs/w065_*). The spread at
+ss and ff (bench conv_spread, 24 samples, trims at mid-code, runs /tmp/h_delay/runs/J_mc_ss,
+J_mc_ff, units of 0.65):
+
+| point | sigma duty I (%) | sigma duty Q (%) | sigma spacing (deg) | run |
+|---|---:|---:|---:|---|
+| tt 400 MHz | 1.37 | 1.60 | 2.02 | /tmp/h_trim/runs/J_mc |
+| tt 704 MHz | 1.29 | 1.49 | 2.87 | /tmp/h_trim/runs/J_mc |
+| ss 400 MHz | 1.05 | 1.29 | 2.72 | /tmp/h_delay/runs/J_mc_ss |
+| ss 704 MHz | 1.31 | 1.47 | 3.34 | /tmp/h_delay/runs/J_mc_ss |
+| ff 400 MHz | 1.76 | 2.00 | 2.03 | /tmp/h_delay/runs/J_mc_ff |
+| ff 704 MHz | 1.48 | 1.72 | 2.19 | /tmp/h_delay/runs/J_mc_ff |
+
+Units tried (same bench, codes 0, 28, 32, 36, 63 at the six points; copies /tmp/h_delay/v/wNNN):
+the reach grows more slowly than the unit (0.65 -> 0.90 um: tt 400 MHz up +8.23 -> +10.36 deg),
+and the extra load on o3 moves the duty where o3 is slowest: at ss, 704 MHz I's mid-code duty
+50.70 / 50.95 / 51.08 / 51.31 / 51.56 / 51.83 % and Q's duty at delay code 63 +1.35 / +1.78 /
++1.99 / +2.34 / +2.69 / +3.05 % above mid-code for 0.65 / 0.72 / 0.75 / 0.80 / 0.85 / 0.90 um.
+The delay trim is searched last, so that shift stays in Q's duty after trim. Only 0.90 reaches
+ff, 400 MHz against ff's own spread (+8.37 against 8.35 deg).
+
+**Fix (a compromise).** Units of 0.75/0.15 in Q and in I's fixed load (runs w075_*):
+
+| point | down / up (deg) | need: tt's / own spread | step 28-36 (deg) |
+|---|---:|---:|---:|
+| tt 400 MHz | -10.06 / +9.10 | 8.34 / 8.34 | 0.260 |
+| tt 704 MHz | -16.08 / +14.04 | 11.88 / 11.88 | 0.391 |
+| ss 400 MHz | -12.48 / +11.50 | 8.39 / 11.18 | 0.305 |
+| ss 704 MHz | -18.82 / +15.60 | 11.87 / 13.75 | 0.378 |
+| ff 400 MHz | -8.23 / +7.37 | 8.29 / 8.32 | 0.215 |
+| ff 704 MHz | -13.65 / +12.03 | 11.84 / 9.10 | 0.346 |
+
+Met at tt with 0.76 deg to spare at 400 MHz up, at ss and ff, 704 MHz against their own spread;
+not met at ff, 400 MHz (0.09 deg short down, 0.95 up). I's and Q's mid-code duty within 0.012 %
+and the spacing at mid-code 89.91-89.97 deg at the six points. The crossing trim's reach (codes 0 /
+32 / 63 at the six points, runs w075_CF_xtK) still meets J's need everywhere (mid-code duty moved
+-0.08 to +0.38 %); against ff's own Q spread it is short up at ff, 400 MHz (+8.20 against 8.28 %).
+
+**Still open: the step at ss, 704 MHz and a non-monotonic bit 5.** The mean step over codes 28-36
+hides a step back at 31 -> 32 (ss, 704 MHz: 91.082 -> 89.947 deg with 0.75, 90.804 -> 89.964 with
+0.65); away from bit 5 the step there is 0.59-0.61 deg a code with 0.75 (0.57-0.58 with 0.70,
+0.54-0.55 with 0.65, which misses tt, 400 MHz), over the 0.55 asked: no unit among those run gives
+both. Weighting the bit inverters' NMOS (XMdi3n/4n/5n 2/4/8 units, I's XMdi5n 8; copy
+/tmp/h_delay/v/w075i, not adopted, reach at codes 0 and 63 not run) made it monotonic there
+(+0.585 deg at 31 -> 32), which points at the single 0.42/0.15 inverter holding bit 5's 32 PMOS
+gates against o3's swing; it also moved I's mid-code duty at tt by +0.14-0.16 %. Bench quad, the
+loop benches and bench ring have not run with these units. Figures in analog/qclk_d2s.spice's
+header.

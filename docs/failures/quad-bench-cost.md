@@ -57,3 +57,24 @@ all of them are the circuit's during the calibration. A deck for each search wit
 roughly halve a run's cost, but a run must stay one mismatch sample, and whether separate decks
 would draw the same sample for the ring and converters was not checked, so it was not done. The hold (50 ns) and the edges before and after trim (about 20 ns) are
 the rest.
+
+**Since (2026-12-21, later): a deck for each search.** A search reads one detector through one
+comparator. The draw of the mismatch sample was checked first: ngspice draws each device's
+mismatch in the order its instances come in the deck (a scratch deck of three nfets under seed 1
+of the sign-off's header: leaving the second out, or adding a fourth at the end, kept the
+currents of those before it to the digits printed; the second left out, the third took the
+second's draw). So each search now runs in a deck of its own (benches/quad.py): every shared
+part first and in one order (ring, bias, converters, the divider's clock pair, the clock-tree
+roots), then the other two detectors as stand-ins of their own input devices (the first NAND
+gates, whose gates sit on I or Q, with the gates they drive as capacitors), then the read
+detector and its comparator whole. Each run checks the draw: Q's duty at the start of the
+second deck (qxt still at mid-code) against the first deck's before trim, and I's at the start
+of the third against the second's. In runs of the present bench and circuits (signoff sim of
+bench quad from snapshots of the working tree, 2026-12-21 from 06:24 UTC, at a load of 6 to 12
+on the 8 cores beside other work, docs/tables/quad_cost.md): 3.1 minutes of user CPU at tt,
+700 MHz without mismatch (554 ns simulated in three decks, 28 566 time points, 125 389 Newton
+iterations; 11.7 minutes and 117 078 iterations for the one deck before), the check within
+0.003 % there and within 0.006 % under mismatch seeds 1 and 2 at 400 MHz (a different draw would
+move a converter's duty by about its sigma, 1.2-1.8 %). The second and third decks start at the
+first deck's band and vctrl and wait 20 ns before they measure the ring (at 8 ns its period
+still moved by 3e-4, and the secant then walked vctrl away for 60 ns).

@@ -110,3 +110,38 @@ Worst over the runs that finished (spacings and duties: furthest from 90 deg and
 |---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | 400 | 5 | 0 | 2.17 | 52.90 | 52.54 | 0.590 | 89.59 | 89.23 | 50.43 | 50.43 | 5-28 | 5-28 | 30-44 | 0 | 2.1 |
 | 700 | 5 | 0 | 1.86 | 53.19 | 53.19 | 0.407 | 89.70 | 91.07 | 50.74 | 50.74 | 12-32 | 12-32 | 31-36 | 0 | 3.8 |
+
+## A deck for each search
+
+The bench as it now stands (benches/quad.py: each search in a deck of its own with its detector
+and comparator whole, the other detectors as stand-ins; docs/failures/quad-bench-cost.md), the
+circuits of analog/ at commit bc3e810 (the resized trims of 221b4b3). `signoff sim
+signoff/study/qclk_study.toml quad --corner tt --at fout_mhz=F --samples S --out FOLDER` (the
+study configuration as it stood, since retired: the bench is in signoff/qclk.toml) from snapshot
+/tmp/lead/snap1 of the working tree, on 2026-12-21 from 06:24 UTC, under `nice -n 5` and
+`/usr/bin/time -v`, beside two helpers' simulations (a load of 6 to 12 on the 8 cores). s2_tt400m
+is one command (`--samples 2 -j 2`: the run without mismatch and seeds 1 and 2), whose user CPU
+covers its three runs: 556 s.
+
+| run (folder /tmp/lead/runs/...) | wall (min) | user CPU (min) | simulated (ns) | time points (rejected) | iterations | ngspice transient (s) | quad error after trim (deg) | duty I / Q after (%) | ixt / qxt / qdt | same_draw Q / I (%) |
+|---|---:|---:|---:|---:|---:|---:|---:|---|---|---|
+| s2_tt700 (tt_fout_mhz_700.0) | 3.2 | 3.1 | 554.3 | 28566 (105) | 125389 | 179.0 | 0.048 | 49.97 / 49.98 | 30/30/32 | -0.0009 / -0.0028 |
+| s2_tt400m (tt_fout_mhz_400.0) | 3.2 | - | 581.2 | 29935 (108) | 121145 | 184.6 | 0.185 | 49.88 / 50.01 | 22/23/32 | -0.0008 / -0.0001 |
+| s2_tt400m (sample_1) | 3.0 | - | 596.6 | 30714 (108) | 124177 | 173.0 | 0.332 | 49.93 / 49.93 | 15/20/41 | +0.0036 / +0.0010 |
+| s2_tt400m (sample_2) | 3.2 | - | 640.3 | 32955 (113) | 133214 | 181.3 | 0.845 | 50.09 / 49.99 | 19/24/33 | -0.0054 / -0.0005 |
+
+Against the one deck (the section above, tt, 700 MHz: 481.7 ns, 24 918 points, 117 078
+iterations, 11.7 minutes of user CPU at a load of 22 to 24): 15 % more simulated time (each later
+deck's start, 20 ns, and its frequency check) and 7 % more iterations, at about a quarter of the
+CPU (3.1 minutes, at a load of 6 to 12: the same run costs more on a fuller machine). The
+figures differ from the one deck's runs as the trims do (221b4b3 resized them) and as the presets
+fall; the same-draw check (Q's duty at the start of the second deck against the first deck's
+before trim, I's at the start of the third against the second's) holds within 0.006 % in all
+four, under the bound of 0.1 % that the bench now takes.
+
+The sign-off's 22 runs of the bench on the converters of this commit (crossing trims referenced
+to the ring's bias, 0.75 um delay units), the runs of docs/tables/quad_samples.md and quad_pvt.md
+(snapshots /tmp/lead/snap4 and snap6, 2026-12-21 07:58-08:29 UTC, four to eight runs at once
+under `nice -n 19`, nothing else on the machine for the later ones): 2.3 to 4.7 minutes of wall
+a run (the bench's wall_s), the three runs with a decision left to settle on its own
+(docs/failures/quad-preset-standoff.md) the longest, 4.5-4.7 minutes.
