@@ -84,7 +84,7 @@ example parameters its 1.25 ns phase-step response agrees with the sampled model
 
 ## Block parameters by corner
 
-From each run's params.json (schematic, model's inputs; bench model in the clean-clone .ci/run of 221b4b3, 2026-12-21):
+From each run's params.json (schematic, model's inputs; bench model in the clean-clone .ci/run of 2fc1f30, 2026-12-21, whose figures here are those of the run of 221b4b3 to the digits shown):
 
 | figure | tt | ss | ff |
 |---|---|---|---|

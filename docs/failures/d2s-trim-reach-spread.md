@@ -141,8 +141,8 @@ upwards by about 0.4 deg; at 704 MHz 11.9 deg against -14.95 / +13.07. A larger 
 (longer Mrq, at more load on vbn) or one reference shared by I and Q (its mismatch then moves
 both alike) would take the rest of the spacing's growth out; neither was tried. The mid-code
 duty still rises from 400 to 704 MHz (tt +0.45 %, ss +1.52 %, ff +0.16 %): the fixed part is a
-compromise between that and the reach at ff, 400 MHz. Bench quad, the loop benches and bench ring
-have not run on this version. Figures and sizes in analog/qclk_d2s.spice's header.
+compromise between that and the reach at ff, 400 MHz. Figures and sizes in analog/qclk_d2s.spice's
+header; the benches' runs of the version adopted are at the end of this note.
 
 **The delay trim against the larger spacing spread (2026-12-21, later).** Seen: with variant J the
 I-to-Q spacing's sigma at tt is 2.02 / 2.87 deg (400 / 704 MHz, J_mc), and the delay trim with
@@ -192,6 +192,14 @@ hides a step back at 31 -> 32 (ss, 704 MHz: 91.082 -> 89.947 deg with 0.75, 90.8
 both. Weighting the bit inverters' NMOS (XMdi3n/4n/5n 2/4/8 units, I's XMdi5n 8; copy
 /tmp/h_delay/v/w075i, not adopted, reach at codes 0 and 63 not run) made it monotonic there
 (+0.585 deg at 31 -> 32), which points at the single 0.42/0.15 inverter holding bit 5's 32 PMOS
-gates against o3's swing; it also moved I's mid-code duty at tt by +0.14-0.16 %. Bench quad, the
-loop benches and bench ring have not run with these units. Figures in analog/qclk_d2s.spice's
-header.
+gates against o3's swing; it also moved I's mid-code duty at tt by +0.14-0.16 %. Figures in
+analog/qclk_d2s.spice's header.
+
+**The benches on the version adopted (J with 0.75 um units, commit 2fc1f30).** Bench quad's 22
+runs outside CI (docs/tables/quad_samples.md, quad_pvt.md) and the clean-clone .ci/run of
+2fc1f30 (2026-12-21 08:33-09:15 UTC, README's results table): every quad and duty row met
+(after trim 0.010-1.171 deg under the 8 samples, 0.039-0.164 deg at the corners without
+mismatch, duties 49.68-50.46 %, cal_fail 0 in every run); every ring, divider, model and loop
+row as before or met (supply sensitivity 0.110 / 0.072 / 0.103 %/% at tt / ss / ff against
+0.121 / 0.076 / 0.116 before; the six loops locked, offset movement 0.44-6.42 ps p-p). The
+converters' spread before trim at tt with this version: docs/tables/conv_spread.md.

@@ -449,3 +449,41 @@ one core a corner alone, section above). The closed-loop deck is the core (714 M
 clock-tree roots, now 4 instances each (the kit cell's 40 equal fingers merged,
 benches/decks.py merge_fingers); its transient at tt, 700 MHz: 2.210 us in 3498.5 s. The two
 circuit faults' six runs took 5.3-6.8 minutes each, run after the spec group on the 8 cores.
+
+## The clean-clone run of 2fc1f30: bench quad in the sign-off
+
+`.ci/run` on a clean clone of 2fc1f30 with an empty HOME, 2026-12-21 08:33-09:15 UTC, nothing
+else running on the machine (the sessions' own work idle; free memory and the load average
+logged each minute). Every run started at once (`signoff run -j 40`: 39 runs in the spec
+group), the loop's six at nice 0, ring, div, model, logic and reset at nice 10, bench quad's 22
+at nice 19. Times as `.ci/run` printed them (scripts/bench_times.py) against the run of 221b4b3:
+
+| | this run (2fc1f30) | 221b4b3 |
+|---|---:|---:|
+| loop ff, 700 / 400 MHz | 32.2 / 29.9 | 75.3 / 69.9 |
+| loop ss, 700 / 400 MHz | 27.2 / 24.9 | 61.4 / 59.2 |
+| loop tt, 700 / 400 MHz | 26.5 / 24.0 | 61.6 / 55.0 |
+| ring (longest of three) | 26.0 | 43.4 |
+| div (longest of three) | 26.0 | 42.8 |
+| model (longest of three) | 24.8 | 40.1 |
+| logic | 12.3 | 21.0 |
+| quad (22 runs; longest) | 38.6 | - |
+| faults (logic, div, model; after the spec group) | 3.1 | 6.9 |
+| spec group (minutes, report.json) | 38.6 | 75.3 |
+| signoff run, wall (s) | 2501 | 4930 |
+| whole `.ci/run` (minutes) | 41.9 | 82.5 |
+| user CPU of signoff run (minutes) | 316.5 | 476.5 |
+| sum of all runs' wall (minutes) | 1242 | 825 |
+
+The loop's closed-loop transient at tt, 700 MHz (the same 2.210 us) took 1492.5 s against
+3498.5 s in the run of 221b4b3; its deck has the converters of this commit (720 MOS in the core
+against 714). Bench quad's runs waited for a core beside the others (36.3-38.6 minutes of wall
+each, 820.8 summed, at nice 19) and ended 6 minutes after the loop's last; their work is a few
+minutes of one core each (tt, 700 MHz without mismatch: tran_s 2053 s by ngspice's clock, which
+counts elapsed time, for 28 582 time points and 125 383 iterations, the same counts as outside
+CI). Memory: at most 14.6 GB in use of the 23 GiB, with all 39 runs at once. Why the loop, ring,
+div and model runs took about half the time they took in the run of 221b4b3 was not measured
+apart: the machine was idle but for this run in both, the closed-loop deck changed by six
+devices, and the other benches ran beside the loop at a lower priority than before (quad at 19);
+hosts of this kind differ by up to 2.5 times, so the figures of a single run are a measure of
+that run.
