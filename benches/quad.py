@@ -123,6 +123,7 @@ docs/failures/quad-bench-cost.md.
 """
 import csv
 import os
+import pathlib
 import re
 import sys
 import time
@@ -134,7 +135,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import decks  # noqa: E402
 import quad_search  # noqa: E402
-from qclk_meas import pipe, quad, spice, wave  # noqa: E402
+from qclk_meas import netlist, pipe, quad, spice, wave  # noqa: E402
 
 F_REF = 100e6
 START_BAND = {400: 2, 500: 3, 600: 5, 700: 6}   # first band tried; the search moves from it
@@ -253,18 +254,16 @@ CMP_CLK_GATE_UM = 4.5
 
 
 def subckt_lines(name):
-    """{instance or element name: line} of subcircuit `name` in analog/ (continuations joined)."""
-    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "analog")
-    for fn in sorted(os.listdir(folder)):
-        if not fn.endswith(".spice"):
-            continue
-        text = open(os.path.join(folder, fn)).read().replace("\n+", " ")
-        m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends", text, re.M | re.S)
-        if m:
-            body = [ln for ln in m.group(0).splitlines()[1:-1]
-                    if ln.strip() and not ln.startswith("*")]
-            return {ln.split()[0]: ln for ln in body}
-    raise spice.SimulationError(f"no subcircuit {name} in analog/")
+    """{instance or element name: line} of subcircuit `name` in analog/, read by
+    qclk_meas.netlist (continuations joined, tokens single-spaced)."""
+    folder = pathlib.Path(__file__).resolve().parents[1] / "analog"
+    try:
+        subs = netlist.read_subckts(sorted(folder.glob("*.spice")))
+    except netlist.NetlistError as exc:
+        raise spice.SimulationError(f"analog/: {exc}") from exc
+    if name not in subs:
+        raise spice.SimulationError(f"no subcircuit {name} in analog/")
+    return {words[0]: " ".join(words) for words in subs[name]}
 
 
 def standin(name, ports, devices, loads):
