@@ -183,3 +183,69 @@ def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss", vbn="vbn"):
             f"Xd2sq s3p s3n {vbn} {' '.join(qx)} {' '.join(qd)} q {vdd} {vss} qclk_d2s\n"
             f"Xd2sf s2p s2n fbclk {vdd} {vss} qclk_d2s_fb\n"
             f"Xd2sd s4p s4n {vdd} {vss} qclk_d2s_dum\n")
+
+
+# ---- qclk_core's own lines, and the logic's drivers ---------------------------------------------
+# The benches of the output path (bench det, bench quad) take the instance and wire-load lines of
+# the blocks they hold from analog/qclk_core.spice itself, so that their circuit is the core's
+# wiring, not a copy of it. Their node names are the core's: its pins (det_en, chop, cmpclk, i,
+# q, ixt0.., vctrl is internal) and its inner nets (dets0, dets1, chopb, ddip, ...).
+# ngspice draws a device's mismatch in the order the instances come in the deck, so the detectors
+# and comparators come first in every deck that holds them, in DETECTOR_BLOCK's order: under one
+# mismatch sample they are the same draw in bench det's deck and in bench quad's.
+DETECTOR_BLOCK = ("Xdetdec", "Xddi", "Xddq", "Xqdet", "Xcmpi", "Xcmpq", "Xcmpqd")
+
+
+def core_lines(names, core=CORE):
+    """The lines of qclk_core's instances and elements `names` (in that order), continuation
+    lines joined and tokens single-spaced, as analog/qclk_core.spice has them. A name that the
+    core does not hold fails (ValueError)."""
+    text = re.sub(r"\n\s*\+", " ", pathlib.Path(core).read_text())
+    body = re.search(r"^\.subckt qclk_core\b.*?$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        raise ValueError(f"no .subckt qclk_core in {core}")
+    lines = {}
+    for line in body.group(1).splitlines():
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            lines[words[0]] = " ".join(words)
+    missing = [n for n in names if n not in lines]
+    if missing:
+        raise ValueError(f"qclk_core holds no {', '.join(missing)}")
+    return "".join(lines[n] + "\n" for n in names)
+
+
+LOGIC_CELL = "sky130_fd_sc_hd__inv_1"   # what drives each of the logic's outputs in a bench
+LOGIC_R = 1000.0                        # ohm, between a driver's source and its input
+
+
+def logic_driver(node, value, vdd, supply="vddl"):
+    """One of the logic's outputs into the IP: a kit inverter (LOGIC_CELL, on the logic's own
+    supply) driving `node`, its input from a source behind LOGIC_R. The source is named
+    V_lg_<node> and holds the complement of `value` (0 or 1); set_logic() moves it."""
+    return (f"V_lg_{node} lg_{node} 0 {level(1 - level_bit(value), vdd)}\n"
+            f"R_lg_{node} lg_{node} lgi_{node} {LOGIC_R:g}\n"
+            f"X_lg_{node} lgi_{node} 0 0 {supply} {supply} {node} {LOGIC_CELL}\n")
+
+
+def level_bit(value):
+    if value not in (0, 1, True, False):
+        raise ValueError(f"a logic level is 0 or 1, not {value!r}")
+    return int(value)
+
+
+def set_logic(node, value, vdd):
+    """The ngspice control line that sets the logic's output `node` (logic_driver) to `value`."""
+    return f"alter v_lg_{node} dc = {level(1 - level_bit(value), vdd)}"
+
+
+def logic_drivers(levels, vdd, supply="vddl"):
+    """logic_driver() for each {node: level}, in the order given."""
+    return "".join(logic_driver(n, v, vdd, supply) for n, v in levels.items())
+
+
+def code_levels(prefix, value, width):
+    """{prefix0: bit0, ...}: a code's bits, LSB first, as logic levels."""
+    if not 0 <= value < (1 << width):
+        raise ValueError(f"code {value} does not fit {width} bits")
+    return {f"{prefix}{k}": (value >> k) & 1 for k in range(width)}

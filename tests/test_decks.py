@@ -70,3 +70,48 @@ def test_clkbuf_16_keeps_every_finger(tmp_path):
         same = [f for f in fingers if f[2] == p[2] and f[4] == p[4] and f[5:] == p[5:-2]
                 and {f[1], f[3]} == {p[1], p[3]}]
         assert len(same) == n
+
+
+def test_core_lines_are_the_cores_own_in_the_order_asked(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text("* a core\n.subckt qclk_core a b vdd vss\nXb b n1 vdd vss blk_b\n"
+                    "Xa a\n+ n1 vdd vss blk_a\nCwn1 n1 vss 3f\n.ends qclk_core\n")
+    assert decks.core_lines(["Xa", "Cwn1", "Xb"], core) == (
+        "Xa a n1 vdd vss blk_a\nCwn1 n1 vss 3f\nXb b n1 vdd vss blk_b\n")
+    with pytest.raises(ValueError):
+        decks.core_lines(["Xc"], core)
+    core.write_text(".subckt other a\nXa a blk\n.ends\n")
+    with pytest.raises(ValueError):
+        decks.core_lines(["Xa"], core)
+
+
+def test_detector_block_comes_from_the_core_with_each_detector_and_comparator_once():
+    text = decks.core_lines(decks.DETECTOR_BLOCK)
+    names = [line.split()[0] for line in text.splitlines()]
+    assert names == list(decks.DETECTOR_BLOCK)
+    models = [line.split()[-1] for line in text.splitlines()]
+    assert models.count("qclk_ddet") == 2 and models.count("qclk_cmp") == 3
+
+
+def test_logic_driver_inverts_its_source_and_set_logic_moves_it():
+    text = decks.logic_drivers({"en": 1, "chop": 0}, 1.8)
+    lines = text.splitlines()
+    # the driven level 1 comes from a source held low, through the kit inverter onto the node
+    assert lines[0] == "V_lg_en lg_en 0 0"
+    assert lines[2].split()[-2:] == ["en", decks.LOGIC_CELL]
+    assert lines[3] == "V_lg_chop lg_chop 0 1.8000"
+    assert decks.set_logic("chop", 1, 1.8) == "alter v_lg_chop dc = 0"
+    assert decks.set_logic("chop", 0, 1.8) == "alter v_lg_chop dc = 1.8000"
+    with pytest.raises(ValueError):
+        decks.logic_drivers({"en": 2}, 1.8)
+    with pytest.raises(ValueError):
+        decks.set_logic("en", "1", 1.8)
+
+
+def test_code_levels_lsb_first_and_range():
+    assert decks.code_levels("x", 37, 6) == {"x0": 1, "x1": 0, "x2": 1, "x3": 0, "x4": 0,
+                                             "x5": 1}
+    with pytest.raises(ValueError):
+        decks.code_levels("x", 64, 6)
+    with pytest.raises(ValueError):
+        decks.code_levels("x", -1, 6)
