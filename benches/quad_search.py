@@ -46,7 +46,18 @@ API: start() gives the first state; state.codes() the codes (ixt, qxt, qdt, det_
 before the next decision; step(state, cmp_duty_i, cmp_duty_q, cmp_quad) the next state; a state
 with done = True holds the final codes (codes()) and fail. The functions never change a state in
 place. This follows the logic's qclk_cal (rtl/qclk_cal.sv) step for step, its check at code 0
-included; its timing (the settle count of comparator clocks) is not modelled here.
+included; its timing (the settle count of comparator clocks) is not modelled here, nor is abort.
+
+tests/test_cal_equivalence.py holds it equal to rtl/qclk_cal.sv over every decision sequence of
+each search: the logic compiled with Verilator and run from reset (settle = 1), each trim through
+every pair of its chop-0 and chop-1 searches' decision sequences (65 x 65) with the other trims'
+searches held to each of two fixed sequences, 25350 whole calibrations, on the same trial codes in
+the same order, det_chop at every decision, the final codes, fail and fail_bits (fail_trims here).
+That test runs calibrations started with every trim at 32, as after reset. A calibration started
+again without a reset (read from rtl/qclk_cal.sv, not run by that test) differs in the codes of
+the trims not yet searched: qclk_cal leaves qxt and qdt at their codes of the last calibration
+until their own searches begin (it sets a trim to 32 when its search begins), where this model
+shows 32.
 """
 from dataclasses import dataclass, replace
 
