@@ -1,0 +1,96 @@
+"""Tests of benches/outpath.py: the output path's deck (the core's own lines, no ideal element on
+an IP net), the time step, and the cycle figures from edge times."""
+import os
+import re
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
+import decks  # noqa: E402
+import outpath  # noqa: E402
+from qclk_meas import wave  # noqa: E402
+
+
+def deck_text(tmp_path):
+    env = {"dir": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    return outpath.deck(env, 6, 0.95, codes=(37, 32, 20), det_en=1, chop=0)
+
+
+def test_step_divides_the_period_and_stays_under_the_target():
+    for f in (400e6, 700e6, 704.2e6, 560e6):
+        step = outpath.step_for(f)
+        n = (1 / f) / step
+        assert abs(n - round(n)) < 1e-9 and step <= outpath.STEP_TARGET * (1 + 1e-12)
+    assert outpath.step_for(400e6) == pytest.approx(20e-12)
+    assert outpath.step_for(700e6) == pytest.approx(1 / 700e6 / 72)
+    with pytest.raises(ValueError):
+        outpath.step_for(0)
+
+
+def test_deck_starts_with_the_detector_block_in_order(tmp_path):
+    text = deck_text(tmp_path)
+    names = [ln.split()[0] for ln in text.splitlines() if ln[:1] == "X"]
+    assert names[:len(decks.DETECTOR_BLOCK)] == list(decks.DETECTOR_BLOCK)
+    for part in outpath.CORE_PARTS:
+        line = decks.core_lines([part])
+        assert line in text
+
+
+def test_deck_has_no_ideal_element_and_the_logic_drives_every_pin(tmp_path):
+    text = deck_text(tmp_path)
+    for ln in text.splitlines():
+        assert not re.match(r"^[SsWwBbEeGgFfHh]", ln), ln
+    # sources sit only on supplies, the logic's driver inputs and vctrl's resistor
+    nodes = set()
+    for ln in text.splitlines():
+        if ln[:1] in "VvIi":
+            nodes.add(ln.split()[1])
+    assert nodes == ({"vdd", "vss", "vddl", "vctls", "lg_cmpclk"}
+                     | {f"lg_{p}" for p in outpath.LOGIC_PINS})
+    # a code reaches its pins through the driver's inverted source: ixt = 37 = 0b100101
+    assert "V_lg_ixt0 lg_ixt0 0 0\n" in text and "V_lg_ixt1 lg_ixt1 0 1.8000\n" in text
+    assert "V_lg_det_en lg_det_en 0 0\n" in text
+
+
+def cycles(per, n, duty_i, duty_q, rise_deg, fall_deg, t0=1e-9):
+    ir = t0 + per * np.arange(n + 1)
+    i_f = ir[:-1] + duty_i * per
+    qr = ir[:-1] + rise_deg / 360 * per
+    qf = i_f + fall_deg / 360 * per
+    return ir, i_f, qr, qf
+
+
+def test_figures_of_known_answer():
+    f = outpath.figures_of(*cycles(1.4e-9, 3, 0.52, 0.49, 88.0, 93.0))
+    assert f["duty_i"] == pytest.approx(52.0)
+    assert f["duty_q"] == pytest.approx(52.0 + (93 - 88) / 3.6)
+    assert f["rise"] == pytest.approx(88.0) and f["fall"] == pytest.approx(93.0)
+    assert f["space"] == pytest.approx(90.5) and f["qerr"] == pytest.approx(0.5)
+    # one cycle is enough; Q early (spacing below 90) reads below 90, not above
+    g = outpath.figures_of(*cycles(2.5e-9, 1, 0.5, 0.5, 80.0, 80.0))
+    assert g["space"] == pytest.approx(80.0) and g["qerr"] == pytest.approx(10.0)
+
+
+def test_figures_of_bad_edges_fail():
+    ir, i_f, qr, qf = cycles(1.4e-9, 3, 0.5, 0.5, 90.0, 90.0)
+    with pytest.raises(wave.MeasurementError):
+        outpath.figures_of(ir[:1], i_f, qr, qf)          # no whole cycle
+    with pytest.raises(wave.MeasurementError):
+        outpath.figures_of(ir, i_f[1:], qr, qf)          # a cycle without I's falling edge
+    with pytest.raises(wave.MeasurementError):
+        outpath.figures_of(ir, i_f, qr, qf[:-1])         # Q's last falling edge missing
+    with pytest.raises(wave.MeasurementError):
+        outpath.figures_of(ir[::-1], i_f, qr, qf)        # edges out of order
+    with pytest.raises(wave.MeasurementError):
+        outpath.figures_of(ir, i_f, [np.nan] * 3, qf)    # garbled
+
+
+def test_logic_levels_cover_every_driven_pin_once():
+    lv = outpath.logic_levels(5, (1, 62, 32), det_en=1, chop=1)
+    assert list(lv) == outpath.LOGIC_PINS
+    assert (lv["band0"], lv["band1"], lv["band2"]) == (1, 0, 1)
+    assert lv["ixt0"] == 1 and lv["qxt0"] == 0 and lv["qxt5"] == 1 and lv["qdt5"] == 1
+    assert lv["en"] == 1 and lv["hold"] == 0 and lv["det_en"] == 1 and lv["chop"] == 1
