@@ -29,6 +29,8 @@
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
 #                  once (the sign-off's runs of it, outside the sign-off); its table goes to
 #                  docs/tables/quad_pvt.md
+#   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
+#                  runs, beyond the rows' samples; not in CI), into docs/tables/quad_beyond.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
 #                  samples at tt, 400 and 700 MHz (bench conv_spread, 48 runs of 1-2 minutes, three
 #                  at a time): not in CI; its table goes to docs/tables/conv_spread.md
@@ -37,7 +39,7 @@ PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond model conv-spread
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -116,7 +118,7 @@ quad: $(STAMP)
 quad-samples: $(STAMP)
 	signoff sim $(CONFIG) quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
 	status=$$?; \
-	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md quad-samples \
 		"Schematic transistors, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
 	exit $$status
 
@@ -125,8 +127,18 @@ quad-samples: $(STAMP)
 quad-pvt: $(STAMP)
 	signoff sim $(CONFIG) quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
 	status=$$?; \
-	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md quad-pvt \
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
+	exit $$status
+
+# beyond the rows' samples: 12 mismatch draws at ss and at ff, 400 and 700 MHz (48 runs, four at a
+# time; not in CI). As quad-samples, the table is written whatever the verdict (failures are
+# recorded too); make exits with signoff sim's status.
+quad-beyond: $(STAMP)
+	signoff sim $(CONFIG) quad --corner ss,ff --at fout_mhz=400,700 --samples 12 -j 4 --out build/signoff/quad_beyond; \
+	status=$$?; \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_beyond/spec/quad docs/tables/quad_beyond.md quad-beyond \
+		"Schematic transistors, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, four runs at a time." || exit 1; \
 	exit $$status
 
 # the converters before trim: 24 mismatch samples at tt, 400 and 700 MHz (48 runs of 1-2

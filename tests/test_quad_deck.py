@@ -1,5 +1,5 @@
-"""Tests of bench quad's deck (benches/quad.py, circuit): the output path wired as qclk_core
-wires it, with the detectors' shared decode on det_en and chop."""
+"""Tests of the output path's deck (benches/outpath.py, deck), which bench quad runs: the
+blocks wired as qclk_core wires them, with the detectors' shared decode on det_en and chop."""
 import os
 import re
 import sys
@@ -8,7 +8,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-import quad  # noqa: E402
+import outpath  # noqa: E402
 
 
 def ports(name):
@@ -31,106 +31,41 @@ def instances(deck):
     return out
 
 
-def deck(tmp_path, vdd=1.8, read=0, codes=(32, 32, 32)):
+def deck(tmp_path, vdd=1.8, codes=(32, 32, 32)):
     env = {"dir": tmp_path, "header": "h.spice", "netlist": "n.spice", "vdd": vdd}
-    return quad.circuit(env, 3, 6, 0.93, read, codes)
-
-
-def standin_ports(text, name):
-    m = re.search(rf"^\.subckt\s+{name}\s+(.*)$", text, re.M)
-    return m.group(1).split()
+    return outpath.deck(env, 6, 0.93, codes=codes)
 
 
 def test_every_instance_matches_its_subcircuits_ports(tmp_path):
-    for read in range(3):
-        text = deck(tmp_path, read=read)
-        for name, (nodes, sub) in instances(text).items():
-            want = standin_ports(text, sub) if sub.endswith("_in") else ports(sub)
-            assert len(nodes) == len(want), (read, name, sub)
+    text = deck(tmp_path)
+    inst = instances(text)
+    assert len(inst) == 14                  # 7 detector-block parts, filter, bias, ring, 4 converters
+    for name, (nodes, sub) in inst.items():
+        if sub == "qclk_div_inv":
+            continue                          # parameters after the nodes
+        assert len(nodes) == len(ports(sub)), (name, sub)
     # a garbled instance (a node left out) is caught by the same comparison
-    nodes, sub = instances(deck(tmp_path, read=2))["Xqdet"]
+    nodes, sub = inst["Xqdet"]
     assert len(nodes[:-1]) != len(ports(sub))
 
 
-def test_each_deck_has_its_searchs_detector_and_comparator_whole_and_last(tmp_path):
-    whole = {0: ("Xddi", "qclk_ddet", "Xcmpi"), 1: ("Xddq", "qclk_ddet", "Xcmpq"),
-             2: ("Xqdet", "qclk_qdet", "Xcmpqd")}
-    for read, (det, sub, cmp) in whole.items():
-        text = deck(tmp_path, read=read)
-        inst = instances(text)
-        assert inst[det][1] == sub
-        cmps = [k for k, (_, s) in inst.items() if s == "qclk_cmp"]
-        assert cmps == [cmp]
-        # the other two are stand-ins
-        for other, (odet, osub, _) in whole.items():
-            if other != read:
-                assert inst[odet][1] == osub + "_in"
-        # the read detector and its comparator are the deck's last two project instances
-        assert list(inst)[-2:] == [det, cmp]
-        # its presets and saves name the read detector only
-        tag = quad.DETS[read][0]
-        pres = [ln.split()[0] for ln in text.splitlines() if ln.startswith("Spre")]
-        assert len(pres) == 4 and all(p.startswith(f"Spre{tag}") for p in pres)
-
-
-def test_decks_share_their_first_part_in_one_order(tmp_path):
-    """ngspice draws each device's mismatch in the order of the instances: the part that the
-    three decks share (ring, bias, converters, clock-tree roots) must come first and alike."""
-    texts = [deck(tmp_path, read=r).splitlines() for r in range(3)]
-    cut = [t.index("Xdetdec det_en chop dets0 dets1 chopb vdd vss qclk_detdec") for t in texts]
-    assert cut[0] == cut[1] == cut[2]
-    assert texts[0][:cut[0]] == texts[1][:cut[1]] == texts[2][:cut[2]]
-    head = texts[0][:cut[0]]
-    for name in ("Xbias", "Xring", "Xd2si", "Xd2sq", "Xd2sf", "Xd2sd", "Xtreei", "Xtreeq"):
-        assert any(ln.startswith(name + " ") for ln in head), name
-    # codes other than mid-code reach the code sources (the later decks start at the codes found)
-    t = deck(tmp_path, read=1, codes=(20, 32, 32)).splitlines()
-    assert "Vixt2 ixt2 0 1.8000" in t and "Vixt4 ixt4 0 1.8000" in t
-    assert "Vixt5 ixt5 0 0" in t
-
-
-def test_standins_carry_the_detectors_own_input_devices(tmp_path):
-    text = deck(tmp_path, read=2)
-    for name, real, devices in (("qclk_ddet_in", "qclk_ddet", quad.DDET_INPUT),
-                                ("qclk_qdet_in", "qclk_qdet", quad.QDET_INPUT)):
-        body = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S).group(0)
-        own = quad.subckt_lines(real)
-        lines = body.splitlines()
-        for d in devices:
-            assert own[d] in lines, d
-        # every device whose gate is on a clock input of the detector is in the stand-in
-        clk_ports = {"qclk_ddet": {"clk"}, "qclk_qdet": {"i", "q"}}[real]
-        for inst, ln in own.items():
-            w = ln.split()
-            if inst.startswith("XM") and w[2] in clk_ports:
-                assert inst in devices, inst
-    with pytest.raises(quad.spice.SimulationError):
-        quad.subckt_lines("qclk_nosuch")
-
-
 def test_detectors_share_one_decode_on_det_en_and_chop(tmp_path):
-    for read in range(3):
-        text = deck(tmp_path, vdd=1.71, read=read)
-        inst = instances(text)
-        decs = [k for k, (_, s) in inst.items() if s == "qclk_detdec"]
-        assert decs == ["Xdetdec"]
-        dec = dict(zip(ports("qclk_detdec"), inst["Xdetdec"][0]))
-        assert dec["en"] == "det_en" and dec["chop"] == "chop"
-        for name, clk in (("Xddi", "i"), ("Xddq", "q")):
-            sub = inst[name][1]
-            pl = standin_ports(text, sub) if sub.endswith("_in") else ports(sub)
-            p = dict(zip(pl, inst[name][0]))
-            assert p["clk"] == clk
-            assert (p["s0"], p["s1"]) == (dec["s0"], dec["s1"])
-        sub = inst["Xqdet"][1]
-        pl = standin_ports(text, sub) if sub.endswith("_in") else ports(sub)
-        p = dict(zip(pl, inst["Xqdet"][0]))
-        assert (p["i"], p["q"], p["s0"], p["s1"]) == ("i", "q", dec["s0"], dec["s1"])
-        if read == 2:
-            assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
-        # det_en high (the calibration), chop low at the start
-        assert "Vdet_en det_en 0 1.71000" in text.splitlines()
-        assert "Vchop chop 0 0" in text.splitlines()
+    text = deck(tmp_path, vdd=1.71)
+    inst = instances(text)
+    decs = [k for k, (_, s) in inst.items() if s == "qclk_detdec"]
+    assert decs == ["Xdetdec"]
+    dec = dict(zip(ports("qclk_detdec"), inst["Xdetdec"][0]))
+    assert dec["en"] == "det_en" and dec["chop"] == "chop"
+    for name, clk in (("Xddi", "i"), ("Xddq", "q")):
+        p = dict(zip(ports("qclk_ddet"), inst[name][0]))
+        assert p["clk"] == clk
+        assert (p["s0"], p["s1"]) == (dec["s0"], dec["s1"])
+    p = dict(zip(ports("qclk_qdet"), inst["Xqdet"][0]))
+    assert (p["i"], p["q"], p["s0"], p["s1"]) == ("i", "q", dec["s0"], dec["s1"])
+    assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
+    # det_en and chop come from the logic's drivers (kit inverters), low at the start
+    assert "V_lg_det_en lg_det_en 0 1.7100" in text.splitlines()
+    assert "V_lg_chop lg_chop 0 1.7100" in text.splitlines()
 
 
 def test_converters_carry_the_trims_and_the_dummy_has_no_output(tmp_path):
@@ -148,16 +83,14 @@ def test_converters_carry_the_trims_and_the_dummy_has_no_output(tmp_path):
 def test_comparators_read_the_detectors_they_are_named_for(tmp_path):
     want = {"Xcmpi": ("ddip", "ddin", "cmpi"), "Xcmpq": ("ddqp", "ddqn", "cmpq"),
             "Xcmpqd": ("qdp", "qdn", "cmpqd")}
-    for read, name in enumerate(("Xcmpi", "Xcmpq", "Xcmpqd")):
-        inst = instances(deck(tmp_path, read=read))
-        inp, inn, out = want[name]
+    dets = {"Xcmpi": "Xddi", "Xcmpq": "Xddq", "Xcmpqd": "Xqdet"}
+    inst = instances(deck(tmp_path))
+    for name, (inp, inn, out) in want.items():
         p = dict(zip(ports("qclk_cmp"), inst[name][0]))
         assert (p["clk"], p["inp"], p["inn"], p["out"]) == ("cmpclk", inp, inn, out)
-        assert quad.CMP_OUT[read] == out
-        # the detector's outputs that the presets and the comparator use are the same nodes
-        tag, det, outp, outn = quad.DETS[read]
-        p = dict(zip(ports(inst["X" + det[1:]][1]), inst["X" + det[1:]][0]))
-        assert (p["outp"], p["outn"]) == (outp, outn)
+        d = inst[dets[name]]
+        q = dict(zip(ports(d[1]), d[0]))
+        assert (q["outp"], q["outn"]) == (inp, inn)
 
 
 def test_missing_subcircuit_is_an_error():
@@ -183,4 +116,4 @@ def test_feedback_converter_drives_the_dividers_own_clock_pair(tmp_path):
     for node in (y1, y2):
         caps = [ln for ln in lines if ln.startswith("C") and ln.split()[1] == node]
         assert len(caps) == 2
-    assert "Cwfbclk fbclk 0 3f" in lines
+    assert "Cwfbclk fbclk vss 3f" in lines
