@@ -1,5 +1,7 @@
 # bench quad: a run costs 30-65 minutes of one core, not about 4
 
+*This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
+
 **Seen.** At tt on a full machine (load 7-8 on 8 cores), bench quad held the ring at 704 MHz in
 60 ns of simulated time (3-4 minutes), then took 25-75 s of one core for each of the 36
 decisions: a first run at 700 MHz reached 35 decisions before signoff's 30-minute guard stopped

@@ -1,5 +1,7 @@
 # bench quad at ff, 400 MHz: presets that drift 0.25-0.3 mV a cycle, preset after preset
 
+*This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
+
 **Seen.** Bench quad at ff, 400 MHz, without mismatch stopped at a decision with "detector ddi moved
 -0.252 mV in a cycle after each of 4 presets (codes (8, 32, 32, 0))" (signoff sim of
 signoff/study/qclk_study.toml at ss and ff, 400 and 700 MHz, `--samples 0`, in a clone of commit
@@ -59,6 +61,6 @@ moved the presets. The bench now takes every mean as `integ` over the window div
 (exact to 0.0004 mV on that test), over whole ring periods from any start. With that alone (and
 the previous decision procedure's other settings), bench quad at ff, 400 MHz without mismatch
 passed the decision at which it had stopped and went on through fourteen decisions, each check's
-residual between -5.8 and +2.3 mV (scratch run /tmp/hquad/runs/v5_ff400 from snapshot
-/tmp/hquad/snap5, 2026-12-21 01:40-01:50 UTC, stopped to make room for the runs of the finished
+residual between -5.8 and +2.3 mV (scratch run v5_ff400 from snapshot
+snap5, 2026-12-21 01:40-01:50 UTC, stopped to make room for the runs of the finished
 bench). The hold's tolerance stays 1e-4.

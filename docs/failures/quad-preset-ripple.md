@@ -1,5 +1,7 @@
 # bench quad: detector presets that never settled within 0.5 mV
 
+*This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
+
 **Seen.** The bench presets each RC detector's two capacitors to the mean of the detector's
 drivers over one or two cycles of I, and lets a decision count only when, over the next cycle,
 the mean of the detector's output equals the mean of its drivers within 0.5 mV. At tt, 400 MHz
@@ -25,4 +27,4 @@ any start; the first window starts 5 ns after a code change, and a decision coun
 settled value from the last two windows lies within half a code step of the output
 (docs/failures/quad-alter-noise.md); the moves keep each node's ripple as above. At tt, 400 and
 700 MHz without mismatch the largest check residual was 2.0 and 3.6 mV (runs
-/tmp/hquad/runs/f_tt400, f_tt700, docs/tables/quad_cost.md).
+f_tt400, f_tt700, docs/tables/quad_cost.md).

@@ -1,12 +1,14 @@
 # bench quad: a decision whose presets never come within the bound
 
+*This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
+
 **Seen.** With the converters' crossing trims referenced to the ring's bias and the 0.75 um
 delay units (analog/qclk_d2s.spice), bench quad stopped in three of its 22 runs (schematic,
-`signoff sim signoff/qclk.toml quad` from snapshot /tmp/lead/snap4 of the working tree,
-2026-12-21 08:03-08:13 UTC, folders /tmp/lead/runs/qmc4 and qpvt4): "detector qd: residual
+`signoff sim signoff/qclk.toml quad` from snapshot snap4 of the working tree,
+2026-12-21 08:03-08:13 UTC, folders qmc4 and qpvt4): "detector qd: residual
 -2.867 mV (bound 2.14) after each of 8 presets" at tt, 400 MHz, mismatch seed 5 (qdt trial 48),
 -5.83 mV (bound 3.77) at tt, 700 MHz, seed 5, and -3.33 mV (bound 2.14) at ff, 400 MHz without
-mismatch (qdt trial 32). The same seeds passed on the converters before (/tmp/lead/runs/qmc,
+mismatch (qdt trial 32). The same seeds passed on the converters before (qmc,
 06:28-06:50 UTC).
 
 **Cause.** The bench presets a detector's capacitors to the value its drivers' mean over a ring
@@ -16,7 +18,7 @@ MHz) while the output did not move: the drivers' mean stands a few millivolts of
 detector settles to, so a preset can't meet its own check. Left to settle on its own for 250 ns
 (3.3 of the RC's slow time constants) the same decisions showed 5.3, 10.0 and 2.7 mV between
 the drivers' mean and the settled output, the output still to a quarter of the bound over a
-period (/tmp/lead/runs/q6mc seed 5, q6ff; 08:21-08:29 UTC). Why the quadrature detector's mean
+period (q6mc seed 5, q6ff; 08:21-08:29 UTC). Why the quadrature detector's mean
 stands off by up to a code step was not traced; the poly resistors' voltage dependence, which
 makes their mean current non-zero at equal mean voltages, is a likely part of it (inferred).
 
