@@ -9,6 +9,10 @@
 #                  and the phase-noise estimate by source at tt, from the last whole signoff
 #                  run, into docs/plots/
 #   make results   the README's table of results, from the last signoff run's report
+#   make pump-table  bench model at tt, ss and ff, one at a time (about 15 minutes of one core
+#                  each), then the pump table from their block parameters into
+#                  rtl/qclk_pump_table.svh and qclk_model/pump_table.json, whose provenance names
+#                  this target, the checkout's commit and each run's time
 #   make model     the loop model at the typical corner: block parameters simulated at tt, then
 #                  bandwidth, phase margin, cold start and jitter (signoff sim of bench model)
 #   make step-study  the ring's numerical jitter against ngspice's maximum time step, open loop
@@ -37,7 +41,7 @@ PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread pump-table
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -47,6 +51,16 @@ setup: $(STAMP)
 
 model: $(STAMP)
 	signoff sim $(CONFIG) model --corner tt
+
+# bench model at each corner, one at a time, each into a folder of its own (signoff sim empties
+# its --out folder); then the table from the three runs' params.json. A failed run stops it.
+PUMP_OUT := build/signoff/pump_table
+pump-table: $(STAMP)
+	for c in tt ss ff; do \
+		signoff sim $(CONFIG) model --corner $$c --out $(PUMP_OUT)/$$c || exit 1; \
+	done
+	$(PYTHON) -m qclk_model.pump_table --write --by "make pump-table" \
+		--params $(foreach c,tt ss ff,$(PUMP_OUT)/$(c)/spec/model/$(c)/params.json)
 
 # signoff sim prints a bench's output only when the bench ends, so the recipe follows the run
 # folder's command.log while signoff sim runs (the bench's stages as they pass; the log stops

@@ -1,6 +1,7 @@
 """Tests of the pump table's choice (qclk_model.pump_table) on synthetic loop figures."""
 import json
 import os
+import subprocess
 import sys
 
 import pytest
@@ -94,3 +95,96 @@ def test_committed_table_reads():
     svh = open(os.path.join(ROOT, "rtl", "qclk_pump_table.svh")).read()
     for n, c in codes.items():
         assert f"localparam logic [3:0] PUMP_CODE_N{n} = 4'd{c};" in svh
+
+
+# ---- provenance: the runs named by what made them, their commit and time, never a folder ------
+T0 = 1797724800        # 2026-12-20 00:00 UTC
+
+
+class Source:
+    def __init__(self, name):
+        self.corner = name
+        self.source = f"bench model, corner {name}"
+
+
+def git(root, *args):
+    env = dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@t", GIT_COMMITTER_NAME="t",
+               GIT_COMMITTER_EMAIL="t@t", GIT_AUTHOR_DATE=f"{T0 - 600} +0000",
+               GIT_COMMITTER_DATE=f"{T0 - 600} +0000")
+    return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                          check=True, env=env).stdout.strip()
+
+
+def checkout(root):
+    """A git checkout with one commit (10 minutes before T0) and its short hash."""
+    git(root, "init", "-q")
+    (root / "f").write_text("1\n")
+    git(root, "add", "f")
+    git(root, "commit", "-qm", "c")
+    return git(root, "rev-parse", "--short", "HEAD")
+
+
+def run_folder(root, corner, t):
+    d = root / "build" / "runs" / corner
+    d.mkdir(parents=True)
+    (d / "params.json").write_text("{}\n")
+    (d / "command.log").write_text("x = 1\n")
+    os.utime(d / "command.log", (t, t))
+    return d / "params.json"
+
+
+def test_provenance_names_make_target_commit_and_each_runs_time(tmp_path):
+    head = checkout(tmp_path)
+    paths = [run_folder(tmp_path, "tt", T0 + 3600 * 2 + 60), run_folder(tmp_path, "ss", T0 + 60)]
+    lines = pt.provenance(paths, [Source("tt"), Source("ss")], by="make pump-table")
+    assert lines == [
+        f"tt: `signoff sim signoff/qclk.toml model --corner tt` (make pump-table) in a checkout of "
+        f"{head}, its log ended 2026-12-20 02:01 UTC (its folder is not kept): bench model, "
+        f"corner tt",
+        f"ss: `signoff sim signoff/qclk.toml model --corner ss` (make pump-table) in a checkout of "
+        f"{head}, its log ended 2026-12-20 00:01 UTC (its folder is not kept): bench model, "
+        f"corner ss"]
+    assert not any(str(tmp_path) in x or "/" + "tmp" in x for x in lines)
+    # without a make target: no command claimed
+    assert pt.provenance(paths[:1], [Source("tt")])[0].startswith(
+        f"tt: a run of bench model in a checkout of {head}, its log ended 2026-12-20 02:01 UTC")
+
+
+def test_provenance_says_when_the_checkout_had_uncommitted_changes(tmp_path):
+    head = checkout(tmp_path)
+    path = run_folder(tmp_path, "tt", T0 + 60)
+    (tmp_path / "f").write_text("2\n")
+    line = pt.provenance([path], [Source("tt")], by="make pump-table")[0]
+    assert f"in a checkout of {head} with uncommitted changes to tracked files, its log" in line
+
+
+def test_provenance_fails_without_a_log_a_checkout_or_for_an_earlier_commit(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    path = run_folder(out, "tt", T0 + 60)
+    with pytest.raises(ValueError, match="outside a git checkout"):
+        pt.provenance([path], [Source("tt")])
+    repo = tmp_path / "repo"
+    repo.mkdir()
+    checkout(repo)
+    path = run_folder(repo, "tt", T0 + 60)
+    (path.parent / "command.log").unlink()
+    with pytest.raises(ValueError, match="no command.log"):
+        pt.provenance([path], [Source("tt")])
+    path = run_folder(repo, "ss", T0 - 3600)           # ended before the checkout's commit
+    with pytest.raises(ValueError, match="earlier commit"):
+        pt.provenance([path], [Source("ss")])
+
+
+def test_write_fails_before_the_model_on_a_run_without_provenance(tmp_path, capsys):
+    out = tmp_path / "out"
+    out.mkdir()
+    d = out / "tt"
+    d.mkdir()
+    p = d / "params.json"
+    p.write_text(open(os.path.join(ROOT, "tests", "cases", "params_tt.json")).read())
+    svh = open(os.path.join(ROOT, "rtl", "qclk_pump_table.svh")).read()
+    assert pt.main(["--params", str(p), "--write"]) == 1          # no command.log, no checkout
+    assert "no command.log" in capsys.readouterr().err
+    assert open(os.path.join(ROOT, "rtl", "qclk_pump_table.svh")).read() == svh
+    assert pt.main(["--params", str(tmp_path / "missing.json")]) == 1
