@@ -2,20 +2,17 @@
 * J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.6.1 (Figure 4-15:
 * R1 in series with C1 gives the zero, C2 in shunt gives the higher-order roll-off).
 *
-* Changed: hold's fall no longer kicks vctrl. The pass device from the preset's tap to vctrl
-* (MNP1, nfet_01v8_lvt 8/0.15) is gone: when hold fell, its gate overlap and channel charge,
-* about 5 fC, went onto the 1.08 pF at vctrl (-4.8 mV at tt and -6.5 mV at ff within a 20 ps
-* fall; -0.42 and -0.56 mV once R1 had shared it with C1), a frequency error at the closed
-* loop's start and at every entry to lock that the loop then removed
-* (docs/failures/loop-hold-release-kick.md). The preset now reaches only C1's plate nc1, through
-* MNP2, and vctrl follows it through R1; MNP2's charge goes onto the 25.4 pF at nc1 and is
-* cancelled by a dummy (MDP2: drain = source = nc1, gate on holdb from an inverter inside the
-* filter, MIP / MIN). Without the direct path to vctrl the preset's approach was slower; MNP2 is
-* 12 um wide (was 8) and the divider's resistors are 0.92 of their length (l = 14.68 and
-* 14.61 um, was 16), in the ratio that keeps the preset, so that the approach is as fast as
-* before. 6 MOS (was 4). Figures under Hold preset, Release of hold and Preset, approach and
-* leakage. (Before this change the resistors and capacitors were checked against the kit at
-* their own bias and at the signed-off corners; figures under Topology.)
+* hold's fall does not kick vctrl: there is no switch on vctrl. The preset reaches only C1's
+* plate nc1, through MNP2, and vctrl follows it through R1; MNP2's charge goes onto the 25.4 pF
+* at nc1 and is cancelled by a dummy (MDP2: drain = source = nc1, gate on holdb from an inverter
+* inside the filter, MIP / MIN). MNP2 is 12 um wide and the divider's resistors are l = 14.68
+* and 14.61 um, so that the preset's approach is as fast as the earlier filter's, which had a
+* second pass device (MNP1) from the tap to vctrl whose gate charge kicked vctrl when hold fell
+* (docs/failures/loop-hold-release-kick.md, cause and fix; "before this change" below is that
+* earlier filter). 6 MOS. Figures under Hold preset, Release of hold and Preset, approach and
+* leakage. (The resistors and capacitors were checked against the kit at their own bias and at
+* the signed-off corners before that change, which left R1, C1 and C2 as they were; figures
+* under Topology.)
 *
 * Ports: vctrl hold vdd vss
 *   vctrl: the pump output and the ring bias's control input. The filter returns to vdd, because
@@ -27,18 +24,18 @@
 *
 * Topology:
 *   XR1  vctrl - nc1   res_high_po_1p41, l = 33.5 um: R1 = 7.99 kohm at tt (kit: 230.3 ohm per um
-*        of length plus 278 ohm of heads for the 1.41 um variant, scratch run pfdcp/t3, tt).
+*        of length plus 278 ohm of heads for the 1.41 um variant, a scratch run at tt, not kept).
 *        To change R1: l = (R1 - 278) / 230.3 um. Checked against the kit (schematic; .op of the
-*        resistor alone with 10 mV across it at 0.5 V, vdd - 0.9 V and vdd - 0.6 V, scratch run
-*        pump/res, 2026-12-20 18:20 UTC): 7.985 kohm at tt 25 C at all three (the kit's model has
-*        no voltage dependence); res high +12.9 % and res low -14.0 % at 25 C; at the signed-off
-*        corners 9.44 kohm at ss (res high, 105 C: +18.2 %) and 6.73 kohm at ff (res low, -20 C:
-*        -15.7 %).
+*        resistor alone with 10 mV across it at 0.5 V, vdd - 0.9 V and vdd - 0.6 V, a scratch
+*        run of 2026-12-20 18:20 UTC, not kept): 7.985 kohm at tt 25 C at all three (the kit's
+*        model has no voltage dependence); res high +12.9 % and res low -14.0 % at 25 C; at the
+*        signed-off corners 9.44 kohm at ss (res high, 105 C: +18.2 %) and 6.73 kohm at ff (res
+*        low, -20 C: -15.7 %).
 *   XC1  nc1 - vdd     cap_mim_m3_1, unit 20 x 20 um, m = 30 units: C1 = 24.4 pF (one unit is
 *        (20 + 0.15)^2 um^2 x 2 fF/um^2 = 0.812 pF in the kit model at cap nominal, +12.6 % at
 *        cap high and -11.8 % at cap low). To change C1: m = C1 / 0.812 pF. Checked (schematic,
-*        .ac at 1 MHz of the capacitors alone at 0.9 V, scratch run pump/cap, 2026-12-20
-*        20:06 UTC): one unit 0.812 pF and C1 24.36 pF at tt; C1 27.42 pF at ss (cap high)
+*        .ac at 1 MHz of the capacitors alone at 0.9 V, a scratch run of 2026-12-20 20:06 UTC,
+*        not kept): one unit 0.812 pF and C1 24.36 pF at tt; C1 27.42 pF at ss (cap high)
 *        and 21.48 pF at ff (cap low), the same at 25 C (the kit's model has no temperature
 *        dependence).
 *   XC2  vctrl - vdd   cap_mim_m3_1, unit 10 x 10 um, m = 5 units: C2 = 1.03 pF (0.206 pF a unit;
@@ -110,11 +107,11 @@
 *   MPK (pfet_01v8 0.84/0.15, gate hold) parks the tap at vdd while hold is low, so that MNP2 sees
 *   Vgs = -nc1 <= -0.5 V and stays deeply off; with the footer off the divider carries no current.
 *
-* Release of hold (schematic; scratch decks /tmp/lpf/study.py and /tmp/lpf/fe.py, ngspice,
-* 2026-12-20 20:24-22:38 UTC, on the corner files (header.spice, cells.spice with this filter in
-* place of the one in it) of `signoff sim` run folders /tmp/lpf/runs/env_tt, env_ss, env_ff,
-* made from a snapshot of the working tree of 20:23 UTC; signoff's tt, ss 1.71 V 105 C, ff
-* 1.89 V -20 C; the filter before this change in the same decks for comparison):
+* Release of hold (schematic; scratch decks, ngspice, 2026-12-20 20:24-22:38 UTC, on the corner
+* files (header.spice, cells.spice with this filter in place of the one in it) that `signoff
+* sim` wrote at tt, ss and ff from a snapshot of the working tree of 20:23 UTC; signoff's tt, ss
+* 1.71 V 105 C, ff 1.89 V -20 C; the filter before this change in the same decks for
+* comparison; decks and run folders not kept):
 *   Kick deck: qclk_lpf with qclk_cp idle (code 3, up and dn low) and qclk_bias (band 6) on
 *   vctrl and 6 fF of wire, hold falling from vdd to 0 in 20 ps from the .op.
 *   Preset settled (0.922, 0.880, 0.965 V at tt, ss, ff): vctrl moved by at most +0.059, +0.057
@@ -130,10 +127,10 @@
 *   Longer falls (tt, preset settled): +0.036 mV with 200 ps and -0.013 to +0.030 mV with 1 ns
 *   (before: -5.17 and -4.97 mV).
 *   Bench loop, 700 MHz (`signoff sim signoff/qclk.toml loop --corner tt|ff --at fout_mhz=700`,
-*   snapshot of the working tree of 20:46 UTC, run folders /tmp/lpf/runs/tt700 and ff700,
-*   20:46-21:42 UTC; the same snapshot with the filter before this change in tt700_v0 and
-*   ff700_v0, 21:45-22:41 UTC): step_err_pct 12.97 % at tt and 14.67 % at ff (before: 16.04 and
-*   18.46 %); static offset 30.2 and -29.9 ps (30.2, -28.6), power 3.51 and 3.87 mW (the same).
+*   snapshot of the working tree of 20:46 UTC, runs of 20:46-21:42 UTC; the same snapshot with
+*   the filter before this change, 21:45-22:41 UTC; run folders not kept): step_err_pct
+*   12.97 % at tt and 14.67 % at ff (before: 16.04 and 18.46 %); static offset 30.2 and
+*   -29.9 ps (30.2, -28.6), power 3.51 and 3.87 mW (the same).
 *   locked 0 at tt (offset movement 10.46 ps; before: 1, 8.11 ps) and 0 at ff (17.43 ps; before:
 *   0, 13.55 ps): in all four runs the transistors' offset still moves in the window's first
 *   cycles (docs/failures/loop-window-tail.md), and the two filters' records agree within
@@ -146,10 +143,10 @@
 *   and -6.53 mV at 20 ps); nc1 +0.061, +0.057, +0.049 mV (before: -0.338, -0.255, -0.497 mV);
 *   up and dn stayed low until the first edges.
 *
-* Preset, approach and leakage (scratch decks of qclk_lpf alone, /tmp/lpf/study2.py and
-* study3.py, the same corner files and dates, and the same with the kit's res and cap nominal at
-* the ss and ff fet corners, as the figures before this change were made; the filter before
-* this change in the same decks in brackets):
+* Preset, approach and leakage (scratch decks of qclk_lpf alone, not kept, the same corner files and
+* dates, and the same with the kit's res and cap nominal at the ss and ff fet corners, as the
+* figures before this change were made; the filter before this change in the same decks in
+* brackets):
 *   preset 0.9216 / 0.8800 / 0.9646 V at tt / ss / ff (0.9217 / 0.8797 / 0.9649); with res and
 *   cap nominal 0.8837 V at ss and 0.9614 V at ff (0.8831, 0.9620).
 *   Approach: .op with hold low and vctrl = nc1 = 0.3 V by .ic, hold rising in 20 ps; vctrl is
@@ -171,11 +168,11 @@
 *   9.9 kohm at 1 MHz, 7.9 kohm at 3 MHz, 6.9 kohm at 10 MHz, 1.49 kohm at 100 MHz at tt.
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: the filter part of python3 benches/oppoint.py, run as a scratch copy with MDP2 in
-*   place of MNP1 in its device list (/tmp/lpf/oppoint_lpf.py, 2026-12-20 22:37 UTC, on the
-*   working tree's snapshot of 20:46 UTC): qclk_lpf with hold high, .op (nothing loads
-*   vctrl at DC, so the preset has settled: vctrl = nc1 = tap = 0.9216 V), and the first point
-*   of the preset from vctrl = nc1 held at either end of the control range (0.5 V and
+*   Command: the filter part of python3 benches/oppoint.py, run as a scratch copy with MDP2 in place
+*   of MNP1 in its device list (2026-12-20 22:37 UTC, on the working tree's snapshot of 20:46 UTC;
+*   the copy is not kept, and benches/oppoint.py now lists MDP2): qclk_lpf with hold high, .op
+*   (nothing loads vctrl at DC, so the preset has settled: vctrl = nc1 = tap = 0.9216 V), and the
+*   first point of the preset from vctrl = nc1 held at either end of the control range (0.5 V and
 *   vdd - 0.6 V = 1.2 V, by .ic). Table: docs/tables/gmid_tt.md (|VDS| = 0.9 V, VSB = 0).
 *   MNP2 12/0.15 (lvt), settled: triode with VDS = 0 and no current, as a pass device should be;
 *     VGS 0.878 V over a threshold of 0.674 V (raised by 0.92 V of source-body bias): 0.20 V of

@@ -3,11 +3,11 @@
 * two resettable flip-flops with D = 1, clocked by ref and fb, reset together by the AND of
 * their outputs through a delay, so that in phase both outputs give equal, non-zero pulses.
 *
-* Changed: a reset pin rst (the reset chain's last inverter is a NOR with it), so that qclk_core
-* holds the PFD reset and the pump idle while the filter is preset (hold) and the closed loop
-* starts from the circuit's own reset instead of an .ic of its state nodes; the NOR is sized so
-* that the minimum pulse and the gain near zero stay as they were (figures below). Wire-load
-* estimates added on the reset path (n0, dl0, rst); the internal reset node is rsti (was rst).
+* A reset pin rst (the reset chain's last inverter is a NOR with it) lets qclk_core hold the PFD
+* reset and the pump idle while the filter is preset (hold), so that the closed loop starts from
+* the circuit's own reset; the NOR is sized so that the minimum pulse and the gain near zero are
+* those of the chain without the pin (figures below). Wire-load estimates on the reset path (n0,
+* dl0, rst); the internal reset node is rsti.
 *
 * Ports: ref fb rst up upb dn dnb vdd vss
 *   ref, fb: CMOS clocks (from qclk_refbuf and qclk_div); rising edges count.
@@ -42,8 +42,8 @@
 *     last stages 1.5 times larger (they drive the PMOS switches and dummies of the pump).
 *
 * Sizes and reasons:
-*   Reset delay: the minimum pulse (both outputs, in phase) was set from the PFD + pump bench
-*     (pfdcp/quick.py). With the reset taken straight from the NAND the minimum pulse was 165 ps
+*   Reset delay: the minimum pulse (both outputs, in phase) was set from a scratch PFD + pump
+*     bench (not kept). With the reset taken straight from the NAND the minimum pulse was 165 ps
 *     at tt, and the detector's gain within +/- 20 ps of zero was 1.56 nA/ps against the nominal
 *     0.98 nA/ps of the 9.8 uA pump used there (the later pulse is cut while its buffers are
 *     still switching, and the pump's nodes have not settled); two inverters more (about 210 ps
@@ -64,9 +64,9 @@
 *     2-3 times weaker, so PMOS are 2 times the NMOS (docs/tables/inverter_fo4.md: FO4 about
 *     70 ps at tt, 90 ps at ss).
 *
-* Figures with the rst pin (schematic, scratch runs of 2026-12-20 18:18-18:23 UTC in
-* /tmp/det/runs/pfd_<corner>_E, against the design before the pin started by .ic as before in
-* pfd_<corner>_old: the PFD-and-pump deck of benches/blockparams.py, pfd_deck and pfd_gain, code 3
+* Figures with the rst pin (schematic, scratch runs of 2026-12-20 18:18-18:23 UTC, their folders
+* not kept, against the design before the pin started by .ic as before: the PFD-and-pump deck
+* of benches/blockparams.py, pfd_deck and pfd_gain, code 3
 * pump of analog/qclk_cp.spice as committed then, out held at vdd - 0.9 V, ref and fb at 100 MHz
 * with 100 ps edges behind 200 ohm, offsets -10 and +10 ps, rst released at 1 ns):
 *   corner                 minimum pulse   gain near zero (of nominal)   static offset   delay
@@ -74,10 +74,10 @@
 *   ss 1.71 V 105 C        280.9 ps        1.132                         +80.0 ps        367 ps
 *   ff 1.89 V -20 C        167.1 ps        1.251                         -15.0 ps        225 ps
 *   before the pin: tt 208.7 ps, 1.203, +36.9 ps; ss 279.8 ps, 1.142, +79.1 ps; ff 166.1 ps,
-*   1.242, -15.0 ps (the same deck). The static offsets differ from the pfdcp figures below
-*   (other bench, offsets and pump).
-* rst (schematic, scratch runs /tmp/det/runs/pfd_rst_tt, 2026-12-20 18:25 UTC, pfd_rst_ss and
-* pfd_rst_ff, 19:07 UTC: four PFD + pump copies on one ref and fb, fb 3 ns after ref, rst high
+*   1.242, -15.0 ps (the same deck). The static offsets differ from the scratch benches' figures
+*   below (other bench, offsets and pump).
+* rst (schematic, scratch runs of 2026-12-20, tt ended 18:25 UTC, ss and ff 19:07 UTC, their
+* folders not kept: four PFD + pump copies on one ref and fb, fb 3 ns after ref, rst high
 * for the first 4 cycles from the DC point with both clocks running, then released in one copy
 * each with ref high and fb low, fb high and ref low, both high, both low): while rst is high,
 * up and dn stay below 22 uV and upb and dnb within 0.3 mV of vdd at tt, ss and ff, and the
@@ -89,8 +89,8 @@
 * tri-state PFD does after any reset at that phase; in the other three copies up leads by
 * 3.2 ns and dn is the minimum pulse (198-199 ps at tt).
 *
-* Figures of the design before the rst pin (scratch benches in the run folder pfdcp, ngspice,
-* trap; code 3 pump as load; not re-run with the pin):
+* Figures of the design before the rst pin (scratch benches, not kept, ngspice, trap; code 3
+* pump as load; not re-run with the pin):
 *   Minimum pulse (in phase, at the pump's switch gates, vdd/2): up 216 ps, dnb low 209 ps at tt;
 *     288 / 280 ps at ss 1.71 V 105 C; 172 / 163 ps at ff 1.89 V -20 C.
 *   Gain, PFD + pump at code 3 (10 uA), mean pump current versus ref-to-fb offset dt
@@ -103,8 +103,8 @@
 *     -60 ps at ff (charge exchanged by the pump's intermediate nodes, see qclk_cp).
 *   Works from 20 MHz to 250 MHz (tt; at 250 MHz: pulses 313 / 200 ps for dt = 100 ps, gain
 *     2.6 nA/ps against 2.5 nominal), and detects frequency: ref 100 MHz against fb 80 MHz gives
-*     a mean pump current of -4.8 uA (up), 80 against 100 MHz +4.7 uA (pfdcp/freqtb.py).
-*   Supply current at 100 MHz, in phase, driving the pump (pfdcp/power.py): 49.7 uA at tt
+*     a mean pump current of -4.8 uA (up), 80 against 100 MHz +4.7 uA.
+*   Supply current at 100 MHz, in phase, driving the pump: 49.7 uA at tt
 *     (89 uW), 48.5 uA at ss, 51.7 uA at ff.
 *   Bench sources: PULSE with 50 ps edges behind 200 ohm on ref and fb; pump output held at 0.9 V.
 *

@@ -60,10 +60,11 @@ through its transfer to the output); the combination math is qclk_model.noise.
    `signoff sim signoff/qclk.toml model --corner tt`, 2026-12-21 01:22 UTC): k_vbp +0.88 GHz/V
    (vbp 17.7 mV apart for 6 uA), the buffer 49 % of vbp's noise at 1 MHz, its tail Xbrt 95 %
    of that (at 1 MHz 12 times its floor at 100 MHz: flicker), 7.7 ps of the 43.3 ps. With the
-   window in periods (schematic; bench model at each corner, `--out /tmp/hjit2/runs/model_<c>`,
-   2026-12-21, ended 03:00 ss, 03:10 ff, 03:16 UTC tt): k_vbp +0.88, -1.25 and +2.95 GHz/V at
-   tt, ss (band 6) and ff (band 3), its sign not the same at every corner (not studied); the
-   buffer 7.7 of 42.5 ps, 11.2 of 39.4 ps and 24.3 of 50.7 ps.
+   window in periods (schematic; bench model at each corner, `signoff sim signoff/qclk.toml
+   model --corner C`, 2026-12-21, ended 03:00 ss, 03:10 ff, 03:16 UTC tt; folders not kept):
+   k_vbp +0.88, -1.25 and +2.95 GHz/V at tt, ss (band 6) and ff (band 3), its sign not the same
+   at every corner (not studied); the buffer 7.7 of 42.5 ps, 11.2 of 39.4 ps and 24.3 of 50.7
+   ps.
 5. The pump (qclk_cp with up and dn on, out held at the 700 MHz vctrl): `.noise` of its output
    current, gated by the share of the reference cycle it is on ((reset_delay + |static
    offset|) / T_ref, from params).

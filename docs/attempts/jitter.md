@@ -39,20 +39,20 @@ Why: four times the gate area of each flicker source at the same current density
 saturation voltage (ring tail vdsat 0.108 V against 0.106 V at the balance point, .op, tt).
 Bias noise: 153 nV/rtHz (from 231).
 
-Estimate (tt, run folder /tmp/jit2/run_a1, 12.3 min, 676 s of one core; band 6, vctrl 0.908 V,
-703 MHz): **30.6 ps rms**. By source: bias 27.6 ps, ring devices 13.0 ps (tails -87.4 dBc/Hz at
-1 MHz free-running, before the loop, from -82.9), filter resistor 2.0, pump 0.7, reference
-buffer and divider under 0.05 ps each.
+Estimate (tt, a scratch run whose folder is not kept, 12.3 min, 676 s of one core; band 6, vctrl
+0.908 V, 703 MHz): **30.6 ps rms**. By source: bias 27.6 ps, ring devices 13.0 ps (tails -87.4
+dBc/Hz at 1 MHz free-running, before the loop, from -82.9), filter resistor 2.0, pump 0.7,
+reference buffer and divider under 0.05 ps each.
 
-Bench ring at tt (build/signoff/qclk.sim.ring in the copy /tmp/jit2/tree): the run did not finish
-within signoff's 30-minute time-out for the bench, so signoff recorded no row. The figures the
-bench printed before it was stopped: fmin 208.5 MHz (range_low <= 400: met), fmax 1532 MHz
-(range_high >= 700: met), smallest band overlap 68.6 % (>= 5: met); supply sensitivity at the
-points reached (bands 0-5) up to 0.130 %/% (band 4; <= 0.2), against 0.084 %/% at the same
-point for the starting sizes (a run of the same bench on the starting sizes in the project's
-build folder, started 11:17 UTC, whose log ends in band 6's supply runs); bands 6-7 and the
-start-up not reached. Bias current 235 uA at the point nearest
-700 MHz (band 2, vctrl 0.5 V).
+Bench ring at tt (`signoff sim signoff/qclk.toml ring --corner tt` in the scratch copy, which is
+not kept): the run did not finish within signoff's 30-minute time-out for the bench, so signoff
+recorded no row. The figures the bench printed before it was stopped: fmin 208.5 MHz (range_low
+<= 400: met), fmax 1532 MHz (range_high >= 700: met), smallest band overlap 68.6 % (>= 5: met);
+supply sensitivity at the points reached (bands 0-5) up to 0.130 %/% (band 4; <= 0.2), against
+0.084 %/% at the same point for the starting sizes (a run of the same bench on the starting sizes
+in the project's build folder, started 11:17 UTC, whose log ends in band 6's supply runs); bands
+6-7 and the start-up not reached. Bias current 235 uA at the point nearest 700 MHz (band 2, vctrl
+0.5 V).
 
 Kept: no (superseded by attempt 2, which keeps its ring and tail lengths).
 
@@ -70,30 +70,30 @@ legs' larger gates small. Without XCvbn these sizes gave a 16.5 dB peak of vbn /
 (ac, tt; the starting sizes 7.1 dB at 238 MHz, attempt 1 4.1 dB at 106 MHz); with it 0.1 dB at
 36 MHz, flat (0.02 dB) to 10 MHz. Bias noise: 73 nV/rtHz (from 231).
 
-Estimate (tt, run folder /tmp/jit2/run_a2, 11.0 min, 625 s of one core; band 6, vctrl 0.909 V,
-699 MHz): **18.1 ps rms**. By source: bias 13.2 ps, ring devices 12.2 ps (tails -88.4 dBc/Hz at
-1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer and
-divider under 0.05 ps.
+Estimate (tt, a scratch run whose folder is not kept, 11.0 min, 625 s of one core; band 6, vctrl
+0.909 V, 699 MHz): **18.1 ps rms**. By source: bias 13.2 ps, ring devices 12.2 ps (tails -88.4
+dBc/Hz at 1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer
+and divider under 0.05 ps.
 
-Bench ring at tt (build/signoff/qclk.sim.ring in the copy /tmp/jit2/tree2; a `minutes = 20`
-entry for bench ring was added to the copy's signoff/qclk.toml, which set the time-out to 20
-minutes, shorter than the default): the run was stopped by that time-out after the band sweep and
-five of the supply runs, so signoff recorded no row. Figures the bench printed: fmin 205.0 MHz
-(range_low <= 400: met), fmax 1552.7 MHz (range_high >= 700: met), smallest band overlap 69.6 %
-(>= 5: met); supply sensitivity at bands 0-2: up to 0.110 %/% (band 0, vctrl 0.733 V; the same
-as attempt 1's 0.110, against 0.039 for the starting sizes). The bias's supply current at the
-sweep point nearest 700 MHz (band 2, vctrl 0.5 V) is 809 uA (attempt 1: 235 uA); at band 6,
-0.967 V, 300 uA against 112 uA for the starting sizes.
-Scratch supply runs at the points the bench did not reach (the bench's own decks, vdd -/+ 1 %,
-vctrl at the same offset below vdd, 25 ns settling, frequency by the bench's own measure, run
-folder /tmp/jit2/vs): band 6 at vctrl 1.2 V (454 MHz): **0.182 %/%** (the starting sizes gave
-0.132 at that point, the largest of their run); band 7 at 1.2 V (589 MHz): 0.136 %/%.
-Band 6 at 0.967 V (640 MHz): 0.090 %/%; band 5 at 0.967 V (527 MHz): 0.118 %/%.
-Not measured: bias_start (start-up runs not reached); supply sensitivity at bands 3-4 (attempt
-1, the same ring, gave up to 0.130 %/% there). ff (a second copy, /tmp/jit2/tree2ff, the same 20-minute time-out; stopped in its supply runs,
-so no row recorded): the printed band-sweep figures fmin 298.2 MHz (range_low: met; the
-starting sizes 289.8), fmax 1995.9 MHz (met; 2096), smallest overlap 67.7 % (met; 66.5). ss: not
-run.
+Bench ring at tt (`signoff sim signoff/qclk.toml ring --corner tt` in a second scratch copy, not
+kept; a `minutes = 20` entry for bench ring was added to the copy's signoff/qclk.toml, which set
+the time-out to 20 minutes, shorter than the default): the run was stopped by that time-out after
+the band sweep and five of the supply runs, so signoff recorded no row. Figures the bench
+printed: fmin 205.0 MHz (range_low <= 400: met), fmax 1552.7 MHz (range_high >= 700: met),
+smallest band overlap 69.6 % (>= 5: met); supply sensitivity at bands 0-2: up to 0.110 %/% (band
+0, vctrl 0.733 V; the same as attempt 1's 0.110, against 0.039 for the starting sizes). The
+bias's supply current at the sweep point nearest 700 MHz (band 2, vctrl 0.5 V) is 809 uA (attempt
+1: 235 uA); at band 6, 0.967 V, 300 uA against 112 uA for the starting sizes. Scratch supply runs
+at the points the bench did not reach (the bench's own decks, vdd -/+ 1 %, vctrl at the same
+offset below vdd, 25 ns settling, frequency by the bench's own measure; their folder is not
+kept): band 6 at vctrl 1.2 V (454 MHz): **0.182 %/%** (the starting sizes gave 0.132 at that
+point, the largest of their run); band 7 at 1.2 V (589 MHz): 0.136 %/%. Band 6 at 0.967 V (640
+MHz): 0.090 %/%; band 5 at 0.967 V (527 MHz): 0.118 %/%. Not measured: bias_start (start-up runs
+not reached); supply sensitivity at bands 3-4 (attempt 1, the same ring, gave up to 0.130 %/%
+there). ff (bench ring in another scratch copy, not kept, the same 20-minute time-out; stopped in
+its supply runs, so no row recorded): the printed band-sweep figures fmin 298.2 MHz (range_low:
+met; the starting sizes 289.8), fmax 1995.9 MHz (met; 2096), smallest overlap 67.7 % (met; 66.5).
+ss: not run.
 
 Kept: not yet. It lowers the estimate from 44.9 to 18.1 ps and held the range and overlap rows at
 tt, but the supply sensitivity rose to within 10 % of its limit (0.182 against 0.2 %/% at tt,
@@ -109,10 +109,10 @@ Why: after attempt 2 the ring's tails and the bias share the jitter about equall
 tails' starting gate area at the same W/L. Bias noise: 60 nV/rtHz. The vbn / vctrl peak with
 XCvbn: 1.7 dB at 45 MHz.
 
-Estimate (tt, run folder /tmp/jit2/run_a3, 10.6 min, 622 s of one core; band 6, vctrl 0.850 V,
-700 MHz): **14.1 ps rms**. By source: bias 10.9 ps, ring devices 8.7 ps (tails -92.6 dBc/Hz at
-1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer and
-divider under 0.05 ps.
+Estimate (tt, a scratch run whose folder is not kept, 10.6 min, 622 s of one core; band 6, vctrl
+0.850 V, 700 MHz): **14.1 ps rms**. By source: bias 10.9 ps, ring devices 8.7 ps (tails -92.6
+dBc/Hz at 1 MHz free-running, before the loop), filter resistor 2.0, pump 0.7, reference buffer
+and divider under 0.05 ps.
 
 Bench ring: not run (the two cores were taken by attempt 2's ring runs). Attempt 1's supply
 sensitivity rose with the tail's length, so this attempt's supply sensitivity is the row to
@@ -133,10 +133,10 @@ from run to run with the kicks' phases (the failure note), so differences under 
 are not significant.
 
 The three attempts' figures leave out the noise of the vbp buffer's own devices, which the
-estimate did not count then. It counts them since 2026-12-21: on the present sizes (vbp
-buffer tail Xbrt 4 x 2/0.3, as at the attempts' start) they add 7.7 ps in quadrature, 3.1 % of
-the variance, and the estimate is 43.3 ps at tt, 42.7 ps from the other sources (bench model,
-`signoff sim signoff/qclk.toml model --corner tt`, folder /tmp/hjit/runs/model_tt_vbp,
-2026-12-21 01:22 UTC; the failure note). Attempts 1 and 3 made that tail longer with the others
-(4 x 4/0.6, 4 x 6/0.9), more gate area at the same density, which lowers its flicker; the term
-was not run on them. The row stays missed.
+estimate did not count then. It counts them since 2026-12-21: on the present sizes (vbp buffer
+tail Xbrt 4 x 2/0.3, as at the attempts' start) they add 7.7 ps in quadrature, 3.1 % of the
+variance, and the estimate is 43.3 ps at tt, 42.7 ps from the other sources (bench model,
+`signoff sim signoff/qclk.toml model --corner tt`, 2026-12-21 01:22 UTC, its folder not kept; the
+failure note). Attempts 1 and 3 made that tail longer with the others (4 x 4/0.6, 4 x 6/0.9),
+more gate area at the same density, which lowers its flicker; the term was not run on them. The
+row stays missed.

@@ -5,7 +5,7 @@
 vbn and vbp. With qclk_pfd driving it in phase at tt, code 3, the mean pump current was
 +326 nA (the equivalent of a 330 ps static phase offset at 10 uA), and it moved by about
 300 nA for each 0.84 um of PMOS dummy width, far more than the four active units' dummies
-could explain. Scratch PFD + pump bench in the run folder pfdcp (quick.py), tt.
+could explain. Scratch PFD + pump bench (not kept), tt.
 
 **Cause.** In an off leg the node between the switch and the source device floated, but the
 source device and its cascode were still biased. The switch and the dummy, which toggle every

@@ -14,20 +14,20 @@ transistor blocks") the offset comes with the pump and with no other block:
 | pump alone, symmetric drive, ideal PFD | qclk_cp, code 2 | +259.2 ps |
 | pump alone, symmetric drive, ideal PFD | qclk_cp first cut, code 6 | +510.9 ps |
 
-(scratch runs swap/w4, swap/t_old6.) The DC currents match: 7.558 uA up and 7.530 uA dn at
-vctrl = 0.950 V, code 2 (0.4 %), so DC mismatch is worth about 1 ps.
+(scratch runs, not kept.) The DC currents match: 7.558 uA up and 7.530 uA dn at vctrl = 0.950 V,
+code 2 (0.4 %), so DC mismatch is worth about 1 ps.
 
-**Measurement that shows it** (swap `pump`, run swap/w4: qclk_cp at code 2, output held at
-0.950 V, up/upb and dn/dnb driven by complementary pulses with 50 ps edges behind 500 ohm):
-the charge of one pulse is not I x width. A 200 ps pulse of up alone takes 2.08 fC out of vctrl
-and one of dn alone gives 3.94 fC, where I x width is 1.51 fC. Over 200 to 600 ps the charge is
-7.33 uA x width + 0.61 fC (up) and 7.16 uA x width + 2.51 fC (dn): the up pulse acts 84 ps wider
-than it is and the dn pulse 351 ps wider. Equal 200 ps pulses leave +1.86 fC in vctrl every period
-(the same at 400 and 600 ps), and the loop answers with up pulses 254 ps wider than dn, which is
-the +259 ps of the pump alone. In the dn pulse's waveform only 0.14 fC of the 3.9 fC arrives
-while the switch is closed; the rest follows over about 8 ns, while pxp (switch to source
-device) falls from 1.81 to 1.57 V and pyp (source to cascode) from 1.43 to 1.35 V. The NMOS side
-does the same from nxn and nyn, with less charge.
+**Measurement that shows it** (swap `pump`, the same scratch run: qclk_cp at code 2, output held
+at 0.950 V, up/upb and dn/dnb driven by complementary pulses with 50 ps edges behind 500 ohm): the
+charge of one pulse is not I x width. A 200 ps pulse of up alone takes 2.08 fC out of vctrl and
+one of dn alone gives 3.94 fC, where I x width is 1.51 fC. Over 200 to 600 ps the charge is 7.33
+uA x width + 0.61 fC (up) and 7.16 uA x width + 2.51 fC (dn): the up pulse acts 84 ps wider than
+it is and the dn pulse 351 ps wider. Equal 200 ps pulses leave +1.86 fC in vctrl every period (the
+same at 400 and 600 ps), and the loop answers with up pulses 254 ps wider than dn, which is the
++259 ps of the pump alone. In the dn pulse's waveform only 0.14 fC of the 3.9 fC arrives while the
+switch is closed; the rest follows over about 8 ns, while pxp (switch to source device) falls from
+1.81 to 1.57 V and pyp (source to cascode) from 1.43 to 1.35 V. The NMOS side does the same from
+nxn and nyn, with less charge.
 
 **Cause.** J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.6.1:
 with the switches at the rails and the current sources on the output, the nodes between switch
@@ -48,8 +48,8 @@ of dn and dnb against each other, not on the pump itself: driven by a symmetric 
 return of the charge also raises the ripple on vctrl within a reference cycle from 0.02 mV
 (ideal pump, swap 2) to 0.44 mV (swap 3); with the first cut it was 3.3 mV.
 
-**Fixes proposed.** Trials on scratch copies (run folder swap/fix; devices of md5 9b5ed565af
-changed as said), pump characterisation and pump-alone loop:
+**Fixes proposed.** Trials on scratch copies (not kept; devices of md5 9b5ed565af changed as
+said), pump characterisation and pump-alone loop:
 
 | trial | equal 200 ps pulses leave | pump alone: static offset |
 |---|---:|---:|
@@ -73,20 +73,19 @@ held pump of swap 2 within +/-0.05 fC a period), then at ss and ff.
 
 ## Steering pumps tried in its place (2026-12-20; none adopted)
 
-**Bench.** Scratch PFD-and-pump decks (pump/bench.py, run folders pump/runs/NAME): the PFD with
-its input buffers (qclk_pfd with the rst pin, rst held high to 1 ns and released over 100 ps), ref
-and fb at 100 MHz from pulse sources with 100 ps edges behind 200 ohm, one PFD and pump a
-ref-to-fb offset (-50 to +50 ps), the pump's out held by a source, iref 10 uA from vdd with 10
-Mohm beside it (as decks.iref_source), trap, 10 ps maximum step, 6 reference cycles with the
-charge taken over the last 2. Static offset: where the net charge a cycle crosses zero
-(interpolated); gain: the slope of the charge against offset divided by the mean of the DC up and
-dn currents at that code and out. DC: the pump alone with up (dn) held on, out swept by a source
-(pump/dcsweep.py, as benches/blockparams.py pump_dc). Pulse test: the pump alone, one side driven
-by complementary pulses of 200, 400 and 600 ps (50 ps edges behind 200 ohm), the charge a period
-against width (pump/pulse.py). The variants were made by pump/gen.py (S1) and pump/gen2.py (S2);
-all ran with qclk_pfd as it stood at 18:26 UTC with its rst pin (md5 7c727ebd08), schematic, at
-the corner named (ss: 1.71 V, 105 C, res and cap high; ff: 1.89 V, -20 C, low). The present pump
-on this bench (tt, code 3, out 0.9 V): +39.4 ps, gain 1.08 (run orig_tt_c3_0.9).
+**Bench.** Scratch PFD-and-pump decks (not kept): the PFD with its input buffers (qclk_pfd with
+the rst pin, rst held high to 1 ns and released over 100 ps), ref and fb at 100 MHz from pulse
+sources with 100 ps edges behind 200 ohm, one PFD and pump a ref-to-fb offset (-50 to +50 ps), the
+pump's out held by a source, iref 10 uA from vdd with 10 Mohm beside it (as decks.iref_source),
+trap, 10 ps maximum step, 6 reference cycles with the charge taken over the last 2. Static offset:
+where the net charge a cycle crosses zero (interpolated); gain: the slope of the charge against
+offset divided by the mean of the DC up and dn currents at that code and out. DC: the pump alone
+with up (dn) held on, out swept by a source (as benches/blockparams.py pump_dc). Pulse test: the
+pump alone, one side driven by complementary pulses of 200, 400 and 600 ps (50 ps edges behind 200
+ohm), the charge a period against width. The variants S1 and S2 were made by scratch scripts; all
+ran with qclk_pfd as it stood at 18:26 UTC with its rst pin (md5 7c727ebd08), schematic, at the
+corner named (ss: 1.71 V, 105 C, res and cap high; ff: 1.89 V, -20 C, low). The present pump on
+this bench (tt, code 3, out 0.9 V): +39.4 ps, gain 1.08.
 
 **S1: steering at the cascodes' drains.** The legs and their cascodes as now (no rail switches, no
 dummies, no switch replicas), the cascodes' drains of a side joined (sn, sp), and one pair of
@@ -106,30 +105,29 @@ behavioural follower (E source), to find the best this switching can do.
 Why it fails. With full-swing gates the switches at the output's level conduct only near the top
 (NMOS) or the bottom (PMOS) of their gate swing (nfet at sn = 0.82 V: threshold about 0.85 V with
 its body effect, estimated from the gm/ID table), so complementary drive leaves both switches of a
-pair off at the crossing: sn dipped 30 mV each edge in S1 (run s1i_probe). Make-before-break fixes
-the crossing, but then the steer node moves when the current is shared by two switches and moves
-back when one carries it; sp holds all 16 PMOS cascode drains (about 20 fF) and at 2.5 uA its
-recovery takes about 300 ps, longer than the 210-250 ps pulses (pulse test, tt, code 0: the dn
-side gave +0.061 fC = 25 ps of its current more than I x width, +41 ps at ff; runs pul_s1k_tt,
-pul_s1k_ff). What is left depends on the switches' operating region, which moves with out (at 0.9
-V both sit near the edge of saturation; the NMOS switch loses overdrive toward vdd - 0.6 V, the
-PMOS one toward 0.5 V), so code 0 misses by up to 83 ps across out. And the dump must follow out
-within about 1 mV at code 0 (6.9 ps/mV, the steer nodes' capacitance): a 5-transistor follower
-(LVT pair 4/0.5, PMOS mirror 2/1, 10 uA; run of cp_s1o, .op, tt) sat 6 mV below out at 0.9 V, 15
-mV at 1.1 V and 54 mV at 1.2 V. One cascode a side in place of the legs' cascodes (m = 4, to
-shrink sn and sp) cost the currents at code 15: dn 36.7 uA and up 38.5 uA (mismatch +5.0 %)
-against 40.2 uA (DC, tt, runs dcs1c_*).
+pair off at the crossing: sn dipped 30 mV each edge in S1. Make-before-break fixes the crossing,
+but then the steer node moves when the current is shared by two switches and moves back when one
+carries it; sp holds all 16 PMOS cascode drains (about 20 fF) and at 2.5 uA its recovery takes
+about 300 ps, longer than the 210-250 ps pulses (pulse test, tt, code 0: the dn side gave +0.061
+fC = 25 ps of its current more than I x width, +41 ps at ff). What is left depends on the
+switches' operating region, which moves with out (at 0.9 V both sit near the edge of saturation;
+the NMOS switch loses overdrive toward vdd - 0.6 V, the PMOS one toward 0.5 V), so code 0 misses
+by up to 83 ps across out. And the dump must follow out within about 1 mV at code 0 (6.9 ps/mV,
+the steer nodes' capacitance): a 5-transistor follower (LVT pair 4/0.5, PMOS mirror 2/1, 10 uA;
+.op, tt) sat 6 mV below out at 0.9 V, 15 mV at 1.1 V and 54 mV at 1.2 V. One cascode a side in
+place of the legs' cascodes (m = 4, to shrink sn and sp) cost the currents at code 15: dn 36.7 uA
+and up 38.5 uA (mismatch +5.0 %) against 40.2 uA (DC, tt).
 
 **S2: steering pair as the cascode.** The legs' sources (gates as now) drain into one node a side
 (tn, tp); a pair of L = 0.5 devices from there, each 4 units of the reference cascodes' geometry
 (nfet 1/0.5, pfet 2/0.5), sends the current to out or to the dump node, and is also the cascode:
 its on gate sits at the reference cascode's gate (iref, vcp), so tn and tp sit where the
 reference's source nodes do. The dump then only needs to stay where the pair stays saturated. DC
-(tt, code 3; runs dcs2_*): mismatch +0.08 % at 0.5 V and +0.47 % at vdd - 0.6 V (now +0.12 and
-+0.49 %), +0.74 / +1.14 % at ss (now +0.85 / +1.24), -0.06 / +0.42 % at ff (-0.04 / +0.42);
-compliance 0.34 V and vdd - 0.34 V at tt (now 0.33 and vdd - 0.32), 0.40 / vdd - 0.39 at ss (0.39
-/ 0.36), 0.30 / vdd - 0.31 at ff (0.29 / 0.29). A single 4 um (8 um) finger in place of four gave
-1.2-1.6 % of mismatch (the kit's models are binned by width).
+(tt, code 3): mismatch +0.08 % at 0.5 V and +0.47 % at vdd - 0.6 V (now +0.12 and +0.49 %), +0.74
+/ +1.14 % at ss (now +0.85 / +1.24), -0.06 / +0.42 % at ff (-0.04 / +0.42); compliance 0.34 V and
+vdd - 0.34 V at tt (now 0.33 and vdd - 0.32), 0.40 / vdd - 0.39 at ss (0.39 / 0.36), 0.30 / vdd -
+0.31 at ff (0.29 / 0.29). A single 4 um (8 um) finger in place of four gave 1.2-1.6 % of mismatch
+(the kit's models are binned by width).
 
 | variant (MOS, without the dump's follower) | tt, code 3, out 0.9 V | tt, code 0 |
 |---|---|---|
@@ -143,14 +141,14 @@ compliance 0.34 V and vdd - 0.34 V at tt (now 0.33 and vdd - 0.32), 0.40 / vdd -
 The last row says that the topology works: with ideal drive the offset is the PFD's own width
 difference (the mean of up and upb less the mean of dn and dnb: +3.8 ps at zero offset, tt). The
 0.3 V swing is too small for the PMOS pair: the off device leaks 0.5 % of its current (55 nA at
-code 3, run pul_s2im), which the loop answers with about 45 ps. The transistor drivers failed on
-their own edges: the NMOS pair's pull-up from a 1.05 V rail has 0.35 V of overdrive and took about
-300 ps, the drivers' input edges kicked the small-swing gates by 0.2 V, and each edge took 5-10 fC
-from a rail whose droop moves tn and tp. With full swing a gate would take 18-47 fC an edge
-(estimated from the gate areas), so that on a rail of C_r the tail node moves by C_g V / C_r and
-the pulse's charge by C_t times that (C_t about 7 fF, tn; estimated): to keep that under 1 % of a
-code-0 pulse the rails would need about 25 pF, or a regulated rail fast against a 50 ps edge. Not
-tried: such rails, bootstrapped gates.
+code 3), which the loop answers with about 45 ps. The transistor drivers failed on their own
+edges: the NMOS pair's pull-up from a 1.05 V rail has 0.35 V of overdrive and took about 300 ps,
+the drivers' input edges kicked the small-swing gates by 0.2 V, and each edge took 5-10 fC from a
+rail whose droop moves tn and tp. With full swing a gate would take 18-47 fC an edge (estimated
+from the gate areas), so that on a rail of C_r the tail node moves by C_g V / C_r and the pulse's
+charge by C_t times that (C_t about 7 fF, tn; estimated): to keep that under 1 % of a code-0 pulse
+the rails would need about 25 pF, or a regulated rail fast against a 50 ps edge. Not tried: such
+rails, bootstrapped gates.
 
 **Outcome.** None of these met the aims (static offset within 20 ps and gain 1.0 +/- 0.1 at tt, ss
 and ff, codes 0, 3 and 15, out 0.5 V to vdd - 0.6 V) within about 12 MOS more than the 73 of the

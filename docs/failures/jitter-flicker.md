@@ -27,12 +27,12 @@ node); the bias's share does not depend on the kicks.
 - The vbp buffer's own devices, which the figures above leave out: the estimate counts them
   since 2026-12-21 (`.noise` at vbp, those devices' share, through the ring's simulated
   frequency gain to vbp with the bias loop closed, +0.88 GHz/V at tt). Bench model at tt
-  (`signoff sim signoff/qclk.toml model --corner tt`, folder /tmp/hjit/runs/model_tt_vbp,
-  2026-12-21 01:22 UTC, on the present sizes and filter): 43.3 ps rms in all, 42.7 ps from the
-  run's other sources alone; by share of the variance the bias 75.4 % (37.6 ps), the ring's
-  devices 21.1 % (19.9 ps), the vbp buffer 3.1 % (7.7 ps; its tail Xbrt, 4 x 2/0.3, gives 95 %
-  of it, flicker), the filter resistor 0.3 % (2.2 ps), the pump 0.03 % (0.8 ps). Still an
-  estimate, and the row is still missed.
+  (`signoff sim signoff/qclk.toml model --corner tt`, 2026-12-21 01:22 UTC, its folder not
+  kept, on the present sizes and filter): 43.3 ps rms in all, 42.7 ps from the run's other
+  sources alone; by share of the variance the bias 75.4 % (37.6 ps), the ring's devices 21.1 %
+  (19.9 ps), the vbp buffer 3.1 % (7.7 ps; its tail Xbrt, 4 x 2/0.3, gives 95 % of it, flicker),
+  the filter resistor 0.3 % (2.2 ps), the pump 0.03 % (0.8 ps). Still an estimate, and the row
+  is still missed.
 
 **Fix (not made yet).** Lower the flicker at vbn and in the tails: larger gate area in the
 replica's tail units, the mirror and the vbp buffer's tail (at a given current a device's

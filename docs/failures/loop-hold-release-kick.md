@@ -65,9 +65,9 @@ in that time.
 ## Bench loop after the fix
 
 `signoff sim signoff/qclk.toml loop --corner tt|ff --at fout_mhz=700` on a snapshot of the
-working tree of 2026-12-20 20:46 UTC (schematic; run folders /tmp/lpf/runs/tt700 and ff700, both
-at once, 20:46-21:42 UTC), and the same snapshot with the filter before the fix (tt700_v0 and
-ff700_v0, 21:45-22:41 UTC), every figure the bench prints on its lock and model rows:
+working tree of 2026-12-20 20:46 UTC (schematic; both at once, 20:46-21:42 UTC), and the same
+snapshot with the filter before the fix (21:45-22:41 UTC), run folders not kept; every figure
+the bench prints on its lock and model rows:
 
 | figure | tt, fixed | tt, before | ff, fixed | ff, before |
 |---|---|---|---|---|

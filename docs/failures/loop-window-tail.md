@@ -39,24 +39,23 @@ traced; nothing was changed for it.
 
 Then out of the row (2026-12-20; the same core with the pump's inner wire loads and the filter
 whose preset reaches only C1's plate; `signoff sim` at tt and ff, 700 MHz, snapshot of the
-working tree of 20:46 UTC, runs /tmp/lpf/runs/tt700 and ff700, schematic): locked = 0 at both,
-10.46 ps at tt and 17.43 ps at ff in the window, against 10. At tt the transistors' offset
-swung to 17.4 ps at 0.81 us and rose to 31.6 ps at 1.45 us (the model: 27.5 to 30.2 ps), at ff
-it went from -47 ps at 0.81 us to -27.7 ps at 1.29 us (the model: -42.7 to -29.4 ps): both came
-within 1 ps of their final offset about 0.3 us after the model's settling to 2 ps (1.00 and
-0.94 us), and the window began at 1.03 and 0.98 us. The same snapshot with the earlier filter
-gave 8.11 and 13.55 ps (docs/failures/loop-hold-release-kick.md): the tail is the transistors',
-not the filter's. Cause: the transistors settle more slowly than the model (the pump's inner
-nodes share charge with the output after each pulse, docs/failures/cp-intermediate-node-charge.md,
-whose repair was tried and not found within its budget; the PFD and pump's gain is 1.2 of
-nominal within 20 ps of zero and about 0.95 over +/-500 ps, and the model uses the small-signal
-one throughout).
+working tree of 20:46 UTC, run folders not kept, schematic): locked = 0 at both, 10.46 ps at tt
+and 17.43 ps at ff in the window, against 10. At tt the transistors' offset swung to 17.4 ps at
+0.81 us and rose to 31.6 ps at 1.45 us (the model: 27.5 to 30.2 ps), at ff it went from -47 ps
+at 0.81 us to -27.7 ps at 1.29 us (the model: -42.7 to -29.4 ps): both came within 1 ps of their
+final offset about 0.3 us after the model's settling to 2 ps (1.00 and 0.94 us), and the window
+began at 1.03 and 0.98 us. The same snapshot with the earlier filter gave 8.11 and 13.55 ps
+(docs/failures/loop-hold-release-kick.md): the tail is the transistors', not the filter's.
+Cause: the transistors settle more slowly than the model (the pump's inner nodes share charge
+with the output after each pulse, docs/failures/cp-intermediate-node-charge.md, whose repair was
+tried and not found within its budget; the PFD and pump's gain is 1.2 of nominal within 20 ps of
+zero and about 0.95 over +/-500 ps, and the model uses the small-signal one throughout).
 
 Fix: the run length's bound is 0.5 ps (benches/loop.py, SETTLE_BOUND_S): on those runs'
 parameters the model's settling to 2, 1 and 0.5 ps is 100, 110 and 117 cycles at tt and 94,
 123 and 130 at ff (qclk_model.sampled.settling_cycles), past the transistors' own settling at
 both; the runs grow by 8 % at tt and 18 % at ff, 700 MHz. Bench loop at every corner with it
-(`signoff sim signoff/qclk.toml loop -j 6`, snapshot of the working tree of 21:44 UTC, runs in
-/tmp/lead/runs/loop6, schematic, six runs at once): offset movement in the window 4.34 ps at
+(`signoff sim signoff/qclk.toml loop -j 6`, snapshot of the working tree of 21:44 UTC, run
+folders not kept, schematic, six runs at once): offset movement in the window 4.34 ps at
 tt, 700 MHz (run 2.21 us), 1.02 ps at tt, 400 MHz (2.14 us), 0.39 ps at ss, 700 MHz (2.40 us),
 0.86 ps at ss, 400 MHz (2.43 us); the ff runs are in the clean-clone run of the sign-off.

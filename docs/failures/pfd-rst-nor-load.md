@@ -1,12 +1,15 @@
 # qclk_pfd: the first NOR for the reset pin lengthened the minimum pulse and cut the gain
 
-**Seen.** The PFD's reset pin rst turns the reset chain's last inverter (dl0 to rstb, NMOS 1.26,
-PMOS 2.52) into a NOR with rst. Sized first as the inverter's equal (NMOS 1.26 on dl0 and 1.26
-on rst in parallel, a PMOS stack of 5.04 + 5.04 for the inverter's pull-up), with wire-load
-estimates added on n0, dl0 and rst, the minimum pulse grew from 208.7 ps to 234.8 ps at tt
-and the gain near zero (PFD and pump at code 3, offsets -10 and +10 ps) fell from 1.203 to
-1.081 of nominal. Schematic, scratch runs on the PFD-and-pump deck of benches/blockparams.py
-(pfd_deck, pfd_gain), 2026-12-20 18:18 UTC, /tmp/det/runs/pfd_tt_new against pfd_tt_old.
+**Seen.** The PFD's reset pin rst (added so that qclk_core holds the PFD reset while the filter
+is preset and the closed loop starts from the circuit's own reset, where benches had set the
+flops' state nodes by .ic; the internal reset node, rst before, became rsti) turns the reset
+chain's last inverter (dl0 to rstb, NMOS 1.26, PMOS 2.52) into a NOR with rst. Sized first as
+the inverter's equal (NMOS 1.26 on dl0 and 1.26 on rst in parallel, a PMOS stack of 5.04 + 5.04
+for the inverter's pull-up), with wire-load estimates added on n0, dl0 and rst, the minimum
+pulse grew from 208.7 ps to 234.8 ps at tt and the gain near zero (PFD and pump at code 3,
+offsets -10 and +10 ps) fell from 1.203 to 1.081 of nominal. Schematic, scratch runs on the
+PFD-and-pump deck of benches/blockparams.py (pfd_deck, pfd_gain), 2026-12-20 18:18 UTC, the new
+design against the old one on the same deck (folders not kept).
 
 **Cause.** The reset's assertion runs n0 falling, dl0 rising, rstb falling. The doubled PMOS
 stack doubled the PMOS gate load on dl0 (6.3 um of gate against 3.8), which slows dl0's rise

@@ -5,7 +5,7 @@ the minimum pulse (in phase) was 165 ps at tt, inside the 100-200 ps aimed at. B
 current of the pump that it drove changed by 1.56 nA per ps of phase offset within +/- 20 ps
 of zero, against 0.98 nA/ps for large offsets (code 3, 10 uA): the detector's small-signal
 gain near lock was about 1.6 times its large-signal gain. The up - dn width difference itself
-changed 1.26 ps per ps of offset near zero. Scratch PFD + pump bench (pfdcp/quick.py), tt.
+changed 1.26 ps per ps of offset near zero. Scratch PFD + pump bench (not kept), tt.
 Before that, with the NAND's two series inputs unswapped, the in-phase up and dn pulses
 differed by 18 ps.
 

@@ -9,11 +9,11 @@ bench logic synthesises the logic (Yosys, flattened) and reads what drives each 
 det_en, det_chop and cmp_clk: on the old logic, en by an $_OR_, hold by a $_NOR_, det_en by an
 $_ANDNOT_, det_chop by an $_AND_ (the same check run by a scratch script on the committed
 rtl/, 2026-12-20); the case itself, on a copy of the new logic with en decoded from the state
-again, missed ("en by [('$_NOT_', 'Y')]"; scratch run /tmp/logic/dev_rev3, 2026-12-20 18:46
-UTC).
+again, missed ("en by [('$_NOT_', 'Y')]"; scratch run of bench logic on that copy, 2026-12-20
+18:46 UTC, its folder not kept).
 
 **Cause.** Outputs to the analog decoded from state instead of registered.
 
 **Fix.** en, hold and det_en are flops loaded from the next state (no lag behind the state),
-det_chop a flop set and cleared where the chop phase changes. The case passes since (bench
-logic, 2026-12-20 18:32 UTC, /tmp/logic/runs/logic: each driven by a $_DFF_ or $_DFFE_ Q).
+det_chop a flop set and cleared where the chop phase changes. The case passes since (a run of
+bench logic, 2026-12-20 18:32 UTC, its folder not kept: each driven by a $_DFF_ or $_DFFE_ Q).

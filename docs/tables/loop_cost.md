@@ -115,7 +115,7 @@ The deck has 5383 equations (4353 at 12724e1: the 6-bit trims and the chopped de
 4.5-5.3 Newton iterations a point, about 7.4 ms of device evaluation an iteration. C1 failed
 its lock row (docs/failures/loop-window-tail.md); the bench's bound is 2 ps since.
 
-Slices (scratch, /tmp/prof: run C1's first-edge deck, 15 ns at 25 ps from the preset, ngspice
+Slices (scratch, their folder not kept: run C1's first-edge deck, 15 ns at 25 ps from the preset, ngspice
 45 alone per deck, 5-8 other runs on the machine; the iteration count does not depend on the
 load, the seconds do):
 
@@ -177,9 +177,9 @@ ss, 700 MHz: the PFD set DN before the first edge (docs/failures/loop-pfd-arming
 now starts the PFD disarmed). ff, 400 MHz: the offset jumped by up to 7 ps from one reference
 edge to the next about a flat mean, numerical jitter of the step (below).
 
-Settings, 15 ns slices of bench loop's first-edge decks (scratch, /tmp/prof for tt, 700 MHz;
-/tmp/x for ff, 400 MHz and /tmp/y for ss, 700 MHz, from the two runs above; iterations do not
-depend on the machine's load, seconds do):
+Settings, 15 ns slices of bench loop's first-edge decks (scratch, their folders not kept: tt,
+700 MHz, and ff, 400 MHz and ss, 700 MHz from the two runs above; iterations do not depend on
+the machine's load, seconds do):
 
 | deck | setting | iterations | rejected | transient (s) |
 |---|---|---:|---:|---:|
@@ -309,7 +309,8 @@ here) after the loop's last run ends.
 
 ## Ring, div and model benches made cheaper
 
-What was run: `signoff sim signoff/qclk.toml BENCH --corner C --out /tmp/hcost/runs/NAME`, one
+What was run: `signoff sim signoff/qclk.toml BENCH --corner C --out FOLDER`, a scratch folder a
+run (named below by the folder's name, base_ring_tt, new3_ring_ss and so on; none is kept), one
 bench at one corner, under `nice -n 19` and `/usr/bin/time` (user CPU of one core; the wall time
 includes the waits for a core), on 2026-12-21 from 01:13 to about 02:50 UTC, beside a clean-clone
 CI run and other jobs (a load of 14 to 23 on the 8 cores; like decks' CPU time varied with it:
