@@ -53,11 +53,14 @@ model: $(STAMP)
 	signoff sim $(CONFIG) model --corner tt
 
 # bench model at each corner, one at a time, each into a folder of its own (signoff sim empties
-# its --out folder); then the table from the three runs' params.json. A failed run stops it.
+# its --out folder); then the table from the three runs' params.json. signoff sim exits 1 when a
+# row is missed (the jitter rows are, signoff/pending), so only a higher status stops the loop;
+# the table's step fails on a run that did not finish (its log without the bench's last figure).
 PUMP_OUT := build/signoff/pump_table
 pump-table: $(STAMP)
 	for c in tt ss ff; do \
-		signoff sim $(CONFIG) model --corner $$c --out $(PUMP_OUT)/$$c || exit 1; \
+		signoff sim $(CONFIG) model --corner $$c --out $(PUMP_OUT)/$$c; \
+		s=$$?; [ $$s -le 1 ] || exit $$s; \
 	done
 	$(PYTHON) -m qclk_model.pump_table --write --by "make pump-table" \
 		--params $(foreach c,tt ss ff,$(PUMP_OUT)/$(c)/spec/model/$(c)/params.json)

@@ -14,7 +14,7 @@ import re
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "analog" / "qclk_core.spice"
-KIT_HD = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+KIT_HD = pathlib.Path(os.environ["PDK_ROOT"]) / \
     "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Sources and loads outside the IP.

@@ -50,11 +50,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+if not os.environ.get("PDK_ROOT"):
+    sys.exit("oppoint.py: PDK_ROOT is not set (the folder that holds the SKY130 kit, sky130A)")
 import ring  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
-KIT_LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                       "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+KIT_LIB = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined",
+                       "sky130.lib.spice")
 VDD, TEMP = 1.80, 25.0
 BAND, VCTRL = 5, 0.819        # 700 MHz in band 5 at tt on the ring bench's circuit
 F_EXPECT = 700e6

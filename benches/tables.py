@@ -38,7 +38,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from qclk_meas import spice, wave  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    sys.exit("tables.py: PDK_ROOT is not set (the folder that holds the SKY130 kit, sky130A)")
 KIT_LIB = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 # Corners of the project: (kit section, supply V, temperature C)

@@ -25,8 +25,8 @@ build/signoff/qclk.sim.model/spec/model/C/params.json. --write regenerates rtl/q
 and qclk_model/pump_table.json. Their provenance names each corner's run by what made it (--by),
 the commit of the checkout that holds its folder (and whether that checkout had uncommitted
 changes to tracked files) and the time its log was last written (UTC), never a folder: the run
-folders are not kept. A parameters file outside a git checkout, or without the run's
-command.log beside it, fails.
+folders are not kept. A parameters file outside a git checkout, without the run's command.log
+beside it, or whose run did not finish (its log without the bench's last figure) fails.
 """
 import argparse
 import datetime
@@ -38,6 +38,7 @@ import sys
 import textwrap
 
 from qclk_meas.runinfo import checkout_commit
+from qclk_meas.spice import read_figures
 
 from .linear import Loop, LoopError
 from .params import CODES, RATIOS, LoopParams, ParamsError
@@ -53,6 +54,7 @@ PHASE_STEP = -1.25e-9                        # s, fb leading the reference by 1.
 SETTLE_BOUND = 2e-12                         # s
 MAX_CYCLES = 1500
 SPARE = 0.10                                 # the preferred codes keep 10 % inside each row
+FINISHED = "bench_cpu_s"                     # bench model's last figure: its run finished
 
 
 def evaluate(params, n, code, settle=True):
@@ -158,15 +160,19 @@ def uncommitted(folder, skip=()):
 def provenance(paths, corners, by=None):
     """One line a corner: what made its run (by: the make target that ran it), the commit of
     the checkout that holds its folder, when its log ended (UTC) and the parameters' own source.
-    Names no folder. Raises ValueError when a parameters file has no command.log beside it, lies
-    outside a git checkout, or its log ended before the checkout's last commit (the run was made
-    from another commit)."""
+    Names no folder. Raises ValueError when a parameters file has no command.log beside it, when
+    that log lacks the bench's last figure (FINISHED: the run did not finish), when it lies
+    outside a git checkout, or when its log ended before the checkout's last commit (the run was
+    made from another commit)."""
     out = []
     for path, p in zip(paths, corners):
         folder = pathlib.Path(path).resolve().parent
         log = folder / "command.log"
         if not log.is_file():
             raise ValueError(f"{p.corner}: no command.log beside {path}: not a run of bench model")
+        if FINISHED not in read_figures(log):
+            raise ValueError(f"{p.corner}: the run's command.log has no {FINISHED}: bench model "
+                             f"did not finish")
         commit = checkout_commit(folder)
         if commit is None:
             raise ValueError(f"{p.corner}: {path} lies outside a git checkout: no commit to name")

@@ -128,7 +128,7 @@ def run_folder(root, corner, t):
     d = root / "build" / "runs" / corner
     d.mkdir(parents=True)
     (d / "params.json").write_text("{}\n")
-    (d / "command.log").write_text("x = 1\n")
+    (d / "command.log").write_text("bw_min_mhz = 3.1\nbench_cpu_s = 300.5\n")
     os.utime(d / "command.log", (t, t))
     return d / "params.json"
 
@@ -158,7 +158,7 @@ def test_provenance_says_when_the_checkout_had_uncommitted_changes(tmp_path):
     assert f"in a checkout of {head} with uncommitted changes to tracked files, its log" in line
 
 
-def test_provenance_fails_without_a_log_a_checkout_or_for_an_earlier_commit(tmp_path):
+def test_provenance_fails_without_a_finished_log_a_checkout_or_for_an_earlier_commit(tmp_path):
     out = tmp_path / "out"
     out.mkdir()
     path = run_folder(out, "tt", T0 + 60)
@@ -174,6 +174,13 @@ def test_provenance_fails_without_a_log_a_checkout_or_for_an_earlier_commit(tmp_
     path = run_folder(repo, "ss", T0 - 3600)           # ended before the checkout's commit
     with pytest.raises(ValueError, match="earlier commit"):
         pt.provenance([path], [Source("ss")])
+    path = run_folder(repo, "ff", T0 + 60)
+    (path.parent / "command.log").write_text("bw_min_mhz = 3.1\nmodel bench failed: x\n")
+    with pytest.raises(ValueError, match="did not finish"):
+        pt.provenance([path], [Source("ff")])
+    (path.parent / "command.log").write_text("bench_cpu_s = many\n")       # garbled
+    with pytest.raises(ValueError):
+        pt.provenance([path], [Source("ff")])
 
 
 def test_write_fails_before_the_model_on_a_run_without_provenance(tmp_path, capsys):

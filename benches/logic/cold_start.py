@@ -7,8 +7,8 @@ qclk_model.sim.LoopSim built from PARAMS.json and the output-path model (seed 1)
 release of reset to cal_done, and prints `cold_start_us = <number>` (the time from reset
 release to cal_done, as the logic's cycle counts and the model's acquisition give it). Exits
 non-zero when the parameters are missing or garbled, the build or simulation fails, or
-cal_done does not come within 70 us. Build products go to $SIGNOFF_DIR/cold_start (or
-/tmp/qclk_cold_start).
+cal_done does not come within 70 us. Build products go to $SIGNOFF_DIR/cold_start, or to
+build/cold_start in the repository (git-ignored) when run by hand.
 """
 import argparse
 import os
@@ -37,8 +37,7 @@ def main():
         print(f"cold_start: {exc}")
         sys.exit(1)
     base = os.environ.get("SIGNOFF_DIR")
-    work = (pathlib.Path(base) / "cold_start" if base else
-            pathlib.Path("/tmp/qclk_cold_start")).resolve()
+    work = (pathlib.Path(base) / "cold_start" if base else ROOT / "build" / "cold_start").resolve()
     work.mkdir(parents=True, exist_ok=True)
     out = work / "cold_start_us.txt"
     if out.exists():

@@ -6,7 +6,8 @@ Compiles rtl/ and the test bench with `iverilog -g2012`, runs it with vvp, and p
 test bench's figures: `x_bits = N` (output bits that were ever x or z during reset and the
 700 cycles after its release, every input unknown but clk, rst_n, psel and penable) and
 `bits = M` (output bits checked). Exits non-zero when the compile or the run fails or the
-figures are missing. Build products go to $SIGNOFF_DIR (or /tmp/qclk_reset).
+figures are missing. Build products go to $SIGNOFF_DIR, or to build/reset in the repository
+(git-ignored) when run by hand.
 """
 import os
 import pathlib
@@ -15,6 +16,7 @@ import sys
 import time
 
 HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
 sys.path.insert(0, str(HERE))
 from simrun import RTL, SOURCES  # noqa: E402
 
@@ -67,7 +69,7 @@ def run(rtl_dir, work):
 
 def main():
     t0 = time.time()
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "/tmp/qclk_reset").resolve()
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "reset").resolve()
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:
         p = pathlib.Path(netlist)

@@ -8,7 +8,8 @@
 Prints one line a case (pass / MISS with the reason), then `cases = M` (cases run) and
 `failures = N`. Exits non-zero when lint, synthesis, the build or the simulation fails (a
 simulation that ends without a result for every case); a failed case is a figure, not an exit.
-Build products go to $SIGNOFF_DIR (or /tmp/qclk_logic), never into the repository.
+Build products go to $SIGNOFF_DIR, or to build/logic in the repository (git-ignored) when run
+by hand, never among the tracked files.
 """
 import argparse
 import os
@@ -75,7 +76,7 @@ def main():
     ap.add_argument("--cases", default=None, help="comma-separated case names (default all)")
     args = ap.parse_args()
     t0 = time.time()
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "/tmp/qclk_logic").resolve()
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if netlist:

@@ -600,8 +600,8 @@ async def outputs_from_flops(dut):
     synthesised (Yosys, flattened, generic cells), every bit of each comes from a flop's Q
     with no gate between (a decode of the state could glitch, e.g. en low on LOCK -> CAL)."""
     import netcheck
-    from simrun import RTL, TOP, sources
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or "/tmp/qclk_logic") / "netcheck"
+    from simrun import ROOT, RTL, TOP, sources
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic") / "netcheck"
     net = netcheck.synth_json(sources(), work, TOP, includes=[RTL])
     ports = ["en", "hold", "det_en", "det_chop", "cmp_clk"]
     drv = netcheck.port_drivers(net, TOP, ports)
