@@ -9,8 +9,8 @@
 #                  and the phase-noise estimate by source at tt, from the last whole signoff
 #                  run, into docs/plots/
 #   make results   the README's table of results, from the last signoff run's report
-#   make pump-table  bench model at tt, ss and ff, one at a time (about 15 minutes of one core
-#                  each), then the pump table from their block parameters into
+#   make pump-table  bench model at tt, ss and ff, one at a time (4-6 minutes of one core each
+#                  here, 2026-12-21), then the pump table from their block parameters into
 #                  rtl/qclk_pump_table.svh and qclk_model/pump_table.json, whose provenance names
 #                  this target, the checkout's commit and each run's time
 #   make model     the loop model at the typical corner: block parameters simulated at tt, then

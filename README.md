@@ -131,9 +131,10 @@ own spread; not at ff, 400 MHz against ff's own spread (signoff/pending, trim_re
 qclk_core wires them: 720 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
 counts them; tests/test_netlist.py holds the core to at most 740). The
 pump table (one code per ratio, the register table's reset values in rtl/qclk_pump_table.svh)
-is chosen by the loop model (`python3 -m qclk_model.pump_table --write`, docs/loop-design.md)
-from block parameters simulated at tt, ss and ff, so that bandwidth and phase margin hold in
-every band and ratio at every corner; the filter's values are in docs/loop-design.md. Each
+is chosen by the loop model from block parameters simulated at tt, ss and ff (`make pump-table`:
+bench model at each corner, then `python3 -m qclk_model.pump_table --write`; the table names
+those runs by their commit and time; docs/loop-design.md), so that bandwidth and phase margin hold
+in every band and ratio at every corner; the filter's values are in docs/loop-design.md. Each
 block's header gives its topology, its sizes and their reasons; the gm/ID and delay tables are
 in docs/tables/ (`make tables`). Design failures met on the way, with cause and fix, are in
 docs/failures/.
