@@ -16,22 +16,32 @@ that meets the rows with the most room to its nearest limit (each figure as a ra
 not the fastest, and it says so.
 
 Run from the repository root:
-  python3 -m qclk_model.pump_table [--params TT.json SS.json FF.json] [--write]
-Without --params it reads the corners' files that `signoff sim signoff/qclk.toml model --corner C`
-leaves in build/signoff/qclk.sim.model/spec/model/C/params.json. --write regenerates
-rtl/qclk_pump_table.svh and qclk_model/pump_table.json.
+  make pump-table
+runs `signoff sim signoff/qclk.toml model --corner C` for tt, ss and ff, one at a time, then
+  python3 -m qclk_model.pump_table --write --by "make pump-table" --params TT.json SS.json FF.json
+on the params.json that each run left in its folder. Without --params it reads the files that
+`signoff sim signoff/qclk.toml model --corner C` leaves in
+build/signoff/qclk.sim.model/spec/model/C/params.json. --write regenerates rtl/qclk_pump_table.svh
+and qclk_model/pump_table.json. Their provenance names each corner's run by what made it (--by),
+the commit of the checkout that holds its folder (and whether that checkout had uncommitted
+changes to tracked files) and the time its log was last written (UTC), never a folder: the run
+folders are not kept. A parameters file outside a git checkout, without the run's command.log
+beside it, or whose run did not finish (its log without the bench's last figure) fails.
 """
 import argparse
 import datetime
 import json
 import math
-import os
 import pathlib
+import subprocess
 import sys
 import textwrap
 
+from qclk_meas.runinfo import checkout_commit
+from qclk_meas.spice import read_figures
+
 from .linear import Loop, LoopError
-from .params import CODES, RATIOS, LoopParams
+from .params import CODES, RATIOS, LoopParams, ParamsError
 from .sampled import lock_voltage, settling_cycles
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -44,6 +54,7 @@ PHASE_STEP = -1.25e-9                        # s, fb leading the reference by 1.
 SETTLE_BOUND = 2e-12                         # s
 MAX_CYCLES = 1500
 SPARE = 0.10                                 # the preferred codes keep 10 % inside each row
+FINISHED = "bench_cpu_s"                     # bench model's last figure: its run finished
 
 
 def evaluate(params, n, code, settle=True):
@@ -134,21 +145,59 @@ def load_table(path=JSON):
     return codes
 
 
-def _inputs_text(paths, corners):
+def _git(folder, *args):
+    return subprocess.run(["git", "-C", str(folder), *args], capture_output=True, text=True,
+                          check=True).stdout
+
+
+def uncommitted(folder, skip=()):
+    """True when the git checkout that holds folder has changes to tracked files (staged or
+    not) other than those in skip (paths from the checkout's root, as git status gives them)."""
+    out = _git(folder, "status", "--porcelain", "--untracked-files=no")
+    return any(line[3:].strip() not in skip for line in out.splitlines() if line.strip())
+
+
+def provenance(paths, corners, by=None):
+    """One line a corner: what made its run (by: the make target that ran it), the commit of
+    the checkout that holds its folder, when its log ended (UTC) and the parameters' own source.
+    Names no folder. Raises ValueError when a parameters file has no command.log beside it, when
+    that log lacks the bench's last figure (FINISHED: the run did not finish), when it lies
+    outside a git checkout, or when its log ended before the checkout's last commit (the run was
+    made from another commit)."""
     out = []
     for path, p in zip(paths, corners):
-        st = os.stat(path)
-        when = datetime.datetime.fromtimestamp(st.st_mtime, datetime.timezone.utc)
-        out.append(f"{p.corner}: {path} ({when:%Y-%m-%d %H:%M} UTC): {p.source}")
+        folder = pathlib.Path(path).resolve().parent
+        log = folder / "command.log"
+        if not log.is_file():
+            raise ValueError(f"{p.corner}: no command.log beside {path}: not a run of bench model")
+        if FINISHED not in read_figures(log):
+            raise ValueError(f"{p.corner}: the run's command.log has no {FINISHED}: bench model "
+                             f"did not finish")
+        commit = checkout_commit(folder)
+        if commit is None:
+            raise ValueError(f"{p.corner}: {path} lies outside a git checkout: no commit to name")
+        ended = log.stat().st_mtime
+        if float(_git(folder, "log", "-1", "--format=%ct")) > ended:
+            raise ValueError(f"{p.corner}: the run's log ended before commit {commit} of its "
+                             f"checkout was made: the run is of an earlier commit")
+        skip = {str(f.relative_to(ROOT)) for f in (SVH, JSON)}
+        dirty = " with uncommitted changes to tracked files" if uncommitted(folder, skip) else ""
+        when = datetime.datetime.fromtimestamp(ended, datetime.timezone.utc)
+        made = (f"`signoff sim signoff/qclk.toml model --corner {p.corner}` ({by})" if by else
+                "a run of bench model")
+        out.append(f"{p.corner}: {made} in a checkout of {commit}{dirty}, its log ended "
+                   f"{when:%Y-%m-%d %H:%M} UTC (its folder is not kept): {p.source}")
     return out
 
 
-def write(table, paths, corners):
-    inputs = _inputs_text(paths, corners)
+def write(table, paths, corners, by=None):
+    inputs = provenance(paths, corners, by)
+    tool = "python3 -m qclk_model.pump_table --write"
+    made = f"`{by}` ({tool}, qclk_model/pump_table.py)" if by else \
+        f"`{tool}` (qclk_model/pump_table.py)"
     lines = ["// Pump code per divide ratio N (Icp = iref (1 + code) / 4): the register table's "
              "reset values.",
-             "// Generated by `python3 -m qclk_model.pump_table --write` (qclk_model/pump_table.py);"
-             " do not edit.",
+             f"// Generated by {made}; do not edit.",
              "// One code per ratio for every corner: in every band that reaches N x 100 MHz at "
              "tt, ss and ff the",
              "// sampled loop model gives 1-5 MHz of bandwidth and >= 50 deg of phase margin; "
@@ -165,7 +214,7 @@ def write(table, paths, corners):
         lines.append(f"localparam logic [3:0] PUMP_CODE_N{n} = 4'd{table[n]['code']};")
     SVH.write_text("\n".join(lines) + "\n")
     JSON.write_text(json.dumps({
-        "generated_by": "python3 -m qclk_model.pump_table --write",
+        "generated_by": f"{by} ({tool})" if by else tool,
         "inputs": inputs,
         "codes": {str(n): table[n]["code"] for n in RATIOS},
         "reasons": {str(n): table[n]["reason"] for n in RATIOS},
@@ -178,8 +227,20 @@ def main(argv=None):
     ap.add_argument("--params", nargs="+", default=[str(p) for p in DEFAULT],
                     help="params JSON of each corner (default: the model bench's runs)")
     ap.add_argument("--write", action="store_true", help="regenerate the .svh and .json")
+    ap.add_argument("--by", default=None,
+                    help="what ran the corners' runs, for the provenance (make pump-table)")
     args = ap.parse_args(argv)
-    corners = [LoopParams.from_json(p) for p in args.params]
+    try:
+        corners = [LoopParams.from_json(p) for p in args.params]
+    except ParamsError as exc:
+        print(f"pump table: {exc}", file=sys.stderr)
+        return 1
+    if args.write:
+        try:
+            provenance(args.params, corners, args.by)      # before the model's work: fail early
+        except ValueError as exc:
+            print(f"pump table: {exc}", file=sys.stderr)
+            return 1
     table = choose(corners)
     for n in RATIOS:
         t = table[n]
@@ -195,7 +256,7 @@ def main(argv=None):
               file=sys.stderr)
         return 1
     if args.write:
-        write(table, args.params, corners)
+        write(table, args.params, corners, args.by)
         print(f"wrote {SVH.relative_to(ROOT)} and {JSON.relative_to(ROOT)}")
     return 0
 
