@@ -90,6 +90,13 @@ def one(env, f_out, ratio, band, vctrl, step, options=""):
             "f_mhz": wave.frequency(ring) / 1e6}
 
 
+def source(run):
+    """The run the corner came from, by the checkout's commit and the run's end (never its
+    folder: qclk_meas.runinfo)."""
+    from qclk_meas import runinfo
+    return runinfo.run_stamp(run, "command.log")
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--from", dest="run", required=True, help="signoff run folder (div bench, tt)")
@@ -122,7 +129,8 @@ def main():
              "# Numerical jitter against the maximum time step",
              "",
              f"Schematic, open loop (bias, ring, four converters, divider at a fixed control "
-             f"voltage), corner of `{args.run}`; {T_STOP * 1e9:.0f} ns runs, edges after "
+             f"voltage), corner of bench div's tt run ({source(args.run)}); "
+             f"{T_STOP * 1e9:.0f} ns runs, edges after "
              f"{T_SKIP * 1e9:.0f} ns. No noise source: every figure is the integration's own.",
              "",
              "| output | band | vctrl (V) | ring (MHz) | max step (ps) | options "
