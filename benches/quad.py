@@ -38,7 +38,9 @@ before trim; space_rise_deg, space_fall_deg, duty_i_pct, duty_q_pct after trim, 
 space_rise_raw_deg, space_fall_raw_deg, duty_i_raw_pct, duty_q_raw_pct before; the codes found
 (ixt_code, qxt_code, qdt_code and each search's chop-0 and chop-1 codes), offset_*_codes (half the
 difference of the chop-1 and chop-0 codes), cal_fail; the balance points used (bal_ddi_chop0_pct
-..., bal_qd_chop1_deg); decisions, settle_cycles_max and settle_cycles_mean (cycles of I waited
+..., bal_qd_chop1_deg) and the detectors' residuals after the chop's mean from them
+(det_resid_duty_i_pct, det_resid_duty_q_pct, det_resid_quad_deg and their absolute values, as
+bench det prints them); decisions, settle_cycles_max and settle_cycles_mean (cycles of I waited
 for a decision), f_mhz, band, vctrl_v, sim_time_ns, wall_s and ngspice's counts of the output
 path's session (tran_points, tran_iterations). The decision trace goes to quad_trace.csv in
 SIGNOFF_DIR. Any failed simulation, measure or figure exits non-zero. Cost: docs/tables/quad_cost.md.
@@ -124,6 +126,17 @@ def decide(b, codes, read, balances, log):
     log.append(list(codes) + list(dec) + [f"{seen[-1][key]:.5f}", f"{bal:.5f}", len(seen),
                                           int(settled), f"{b.t * 1e9:.3f}"])
     return dec
+
+
+RESIDUALS = (("ddi", "duty_i", "pct"), ("ddq", "duty_q", "pct"), ("qd", "quad", "deg"))
+CENTRES = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
+
+
+def residual(balance, name):
+    """A detector's residual after the chop's mean: the mean of its two balance points less its
+    target (50 % of duty, 90 deg of spacing)."""
+    b0, b1 = balance
+    return 0.5 * (b0 + b1) - CENTRES[name]
 
 
 def mean_figures(cycles):
@@ -212,6 +225,12 @@ def main():
         unit = "deg" if name == "qd" else "pct"
         for chop in (0, 1):
             spice.figure(f"bal_{name}_chop{chop}_{unit}", balances[name][chop])
+    # the detectors' residual after the chop's mean, as bench det prints it, from this run's
+    # balance points (the same measurement and mismatch draw)
+    for name, fig, unit in RESIDUALS:
+        r = residual(balances[name], name)
+        spice.figure(f"det_resid_{fig}_{unit}", r)
+        spice.figure(f"det_resid_{fig}_abs_{unit}", abs(r))
     spice.figure("qerr_raw_deg", raw["qerr"])
     spice.figure("space_rise_raw_deg", raw["rise"])
     spice.figure("space_fall_raw_deg", raw["fall"])

@@ -121,3 +121,11 @@ def test_run_stats_read_ngspices_counts():
 def test_mean_figures_over_cycles():
     got = quad_bench.mean_figures([{"a": 1.0, "b": 4.0}, {"a": 3.0, "b": 2.0}])
     assert got == {"a": 2.0, "b": 3.0}
+
+
+def test_residual_is_the_mean_of_the_balance_points_less_the_target():
+    assert quad_bench.residual((49.2, 50.9), "ddi") == pytest.approx(0.05)
+    assert quad_bench.residual((50.9, 49.2), "ddq") == pytest.approx(0.05)
+    assert quad_bench.residual((89.6, 90.0), "qd") == pytest.approx(-0.2)
+    with pytest.raises(KeyError):
+        quad_bench.residual((89.6, 90.0), "nodet")
