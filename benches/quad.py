@@ -66,9 +66,14 @@ HOLD_SETTLE_S = 2e-9       # after the lock, before the figures before trim
 CODE_WAIT_S = 0.3e-9       # after a code change, before the first cycle that counts
 # a decision's quantity has settled once a cycle lies within TOL of the same figure LAG cycles
 # before (outpath.Bench.settle); it is taken earlier where it lies further from the balance point
-# than FAR_FACTOR times its last move over the lag plus TOL (the tail left is below that move)
-TOL = {"duty_i": 0.005, "duty_q": 0.005, "space": 0.01}     # % of duty, degrees
-LAG = 2
+# than FAR_FACTOR times its last move over the lag plus TOL (the tail left is below that move).
+# TOL stands above the figures' numerical scatter from one cycle to the next (tt, 700 MHz, trims
+# settled: about 0.003 % of duty and 0.03 deg of spacing), so that a settled quantity is seen as
+# settled; a decision within TOL of its balance point is one that the detector could take either
+# way (a 24th of a delay-trim step, a 30th of a crossing-trim step at 700 MHz)
+TOL = {"duty_i": 0.008, "duty_q": 0.008, "space": 0.04}     # % of duty, degrees
+LAG = 1
+FINAL_LAG = 2              # the figures after trim: settled over two cycles
 FAR_FACTOR = 4.0
 FINAL_WAIT_S = 3e-9        # after the final codes and det_en low, before settling is checked
 RUN_GUARD_S = 3600         # a hung session is stopped after this
@@ -209,7 +214,7 @@ def main():
         b.comparators(False)
         b.run(FINAL_WAIT_S)
         for key in KEYS:
-            b.settle(key, TOL[key], lag=LAG)
+            b.settle(key, TOL[key], lag=FINAL_LAG)
         fin = mean_figures(b.cycles(FINAL_CYCLES, from_last=True))
         stats = run_stats(s.cmd("rusage all"))
         sim_t = b.t
