@@ -99,45 +99,62 @@
 * routed from qclk_detdec, whose header carries their estimates.
 .subckt qclk_ddet clk s0 s1 outp outn vdd vss
 * input gates: ga = nand(clk, s0), gc = nand(clk, s1), equal devices (they read the duty)
-XMga1p ga clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMga2p ga s0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMga1p ga clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XMga2p ga s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 XMga1n ga clk sga vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMga2n sga s0 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMgc1p gc clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMgc2p gc s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgc1p gc clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XMgc2p gc s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
 XMgc1n gc clk sgc vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMgc2n sgc s1 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-* gb = nand(gc, s1) restores clk's polarity on the chop path; x = nand(ga, gb)
-XMgb1p gb gc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgb2p gb s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgb1n gb gc sgb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgb2n sgb s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgx1p x ga vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgx2p x gb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgx1n x ga sgx vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgx2n sgx gb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* path of chop 0: p0 = nand(ga, s0), a0 = nand(p0, s0); path of chop 1: a1 = nand(gc, s1)
+XMp01p p0 ga vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMp02p p0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMp01n p0 ga sp0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMp02n sp0 s0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMa01p a0 p0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMa02p a0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMa01n a0 p0 sa0 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMa02n sa0 s0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMa11p a1 gc vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMa12p a1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMa11n a1 gc sa1 vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMa12n sa1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* x = nand(a0, a1), symmetric: each input drives a PMOS and one NMOS at the top of one half branch
+* and at the bottom of the other
+XMgx1p x a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMgx2p x a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XMgxan x a0 sgxa vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMgxbn sgxa a1 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMgxcn x a1 sgxc vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMgxdn sgxc a0 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
 * n1 = not x (x = clk at chop 0, not clk at chop 1, low while s0 = s1 = 0)
-XMg1n n1 x vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMg1p n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-XMcn n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcp n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpn dp n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMpp dp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnn dn n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMnp dn n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdn dd n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMdp dd n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1p dp mp vss sky130_fd_pr__res_high_po_0p35 l=64
-XC1p mp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XR2p mp outp vss sky130_fd_pr__res_high_po_0p35 l=64
-XC2p outp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XR1n dn mn vss sky130_fd_pr__res_high_po_0p35 l=64
-XC1n mn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XR2n mn outn vss sky130_fd_pr__res_high_po_0p35 l=64
-XC2n outn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XMg1n n1 x vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMg1p n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMcn n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMcp n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+XMpn dp n1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMpp dp n1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XMnn dn n2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMnp dn n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+XR1p dp c1p vss sky130_fd_pr__res_high_po_0p35 l=6.1
+XC1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XR2p c1p c2p vss sky130_fd_pr__res_high_po_0p35 l=5.1
+XC2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XR3p c2p outp vss sky130_fd_pr__res_high_po_0p35 l=18
+XC3p outp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XR1n dn c1n vss sky130_fd_pr__res_high_po_0p35 l=6.1
+XC1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XR2n c1n c2n vss sky130_fd_pr__res_high_po_0p35 l=5.1
+XC2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+XR3n c2n outn vss sky130_fd_pr__res_high_po_0p35 l=18
+XC3n outn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 Cwn1 n1 vss 0.5f
 Cwn2 n2 vss 0.5f
 Cwx x vss 0.5f
 Cwga ga vss 0.5f
 Cwgc gc vss 0.5f
+Cwp0 p0 vss 0.5f
+Cwa0 a0 vss 0.5f
+Cwa1 a1 vss 0.5f
 .ends qclk_ddet

@@ -1,0 +1,178 @@
+"""Known-answer tests of bench det's measurement code (benches/det.py): the threshold's bracket
+from decisions, the exponential fit and the settled value, the balance point, the settling
+figures, kickback, ripple and the stimulus measures."""
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
+import det  # noqa: E402
+from qclk_meas.wave import MeasurementError  # noqa: E402
+
+
+def test_bracket_from_decisions_in_either_order():
+    samples = [(-5e-3, 0), (4e-3, 1), (1e-3, 1), (-1e-3, 0), (0.5e-3, 1)]
+    for s in (samples, samples[::-1]):
+        lo, hi, conflict = det.bracket(s)
+        assert (lo, hi, conflict) == (-1e-3, 0.5e-3, 0.0)
+
+
+def test_threshold_needs_both_sides():
+    assert det.threshold([(-1e-3, 0), (3e-3, 1)])[0] == pytest.approx(1e-3)
+    with pytest.raises(MeasurementError):
+        det.threshold([(3e-3, 0), (4e-3, 0)])
+    with pytest.raises(MeasurementError):
+        det.threshold([])
+
+
+def test_aim_within_the_prior_and_beyond_it():
+    inf = float("inf")
+    assert det.aim(-inf, inf, 0.0, 12e-3) == pytest.approx(0.0)
+    assert det.aim(-16e-3, 74e-3, 0.0, 12e-3) == pytest.approx(0.0)
+    assert det.aim(-2e-3, 8e-3, 0.0, 12e-3) == pytest.approx(3e-3)
+    # every decision read 0 up to 20 mV: the threshold lies above the prior
+    assert det.aim(20e-3, inf, 0.0, 12e-3) == pytest.approx(26e-3)
+    assert det.aim(-inf, -15e-3, 0.0, 12e-3) == pytest.approx(-21e-3)
+
+
+def test_clipped_middle_of_a_subset():
+    assert det.clipped_middle([(1e-3, 0)], -2e-3, 3e-3) == pytest.approx(2e-3)
+    assert det.clipped_middle([], -2e-3, 3e-3) == pytest.approx(0.5e-3)
+
+
+def test_bracket_reports_decisions_that_cross():
+    lo, hi, conflict = det.bracket([(2e-3, 0), (1e-3, 1)])
+    assert (lo, hi) == (1e-3, 2e-3) and conflict == pytest.approx(1e-3)
+
+
+def test_bracket_fails_on_a_garbled_decision():
+    with pytest.raises(MeasurementError):
+        det.bracket([(1e-3, 2)])
+    with pytest.raises(MeasurementError):
+        det.bracket([(float("nan"), 1)])
+
+
+def test_split_by_previous_decision():
+    s = [(1, 0), (2, 1), (3, 1), (4, 0), (5, 0)]
+    after0, after1 = det.split_by_previous(s)
+    assert after0 == [(2, 1), (5, 0)] and after1 == [(3, 1), (4, 0)]
+
+
+def test_fit_exponential_known_answer():
+    t = np.linspace(0, 100e-9, 60)
+    v = 0.012 - 0.4 * np.exp(-t / 23e-9)
+    s, a, tau, rms = det.fit_exponential(t, v)
+    assert s == pytest.approx(0.012, abs=5e-6)
+    assert tau == pytest.approx(23e-9, rel=0.02)
+    assert a == pytest.approx(-0.4, rel=0.02)
+    # a factor of 2 in tau is far off
+    assert abs(tau - 46e-9) > 10e-9
+
+
+def test_fit_exponential_fails_on_too_few_or_garbled_samples():
+    with pytest.raises(MeasurementError):
+        det.fit_exponential([0, 1e-9, 2e-9], [0, 1, 2])
+    with pytest.raises(MeasurementError):
+        det.fit_exponential([0, 1e-9, 1e-9, 3e-9], [0, 1, 2, 3])
+    with pytest.raises(MeasurementError):
+        det.fit_exponential([0, 1e-9, 2e-9, 3e-9], [0, 1, float("nan"), 3])
+
+
+def test_settled_value_reads_the_sampling_phase_only():
+    period = 1 / 700e6
+    t = np.arange(0, 120e-9, 5e-12)
+    ripple = 2e-3 * np.sin(2 * np.pi * t / period)
+    v = 5e-3 + 30e-3 * np.exp(-(t - 10e-9) / 20e-9) + ripple
+    phase_t = 100e-9 + 0.3 * period
+    settled, fit = det.settled_value(t, v, 10e-9, 115e-9, period, phase_t)
+    want = 5e-3 + 2e-3 * np.sin(2 * np.pi * phase_t / period)
+    assert settled == pytest.approx(want, abs=2e-5)
+    assert fit[2] == pytest.approx(20e-9, rel=0.05)
+    with pytest.raises(MeasurementError):
+        det.settled_value(t, v, 110e-9, 115e-9, period, phase_t)
+
+
+def test_balance_point_both_chop_signs():
+    g = 0.036                                  # V per %
+    # chop 0: settled 9 mV above a threshold of 1 mV at 50.4 %: balance 8 / 36 % lower
+    assert det.balance_point(50.4, 9e-3, 1e-3, g) == pytest.approx(50.4 - 8 / 36)
+    # chop 1: the gain's sign turns, the same settled value puts it higher
+    assert det.balance_point(50.4, 9e-3, 1e-3, -g) == pytest.approx(50.4 + 8 / 36)
+    with pytest.raises(MeasurementError):
+        det.balance_point(50.0, 0.0, 0.0, 0.0)
+
+
+def test_settling_clocks_and_residual():
+    fit = (0.0, -1.8, 24e-9, 0.0)
+    clocks = [k * 80e-9 for k in range(1, 33)]
+    # 1.8 V e^(-t / 24 ns) <= 0.1 mV from t = 24 ns ln(18000) = 235 ns: the third clock (240 ns)
+    assert det.clocks_to_bound(fit, 0.0, clocks) == 3
+    assert det.clocks_to_bound((0.0, -1.8, 48e-9, 0.0), 0.0, clocks) == 6
+    assert det.residual_at(fit, 0.0, 610e-9) == pytest.approx(-1.8 * np.exp(-610 / 24))
+    assert det.clocks_to_bound((0.0, 1.0, 1e-6, 0.0), 0.0, clocks[:3]) == 4
+
+
+def test_kick_jump_and_what_is_left():
+    t = np.arange(0, 100e-9, 5e-12)
+    v = np.where(t < 50e-9, 1e-3, 1e-3 + 3e-3 * np.exp(-(t - 50e-9) / 1e-9) + 0.1e-3)
+    jump, left = det.kick(t, v, 50e-9, left=40e-9)
+    assert jump == pytest.approx(3.1e-3, rel=0.01)
+    assert left == pytest.approx(0.1e-3, rel=0.01)
+    with pytest.raises(MeasurementError):
+        det.kick(t, v, 99e-9)
+
+
+def test_ripple_without_the_drift():
+    period = 2.5e-9
+    t = np.arange(0, 10e-9, 2e-12)
+    v = 0.5e-3 * np.sin(2 * np.pi * t / period) + 1e6 * t * 1e-3
+    assert det.ripple_pp(t, v, 5e-9, period) == pytest.approx(1e-3, rel=0.02)
+
+
+def clock(f, duty, delay, t_stop, step=0.5e-12, edge=40e-12, vdd=1.8):
+    t = np.arange(0.0, t_stop, step)
+    period = 1.0 / f
+    phase = ((t - delay) / period) % 1.0
+    tr = edge / period
+    v = np.where(phase < tr, phase / tr,
+                 np.where(phase < duty, 1.0,
+                          np.where(phase < duty + tr, 1.0 - (phase - duty) / tr, 0.0)))
+    return t, vdd * v
+
+
+def test_duty_and_mean_spacing_of_the_stimulus():
+    f = 700e6
+    t, i = clock(f, 0.52, 0.0, 20e-9)
+    _, q = clock(f, 0.47, 91 / 360 / f, 20e-9)
+    assert det.duty_pct(t, i, 0.9, 2e-9, 18e-9) == pytest.approx(52.0, abs=0.02)
+    # rising 91 deg, falling 91 - 0.05 * 360 deg: the mean is 91 - 9
+    assert det.spacing_mean_deg(t, i, q, 0.9, 2e-9, 18e-9) == pytest.approx(82.0, abs=0.05)
+    # I and Q the other way round: Q's edges then lead
+    assert det.spacing_mean_deg(t, q, i, 0.9, 2e-9, 18e-9) != pytest.approx(82.0, abs=1)
+
+
+def test_stimulus_keeps_the_mean_edge_while_the_duty_moves():
+    s = det.Stimulus(700e6, 1.8)
+    td0, pw0 = s.params("q")
+    mid0 = td0 + (pw0 + 2 * det.STIM_EDGE_S) / 2
+    s.x["ddq"] = 52.0
+    td1, pw1 = s.params("q")
+    assert pw1 - pw0 == pytest.approx(0.02 / 700e6)
+    assert td1 + (pw1 + 2 * det.STIM_EDGE_S) / 2 == pytest.approx(mid0)
+    s.x["qd"] = 91.0
+    td2, _ = s.params("q")
+    assert td2 - td1 == pytest.approx(1 / 360 / 700e6)
+
+
+def test_step_divides_the_period_and_frequency_checks():
+    for f in (400e6, 700e6):
+        st = det.step_for(f)
+        assert st <= det.STEP_MAX * (1 + 1e-12) and (1 / f) / st == pytest.approx(round((1 / f) / st))
+    assert det.n_div(700e6) == 7
+    with pytest.raises(det.spice.SimulationError):
+        det.n_div(650e6)
+    assert det.code_step("duty", 700e6) == pytest.approx(0.25)
+    assert det.code_step("quad", 400e6) == pytest.approx(0.26)
