@@ -99,12 +99,12 @@
 * routed from qclk_detdec, whose header carries their estimates.
 .subckt qclk_ddet clk s0 s1 outp outn vdd vss
 * input gates: ga = nand(clk, s0), gc = nand(clk, s1), equal devices (they read the duty)
-XMga1p ga clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
-XMga2p ga s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XMga1p ga clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.15 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
+XMga2p ga s0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.15 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
 XMga1n ga clk sga vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMga2n sga s0 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
-XMgc1p gc clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
-XMgc2p gc s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.95 l=0.15 ad=0.5655 as=0.5655 pd=4.48 ps=4.48
+XMgc1p gc clk vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.15 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
+XMgc2p gc s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.03 l=0.15 ad=0.5887 as=0.5887 pd=4.64 ps=4.64
 XMgc1n gc clk sgc vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 XMgc2n sgc s1 vss vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 * path of chop 0: p0 = nand(ga, s0), a0 = nand(p0, s0); path of chop 1: a1 = nand(gc, s1)

@@ -108,6 +108,8 @@ LOGIC_IN_F = 5e-15           # the logic's input and its route on each comparato
 T_EN_S = 2e-9                # det_en rises here (at the first flat-low instant after it)
 SAMPLE_LEAD_S = 20e-12       # v is read this long before the clock edge crosses vdd/2
 DECIDE_S = 3e-9              # the decision is read this long after the clock edge
+EDGE_SLACK_S = 0.5e-9        # the edge at the pin lags its source by the logic inverter's delay
+                             # (tens of ps); the stop after a clock allows this much
 SAMPLE_PHASE = 0.6           # the comparator edge lies this far into I's period (from I's
                              # rising edge), the same at every clock
 I_RISE_PHASE = 0.2           # I's rising ramp starts this far into the first period
@@ -545,7 +547,7 @@ class Run:
             s.cmd(decks.set_logic("det_en", 1, self.vdd))
             for k in range(1, clocks_total + 1):
                 edge_nom = self.nominal_edge(k)
-                t_read = self.stim.flat_low(edge_nom + DECIDE_S)
+                t_read = self.stim.flat_low(edge_nom + DECIDE_S + EDGE_SLACK_S)
                 self.run_to(t_read)
                 tk = self.meas(f"when v(cmpclk)={half:.4f} rise=1 td={edge_nom - 1e-9:.6e}")
                 self.clock_t.append(tk)
