@@ -6,94 +6,99 @@
 *              the core's det_en (high during the calibration only) and chop the logic's
 *              det_chop.  s0 high, the detector reads clk; s1 high, it reads the complement of
 *              clk, so its output (and the comparator's decision) inverts while its offsets
-*              after the input gates keep their sign.  s0 = s1 = 0 (det_en low): every gate is
-*              static (ga = gc = gb = 1, x = 0, n1 = 1, n2 = 0, dp = 0, dn = 1) and the block
-*              draws leakage only; outp settles to vss and outn to vdd, the comparator's inputs
-*              at the rails
+*              after the input nands keep their sign.  s0 = s1 = 0 (det_en low): every gate is
+*              static (ga = gc = p0 = a0 = a1 = 1, x = 0, n1 = 1, n2 = 0, dp = 0, dn = 1) and
+*              the block draws leakage only; outp settles to vss and outn to vdd, the
+*              comparator's inputs at the rails
 *        outp  low-passed clock (complement at chop = 1), outn  low-passed complement:
-*              outp - outn = vdd*(2*duty - 1) at chop = 0, vdd*(1 - 2*duty) at chop = 1,
-*              about 36 mV per % of duty at tt (at chop = 0 positive when the duty is above 50 %)
+*              outp - outn = vdd*(2*duty - 1) at chop = 0, vdd*(1 - 2*duty) at chop = 1, about
+*              36 mV per % of duty (at chop = 0 positive when the duty is above 50 %)
 *        vdd vss
 *
-* Topology: chop front end, then the detector as before.  The decode of s0 and s1 (it was in
-* this block, 12 MOS, and again in the other two detectors) is qclk_detdec, shared by the three
-* detectors.  Two equal input nands read clk:
-* ga = nand(clk, s0) (Mga*), gc = nand(clk, s1) (Mgc*); gb = nand(gc, s1) (Mgb*) restores the
-* polarity on the chop path; x = nand(ga, gb) (Mgx*) is clk at chop = 0 and not clk at chop = 1
-* (low while s0 = s1 = 0); n1 = not x (Mg1*).  From n1 on as the unchopped detector: n2 = not n1
-* (Mc*); two matched drivers dp = not n1 and dn = not n2 (Mp*, Mn*), a dummy inverter (Md*) on n2
-* so that n1 and n2 carry equal loads.  Each driver feeds a two-section RC low-pass of the kit's
-* parts: R1 = R2 = res_high_po 0.35 x 64 um (64.6 kohm at tt, 74.5 at ss, 55.8 at ff: the kit's
-* model of the resistor alone at its bias, below; the header said "about 60 kohm" before), C1 =
-* cap_mim_m3_1 10 x 10 um (about 0.2 pF), C2 = 16 x 16 um (about 0.52 pF).  The DC of an RC
-* low-pass does not depend on R or C.
+* Topology (this version).  Two equal input nands read clk: ga = nand(clk, s0) (Mga*), gc =
+* nand(clk, s1) (Mgc*).  The chop-0 path is p0 = nand(ga, s0) (Mp0*) and a0 = nand(p0, s0)
+* (Ma0*); the chop-1 path is a1 = nand(gc, s1) (Ma1*); x = nand(a0, a1) (Mgx*) is clk at chop 0
+* and not clk at chop 1 (the path not in use holds its input of x at 1).  p0, a0, a1 and each
+* input of x are the same nand, so that ga and gc carry equal loads and the two paths differ by
+* one gate (a0) only; x's NMOS are two half branches with the order of their gates swapped
+* (a0 next to the output in one, a1 in the other), so that both its inputs act alike.  From x
+* on, as before: n1 = not x (Mg1*), n2 = not n1 (Mc*), two drivers dp = not n1 and dn = not n2
+* (Mp*, Mn*), each into a three-section RC low-pass of the kit's parts:
+*   R1 = res_high_po 0.35 x 6.1 um (7 kohm at tt), C1 = cap_mim_m3_1 22 x 22 um (0.99 pF),
+*   R2 = 0.35 x 5.1 um (6 kohm), C2 = 16 x 16 um (0.52 pF), R3 = 0.35 x 18 um (19 kohm),
+*   C3 = 16 x 16 um (0.52 pF, at the comparator's input).
+* Every MIM capacitor has its bottom plate (c1, metal3) on vss, so its plate's parasitic to the
+* substrate lies across vss; the resistors' own capacitance to their body is in the kit's model.
+* The DC of an RC low-pass with no DC load does not depend on its R or C.
 *
 * Chopping (J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.1.2,
-* cancels a converter's offset by a feedback circuit; here the offsets are cancelled by the
-* logic's two searches instead): with chop = 1 the clock is inverted before every stage after
-* the input nands, so the duty errors of those stages (rise/fall skew of x, n1, n2, the drivers'
-* on-resistance mismatch, the two RC sections) and the comparator's offset keep their sign while
-* the signal inverts; the mean of the codes found at chop 0 and 1 cancels them.  What does not
-* cancel: the input nands (the duty each reads at its own switching threshold: ga at chop 0, gc
-* at chop 1, equal devices, so only their mismatch is left) and gb's skew (one extra gate on the
-* chop path, driven by gc's sharp edges).
+* cancels a converter's offset by a feedback circuit; here the logic's two searches cancel the
+* offsets instead): with chop = 1 the clock is inverted before every stage from x on, so the
+* duty errors of those stages (rise/fall skew of x, n1, n2, the drivers' on-resistance and its
+* mismatch, the RC sections) and the comparator's offset keep their sign while the signal
+* inverts, and the mean of the codes found at chop 0 and 1 cancels them.  What does not cancel
+* (docs/failures/ddet-chop-path-skew.md):
+*   - the input nands' switching threshold: both chop states read the duty at it, not at vdd/2,
+*     and the mean of the two searches sets the duty at that threshold to 50 %.  With I's and Q's
+*     edges (about 115 / 89 ps, 10-90 %) a threshold dV off vdd/2 moves the reading by about
+*     (t_rise + t_fall) / period * dV / vdd: 0.1 % of duty for 10 mV at 700 MHz, 0.06 % at
+*     400 MHz.  A CMOS gate's threshold follows neither vdd/2 nor itself over the corners (ss:
+*     1.71 V at 105 C, ff: 1.89 V at -20 C), which is most of the residual's spread below;
+*   - a0, the one gate that only the chop-0 path has (its skew, half of it in the residual), and
+*     the mismatch of the paths' gates (ga against gc, p0 and a1, x's two inputs).
 *
 * Sizes and reasons:
-*   Mga*, Mgc* nand PMOS 2/0.15, NMOS 1.15/0.15 (stack of two), clk on the top NMOS: the duty is
-*       read at this gate's switching threshold; with NMOS 0.84 the reading was 1.1 % high at tt
-*       700 MHz, a width sweep of the NMOS (0.42 to 1.6) at PMOS 2.0 put the zero at 1.15
-*       (scratch runs of the unchopped detector, bench ddet: a clock with 90 ps edges behind
-*       200 ohm, duty 48/50/52 %, 700 and 400 MHz, tt/ss/ff).  Unchopped, the detector's zero
-*       spread with sigma 0.31 % under the kit's mismatch (seeds 1-8, tt 700 MHz), mean +0.17 %.
-*       Input capacitance on clk about 10 fF (two nands).
-*   Mgb*, Mgx* PMOS 1.0, NMOS 1.0 (stacks): they see the sharp edges of ga/gc; Mg1 0.5/1.2 as the
-*       old input nand's drive into n2's inverter and the driver.
-*   Mc, Mp, Mn, Md 0.42/1.0: balanced inverters; they drive only the 65 kohm resistors.
-*   RC: time constants about 13 ns and 34 ns at tt (64.6 kohm with the capacitors' nominal
-*       values; the figures that follow were simulated with the same parts): ripple of
-*       outp - outn at 50 % duty 0.5 mV pp at 700 MHz and 1.5 mV pp at 400 MHz (tt), 2.7 mV pp
-*       at ff 400 MHz; a duty step of 4 % (146 mV) settles to within 1 mV in 370 ns, a step of
-*       1.7 % (63 mV) in 330 ns (tt).
-*   Gain: 35.9 mV/% (tt 700 MHz), 33.5 (ss), 38.0 (ff): 2*vdd per unit of duty.
-* Figures of the chopped detector: bench quad (the offsets that the chop cancels show as half the
-* difference of the codes found at chop 0 and 1, offset_ixt_codes and offset_qxt_codes).  At tt,
-* 700 MHz without mismatch the crossing searches found codes 28 (chop 0) and 19 (chop 1) on both
-* I and Q: an offset of -4.5 codes, about -0.95 % of duty at 0.21 % a code, which the mean (24)
-* cancels; at 400 MHz the I search found 21 and 13 (-4 codes, about -0.44 % at 0.11 % a code):
-* in time, 11-14 ps at both frequencies (runs build/signoff/qclk.sim.quad.tt700, tt700b, tt400).
-* The unchopped detector read a clean 50 % clock (90 ps edges) within 0.05 % on its own
-* bench; whether the -0.95 % comes from this front end or from I's and Q's edges on the clock-tree
-* load was not separated.  It kept its sign under chop, as intended (bench quad run
-* build/signoff/qclk.sim.quad.tt700, stopped by its 30-minute guard after 35 of 36 decisions;
-* the duty searches were complete).
-* Changed (the core's det_en): the enable and chop decode moved into qclk_detdec, one for the
-* three detectors (38 MOS here before, 26 now; the gates from the input nands on are the same
-* devices).  Figures of the changed detectors, schematic, scratch runs of 2026-12-20 (in
-* /tmp/det/runs; not a project bench):
-*   Idle (idle_tt, 18:48 UTC, tt): the three detectors and their decode with det_en low, I and Q
-*     running at 704 MHz (pulse sources with 90 ps edges behind 200 ohm), comparator clock low:
-*     the detectors' and decode's supply carries 0.023 uA on average over 14 whole cycles
-*     (leakage; 326 uA enabled), at chop 0 and at chop 1.  Every node is static but for the
-*     input nands' outputs ga, gc (1.76-1.84 V: the clock's coupling through the nand's gates,
-*     held at vdd by the s0/s1 PMOS) and their inner stack nodes sga, sgc (0.90-1.24 V, which
-*     follow clk through the clk NMOS into a stack whose s0/s1 NMOS is off); x, n1, n2 and the
-*     drivers stay within 2 mV of their rails.  outp sits at vss and outn at vdd (at both chop
-*     states), so the comparator reads defined levels.
-*   Resistor (res_tt, res_ss, res_ff, 18:37 UTC): the res_high_po 0.35 x 64 um alone, .dc,
-*     one end at vdd/2, the other swept from vss to vdd, body at vss: 64.6 kohm (tt), 74.5 kohm
-*     (ss, 105 C, high resistors), 55.8 kohm (ff, -20 C, low resistors), the same small-signal
-*     at vdd/2 and as a chord to either rail (the kit's model of it has no voltage dependence
-*     here).
-*   Bench quad with the shared decode, the new converters (qclk_d2s_i, _fb, _dum) and qclk_cmp's
-*     tail precharge: `signoff sim signoff/study/qclk_study.toml quad --corner tt --at
-*     fout_mhz=700 --samples 0 -j 1 --out /tmp/det/runs/quad_tt700`, 2026-12-20 18:50-19:03 UTC,
-*     in a snapshot of the working tree (/tmp/det/snap2) whose study configuration listed
-*     qclk_detdec and the three new converters as cells; schematic, no mismatch.  The crossing
-*     searches found 27 (chop 0) and 19 (chop 1) on I, 28 and 19 on Q (offsets -4 and -4.5
-*     codes; -4.5 on both in the run above); codes 23 / 24 after the mean; duty before trim 51.73 / 51.72 %, after
-*     49.71 / 49.94 % (docs/tables/quad_pvt.md's tt, 700 MHz run before these changes:
-*     49.70 / 49.83 %, codes 24 / 24); quad error after trim 0.208 deg (0.284 before); cal_fail
-*     0; 763 s of wall time for the run.
+*   Mga*, Mgc* nand PMOS 2.03/0.15, NMOS 1.15/0.15 (stack of two), clk on the top NMOS: the duty
+*       is read at this gate's threshold.  The NMOS from the unchopped design's zero (a sweep put
+*       it at 1.15 um at PMOS 2.0); the PMOS centres the residual between ss and ff: bench det at
+*       700 MHz read -0.10 / -0.18 % (I / Q) at tt and -0.25 / -0.35 % at ff with 1.95 um,
+*       +0.12 / +0.05 % at tt with 2.1 um (runs of the commits before this one).
+*   Mp0*, Ma0*, Ma1*, Mgx* PMOS 2.1/0.15 each, NMOS 1.1/0.15 (stacks; x's half branches
+*       0.56/0.15): the PMOS balances a0's skew against the threshold's part of the residual.
+*       In scratch runs of the front end alone (the duty of x at chop 0 and 1 with the stimulus
+*       held), PMOS 1.6 / 2.2 / 2.8 / 3.5 um left +0.31 / -0.08 / -0.48 / -0.82 % at tt, 700 MHz
+*       and spreads (ss - ff) of 0.61 / 0.43 / 0.30 / 0.09 %, and the input nands' NMOS moved all
+*       of them (1.4 um: -0.65 % at tt): no pair of widths in that range held the three corners
+*       within 0.2 % (a linear fit of those runs).
+*   Mg1*, Mc* 1.1/2.6 (NMOS/PMOS): they drive the drivers' gates (1.5 + 3.5 um) and each other
+*       with edges of about 30 ps; n1 and n2 carry equal loads (Mc + Mp, Mn); their skews cancel.
+*   Mp*, Mn* 1.5/3.5: on-resistance 0.54 kohm (NMOS) and 0.99 kohm (PMOS) at tt, 0.81 / 1.17 at
+*       ss, 0.40 / 0.84 at ff (.op at 50 mV across), part of R1: their mismatch is an offset
+*       that the chop cancels, and they carry the RC's current: about 55 uA each, on average,
+*       from vdd while enabled.
+*   RC: three sections for a slow mode of about 25 ns (75 ns with the two sections of 64.6
+*       kohm before: docs/failures/det-rc-slow-mode.md), a state-space study of RC ladders
+*       with the driver included holding the ripple at 400 MHz and C3 at 0.52 pF (the
+*       comparator's kickback lands on C3): R1 small and C1 large, R3 large.  The study put the
+*       slow mode at 24.4 ns and the ripple at 1.18 mV pp at 400 MHz (tt).
+*
+* Figures (schematic; bench det, `signoff sim signoff/qclk.toml det --corner tt,ss,ff --at
+* fout_mhz=400,700 --samples 0 -j 2`, in a checkout of e6aa60a, runs ended 2026-12-21 15:48 to
+* 16:01 UTC; docs/tables/det.md, which gives every figure; I / Q where the two detectors differ):
+*   corner, fout      residual (b0+b1)/2-50   offset (b0-b1)/2   slow mode   ripple    kick
+*   tt 700 MHz        -0.003 / -0.061 %       -0.65 / -0.79 %    25.4 ns     0.22 mV   12.9 mV
+*   tt 400 MHz        +0.008 / +0.003 %       -0.35 / -0.39 %    25.2 ns     1.16 mV   13.3 mV
+*   ss 700 MHz        +0.314 / +0.278 %       -1.20 / -1.20 %    34.0 ns     0.09 mV   22.7 mV
+*   ss 400 MHz        +0.158 / +0.161 %       -0.73 / -0.72 %    33.6 ns     0.51 mV   22.2 mV
+*   ff 700 MHz        -0.160 / -0.240 %       -0.29 / -0.29 %    19.1 ns     0.52 mV    5.0 mV
+*   ff 400 MHz        -0.097 / -0.109 %       -0.16 / -0.17 %    19.0 ns     2.67 mV    6.6 mV
+*   The residual is what the calibration's mean of its two searches leaves (the project's own
+*   row holds it to 0.1 %, a tenth of the specification's 1 %: missed at ss and ff, see
+*   Chopping above and signoff/pending); the offset is what the chop cancels (before: -0.95 %
+*   at tt, 700 MHz in bench quad).  Slow mode: the time constant of the exponential fitted to
+*   the sampled output from det_en rising (27.6-28.3 ns after a code step at tt, 36.5-37.1 at
+*   ss, 19.3-21.1 at ff).  Settling: from det_en rising (outputs parked at the rails) within
+*   0.1 mV in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code step in 2 (3 at ss);
+*   at the logic's wait of 8 clocks the fit leaves under 1e-4 mV.  Ripple: peak to peak of
+*   outp - outn over a period, at the chop-1 balance (1.5 mV at tt and 2.7 mV at ff, 400 MHz,
+*   with the two sections before).  Kick: the largest jump of outp - outn within 3 ns of a
+*   comparator edge; what a clock's two edges leave at the next sample is 0.03-0.08 mV.  Gain
+*   from one code step at chop 1: 33-42 mV per % at tt (nominal 2 vdd per unit of duty, 36
+*   mV per %; the figure carries about 10 % from the settling left by the search's last move).
+*   The three detectors, their decode and the comparators draw 786 / 601 uA (700 / 400 MHz) at
+*   tt, 706 / 534 at ss, 881 / 685 at ff while enabled (326 uA at tt, 700 MHz with the RC of
+*   64.6 kohm and 0.42 / 1.0 um drivers before).
+*
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 5 um nets).  s0 and s1 are
 * routed from qclk_detdec, whose header carries their estimates.

@@ -12,99 +12,78 @@
 *              spacing of not-i after q, 180 deg - phi: its output (and the comparator's
 *              decision) inverts while the offsets of its i and q sides keep their sign
 *        outp  low-passed XOR(i, q), outn  low-passed XNOR(i, q) (chop = 0):
-*              outp - outn = vdd*(2*phi/180 - 1) for a spacing phi (0..180 deg) of q after i;
-*              zero at 90 deg; outp > outn when q lags i by more than 90 degrees (chop = 0;
-*              the opposite at chop = 1).  About 20.6 mV per degree at tt.
+*              outp - outn = vdd*(2*phi/180 - 1) for a spacing phi (0..180 deg) of q after i
+*              (phi the mean of the rising-edge and falling-edge spacings); zero at 90 deg; outp >
+*              outn when q lags i by more than 90 degrees (chop = 0; the opposite at chop = 1).
+*              About 20 mV per degree.
 *        vdd vss
 *
 * Topology.  The chop and enable decode (s0, s1, chopb) is qclk_detdec, shared with the two
-* qclk_ddet (it was in each detector, 12 MOS each).
-* Input exchange of four equal nand paths: ip = nand(nand(i, s0), nand(q, s1)) (Mai0*, Maq1*,
-* Mip*) is i at chop 0 and q at chop 1; qp = nand(nand(q, s0), nand(i, s1)) (Maq0*, Mai1*,
-* Mqp*) is q at chop 0 and i at chop 1; both are 0 while s0 = s1 = 0.  Then each side is split
-* into complement and true rails: ic = not ip (Mgi*), it = not ic (Mti*), the same for qp.  (The
-* detector gated each side here with nand(ip, en) before; with the input exchange in front,
-* ip = qp = 0 whenever the detector is disabled, so that nand's en input did nothing and it is an
-* inverter now.)  Static CMOS XOR (node xo) and XNOR (node yo) from the four rails: every series
-* pair of the pull-up and pull-down networks is split into two half branches with the order of
-* its two gates swapped (suffix a: i-side gate next to the output, b: q-side gate next to the
-* output), so both sides and both edges act alike; each rail drives the same gates in XOR and
-* XNOR.  Output exchange: transmission gates (Msw1-4) take yo to the output inverter of dp and
-* xo to that of dn at chop 0, and the other way round at chop 1; dp, dn = those inverters'
-* outputs.  Two-section RC low-pass as in qclk_ddet: R1 = R2 = res_high_po 0.35 x 64 um
-* (64.6 kohm at tt, 74.5 at ss, 55.8 at ff: the kit's model alone, DC, as in qclk_ddet's header;
-* it said "about 60 kohm" before), C1 = cap_mim_m3_1 10 x 10 um (0.2 pF), C2 = 16 x 16 um
-* (0.52 pF).
+* qclk_ddet.  Input exchange of four equal nand paths: ip = nand(nand(i, s0), nand(q, s1))
+* (Mai0*, Maq1*, Mip*) is i at chop 0 and q at chop 1; qp = nand(nand(q, s0), nand(i, s1))
+* (Maq0*, Mai1*, Mqp*) is q at chop 0 and i at chop 1; both are 0 while s0 = s1 = 0.  Then each
+* side is split into complement and true rails: ic = not ip (Mgi*), it = not ic (Mti*), the same
+* for qp.  Static CMOS XOR (node xo) and XNOR (node yo) from the four rails: every series pair of
+* the pull-up and pull-down networks is split into two half branches with the order of its two
+* gates swapped (suffix a: i-side gate next to the output, b: q-side gate next to the output), so
+* both sides and both edges act alike; each rail drives the same gates in XOR and XNOR.  Output
+* exchange: transmission gates (Msw1-4) take xo to dpi and yo to dni at chop 0, and the other
+* way round at chop 1; each goes through an inverter (Mbp*, Mbn*) to a driver (Mdp*, Mdn*), so
+* that dp = dpi and dn = dni, each into the three-section RC low-pass of qclk_ddet (R 7, 6 and
+* 19 kohm, C 0.99, 0.52 and 0.52 pF; that header gives its parts and the reasons).
 *
 * Chopping.  A delay t_i on the i side and t_q on the q side shift the spacing the XOR reads by
 * t_q - t_i.  At chop 1 the i side carries q and the q side carries i, so the XOR (symmetric in its
 * inputs) reads phi - (t_q - t_i); exchanging the two outputs turns that into the reading of
 * 180 deg - phi + (t_q - t_i): the signal inverts about 90 degrees and the sides' offset keeps its
-* sign, as do the output inverters', the RC sections' and the comparator's.  The mean of the qdt
-* codes found at chop 0 and 1 cancels them.  What does not cancel: the four first input nands
-* (a different pair reads i and q in each chop state), the XOR/XNOR networks (each carries the
-* other's function at chop 1) and the transmission gates.  J. G. Maneatis, Precise Delay
-* Generation Using Coupled Oscillators, section 4.1.2, removes an output channel's DC offset with
-* a feedback loop of two buffers and 10 pF capacitors; chopping needs no large capacitor and fits a
-* calibration that already searches each trim.
+* sign, as do the output inverters', the drivers', the RC sections' and the comparator's.  The
+* mean of the qdt codes found at chop 0 and 1 cancels them.  What does not cancel: the four first
+* input nands (a different pair reads i and q in each chop state), the XOR/XNOR networks (each
+* carries the other's function at chop 1) and the transmission gates.  The input nands read i and
+* q at their switching threshold, which moves both edges of i and of q alike, so that the
+* spacing, unlike a duty, hardly depends on it.  J. G. Maneatis, Precise Delay Generation Using
+* Coupled Oscillators, section 4.1.2, removes an output channel's DC offset with a feedback loop
+* of two buffers and 10 pF capacitors; chopping needs no large capacitor and fits a calibration
+* that already searches each trim.
 *
-* Sizes and reasons (scratch runs of the unchopped detector, bench qdet: i and q with 90 ps edges
-* behind 200 ohm, q delayed by 85/90/95 deg, 700 and 400 MHz, tt/ss/ff; mismatch from the kit's
-* models with fixed seeds 1-8 at tt 700 MHz):
+* Sizes and reasons (the input side from scratch runs of the unchopped detector: i and q with
+* 90 ps edges behind 200 ohm, q delayed by 85/90/95 deg, 700 and 400 MHz, tt/ss/ff; mismatch from
+* the kit's models with fixed seeds 1-8 at tt 700 MHz; docs/failures/qdet-rail-skew.md):
 *   first input nands Mai*/Maq* PMOS 4/0.15, NMOS 2.3/0.15: they see I's and Q's slow edges
-*       (115/89 ps) and are not cancelled by the chop, so they take the input nand's size of the
-*       unchopped design, whose input nand was among its largest mismatch terms.
-*   Mip*/Mqp* PMOS 2/0.15, NMOS 1.15/0.15: drive the rail inverters from sharp edges.
-*   Mg* complement-rail inverters PMOS 4/0.15, NMOS 1.5/0.15 (they replace nands of PMOS 4,
-*       NMOS stack 2 x 2.3: 1.5 um is the single device whose zero came nearest the nand's, see
-*       below) and Mt* true-rail inverters 2.52/6: the skew between a
-*       signal's true and complement rails shifts the zero; with 0.42/1.0 rails the zero sat
-*       0.51 deg off at ss 700 MHz, and larger XOR devices (more rail load) made it worse.
-*       Unchopped systematic zero with these sizes: +0.04 (tt), +0.10 (ss), +0.01 (ff) deg at
-*       700 MHz, the same at 400 MHz; unchopped spread under mismatch sigma 0.87 deg (8 seeds,
-*       -1.6 .. +1.1 deg), largest terms the input nand, the rail inverters and the output
-*       inverters (0.2-0.5 deg per 10 % of a device's width), all but the first now chopped.
-*   XOR/XNOR devices NMOS 0.42/0.15, PMOS 0.6/0.15 per half branch (light rail load).
-*   Output transmission gates 1.0/1.0 (NMOS/PMOS): they drive only an inverter's gate.
-*   Output inverters 0.42/1.0: larger ones (1.68/4.0) loaded xo/yo and moved both duties by
-*       about 10 % (common mode), with no clear gain in spread.
-*   Gain: 20.6 mV/deg (tt 700 MHz), 20.0 (ss), 21.5 (ff); 20.2, 18.9, 21.2 at 400 MHz.
-*   Ripple of outp - outn at 90 deg: 0.7 mV pp (tt 700 MHz), 1.0 (ss), 0.5 (ff).
-* Figures of the chopped detector: bench quad (the offset that the chop cancels shows as half the
-* difference of the qdt codes found at chop 0 and 1, offset_qdt_codes).  At tt, 700 MHz without
-* mismatch: codes 32 (chop 0) and 31 (chop 1), an offset of -0.5 code (about -0.16 deg at 0.33 deg
-* a code); spacing after trim 90.013 deg (rising edges) and 90.016 deg (falling edges) (run
-* build/signoff/qclk.sim.quad.tt700b).  Its spread under mismatch after chop was not run.
-* Changed (the core's det_en): the enable and chop decode moved into qclk_detdec, shared with
-* the two qclk_ddet (12 MOS), and the gating nands on en became inverters (4 MOS): 92 MOS here
-* before, 76 now.  Figures of the changed detector, schematic, scratch runs of 2026-12-20 in
-* /tmp/det/runs (not a project bench):
-*   Zero (qz_<variant>_<corner>, 18:24-18:32 UTC): i and q from pulse sources with 90 ps edges
-*     behind 200 ohm at 704.2 MHz, q 90 and 93 deg after i, at chop 0 and chop 1, the RC
-*     sections preset to vdd/2 by .ic; the reading is the mean of dp - dn over 10 cycles after
-*     20 ns, the zero where the line through the two phases crosses 0.  Zero at chop 0 / chop 1
-*     / their mean (deg):
-*       before (nands on en, decode inside)     tt 90.112 / 90.162 / 90.137   ss 90.337 /
-*                                               90.420 / 90.379   ff 90.052 / 90.085 / 90.068
-*       decode outside, nands kept (en at vdd)  tt 90.090 / 90.164 / 90.127
-*       inverters NMOS 1.15                     tt 90.071 / 90.134 / 90.102
-*       inverters NMOS 1.5 (kept)               tt 90.086 / 90.154 / 90.120   ss 90.310 /
-*                                               90.397 / 90.353   ff 90.023 / 90.079 / 90.051
-*     so the change moves the zero by less than 0.03 deg.  These sources' sharp edges and the
-*     preset RC make the slope of this reading 22-30 mV/deg (not the gain above); only the
-*     comparison between designs is meant.
-*   Idle (idle_tt, 18:48 UTC, tt; as in qclk_ddet's header): with s0 = s1 = 0 and I and Q
-*     running, every node is static (ip, qp within 2 mV of vss, ic, qc within 0.2 mV of vdd,
-*     xo, yo, dpi, dni, dp, dn at their rails) but for the first input nands' outputs (1.77-1.84
-*     V, the clocks' coupling) and their inner stack nodes (0.91-1.25 V); the three detectors
-*     and their decode draw 0.023 uA together (leakage); outp and outn sit at the rails (outp at
-*     vss at chop 0, at vdd at chop 1).
-*   Bench quad (the run named in qclk_ddet's header, tt, 700 MHz, no mismatch, 2026-12-20
-*     18:50-19:03 UTC, /tmp/det/runs/quad_tt700): the qdt searches found 32 at chop 0 and at
-*     chop 1 (offset 0 codes; before: 32 and 31), qdt 32 after the mean; spacing after trim
-*     89.368 deg (rising edges) and 90.215 deg (falling edges), quad error 0.208 deg (0.284 deg
-*     in docs/tables/quad_pvt.md's tt, 700 MHz run before these changes, whose converters
-*     differ too).
+*       (115/89 ps) and are not cancelled by the chop.
+*   Mip*/Mqp* PMOS 2.1/0.15, NMOS 1.15/0.15: drive the rail inverters from sharp edges.
+*   Mg* complement-rail inverters PMOS 4/0.15, NMOS 1.5/0.15 and Mt* true-rail inverters 2.52/6:
+*       the skew between a signal's true and complement rails shifts the zero (with 0.42/1.0 rails
+*       it sat 0.51 deg off at ss 700 MHz).
+*   XOR/XNOR devices NMOS 0.45/0.15, PMOS 1.1/0.15 per half branch: with PMOS 0.6 (the version
+*       before) the XOR outputs' duty at vdd/2 was about 35 % against 50 % (the pull-up of two
+*       0.6 um devices in series is the slower), which put the outputs' common mode at 0.48 V
+*       through the drivers below, where the comparator's NMOS pair does not decide
+*       (docs/failures/qdet-output-common-mode.md); with 1.1 um the XOR outputs' duty is 47 %.
+*   Output transmission gates 1.1/1.1 (NMOS/PMOS): they drive one inverter's gate.
+*   Mbp*, Mbn* inverters NMOS 0.9 / PMOS 1.4 and drivers Mdp*, Mdn* NMOS 1.5 / PMOS 3.5 (the
+*       duty detector's drivers, for its first resistor of 7 kohm): the inverters' ratio sets the
+*       drivers' duty and so the outputs' common mode, 0.82 V at tt, 0.88 at ss, 0.85 at ff
+*       (drivers' means in scratch runs, 40 ns from the start; 0.75 V with PMOS 1.1, 0.70 with
+*       1.5).
+* Figures (schematic; bench det, `signoff sim signoff/qclk.toml det --corner tt,ss,ff --at
+* fout_mhz=400,700 --samples 0 -j 2`, in a checkout of e6aa60a, runs ended 2026-12-21 15:48 to
+* 16:01 UTC; docs/tables/det.md):
+*   corner, fout      residual (b0+b1)/2-90   offset (b0-b1)/2   slow mode   ripple    kick
+*   tt 700 MHz        +0.156 deg              +0.080 deg         25.9 ns     0.03 mV   15.2 mV
+*   tt 400 MHz        +0.002 deg              -0.040 deg         25.6 ns     0.17 mV   14.2 mV
+*   ss 700 MHz        +0.209 deg              +0.001 deg         35.1 ns     0.02 mV   24.9 mV
+*   ss 400 MHz        +0.030 deg              -0.014 deg         34.4 ns     0.08 mV   24.1 mV
+*   ff 700 MHz        -0.001 deg              +0.071 deg         19.4 ns     0.07 mV    7.2 mV
+*   ff 400 MHz        -0.003 deg              -0.005 deg         19.2 ns     0.36 mV    6.5 mV
+*   (the project's own row holds the residual to 0.2 deg, a tenth of the specification's 2 deg:
+*   missed at ss, 700 MHz.)  The detector's balance point also moves with I's and Q's duties,
+*   which bench det moves at the same time (its duty detectors' searches): two runs of this
+*   detector at tt, 700 MHz whose duty searches ended 0.33 % apart in Q's duty less I's
+*   (input nands of qclk_ddet 1.95 and 2.03 um) put its chop-0 balance 0.21 deg apart (90.02 and
+*   90.24 deg) and its chop-1 balance 0.07 deg apart; not separated further.  Settling within
+*   0.1 mV from det_en rising in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code step
+*   in 2 (3 at ss); gain 21-24 mV per deg at tt (nominal 2 vdd per 180 deg, 20 mV per deg).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 10 um nets); s0, s1 and
 * chopb are routed from qclk_detdec, whose header carries their estimates.

@@ -41,15 +41,23 @@ the comparator's pin (SAMPLE_LEAD_S before it), and the comparator's latched dec
 d_k = 0 below it: each one brackets the threshold, whatever the detector's state (bracket()).
 The search is a bisection of that bracket: before the next clock the stimulus is moved so that
 the detector's output lands in the middle of it (aim()), from the settled value that the last
-samples extrapolate to (settled_estimate()). The sequence (CLOCKS):
+samples extrapolate to (settled_estimate()). The sequence (CLOCKS_*):
   det_en rises at T_EN_S (chop 0), the stimulus at its nominal point (50 %, 50 %, 90 deg);
   clocks 1 and 2: the detector settles from its disabled state, stimulus unmoved (the settling
   from det_en rising is fitted on this part); clocks 3 to 5: bisection at chop 0; after clock 5
-  chop rises and the stimulus is moved to the mirror of chop 0's estimate; clock 6: chop 1's
-  output settles; clocks 7 and 8: bisection at chop 1. balance() ends there.
-  main() goes on: after clock 8 each stimulus takes one step of the converter's trim
-  (CODE_STEP_*) and is held for clocks 9 to 11 (the settling after a code step, the detector's
-  gain and ripple are taken there).
+  chop rises and each stimulus is moved to the mirror of chop 0's estimate; clock 6: chop 1's
+  output settles; clocks 7 and 8: bisection at chop 1 (the duty detectors' balance points are
+  taken at clocks 5 and 8). After clock 8 I's and Q's duties go to their duty detectors' balance
+  means (the duties that the calibration leaves, which it trims before the spacing) and stay
+  there: clock 9 takes the quadrature detector at chop 1 with them; after it chop falls and the
+  quadrature detector's stimulus goes to chop 0's estimate, clock 10 takes it at chop 0 (its
+  balance points are taken at clocks 10 and 9). The quadrature detector's balance point moves
+  with I's and Q's duties (0.2 deg in two runs whose duty searches ended 0.33 % apart in Q's
+  duty less I's, qclk_qdet's header), which the duty detectors' searches move by up to their
+  offsets: hence its last two clocks at the duties that the calibration would hold. balance()
+  ends at clock 10. main() goes on: after clock 10 each stimulus takes one step of the
+  converter's trim (CODE_STEP) and is held for clocks 11 to 13 (the settling after a code step,
+  the detector's gain and ripple are taken there).
 The balance point of a detector at a chop state (balance_point()) is the stimulus at which the
 settled output v would sit at the comparator's threshold: b = x + (threshold - S) / G, with x the
 stimulus measured at the end of that state's search (the duty of I or Q at node i or q from its
@@ -58,8 +66,13 @@ settled value of v there (settled_value(): the samples of v at the comparator's 
 period from SETTLE_FIT_FROM_S after the last move and after the comparator clock's falling edge,
 whose precharge kicks the outputs, to the sample, fitted by a constant and one exponential), G the
 detector's nominal gain (sign by chop) and the threshold the middle of the bracket that every
-decision of the run (both chop states) gives. The bisection leaves x within a bracket's width of b, so G's error
-hardly enters b (G's error times (threshold - S) / G).
+decision of the run (both chop states) gives. The bisection leaves x within a bracket's width of
+b, so G's error hardly enters b (G's error times (threshold - S) / G); the mean of b0 and b1,
+whose distance from 50 % or 90 deg is what the calibration's mean of its two searches leaves,
+hardly depends on the threshold either (the threshold enters b0 and b1 with opposite signs).
+The stimulus's nominal point is the pulse sources' setting; the output stages put I's and Q's
+duty at their nodes about 1.3 % higher (tt), which the search and the measure of x take as they
+come.
 
 Figures (name = number), for each detector tag (ddi: I's duty detector, ddq: Q's, qd: the
 quadrature detector; duty in %, spacing in deg):
@@ -115,8 +128,11 @@ SAMPLE_PHASE = 0.6           # the comparator edge lies this far into I's period
 I_RISE_PHASE = 0.2           # I's rising ramp starts this far into the first period
 NOMINAL = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
 CLOCKS_SETTLE = 2            # clocks after det_en rises with the stimulus unmoved
-CLOCKS_CHOP0 = 5             # the last clock at chop 0
-CLOCKS_BALANCE = 8           # the last clock of balance() (chop 1 from clock 6)
+CLOCKS_CHOP0 = 5             # the last clock of the searches at chop 0
+CLOCKS_CHOP1 = 8             # the last clock of the searches at chop 1 (from clock 6)
+CLOCKS_QD1 = 9               # the quadrature detector at chop 1 with I and Q at their duty
+CLOCKS_QD0 = 10              # detectors' balance means, then at chop 0
+CLOCKS_BALANCE = 10          # the last clock of balance()
 CLOCKS_STEP = 3              # main(): clocks held after one code step
 PRIOR_HALF_MV = 12.0         # the threshold's bracket before any decision: +-12 mV (3.6 times
                              # the comparator's offset sigma, qclk_cmp's header)
@@ -218,8 +234,8 @@ def aim(lo, hi, center=0.0, prior_half=PRIOR_HALF_MV * 1e-3):
     if a < b:
         return 0.5 * (a + b)
     if lo >= center + prior_half:
-        return lo + 0.5 * prior_half if not np.isfinite(hi) else 0.5 * (lo + min(hi, lo + prior_half))
-    return hi - 0.5 * prior_half if not np.isfinite(lo) else 0.5 * (hi + max(lo, hi - prior_half))
+        return 0.5 * (lo + min(hi, lo + prior_half))
+    return 0.5 * (hi + max(lo, hi - prior_half))
 
 
 def settled_estimate(v_now, v_before, dt, tau=TAU_GUESS_S):
@@ -505,8 +521,9 @@ class Run:
         self.samples = {tag: [] for tag, *_ in DETS}     # (v, d) per clock
         self.clock_t = []                                # the edges' times (vdd/2 at the pin)
         self.moves = []                                  # (t, clock after which, stim copy)
-        self.phase_end = {}                              # chop -> (t of the last sample, move)
         self.chop = 0
+        self.chops = []                                  # the chop state at each clock
+        self.s_est = {tag: {} for tag, *_ in DETS}       # clock -> (settled estimate, stim, chop)
         self.s = None
 
     # -- session helpers
@@ -564,9 +581,10 @@ class Run:
     def write_trace(self):
         """det_trace.csv in the run folder: each clock's edge, chop and the stimulus set before
         it, and each detector's v (mV) and decision."""
-        rows = ["clock,t_ns,chop,x_ddi,x_ddq,x_qd," + ",".join(f"v_{t}_mv,d_{t}" for t, *_ in DETS)]
+        rows = ["clock,t_ns,chop,x_ddi,x_ddq,x_qd,"
+                + ",".join(f"v_{t}_mv,d_{t}" for t, *_ in DETS)]
         for k, tk in enumerate(self.clock_t, 1):
-            chop = 0 if k <= CLOCKS_CHOP0 else 1
+            chop = self.chops[k - 1]
             x = [m[2] for m in self.moves if m[0] < tk]
             x = x[-1] if x else NOMINAL
             cols = [f"{k}", f"{tk * 1e9:.4f}", f"{chop}"] + [f"{x[t]:.4f}" for t, *_ in DETS]
@@ -577,14 +595,17 @@ class Run:
         (self.work / "det_trace.csv").write_text("\n".join(rows) + "\n")
 
     def after_clock(self, k, tk):
-        """Decide the stimulus for the next clock (bisection), the chop change, the code step."""
+        """Decide the stimulus for the next clock (bisection), the chop changes, the duties held
+        for the quadrature detector's last two clocks, the code step."""
+        self.chops.append(self.chop)
         if k < CLOCKS_SETTLE:
             return
-        chop_next = 1 if k >= CLOCKS_CHOP0 else 0
-        if k == CLOCKS_CHOP0:
-            self.phase_end[0] = tk
-        if k == CLOCKS_BALANCE:
-            self.phase_end[1] = tk
+        dt = self.period * max(1, int(round(20e-9 / self.period)))
+        est = {}
+        for tag, *_ in DETS:
+            v_before = self.vdiff(tag, tk - SAMPLE_LEAD_S - dt)
+            est[tag] = settled_estimate(self.samples[tag][-1][0], v_before, dt)
+            self.s_est[tag][k] = (est[tag], dict(self.stim.x), self.chop)
         if k >= CLOCKS_BALANCE:
             if k == CLOCKS_BALANCE:
                 # one code step of each stimulus, held to the end (main() only)
@@ -593,24 +614,39 @@ class Run:
                 self.stim.x["qd"] += code_step("quad", self.f)
                 self.move(k, tk)
             return
+        chop_next = self.chop
         for tag, *_ in DETS:
             lo, hi, _ = bracket(self.samples[tag])
             target = aim(lo, hi)
             g = gain_nominal(tag, self.vdd)
-            dt = self.period * max(1, int(round(20e-9 / self.period)))
-            v_before = self.vdiff(tag, tk - SAMPLE_LEAD_S - dt)
-            s_now = settled_estimate(self.samples[tag][-1][0], v_before, dt)
+            gc = g if self.chop == 0 else -g
             if k == CLOCKS_CHOP0:
                 # chop rises: the reading turns about the zero that chop 0 found
-                z = self.stim.x[tag] - s_now / g
+                z = self.stim.x[tag] - est[tag] / g
                 self.stim.x[tag] = z - target / g
-            else:
-                gc = g if self.chop == 0 else -g
-                self.stim.x[tag] += (target - s_now) / gc
+                chop_next = 1
+            elif k == CLOCKS_CHOP1 and tag != "qd":
+                # I and Q to their duty detectors' balance means (the duties the calibration
+                # leaves) for the quadrature detector's last two clocks
+                self.stim.x[tag] = 0.5 * (self.estimate_b(tag, CLOCKS_CHOP0)
+                                          + self.estimate_b(tag, CLOCKS_CHOP1))
+            elif k == CLOCKS_QD1 and tag == "qd":
+                # chop falls: the quadrature detector to chop 0's estimate
+                self.stim.x[tag] = self.estimate_b(tag, CLOCKS_CHOP0)
+                chop_next = 0
+            elif k < CLOCKS_CHOP1 or tag == "qd" and k == CLOCKS_CHOP1:
+                self.stim.x[tag] += (target - est[tag]) / gc
         if chop_next != self.chop:
             self.s.cmd(decks.set_logic("chop", chop_next, self.vdd))
             self.chop = chop_next
         self.move(k, tk)
+
+    def estimate_b(self, tag, k):
+        """The balance point (in the sources' setting) that clock k's settled estimate gives."""
+        s_now, x, chop = self.s_est[tag][k]
+        lo, hi, _ = bracket(self.samples[tag])
+        g = gain_nominal(tag, self.vdd) * (1 if chop == 0 else -1)
+        return x[tag] + (aim(lo, hi) - s_now) / g
 
     def move(self, k, tk):
         for line in self.stim.alters():
@@ -636,8 +672,12 @@ class Run:
             thr, lo, hi, conflict = threshold(self.samples[tag][:CLOCKS_BALANCE])
             v = d[f"v({p})"] - d[f"v({n})"]
             res = {}
+            ends = {0: CLOCKS_QD0, 1: CLOCKS_QD1} if tag == "qd" else \
+                {0: CLOCKS_CHOP0, 1: CLOCKS_CHOP1}
             for chop in (0, 1):
-                t_end = self.phase_end[chop]
+                if self.chops[ends[chop] - 1] != chop:
+                    raise spice.SimulationError(f"clock {ends[chop]} was not at chop {chop}")
+                t_end = self.clock_t[ends[chop] - 1]
                 t_mv = self.last_move_before(t_end)
                 phase_t = t_end - SAMPLE_LEAD_S
                 # the fit starts SETTLE_FIT_FROM_S after the move, and after the comparator
@@ -659,17 +699,20 @@ def balance(env, f_hz, work):
 
     env: the corner's environment as qclk_meas.spice.corner_env() gives it (its "header" and
     "netlist" files, "vdd", "dir"); f_hz: the output frequency (N x 100 MHz, N = 4..7); work: a
-    folder for the session's deck, log and waveform. Runs bench det's deck (the detector block
-    first, so that a mismatch sample draws it as bench quad's deck does) through clock
-    CLOCKS_BALANCE only, and returns {"ddi": (b0, b1), "ddq": (b0, b1), "qd": (b0, b1)}: for I's
-    and Q's duty detectors the duty of I (Q) in % at which the comparator's decision flips once
-    the detector has settled, at chop 0 and at chop 1 (the decision before the logic inverts it
-    at chop 1: at chop 0 the comparator reads 1 above b0, at chop 1 below b1), measured as I's
-    (Q's) duty at its own node from its edges at vdd/2; for the quadrature detector the same in
-    degrees of the mean of the rising-edge and falling-edge I-to-Q spacings. Raises
+    folder for the session's deck, log and waveform (det_balance.sp, .log, det_wave.txt,
+    det_trace.csv). Runs bench det's deck (the detector block first, so that a mismatch sample
+    draws it as bench quad's deck does) through clock CLOCKS_BALANCE only, and returns
+    {"ddi": (b0, b1), "ddq": (b0, b1), "qd": (b0, b1)}: for I's and Q's duty detectors the duty
+    of I (Q) in % at which the comparator's decision flips once the detector has settled, at
+    chop 0 and at chop 1 (the decision before the logic inverts it at chop 1: at chop 0 the
+    comparator reads 1 above b0, at chop 1 below b1), measured as I's (Q's) duty at its own node
+    from its edges at vdd/2; for the quadrature detector the same in degrees of the mean of the
+    rising-edge and falling-edge I-to-Q spacings, taken with I's and Q's duties at their duty
+    detectors' balance means (at chop 0 the comparator reads 1 above b0, Q late). Raises
     qclk_meas.spice.SimulationError or qclk_meas.wave.MeasurementError when a simulation or a
-    measure fails. Cost: see the module's docstring and docs/tables/det.md (about 0.65 us of
-    simulated time)."""
+    measure fails. Cost: one ngspice session of CLOCKS_BALANCE comparator clocks (about 0.81 us
+    of simulated time at 400 and 700 MHz; docs/tables/det.md gives the time points and seconds
+    of the runs)."""
     r = Run(env, f_hz, work, name="det_balance")
     r.sequence(CLOCKS_BALANCE)
     return r.balance()
@@ -752,8 +795,12 @@ def main():
         if not left:
             raise wave.MeasurementError("no two clocks of the hold to read a kickback's remainder")
         fig(f"kick_left_{tag}_mv", 1e3 * float(np.mean(left)))
-        s_before = info["res"][1][2]
-        x_before = info["res"][1][1]
+        t_b = r.clock_t[CLOCKS_BALANCE - 1]
+        t_mb = r.last_move_before(t_b)
+        start = max(t_mb + SETTLE_FIT_FROM_S, t_b - r.p_cmp / 2 + KICK_WINDOW_S)
+        s_before, _ = settled_value(d["time"], v, start, t_b, r.period, t_b - SAMPLE_LEAD_S,
+                                    fit_from=0.0)
+        x_before = r.stim_measured(t_mb + 2e-9, t_b)[tag]
         x_after = r.stim_measured(t_step + 2e-9, t_end)[tag]
         fig(f"gain_{tag}", 1e3 * abs((s_after - s_before) / (x_after - x_before)))
         fig(f"ripple_{tag}_mv", 1e3 * ripple_pp(d["time"], v, t_end - 2 * r.period, r.period))
