@@ -90,8 +90,11 @@ quadrature detector; duty in %, spacing in deg):
   wait, 8 comparator clocks after det_en rose), settle_en_clocks_<tag> (clocks after det_en rose
   until the fit lies within SETTLE_BOUND_V);
   main() only: settle_step_tau_<tag>_ns, settle_step_resid_<tag>_mv, settle_step_clocks_<tag>
-  (the same after one code step), gain_<tag> (mV per % or per deg, from that step),
-  ripple_<tag>_mv (peak to peak of v over a period at the end);
+  (the same after one code step; the step follows the chop's fall after clock 9 by one clock,
+  whose transient the fit takes in too: an upper bound), ripple_<tag>_mv (peak to peak of v
+  over a period at the end). The detector's gain is not taken here: a code step at this point
+  starts from the chop's transient, and the detector's block header gives its gain from a run
+  held long enough to settle;
   det_supply_ua (the detector block's mean supply current from det_en rising to the end),
   sim_time_ns, tran_points, tran_iterations, tran_s, wall_s.
 Any failed simulation, measure or figure exits non-zero.
@@ -795,14 +798,6 @@ def main():
         if not left:
             raise wave.MeasurementError("no two clocks of the hold to read a kickback's remainder")
         fig(f"kick_left_{tag}_mv", 1e3 * float(np.mean(left)))
-        t_b = r.clock_t[CLOCKS_BALANCE - 1]
-        t_mb = r.last_move_before(t_b)
-        start = max(t_mb + SETTLE_FIT_FROM_S, t_b - r.p_cmp / 2 + KICK_WINDOW_S)
-        s_before, _ = settled_value(d["time"], v, start, t_b, r.period, t_b - SAMPLE_LEAD_S,
-                                    fit_from=0.0)
-        x_before = r.stim_measured(t_mb + 2e-9, t_b)[tag]
-        x_after = r.stim_measured(t_step + 2e-9, t_end)[tag]
-        fig(f"gain_{tag}", 1e3 * abs((s_after - s_before) / (x_after - x_before)))
         fig(f"ripple_{tag}_mv", 1e3 * ripple_pp(d["time"], v, t_end - 2 * r.period, r.period))
     t, i_vdd = d["time"], -d["i(vdd)"]
     fig("det_supply_ua", 1e6 * wave.mean_power(t, i_vdd, 1.0, r.t_en + 1e-9, r.clock_t[-1]))

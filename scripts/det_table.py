@@ -37,8 +37,6 @@ COLUMNS = [
     ("settle_en_tau_ddi_ns", "tau from det_en (ns)", "{:.1f}"),
     ("settle_en_clocks_ddi", "clocks to 0.1 mV from det_en", "{:.0f}"),
     ("settle_step_clocks_ddi", "clocks to 0.1 mV, code step", "{:.0f}"),
-    ("gain_ddi", "I gain (mV/%)", "{:.1f}"),
-    ("gain_qd", "quad gain (mV/deg)", "{:.1f}"),
     ("ripple_ddi_mv", "I ripple (mV pp)", "{:.2f}"),
     ("ripple_qd_mv", "quad ripple (mV pp)", "{:.2f}"),
     ("kick_ddi_mv", "I kick (mV)", "{:.1f}"),
