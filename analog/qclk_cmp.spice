@@ -37,8 +37,8 @@
 *       at 50 mV (tt), 0.92/0.70 ns (ss), 0.58/0.44 ns (ff); kickback into the 60 kohm / 500 fF
 *       detector outputs +/-2.6 mV transient, under 0.04 mV left at the next sampling instant
 *       (tt); about 26 uW at 100 MHz (tt).
-* Figures with Mtp (schematic, scratch bench of the same kind, 2026-12-20 18:21-18:52 UTC,
-* /tmp/det/runs/cmp_<design>_<corner>_<mode>, design old = before Mtp, new = this netlist; clk
+* Figures with Mtp (schematic, a scratch bench of the same kind, not committed, 2026-12-20
+* 18:21-18:52 UTC; design old = before Mtp, new = this netlist; clk
 * 100 MHz, 100 ps edges behind 500 ohm; decisions read 0.3 ns before the next rising edge; the
 * delay is the mean over rising and falling out edges, 3 decisions of each):
 *   Resolution (inputs alternating +v / -v about vdd/2 every cycle behind 500 ohm, 12

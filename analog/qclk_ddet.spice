@@ -86,17 +86,25 @@
 *   row holds it to 0.1 %, a tenth of the specification's 1 %: missed at ss and ff, see
 *   Chopping above and signoff/pending); the offset is what the chop cancels (before: -0.95 %
 *   at tt, 700 MHz in bench quad).  Slow mode: the time constant of the exponential fitted to
-*   the sampled output from det_en rising (27.6-28.3 ns after a code step at tt, 36.5-37.1 at
-*   ss, 19.3-21.1 at ff).  Settling: from det_en rising (outputs parked at the rails) within
-*   0.1 mV in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code step in 2 (3 at ss);
-*   at the logic's wait of 8 clocks the fit leaves under 1e-4 mV.  Ripple: peak to peak of
-*   outp - outn over a period, at the chop-1 balance (1.5 mV at tt and 2.7 mV at ff, 400 MHz,
-*   with the two sections before).  Kick: the largest jump of outp - outn within 3 ns of a
-*   comparator edge; what a clock's two edges leave at the next sample is 0.03-0.08 mV.  Gain
-*   from one code step at chop 1: 33-42 mV per % at tt (nominal 2 vdd per unit of duty, 36
-*   mV per %; the figure carries about 10 % from the settling left by the search's last move).
+*   the sampled output from det_en rising.  Settling: from det_en rising (outputs parked at
+*   the rails) within 0.1 mV in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code
+*   step in 2 (3 at ss); at the logic's wait of 8 clocks the fit leaves under 1e-4 mV.  Ripple:
+*   peak to peak of outp - outn over a period at the end of the run (1.5 mV at tt and 2.7 mV at
+*   ff, 400 MHz, with the two sections before).  Kick: the largest jump of outp - outn within
+*   3 ns of a comparator edge; what a clock's two edges leave at the next sample is under
+*   0.03 mV.  Gain: 45.6 mV per % at tt, 700 MHz, chop 0 (the settled mean of outp - outn over
+*   20 periods after 250 ns at I's duties 49.98 and 50.52 %; scratch runs of the detector block
+*   on the same stimulus, 2026-12-21), against the nominal 2 vdd per unit of duty (36 mV per
+*   %): the chain from the input nands to the drivers moves the drivers' duties by about 1.27
+*   times I's.  The balance points take the nominal gain for the last millivolt or so only
+*   (about 0.02 % at most).  Crosstalk: in the same runs Q's delay 1 deg later moved this
+*   detector's output by +2.9 mV (0.064 % of I's duty), with the opposite sign at chop 1 (the
+*   drivers' duties), so that the chop's mean does not cancel it; bench det holds the spacing
+*   within a few tenths of a degree of 90 while it searches, but the calibration trims the
+*   duties before the spacing (the likely path is the shared s0 and s1 of qclk_detdec, which
+*   the other detectors' input nands kick at Q's edges; not separated).
 *   The three detectors, their decode and the comparators draw 786 / 601 uA (700 / 400 MHz) at
-*   tt, 706 / 534 at ss, 881 / 685 at ff while enabled (326 uA at tt, 700 MHz with the RC of
+*   tt, 706 / 534 at ss, 881 / 685 at ff while enabled (326 uA at tt, 704 MHz with the RC of
 *   64.6 kohm and 0.42 / 1.0 um drivers before).
 *
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.

@@ -70,20 +70,22 @@
 * fout_mhz=400,700 --samples 0 -j 2`, in a checkout of e6aa60a, runs ended 2026-12-21 15:48 to
 * 16:01 UTC; docs/tables/det.md):
 *   corner, fout      residual (b0+b1)/2-90   offset (b0-b1)/2   slow mode   ripple    kick
-*   tt 700 MHz        +0.156 deg              +0.080 deg         25.9 ns     0.03 mV   15.2 mV
-*   tt 400 MHz        +0.002 deg              -0.040 deg         25.6 ns     0.17 mV   14.2 mV
-*   ss 700 MHz        +0.209 deg              +0.001 deg         35.1 ns     0.02 mV   24.9 mV
-*   ss 400 MHz        +0.030 deg              -0.014 deg         34.4 ns     0.08 mV   24.1 mV
-*   ff 700 MHz        -0.001 deg              +0.071 deg         19.4 ns     0.07 mV    7.2 mV
-*   ff 400 MHz        -0.003 deg              -0.005 deg         19.2 ns     0.36 mV    6.5 mV
-*   (the project's own row holds the residual to 0.2 deg, a tenth of the specification's 2 deg:
-*   missed at ss, 700 MHz.)  The detector's balance point also moves with I's and Q's duties,
-*   which bench det moves at the same time (its duty detectors' searches): two runs of this
-*   detector at tt, 700 MHz whose duty searches ended 0.33 % apart in Q's duty less I's
-*   (input nands of qclk_ddet 1.95 and 2.03 um) put its chop-0 balance 0.21 deg apart (90.02 and
-*   90.24 deg) and its chop-1 balance 0.07 deg apart; not separated further.  Settling within
-*   0.1 mV from det_en rising in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code step
-*   in 2 (3 at ss); gain 21-24 mV per deg at tt (nominal 2 vdd per 180 deg, 20 mV per deg).
+*   tt 700 MHz        +0.175 deg              +0.121 deg         25.9 ns     0.03 mV   15.2 mV
+*   tt 400 MHz        +0.017 deg              -0.019 deg         25.6 ns     0.16 mV   14.2 mV
+*   ss 700 MHz        +0.242 deg              -0.101 deg         35.1 ns     0.02 mV   24.9 mV
+*   ss 400 MHz        +0.005 deg              -0.066 deg         34.4 ns     0.07 mV   24.1 mV
+*   ff 700 MHz        +0.142 deg              +0.160 deg         19.4 ns     0.07 mV    7.2 mV
+*   ff 400 MHz        +0.006 deg              -0.017 deg         19.2 ns     0.37 mV    6.5 mV
+*   taken with I's and Q's duties at their duty detectors' balance means (bench det's last two
+*   clocks).  The project's own row holds the residual to 0.2 deg, a tenth of the
+*   specification's 2 deg: missed at ss, 700 MHz, and under mismatch (docs/tables/det.md: the
+*   non-cancelled parts' mismatch, the four input nands, the XOR networks and the transmission
+*   gates, which read i or q with a different device in the two chop states; signoff/pending).
+*   Duties: with both I's and Q's duties 0.5 % higher (spacing +0.08 deg) the output moved by
+*   -6.8 mV, about -0.31 deg per % of both duties (settled scratch runs of the detector block,
+*   tt, 700 MHz, chop 0, 2026-12-21).  Gain: 30.4 mV per deg in the same runs (Q's delay 1 deg
+*   later), against the nominal 2 vdd per 180 deg (20 mV per deg).  Settling within 0.1 mV from
+*   det_en rising in 4 comparator clocks at tt (5 at ss, 3 at ff).
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal, 10 um nets); s0, s1 and
 * chopb are routed from qclk_detdec, whose header carries their estimates.

@@ -26,13 +26,19 @@ Figures, all typed in, none measured by this module:
   straight line through them (an interpolation, not a run; it is used here at 560 and 910 MHz
   too). The model is linear in the code: the converters' range is not (at 704 MHz, tt, the duty
   runs from 31.91 % at code 0 to 70.23 % at 63, against 50 +/- 8 % here).
-- Offsets (seeded, normal): duty detector and comparator 0.32 % sigma (the duty detector's
-  header: 0.31 % under mismatch; the comparator's header: 3.3 mV, 0.09 %); quadrature detector
-  and comparator 0.88 degree sigma (0.87 and 0.16 degree from the same headers).
+- Offsets (seeded, normal): what the chop cancels, the detector's and the comparator's
+  together, as half the difference of the balance points at chop 0 and chop 1 that bench det
+  measures (schematic transistors; docs/tables/det.md): duty detectors OFF_DUTY_SIGMA, the root
+  mean square over bench det's runs at tt under the 8 mismatch samples and without mismatch at
+  tt, ss and ff (mostly a systematic part of -0.2 to -1.2 %, larger at 700 MHz and at ss);
+  quadrature detector OFF_DEG_SIGMA, the same. The model draws them about zero; the residual
+  that the chop's mean leaves (bench det's resid_* figures) is not modelled.
 - Errors before trim (seeded, normal): 1.5 % of duty and 2 degrees sigma: test inputs chosen
   to need trimming, not a figure of the converters.
-- tau_s 75 ns: the slow time constant of the detectors' two-section RC (the duty detector's
-  header gives 12 ns and 31 ns sections and a 4 % step settling to 1 mV in 370 ns).
+- tau_s 35 ns: the detectors' slow time constant at ss, the slowest corner (bench det: the
+  exponential fitted to the sampled output after a code step, 27-29 ns at tt, 36-40 ns at ss,
+  19-22 ns at ff; from det_en rising 25-26, 34-35 and 19 ns); it was 75 ns with the
+  two-section RC before.
 The model has no coupling between the trims (qxt does not move the spacing, qdt no duty; the
 converter's header gives -0.2 degree of spacing a crossing code at 700 MHz, which the delay trim,
 searched last, takes up on the transistors).
@@ -84,7 +90,7 @@ SIGMA_OFF_DUTY_PCT = 0.32
 SIGMA_OFF_DEG = 0.88
 SIGMA_ERR_DUTY_PCT = 1.5
 SIGMA_ERR_DEG = 2.0
-TAU_S = 75e-9
+TAU_S = 35e-9
 
 
 class OutPath:
