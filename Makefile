@@ -30,14 +30,23 @@
 #                  once (the sign-off's runs of it, outside the sign-off); its table goes to
 #                  docs/tables/quad_pvt.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
-#                  samples at tt, 400 and 700 MHz (bench conv_spread, 48 runs of 1-2 minutes, three
-#                  at a time): not in CI; its table goes to docs/tables/conv_spread.md
+#                  samples at tt, ss and ff, 400 and 700 MHz, and a run without mismatch at each
+#                  (bench conv_spread on the output path's deck, 150 runs of 1-2 minutes, three at
+#                  a time): not in CI; its table goes to docs/tables/conv_spread.md
+#   make trim-sweep  after make conv-spread: every code of the crossing and delay trims at tt, ss
+#                  and ff, 400 and 700 MHz without mismatch, and the crossing trims under 3
+#                  mismatch samples at each corner at 700 MHz (bench trim_sweep, 18 runs of 10-40
+#                  minutes, three at a time): reach against the spread, DNL and monotonicity, into
+#                  docs/tables/trim_sweep.md; not in CI
+#   make trim-settle  the trims' settling after code steps of 1, 8 and 16 at tt, ss and ff, 400
+#                  and 700 MHz (bench trim_settle, 6 runs of 5-10 minutes, three at a time), into
+#                  docs/tables/trim_settle.md; not in CI
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt model conv-spread trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -129,14 +138,36 @@ quad-pvt: $(STAMP)
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
-# the converters before trim: 24 mismatch samples at tt, 400 and 700 MHz (48 runs of 1-2
-# minutes, three at a time); not in CI. The table is written whatever the verdict; make exits
-# with signoff sim's status.
+# the converters before trim: 24 mismatch samples and a run without mismatch at tt, ss and ff,
+# 400 and 700 MHz (150 runs of 1-2 minutes, three at a time); not in CI. The table is written
+# whatever the verdict (a failed run is listed); make exits with signoff sim's status.
 conv-spread: $(STAMP)
-	signoff sim $(CONFIG) conv_spread --corner tt --at fout_mhz=400,700 --samples 24 -j 3 --out build/signoff/conv_spread; \
+	signoff sim $(CONFIG) conv_spread --corner tt,ss,ff --at fout_mhz=400,700 --samples 24 -j 3 --out build/signoff/conv_spread; \
 	status=$$?; \
 	$(PYTHON) scripts/conv_spread_table.py build/signoff/conv_spread/spec/conv_spread docs/tables/conv_spread.md \
-		"signoff sim signoff/qclk.toml conv_spread --corner tt --at fout_mhz=400,700 --samples 24 -j 3" || exit 1; \
+		"make conv-spread: signoff sim signoff/qclk.toml conv_spread --corner tt,ss,ff --at fout_mhz=400,700 --samples 24 -j 3" || exit 1; \
+	exit $$status
+
+# the trims code by code (bench trim_sweep): both trims at every corner and frequency without
+# mismatch, then the crossing trims (SIGNOFF_SWEEP=xt) under 3 mismatch samples at each corner
+# at 700 MHz; the table reads make conv-spread's runs for the need. As above, the table is
+# written whatever the verdict and make exits with the first failing signoff sim's status.
+trim-sweep: $(STAMP)
+	signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/trim_sweep; \
+	s1=$$?; \
+	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 3 -j 3 --out build/signoff/trim_sweep_mc; \
+	s2=$$?; \
+	$(PYTHON) scripts/trim_tables.py sweep --spread build/signoff/conv_spread/spec/conv_spread \
+		--out docs/tables/trim_sweep.md --how "make trim-sweep (after make conv-spread)" \
+		build/signoff/trim_sweep/spec/trim_sweep build/signoff/trim_sweep_mc/spec/trim_sweep || exit 1; \
+	[ $$s1 -eq 0 ] || exit $$s1; exit $$s2
+
+# the trims' settling after a code step (bench trim_settle) at every corner and frequency
+trim-settle: $(STAMP)
+	signoff sim $(CONFIG) trim_settle --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/trim_settle; \
+	status=$$?; \
+	$(PYTHON) scripts/trim_tables.py settle --out docs/tables/trim_settle.md --how "make trim-settle" \
+		build/signoff/trim_settle/spec/trim_settle || exit 1; \
 	exit $$status
 
 # The bias's start from the filter's power-up state (vctrl and its C1 plate at vdd, the preset

@@ -1,6 +1,6 @@
-"""Tests of bench conv_spread's measurement (benches/conv_spread.py figures_of, codes_from_env)
-on clocks with a known answer: duties and spacings of made square waves, a swapped edge, a
-missing clock or window."""
+"""Tests of bench conv_spread's own inputs (benches/conv_spread.py codes_from_env,
+det_en_from_env; its figures are outpath.figures_of's, tested in tests/test_outpath_deck.py) and
+of the table of its runs (scripts/conv_spread_table.py)."""
 import os
 import sys
 
@@ -11,77 +11,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import conv_spread  # noqa: E402
-from qclk_meas import spice, wave  # noqa: E402
-
-VDD = 1.8
-PERIOD = 2.5e-9
-
-
-def clock(t, duty, delay, period=PERIOD, edge=20e-12):
-    """A trapezoid clock 0..VDD with the given duty (share), first rising edge at `delay`."""
-    ph = np.mod(t - delay, period)
-    hi = duty * period
-    v = np.where(ph < edge, ph / edge,
-                 np.where(ph < hi, 1.0, np.where(ph < hi + edge, 1.0 - (ph - hi) / edge, 0.0)))
-    return VDD * v
-
-
-def waves(duty_i, duty_q, delay_q, cycles=10):
-    t = np.arange(0, cycles * PERIOD, 1e-12)
-    return t, clock(t, duty_i, 0.1e-9), clock(t, duty_q, 0.1e-9 + delay_q)
-
-
-def test_known_duties_and_spacing():
-    # Q a quarter period after I plus 10 ps on both edges; duties 52 % and 48.5 %
-    t, vi, vq = waves(0.52, 0.485, PERIOD / 4 + 10e-12)
-    f = conv_spread.figures_of(t, vi, vq, VDD / 2, 1e-9, t[-1])
-    assert f["duty_i_pct"] == pytest.approx(52.0, abs=0.02)
-    assert f["duty_q_pct"] == pytest.approx(48.5, abs=0.02)
-    # rising: 90 deg + 10 ps (1.44 deg); falling: Q's fall is (0.485 - 0.52) of a period earlier
-    # relative to its rise: 90 + 1.44 - 12.6 deg
-    assert f["space_rise_deg"] == pytest.approx(90 + 1.44, abs=0.02)
-    assert f["space_fall_deg"] == pytest.approx(90 + 1.44 - 12.6, abs=0.02)
-    assert f["space_deg"] == pytest.approx(0.5 * (f["space_rise_deg"] + f["space_fall_deg"]))
-    assert f["qerr_raw_deg"] == pytest.approx(abs(f["space_deg"] - 90), abs=1e-9)
-
-
-def test_swapped_clocks_give_the_other_spacing():
-    # I and Q swapped: Q comes 270 deg after I, and the duties trade places
-    t, vi, vq = waves(0.55, 0.45, PERIOD / 4)
-    f = conv_spread.figures_of(t, vq, vi, VDD / 2, 1e-9, t[-1])
-    assert f["duty_i_pct"] == pytest.approx(45.0, abs=0.02)
-    assert f["duty_q_pct"] == pytest.approx(55.0, abs=0.02)
-    assert f["space_rise_deg"] == pytest.approx(270.0, abs=0.02)
-    assert f["qerr_raw_deg"] > 100
-
-
-def test_inverted_clock_moves_duty_and_edges():
-    # an inverted I (its rising edge where the falling one was) reads 48 %, not 52 %
-    t, vi, vq = waves(0.52, 0.50, PERIOD / 4)
-    f = conv_spread.figures_of(t, VDD - vi, vq, VDD / 2, 1e-9, t[-1])
-    assert f["duty_i_pct"] == pytest.approx(48.0, abs=0.02)
-
-
-def test_missing_or_stuck_clock_fails():
-    t, vi, vq = waves(0.5, 0.5, PERIOD / 4)
-    with pytest.raises(wave.MeasurementError):
-        conv_spread.figures_of(t, vi, np.zeros_like(vq), VDD / 2, 1e-9, t[-1])
-    with pytest.raises(wave.MeasurementError):
-        conv_spread.figures_of(t, np.full_like(vi, VDD), vq, VDD / 2, 1e-9, t[-1])
-    # a window outside the data
-    with pytest.raises(wave.MeasurementError):
-        conv_spread.figures_of(t, vi, vq, VDD / 2, 1.0, 2.0)
-    # a window of two cycles only: too few edges
-    with pytest.raises(wave.MeasurementError):
-        conv_spread.figures_of(t, vi, vq, VDD / 2, 1e-9, 1e-9 + 2 * PERIOD)
-
-
-def test_q_at_twice_the_rate_fails():
-    t = np.arange(0, 10 * PERIOD, 1e-12)
-    vi = clock(t, 0.5, 0.1e-9)
-    vq = clock(t, 0.5, 0.2e-9, period=PERIOD / 2)
-    with pytest.raises(wave.MeasurementError):
-        conv_spread.figures_of(t, vi, vq, VDD / 2, 1e-9, t[-1])
+from qclk_meas import spice  # noqa: E402
 
 
 def test_codes_from_env():
@@ -90,6 +20,15 @@ def test_codes_from_env():
     for bad in ("64", "-1", "3.5", "x"):
         with pytest.raises(spice.SimulationError):
             conv_spread.codes_from_env({"SIGNOFF_QXT": bad})
+
+
+def test_det_en_from_env():
+    assert conv_spread.det_en_from_env({}) == 1
+    assert conv_spread.det_en_from_env({"SIGNOFF_DET_EN": "0"}) == 0
+    assert conv_spread.det_en_from_env({"SIGNOFF_DET_EN": "1.0"}) == 1
+    for bad in ("2", "0.5", "on"):
+        with pytest.raises(spice.SimulationError):
+            conv_spread.det_en_from_env({"SIGNOFF_DET_EN": bad})
 
 
 # ---- the table of the runs (scripts/conv_spread_table.py) ----

@@ -113,8 +113,8 @@ def test_crossing_trim_reference_is_on_the_ring_bias():
     on_vbn = [n for n, ln in bk.items() if n.startswith("XM") and ln.split()[2] == "vbn"]
     assert on_vbn == ["XMrq"] and (_param(bk["XMrq"], "m") or 1) == 1
     for name, ln in bk.items():
-        if name.startswith(("XMru", "XMrb")):
-            assert ln.split()[2] == "vr", ln
+        if name.startswith(("XMu", "XMub", "XMnb")):
+            assert ln.split()[2] == "vq", ln
     assert [n for n, ln in bk.items() if n.startswith("XM") and ln.split()[2] == "nbias"] == ["XMrn"]
     for conv in ("qclk_d2s", "qclk_d2s_i"):
         xbk = next(ln for ln in cells[conv] if ln.split()[0] == "Xbk").split()
@@ -124,3 +124,66 @@ def test_crossing_trim_reference_is_on_the_ring_bias():
     for inst in ("Xd2si", "Xd2sq"):
         assert next(ln for ln in core if ln.split()[0] == inst).split()[3] == "vbn"
     assert next(ln for ln in core if ln.split()[0] == "Xring").split()[1] == "vbn"
+
+
+def _mos(line):
+    """(drain, gate, source, model, w, l, m) of a MOS instance line."""
+    w = line.split()
+    return w[1], w[2], w[3], w[5], _param(line, "w"), _param(line, "l"), _param(line, "m") or 1
+
+
+def test_crossing_dac_steers_every_unit_through_cascode_switches():
+    """The crossing DAC steers each bit's units (PMOS on vq, 2^k of them) to the pull-up's
+    diode gy or to the pull-down's gn, never off: two PMOS switches from the bit's drain node,
+    to gy gated by the bit's local complement and to gn gated by the bit; the complement is a
+    local inverter on the bit. The reference diode is the DAC's own unit (a unit carries a
+    fixed share of the reference at every corner), and gy is mirrored 1:1 into gp."""
+    cells = _subckts(os.path.join(ROOT, "analog", "qclk_d2s.spice"))
+    bk = {ln.split()[0]: ln for ln in cells["qclk_d2s_bk"] if ln.split()}
+    unit = _mos(bk["XMu0"])[3:6]
+    for k in range(6):
+        d, g, s, model, w, l, m = _mos(bk[f"XMu{k}"])
+        assert (g, s, m) == ("vq", "vdd", 1 << k) and (model, w, l) == unit
+        up = [_mos(x) for n, x in bk.items() if n.startswith("XM") and _mos(x)[2] == d
+              and _mos(x)[0] == "gy"]
+        dn = [_mos(x) for n, x in bk.items() if n.startswith("XM") and _mos(x)[2] == d
+              and _mos(x)[0] == "gn"]
+        assert len(up) == 1 and len(dn) == 1
+        assert up[0][1] == f"xb{k}" and dn[0][1] == f"xt{k}"
+        assert up[0][3:] == dn[0][3:] and "pfet" in up[0][3]      # the same switch each way
+        inv = [_mos(x) for x in bk.values() if x.split()[0].startswith("XM")
+               and _mos(x)[0] == f"xb{k}"]
+        assert sorted(i[1] for i in inv) == [f"xt{k}", f"xt{k}"] and len(inv) == 2
+    gq = _mos(bk["XMgq"])
+    assert (gq[0], gq[1]) == ("vq", "vq") and gq[3:6] == unit and gq[6] == 16
+    gy, ym = _mos(bk["XMgy"]), _mos(bk["XMym"])
+    assert (gy[0], gy[1], ym[0], ym[1]) == ("gy", "gy", "gp", "gy")
+    assert gy[3:] == ym[3:]
+
+
+def test_delay_trim_bits_drive_their_gates_through_scaled_buffers():
+    """Each delay bit k: 2^k transmission-gate units on o3, their PMOS gates on db<k> from a
+    local inverter on dt<k> and their NMOS gates on dn<k> from a second inverter on db<k>, both
+    of 2^k fingers (the same per unit in every bit); dt<k> drives nothing but the first
+    inverter. I's fixed load: the same units and inverters, the 32 on with bit 5's inverters
+    (input at vdd), the 31 off with the inverters of bits 0-4 together (input at vss)."""
+    cells = _subckts(os.path.join(ROOT, "analog", "qclk_d2s.spice"))
+    q = {ln.split()[0]: ln for ln in cells["qclk_d2s"] if ln.split()}
+    i = {ln.split()[0]: ln for ln in cells["qclk_d2s_i"] if ln.split()}
+    for k in range(6):
+        n, p = _mos(q[f"XMdn{k}"]), _mos(q[f"XMdp{k}"])
+        assert (n[1], p[1], n[2], p[2]) == (f"dn{k}", f"db{k}", "o3", "o3")
+        assert n[6] == p[6] == 1 << k
+        for dev, inp, out in (("Man", f"dt{k}", f"db{k}"), ("Map", f"dt{k}", f"db{k}"),
+                              ("Mbn", f"db{k}", f"dn{k}"), ("Mbp", f"db{k}", f"dn{k}")):
+            x = _mos(q[f"X{dev}{k}"])
+            assert (x[0], x[1], x[6]) == (out, inp, 1 << k), q[f"X{dev}{k}"]
+            assert x[3:6] == _mos(q[f"X{dev}0"])[3:6]
+        on_dt = [nm for nm, ln in q.items() if nm.startswith("XM") and _mos(ln)[1] == f"dt{k}"]
+        assert sorted(on_dt) == [f"XMan{k}", f"XMap{k}"]
+    for tag, inp, m in (("on", "vdd", 32), ("off", "vss", 31)):
+        assert _mos(i[f"XMdn{tag}"])[1:3] == (f"dn{tag}", "o3")
+        assert _mos(i[f"XMdp{tag}"])[1:3] == (f"db{tag}", "o3")
+        for dev, g in (("Man", inp), ("Map", inp), ("Mbn", f"db{tag}"), ("Mbp", f"db{tag}")):
+            x = _mos(i[f"X{dev}{tag}"])
+            assert x[1] == g and x[3:6] == _mos(q[f"X{dev}0"])[3:6] and x[6] == m

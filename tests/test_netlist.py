@@ -50,7 +50,11 @@ def test_garbled_or_missing_input_fails(tmp_path):
         netlist.flat_counts([tmp_path / "none.spice"], "buf")
 
 
-def test_core_flattens_to_at_most_740_mos():
+def test_core_flattens_to_at_most_760_mos():
+    # 740 until the converters' trims were rebuilt: the crossing trims' steering DAC (a local
+    # complement for each bit, +6 MOS in each of I and Q) and the delay trim's bit buffers (two
+    # inverters a bit in Q, their mid-code copy in I's fixed load: +19) made 751
+    # (analog/qclk_d2s.spice's header)
     files = sorted(glob.glob(os.path.join(ROOT, "analog", "*.spice")))
     n = netlist.mos_count(netlist.flat_counts(files, "qclk_core"))
-    assert 400 < n <= 740, f"qclk_core flattens to {n} MOS instances"
+    assert 400 < n <= 760, f"qclk_core flattens to {n} MOS instances"

@@ -37,7 +37,7 @@ each trim reaches at each corner and what it does not is in the converter's head
 **The clock at code 0 at ss, 704 MHz (pull-up base).** The pull-up base of 16 units stopped I's
 clock at crossing code 0 at ss, 704 MHz: a trim code that stops the clock is not shippable.
 Bench conv_spread with the codes set from the start (SIGNOFF_IXT = SIGNOFF_QXT = the code, no
-mismatch, schematic; scratch runs 2026-12-21 02:57-03:19 UTC, folders /tmp/hconv2/runs/*), code 0
+mismatch, schematic; scratch runs 2026-12-21 02:57-03:19 UTC), code 0
 at ss, 704 MHz against the pull-up base (Mrb; pull-down base 9, Msn 22): 18 units, I does not run;
 20 units, 20.6 %; 22 units, 26.0 %. The base that restores the clock costs the reach down at
 400 MHz: at tt, 400 MHz code 0 gives 45.5 % with base 22 against 42.3 % with 16 (a code sweep in one transient, the header's earlier figures; the version of
@@ -76,8 +76,8 @@ length (0.3 um) with its gate on vbn, into the PMOS diode Mgq (vq, the pull-down
 and through Mqr (Mgq's size) into a new NMOS diode Mgr (16 units of 0.42/1; vr, the pull-up
 DAC's gate, in place of nbias). The ring's period is its swing times its load over its tail
 current, so a trim current that follows the tail current moves the edges by about a fixed part
-of the period. Bench conv_spread with the codes set from the environment (no mismatch; folders
-/tmp/h_trim/runs/VARIANT_CF_xK, 2026-12-21 06:17-06:50 UTC; the need is 4 sigma of Q's duty, 7.19 %
+of the period. Bench conv_spread with the codes set from the environment (no mismatch; scratch
+runs on copies of the working tree, 2026-12-21 06:17-06:50 UTC; the need is 4 sigma of Q's duty, 7.19 %
 at 400 MHz and 6.74 % at 704 MHz, plus one step, from the mid-code point):
 - All on vbn, Mrq 1.34/0.3 (its current at tt, 704 MHz that of the earlier Mrq on nbias, 7.2 uA),
   bases 22 and 9: the reach went from short to about twice the need everywhere (13.8-21.8 %),
@@ -100,7 +100,7 @@ at 400 MHz and 6.74 % at 704 MHz, plus one step, from the mid-code point):
 
 - Mrq 1.22/0.3 with Mrn 6 x 0.42/1, bases 16 (pull-up) and 7 (pull-down) (G): without mismatch
   every reach met and mid-code within 49.01-51.20 %, but under mismatch (bench conv_spread, 24
-  samples at tt, trims at mid-code, folder /tmp/h_trim/runs/G_mc) the I-to-Q spacing's sigma grew
+  samples at tt, trims at mid-code) the I-to-Q spacing's sigma grew
   to 2.65 / 3.67 deg at 400 / 704 MHz against 1.79 / 2.65 deg in docs/tables/conv_spread.md.
   **Cause:** the reference's own mismatch (Mrq has 0.37 um^2 of gate) sets both DAC currents of
   one converter and so its mean delay, independently in I and Q: with the reference devices'
@@ -109,7 +109,7 @@ at 400 MHz and 6.74 % at 704 MHz, plus one step, from the mid-code point):
 
 **Fix.** Mrq 1.84/1.2 on vbn (the same current as G's at tt, 704 MHz, six times the gate area)
 with Mrn 12 x 0.42/3 on nbias (six times G's area), bases 16 and 7, the mirrors as before
-(variant J; folders /tmp/h_trim/runs/J_*, 07:13-07:26 UTC). Duty of I (Q within 0.02 %) at codes
+(variant J; scratch runs 07:13-07:26 UTC). Duty of I (Q within 0.02 %) at codes
 0 / 32 / 63, the step, and the reach down and up against the need:
 
 | point | code 0 | code 32 | code 63 | step (% a code) | down: have / need | up: have / need |
@@ -127,7 +127,7 @@ Every reach is met (the tightest ff, 400 MHz up, 0.41 % spare); the mid-code dut
 tt, 704 MHz is 0.241 % a code. The ring's frequency at a held vctrl (0.94669 V, tt, trims at
 mid-code, no mismatch) is 703.73 MHz against 703.66 MHz with the version before (+0.01 %). After a
 code change at tt, 704 MHz (codes stepped 32 -> 16 -> 48 -> 0 -> 32 -> 63 -> 32 in one transient,
-scratch decks /tmp/h_trim/settle/J_tt700.sp and base_tt700.sp) I's duty is within 0.05 % of its
+scratch decks of bench conv_spread's circuit, this variant and the version before) I's duty is within 0.05 % of its
 settled value from cycle 6-9; the version before took 6-11 cycles and after 48 -> 0 and
 32 -> 63 still drifted 0.13-0.18 % over the 9th-12th cycles (the DAC units' gate charge on
 nbias, which no longer carries them). Under mismatch (J_mc, 24 samples at tt): sigma of the duty
@@ -147,20 +147,20 @@ header; the benches' runs of the version adopted are at the end of this note.
 **The delay trim against the larger spacing spread (2026-12-21, later).** Seen: with variant J the
 I-to-Q spacing's sigma at tt is 2.02 / 2.87 deg (400 / 704 MHz, J_mc), and the delay trim with
 units of 0.65/0.15 reached +8.23 deg up at tt, 400 MHz against 8.32 deg (4 sigma plus one code;
-bench conv_spread, `SIGNOFF_QDT=K`, no mismatch, runs /tmp/h_delay/runs/w065_*). The spread at
-ss and ff (bench conv_spread, 24 samples, trims at mid-code, runs /tmp/h_delay/runs/J_mc_ss,
-J_mc_ff, units of 0.65):
+bench conv_spread, `SIGNOFF_QDT=K`, no mismatch, scratch runs 2026-12-21 07:37-07:48 UTC). The
+spread at ss and ff (bench conv_spread, 24 samples, trims at mid-code, scratch runs of
+2026-12-21 morning, units of 0.65):
 
-| point | sigma duty I (%) | sigma duty Q (%) | sigma spacing (deg) | run |
-|---|---:|---:|---:|---|
-| tt 400 MHz | 1.37 | 1.60 | 2.02 | /tmp/h_trim/runs/J_mc |
-| tt 704 MHz | 1.29 | 1.49 | 2.87 | /tmp/h_trim/runs/J_mc |
-| ss 400 MHz | 1.05 | 1.29 | 2.72 | /tmp/h_delay/runs/J_mc_ss |
-| ss 704 MHz | 1.31 | 1.47 | 3.34 | /tmp/h_delay/runs/J_mc_ss |
-| ff 400 MHz | 1.76 | 2.00 | 2.03 | /tmp/h_delay/runs/J_mc_ff |
-| ff 704 MHz | 1.48 | 1.72 | 2.19 | /tmp/h_delay/runs/J_mc_ff |
+| point | sigma duty I (%) | sigma duty Q (%) | sigma spacing (deg) |
+|---|---:|---:|---:|
+| tt 400 MHz | 1.37 | 1.60 | 2.02 |
+| tt 704 MHz | 1.29 | 1.49 | 2.87 |
+| ss 400 MHz | 1.05 | 1.29 | 2.72 |
+| ss 704 MHz | 1.31 | 1.47 | 3.34 |
+| ff 400 MHz | 1.76 | 2.00 | 2.03 |
+| ff 704 MHz | 1.48 | 1.72 | 2.19 |
 
-Units tried (same bench, codes 0, 28, 32, 36, 63 at the six points; copies /tmp/h_delay/v/wNNN):
+Units tried (same bench, codes 0, 28, 32, 36, 63 at the six points; copies of the working tree):
 the reach grows more slowly than the unit (0.65 -> 0.90 um: tt 400 MHz up +8.23 -> +10.36 deg),
 and the extra load on o3 moves the duty where o3 is slowest: at ss, 704 MHz I's mid-code duty
 50.70 / 50.95 / 51.08 / 51.31 / 51.56 / 51.83 % and Q's duty at delay code 63 +1.35 / +1.78 /
@@ -190,7 +190,7 @@ hides a step back at 31 -> 32 (ss, 704 MHz: 91.082 -> 89.947 deg with 0.75, 90.8
 0.65); away from bit 5 the step there is 0.59-0.61 deg a code with 0.75 (0.57-0.58 with 0.70,
 0.54-0.55 with 0.65, which misses tt, 400 MHz), over the 0.55 asked: no unit among those run gives
 both. Weighting the bit inverters' NMOS (XMdi3n/4n/5n 2/4/8 units, I's XMdi5n 8; copy
-/tmp/h_delay/v/w075i, not adopted, reach at codes 0 and 63 not run) made it monotonic there
+a copy of the working tree, not adopted, reach at codes 0 and 63 not run) made it monotonic there
 (+0.585 deg at 31 -> 32), which points at the single 0.42/0.15 inverter holding bit 5's 32 PMOS
 gates against o3's swing; it also moved I's mid-code duty at tt by +0.14-0.16 %. Figures in
 analog/qclk_d2s.spice's header.
