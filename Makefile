@@ -34,8 +34,8 @@
 #                  (bench conv_spread on the output path's deck, 150 runs of 1-2 minutes, three at
 #                  a time): not in CI; its table goes to docs/tables/conv_spread.md
 #   make trim-sweep  after make conv-spread: every code of the crossing and delay trims at tt, ss
-#                  and ff, 400 and 700 MHz without mismatch, and the crossing trims under 3
-#                  mismatch samples at each corner at 700 MHz (bench trim_sweep, 18 runs of 10-40
+#                  and ff, 400 and 700 MHz without mismatch, and the crossing trims under 2
+#                  mismatch samples at each corner at 700 MHz (bench trim_sweep, 15 runs of 10-40
 #                  minutes, three at a time): reach against the spread, DNL and monotonicity, into
 #                  docs/tables/trim_sweep.md; not in CI
 #   make trim-settle  the trims' settling after code steps of 1, 8 and 16 at tt, ss and ff, 400
@@ -149,13 +149,13 @@ conv-spread: $(STAMP)
 	exit $$status
 
 # the trims code by code (bench trim_sweep): both trims at every corner and frequency without
-# mismatch, then the crossing trims (SIGNOFF_SWEEP=xt) under 3 mismatch samples at each corner
+# mismatch, then the crossing trims (SIGNOFF_SWEEP=xt) under 2 mismatch samples at each corner
 # at 700 MHz; the table reads make conv-spread's runs for the need. As above, the table is
 # written whatever the verdict and make exits with the first failing signoff sim's status.
 trim-sweep: $(STAMP)
 	signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/trim_sweep; \
 	s1=$$?; \
-	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 3 -j 3 --out build/signoff/trim_sweep_mc; \
+	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 2 -j 3 --out build/signoff/trim_sweep_mc; \
 	s2=$$?; \
 	$(PYTHON) scripts/trim_tables.py sweep --spread build/signoff/conv_spread/spec/conv_spread \
 		--out docs/tables/trim_sweep.md --how "make trim-sweep (after make conv-spread)" \

@@ -16,8 +16,8 @@ while the calibration runs (the detectors then load I and Q), unless SIGNOFF_DET
 (det_en low and the comparators idle, as outside calibration). No calibration.
 
 1. From the deck's operating point, START_S, then the ring held within outpath.TOLERANCE_HOLD of
-   the row's frequency (N x 100 MHz) by outpath.lock_frequency, with a time step that divides
-   that period (outpath.step_for).
+   the row's frequency (N x 100 MHz) by outpath.lock_frequency (within ACCEPT_HOLD where its
+   secant steps end outside), with a time step that divides that period (outpath.step_for).
 2. Cycles of I until I's duty moves less than SETTLE_TOL over SETTLE_LAG cycles
    (Bench.settle, at least HOLD_S after the lock), then the figures over MEAS_CYCLES whole
    cycles of I back to back (outpath.figures_of: each cycle from one rising edge of I to the
@@ -47,6 +47,9 @@ SETTLE_TOL = 0.01             # % of duty: I's duty moves less than this over SE
 SETTLE_LAG = 2                # cycles: even, so that a two-cycle pattern of the time steps (ff,
                               # 400 MHz: about 0.013 % of duty from one cycle to the next) cancels
 RUN_GUARD_S = 1800            # a hung session is stopped after this
+ACCEPT_HOLD = 1e-3            # the lock's frequency taken within 0.1 % of the row's where its
+                              # secant steps end outside outpath.TOLERANCE_HOLD (4 of 144 runs
+                              # of make conv-spread at 400 MHz failed so before)
 
 
 def codes_from_env(environ=os.environ):
@@ -99,7 +102,7 @@ def start(env, codes, det_en, name, step_target=outpath.STEP_TARGET):
         b.run(outpath.START_S, first=True)
         if det_en:
             b.comparators(True)
-        band, v, f = outpath.lock_frequency(b, f_row, band, v)
+        band, v, f = outpath.lock_frequency(b, f_row, band, v, accept=ACCEPT_HOLD)
         b.vctrl = v
     except BaseException:
         s.close()

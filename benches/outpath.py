@@ -372,9 +372,13 @@ class Bench:
             f"cycles (tolerance {tol}) after {len(seen)} cycles at {self.t:.6e} s")
 
 
-def lock_frequency(b, f_want, band, v):
+def lock_frequency(b, f_want, band, v, accept=None):
     """Secant steps on vctrl (and band moves) until I runs within TOLERANCE_HOLD of f_want;
-    returns (band, vctrl, f)."""
+    returns (band, vctrl, f). accept: where given, once SECANT_STEPS steps have not brought the
+    ring within TOLERANCE_HOLD (the filter's C1 still following the steps can keep a secant
+    step on either side), the last vctrl set is measured once more and taken if it is within
+    accept of f_want (a bench that needs the row's frequency less closely than the time
+    steps' pattern does); else, or without accept, it fails."""
     vdd = b.env["vdd"]
     vmax = vdd - VCTRL_BELOW_VDD_MAX
     pts = []
@@ -402,6 +406,13 @@ def lock_frequency(b, f_want, band, v):
         v = float(np.clip(v_new, VCTRL_MIN, vmax))
         b.set_vctrl(v)
         b.run(SETTLE_S)
+    if accept is not None:
+        per = b.measure_period()
+        b.period = per
+        f = 1.0 / per
+        if abs(f / f_want - 1) < accept:
+            return band, v, f
+        pts.append((v, f))
     raise spice.SimulationError(f"the ring did not reach {f_want / 1e6:.1f} MHz in "
                                 f"{SECANT_STEPS} steps (last {pts[-1][1] / 1e6:.2f} MHz)")
 

@@ -14,12 +14,15 @@ Bench.set_codes (the logic's drivers), inside the one transient.
 
 sweep: for each trim named in SIGNOFF_SWEEP (default "xt,qdt"): "xt" is the crossing trims of I
 and Q together (ixt = qxt = the code, qdt at 32), "qdt" Q's delay trim (ixt = qxt = 32). Codes
-0 to 63 in turn (from mid-code to 0 first); after each change, cycles of I until the figure
-the trim moves (I's duty for xt, the spacing for qdt) moves less than SWEEP_TOL over SWEEP_LAG
-cycles (at least MIN_WAIT_S after the change), then the figures over MEAS_CYCLES whole cycles of
-I (outpath.figures_of).
+0 to 63 in turn (from mid-code to 0 first); after each change (from MIN_WAIT_S after it),
+whole cycles of I back to back, SWEEP_LAG at a time, until the figure the trim moves (I's duty
+for xt, the spacing for qdt) of the last cycle lies within SWEEP_TOL of the cycle SWEEP_LAG
+before it; the code's figures are the mean over its last SWEEP_LAG cycles (settled_mean;
+outpath.figures_of for each cycle), at most MAX_CYCLES cycles.
 Figures: TRIM_FIG_CC for TRIM in xt, qdt, FIG in duty_i, duty_q, space, CC the code (two digits),
-e.g. xt_duty_i_07 = 47.1.
+e.g. xt_duty_i_07 = 47.1. Where xt is swept, then I's crossing trim alone COUPLE_STEP codes below
+mid-code, Q's alone, and both at mid-code (cpl_ixt_FIG, cpl_qxt_FIG, cpl_mid_FIG): one crossing
+trim alone moves its clock's rising edge, so the spacing that the delay trim must then take up.
 
 settle: with a time step of at most SETTLE_STEP, for each trim, the codes STEPS in turn from
 mid-code (steps of 1, 8 and 16 codes, down and up), each held HOLD_S; the figures of every whole cycle of I after each change
@@ -54,8 +57,9 @@ TRIMS = ("xt", "qdt")
 SWEEP_TOL = {"duty_i": 0.01, "space": 0.03}   # % and deg, over SWEEP_LAG cycles
 SWEEP_LAG = 2                 # even: a two-cycle pattern of the time steps cancels (ff, 400 MHz)
 SWEEP_KEY = {"xt": "duty_i", "qdt": "space"}
-MEAS_CYCLES = 4
-MIN_WAIT_S = 3e-9
+MIN_WAIT_S = 2e-9
+MAX_CYCLES = 40               # a code that has not settled after this many cycles fails
+COUPLE_STEP = 8               # codes: one crossing trim alone, for its effect on the spacing
 SETTLE_STEP = 10e-12          # settle: the time step's target, half the other benches' (at
                               # 20 ps a cycle's spacing at ff, 400 MHz moves 0.06 deg from one
                               # cycle to the next with nothing changing, over the 0.02 judged)
@@ -146,16 +150,49 @@ def settle_time(cycles, key, t_change, tol, final_cycles=FINAL_CYCLES):
     return cycles[k]["t"] - t_change, final, float(x[0] - final)
 
 
+def settled_mean(seen, key, tol, lag=SWEEP_LAG):
+    """The figures' mean over the last `lag` cycles of `seen` (figures_of dicts, one a cycle,
+    in order) once its last cycle lies within tol of the cycle `lag` before it, else None (not
+    settled yet, or too few cycles)."""
+    if len(seen) < lag + 1 or abs(seen[-1][key] - seen[-1 - lag][key]) >= tol:
+        return None
+    return {k: float(np.mean([c[k] for c in seen[-lag:]])) for k in seen[-1]}
+
+
+def settle_codes(b, key, what=""):
+    """After a change of codes: whole cycles of I, SWEEP_LAG at a time, from MIN_WAIT_S after
+    now, until settled_mean gives the figures; fails after MAX_CYCLES cycles."""
+    seen, figs = [], None
+    while figs is None:
+        if len(seen) >= MAX_CYCLES:
+            raise spice.SimulationError(
+                f"{what}: {key} still moved "
+                f"{abs(seen[-1][key] - seen[-1 - SWEEP_LAG][key]):.4g} over "
+                f"{SWEEP_LAG} cycles after {len(seen)} cycles")
+        seen += b.cycles(SWEEP_LAG, b.t + MIN_WAIT_S if not seen else None,
+                         from_last=bool(seen))
+        figs = settled_mean(seen, key, SWEEP_TOL[key])
+    return figs
+
+
 def sweep(b, trims):
     for trim in trims:
         key = SWEEP_KEY[trim]
         for code in range(CODES):
             b.set_codes(*codes_for(trim, code), b.chop)
-            b.settle(key, SWEEP_TOL[key], min_wait=MIN_WAIT_S, lag=SWEEP_LAG)
-            figs = b.figures(MEAS_CYCLES)
+            figs = settle_codes(b, key, f"{trim} code {code}")
             for fig in FIGS:
                 spice.figure(f"{trim}_{fig}_{code:02d}", figs[fig])
         b.set_codes(MID, MID, MID, b.chop)
+    if "xt" in trims:
+        # one crossing trim alone moves its clock's rising edge, so the spacing too: I's and
+        # Q's crossing trims each COUPLE_STEP codes down from mid-code, the other at mid-code
+        for name, codes in (("ixt", (MID - COUPLE_STEP, MID, MID)),
+                            ("qxt", (MID, MID - COUPLE_STEP, MID)), ("mid", (MID, MID, MID))):
+            b.set_codes(*codes, b.chop)
+            figs = settle_codes(b, "space")
+            for fig in FIGS:
+                spice.figure(f"cpl_{name}_{fig}", figs[fig])
 
 
 def settle(b, trims):

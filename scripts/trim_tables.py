@@ -187,6 +187,22 @@ def render_sweep(sweeps, spread, how, stamp_sweep, stamp_spread):
                 f"{fmt(li['lsb'])} | {fmt(li['min_step'])} ({li['min_code']}) | "
                 f"{li['dnl_min']:+.2f} / {li['dnl_max']:+.2f} | {fmt(li['down'], 2)} / "
                 f"{need[0]} | {fmt(li['up'], 2)} / {need[1]} | {spread_txt} | {met} |")
+    lines += ["", "One crossing trim alone, 8 codes below mid-code (ixt = 24 or qxt = 24, the "
+              "other trims at 32), against all at 32: the duties and the I-to-Q spacing it "
+              "moves (the delay trim, searched last, takes up the spacing).", "",
+              "| corner | fout (MHz) | trim alone | duty I (%) | duty Q (%) | spacing (deg) | "
+              "spacing a code (deg) |", "|---|---:|---|---:|---:|---:|---:|"]
+    for corner, fout, sample, figs, _ in sweeps:
+        if sample is not None or figs is None or "cpl_mid_space" not in figs:
+            continue
+        for name in ("ixt", "qxt"):
+            try:
+                d = {f: figs[f"cpl_{name}_{f}"] - figs[f"cpl_mid_{f}"]
+                     for f in ("duty_i", "duty_q", "space")}
+            except KeyError as exc:
+                raise TableError(f"{corner} {fout}: no {exc.args[0]}") from None
+            lines.append(f"| {corner} | {fout:.0f} | {name} 32 -> 24 | {d['duty_i']:+.3f} | "
+                         f"{d['duty_q']:+.3f} | {d['space']:+.3f} | {d['space'] / -8:+.3f} |")
     lines += ["", "Under mismatch (the runs with a sample number): DNL at the carries, the "
               "step from code c to c + 1 over the LSB less 1, in LSB.", "",
               "| corner | fout (MHz) | sample | trim, figure | LSB | " +

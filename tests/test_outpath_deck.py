@@ -11,7 +11,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 import decks  # noqa: E402
 import outpath  # noqa: E402
-from qclk_meas import wave  # noqa: E402
+from qclk_meas import spice, wave  # noqa: E402
 
 
 def deck_text(tmp_path):
@@ -94,3 +94,44 @@ def test_logic_levels_cover_every_driven_pin_once():
     assert (lv["band0"], lv["band1"], lv["band2"]) == (1, 0, 1)
     assert lv["ixt0"] == 1 and lv["qxt0"] == 0 and lv["qxt5"] == 1 and lv["qdt5"] == 1
     assert lv["en"] == 1 and lv["hold"] == 0 and lv["det_en"] == 1 and lv["chop"] == 1
+
+
+class _LockBench:
+    """A ring whose frequency is `f(v)` of the last vctrl set (outpath.lock_frequency's view)."""
+
+    def __init__(self, f_of_v):
+        self.env = {"vdd": 1.8}
+        self.f_of_v = f_of_v
+        self.v = None
+        self.n = 0
+
+    def measure_period(self):
+        self.n += 1
+        return 1.0 / self.f_of_v(self.v, self.n)
+
+    def set_vctrl(self, v):
+        self.v = v
+
+    def set_band(self, band):
+        raise AssertionError("no band move expected")
+
+    def run(self, dt):
+        pass
+
+
+def test_lock_frequency_secant_and_accept():
+    # a straight line f = 700 MHz (1 - 1.4 (v - 0.95)): the secant lands on it
+    b = _LockBench(lambda v, n: 700e6 * (1 - 1.4 * ((0.96 if v is None else v) - 0.95)))
+    band, v, f = outpath.lock_frequency(b, 700e6, 6, 0.96)
+    assert band == 6 and abs(f / 700e6 - 1) < outpath.TOLERANCE_HOLD and v == pytest.approx(0.95)
+    # a ring that stays 1.2e-4 off whatever vctrl does: it fails without accept, and with an
+    # accept of 1e-3 it is taken after the secant steps (one more measurement)
+    off = _LockBench(lambda v, n: 700e6 * (1 + (1.2e-4 if n % 2 else -1.2e-4)))
+    with pytest.raises(spice.SimulationError):
+        outpath.lock_frequency(off, 700e6, 6, 0.95)
+    off = _LockBench(lambda v, n: 700e6 * (1 + (1.2e-4 if n % 2 else -1.2e-4)))
+    band, v, f = outpath.lock_frequency(off, 700e6, 6, 0.95, accept=1e-3)
+    assert off.n == outpath.SECANT_STEPS + 1 and abs(f / 700e6 - 1) < 1e-3
+    far = _LockBench(lambda v, n: 700e6 * (1 + (2e-3 if n % 2 else -2e-3)))
+    with pytest.raises(spice.SimulationError):
+        outpath.lock_frequency(far, 700e6, 6, 0.95, accept=1e-3)

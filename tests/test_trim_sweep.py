@@ -108,3 +108,85 @@ def test_codes_and_trims():
             trim_sweep.trims_from_env({"SIGNOFF_SWEEP": bad})
     with pytest.raises(spice.SimulationError):
         trim_sweep.main(["other"])
+
+
+def test_settled_mean_waits_for_the_lag_and_averages_the_last_cycles():
+    seen = [{"duty_i": 50.0 + d, "space": 90.0} for d in (0.5, 0.2, 0.03)]
+    assert trim_sweep.settled_mean(seen, "duty_i", 0.01) is None      # 0.47 over 2 cycles
+    seen += [{"duty_i": 50.006, "space": 90.0}, {"duty_i": 50.032, "space": 90.0}]
+    # the last against two before: 50.032 against 50.03, within 0.01: mean of the last two
+    m = trim_sweep.settled_mean(seen, "duty_i", 0.01)
+    assert m["duty_i"] == pytest.approx(50.019) and m["space"] == pytest.approx(90.0)
+    assert trim_sweep.settled_mean(seen[:2], "duty_i", 1.0) is None  # too few cycles
+    # a two-cycle alternation of 0.02 settles with a lag of 2 and reads its middle
+    alt = [{"duty_i": 50.0 + (0.02 if k % 2 else 0.0)} for k in range(6)]
+    assert trim_sweep.settled_mean(alt, "duty_i", 0.01)["duty_i"] == pytest.approx(50.01)
+
+
+class FakeBench:
+    """Stands in for outpath.Bench: a 1 ns cycle, I's duty and the spacing following the
+    codes with a one-cycle lag, every cycle's edges made from them."""
+
+    def __init__(self):
+        self.t, self.period, self.chop = 0.0, 1e-9, 0
+        self.codes = (32, 32, 32)
+        self.level = self.target()
+        self.last = 0.0
+
+    def target(self):
+        ixt, qxt, qdt = self.codes
+        return {"duty_i": 50 + 0.3 * (ixt - 32), "duty_q": 50 + 0.3 * (qxt - 32),
+                "space": 90 + 0.5 * (qdt - 32) - 0.35 * (ixt - qxt)}
+
+    def set_codes(self, ixt, qxt, qdt, chop):
+        self.codes = (ixt, qxt, qdt)
+
+    def _next(self):
+        tgt = self.target()
+        self.level = {k: tgt[k] + 0.1 * (self.level[k] - tgt[k]) for k in tgt}
+        self.last += self.period
+        self.t = self.last
+        return dict(self.level, rise=0.0, fall=0.0, qerr=0.0)
+
+    def cycles(self, n, not_before=None, from_last=False):
+        if not_before is not None:
+            while self.last < not_before:
+                self._next()
+        return [self._next() for _ in range(n)]
+
+    def window(self, cycles, not_before=None):
+        t0 = max(self.last, not_before or 0.0) + 0.2e-9
+        ir, i_f, qr, qf = [], [], [], []
+        for k in range(cycles + 1):
+            c = self._next()
+            r = t0 + k * self.period
+            ir.append(r)
+            if k < cycles:
+                i_f.append(r + c["duty_i"] / 100 * self.period)
+                q = r + (c["space"] - 90 + 90) / 360 * self.period
+                qr.append(q)
+                qf.append(q + c["duty_q"] / 100 * self.period)
+        self.t = self.last = ir[-1]
+        return tuple(np.array(e) for e in (ir, i_f, qr, qf))
+
+
+def test_sweep_prints_every_code_and_the_coupling(capsys):
+    trim_sweep.sweep(FakeBench(), ("xt", "qdt"))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert len([k for k in out if k.startswith("xt_duty_i_")]) == 64
+    assert float(out["xt_duty_i_00"]) == pytest.approx(40.4, abs=0.01)
+    assert float(out["qdt_space_63"]) == pytest.approx(105.5, abs=0.01)
+    assert float(out["cpl_ixt_space"]) - float(out["cpl_mid_space"]) == pytest.approx(2.8, abs=0.01)
+
+
+def test_settle_prints_the_steps(capsys):
+    trim_sweep.settle(FakeBench(), ("xt",))
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    # the steps of STEPS in turn, each with the three figures
+    for a, b in zip((32,) + trim_sweep.STEPS[:-1], trim_sweep.STEPS):
+        for fig in trim_sweep.FIGS:
+            assert f"xt_{a:02d}_{b:02d}_{fig}_ns" in out
+    assert float(out["xt_32_16_duty_i_final"]) == pytest.approx(45.2, abs=0.01)
+    # 4.8 % decaying tenfold a cycle: within 0.01 % from the 3rd cycle (0.0048), 2.2 ns
+    assert float(out["xt_32_16_duty_i_ns"]) == pytest.approx(2.2, abs=0.05)
+    assert "noise_space" in out
