@@ -60,9 +60,9 @@ SWEEP_KEY = {"xt": "duty_i", "qdt": "space"}
 MIN_WAIT_S = 2e-9
 MAX_CYCLES = 40               # a code that has not settled after this many cycles fails
 COUPLE_STEP = 8               # codes: one crossing trim alone, for its effect on the spacing
-SETTLE_STEP = 10e-12          # settle: the time step's target, half the other benches' (at
-                              # 20 ps a cycle's spacing at ff, 400 MHz moves 0.06 deg from one
-                              # cycle to the next with nothing changing, over the 0.02 judged)
+SETTLE_STEP = 20e-12          # settle: the time step's target, the other benches' (at ff,
+                              # 400 MHz a cycle's spacing then moves 0.013 deg peak to peak from
+                              # one cycle to the next with nothing changing, under the 0.02 judged)
 # the settling study: from mid-code, steps of 1, 8 and 16 codes down and back up
 STEPS = (31, 32, 24, 32, 16, 32)
 HOLD_S = 24e-9                # each code held this long (17 cycles at 700 MHz, 10 at 400)

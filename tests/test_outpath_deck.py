@@ -135,3 +135,33 @@ def test_lock_frequency_secant_and_accept():
     far = _LockBench(lambda v, n: 700e6 * (1 + (2e-3 if n % 2 else -2e-3)))
     with pytest.raises(spice.SimulationError):
         outpath.lock_frequency(far, 700e6, 6, 0.95, accept=1e-3)
+
+
+class _MeasSession:
+    """Answers `meas tran` as ngspice does for a trig at / targ measure: the value rounded to
+    7 digits, the targ and trig times beside it; out of interval past `t_end`."""
+
+    def __init__(self, crossings, t_end):
+        self.crossings, self.t_end, self.specs = crossings, t_end, []
+
+    def meas_if(self, name, spec):
+        self.specs.append(spec)
+        w = dict(x.split("=") for x in spec.split() if "=" in x)
+        t_at, td, n = float(w["at"]), float(w["td"]), int(w.get("rise", w.get("fall")))
+        later = [c for c in self.crossings if c > td]
+        if len(later) < n or later[n - 1] > self.t_end:
+            return None
+        return float(f"{later[n - 1] - t_at:.6e}")
+
+
+def test_edge_is_measured_from_its_start_to_better_than_7_digits_of_time():
+    b = outpath.Bench({"vdd": 1.8}, None, 1e-11, 6)
+    # crossings 1.4 ps apart beyond 7 digits of the absolute time (123.4567 ns)
+    xs = [123.4567012e-9 + k * 1.428571e-9 for k in range(5)]
+    b.s = _MeasSession(xs, 130e-9)
+    b.meas_if = lambda spec: b.s.meas_if("m", spec)
+    e = b.edge("i", "rise", 123.0e-9, 2)
+    assert e == pytest.approx(xs[1], abs=1e-15)
+    assert abs(float(f"{xs[1]:.6e}") - xs[1]) > 1e-14      # what a `when` measure would give
+    assert b.s.specs[-1].startswith("trig at=1.230000000e-07 targ v(i) val=0.9000")
+    assert b.edge("q", "fall", 123.0e-9, 6) is None          # past the transient's end

@@ -19,3 +19,7 @@ PMOS-heavy restoring inverters cross-coupled so that they switch at the crossing
 drain nodes, then a current-starved inverter whose pull-up and pull-down currents are set by
 binary DACs in its bias (DC only) as the duty trim. Duty at mid-code on 12 seeds: 49.0-51.0 %,
 sigma 0.65 %; delay sigma 5 ps.
+
+**Since.** The conversion path is unchanged in principle; its trims' DACs are now a steering DAC
+(docs/failures/d2s-crossing-trim-settling.md). The converters' duty spread before trim on the
+output path's deck at tt, ss and ff is in docs/tables/conv_spread.md (make conv-spread).

@@ -1,4 +1,4 @@
-# qclk_d2s: trims too narrow at 400 MHz and slow to settle
+# qclk_d2s: 5-bit trims too narrow at 400 MHz, and 6-bit DACs of small units slow to settle
 
 **Seen.** With the 5-bit trims, the Q delay trim covered about +/-3 deg at 700 MHz but only
 +/-1.6 deg (+/-11 ps) at 400 MHz, against a spacing error before trim of -4.3 to +3.7 deg on nine
@@ -17,4 +17,11 @@ falls with the frequency. The crossing trim's DACs ran on units of 0.42/4 (NMOS)
 with units of four times the current (0.42/1, 0.42/0.75) into diodes four times wider (the output
 mirrors unchanged); delay loads of transmission gates (NMOS and PMOS 0.42/0.15 per unit) instead
 of NMOS switches, and the o2 -> o3 inverter's NMOS widened from 2.5 to 3.3 um, so that the delay
-trim hardly moves the duty. Figures in the converter's header (bench quad's deck, tt).
+trim hardly moves the duty (figures of that version: bench quad's deck, tt, scratch runs of
+2026-12-20).
+
+**Since.** That DAC still switched its units' drains between a rail and the mirror, so a code
+change kicked the DAC's reference and left a tail of about 5 % of the step with a time constant
+near 7 ns; the steering DAC of docs/failures/d2s-crossing-trim-settling.md replaced it. The
+present trims' sizes, reach and settling are in the converter's header and in
+docs/tables/trim_sweep.md and trim_settle.md.
