@@ -276,8 +276,14 @@ class Bench:
 
     def edge(self, node, kind, t_from, n=1):
         """The n-th `kind` ('rise' or 'fall') crossing of vdd/2 by v(node) after t_from, or None
-        when the transient has not reached it yet."""
-        return self.meas_if(f"when v({node})={self.half:.4f} {kind}={n} td={t_from:.6e}")
+        when the transient has not reached it yet. Measured from t_from (trig at t_from, targ
+        the crossing), since ngspice gives a measure's value to 7 digits: a `when` measure's
+        absolute time at 100-999 ns comes to 0.1 ps (0.025 deg at 700 MHz, 0.007 % of a
+        cycle), a time from t_from of under 100 ns to 0.01 ps or better."""
+        t_ref = float(f"{t_from:.9e}")
+        d = self.meas_if(f"trig at={t_ref:.9e} targ v({node}) val={self.half:.4f} "
+                         f"td={t_ref:.9e} {kind}={n}")
+        return None if d is None else t_ref + d
 
     def measure_period(self, cycles=PERIOD_CYCLES):
         """Run until `cycles` whole cycles of I after now have passed; return the period."""
@@ -372,9 +378,13 @@ class Bench:
             f"cycles (tolerance {tol}) after {len(seen)} cycles at {self.t:.6e} s")
 
 
-def lock_frequency(b, f_want, band, v):
+def lock_frequency(b, f_want, band, v, accept=None):
     """Secant steps on vctrl (and band moves) until I runs within TOLERANCE_HOLD of f_want;
-    returns (band, vctrl, f)."""
+    returns (band, vctrl, f). accept: where given, once SECANT_STEPS steps have not brought the
+    ring within TOLERANCE_HOLD (the filter's C1 still following the steps can keep a secant
+    step on either side), the last vctrl set is measured once more and taken if it is within
+    accept of f_want (a bench that needs the row's frequency less closely than the time
+    steps' pattern does); else, or without accept, it fails."""
     vdd = b.env["vdd"]
     vmax = vdd - VCTRL_BELOW_VDD_MAX
     pts = []
@@ -402,6 +412,13 @@ def lock_frequency(b, f_want, band, v):
         v = float(np.clip(v_new, VCTRL_MIN, vmax))
         b.set_vctrl(v)
         b.run(SETTLE_S)
+    if accept is not None:
+        per = b.measure_period()
+        b.period = per
+        f = 1.0 / per
+        if abs(f / f_want - 1) < accept:
+            return band, v, f
+        pts.append((v, f))
     raise spice.SimulationError(f"the ring did not reach {f_want / 1e6:.1f} MHz in "
                                 f"{SECANT_STEPS} steps (last {pts[-1][1] / 1e6:.2f} MHz)")
 

@@ -62,6 +62,8 @@ from qclk_meas import pipe, spice, wave  # noqa: E402
 
 RAW_CYCLES = 6             # cycles of I and Q before trim
 FINAL_CYCLES = 6           # cycles of I and Q after trim
+ACCEPT_HOLD = 1e-3         # the ring taken within 0.1 % of the row's frequency (the bench holds
+                           # it within 0.2 %) where the secant steps leave it outside 1e-4
 HOLD_SETTLE_S = 2e-9       # after the lock, before the figures before trim
 CODE_WAIT_S = 0.3e-9       # after a code change, before the first cycle that counts
 # a decision's quantity has settled once a cycle lies within TOL of the same figure LAG cycles
@@ -191,7 +193,7 @@ def main():
         b.period = 1.0 / f_row
         b.run(outpath.START_S, first=True)
         # 2. the ring held at the row's frequency
-        band, v, f = outpath.lock_frequency(b, f_row, band, v)
+        band, v, f = outpath.lock_frequency(b, f_row, band, v, accept=ACCEPT_HOLD)
         # 3. before trim: mid-code, det_en low, comparators idle
         b.run(HOLD_SETTLE_S)
         raw = mean_figures(b.cycles(RAW_CYCLES))

@@ -11,7 +11,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 import decks  # noqa: E402
 import outpath  # noqa: E402
-from qclk_meas import wave  # noqa: E402
+from qclk_meas import spice, wave  # noqa: E402
 
 
 def deck_text(tmp_path):
@@ -94,3 +94,74 @@ def test_logic_levels_cover_every_driven_pin_once():
     assert (lv["band0"], lv["band1"], lv["band2"]) == (1, 0, 1)
     assert lv["ixt0"] == 1 and lv["qxt0"] == 0 and lv["qxt5"] == 1 and lv["qdt5"] == 1
     assert lv["en"] == 1 and lv["hold"] == 0 and lv["det_en"] == 1 and lv["chop"] == 1
+
+
+class _LockBench:
+    """A ring whose frequency is `f(v)` of the last vctrl set (outpath.lock_frequency's view)."""
+
+    def __init__(self, f_of_v):
+        self.env = {"vdd": 1.8}
+        self.f_of_v = f_of_v
+        self.v = None
+        self.n = 0
+
+    def measure_period(self):
+        self.n += 1
+        return 1.0 / self.f_of_v(self.v, self.n)
+
+    def set_vctrl(self, v):
+        self.v = v
+
+    def set_band(self, band):
+        raise AssertionError("no band move expected")
+
+    def run(self, dt):
+        pass
+
+
+def test_lock_frequency_secant_and_accept():
+    # a straight line f = 700 MHz (1 - 1.4 (v - 0.95)): the secant lands on it
+    b = _LockBench(lambda v, n: 700e6 * (1 - 1.4 * ((0.96 if v is None else v) - 0.95)))
+    band, v, f = outpath.lock_frequency(b, 700e6, 6, 0.96)
+    assert band == 6 and abs(f / 700e6 - 1) < outpath.TOLERANCE_HOLD and v == pytest.approx(0.95)
+    # a ring that stays 1.2e-4 off whatever vctrl does: it fails without accept, and with an
+    # accept of 1e-3 it is taken after the secant steps (one more measurement)
+    off = _LockBench(lambda v, n: 700e6 * (1 + (1.2e-4 if n % 2 else -1.2e-4)))
+    with pytest.raises(spice.SimulationError):
+        outpath.lock_frequency(off, 700e6, 6, 0.95)
+    off = _LockBench(lambda v, n: 700e6 * (1 + (1.2e-4 if n % 2 else -1.2e-4)))
+    band, v, f = outpath.lock_frequency(off, 700e6, 6, 0.95, accept=1e-3)
+    assert off.n == outpath.SECANT_STEPS + 1 and abs(f / 700e6 - 1) < 1e-3
+    far = _LockBench(lambda v, n: 700e6 * (1 + (2e-3 if n % 2 else -2e-3)))
+    with pytest.raises(spice.SimulationError):
+        outpath.lock_frequency(far, 700e6, 6, 0.95, accept=1e-3)
+
+
+class _MeasSession:
+    """Answers `meas tran` as ngspice does for a trig at / targ measure: the value rounded to
+    7 digits, the targ and trig times beside it; out of interval past `t_end`."""
+
+    def __init__(self, crossings, t_end):
+        self.crossings, self.t_end, self.specs = crossings, t_end, []
+
+    def meas_if(self, name, spec):
+        self.specs.append(spec)
+        w = dict(x.split("=") for x in spec.split() if "=" in x)
+        t_at, td, n = float(w["at"]), float(w["td"]), int(w.get("rise", w.get("fall")))
+        later = [c for c in self.crossings if c > td]
+        if len(later) < n or later[n - 1] > self.t_end:
+            return None
+        return float(f"{later[n - 1] - t_at:.6e}")
+
+
+def test_edge_is_measured_from_its_start_to_better_than_7_digits_of_time():
+    b = outpath.Bench({"vdd": 1.8}, None, 1e-11, 6)
+    # crossings 1.4 ps apart beyond 7 digits of the absolute time (123.4567 ns)
+    xs = [123.4567012e-9 + k * 1.428571e-9 for k in range(5)]
+    b.s = _MeasSession(xs, 130e-9)
+    b.meas_if = lambda spec: b.s.meas_if("m", spec)
+    e = b.edge("i", "rise", 123.0e-9, 2)
+    assert e == pytest.approx(xs[1], abs=1e-15)
+    assert abs(float(f"{xs[1]:.6e}") - xs[1]) > 1e-14      # what a `when` measure would give
+    assert b.s.specs[-1].startswith("trig at=1.230000000e-07 targ v(i) val=0.9000")
+    assert b.edge("q", "fall", 123.0e-9, 6) is None          # past the transient's end
