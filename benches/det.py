@@ -91,7 +91,9 @@ quadrature detector; duty in %, spacing in deg):
   until the fit lies within SETTLE_BOUND_V);
   main() only: settle_step_tau_<tag>_ns, settle_step_resid_<tag>_mv, settle_step_clocks_<tag>
   (the same after one code step; the step follows the chop's fall after clock 9 by one clock,
-  whose transient the fit takes in too: an upper bound), ripple_<tag>_mv (peak to peak of v
+  whose transient the fit takes in too: an upper bound), settle_en_clocks_max and
+  settle_step_clocks_max (the slowest of the three detectors: the rows on the logic's wait of
+  WAIT_CLOCKS clocks read these), ripple_<tag>_mv (peak to peak of v
   over a period at the end). The detector's gain is not taken here: a code step at this point
   starts from the chop's transient, and the detector's block header gives its gain from a run
   held long enough to settle;
@@ -329,6 +331,19 @@ def clocks_to_bound(fit, t_from, clock_times, bound=SETTLE_BOUND_V):
         if abs(residual_at(fit, t_from, tk)) <= bound:
             return k
     return len(clock_times) + 1
+
+
+def worst_clocks(counts):
+    """The worst (largest) of the detectors' settling counts {tag: clocks}: the clock after
+    which all three lie within the bound. A count that is not a whole number of at least 1, or
+    no count, fails."""
+    if not counts:
+        raise wave.MeasurementError("no settling counts")
+    for tag, n in counts.items():
+        if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or n < 1:
+            raise wave.MeasurementError(f"settling count {n!r} of {tag} is not a clock count")
+    tag = max(counts, key=lambda k: counts[k])
+    return int(counts[tag]), tag
 
 
 def kick(t, v, t_edge, lead=SAMPLE_LEAD_S, window=KICK_WINDOW_S, left=KICK_WINDOW_S):
@@ -740,6 +755,7 @@ def main():
     target = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
     resid_name = {"ddi": "resid_duty_i_pct", "ddq": "resid_duty_q_pct", "qd": "resid_quad_deg"}
     wait_t = WAIT_CLOCKS * r.p_cmp
+    settle_en, settle_step = {}, {}
     for tag, p, n, _ in DETS:
         b0, b1 = bal[tag]
         info = r.info[tag]
@@ -773,7 +789,8 @@ def main():
         fig(f"settle_en_tau_{tag}_ns", 1e9 * fit[2])
         fig(f"settle_en_resid_{tag}_mv", 1e3 * abs(residual_at(fit, t_from, r.t_en + wait_t)))
         clocks = [r.t_en + j * r.p_cmp for j in range(1, 33)]
-        fig(f"settle_en_clocks_{tag}", clocks_to_bound(fit, t_from, clocks))
+        settle_en[tag] = clocks_to_bound(fit, t_from, clocks)
+        fig(f"settle_en_clocks_{tag}", settle_en[tag])
         # the code step after clock CLOCKS_BALANCE
         t_step = r.moves[-1][0]
         t_end = r.clock_t[-1]
@@ -785,7 +802,8 @@ def main():
         fig(f"settle_step_tau_{tag}_ns", 1e9 * fit[2])
         fig(f"settle_step_resid_{tag}_mv", 1e3 * abs(residual_at(fit, t_from, t_step + wait_t)))
         clocks = [t_step + j * r.p_cmp for j in range(1, 33)]
-        fig(f"settle_step_clocks_{tag}", clocks_to_bound(fit, t_from, clocks))
+        settle_step[tag] = clocks_to_bound(fit, t_from, clocks)
+        fig(f"settle_step_clocks_{tag}", settle_step[tag])
         # what a clock's kicks (its rising and falling edges) leave at the next sample: the
         # change of the sampled v from one clock of the hold to the next, less what the fitted
         # settling moved over the same time
@@ -799,6 +817,9 @@ def main():
             raise wave.MeasurementError("no two clocks of the hold to read a kickback's remainder")
         fig(f"kick_left_{tag}_mv", 1e3 * float(np.mean(left)))
         fig(f"ripple_{tag}_mv", 1e3 * ripple_pp(d["time"], v, t_end - 2 * r.period, r.period))
+    # the logic's wait (WAIT_CLOCKS) holds if the slowest of the three settles within it
+    fig("settle_en_clocks_max", worst_clocks(settle_en)[0])
+    fig("settle_step_clocks_max", worst_clocks(settle_step)[0])
     t, i_vdd = d["time"], -d["i(vdd)"]
     fig("det_supply_ua", 1e6 * wave.mean_power(t, i_vdd, 1.0, r.t_en + 1e-9, r.clock_t[-1]))
     fig("sim_time_ns", 1e9 * r.t)

@@ -176,3 +176,17 @@ def test_step_divides_the_period_and_frequency_checks():
         det.n_div(650e6)
     assert det.code_step("duty", 700e6) == pytest.approx(0.25)
     assert det.code_step("quad", 400e6) == pytest.approx(0.26)
+
+
+def test_worst_clocks_picks_the_slowest_in_either_order():
+    assert det.worst_clocks({"ddi": 2, "ddq": 5, "qd": 3}) == (5, "ddq")
+    assert det.worst_clocks({"qd": 3, "ddq": 5, "ddi": 2}) == (5, "ddq")
+    assert det.worst_clocks({"ddi": 7, "ddq": 4}) == (7, "ddi")
+    assert det.worst_clocks({"ddi": 4, "ddq": 7}) == (7, "ddq")
+
+
+def test_worst_clocks_fails_on_garbled_counts():
+    for bad in ({}, {"ddi": 0}, {"ddi": 2.5}, {"ddi": float("nan")}, {"ddi": "4"},
+                {"ddi": True}, {"ddi": -3}):
+        with pytest.raises(MeasurementError):
+            det.worst_clocks(bad)
