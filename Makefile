@@ -33,6 +33,8 @@
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
 #                  once (the sign-off's runs of it, outside the sign-off); its table goes to
 #                  docs/tables/quad_pvt.md
+#   make det-pvt   bench det at tt, ss and ff, 400 and 700 MHz without mismatch (six runs, three
+#                  at a time), into docs/tables/det.md
 #   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
 #                  runs, beyond the rows' samples; not in CI), into docs/tables/quad_beyond.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
@@ -52,7 +54,7 @@ PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -165,6 +167,17 @@ quad-beyond: $(STAMP)
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_beyond/spec/quad docs/tables/quad_beyond.md quad-beyond \
 		"Schematic transistors, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, four runs at a time." || exit 1; \
+	exit $$status
+
+# bench det at every corner, 400 and 700 MHz, without mismatch (the sign-off's runs of it,
+# outside the sign-off; six runs, three at a time), into docs/tables/det.md; under mismatch the
+# same measurement runs inside bench quad (make quad-samples' table). As above, the table is
+# written whatever the verdict and make exits with signoff sim's status.
+det-pvt: $(STAMP)
+	signoff sim $(CONFIG) det --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/det_pvt; \
+	status=$$?; \
+	$(PYTHON) scripts/det_table.py docs/tables/det.md build/signoff/det_pvt/spec/det \
+		"make det-pvt: signoff sim signoff/qclk.toml det --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3" || exit 1; \
 	exit $$status
 
 # the converters before trim: 24 mismatch samples and a run without mismatch at tt, ss and ff,

@@ -38,6 +38,9 @@ COLUMNS = [
     ("qdt_code", "qdt", "{:.0f}"),
     ("cal_fail", "cal_fail", "{:.0f}"),
     ("settle_cycles_max", "most cycles a decision waited", "{:.0f}"),
+    ("det_resid_duty_i_pct", "I detector's residual (%)", "{:+.3f}"),
+    ("det_resid_duty_q_pct", "Q detector's residual (%)", "{:+.3f}"),
+    ("det_resid_quad_deg", "quadrature detector's residual (deg)", "{:+.3f}"),
 ]
 TITLES = {"quad-samples": "Bench quad under the rows' mismatch samples",
           "quad-pvt": "Bench quad at the corners, without mismatch",

@@ -15,7 +15,8 @@ def figures(**over):
     f = {"qerr_raw_deg": 3.0, "duty_i_raw_pct": 51.0, "duty_q_raw_pct": 49.5, "qerr_deg": 0.4,
          "space_rise_deg": 90.3, "space_fall_deg": 89.5, "duty_i_pct": 50.1, "duty_q_pct": 49.8,
          "ixt_code": 30, "qxt_code": 33, "qdt_code": 29, "cal_fail": 0,
-         "settle_cycles_max": 5}
+         "settle_cycles_max": 5, "det_resid_duty_i_pct": 0.05, "det_resid_duty_q_pct": -0.04,
+         "det_resid_quad_deg": 0.3}
     f.update(over)
     return f
 
