@@ -124,18 +124,21 @@ specification's 50 deg. Among the qualifying codes the table prefers the fastest
 1.25 ns phase step (fb leading, as bench loop starts) to 2 ps, taken among the codes that keep
 10 % inside every row (1.1-4.5 MHz, >= 55 deg) in every band and corner. Where no code keeps
 that spare, it takes the qualifying code with the most room to its nearest limit (each figure
-as a ratio to its limit), not the fastest: at N = 7, code 4 settles 13 cycles sooner than code 3
-but reaches 4.77 MHz at ss, 0.95 of the 5 MHz row, where code 3's nearest figure is its 54.8 deg
-at ff (1.10 of the 50 deg row). The rows themselves are not changed.
+as a ratio to its limit), not the fastest. In the present table code 3 keeps that spare at every
+ratio (the reasons in qclk_model/pump_table.json); at N = 7 its phase margin of 55.0 deg at ff is
+the figure nearest its bound. The rows themselves are not changed.
 
 | N | code | codes meeting the rows at every corner | their slowest settling (cycles) | codes with 10 % spare | bandwidth, all corners (MHz) | phase margin, all corners (deg) |
 |---:|---:|---|---|---|---|---|
-| 4 | 3 | 2-3 | 133, 111 | 3 | 3.37-4.13 | >= 57.9 |
-| 5 | 3 | 2-3 | 139, 111 | 3 | 3.13-4.03 | >= 57.1 |
-| 6 | 3 | 2-4 | 144, 111, 112 | 3 | 3.00-3.94 | >= 56.4 |
-| 7 | 3 | 2-4 | 153, 125, 112 | none (the most room: 3) | 2.84-3.78 | >= 54.8 |
+| 4 | 3 | 2-3 | 133, 112 | 3 | 3.37-4.07 | >= 58.1 |
+| 5 | 3 | 2-3 | 138, 111 | 3 | 3.11-3.96 | >= 57.4 |
+| 6 | 3 | 2-4 | 145, 111, 112 | 3 | 2.96-3.86 | >= 56.3 |
+| 7 | 3 | 2-4 | 152, 125, 112 | 3 | 2.85-3.72 | >= 55.0 |
 
-Inputs: the three runs above (the generated files name their folders). With the first filter
+Inputs: bench model's runs at tt, ss and ff by `make pump-table` in a checkout of d065453, their
+logs ended 2026-12-21 14:14, 14:18 and 14:24 UTC (the generated files, qclk_model/pump_table.json
+and rtl/qclk_pump_table.svh, name them by command, commit and time; the table above is read from
+the first one's reasons). With the first filter
 the same table was code 3 at every ratio too, settling in 220-224 cycles. The table does not
 weigh jitter: at tt, 700 MHz, the jitter estimate through the model is 41.7 ps rms with this
 filter and code 3 (tt run above; 50.1 ps with the first filter), far above the specification's
