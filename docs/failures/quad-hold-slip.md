@@ -1,4 +1,4 @@
-# bench quad at ff, 400 MHz: presets that drift 0.25-0.3 mV a cycle, preset after preset
+# The earlier bench quad (up to b403e01) at ff, 400 MHz: presets that drift 0.25-0.3 mV a cycle, preset after preset
 
 *This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
 

@@ -1,4 +1,4 @@
-# bench quad: detector presets that never settled within 0.5 mV
+# The earlier bench quad (up to b403e01): detector presets that never settled within 0.5 mV
 
 *This note is of the earlier bench quad (up to commit b403e01), which preset the detectors through bench switches (docs/failures/quad-preset-switches.md). Names such as v5_tt700 or snap2 below are of scratch runs and snapshots of the working tree on 2026-12-20 and 21, whose folders are not kept.*
 
