@@ -41,6 +41,9 @@ COLUMNS = [
     ("det_resid_duty_i_pct", "I detector's residual (%)", "{:+.3f}"),
     ("det_resid_duty_q_pct", "Q detector's residual (%)", "{:+.3f}"),
     ("det_resid_quad_deg", "quadrature detector's residual (deg)", "{:+.3f}"),
+    ("sim_time_ns", "output path simulated (ns)", "{:.0f}"),
+    ("tran_points", "output path time points", "{:.0f}"),
+    ("wall_s", "run's wall time (s)", "{:.0f}"),
 ]
 TITLES = {"quad-samples": "Bench quad under the rows' mismatch samples",
           "quad-pvt": "Bench quad at the corners, without mismatch",
@@ -49,7 +52,8 @@ TITLES = {"quad-samples": "Bench quad under the rows' mismatch samples",
 # spacings, |x - 50| for duties, the largest value for the rest
 RANGED = ("ixt_code", "qxt_code", "qdt_code")
 CENTRE = {"space_rise_deg": 90.0, "space_fall_deg": 90.0, "duty_i_pct": 50.0,
-          "duty_q_pct": 50.0, "duty_i_raw_pct": 50.0, "duty_q_raw_pct": 50.0}
+          "duty_q_pct": 50.0, "duty_i_raw_pct": 50.0, "duty_q_raw_pct": 50.0,
+          "det_resid_duty_i_pct": 0.0, "det_resid_duty_q_pct": 0.0, "det_resid_quad_deg": 0.0}
 
 
 class TableError(Exception):

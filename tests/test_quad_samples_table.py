@@ -16,7 +16,8 @@ def figures(**over):
          "space_rise_deg": 90.3, "space_fall_deg": 89.5, "duty_i_pct": 50.1, "duty_q_pct": 49.8,
          "ixt_code": 30, "qxt_code": 33, "qdt_code": 29, "cal_fail": 0,
          "settle_cycles_max": 5, "det_resid_duty_i_pct": 0.05, "det_resid_duty_q_pct": -0.04,
-         "det_resid_quad_deg": 0.3}
+         "det_resid_quad_deg": 0.3, "sim_time_ns": 254.0, "tran_points": 13291,
+         "wall_s": 511.0}
     f.update(over)
     return f
 
@@ -118,3 +119,10 @@ def test_run_stamp_names_the_checkout_and_the_runs_ends(tmp_path):
     assert stamp == "Runs outside a git checkout, ended 2025-12-20 08:40 to 2025-12-20 11:26 UTC."
     with pytest.raises(qst.TableError):
         qst.run_stamp(tmp_path / "empty_missing")
+
+
+def test_signed_residual_worst_is_the_largest_magnitude_in_either_order():
+    assert qst.worst([0.05, -0.12, 0.08], "det_resid_duty_i_pct") == -0.12
+    assert qst.worst([0.08, -0.12, 0.05], "det_resid_duty_i_pct") == -0.12
+    assert qst.worst([-0.3, 0.4], "det_resid_quad_deg") == 0.4
+    assert qst.worst([0.4, -0.3], "det_resid_quad_deg") == 0.4
