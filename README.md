@@ -121,15 +121,15 @@ own spread; not at ff, 400 MHz against ff's own spread (signoff/pending, trim_re
 |---|---|
 | qclk_stage, qclk_ring | NMOS pair (LVT, 2 x 2/0.3 um a side), symmetric loads of 2 x 2/0.15 um diode PMOS beside 2 x 2/0.15 um PMOS biased at vbp, 16/0.3 um tail at vbn; four stages, one twist |
 | qclk_bias | replica-feedback bias: half-stage replica whose load is biased at vbp, a one-stage amplifier setting vbn so that the replica's output sits at vctrl, vbp buffered by a diode-loaded half-stage (control-voltage buffering); band legs switch the replica's tail units; a res_high_po beside the replica's load adds a current linear in vdd - vctrl, which lowers the ring's gain to about 1.0 GHz/V at 700 MHz |
-| qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim of DC-biased current DACs (xt) whose reference comes mostly from the ring's tail bias vbn, so that the trim's step follows the ring's period, and a 6-bit delay trim of switched transmission-gate loads (dt), I's (qclk_d2s_i) with the crossing trim and the delay trim's mid-code load fixed, the feedback converter (qclk_d2s_fb) with a plain inverter to the divider, the dummy (qclk_d2s_dum) the input stage alone with its outputs loaded as in the others; 161 MOS for the four |
+| qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim (xt: a current-starved inverter whose pull-up and pull-down currents come from one PMOS steering DAC, every unit always on and steered between the two mirrors' diodes by saturated switches, so that a code change does not kick its reference, which comes mostly from the ring's tail bias vbn so that the trim's step follows the ring's period) and a 6-bit delay trim (dt: switched transmission-gate loads on the output stage's inner node, each bit's gates held by local inverters scaled with the bit); I's (qclk_d2s_i) with the crossing trim and a fixed load built of Q's delay-trim parts at mid-code; the feedback converter (qclk_d2s_fb) with a plain inverter to the divider; the dummy (qclk_d2s_dum) the input stage alone; 192 MOS for the four |
 | qclk_div | two cascaded divide-by-2/3 cells, static transmission-gate flops, LVT NMOS in the first cell: N = 4 + ratio |
 | qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |
 | qclk_cp | cascoded pump with the current sources at the output and the switches at the rails, unit cells of iref / 4: Icp = iref (1 + code) / 4; its inner nodes share charge with the output after each pulse (gain near zero about 1.2 of nominal, static offset -15 to +87 ps over the corners); the repairs tried are in docs/failures/cp-intermediate-node-charge.md, none adopted |
 | qclk_lpf | R1 8.0 kOhm (res_high_po) in series with C1 24.4 pF, and C2 1.03 pF (cap_mim_m3_1), returned to vdd (zero 0.82 MHz; sizes from the model's filter scan, docs/tables/filter_scan.md); hold presets C1's plate through an LVT pass device with a charge-cancelling dummy, and vctrl follows through R1, so that hold's fall leaves vctrl where it was |
-| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; one enable and chop decode for the three detectors; RC duty detectors and an XOR quadrature detector, enabled by det_en (calibration only) and chopped (the signal inverts, the detector's and comparator's offsets keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low |
+| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; one enable and chop decode for the three detectors; two duty detectors (two equal input nands read the clock at chop 0 and its complement at chop 1 into paths that differ by one gate, then drivers into a three-section low-pass of kit resistors and MIM capacitors: slow mode 25 ns at tt, 35 ns at ss) and an XOR quadrature detector with the same low-pass, enabled by det_en (calibration only) and chopped (the signal inverts, the offsets after the input gates and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 244 MOS for the detector block |
 
-qclk_core wires them: 720 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
-counts them; tests/test_netlist.py holds the core to at most 740). The
+qclk_core wires them: 771 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
+counts them; tests/test_netlist.py holds the core to at most 780). The
 pump table (one code per ratio, the register table's reset values in rtl/qclk_pump_table.svh)
 is chosen by the loop model from block parameters simulated at tt, ss and ff (`make pump-table`:
 bench model at each corner, then `python3 -m qclk_model.pump_table --write`; the table names
