@@ -202,7 +202,7 @@ runs' times (scripts/bench_times.py), and prints signoff/pending.
 | analog/ | one block a file, hand-written SPICE subcircuits; `qclk_core.spice` wires them |
 | rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
-| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `conv_spread.py` (study only); `tables.py`, `step_study.py`, `loop_margin.py` |
+| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `det.py` (the detectors' balance points; bench quad runs its measurement too), `outpath.py` and `decks.py` (the output path's deck and the core's own lines), `conv_spread.py` and `trim_sweep.py` (studies only); `tables.py`, `step_study.py`, `loop_margin.py` |
 | qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature) |
 | signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending` |
 | docs/ | design notes, tables, plots, `failures/` (design failures, cause and fix), `attempts/` |
