@@ -72,16 +72,16 @@
 *       comparator's kickback lands on C3): R1 small and C1 large, R3 large.  The study put the
 *       slow mode at 24.4 ns and the ripple at 1.18 mV pp at 400 MHz (tt).
 *
-* Figures (schematic; bench det, `signoff sim signoff/qclk.toml det --corner tt,ss,ff --at
-* fout_mhz=400,700 --samples 0 -j 2`, in a checkout of e6aa60a, runs ended 2026-12-21 15:48 to
-* 16:01 UTC; docs/tables/det.md, which gives every figure; I / Q where the two detectors differ):
+* Figures (schematic; bench det by `make det-pvt` in a checkout of 373607c, runs ended
+* 2026-12-21 19:32 to 19:42 UTC; docs/tables/det.md, which gives every figure; I / Q where the
+* two detectors differ):
 *   corner, fout      residual (b0+b1)/2-50   offset (b0-b1)/2   slow mode   ripple    kick
-*   tt 700 MHz        -0.003 / -0.061 %       -0.65 / -0.79 %    25.4 ns     0.22 mV   12.9 mV
-*   tt 400 MHz        +0.008 / +0.003 %       -0.35 / -0.39 %    25.2 ns     1.16 mV   13.3 mV
-*   ss 700 MHz        +0.314 / +0.278 %       -1.20 / -1.20 %    34.0 ns     0.09 mV   22.7 mV
-*   ss 400 MHz        +0.158 / +0.161 %       -0.73 / -0.72 %    33.6 ns     0.51 mV   22.2 mV
-*   ff 700 MHz        -0.160 / -0.240 %       -0.29 / -0.29 %    19.1 ns     0.52 mV    5.0 mV
-*   ff 400 MHz        -0.097 / -0.109 %       -0.16 / -0.17 %    19.0 ns     2.67 mV    6.6 mV
+*   tt 700 MHz        +0.045 / -0.043 %       -0.62 / -0.78 %    25.4 ns     0.22 mV   13.2 mV
+*   tt 400 MHz        +0.015 / +0.009 %       -0.36 / -0.39 %    25.2 ns     1.16 mV   13.5 mV
+*   ss 700 MHz        +0.288 / +0.261 %       -1.17 / -1.29 %    34.0 ns     0.09 mV   23.0 mV
+*   ss 400 MHz        +0.141 / +0.145 %       -0.68 / -0.73 %    33.6 ns     0.51 mV   22.3 mV
+*   ff 700 MHz        -0.213 / -0.271 %       -0.28 / -0.31 %    19.1 ns     0.52 mV    5.4 mV
+*   ff 400 MHz        -0.128 / -0.138 %       -0.17 / -0.15 %    19.0 ns     2.67 mV    6.8 mV
 *   The residual is what the calibration's mean of its two searches leaves (the project's own
 *   row holds it to 0.1 %, a tenth of the specification's 1 %: missed at ss and ff, see
 *   Chopping above and signoff/pending); the offset is what the chop cancels (before: -0.95 %
