@@ -99,21 +99,45 @@ Bench loop, the figures under the lock rows (schematic; each run's command.log; 
 | model's settling (us) | 1.16 | 1.31 | 1.39 | 1.36 | 1.07 | 1.17 |
 | run (us) | 2.20 | 2.35 | 2.43 | 2.40 | 2.10 | 2.21 |
 <!-- results:end -->
-Bench quad is in the sign-off (the rows quad_error, quad_error_pvt and the duties; the table
-above is of the CI run named in its first line). Its runs outside the sign-off (schematic,
-`signoff sim signoff/qclk.toml quad` from snapshots of the working tree, 2026-12-21 08:03-08:28
-UTC; docs/tables/quad_samples.md and quad_pvt.md): under the locked rows' 8 mismatch samples
-at tt, quadrature error after trim 0.010-0.876 deg at 400 MHz and 0.061-1.171 deg at 700 MHz
-(4.56 and 5.95 deg at most before), duties 49.75-50.38 % (46.81-53.19 % before); without
-mismatch at tt, ss and ff 0.039-0.164 deg and 49.68-50.46 %; cal_fail 0 in every run; about 3-4
-minutes of one core a run (docs/tables/quad_cost.md). The converters' spread before trim (24
-samples at tt, docs/tables/conv_spread.md): duty sigma 1.37 / 1.60 % (I / Q) at 400 MHz and 1.30
-/ 1.52 % at 700 MHz, spacing sigma 2.06 and 2.90 deg. The trims (analog/qclk_d2s.spice, no
-mismatch) reach 38.7-60.7 % of duty at tt, 400 MHz and 31.9-70.2 % at 704 MHz (0.17 and 0.25 % a
-code), the delay trim -10.1/+9.1 deg and -16.1/+14.0 deg (0.26 and 0.39 deg a code): 4 sigma
-of the spread plus a code at both frequencies at tt (at least 6.66 % and 8.60 deg needed at
-400 MHz, 7.15 % and 12.19 deg at 704 MHz), and at ss and at ff, 704 MHz against those corners'
-own spread; not at ff, 400 MHz against ff's own spread (signoff/pending, trim_reach).
+Benches quad and det are in the sign-off. Bench quad (benches/quad.py) runs, in each run, bench
+det's measurement of the detectors' balance points (benches/det.py: the detector block in
+transistors fed with clocks of set duty and spacing, each comparator's decision at chop 0 and
+chop 1), then the output path in transistors as qclk_core wires it (bias, ring, the four
+converters, the filter's network on vctrl, the detectors and comparators; every pin the logic
+drives from a kit inverter; no bench element on an IP net), with the calibration's search in the
+model (held equal to rtl/qclk_cal.sv over every decision sequence of each search by
+tests/test_cal_equivalence.py), each decision taken from the output path's measured duty or
+spacing at the proposed code against that detector's balance point in that chop state; the
+figures after trim are taken with det_en low and the comparators idle. Its runs at the
+sign-off's points, outside the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a
+checkout of 3135119, 2026-12-21 19:51-20:31 UTC; docs/tables/quad_samples.md and quad_pvt.md):
+under the locked rows' 8 mismatch samples at tt, quadrature error after trim 0.014-0.810 deg at
+400 MHz and 0.179-1.488 deg at 700 MHz (4.30 and 4.69 deg at most before), duties 49.50-50.32 %
+(46.68-53.66 % before); without mismatch at tt, ss and ff 0.019-0.141 deg and 49.59-50.23 %;
+cal_fail 0 in every run; 13 000-25 000 time points of the output path and 12-27 minutes of wall
+time a run with 9 to 15 runs sharing the 8 cores (docs/tables/quad_cost.md: at a lighter load a
+run at tt, 700 MHz took 8.5 minutes of one core, more than half of it bench det's measurement).
+
+Bench det (make det-pvt, docs/tables/det.md; schematic, checkout of 373607c, 2026-12-21
+19:32-19:42 UTC): the detectors settle within 0.1 mV in 3-5 comparator clocks from det_en rising
+and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
+det_settle_step). What the chop's mean leaves (the residual, the project's own target a tenth of
+the specification's limits, 0.1 % and 0.2 deg) is missed: the duty detectors' input gates read
+the duty at their switching threshold, which moves with the corners, -0.27 to +0.29 % from ss to
+ff at 700 MHz; the quadrature detector reads +0.22 deg at ss, 700 MHz, and under mismatch up to
+1.39 deg (bench quad's det stage). These residuals are most of what the calibration leaves:
+at ss, 700 MHz I's duty ends at 50.23 % after trim where its detector's residual is +0.29 %
+(signoff/pending lists each row with its figure).
+
+The converters' spread before trim (bench conv_spread, 24 samples at each corner,
+docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The
+trims, code by code (make trim-sweep, schematic, checkout of e1b4f0c, docs/tables/trim_sweep.md;
+no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz and 32.5-72.5 % at 700 MHz
+(0.18 and 0.25 % a code), the delay trim 77.1-101.0 deg and 69.3-106.1 deg (0.38 and 0.59 deg a
+code), every step positive; both reach four sigma of each corner's own spread plus a code at
+tt, ss and ff at 400 MHz and at tt and ss at 700 MHz. At ff, 700 MHz the sweep stopped on its
+settling tolerance, and the delay trim's reach up there is not measured yet (signoff/pending,
+trim_reach).
 
 ## Design summary
 
@@ -147,14 +171,19 @@ qclk_core as it stands, comparators in, the PFD from its own reset), the SystemV
 (qclk_model/) with bench model (in the sign-off at every corner), the model's step response
 against the transistors (bench loop's step_err_pct), and three faults in the sign-off (one in
 the logic, two in circuits: the divider's flops, caught by bench div, and the filter's C1, caught
-by bench model), and bench quad (the output path's calibration on transistors, each of its three
-searches in a deck of its own: the locked rows' 8 mismatch samples at tt and every corner
-without mismatch, 22 runs of about 3-4 minutes of one core each). Studies outside CI: the
-converters' spread before trim (`make conv-spread`). Not built yet: the ring's layout, the flow script, the
-datasheet, the second output pair. Missed: the jitter estimate (three attempts recorded in
-docs/attempts/jitter.md); the trims' reach at ff, 400 MHz against that corner's own spread
-(trim_reach). signoff/pending lists each of these with its reason and figure; the
-cost of each bench and of CI is in docs/tables/loop_cost.md.
+by bench model), bench quad (the output path in transistors, the calibration's search in the
+model deciding from it against bench det's balance points; the locked rows' 8 mismatch samples
+at tt and every corner without mismatch, 22 runs) and bench det (the detectors and comparators
+in transistors: balance points, settling within the logic's wait, kickback and hysteresis; six
+runs at the corners). Studies outside CI: the converters' spread before trim (`make
+conv-spread`), the trims code by code and their settling (`make trim-sweep`, `make
+trim-settle`), bench det at the corners (`make det-pvt`), bench quad beyond the rows' samples
+(`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz). Not built yet: the ring's layout,
+the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
+attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
+against the project's own tenth of the limits; the trims' reach at ff, 700 MHz is not shown yet
+(trim_reach). signoff/pending lists each of these with its reason and figure; the cost of each
+bench is in docs/tables/loop_cost.md and quad_cost.md.
 
 ## Using it
 
@@ -181,8 +210,11 @@ docs/tables/: `make ring-start` (the bias's start from the filter's power-up sta
 and corner), `make loop-margin` (after `make loop`: the closed loop started about 5 % slow),
 `make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt, the sign-off's
 runs of it with a table), `make quad-pvt` (bench quad without mismatch at tt, ss and ff, the
-same) and `make conv-spread` (the converters'
-duty and I-to-Q spacing before trim under 24 mismatch samples at tt, docs/tables/conv_spread.md). CI (`.ci/run`) runs the tests and then
+same), `make quad-beyond` (bench quad under 12 further draws at ss and ff, 400 and 700 MHz),
+`make det-pvt` (bench det at every corner, docs/tables/det.md), `make conv-spread` (the
+converters' duty and I-to-Q spacing before trim under 24 mismatch samples at each corner,
+docs/tables/conv_spread.md), `make trim-sweep` (both trims code by code: reach, steps and DNL,
+docs/tables/trim_sweep.md) and `make trim-settle` (the trims' settling after a code step). CI (`.ci/run`) runs the tests and then
 `signoff run` on each configuration in signoff/, prints each bench's time and the sum of its
 runs' times (scripts/bench_times.py), and prints signoff/pending.
 
