@@ -16,23 +16,25 @@ Polarity as the interface gives it: a higher ixt (qxt) raises I's (Q's) duty; a 
 delays Q (more spacing); a decision of 1 means above 50 % (above 90 degrees).
 
 Figures, all typed in, none measured by this module:
-- Trim steps, from the converter's header (analog/qclk_d2s.spice: bench conv_spread with the
-  codes set from the start, ring, bias and the four converters held at 400 or 704 MHz, tt,
-  schematic transistors with estimated wire loads, I and Q loaded as in the loop, no mismatch,
-  2026-12-21, runs w075_* of the header): the crossing trim moves the duty 0.249 % a code near
-  mid-code (codes 28-36) at 704 MHz, taken here as 0.25 % at 700 MHz, and 0.169 % a code at
-  400 MHz (0.17); the delay trim moves the spacing 0.391 degree a code at 704 MHz (0.39 here)
-  and 0.260 degree at 400 MHz (0.26). Between and beyond the two points each step is the
-  straight line through them (an interpolation, not a run; it is used here at 560 and 910 MHz
-  too). The model is linear in the code: the converters' range is not (at 704 MHz, tt, the duty
-  runs from 31.91 % at code 0 to 70.23 % at 63, against 50 +/- 8 % here).
-- Offsets (seeded, normal): what the chop cancels, the detector's and the comparator's
-  together, as half the difference of the balance points at chop 0 and chop 1 that bench det
-  measures (schematic transistors; docs/tables/det.md): duty detectors OFF_DUTY_SIGMA, the root
-  mean square over bench det's runs at tt under the 8 mismatch samples and without mismatch at
-  tt, ss and ff (mostly a systematic part of -0.2 to -1.2 %, larger at 700 MHz and at ss);
-  quadrature detector OFF_DEG_SIGMA, the same. The model draws them about zero; the residual
-  that the chop's mean leaves (bench det's resid_* figures) is not modelled.
+- Trim steps, from an earlier version of the converter (its header then: bench conv_spread with
+  the codes set from the start at 400 or 704 MHz, tt, schematic, no mismatch, 2026-12-21): the
+  crossing trim 0.249 % of duty a code near mid-code (codes 28-36) at 704 MHz, taken here as
+  0.25 % at 700 MHz, and 0.169 % at 400 MHz (0.17); the delay trim 0.391 degree a code at 704
+  MHz (0.39) and 0.260 degree at 400 MHz (0.26). Between and beyond the two points each step is
+  the straight line through them (an interpolation, not a run; it is used here at 560 and 910
+  MHz too). The present converters (make trim-sweep, tt, no mismatch; docs/tables/trim_sweep.md)
+  step 0.18 and 0.25 % a code at 400 and 700 MHz and the delay trim 0.38 and 0.59 degree; the
+  model was not updated to them. The model is linear in the code: the converters' range is not
+  (at 700 MHz, tt, the present crossing trim runs from 32.5 % at code 0 to 72.5 % at 63).
+- Offsets (seeded, normal): duty detector and comparator 0.32 % sigma, quadrature detector and
+  comparator 0.88 degree sigma, from the earlier detectors' headers (0.31 % and 0.87 degree
+  under mismatch, with the comparator's 0.09 % and 0.16 degree). What the chop cancels on the
+  present detectors, half the difference of the balance points at chop 0 and chop 1 that bench
+  det's measurement finds in bench quad's runs (make quad-samples and make quad-pvt, 22 runs;
+  docs/tables/quad_samples.md, quad_pvt.md), has a root mean square of 0.63 % of duty (-1.29 to
+  -0.07 %, mostly systematic) and 0.68 degree (-1.30 to +1.76); the model was not updated to
+  them. The model draws them about zero; the residual that the chop's mean leaves (bench det's
+  resid_* figures) is not modelled.
 - Errors before trim (seeded, normal): 1.5 % of duty and 2 degrees sigma: test inputs chosen
   to need trimming, not a figure of the converters.
 - tau_s 35 ns: the detectors' slow time constant at ss, the slowest corner (bench det: the
