@@ -1,9 +1,15 @@
-# qclk_qdet: 0.2 to 1.5 deg left after the chop's mean under mismatch
+# qclk_qdet: up to 1.4 deg left after the chop's mean under mismatch
 
-**Seen.** Bench det (schematic, tt, 700 and 400 MHz, the locked rows' mismatch samples) put the
-quadrature detector's balance points at chop 0 and chop 1 some tenths of a degree to 1.75 deg
-apart (the offset that the chop cancels), and their mean 0.2 to 1.5 deg from 90 deg
-(docs/tables/det.md), where the runs without mismatch read 0.005 to 0.24 deg.
+**Seen.** Bench det's measurement in bench quad's runs (schematic, tt, 400 and 700 MHz, the
+locked rows' 8 mismatch samples; make quad-samples in a checkout of 3135119, 2026-12-21
+19:51-20:31 UTC, docs/tables/quad_samples.md) put the quadrature detector's balance points at
+chop 0 and chop 1 0.10 to 2.33 deg apart at 400 MHz and 0.96 to 3.51 deg at 700 MHz (twice the
+offset that the chop cancels), and their mean -0.18 to +0.81 deg from 90 deg at 400 MHz and
+-0.23 to +1.39 deg at 700 MHz, where the runs without mismatch read -0.06 to +0.22 deg (make
+det-pvt, docs/tables/det.md). The calibration carries it into the spacing after trim: 1.49 deg
+in the sample whose residual is 1.39 deg (tt, 700 MHz, sample 1), against the row's 2 deg. An
+earlier run of bench det on the same samples (its own deck, commit e6aa60a's detectors) read
+0.2 to 1.5 deg.
 
 **Cause.** The chop exchanges the detector's two sides and its two outputs, which cancels what
 lies on a side (the rails, the output inverters and drivers, the RC sections, the comparator).
