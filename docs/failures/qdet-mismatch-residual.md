@@ -7,9 +7,9 @@ chop 0 and chop 1 0.10 to 2.33 deg apart at 400 MHz and 0.96 to 3.51 deg at 700 
 offset that the chop cancels), and their mean -0.18 to +0.81 deg from 90 deg at 400 MHz and
 -0.23 to +1.39 deg at 700 MHz, where the runs without mismatch read -0.06 to +0.22 deg (make
 det-pvt, docs/tables/det.md). The calibration carries it into the spacing after trim: 1.49 deg
-in the sample whose residual is 1.39 deg (tt, 700 MHz, sample 1), against the row's 2 deg. An
-earlier run of bench det on the same samples (its own deck, commit e6aa60a's detectors) read
-0.2 to 1.5 deg.
+in the sample whose residual is 1.39 deg (tt, 700 MHz, sample 1), against the row's 2 deg. Runs of
+bench det itself on the same samples, before its last change of sequence, had read 0.2 to 1.5
+deg (this note's first version; those runs are not kept).
 
 **Cause.** The chop exchanges the detector's two sides and its two outputs, which cancels what
 lies on a side (the rails, the output inverters and drivers, the RC sections, the comparator).
