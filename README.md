@@ -135,9 +135,10 @@ trims, code by code (make trim-sweep, schematic, checkout of e1b4f0c, docs/table
 no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz and 32.5-72.5 % at 700 MHz
 (0.18 and 0.25 % a code), the delay trim 77.1-101.0 deg and 69.3-106.1 deg (0.38 and 0.59 deg a
 code), every step positive; both reach four sigma of each corner's own spread plus a code at
-tt, ss and ff at 400 MHz and at tt and ss at 700 MHz. At ff, 700 MHz the sweep stopped on its
-settling tolerance, and the delay trim's reach up there is not measured yet (signoff/pending,
-trim_reach).
+every corner at 400 and 700 MHz (at ff, 700 MHz the crossing trims' sweep stopped at code 34
+on its settling tolerance, and their reach there comes from codes 0 and 63; signoff/pending,
+trim_sweep_ff700). The crossing trims' DNL under mismatch was not run (the make target's second
+part, stopped to free the machine for CI).
 
 ## Design summary
 
@@ -181,8 +182,8 @@ trim-settle`), bench det at the corners (`make det-pvt`), bench quad beyond the 
 (`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz). Not built yet: the ring's layout,
 the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
-against the project's own tenth of the limits; the trims' reach at ff, 700 MHz is not shown yet
-(trim_reach). signoff/pending lists each of these with its reason and figure; the cost of each
+against the project's own tenth of the limits; the crossing trims' steps above code 34 at ff,
+700 MHz and their DNL under mismatch are not shown (trim_sweep_ff700). signoff/pending lists each of these with its reason and figure; the cost of each
 bench is in docs/tables/loop_cost.md and quad_cost.md.
 
 ## Using it
