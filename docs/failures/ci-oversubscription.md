@@ -16,5 +16,11 @@ and their memory (docs/tables/loop_cost.md: 1.7 times from a load of 1-3 to 6-7)
 cores out but keeps every run resident and switching: with 22 quad runs of some 300-600 MB each
 waiting beside the loops, the load stood at 40-44 on 8 cores.
 
-**Fix.** `.ci/run` runs `signoff run -j 8`: no more runs at once than cores. The loop's six runs
-then start once the 31 runs before them in the locked rows' order have started.
+**Tried.** `.ci/run` runs `signoff run -j 8`: no more runs at once than cores. In its clean-clone
+run (b162ab5, 2026-12-21 from 21:57 UTC) bench quad's runs took 12-14 minutes each with bench
+det's measurement at 4.2-5.1 minutes, but the loop's six runs, which start once the 31 runs
+before them in the locked rows' order have started, still cost about 31 ms a time point, and
+they began 40 minutes in: the whole run stayed above 100 minutes (signoff/pending, ci_time).
+Not fixed: the sign-off's work (about 800 minutes of one core at this load) is more than 8
+cores do in 100 minutes; the loop's cost a time point, which doubled against the run of 2fc1f30,
+is not explained yet.
