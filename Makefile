@@ -36,7 +36,8 @@
 #   make det-pvt   bench det at tt, ss and ff, 400 and 700 MHz without mismatch (six runs, three
 #                  at a time), into docs/tables/det.md
 #   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
-#                  runs, eight at a time, beyond the rows' samples; not in CI), into docs/tables/quad_beyond.md
+#                  runs and a run without mismatch at each point, eight at a time, beyond the rows' samples;
+#                  not in CI), into docs/tables/quad_beyond.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
 #                  samples at tt, ss and ff, 400 and 700 MHz, and a run without mismatch at each
 #                  (bench conv_spread on the output path's deck, 150 runs of 1-2 minutes, three at
@@ -159,7 +160,8 @@ quad-pvt: $(STAMP)
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
-# beyond the rows' samples: 12 mismatch draws at ss and at ff, 400 and 700 MHz (48 runs, eight at
+# beyond the rows' samples: 12 mismatch draws at ss and at ff, 400 and 700 MHz (48 runs, and signoff
+# sim's run without mismatch at each of the four points, eight at
 # a time; not in CI). As quad-samples, the table is written whatever the verdict (failures are
 # recorded too); make exits with signoff sim's status.
 quad-beyond: $(STAMP)
