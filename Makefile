@@ -36,7 +36,7 @@
 #   make det-pvt   bench det at tt, ss and ff, 400 and 700 MHz without mismatch (six runs, three
 #                  at a time), into docs/tables/det.md
 #   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
-#                  runs and a run without mismatch at each point, eight at a time, beyond the rows' samples;
+#                  runs and a run without mismatch at each point, six at a time, beyond the rows' samples;
 #                  not in CI), into docs/tables/quad_beyond.md
 #   make conv-spread  the converters' duty and I-to-Q spacing before trim under 24 mismatch
 #                  samples at tt, ss and ff, 400 and 700 MHz, and a run without mismatch at each
@@ -161,14 +161,14 @@ quad-pvt: $(STAMP)
 	exit $$status
 
 # beyond the rows' samples: 12 mismatch draws at ss and at ff, 400 and 700 MHz (48 runs, and signoff
-# sim's run without mismatch at each of the four points, eight at
-# a time; not in CI). As quad-samples, the table is written whatever the verdict (failures are
+# sim's run without mismatch at each of the four points, six at a time, leaving two of the eight
+# cores to other work; not in CI). As quad-samples, the table is written whatever the verdict (failures are
 # recorded too); make exits with signoff sim's status.
 quad-beyond: $(STAMP)
-	signoff sim $(CONFIG) quad --corner ss,ff --at fout_mhz=400,700 --samples 12 -j 8 --out build/signoff/quad_beyond; \
+	signoff sim $(CONFIG) quad --corner ss,ff --at fout_mhz=400,700 --samples 12 -j 6 --out build/signoff/quad_beyond; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_beyond/spec/quad docs/tables/quad_beyond.md quad-beyond \
-		"Schematic transistors, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, eight runs at a time." || exit 1; \
+		"Schematic transistors, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
 # bench det at every corner, 400 and 700 MHz, without mismatch (the sign-off's runs of it,
