@@ -103,7 +103,6 @@ Any failed simulation, measure or figure exits non-zero.
 """
 import os
 import pathlib
-import re
 import sys
 import time
 
@@ -503,19 +502,9 @@ def circuit(env, f_hz, stim, first_clock):
     return text, saves
 
 
-RUN_STATS = (("tran_points", "Transient timepoints"), ("tran_rejected", "Rejected timepoints"),
-             ("tran_iterations", "Transient iterations"), ("tran_s", "Transient analysis time"))
-
-
 def run_stats(text):
     """ngspice's counts of the session's transient from `rusage all`; a count missing fails."""
-    out = {}
-    for name, label in RUN_STATS:
-        m = re.search(rf"^{re.escape(label)}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not m:
-            raise spice.SimulationError(f"rusage: no '{label}' line")
-        out[name] = float(m.group(1))
-    return out
+    return spice.rusage_counts(text, ("tran_points", "tran_rejected", "tran_iterations", "tran_s"))
 
 
 # ---- the run ----------------------------------------------------------------------------------

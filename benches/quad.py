@@ -47,7 +47,6 @@ SIGNOFF_DIR. Any failed simulation, measure or figure exits non-zero. Cost: docs
 """
 import csv
 import os
-import re
 import sys
 import time
 
@@ -151,20 +150,10 @@ def mean_figures(cycles):
     return {k: float(np.mean([c[k] for c in cycles])) for k in cycles[0]}
 
 
-RUN_STATS = (("tran_points", "Transient timepoints"),
-             ("tran_iterations", "Transient iterations"))
-
-
 def run_stats(text):
     """ngspice's time points and Newton iterations of a session (`rusage all`); a count
     missing fails."""
-    out = {}
-    for name, label in RUN_STATS:
-        m = re.search(rf"^{re.escape(label)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not m:
-            raise spice.SimulationError(f"rusage: no '{label}' line")
-        out[name] = float(m.group(1))
-    return out
+    return spice.rusage_counts(text, ("tran_points", "tran_iterations"))
 
 
 def main():

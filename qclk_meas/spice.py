@@ -120,6 +120,26 @@ def control_header():
     return "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
 
 
+# ngspice's labels in `rusage all` for the counts that benches print of a session
+RUSAGE_LABELS = {"tran_points": "Transient timepoints", "tran_rejected": "Rejected timepoints",
+                 "tran_iterations": "Transient iterations", "tran_s": "Transient analysis time"}
+
+
+def rusage_counts(text, names):
+    """{name: value} of the counts `names` (keys of RUSAGE_LABELS) that `rusage all` printed in
+    text; a count missing, or a name with no label, fails (SimulationError)."""
+    out = {}
+    for name in names:
+        label = RUSAGE_LABELS.get(name)
+        if label is None:
+            raise SimulationError(f"rusage: no label for {name!r}")
+        m = re.search(rf"^{re.escape(label)}(?: \(seconds\))?\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not m:
+            raise SimulationError(f"rusage: no '{label}' line")
+        out[name] = float(m.group(1))
+    return out
+
+
 def figure(name, value):
     """Print a figure line as signoff reads it: 'name = number'."""
     if value is None or not np.isfinite(value):

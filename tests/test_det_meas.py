@@ -10,6 +10,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 import det  # noqa: E402
+from clocks import trapezoid  # noqa: E402
 from qclk_meas.wave import MeasurementError  # noqa: E402
 
 
@@ -133,14 +134,7 @@ def test_ripple_without_the_drift():
 
 
 def clock(f, duty, delay, t_stop, step=0.5e-12, edge=40e-12, vdd=1.8):
-    t = np.arange(0.0, t_stop, step)
-    period = 1.0 / f
-    phase = ((t - delay) / period) % 1.0
-    tr = edge / period
-    v = np.where(phase < tr, phase / tr,
-                 np.where(phase < duty, 1.0,
-                          np.where(phase < duty + tr, 1.0 - (phase - duty) / tr, 0.0)))
-    return t, vdd * v
+    return trapezoid(f, duty, t_stop, delay=delay, step=step, edge=edge, vdd=vdd)
 
 
 def test_duty_and_mean_spacing_of_the_stimulus():

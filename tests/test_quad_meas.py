@@ -6,16 +6,11 @@ import pytest
 from qclk_meas import quad, wave
 from qclk_meas.wave import MeasurementError
 
+from clocks import trapezoid
+
 
 def clock(f, duty, delay, t_stop, step=0.5e-12, edge=40e-12, vdd=1.8):
-    t = np.arange(0.0, t_stop, step)
-    period = 1.0 / f
-    phase = ((t - delay) / period) % 1.0
-    tr = edge / period
-    v = np.where(phase < tr, phase / tr,
-                 np.where(phase < duty, 1.0,
-                          np.where(phase < duty + tr, 1.0 - (phase - duty) / tr, 0.0)))
-    return t, vdd * v
+    return trapezoid(f, duty, t_stop, delay=delay, step=step, edge=edge, vdd=vdd)
 
 
 def edges(t, v, vdd=1.8):

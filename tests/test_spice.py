@@ -86,3 +86,28 @@ def test_read_figures_known_lines_and_garbled_value(tmp_path):
         spice.read_figures(log)
     with pytest.raises(FileNotFoundError):
         spice.read_figures(tmp_path / "none.log")
+
+
+RUSAGE_TEXT = """
+Transient timepoints = 367
+Rejected timepoints = 12
+Transient iterations = 732
+Transient analysis time (seconds) = 4.25
+"""
+
+
+def test_rusage_counts_reads_each_named_count():
+    assert spice.rusage_counts(RUSAGE_TEXT, ("tran_points", "tran_rejected", "tran_iterations",
+                                             "tran_s")) == {
+        "tran_points": 367, "tran_rejected": 12, "tran_iterations": 732, "tran_s": 4.25}
+    assert spice.rusage_counts(RUSAGE_TEXT, ("tran_iterations",)) == {"tran_iterations": 732}
+
+
+def test_rusage_counts_fail_on_a_missing_line_or_an_unknown_name():
+    with pytest.raises(spice.SimulationError):
+        spice.rusage_counts(RUSAGE_TEXT.replace("Rejected timepoints = 12", ""),
+                            ("tran_rejected",))
+    with pytest.raises(spice.SimulationError):
+        spice.rusage_counts(RUSAGE_TEXT.replace("= 732", "= many"), ("tran_iterations",))
+    with pytest.raises(spice.SimulationError):
+        spice.rusage_counts(RUSAGE_TEXT, ("tran_seconds",))

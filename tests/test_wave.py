@@ -5,17 +5,12 @@ import pytest
 from qclk_meas import wave
 from qclk_meas.wave import MeasurementError
 
+from clocks import trapezoid
+
 
 def square(f, duty, t_stop, edge=20e-12, step=1e-12, delay=0.0, vdd=1.8):
     """A trapezoidal clock: rises at delay + k/f, falls duty/f later, with linear edges."""
-    t = np.arange(0.0, t_stop, step)
-    phase = ((t - delay) * f) % 1.0
-    period = 1.0 / f
-    tr = edge / period
-    v = np.where(phase < tr, phase / tr,
-                 np.where(phase < duty, 1.0,
-                          np.where(phase < duty + tr, 1.0 - (phase - duty) / tr, 0.0)))
-    return t, vdd * v
+    return trapezoid(f, duty, t_stop, delay=delay, step=step, edge=edge, vdd=vdd)
 
 
 def test_frequency_of_a_700_mhz_clock():
