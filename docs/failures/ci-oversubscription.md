@@ -22,5 +22,7 @@ det's measurement at 4.2-5.1 minutes, but the loop's six runs, which start once 
 before them in the locked rows' order have started, still cost about 31 ms a time point, and
 they began 40 minutes in: the whole run stayed above 100 minutes (signoff/pending, ci_time).
 Not fixed: the sign-off's work (about 800 minutes of one core at this load) is more than 8
-cores do in 100 minutes; the loop's cost a time point, which doubled against the run of 2fc1f30,
-is not explained yet.
+cores do in 100 minutes. The loop's cost a time point, twice that of the run of 2fc1f30, is not
+the circuits': the loop's first-edge deck with 2fc1f30's analog/ files and with the present ones,
+run side by side, took 21.7 s and 24.0 s (docs/attempts/ci-time.md, which holds the attempts at
+the bound and where the CPU goes).

@@ -1,0 +1,91 @@
+# CI's time and the sign-off's CPU (project bounds; attempts 1 to 3)
+
+The project's bounds: the whole `.ci/run` under 100 minutes on 8 cores (CI's hard limit is 120),
+the sign-off's CPU time under 650 minutes, and CI's aim of 30 minutes. What `.ci/run` runs: the
+tests (under a minute), then `signoff run signoff/qclk.toml`: the spec group (45 runs: bench
+ring, div and model at three corners, bench quad's 22 runs, bench det's 6, bench loop's 6, the
+logic and the reset test), then the three circuit faults (bench logic, div at three corners and
+model at three corners, two runs at a time each).
+
+## Where the CPU goes
+
+The clean-clone `.ci/run` of b162ab5 (empty HOME, the machine idle but for it, `signoff run
+-j 8`, started 2026-12-21 21:57 UTC), each run's wall time from its run folder (first tool
+started to last tool ended; with at most 8 runs on 8 cores this is about its CPU time):
+
+| bench | runs | minutes each | sum (minutes) |
+|---|---:|---:|---:|
+| loop (closed loop of 2.0-2.4 us at 25 ps, 771 MOS) | 6 | 51-71 | 355 |
+| quad (bench det's measurement, then the output path's calibration) | 22 | 12-16 | 298 |
+| det | 6 | 8-12 | 59 |
+| ring, div, model (three corners each), logic | 10 | 3-6 | 50 |
+| faults (logic; div and model at three corners), from the same benches' runs above | 3 | | about 33 |
+| in all | | | about 796 |
+
+The spec group ended after 6649 s; the faults were still running 8 minutes later, when the run
+was stopped, so its whole time and CPU were not measured. The landing run of that stop's
+submission passed in 5918 s on the landing machine.
+
+What sets the floor:
+- Bench loop runs `analog/qclk_core.spice` whole, as its rows ask (the whole loop; the power of
+  every block). A time point of its first-edge deck (tt, 700 MHz, 15 ns, the b162ab5 run's own
+  deck) cost 26.5 ms at a load of 3 (2844 Newton iterations for 617 points); in scratch copies
+  of that deck without the three idle comparators 20 ms, without the idle detector block and
+  comparators 13.4 ms (the iterations stay within 2 %: the cost is the devices' evaluation, not
+  convergence). Those blocks are the IP's and stay in (they are idle in lock, static, and cost
+  their evaluation at every iteration).
+- The loop's cost a point is not the circuits' change since the clean-clone run of 2fc1f30
+  (14-19 ms a point then): the same first-edge deck with 2fc1f30's analog/ files took 21.7 s
+  (4119 equations) against 24.0 s (4405 equations) for the present ones, run side by side at a
+  load of about 10 (2026-12-22 01:50 UTC). The machine's own speed moves between runs: the
+  loop_cost table's closed-loop slice of 2026-12-19 (slice D, 4353 equations) cost 27 ms a point at
+a load of 1-3, about what today's deck costs at a load of 3.
+- With the loop's 355 minutes, ring, div, model and logic (50) and the faults (33), 650 minutes
+  leave about 210 for bench quad's 22 runs and bench det's 6: about 7 minutes a quad run at a
+  full machine, against 12-16 now (8.5 minutes of one core alone at a load of 4 to 6).
+
+## Attempt 1: every run at once
+
+The clean-clone `.ci/run` of 6847a16 with `signoff run -j 48` (2026-12-21 from 20:35 UTC): 45
+runs on 8 cores at a load of 40-44. Stopped after 80 minutes on course for over 120: bench det's
+measurement inside bench quad cost twice its time alone (docs/failures/ci-oversubscription.md).
+
+## Attempt 2: no more runs than cores
+
+`.ci/run` runs `signoff run -j 8`. The clean-clone run of b162ab5 (above): bench quad's runs 12-14
+minutes each, the spec group 6649 s, the whole run over 100 minutes here; about 796 minutes of
+one core. Kept: it is the fastest of the three orders tried.
+
+## Attempt 3: bench det's measurement in fewer comparator clocks
+
+balance() (benches/det.py) is more than half of a bench quad run (docs/tables/quad_cost.md):
+ten comparator clocks of 80 ns. Two shorter schedules were run with `signoff sim
+signoff/qclk.toml det --corner C --at fout_mhz=700 --samples 0` on the working tree of 530e594
+with only the CLOCKS_* constants changed (2026-12-22 01:45-02:05 UTC, beside make quad-beyond's
+six runs), against make det-pvt's runs of the ten-clock schedule (docs/tables/det.md):
+
+| schedule | corner | I b0 / b1 (%) | I mean - 50 (%) | Q mean - 50 (%) | quad mean - 90 (deg) | I threshold bracket (mV) |
+|---|---|---|---:|---:|---:|---:|
+| ten clocks (det-pvt) | tt | 49.421 / 50.670 | +0.045 | -0.043 | +0.175 | 2.22 |
+| seven clocks (one unmoved) | tt | 49.451 / 50.625 | +0.038 | -0.017 | +0.168 | 5.63 |
+| ten clocks (det-pvt) | ss | 49.118 / 51.459 | +0.288 | +0.261 | +0.222 | 4.16 |
+| seven clocks (one unmoved) | ss | 47.062 / 53.547 | +0.304 | +0.263 | +0.027 | 156.6 |
+| eight clocks (two unmoved) | ss | 49.231 / 51.363 | +0.297 | +0.271 | +0.213 | 13.56 |
+| ten clocks (det-pvt) | ff | 49.502 / 50.072 | -0.213 | -0.271 | -0.062 | 1.55 |
+| eight clocks (two unmoved) | ff | 49.407 / 50.090 | -0.252 | -0.264 | -0.049 | 3.51 |
+
+- Seven clocks failed at ss: with one clock after det_en the detector was still 147 mV from its
+  end, every later decision of the duty detectors read 1, and the threshold's bracket stayed
+  156 mV wide, which put b0 and b1 2 % off each (their mean held, since the threshold enters
+  them with opposite signs).
+- Eight clocks held the means within 0.04 % and 0.013 deg at ss and ff, but the brackets were 2 to
+  3 times wider and b0, b1 moved by up to 0.1 %: 0.04 % is 40 % of the residual rows' own target
+  of 0.1 %, for about 2 of a quad run's 13 minutes (about 40 minutes of the sign-off's CPU).
+  Not adopted: the measurement would lose more than the sign-off gains.
+
+## Where this stands
+
+ci_time stays on signoff/pending with the best figures above. With the core as it stands and
+the locked rows' 22 quad points, the bound of 650 minutes of CPU on this machine needs bench
+quad at about half its present cost or a core whose idle blocks cost less a time point; neither
+is done. The whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21).
