@@ -52,6 +52,10 @@
 *            current from vq do not move when its bit changes, so a code change does not kick
 *            the DAC's reference (docs/failures/d2s-crossing-trim-settling.md).  The DAC
 *            carries only DC; no trim device sits on a signal node.
+*            The code is binary: from 31 to 32 bit 5's 32 units replace bits 0-4's 31, and
+*            under mismatch that step fell in one of two draws of make trim-sweep at tt, ss
+*            and ff, 700 MHz (I's duty -0.24 to -0.36 %; docs/failures/
+*            d2s-crossing-trim-carry-mismatch.md): not monotonic there in every draw.
 *   R        the DAC's reference, taken mostly from the ring's bias: vq is the PMOS diode Mgq (16
 *            of the DAC's own units, so that a unit carries a sixteenth of the reference at
 *            every corner) on two NMOS in parallel, Mrq (1.84/1.2) with its gate on the ring's

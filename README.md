@@ -137,8 +137,11 @@ no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz and 32.5-72.5 
 code), every step positive; both reach four sigma of each corner's own spread plus a code at
 every corner at 400 and 700 MHz (at ff, 700 MHz the crossing trims' sweep stopped at code 34
 on its settling tolerance, and their reach there comes from codes 0 and 63; signoff/pending,
-trim_sweep_ff700). The crossing trims' DNL under mismatch was not run (the make target's second
-part, stopped to free the machine for CI).
+trim_sweep_ff700). Under 2 mismatch samples at tt, ss and ff, 700 MHz (the make target's second
+part, the same checkout, 2026-12-22 02:19-02:53 UTC) the crossing trims ran through every code;
+I's falls from code 31 to 32 in sample 2 at every corner (by 0.24-0.36 %, against a step of
++0.25-0.27 % without mismatch): the binary DAC's middle carry, on signoff/pending as
+xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md).
 
 ## Design summary
 
@@ -183,7 +186,8 @@ trim-settle`), bench det at the corners (`make det-pvt`), bench quad beyond the 
 the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
 against the project's own tenth of the limits; the crossing trims' steps above code 34 at ff,
-700 MHz and their DNL under mismatch are not shown (trim_sweep_ff700). signoff/pending lists each of these with its reason and figure; the cost of each
+700 MHz without mismatch are not shown (trim_sweep_ff700); under mismatch I's crossing trim falls
+at its middle carry in one of two samples (xt_carry_mismatch). signoff/pending lists each of these with its reason and figure; the cost of each
 bench is in docs/tables/loop_cost.md and quad_cost.md.
 
 ## Using it

@@ -3,7 +3,7 @@
 
 Schematic transistors, benches trim_sweep and conv_spread (benches/trim_sweep.py, benches/conv_spread.py) on the output path's deck (benches/outpath.py): the output path as qclk_core wires it, every pin the logic drives from a kit inverter, the ring held within 0.01 % of N x 100 MHz, det_en high and the comparators clocked. xt: the crossing trims of I and Q at one code together, qdt at 32; qdt: Q's delay trim, the crossing trims at 32. Each code's figure is the mean over 4 whole cycles of I once it has settled.
 
-Runs: make trim-sweep (after make conv-spread), its first part only (every code, no mismatch); at ff, 700 MHz that run stopped at crossing code 34 on the sweep's settling tolerance (I's duty moved 0.0116 % over two cycles after 40 cycles), so the delay trim there comes from a run of it alone (SIGNOFF_SWEEP=qdt, the same bench and checkout); the make target's second part (the crossing trims under mismatch) was stopped to free the machine for CI and is not here. Sweeps: runs in a checkout of e1b4f0c, ended 2026-12-21 19:32 to 2026-12-21 20:25 UTC; runs in a checkout of e1b4f0c, ended 2026-12-21 20:24 UTC. Spread: runs in a checkout of 4173db9, ended 2026-12-21 16:04 to 2026-12-21 17:29 UTC.
+Runs: make trim-sweep (after make conv-spread). Its first part (every code, no mismatch) stopped at ff, 700 MHz at crossing code 34 on the sweep's settling tolerance (I's duty moved 0.0116 % over two cycles after 40 cycles), so the delay trim there comes from a run of it alone (SIGNOFF_SWEEP=qdt, the same bench and checkout); its second part (the crossing trims under 2 mismatch samples at each corner at 700 MHz) ran two at a time. Sweeps: runs in a checkout of e1b4f0c, ended 2026-12-21 19:32 to 2026-12-21 20:25 UTC; runs in a checkout of e1b4f0c, ended 2026-12-21 20:24 UTC; runs in a checkout of e1b4f0c, ended 2026-12-22 02:19 to 2026-12-22 02:53 UTC. Spread: runs in a checkout of e1b4f0c, ended 2026-12-21 19:10 UTC.
 
 Need: from the runs under mismatch at the same corner and frequency, the distance from their mean to the target (50 %, 90 deg) plus 4 sigma, plus one code (the step over 28-36), on each side; have: the run without mismatch from code 32 to code 0 (down) and to code 63 (up). DNL: each step over the LSB (the mean step over 0-63), less 1, in LSB; smallest step: the step from code c to c + 1 at its least.
 
@@ -47,6 +47,17 @@ Under mismatch (the runs with a sample number): DNL at the carries, the step fro
 
 | corner | fout (MHz) | sample | trim, figure | LSB | 3/4 | 7/8 | 15/16 | 31/32 | 47/48 | DNL least / most | smallest step (code) | monotonic |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|---|---|
-| (no run under mismatch) | | | | | | | | | | |
+| ff | 700 | 1 | crossing trim, I's duty (%) | 0.561 | +0.65 | +0.81 | -0.17 | -0.41 | -0.19 | -0.67 / +4.86 | 0.184 (34) | yes |
+| ff | 700 | 1 | crossing trim, Q's duty (%) | 0.522 | +0.64 | +0.32 | +0.05 | -0.86 | -0.04 | -0.86 / +4.86 | 0.071 (31) | yes |
+| ff | 700 | 2 | crossing trim, I's duty (%) | 0.559 | +0.35 | +0.05 | +0.79 | -1.64 | +0.43 | -1.64 / +5.48 | -0.359 (31) | NO |
+| ff | 700 | 2 | crossing trim, Q's duty (%) | 0.642 | +0.89 | +0.29 | -0.08 | -0.63 | -0.25 | -0.68 / +5.19 | 0.205 (33) | yes |
+| ss | 700 | 1 | crossing trim, I's duty (%) | 0.754 | +0.81 | +0.61 | -0.29 | -0.59 | -0.42 | -0.75 / +8.64 | 0.191 (36) | yes |
+| ss | 700 | 1 | crossing trim, Q's duty (%) | 0.669 | +1.05 | +0.43 | -0.09 | -0.84 | -0.28 | -0.84 / +4.74 | 0.110 (31) | yes |
+| ss | 700 | 2 | crossing trim, I's duty (%) | 0.829 | +0.82 | +0.21 | +0.41 | -1.28 | -0.09 | -1.28 / +5.53 | -0.236 (31) | NO |
+| ss | 700 | 2 | crossing trim, Q's duty (%) | 1.012 | +1.40 | +0.37 | -0.24 | -0.74 | -0.50 | -0.77 / +6.04 | 0.236 (37) | yes |
+| tt | 700 | 1 | crossing trim, I's duty (%) | 0.587 | +0.63 | +0.65 | -0.16 | -0.48 | -0.26 | -0.70 / +5.18 | 0.178 (34) | yes |
+| tt | 700 | 1 | crossing trim, Q's duty (%) | 0.544 | +0.67 | +0.30 | -0.07 | -0.84 | -0.11 | -0.84 / +4.96 | 0.088 (31) | yes |
+| tt | 700 | 2 | crossing trim, I's duty (%) | 0.603 | +0.38 | +0.05 | +0.64 | -1.50 | +0.29 | -1.50 / +5.62 | -0.300 (31) | NO |
+| tt | 700 | 2 | crossing trim, Q's duty (%) | 0.694 | +0.97 | +0.31 | -0.10 | -0.66 | -0.32 | -0.69 / +5.29 | 0.213 (33) | yes |
 
-Short or not monotonic: ff 700 MHz, crossing trim, I's duty: missing; ff 700 MHz, crossing trim, Q's duty: missing.
+Short or not monotonic: ff 700 MHz, crossing trim, I's duty: missing; ff 700 MHz, crossing trim, Q's duty: missing; ff 700 MHz sample 2, crossing trim, I's duty: a step of -0.359 % at code 31; ss 700 MHz sample 2, crossing trim, I's duty: a step of -0.236 % at code 31; tt 700 MHz sample 2, crossing trim, I's duty: a step of -0.300 % at code 31.
