@@ -149,8 +149,24 @@ def settle_figs(ns=(1.5, 2.5, 3.5)):
             f[f"{st}_{fig}_ns"] = x
             f[f"{st}_{fig}_first"] = 0.01
             f[f"{st}_{fig}_final"] = 50.0
-    f.update({"noise_duty_i": 0.002, "noise_duty_q": 0.003, "noise_space": 0.01})
+    f.update({"noise_duty_i": 0.002, "noise_duty_q": 0.003, "noise_space": 0.01,
+              "wall_s": 300.0})
     return f
+
+
+def test_settle_table_lists_a_run_that_did_not_finish(tmp_path):
+    ok = tmp_path / "st" / "tt_fout_mhz_700.0"
+    bad = tmp_path / "st" / "ff_fout_mhz_400.0"
+    ok.mkdir(parents=True)
+    bad.mkdir(parents=True)
+    (ok / "command.log").write_text(log(settle_figs()))
+    part = {k: v for k, v in settle_figs().items() if k.startswith("xt_") or k == "f_mhz"}
+    (bad / "command.log").write_text(log(part) + "trim bench failed: xt 32 -> 16: space not "
+                                     "settled within 0.02\n")
+    text = tt.render_settle(tt.collect(tmp_path / "st", tt.SETTLE_DONE, ["f_mhz"]), "make y",
+                            "stamp")
+    assert "| ff | 400 | failed: trim bench failed: xt 32 -> 16" in text
+    assert "| tt | 700 | xt 32 -> 31 |" in text
 
 
 def test_settle_table_takes_the_longest_and_fails_on_missing(tmp_path):

@@ -141,7 +141,10 @@ trim_sweep_ff700). Under 2 mismatch samples at tt, ss and ff, 700 MHz (the make 
 part, the same checkout, 2026-12-22 02:19-02:53 UTC) the crossing trims ran through every code;
 I's falls from code 31 to 32 in sample 2 at every corner (by 0.24-0.36 %, against a step of
 +0.25-0.27 % without mismatch): the binary DAC's middle carry, on signoff/pending as
-xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md).
+xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md). Their settling after a step of
+1, 8 or 16 codes (make trim-settle, the same checkout, 2026-12-22 03:06-03:18 UTC,
+docs/tables/trim_settle.md): within 11.1 ns at tt and ss, 400 and 700 MHz, against the logic's
+wait of 640 ns; at ff both runs failed on the bench's settling tolerance (trim_settle_ff).
 
 ## Design summary
 
