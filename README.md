@@ -185,7 +185,10 @@ in transistors: balance points, settling within the logic's wait, kickback and h
 runs at the corners). Studies outside CI: the converters' spread before trim (`make
 conv-spread`), the trims code by code and their settling (`make trim-sweep`, `make
 trim-settle`), bench det at the corners (`make det-pvt`), bench quad beyond the rows' samples
-(`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz). Not built yet: the ring's layout,
+(`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz; checkout of e26f7bd, 2026-12-22
+01:56-03:34 UTC, docs/tables/quad_beyond.md: 47 of 48 draws within the rows, 0.014-1.518 deg and
+duties 49.33-50.86 %, cal_fail 0; ss, 700 MHz, draw 1 misses the quadrature row with 2.515 deg,
+its quadrature detector's residual +2.292 deg: signoff/pending, quad_beyond). Not built yet: the ring's layout,
 the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
 against the project's own tenth of the limits; the crossing trims' steps above code 34 at ff,
