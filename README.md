@@ -125,7 +125,8 @@ det_settle_step). What the chop's mean leaves (the residual, the project's own t
 the specification's limits, 0.1 % and 0.2 deg) is missed: the duty detectors' input gates read
 the duty at their switching threshold, which moves with the corners, -0.27 to +0.29 % from ss to
 ff at 700 MHz; the quadrature detector reads +0.22 deg at ss, 700 MHz, and under mismatch up to
-1.39 deg (bench quad's det stage). These residuals are most of what the calibration leaves:
+1.39 deg under the rows' samples at tt and 2.29 deg under make quad-beyond's draws at ss, 700 MHz
+(bench quad's det stage). These residuals are most of what the calibration leaves:
 at ss, 700 MHz I's duty ends at 50.23 % after trim where its detector's residual is +0.29 %
 (signoff/pending lists each row with its figure).
 
