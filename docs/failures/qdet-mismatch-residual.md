@@ -19,6 +19,12 @@ mismatch adds to the mean of the two searches. The XOR networks' devices are sma
 um half branches) and the input nands see I's and Q's slow edges, so their mismatch is large
 against the 0.2 deg the project's own row asks.
 
+**Beyond the rows' samples.** make quad-beyond (checkout of e26f7bd, 2026-12-22 01:56-03:34
+UTC, 12 draws each at ss and ff, 400 and 700 MHz; docs/tables/quad_beyond.md): the residual
+reached +2.29 deg at ss, 700 MHz (draw 1), and that draw ended at 2.515 deg after trim, past the
+row's 2 deg; over the 48 draws the residual's largest magnitude was 1.35 deg at 400 MHz and
+2.29 deg at 700 MHz. The row's 2 deg is not held at four sigma of this spread.
+
 **Not fixed.** A chop that exchanges sides cannot cancel the gate that reads each clock first,
 since no gate reads both at once. What would lower it is area (larger input nands and XOR
 devices, which load I and Q and the rails more: docs/failures/qdet-rail-skew.md found larger
