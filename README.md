@@ -34,43 +34,44 @@ checkout that ran it. Sources: "schematic" is transistors with junction areas an
 loads (no block is drawn yet); "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the clean-clone `.ci/run` of commit 2fc1f30 (empty HOME,
-2026-12-21 08:33-09:15 UTC, 41.9 minutes, the machine to itself): SIGNOFF OPEN, every failure
-on signoff/pending.
+logic's benches. The table below is of the clean-clone `.ci/run` of commit 1e18932 (empty HOME,
+2026-12-22 03:35-05:17 UTC, 102.2 minutes, the machine to itself; `signoff run -j 8` 6081 s of
+wall and 662 minutes of user CPU, the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN,
+every failure on signoff/pending.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-21 09:14 UTC, verdict OPEN, on commit 2fc1f30.
+From `signoff run signoff/qclk.toml`, report of 2026-12-22 05:17 UTC, verdict OPEN, on commit 1e18932.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
 | range_low | <= 400 | MHz | 212.7 | 185.2 | 289.4 | schematic | pass: 289.394 MHz (at most 400) at ff; 3 values from 185.17 to 289.39 |
 | range_high | >= 700 | MHz | 1615 | 1354 | 2099 | schematic | pass: 1353.75 MHz (at least 700) at ss; 3 values from 1353.8 to 2099.4 |
 | band_overlap | >= 5 | % | 66.56 | 59.06 | 66.58 | schematic | pass: 59.0594 % (at least 5) at ss; 3 values from 59.059 to 66.582 |
-| supply_sensitivity | <= 0.2 | %/% | 0.1099 | 0.07249 | 0.1025 | schematic | pass: 0.109901 %/% (at most 0.2) at tt; 3 values from 0.072487 to 0.1099 |
+| supply_sensitivity | <= 0.2 | %/% | 0.1192 | 0.07393 | 0.1037 | schematic | pass: 0.119158 %/% (at most 0.2) at tt; 3 values from 0.07393 to 0.11916 |
 | bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
 | divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
-| quad_error | <= 2 | deg | 0.8758 / 0.198 / 0.4262 / 0.009565 / 0.5038 / 0.1083 / 0.3107 / 0.4358 / 1.039 / 0.7042 / 0.1092 / 0.0611 / 0.6967 / 0.2284 / 1.171 / 0.5547 | - | - | schematic | pass: 1.17051 deg (at most 2) at tt fout_mhz=700 sample 7; 16 values from 0.0095653 to 1.1705 |
-| quad_error_pvt | <= 2 | deg | 0.03915 / 0.04472 | 0.04507 / 0.04895 | 0.1637 / 0.07028 | schematic | pass: 0.163679 deg (at most 2) at ff fout_mhz=400; 6 values from 0.039152 to 0.16368 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.8758 / 0.198 / 0.4262 / 0.009565 / 0.5038 / 0.1083 / 0.3107 / 0.4358 / 1.039 / 0.7042 / 0.1092 / 0.0611 / 0.6967 / 0.2284 / 1.171 / 0.5547 | - | - | schematic | not run:  |
-| quad_error_raw | reported (stretch) | deg | 3.36 / 1.335 / 1.116 / 4.557 / 2.094 / 1.685 / 0.5247 / 0.8435 / 5.952 / 1.191 / 0.8722 / 5.693 / 1.274 / 0.9789 / 3.097 / 1.016 | - | - | schematic | not run:  |
-| spacing_rise | reported (stretch) | deg | 88.71 / 89.63 / 89.38 / 89.75 / 90.08 / 89.88 / 89.9 / 90.18 / 88.59 / 90.97 / 89.34 / 90.76 / 89.31 / 89.66 / 91.28 / 90.17 | - | - | schematic | not run:  |
-| spacing_fall | reported (stretch) | deg | 89.54 / 89.98 / 89.76 / 90.23 / 88.91 / 90.33 / 90.72 / 90.69 / 89.33 / 90.44 / 90.88 / 89.12 / 89.3 / 89.88 / 91.06 / 90.94 | - | - | schematic | not run:  |
-| duty_i | >= 49 and <= 51 | % | 49.9 / 49.92 / 50 / 49.82 / 50.07 / 50.03 / 49.96 / 49.87 / 49.78 / 49.96 / 49.89 / 50.38 / 50.09 / 50.15 / 50.14 / 50.1 | - | - | schematic | pass: 50.3832 % (at least 49, at most 51) at tt fout_mhz=700 sample 4; 16 values from 49.776 ... |
-| duty_q | >= 49 and <= 51 | % | 50.13 / 50.02 / 50.11 / 49.95 / 49.75 / 50.15 / 50.19 / 50.01 / 49.98 / 49.82 / 50.32 / 49.93 / 50.09 / 50.21 / 50.08 / 50.31 | - | - | schematic | pass: 50.3182 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.748 ... |
-| duty_i_pvt | >= 49 and <= 51 | % | 50.02 / 49.78 | 50.35 / 50.46 | 49.9 / 49.69 | schematic | pass: 50.4613 % (at least 49, at most 51) at ss fout_mhz=700; 6 values from 49.688 to 50.461 |
-| duty_q_pvt | >= 49 and <= 51 | % | 50.02 / 49.79 | 50.36 / 50.46 | 49.85 / 49.68 | schematic | pass: 50.4574 % (at least 49, at most 51) at ss fout_mhz=700; 6 values from 49.678 to 50.457 |
+| quad_error | <= 2 | deg | 0.8099 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.6879 / 0.4274 / 0.6939 / 0.3386 / 0.4348 | - | - | schematic | pass: 1.4877 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013526 to 1.4877 |
+| quad_error_pvt | <= 2 | deg | 0.0195 / 0.1405 | 0.02258 / 0.1158 | 0.03556 / 0.0441 | schematic | pass: 0.140537 deg (at most 2) at tt fout_mhz=700; 6 values from 0.019496 to 0.14054 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.8099 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.6879 / 0.4274 / 0.6939 / 0.3386 / 0.4348 | - | - | schematic | not run:  |
+| quad_error_raw | reported (stretch) | deg | 0.1681 / 1.106 / 2.923 / 2.932 / 4.057 / 2.934 / 4.3 / 2.605 / 0.1882 / 1.82 / 1.692 / 3.734 / 4.189 / 2.156 / 4.602 / 4.69 | - | - | schematic | not run:  |
+| spacing_rise | reported (stretch) | deg | 91.47 / 89.74 / 89.63 / 90.31 / 89.58 / 89.93 / 90.27 / 90.41 / 91.92 / 90.52 / 89.86 / 91.42 / 90.52 / 89.42 / 90.92 / 89.52 | - | - | schematic | not run:  |
+| spacing_fall | reported (stretch) | deg | 90.15 / 90.29 / 90.39 / 90.19 / 90.5 / 89.16 / 90.38 / 90.18 / 91.05 / 89.84 / 91.5 / 89.96 / 90.34 / 89.19 / 89.75 / 91.35 | - | - | schematic | not run:  |
+| duty_i | >= 49 and <= 51 | % | 50.14 / 49.91 / 49.79 / 50.03 / 49.81 / 49.91 / 49.94 / 49.98 / 50 / 50.01 / 49.5 / 50.09 / 49.86 / 49.84 / 50.05 / 49.82 | - | - | schematic | pass: 49.5029 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.503 ... |
+| duty_q | >= 49 and <= 51 | % | 49.77 / 50.07 / 50 / 49.99 / 50.06 / 49.69 / 49.97 / 49.92 / 49.76 / 49.82 / 49.96 / 49.69 / 49.81 / 49.78 / 49.72 / 50.32 | - | - | schematic | pass: 50.3248 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.69 t... |
+| duty_i_pvt | >= 49 and <= 51 | % | 49.85 / 49.96 | 50.07 / 50.23 | 49.83 / 49.59 | schematic | pass: 49.5886 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.589 to 50.225 |
+| duty_q_pvt | >= 49 and <= 51 | % | 49.84 / 49.71 | 50.07 / 49.97 | 49.82 / 49.59 | schematic | pass: 49.589 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.589 to 50.072 |
 | cold_start | <= 50 | us | 30.8 | 30.8 | 31.12 | model | pass: 31.12 us (at most 50) at ff; 3 values from 30.8 to 31.12 |
 | bandwidth_min | >= 1 | MHz | 2.902 | 3.327 | 2.85 | model | pass: 2.85004 MHz (at least 1) at ff; 3 values from 2.85 to 3.3266 |
 | bandwidth_max | <= 5 | MHz | 3.552 | 4.069 | 3.489 | model | pass: 4.06854 MHz (at most 5) at ss; 3 values from 3.4886 to 4.0685 |
 | phase_margin | >= 50 | deg | 60.69 | 63.09 | 55.05 | model | pass: 55.0474 deg (at least 50) at ff; 3 values from 55.047 to 63.087 |
-| jitter | <= 10 | ps rms | 42.34 | - | - | estimate (model) | fail: 42.3415 ps rms (at most 10) at tt |
-| jitter_pvt | <= 10 (stretch) | ps rms | 42.34 | 39.43 | 51.66 | model | not run:  |
+| jitter | <= 10 | ps rms | 42.38 | - | - | estimate (model) | fail: 42.3773 ps rms (at most 10) at tt |
+| jitter_pvt | <= 10 (stretch) | ps rms | 42.38 | 39.42 | 52.18 | model | not run:  |
 | lock_tt | >= 1 |  | 1 | - | - | schematic | pass: 1 (at least 1) at tt fout_mhz=700 |
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
-| power | <= 10 | mW | 3.751 | - | - | schematic | pass: 3.75058 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 12 | 9.152 | 14.56 | schematic | pass: 14.5611 % (at most 20) at ff fout_mhz=700; 3 values from 9.152 to 14.561 |
-| reference_spur | <= -35 (stretch) | dBc | -51.46 | - | - | schematic | not run:  |
+| power | <= 10 | mW | 3.898 | - | - | schematic | pass: 3.89831 mW (at most 10) at tt fout_mhz=700 |
+| model_agreement | <= 20 | % | 12.16 | 9.113 | 13.5 | schematic | pass: 13.4966 % (at most 20) at ff fout_mhz=700; 3 values from 9.1132 to 13.497 |
+| reference_spur | <= -35 (stretch) | dBc | -51.56 | - | - | schematic | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
@@ -89,15 +90,15 @@ Bench loop, the figures under the lock rows (schematic; each run's command.log; 
 | figure | ff 400 MHz | ff 700 MHz | ss 400 MHz | ss 700 MHz | tt 400 MHz | tt 700 MHz |
 |---|---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 | 1 |
-| frequency error (ppm) | +0.16 | +0.29 | +3.68 | +2.00 | -0.46 | -1.19 |
-| offset movement (ps p-p) | 0.44 | 6.42 | 0.86 | 0.73 | 0.80 | 1.15 |
-| static offset (ps) | -21.6 | -36.5 | +72.0 | +71.9 | +22.2 | +23.3 |
-| settled (us) | 0.85 | 0.93 | 0.92 | 0.90 | 0.73 | 0.85 |
-| power (mW) | 2.75 | 4.01 | 2.24 | 3.38 | 2.48 | 3.75 |
+| frequency error (ppm) | -0.51 | +2.33 | +3.89 | +2.00 | +0.40 | -1.21 |
+| offset movement (ps p-p) | 1.10 | 4.88 | 0.78 | 0.72 | 0.75 | 1.83 |
+| static offset (ps) | -19.2 | -36.6 | +72.0 | +72.0 | +22.8 | +21.1 |
+| settled (us) | 0.85 | 1.17 | 0.94 | 0.89 | 0.75 | 0.82 |
+| power (mW) | 2.82 | 4.14 | 2.33 | 3.54 | 2.56 | 3.90 |
 | band | 0 | 4 | 2 | 6 | 2 | 6 |
-| vctrl (V) | 1.099 | 1.022 | 0.776 | 0.815 | 0.931 | 0.950 |
-| model's settling (us) | 1.16 | 1.31 | 1.39 | 1.36 | 1.07 | 1.17 |
-| run (us) | 2.20 | 2.35 | 2.43 | 2.40 | 2.10 | 2.21 |
+| vctrl (V) | 1.099 | 1.022 | 0.776 | 0.815 | 0.932 | 0.950 |
+| model's settling (us) | 1.17 | 1.31 | 1.39 | 1.36 | 1.09 | 1.17 |
+| run (us) | 2.21 | 2.35 | 2.43 | 2.40 | 2.13 | 2.21 |
 <!-- results:end -->
 Benches quad and det are in the sign-off. Bench quad (benches/quad.py) runs, in each run, bench
 det's measurement of the detectors' balance points (benches/det.py: the detector block in

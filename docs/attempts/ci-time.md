@@ -83,9 +83,30 @@ six runs), against make det-pvt's runs of the ten-clock schedule (docs/tables/de
   of 0.1 %, for about 2 of a quad run's 13 minutes (about 40 minutes of the sign-off's CPU).
   Not adopted: the measurement would lose more than the sign-off gains.
 
+## The clean-clone run of 1e18932
+
+`.ci/run` on a clean clone of 1e18932 (bench and circuits as b162ab5's; empty HOME, the
+project's ../shared beside it, the machine to itself, 2026-12-22 03:35-05:17 UTC): 102.2 minutes
+in all, tests 326 passed in 43 s, `signoff run -j 8` 6081 s of wall (spec group 5502 s, faults
+578 s), 662.2 minutes of user CPU and 3.5 of system CPU; SIGNOFF OPEN, every failure on
+signoff/pending. Sums of the runs' times (scripts/bench_times.py, printed by `.ci/run`):
+
+| bench | runs | wall (min) | sum (min) | longest run (min) |
+|---|---:|---:|---:|---:|
+| loop | 6 | 57.5 | 285.5 | 56.5 |
+| quad | 22 | 43.3 | 259.8 | 15.0 |
+| det | 6 | 23.4 | 40.8 | 8.5 |
+| ring / div / model / logic | 3 / 3 / 3 / 1 | | 18.2 / 14.9 / 15.1 / 2.7 | |
+| faults | 3 | 9.6 | 19.7 (2 runs at a time each) | 4.9 |
+| all runs | 55 | | 686.0 | |
+
+The same work as the b162ab5 run took about a seventh less here (686 minutes of runs against
+about 796; the loop's six 285.5 against 355): the loops started 35 minutes in (40 in the b162ab5
+run), and the machine's speed moves between runs (above). Both bounds are missed by little: 2.2 minutes of 100 and 12 of 650.
+
 ## Where this stands
 
-ci_time stays on signoff/pending with the best figures above. With the core as it stands and
+ci_time stays on signoff/pending with the best figures above (the run of 1e18932). With the core as it stands and
 the locked rows' 22 quad points, the bound of 650 minutes of CPU on this machine needs bench
 quad at about half its present cost or a core whose idle blocks cost less a time point; neither
 is done. The whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21).
