@@ -24,8 +24,9 @@ e.g. xt_duty_i_07 = 47.1. Where xt is swept, then I's crossing trim alone COUPLE
 mid-code, Q's alone, and both at mid-code (cpl_ixt_FIG, cpl_qxt_FIG, cpl_mid_FIG): one crossing
 trim alone moves its clock's rising edge, so the spacing that the delay trim must then take up.
 
-settle: with a time step of at most SETTLE_STEP, for each trim, the codes STEPS in turn from
-mid-code (steps of 1, 8 and 16 codes, down and up), each held HOLD_S; the figures of every whole cycle of I after each change
+settle: with a time step of at most SETTLE_STEP (SETTLE_STEP_BY_CORNER at ff), for each trim,
+the codes STEPS in turn from mid-code (steps of 1, 8 and 16 codes, down and up), each held
+HOLD_S; the figures of every whole cycle of I after each change
 (cycle_figures: I's and Q's duty each over its own period, the spacing over I's period). The
 final value of a figure is its mean over the last FINAL_CYCLES cycles of the hold; the settling
 time is from the change to the first rising edge of I from which every cycle of the hold lies
@@ -63,6 +64,13 @@ COUPLE_STEP = 8               # codes: one crossing trim alone, for its effect o
 SETTLE_STEP = 20e-12          # settle: the time step's target, the other benches' (at ff,
                               # 400 MHz a cycle's spacing then moves 0.013 deg peak to peak from
                               # one cycle to the next with nothing changing, under the 0.02 judged)
+# settle at ff: 10 ps. At 20 ps both ff runs of make trim-settle failed on TOL (the last 4
+# cycles of a crossing step's hold spread 0.021 % and 0.054 deg, checkout of e1b4f0c,
+# 2026-12-22 03:06-03:18 UTC); a copy of that bench at 10 ps at ff, 700 MHz settled every step
+# within 6.8 ns with a floor of 0.0007 % and 0.0025 deg (05:20-05:29 UTC); at 20 ps with the
+# hold asked for 1e-5 of the frequency (the secant steps left it 9e-5 off) it failed as before:
+# the tail was the step's
+SETTLE_STEP_BY_CORNER = {"ff": 10e-12}
 # the settling study: from mid-code, steps of 1, 8 and 16 codes down and back up
 STEPS = (31, 32, 24, 32, 16, 32)
 HOLD_S = 24e-9                # each code held this long (17 cycles at 700 MHz, 10 at 400)
@@ -233,7 +241,8 @@ def main(argv):
     env = spice.corner_env()
     trims = trims_from_env()
     det_en = conv_spread.det_en_from_env()
-    step = SETTLE_STEP if argv[0] == "settle" else outpath.STEP_TARGET
+    step = (SETTLE_STEP_BY_CORNER.get(env["corner"], SETTLE_STEP) if argv[0] == "settle"
+            else outpath.STEP_TARGET)
     s, b, f = conv_spread.start(env, (MID, MID, MID), det_en, f"trim_{argv[0]}", step)
     with s:
         b.settle("duty_i", conv_spread.SETTLE_TOL, min_wait=conv_spread.HOLD_S,
