@@ -144,9 +144,10 @@ part, the same checkout, 2026-12-22 02:19-02:53 UTC) the crossing trims ran thro
 I's falls from code 31 to 32 in sample 2 at every corner (by 0.24-0.36 %, against a step of
 +0.25-0.27 % without mismatch): the binary DAC's middle carry, on signoff/pending as
 xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md). Their settling after a step of
-1, 8 or 16 codes (make trim-settle, the same checkout, 2026-12-22 03:06-03:18 UTC,
-docs/tables/trim_settle.md): within 11.1 ns at tt and ss, 400 and 700 MHz, against the logic's
-wait of 640 ns; at ff both runs failed on the bench's settling tolerance (trim_settle_ff).
+1, 8 or 16 codes (make trim-settle in a checkout of 931ce81, 2026-12-22 05:36-05:42 UTC,
+docs/tables/trim_settle.md): within 11.1 ns at every corner, 400 and 700 MHz, against the
+logic's wait of 640 ns (at ff the bench steps at 10 ps: at 20 ps its runs there had failed on
+the integration's tail, not the circuit's).
 
 ## Design summary
 

@@ -3,12 +3,34 @@
 
 Schematic transistors, bench trim_settle (benches/trim_sweep.py settle) on the output path's deck (benches/outpath.py): every pin the logic drives from a kit inverter, the ring held within 0.01 % of N x 100 MHz, det_en high and the comparators clocked. Each trim stepped from mid-code by 1, 8 and 16 codes down and back up, each code held 24 ns; xt: the crossing trims of I and Q together; qdt: Q's delay trim. Settling time: from the code change to the first rising edge of I from which every cycle lies within 0.01 % (duty) or 0.02 deg (spacing) of the mean of the hold's last 4 cycles; I's and Q's duty each over its own cycle, the spacing the mean of the rising and falling edges' in degrees of I's cycle. Floor: the largest spread of a figure over the last 4 cycles of a hold.
 
-Runs: make trim-settle (run two at a time); runs in a checkout of e1b4f0c, ended 2026-12-22 03:06 to 2026-12-22 03:18 UTC.
+Runs: make trim-settle (run six at a time); runs in a checkout of 931ce81, ended 2026-12-22 05:36 to 2026-12-22 05:42 UTC.
 
 | corner | fout (MHz) | step | I's duty (ns) | Q's duty (ns) | spacing (ns) | first cycle off by: duty I / Q (%), spacing (deg) |
 |---|---:|---|---:|---:|---:|---|
-| ff | 400 | failed: trim bench failed: xt 32 -> 16: space not settled within 0.02 over the last 4 cycles (spread 0.05401) | | | | |
-| ff | 700 | failed: trim bench failed: xt 32 -> 24: duty_i not settled within 0.01 over the last 4 cycles (spread 0.02115) | | | | |
+| ff | 400 | qdt 16 -> 32 | 1.75 | 1.75 | 1.75 | -0.002 / +0.002, -0.010 |
+| ff | 400 | qdt 24 -> 32 | 1.75 | 1.75 | 1.75 | -0.002 / +0.003, -0.011 |
+| ff | 400 | qdt 31 -> 32 | 1.75 | 1.75 | 1.75 | -0.002 / +0.003, -0.011 |
+| ff | 400 | qdt 32 -> 16 | 1.75 | 1.75 | 1.75 | -0.000 / +0.005, -0.010 |
+| ff | 400 | qdt 32 -> 24 | 1.75 | 1.75 | 1.75 | -0.000 / +0.006, -0.011 |
+| ff | 400 | qdt 32 -> 31 | 1.75 | 1.75 | 1.75 | -0.001 / +0.004, -0.006 |
+| ff | 400 | xt 16 -> 32 | 4.21 | 4.21 | 4.21 | -0.232 / -0.087, -0.095 |
+| ff | 400 | xt 24 -> 32 | 4.23 | 4.23 | 4.23 | -0.088 / -0.033, -0.036 |
+| ff | 400 | xt 31 -> 32 | 1.75 | 1.75 | 1.75 | +0.006 / +0.002, +0.006 |
+| ff | 400 | xt 32 -> 16 | 6.80 | 6.80 | 4.30 | +0.406 / +0.199, +0.042 |
+| ff | 400 | xt 32 -> 24 | 4.27 | 4.27 | 4.27 | +0.133 / +0.056, +0.034 |
+| ff | 400 | xt 32 -> 31 | 4.25 | 1.75 | 1.75 | +0.011 / +0.004, +0.003 |
+| ff | 700 | qdt 16 -> 32 | 1.00 | 1.00 | 1.00 | -0.007 / -0.001, +0.016 |
+| ff | 700 | qdt 24 -> 32 | 1.00 | 1.00 | 1.00 | -0.007 / +0.001, +0.016 |
+| ff | 700 | qdt 31 -> 32 | 1.00 | 1.00 | 1.00 | -0.007 / +0.002, +0.014 |
+| ff | 700 | qdt 32 -> 16 | 1.00 | 3.86 | 1.00 | -0.007 / +0.017, -0.015 |
+| ff | 700 | qdt 32 -> 24 | 1.00 | 3.86 | 1.00 | -0.006 / +0.015, -0.001 |
+| ff | 700 | qdt 32 -> 31 | 1.00 | 1.00 | 1.00 | -0.007 / +0.009, -0.000 |
+| ff | 700 | xt 16 -> 32 | 3.84 | 3.84 | 2.41 | -1.092 / -0.576, +0.102 |
+| ff | 700 | xt 24 -> 32 | 3.85 | 3.85 | 2.42 | -0.416 / -0.224, +0.047 |
+| ff | 700 | xt 31 -> 32 | 2.43 | 2.43 | 1.00 | +0.020 / +0.011, +0.013 |
+| ff | 700 | xt 32 -> 16 | 5.33 | 6.76 | 3.90 | +1.623 / +1.048, -0.339 |
+| ff | 700 | xt 32 -> 24 | 3.88 | 3.88 | 2.45 | +0.581 / +0.344, -0.093 |
+| ff | 700 | xt 32 -> 31 | 2.43 | 2.43 | 2.43 | +0.063 / +0.034, +0.023 |
 | ss | 400 | qdt 16 -> 32 | 1.75 | 1.75 | 1.75 | -0.005 / +0.002, +0.014 |
 | ss | 400 | qdt 24 -> 32 | 1.75 | 1.75 | 1.75 | -0.005 / +0.004, +0.013 |
 | ss | 400 | qdt 31 -> 32 | 1.75 | 1.75 | 1.75 | -0.005 / +0.005, +0.012 |
@@ -62,8 +84,8 @@ The longest settling of each figure over the steps, and the floor:
 
 | corner | fout (MHz) | I's duty (ns) | Q's duty (ns) | spacing (ns) | floor: duty I / Q (%), spacing (deg) |
 |---|---:|---:|---:|---:|---|
-| ff | 400 | failed | | | |
-| ff | 700 | failed | | | |
+| ff | 400 | 6.80 | 6.80 | 4.30 | 0.0032 / 0.0008, 0.0050 |
+| ff | 700 | 5.33 | 6.76 | 3.90 | 0.0007 / 0.0007, 0.0025 |
 | ss | 400 | 9.32 | 6.82 | 4.32 | 0.0004 / 0.0006, 0.0014 |
 | ss | 700 | 6.76 | 6.76 | 5.33 | 0.0007 / 0.0011, 0.0019 |
 | tt | 400 | 6.81 | 6.81 | 4.31 | 0.0064 / 0.0046, 0.0047 |
