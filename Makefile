@@ -48,7 +48,7 @@
 #                  minutes, three at a time): reach against the spread, DNL and monotonicity, into
 #                  docs/tables/trim_sweep.md; not in CI
 #   make trim-settle  the trims' settling after code steps of 1, 8 and 16 at tt, ss and ff, 400
-#                  and 700 MHz (bench trim_settle, 6 runs of 5-10 minutes, three at a time), into
+#                  and 700 MHz (bench trim_settle, 6 runs of 7-12 minutes, six at a time), into
 #                  docs/tables/trim_settle.md; not in CI
 
 PYTHON ?= python3
@@ -208,9 +208,9 @@ trim-sweep: $(STAMP)
 
 # the trims' settling after a code step (bench trim_settle) at every corner and frequency
 trim-settle: $(STAMP)
-	signoff sim $(CONFIG) trim_settle --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/trim_settle; \
+	signoff sim $(CONFIG) trim_settle --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/trim_settle; \
 	status=$$?; \
-	$(PYTHON) scripts/trim_tables.py settle --out docs/tables/trim_settle.md --how "make trim-settle" \
+	$(PYTHON) scripts/trim_tables.py settle --out docs/tables/trim_settle.md --how "make trim-settle (run six at a time)" \
 		build/signoff/trim_settle/spec/trim_settle || exit 1; \
 	exit $$status
 

@@ -64,12 +64,8 @@ COUPLE_STEP = 8               # codes: one crossing trim alone, for its effect o
 SETTLE_STEP = 20e-12          # settle: the time step's target, the other benches' (at ff,
                               # 400 MHz a cycle's spacing then moves 0.013 deg peak to peak from
                               # one cycle to the next with nothing changing, under the 0.02 judged)
-# settle at ff: 10 ps. At 20 ps both ff runs of make trim-settle failed on TOL (the last 4
-# cycles of a crossing step's hold spread 0.021 % and 0.054 deg, checkout of e1b4f0c,
-# 2026-12-22 03:06-03:18 UTC); a copy of that bench at 10 ps at ff, 700 MHz settled every step
-# within 6.8 ns with a floor of 0.0007 % and 0.0025 deg (05:20-05:29 UTC); at 20 ps with the
-# hold asked for 1e-5 of the frequency (the secant steps left it 9e-5 off) it failed as before:
-# the tail was the step's
+# settle at ff: 10 ps; at 20 ps the ff runs failed on the integration's own tail after a
+# crossing step (docs/failures/trim-settle-step-ff.md)
 SETTLE_STEP_BY_CORNER = {"ff": 10e-12}
 # the settling study: from mid-code, steps of 1, 8 and 16 codes down and back up
 STEPS = (31, 32, 24, 32, 16, 32)

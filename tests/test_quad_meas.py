@@ -1,6 +1,5 @@
 """Known-answer tests of the quadrature measurements (qclk_meas.quad), and of bench quad's
 decision rule and run counts (benches/quad.py)."""
-import numpy as np
 import pytest
 
 from qclk_meas import quad, wave
