@@ -194,15 +194,15 @@ conv-spread: $(STAMP)
 
 # the trims code by code (bench trim_sweep): both trims at every corner and frequency without
 # mismatch, then the crossing trims (SIGNOFF_SWEEP=xt) under 2 mismatch samples at each corner
-# at 700 MHz; the table reads make conv-spread's runs for the need. As above, the table is
-# written whatever the verdict and make exits with the first failing signoff sim's status.
+# at 700 MHz, the two parts at once, four runs each (eight at a time); the table reads make
+# conv-spread's runs for the need. As above, the table is written whatever the verdict and make
+# exits with the first failing signoff sim's status.
 trim-sweep: $(STAMP)
-	signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3 --out build/signoff/trim_sweep; \
-	s1=$$?; \
-	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 2 -j 3 --out build/signoff/trim_sweep_mc; \
-	s2=$$?; \
+	signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 4 --out build/signoff/trim_sweep & p1=$$!; \
+	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 2 -j 4 --out build/signoff/trim_sweep_mc & p2=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
 	$(PYTHON) scripts/trim_tables.py sweep --spread build/signoff/conv_spread/spec/conv_spread \
-		--out docs/tables/trim_sweep.md --how "make trim-sweep (after make conv-spread)" \
+		--out docs/tables/trim_sweep.md --how "make trim-sweep (after make conv-spread; its two parts at once, four runs each)" \
 		build/signoff/trim_sweep/spec/trim_sweep build/signoff/trim_sweep_mc/spec/trim_sweep || exit 1; \
 	[ $$s1 -eq 0 ] || exit $$s1; exit $$s2
 

@@ -494,7 +494,7 @@ def circuit(env, f_hz, stim, first_clock):
     text += decks.iq_loads()
     text += decks.logic_drivers({"det_en": 0, "chop": 0}, vdd)
     text += logic_clock("cmpclk", vdd, p_cmp, first_clock)
-    text += ".options method=trap\n"
+    text += decks.TRAN_OPTIONS + "\n"
     saves = ["v(i)", "v(q)", "v(cmpclk)", "i(vdd)"]
     for _, p, n, out in DETS:
         saves += [f"v({p})", f"v({n})", f"v({out})"]

@@ -174,7 +174,7 @@ def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None, options=""
              "Cwi i 0 100f\nCwq q 0 100f\nCwfb fb 0 10f\nCwfbclk fbclk 0 3f\n")
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
     step = max_step(ratio, env["corner"]) if step is None else step
-    text += f".options method=trap {options}".rstrip() + "\n.control\n" + spice.control_header()
+    text += f"{decks.TRAN_OPTIONS} {options}".rstrip() + "\n.control\n" + spice.control_header()
     text += "save v(s2p) v(s2n) v(fbclk) v(fb)\n"
     for name, (b, v) in files.items():
         text += decks.alter_codes("band", b, 3, vdd) + f"alter vctl dc = {v:.5f}\n"
@@ -445,7 +445,7 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_st
     ics += [f"v(xcore.s1p)={vdd:.4f}", f"v(xcore.s1n)={vdd - 0.6:.4f}"]
     text += ".ic " + " ".join(ics) + "\n"
     step = max_step(ratio, env["corner"])
-    text += ".options method=trap\n.control\n" + spice.control_header()
+    text += decks.TRAN_OPTIONS + "\n.control\n" + spice.control_header()
     record = record or ("loop.txt", "v(xcore.ref) v(fb) v(i) v(q) v(xcore.vctrl) i(vdd)")
     # only what the bench reads is kept: a long run that kept every node would hold gigabytes
     text += f"save {record[1]}\n"

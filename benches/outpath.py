@@ -160,7 +160,7 @@ def deck(env, band, vctrl, codes=(MID, MID, MID), det_en=0, chop=0, title="qclk 
     text += decks.logic_drivers(logic_levels(band, codes, det_en, chop), vdd)
     text += cmp_clock(vdd, running=False)
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
-    text += ".options method=trap\n"
+    text += decks.TRAN_OPTIONS + "\n"
     text += ".save v(i) v(q) v(vctrl)\n.end\n"
     return text
 

@@ -10,7 +10,8 @@ The deck, the lock and det_en are bench conv_spread's (conv_spread.start): the o
 qclk_core wires it, every pin the logic drives from a kit inverter, the ring held within
 outpath.TOLERANCE_HOLD of N x 100 MHz, det_en high and the comparators clocked (the
 calibration's condition; SIGNOFF_DET_EN = 0 for det_en low). The codes move through
-Bench.set_codes (the logic's drivers), inside the one transient.
+Bench.set_codes (the logic's drivers), inside the one transient. The maximum time step is
+outpath.STEP_TARGET's 20 ps, 10 ps at ff (STEP_BY_CORNER), in both modes.
 
 sweep: for each trim named in SIGNOFF_SWEEP (default "xt,qdt"): "xt" is the crossing trims of I
 and Q together (ixt = qxt = the code, qdt at 32), "qdt" Q's delay trim (ixt = qxt = 32). Codes
@@ -24,7 +25,7 @@ e.g. xt_duty_i_07 = 47.1. Where xt is swept, then I's crossing trim alone COUPLE
 mid-code, Q's alone, and both at mid-code (cpl_ixt_FIG, cpl_qxt_FIG, cpl_mid_FIG): one crossing
 trim alone moves its clock's rising edge, so the spacing that the delay trim must then take up.
 
-settle: with a time step of at most SETTLE_STEP (SETTLE_STEP_BY_CORNER at ff), for each trim,
+settle: for each trim,
 the codes STEPS in turn from mid-code (steps of 1, 8 and 16 codes, down and up), each held
 HOLD_S; the figures of every whole cycle of I after each change
 (cycle_figures: I's and Q's duty each over its own period, the spacing over I's period). The
@@ -61,12 +62,12 @@ SWEEP_KEY = {"xt": "duty_i", "qdt": "space"}
 MIN_WAIT_S = 2e-9
 MAX_CYCLES = 40               # a code that has not settled after this many cycles fails
 COUPLE_STEP = 8               # codes: one crossing trim alone, for its effect on the spacing
-SETTLE_STEP = 20e-12          # settle: the time step's target, the other benches' (at ff,
-                              # 400 MHz a cycle's spacing then moves 0.013 deg peak to peak from
-                              # one cycle to the next with nothing changing, under the 0.02 judged)
-# settle at ff: 10 ps; at 20 ps the ff runs failed on the integration's own tail after a
-# crossing step (docs/failures/trim-settle-step-ff.md)
-SETTLE_STEP_BY_CORNER = {"ff": 10e-12}
+# the time step's target, sweep and settle alike: the other benches' 20 ps (outpath.STEP_TARGET;
+# at ff, 400 MHz a cycle's spacing then moves 0.013 deg peak to peak from one cycle to the next
+# with nothing changing, under the 0.02 judged), and 10 ps at ff: at 20 ps the ff runs of the
+# settling study failed on the integration's own tail after a crossing step, and the sweep at
+# ff, 700 MHz stopped on the same kind of tail (docs/failures/trim-settle-step-ff.md)
+STEP_BY_CORNER = {"ff": 10e-12}
 # the settling study: from mid-code, steps of 1, 8 and 16 codes down and back up
 STEPS = (31, 32, 24, 32, 16, 32)
 HOLD_S = 24e-9                # each code held this long (17 cycles at 700 MHz, 10 at 400)
@@ -237,8 +238,7 @@ def main(argv):
     env = spice.corner_env()
     trims = trims_from_env()
     det_en = conv_spread.det_en_from_env()
-    step = (SETTLE_STEP_BY_CORNER.get(env["corner"], SETTLE_STEP) if argv[0] == "settle"
-            else outpath.STEP_TARGET)
+    step = STEP_BY_CORNER.get(env["corner"], outpath.STEP_TARGET)
     s, b, f = conv_spread.start(env, (MID, MID, MID), det_en, f"trim_{argv[0]}", step)
     with s:
         b.settle("duty_i", conv_spread.SETTLE_TOL, min_wait=conv_spread.HOLD_S,
