@@ -34,13 +34,14 @@ checkout that ran it. Sources: "schematic" is transistors with junction areas an
 loads (no block is drawn yet); "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the clean-clone `.ci/run` of commit 1e18932 (empty HOME,
-2026-12-22 03:35-05:17 UTC, 102.2 minutes, the machine to itself; `signoff run -j 8` 6081 s of
-wall and 662 minutes of user CPU, the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN,
-every failure on signoff/pending.
+logic's benches. The table below is of the clean-clone `.ci/run` of commit 456cc1f (empty HOME,
+2026-12-22 08:30-10:24 UTC, 113.5 minutes, the machine to itself; `signoff run -j 8` 6762 s of
+wall and 731 minutes of user CPU, on a machine that ran the benches not changed since the run of
+1e18932 18-30 % slower; the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN, every
+failure on signoff/pending.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-22 05:17 UTC, verdict OPEN, on commit 1e18932.
+From `signoff run signoff/qclk.toml`, report of 2026-12-22 10:24 UTC, verdict OPEN, on commit 456cc1f.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
@@ -50,11 +51,11 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-22 05:17 UTC, verdict OP
 | supply_sensitivity | <= 0.2 | %/% | 0.1192 | 0.07393 | 0.1037 | schematic | pass: 0.119158 %/% (at most 0.2) at tt; 3 values from 0.07393 to 0.11916 |
 | bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
 | divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
-| quad_error | <= 2 | deg | 0.8099 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.6879 / 0.4274 / 0.6939 / 0.3386 / 0.4348 | - | - | schematic | pass: 1.4877 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013526 to 1.4877 |
-| quad_error_pvt | <= 2 | deg | 0.0195 / 0.1405 | 0.02258 / 0.1158 | 0.03556 / 0.0441 | schematic | pass: 0.140537 deg (at most 2) at tt fout_mhz=700; 6 values from 0.019496 to 0.14054 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.8099 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.6879 / 0.4274 / 0.6939 / 0.3386 / 0.4348 | - | - | schematic | not run:  |
+| quad_error | <= 2 | deg | 0.8101 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.688 / 0.4274 / 0.6879 / 0.3386 / 0.4348 | - | - | schematic | pass: 1.4877 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013526 to 1.4877 |
+| quad_error_pvt | <= 2 | deg | 0.01949 / 0.1405 | 0.0226 / 0.1158 | 0.03556 / 0.0441 | schematic | pass: 0.140525 deg (at most 2) at tt fout_mhz=700; 6 values from 0.019488 to 0.14053 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.8101 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.688 / 0.4274 / 0.6879 / 0.3386 / 0.4348 | - | - | schematic | not run:  |
 | quad_error_raw | reported (stretch) | deg | 0.1681 / 1.106 / 2.923 / 2.932 / 4.057 / 2.934 / 4.3 / 2.605 / 0.1882 / 1.82 / 1.692 / 3.734 / 4.189 / 2.156 / 4.602 / 4.69 | - | - | schematic | not run:  |
-| spacing_rise | reported (stretch) | deg | 91.47 / 89.74 / 89.63 / 90.31 / 89.58 / 89.93 / 90.27 / 90.41 / 91.92 / 90.52 / 89.86 / 91.42 / 90.52 / 89.42 / 90.92 / 89.52 | - | - | schematic | not run:  |
+| spacing_rise | reported (stretch) | deg | 91.47 / 89.74 / 89.63 / 90.31 / 89.58 / 89.93 / 90.27 / 90.41 / 91.92 / 90.52 / 89.86 / 91.42 / 90.52 / 89.43 / 90.92 / 89.52 | - | - | schematic | not run:  |
 | spacing_fall | reported (stretch) | deg | 90.15 / 90.29 / 90.39 / 90.19 / 90.5 / 89.16 / 90.38 / 90.18 / 91.05 / 89.84 / 91.5 / 89.96 / 90.34 / 89.19 / 89.75 / 91.35 | - | - | schematic | not run:  |
 | duty_i | >= 49 and <= 51 | % | 50.14 / 49.91 / 49.79 / 50.03 / 49.81 / 49.91 / 49.94 / 49.98 / 50 / 50.01 / 49.5 / 50.09 / 49.86 / 49.84 / 50.05 / 49.82 | - | - | schematic | pass: 49.5029 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.503 ... |
 | duty_q | >= 49 and <= 51 | % | 49.77 / 50.07 / 50 / 49.99 / 50.06 / 49.69 / 49.97 / 49.92 / 49.76 / 49.82 / 49.96 / 49.69 / 49.81 / 49.78 / 49.72 / 50.32 | - | - | schematic | pass: 50.3248 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.69 t... |
@@ -70,8 +71,8 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-22 05:17 UTC, verdict OP
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
 | power | <= 10 | mW | 3.898 | - | - | schematic | pass: 3.89831 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 12.16 | 9.113 | 13.5 | schematic | pass: 13.4966 % (at most 20) at ff fout_mhz=700; 3 values from 9.1132 to 13.497 |
-| reference_spur | <= -35 (stretch) | dBc | -51.56 | - | - | schematic | not run:  |
+| model_agreement | <= 20 | % | 12.18 | 9.113 | 13.9 | schematic | pass: 13.9039 % (at most 20) at ff fout_mhz=700; 3 values from 9.1132 to 13.904 |
+| reference_spur | <= -35 (stretch) | dBc | -51.57 | - | - | schematic | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
@@ -90,15 +91,15 @@ Bench loop, the figures under the lock rows (schematic; each run's command.log; 
 | figure | ff 400 MHz | ff 700 MHz | ss 400 MHz | ss 700 MHz | tt 400 MHz | tt 700 MHz |
 |---|---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 | 1 |
-| frequency error (ppm) | -0.51 | +2.33 | +3.89 | +2.00 | +0.40 | -1.21 |
-| offset movement (ps p-p) | 1.10 | 4.88 | 0.78 | 0.72 | 0.75 | 1.83 |
-| static offset (ps) | -19.2 | -36.6 | +72.0 | +72.0 | +22.8 | +21.1 |
-| settled (us) | 0.85 | 1.17 | 0.94 | 0.89 | 0.75 | 0.82 |
+| frequency error (ppm) | -0.51 | +2.14 | +3.89 | +2.00 | +0.42 | -1.47 |
+| offset movement (ps p-p) | 1.09 | 3.15 | 0.77 | 0.72 | 0.71 | 3.33 |
+| static offset (ps) | -19.2 | -36.5 | +72.0 | +72.0 | +22.8 | +21.0 |
+| settled (us) | 0.85 | 1.17 | 0.94 | 0.89 | 0.73 | 0.81 |
 | power (mW) | 2.82 | 4.14 | 2.33 | 3.54 | 2.56 | 3.90 |
 | band | 0 | 4 | 2 | 6 | 2 | 6 |
 | vctrl (V) | 1.099 | 1.022 | 0.776 | 0.815 | 0.932 | 0.950 |
 | model's settling (us) | 1.17 | 1.31 | 1.39 | 1.36 | 1.09 | 1.17 |
-| run (us) | 2.21 | 2.35 | 2.43 | 2.40 | 2.13 | 2.21 |
+| run (us) | 2.21 | 2.35 | 2.43 | 2.40 | 2.13 | 2.20 |
 <!-- results:end -->
 Benches quad and det are in the sign-off. Bench quad (benches/quad.py) runs, in each run, bench
 det's measurement of the detectors' balance points (benches/det.py: the detector block in
@@ -205,8 +206,9 @@ Two commands do all set-up on a fresh machine:
 
 - `make loop`: the main job. It installs the Python packages and runs the whole transistor loop
   at the typical corner at 700 MHz (`signoff sim signoff/qclk.toml loop --corner tt --at
-  fout_mhz=700 --out build/signoff/qclk.sim.loop`), about 50-60 minutes here (49 and 56 minutes
-  in two runs beside other jobs, 2026-12-20). It shows the bench's stages as they pass (from the
+  fout_mhz=700 --out build/signoff/qclk.sim.loop`), about 40-60 minutes here (41 minutes with
+  three other runs beside it, 2026-12-22; 49 and 56 minutes in two runs beside other jobs,
+  2026-12-20, before its transients ran under KLU). It shows the bench's stages as they pass (from the
   run folder's command.log); signoff sim's summary and rows follow at the end, make exits with
   its status, and Ctrl-C stops the run. It then plots the lock transient to
   build/plots/lock_tt_700.png (the last line names the plot; `make plots` writes docs/plots/

@@ -83,6 +83,38 @@ six runs), against make det-pvt's runs of the ten-clock schedule (docs/tables/de
   of 0.1 %, for about 2 of a quad run's 13 minutes (about 40 minutes of the sign-off's CPU).
   Not adopted: the measurement would lose more than the sign-off gains.
 
+## Attempt 4: the KLU solver on the large transient decks
+
+ngspice's default linear solver here is Sparse 1.3; it is also built with KLU. Measured on the
+present decks (2026-12-22 07:42-08:28 UTC, the working tree of 037564d with only the option
+changed; figures from each run's `rusage all`):
+
+- Bench loop's first-edge deck (tt, 700 MHz, 15 ns, 4405 equations), three copies under each
+  solver at once with two other runs beside them: KLU 15.8-16.8 s of analysis against
+  22.2-23.8 s; matrix factor 1.3-1.4 s against 3.8-4.1 s, solve 0.45 s against 1.7 s; iterations
+  2855 against 2844. The earlier slice of loop_cost.md (29.8 s under KLU, 2026-12-19) was one
+  run at a load of 5 to 8 with no copy under Sparse beside it.
+- `signoff sim signoff/qclk.toml loop --corner tt --at fout_mhz=700`: the closed loop (2.203 us,
+  91 903 time points) took 2304 s, of which matrix factor 198 s and solve 65 s, against 2646 s
+  with factor 436 s and solve 194 s in the clean-clone run of 1e18932 (2.212 us, 92 190 points,
+  a load of 8); the device load took 1819 s against 1835 s. Locked; the offset moved 3.33 ps
+  peak to peak in the window (1.83 ps there), the static offset 21.03 ps (21.06), the frequency
+  error -1.47 ppm (-1.21), the spur -51.57 dBc (-51.56).
+- Bench quad at tt, 700 MHz without mismatch: the output path's session's factor 25.5 s and solve
+  8.1 s against 55.8 s and 20.8 s in that run; every figure after trim within 1e-5 of it
+  (quadrature error 0.14053 deg against 0.14054). Bench det's deck (1520 equations) gains little:
+  factor 56.0 s and solve 18.1 s against 58.9 s and 21.7 s, its figures equal.
+- A ring started from its `.ic` leaves the unstable start on round-off, which the two solvers
+  round differently: on the first-edge deck the feedback clock's first crossing came at 2.05 ns
+  under KLU and at 4.87 ns under Sparse. Bench loop places the reference on the edge of its own
+  run, so the start's phase error stays the bench's (1.404 ns against 1.403 ns).
+
+Adopted (benches/decks.py, TRAN_OPTIONS): benches loop, quad and det and the studies on the
+output path's deck run their transients under KLU. Not on a `.noise` deck: KLU breaks `.noise`
+here, and benches/jitter.py asks for Sparse there. Benches ring, div and model are unchanged
+and were not tried under KLU (with the logic 50.9 minutes of the 686 minutes of runs in the
+clean-clone run of 1e18932, the faults on div and model 19.7 more).
+
 ## The clean-clone run of 1e18932
 
 `.ci/run` on a clean clone of 1e18932 (bench and circuits as b162ab5's; empty HOME, the
@@ -104,9 +136,40 @@ The same work as the b162ab5 run took about a seventh less here (686 minutes of 
 about 796; the loop's six 285.5 against 355): the loops started 35 minutes in (40 in the b162ab5
 run), and the machine's speed moves between runs (above). Both bounds are missed by little: 2.2 minutes of 100 and 12 of 650.
 
+## The clean-clone run of 456cc1f (attempt 4 in CI)
+
+`.ci/run` on a clean clone of 456cc1f (the KLU solver on benches loop, quad and det; empty HOME,
+../shared beside it, the machine to itself, 2026-12-22 08:30-10:24 UTC): 113.5 minutes in all,
+tests 326 passed in 45 s, `signoff run -j 8` 6762 s of wall (spec group 6075 s, faults 685 s),
+730.8 minutes of user CPU and 4.3 of system CPU; SIGNOFF OPEN, every failure on signoff/pending,
+faults 3 of 3. The figures are those of the run of 1e18932 within their numerical scatter (the
+README's table is this run's).
+
+| bench | runs | wall (min) | sum (min) | longest run (min) | the run of 1e18932 (sum) |
+|---|---:|---:|---:|---:|---:|
+| loop | 6 | 64.7 | 311.2 | 62.6 | 285.5 |
+| quad | 22 | 47.8 | 276.4 | 15.7 | 259.8 |
+| det | 6 | 29.6 | 51.9 | 9.4 | 40.8 |
+| ring / div / model / logic | 3 / 3 / 3 / 1 | | 21.5 / 18.8 / 18.6 / 3.5 | | 18.2 / 14.9 / 15.1 / 2.7 |
+| faults | 3 | 11.4 | 24.9 | 6.9 | 19.7 |
+| all runs | 55 | | 764.8 | | 686.0 |
+
+The machine was slower than in the run of 1e18932: the benches that did not change took 18-30 %
+longer (ring, div, model, logic, the faults), and the loop's device evaluation, the same work
+under either solver, 13 784 s against 11 260 s over its six closed loops (+22 %). What KLU took
+off: the six closed loops' matrix factor and solve 1920 s against 3719 s (30 minutes of the
+loop's 311), and about 45 s of each quad run's output path. Set against the machine's own
+slowing, the loop's and quad's sums are about 12 % below what Sparse would have cost in this run;
+the loops started 40-48 minutes in, and the spec group ended with the last of them.
+
 ## Where this stands
 
-ci_time stays on signoff/pending with the best figures above (the run of 1e18932). With the core as it stands and
-the locked rows' 22 quad points, the bound of 650 minutes of CPU on this machine needs bench
-quad at about half its present cost or a core whose idle blocks cost less a time point; neither
-is done. The whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21).
+ci_time stays on signoff/pending. Its best figures are those of the run of 1e18932 (102.2
+minutes, 662 minutes of CPU); the run of 456cc1f, with the KLU solver, took 113.5 minutes and 731
+minutes of CPU on a machine 18-30 % slower that day. The machine's own speed moves the whole run
+by more than any of the four attempts did. With the core as it stands and the locked rows' 22
+quad points, holding the bounds on such a day needs about a quarter less CPU: bench det's
+measurement (half of each quad run, and bench det's six runs: about 190 of the 765 minutes) at
+a fraction of its cost, or a core whose idle blocks cost less a time point; neither is done. The
+whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21) and in 6503 s
+(the stop of 2026-12-22, the run of 1e18932's benches).

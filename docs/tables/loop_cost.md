@@ -132,6 +132,11 @@ load, the seconds do):
 | without the detectors and comparators | 3994 | 1972 | 8.9 |
 | ... and the two clock-tree buffers replaced by 5 fF | 3592 | 1909 | 8.2 |
 
+The `.options klu` row is one run at that load with no copy under Sparse beside it. Run side by
+side under the same load on the present deck (2026-12-22), KLU took 29 % less analysis time, and
+the loop's, the output path's and the detectors' transient decks use it since
+(docs/attempts/ci-time.md, attempt 4).
+
 Over 60 ns the same deck took 12 756 iterations for 2434 points (5.2 a point) as it stands and
 8341 (3.5) without the comparators: the difference holds after the start. What in the
 comparators' output connection costs the iterations was not found; the bench and the core are
