@@ -134,14 +134,14 @@ at ss, 700 MHz I's duty ends at 50.23 % after trim where its detector's residual
 
 The converters' spread before trim (bench conv_spread, 24 samples at each corner,
 docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The
-trims, code by code (make trim-sweep, schematic, checkout of e1b4f0c, docs/tables/trim_sweep.md;
-no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz and 32.5-72.5 % at 700 MHz
-(0.18 and 0.25 % a code), the delay trim 77.1-101.0 deg and 69.3-106.1 deg (0.38 and 0.59 deg a
-code), every step positive; both reach four sigma of each corner's own spread plus a code at
-every corner at 400 and 700 MHz (at ff, 700 MHz the crossing trims' sweep stopped at code 34
-on its settling tolerance, and their reach there comes from codes 0 and 63; signoff/pending,
-trim_sweep_ff700). Under 2 mismatch samples at tt, ss and ff, 700 MHz (the make target's second
-part, the same checkout, 2026-12-22 02:19-02:53 UTC) the crossing trims ran through every code;
+trims, code by code (make trim-sweep, schematic, checkout of 456cc1f, 2026-12-22 10:25-11:25
+UTC, docs/tables/trim_sweep.md; no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz
+and 32.5-72.5 % at 700 MHz (0.18 and 0.25 % a code), the delay trim 77.1-101.0 deg and
+69.3-106.1 deg (0.38 and 0.59 deg a code), every step positive at every corner; both reach four
+sigma of each corner's own spread plus a code at every corner at 400 and 700 MHz (at ff the
+sweep steps at 10 ps: at 20 ps it had stopped at code 34 at 700 MHz on its settling tolerance,
+docs/failures/trim-settle-step-ff.md). Under 2 mismatch samples at tt, ss and ff, 700 MHz (the
+make target's second part, the same checkout) the crossing trims ran through every code;
 I's falls from code 31 to 32 in sample 2 at every corner (by 0.24-0.36 %, against a step of
 +0.25-0.27 % without mismatch): the binary DAC's middle carry, on signoff/pending as
 xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md). Their settling after a step of
@@ -195,8 +195,7 @@ duties 49.33-50.86 %, cal_fail 0; ss, 700 MHz, draw 1 misses the quadrature row 
 its quadrature detector's residual +2.292 deg: signoff/pending, quad_beyond). Not built yet: the ring's layout,
 the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
-against the project's own tenth of the limits; the crossing trims' steps above code 34 at ff,
-700 MHz without mismatch are not shown (trim_sweep_ff700); under mismatch I's crossing trim falls
+against the project's own tenth of the limits; under mismatch I's crossing trim falls
 at its middle carry in one of two samples (xt_carry_mismatch). signoff/pending lists each of these with its reason and figure; the cost of each
 bench is in docs/tables/loop_cost.md and quad_cost.md.
 

@@ -2,10 +2,12 @@
 
 **Seen.** make trim-sweep's second part (bench trim_sweep with SIGNOFF_SWEEP=xt: the crossing
 trims of I and Q at one code together, every code 0-63, under mismatch samples 1 and 2 at tt, ss
-and ff, 700 MHz; runs in a checkout of e1b4f0c, ended 2026-12-22 02:19 to 02:53 UTC;
-docs/tables/trim_sweep.md). In sample 2, I's duty falls from code 31 to code 32 at every corner:
-by 0.300 % at tt, 0.236 % at ss and 0.359 % at ff, where the mean step over codes 28-36 without
-mismatch is +0.25 % at tt and +0.27 % at ss (at ff the sweep without mismatch stopped at code 34). Q's crossing trim in the same sample, and both
+and ff, 700 MHz; runs in a checkout of e1b4f0c, ended 2026-12-22 02:19 to 02:53 UTC). In
+sample 2, I's duty falls from code 31 to code 32 at every corner: by 0.300 % at tt, 0.236 % at
+ss and 0.359 % at ff, where the mean step over codes 28-36 without mismatch is +0.25 % at tt,
++0.27 % at ss and +0.25 % at ff. make trim-sweep again in a checkout of 456cc1f (KLU, ff at a
+10 ps step; 2026-12-22 10:36-10:53 UTC, docs/tables/trim_sweep.md): the same falls, 0.300,
+0.236 and 0.357 %. Q's crossing trim in the same sample, and both
 trims in sample 1, are monotonic (smallest steps 0.07 to 0.24 %). The DNL at the other carries
 (3/4, 7/8, 15/16, 47/48) lies within -0.5 to +1.4 of the table's LSB in all twelve sweeps.
 

@@ -15,5 +15,8 @@ of 0.0007 % and 0.0025 deg over the last 4 cycles; at 20 ps, with the frequency 
 **Fix.** Bench trim_settle steps at 10 ps at ff (benches/trim_sweep.py, STEP_BY_CORNER, since also the sweep's).
 make trim-settle in a checkout of 931ce81 (05:36-05:42 UTC, docs/tables/trim_settle.md): every
 step settles within 11.1 ns at every corner, 400 and 700 MHz. make trim-sweep's sweep at ff,
-700 MHz, which stopped at code 34 on the same kind of tail (signoff/pending, trim_sweep_ff700),
-still steps at 20 ps and has not been rerun.
+700 MHz had stopped at code 34 on the same kind of tail (checkout of e1b4f0c: I's duty moved
+0.0116 % over two cycles after 40 cycles, against its 0.01 %). Its sweep steps at 10 ps at ff
+too since 456cc1f; make trim-sweep in a checkout of 456cc1f (2026-12-22 10:25-11:25 UTC,
+docs/tables/trim_sweep.md) ran every code of both trims at ff, 400 and 700 MHz, every step
+positive (the crossing trims' smallest 0.245 % at 700 MHz).

@@ -3,18 +3,18 @@
 
 Schematic transistors, benches trim_sweep and conv_spread (benches/trim_sweep.py, benches/conv_spread.py) on the output path's deck (benches/outpath.py): the output path as qclk_core wires it, every pin the logic drives from a kit inverter, the ring held within 0.01 % of N x 100 MHz, det_en high and the comparators clocked. xt: the crossing trims of I and Q at one code together, qdt at 32; qdt: Q's delay trim, the crossing trims at 32. Each code's figure is the mean over 4 whole cycles of I once it has settled.
 
-Runs: make trim-sweep (after make conv-spread). Its first part (every code, no mismatch) stopped at ff, 700 MHz at crossing code 34 on the sweep's settling tolerance (I's duty moved 0.0116 % over two cycles after 40 cycles), so the delay trim there comes from a run of it alone (SIGNOFF_SWEEP=qdt, the same bench and checkout); its second part (the crossing trims under 2 mismatch samples at each corner at 700 MHz) ran two at a time. Sweeps: runs in a checkout of e1b4f0c, ended 2026-12-21 19:32 to 2026-12-21 20:25 UTC; runs in a checkout of e1b4f0c, ended 2026-12-21 20:24 UTC; runs in a checkout of e1b4f0c, ended 2026-12-22 02:19 to 2026-12-22 02:53 UTC. Spread: runs in a checkout of e1b4f0c, ended 2026-12-21 19:10 UTC.
+Runs: make trim-sweep (after make conv-spread; its two parts at once, four runs each). Sweeps: runs in a checkout of 456cc1f, ended 2026-12-22 10:43 to 2026-12-22 11:25 UTC; runs in a checkout of 456cc1f, ended 2026-12-22 10:36 to 2026-12-22 10:53 UTC. Spread: runs in a checkout of e1b4f0c, ended 2026-12-21 19:10 UTC.
 
 Need: from the runs under mismatch at the same corner and frequency, the distance from their mean to the target (50 %, 90 deg) plus 4 sigma, plus one code (the step over 28-36), on each side; have: the run without mismatch from code 32 to code 0 (down) and to code 63 (up). DNL: each step over the LSB (the mean step over 0-63), less 1, in LSB; smallest step: the step from code c to c + 1 at its least.
 
 | corner | fout (MHz) | trim, figure | at 0 / 32 / 63 | step 28-36 | LSB | smallest step (code) | DNL least / most (LSB) | down: have / need | up: have / need | spread sigma (runs) | met |
 |---|---:|---|---|---:|---:|---|---|---|---|---|---|
-| ff | 400 | crossing trim, I's duty (%) | 40.46 / 49.87 / 61.25 | 0.164 | 0.330 | 0.159 (31) | -0.52 / +4.18 | 9.41 / 7.21 | 11.38 / 7.62 | 1.812 (22, 2 failed) | yes |
-| ff | 400 | crossing trim, Q's duty (%) | 40.47 / 49.87 / 61.26 | 0.164 | 0.330 | 0.157 (31) | -0.52 / +4.21 | 9.40 / 9.11 | 11.39 / 8.77 | 2.194 (22, 2 failed) | yes |
-| ff | 400 | delay trim, I-to-Q spacing (deg) | 79.33 / 89.95 / 98.91 | 0.304 | 0.311 | 0.272 (56) | -0.13 / +0.24 | 10.62 / 9.09 | 8.96 / 7.91 | 2.049 (22, 2 failed) | yes |
-| ff | 700 | crossing trim, I's duty (%) | missing: no xt_duty_i_00 (and 63 more) | | | | | | | | |
-| ff | 700 | crossing trim, Q's duty (%) | missing: no xt_duty_q_00 (and 63 more) | | | | | | | | |
-| ff | 700 | delay trim, I-to-Q spacing (deg) | 72.71 / 90.00 / 104.09 | 0.495 | 0.498 | 0.407 (62) | -0.18 / +0.23 | 17.28 / 9.70 | 14.09 / 8.82 | 2.192 (24, 0 failed) | yes |
+| ff | 400 | crossing trim, I's duty (%) | 40.45 / 49.85 / 61.22 | 0.164 | 0.330 | 0.161 (35) | -0.51 / +4.15 | 9.40 / 7.21 | 11.37 / 7.62 | 1.812 (22, 2 failed) | yes |
+| ff | 400 | crossing trim, Q's duty (%) | 40.45 / 49.85 / 61.22 | 0.164 | 0.330 | 0.161 (31) | -0.51 / +4.15 | 9.40 / 9.11 | 11.37 / 8.77 | 2.194 (22, 2 failed) | yes |
+| ff | 400 | delay trim, I-to-Q spacing (deg) | 79.32 / 89.95 / 98.91 | 0.306 | 0.311 | 0.274 (61) | -0.12 / +0.17 | 10.62 / 9.09 | 8.96 / 7.92 | 2.049 (22, 2 failed) | yes |
+| ff | 700 | crossing trim, I's duty (%) | 33.64 / 49.89 / 71.67 | 0.253 | 0.604 | 0.246 (35) | -0.59 / +5.05 | 16.25 / 6.52 | 21.78 / 6.78 | 1.599 (24, 0 failed) | yes |
+| ff | 700 | crossing trim, Q's duty (%) | 33.67 / 49.89 / 71.66 | 0.252 | 0.603 | 0.245 (31) | -0.59 / +5.06 | 16.22 / 7.74 | 21.77 / 7.75 | 1.874 (24, 0 failed) | yes |
+| ff | 700 | delay trim, I-to-Q spacing (deg) | 72.64 / 89.95 / 104.06 | 0.497 | 0.499 | 0.414 (59) | -0.17 / +0.20 | 17.32 / 9.71 | 14.10 / 8.82 | 2.192 (24, 0 failed) | yes |
 | ss | 400 | crossing trim, I's duty (%) | 34.94 / 48.13 / 62.93 | 0.201 | 0.444 | 0.190 (36) | -0.57 / +4.07 | 13.20 / 3.10 | 14.80 / 7.09 | 1.223 (24, 0 failed) | yes |
 | ss | 400 | crossing trim, Q's duty (%) | 34.94 / 48.13 / 62.94 | 0.202 | 0.444 | 0.194 (36) | -0.56 / +4.07 | 13.19 / 3.73 | 14.81 / 7.30 | 1.329 (24, 0 failed) | yes |
 | ss | 400 | delay trim, I-to-Q spacing (deg) | 73.61 / 89.97 / 103.97 | 0.479 | 0.482 | 0.418 (62) | -0.13 / +0.14 | 16.36 / 8.69 | 14.00 / 9.65 | 2.173 (24, 0 failed) | yes |
@@ -32,8 +32,10 @@ One crossing trim alone, 8 codes below mid-code (ixt = 24 or qxt = 24, the other
 
 | corner | fout (MHz) | trim alone | duty I (%) | duty Q (%) | spacing (deg) | spacing a code (deg) |
 |---|---:|---|---:|---:|---:|---:|
-| ff | 400 | ixt 32 -> 24 | -1.356 | -0.002 | -1.060 | +0.133 |
-| ff | 400 | qxt 32 -> 24 | +0.001 | -1.361 | +1.073 | -0.134 |
+| ff | 400 | ixt 32 -> 24 | -1.361 | +0.002 | -1.075 | +0.134 |
+| ff | 400 | qxt 32 -> 24 | -0.001 | -1.358 | +1.059 | -0.132 |
+| ff | 700 | ixt 32 -> 24 | -2.131 | -0.001 | -1.811 | +0.226 |
+| ff | 700 | qxt 32 -> 24 | -0.003 | -2.128 | +1.788 | -0.224 |
 | ss | 400 | ixt 32 -> 24 | -1.721 | +0.002 | -1.759 | +0.220 |
 | ss | 400 | qxt 32 -> 24 | +0.003 | -1.727 | +1.754 | -0.219 |
 | ss | 700 | ixt 32 -> 24 | -2.364 | +0.006 | -2.215 | +0.277 |
@@ -47,10 +49,10 @@ Under mismatch (the runs with a sample number): DNL at the carries, the step fro
 
 | corner | fout (MHz) | sample | trim, figure | LSB | 3/4 | 7/8 | 15/16 | 31/32 | 47/48 | DNL least / most | smallest step (code) | monotonic |
 |---|---:|---:|---|---:|---:|---:|---:|---:|---:|---|---|---|
-| ff | 700 | 1 | crossing trim, I's duty (%) | 0.561 | +0.65 | +0.81 | -0.17 | -0.41 | -0.19 | -0.67 / +4.86 | 0.184 (34) | yes |
-| ff | 700 | 1 | crossing trim, Q's duty (%) | 0.522 | +0.64 | +0.32 | +0.05 | -0.86 | -0.04 | -0.86 / +4.86 | 0.071 (31) | yes |
-| ff | 700 | 2 | crossing trim, I's duty (%) | 0.559 | +0.35 | +0.05 | +0.79 | -1.64 | +0.43 | -1.64 / +5.48 | -0.359 (31) | NO |
-| ff | 700 | 2 | crossing trim, Q's duty (%) | 0.642 | +0.89 | +0.29 | -0.08 | -0.63 | -0.25 | -0.68 / +5.19 | 0.205 (33) | yes |
+| ff | 700 | 1 | crossing trim, I's duty (%) | 0.560 | +0.66 | +0.80 | -0.16 | -0.41 | -0.20 | -0.68 / +4.78 | 0.179 (36) | yes |
+| ff | 700 | 1 | crossing trim, Q's duty (%) | 0.521 | +0.66 | +0.31 | +0.04 | -0.86 | -0.01 | -0.86 / +4.82 | 0.075 (31) | yes |
+| ff | 700 | 2 | crossing trim, I's duty (%) | 0.559 | +0.34 | +0.04 | +0.79 | -1.64 | +0.43 | -1.64 / +5.42 | -0.357 (31) | NO |
+| ff | 700 | 2 | crossing trim, Q's duty (%) | 0.642 | +0.87 | +0.28 | -0.10 | -0.64 | -0.27 | -0.68 / +5.19 | 0.205 (33) | yes |
 | ss | 700 | 1 | crossing trim, I's duty (%) | 0.754 | +0.81 | +0.61 | -0.29 | -0.59 | -0.42 | -0.75 / +8.64 | 0.191 (36) | yes |
 | ss | 700 | 1 | crossing trim, Q's duty (%) | 0.669 | +1.05 | +0.43 | -0.09 | -0.84 | -0.28 | -0.84 / +4.74 | 0.110 (31) | yes |
 | ss | 700 | 2 | crossing trim, I's duty (%) | 0.829 | +0.82 | +0.21 | +0.41 | -1.28 | -0.09 | -1.28 / +5.53 | -0.236 (31) | NO |
@@ -60,4 +62,4 @@ Under mismatch (the runs with a sample number): DNL at the carries, the step fro
 | tt | 700 | 2 | crossing trim, I's duty (%) | 0.603 | +0.38 | +0.05 | +0.64 | -1.50 | +0.29 | -1.50 / +5.62 | -0.300 (31) | NO |
 | tt | 700 | 2 | crossing trim, Q's duty (%) | 0.694 | +0.97 | +0.31 | -0.10 | -0.66 | -0.32 | -0.69 / +5.29 | 0.213 (33) | yes |
 
-Short or not monotonic: ff 700 MHz, crossing trim, I's duty: missing; ff 700 MHz, crossing trim, Q's duty: missing; ff 700 MHz sample 2, crossing trim, I's duty: a step of -0.359 % at code 31; ss 700 MHz sample 2, crossing trim, I's duty: a step of -0.236 % at code 31; tt 700 MHz sample 2, crossing trim, I's duty: a step of -0.300 % at code 31.
+Short or not monotonic: ff 700 MHz sample 2, crossing trim, I's duty: a step of -0.357 % at code 31; ss 700 MHz sample 2, crossing trim, I's duty: a step of -0.236 % at code 31; tt 700 MHz sample 2, crossing trim, I's duty: a step of -0.300 % at code 31.
