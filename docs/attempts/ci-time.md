@@ -170,6 +170,10 @@ minutes of CPU on a machine 18-30 % slower that day. The machine's own speed mov
 by more than any of the four attempts did. With the core as it stands and the locked rows' 22
 quad points, holding the bounds on such a day needs about a quarter less CPU: bench det's
 measurement (half of each quad run, and bench det's six runs: about 190 of the 765 minutes) at
-a fraction of its cost, or a core whose idle blocks cost less a time point; neither is done. The
+a fraction of its cost, or a core whose idle blocks cost less a time point; neither is done.
+One lead, counted but not tried: bench det's deck takes 54 602 time points for its 0.81 us, a
+third more than the 40 826 of its 19.84 ps step alone; its two pulse sources set 8 breakpoints a
+period (4536 in all), about 3.0 extra points each, so a stimulus without corners could take off
+up to a quarter of that deck's points. The
 whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21) and in 6503 s
 (the stop of 2026-12-22, the run of 1e18932's benches).
