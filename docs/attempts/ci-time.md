@@ -103,7 +103,8 @@ changed; figures from each run's `rusage all`):
 - Bench quad at tt, 700 MHz without mismatch: the output path's session's factor 25.5 s and solve
   8.1 s against 55.8 s and 20.8 s in that run; every figure after trim within 1e-5 of it
   (quadrature error 0.14053 deg against 0.14054). Bench det's deck (1520 equations) gains little:
-  factor 56.0 s and solve 18.1 s against 58.9 s and 21.7 s, its figures equal.
+  factor 56.0 s and solve 18.1 s against 58.9 s and 21.7 s, its figures equal but for the supply
+  current's last digit (790.266 against 790.265 uA).
 - A ring started from its `.ic` leaves the unstable start on round-off, which the two solvers
   round differently: on the first-edge deck the feedback clock's first crossing came at 2.05 ns
   under KLU and at 4.87 ns under Sparse. Bench loop places the reference on the edge of its own
