@@ -101,8 +101,8 @@ changed; figures from each run's `rusage all`):
   peak to peak in the window (1.83 ps there), the static offset 21.03 ps (21.06), the frequency
   error -1.47 ppm (-1.21), the spur -51.57 dBc (-51.56).
 - Bench quad at tt, 700 MHz without mismatch: the output path's session's factor 25.5 s and solve
-  8.1 s against 55.8 s and 20.8 s in that run; every figure after trim within 1e-5 of it
-  (quadrature error 0.14053 deg against 0.14054). Bench det's deck (1520 equations) gains little:
+  8.1 s against 55.8 s and 20.8 s in that run; the figures after trim equal to it but for the
+  quadrature error, 0.140525 against 0.140537 deg (before trim within 1e-4 deg). Bench det's deck (1520 equations) gains little:
   factor 56.0 s and solve 18.1 s against 58.9 s and 21.7 s, its figures equal but for the supply
   current's last digit (790.266 against 790.265 uA).
 - A ring started from its `.ic` leaves the unstable start on round-off, which the two solvers
