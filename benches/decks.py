@@ -84,14 +84,11 @@ def kit_cell(name, folder):
 
 # The options of the output path's and the loop's transient decks (benches loop, quad, det and
 # the studies on benches/outpath.py): trapezoidal integration, and ngspice's KLU solver in place
-# of its default Sparse 1.3. On bench loop's first-edge deck (tt, 700 MHz, 15 ns, 4405
-# equations; three copies under each solver at once, two other runs beside them) KLU took
-# 15.8-16.8 s of analysis against 22.2-23.8 s, its matrix factor 1.3-1.4 s against 3.8-4.1 s and
-# its solve 0.45 s against 1.7 s, for the same iterations within 0.4 %. A ring started from its .ic
-# leaves its unstable start on round-off, which the two solvers round differently: on that deck
-# the feedback clock's first crossing came 2.8 ns apart (2.05 ns under KLU, 4.87 under Sparse),
-# and each bench takes its start from its own run (bench loop places the reference on it).
-# Never on a .noise deck (KLU breaks .noise here: benches/jitter.py asks for Sparse there).
+# of its default Sparse 1.3, whose matrix factor and solve cost about twice KLU's on these decks
+# (measurements: docs/attempts/ci-time.md, attempt 4). A ring started from its .ic leaves its
+# unstable start on round-off, which the solvers round differently, so each bench takes its
+# start from its own run. Never on a .noise deck (KLU breaks .noise here: benches/jitter.py asks
+# for Sparse there).
 TRAN_OPTIONS = ".options method=trap klu"
 
 

@@ -25,9 +25,8 @@ e.g. xt_duty_i_07 = 47.1. Where xt is swept, then I's crossing trim alone COUPLE
 mid-code, Q's alone, and both at mid-code (cpl_ixt_FIG, cpl_qxt_FIG, cpl_mid_FIG): one crossing
 trim alone moves its clock's rising edge, so the spacing that the delay trim must then take up.
 
-settle: for each trim,
-the codes STEPS in turn from mid-code (steps of 1, 8 and 16 codes, down and up), each held
-HOLD_S; the figures of every whole cycle of I after each change
+settle: for each trim, the codes STEPS in turn from mid-code (steps of 1, 8 and 16 codes, down
+and up), each held HOLD_S; the figures of every whole cycle of I after each change
 (cycle_figures: I's and Q's duty each over its own period, the spacing over I's period). The
 final value of a figure is its mean over the last FINAL_CYCLES cycles of the hold; the settling
 time is from the change to the first rising edge of I from which every cycle of the hold lies

@@ -205,9 +205,8 @@ Two commands do all set-up on a fresh machine:
 
 - `make loop`: the main job. It installs the Python packages and runs the whole transistor loop
   at the typical corner at 700 MHz (`signoff sim signoff/qclk.toml loop --corner tt --at
-  fout_mhz=700 --out build/signoff/qclk.sim.loop`), about 40-60 minutes here (41 minutes with
-  three other runs beside it, 2026-12-22; 49 and 56 minutes in two runs beside other jobs,
-  2026-12-20, before its transients ran under KLU). It shows the bench's stages as they pass (from the
+  fout_mhz=700 --out build/signoff/qclk.sim.loop`), about 40-60 minutes here (48.7 minutes in
+  the clean-clone `.ci/run` of 456cc1f, 2026-12-22, eight runs at once on the machine's 8 cores). It shows the bench's stages as they pass (from the
   run folder's command.log); signoff sim's summary and rows follow at the end, make exits with
   its status, and Ctrl-C stops the run. It then plots the lock transient to
   build/plots/lock_tt_700.png (the last line names the plot; `make plots` writes docs/plots/
