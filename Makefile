@@ -35,6 +35,11 @@
 #                  docs/tables/quad_pvt.md
 #   make det-pvt   bench det at tt, ss and ff, 400 and 700 MHz without mismatch (six runs, three
 #                  at a time), into docs/tables/det.md
+#   make det-check  bench quad at tt and ss, 700 MHz, without mismatch and under the rows' first
+#                  mismatch sample at tt, then each run's six searches replayed with the IP's own
+#                  detectors and comparators clocked at the logic's timing (benches/det_check.py,
+#                  six sessions of about 2 us of the output path at a time; not in CI), into
+#                  docs/tables/det_check.md
 #   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
 #                  runs and a run without mismatch at each point, six at a time, beyond the rows' samples;
 #                  not in CI), into docs/tables/quad_beyond.md
@@ -55,7 +60,7 @@ PYTHON ?= python3
 CONFIG := signoff/qclk.toml
 STAMP := build/.setup
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -181,6 +186,27 @@ det-pvt: $(STAMP)
 	$(PYTHON) scripts/det_table.py docs/tables/det.md build/signoff/det_pvt/spec/det \
 		"make det-pvt: signoff sim signoff/qclk.toml det --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3" || exit 1; \
 	exit $$status
+
+# The IP's own detectors against bench quad's decisions: bench quad at tt, 700 MHz (without
+# mismatch and under samples 1 and 2: signoff sim takes two samples at least) and at ss, 700 MHz,
+# the four runs at once; then each case's six searches replayed side by side (benches/
+# det_check.py: the end code and one code either side, each held for the logic's 8 comparator
+# clocks), the cases one after another: tt, ss, tt sample 1. signoff sim exits 1 when a row
+# is missed (the residual rows are, signoff/pending), so only a higher status stops the target;
+# a case whose sessions fail stops it before the table (their session.txt says why).
+DET_CHECK := build/signoff/det_check
+det-check: $(STAMP)
+	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 2 -j 3 --out $(DET_CHECK)/quad_tt & p1=$$!; \
+	signoff sim $(CONFIG) quad --corner ss --at fout_mhz=700 --samples 0 -j 1 --out $(DET_CHECK)/quad_ss & p2=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
+	[ $$s1 -le 1 ] && [ $$s2 -le 1 ] || exit 2; \
+	for c in quad_tt/spec/quad/tt_fout_mhz_700.0 quad_ss/spec/quad/ss_fout_mhz_700.0 \
+		quad_tt/spec/quad/tt_fout_mhz_700.0_sample_1; do \
+		$(PYTHON) benches/det_check.py run $(DET_CHECK)/$$c --out $(DET_CHECK)/$$(basename $$c) --jobs 6 || exit 1; \
+	done; \
+	$(PYTHON) benches/det_check.py table $(DET_CHECK)/tt_fout_mhz_700.0 $(DET_CHECK)/ss_fout_mhz_700.0 \
+		$(DET_CHECK)/tt_fout_mhz_700.0_sample_1 --out docs/tables/det_check.md \
+		--how "The runs: make det-check (bench quad's four runs at once, then each case's six searches side by side)."
 
 # the converters before trim: 24 mismatch samples and a run without mismatch at tt, ss and ff,
 # 400 and 700 MHz (150 runs of 1-2 minutes, three at a time); not in CI. The table is written

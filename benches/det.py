@@ -1,102 +1,130 @@
 """Bench `det`: the output path's detectors and comparators on transistors, and their balance
-points at chop 0 and chop 1.
+points at chop 0 and chop 1, taken at the detectors' drivers.
 
 Run by signoff as a command bench at one corner and one output frequency (SIGNOFF_FOUT_MHZ),
-once for each mismatch sample where the row asks for samples. Cells: qclk_detdec, qclk_ddet,
-qclk_qdet, qclk_cmp (the detector block), and qclk_d2s, qclk_d2s_i, whose output inverters the
-stimulus copies. Bench quad calls balance() inside its own run (benches share no results).
+once for each mismatch sample where the row asks for samples (make det-pvt runs it outside the
+sign-off). Cells: qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp (the detector block), and
+qclk_d2s, qclk_d2s_i, whose output inverters the stimulus copies. Bench quad calls balance()
+inside its own run (benches share no results).
+
+What is measured, and why at the drivers. Each detector ends in two drivers, dp and dn, into an
+RC low-pass with no DC load, so that its settled outp - outn is the mean of v(dp) less that of
+v(dn): what the low-pass and the comparator decide on is fixed by the fractions of a period that
+dp and dn spend high. The drivers' reading (qclk_meas.detread: 50 + 50 (fp - fn) % for a duty
+detector, 90 + 90 (fp - fn) deg for the quadrature detector) is therefore the detector's own
+reading of its input, taken after everything that reads the input's edges (the input gates'
+threshold, the chop's paths). A detector's balance point here is the drivers' reading at which
+its comparator's decision flips once the low-pass has settled, at chop 0 and at chop 1: a
+property of the low-pass, the drivers and the comparator alone, which do not depend on what
+edges reach the detector. Bench quad reads the same drivers in the output path, where the IP's
+detectors read the converters' own edges, and decides against these points. (The balance points
+were taken before in the stimulus's own duty at node i; the IP's detectors in the output path did
+not flip where those said, since the converters' edges are not the stimulus's:
+docs/failures/det-balance-stimulus-edges.md.)
 
 Circuit. First in the deck, before any other device, qclk_core's own lines of the detector block
 (decks.core_lines(decks.DETECTOR_BLOCK): the shared decode, qclk_ddet on I and on Q, qclk_qdet,
 the three comparators, in that order): ngspice draws each device's mismatch in the order of the
 instances, and bench quad's deck starts with the same block, so that a mismatch sample is the
 same draw in both. The comparators' outputs carry the logic's input (LOGIC_IN_F each). I and Q
-come from pulse sources with linear edges of STIM_EDGE_S behind STIM_R into copies of the
-converter's output stage (qclk_d2s_bk's inverters Mi3, Mi4 and their wire loads, read from the
-netlist that signoff supplies with qclk_meas.netlist.read_subckts), on a supply of their own
-(vdds), so that the IP's supply source vdd feeds the detector block alone; each of I and Q is
-loaded as in the core (decks.iq_loads: 100 fF of wire and a clkbuf_16 clock-tree root). det_en
-and chop come from the logic's drivers (decks.logic_driver: a kit inverter from a source behind
-a resistor; decks.set_logic moves them); the comparator clock is a driver of the same kind whose
-source is a pulse train (logic_clock), 8 N periods of the stimulus long (N = fout / 100 MHz: the
-reference divided by 8, as the logic makes it), so that the comparators sample at one phase of
-the clocks, as in the circuit where the ring is locked to the reference. No bench element
-touches a node of the detector block.
+come from sine sources (no corners, so no breakpoints for the transient to stop at) behind
+STIM_R into copies of the converter's output stage (qclk_d2s_bk's inverters Mi3, Mi4 and their
+wire loads, read from the netlist that signoff supplies with qclk_meas.netlist.read_subckts),
+which square them, on a supply of their own (vdds), so that the IP's supply source vdd feeds the
+detector block alone; each of I and Q is loaded as in the core (decks.iq_loads: 100 fF of wire
+and a clkbuf_16 clock-tree root). A sine's offset sets its duty (the high part of a sine stays
+centred on its crest, so the mean of I's rising and falling edges does not move with it), its
+phase Q's spacing. det_en and chop come from the logic's drivers (decks.logic_driver: a kit
+inverter from a source behind a resistor; decks.set_logic moves them); the comparator clock is
+a driver of the same kind whose source is a pulse train (logic_clock), 8 N periods of the
+stimulus long (N = fout / 100 MHz: the reference divided by 8, as the logic makes it), so that
+the comparators sample at one phase of the clocks. No bench element touches a node of the
+detector block.
 
 Frequency. The stimulus period is T = 1 / fout exactly, and the transient's maximum step is T
 divided by the smallest whole number of steps that keeps it at or under STEP_MAX (72 steps of
 19.84 ps at 700 MHz, 125 of 20 ps at 400 MHz): every period sees the same pattern of steps
-(docs/failures/loop-step-jitter.md, docs/failures/quad-hold-slip.md), and the stimulus is held
-at the row's frequency exactly (not at the nearest period of whole 20 ps steps, 704.2 MHz).
+(docs/failures/loop-step-jitter.md).
 
-Method: one transient in pipe mode (qclk_meas.pipe: stop, read, alter, resume), so that every
-node keeps its state. The three detectors are searched at once, each on its own quantity: I's
-duty for the I detector, Q's duty for the Q detector (Q's pulse moved so that the mean of its
-rising and falling edges stays put: the I-to-Q spacing averaged over both edges does not move),
-Q's delay for the quadrature detector. Every stimulus change is made at an instant where I and Q
-are both low and flat (so that no edge is cut). Per clock k of the comparators: the detector's
-differential output v_k = outp - outn just before the comparator's clock edge crosses vdd/2 at
-the comparator's pin (SAMPLE_LEAD_S before it), and the comparator's latched decision d_k
-(DECIDE_S after the edge). A decision d_k = 1 says v_k lies above the comparator's threshold,
-d_k = 0 below it: each one brackets the threshold, whatever the detector's state (bracket()).
-The search is a bisection of that bracket: before the next clock the stimulus is moved so that
-the detector's output lands in the middle of it (aim()), from the settled value that the last
-samples extrapolate to (settled_estimate()). The sequence (CLOCKS_*):
+Method: one transient in pipe mode (qclk_meas.pipe: stop, read, alter, resume), every node
+keeping its state. The three detectors are searched at once, each on its own quantity (I's
+duty, Q's duty, Q's phase). Every stimulus change is made where both sines lie 0.7 of their
+swing below their offsets (Stimulus.flat_low), far from the output stage's threshold. Per clock k
+of the comparators: the detector's differential output v_k = outp - outn SAMPLE_LEAD_S before
+the comparator's clock edge crosses vdd/2 at the comparator's pin, and the comparator's latched
+decision d_k (DECIDE_S after the edge). A decision d_k = 1 says v_k lies above the comparator's
+threshold, d_k = 0 below it: each one brackets the threshold, whatever the detector's state,
+settled or not (bracket()). The sequence (CLOCKS_*):
   det_en rises at T_EN_S (chop 0), the stimulus at its nominal point (50 %, 50 %, 90 deg);
-  clocks 1 and 2: the detector settles from its disabled state, stimulus unmoved (the settling
-  from det_en rising is fitted on this part); clocks 3 to 5: bisection at chop 0; after clock 5
-  chop rises and each stimulus is moved to the mirror of chop 0's estimate; clock 6: chop 1's
-  output settles; clocks 7 and 8: bisection at chop 1 (the duty detectors' balance points are
-  taken at clocks 5 and 8). After clock 8 I's and Q's duties go to their duty detectors' balance
-  means (the duties that the calibration leaves, which it trims before the spacing) and stay
-  there: clock 9 takes the quadrature detector at chop 1 with them; after it chop falls and the
-  quadrature detector's stimulus goes to chop 0's estimate, clock 10 takes it at chop 0 (its
-  balance points are taken at clocks 10 and 9). The quadrature detector's balance point moves
-  with I's and Q's duties (0.2 deg in two runs whose duty searches ended 0.33 % apart in Q's
-  duty less I's, qclk_qdet's header), which the duty detectors' searches move by up to their
-  offsets: hence its last two clocks at the duties that the calibration would hold. balance()
-  ends at clock 10. main() goes on: after clock 10 each stimulus takes one step of the
-  converter's trim (CODE_STEP) and is held for clocks 11 to 13 (the settling after a code step,
-  the detector's gain and ripple are taken there).
-The balance point of a detector at a chop state (balance_point()) is the stimulus at which the
-settled output v would sit at the comparator's threshold: b = x + (threshold - S) / G, with x the
-stimulus measured at the end of that state's search (the duty of I or Q at node i or q from its
-own edges at vdd/2, or the mean of the rising-edge and falling-edge I-to-Q spacings), S the
-settled value of v there (settled_value(): the samples of v at the comparator's phase in every
-period from SETTLE_FIT_FROM_S after the last move and after the comparator clock's falling edge,
-whose precharge kicks the outputs, to the sample, fitted by a constant and one exponential), G the
-detector's nominal gain (sign by chop) and the threshold the middle of the bracket that every
-decision of the run (both chop states) gives. The bisection leaves x within a bracket's width of
-b, so G's error hardly enters b (G's error times (threshold - S) / G); the mean of b0 and b1,
-whose distance from 50 % or 90 deg is what the calibration's mean of its two searches leaves,
-hardly depends on the threshold either (the threshold enters b0 and b1 with opposite signs).
-The stimulus's nominal point is the pulse sources' setting; the output stages put I's and Q's
-duty at their nodes about 1.3 % higher (tt), which the search and the measure of x take as they
-come.
+  AIM0_S after det_en, before any clock, the settling from det_en rising is fitted by two
+  exponentials on the samples of v at the comparator's phase in every period from
+  SETTLE_EN_FROM_S after det_en (fit_two_exponentials): det_en rising is a step of the low-pass's
+  input (from the disabled outputs at the rails to the switching drivers' mean), so the fit
+  gives the low-pass's response to a step, its two slower modes' time constants and shares of
+  the step (Run.response()), besides settle_en;
+  then, at AIM0_S, at AIM1_S and after every clock but the last, the stimulus is moved so that
+  v at the next clock lands in the middle of the threshold's bracket (aim(); +-PRIOR_HALF_MV
+  before any decision): the settled value now and the transient that will be left at the next
+  clock come from a fit of the two modes since the last move (SETTLE_AIM_FROM_S after it), the
+  move's own transient there from the step response (step_target()); the wanted drivers'
+  reading from the wanted settled value through the back end's gain and offset (back_offset(),
+  reading_for(): the settled value less the gain times the reading's distance from its centre),
+  the gain the drivers' nominal one (qclk_meas.detread.gain_v) until the first move, which is
+  large, measures it (gain_update); the move itself through the front end's gain (reading per
+  unit of the stimulus), K_NOMINAL until a move measures it, and SERVO_PERIODS periods after a
+  move the reading is taken and the stimulus moved once more by what it still lacks, so that
+  each aim rests on the detector's own reading;
+  clock 1 at least FIRST_CLOCK_S after det_en; clocks 1 and 2 at chop 0; after clock 2 chop
+  rises (the reading inverts, the back end from the drivers' inputs on does not) and, once
+  CHOP_WAIT_PERIODS have passed, the stimulus is moved as above from its reading at chop 1;
+  clocks 3 and 4 at chop 1. balance() ends at clock 4; main() goes on: one step of the
+  converter's trim on each stimulus, held for clocks 5 to 7 (the settling after a real code
+  step).
+The balance point of a detector at a chop state (balance_point()) is the drivers' reading at
+which the settled v would sit at the comparator's threshold: y_b = y + (threshold - S) / G,
+with y the reading over the whole periods since the last move before that state's last clock
+(2 and 4), S the settled value of v there (settled_value(): the samples of v at the comparator's
+phase in every period from SETTLE_AIM_FROM_S after the last move and after the comparator
+clock's falling edge, whose precharge kicks the outputs, to the sample, fitted by a constant and
+the two modes), G the back end's gain (the same sign at both chop states: the reading already
+holds the inversion) and the threshold the middle of the bracket that every decision of the run
+(both chop states) gives. The aims leave S within a few millivolts of the threshold, so G's
+error hardly enters y_b.
+
+Settling. The low-pass is linear: a step of its input of any size settles along the same
+normalized response. det_en rising is such a step, measured above; the settling after one trim
+code's step (settle_step) scales that response (its fitted slow mode's amplitude per volt of
+the step, and its time constant) to one code's step: the converter's step (CODE_STEP) times the
+front end's gain K_NOMINAL times the back end's gain. main() also takes a real code step after
+clock 4 (settle_step_meas), against which make det-pvt's table sets the scaled figure.
 
 Figures (name = number), for each detector tag (ddi: I's duty detector, ddq: Q's, qd: the
 quadrature detector; duty in %, spacing in deg):
-  bal_<tag>_chop0, bal_<tag>_chop1, bal_<tag>_mean; resid_duty_i_pct (bal_ddi_mean - 50),
-  resid_duty_q_pct, resid_quad_deg (bal_qd_mean - 90) and each as _abs; offset_<tag> (half the
-  difference of the two balance points: the offset that the chop's mean cancels);
+  ybal_<tag>_chop0, ybal_<tag>_chop1 (the balance points as drivers' readings),
+  yoff_<tag> (half their difference: the back end's part that depends on the chop, nominally
+  none); bal_<tag>_chop0, bal_<tag>_chop1, bal_<tag>_mean (the stimulus at node i or q, its duty
+  or spacing at vdd/2, at which the reading sits at the balance point, on this deck's own
+  stimulus: the front end's measured gain from that state's reading), resid_duty_i_pct
+  (bal_ddi_mean - 50), resid_duty_q_pct, resid_quad_deg (bal_qd_mean - 90) and each as _abs,
+  offset_<tag> (half the difference of the two: the offset that the chop's mean cancels); these
+  are the detector on this deck's stimulus: the output path's own balance points come from bench
+  quad, where the detectors read the converters' edges;
+  k_<tag> (the front end's gain at chop 0 that the moves measured, reading per unit of the
+  stimulus), g_<tag>_mv (the back end's gain, mV of settled output per unit of the reading);
   thr_<tag>_mv and thr_width_<tag>_mv (the comparator's threshold and its bracket);
   thr_below_<tag>_mv, thr_above_<tag>_mv, hyst_<tag>_mv (the threshold from the decisions that
   followed a 0 and a 1);
-  kick_<tag>_mv (the largest jump of v within KICK_WINDOW_S after a comparator edge) and
-  kick_left_<tag>_mv (main() only: the change of the sampled v from one clock of the hold after
-  the code step to the next, less the fitted settling's: what a clock's kicks, at its rising and
-  its falling edge, leave at the next sample);
+  kick_<tag>_mv (the largest jump of v within KICK_WINDOW_S after a comparator edge);
   settle_en_tau_<tag>_ns, settle_en_resid_<tag>_mv (the fitted slow exponential at the logic's
   wait, 8 comparator clocks after det_en rose), settle_en_clocks_<tag> (clocks after det_en rose
-  until the fit lies within SETTLE_BOUND_V);
-  main() only: settle_step_tau_<tag>_ns, settle_step_resid_<tag>_mv, settle_step_clocks_<tag>
-  (the same after one code step; the step follows the chop's fall after clock 9 by one clock,
-  whose transient the fit takes in too: an upper bound), settle_en_clocks_max and
-  settle_step_clocks_max (the slowest of the three detectors: the rows on the logic's wait of
-  WAIT_CLOCKS clocks read these), ripple_<tag>_mv (peak to peak of v
-  over a period at the end). The detector's gain is not taken here: a code step at this point
-  starts from the chop's transient, and the detector's block header gives its gain from a run
-  held long enough to settle;
+  until the fit lies within SETTLE_BOUND_V); settle_step_clocks_<tag> (the scaled step, above);
+  settle_en_clocks_max and settle_step_clocks_max (the slowest of the three detectors: the rows
+  on the logic's wait of WAIT_CLOCKS clocks read these, in bench quad's runs);
+  main() only: settle_step_meas_tau_<tag>_ns, settle_step_meas_clocks_<tag> and
+  settle_step_meas_clocks_max (the real code step after clock 4: a fit from 5 ns after it to
+  the end), kick_left_<tag>_mv (the change of the sampled v from one clock of that hold to the
+  next, less the fitted settling's: what a clock's kicks leave at the next sample),
+  ripple_<tag>_mv (peak to peak of v over a period at the end);
   det_supply_ua (the detector block's mean supply current from det_en rising to the end),
   sim_time_ns, tran_points, tran_iterations, tran_s, wall_s.
 Any failed simulation, measure or figure exits non-zero.
@@ -112,45 +140,60 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import decks  # noqa: E402
-from qclk_meas import netlist, pipe, quad, spice, wave  # noqa: E402
+from qclk_meas import detread, netlist, pipe, quad, spice, wave  # noqa: E402
 
 F_REF = 100e6
 CMP_DIV = 8                  # the comparator clock is the reference divided by this
 STEP_MAX = 20e-12            # s, the largest maximum time step (a 10 ps step read the duty
                              # detectors within 0.04 mV and the quadrature detector within
                              # 0.8 mV of 20 ps in a scratch deck; 50 or 100 ps 8-17 mV off)
-STIM_EDGE_S = 120e-12        # the pulse sources' linear edges (0-100 %)
-STIM_R = 300.0               # ohm, between each pulse source and its output stage's input
+STIM_R = 300.0               # ohm, between each sine source and its output stage's input
+STIM_SWING = 0.5             # the sines' amplitude, a share of vdd (a full swing about vdd/2)
 LOGIC_IN_F = 5e-15           # the logic's input and its route on each comparator output
-T_EN_S = 2e-9                # det_en rises here (at the first flat-low instant after it)
+T_EN_S = 2e-9                # det_en rises here (at the first instant of Stimulus.flat_low)
 SAMPLE_LEAD_S = 20e-12       # v is read this long before the clock edge crosses vdd/2
 DECIDE_S = 3e-9              # the decision is read this long after the clock edge
 EDGE_SLACK_S = 0.5e-9        # the edge at the pin lags its source by the logic inverter's delay
                              # (tens of ps); the stop after a clock allows this much
 SAMPLE_PHASE = 0.6           # the comparator edge lies this far into I's period (from I's
                              # rising edge), the same at every clock
-I_RISE_PHASE = 0.2           # I's rising ramp starts this far into the first period
 NOMINAL = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
-CLOCKS_SETTLE = 2            # clocks after det_en rises with the stimulus unmoved
-CLOCKS_CHOP0 = 5             # the last clock of the searches at chop 0
-CLOCKS_CHOP1 = 8             # the last clock of the searches at chop 1 (from clock 6)
-CLOCKS_QD1 = 9               # the quadrature detector at chop 1 with I and Q at their duty
-CLOCKS_QD0 = 10              # detectors' balance means, then at chop 0
-CLOCKS_BALANCE = 10          # the last clock of balance()
+KIND = {"ddi": "duty", "ddq": "duty", "qd": "quad"}
+FIRST_CLOCK_S = 115e-9       # the comparators' first clock comes at least this long after det_en
+AIM0_S = 55e-9               # the first aim: this long after det_en (before any clock's kick)
+AIM1_S = 85e-9               # and the second, before the first clock
+CLOCKS_CHOP0 = 2             # the last clock at chop 0
+CLOCKS_BALANCE = 4           # the last clock at chop 1, and of balance()
 CLOCKS_STEP = 3              # main(): clocks held after one code step
 PRIOR_HALF_MV = 12.0         # the threshold's bracket before any decision: +-12 mV (3.6 times
                              # the comparator's offset sigma, qclk_cmp's header)
-TAU_GUESS_S = 25e-9          # the detectors' slow time constant, for aim() only
+SETTLE_EN_FROM_S = 20e-9     # the fit of the settling from det_en starts this long after it
 SETTLE_FIT_FROM_S = 15e-9    # settled_value() fits the samples from this long after a move
 SETTLE_BOUND_V = 0.1e-3      # the settling figures count clocks until within this
 KICK_WINDOW_S = 3e-9
 WAIT_CLOCKS = 8              # the logic's wait after a change, in comparator clocks
+SERVO_PERIODS = 3            # after a move, periods run before the reading is taken
+CHOP_WAIT_PERIODS = 6        # after the chop's change, before the reading at the new state
+READ_PERIODS = 2             # the periods a reading is taken over
+# the front end's gain at chop 0, drivers' reading per unit of the input (qclk_ddet's header:
+# 45.6 mV per % against the drivers' 36; qclk_qdet's: 30.4 mV per deg against 20), for the
+# first move and the scaled code step
+K_NOMINAL = {"ddi": 1.27, "ddq": 1.27, "qd": 1.5}
+K_MOVE_MIN = 0.05            # a move whose reading changed less than this (% or deg) leaves the
+                             # front end's gain as it was
+G_MOVE_MIN = 1.0             # the back end's gain is taken from two clocks' settled states
+                             # whose readings lie further apart than this (the first move)
+SETTLE_AIM_FROM_S = 8e-9     # the aims' fits start this long after a move (two modes)
+AIM_STRIDE = 2               # the aims' fits take every other period's sample
 # one step of the converters' trims (analog/qclk_d2s.spice, tt, no mismatch): the crossing trim
 # 0.249 % of duty a code at 704 MHz and 0.169 % at 400 MHz, the delay trim 0.391 and 0.260 deg;
 # straight lines between, as qclk_model/outpath.py has them
 CODE_STEP = {"duty": (0.17, 0.25), "quad": (0.26, 0.39)}
 DETS = (("ddi", "ddip", "ddin", "cmpi"), ("ddq", "ddqp", "ddqn", "cmpq"),
         ("qd", "qdp", "qdn", "cmpqd"))
+# each detector's drivers' inputs (qclk_meas.detread), as benches/outpath.py reads them
+DRIVERS = {"ddi": ("xddi.n1", "xddi.n2"), "ddq": ("xddq.n1", "xddq.n2"),
+           "qd": ("xqdet.dpb", "xqdet.dnb")}
 RUN_GUARD_S = 3600
 
 
@@ -158,12 +201,6 @@ def code_step(kind, f_hz):
     """One trim code's step of the stimulus at f_hz: % of duty (kind "duty") or deg ("quad")."""
     lo, hi = CODE_STEP[kind]
     return lo + (hi - lo) * (f_hz / 1e6 - 400.0) / 300.0
-
-
-def gain_nominal(tag, vdd):
-    """The detector's nominal gain, volts of outp - outn per % of duty (duty detectors:
-    2 vdd per unit of duty) or per degree (quadrature detector: 2 vdd per 180 deg), at chop 0."""
-    return 2 * vdd / 100.0 if tag in ("ddi", "ddq") else 2 * vdd / 180.0
 
 
 def step_for(f_hz):
@@ -242,12 +279,6 @@ def aim(lo, hi, center=0.0, prior_half=PRIOR_HALF_MV * 1e-3):
     return 0.5 * (hi + max(lo, hi - prior_half))
 
 
-def settled_estimate(v_now, v_before, dt, tau=TAU_GUESS_S):
-    """The value a first-order approach reaches from v_before to v_now over dt (for aiming)."""
-    r = np.exp(-dt / tau)
-    return v_now + (v_now - v_before) * r / (1 - r)
-
-
 def fit_exponential(t, v, taus=None):
     """Least-squares fit of v = s + a exp(-(t - t[0]) / tau) over a grid of tau (s): returns
     (s, a, tau, rms). A constant fits when a is negligible; fewer than 4 points, a non-finite
@@ -292,10 +323,112 @@ def fit_exponential(t, v, taus=None):
     return best
 
 
-def settled_value(t, v, t_move, t_end, period, phase_t, fit_from=SETTLE_FIT_FROM_S):
+def fit_two_exponentials(t, v, taus=None, fast=None):
+    """Least-squares fit of v = s + a1 exp(-x / tau1) + a2 exp(-x / tau2), x = t - t[0], over a
+    grid of tau1 (the slow mode, s) and tau2 < tau1 / 1.5 (a faster one), refined about the
+    grid's best by golden-section searches on log tau1 and log tau2 in turn (where neither is
+    given): returns (s, (a1, tau1), (a2, tau2), rms). For the settling from det_en rising, a step
+    of the low-pass from the rails whose faster modes still show after 20 ns (a single
+    exponential, fitted over a window as short as 60 ns, put the output 4-18 mV off its later
+    course in scratch fits of bench det's runs). Fewer than 6 points, a non-finite sample or
+    time that does not advance fails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < 6 or t.shape != v.shape:
+        raise wave.MeasurementError(f"{t.size} samples for a two-exponential fit, at least 6")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise wave.MeasurementError("fit samples are not finite or do not advance")
+    x = t - t[0]
+    span = x[-1]
+
+    def solve(t1, t2):
+        m = np.column_stack([np.ones_like(x), np.exp(-x / t1), np.exp(-x / t2)])
+        c, *_ = np.linalg.lstsq(m, v, rcond=None)
+        rms = float(np.sqrt(np.mean((m @ c - v) ** 2)))
+        return (float(c[0]), (float(c[1]), float(t1)), (float(c[2]), float(t2)), rms)
+
+    grid1 = np.geomspace(span / 10, span * 8, 60) if taus is None else np.asarray(taus)
+    best = None
+    for t1 in grid1:
+        for t2 in (np.geomspace(span / 200, t1 / 1.5, 30) if fast is None else fast):
+            if t2 < t1:
+                f = solve(t1, t2)
+                if best is None or f[-1] < best[-1]:
+                    best = f
+    if best is None:
+        raise wave.MeasurementError("no pair of time constants to fit")
+    if taus is not None and fast is not None:
+        return best
+    # refine on (log tau1, log tau2), or log tau1 alone where tau2 is given, from the grid's best
+    t2_given = best[2][1]
+
+    def cost(u):
+        t1 = np.exp(u[0])
+        t2 = np.exp(u[1]) if fast is None else t2_given
+        return solve(t1, t2) if t2 < t1 / 1.01 else None
+
+    u0 = np.log([best[1][1], best[2][1]])[: 2 if fast is None else 1]
+    fit = nelder_mead(cost, u0)
+    return min(best, fit, key=lambda f: f[-1]) if fit else best
+
+
+def nelder_mead(cost, u0, scale=0.1, iterations=300, tol=1e-7):
+    """The minimum of cost(u)[-1] over u by Nelder and Mead's simplex (reflect, expand, contract,
+    shrink) from u0; cost returns a tuple whose last item is the value to minimize, or None
+    where u lies outside its domain. Returns the best tuple (None if no point was inside)."""
+    def val(f):
+        return f[-1] if f else np.inf
+
+    pts = [np.asarray(u0, dtype=float)]
+    pts += [pts[0] + scale * e for e in np.eye(pts[0].size)]
+    fits = [cost(u) for u in pts]
+    for _ in range(iterations):
+        order = sorted(range(len(pts)), key=lambda k: val(fits[k]))
+        pts, fits = [pts[k] for k in order], [fits[k] for k in order]
+        if np.max(np.ptp(np.array(pts), axis=0)) < tol:
+            break
+        centre = np.mean(pts[:-1], axis=0)
+        worst = pts[-1]
+        r = centre + (centre - worst)
+        fr = cost(r)
+        if val(fr) < val(fits[0]):
+            e = centre + 2.0 * (centre - worst)
+            fe = cost(e)
+            pts[-1], fits[-1] = (e, fe) if val(fe) < val(fr) else (r, fr)
+        elif val(fr) < val(fits[-2]):
+            pts[-1], fits[-1] = r, fr
+        else:
+            c = centre + 0.5 * (worst - centre)
+            fc = cost(c)
+            if val(fc) < val(fits[-1]):
+                pts[-1], fits[-1] = c, fc
+            else:
+                pts = [pts[0]] + [pts[0] + 0.5 * (u - pts[0]) for u in pts[1:]]
+                fits = [fits[0]] + [cost(u) for u in pts[1:]]
+    k = min(range(len(fits)), key=lambda k: val(fits[k]))
+    return fits[k]
+
+
+def slow_mode(fit2):
+    """The slow mode of a two-exponential fit as a single-exponential fit (s, a1, tau1, rms)
+    (for residual_at and clocks_to_bound, at times where the faster mode has gone)."""
+    s, (a1, t1), _, rms = fit2
+    return s, a1, t1, rms
+
+
+def predict(fit2, t_from, t_at):
+    """The two-exponential fit's value at t_at (fitted from t_from)."""
+    s, (a1, t1), (a2, t2), _ = fit2
+    x = t_at - t_from
+    return s + a1 * np.exp(-x / t1) + a2 * np.exp(-x / t2)
+
+
+def settled_value(t, v, t_move, t_end, period, phase_t, fit_from=SETTLE_FIT_FROM_S, modes=None):
     """The settled value of v at the sampling phase: v at phase_t + n period for every period in
-    [t_move + fit_from, t_end], fitted by a constant and one exponential (fit_exponential);
-    returns (settled, fit). The samples are interpolated from the waveform (t, v)."""
+    [t_move + fit_from, t_end], fitted by a constant and one exponential (fit_exponential), or,
+    with modes = (slow, fast) time constants, by a constant and those two
+    (fit_two_exponentials); returns (settled, fit). The samples are interpolated from the
+    waveform (t, v)."""
     t = np.asarray(t, dtype=float)
     n0 = int(np.ceil((t_move + fit_from - phase_t) / period))
     n1 = int(np.floor((t_end - phase_t) / period + 1e-9))
@@ -304,7 +437,10 @@ def settled_value(t, v, t_move, t_end, period, phase_t, fit_from=SETTLE_FIT_FROM
         raise wave.MeasurementError(
             f"{ts.size} samples between {t_move + fit_from:.4e} and {t_end:.4e} s to settle on")
     vs = np.interp(ts, t, v)
-    fit = fit_exponential(ts, vs)
+    if modes is not None:
+        fit = fit_two_exponentials(ts, vs, taus=[modes[0]], fast=[modes[1]])
+    else:
+        fit = fit_exponential(ts, vs)
     return fit[0], fit
 
 
@@ -392,6 +528,67 @@ def spacing_mean_deg(t, vi, vq, level, t0, t1):
     return 0.5 * (quad.spacing_deg(ir, qr) + quad.spacing_deg(i_f, qf))
 
 
+def step_target(target, settled_now, left_next, h_next):
+    """The settled output to move to so that v at the next clock lands on `target`: without a
+    move v there is settled_now + left_next (left_next: the fitted transient left at the next
+    clock); a move of the settled value by dS adds dS (1 - h_next), h_next the share of a step
+    that the low-pass has not followed by then (exp(-dt / tau))."""
+    if not 0.0 <= h_next < 1.0:
+        raise wave.MeasurementError(f"h {h_next!r} is not within [0, 1)")
+    return settled_now + (target - settled_now - left_next) / (1.0 - h_next)
+
+
+def back_offset(settled, reading, centre, gain):
+    """The back end's offset (V): the settled outp - outn less the back end's gain (V per unit
+    of the reading) times the reading's distance from its centre (qclk_meas.detread)."""
+    if not gain or not np.isfinite(gain):
+        raise wave.MeasurementError(f"gain {gain!r}")
+    return settled - gain * (reading - centre)
+
+
+def reading_for(settled, offset, centre, gain):
+    """The drivers' reading at which the low-pass settles at `settled`, given the back end's
+    offset (back_offset()) and gain."""
+    if not gain or not np.isfinite(gain):
+        raise wave.MeasurementError(f"gain {gain!r}")
+    return centre + (settled - offset) / gain
+
+
+def gain_update(gain, nominal, prev, now, min_move):
+    """The back end's gain from two settled states (settled output, reading) of one detector:
+    their slope where the reading moved by more than min_move and the slope lies within half
+    and twice the nominal gain; else the gain as it was."""
+    (s0, y0), (s1, y1) = prev, now
+    if abs(y1 - y0) <= min_move:
+        return gain
+    g = (s1 - s0) / (y1 - y0)
+    return g if 0.5 < g / nominal < 2.0 else gain
+
+
+def step_settle_clocks(fit_en, t_from, ds_en, ds_step, p_cmp, clocks=32):
+    """The comparator clocks after a step of ds_step (V, of the settled output) until the step's
+    transient lies within SETTLE_BOUND_V, from the settling fitted after det_en rose: fit_en =
+    (s, a, tau, rms) fitted from t_from after det_en, whose step was ds_en (the settled value
+    less v when det_en rose). The low-pass is linear, so the step's slow mode is a * ds_step /
+    ds_en at the same time after it. A step of 0 settles at once (1)."""
+    if not ds_en or not np.isfinite(ds_en) or not np.isfinite(ds_step):
+        raise wave.MeasurementError(f"steps {ds_en!r}, {ds_step!r}")
+    s, a, tau, rms = fit_en
+    scaled = (0.0, a * ds_step / ds_en, tau, rms)
+    return clocks_to_bound(scaled, t_from, [j * p_cmp for j in range(1, clocks + 1)])
+
+
+def high_fraction_wave(t, v, level, t0, t1):
+    """The fraction of [t0, t1) that the waveform (t, v) spends above level, from its crossings
+    (qclk_meas.wave.crossings, qclk_meas.detread.high_fraction)."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    keep = (t >= t0 - 50e-12) & (t <= t1 + 50e-12)
+    r = [x for x in wave.crossings(t[keep], v[keep], level, "rise") if t0 <= x < t1]
+    f = [x for x in wave.crossings(t[keep], v[keep], level, "fall") if t0 <= x < t1]
+    return detread.high_fraction(r, f, t0, t1)
+
+
 # ---- the deck ---------------------------------------------------------------------------------
 
 def stage_lines(netlist_path):
@@ -433,46 +630,54 @@ def logic_clock(node, vdd, period, first_rise, edge=100e-12, supply="vddl"):
 
 
 class Stimulus:
-    """I's and Q's pulse sources: duties (%) and the spacing (deg, of the mean of the rising and
-    falling edges), and the alter commands that set them."""
+    """I's and Q's sine sources: the duties (%) and the spacing (deg) they are set for, and the
+    alter commands that set them. A sine of amplitude STIM_SWING vdd about vdd/2 + o is above
+    vdd/2 for a share 1/2 + asin(o / amplitude) / pi of its period, centred on its crest; Q's
+    sine lags I's by the spacing. The settings are the sources', not the duties at nodes i and q
+    (the output stages' threshold is not vdd/2): the bench measures those at the nodes."""
 
     def __init__(self, f_hz, vdd):
+        self.f = f_hz
         self.period = 1.0 / f_hz
         self.vdd = vdd
         self.x = dict(NOMINAL)
 
     def params(self, src):
-        """(td, pw) of a source ("i" or "q") for the present duties and spacing: the 50 %
-        level's duty is (pw + edge) / period; a duty change moves the rising ramp back and the
-        falling one on by half of it each, so that the mean of the two edges stays put."""
-        p, e = self.period, STIM_EDGE_S
+        """(offset, amplitude, phase in degrees) of a source ("i" or "q"): at t = 0 I's sine is
+        at its trough (phase -90 deg), so that the deck's operating point has I low."""
+        amp = STIM_SWING * self.vdd
         duty = (self.x["ddi"] if src == "i" else self.x["ddq"]) / 100.0
-        td = I_RISE_PHASE * p - (duty - 0.5) * p / 2
-        if src == "q":
-            td += (self.x["qd"] / 360.0) * p
-        return td, duty * p - e
+        if not 0.02 < duty < 0.98:
+            raise ValueError(f"a duty of {100 * duty:g} % is out of the stimulus's reach")
+        off = self.vdd / 2 + amp * np.sin(np.pi * (duty - 0.5))
+        phase = -90.0 - (self.x["qd"] if src == "q" else 0.0)
+        return off, amp, phase
 
     def source_line(self, src, node):
-        td, pw = self.params(src)
-        e = STIM_EDGE_S
-        return (f"V_st_{src} st_{src} 0 pulse(0 {self.vdd:.4f} {td:.6e} {e:.4e} {e:.4e} "
-                f"{pw:.6e} {self.period:.6e})\nR_st_{src} st_{src} {node} {STIM_R:g}\n")
+        off, amp, phase = self.params(src)
+        return (f"V_st_{src} st_{src} 0 sin({off:.6f} {amp:.6f} {self.f:.8e} 0 0 {phase:.6f})\n"
+                f"R_st_{src} st_{src} {node} {STIM_R:g}\n")
 
     def alters(self):
         out = []
         for src in ("i", "q"):
-            td, pw = self.params(src)
-            e = STIM_EDGE_S
-            out.append(f"alter @v_st_{src}[pulse] = [ 0 {self.vdd:.4f} {td:.6e} {e:.4e} "
-                       f"{e:.4e} {pw:.6e} {self.period:.6e} ]")
+            off, amp, phase = self.params(src)
+            out.append(f"alter @v_st_{src}[sin] = [ {off:.6f} {amp:.6f} {self.f:.8e} 0 0 "
+                       f"{phase:.6f} ]")
         return out
 
     def flat_low(self, t):
-        """The first instant at or after t where I and Q are both low and flat, for any stimulus
-        within a few % and degrees of nominal: 7/8 into I's period from its rising ramp."""
+        """The first instant at or after t where both sines lie 0.7 of their amplitude below
+        their offsets, for a spacing within a few degrees of 90: 1/8 of a period past I's trough
+        (45 deg past it), where Q is 45 deg before its own."""
         p = self.period
-        k = np.ceil((t - (I_RISE_PHASE + 0.875) * p) / p)
-        return (I_RISE_PHASE + 0.875 + k) * p
+        k = np.ceil((t - 0.125 * p) / p - 1e-9)
+        return (0.125 + k) * p
+
+    def rise_time(self):
+        """Where I's sine crosses its offset rising, within the first period (a quarter period
+        after its trough)."""
+        return 0.25 * self.period
 
 
 def circuit(env, f_hz, stim, first_clock):
@@ -496,8 +701,8 @@ def circuit(env, f_hz, stim, first_clock):
     text += logic_clock("cmpclk", vdd, p_cmp, first_clock)
     text += decks.TRAN_OPTIONS + "\n"
     saves = ["v(i)", "v(q)", "v(cmpclk)", "i(vdd)"]
-    for _, p, n, out in DETS:
-        saves += [f"v({p})", f"v({n})", f"v({out})"]
+    for tag, p, n, out in DETS:
+        saves += [f"v({p})", f"v({n})", f"v({out})"] + [f"v({d})" for d in DRIVERS[tag]]
     text += ".save " + " ".join(saves) + "\n.end\n"
     return text, saves
 
@@ -530,11 +735,21 @@ class Run:
         self.moves = []                                  # (t, clock after which, stim copy)
         self.chop = 0
         self.chops = []                                  # the chop state at each clock
-        self.s_est = {tag: {} for tag, *_ in DETS}       # clock -> (settled estimate, stim, chop)
+        # the front end's gain (reading per unit of stimulus) at each chop state, as measured
+        self.k = {(tag, c): K_NOMINAL[tag] * (1 if c == 0 else -1)
+                  for tag, *_ in DETS for c in (0, 1)}
+        self.k_seen = {tag: [] for tag, *_ in DETS}      # (chop, k) of each move that measured it
+        self.resp = {}                                   # the low-pass's step response (response())
+        # the back end's gain (V of settled output per unit of the reading), nominal at first,
+        # then from the settled states of successive clocks (gain_update), and the last state
+        self.g = {tag: detread.gain_v(KIND[tag], self.vdd) for tag, *_ in DETS}
+        self.state = {}
         self.s = None
 
     # -- session helpers
     def run_to(self, t_next):
+        if t_next <= self.t:
+            return
         first = None
         if self.t == 0.0:
             first = f"tran {self.step:.6e} 20u 0 {self.step:.6e}"
@@ -545,9 +760,49 @@ class Run:
         self.n_meas += 1
         return self.s.meas(f"m{self.n_meas}", spec)
 
+    def meas_if(self, spec):
+        self.n_meas += 1
+        return self.s.meas_if(f"m{self.n_meas}", spec)
+
     def vdiff(self, tag, t):
         _, p, n, _ = next(d for d in DETS if d[0] == tag)
         return self.meas(f"find v({p}) at={t:.6e}") - self.meas(f"find v({n}) at={t:.6e}")
+
+    def edge(self, node, kind, t_from, n=1):
+        """The n-th `kind` crossing of vdd/2 by v(node) after t_from, or None where the
+        transient has not reached it (measured from t_from, as outpath.Bench.edge)."""
+        t_ref = float(f"{t_from:.9e}")
+        d = self.meas_if(f"trig at={t_ref:.9e} targ v({node}) val={self.vdd / 2:.4f} "
+                         f"td={t_ref:.9e} {kind}={n}")
+        return None if d is None else t_ref + d
+
+    def reading(self, tag, t1, periods=READ_PERIODS):
+        """The drivers' reading of detector `tag` over the `periods` whole periods that end at
+        t1 (the transient has reached it)."""
+        try:
+            return detread.reading_from(self.edge, KIND[tag], DRIVERS[tag],
+                                        t1 - periods * self.period, t1, 0.3 * self.period)
+        except wave.MeasurementError as exc:
+            raise spice.SimulationError(f"{tag}'s drivers before {t1:.6e} s: {exc}") from exc
+
+    def phase_fit(self, tag, t0, t1, taus=None, two=False):
+        """The samples of v at the comparator's phase in every AIM_STRIDE-th period within [t0,
+        t1] (every period where that would leave fewer than 6), read from the running transient
+        and fitted by two exponentials: free (two) or with the time constants taus = (slow,
+        fast); returns (fit, first sample's time)."""
+        phase_t = self.first_clock - SAMPLE_LEAD_S
+        n0 = int(np.ceil((t0 - phase_t) / self.period))
+        n1 = int(np.floor((t1 - phase_t) / self.period + 1e-9))
+        # every AIM_STRIDE-th period from the last one back (the sample at t1 always in) where
+        # that leaves 6 samples at least, else every period
+        stride = AIM_STRIDE if (n1 - n0) // AIM_STRIDE + 1 >= 6 else 1
+        ts = phase_t + self.period * np.arange(n1, n0 - 1, -stride)[::-1]
+        if ts.size < 6:
+            raise wave.MeasurementError(f"{ts.size} samples between {t0:.4e} and {t1:.4e} s")
+        vs = [self.vdiff(tag, t) for t in ts]
+        if two:
+            return fit_two_exponentials(ts, vs), float(ts[0])
+        return fit_two_exponentials(ts, vs, taus=[taus[0]], fast=[taus[1]]), float(ts[0])
 
     def nominal_edge(self, k):
         """Where the k-th comparator clock edge (1-based) is meant to be."""
@@ -555,31 +810,34 @@ class Run:
 
     def sequence(self, clocks_total):
         half = self.vdd / 2
-        self.first_clock = self.stim.flat_low(T_EN_S) + self.p_cmp
-        # the edge at the sampling phase of I's period
         p = self.period
-        k = np.ceil((self.first_clock - (I_RISE_PHASE + SAMPLE_PHASE) * p) / p)
-        self.first_clock = (I_RISE_PHASE + SAMPLE_PHASE + k) * p
+        # the first edge: at the sampling phase of I's period, FIRST_CLOCK_S after det_en
+        t_en = self.stim.flat_low(T_EN_S)
+        phase0 = self.stim.rise_time() + SAMPLE_PHASE * p
+        k = np.ceil((t_en + FIRST_CLOCK_S - phase0) / p)
+        self.first_clock = phase0 + k * p
         deck, self.saves = circuit(self.env, self.f, self.stim, self.first_clock)
         decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", self.work)
         decks.kit_cell("sky130_fd_sc_hd__inv_1", self.work)
         with pipe.Session(deck, self.work, self.name, timeout_s=RUN_GUARD_S) as s:
             self.s = s
             s.cmd(spice.control_header())
-            self.t_en = self.stim.flat_low(T_EN_S)
+            self.t_en = t_en
             self.run_to(self.t_en)
             s.cmd(decks.set_logic("det_en", 1, self.vdd))
+            self.last_move = self.t_en
+            self.first_aim()
             for k in range(1, clocks_total + 1):
                 edge_nom = self.nominal_edge(k)
-                t_read = self.stim.flat_low(edge_nom + DECIDE_S + EDGE_SLACK_S)
-                self.run_to(t_read)
+                self.run_to(self.stim.flat_low(edge_nom + DECIDE_S + EDGE_SLACK_S))
                 tk = self.meas(f"when v(cmpclk)={half:.4f} rise=1 td={edge_nom - 1e-9:.6e}")
                 self.clock_t.append(tk)
+                self.chops.append(self.chop)
                 for tag, _, _, out in DETS:
                     v = self.vdiff(tag, tk - SAMPLE_LEAD_S)
                     d = int(self.meas(f"find v({out}) at={tk + DECIDE_S:.6e}") > half)
                     self.samples[tag].append((v, d))
-                self.after_clock(k, tk)
+                self.after_clock(k, tk, clocks_total)
             self.s.cmd("wrdata det_wave.txt " + " ".join(self.saves))
             self.write_trace()
             self.stats = run_stats(s.cmd("rusage all"))
@@ -601,66 +859,135 @@ class Run:
             rows.append(",".join(cols))
         (self.work / "det_trace.csv").write_text("\n".join(rows) + "\n")
 
-    def after_clock(self, k, tk):
-        """Decide the stimulus for the next clock (bisection), the chop changes, the duties held
-        for the quadrature detector's last two clocks, the code step."""
-        self.chops.append(self.chop)
-        if k < CLOCKS_SETTLE:
-            return
-        dt = self.period * max(1, int(round(20e-9 / self.period)))
-        est = {}
+    def response(self, tag, dt):
+        """The share of a step of the low-pass's input that its output has not followed dt
+        after the step: the settling from det_en rising, normalized by its step (two modes,
+        self.resp; valid from the fit's start on, about 20 ns)."""
+        w1, t1, w2, t2, t0 = self.resp[tag]
+        if dt < t0:
+            raise wave.MeasurementError(f"a move {dt * 1e9:.1f} ns before a clock: the low-pass's "
+                                        f"response is known from {t0 * 1e9:.1f} ns on")
+        h = w1 * np.exp(-(dt - t0) / t1) + w2 * np.exp(-(dt - t0) / t2)
+        return float(min(max(h, 0.0), 0.9))
+
+    def plan(self, tag, fit, t_from, t_read, t_next, target):
+        """What detector `tag`'s reading is now and where it should go, so that v at t_next
+        lands on target: the settled value and the transient left from `fit` (two modes, fitted
+        from t_from), the move's own transient from the low-pass's response, the back end's
+        offset and gain (back_offset, reading_for). Returns ([reading now, reading wanted],
+        (settled now, reading now))."""
+        c = detread.CENTRE[KIND[tag]]
+        s_now = fit[0]
+        y_now = self.reading(tag, t_read)
+        offset = back_offset(s_now, y_now, c, self.g[tag])
+        left = predict(fit, t_from, t_next) - s_now
+        s_want = step_target(target, s_now, left, self.response(tag, t_next - t_read))
+        return [y_now, reading_for(s_want, offset, c, self.g[tag])], (s_now, y_now)
+
+    def first_aim(self):
+        """Before the first clock, two moves: AIM0_S after det_en, the settling from det_en
+        rising fitted by two exponentials, which gives the low-pass's response to a step
+        (self.resp: its two modes' shares of the step), and the first move, aimed at the middle
+        of the threshold's prior for the first clock through the back end's nominal gain; AIM1_S
+        after det_en, the second, from a fit of the two modes since the first, with the back
+        end's gain that the first move measured (gain_update)."""
+        t_read = self.stim.flat_low(self.t_en + AIM0_S)
+        self.run_to(t_read)
+        t_next = self.nominal_edge(1) - SAMPLE_LEAD_S
+        plans = {}
         for tag, *_ in DETS:
-            v_before = self.vdiff(tag, tk - SAMPLE_LEAD_S - dt)
-            est[tag] = settled_estimate(self.samples[tag][-1][0], v_before, dt)
-            self.s_est[tag][k] = (est[tag], dict(self.stim.x), self.chop)
-        if k >= CLOCKS_BALANCE:
-            if k == CLOCKS_BALANCE:
-                # one code step of each stimulus, held to the end (main() only)
-                self.stim.x["ddi"] += code_step("duty", self.f)
-                self.stim.x["ddq"] += code_step("duty", self.f)
-                self.stim.x["qd"] += code_step("quad", self.f)
-                self.move(k, tk)
-            return
-        chop_next = self.chop
+            fit, t_from = self.phase_fit(tag, self.t_en + SETTLE_EN_FROM_S, t_read, two=True)
+            s_en, (a1, t1), (a2, t2), _ = fit
+            step = self.vdiff(tag, self.t_en) - s_en
+            self.resp[tag] = (a1 / step, t1, a2 / step, t2, t_from - self.t_en)
+            plans[tag], self.state[tag] = self.plan(tag, fit, t_from, t_read, t_next,
+                                                    aim(-np.inf, np.inf))
+        self.servo(plans, 0)
+        self.aim_again(self.stim.flat_low(self.t_en + AIM1_S), t_next, None, 0)
+
+    def aim_again(self, t_read, t_next, tk, k):
+        """Fit each detector since the last move (its two modes), take the back end's gain from
+        the state before where the reading moved enough, and plan the move that puts v at t_next
+        in the middle of the threshold's bracket; returns the plans (servo() moves them)."""
+        self.run_to(t_read)
+        t_end = t_read if tk is None else tk - SAMPLE_LEAD_S
+        plans = {}
         for tag, *_ in DETS:
+            _, t1, _, t2, _ = self.resp[tag]
+            fit, t_from = self.phase_fit(tag, self.last_move + SETTLE_AIM_FROM_S, t_end,
+                                         taus=(t1, t2))
             lo, hi, _ = bracket(self.samples[tag])
-            target = aim(lo, hi)
-            g = gain_nominal(tag, self.vdd)
-            gc = g if self.chop == 0 else -g
-            if k == CLOCKS_CHOP0:
-                # chop rises: the reading turns about the zero that chop 0 found
-                z = self.stim.x[tag] - est[tag] / g
-                self.stim.x[tag] = z - target / g
-                chop_next = 1
-            elif k == CLOCKS_CHOP1 and tag != "qd":
-                # I and Q to their duty detectors' balance means (the duties the calibration
-                # leaves) for the quadrature detector's last two clocks
-                self.stim.x[tag] = 0.5 * (self.estimate_b(tag, CLOCKS_CHOP0)
-                                          + self.estimate_b(tag, CLOCKS_CHOP1))
-            elif k == CLOCKS_QD1 and tag == "qd":
-                # chop falls: the quadrature detector to chop 0's estimate
-                self.stim.x[tag] = self.estimate_b(tag, CLOCKS_CHOP0)
-                chop_next = 0
-            elif k < CLOCKS_CHOP1 or tag == "qd" and k == CLOCKS_CHOP1:
-                self.stim.x[tag] += (target - est[tag]) / gc
-        if chop_next != self.chop:
-            self.s.cmd(decks.set_logic("chop", chop_next, self.vdd))
-            self.chop = chop_next
-        self.move(k, tk)
+            plans[tag], now = self.plan(tag, fit, t_from, t_read, t_next, aim(lo, hi))
+            g = gain_update(self.g[tag], detread.gain_v(KIND[tag], self.vdd), self.state[tag],
+                            now, G_MOVE_MIN)
+            if g != self.g[tag]:
+                # the aim again with the gain that the larger move measured
+                self.g[tag] = g
+                plans[tag], now = self.plan(tag, fit, t_from, t_read, t_next, aim(lo, hi))
+            self.state[tag] = now
+        if tk is None:
+            self.servo(plans, k)
+        return plans
 
-    def estimate_b(self, tag, k):
-        """The balance point (in the sources' setting) that clock k's settled estimate gives."""
-        s_now, x, chop = self.s_est[tag][k]
-        lo, hi, _ = bracket(self.samples[tag])
-        g = gain_nominal(tag, self.vdd) * (1 if chop == 0 else -1)
-        return x[tag] + (aim(lo, hi) - s_now) / g
+    def after_clock(self, k, tk, clocks_total):
+        """After clock k: plan each detector's next reading (aim, plan) and move the stimulus
+        to it (servo); the chop's rise after CLOCKS_CHOP0; main()'s code step after
+        CLOCKS_BALANCE."""
+        if k >= CLOCKS_BALANCE:
+            if k == CLOCKS_BALANCE and clocks_total > k:
+                # one code step of each stimulus, held to the end (main() only)
+                for tag, *_ in DETS:
+                    self.stim.x[tag] += code_step(KIND[tag], self.f)
+                self.move(k, self.stim.flat_low(self.t))
+            return
+        t_next = self.nominal_edge(k + 1) - SAMPLE_LEAD_S
+        plans = self.aim_again(self.stim.flat_low(self.t), t_next, tk, k)
+        if k == CLOCKS_CHOP0:
+            # chop rises: the reading inverts about the detector's own zero, the back end (its
+            # offset) stays; the reading at chop 1 is taken before the stimulus moves
+            self.s.cmd(decks.set_logic("chop", 1, self.vdd))
+            self.chop = 1
+            for tag, *_ in DETS:
+                self.k[(tag, 1)] = -self.k[(tag, 0)]
+            t_read = self.stim.flat_low(self.t + CHOP_WAIT_PERIODS * self.period)
+            self.run_to(t_read)
+            for tag, *_ in DETS:
+                plans[tag][0] = self.reading(tag, t_read)
+        self.servo(plans, k)
 
-    def move(self, k, tk):
+    def servo(self, plan, k):
+        """Move each stimulus so that its reading goes from plan[tag][0] to plan[tag][1] through
+        the front end's gain, then, SERVO_PERIODS periods on, once more by what the reading
+        still lacks (the gain taken from that move where the reading moved enough)."""
+        x0 = dict(self.stim.x)
+        for tag, (y_now, y_want) in plan.items():
+            self.stim.x[tag] += (y_want - y_now) / self.k[(tag, self.chop)]
+        self.move(k, self.t)
+        t_read = self.stim.flat_low(self.t + SERVO_PERIODS * self.period)
+        self.run_to(t_read)
+        for tag, (y_now, y_want) in plan.items():
+            y = self.reading(tag, t_read)
+            dx = self.stim.x[tag] - x0[tag]
+            if abs(y - y_now) > K_MOVE_MIN and dx:
+                g = (y - y_now) / dx
+                if g * self.k[(tag, self.chop)] > 0:          # the sign the chop state gives
+                    self.k[(tag, self.chop)] = g
+                    self.k_seen[tag].append((self.chop, g))
+            self.stim.x[tag] += (y_want - y) / self.k[(tag, self.chop)]
+        self.move(k, self.t)
+
+    def move(self, k, t):
+        self.run_to(t)
         for line in self.stim.alters():
             self.s.cmd(line)
         self.moves.append((self.t, k, dict(self.stim.x)))
+        self.last_move = self.t
 
     # -- results
+    def wave_of(self, tag):
+        _, p, n, _ = next(d for d in DETS if d[0] == tag)
+        return self.data[f"v({p})"] - self.data[f"v({n})"]
+
     def stim_measured(self, t0, t1):
         """The stimulus as measured at nodes i and q over [t0, t1]."""
         d, half = self.data, self.vdd / 2
@@ -668,61 +995,98 @@ class Run:
                 "ddq": duty_pct(d["time"], d["v(q)"], half, t0, t1),
                 "qd": spacing_mean_deg(d["time"], d["v(i)"], d["v(q)"], half, t0, t1)}
 
+    def reading_wave(self, tag, t0, t1):
+        """The drivers' reading over [t0, t1) (whole periods) from the saved waveforms."""
+        d, half = self.data, self.vdd / 2
+        fr = [1.0 - high_fraction_wave(d["time"], d[f"v({n})"], half, t0, t1)
+              for n in DRIVERS[tag]]
+        return detread.reading(KIND[tag], *fr)
+
     def last_move_before(self, t):
-        return max(m[0] for m in self.moves if m[0] < t)
+        return max(m[0] for m in self.moves + [(self.t_en,)] if m[0] < t)
 
     def balance(self):
-        """{tag: (b0, b1)} and the pieces they came from."""
+        """The balance points and settling of the three detectors (module docstring):
+        {"ybal": {tag: (y0, y1)}, "thr": {tag: V}, "settle_en": {tag: clocks},
+        "settle_step": {tag: clocks}}; the pieces are kept in self.info."""
         d = self.data
-        out, info = {}, {}
-        for tag, p, n, _ in DETS:
+        t = d["time"]
+        out = {"ybal": {}, "thr": {}, "settle_en": {}, "settle_step": {}}
+        info = {}
+        for tag, *_ in DETS:
+            kind = KIND[tag]
+            g = self.g[tag]
             thr, lo, hi, conflict = threshold(self.samples[tag][:CLOCKS_BALANCE])
-            v = d[f"v({p})"] - d[f"v({n})"]
+            v = self.wave_of(tag)
             res = {}
-            ends = {0: CLOCKS_QD0, 1: CLOCKS_QD1} if tag == "qd" else \
-                {0: CLOCKS_CHOP0, 1: CLOCKS_CHOP1}
-            for chop in (0, 1):
-                if self.chops[ends[chop] - 1] != chop:
-                    raise spice.SimulationError(f"clock {ends[chop]} was not at chop {chop}")
-                t_end = self.clock_t[ends[chop] - 1]
+            for chop, end in ((0, CLOCKS_CHOP0), (1, CLOCKS_BALANCE)):
+                if self.chops[end - 1] != chop:
+                    raise spice.SimulationError(f"clock {end} was not at chop {chop}")
+                t_end = self.clock_t[end - 1]
                 t_mv = self.last_move_before(t_end)
                 phase_t = t_end - SAMPLE_LEAD_S
-                # the fit starts SETTLE_FIT_FROM_S after the move, and after the comparator
+                # the fit starts SETTLE_AIM_FROM_S after the move, and after the comparator
                 # clock's falling edge (its precharge kicks the outputs), half a clock before
-                start = max(t_mv + SETTLE_FIT_FROM_S, t_end - self.p_cmp / 2 + KICK_WINDOW_S)
-                settled, fit = settled_value(d["time"], v, start, t_end, self.period, phase_t,
-                                             fit_from=0.0)
+                start = max(t_mv + SETTLE_AIM_FROM_S, t_end - self.p_cmp / 2 + KICK_WINDOW_S)
+                _, t1, _, t2, _ = self.resp[tag]
+                settled, fit = settled_value(t, v, start, t_end, self.period, phase_t,
+                                             fit_from=0.0, modes=(t1, t2))
+                n_per = int(np.floor((t_end - t_mv - 2e-9) / self.period))
+                y = self.reading_wave(tag, t_end - n_per * self.period, t_end)
+                yb = balance_point(y, settled, thr, g)
                 x = self.stim_measured(t_mv + 2e-9, t_end)[tag]
-                g = gain_nominal(tag, self.vdd) * (1 if chop == 0 else -1)
-                res[chop] = (balance_point(x, settled, thr, g), x, settled, fit)
-            out[tag] = (res[0][0], res[1][0])
-            info[tag] = {"thr": thr, "lo": lo, "hi": hi, "conflict": conflict, "res": res}
+                xb = x + (yb - y) / self.k[(tag, chop)]
+                res[chop] = {"ybal": yb, "y": y, "settled": settled, "fit": fit, "x": x,
+                             "bal": xb}
+            # det_en's settling: the samples at the sampling phase, the stimulus unmoved until
+            # the first aim; its slow mode (the faster one has gone by the first clock)
+            phase_t = self.clock_t[0] - SAMPLE_LEAD_S
+            t_aim = self.moves[0][0]
+            n0 = int(np.ceil((self.t_en + SETTLE_EN_FROM_S - phase_t) / self.period))
+            n1 = int(np.floor((t_aim - phase_t) / self.period))
+            ts = phase_t + self.period * np.arange(n0, n1 + 1)
+            fit2 = fit_two_exponentials(ts, np.interp(ts, t, v))
+            fit_en = slow_mode(fit2)
+            t_from = float(ts[0])
+            ds_en = fit_en[0] - float(np.interp(self.t_en, t, v))
+            ds_code = g * K_NOMINAL[tag] * code_step(kind, self.f)
+            clocks = [self.t_en + j * self.p_cmp for j in range(1, 33)]
+            out["ybal"][tag] = (res[0]["ybal"], res[1]["ybal"])
+            out["thr"][tag] = thr
+            out["settle_en"][tag] = clocks_to_bound(fit_en, t_from, clocks)
+            out["settle_step"][tag] = step_settle_clocks(fit_en, t_from - self.t_en, ds_en,
+                                                         ds_code, self.p_cmp)
+            info[tag] = {"thr": thr, "lo": lo, "hi": hi, "conflict": conflict, "res": res,
+                         "fit_en": fit_en, "t_from_en": t_from, "ds_en": ds_en,
+                         "ds_code": ds_code}
         self.info = info
         return out
 
 
 def balance(env, f_hz, work):
-    """The balance points of the three detectors at one corner and mismatch sample.
+    """The balance points of the three detectors at one corner and mismatch sample, with their
+    comparators' thresholds and settling.
 
     env: the corner's environment as qclk_meas.spice.corner_env() gives it (its "header" and
     "netlist" files, "vdd", "dir"); f_hz: the output frequency (N x 100 MHz, N = 4..7); work: a
     folder for the session's deck, log and waveform (det_balance.sp, .log, det_wave.txt,
     det_trace.csv). Runs bench det's deck (the detector block first, so that a mismatch sample
     draws it as bench quad's deck does) through clock CLOCKS_BALANCE only, and returns
-    {"ddi": (b0, b1), "ddq": (b0, b1), "qd": (b0, b1)}: for I's and Q's duty detectors the duty
-    of I (Q) in % at which the comparator's decision flips once the detector has settled, at
-    chop 0 and at chop 1 (the decision before the logic inverts it at chop 1: at chop 0 the
-    comparator reads 1 above b0, at chop 1 below b1), measured as I's (Q's) duty at its own node
-    from its edges at vdd/2; for the quadrature detector the same in degrees of the mean of the
-    rising-edge and falling-edge I-to-Q spacings, taken with I's and Q's duties at their duty
-    detectors' balance means (at chop 0 the comparator reads 1 above b0, Q late). Raises
+    {"ybal": {"ddi": (y0, y1), "ddq": (y0, y1), "qd": (y0, y1)}, "thr": {tag: volts},
+    "settle_en": {tag: clocks}, "settle_step": {tag: clocks}, "stats": ngspice's counts}: for
+    each detector the drivers' reading (qclk_meas.detread: % of duty for the duty detectors,
+    degrees for the quadrature detector) at which its comparator's decision flips once the
+    detector has settled, at chop 0 and at chop 1 (the comparator reads 1 above it in both
+    states: the reading already holds the chop's inversion); the comparator's threshold (V of
+    outp - outn); the settling counts of the module's docstring. Raises
     qclk_meas.spice.SimulationError or qclk_meas.wave.MeasurementError when a simulation or a
-    measure fails. Cost: one ngspice session of CLOCKS_BALANCE comparator clocks (about 0.81 us
-    of simulated time at 400 and 700 MHz; docs/tables/det.md gives the time points and seconds
-    of the runs)."""
+    measure fails. Cost: one ngspice session of CLOCKS_BALANCE comparator clocks (about 0.41 us
+    of simulated time)."""
     r = Run(env, f_hz, work, name="det_balance")
     r.sequence(CLOCKS_BALANCE)
-    return r.balance()
+    out = r.balance()
+    out["stats"] = r.stats
+    return out
 
 
 def output_frequency():
@@ -741,20 +1105,26 @@ def main():
     bal = r.balance()
     d = r.data
     fig = spice.figure
-    target = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
     resid_name = {"ddi": "resid_duty_i_pct", "ddq": "resid_duty_q_pct", "qd": "resid_quad_deg"}
     wait_t = WAIT_CLOCKS * r.p_cmp
-    settle_en, settle_step = {}, {}
+    settle_meas = {}
     for tag, p, n, _ in DETS:
-        b0, b1 = bal[tag]
         info = r.info[tag]
+        res = info["res"]
+        y0, y1 = bal["ybal"][tag]
+        fig(f"ybal_{tag}_chop0", y0)
+        fig(f"ybal_{tag}_chop1", y1)
+        fig(f"yoff_{tag}", 0.5 * (y0 - y1))
+        b0, b1 = res[0]["bal"], res[1]["bal"]
         fig(f"bal_{tag}_chop0", b0)
         fig(f"bal_{tag}_chop1", b1)
         fig(f"bal_{tag}_mean", 0.5 * (b0 + b1))
-        fig(resid_name[tag], 0.5 * (b0 + b1) - target[tag])
+        fig(resid_name[tag], 0.5 * (b0 + b1) - NOMINAL[tag])
         fig(resid_name[tag].replace("_pct", "_abs_pct").replace("_deg", "_abs_deg"),
-            abs(0.5 * (b0 + b1) - target[tag]))
+            abs(0.5 * (b0 + b1) - NOMINAL[tag]))
         fig(f"offset_{tag}", 0.5 * (b0 - b1))
+        fig(f"k_{tag}", r.k[(tag, 0)])
+        fig(f"g_{tag}_mv", 1e3 * r.g[tag])
         fig(f"thr_{tag}_mv", 1e3 * info["thr"])
         fig(f"thr_width_{tag}_mv", 1e3 * (info["hi"] - info["lo"]))
         fig(f"thr_conflict_{tag}_mv", 1e3 * info["conflict"])
@@ -764,38 +1134,28 @@ def main():
         fig(f"thr_below_{tag}_mv", 1e3 * tb)
         fig(f"thr_above_{tag}_mv", 1e3 * ta)
         fig(f"hyst_{tag}_mv", 1e3 * (ta - tb))
-        v = d[f"v({p})"] - d[f"v({n})"]
+        v = r.wave_of(tag)
         t_last = d["time"][-1]
         kicks = [kick(d["time"], v, tk) for tk in r.clock_t if tk + KICK_WINDOW_S <= t_last]
         fig(f"kick_{tag}_mv", 1e3 * max(k[0] for k in kicks))
-        # settling from det_en rising: the samples at the sampling phase, unmoved stimulus
-        t_mv = r.moves[0][0]
-        phase_t = r.clock_t[0] - SAMPLE_LEAD_S
-        _, fit = settled_value(d["time"], v, r.t_en, t_mv, r.period, phase_t,
-                               fit_from=20e-9)
-        t_from = r.t_en + 20e-9
-        t_from = phase_t + r.period * np.ceil((t_from - phase_t) / r.period)
-        fig(f"settle_en_tau_{tag}_ns", 1e9 * fit[2])
-        fig(f"settle_en_resid_{tag}_mv", 1e3 * abs(residual_at(fit, t_from, r.t_en + wait_t)))
-        clocks = [r.t_en + j * r.p_cmp for j in range(1, 33)]
-        settle_en[tag] = clocks_to_bound(fit, t_from, clocks)
-        fig(f"settle_en_clocks_{tag}", settle_en[tag])
-        # the code step after clock CLOCKS_BALANCE
+        fit_en, t_from = info["fit_en"], info["t_from_en"]
+        fig(f"settle_en_tau_{tag}_ns", 1e9 * fit_en[2])
+        fig(f"settle_en_resid_{tag}_mv", 1e3 * abs(residual_at(fit_en, t_from,
+                                                               r.t_en + wait_t)))
+        fig(f"settle_en_clocks_{tag}", bal["settle_en"][tag])
+        fig(f"settle_step_clocks_{tag}", bal["settle_step"][tag])
+        # the real code step after clock CLOCKS_BALANCE
         t_step = r.moves[-1][0]
         t_end = r.clock_t[-1]
         phase_t = t_end - SAMPLE_LEAD_S
-        s_after, fit = settled_value(d["time"], v, t_step, t_end, r.period, phase_t,
-                                     fit_from=5e-9)
+        _, fit = settled_value(d["time"], v, t_step, t_end, r.period, phase_t, fit_from=5e-9)
         t_from = t_step + 5e-9
         t_from = phase_t - r.period * np.floor((phase_t - t_from) / r.period)
-        fig(f"settle_step_tau_{tag}_ns", 1e9 * fit[2])
-        fig(f"settle_step_resid_{tag}_mv", 1e3 * abs(residual_at(fit, t_from, t_step + wait_t)))
+        fig(f"settle_step_meas_tau_{tag}_ns", 1e9 * fit[2])
         clocks = [t_step + j * r.p_cmp for j in range(1, 33)]
-        settle_step[tag] = clocks_to_bound(fit, t_from, clocks)
-        fig(f"settle_step_clocks_{tag}", settle_step[tag])
-        # what a clock's kicks (its rising and falling edges) leave at the next sample: the
-        # change of the sampled v from one clock of the hold to the next, less what the fitted
-        # settling moved over the same time
+        settle_meas[tag] = clocks_to_bound(fit, t_from, clocks)
+        fig(f"settle_step_meas_clocks_{tag}", settle_meas[tag])
+        # what a clock's kicks (its rising and falling edges) leave at the next sample
         left = []
         for k in range(CLOCKS_BALANCE + 1, len(r.clock_t)):
             t_a, t_b = r.clock_t[k - 1] - SAMPLE_LEAD_S, r.clock_t[k] - SAMPLE_LEAD_S
@@ -807,8 +1167,9 @@ def main():
         fig(f"kick_left_{tag}_mv", 1e3 * float(np.mean(left)))
         fig(f"ripple_{tag}_mv", 1e3 * ripple_pp(d["time"], v, t_end - 2 * r.period, r.period))
     # the logic's wait (WAIT_CLOCKS) holds if the slowest of the three settles within it
-    fig("settle_en_clocks_max", worst_clocks(settle_en)[0])
-    fig("settle_step_clocks_max", worst_clocks(settle_step)[0])
+    fig("settle_en_clocks_max", worst_clocks(bal["settle_en"])[0])
+    fig("settle_step_clocks_max", worst_clocks(bal["settle_step"])[0])
+    fig("settle_step_meas_clocks_max", worst_clocks(settle_meas)[0])
     t, i_vdd = d["time"], -d["i(vdd)"]
     fig("det_supply_ua", 1e6 * wave.mean_power(t, i_vdd, 1.0, r.t_en + 1e-9, r.clock_t[-1]))
     fig("sim_time_ns", 1e9 * r.t)

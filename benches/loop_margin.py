@@ -16,7 +16,6 @@ cells.spice); the simulations go into --work. One ngspice run at a time, one thr
 import argparse
 import os
 import pathlib
-import re
 import sys
 import time
 
@@ -24,33 +23,14 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop  # noqa: E402
-from qclk_meas import spice, wave  # noqa: E402
+from qclk_meas import runinfo, spice, wave  # noqa: E402
 
 START_OFFSET_V = 0.040
-
-
-def run_env(run_dir, work):
-    run_dir = pathlib.Path(run_dir).resolve()
-    header, cells = run_dir / "header.spice", run_dir / "cells.spice"
-    for f in (header, cells):
-        if not f.is_file():
-            raise spice.SimulationError(f"{f} is missing: run make loop first")
-    text = header.read_text()
-    m = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
-    t = re.search(r"^\.temp ([-0-9.]+)", text, re.M)
-    c = re.search(r"^\* (\w+)", text, re.M)
-    if not (m and t and c):
-        raise spice.SimulationError(f"{header} gives no vdd, temperature or corner")
-    work = pathlib.Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
-    return {"header": str(header), "netlist": str(cells), "vdd": float(m.group(1)),
-            "temp": float(t.group(1)), "corner": c.group(1), "dir": work}
 
 
 def source(run):
     """The run the corner came from, by the checkout's commit and the run's end (never its
     folder: qclk_meas.runinfo)."""
-    from qclk_meas import runinfo
     return runinfo.run_stamp(run, "command.log")
 
 
@@ -61,7 +41,7 @@ def main():
     ap.add_argument("--work", default="build/loop_margin", help="folder for the simulations")
     ap.add_argument("--mhz", type=float, default=700.0, help="output frequency")
     args = ap.parse_args()
-    env = run_env(args.run, args.work)
+    env = runinfo.run_env(args.run, args.work)
     t0 = time.time()
     r, params, band, vpre = loop.run(env, args.mhz * 1e6, start_offset_v=START_OFFSET_V)
     wall = time.time() - t0

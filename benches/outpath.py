@@ -43,7 +43,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import decks  # noqa: E402
-from qclk_meas import quad, spice, wave  # noqa: E402
+from qclk_meas import detread, quad, spice, wave  # noqa: E402
 
 WIDTH = 6
 MID = 1 << (WIDTH - 1)
@@ -72,6 +72,14 @@ START_BAND = {400: 2, 500: 3, 600: 5, 700: 6}
 # the pins of the core that the logic drives, in the order the deck drives them
 LOGIC_PINS = (["en", "hold", "band0", "band1", "band2", "det_en", "chop"]
               + [f"{p}{k}" for p in ("ixt", "qxt", "qdt") for k in range(WIDTH)])
+# each detector's two drivers' inputs (qclk_ddet's n1 and n2, qclk_qdet's dpb and dnb, inner nets
+# of the core's instances: dp is driven high while the first is low, dn while the second is),
+# its outputs into its comparator, and what it reads (qclk_meas.detread)
+DRIVERS = {"ddi": ("xddi.n1", "xddi.n2"), "ddq": ("xddq.n1", "xddq.n2"),
+           "qd": ("xqdet.dpb", "xqdet.dnb")}
+DET_OUTS = {"ddi": ("ddip", "ddin", "cmpi"), "ddq": ("ddqp", "ddqn", "cmpq"),
+            "qd": ("qdp", "qdn", "cmpqd")}
+DET_KIND = {"ddi": "duty", "ddq": "duty", "qd": "quad"}
 CORE_PARTS = ("Xlpf", "Xbias", "Xring", "Xd2si", "Xd2sq", "Xd2sf", "Xd2sd",
               "Cwvctrl", "Cwvbn", "Cwvbp", "Cwfbclk")
 
@@ -137,10 +145,12 @@ def cmp_pulse(vdd, running, delay=None):
             f"{CMP_PERIOD:.6e})")
 
 
-def deck(env, band, vctrl, codes=(MID, MID, MID), det_en=0, chop=0, title="qclk output path"):
+def deck(env, band, vctrl, codes=(MID, MID, MID), det_en=0, chop=0, title="qclk output path",
+         saves=()):
     """The output path's deck (module docstring), trims at `codes` (ixt, qxt, qdt), the
     comparators' clock idle. The kit cells (the clock-tree root and the logic's inverter) are
-    written into env['dir']."""
+    written into env['dir']. Saved: I, Q, vctrl and the detectors' drivers (DRIVERS), and the
+    nodes `saves` besides."""
     vdd = env["vdd"]
     work = env["dir"]
     cells = [decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", work),
@@ -161,7 +171,8 @@ def deck(env, band, vctrl, codes=(MID, MID, MID), det_en=0, chop=0, title="qclk 
     text += cmp_clock(vdd, running=False)
     text += f".ic v(s1p)={vdd:.4f} v(s1n)={vdd - 0.6:.4f}\n"
     text += decks.TRAN_OPTIONS + "\n"
-    text += ".save v(i) v(q) v(vctrl)\n.end\n"
+    nodes = ["i", "q", "vctrl"] + [n for pair in DRIVERS.values() for n in pair] + list(saves)
+    text += ".save " + " ".join(f"v({n})" for n in nodes) + "\n.end\n"
     return text
 
 
@@ -219,6 +230,7 @@ class Bench:
         self.last_rise = None
         self.n_meas = 0
         self.cmp_running = False
+        self.windows = []
 
     def run(self, dt, first=False):
         t_next = self.t + dt
@@ -256,12 +268,15 @@ class Bench:
     def set_vctrl(self, v):
         self.s.cmd(f"alter vctl dc = {v - self.env['vdd']:.6f}")
 
-    def comparators(self, running):
-        """Start the comparators' clock (its first rising edge half a period from now) or hold
-        it idle (low)."""
+    def comparators(self, running, first=None):
+        """Start the comparators' clock (its first rising edge half a period from now, or at
+        about `first`) or hold it idle (low)."""
         if running == self.cmp_running:
             return
-        pulse = cmp_pulse(self.env["vdd"], running, delay=self.t + CMP_PERIOD / 2)
+        delay = self.t + CMP_PERIOD / 2 if first is None else first - CMP_EDGE / 2
+        if delay <= self.t:
+            raise spice.SimulationError(f"the comparators' first edge {delay:.6e} s is past")
+        pulse = cmp_pulse(self.env["vdd"], running, delay=delay)
         args = pulse[len("pulse("):-1].split()
         self.s.cmd(f"alter @v_lg_cmpclk[pulse] = [ {' '.join(args)} ]")
         self.cmp_running = running
@@ -284,6 +299,18 @@ class Bench:
         d = self.meas_if(f"trig at={t_ref:.9e} targ v({node}) val={self.half:.4f} "
                          f"td={t_ref:.9e} {kind}={n}")
         return None if d is None else t_ref + d
+
+    def reading(self, tag, t0, t1):
+        """Detector `tag`'s own reading of its input over [t0, t1) (a whole number of its
+        input's periods), taken at its drivers' inputs (qclk_meas.detread); the transient has
+        reached t1."""
+        if self.t < t1:
+            raise spice.SimulationError(f"a reading up to {t1:.6e} s asked at {self.t:.6e} s")
+        try:
+            return detread.reading_from(self.edge, DET_KIND[tag], DRIVERS[tag], t0, t1,
+                                        0.3 * self.period)
+        except wave.MeasurementError as exc:
+            raise spice.SimulationError(str(exc)) from exc
 
     def measure_period(self, cycles=PERIOD_CYCLES):
         """Run until `cycles` whole cycles of I after now have passed; return the period."""
@@ -349,8 +376,9 @@ class Bench:
     def cycles(self, n, not_before=None, from_last=False):
         """Figures of each of n whole cycles of I, back to back from the first rising edge of I
         after now (or after not_before, or from the last one found): a list of figures_of()
-        dicts, one a cycle."""
+        dicts, one a cycle. self.windows holds each cycle's (start, end): I's rising edges."""
         ir, i_f, qr, qf = self.window(n, not_before, from_last)
+        self.windows = [(float(ir[k]), float(ir[k + 1])) for k in range(n)]
         out = []
         for k in range(n):
             try:
@@ -365,17 +393,25 @@ class Bench:
         tol of the same figure `lag` cycles before (a tail that moves a little each cycle is not
         taken for settled, as a one-cycle difference could take it); returns (the figures of that
         cycle, the cycles taken, the move over the lag). Fails after max_cycles."""
+        fig, n, moves = self.settle_all({key: tol}, min_wait, lag, max_cycles, batch)
+        return fig, n, moves[key]
+
+    def settle_all(self, tols, min_wait=0.0, lag=3, max_cycles=MAX_WINDOWS, batch=2):
+        """As settle(), until every figure of tols ({key: tolerance}) lies within its tolerance
+        of its value `lag` cycles before in the same cycle; returns (that cycle's figures, the
+        cycles taken, {key: move over the lag})."""
         seen = []
         while len(seen) < max_cycles:
             seen += self.cycles(batch, self.t + min_wait if not seen else None,
                                 from_last=bool(seen))
             for k in range(lag, len(seen)):
-                move = abs(seen[k][key] - seen[k - lag][key])
-                if move < tol:
-                    return seen[k], k + 1, move
+                moves = {key: abs(seen[k][key] - seen[k - lag][key]) for key in tols}
+                if all(moves[key] < tol for key, tol in tols.items()):
+                    return seen[k], k + 1, moves
+        moves = {key: abs(seen[-1][key] - seen[-1 - lag][key]) for key in tols}
         raise spice.SimulationError(
-            f"{key} still moved {abs(seen[-1][key] - seen[-1 - lag][key]):.4g} over {lag} "
-            f"cycles (tolerance {tol}) after {len(seen)} cycles at {self.t:.6e} s")
+            "still moving over " + f"{lag} cycles after {len(seen)} cycles at {self.t:.6e} s: "
+            + ", ".join(f"{key} {moves[key]:.4g} (tolerance {tol})" for key, tol in tols.items()))
 
 
 def lock_frequency(b, f_want, band, v, accept=None):

@@ -9,9 +9,14 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
 1. The detectors' balance points: bench det's measurement (benches/det.py, balance()) on its own
    deck, the detectors and comparators in transistors fed with clocks of set duty and spacing:
    for each detector (I's and Q's duty detectors, the quadrature detector) and each chop state,
-   the duty (spacing) at which its comparator's decision flips. Both decks start with the same
-   detector block (decks.DETECTOR_BLOCK), so under a mismatch sample the detectors and
-   comparators are the same draw in both.
+   the drivers' reading (qclk_meas.detread, taken at the detector's drivers' inputs) at which its
+   comparator's decision flips once the detector's low-pass has settled; the comparators'
+   thresholds; the detectors' settling after det_en rises and after one code's step. Both decks
+   start with the same detector block (decks.DETECTOR_BLOCK), so under a mismatch sample the
+   detectors and comparators are the same draw in both. A balance point as a drivers' reading is
+   a property of the drivers, the low-pass and the comparator, which do not see what edges reach
+   the detector; how the detector reads the converters' own edges is read here, in the output
+   path (docs/failures/det-balance-stimulus-edges.md).
 2. The output path in transistors (benches/outpath.py: the bias, the ring, the four converters,
    the filter on vctrl, the detectors and comparators, as qclk_core wires them; I and Q loaded as
    in the loop; every pin the logic drives from a kit inverter), held within outpath's
@@ -23,12 +28,12 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
    search by tests/test_cal_equivalence.py) proposes codes; det_en is high and the comparators'
    clock runs, as in a calibration. For each decision the codes go to the output path, which
    runs until the quantity of the trim under search (I's duty for ixt, Q's duty for qxt, the
-   spacing for qdt) has settled (decide()); each comparator's decision is then that detector's
-   reading of the measured duty or spacing against its balance point from step 1 in the chop
-   state of the decision: at chop 0 a 1 when the quantity lies above the chop-0 balance point,
-   at chop 1 a 1 when it lies below the chop-1 balance point (the detector reads its input
-   inverted there). The waits between decisions and the detectors' settling are not simulated
-   here: bench det measures the detectors' settling within the logic's wait.
+   spacing for qdt) has settled, or the detector's reading lies far from its balance point, or
+   has crossed it on the first cycle (decide()); each comparator's decision is then its own
+   detector's drivers' reading over the last cycle of I against that detector's balance point
+   from step 1 in the chop state of the decision: a 1 where it lies above (the reading holds the
+   chop's inversion). The waits between decisions are not simulated here: bench det's
+   measurement gives the detectors' settling within the logic's wait.
 5. After trim: the final codes, det_en low and the comparators idle, as in use: FINAL_CYCLES
    cycles once the spacing and both duties have settled.
 
@@ -37,13 +42,17 @@ Figures (name = number), from the edges of I and Q at vdd/2 (outpath.figures_of)
 before trim; space_rise_deg, space_fall_deg, duty_i_pct, duty_q_pct after trim, and
 space_rise_raw_deg, space_fall_raw_deg, duty_i_raw_pct, duty_q_raw_pct before; the codes found
 (ixt_code, qxt_code, qdt_code and each search's chop-0 and chop-1 codes), offset_*_codes (half the
-difference of the chop-1 and chop-0 codes), cal_fail; the balance points used (bal_ddi_chop0_pct
-..., bal_qd_chop1_deg) and the detectors' residuals after the chop's mean from them
-(det_resid_duty_i_pct, det_resid_duty_q_pct, det_resid_quad_deg and their absolute values, as
-bench det prints them); decisions, settle_cycles_max and settle_cycles_mean (cycles of I waited
-for a decision), f_mhz, band, vctrl_v, sim_time_ns, wall_s and ngspice's counts of the output
-path's session (tran_points, tran_iterations). The decision trace goes to quad_trace.csv in
-SIGNOFF_DIR. Any failed simulation, measure or figure exits non-zero. Cost: docs/tables/quad_cost.md.
+difference of the chop-1 and chop-0 codes), cal_fail; the balance points used (ybal_ddi_chop0_pct
+..., ybal_qd_chop1_deg: drivers' readings) and the comparators' thresholds (thr_ddi_mv, ...);
+bench det's settling figures (settle_en_clocks_max, settle_step_clocks_max) and its session's
+counts (det_tran_points, det_tran_iterations); the output path's own balance points
+(obal_ddi_chop0_pct ... obal_qd_chop1_deg: the duty or spacing at which each search's detector
+reads its balance point, output_balances()) and the detectors' residuals after the chop's mean
+from them (det_resid_duty_i_pct, det_resid_duty_q_pct, det_resid_quad_deg and their absolute
+values); decisions, settle_cycles_max and settle_cycles_mean (cycles of I waited for a
+decision), f_mhz, band, vctrl_v, sim_time_ns, wall_s and ngspice's counts of the output path's
+session (tran_points, tran_iterations). The decision trace goes to quad_trace.csv in SIGNOFF_DIR.
+Any failed simulation, measure or figure exits non-zero. Cost: docs/tables/quad_cost.md.
 """
 import csv
 import os
@@ -59,8 +68,8 @@ import outpath  # noqa: E402
 import quad_search  # noqa: E402
 from qclk_meas import pipe, spice, wave  # noqa: E402
 
-RAW_CYCLES = 6             # cycles of I and Q before trim
-FINAL_CYCLES = 6           # cycles of I and Q after trim
+RAW_CYCLES = 4             # cycles of I and Q before trim
+FINAL_CYCLES = 4           # cycles of I and Q after trim
 ACCEPT_HOLD = 1e-3         # the ring taken within 0.1 % of the row's frequency (the bench holds
                            # it within 0.2 %) where the secant steps leave it outside 1e-4
 HOLD_SETTLE_S = 2e-9       # after the lock, before the figures before trim
@@ -73,65 +82,162 @@ CODE_WAIT_S = 0.3e-9       # after a code change, before the first cycle that co
 # settled; a decision within TOL of its balance point is one that the detector could take either
 # way (a 24th of a delay-trim step, a 30th of a crossing-trim step at 700 MHz)
 TOL = {"duty_i": 0.008, "duty_q": 0.008, "space": 0.04}     # % of duty, degrees
+# the same for the detector's drivers' reading, which moves about 1.3 (duty) and 1.5 (spacing)
+# times the quantity (qclk_ddet's and qclk_qdet's headers)
+TOL_READ = {"duty_i": 0.01, "duty_q": 0.01, "space": 0.06}
 LAG = 1
 FINAL_LAG = 2              # the figures after trim: settled over two cycles
 FAR_FACTOR = 4.0
-FINAL_WAIT_S = 3e-9        # after the final codes and det_en low, before settling is checked
+FINAL_WAIT_S = 1e-9        # after the final codes and det_en low, before settling is checked
+# a decision is taken on the first cycle after a code change where the detector's reading has
+# crossed its balance point from the previous decision's reading (in the same search) by more
+# than CROSS_MARGIN (three times a cycle's scatter of the reading, about 0.03 % and 0.04 deg at
+# tt, 700 MHz in bench det's runs): the trims settle without overshoot, their first cycle lagging
+# the settled value (make trim-settle, docs/tables/trim_settle.md), so the settled reading lies
+# further on that side
+CROSS_MARGIN = {"duty_i": 0.1, "duty_q": 0.1, "space": 0.12}
 RUN_GUARD_S = 3600         # a hung session is stopped after this
 KEYS = ("duty_i", "duty_q", "space")     # the quantity each detector reads, READS order
 DETS = ("ddi", "ddq", "qd")              # bench det's names, READS order
 CODES_SOURCE = ("codes: the calibration's search in the model (benches/quad_search.py, held "
                 "equal to rtl/qclk_cal.sv by tests/test_cal_equivalence.py), each decision "
-                "taken from this run's output path in transistors (duty or spacing from I's and "
-                "Q's edges) against the balance points that bench det's measurement found in "
-                "this run for that detector, chop state and sample")
+                "taken from this run's output path in transistors (each detector's own reading "
+                "of the converters' edges, at its drivers' inputs) against the balance points "
+                "that bench det's measurement found in this run for that detector, chop state "
+                "and sample")
 
 
-def decision(value, balance, chop):
-    """A comparator's decision on a detector reading `value` (duty in %, spacing in deg) at
-    det_chop `chop`, with the detector's balance points (chop 0, chop 1): at chop 0 a 1 when
-    the value lies above the chop-0 point; at chop 1, where the detector reads its input
-    inverted, a 1 when it lies below the chop-1 point."""
-    if chop not in (0, 1):
-        raise ValueError(f"chop is 0 or 1, not {chop!r}")
-    b0, b1 = balance
-    for v in (value, b0, b1):
+def decision(reading, balance):
+    """A comparator's decision on its detector's drivers' reading (qclk_meas.detread: % of duty,
+    degrees of spacing) against the detector's balance point at that chop state, as bench det
+    measured it: 1 when the reading lies above it. The reading holds the chop's inversion, so
+    the rule is the same at chop 0 and chop 1: the comparator reads 1 when the settled outp -
+    outn, which the drivers' fractions set, lies above its threshold."""
+    for v in (reading, balance):
         if v is None or not np.isfinite(v):
-            raise ValueError("a value or balance point is not a finite number")
-    return int(value > b0) if chop == 0 else int(value < b1)
+            raise ValueError("a reading or balance point is not a finite number")
+    return int(reading > balance)
 
 
-def decisions(fig, balances, chop):
-    """The three comparators' decisions (READS order: duty_i, duty_q, quad) on one cycle's
-    figures."""
-    return tuple(decision(fig[k], balances[d], chop) for k, d in zip(KEYS, DETS))
+def crossed(y_prev, y, balance, margin):
+    """Whether reading y lies on the other side of the balance point from y_prev, by more than
+    margin."""
+    return (y_prev - balance) * (y - balance) < 0 and abs(y - balance) > margin
 
 
-def decide(b, codes, read, balances, log):
+UNREAD = "-"        # the trace's mark for a comparator whose detector a decision did not read
+
+
+def decide(b, codes, read, ybal, log, prev=None):
     """Apply codes (ixt, qxt, qdt, det_chop) to the output path and run until the quantity of
-    detector `read` can be decided: it has settled (outpath's lag test within TOL), or it lies
-    further from that detector's balance point than FAR_FACTOR times its move over the lag plus
-    TOL. Returns the three decisions on the last cycle's figures."""
+    detector `read` (I's duty, Q's duty or the spacing) can be decided: it has settled
+    (outpath's lag test within TOL), or that detector's drivers' reading lies further from its
+    balance point than FAR_FACTOR times its move over the lag plus TOL_READ, or, on the first
+    cycle, the reading has crossed the balance point from `prev` (the previous decision's
+    reading in the same search) by more than CROSS_MARGIN. Returns (the decisions in READS
+    order: the read detector's from its drivers' reading against its balance point at this
+    chop state, 1 where the reading lies above, the two other detectors' 0, which the search
+    does not use, and which the trace marks UNREAD; the read detector's reading)."""
     key = KEYS[read]
+    tag = DETS[read]
     ixt, qxt, qdt, chop = codes
     b.set_codes(ixt, qxt, qdt, chop)
-    bal = balances[DETS[read]][chop]
-    seen = b.cycles(LAG + 1, b.t + CODE_WAIT_S)
-    while True:
+    bal = ybal[tag][chop]
+    seen = b.cycles(1, b.t + CODE_WAIT_S)
+    ys = [b.reading(tag, *b.windows[0])]
+    rule = None
+    if prev is not None and crossed(prev, ys[0], bal, CROSS_MARGIN[key]):
+        rule = "crossed"
+    else:
+        seen += b.cycles(LAG, from_last=True)
+        ys += [b.reading(tag, *w) for w in b.windows]
+    while rule is None:
         move = abs(seen[-1][key] - seen[-1 - LAG][key])
-        settled = move < TOL[key]
-        far = abs(seen[-1][key] - bal) > FAR_FACTOR * move + TOL[key]
-        if settled or far:
+        y_move = abs(ys[-1] - ys[-1 - LAG])
+        if move < TOL[key]:
+            rule = "settled"
+        elif abs(ys[-1] - bal) > FAR_FACTOR * y_move + TOL_READ[key]:
+            rule = "far"
+        if rule:
             break
         if len(seen) >= outpath.MAX_WINDOWS:
             raise spice.SimulationError(
                 f"{key} still moved {move:.4g} over {LAG} cycles after {len(seen)} cycles at "
-                f"codes {codes}, {abs(seen[-1][key] - bal):.4g} from the balance point")
+                f"codes {codes}, its detector's reading {abs(ys[-1] - bal):.4g} from its "
+                f"balance point")
         seen += b.cycles(1, from_last=True)
-    dec = decisions(seen[-1], balances, chop)
-    log.append(list(codes) + list(dec) + [f"{seen[-1][key]:.5f}", f"{bal:.5f}", len(seen),
-                                          int(settled), f"{b.t * 1e9:.3f}"])
-    return dec
+        ys.append(b.reading(tag, *b.windows[-1]))
+    # the read detector's reading: over the settled cycles (those within TOL of the last one's
+    # quantity, which the detector's low-pass would average) where the quantity settled, else
+    # the last cycle's
+    y = settled_mean(seen, ys, key, TOL[key]) if rule == "settled" else ys[-1]
+    d = decision(y, bal)
+    log.append(list(codes) + [d if k == read else UNREAD for k in range(3)]
+               + [f"{seen[-1][key]:.5f}", f"{y:.5f}", f"{bal:.5f}", len(seen), rule,
+                  f"{b.t * 1e9:.3f}"])
+    return tuple(d if k == read else 0 for k in range(3)), y
+
+
+def trace_decisions(row):
+    """The three decisions of a decision trace's row (columns 4-6) as the search takes them: a
+    detector not read in that decision (UNREAD) as 0, which the search does not use."""
+    out = []
+    for x in row[4:7]:
+        if x == UNREAD:
+            out.append(0)
+        elif str(x) in ("0", "1"):
+            out.append(int(x))
+        else:
+            raise ValueError(f"a decision is 0, 1 or {UNREAD}, not {x!r}")
+    return tuple(out)
+
+
+def settled_mean(figs, readings, key, tol):
+    """The mean of the readings of the last cycles whose figure `key` lies within tol of the
+    last cycle's (at least the last one; figs and readings one a cycle, in order)."""
+    if not figs or len(figs) != len(readings):
+        raise ValueError("a reading for each cycle's figures is needed")
+    last = figs[-1][key]
+    n = 1
+    while n < len(figs) and abs(figs[-1 - n][key] - last) < tol:
+        n += 1
+    return float(np.mean(readings[-n:]))
+
+
+def search_balance(pairs, balance):
+    """The quantity (duty or spacing) at which a search's detector's reading crosses its balance
+    point, from the search's decisions' (quantity, reading) pairs: straight between the pair
+    nearest it on either side, or, where every reading lies on one side, the straight line
+    through the two nearest. Fewer than two pairs, or two with the same reading, fail."""
+    pts = [(float(q), float(y)) for q, y in pairs]
+    if len(pts) < 2:
+        raise wave.MeasurementError(f"{len(pts)} decisions to place a balance point between")
+    below = [p for p in pts if p[1] <= balance]
+    above = [p for p in pts if p[1] > balance]
+    if below and above:
+        a = max(below, key=lambda p: p[1])
+        c = min(above, key=lambda p: p[1])
+    else:
+        a, c = sorted(pts, key=lambda p: abs(p[1] - balance))[:2]
+    if a[1] == c[1]:
+        raise wave.MeasurementError("two decisions of the same reading")
+    return a[0] + (balance - a[1]) * (c[0] - a[0]) / (c[1] - a[1])
+
+
+def output_balances(rows):
+    """{(trim, chop): quantity} of each search in the decision trace (quad_trace.csv's rows:
+    codes in columns 0-3, decisions 4-6, quantity 7, reading 8, balance 9): the output path's
+    own balance point of the detector that search read (search_balance)."""
+    state = quad_search.start()
+    groups = {}
+    for r in rows:
+        key = (quad_search.TRIMS[state.trim], state.chop)
+        groups.setdefault(key, []).append((float(r[7]), float(r[8]), float(r[9])))
+        state = quad_search.step(state, *trace_decisions(r))
+    out = {}
+    for key, g in groups.items():
+        out[key] = search_balance([(q, y) for q, y, _ in g], g[0][2])
+    return out
 
 
 RESIDUALS = (("ddi", "duty_i", "pct"), ("ddq", "duty_q", "pct"), ("qd", "quad", "deg"))
@@ -164,9 +270,10 @@ def main():
     f_mhz, n_div, f_row = outpath.output_point()
     # 1. the detectors' balance points, from bench det's measurement on its own deck
     import det      # bench det's measurement (benches/det.py)
-    balances = det.balance(env, f_row, work)
+    dm = det.balance(env, f_row, work)
+    ybal = dm["ybal"]
     for name in DETS:
-        if name not in balances or len(balances[name]) != 2:
+        if name not in ybal or len(ybal[name]) != 2:
             raise spice.SimulationError(f"bench det gave no balance points for {name}")
     print(f"note: balance points from bench det's deck, {time.time() - t_wall:.0f} s",
           file=sys.stderr, flush=True)
@@ -191,9 +298,13 @@ def main():
         # 4. the calibration: det_en high, the comparators' clock running
         b.set_pins({"det_en": 1})
         b.comparators(True)
+        prev = None
         while not state.done:
             read = quad_search.READS[quad_search.TRIMS[state.trim]]
-            dec = decide(b, state.codes(), read, balances, log)
+            here = (state.trim, state.chop)
+            dec, y = decide(b, state.codes(), read, ybal, log,
+                            prev[1] if prev and prev[0] == here else None)
+            prev = (here, y)
             state = quad_search.step(state, *dec)
             if len(log) % 6 == 0:
                 print(f"note: {len(log)} decisions, {b.t * 1e9:.1f} ns simulated, "
@@ -204,27 +315,39 @@ def main():
         b.set_pins({"det_en": 0})
         b.comparators(False)
         b.run(FINAL_WAIT_S)
-        for key in KEYS:
-            b.settle(key, TOL[key], lag=FINAL_LAG)
+        b.settle_all({key: TOL[key] for key in KEYS}, lag=FINAL_LAG)
         fin = mean_figures(b.cycles(FINAL_CYCLES, from_last=True))
         stats = run_stats(s.cmd("rusage all"))
         sim_t = b.t
     with open(work / "quad_trace.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["ixt", "qxt", "qdt", "det_chop", "cmp_duty_i", "cmp_duty_q", "cmp_quad",
-                    "value", "balance", "cycles", "settled", "t_ns"])
+                    "value", "reading", "balance", "cycles", "rule", "t_ns"])
         w.writerows(log)
     spice.figure("f_mhz", f / 1e6)
     spice.figure("band", band)
     spice.figure("vctrl_v", v)
+    # bench det's measurement: the balance points as drivers' readings, the comparators'
+    # thresholds, the settling within the logic's wait, and that session's counts
     for name in DETS:
         unit = "deg" if name == "qd" else "pct"
         for chop in (0, 1):
-            spice.figure(f"bal_{name}_chop{chop}_{unit}", balances[name][chop])
-    # the detectors' residual after the chop's mean, as bench det prints it, from this run's
-    # balance points (the same measurement and mismatch draw)
+            spice.figure(f"ybal_{name}_chop{chop}_{unit}", ybal[name][chop])
+        spice.figure(f"thr_{name}_mv", 1e3 * dm["thr"][name])
+    spice.figure("settle_en_clocks_max", det.worst_clocks(dm["settle_en"])[0])
+    spice.figure("settle_step_clocks_max", det.worst_clocks(dm["settle_step"])[0])
+    spice.figure("det_tran_points", dm["stats"]["tran_points"])
+    spice.figure("det_tran_iterations", dm["stats"]["tran_iterations"])
+    # the output path's own balance points (the quantity at which each search's detector's
+    # reading crosses its balance point) and the detectors' residuals after the chop's mean
+    obal = output_balances(log)
+    for (trim, chop), q in sorted(obal.items()):
+        name = DETS[quad_search.READS[trim]]
+        unit = "deg" if name == "qd" else "pct"
+        spice.figure(f"obal_{name}_chop{chop}_{unit}", q)
     for name, fig, unit in RESIDUALS:
-        r = residual(balances[name], name)
+        trim = quad_search.TRIMS[DETS.index(name)]
+        r = residual((obal[trim, 0], obal[trim, 1]), name)
         spice.figure(f"det_resid_{fig}_{unit}", r)
         spice.figure(f"det_resid_{fig}_abs_{unit}", abs(r))
     spice.figure("qerr_raw_deg", raw["qerr"])
@@ -259,10 +382,10 @@ def main():
 
 def codes_found(rows):
     """The code each (trim, chop) search found, replayed from the decision trace's rows (codes in
-    columns 0-3, the three decisions in columns 4-6)."""
+    columns 0-3, the three decisions in columns 4-6, trace_decisions)."""
     state = quad_search.start()
     for r in rows:
-        state = quad_search.step(state, *(int(x) for x in r[4:7]))
+        state = quad_search.step(state, *trace_decisions(r))
     return {(name, chop): code for name, chop, code in state.results}
 
 

@@ -78,3 +78,26 @@ def collect_runs(runs_dir, key, names):
         raise RunFolderError(f"{runs_dir} holds no run")
     out.sort(key=lambda r: (r[0], r[1], -1 if r[2] is None else r[2]))
     return out
+
+
+def run_env(run_dir, work):
+    """A bench's environment (as qclk_meas.spice.corner_env gives it) from one run folder of
+    signoff sim (its header.spice, which names the corner in its first comment line and sets
+    .param vdd and .temp, and cells.spice), working in `work` (made where missing). A missing
+    file or figure fails (qclk_meas.spice.SimulationError)."""
+    from qclk_meas.spice import SimulationError
+    run_dir = pathlib.Path(run_dir).resolve()
+    header, cells = run_dir / "header.spice", run_dir / "cells.spice"
+    for f in (header, cells):
+        if not f.is_file():
+            raise SimulationError(f"{f} is missing: not a run folder of signoff sim")
+    text = header.read_text()
+    m = re.search(r"^\.param vdd=([0-9.]+)", text, re.M)
+    t = re.search(r"^\.temp ([-0-9.]+)", text, re.M)
+    c = re.search(r"^\* (\w+)", text, re.M)
+    if not (m and t and c):
+        raise SimulationError(f"{header} gives no vdd, temperature or corner")
+    work = pathlib.Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    return {"header": str(header), "netlist": str(cells), "vdd": float(m.group(1)),
+            "temp": float(t.group(1)), "corner": c.group(1), "dir": work}

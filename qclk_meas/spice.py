@@ -60,8 +60,25 @@ def check_log(text, name="ngspice"):
                 raise SimulationError(f"{name}: {line.strip()}")
 
 
+def with_counts(text):
+    """The deck with ngspice's counts of its session (time points, Newton iterations: `rusage
+    all`) printed into its log, which scripts/bench_times.py sums: `rusage all` at the end of
+    its .control block, or `.options acct` where it has none (batch mode then prints the same
+    counts); a deck that asks for rusage itself is left as it is."""
+    if re.search(r"^\s*rusage\b", text, re.M | re.I):
+        return text
+    ends = [m.start() for m in re.finditer(r"^\.endc\b", text, re.M | re.I)]
+    if ends:
+        return text[:ends[-1]] + "rusage all\n" + text[ends[-1]:]
+    m = list(re.finditer(r"^\.end\s*$", text, re.M | re.I))
+    if not m:
+        raise SimulationError("the deck has no .end line")
+    return text[:m[-1].start()] + ".options acct\n" + text[m[-1].start():]
+
+
 def run(deck_text, folder, name, expect=(), timeout_s=3600):
-    """Write deck_text to folder/name.sp, run ngspice in batch mode there, check the log.
+    """Write deck_text to folder/name.sp (with_counts), run ngspice in batch mode there, check
+    the log.
 
     expect: file names the deck must have written (relative to folder). The time-out only guards
     against a hung process: a run's length is set by the deck's own step and stop time.
@@ -69,7 +86,7 @@ def run(deck_text, folder, name, expect=(), timeout_s=3600):
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
+    deck.write_text(with_counts(deck_text))
     for f in expect:
         p = folder / f
         if p.exists():

@@ -7,10 +7,16 @@ run folder (spec/BENCH/POINT/, and any other folder holding tool logs), the logs
 wrote for each tool it started: LOG.cmd when the tool started, LOG when it ended. A run's time is
 from its first LOG.cmd to its last LOG (one core: every bench runs one thread a run); a bench's
 wall time is from the first start of its runs to the last end, its sum is the sum of its runs'
-times. It judges nothing. Exits non-zero when the folder, its report or the times can't be read.
+times. Beside the times, the counts that are the same on any host: each run's ngspice time
+points and Newton iterations, the sums over the ngspice logs in its folder (and below it) of the
+last "Transient timepoints" and "Total iterations" that each log holds (`rusage all` at the end
+of a session, or ngspice's accounting in batch mode: qclk_meas.spice.with_counts); a bench
+whose runs' logs hold none (the logic's benches run no ngspice) shows "-". It judges nothing.
+Exits non-zero when the folder, its report, the times or a count can't be read.
 """
 import json
 import pathlib
+import re
 import sys
 
 
@@ -30,6 +36,36 @@ def run_span(folder):
     if not starts:
         return None
     return min(starts), max(ends)
+
+
+COUNT_LINES = {"points": re.compile(r"^Transient timepoints\s*=\s*(\S+)\s*$", re.M),
+               "iterations": re.compile(r"^Total iterations\s*=\s*(\S+)\s*$", re.M)}
+
+
+def run_counts(folder):
+    """(time points, Newton iterations) of one run folder: the sums over its ngspice logs (and
+    those below it) of the last count of each kind that each log holds; None where no log holds
+    one. A log with one count and not the other, or a count that is not a whole number, fails."""
+    total = {"points": 0, "iterations": 0}
+    seen = False
+    for log in sorted(pathlib.Path(folder).rglob("*.log")):
+        text = log.read_text(errors="replace")
+        found = {k: rx.findall(text) for k, rx in COUNT_LINES.items()}
+        if not any(found.values()):
+            continue
+        if not all(found.values()):
+            raise TimesError(f"{log} holds {', '.join(k for k, v in found.items() if v)} "
+                             "but not both counts")
+        for k, v in found.items():
+            try:
+                n = float(v[-1])
+            except ValueError:
+                raise TimesError(f"{log}: {k} count {v[-1]!r} is not a number") from None
+            if n < 0 or n != int(n):
+                raise TimesError(f"{log}: {k} count {v[-1]!r} is not a whole number")
+            total[k] += int(n)
+        seen = True
+    return (total["points"], total["iterations"]) if seen else None
 
 
 def group_of(rel):
@@ -77,15 +113,22 @@ def table(root):
     checks = check_times(root)
     benches = collect(root)
     lines = [f"Times from {root} (wall clock; a run is one core)", "",
-             f"{'bench':<24} {'runs':>4} {'wall min':>9} {'sum min':>9} {'longest run min':>16}"]
+             f"{'bench':<24} {'runs':>4} {'wall min':>9} {'sum min':>9} {'longest run min':>16} "
+             f"{'points (M)':>11} {'iterations (M)':>15}"]
     total = 0.0
+    counts = {}
     for name in sorted(benches):
         spans = [s for _, s in benches[name]]
         wall = max(e for _, e in spans) - min(s for s, _ in spans)
         each = [e - s for s, e in spans]
         total += sum(each)
+        for folder, _ in benches[name]:
+            counts[folder] = run_counts(folder)
+        got = [counts[f] for f, _ in benches[name] if counts[f] is not None]
+        pts = f"{sum(c[0] for c in got) / 1e6:.3f}" if got else "-"
+        its = f"{sum(c[1] for c in got) / 1e6:.3f}" if got else "-"
         lines.append(f"{name:<24} {len(spans):>4} {wall / 60:>9.1f} {sum(each) / 60:>9.1f} "
-                     f"{max(each) / 60:>16.1f}")
+                     f"{max(each) / 60:>16.1f} {pts:>11} {its:>15}")
     lines.append(f"{'all runs':<24} {sum(len(v) for v in benches.values()):>4} {'':>9} "
                  f"{total / 60:>9.1f}")
     lines.append("")
@@ -93,7 +136,9 @@ def table(root):
                                                       for k, v in checks.items()))
     for name in sorted(benches):
         for folder, (s, e) in sorted(benches[name], key=lambda x: x[0]):
-            lines.append(f"  {folder.relative_to(root)}: {(e - s) / 60:.1f} min")
+            c = counts[folder]
+            what = f", {c[0]} time points, {c[1]} iterations" if c else ""
+            lines.append(f"  {folder.relative_to(root)}: {(e - s) / 60:.1f} min{what}")
     return "\n".join(lines)
 
 

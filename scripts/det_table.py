@@ -23,6 +23,12 @@ from qclk_meas import runinfo  # noqa: E402
 
 # (figure, heading, format)
 COLUMNS = [
+    ("ybal_ddi_chop0", "I yb0 (%)", "{:.3f}"),
+    ("ybal_ddi_chop1", "I yb1 (%)", "{:.3f}"),
+    ("ybal_ddq_chop0", "Q yb0 (%)", "{:.3f}"),
+    ("ybal_ddq_chop1", "Q yb1 (%)", "{:.3f}"),
+    ("ybal_qd_chop0", "quad yb0 (deg)", "{:.3f}"),
+    ("ybal_qd_chop1", "quad yb1 (deg)", "{:.3f}"),
     ("bal_ddi_chop0", "I b0 (%)", "{:.3f}"),
     ("bal_ddi_chop1", "I b1 (%)", "{:.3f}"),
     ("resid_duty_i_pct", "I resid (%)", "{:+.3f}"),
@@ -34,9 +40,11 @@ COLUMNS = [
     ("resid_quad_deg", "quad resid (deg)", "{:+.3f}"),
     ("thr_width_ddi_mv", "I thr bracket (mV)", "{:.2f}"),
     ("thr_width_qd_mv", "quad thr bracket (mV)", "{:.2f}"),
+    ("g_ddi_mv", "I back end (mV/%)", "{:.1f}"),
     ("settle_en_tau_ddi_ns", "tau from det_en (ns)", "{:.1f}"),
     ("settle_en_clocks_max", "clocks to 0.1 mV from det_en (slowest)", "{:.0f}"),
-    ("settle_step_clocks_max", "clocks to 0.1 mV, code step (slowest)", "{:.0f}"),
+    ("settle_step_clocks_max", "clocks to 0.1 mV, code step scaled (slowest)", "{:.0f}"),
+    ("settle_step_meas_clocks_max", "clocks to 0.1 mV, code step (slowest)", "{:.0f}"),
     ("kick_left_ddi_mv", "I kick left (mV)", "{:+.3f}"),
     ("hyst_ddi_mv", "I hysteresis (mV)", "{:.2f}"),
     ("ripple_ddi_mv", "I ripple (mV pp)", "{:.2f}"),
@@ -88,13 +96,19 @@ def render(groups):
              "# The detectors' balance points (bench det)", "",
              "Schematic transistors, bench det (benches/det.py): qclk_core's detector block "
              "(qclk_detdec, qclk_ddet on I and on Q, qclk_qdet, three qclk_cmp) driven by copies "
-             "of the converters' output inverters from pulse sources, I and Q each on 100 fF and "
-             "a clkbuf_16, det_en, chop and the comparator clock (fout / 8 N) from kit inverters; "
-             "b0 and b1: the stimulus at which each comparator's decision flips once its "
-             "detector has settled, at chop 0 and chop 1 (duty of I or Q at its node from its "
-             "edges at vdd/2; the mean of the rising-edge and falling-edge I-to-Q spacings); "
-             "resid: (b0 + b1) / 2 - 50 % or - 90 deg, what the calibration's mean of its two "
-             "searches leaves. The project's own rows hold each residual to 0.1 % and 0.2 deg.",
+             "of the converters' output inverters from sine sources, I and Q each on 100 fF and "
+             "a clkbuf_16, det_en, chop and the comparator clock (fout / 8 N) from kit inverters. "
+             "yb0 and yb1: the balance points that bench quad decides against, the drivers' "
+             "reading (at the detectors' drivers' inputs; % of duty, degrees of spacing) at "
+             "which each comparator's decision flips once its detector's low-pass has settled, "
+             "at chop 0 and chop 1. b0 and b1: the stimulus at which the reading sits at yb0 "
+             "and yb1 on this deck's own stimulus (duty of I or Q at its node from its edges at "
+             "vdd/2; the mean of the rising-edge and falling-edge I-to-Q spacings), and resid "
+             "(b0 + b1) / 2 - 50 % or - 90 deg: the detectors' residual on this stimulus. The "
+             "residual rows read the output path's own balance points in bench quad, where the "
+             "detectors read the converters' edges, not these. The settling: from det_en "
+             "rising, after one code's step scaled from it (the figure bench quad's rows read), "
+             "and after a real code step.",
              ""]
     for runs, command, stamp in groups:
         lines += [f"Command: `{command}`; {stamp}.", "",

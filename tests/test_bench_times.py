@@ -69,3 +69,40 @@ def test_garbled_report_and_unended_run_fail(tmp_path):
     (root2 / "spec/loop/tt_fout_mhz_700/command.log").unlink()
     with pytest.raises(bench_times.TimesError):
         bench_times.collect(root2)
+
+
+RUSAGE = "Total iterations = {it}\nTransient iterations = {tit}\nTransient timepoints = {pts}\n"
+
+
+def test_counts_sum_each_logs_last_counts(tmp_path):
+    root = layout(tmp_path)
+    tt = root / "spec/loop/tt_fout_mhz_700"
+    # a session that printed its counts twice keeps its last (they are cumulative)
+    (tt / "loop.log").write_text(RUSAGE.format(it=100, tit=90, pts=40) + "more\n"
+                                 + RUSAGE.format(it=5000, tit=4900, pts=1000))
+    (tt / "sub").mkdir()
+    (tt / "sub/first.log").write_text(RUSAGE.format(it=300, tit=280, pts=70))
+    assert bench_times.run_counts(tt) == (1070, 5300)
+    ss = root / "spec/loop/ss_fout_mhz_700"
+    (ss / "loop.log").write_text(RUSAGE.format(it=2000, tit=1900, pts=500))
+    text = bench_times.table(root)
+    line = next(x for x in text.splitlines() if x.startswith("loop "))
+    # 1570 points and 7300 iterations over the two runs, points before iterations
+    assert line.split()[-2:] == ["0.002", "0.007"]
+    ring = next(x for x in text.splitlines() if x.startswith("ring "))
+    assert ring.split()[-2:] == ["-", "-"]
+    assert "1070 time points, 5300 iterations" in text
+
+
+def test_garbled_or_half_counts_fail(tmp_path):
+    root = layout(tmp_path)
+    tt = root / "spec/loop/tt_fout_mhz_700"
+    (tt / "loop.log").write_text("Transient timepoints = 400\n")
+    with pytest.raises(bench_times.TimesError):
+        bench_times.run_counts(tt)
+    (tt / "loop.log").write_text(RUSAGE.format(it="1e3x", tit=1, pts=4))
+    with pytest.raises(bench_times.TimesError):
+        bench_times.run_counts(tt)
+    (tt / "loop.log").write_text(RUSAGE.format(it=10.5, tit=1, pts=4))
+    with pytest.raises(bench_times.TimesError):
+        bench_times.run_counts(tt)

@@ -148,17 +148,37 @@ def test_duty_and_mean_spacing_of_the_stimulus():
     assert det.spacing_mean_deg(t, q, i, 0.9, 2e-9, 18e-9) != pytest.approx(82.0, abs=1)
 
 
-def test_stimulus_keeps_the_mean_edge_while_the_duty_moves():
+def test_stimulus_sets_the_duty_by_the_offset_and_the_spacing_by_the_phase():
     s = det.Stimulus(700e6, 1.8)
-    td0, pw0 = s.params("q")
-    mid0 = td0 + (pw0 + 2 * det.STIM_EDGE_S) / 2
-    s.x["ddq"] = 52.0
-    td1, pw1 = s.params("q")
-    assert pw1 - pw0 == pytest.approx(0.02 / 700e6)
-    assert td1 + (pw1 + 2 * det.STIM_EDGE_S) / 2 == pytest.approx(mid0)
+    amp = det.STIM_SWING * 1.8
+    off0, a0, ph0 = s.params("q")
+    assert off0 == pytest.approx(0.9) and a0 == pytest.approx(amp)
+    assert ph0 == pytest.approx(-180.0) and s.params("i")[2] == pytest.approx(-90.0)
+    # 60 %: a sine lies above vdd/2 for 1/2 + asin(o / amp) / pi of its period
+    s.x["ddq"] = 60.0
+    off1, _, ph1 = s.params("q")
+    assert 0.5 + np.arcsin((off1 - 0.9) / amp) / np.pi == pytest.approx(0.60)
+    assert off1 - 0.9 == pytest.approx(amp * np.sin(0.1 * np.pi))
+    # the phase, and so the crest the pulse is centred on, does not move with the duty
+    assert ph1 == pytest.approx(ph0)
     s.x["qd"] = 91.0
-    td2, _ = s.params("q")
-    assert td2 - td1 == pytest.approx(1 / 360 / 700e6)
+    assert s.params("q")[2] == pytest.approx(-181.0)
+    assert s.params("i")[0] == pytest.approx(0.9)
+    s.x["ddi"] = 99.0
+    with pytest.raises(ValueError):
+        s.params("i")
+
+
+def test_stimulus_changes_where_both_sines_lie_low():
+    f = 700e6
+    s = det.Stimulus(f, 1.8)
+    for t in (0.0, 3.3e-9, 101.7e-9):
+        tl = s.flat_low(t)
+        assert t <= tl < t + 1 / f
+        for src in ("i", "q"):
+            off, amp, ph = s.params(src)
+            v = off + amp * np.sin(2 * np.pi * f * tl + np.radians(ph))
+            assert v == pytest.approx(off - amp * np.sqrt(0.5), abs=1e-6)
 
 
 def test_step_divides_the_period_and_frequency_checks():
@@ -184,3 +204,76 @@ def test_worst_clocks_fails_on_garbled_counts():
                 {"ddi": True}, {"ddi": -3}):
         with pytest.raises(MeasurementError):
             det.worst_clocks(bad)
+
+
+def test_two_exponential_fit_known_answer():
+    t = np.linspace(20e-9, 80e-9, 43)
+    x = t - t[0]
+    v = 0.03 - 0.9 * np.exp(-x / 25e-9) + 0.2 * np.exp(-x / 6e-9)
+    s, (a1, t1), (a2, t2), rms = det.fit_two_exponentials(t, v)
+    assert s == pytest.approx(0.03, abs=0.5e-3)
+    assert t1 == pytest.approx(25e-9, rel=0.05) and a1 == pytest.approx(-0.9, rel=0.05)
+    assert t2 == pytest.approx(6e-9, rel=0.15)
+    # its prediction 80 ns on, and its slow mode as a single-exponential fit
+    want = 0.03 - 0.9 * np.exp(-140e-9 / 25e-9) + 0.2 * np.exp(-140e-9 / 6e-9)
+    got = det.predict((s, (a1, t1), (a2, t2), rms), t[0], t[0] + 140e-9)
+    assert got == pytest.approx(want, abs=0.5e-3)
+    assert det.slow_mode((s, (a1, t1), (a2, t2), rms))[1:3] == (a1, t1)
+    # with the modes given, only the amplitudes are fitted
+    s2, (b1, _), (b2, _), _ = det.fit_two_exponentials(t, v, taus=[25e-9], fast=[6e-9])
+    assert (s2, b1, b2) == pytest.approx((0.03, -0.9, 0.2), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        det.fit_two_exponentials(t[:5], v[:5])
+    with pytest.raises(MeasurementError):
+        det.fit_two_exponentials(t[::-1], v)
+
+
+def test_step_target_takes_the_transient_left_and_the_move_not_yet_followed():
+    # no transient, the low-pass follows all of a move: straight to the target
+    assert det.step_target(2e-3, 10e-3, 0.0, 0.0) == pytest.approx(2e-3)
+    # 5 mV still to come from the last move, a fifth of the new one not followed by then
+    s = det.step_target(0.0, 10e-3, 5e-3, 0.2)
+    assert 10e-3 + 5e-3 + (s - 10e-3) * 0.8 == pytest.approx(0.0)
+    assert s < 0.0                              # aimed past the target, not short of it
+    with pytest.raises(MeasurementError):
+        det.step_target(0.0, 0.0, 0.0, 1.0)
+
+
+def test_back_offset_and_reading_for_are_inverse():
+    off = det.back_offset(6e-3, 50.2, 50.0, 0.031)
+    assert off == pytest.approx(6e-3 - 0.031 * 0.2)
+    assert det.reading_for(6e-3, off, 50.0, 0.031) == pytest.approx(50.2)
+    # the balance reading for a threshold of -1 mV lies below 50.2 by 7 mV / 31 mV per %
+    assert det.reading_for(-1e-3, off, 50.0, 0.031) == pytest.approx(50.2 - 7 / 31)
+    with pytest.raises(MeasurementError):
+        det.reading_for(0.0, 0.0, 50.0, 0.0)
+
+
+def test_gain_update_from_a_large_move_only_in_either_order():
+    nom = 0.036
+    assert det.gain_update(nom, nom, (-40e-3, 48.9), (2e-3, 50.3), 1.0) == pytest.approx(0.03)
+    assert det.gain_update(nom, nom, (2e-3, 50.3), (-40e-3, 48.9), 1.0) == pytest.approx(0.03)
+    # a small move leaves the gain; a slope far from the nominal is not taken
+    assert det.gain_update(nom, nom, (0.0, 50.0), (3e-3, 50.1), 1.0) == nom
+    assert det.gain_update(nom, nom, (0.0, 48.0), (0.3, 50.0), 1.0) == nom
+    assert det.gain_update(nom, nom, (0.0, 48.0), (-0.05, 50.0), 1.0) == nom
+
+
+def test_step_settle_clocks_scales_the_det_en_step():
+    # det_en's step of 1.8 V leaves 1.2 V in its slow mode 20 ns on (tau 25 ns)
+    fit = (0.0, 1.2, 25e-9, 0.0)
+    # a step of 9 mV then leaves 6 mV at 20 ns: within 0.1 mV once 6 e^(-(t - 20) / 25) <= 0.1,
+    # t = 20 + 25 ln 60 = 122 ns: the second clock of 80 ns
+    assert det.step_settle_clocks(fit, 20e-9, 1.8, 9e-3, 80e-9) == 2
+    # ten times the step: t = 20 + 25 ln 600 = 180 ns, the third clock
+    assert det.step_settle_clocks(fit, 20e-9, 1.8, 90e-3, 80e-9) == 3
+    # the step's sign does not matter
+    assert det.step_settle_clocks(fit, 20e-9, -1.8, 90e-3, 80e-9) == 3
+    with pytest.raises(MeasurementError):
+        det.step_settle_clocks(fit, 20e-9, 0.0, 9e-3, 80e-9)
+
+
+def test_high_fraction_of_a_waveform():
+    f = 700e6
+    t, v = clock(f, 0.37, 0.1 / f, 10e-9)
+    assert det.high_fraction_wave(t, v, 0.9, 2 / f, 6 / f) == pytest.approx(0.37, abs=1e-4)

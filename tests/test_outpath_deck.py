@@ -165,3 +165,28 @@ def test_edge_is_measured_from_its_start_to_better_than_7_digits_of_time():
     assert abs(float(f"{xs[1]:.6e}") - xs[1]) > 1e-14      # what a `when` measure would give
     assert b.s.specs[-1].startswith("trig at=1.230000000e-07 targ v(i) val=0.9000")
     assert b.edge("q", "fall", 123.0e-9, 6) is None          # past the transient's end
+
+
+class _Scripted(outpath.Bench):
+    """A bench whose cycles come from a list (no ngspice session)."""
+
+    def __init__(self, figs):
+        self.figs = list(figs)
+        self.t = 0.0
+
+    def cycles(self, n, not_before=None, from_last=False):
+        out, self.figs = self.figs[:n], self.figs[n:]
+        return out
+
+
+def test_settle_all_waits_for_every_figure_in_the_same_cycle():
+    figs = [{"a": a, "b": b} for a, b in
+            ((1.0, 5.0), (1.5, 5.0), (1.5, 5.5), (1.5, 5.5), (1.51, 5.51), (1.51, 5.51))]
+    fig, n, moves = _Scripted(figs).settle_all({"a": 0.05, "b": 0.05}, lag=1)
+    # a has settled at cycle 3 but b moves there; both lie within their tolerance at cycle 4
+    assert n == 4 and fig == figs[3] and moves == {"a": 0.0, "b": 0.0}
+    fig1, n1, m1 = _Scripted(figs).settle("a", 0.05, lag=1)
+    assert n1 == 3 and m1 == 0.0
+    with pytest.raises(outpath.spice.SimulationError):
+        _Scripted([{"a": float(k), "b": 0.0} for k in range(8)]).settle_all(
+            {"a": 0.5, "b": 0.5}, lag=1, max_cycles=6)

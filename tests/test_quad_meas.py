@@ -67,29 +67,57 @@ import quad as quad_bench  # noqa: E402
 from qclk_meas import spice  # noqa: E402
 
 
-def test_decision_reads_above_at_chop_0_and_below_at_chop_1():
-    bal = (50.12, 49.88)
-    assert quad_bench.decision(50.20, bal, 0) == 1
-    assert quad_bench.decision(50.00, bal, 0) == 0
-    # at chop 1 the detector reads its input inverted: a 1 below the chop-1 balance point
-    assert quad_bench.decision(49.80, bal, 1) == 1
-    assert quad_bench.decision(50.00, bal, 1) == 0
-    # the two balance points are not swapped: 50.00 lies between them, 0 in both chop states
-    assert quad_bench.decision(50.00, bal[::-1], 0) == 1
+def test_decision_reads_the_drivers_reading_above_its_balance_point():
+    # the reading holds the chop's inversion: the same rule at either chop state
+    assert quad_bench.decision(50.20, 50.12) == 1
+    assert quad_bench.decision(50.00, 50.12) == 0
+    assert quad_bench.decision(89.90, 90.05) == 0
+    assert quad_bench.decision(90.10, 90.05) == 1
     with pytest.raises(ValueError):
-        quad_bench.decision(50.0, bal, 2)
+        quad_bench.decision(float("nan"), 50.0)
     with pytest.raises(ValueError):
-        quad_bench.decision(float("nan"), bal, 0)
+        quad_bench.decision(50.0, None)
 
 
-def test_decisions_take_each_detectors_own_quantity_and_balance():
-    fig = {"duty_i": 50.5, "duty_q": 49.5, "space": 91.0}
-    bal = {"ddi": (50.0, 50.0), "ddq": (50.0, 50.0), "qd": (90.0, 90.0)}
-    assert quad_bench.decisions(fig, bal, 0) == (1, 0, 1)
-    assert quad_bench.decisions(fig, bal, 1) == (0, 1, 0)
-    # a balance point that puts I's duty below it flips only I's decision
-    bal2 = dict(bal, ddi=(50.6, 50.0))
-    assert quad_bench.decisions(fig, bal2, 0) == (0, 0, 1)
+def test_search_balance_between_the_nearest_readings_on_either_side():
+    # reading = 50 + 1.3 (duty - 50.2): the balance reading 50.0 lies at duty 50.2 - 1 / 1.3 * 0
+    pairs = [(d, 50 + 1.3 * (d - 50.2)) for d in (44.0, 47.1, 48.4, 49.0, 49.3)]
+    pairs += [(50.6, 50 + 1.3 * 0.4), (49.6, 50 + 1.3 * -0.6)]
+    for ps in (pairs, pairs[::-1]):
+        assert quad_bench.search_balance(ps, 50.0) == pytest.approx(50.2)
+        assert quad_bench.search_balance(ps, 50.13) == pytest.approx(50.3)
+    # at chop 1 the reading falls with the duty: the same point
+    inv = [(d, 50 - 1.3 * (d - 51.4)) for d in (54.0, 51.6, 50.6, 51.1, 51.35)]
+    assert quad_bench.search_balance(inv, 50.0) == pytest.approx(51.4)
+    # every reading on one side: the line through the two nearest
+    one = [(48.0, 47.4), (49.0, 48.7), (45.0, 43.5)]
+    assert quad_bench.search_balance(one, 50.0) == pytest.approx(50.0)
+    with pytest.raises(quad_bench.wave.MeasurementError):
+        quad_bench.search_balance([(50.0, 50.1)], 50.0)
+    with pytest.raises(quad_bench.wave.MeasurementError):
+        quad_bench.search_balance([(50.0, 50.1), (50.2, 50.1)], 50.0)
+
+
+def test_output_balances_per_search_from_the_trace():
+    # a trace whose reading is the duty itself less 0.3 (I, Q) or the spacing (qdt) at chop 0,
+    # and 100 less it at chop 1; the decisions follow the reading against a balance of 50 / 90
+    rows = []
+    state = quad_bench.quad_search.start()
+    while not state.done:
+        ixt, qxt, qdt, chop = state.codes()
+        q = {0: 45 + 0.25 * ixt, 1: 46 + 0.25 * qxt, 2: 82 + 0.4 * qdt}
+        y = {k: (v - 0.3 if chop == 0 else 100.3 - v) if k < 2 else
+             (v if chop == 0 else 180 - v) for k, v in q.items()}
+        bal = {0: 50.0, 1: 50.0, 2: 90.0}
+        dec = [int(y[k] > bal[k]) for k in range(3)]
+        read = quad_bench.quad_search.READS[quad_bench.quad_search.TRIMS[state.trim]]
+        rows.append([ixt, qxt, qdt, chop] + dec + [f"{q[read]}", f"{y[read]}", f"{bal[read]}",
+                                                    2, 1, 0.0])
+        state = quad_bench.quad_search.step(state, *dec)
+    ob = quad_bench.output_balances(rows)
+    assert ob["ixt", 0] == pytest.approx(50.3) and ob["ixt", 1] == pytest.approx(50.3)
+    assert ob["qdt", 0] == pytest.approx(90.0) and ob["qdt", 1] == pytest.approx(90.0)
+    assert quad_bench.residual((ob["qxt", 0], ob["qxt", 1]), "ddq") == pytest.approx(0.3)
 
 
 RUSAGE = """
@@ -123,3 +151,23 @@ def test_residual_is_the_mean_of_the_balance_points_less_the_target():
     assert quad_bench.residual((89.6, 90.0), "qd") == pytest.approx(-0.2)
     with pytest.raises(KeyError):
         quad_bench.residual((89.6, 90.0), "nodet")
+
+
+def test_crossed_needs_the_other_side_by_the_margin():
+    assert quad_bench.crossed(50.6, 49.8, 50.0, 0.1)
+    assert quad_bench.crossed(49.4, 50.2, 50.0, 0.1)
+    assert not quad_bench.crossed(50.6, 49.95, 50.0, 0.1)     # within the margin
+    assert not quad_bench.crossed(50.6, 50.3, 50.0, 0.1)      # the same side
+    assert not quad_bench.crossed(49.4, 49.7, 50.0, 0.1)
+
+
+def test_settled_mean_takes_the_cycles_within_tolerance_of_the_last():
+    figs = [{"duty_i": v} for v in (49.0, 49.6, 49.795, 49.8, 49.801)]
+    ys = [48.0, 49.0, 50.1, 50.3, 50.2]
+    assert quad_bench.settled_mean(figs, ys, "duty_i", 0.0005) == pytest.approx(50.2)
+    assert quad_bench.settled_mean(figs, ys, "duty_i", 0.005) == pytest.approx(50.25)
+    assert quad_bench.settled_mean(figs, ys, "duty_i", 0.008) == pytest.approx(50.2)
+    assert quad_bench.settled_mean(figs, ys, "duty_i", 0.5) == pytest.approx((49 + 50.1 + 50.3
+                                                                             + 50.2) / 4)
+    with pytest.raises(ValueError):
+        quad_bench.settled_mean(figs, ys[:-1], "duty_i", 0.01)

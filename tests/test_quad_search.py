@@ -115,3 +115,21 @@ def test_bench_replays_the_codes_found_from_its_trace():
     assert found["ixt", 0] == 17 and found["ixt", 1] == 23       # offset +3 codes each way
     assert found["qxt", 0] == 42 and found["qxt", 1] == 38
     assert found["qdt", 0] == 9 and found["qdt", 1] == 11
+
+
+def test_a_trace_marks_the_unread_comparators_and_replays_the_same_codes():
+    import quad
+    _, trace = qs.run(plant(20.5, 40.5, 10.5, 3, -2, 1))
+    rows = [list(c) + list(d) + ["0", 1, "0"] for c, d in trace]
+    # the same trace with the comparators that each decision did not read marked unread
+    state = qs.start()
+    marked = []
+    for r in rows:
+        read = qs.READS[qs.TRIMS[state.trim]]
+        marked.append(r[:4] + [r[4 + k] if k == read else quad.UNREAD for k in range(3)]
+                      + r[7:])
+        state = qs.step(state, *r[4:7])
+    assert quad.codes_found(marked) == quad.codes_found(rows)
+    assert quad.trace_decisions(["", "", "", "", "-", "1", "-"]) == (0, 1, 0)
+    with pytest.raises(ValueError):
+        quad.trace_decisions(["", "", "", "", "x", "1", "-"])

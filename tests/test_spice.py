@@ -111,3 +111,18 @@ def test_rusage_counts_fail_on_a_missing_line_or_an_unknown_name():
         spice.rusage_counts(RUSAGE_TEXT.replace("= 732", "= many"), ("tran_iterations",))
     with pytest.raises(spice.SimulationError):
         spice.rusage_counts(RUSAGE_TEXT, ("tran_seconds",))
+
+
+def test_with_counts_prints_the_sessions_counts_once():
+    from qclk_meas import spice as sp
+    ctl = "t\nR1 a 0 1\n.control\ntran 1n 2n\nwrdata x.txt v(a)\n.endc\n.end\n"
+    out = sp.with_counts(ctl)
+    assert out.splitlines()[-3:] == ["rusage all", ".endc", ".end"]
+    assert out.replace("rusage all\n", "") == ctl
+    plain = "t\nR1 a 0 1\n.tran 1n 2n\n.end\n"
+    assert sp.with_counts(plain).splitlines()[-2:] == [".options acct", ".end"]
+    # a deck that asks for its counts itself is left as it is
+    own = ctl.replace(".endc", "rusage all\n.endc")
+    assert sp.with_counts(own) == own
+    with pytest.raises(sp.SimulationError):
+        sp.with_counts("t\nR1 a 0 1\n")

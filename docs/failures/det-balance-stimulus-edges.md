@@ -1,0 +1,57 @@
+# Bench quad's decisions against balance points taken on another stimulus's edges
+
+## What failed
+
+Bench quad took each of the calibration's decisions in Python: the output path's duty (or
+spacing) at vdd/2, from I's and Q's edges, against the balance point that bench det's
+measurement had found on its own deck, where pulse sources behind 300 ohm drive copies of the
+converters' output inverters. make det-check (benches/det_check.py) replays each search on the
+output path with the IP's own detectors and comparators clocked at the logic's timing, each code
+held for the logic's 8 clocks. Run on that bench's runs (checkout of d092133, ss, 700 MHz, no
+mismatch; docs/tables/det_check.md gives the figures, its section on the earlier bench), the
+IP's comparator flipped one code lower than bench quad's decision in 3 of the 6 searches (I's
+duty at chop 0 and chop 1, Q's duty at chop 1), with the IP's settled output 2.7 to 4.0 mV from
+the threshold there, beyond the clock-to-clock scatter: the output path's own balance points lay
+0.06 to 0.28 % of duty below bench det's. At tt, 700 MHz the shift was 0.32 to 0.51 % in the
+check that found the problem, the same sign at chop 0 and chop 1, so the chop's mean kept it.
+
+## Cause
+
+The duty detectors read a duty at their input gates' switching threshold, not at vdd/2, so
+what they read of a given duty at vdd/2 depends on the edges' shape. The converters' own output
+edges are slower than the stimulus's: at I, 160 ps rising and 149 ps falling (10-90 %) in the
+output path at tt, 700 MHz (a scratch run of benches/outpath.py's deck, 2026-12-22), against 106
+and 92 ps behind the pulse sources (bench det's runs of d092133), since the converters' output
+inverters are driven from the crossing trim's current-starved stage, not from a 120 ps ramp. The
+same threshold offset therefore moves the reading about half as much again in the output path as
+on bench det's deck, and a balance point taken as a duty at vdd/2 on one deck does not carry to
+the other.
+
+## Fix
+
+The balance points are taken where the stimulus's edges no longer matter: as the detectors'
+own reading at their drivers' inputs (qclk_meas/detread.py: qclk_ddet's n1 and n2, qclk_qdet's
+dpb and dnb; the share of a period that each driver's output is high, in % of duty or degrees).
+Everything from there on (the drivers, the RC low-pass, the comparator) is the same circuit in
+bench det's deck and in the output path, so a balance point as a reading is a property of those
+alone; bench det measures it (benches/det.py), and bench quad reads the same nodes in the output
+path, where the IP's detectors read the converters' own edges, and decides against it. In the
+same change bench det's stimulus became sine sources (no breakpoints) and its measurement four
+comparator clocks (benches/det.py's docstring).
+
+Two findings on the way:
+- The drivers' outputs (dp, dn) are not a usable place to read: their levels sag by the
+  driver's on-resistance times the current into the low-pass, which right after det_en rises,
+  with the low-pass at the rails, moved bench quad's first readings by 0.6 % of duty and moved
+  the first search's end code by 3 (tt, 700 MHz, a scratch run). The drivers' inputs moved by
+  under 0.1 % there.
+- A reading taken as the inputs' mean over a cycle (1 less the mean over vdd) agreed with the
+  crossings on a settled low-pass but moved by up to 0.7 % while the low-pass settled in the
+  output path (the drivers' transitions act back on their inputs through their gate-to-drain
+  capacitance): the bench reads the inputs' crossings of vdd/2.
+
+What is left is the simulator's own scatter of a reading from cycle to cycle (0.01 to 0.035 %
+of duty over a hold in bench det's runs, and stretches of about 15 cycles where the time step's
+pattern moved a detector's internal edges by about 1 ps, up to 0.09 %), against which a decision
+whose reading lies within a few hundredths of a percent of its balance point can go either way
+(docs/tables/det_check.md).
