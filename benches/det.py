@@ -279,17 +279,23 @@ def aim(lo, hi, center=0.0, prior_half=PRIOR_HALF_MV * 1e-3):
     return 0.5 * (hi + max(lo, hi - prior_half))
 
 
+def fit_samples(t, v, least, what):
+    """(t, v, t - t[0]) as arrays, for a fit (`what`) of at least `least` samples; fewer samples,
+    a non-finite one or time that does not advance fails."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.size < least or t.shape != v.shape:
+        raise wave.MeasurementError(f"{t.size} samples for {what}, at least {least}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise wave.MeasurementError("fit samples are not finite or do not advance")
+    return t, v, t - t[0]
+
+
 def fit_exponential(t, v, taus=None):
     """Least-squares fit of v = s + a exp(-(t - t[0]) / tau) over a grid of tau (s): returns
     (s, a, tau, rms). A constant fits when a is negligible; fewer than 4 points, a non-finite
     sample or time that does not advance fails."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 4 or t.shape != v.shape:
-        raise wave.MeasurementError(f"{t.size} samples for an exponential fit, at least 4")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise wave.MeasurementError("fit samples are not finite or do not advance")
-    x = t - t[0]
+    t, v, x = fit_samples(t, v, 4, "an exponential fit")
 
     def solve(tau):
         e = np.exp(-x / tau)
@@ -332,13 +338,7 @@ def fit_two_exponentials(t, v, taus=None, fast=None):
     exponential, fitted over a window as short as 60 ns, put the output 4-18 mV off its later
     course in scratch fits of bench det's runs). Fewer than 6 points, a non-finite sample or
     time that does not advance fails."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 6 or t.shape != v.shape:
-        raise wave.MeasurementError(f"{t.size} samples for a two-exponential fit, at least 6")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise wave.MeasurementError("fit samples are not finite or do not advance")
-    x = t - t[0]
+    t, v, x = fit_samples(t, v, 6, "a two-exponential fit")
     span = x[-1]
 
     def solve(t1, t2):

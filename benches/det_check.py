@@ -31,7 +31,8 @@ comparator's threshold, between the codes) against the run's.
 Usage:
   python3 benches/det_check.py run RUN --out DIR [--jobs 6]
       the six searches of RUN, side by side (one ngspice session each, one thread): DIR/<search>/
-      holds each session's deck and log, DIR/<search>.json its readings, DIR/case.json the case.
+      holds each session's deck and log, DIR/<search>.json its readings, DIR/case.json the case
+      and DIR/quad_trace.csv a copy of the run's decision trace.
   python3 benches/det_check.py session RUN SEARCH DIR
       one search (ixt0, ixt1, qxt0, qxt1, qdt0, qdt1), as run starts it.
   python3 benches/det_check.py table DIR [DIR ...] --out FILE --how "..."
@@ -44,6 +45,7 @@ import csv
 import json
 import os
 import pathlib
+import shutil
 import subprocess
 import sys
 import time
@@ -223,6 +225,7 @@ def run_all(run, out_dir, jobs):
     (out_dir / "case.json").write_text(json.dumps({
         "run": pathlib.Path(run).name, "stamp": runinfo.run_stamp(run, "command.log"),
         "figures": figs}, indent=1) + "\n")
+    shutil.copyfile(pathlib.Path(run) / "quad_trace.csv", out_dir / "quad_trace.csv")
     for key in SEARCHES:
         p = out_dir / f"{key}.json"
         if p.exists():
@@ -309,6 +312,24 @@ def threshold_mv(case_figs, tag, clocks):
     return 0.5 * (lo + hi), f"the check's own bracket {lo:.2f}..{hi:.2f}"
 
 
+def margin_text(search, trim, end, ip_end_text, cols=(8, 9)):
+    """Where bench quad's end code and the IP's differ: the code between them that bench quad's
+    search decided on, the value it decided on there less its balance point (the trace's
+    columns cols: its reading and balance point, or, in the bench before, the quantity and its
+    balance point), in their unit; '-' where they agree or the search did not try that code."""
+    if ip_end_text == str(end):
+        return "-"
+    idx = quad_search.TRIMS.index(trim)
+    tried = {int(r[idx]): r for r in search["rows"]}
+    words = ip_end_text.split()
+    higher = words[0] != "below" and int(words[0]) > end     # 'N', 'N or above', 'below N'
+    code = end + 1 if higher else end
+    r = tried.get(code)
+    if r is None:
+        return "-"
+    return f"code {code}: {float(r[cols[0]]) - float(r[cols[1]]):+.3f}"
+
+
 def case_rows(case_dir):
     """The table's lines of one case (module docstring)."""
     case_dir = pathlib.Path(case_dir)
@@ -320,7 +341,17 @@ def case_rows(case_dir):
     lines += [head, "|---|---:|---:|---:|---:|---:|---:|---:|"]
     summary = ["", "| search | bench quad's end code | the IP's end code | the IP's flip "
                "(code, from v) | threshold (mV) | the output path's balance | the run's balance "
-               "| agree |", "|---|---:|---:|---:|---|---:|---:|---|"]
+               "| agree | where they differ: the value bench quad decided on there, less its balance "
+               "point |",
+               "|---|---:|---:|---:|---|---:|---:|---|---|"]
+    with open(case_dir / "quad_trace.csv", newline="") as fh:
+        rows = list(csv.reader(fh))
+    trace = searches(rows[1:])
+    # the value bench quad decided on, and its balance point: the reading where the trace has
+    # one (this bench), else the quantity (the bench before, which decided on it)
+    head = rows[0]
+    cols = (head.index("reading") if "reading" in head else head.index("value"),
+            head.index("balance"))
     cost = []
     for key in SEARCHES:
         p = case_dir / f"{key}.json"
@@ -351,7 +382,8 @@ def case_rows(case_dir):
         rb = figs.get(ob, figs.get(f"bal_{tag}_chop{chop}_{u}"))
         agree = all(a == b for a, b in zip(q_dec, [r["d"] for r in rd]))
         summary.append(f"| {key} | {s['end']} | {end_txt} | {flip:.2f} | {thr:+.2f} ({how}) | "
-                       f"{q_bal:.4f} | {rb:.4f} | {'yes' if agree else 'no'} |")
+                       f"{q_bal:.4f} | {rb:.4f} | {'yes' if agree else 'no'} | "
+                       f"{margin_text(trace[key], s['trim'], s['end'], end_txt, cols)} |")
         cost.append(f"{key}: {s['sim_time_ns'] / 1e3:.2f} us simulated, {s['tran_points']:.0f} "
                     f"time points, {s['tran_iterations']:.0f} iterations, {s['wall_s'] / 60:.1f} "
                     f"minutes")
@@ -371,7 +403,10 @@ def table(dirs, out, how):
              "the logic's 8 comparator clocks. 'IP decides' is the IP's comparator at the 8th "
              "clock, as the search takes it (1: the code is too high; the comparator's output "
              "inverted at chop 1); 'bench quad decides' is bench quad's rule on the same "
-             "readings. The IP's end code is the highest code of the window at which it decides "
+             "readings. The last column: where bench quad's end code and the IP's differ, the value "
+             "bench quad decided on at the code between them, less its balance point, from its "
+             "own run (its drivers' reading in % or degrees; the quantity itself in the bench "
+             "before). The IP's end code is the highest code of the window at which it decides "
              "0 ('or above', 'below': every code of the window decides alike). The IP's flip is "
              "where v at the 8th clock crosses the comparator's threshold, in codes (beyond the "
              "window, on the line through the two codes nearest it); the output path's balance is "

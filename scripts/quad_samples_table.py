@@ -41,6 +41,7 @@ COLUMNS = [
     ("det_resid_duty_i_pct", "I detector's residual (%)", "{:+.3f}"),
     ("det_resid_duty_q_pct", "Q detector's residual (%)", "{:+.3f}"),
     ("det_resid_quad_deg", "quadrature detector's residual (deg)", "{:+.3f}"),
+    ("det_tran_points", "bench det's stage time points", "{:.0f}"),
     ("sim_time_ns", "output path simulated (ns)", "{:.0f}"),
     ("tran_points", "output path time points", "{:.0f}"),
     ("wall_s", "run's wall time (s)", "{:.0f}"),

@@ -103,3 +103,16 @@ def test_threshold_from_the_run_or_the_checks_own_decisions():
     assert thr == pytest.approx(0.5) and "-1.00..2.00" in how
     with pytest.raises(MeasurementError):
         det_check.threshold_mv({}, "ddi", clocks[:1])
+
+
+def test_margin_at_the_code_where_the_ends_differ():
+    rows = [[str(c), "32", "32", "1", "0", "-", "-", "50.0", f"{y}", "50.016", "3", "settled", "0"]
+            for c, y in ((32, 50.46), (48, 47.2), (40, 48.4), (36, 49.5), (34, 50.034), (35, 49.9))]
+    search = {"rows": rows}
+    # the IP ends lower (33): bench quad's decision at its own end code, 34
+    assert det_check.margin_text(search, "ixt", 34, "33") == "code 34: +0.018"
+    assert det_check.margin_text(search, "ixt", 34, "below 33") == "code 34: +0.018"
+    # the IP ends higher: bench quad's decision one above its end
+    assert det_check.margin_text(search, "ixt", 34, "35 or above") == "code 35: -0.116"
+    assert det_check.margin_text(search, "ixt", 34, "34") == "-"
+    assert det_check.margin_text(search, "ixt", 36, "37") == "-"      # 37 was not tried

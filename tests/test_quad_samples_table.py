@@ -16,7 +16,8 @@ def figures(**over):
          "space_rise_deg": 90.3, "space_fall_deg": 89.5, "duty_i_pct": 50.1, "duty_q_pct": 49.8,
          "ixt_code": 30, "qxt_code": 33, "qdt_code": 29, "cal_fail": 0,
          "settle_cycles_max": 5, "det_resid_duty_i_pct": 0.05, "det_resid_duty_q_pct": -0.04,
-         "det_resid_quad_deg": 0.3, "sim_time_ns": 254.0, "tran_points": 13291,
+         "det_resid_quad_deg": 0.3, "det_tran_points": 19198, "sim_time_ns": 254.0,
+         "tran_points": 13291,
          "wall_s": 511.0}
     f.update(over)
     return f

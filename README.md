@@ -225,12 +225,15 @@ and corner), `make loop-margin` (after `make loop`: the closed loop started abou
 `make quad-samples` (bench quad under the locked rows' 8 mismatch samples at tt, the sign-off's
 runs of it with a table), `make quad-pvt` (bench quad without mismatch at tt, ss and ff, the
 same), `make quad-beyond` (bench quad under 12 further draws at ss and ff, 400 and 700 MHz),
-`make det-pvt` (bench det at every corner, docs/tables/det.md), `make conv-spread` (the
+`make det-pvt` (bench det at every corner, docs/tables/det.md), `make det-check` (each of the
+calibration's searches replayed with the IP's own detectors and comparators at the logic's
+timing, against bench quad's decisions, docs/tables/det_check.md), `make conv-spread` (the
 converters' duty and I-to-Q spacing before trim under 24 mismatch samples at each corner,
 docs/tables/conv_spread.md), `make trim-sweep` (both trims code by code: reach, steps and DNL,
 docs/tables/trim_sweep.md) and `make trim-settle` (the trims' settling after a code step). CI (`.ci/run`) runs the tests and then
 `signoff run` on each configuration in signoff/, prints each bench's time and the sum of its
-runs' times (scripts/bench_times.py), and prints signoff/pending.
+runs' times with their ngspice time points and Newton iterations, counts that are the same on
+any host (scripts/bench_times.py), and prints signoff/pending.
 
 ## Tools this project needs
 
@@ -248,8 +251,8 @@ runs' times (scripts/bench_times.py), and prints signoff/pending.
 | analog/ | one block a file, hand-written SPICE subcircuits; `qclk_core.spice` wires them |
 | rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
-| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `det.py` (the detectors' balance points; bench quad runs its measurement too), `outpath.py` and `decks.py` (the output path's deck and the core's own lines), `conv_spread.py` and `trim_sweep.py` (studies only); `tables.py`, `step_study.py`, `loop_margin.py` |
-| qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature) |
+| benches/ | the benches run by signoff: `ring.py`, `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `det.py` (the detectors' balance points as their drivers' readings; bench quad runs its measurement), `outpath.py` and `decks.py` (the output path's deck and the core's own lines), `conv_spread.py`, `trim_sweep.py` and `det_check.py` (studies only); `tables.py`, `step_study.py`, `loop_margin.py` |
+| qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature, the detectors' readings at their drivers' inputs) |
 | signoff/ | `qclk.toml`, the locked `qclk.limits.toml` and `qclk_ring.limits.toml` (the drawn ring's, for the layout to come), `pending` |
 | docs/ | design notes, tables, plots, `failures/` (design failures, cause and fix), `attempts/` |
 | tests/ | pytest tests of the measurement code and the model; `cases/` own inputs, `fixtures/` outside files, `faults/` the planted bugs (patches) |

@@ -7,13 +7,16 @@ spacing) at vdd/2, from I's and Q's edges, against the balance point that bench 
 measurement had found on its own deck, where pulse sources behind 300 ohm drive copies of the
 converters' output inverters. make det-check (benches/det_check.py) replays each search on the
 output path with the IP's own detectors and comparators clocked at the logic's timing, each code
-held for the logic's 8 clocks. Run on that bench's runs (checkout of d092133, ss, 700 MHz, no
-mismatch; docs/tables/det_check.md gives the figures, its section on the earlier bench), the
-IP's comparator flipped one code lower than bench quad's decision in 3 of the 6 searches (I's
-duty at chop 0 and chop 1, Q's duty at chop 1), with the IP's settled output 2.7 to 4.0 mV from
-the threshold there, beyond the clock-to-clock scatter: the output path's own balance points lay
-0.06 to 0.28 % of duty below bench det's. At tt, 700 MHz the shift was 0.32 to 0.51 % in the
-check that found the problem, the same sign at chop 0 and chop 1, so the chop's mean kept it.
+held for the logic's 8 clocks. On that bench's run at ss, 700 MHz without mismatch (checkout of
+d092133; docs/tables/det_check.md, its last case) the IP's comparator flipped one code lower
+than bench quad's search in 3 of the 6 searches (I's duty at chop 0 and chop 1, Q's duty at
+chop 1), where the IP's settled output lay 3.4 to 5.4 mV from its threshold and bench quad's
+quantity 0.11 to 0.19 % of duty from its balance point: beyond the clock-to-clock scatter. The
+output path's own balance points lay 0.05 to 0.28 % of duty below bench det's (and the
+quadrature detector's 0.03 and 0.22 deg above). At tt, 700 MHz the shift was 0.32 to 0.51 % in
+the check that first found it (not kept), the same sign at chop 0 and chop 1, so the chop's mean
+kept it: the duties after trim sat about 0.25 to 0.5 % higher in bench quad than where the IP's
+detectors would have left them.
 
 ## Cause
 
@@ -42,9 +45,9 @@ comparator clocks (benches/det.py's docstring).
 Two findings on the way:
 - The drivers' outputs (dp, dn) are not a usable place to read: their levels sag by the
   driver's on-resistance times the current into the low-pass, which right after det_en rises,
-  with the low-pass at the rails, moved bench quad's first readings by 0.6 % of duty and moved
-  the first search's end code by 3 (tt, 700 MHz, a scratch run). The drivers' inputs moved by
-  under 0.1 % there.
+  with the low-pass at the rails, moved bench quad's first readings by 0.6 % of duty and the
+  first search's end code by 3 (ss, 700 MHz, a scratch run of that version). The drivers'
+  inputs moved by under 0.1 % there.
 - A reading taken as the inputs' mean over a cycle (1 less the mean over vdd) agreed with the
   crossings on a settled low-pass but moved by up to 0.7 % while the low-pass settled in the
   output path (the drivers' transitions act back on their inputs through their gate-to-drain
@@ -52,6 +55,20 @@ Two findings on the way:
 
 What is left is the simulator's own scatter of a reading from cycle to cycle (0.01 to 0.035 %
 of duty over a hold in bench det's runs, and stretches of about 15 cycles where the time step's
-pattern moved a detector's internal edges by about 1 ps, up to 0.09 %), against which a decision
-whose reading lies within a few hundredths of a percent of its balance point can go either way
-(docs/tables/det_check.md).
+pattern moved a detector's internal edges by about 1 ps, up to 0.09 %; the output path's
+readings also move by a few hundredths of a percent with the low-pass's charge, which in bench
+quad's quick decisions has not settled), against which a decision whose reading lies within a
+few hundredths of a percent of its balance point can go either way. make det-check on the new
+bench (checkout of 3e9dfca; docs/tables/det_check.md): at tt and ss, 700 MHz without mismatch
+and under the rows' first sample at tt, 13 of the 18 searches end on the IP's own end code and
+the other 5 one code away, each where bench quad's own reading at the code between lay within
+0.009 to 0.048 % of its balance point (0.3 to 1.8 mV of the detector's output), and the IP's
+settled output 0.9 to 3.4 mV from its threshold. On the check's own settled readings bench
+quad's rule and the IP's comparator agreed at 51 of the 54 codes; of the three others, two lay
+0.03 and 2.1 mV from the threshold, and one did not: the quadrature detector at chop 0 under
+the rows' first sample, 5.1 mV below its threshold where bench quad's rule read the code too
+high. There the output path puts the detector's balance 0.21 deg of reading (about 4 mV) above
+where bench det put it, and 0.09 deg at chop 1; the search's end code still fell on the IP's,
+its own reading at the code having lain on the IP's side. Why the quadrature detector's back end
+reads differently on the two decks under that draw is not found yet (signoff/pending,
+det_check_qd).
