@@ -1,4 +1,4 @@
-# CI's time and the sign-off's CPU (project bounds; attempts 1 to 3)
+# CI's time and the sign-off's CPU (project bounds; attempts 1 to 5)
 
 The project's bounds: the whole `.ci/run` under 100 minutes on 8 cores (CI's hard limit is 120),
 the sign-off's CPU time under 650 minutes, and CI's aim of 30 minutes. What `.ci/run` runs: the
@@ -162,6 +162,21 @@ off: the six closed loops' matrix factor and solve 1920 s against 3719 s (30 min
 loop's 311), and about 45 s of each quad run's output path. Set against the machine's own
 slowing, the loop's and quad's sums are about 12 % below what Sparse would have cost in this run;
 the loops started 40-48 minutes in, and the spec group ended with the last of them.
+
+## Attempt 5: bench det's measurement at a fraction of its cost, and its six runs out of the sign-off
+
+What changed (with the balance points that the IP's own detectors agree with,
+docs/failures/det-balance-stimulus-edges.md): bench det's measurement takes its balance points as
+the detectors' readings at their drivers' inputs, in four comparator clocks in place of ten, on
+sine sources whose deck has no breakpoints; the output path decides on the first cycle where a
+reading has clearly crossed its balance point and settles the figures after trim together;
+bench det's own six runs leave the sign-off (the settling rows read bench quad's six runs
+without mismatch; make det-pvt keeps them). Side by side on one machine (docs/tables/quad_cost.md,
+both started at 2026-12-22 16:47 UTC): bench quad at tt, 700 MHz took 118.1 s of CPU against
+200.0 (59 %), 29 804 time points against 67 893 (44 %) and 142 347 Newton iterations against
+304 562 (47 %). Over the sign-off that takes about two fifths off quad's 22 runs and all of
+bench det's six: on the run of 456cc1f's figures, about 110 of quad's 276 minutes and det's 52,
+some 160 of the 765 minutes of all runs.
 
 ## Where this stands
 
