@@ -72,37 +72,45 @@
 *       comparator's kickback lands on C3): R1 small and C1 large, R3 large.  The study put the
 *       slow mode at 24.4 ns and the ripple at 1.18 mV pp at 400 MHz (tt).
 *
-* Figures (schematic; bench det by `make det-pvt` in a checkout of 373607c, runs ended
-* 2026-12-21 19:32 to 19:42 UTC; docs/tables/det.md, which gives every figure; I / Q where the
-* two detectors differ):
-*   corner, fout      residual (b0+b1)/2-50   offset (b0-b1)/2   slow mode   ripple    kick
-*   tt 700 MHz        +0.045 / -0.043 %       -0.62 / -0.78 %    25.4 ns     0.22 mV   13.2 mV
-*   tt 400 MHz        +0.015 / +0.009 %       -0.36 / -0.39 %    25.2 ns     1.16 mV   13.5 mV
-*   ss 700 MHz        +0.288 / +0.261 %       -1.17 / -1.29 %    34.0 ns     0.09 mV   23.0 mV
-*   ss 400 MHz        +0.141 / +0.145 %       -0.68 / -0.73 %    33.6 ns     0.51 mV   22.3 mV
-*   ff 700 MHz        -0.213 / -0.271 %       -0.28 / -0.31 %    19.1 ns     0.52 mV    5.4 mV
-*   ff 400 MHz        -0.128 / -0.138 %       -0.17 / -0.15 %    19.0 ns     2.67 mV    6.8 mV
-*   The residual is what the calibration's mean of its two searches leaves (the project's own
-*   row holds it to 0.1 %, a tenth of the specification's 1 %: missed at ss and ff, see
-*   Chopping above and signoff/pending); the offset is what the chop cancels (before: -0.95 %
-*   at tt, 700 MHz in bench quad).  Slow mode: the time constant of the exponential fitted to
-*   the sampled output from det_en rising.  Settling: from det_en rising (outputs parked at
-*   the rails) within 0.1 mV in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code
-*   step in 2 (3 at ss); at the logic's wait of 8 clocks the fit leaves under 1e-4 mV.  Ripple:
-*   peak to peak of outp - outn over a period at the end of the run (1.5 mV at tt and 2.7 mV at
-*   ff, 400 MHz, with the two sections before).  Kick: the largest jump of outp - outn within
-*   3 ns of a comparator edge; what a clock's two edges leave at the next sample is under
-*   0.03 mV.  Gain: 45.6 mV per % at tt, 700 MHz, chop 0 (the settled mean of outp - outn over
+* Figures (schematic; bench det by `make det-pvt` in a checkout of 3e9dfca, runs ended
+* 2026-12-22 16:07 to 16:14 UTC, docs/tables/det.md, which gives every figure; the residual from
+* bench quad's output path, `make quad-pvt` in a checkout of c0db4cd, 2026-12-22 16:51-16:55 UTC,
+* docs/tables/quad_pvt.md; I / Q where the two detectors differ):
+*   corner, fout      balance (reading) chop 0 / 1     residual in the output path   slow mode
+*   tt 700 MHz        50.03 / 50.02, 50.09 / 50.04 %   -0.41 / -0.46 %               25.0 ns
+*   tt 400 MHz        49.94 / 49.97, 50.05 / 50.01 %   -0.24 / -0.22 %               25.1 ns
+*   ss 700 MHz        50.00 / 49.98, 50.00 / 49.98 %   +0.10 / +0.12 %               32.7 ns
+*   ss 400 MHz        49.94 / 49.94, 49.96 / 49.97 %   +0.05 / +0.05 %               32.5 ns
+*   ff 700 MHz        49.97 / 49.96, 50.02 / 50.02 %   -0.52 / -0.58 %               19.0 ns
+*   ff 400 MHz        50.01 / 49.95, 50.02 / 49.99 %   -0.27 / -0.27 %               18.9 ns
+*   The balance point is the drivers' reading (the share of a period that dp and dn are driven
+*   high, at their inputs n1 and n2: qclk_meas/detread.py) at which the comparator flips once
+*   the low-pass has settled: the drivers, the low-pass and the comparator alone, which do not
+*   see the chop.  The residual is what the calibration's mean of its two searches leaves in the
+*   output path, where this detector reads the converters' own edges (160 / 149 ps at I, 10-90 %,
+*   at tt, 700 MHz, against 106 / 92 ps behind the pulse sources on which it was taken before,
+*   docs/failures/det-balance-stimulus-edges.md): the input nands read the duty at their
+*   threshold, and a slower edge moves that reading further (the project's own row holds it to
+*   0.1 %, a tenth of the specification's 1 %: missed at tt and ff, see Chopping above and
+*   signoff/pending).  Slow mode: the time constant of the slower of the two exponentials fitted
+*   to the sampled output from det_en rising.  Settling: from det_en rising (outputs parked at the
+*   rails) within 0.1 mV in 4 comparator clocks at tt (5 at ss, 3 at ff), after a code step in 2
+*   (3 at ss); at the logic's wait of 8 clocks the fit leaves under 1e-4 mV.  Ripple: peak to
+*   peak of outp - outn over a period at the end of the run, 0.22 mV at tt, 700 MHz (2.7 mV at ff,
+*   400 MHz).  Kick: the largest jump of outp - outn within 3 ns of a comparator edge, 3-6 mV;
+*   what a clock's two edges leave at the next sample is under 0.05 mV (0.006-0.040 mV).
+*   Gain: 45.6 mV per % at tt, 700 MHz, chop 0 (the settled mean of outp - outn over
 *   20 periods after 250 ns at I's duties 49.98 and 50.52 %; scratch runs of the detector block
 *   on the same stimulus, 2026-12-21), against the nominal 2 vdd per unit of duty (36 mV per
 *   %): the chain from the input nands to the drivers moves the drivers' duties by about 1.27
-*   times I's.  The balance points take the nominal gain for the last millivolt or so only
-*   (about 0.02 % at most).  Crosstalk: in the same runs Q's delay 1 deg later moved this
-*   detector's output by +2.9 mV (0.064 % of I's duty), with the opposite sign at chop 1 (the
-*   drivers' duties), so that the chop's mean does not cancel it; bench det holds the spacing
-*   within a few tenths of a degree of 90 while it searches, but the calibration trims the
-*   duties before the spacing (the likely path is the shared s0 and s1 of qclk_detdec, which
-*   the other detectors' input nands kick at Q's edges; not separated).
+*   times I's (bench det's k_ddi reads it against its sine stimulus's setting).  The balance
+*   points, as readings, take the back end's gain (about 37 mV per % of reading at tt, g_ddi)
+*   for the last millivolt or so only.  Crosstalk: in the same runs Q's delay 1 deg later
+*   moved this detector's output by +2.9 mV (0.064 % of I's duty), with the opposite sign at
+*   chop 1 (the drivers' duties), so that the chop's mean does not cancel it; it lies before the
+*   drivers, so bench quad's readings in the output path carry it as the calibration meets it
+*   (the likely path is the shared s0 and s1 of qclk_detdec, which the other detectors' input
+*   nands kick at Q's edges; not separated).
 *   The three detectors, their decode and the comparators draw 786 / 601 uA (700 / 400 MHz) at
 *   tt, 706 / 534 at ss, 881 / 685 at ff while enabled (326 uA at tt, 704 MHz with the RC of
 *   64.6 kohm and 0.42 / 1.0 um drivers before).

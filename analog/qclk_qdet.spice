@@ -66,21 +66,24 @@
 *       drivers' duty and so the outputs' common mode, 0.82 V at tt, 0.88 at ss, 0.85 at ff
 *       (drivers' means in scratch runs, 40 ns from the start; 0.75 V with PMOS 1.1, 0.70 with
 *       1.5).
-* Figures (schematic; bench det by `make det-pvt` in a checkout of 373607c, runs ended
-* 2026-12-21 19:32 to 19:42 UTC; docs/tables/det.md):
-*   corner, fout      residual (b0+b1)/2-90   offset (b0-b1)/2   slow mode   ripple    kick
-*   tt 700 MHz        +0.175 deg              +0.144 deg         25.9 ns     0.03 mV   15.1 mV
-*   tt 400 MHz        +0.019 deg              -0.013 deg         25.6 ns     0.16 mV   14.2 mV
-*   ss 700 MHz        +0.222 deg              -0.085 deg         35.1 ns     0.02 mV   24.9 mV
-*   ss 400 MHz        +0.002 deg              -0.023 deg         34.4 ns     0.07 mV   24.1 mV
-*   ff 700 MHz        -0.062 deg              -0.083 deg         19.4 ns     0.07 mV    7.3 mV
-*   ff 400 MHz        +0.012 deg              -0.025 deg         19.2 ns     0.36 mV    6.4 mV
-*   taken with I's and Q's duties at their duty detectors' balance means (bench det's last two
-*   clocks).  The project's own row holds the residual to 0.2 deg, a tenth of the
-*   specification's 2 deg: missed at ss, 700 MHz, and under mismatch (bench det's measurement in
-*   bench quad's runs, docs/tables/quad_samples.md: the non-cancelled parts' mismatch, the four
-*   input nands, the XOR networks and the transmission gates, which read i or q with a
-*   different device in the two chop states; signoff/pending).
+* Figures (schematic; bench det by `make det-pvt` in a checkout of 3e9dfca, runs ended
+* 2026-12-22 16:07 to 16:14 UTC, docs/tables/det.md; the residual from bench quad's output path,
+* `make quad-pvt` in a checkout of c0db4cd, 2026-12-22 16:51-16:55 UTC, docs/tables/quad_pvt.md):
+*   corner, fout      balance (reading) chop 0 / 1   residual in the output path   slow mode
+*   tt 700 MHz        89.93 / 89.85 deg              +0.250 deg                    25.6 ns
+*   tt 400 MHz        90.18 / 90.05 deg              +0.150 deg                    25.3 ns
+*   ss 700 MHz        89.93 / 89.96 deg              +0.423 deg                    33.9 ns
+*   ss 400 MHz        89.96 / 90.02 deg              +0.051 deg                    33.1 ns
+*   ff 700 MHz        89.98 / 90.07 deg              +0.185 deg                    19.3 ns
+*   ff 400 MHz        90.02 / 90.04 deg              +0.256 deg                    19.1 ns
+*   The balance point is the drivers' reading at dpb and dnb (qclk_meas/detread.py) at which the
+*   comparator flips once the low-pass has settled; the residual what the calibration's mean of
+*   its two searches leaves in the output path, reading the converters' own edges, with I's and
+*   Q's duties where their own searches left them.  The project's own row holds the residual to
+*   0.2 deg, a tenth of the specification's 2 deg: missed at tt, ss and ff, and under mismatch
+*   (docs/tables/quad_samples.md: up to 1.82 deg under the rows' samples at tt, 700 MHz; the
+*   non-cancelled parts' mismatch, the four input nands, the XOR networks and the transmission
+*   gates, which read i or q with a different device in the two chop states; signoff/pending).
 *   Duties: with both I's and Q's duties 0.5 % higher (spacing +0.08 deg) the output moved by
 *   -6.8 mV, about -0.31 deg per % of both duties (settled scratch runs of the detector block,
 *   tt, 700 MHz, chop 0, 2026-12-21).  Gain: 30.4 mV per deg in the same runs (Q's delay 1 deg

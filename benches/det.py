@@ -1,25 +1,27 @@
 """Bench `det`: the output path's detectors and comparators on transistors, and their balance
-points at chop 0 and chop 1, taken at the detectors' drivers.
+points at chop 0 and chop 1, taken at the detectors' drivers' inputs.
 
 Run by signoff as a command bench at one corner and one output frequency (SIGNOFF_FOUT_MHZ),
 once for each mismatch sample where the row asks for samples (make det-pvt runs it outside the
-sign-off). Cells: qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp (the detector block), and
-qclk_d2s, qclk_d2s_i, whose output inverters the stimulus copies. Bench quad calls balance()
-inside its own run (benches share no results).
+sign-off; no row reads its own runs). Cells: qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp (the
+detector block), and qclk_d2s, qclk_d2s_i, whose output inverters the stimulus copies. Bench
+quad calls balance() inside its own run (benches share no results).
 
 What is measured, and why at the drivers. Each detector ends in two drivers, dp and dn, into an
 RC low-pass with no DC load, so that its settled outp - outn is the mean of v(dp) less that of
-v(dn): what the low-pass and the comparator decide on is fixed by the fractions of a period that
-dp and dn spend high. The drivers' reading (qclk_meas.detread: 50 + 50 (fp - fn) % for a duty
-detector, 90 + 90 (fp - fn) deg for the quadrature detector) is therefore the detector's own
-reading of its input, taken after everything that reads the input's edges (the input gates'
-threshold, the chop's paths). A detector's balance point here is the drivers' reading at which
-its comparator's decision flips once the low-pass has settled, at chop 0 and at chop 1: a
-property of the low-pass, the drivers and the comparator alone, which do not depend on what
-edges reach the detector. Bench quad reads the same drivers in the output path, where the IP's
-detectors read the converters' own edges, and decides against these points. (The balance points
-were taken before in the stimulus's own duty at node i; the IP's detectors in the output path did
-not flip where those said, since the converters' edges are not the stimulus's:
+v(dn): what the low-pass and the comparator decide on is fixed by the shares of a period that
+dp and dn are driven high, which their inputs give (qclk_ddet's n1 and n2, qclk_qdet's dpb and
+dnb: logic-level nodes that only the drivers' gates load, so that, unlike the drivers' outputs,
+they hardly depend on the low-pass's charge). The drivers' reading (qclk_meas.detread: 50 + 50
+(fp - fn) % for a duty detector, 90 + 90 (fp - fn) deg for the quadrature detector) is therefore
+the detector's own reading of its input, taken after everything that reads the input's edges
+(the input gates' threshold, the chop's paths). A detector's balance point here is the drivers'
+reading at which its comparator's decision flips once the low-pass has settled, at chop 0 and
+at chop 1: a property of the drivers, the low-pass and the comparator, which do not depend on
+what edges reach the detector. Bench quad reads the same nodes in the output path, where the
+IP's detectors read the converters' own edges, and decides against these points. (The balance
+points were taken before in the stimulus's own duty at node i; the IP's detectors in the output
+path did not flip where those said, since the converters' edges are not the stimulus's:
 docs/failures/det-balance-stimulus-edges.md.)
 
 Circuit. First in the deck, before any other device, qclk_core's own lines of the detector block

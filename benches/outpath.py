@@ -32,7 +32,9 @@ ring is held within TOLERANCE_HOLD of the row's frequency by secant steps on vct
 duty of I and of Q, the spacing of Q's rising edge after I's and of its falling edge after I's,
 in degrees of I's period, and their mean. After a change of codes, settle() measures one window
 after another until the quantity asked for moves by less than its tolerance from one window to
-the next (the converters' trim currents settle in a few nanoseconds), at most MAX_WINDOWS.
+the next (the converters' trim currents settle in a few nanoseconds), at most MAX_WINDOWS. Each
+detector's own reading of its input, at its drivers' inputs (DRIVERS, saved in every deck;
+qclk_meas.detread), is reading(), over whole cycles of I: what bench quad decides on.
 """
 import os
 import sys

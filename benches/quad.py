@@ -29,11 +29,13 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
    clock runs, as in a calibration. For each decision the codes go to the output path, which
    runs until the quantity of the trim under search (I's duty for ixt, Q's duty for qxt, the
    spacing for qdt) has settled, or the detector's reading lies far from its balance point, or
-   has crossed it on the first cycle (decide()); each comparator's decision is then its own
-   detector's drivers' reading over the last cycle of I against that detector's balance point
-   from step 1 in the chop state of the decision: a 1 where it lies above (the reading holds the
-   chop's inversion). The waits between decisions are not simulated here: bench det's
-   measurement gives the detectors' settling within the logic's wait.
+   has crossed it on the first cycle (decide()); the decision of the comparator that the search
+   reads is then its detector's drivers' reading (over the cycles of I that settled, else the
+   last one) against that detector's balance point from step 1 in the chop state of the
+   decision: a 1 where it lies above (the reading holds the chop's inversion). The two other
+   comparators, whose decisions the search does not use, are not read (the trace marks them
+   UNREAD). The waits between decisions are not simulated here: bench det's measurement gives
+   the detectors' settling within the logic's wait.
 5. After trim: the final codes, det_en low and the comparators idle, as in use: FINAL_CYCLES
    cycles once the spacing and both duties have settled.
 

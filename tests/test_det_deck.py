@@ -92,3 +92,17 @@ def test_the_comparator_clock_is_a_logic_driver_with_a_pulse_source(tmp_path):
     text4, _ = deck(tmp_path, f=400e6)
     src4 = next(ln for ln in text4.splitlines() if ln.startswith("V_lg_cmpclk "))
     assert float(src4.split()[-1].rstrip(")")) == pytest.approx(8 * 4 / 400e6)
+
+
+def test_bench_det_reads_and_saves_the_nodes_that_bench_quad_reads(tmp_path):
+    import outpath
+    assert det.DRIVERS == outpath.DRIVERS
+    assert det.KIND == outpath.DET_KIND
+    _, saves = deck(tmp_path)
+    for pair in det.DRIVERS.values():
+        for node in pair:
+            assert f"v({node})" in saves
+    # the stimulus is sine sources: no pulse source, whose corners would be breakpoints
+    text, _ = deck(tmp_path)
+    assert all("pulse(" not in ln for ln in text.splitlines() if ln.startswith("V_st_"))
+    assert sum(ln.startswith("V_st_") and " sin(" in ln for ln in text.splitlines()) == 2

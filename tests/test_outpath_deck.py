@@ -190,3 +190,27 @@ def test_settle_all_waits_for_every_figure_in_the_same_cycle():
     with pytest.raises(outpath.spice.SimulationError):
         _Scripted([{"a": float(k), "b": 0.0} for k in range(8)]).settle_all(
             {"a": 0.5, "b": 0.5}, lag=1, max_cycles=6)
+
+
+def test_the_drivers_inputs_are_the_detectors_own_nets_and_are_saved(tmp_path):
+    from qclk_meas import netlist
+    root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+    subs = netlist.read_subckts([os.path.join(root, "analog", f)
+                                 for f in ("qclk_ddet.spice", "qclk_qdet.spice")])
+    cells = {"ddi": "qclk_ddet", "ddq": "qclk_ddet", "qd": "qclk_qdet"}
+    drivers = {"qclk_ddet": ("XMpn", "XMnn"), "qclk_qdet": ("XMdpn", "XMdnn")}
+    core = {w.split()[0].lower(): w.split() for w in
+            decks.core_lines(decks.DETECTOR_BLOCK).splitlines()}
+    for tag, (p, n) in outpath.DRIVERS.items():
+        inst, net_p = p.split(".")
+        _, net_n = n.split(".")
+        assert inst in core and core[inst][-1] == cells[tag]
+        # each is the gate of its driver (dp's, then dn's), inside the detector's own subcircuit
+        lines = {w[0]: w for w in subs[cells[tag]]}
+        assert lines[drivers[cells[tag]][0]][2] == net_p
+        assert lines[drivers[cells[tag]][1]][2] == net_n
+    text = deck_text(tmp_path)
+    save = next(ln for ln in text.splitlines() if ln.startswith(".save "))
+    for pair in outpath.DRIVERS.values():
+        for node in pair:
+            assert f"v({node})" in save.split()

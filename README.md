@@ -34,45 +34,45 @@ checkout that ran it. Sources: "schematic" is transistors with junction areas an
 loads (no block is drawn yet); "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the clean-clone `.ci/run` of commit 456cc1f (empty HOME,
-2026-12-22 08:30-10:24 UTC, 113.5 minutes, the machine to itself; `signoff run -j 8` 6762 s of
-wall and 731 minutes of user CPU, on a machine that ran the benches not changed since the run of
-1e18932 18-30 % slower; the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN, every
-failure on signoff/pending.
+logic's benches. The table below is of the clean-clone `.ci/run` of commit a671599 (empty HOME,
+2026-12-22 17:02-17:30 UTC, 28.3 minutes, the machine to itself; `signoff run -j 8` 1672 s of
+wall and 187 minutes of user CPU, on a machine on which the benches not changed since the run of
+456cc1f took 2.3 to 3.4 times less; the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN,
+every failure on signoff/pending.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-22 10:24 UTC, verdict OPEN, on commit 456cc1f.
+From `signoff run signoff/qclk.toml`, report of 2026-12-22 17:30 UTC, verdict OPEN, on commit a671599.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
-| range_low | <= 400 | MHz | 212.7 | 185.2 | 289.4 | schematic | pass: 289.394 MHz (at most 400) at ff; 3 values from 185.17 to 289.39 |
-| range_high | >= 700 | MHz | 1615 | 1354 | 2099 | schematic | pass: 1353.75 MHz (at least 700) at ss; 3 values from 1353.8 to 2099.4 |
-| band_overlap | >= 5 | % | 66.56 | 59.06 | 66.58 | schematic | pass: 59.0594 % (at least 5) at ss; 3 values from 59.059 to 66.582 |
-| supply_sensitivity | <= 0.2 | %/% | 0.1192 | 0.07393 | 0.1037 | schematic | pass: 0.119158 %/% (at most 0.2) at tt; 3 values from 0.07393 to 0.11916 |
-| bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
-| divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
-| quad_error | <= 2 | deg | 0.8101 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.688 / 0.4274 / 0.6879 / 0.3386 / 0.4348 | - | - | schematic | pass: 1.4877 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013526 to 1.4877 |
-| quad_error_pvt | <= 2 | deg | 0.01949 / 0.1405 | 0.0226 / 0.1158 | 0.03556 / 0.0441 | schematic | pass: 0.140525 deg (at most 2) at tt fout_mhz=700; 6 values from 0.019488 to 0.14053 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.8101 / 0.01846 / 0.01353 / 0.2488 / 0.03658 / 0.4561 / 0.325 / 0.2924 / 1.488 / 0.179 / 0.6814 / 0.688 / 0.4274 / 0.6879 / 0.3386 / 0.4348 | - | - | schematic | not run:  |
-| quad_error_raw | reported (stretch) | deg | 0.1681 / 1.106 / 2.923 / 2.932 / 4.057 / 2.934 / 4.3 / 2.605 / 0.1882 / 1.82 / 1.692 / 3.734 / 4.189 / 2.156 / 4.602 / 4.69 | - | - | schematic | not run:  |
-| spacing_rise | reported (stretch) | deg | 91.47 / 89.74 / 89.63 / 90.31 / 89.58 / 89.93 / 90.27 / 90.41 / 91.92 / 90.52 / 89.86 / 91.42 / 90.52 / 89.43 / 90.92 / 89.52 | - | - | schematic | not run:  |
-| spacing_fall | reported (stretch) | deg | 90.15 / 90.29 / 90.39 / 90.19 / 90.5 / 89.16 / 90.38 / 90.18 / 91.05 / 89.84 / 91.5 / 89.96 / 90.34 / 89.19 / 89.75 / 91.35 | - | - | schematic | not run:  |
-| duty_i | >= 49 and <= 51 | % | 50.14 / 49.91 / 49.79 / 50.03 / 49.81 / 49.91 / 49.94 / 49.98 / 50 / 50.01 / 49.5 / 50.09 / 49.86 / 49.84 / 50.05 / 49.82 | - | - | schematic | pass: 49.5029 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.503 ... |
-| duty_q | >= 49 and <= 51 | % | 49.77 / 50.07 / 50 / 49.99 / 50.06 / 49.69 / 49.97 / 49.92 / 49.76 / 49.82 / 49.96 / 49.69 / 49.81 / 49.78 / 49.72 / 50.32 | - | - | schematic | pass: 50.3248 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.69 t... |
-| duty_i_pvt | >= 49 and <= 51 | % | 49.85 / 49.96 | 50.07 / 50.23 | 49.83 / 49.59 | schematic | pass: 49.5886 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.589 to 50.225 |
-| duty_q_pvt | >= 49 and <= 51 | % | 49.84 / 49.71 | 50.07 / 49.97 | 49.82 / 49.59 | schematic | pass: 49.589 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.589 to 50.072 |
-| cold_start | <= 50 | us | 30.8 | 30.8 | 31.12 | model | pass: 31.12 us (at most 50) at ff; 3 values from 30.8 to 31.12 |
-| bandwidth_min | >= 1 | MHz | 2.902 | 3.327 | 2.85 | model | pass: 2.85004 MHz (at least 1) at ff; 3 values from 2.85 to 3.3266 |
-| bandwidth_max | <= 5 | MHz | 3.552 | 4.069 | 3.489 | model | pass: 4.06854 MHz (at most 5) at ss; 3 values from 3.4886 to 4.0685 |
-| phase_margin | >= 50 | deg | 60.69 | 63.09 | 55.05 | model | pass: 55.0474 deg (at least 50) at ff; 3 values from 55.047 to 63.087 |
-| jitter | <= 10 | ps rms | 42.38 | - | - | estimate (model) | fail: 42.3773 ps rms (at most 10) at tt |
-| jitter_pvt | <= 10 (stretch) | ps rms | 42.38 | 39.42 | 52.18 | model | not run:  |
 | lock_tt | >= 1 |  | 1 | - | - | schematic | pass: 1 (at least 1) at tt fout_mhz=700 |
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
 | power | <= 10 | mW | 3.898 | - | - | schematic | pass: 3.89831 mW (at most 10) at tt fout_mhz=700 |
 | model_agreement | <= 20 | % | 12.18 | 9.113 | 13.9 | schematic | pass: 13.9039 % (at most 20) at ff fout_mhz=700; 3 values from 9.1132 to 13.904 |
 | reference_spur | <= -35 (stretch) | dBc | -51.57 | - | - | schematic | not run:  |
+| range_low | <= 400 | MHz | 212.7 | 185.2 | 289.4 | schematic | pass: 289.394 MHz (at most 400) at ff; 3 values from 185.17 to 289.39 |
+| range_high | >= 700 | MHz | 1615 | 1354 | 2099 | schematic | pass: 1353.75 MHz (at least 700) at ss; 3 values from 1353.8 to 2099.4 |
+| band_overlap | >= 5 | % | 66.56 | 59.06 | 66.58 | schematic | pass: 59.0594 % (at least 5) at ss; 3 values from 59.059 to 66.582 |
+| supply_sensitivity | <= 0.2 | %/% | 0.1192 | 0.07393 | 0.1037 | schematic | pass: 0.119158 %/% (at most 0.2) at tt; 3 values from 0.07393 to 0.11916 |
+| bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
+| divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
+| quad_error | <= 2 | deg | 0.7193 / 0.3874 / 0.7152 / 0.3179 / 0.5526 / 0.4237 / 0.3259 / 0.09236 / 1.245 / 0.08346 / 0.32 / 0.5722 / 0.3726 / 0.333 / 0.8454 / 0.09806 | - | - | schematic | pass: 1.24473 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.083459 to 1.2447 |
+| quad_error_pvt | <= 2 | deg | 0.03132 / 0.01976 | 0.02611 / 0.04563 | 0.2451 / 0.03415 | schematic | pass: 0.245111 deg (at most 2) at ff fout_mhz=400; 6 values from 0.019763 to 0.24511 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.7193 / 0.3874 / 0.7152 / 0.3179 / 0.5526 / 0.4237 / 0.3259 / 0.09236 / 1.245 / 0.08346 / 0.32 / 0.5722 / 0.3726 / 0.333 / 0.8454 / 0.09806 | - | - | schematic | not run:  |
+| quad_error_raw | reported (stretch) | deg | 0.1668 / 1.103 / 2.922 / 2.93 / 4.053 / 2.935 / 4.292 / 2.605 / 0.1899 / 1.819 / 1.704 / 3.728 / 4.189 / 2.154 / 4.6 / 4.688 | - | - | schematic | not run:  |
+| spacing_rise | reported (stretch) | deg | 91.05 / 90.88 / 90.64 / 89.58 / 90.04 / 89.28 / 89.91 / 90 / 91.94 / 90.63 / 90.28 / 89.78 / 89.59 / 89.19 / 90.91 / 90.64 | - | - | schematic | not run:  |
+| spacing_fall | reported (stretch) | deg | 90.39 / 89.89 / 90.79 / 91.05 / 91.06 / 89.87 / 90.74 / 89.82 / 90.55 / 89.54 / 90.36 / 91.37 / 91.15 / 90.14 / 90.78 / 89.17 | - | - | schematic | not run:  |
+| duty_i | >= 49 and <= 51 | % | 49.82 / 49.76 / 49.73 / 49.44 / 49.63 / 49.52 / 49.74 / 49.8 / 49.69 / 49.55 / 49.4 / 49.26 / 49.2 / 49.29 / 49.47 / 50.02 | - | - | schematic | pass: 49.2029 % (at least 49, at most 51) at tt fout_mhz=700 sample 5; 16 values from 49.203 ... |
+| duty_q | >= 49 and <= 51 | % | 49.63 / 49.49 / 49.77 / 49.84 / 49.92 / 49.69 / 49.97 / 49.75 / 49.3 / 49.25 / 49.42 / 49.7 / 49.64 / 49.55 / 49.43 / 49.61 | - | - | schematic | pass: 49.2519 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.252 ... |
+| duty_i_pvt | >= 49 and <= 51 | % | 49.65 / 49.46 | 49.86 / 49.97 | 49.66 / 49.33 | schematic | pass: 49.331 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.331 to 49.967 |
+| duty_q_pvt | >= 49 and <= 51 | % | 49.65 / 49.46 | 49.86 / 49.97 | 49.65 / 49.33 | schematic | pass: 49.3334 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.333 to 49.966 |
+| cold_start | <= 50 | us | 30.8 | 30.8 | 31.12 | model | pass: 31.12 us (at most 50) at ff; 3 values from 30.8 to 31.12 |
+| bandwidth_min | >= 1 | MHz | 2.902 | 3.327 | 2.85 | model | pass: 2.85004 MHz (at least 1) at ff; 3 values from 2.85 to 3.3266 |
+| bandwidth_max | <= 5 | MHz | 3.552 | 4.069 | 3.489 | model | pass: 4.06854 MHz (at most 5) at ss; 3 values from 3.4886 to 4.0685 |
+| phase_margin | >= 50 | deg | 60.69 | 63.09 | 55.05 | model | pass: 55.0474 deg (at least 50) at ff; 3 values from 55.047 to 63.087 |
+| jitter | <= 10 | ps rms | 42.38 | - | - | estimate (model) | fail: 42.3773 ps rms (at most 10) at tt |
+| jitter_pvt | <= 10 (stretch) | ps rms | 42.38 | 39.42 | 52.18 | model | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
@@ -101,36 +101,52 @@ Bench loop, the figures under the lock rows (schematic; each run's command.log; 
 | model's settling (us) | 1.17 | 1.31 | 1.39 | 1.36 | 1.09 | 1.17 |
 | run (us) | 2.21 | 2.35 | 2.43 | 2.40 | 2.13 | 2.20 |
 <!-- results:end -->
-Benches quad and det are in the sign-off. Bench quad (benches/quad.py) runs, in each run, bench
-det's measurement of the detectors' balance points (benches/det.py: the detector block in
-transistors fed with clocks of set duty and spacing, each comparator's decision at chop 0 and
-chop 1), then the output path in transistors as qclk_core wires it (bias, ring, the four
+Bench quad is in the sign-off, and runs bench det's measurement inside each run. Bench quad
+(benches/quad.py) first measures the detectors' balance points on bench det's deck
+(benches/det.py: the detector block in transistors, fed through copies of the converters' output
+inverters from sine sources: for each detector and chop state, the detector's own reading at its
+drivers' inputs, qclk_meas/detread.py, at which its comparator flips once the low-pass has
+settled), then runs the output path in transistors as qclk_core wires it (bias, ring, the four
 converters, the filter's network on vctrl, the detectors and comparators; every pin the logic
 drives from a kit inverter; no bench element on an IP net), with the calibration's search in the
 model (held equal to rtl/qclk_cal.sv over every decision sequence of each search by
-tests/test_cal_equivalence.py), each decision taken from the output path's measured duty or
-spacing at the proposed code against that detector's balance point in that chop state; the
-figures after trim are taken with det_en low and the comparators idle. Its runs at the
-sign-off's points, outside the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a
-checkout of 3135119, 2026-12-21 19:51-20:31 UTC; docs/tables/quad_samples.md and quad_pvt.md):
-under the locked rows' 8 mismatch samples at tt, quadrature error after trim 0.014-0.810 deg at
-400 MHz and 0.179-1.488 deg at 700 MHz (4.30 and 4.69 deg at most before), duties 49.50-50.32 %
-(46.68-53.66 % before); without mismatch at tt, ss and ff 0.019-0.141 deg and 49.59-50.23 %;
-cal_fail 0 in every run; 13 000-25 000 time points of the output path and 12-27 minutes of wall
-time a run with 9 to 15 runs sharing the 8 cores (docs/tables/quad_cost.md: at a lighter load a
-run at tt, 700 MHz took 8.5 minutes of one core, more than half of it bench det's measurement).
+tests/test_cal_equivalence.py), each decision taken from the IP's own detector reading the
+converters' own edges in the output path, at the same nodes, against its balance point; the
+figures after trim are taken with det_en low and the comparators idle. A balance point taken as
+a duty at vdd/2 on bench det's pulse sources, as before, did not carry to the converters'
+slower edges (docs/failures/det-balance-stimulus-edges.md). `make det-check` replays each of the
+calibration's searches on the output path with the IP's own detectors and comparators clocked
+at the logic's timing (schematic, checkout of 3e9dfca, 2026-12-22 16:06-16:41 UTC,
+docs/tables/det_check.md): at tt and ss, 700 MHz without mismatch and under the rows' first
+sample at tt, 13 of the 18 searches end on the IP's end code and 5 one code away, each where
+bench quad's own reading lay within 0.3-1.8 mV (of the detector's output) of its balance point;
+the bench before missed by a code in 3 of 6 searches at ss, 700 MHz, 3.4-5.4 mV away, and put
+the duties after trim 0.25-0.5 % higher at tt. One disagreement stays on the check's settled
+readings: the quadrature detector at chop 0 under that sample reads its balance 0.21 deg above
+bench det's (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
+the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a checkout of c0db4cd,
+2026-12-22 16:51-17:00 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the locked rows'
+8 mismatch samples at tt, quadrature error after trim 0.092-0.719 deg at 400 MHz and 0.083-1.245
+deg at 700 MHz (4.29 and 4.69 deg at most before), duties 49.20-50.02 % (46.69-53.66 % before);
+without mismatch at tt, ss and ff 0.020-0.245 deg and 49.33-49.97 %; cal_fail 0 in every run.
+Side by side with the bench before on one machine (docs/tables/quad_cost.md) a run at tt, 700
+MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
+comparator clocks in place of ten, on a deck without breakpoints.
 
-Bench det (make det-pvt, docs/tables/det.md; schematic, checkout of 373607c, 2026-12-21
-19:32-19:42 UTC): the detectors settle within 0.1 mV in 3-5 comparator clocks from det_en rising
-and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
-det_settle_step). What the chop's mean leaves (the residual, the project's own target a tenth of
-the specification's limits, 0.1 % and 0.2 deg) is missed: the duty detectors' input gates read
-the duty at their switching threshold, which moves with the corners, -0.27 to +0.29 % from ss to
-ff at 700 MHz; the quadrature detector reads +0.22 deg at ss, 700 MHz, and under mismatch up to
-1.39 deg under the rows' samples at tt and 2.29 deg under make quad-beyond's draws at ss, 700 MHz
-(bench quad's det stage). These residuals are most of what the calibration leaves:
-at ss, 700 MHz I's duty ends at 50.23 % after trim where its detector's residual is +0.29 %
-(signoff/pending lists each row with its figure).
+The detectors themselves (make det-pvt, docs/tables/det.md; schematic, checkout of 3e9dfca,
+2026-12-22 16:07-16:14 UTC): balance points 49.94-50.09 % and 89.85-90.18 deg as readings,
+within 0.07 % and 0.13 deg of each other at chop 0 and chop 1 (the drivers, the low-pass and the
+comparator do not see the chop); settling within 0.1 mV in 3-5 comparator clocks from det_en
+rising and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
+det_settle_step, read in bench quad's runs: 3-5 and 2-3 clocks). What the chop's mean leaves in
+the output path, where the detectors read the converters' edges (the residual, the project's own
+target a tenth of the specification's limits, 0.1 % and 0.2 deg), is missed: -0.52 to +0.10 %
+(I) and -0.58 to +0.12 % (Q) without mismatch from ff to ss, 700 MHz, and up to -0.60 % and
++1.82 deg under the rows' samples at tt; the duty detectors' input gates read the duty at their
+switching threshold, which moves with the corners and with the edges' slope (the converters'
+edges at I: 160 and 149 ps, 10-90 %, at tt, 700 MHz). These residuals are most of what the
+calibration leaves: at ff, 700 MHz both duties end at 49.33 % after trim (signoff/pending lists
+each row with its figure).
 
 The converters' spread before trim (bench conv_spread, 24 samples at each corner,
 docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The
@@ -183,16 +199,17 @@ qclk_core as it stands, comparators in, the PFD from its own reset), the SystemV
 against the transistors (bench loop's step_err_pct), and three faults in the sign-off (one in
 the logic, two in circuits: the divider's flops, caught by bench div, and the filter's C1, caught
 by bench model), bench quad (the output path in transistors, the calibration's search in the
-model deciding from it against bench det's balance points; the locked rows' 8 mismatch samples
-at tt and every corner without mismatch, 22 runs) and bench det (the detectors and comparators
-in transistors: balance points, settling within the logic's wait, kickback and hysteresis; six
-runs at the corners). Studies outside CI: the converters' spread before trim (`make
+model deciding from the IP's own detectors' readings against balance points that bench det's
+measurement takes in the same run; the locked rows' 8 mismatch samples at tt and every corner
+without mismatch, 22 runs; the detectors' settling rows read its runs). Studies outside CI: the converters' spread before trim (`make
 conv-spread`), the trims code by code and their settling (`make trim-sweep`, `make
-trim-settle`), bench det at the corners (`make det-pvt`), bench quad beyond the rows' samples
-(`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz; checkout of e26f7bd, 2026-12-22
-01:56-03:34 UTC, docs/tables/quad_beyond.md: 47 of 48 draws within the rows, 0.014-1.518 deg and
-duties 49.33-50.86 %, cal_fail 0; ss, 700 MHz, draw 1 misses the quadrature row with 2.515 deg,
-its quadrature detector's residual +2.292 deg: signoff/pending, quad_beyond). Not built yet: the ring's layout,
+trim-settle`), bench det at the corners (`make det-pvt`), the IP's own detectors against bench
+quad's decisions (`make det-check`), bench quad beyond the rows' samples
+(`make quad-beyond`: 12 draws at ss and ff, 400 and 700 MHz; run on the bench before, checkout
+of e26f7bd, 2026-12-22 01:56-03:34 UTC, docs/tables/quad_beyond.md: 47 of 48 draws within the
+rows, 0.014-1.518 deg and duties 49.33-50.86 %, cal_fail 0; ss, 700 MHz, draw 1 misses the
+quadrature row with 2.515 deg, its quadrature detector's residual +2.292 deg: signoff/pending,
+quad_beyond; not run again on this bench). Not built yet: the ring's layout,
 the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
 against the project's own tenth of the limits; under mismatch I's crossing trim falls
@@ -205,8 +222,9 @@ Two commands do all set-up on a fresh machine:
 
 - `make loop`: the main job. It installs the Python packages and runs the whole transistor loop
   at the typical corner at 700 MHz (`signoff sim signoff/qclk.toml loop --corner tt --at
-  fout_mhz=700 --out build/signoff/qclk.sim.loop`), about 40-60 minutes here (48.7 minutes in
-  the clean-clone `.ci/run` of 456cc1f, 2026-12-22, eight runs at once on the machine's 8 cores). It shows the bench's stages as they pass (from the
+  fout_mhz=700 --out build/signoff/qclk.sim.loop`), 15-60 minutes here as the machine's speed
+  goes (14.1 minutes in the clean-clone `.ci/run` of a671599 and 48.7 in that of 456cc1f, both
+  2026-12-22, eight runs at once on the machine's 8 cores). It shows the bench's stages as they pass (from the
   run folder's command.log); signoff sim's summary and rows follow at the end, make exits with
   its status, and Ctrl-C stops the run. It then plots the lock transient to
   build/plots/lock_tt_700.png (the last line names the plot; `make plots` writes docs/plots/

@@ -178,18 +178,41 @@ both started at 2026-12-22 16:47 UTC): bench quad at tt, 700 MHz took 118.1 s of
 bench det's six: on the run of 456cc1f's figures, about 110 of quad's 276 minutes and det's 52,
 some 160 of the 765 minutes of all runs.
 
+## The clean-clone run of a671599 (attempt 5 in CI)
+
+`.ci/run` on a clean clone of a671599 (empty HOME and no other environment than PATH and the
+kit's and tools' variables, ../shared beside it, the machine to itself, 2026-12-22 17:02-17:30
+UTC): 28.3 minutes in all (1697 s), tests 355 passed in 23 s, `signoff run -j 8` 1672 s of wall
+(spec group 22.6 minutes, faults 5.3), 186.5 minutes of user CPU and 2.5 of system CPU; SIGNOFF
+OPEN, every failure on signoff/pending, faults 3 of 3, lock PASS. The README's table is this
+run's. scripts/bench_times.py now prints each bench's ngspice counts beside its times:
+
+| bench | runs | wall (min) | sum (min) | longest run (min) | time points (M) | iterations (M) | the run of 456cc1f (sum, min) |
+|---|---:|---:|---:|---:|---:|---:|---:|
+| loop | 6 | 18.2 | 91.8 | 18.2 | 0.690 | 3.235 | 311.2 |
+| quad | 22 | 15.4 | 57.5 | 3.2 | 0.748 | 3.375 | 276.4 |
+| det | - | - | - | - | - | - | 51.9 |
+| ring / div / model / logic | 3 / 3 / 3 / 1 | | 8.8 / 6.2 / 7.7 / 1.3 | | 0.352 / 0.066 / 0.209 / - | 1.274 / 0.235 / 0.814 / - | 21.5 / 18.8 / 18.6 / 3.5 |
+| faults | 3 | 5.3 | 10.6 | 5.3 | 0.265 | 1.041 | 24.9 |
+| all runs | 49 | | 199.9 | | | | 764.8 |
+
+The machine was fast that day: the benches not changed since the run of 456cc1f took 2.3 to
+3.4 times less (ring 2.4, div 3.0, model 2.4, logic 2.7, faults 2.3, loop 3.4), so the run's
+own times say little of a slow day; the counts do. Bench quad's 22 runs took 0.748 M time points
+and 3.375 M iterations, where the bench before took about 68 000 points and 305 000 iterations a
+run at tt, 700 MHz (docs/tables/quad_cost.md): about 1.5 M and 6.7 M over its 22 runs. On the
+machine of the run of 456cc1f, scaling each bench of that run by this change (quad by the 59 %
+of its CPU that the side-by-side run measured, bench det's six runs gone, the rest as they were)
+gives about 560 minutes of runs, some 70 minutes over 8 cores, with the loop's runs (63 minutes
+there, the longest) starting first: about 75-85 minutes for the whole `.ci/run` (an estimate from
+that run's figures, not a run).
+
 ## Where this stands
 
-ci_time stays on signoff/pending. Its best figures are those of the run of 1e18932 (102.2
-minutes, 662 minutes of CPU); the run of 456cc1f, with the KLU solver, took 113.5 minutes and 731
-minutes of CPU on a machine 18-30 % slower that day. The machine's own speed moves the whole run
-by more than any of the four attempts did. With the core as it stands and the locked rows' 22
-quad points, holding the bounds on such a day needs about a quarter less CPU: bench det's
-measurement (half of each quad run, and bench det's six runs: about 190 of the 765 minutes) at
-a fraction of its cost, or a core whose idle blocks cost less a time point; neither is done.
-One lead, counted but not tried: bench det's deck takes 54 602 time points for its 0.81 us, a
-third more than the 40 826 of its 19.84 ps step alone; its two pulse sources set 8 breakpoints a
-period (4536 in all), about 3.0 extra points each, so a stimulus without corners could take off
-up to a quarter of that deck's points. The
-whole `.ci/run` passed on the landing machine in 5918 s (the stop of 2026-12-21) and in 6503 s
-(the stop of 2026-12-22, the run of 1e18932's benches).
+ci_time stays on signoff/pending. On a fast machine the whole `.ci/run` of a671599 took 28.3
+minutes and 187 minutes of CPU: within CI's aim of 30 minutes and the project's bounds. On a
+slow day, like that of the run of 456cc1f, the same work is estimated at 75-85 minutes and about
+560 minutes of CPU (above): within the project's bounds of 100 and 650, not yet shown within
+the 80 minutes that a slow host's run should keep. The loop's six closed loops (311 of those
+560 minutes there) are now most of it; the output path's calibration in bench quad is 0.75 M
+time points over its 22 runs.
