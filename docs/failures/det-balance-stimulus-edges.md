@@ -1,5 +1,7 @@
 # Bench quad's decisions against balance points taken on another stimulus's edges
 
+Every figure here is of the schematic (transistors with junction areas and estimated wire loads).
+
 ## What failed
 
 Bench quad took each of the calibration's decisions in Python: the output path's duty (or
