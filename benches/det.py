@@ -740,7 +740,6 @@ class Run:
         # the front end's gain (reading per unit of stimulus) at each chop state, as measured
         self.k = {(tag, c): K_NOMINAL[tag] * (1 if c == 0 else -1)
                   for tag, *_ in DETS for c in (0, 1)}
-        self.k_seen = {tag: [] for tag, *_ in DETS}      # (chop, k) of each move that measured it
         self.resp = {}                                   # the low-pass's step response (response())
         # the back end's gain (V of settled output per unit of the reading), nominal at first,
         # then from the settled states of successive clocks (gain_update), and the last state
@@ -772,11 +771,9 @@ class Run:
 
     def edge(self, node, kind, t_from, n=1):
         """The n-th `kind` crossing of vdd/2 by v(node) after t_from, or None where the
-        transient has not reached it (measured from t_from, as outpath.Bench.edge)."""
-        t_ref = float(f"{t_from:.9e}")
-        d = self.meas_if(f"trig at={t_ref:.9e} targ v({node}) val={self.vdd / 2:.4f} "
-                         f"td={t_ref:.9e} {kind}={n}")
-        return None if d is None else t_ref + d
+        transient has not reached it (qclk_meas.pipe.Session.crossing)."""
+        self.n_meas += 1
+        return self.s.crossing(f"m{self.n_meas}", node, self.vdd / 2, kind, t_from, n)
 
     def reading(self, tag, t1, periods=READ_PERIODS):
         """The drivers' reading of detector `tag` over the `periods` whole periods that end at
@@ -787,11 +784,11 @@ class Run:
         except wave.MeasurementError as exc:
             raise spice.SimulationError(f"{tag}'s drivers before {t1:.6e} s: {exc}") from exc
 
-    def phase_fit(self, tag, t0, t1, taus=None, two=False):
+    def phase_fit(self, tag, t0, t1, modes=None):
         """The samples of v at the comparator's phase in every AIM_STRIDE-th period within [t0,
         t1] (every period where that would leave fewer than 6), read from the running transient
-        and fitted by two exponentials: free (two) or with the time constants taus = (slow,
-        fast); returns (fit, first sample's time)."""
+        and fitted by two exponentials: free, or with the time constants modes = (slow, fast);
+        returns (fit, first sample's time)."""
         phase_t = self.first_clock - SAMPLE_LEAD_S
         n0 = int(np.ceil((t0 - phase_t) / self.period))
         n1 = int(np.floor((t1 - phase_t) / self.period + 1e-9))
@@ -802,9 +799,9 @@ class Run:
         if ts.size < 6:
             raise wave.MeasurementError(f"{ts.size} samples between {t0:.4e} and {t1:.4e} s")
         vs = [self.vdiff(tag, t) for t in ts]
-        if two:
+        if modes is None:
             return fit_two_exponentials(ts, vs), float(ts[0])
-        return fit_two_exponentials(ts, vs, taus=[taus[0]], fast=[taus[1]]), float(ts[0])
+        return fit_two_exponentials(ts, vs, taus=[modes[0]], fast=[modes[1]]), float(ts[0])
 
     def nominal_edge(self, k):
         """Where the k-th comparator clock edge (1-based) is meant to be."""
@@ -898,7 +895,7 @@ class Run:
         t_next = self.nominal_edge(1) - SAMPLE_LEAD_S
         plans = {}
         for tag, *_ in DETS:
-            fit, t_from = self.phase_fit(tag, self.t_en + SETTLE_EN_FROM_S, t_read, two=True)
+            fit, t_from = self.phase_fit(tag, self.t_en + SETTLE_EN_FROM_S, t_read)
             s_en, (a1, t1), (a2, t2), _ = fit
             step = self.vdiff(tag, self.t_en) - s_en
             self.resp[tag] = (a1 / step, t1, a2 / step, t2, t_from - self.t_en)
@@ -917,7 +914,7 @@ class Run:
         for tag, *_ in DETS:
             _, t1, _, t2, _ = self.resp[tag]
             fit, t_from = self.phase_fit(tag, self.last_move + SETTLE_AIM_FROM_S, t_end,
-                                         taus=(t1, t2))
+                                         modes=(t1, t2))
             lo, hi, _ = bracket(self.samples[tag])
             plans[tag], now = self.plan(tag, fit, t_from, t_read, t_next, aim(lo, hi))
             g = gain_update(self.g[tag], detread.gain_v(KIND[tag], self.vdd), self.state[tag],
@@ -974,7 +971,6 @@ class Run:
                 g = (y - y_now) / dx
                 if g * self.k[(tag, self.chop)] > 0:          # the sign the chop state gives
                     self.k[(tag, self.chop)] = g
-                    self.k_seen[tag].append((self.chop, g))
             self.stim.x[tag] += (y_want - y) / self.k[(tag, self.chop)]
         self.move(k, self.t)
 

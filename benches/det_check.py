@@ -73,39 +73,10 @@ RUN_GUARD_S = 4 * 3600
 TAGS = {"ixt": "ddi", "qxt": "ddq", "qdt": "qd"}
 QUANTITY = {"ixt": "duty_i", "qxt": "duty_q", "qdt": "space"}
 UNIT = {"ddi": "pct", "ddq": "pct", "qd": "deg"}
-SEARCHES = [f"{t}{c}" for t in quad_search.TRIMS for c in (0, 1)]
+SEARCHES = quad.SEARCHES
 
 
 # ---- the case: bench quad's run --------------------------------------------------------------
-
-def searches(rows):
-    """The calibration's searches in bench quad's decision trace (quad_trace.csv's rows: codes
-    in columns 0-3, the three decisions in 4-6, quad.trace_decisions), replayed through
-    benches/quad_search.py:
-    {"ixt0": {"trim", "chop", "codes" (ixt, qxt, qdt at its first decision), "end" (the code
-    it found), "rows"}, ...}. A trace that does not make a whole calibration fails."""
-    state = quad_search.start()
-    out = {}
-    for r in rows:
-        if state.done:
-            raise wave.MeasurementError("the trace goes on after the calibration's end")
-        name = quad_search.TRIMS[state.trim]
-        key = f"{name}{state.chop}"
-        codes = tuple(int(x) for x in r[0:3])
-        if (codes + (int(r[3]),)) != state.codes():
-            raise wave.MeasurementError(f"trace row {r[:4]} is not the search's codes "
-                                        f"{state.codes()}")
-        s = out.setdefault(key, {"trim": name, "chop": state.chop, "codes": codes, "rows": []})
-        s["rows"].append(r)
-        state = quad_search.step(state, *quad.trace_decisions(r))
-    if not state.done:
-        raise wave.MeasurementError("the trace ends before the calibration does")
-    for name, chop, code in state.results:
-        out[f"{name}{chop}"]["end"] = code
-    if sorted(out) != sorted(SEARCHES):
-        raise wave.MeasurementError(f"the trace holds searches {sorted(out)}")
-    return out
-
 
 def check_codes(end):
     """The searched trim's codes: the end code and one either side, within 0..63, rising."""
@@ -126,7 +97,7 @@ def read_case(run):
             raise spice.SimulationError(f"{log} has no figure {k}: the run did not finish")
     with open(trace, newline="") as fh:
         rows = list(csv.reader(fh))[1:]
-    return figs, searches(rows)
+    return figs, quad.trace_searches(rows)
 
 
 def spiceinit_dir(run):
@@ -346,7 +317,7 @@ def case_rows(case_dir):
                "|---|---:|---:|---:|---|---:|---:|---|---|"]
     with open(case_dir / "quad_trace.csv", newline="") as fh:
         rows = list(csv.reader(fh))
-    trace = searches(rows[1:])
+    trace = quad.trace_searches(rows[1:])
     # the value bench quad decided on, and its balance point: the reading where the trace has
     # one (this bench), else the quantity (the bench before, which decided on it)
     head = rows[0]

@@ -293,14 +293,9 @@ class Bench:
 
     def edge(self, node, kind, t_from, n=1):
         """The n-th `kind` ('rise' or 'fall') crossing of vdd/2 by v(node) after t_from, or None
-        when the transient has not reached it yet. Measured from t_from (trig at t_from, targ
-        the crossing), since ngspice gives a measure's value to 7 digits: a `when` measure's
-        absolute time at 100-999 ns comes to 0.1 ps (0.025 deg at 700 MHz, 0.007 % of a
-        cycle), a time from t_from of under 100 ns to 0.01 ps or better."""
-        t_ref = float(f"{t_from:.9e}")
-        d = self.meas_if(f"trig at={t_ref:.9e} targ v({node}) val={self.half:.4f} "
-                         f"td={t_ref:.9e} {kind}={n}")
-        return None if d is None else t_ref + d
+        when the transient has not reached it yet (qclk_meas.pipe.Session.crossing)."""
+        self.n_meas += 1
+        return self.s.crossing(f"m{self.n_meas}", node, self.half, kind, t_from, n)
 
     def reading(self, tag, t0, t1):
         """Detector `tag`'s own reading of its input over [t0, t1) (a whole number of its

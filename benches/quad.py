@@ -226,20 +226,44 @@ def search_balance(pairs, balance):
     return a[0] + (balance - a[1]) * (c[0] - a[0]) / (c[1] - a[1])
 
 
+SEARCHES = [f"{t}{c}" for t in quad_search.TRIMS for c in (0, 1)]
+
+
+def trace_searches(rows):
+    """The calibration's searches in a decision trace (quad_trace.csv's rows: codes in columns
+    0-3, the three decisions in 4-6, trace_decisions), replayed through benches/quad_search.py:
+    {"ixt0": {"trim", "chop", "codes" (ixt, qxt, qdt at its first decision), "end" (the code
+    it found), "rows"}, ...}. A trace that does not make a whole calibration fails."""
+    state = quad_search.start()
+    out = {}
+    for r in rows:
+        if state.done:
+            raise wave.MeasurementError("the trace goes on after the calibration's end")
+        name = quad_search.TRIMS[state.trim]
+        key = f"{name}{state.chop}"
+        codes = tuple(int(x) for x in r[0:3])
+        if (codes + (int(r[3]),)) != state.codes():
+            raise wave.MeasurementError(f"trace row {r[:4]} is not the search's codes "
+                                        f"{state.codes()}")
+        s = out.setdefault(key, {"trim": name, "chop": state.chop, "codes": codes, "rows": []})
+        s["rows"].append(r)
+        state = quad_search.step(state, *trace_decisions(r))
+    if not state.done:
+        raise wave.MeasurementError("the trace ends before the calibration does")
+    for name, chop, code in state.results:
+        out[f"{name}{chop}"]["end"] = code
+    if sorted(out) != sorted(SEARCHES):
+        raise wave.MeasurementError(f"the trace holds searches {sorted(out)}")
+    return out
+
+
 def output_balances(rows):
     """{(trim, chop): quantity} of each search in the decision trace (quad_trace.csv's rows:
-    codes in columns 0-3, decisions 4-6, quantity 7, reading 8, balance 9): the output path's
-    own balance point of the detector that search read (search_balance)."""
-    state = quad_search.start()
-    groups = {}
-    for r in rows:
-        key = (quad_search.TRIMS[state.trim], state.chop)
-        groups.setdefault(key, []).append((float(r[7]), float(r[8]), float(r[9])))
-        state = quad_search.step(state, *trace_decisions(r))
-    out = {}
-    for key, g in groups.items():
-        out[key] = search_balance([(q, y) for q, y, _ in g], g[0][2])
-    return out
+    codes in columns 0-3, decisions 4-6, quantity 7, reading 8, balance 9; trace_searches): the
+    output path's own balance point of the detector that search read (search_balance)."""
+    return {(s["trim"], s["chop"]): search_balance([(float(r[7]), float(r[8])) for r in s["rows"]],
+                                                   float(s["rows"][0][9]))
+            for s in trace_searches(rows).values()}
 
 
 RESIDUALS = (("ddi", "duty_i", "pct"), ("ddq", "duty_q", "pct"), ("qd", "quad", "deg"))
@@ -383,12 +407,9 @@ def main():
 
 
 def codes_found(rows):
-    """The code each (trim, chop) search found, replayed from the decision trace's rows (codes in
-    columns 0-3, the three decisions in columns 4-6, trace_decisions)."""
-    state = quad_search.start()
-    for r in rows:
-        state = quad_search.step(state, *trace_decisions(r))
-    return {(name, chop): code for name, chop, code in state.results}
+    """The code each (trim, chop) search found, replayed from the decision trace's rows
+    (trace_searches)."""
+    return {(s["trim"], s["chop"]): s["end"] for s in trace_searches(rows).values()}
 
 
 if __name__ == "__main__":

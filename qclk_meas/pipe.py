@@ -110,6 +110,17 @@ class Session:
                 return None
             raise
 
+    def crossing(self, name, node, level, kind, t_from, n=1):
+        """The n-th `kind` ('rise' or 'fall') crossing of `level` by v(node) after t_from, or None
+        when the transient has not reached it yet. Measured from t_from (trig at t_from, targ
+        the crossing), since ngspice gives a measure's value to 7 digits: a `when` measure's
+        absolute time at 100-999 ns comes to 0.1 ps (0.025 deg at 700 MHz, 0.007 % of a
+        cycle), a time from t_from of under 100 ns to 0.01 ps or better."""
+        t_ref = float(f"{t_from:.9e}")
+        d = self.meas_if(name, f"trig at={t_ref:.9e} targ v({node}) val={level:.4f} "
+                               f"td={t_ref:.9e} {kind}={n}")
+        return None if d is None else t_ref + d
+
     def run_to(self, t_stop, first=None):
         """Run the transient until t_stop: `first` is the tran command for the first call."""
         self.cmd("delete all")

@@ -24,7 +24,7 @@ def plant_rows(balances=(20.5, 40.5, 10.5)):
 
 def test_searches_from_a_trace_in_either_form():
     rows = plant_rows()
-    s = det_check.searches(rows)
+    s = quad.trace_searches(rows)
     assert sorted(s) == sorted(det_check.SEARCHES)
     assert s["ixt0"]["end"] == 20 and s["qxt1"]["end"] == 40 and s["qdt0"]["end"] == 10
     # qxt's searches run with ixt at its result, qdt's with both
@@ -37,18 +37,18 @@ def test_searches_from_a_trace_in_either_form():
         read = qs.READS[qs.TRIMS[state.trim]]
         marked.append(r[:4] + [r[4 + k] if k == read else quad.UNREAD for k in range(3)] + r[7:])
         state = qs.step(state, *r[4:7])
-    assert {k: v["end"] for k, v in det_check.searches(marked).items()} == \
+    assert {k: v["end"] for k, v in quad.trace_searches(marked).items()} == \
         {k: v["end"] for k, v in s.items()}
 
 
 def test_a_trace_cut_short_or_out_of_order_fails():
     rows = plant_rows()
     with pytest.raises(MeasurementError):
-        det_check.searches(rows[:-1])
+        quad.trace_searches(rows[:-1])
     bad = [list(r) for r in rows]
     bad[3][0] = 7
     with pytest.raises(MeasurementError):
-        det_check.searches(bad)
+        quad.trace_searches(bad)
 
 
 def test_check_codes_within_range():

@@ -139,7 +139,11 @@ def test_lock_frequency_secant_and_accept():
 
 class _MeasSession:
     """Answers `meas tran` as ngspice does for a trig at / targ measure: the value rounded to
-    7 digits, the targ and trig times beside it; out of interval past `t_end`."""
+    7 digits, the targ and trig times beside it; out of interval past `t_end`. Its crossing() is
+    qclk_meas.pipe.Session's own, on these answers."""
+
+    from qclk_meas.pipe import Session as _Session
+    crossing = _Session.crossing
 
     def __init__(self, crossings, t_end):
         self.crossings, self.t_end, self.specs = crossings, t_end, []
@@ -159,7 +163,6 @@ def test_edge_is_measured_from_its_start_to_better_than_7_digits_of_time():
     # crossings 1.4 ps apart beyond 7 digits of the absolute time (123.4567 ns)
     xs = [123.4567012e-9 + k * 1.428571e-9 for k in range(5)]
     b.s = _MeasSession(xs, 130e-9)
-    b.meas_if = lambda spec: b.s.meas_if("m", spec)
     e = b.edge("i", "rise", 123.0e-9, 2)
     assert e == pytest.approx(xs[1], abs=1e-15)
     assert abs(float(f"{xs[1]:.6e}") - xs[1]) > 1e-14      # what a `when` measure would give
