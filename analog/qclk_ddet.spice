@@ -87,7 +87,7 @@
 *   high, at their inputs n1 and n2: qclk_meas/detread.py) at which the comparator flips once
 *   the low-pass has settled: the drivers, the low-pass and the comparator alone, which do not
 *   see the chop.  The residual is what the calibration's mean of its two searches leaves in the
-*   output path, where this detector reads the converters' own edges (160 / 149 ps at I, 10-90 %,
+*   output path, where this detector reads the converters' own edges (156 / 147 ps at I, 10-90 %,
 *   at tt, 700 MHz, against 106 / 92 ps behind the pulse sources on which it was taken before,
 *   docs/failures/det-balance-stimulus-edges.md): the input nands read the duty at their
 *   threshold, and a slower edge moves that reading further (the project's own row holds it to

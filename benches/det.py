@@ -331,15 +331,16 @@ def fit_exponential(t, v, taus=None):
     return best
 
 
-def fit_two_exponentials(t, v, taus=None, fast=None):
-    """Least-squares fit of v = s + a1 exp(-x / tau1) + a2 exp(-x / tau2), x = t - t[0], over a
-    grid of tau1 (the slow mode, s) and tau2 < tau1 / 1.5 (a faster one), refined about the
-    grid's best by golden-section searches on log tau1 and log tau2 in turn (where neither is
-    given): returns (s, (a1, tau1), (a2, tau2), rms). For the settling from det_en rising, a step
-    of the low-pass from the rails whose faster modes still show after 20 ns (a single
-    exponential, fitted over a window as short as 60 ns, put the output 4-18 mV off its later
-    course in scratch fits of bench det's runs). Fewer than 6 points, a non-finite sample or
-    time that does not advance fails."""
+def fit_two_exponentials(t, v, modes=None):
+    """Least-squares fit of v = s + a1 exp(-x / tau1) + a2 exp(-x / tau2), x = t - t[0]: with
+    modes = (tau1, tau2) given, of the amplitudes alone; else over a grid of tau1 (the slow mode,
+    s) and tau2 < tau1 / 1.5 (a faster one), refined from the grid's best by Nelder and Mead's
+    simplex on (log tau1, log tau2). Returns (s, (a1, tau1), (a2, tau2), rms). For the settling
+    from det_en rising, a step of the low-pass from the rails whose faster modes still show after
+    20 ns: a single exponential, fitted over a window as short as 60 ns, put the output 4-18 mV
+    off its later course in fits of bench det's waveforms in bench quad's runs of d092133 at ss
+    and at tt under sample 2 (2026-12-22 14:47-14:53 UTC). Fewer than 6 points, a non-finite
+    sample or time that does not advance fails."""
     t, v, x = fit_samples(t, v, 6, "a two-exponential fit")
     span = x[-1]
 
@@ -349,28 +350,15 @@ def fit_two_exponentials(t, v, taus=None, fast=None):
         rms = float(np.sqrt(np.mean((m @ c - v) ** 2)))
         return (float(c[0]), (float(c[1]), float(t1)), (float(c[2]), float(t2)), rms)
 
-    grid1 = np.geomspace(span / 10, span * 8, 60) if taus is None else np.asarray(taus)
-    best = None
-    for t1 in grid1:
-        for t2 in (np.geomspace(span / 200, t1 / 1.5, 30) if fast is None else fast):
-            if t2 < t1:
-                f = solve(t1, t2)
-                if best is None or f[-1] < best[-1]:
-                    best = f
-    if best is None:
-        raise wave.MeasurementError("no pair of time constants to fit")
-    if taus is not None and fast is not None:
-        return best
-    # refine on (log tau1, log tau2), or log tau1 alone where tau2 is given, from the grid's best
-    t2_given = best[2][1]
-
-    def cost(u):
-        t1 = np.exp(u[0])
-        t2 = np.exp(u[1]) if fast is None else t2_given
-        return solve(t1, t2) if t2 < t1 / 1.01 else None
-
-    u0 = np.log([best[1][1], best[2][1]])[: 2 if fast is None else 1]
-    fit = nelder_mead(cost, u0)
+    if modes is not None:
+        t1, t2 = modes
+        if not 0 < t2 < t1:
+            raise wave.MeasurementError(f"modes {modes!r} are not a slow and a faster one")
+        return solve(t1, t2)
+    best = min((solve(t1, t2) for t1 in np.geomspace(span / 10, span * 8, 60)
+                for t2 in np.geomspace(span / 200, t1 / 1.5, 30)), key=lambda f: f[-1])
+    fit = nelder_mead(lambda u: solve(*np.exp(u)) if u[1] < u[0] - 0.01 else None,
+                      np.log([best[1][1], best[2][1]]))
     return min(best, fit, key=lambda f: f[-1]) if fit else best
 
 
@@ -440,7 +428,7 @@ def settled_value(t, v, t_move, t_end, period, phase_t, fit_from=SETTLE_FIT_FROM
             f"{ts.size} samples between {t_move + fit_from:.4e} and {t_end:.4e} s to settle on")
     vs = np.interp(ts, t, v)
     if modes is not None:
-        fit = fit_two_exponentials(ts, vs, taus=[modes[0]], fast=[modes[1]])
+        fit = fit_two_exponentials(ts, vs, modes)
     else:
         fit = fit_exponential(ts, vs)
     return fit[0], fit
@@ -799,9 +787,7 @@ class Run:
         if ts.size < 6:
             raise wave.MeasurementError(f"{ts.size} samples between {t0:.4e} and {t1:.4e} s")
         vs = [self.vdiff(tag, t) for t in ts]
-        if modes is None:
-            return fit_two_exponentials(ts, vs), float(ts[0])
-        return fit_two_exponentials(ts, vs, taus=[modes[0]], fast=[modes[1]]), float(ts[0])
+        return fit_two_exponentials(ts, vs, modes), float(ts[0])
 
     def nominal_edge(self, k):
         """Where the k-th comparator clock edge (1-based) is meant to be."""

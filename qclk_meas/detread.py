@@ -14,11 +14,11 @@ fn: of the period that dp and dn are driven high) in the unit of the detector's 
                          at chop 1, 100 % less it, as the detector inverts its input there),
   quadrature detector:   90 + 90 (fp - fn), in degrees (at chop 0, the spacing of Q after I).
 Each share is taken from the input's crossings of vdd/2 (high_fraction). A share taken as 1 less
-the input's mean over vdd read the same on a settled low-pass (scratch reads of bench det's runs
-at tt and ss, 700 MHz), but moved by up to 0.7 % of duty in the output path while the low-pass
-was still settling after det_en rose, where the crossings moved by under 0.1 %: the drivers'
-transitions, slowed by the low-pass's current, act back on their inputs' edges through the
-drivers' gate-to-drain capacitance more than on the moment those cross vdd/2. Everything from
+the input's mean over vdd read the same on a settled low-pass, but moved by up to 0.7 % of duty
+in the output path while the low-pass was still settling after det_en rose, where the crossings
+moved by under 0.1 %: the drivers' transitions, slowed by the low-pass's current, act back on
+their inputs' edges through the drivers' gate-to-drain capacitance more than on the moment those
+cross vdd/2 (the runs: docs/failures/det-balance-stimulus-edges.md). Everything from
 the detector's input to its drivers (the input gates' threshold, the chop's paths) is in the
 reading; the drivers, the low-pass and the comparator come after it. Every function raises
 MeasurementError where its input can't give the figure.

@@ -220,8 +220,10 @@ def test_two_exponential_fit_known_answer():
     assert got == pytest.approx(want, abs=0.5e-3)
     assert det.slow_mode((s, (a1, t1), (a2, t2), rms))[1:3] == (a1, t1)
     # with the modes given, only the amplitudes are fitted
-    s2, (b1, _), (b2, _), _ = det.fit_two_exponentials(t, v, taus=[25e-9], fast=[6e-9])
+    s2, (b1, _), (b2, _), _ = det.fit_two_exponentials(t, v, (25e-9, 6e-9))
     assert (s2, b1, b2) == pytest.approx((0.03, -0.9, 0.2), abs=1e-9)
+    with pytest.raises(MeasurementError):
+        det.fit_two_exponentials(t, v, (6e-9, 25e-9))
     with pytest.raises(MeasurementError):
         det.fit_two_exponentials(t[:5], v[:5])
     with pytest.raises(MeasurementError):

@@ -121,7 +121,8 @@ docs/tables/det_check.md): at tt and ss, 700 MHz without mismatch and under the 
 sample at tt, 13 of the 18 searches end on the IP's end code and 5 one code away, each where
 bench quad's own reading lay within 0.3-1.8 mV (of the detector's output) of its balance point;
 the bench before missed by a code in 3 of 6 searches at ss, 700 MHz, 3.4-5.4 mV away, and put
-the duties after trim 0.25-0.5 % higher at tt. One disagreement stays on the check's settled
+the duties after trim 0.25-0.5 % higher at tt (49.96 and 49.71 % in the clean-clone `.ci/run` of
+456cc1f, 49.46 and 49.46 % in that of a671599). One disagreement stays on the check's settled
 readings: the quadrature detector at chop 0 under that sample reads its balance 0.21 deg above
 bench det's (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
 the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a checkout of c0db4cd,
@@ -144,7 +145,9 @@ target a tenth of the specification's limits, 0.1 % and 0.2 deg), is missed: -0.
 (I) and -0.58 to +0.12 % (Q) without mismatch from ff to ss, 700 MHz, and up to -0.60 % and
 +1.82 deg under the rows' samples at tt; the duty detectors' input gates read the duty at their
 switching threshold, which moves with the corners and with the edges' slope (the converters'
-edges at I: 160 and 149 ps, 10-90 %, at tt, 700 MHz). These residuals are most of what the
+edges at I: 156 and 147 ps, 10-90 %, at tt, 700 MHz, against 106 and 92 ps behind bench det's
+former pulse sources: docs/failures/det-balance-stimulus-edges.md names the runs). These
+residuals are most of what the
 calibration leaves: at ff, 700 MHz both duties end at 49.33 % after trim (signoff/pending lists
 each row with its figure).
 

@@ -15,18 +15,18 @@ than bench quad's search in 3 of the 6 searches (I's duty at chop 0 and chop 1, 
 chop 1), where the IP's settled output lay 3.4 to 5.4 mV from its threshold and bench quad's
 quantity 0.11 to 0.19 % of duty from its balance point: beyond the clock-to-clock scatter. The
 output path's own balance points lay 0.05 to 0.28 % of duty below bench det's (and the
-quadrature detector's 0.03 and 0.22 deg above). At tt, 700 MHz the shift was 0.32 to 0.51 % in
-the check that first found it (not kept), the same sign at chop 0 and chop 1, so the chop's mean
-kept it: the duties after trim sat about 0.25 to 0.5 % higher in bench quad than where the IP's
-detectors would have left them.
+quadrature detector's 0.03 and 0.22 deg above). The shift has the same sign at chop 0 and chop
+1, so the chop's mean kept it: at tt, 700 MHz the duties after trim, 49.96 and 49.71 % in the
+clean-clone .ci/run of 456cc1f, are 49.46 and 49.46 % with the IP's detectors' own readings (the
+clean-clone .ci/run of a671599), 0.25 to 0.5 % lower.
 
 ## Cause
 
 The duty detectors read a duty at their input gates' switching threshold, not at vdd/2, so
 what they read of a given duty at vdd/2 depends on the edges' shape. The converters' own output
-edges are slower than the stimulus's: at I, 160 ps rising and 149 ps falling (10-90 %) in the
-output path at tt, 700 MHz (a scratch run of benches/outpath.py's deck, 2026-12-22), against 106
-and 92 ps behind the pulse sources (bench det's runs of d092133), since the converters' output
+edges are slower than the stimulus's: at I, 156 ps rising and 147 ps falling (10-90 %) in the
+output path at tt, 700 MHz (a scratch run of benches/outpath.py's deck in a checkout of c567d32, 2026-12-22 17:36 UTC, not kept: every trim at mid-code, det_en low), against 106 and 92 ps behind the pulse sources (bench det's measurement in bench quad's run under sample 2 at tt, 700 MHz, signoff sim in a checkout of d092133, 2026-12-22 14:49-14:53 UTC),
+since the converters' output
 inverters are driven from the crossing trim's current-starved stage, not from a 120 ps ramp. The
 same threshold offset therefore moves the reading about half as much again in the output path as
 on bench det's deck, and a balance point taken as a duty at vdd/2 on one deck does not carry to
@@ -48,16 +48,19 @@ Two findings on the way:
 - The drivers' outputs (dp, dn) are not a usable place to read: their levels sag by the
   driver's on-resistance times the current into the low-pass, which right after det_en rises,
   with the low-pass at the rails, moved bench quad's first readings by 0.6 % of duty and the
-  first search's end code by 3 (ss, 700 MHz, a scratch run of that version). The drivers'
-  inputs moved by under 0.1 % there.
+  first search's end code by 3 (ss, 700 MHz: a scratch run of that version, not committed,
+  2026-12-22 15:15 UTC, not kept). The drivers' inputs moved by under 0.1 % there.
 - A reading taken as the inputs' mean over a cycle (1 less the mean over vdd) agreed with the
   crossings on a settled low-pass but moved by up to 0.7 % while the low-pass settled in the
   output path (the drivers' transitions act back on their inputs through their gate-to-drain
-  capacitance): the bench reads the inputs' crossings of vdd/2.
+  capacitance; a scratch run of that version, not committed, 2026-12-22 15:55 UTC, not kept):
+  the bench reads the inputs' crossings of vdd/2.
 
 What is left is the simulator's own scatter of a reading from cycle to cycle (0.01 to 0.035 %
 of duty over a hold in bench det's runs, and stretches of about 15 cycles where the time step's
-pattern moved a detector's internal edges by about 1 ps, up to 0.09 %; the output path's
+pattern moved a detector's internal edges by about 1 ps, up to 0.09 %: scratch reads of bench
+det's runs and of the output path's deck, not committed, 2026-12-22 15:20-15:48 UTC, not kept;
+the output path's
 readings also move by a few hundredths of a percent with the low-pass's charge, which in bench
 quad's quick decisions has not settled), against which a decision whose reading lies within a
 few hundredths of a percent of its balance point can go either way. make det-check on the new
