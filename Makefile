@@ -193,7 +193,10 @@ det-pvt: $(STAMP)
 # det_check.py: the end code and one code either side, each held for the logic's 8 comparator
 # clocks), the cases one after another: tt, ss, tt sample 1. signoff sim exits 1 when a row
 # is missed (the residual rows are, signoff/pending), so only a higher status stops the target;
-# a case whose sessions fail stops it before the table (their session.txt says why).
+# a case whose sessions fail stops it before the table (their session.txt says why). A session
+# holds about 2 GB over its 97 000 time points (about 21 kB a point, as much as the deck's 3 341
+# unknowns would take, its .save line notwithstanding): twelve at once ran out of this machine's
+# 24 GB (the kernel stopped one session), six fit.
 DET_CHECK := build/signoff/det_check
 det-check: $(STAMP)
 	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 2 -j 3 --out $(DET_CHECK)/quad_tt & p1=$$!; \
