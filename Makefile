@@ -4,6 +4,12 @@
 #                  stages shown as they pass), and its lock-transient plot in build/plots/
 #   make test      set-up, then the tests of the project's own measurement code (pytest)
 #   make signoff   the whole sign-off: signoff run on each configuration in signoff/
+#   make layout    the ring's layout, build/gds/qclk_ring.gds, from layout/qclk_ring.py and the
+#                  sizes in analog/qclk_ring.spice (never committed; every target that simulates
+#                  the ring builds it first, since the benches run its extracted netlist)
+#   make ring-layout-plot  the layout's picture, docs/plots/ring_layout.png (KLayout)
+#   make ring-extracted  bench ring and bench ringcell at tt, on the schematic and on the
+#                  extracted ring, into docs/tables/ring_extracted.md
 #   make tables    gm/ID and delay tables simulated on the kit, into docs/tables/
 #   make plots     tuning curves per band at each corner, the lock transient at tt, 700 MHz,
 #                  and the phase-noise estimate by source at tt, from the last whole signoff
@@ -58,9 +64,13 @@
 
 PYTHON ?= python3
 CONFIG := signoff/qclk.toml
+RING_CONFIG := signoff/qclk_ring.toml
 STAMP := build/.setup
+# the ring's layout, built from its script and the sizes in its schematic (never committed); every
+# bench that holds the ring simulates its extraction
+GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -68,7 +78,32 @@ $(STAMP): requirements.txt .ci/setup
 
 setup: $(STAMP)
 
-model: $(STAMP)
+$(GDS): layout/qclk_ring.py analog/qclk_ring.spice $(STAMP)
+	$(PYTHON) layout/qclk_ring.py
+
+layout: $(GDS)
+
+# the layout's picture, drawn by KLayout from the built GDS
+ring-layout-plot: $(GDS)
+	$(PYTHON) layout/plot_ring.py $(GDS) docs/plots/ring_layout.png "make ring-layout-plot"
+
+# bench ring and bench ringcell at tt on the schematic and on the extracted ring, each into a
+# folder of its own, then the table of the two (scripts/ring_extracted_table.py)
+RX_OUT := build/signoff/ring_extracted
+ring-extracted: $(STAMP) $(GDS)
+	signoff sim $(CONFIG) ring --corner tt --schematic --out $(RX_OUT)/ring_schematic; \
+		s=$$?; [ $$s -le 1 ] || exit $$s
+	signoff sim $(CONFIG) ring --corner tt --out $(RX_OUT)/ring_extracted; \
+		s=$$?; [ $$s -le 1 ] || exit $$s
+	signoff sim $(RING_CONFIG) ringcell --corner tt --schematic --out $(RX_OUT)/cell_schematic; \
+		s=$$?; [ $$s -le 1 ] || exit $$s
+	signoff sim $(RING_CONFIG) ringcell --corner tt --out $(RX_OUT)/cell_extracted; \
+		s=$$?; [ $$s -le 1 ] || exit $$s
+	signoff extract $(RING_CONFIG) qclk_ring
+	$(PYTHON) scripts/ring_extracted_table.py $(RX_OUT) build/extracted/qclk_ring.spice \
+		docs/tables/ring_extracted.md "make ring-extracted"
+
+model: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) model --corner tt
 
 # bench model at each corner, one at a time, each into a folder of its own (signoff sim empties
@@ -76,7 +111,7 @@ model: $(STAMP)
 # row is missed (the jitter rows are, signoff/pending), so only a higher status stops the loop;
 # the table's step fails on a run that did not finish (its log without the bench's last figure).
 PUMP_OUT := build/signoff/pump_table
-pump-table: $(STAMP)
+pump-table: $(STAMP) $(GDS)
 	for c in tt ss ff; do \
 		signoff sim $(CONFIG) model --corner $$c --out $(PUMP_OUT)/$$c; \
 		s=$$?; [ $$s -le 1 ] || exit $$s; \
@@ -90,7 +125,7 @@ pump-table: $(STAMP)
 # with its status. The plot goes to build/plots/ (docs/plots/ only through make plots).
 LOOP_OUT := build/signoff/qclk.sim.loop
 LOOP_LOG := $(LOOP_OUT)/spec/loop/tt_fout_mhz_700.0/command.log
-loop: $(STAMP)
+loop: $(STAMP) $(GDS)
 	@mkdir -p build/plots && touch build/.loop_start; start=$$(date +%s); \
 	echo "signoff sim $(CONFIG) loop --corner tt --at fout_mhz=700 --out $(LOOP_OUT)"; \
 	echo "(the bench's stages follow as they pass, from $(LOOP_LOG))"; \
@@ -109,7 +144,8 @@ loop: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) $(GDS)
+	signoff run $(RING_CONFIG)
 	signoff run $(CONFIG)
 
 tables: $(STAMP)
@@ -126,13 +162,13 @@ results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md
 
 # the div bench at tt leaves the corner's header and the ring, bias, converter and divider cells
-step-study: $(STAMP)
+step-study: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) div --corner tt
 	$(PYTHON) benches/step_study.py --from build/signoff/qclk.sim.div/spec/div/tt \
 		--out docs/tables/step_jitter.md
 
 # bench loop's run folder from make loop holds the corner's header and every cell
-loop-margin: $(STAMP)
+loop-margin: $(STAMP) $(GDS)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/qclk.sim.loop/spice $(PYTHON) benches/loop_margin.py \
 		--from build/signoff/qclk.sim.loop/spec/loop/tt_fout_mhz_700.0 --out docs/tables/loop_margin.md
 
@@ -143,13 +179,13 @@ reset: $(STAMP)
 	signoff sim $(CONFIG) reset
 
 # the output path's calibration on transistors at tt, 700 MHz (bench quad)
-quad: $(STAMP)
+quad: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 0 -j 1
 
 # the locked rows' mismatch samples at tt (16 runs, and the two without mismatch); six at a time.
 # The table is written whatever the rows' verdict (failures are recorded too); make then exits
 # with signoff sim's status.
-quad-samples: $(STAMP)
+quad-samples: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md quad-samples \
@@ -158,7 +194,7 @@ quad-samples: $(STAMP)
 
 # the rows' corners without mismatch: tt, ss and ff at 400 and 700 MHz, six runs at once.
 # As quad-samples, the table is written whatever the verdict; make exits with signoff sim's status.
-quad-pvt: $(STAMP)
+quad-pvt: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md quad-pvt \
@@ -169,7 +205,7 @@ quad-pvt: $(STAMP)
 # sim's run without mismatch at each of the four points, six at a time, leaving two of the eight
 # cores to other work; not in CI). As quad-samples, the table is written whatever the verdict (failures are
 # recorded too); make exits with signoff sim's status.
-quad-beyond: $(STAMP)
+quad-beyond: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner ss,ff --at fout_mhz=400,700 --samples 12 -j 6 --out build/signoff/quad_beyond; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_beyond/spec/quad docs/tables/quad_beyond.md quad-beyond \
@@ -198,7 +234,7 @@ det-pvt: $(STAMP)
 # unknowns would take, its .save line notwithstanding): twelve at once ran out of this machine's
 # 24 GB (the kernel stopped one session), six fit.
 DET_CHECK := build/signoff/det_check
-det-check: $(STAMP)
+det-check: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 2 -j 3 --out $(DET_CHECK)/quad_tt & p1=$$!; \
 	signoff sim $(CONFIG) quad --corner ss --at fout_mhz=700 --samples 0 -j 1 --out $(DET_CHECK)/quad_ss & p2=$$!; \
 	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
@@ -214,7 +250,7 @@ det-check: $(STAMP)
 # the converters before trim: 24 mismatch samples and a run without mismatch at tt, ss and ff,
 # 400 and 700 MHz (150 runs of 1-2 minutes, three at a time); not in CI. The table is written
 # whatever the verdict (a failed run is listed); make exits with signoff sim's status.
-conv-spread: $(STAMP)
+conv-spread: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) conv_spread --corner tt,ss,ff --at fout_mhz=400,700 --samples 24 -j 3 --out build/signoff/conv_spread; \
 	status=$$?; \
 	$(PYTHON) scripts/conv_spread_table.py build/signoff/conv_spread/spec/conv_spread docs/tables/conv_spread.md \
@@ -226,7 +262,7 @@ conv-spread: $(STAMP)
 # at 700 MHz, the two parts at once, four runs each (eight at a time); the table reads make
 # conv-spread's runs for the need. As above, the table is written whatever the verdict and make
 # exits with the first failing signoff sim's status.
-trim-sweep: $(STAMP)
+trim-sweep: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 4 --out build/signoff/trim_sweep & p1=$$!; \
 	SIGNOFF_SWEEP=xt signoff sim $(CONFIG) trim_sweep --corner tt,ss,ff --at fout_mhz=700 --samples 2 -j 4 --out build/signoff/trim_sweep_mc & p2=$$!; \
 	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
@@ -236,7 +272,7 @@ trim-sweep: $(STAMP)
 	[ $$s1 -eq 0 ] || exit $$s1; exit $$s2
 
 # the trims' settling after a code step (bench trim_settle) at every corner and frequency
-trim-settle: $(STAMP)
+trim-settle: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) trim_settle --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/trim_settle; \
 	status=$$?; \
 	$(PYTHON) scripts/trim_tables.py settle --out docs/tables/trim_settle.md --how "make trim-settle (run six at a time)" \
@@ -251,7 +287,7 @@ trim-settle: $(STAMP)
 # table's is, and the table fails where a corner's run folder or a band's figures are missing (a
 # failed band is listed with its reason only where the bench printed one).
 .PHONY: ring-start
-ring-start: $(STAMP)
+ring-start: $(STAMP) $(GDS)
 	-signoff sim $(CONFIG) ring --corner tt,ss,ff --at start_study=1 -j 3 --out build/signoff/ring_start
 	$(PYTHON) benches/ring.py --start-table build/signoff/ring_start/spec/ring docs/tables/ring_start.md \
 		"The runs: make ring-start (the three corners at once)."

@@ -22,14 +22,19 @@
 * 500 ohm; inputs alternating +v/-v every cycle behind 500 ohm, or static behind 60 kohm into
 * 500 fF as the detectors present them; offset from a slow input ramp under the kit's mismatch
 * models with fixed seeds):
-*   M1/M2 4 x 2/0.5 (4 um^2 each): for offset.  From the kit's figure (nfet_01v8 Vth
+*   M1/M2 4 x 2/0.51 (4.1 um^2 each): for offset.  From the kit's figure (nfet_01v8 Vth
 *       3.356 mV*um / sqrt(W*L*mult), with its small-size factors, 1.28 at 2/0.5): sigma Vth
 *       about 2.2 mV per device, 3.0 mV for the pair.
 *   M3/M4 2/0.3, M5/M6 2/0.3: with 1/0.15 latch devices (their sigma Vth 20 and 36 mV) the
 *       offset was 5.3 mV sigma (24 seeds); with 2/0.3 it is 3.3 mV sigma (16 seeds, mean 0.0 mV),
 *       i.e. 0.09 % of duty on a duty detector and 0.16 deg on the quadrature detector.
 *   Mt 2/0.15, precharge 0.5/0.15 (Mtp on the tail the same), latch and output inverters near
-*       minimum.
+*       minimum (Mia*, Mib* 0.42/1.02).
+*   Kit bins: M1/M2 had L = 0.5 um and Miap/Mibp W = 1.0 um, exactly on edges of the kit's model
+*       bins, where the sign-off's ngspice takes the bin above (L 0.5-1 um, W 1-3 um); 0.51 and
+*       1.02 um lie 2 % inside those bins (tests/test_bins.py).  The figures below were simulated
+*       with 0.5 and 1.0 um and were not re-run for the 2 % sizes (bench quad at tt before and
+*       after the change: docs/failures/kit-bin-edges.md).
 *   A NAND SR latch straight on xa/xb gave 5-10 mV of hysteresis (a NAND input's capacitance
 *       depends on its other input); the inverters sa/sb isolate xa/xb.
 *   Figures before Mtp (the bench cmp runs of the design): every decision right at +/-0.2 mV
@@ -69,8 +74,8 @@
 .subckt qclk_cmp clk inp inn out vdd vss
 XMt tl clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtp tl clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XM1 da inp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
-XM2 db inn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XM1 da inp tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XM2 db inn tl vss sky130_fd_pr__nfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 XM3 xa xb da vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM4 xb xa db vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM5 xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,9 +85,9 @@ XM8 xb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XM9 da clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM10 db clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMian sa xa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMiap sa xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMiap sa xa vdd vdd sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMibn sb xb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMibp sb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMibp sb xb vdd vdd sky130_fd_pr__pfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMsqn1 q sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsqn2 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsqp1 q sb sq vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -2,7 +2,13 @@
 * J. G. Maneatis, Precise Delay Generation Using Coupled Oscillators, section 4.6.1, Figure 4-18:
 * the current-source devices connect to the output and the switches sit on the far side, at the
 * rails; the NMOS and PMOS sources are both switched on in every reference cycle (the PFD's
-* reset pulse), so that their charge injection cancels to first order.
+* minimum pulse, about 210 ps at tt), so that the pump has no dead band. Their charge injection
+* and the charge that the legs' inner nodes give back to out after each pulse do not cancel:
+* the pump's own static offset (fb late; the crossing of zero net charge, code 3, out = vdd -
+* 0.9 V, Figures below) is +46.8 ps at tt, +89.9 ps at ss and -8.0 ps at ff, and in the closed
+* loop bench loop's static offset is +21.0 ps at tt, 700 MHz (+22.8 ps at 400 MHz; +72.0 ps at
+* ss, -19.2 / -36.5 ps at ff, 400 / 700 MHz: the README's results table, from the clean-clone
+* .ci/run of a671599, 2026-12-22 17:02-17:30 UTC).
 *
 * Changed: wire-load estimates on the legs' inner nodes (nxn, nyn, pxp, pyp), which had none;
 * the figures below are re-run with iref's 10 Mohm output resistance (the outside source of the
@@ -46,14 +52,25 @@
 *   bias decoupling: MIM 10 x 10 um (0.21 pF) on vbn and iref to vss and on vbp and vcp to vdd.
 *   code inverters MIVN/MIVP make icb_k for the pull-downs of the NMOS legs.
 *
-* Sizes and reasons (gm/ID from docs/tables/gmid_tt.md, |VDS| = 0.9 V; unit current 2.5 uA):
-*   MNS nfet 0.5/0.5: 5 uA/um, gm/ID about 12.5 (VDSsat about 0.13 V, fT about 3 GHz).
-*   MNC nfet 1/0.5: 2.5 uA/um, gm/ID about 15.5; with gm/gds about 130 at L = 0.5 (table) the
-*     cascoded unit's output resistance is estimated near 100 Mohm (measured below).
-*   MPS pfet 1.5/0.5: 1.7 uA/um, gm/ID about 11; MPC pfet 2/0.5: 1.25 uA/um, gm/ID about 12.
-*   L = 0.5 um on both: the charge that the intermediate nodes exchange with out after each
+* Sizes and reasons (gm/ID from docs/tables/gmid_tt.md, the L = 0.5 um tables, |VDS| = 0.9 V;
+* unit current 2.5 uA):
+*   MNS nfet 0.5/0.51: 5 uA/um, gm/ID about 12.5 (VDSsat about 0.13 V, fT about 3 GHz).
+*   MNC nfet 1.02/0.51: 2.45 uA/um, gm/ID about 16; with gm/gds about 130 at L = 0.5 (table)
+*     the cascoded unit's output resistance is estimated near 100 Mohm (measured below).
+*   MPS pfet 1.5/0.51: 1.7 uA/um, gm/ID about 11; MPC pfet 2/0.51: 1.25 uA/um, gm/ID about 12.
+*   L = 0.51 um on both: the charge that the intermediate nodes exchange with out after each
 *     pulse grows with their capacitance (as L^2 for a given overdrive); the cascodes, not a
 *     long L, give the output resistance.
+*   Kit bins: L = 0.5 um and W = 1 um (MNC) lie exactly on edges of the kit's model bins, where
+*     the sign-off's ngspice takes the bin above (L 0.5-1 um, W 1-3 um); the sources and
+*     cascodes have L = 0.51 um and MNC W = 1.02 um, 2 % inside those bins (tests/test_bins.py).
+*     Every unit and the reference and mirror legs changed alike, so the legs' weights (counts
+*     of identical units) and the reference's ratio to them stay. The figures below were
+*     simulated with L = 0.5 um and MNC 1/0.5; they were not re-run on the pump's own decks.
+*     With the moved sizes, bench loop's own PFD-and-pump measurement at tt (code 3, its runs of
+*     2026-12-22 18:57-19:11 UTC) gave a gain near zero of 1.211 of nominal and a static offset
+*     of +43.1 ps, and the closed loop +22.5 / +22.2 ps at 400 / 700 MHz
+*     (docs/failures/kit-bin-edges.md).
 *   MNW nfet 0.84/0.15, MPW pfet 1.68/0.15: drop under 15 mV at 2.5 uA, replicated in the
 *     reference legs.
 *   MND nfet 0.84/0.15 and MPD pfet 1.17/0.15: dummies on the complementary phase. Their kick
@@ -134,84 +151,84 @@ XMIVP3 icb3 ic3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * output legs, NMOS side (up sinks current from out): vss-en-sw-src-casc-out
 XMNWb nxnb up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNDb nxnb upb nxnb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNSb nynb vbn nxnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNCb out iref nynb vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNSb nynb vbn nxnb vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNCb out iref nynb vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMNG0 gn0 ic0 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNK0 gn0 icb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGN0 gn0 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
 XMNW0 nxn0 up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND0 nxn0 upb nxn0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNS0 nyn0 gn0 nxn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNC0 out iref nyn0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS0 nyn0 gn0 nxn0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC0 out iref nyn0 vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMNG1 gn1 ic1 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNK1 gn1 icb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGN1 gn1 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=2 m=2
 XMNW1 nxn1 up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND1 nxn1 upb nxn1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=2 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNS1 nyn1 gn1 nxn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNC1 out iref nyn1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS1 nyn1 gn1 nxn1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 mult=2 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC1 out iref nyn1 vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 mult=2 m=2 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMNG2 gn2 ic2 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNK2 gn2 icb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGN2 gn2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=4 m=4
 XMNW2 nxn2 up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND2 nxn2 upb nxn2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNS2 nyn2 gn2 nxn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNC2 out iref nyn2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS2 nyn2 gn2 nxn2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC2 out iref nyn2 vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 mult=4 m=4 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMNG3 gn3 ic3 vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNK3 gn3 icb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGN3 gn3 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=8 m=8
 XMNW3 nxn3 up vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=8 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMND3 nxn3 upb nxn3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=8 m=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNS3 nyn3 gn3 nxn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNC3 out iref nyn3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNS3 nyn3 gn3 nxn3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNC3 out iref nyn3 vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 mult=8 m=8 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 * output legs, PMOS side (dn sources current into out): vdd-en-sw-src-casc-out
 XMPWb pxpb dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPDb pxpb dn pxpb vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XMPSb pypb vbp pxpb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPCb out vcp pypb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPSb pypb vbp pxpb vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPCb out vcp pypb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG0 gp0 ic0 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPK0 gp0 ic0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGP0 gp0 vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1
 XMPW0 pxp0 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPD0 pxp0 dn pxp0 vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XMPS0 pyp0 gp0 pxp0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPC0 out vcp pyp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS0 pyp0 gp0 pxp0 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPC0 out vcp pyp0 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG1 gp1 ic1 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPK1 gp1 ic1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGP1 gp1 vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=2 m=2
 XMPW1 pxp1 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 mult=2 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPD1 pxp1 dn pxp1 vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 mult=2 m=2 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XMPS1 pyp1 gp1 pxp1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 mult=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPC1 out vcp pyp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS1 pyp1 gp1 pxp1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 mult=2 m=2 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPC1 out vcp pyp1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG2 gp2 ic2 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPK2 gp2 ic2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGP2 gp2 vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=4 m=4
 XMPW2 pxp2 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPD2 pxp2 dn pxp2 vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 mult=4 m=4 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XMPS2 pyp2 gp2 pxp2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPC2 out vcp pyp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2 pyp2 gp2 pxp2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPC2 out vcp pyp2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG3 gp3 ic3 vbp vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMPK3 gp3 ic3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCGP3 gp3 vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=8 m=8
 XMPW3 pxp3 dnb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 mult=8 m=8 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPD3 pxp3 dn pxp3 vdd sky130_fd_pr__pfet_01v8 w=1.17 l=0.15 mult=8 m=8 ad=0.3393 as=0.3393 pd=2.92 ps=2.92
-XMPS3 pyp3 gp3 pxp3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 mult=8 m=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPC3 out vcp pyp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS3 pyp3 gp3 pxp3 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 mult=8 m=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMPC3 out vcp pyp3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * NMOS reference: iref -> Rbn -> vbn; replica leg x4 (en and sw replicas on)
 XRBN iref vbn vss sky130_fd_pr__res_high_po_0p35 l=29.2
 XMRW rxn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMRS ryn vbn rxn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMRC vbn iref ryn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRS ryn vbn rxn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMRC vbn iref ryn vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 mult=4 m=4 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 * vcn is the iref pin itself (cascode gates)
 * NMOS mirror leg x4 (10 uA) feeding the PMOS reference
 XMMW mxn vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 mult=4 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMMS myn vbn mxn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMMC vcp iref myn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMMS myn vbn mxn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.51 mult=4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMMC vcp iref myn vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 mult=4 m=4 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 * PMOS reference: vbp -> Rbp -> vcp; replica leg x4
 XRBP vbp vcp vss sky130_fd_pr__res_high_po_0p35 l=29.2
 XMQW qxp vss vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 mult=4 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMQS qyp vbp qxp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMQC vbp vcp qyp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMQS qyp vbp qxp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.51 mult=4 m=4 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMQC vbp vcp qyp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 mult=4 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * bias decoupling (MIM, bottom plate c1 to the rail the gates refer to)
 XCBN vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCBP vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -30,28 +30,30 @@
 * is not in the text held by the project, only its caption).  This converter keeps the first
 * stage of that kind (an NMOS source-coupled pair, as in the ring) and converts to CMOS through a
 * symmetric path in which no node slews on a mirrored current, then CMOS inverters:
-*   M1/M2    NMOS pair on inp/inn, tail Mt (48 units of 1/1 on nbias).
+*   M1/M2    NMOS pair on inp/inn, tail Mt (48 units of 1.02/1.02 on nbias).
 *   XRla/XRlb  res_high_po load resistors (0.35 x 21.8 um): na/nb swing from vdd down to about
 *            0.6 V with equal rising and falling time constants.
-*   Mra/Mrb  restoring inverters pa = not na, pb = not nb (PMOS-heavy: threshold near the
-*            crossing level of na/nb, about 1.2 V), cross-coupled by the weaker Mka/Mkb, so that
-*            pa/pb switch at the crossing of na and nb rather than at each one's own threshold.
+*   Mra/Mrb  restoring inverters pa = not na, pb = not nb (PMOS-heavy, 4 to 1: switching point
+*            0.91 V at tt, inside na/nb's swing and below their crossing level, 1.20 V; under
+*            Sizes), cross-coupled by the weaker Mka/Mkb, which hold pa and pb complementary
+*            (that this makes pa/pb switch at the crossing of na and nb rather than at each
+*            one's own switching point was the design's aim; it is not measured here).
 *   T        crossing (duty) trim: a current-starved inverter pb -> o2 (Mtin/Mtip).  Its pull-up
-*            current (Msp, 10 x 2/0.5) mirrors the PMOS diode Mgp (4 x 2/0.5), fed 1:1 through
-*            the NMOS mirror Mym/Mgy (21 x 0.5/0.75 each) from the diode gy; its pull-down
-*            current (Msn, 24 x 1/0.5) mirrors the NMOS diode Mgn (4 x 1/0.5, gn).  The DAC is
-*            one PMOS steering DAC on vq for both: 19 base units always into gy (Mub), 7 always
-*            into gn (Mnb), and 63 code units (Mu0..Mu5, 2^k units for bit k, 0.42/0.75 each)
-*            each always on, steered by a pair of equal PMOS switches from the bit's drain node
-*            du<k>: into gy (Msu<k>, gate xb<k>, the bit's local complement from Mxn/Mxp<k>)
-*            where the bit is 1, into gn (Msd<k>, gate xt<k>) where it is 0.  So the pull-up
-*            carries 19 + code units and the pull-down 70 - code units, 89 in all at every
-*            code: a higher code makes o2 rise faster and fall slower, the duty moves, the mean
-*            delay less.  The switch that conducts sits in saturation (its source at its own
-*            Vsg, about 1.2 V, whatever the diode's voltage), a cascode: a unit's drain and its
-*            current from vq do not move when its bit changes, so a code change does not kick
-*            the DAC's reference (docs/failures/d2s-crossing-trim-settling.md).  The DAC
-*            carries only DC; no trim device sits on a signal node.
+*            current (Msp, 10 x 2/0.51) mirrors the PMOS diode Mgp (4 x 2/0.51), fed 1:1 through
+*            the NMOS mirror Mym/Mgy (21 x 0.5/0.75 each) from the diode gy; its pull-down current
+*            (Msn, 24 x 1.02/0.51) mirrors the NMOS diode Mgn (4 x 1.02/0.51, gn).  The DAC is one
+*            PMOS steering DAC on vq for both: 19 base units always into gy (Mub), 7 always into gn
+*            (Mnb), and 63 code units (Mu0..Mu5, 2^k units for bit k, 0.42/0.75 each) each always
+*            on, steered by a pair of equal PMOS switches from the bit's drain node du<k>: into gy
+*            (Msu<k>, gate xb<k>, the bit's local complement from Mxn/Mxp<k>) where the bit is 1,
+*            into gn (Msd<k>, gate xt<k>) where it is 0.  So the pull-up carries 19 + code units
+*            and the pull-down 70 - code units, 89 in all at every code: a higher code makes o2
+*            rise faster and fall slower, the duty moves, the mean delay less.  The switch that
+*            conducts sits in saturation (its source at its own Vsg, about 1.2 V, whatever the
+*            diode's voltage), a cascode: a unit's drain and its current from vq do not move when
+*            its bit changes, so a code change does not kick the DAC's reference
+*            (docs/failures/d2s-crossing-trim-settling.md).  The DAC carries only DC; no trim
+*            device sits on a signal node.
 *            The code is binary: from 31 to 32 bit 5's 32 units replace bits 0-4's 31, and
 *            under mismatch that step fell in one of two draws of make trim-sweep at tt, ss
 *            and ff, 700 MHz (I's duty -0.24 to -0.36 %; docs/failures/
@@ -66,11 +68,11 @@
 *            and the corner far less than with a fixed reference; the fixed part keeps a share
 *            of the trim's offset at mid-code fixed in picoseconds, as the rest of the
 *            converter's offset is, so that the duty at mid-code moves less from 400 to 700 MHz.
-*   Mi3, Mi4  inverters o2 -> o3 -> out (Mi3 2.9/6.5; Mi4 2 x 3/8, for the clkbuf_16 + 100 fF
+*   Mi3, Mi4  inverters o2 -> o3 -> out (Mi3 2.9/6.5; Mi4 2 x 3.06/8, for the clkbuf_16 + 100 fF
 *            load).
 *   Mda      dummy inverter on pa, equal to T's input.
-*   Bias     XRb (res_high_po 0.35 x 126 um) into Mb (8 x 1/1): nbias, the input stage's tail
-*            bias and Mrn's gate.
+*   Bias     XRb (res_high_po 0.35 x 126 um) into Mb (8 x 1.02/1.02): nbias, the input stage's
+*            tail bias and Mrn's gate.
 * The variants:
 *   Q (qclk_d2s)  input stage, restoring pair, T, Mi3, Mi4, and the delay trim dt: binary-
 *            weighted loads on o3, each unit a transmission gate (Mdn<k> NMOS, Mdp<k> PMOS, each
@@ -95,83 +97,86 @@
 *            nb (Mgan/Mgap, Mgbn/Mgbp: drain and source at their rail) and no back end: nothing
 *            in it switches rail to rail.
 *
-* Sizes and reasons (the input stage, the restoring pair, the feedback converter and the dummy
-* are those of the version of 2026-12-20, whose figures are from scratch runs of that date; the
-* trims' are this version's, from the make targets' runs under "Figures" and the scratch runs
-* named):
-*   M1/M2 3/0.15: sigma(Vth) about 8 mV per device from the kit's figure; input capacitance
-*         3.9 fF large-signal on each input (charge per cycle, tt 700 MHz, 1.0 V swing).
-*   XRb 0.35 x 126 um: 126.2 kohm, XRla/XRlb 0.35 x 21.8 um: 22.63 kohm (each resistor alone on
-*         the kit at tt, 25 C, a DC sweep of 0.05-1.3 V across it with its body at 0 V: the same
-*         to 7 digits over the sweep).  At tt (.op): XRb carries 8.94 uA into Mb (nbias
-*         0.672 V), Mt's 48 units mirror it to 52.9 uA, and na falls to 0.603 V with the pair
-*         fully switched: a swing of 1.20 V (52.9 uA x 22.63 kohm); at balance na = nb = 1.203 V.
-*   Mra/Mrb 0.84/3.4, Mka/Mkb 0.42/1.7: 0.6/2.4 and 0.42/1.2 saved 30 uW but widened the duty
-*         spread from 0.65 % to 0.98 % (sigma, 12 seeds) and the delay spread from 5 to 7.7 ps
-*         (a 5-bit version); kept larger.
+* Sizes and reasons (this version).  gm/ID from docs/tables/gmid_tt.md (`make tables`: |VDS| =
+* 0.9 V, VSB = 0, tt).  The operating points are from an .op of qclk_d2s_fb at tt with both
+* inputs at 1.43 V (the middle of the ring's swing at 700 MHz) and with them 0.8 V apart, and of
+* self-biased copies of its inverters (ngspice with the sign-off's settings, 2026-12-22 18:52 and
+* 18:55 UTC); the edges from a 60 ns transient of bench quad's output-path deck at tt, 697 MHz,
+* the trims at mid-code (the same settings, 18:53-18:55 UTC); the trims' reach from make
+* trim-sweep (docs/tables/trim_sweep.md: runs in a checkout of 456cc1f, 2026-12-22 10:36-11:25
+* UTC, before the 2 % moves below).  What each size replaced, and the figures of the versions
+* before, are in docs/failures/d2s-sizing-history.md.
+*   Mb/Mt 8 and 48 units of 1.02/1.02: a mirror of identical units, 1 to 6.  XRb (0.35 x 126 um,
+*         126.2 kohm) from vdd puts 8.95 uA into Mb (nbias 0.671 V), 1.10 uA a unit, 1.08 uA/um:
+*         gm/ID 15.5 /V in the .op (the L = 1 um table: gm/ID 15 at 1.55 uA/um, 18 at 0.75):
+*         moderate inversion with VDSsat 0.105 V, so that Mt, carrying 53.1 uA, stays saturated
+*         with the tail at 0.586 V (0.575 V with the pair switched); the long L for the tail's
+*         output resistance, so that the current, not the inputs' common mode, sets the swing.
+*   M1/M2 3.06/0.15: at balance each carries 26.5 uA, 8.67 uA/um: gm/ID 14.6 /V (the table's
+*         gm/ID = 15 row at L = 0.15 um: 8.3 uA/um, fT 16.5 GHz), gm 0.388 mS against the
+*         22.63 kohm load, a gain of 8.8 at balance, so that the ring's 0.8 V swing switches the
+*         pair fully (na 0.601 V and nb 1.800 V with the inputs 0.8 V apart); the least L for the
+*         least load on the ring.  sigma(Vth) 8.2 mV per device from the kit's mismatch figure
+*         (3.356 mV um / sqrt(W L) with its small-size factors, 1.66 at 3.06/0.15).
+*   XRla/XRlb 0.35 x 21.8 um: 22.63 kohm (each resistor alone on the kit at tt, 25 C, a DC sweep
+*         of 0.05-1.3 V across it, body at 0 V: the same to 7 digits over the sweep); the swing
+*         is 53.0 uA x 22.63 kohm = 1.20 V, na = nb = 1.200 V at balance.
+*   Mra/Mrb 0.84/3.4, Mka/Mkb 0.42/1.7: the restoring inverters are PMOS-heavy, 4 to 1, so that
+*         their switching point lies inside na/nb's swing (0.60-1.80 V): 0.907 V at tt for
+*         Mra/Mrb (self-biased copy; NMOS gm/ID 8.1 /V, 35 uA/um there, the table's gm/ID = 8
+*         row), 0.918 V for Mka/Mkb.  That is 0.29 V below na/nb's crossing level (1.20 V), not
+*         at it: pa and pb switch once na or nb has fallen most of the way, on both sides alike;
+*         the cross-coupling by Mka/Mkb (half the width) holds pa and pb complementary.
 *   R: Mrq 1.84/1.2 on vbn, Mrn 9 x 0.42/3 on nbias.  Mrq's gate area (2.2 um^2) keeps its own
-*         mismatch, which moves each converter's mean delay, below the rest: at the ring tail's
-*         length (1.22/0.3) the I-to-Q spacing's sigma over 24 samples at tt was 2.65 / 3.67 deg
-*         at 400 / 704 MHz against 2.02 / 2.87 deg with 1.84/1.2
-*         (docs/failures/d2s-trim-reach-spread.md).  The fixed share trades the duty at mid-code
-*         across frequency against the reach where the ring's tail current is least (ff,
-*         400 MHz): with 12 units of Mrn (the version before's) the pull-up's code-0 duty at ff,
-*         400 MHz was 41.97 % against the 41.7 % or less that 4 sigma of the spread plus a code
-*         asks, with 9 units 40.47 % (scratch runs of this file's variants on the output path's
-*         deck, 2026-12-21 15:25-16:20 UTC); the duty at mid-code lies within 48.1-49.9 % over
-*         the six points (below).
-*   T DACs: the duty follows roughly the ratio of the two edges' currents, so the range is set
-*         by the bases against the code units and the step by the bases.  The pull-up base sets
-*         the duty at code 0 where o2's rising edge is slowest against the period (ss, 105 C,
-*         700 MHz), where the output pulse collapses steeply as the current falls: with a base of
-*         16 (and Mrn 12, Mi3n 3.3) 25.4 % at code 0 there, 18.2 % with Mi3n 2.9 and the 0.85 um
-*         delay units, 26.3 % with a base of 18 and 24.6 % with 19 and Mrn 9 (this version); the
-*         same base sets the reach down at ff, 400 MHz (above).  A pull-down base of 9 in place
-*         of 7 moved the mid-code duty by only -0.1 % and took 2.2 % off the reach up at ff,
-*         400 MHz.  Units 0.42/0.75 (PMOS), the reference diode Mgq 16 of them: a unit carries
-*         about 0.55 uA at tt, 700 MHz.  With the version before's diode (4 x 2/0.5) the unit's
-*         share of the reference followed the two geometries (6.5 % at tt, 5.6 % at ss) and the
-*         pull-up at code 0 at ss, 700 MHz fell 17 %, I's duty there to 5.0 %.  Steering switches
-*         0.42/0.15, 1, 1, 1, 1, 2, 4 fingers for bits 0-5 (bit 5's 32 units, about 18 uA, keep
-*         their switch in saturation with about 0.2 V of overdrive); local inverters
-*         0.47/0.15 NMOS, 0.42/0.15 PMOS (static: they switch only with the code).  Mgy/Mym 1:1,
-*         21 fingers of 0.5/0.75 each (about 9.8 um^2 of gate a side, so that their mismatch adds
-*         little to the spread), the diode's time constant against its gate load near 0.1 ns.
-*   Mi3 2.9/6.5 (NMOS 3.3 before, 2.5 before that): the delay trim's load on o3 slows o3's edges
-*         unequally and moves Q's duty with the delay code most where o3 is slowest (ss, 105 C):
-*         with 0.85 um units and Mi3n 3.3 Q's duty at delay code 63 lay 2.63 % above its
-*         mid-code value at ss, 700 MHz, with Mi3n 2.9 1.60 %, with Mi3p 7.5 0.91 % but the
-*         mid-code duty there fell to 48.07 % (49.29 % with Mi3n 2.9); a weaker Mi3n also adds
-*         to the delay trim's reach (ff, 400 MHz up 8.10 -> 8.41 deg with 0.85 um units).
-*   Mi4 2 x 3/8: out edges about 115 ps rise / 89 ps fall (10-90 %) at tt.
-*   dt unit 0.9/0.15 NMOS + 0.9/0.15 PMOS (0.75 before): the delay trim's reach must cover
-*         4 sigma of each corner's I-to-Q spacing spread plus one code; the least reach is up at
-*         ff, 400 MHz, where o3's edges are fastest against the period: 7.42 deg with 0.75 um
-*         units, 8.43 with 0.90 (and Mi3n 3.3), 8.94 with 0.90 and Mi3n 2.9 (this version),
-*         against about 8.4 deg asked there (4 sigma of 2.03 deg, the version before's ff
-*         spread, plus a code); the cost is Q's duty moving with the delay code at ss, 700 MHz
-*         (+1.89 % at code 63, -0.22 % at 0; under "Figures").
+*         mismatch, which moves each converter's mean delay, below the rest (the spacing's
+*         sigma, docs/tables/conv_spread.md); the 9 units of Mrn set the fixed share, which
+*         trades the duty at mid-code across frequency against the reach down at ff, 400 MHz,
+*         where the ring's tail current is least: 9.40 % down against 9.11 % needed for Q's duty
+*         there (7.21 % for I's; trim-sweep).
+*   T DACs: the duty follows roughly the ratio of the two edges' currents, so the range is set by
+*         the bases against the code units and the step by the bases.  The pull-up base (19 units)
+*         sets the duty at code 0 where o2's rising edge is slowest against the period (ss, 105 C,
+*         700 MHz: I's duty 24.58 % at code 0, trim-sweep) and the reach down at ff, 400 MHz
+*         (above); the pull-down base (7) the reach up (ff, 400 MHz: 11.37 % against 8.77 % needed
+*         for Q).  Units 0.42/0.75 (PMOS), the reference diode Mgq 16 of them, so that a unit
+*         carries a sixteenth of the reference at every corner.  Steering switches 0.42/0.15, 1, 1,
+*         1, 1, 2, 4 fingers for bits 0-5 (so that bit 5's 32 units, twice the reference diode's
+*         current, keep their switch in saturation); local inverters 0.47/0.15 NMOS, 0.42/0.15 PMOS
+*         (static: they switch only with the code).  Mgy/Mym 1:1, 21 fingers of 0.5/0.75 each
+*         (about 9.8 um^2 of gate a side, so that their mismatch adds little to the spread), the
+*         diode's time constant against its gate load near 0.1 ns (an estimate).  Mgp/Msp 4 and 10
+*         units of 2/0.51 (PMOS), Mgn/Msn 4 and 24 units of 1.02/0.51 (NMOS): the two mirrors'
+*         ratios as counts of identical units.
+*   T's inverter Mtin/Mtip 1.02/4 and the dummy Mda 1.02/4 on pa, equal to it, so that pa and pb
+*         carry equal gate loads.
+*   Mi3 2.9/6.5: a weak NMOS, so that the delay trim's load on o3 moves Q's duty little with the
+*         delay code where o3 is slowest (ss, 105 C, 700 MHz).
+*   Mi4 2 x 3.06/8: into the clock tree's load (100 fF of wire and a clkbuf_16 with 200 fF behind
+*         it), I's and Q's edges are 155 ps rising and 144 ps falling (10-90 %) at tt, 697 MHz.
+*   dt unit 0.9/0.15 NMOS + 0.9/0.15 PMOS: the delay trim's reach must cover 4 sigma of each
+*         corner's I-to-Q spacing spread plus one code; the least reach is up at ff, 400 MHz,
+*         where o3's edges are fastest against the period: 8.96 deg against 7.92 deg needed
+*         (trim-sweep).
 *   dt buffers: Man<k> 0.47/0.15, Map<k> 0.42/0.15, Mbn<k> 0.47/0.15, Mbp<k> 0.8/0.15, each 2^k
 *         fingers: about 5 kohm a finger against about 1.5 fF of one unit's channel, the same in
 *         every bit, so that each bit's units load o3 as its weight asks and the code is
-*         monotonic (with bit 5's 32 units behind one 0.42 um inverter the step from 31 to 32
-*         was -1.14 deg at ss, 704 MHz and -2.38 deg at tt, 700 MHz with the logic's inverters on
-*         the pins; docs/failures/d2s-delay-trim-gates.md).
+*         monotonic (docs/failures/d2s-delay-trim-gates.md; the DNL in trim-sweep: -0.35 to
+*         +0.36 LSB).
 *   I's fixed load: Q's mid-code parts (tests/test_converter_cells.py holds the two alike).
-*   Feedback Mon/Mop 1.0/4.0: T's input size, so that pb carries the same gate load as in I and
-*         Q (pa lacks Mda's 1.0/4.0 there); it drives fbclk, 3 fF of wire and qclk_div's
-*         0.84/1.68 clock inverter (about 3 fF): fbclk edges about 48 ps rise, 41 ps fall
-*         (10-90 %) at tt, 700 MHz.
-*   Dummy Mgan/Mgbn 0.84/0.15, Mgap/Mgbp 3.4/0.15: the restoring inverters' gates.  The
-*         inverters' drain overlap, which in the others swings against na, is not there; the
-*         four stages' crossings stayed within 0.05 deg of 45 deg apart (version of 2026-12-20).
-*   Kit bins: the new devices sit inside the kit's model bins (W 0.42 PMOS is the kit's least
-*         width, not a bin edge); the mirrors Mgp/Msp (2/0.5), Mgn/Msn (1/0.5), Mb/Mt (1/1) and
-*         Mrn (0.42 NMOS) are at bin edges in W or L, as in the versions before: each matched
-*         pair shares one size, so one bin; not changed here.
-*
-* Figures: under "Figures, this version" once the make targets' runs are in (make conv-spread,
-* make trim-sweep, make trim-settle); the scratch runs that chose the sizes are named above.
+*   Feedback Mon/Mop 1.02/4.0: T's input size, so that pb carries the same gate load as in I and
+*         Q (pa lacks Mda's there); it drives fbclk, 3 fF of wire and qclk_div's 0.84/1.68 clock
+*         inverter (about 3 fF): fbclk edges 47 ps rising and 40 ps falling (10-90 %) at tt,
+*         697 MHz.
+*   Dummy Mgan/Mgbn 0.84/0.15, Mgap/Mgbp 3.4/0.15: the restoring inverters' gates, so that the
+*         fourth ring stage carries the other stages' converter load.
+*   Kit bins: Mb/Mt, M1/M2, Mgn/Msn, Mgp/Msp, Mtin, Mda, Mi4n and Mon lie 2 % inside the bin that
+*         the sign-off's ngspice gives their sizes (W 1.02 and 3.06 um, L 0.51 and 1.02 um: the
+*         bin above the edges at 1 and 3 um, 0.5 and 1 um; tests/test_bins.py); W = 0.42 um
+*         (PMOS and NMOS) is the kit's least width, shared by no other bin.  The trim-sweep and
+*         conv-spread figures above and in docs/tables are of the sizes on the edges (1.0, 3.0,
+*         0.5 and 1.0 um); bench quad at tt, 400 and 700 MHz, gave codes within one step and
+*         duties after trim within 0.22 % of each other before and after the move
+*         (docs/failures/kit-bin-edges.md).
 *
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um
 * (contacted diffusion 0.29 um long); parallel fingers by mult (mismatch area) and m (current).
@@ -184,10 +189,10 @@
 
 .subckt qclk_d2s_in inp inn na nb nbias vdd vss
 XRb vdd nbias vss sky130_fd_pr__res_high_po_0p35 l=126
-XMb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8
-XMt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=48 m=48
-XM1 na inp tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM2 nb inn tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=1.02 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 mult=8 m=8
+XMt tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=1.02 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 mult=48 m=48
+XM1 na inp tail vss sky130_fd_pr__nfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
+XM2 nb inn tail vss sky130_fd_pr__nfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7
 XRla vdd na vss sky130_fd_pr__res_high_po_0p35 l=21.8
 XRlb vdd nb vss sky130_fd_pr__res_high_po_0p35 l=21.8
 Cwna na vss 1f
@@ -246,17 +251,17 @@ XMxn5 xb5 xt5 vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=0.15 ad=0.1363 as=0.1363 
 XMxp5 xb5 xt5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMgy gy gy vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=21 m=21
 XMym gp gy vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.75 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=21 m=21
-XMgp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
-XMsp vp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
-XMgn gn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
-XMsn vn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=24 m=24
-XMtin o2 pb vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgp gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+XMsp vp gp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.51 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
+XMgn gn gn vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 mult=4 m=4
+XMsn vn gn vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.51 ad=0.2958 as=0.2958 pd=2.62 ps=2.62 mult=24 m=24
+XMtin o2 pb vn vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMtip o2 pb vp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMdan pad pa vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMdan pad pa vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMdap pad pa vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMi3n o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
 XMi3p o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
-XMi4n out o3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2
+XMi4n out o3 vss vss sky130_fd_pr__nfet_01v8 w=3.06 l=0.15 ad=0.8874 as=0.8874 pd=6.7 ps=6.7 mult=2 m=2
 XMi4p out o3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=2 m=2
 Cwo2 o2 vss 1f
 Cwo3 o3 vss 1.5f
@@ -333,7 +338,7 @@ XMbpoff dnoff dboff vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.2
 .subckt qclk_d2s_fb inp inn out vdd vss
 Xin inp inn na nb nbias vdd vss qclk_d2s_in
 Xrs na nb pa pb vdd vss qclk_d2s_rs
-XMon out pb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMon out pb vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 XMop out pb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends qclk_d2s_fb
 

@@ -54,7 +54,11 @@
 *       700 MHz read -0.10 / -0.18 % (I / Q) at tt and -0.25 / -0.35 % at ff with 1.95 um,
 *       +0.12 / +0.05 % at tt with 2.1 um (runs of the commits before this one).
 *   Mp0*, Ma0*, Ma1*, Mgx* PMOS 2.1/0.15 each, NMOS 1.1/0.15 (stacks; x's half branches
-*       0.56/0.15): the PMOS balances a0's skew against the threshold's part of the residual.
+*       0.565/0.15, about half of 1.1: 0.56 um lay 1.8 % above the kit's model-bin edge at
+*       W = 0.55 um, 0.565 um lies 2.7 % inside the same bin, W 0.55-1 um, tests/test_bins.py;
+*       the figures below were simulated with 0.56 um; bench quad before and after the move:
+*       docs/failures/kit-bin-edges.md): the PMOS balances a0's skew against the threshold's
+*       part of the residual.
 *       In scratch runs of the front end alone (the duty of x at chop 0 and 1 with the stimulus
 *       held), PMOS 1.6 / 2.2 / 2.8 / 3.5 um left +0.31 / -0.08 / -0.48 / -0.82 % at tt, 700 MHz
 *       and spreads (ss - ff) of 0.61 / 0.43 / 0.30 / 0.09 %, and the input nands' NMOS moved all
@@ -145,10 +149,10 @@ XMa12n sa1 s1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=
 * and at the bottom of the other
 XMgx1p x a0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 XMgx2p x a1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-XMgxan x a0 sgxa vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XMgxbn sgxa a1 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XMgxcn x a1 sgxc vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-XMgxdn sgxc a0 vss vss sky130_fd_pr__nfet_01v8 w=0.56 l=0.15 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
+XMgxan x a0 sgxa vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+XMgxbn sgxa a1 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+XMgxcn x a1 sgxc vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
+XMgxdn sgxc a0 vss vss sky130_fd_pr__nfet_01v8 w=0.565 l=0.15 ad=0.16385 as=0.16385 pd=1.71 ps=1.71
 * n1 = not x (x = clk at chop 0, not clk at chop 1, low while s0 = s1 = 0)
 XMg1n n1 x vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMg1p n1 x vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78

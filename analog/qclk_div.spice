@@ -52,10 +52,16 @@
 * (rise/fall at 700 MHz: tt 71/63, ss 80/88, ff 69/51 ps); 8 fF on
 * out; a ratio divides right when the last five output periods are N clk periods within 0.05)
 * and from scratch scans of the same circuit in 125-250 MHz steps while sizing.
-*   flop TGs 0.5 um n and p; master inverter 0.5/1.0; output inverter 0.6/1.2 (drives the
+*   flop TGs 0.5 um n and p; master inverter 0.51/1.02; output inverter 0.6/1.2 (drives the
 *     NOR2, the NAND3, its own keeper and the qb inverter); keepers minimum 0.42/0.42 (they
-*     never fight a TG, so only their load counts); qb inverter 0.42/0.84, 0.5/1.0 in the Q1
+*     never fight a TG, so only their load counts); qb inverter 0.42/0.84, 0.51/1.02 in the Q1
 *     flop where it drives ckb2 (8 clock gates of cell 2, the ck2 inverter and 2 fF).
+*     Kit bins: the 0.51/1.02 inverters (master, the Q1 flop's qb, ck2) were 0.5/1.0, whose
+*     PMOS lay exactly on the kit's model-bin edge at W = 1 um, where the sign-off's ngspice
+*     takes the bin above (W 1-3 um); both devices are 2 % wider, so the PMOS lies 2 % inside
+*     that bin and the switching point stays (tests/test_bins.py,
+*     docs/failures/kit-bin-edges.md). The flop figures below and those at ss and ff were
+*     simulated with 0.5/1.0; the tt figures of the div bench are given for both.
 *     flop-char, clk-to-Q (ck rising to Q at vdd/2) / setup (D at vdd/2 before ck that
 *     pushes clk-to-Q out by 10 %), worst of D rising and falling:
 *       LVT flop:       tt 95 / 89 ps    ss 133 / 131 ps    ff 79 / 74 ps
@@ -68,7 +74,7 @@
 *     series): rise and fall about equal into one flop input.
 *   clk inverters 0.84/1.68: each drives 8 clock gates of cell 1 (4 a flop) and 2 fF of wire;
 *     the first is the only load on clk (about 3 fF).
-*   ck2 inverter 0.5/1.0: cell 2 runs at a half or a third of the clk rate.
+*   ck2 inverter 0.51/1.02: cell 2 runs at a half or a third of the clk rate.
 *   out inverter 0.84/1.68: the PFD input (about 5 fF) plus wire.
 * Highest input frequency at which each ratio divides right (div bench, benches/div.py:
 * sqrt(2) grid from 0.4 GHz, then five bisection steps, about 1 %), MHz:
@@ -82,6 +88,13 @@
 * Supply power at 700 MHz input (div bench, worst ratio): tt 113 uW, ss 103 uW, ff 123 uW.
 * clk -> out delay (clk rising at vdd/2 to out rising at vdd/2) at 700 MHz: tt 0.50 ns,
 * ss 0.66 ns, ff 0.41 ns.
+* The figures above are of the inverters at 0.5/1.0 and the bench's search then. With the
+* inverters at 0.51/1.02, bench div at tt (the bench's present search: a grid from 400 MHz
+* and six bisection steps, 50 periods at 25 steps a period; runs ended 2026-12-22 18:52 UTC, and
+* 18:46 UTC for the same bench on the tree with 0.5/1.0): N = 4..7 divide right up to 4272 /
+* 4003 / 4272 / 3960 MHz (4272 / 3960 / 4272 / 3960 with 0.5/1.0), all ratios up to 3960 MHz
+* either way; power at 700 MHz 113.6 uW (113.2), clk -> out delay 0.537 ns (0.538) at 25 steps
+* a period.
 * Transistors: 100 (four flops of 18, NOR2 x2, NAND2, NAND3, five inverters).
 *
 * Operating point and gm/ID (tt, from the tables)
@@ -107,7 +120,8 @@
 *     tt) XCK1 takes 41 ps (falling output) and 55 ps (rising), XCK2 32 and 37 ps; ck1 edges
 *     (20-80 %) are 25-32 ps, ckb1 35-53 ps: faster and sharper than the table's FO4 figures,
 *     for a load on clk of 3.13 fF (the "about 3 fF" above).
-*   flop and gate inverters at their switching points (self-biased copies): lvt 0.5/1.0,
+*   flop and gate inverters at their switching points (self-biased copies, of 0.5/1.0 where
+*     the inverters are now 0.51/1.02, which keeps the ratio and the density): lvt 0.5/1.0,
 *     0.6/1.2, 0.42/0.84: n gm/ID 8.8-8.9 /V, 38-39 uA/um (nfet_01v8_lvt L = 0.15 um, the
 *     gm/ID = 8 row), p gm/ID 5.3 /V, 19 uA/um (pfet_01v8 L = 0.15 um, the gm/ID = 5 row),
 *     switching points 0.814-0.821 V; standard-NMOS XCK4 0.5/1.0 and XO 0.84/1.68: n gm/ID
@@ -116,7 +130,7 @@
 *   flop TGs 0.5 n (lvt) / 0.5 p, clocked on: switches in triode, as they should be. Passing a 0
 *     the n conducts alone (on resistance x W 0.66 kohm um: 1.3 kohm), passing a 1 the p alone
 *     (3.19 kohm um: 6.4 kohm): with equal widths the p side has 4.8 times the n side's
-*     resistance, so a rising D ends on the p alone. Into the next inverter's gate (0.5/1.0,
+*     resistance, so a rising D ends on the p alone. Into the next inverter's gate (0.51/1.02,
 *     about 1.9 fF at 1.24 fF/um, with diffusion about 2.5 fF) that is an RC of about 16 ps
 *     (an estimate from these figures, not a simulation), small beside the flop's clk-to-Q
 *     above (95 ps at tt).
@@ -152,7 +166,7 @@ XP1 y a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} p
 
 * static TG master-slave flop, positive edge: d in; mb = master inverter output (!d held while
 * ck high); q, qb out
-.subckt qclk_div_dff d ck ckb mb q qb vdd vss wt=0.5 wi=0.5 wo=0.6 wq=0.42
+.subckt qclk_div_dff d ck ckb mb q qb vdd vss wt=0.5 wi=0.51 wo=0.6 wq=0.42
 * master: TG open while ck low
 XTN1 d ckb m vss sky130_fd_pr__nfet_01v8_lvt w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 XTP1 d ck m vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
@@ -196,7 +210,7 @@ XP2 p1 b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp}
 XP1 y a p1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends qclk_div_nor2_s
 
-.subckt qclk_div_dff_s d ck ckb mb q qb vdd vss wt=0.5 wi=0.5 wo=0.6 wq=0.42
+.subckt qclk_div_dff_s d ck ckb mb q qb vdd vss wt=0.5 wi=0.51 wo=0.6 wq=0.42
 XTN1 d ckb m vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 XTP1 d ck m vdd sky130_fd_pr__pfet_01v8 w={wt} l=0.15 ad={0.29*wt} as={0.29*wt} pd={2*(wt+0.29)} ps={2*(wt+0.29)}
 XI1 m mb vdd vss qclk_div_inv_s wn={wi} wp={2*wi}
@@ -225,13 +239,13 @@ Cwckb1 ckb1 vss 2f
 * ---- cell 1: Q1' = NOR(Q1, Q2); Q2b' = NAND(Q1, ratio0, L)
 XD1 q1 q2 d1 vdd vss qclk_div_nor2
 XD2 q1 ratio0 lat d2 vdd vss qclk_div_nand3
-XF1 d1 ck1 ckb1 f1mb q1 ckb2 vdd vss qclk_div_dff wq=0.5
+XF1 d1 ck1 ckb1 f1mb q1 ckb2 vdd vss qclk_div_dff wq=0.51
 XF2 d2 ck1 ckb1 f2mb q2b q2 vdd vss qclk_div_dff
 * wire: about 10 um each
 Cwq1 q1 vss 1f
 Cwq2 q2 vss 1f
 * ---- cell 2 clock pair, from Q1: ckb2 is the qb output of the Q1 flop
-XCK4 ckb2 ck2 vdd vss qclk_div_inv_s wn=0.5 wp=1.0
+XCK4 ckb2 ck2 vdd vss qclk_div_inv_s wn=0.51 wp=1.02
 * wire: about 20 um each over two flops
 Cwck2 ck2 vss 2f
 Cwckb2 ckb2 vss 2f

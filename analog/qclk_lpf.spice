@@ -3,7 +3,7 @@
 * R1 in series with C1 gives the zero, C2 in shunt gives the higher-order roll-off).
 *
 * hold's fall does not kick vctrl: there is no switch on vctrl. The preset reaches only C1's
-* plate nc1, through MNP2, and vctrl follows it through R1; MNP2's charge goes onto the 25.4 pF
+* plate nc1, through MNP2, and vctrl follows it through R1; MNP2's charge goes onto the 24.4 pF
 * at nc1 and is cancelled by a dummy (MDP2: drain = source = nc1, gate on holdb from an inverter
 * inside the filter, MIP / MIN). MNP2 is 12 um wide and the divider's resistors are l = 14.68
 * and 14.61 um, so that the preset's approach is as fast as the earlier filter's, which had a
@@ -93,17 +93,21 @@
 *   three diffusions on nc1): charge-cancelling dummy. When hold falls, MNP2's gate overlap
 *   couples hold's swing into nc1 and its channel charge splits between nc1 and the tap; holdb's
 *   rise puts the opposite charge into nc1 through both of MDP2's overlaps and its channel. A
-*   dummy of half the width assumes an even split of the channel charge, but nc1 (25.4 pF) is a
+*   dummy of half the width assumes an even split of the channel charge, but nc1 (24.4 pF) is a
 *   much lower impedance than the tap (1.9 kohm), so it takes more than half. Kick deck (below),
 *   vctrl 59 ns after the fall, over tt, ss, ff and the preset at about 0.5 V, mid-rail and
 *   1.2 V: an 8 um pass device with a 4 um dummy left -0.145 to -0.001 mV, with 5 um -0.066 to
 *   +0.041 mV; a 12 um one with 7 um -0.131 to +0.049 mV and with 7.5 um -0.090 to +0.075 mV.
 *   7.5 um (0.625 of MNP2) gives the smallest worst case.
-*   MIP / MIN (pfet_01v8 2/0.15, nfet_01v8 1/0.15): the inverter that makes holdb from hold,
+*   MIP / MIN (pfet_01v8 2/0.15, nfet_01v8 1.02/0.15): the inverter that makes holdb from hold,
 *   beside the dummy. It drives MDP2's gate (about 15 fF with the overlaps, estimated) so the dummy
 *   follows MNP2 within about 0.1 ns: 0.1 ns after a 20 ps fall (ff, preset at 0.53 V) nc1 stood
 *   0.23 mV below where it was with an inverter of 1/0.5 um, 0.11 mV with 2/1 um and 0.10 mV with
-*   4/2 um; vctrl, behind R1, moved by less than 0.01 mV with each.
+*   4/2 um; vctrl, behind R1, moved by less than 0.01 mV with each. MIN was 1.00 um, exactly on
+*   the kit's model-bin edge at W = 1 um, where the sign-off's ngspice takes the bin above (W 1-3
+*   um); 1.02 um lies 2 % inside that bin (tests/test_bins.py). The figures of this header were
+*   simulated with 1.00 um and were not re-run for the 2 % width (bench loop after it:
+*   docs/failures/kit-bin-edges.md).
 *   MPK (pfet_01v8 0.84/0.15, gate hold) parks the tap at vdd while hold is low, so that MNP2 sees
 *   Vgs = -nc1 <= -0.5 V and stays deeply off; with the footer off the divider carries no current.
 *
@@ -163,7 +167,7 @@
 *   1.5 / 2.7 / 3.6 pA at tt, 33.9 / 34.9 / 35.8 pA at ss 105 C, 1.5 / 3.0 / 3.9 pA at ff (1.0 /
 *   1.8 / 2.4, 39.0 / 39.6 / 40.2, 1.0 / 2.0 / 2.6 pA): the dummy's diffusions add about 1 pA at
 *   25 C and below; at 105 C, where the leakage is largest, the folded MNP2 and the missing MNP1
-*   take away more than the dummy adds. 36 pA on 25.4 pF is a drift of 1.4 mV/ms.
+*   take away more than the dummy adds. 36 pA on 24.4 pF is a drift of 1.5 mV/ms.
 *   |Z(vctrl)| (hold low; R1, C1 and C2 are unchanged, not re-run): 63.1 kohm at 100 kHz,
 *   9.9 kohm at 1 MHz, 7.9 kohm at 3 MHz, 6.9 kohm at 10 MHz, 1.49 kohm at 100 MHz at tt.
 *
@@ -219,7 +223,7 @@ XMNP2 nc1 hold tap vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=1.74 as=3.48 p
 XMDP2 nc1 holdb nc1 vss sky130_fd_pr__nfet_01v8_lvt w=7.5 l=0.15 ad=1.631 as=1.631 pd=12.12 ps=12.12
 * holdb, hold's complement, for the dummy's gate
 XMIP holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIN holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIN holdb hold vss vss sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 ad=0.2958 as=0.2958 pd=2.62 ps=2.62
 * estimated wire loads (0.1 fF per um of first metal)
 Cwvctrl vctrl vss 10f
 * vctrl: 100 um from the pump to the filter and on to the bias

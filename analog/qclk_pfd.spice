@@ -39,7 +39,11 @@
 *     normal operation the stack acts as one PMOS switched by dl0.
 *   outputs: up = two inverters after qu; upb = an always-on transmission gate and one inverter
 *     after qu (the gate matches the first inverter's delay); dn/dnb the same after qd, with the
-*     last stages 1.5 times larger (they drive the PMOS switches and dummies of the pump).
+*     last stages 1.5 times larger (they drive the PMOS switches and dummies of the pump): NMOS
+*     2.52 against 1.68, PMOS 5.1 against 3.36 (1.52 times: 5.04 um lay 0.8 % above the kit's
+*     model-bin edge at W = 5 um; 5.1 um lies 2 % inside the bin above it, W 5-7 um, the bin
+*     that 5.04 um was in, tests/test_bins.py; the figures below were simulated with 5.04 um and
+*     were not re-run for the 1.2 % width; bench loop after it: docs/failures/kit-bin-edges.md).
 *
 * Sizes and reasons:
 *   Reset delay: the minimum pulse (both outputs, in phase) was set from a scratch PFD + pump
@@ -187,11 +191,11 @@ XMO3uP upb o2u vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744
 XMO1dN o1d qd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMO1dP o1d qd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO2dN dn o1d vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMO2dP dn o1d vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMO2dP dn o1d vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78
 XMTNd o2d vdd qd vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMTPd o2d vss qd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMO3dN dnb o2d vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMO3dP dnb o2d vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.462 as=1.462 pd=10.66 ps=10.66
+XMO3dP dnb o2d vdd vdd sky130_fd_pr__pfet_01v8 w=5.1 l=0.15 ad=1.479 as=1.479 pd=10.78 ps=10.78
 * estimated wire loads (0.1 fF per um of first metal)
 Cwup up vss 5f
 * up: 50 um from the PFD to the pump's switch row

@@ -14,7 +14,8 @@
 *   Each output also drives one qclk_d2s (I on s1, feedback on s2, Q on s3, dummy on s4).
 *
 * Sizes (um) and reasons:
-*   loads   4 devices of 2 x 2/0.15 each. L is the kit minimum: the pfet_01v8 threshold is 0.54 V
+*   loads   4 devices of 2 x 2.2/0.15 each (W = 2.2 lies inside a bin of the sign-off's models
+*           and of the kit's finer tables, whose edge at 2 um the loads' 2/0.15 fingers sat on). L is the kit minimum: the pfet_01v8 threshold is 0.54 V
 *           at L = 0.15 but 0.72 V at 0.18, 0.83 V at 0.25 and 0.88 V at 0.30 (tt, 25 C, |Vds| =
 *           1.8 V; scratch device table, ring run folder, pch.sp and pl.sp); with 0.88 V the loads
 *           would carry nothing over most of the control range (vctrl up to vdd - 0.6 V). Width:
@@ -23,64 +24,71 @@
 *           pair (threshold 0.47 V against 0.59 V) lifts the common-source node by about 0.1 V,
 *           keeping the tail in saturation at the crossing: the supply sensitivity at constant
 *           bias fell from 0.20 to 0.12 %/% at 625 MHz tt (scratch runs t_lvt, t_wide, t_wl).
-*   tail    8 x 2/0.3 = 16 um. Twice the width of section 3.3.1's ratio (pair sum = tail, load sum =
-*           2 x tail, all minimum length): the wider tail has a lower saturation voltage at the
+*   tail    16 fingers of 1.1/0.3 = 17.6 um. The finger is the bias's unit: qclk_bias builds its
+*           replica's tail (8 base units and the band legs) and its vbp buffer's tail (8) of the
+*           same 1.1/0.3 finger, so that the ring-to-replica current ratio is a count of
+*           identical fingers, at one model bin. W = 1.1 lies inside a bin of the kit's models as
+*           the sign-off loads them (edges at W = 1 and 3 um) and of the kit's finer tables (1.0
+*           and 1.26 um), 10 % from the nearest edge: the tail was 8 x 2/0.3 before, and the
+*           replica's 1/0.3 units sat on the edge at W = 1 um (docs/failures/kit-bin-edges.md).
+*           The width is about twice section 3.3.1's ratio (pair sum = tail, load sum = 2 x
+*           tail, all minimum length): the wider tail has a lower saturation voltage at the
 *           larger swings (lower vctrl), which lowered the supply sensitivity at 1.2-1.4 GHz tt
-*           from 0.35 to 0.19 %/%; L = 0.3 (twice minimum) for flicker noise; longer (0.6) raised
-*           the supply sensitivity (0.25 %/% against 0.20, its saturation voltage is higher).
-*   Ring currents (bench ring, tt): about 80 uA a stage at 700 MHz, 18-300 uA over all bands and
-*   the control range. (With the present qclk_d2s load: 85.7 uA a stage at 700 MHz; below.)
+*           from 0.35 to 0.19 %/% (16 um against 8, the tail of 2/0.3 fingers); L = 0.3 (twice
+*           minimum) for flicker noise; longer (0.6) raised the supply sensitivity (0.25 %/%
+*           against 0.20, its saturation voltage is higher).
+*   Ring currents (tt, 700 MHz on the extracted ring): about 150 uA a stage, about twice the
+*   schematic's at the same frequency, since the layout's wiring nearly doubles each output's
+*   capacitance (Operating point, below; docs/tables/ring_extracted.md).
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: python3 benches/oppoint.py (from the repository root). The ring bench's circuit
-*   (qclk_bias, qclk_ring, a qclk_d2s at mid-code trims on every stage output), band 5, vctrl =
-*   0.819 V: 699.7 MHz in the script's 30-cycle transient. With the present converters 700 MHz
-*   needs 0.819 V; vctrl = 0.857 V gives 662 MHz (same command with --vctrl 0.857). Figures are
-*   stage 1's at the ring's balance point (.op: both outputs at 1.074 V), the tightest point of
+*   Command: python3 benches/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
+*   2026-12-22 21:03 UTC): the ring bench's circuit (qclk_bias, qclk_ring, the four converters
+*   at mid-code trims) in band 7 at vctrl = 0.875 V, where bench loop's open-loop preset puts
+*   the extracted ring at 700 MHz at tt (its run of 2026-12-22 20:25 UTC, before the bias's
+*   supply leak Xfrx, which moves that point by a few mV). The script simulates the schematic,
+*   which holds no wiring: its DC operating point is the extracted ring's (the extraction adds
+*   capacitance only), its transient is not (the schematic runs at 1284 MHz there). Figures are
+*   stage 1's at the ring's balance point (.op: both outputs at 1.039 V), the tightest point of
 *   the cycle for the tail. Tables: docs/tables/gmid_tt.md (|VDS| = 0.9 V, VSB = 0).
-*   pair 4/0.3 (lvt): gm/ID 12.3 /V, 10.0 uA/um (40 uA each): docs/tables/gmid_tt.md,
-*           nfet_01v8_lvt L = 0.3 um, the gm/ID = 12 row (10.4 uA/um at this gm/ID there):
-*           saturated (VDS 0.74 V, vdsat 0.13 V). Moderate inversion for gain: gm/gds 57, and
-*           the stage gain at the balance point, gm(pair) / (gm + gds of the loads + gds of the
-*           pair), is 3.85 (a four-stage ring needs 2). Speed is not the limit here: the row's
-*           fT is about 10 GHz against a stage delay of 179 ps at 700 MHz.
-*   tail 16/0.3: gm/ID 14.5 /V, 5.0 uA/um (80 uA): docs/tables/gmid_tt.md, nfet_01v8 L = 0.3 um,
-*           the gm/ID = 15 row (6.0 uA/um there at VSB = 0): chosen for headroom. vdsat 0.106 V
-*           (the row's 0.102 V) against VDS 0.333 V at the balance point (0.23 V to spare;
-*           0.33-0.64 V over the running cycle, whose mean tail current is 85.6 uA). The cost of
-*           weak-to-moderate inversion: for its current the tail's gm, and so its noise current
-*           and its current's sensitivity to a threshold offset, are about twice those of a tail
-*           at the gm/ID = 8 row; gm/gds 42 at this VDS (the row's 71 is at 0.9 V).
-*   load diode 4/0.15 (Xml1, Xml3): gm/ID 13.6 /V, 1.36 uA/um (5.4 uA): docs/tables/gmid_tt.md,
-*           pfet_01v8 L = 0.15 um, the gm/ID = 15 row (1.4 uA/um): near weak inversion at the
-*           balance point, where the biased device carries 86 % of the side's current (the vbp
-*           buffer's 10 % wider diode, qclk_bias), so the diode adds little conductance there;
-*           saturated (|VDS| 0.73 V, vdsat 0.10 V).
-*   load biased 4/0.15 (Xml2, Xml4): gm/ID 7.9 /V, 8.6 uA/um (34.5 uA): docs/tables/gmid_tt.md,
-*           pfet_01v8 L = 0.15 um, the gm/ID = 8 row (9.7 uA/um): saturated (|VDS| 0.72 V, vdsat
-*           0.21 V). gm/gds 7.7 (the row's 8.6): the short PMOS's low output resistance, the
-*           largest conductance on the output node after the diode's gm, is the price of the
-*           threshold reason above.
-*   Running (same transient): s1p from 0.880 to 1.687 V; ring 343 uA (85.7 uA a stage).
+*   pair 4/0.3 (lvt): gm/ID 9.2 /V, 18.6 uA/um (74.5 uA each): nfet_01v8_lvt L = 0.3 um, the
+*           gm/ID = 10 row (19.6 uA/um at this gm/ID there, fT 13.8 GHz): saturated (VDS
+*           0.79 V, vdsat 0.17 V). Moderate inversion for gain: gm/gds 51, and the stage gain at
+*           the balance point, gm(pair) / (gm + gds of the loads + gds of the pair), is 3.38 (a
+*           four-stage ring needs more than 2). Speed is not the limit: fT 13.8 GHz against a
+*           stage delay of 179 ps at 700 MHz.
+*   tail 17.6/0.3: gm/ID 11.3 /V, 8.5 uA/um (149 uA): nfet_01v8 L = 0.3 um, the gm/ID = 12
+*           row (11.6 uA/um there at VSB = 0): saturated, vdsat 0.13 V against VDS 0.25 V at
+*           the balance point (0.12 V to spare; the tail's |VDS| - vdsat runs from 0.23 to
+*           0.52 V over the schematic's running cycle). The wiring's extra capacitance costs
+*           headroom here: the tail carries about twice the schematic's current at 700 MHz.
+*           gm/gds 21.5 at this VDS: the tail's output conductance is what moves the ring with
+*           the supply (qclk_bias, Supply compensation).
+*   load diode 4.4/0.15 (Xml1, Xml3): gm/ID 12.4 /V, 2.2 uA/um (9.6 uA): pfet_01v8 L = 0.15 um,
+*           the gm/ID = 12 row (2.4 uA/um): at the balance point the biased device carries
+*           87 % of the side's current (the vbp buffer's wider diode, qclk_bias), so the diode
+*           adds little conductance there; saturated (|VDS| 0.76 V, vdsat 0.12 V).
+*   load biased 4.4/0.15 (Xml2, Xml4): gm/ID 6.2 /V, 14.8 uA/um (64.9 uA): pfet_01v8 L = 0.15
+*           um, the gm/ID = 5 row (16.9 uA/um): saturated (|VDS| 0.75 V, vdsat 0.27 V); gm/gds
+*           7.5: the short PMOS's low output resistance, the largest conductance on the output
+*           node after the diode's gm, is the price of the threshold reason above.
 *
 * Junction areas: each finger of width W has ad = as = 0.29*W um^2 and pd = ps = 2*(W+0.29) um
 * (a contacted diffusion 0.29 um long on each side); parallel fingers by mult = m.
-* Wire loads (estimates until the ring is drawn, about 0.1 fF per um of first metal): each output
-* about 40 um (to the next stage's pair and the tap to its qclk_d2s): Cwoutp, Cwoutn 4 fF; the
-* tail node 1 fF.
+* Drawn: layout/qclk_ring.py draws this netlist (its sizes read from the lines below), and every
+* bench that holds the ring simulates the extraction of that layout (capacitance only, signoff's
+* Magic extraction; signoff/qclk.toml's layout key), so the schematic carries no wire loads:
+* each output net has about 14.9 fF of wiring in the extraction (the eight within 0.06 fF;
+* docs/tables/ring_extracted.md).
 
 .subckt qclk_stage inp inn outp outn vbn vbp vdd vss
 Xm1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xm2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 mult=8 m=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xml1 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xml2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xml3 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xml4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated wire: about 40 um of first metal on each output: 4 fF
-Cwoutp outp vss 4f
-Cwoutn outn vss 4f
-Cwtail tail vss 1f
+Xmt tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=16 m=16 ad=0.319 as=0.319 pd=2.78 ps=2.78
+Xml1 outn outn vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xml2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xml3 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xml4 outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
 .ends qclk_stage
 
 .subckt qclk_ring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss

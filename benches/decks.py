@@ -99,6 +99,17 @@ def header(env, extra_includes=()):
     return "\n".join(lines) + "\n"
 
 
+def netlist_source(env):
+    """What the corner's netlist holds, in words for a figure's source: the drawn ring's
+    extraction (signoff marks that cell's netlist 'qclk_ring, extracted by Magic') beside the
+    other blocks' schematics, or schematics alone."""
+    text = pathlib.Path(env["netlist"]).read_text()
+    if re.search(r"^\*\s*qclk_ring, extracted\b", text, re.M):
+        return ("the ring as extracted from its layout (capacitance only), the other blocks "
+                "schematics")
+    return "schematics (the ring without its layout's wiring)"
+
+
 def level(bit, vdd):
     return f"{vdd:.4f}" if bit else "0"
 

@@ -134,7 +134,14 @@ DIV_PATH_GATES = 8            # gates from clk to out in qclk_div (two clock inv
                               # flop's slave and qb inverters, the ck2 inverter, the R1 flop's
                               # slave and qb inverters, the output inverter)
 PER_DECADE = 40               # offset grid of the result
-TAIL_NODE = "xring.xs1.tail"
+# Ring stage 1's tail node, where the kicks for the tail's ISF go: on the schematic it is the inner
+# node of the stage's subcircuit; in signoff's extraction of the drawn ring (one flat subcircuit,
+# x1/n becomes x1_n) the node xs1_tail of qclk_ring. use_ring_netlist() sets it (and KICK_SAVE)
+# from the corner's netlist.
+TAIL_SCHEMATIC = "xring.xs1.tail"
+TAIL_EXTRACTED = "xring.xs1_tail"
+TAIL_NODE = TAIL_SCHEMATIC
+RING_SCHEMATIC = pathlib.Path(__file__).resolve().parents[1] / "analog" / "qclk_ring.spice"
 VBP_BUFFER = ("Xbrp", "Xbrt", "Xbrl", "Xbrx", "Xbru")   # the vbp buffer's devices in qclk_bias
 VBP_STEP_A = 3e-6             # steady current into vbp, each sign, for k_vbp (about 9 mV of vbp)
 VBP_SETTLE_CYCLES = 6         # those runs, in periods of the reference run's ring: measured
@@ -165,6 +172,37 @@ class _Clock:
 
 def netlist_text(env):
     return pathlib.Path(env["netlist"]).read_text()
+
+
+def ring_is_extracted(text):
+    """True where the netlist's qclk_ring is signoff's flat extraction (no qclk_stage instance,
+    stage 1's tail the net xs1_tail), False where it is the schematic's four qclk_stage; fails
+    on a qclk_ring that is neither."""
+    _, lines = subckt(text, "qclk_ring")
+    stages = [ln for ln in lines if ln.split()[-1] == "qclk_stage"]
+    if len(stages) == 4:
+        return False
+    if not stages and any("xs1_tail" in ln.split()[1:5] for ln in lines):
+        return True
+    raise spice.SimulationError("qclk_ring is neither four qclk_stage nor a flat extraction "
+                                "with stage 1's tail xs1_tail")
+
+
+def use_ring_netlist(env):
+    """Set TAIL_NODE and KICK_SAVE for the ring that the corner's netlist holds."""
+    global TAIL_NODE, KICK_SAVE
+    TAIL_NODE = TAIL_EXTRACTED if ring_is_extracted(netlist_text(env)) else TAIL_SCHEMATIC
+    KICK_SAVE = kick_save()
+
+
+def stage_text(env):
+    """A netlist holding qclk_stage and qclk_ring as four stages: the corner's, or, where its
+    ring is the extraction of the drawn ring, analog/qclk_ring.spice, the schematic the layout
+    was drawn from and that LVS matched it to (the same devices, finger for finger). The stage's
+    devices and their noise come from it; their bias over the cycle from the run of the corner's
+    netlist (the extracted ring's node voltages)."""
+    text = netlist_text(env)
+    return RING_SCHEMATIC.read_text() if ring_is_extracted(text) else text
 
 
 def subckt(text, name):
@@ -268,7 +306,11 @@ def pwl_pulses(starts, charge):
     return "pwl(" + " ".join(pts) + ")"
 
 
-KICK_SAVE = ["v(s1p)", "v(s1n)", "v(s4p)", "v(s4n)", f"v({TAIL_NODE})", "v(vbn)", "v(vbp)"]
+def kick_save():
+    return ["v(s1p)", "v(s1n)", "v(s4p)", "v(s4n)", f"v({TAIL_NODE})", "v(vbn)", "v(vbp)"]
+
+
+KICK_SAVE = kick_save()
 
 
 def ring_run(env, folder, band, vctrl, period, kicked):
@@ -410,7 +452,7 @@ def device_noise(env, folder, data, rises, t_end, period):
     """Short-circuit drain-current noise of each stage device at NOISE_PHASES points of the last
     whole cycle before t_end of the reference run: {device: nodes, phases, white A^2/Hz per
     phase, the spectrum's frequencies and PSD per phase}."""
-    text = netlist_text(env)
+    text = stage_text(env)
     devs = stage_devices(text)
     s1map = stage1_nodes(text)
     vdd = env["vdd"]
@@ -819,6 +861,7 @@ def estimate(env, params, folder):
     gamma_dc_*, q_max_fc), the operating point, and the times (s from the start; cpu_s). Writes
     phase_noise.csv and isf.csv into folder."""
     clock = _Clock()
+    use_ring_netlist(env)
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     f = noise.log_grid(F_LO, F_HI, PER_DECADE)

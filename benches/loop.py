@@ -354,7 +354,7 @@ def block_params(env, band, n_div, code, table, kvco, v_lock, div_delays):
         pfd_delay_s=float(np.mean([r[1] for r in res])), reset_delay_s=float(np.mean(widths)),
         hold_v=hv, hold_tau_s=tau, vctrl_lo=vlo, vctrl_hi=vhi, ring_start_s=0.1e-6,
         source=(f"bench loop, corner {env['corner']} ({env['vdd']} V, {env['temp']:g} C), "
-                f"schematic with estimated wire loads: band {band} only (the preset's open-loop "
+                f"{decks.netlist_source(env)}: band {band} only (the preset's open-loop "
                 f"points), N = {n_div}, PFD gain at code {code} from offsets "
                 + ", ".join(f"{o * 1e12:+.0f}" for o in offs)
                 + " ps; ring_start_s an upper bound, not simulated here"))

@@ -101,10 +101,10 @@ DIV_DEVS = [
 ]
 # self-biased inverter copies: (label, subckt, wn, wp)
 DIV_SB = [
-    ("flop inverter XI1 / Q1 qb (lvt 0.5/1.0)", "qclk_div_inv", 0.5, 1.0),
+    ("flop inverter XI1 / Q1 qb (lvt 0.51/1.02)", "qclk_div_inv", 0.51, 1.02),
     ("flop output inverter XI2 (lvt 0.6/1.2)", "qclk_div_inv", 0.6, 1.2),
     ("flop qb inverter XI3 (lvt 0.42/0.84)", "qclk_div_inv", 0.42, 0.84),
-    ("ck2 inverter XCK4 (std 0.5/1.0)", "qclk_div_inv_s", 0.5, 1.0),
+    ("ck2 inverter XCK4 (std 0.51/1.02)", "qclk_div_inv_s", 0.51, 1.02),
     ("out inverter XO (std 0.84/1.68)", "qclk_div_inv_s", 0.84, 1.68),
 ]
 # Q1 flop (XF1) devices that are on in each static copy: (label, device, model); the copies

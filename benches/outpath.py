@@ -66,11 +66,13 @@ SETTLE_S = 3e-9            # after each change of vctrl or band
 PERIOD_CYCLES = 3          # cycles of I a period is taken over
 MAX_WINDOWS = 40           # settle(): cycles at most before it fails
 DIV_CK_GATES_F = 6e-15     # cell 1's two flops on ck1 (and on ckb1): 3.7 um of 0.15 um gate
-# (corner, MHz) -> (band, vctrl): where bench loop holds that frequency (README's loop table);
-# elsewhere START_BAND by frequency at vdd - VCTRL_MID_BELOW_VDD
-START = {("tt", 400): (2, 0.931), ("tt", 700): (6, 0.950), ("ss", 400): (2, 0.776),
-         ("ss", 700): (6, 0.815), ("ff", 400): (0, 1.099), ("ff", 700): (4, 1.022)}
-START_BAND = {400: 2, 500: 3, 600: 5, 700: 6}
+# (corner, MHz) -> (band, vctrl): where bench loop's open-loop preset puts that frequency on the
+# drawn ring's extraction (its runs at each corner, 400 and 700 MHz, 2026-12-22 20:55 UTC); the
+# secant steps of lock_frequency() start there; elsewhere START_BAND by frequency at
+# vdd - VCTRL_MID_BELOW_VDD
+START = {("tt", 400): (4, 0.881), ("tt", 700): (7, 0.875), ("ss", 400): (5, 0.849),
+         ("ss", 700): (7, 0.744), ("ff", 400): (1, 1.003), ("ff", 700): (6, 0.994)}
+START_BAND = {400: 4, 500: 5, 600: 6, 700: 7}
 # the pins of the core that the logic drives, in the order the deck drives them
 LOGIC_PINS = (["en", "hold", "band0", "band1", "band2", "det_en", "chop"]
               + [f"{p}{k}" for p in ("ixt", "qxt", "qdt") for k in range(WIDTH)])

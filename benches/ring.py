@@ -31,7 +31,11 @@ here before); in the start-up runs it comes from qclk_lpf, as in qclk_core.
    own operating point and .ic, the same as a run of its own), their expected frequencies from
    the band below (band 0's from its fast end, run first alone; sweep_guesses); a point that
    holds too few cycles, runs faster than 1.25 times its guess or fails its measurement is run
-   again alone, longer or finer (run_point).
+   again alone, longer or finer (run_point). Every sweep run also saves the drain currents of
+   the bias's start-up devices that draw from vdd (STARTUP_DEVS); their sum over the
+   measurement window is the start-up's current with the bias up (startup_current), which must
+   be at most STARTUP_OFF_MAX at every point (check_startup_off): the start-up has turned
+   itself off in every band and over the whole control range.
 2. Supply sensitivity: every sweep point whose frequency lies in 400-700 MHz is run again at
    vdd - 1 % and vdd + 1 %, vctrl at the same offset below vdd, each settled VSUP_SETTLE and
    measured over MEASURE_CYCLES cycles at the sweep point's step (all the -1 % runs in one
@@ -46,15 +50,28 @@ here before); in the start-up runs it comes from qclk_lpf, as in qclk_core.
    peaks of a START_STOP run, checked to have moved by at most SWING_SETTLE_MAX over the last
    SWING_SETTLE_WINDOW). Run in START_BANDS, the band(s) that the start study (below) shows
    slowest. A seeded Gaussian current (trrandom, 0.2 uA rms) into s1p stands in for device
-   noise.
+   noise. The start-up's current over the run's last SWING_SETTLE_WINDOW (startup_off_b{k}_ua)
+   must be at most STARTUP_OFF_MAX, and its peak after en rises (startup_peak_b{k}_ua) shows
+   that it fired.
+4. Bias loop AC: from the operating point of each band's 700 MHz point (vctrl interpolated
+   linearly between the two sweep points around 700 MHz, ac_vctrl) or, where the band does not
+   reach 700 MHz, of the middle of the control range, an AC run (AC_START to AC_STOP,
+   AC_PER_DECADE points a decade; ac_deck, all bands in one process, the ring at its balance
+   point as the silent devices leave it) of vctrl's small signal to vbn, |v(vbn) / v(vctrl)|
+   (the resistor in front of vctrl divides out). Its peaking (peaking(): the largest value over
+   the value at AC_START, in dB) shows the bias loop's phase margin, and its -3 dB bandwidth
+   the bias's speed against the phase-locked loop's bandwidth of 1-5 MHz. The project's own
+   target for the peaking is BIAS_PEAK_TARGET_DB = 1 dB; no locked row reads it, and the bench
+   prints a comment line where it is exceeded.
 
 Start study (not the sign-off; make ring-start): with the parameter start_study = 1 (signoff sim
 ... ring --at start_study=1) the bench runs the start-up of 3. alone, in every band, and prints
 each band's figures (start_b{k}_us, start_vctrl_full_b{k}_v: vctrl when full swing is reached,
 start_vctrl_end_b{k}_v, start_swing_change_b{k}_pct, start_f_end_b{k}_mhz, parked_b{k}_ua: the
 mean ring and bias supply current while en is low, which takes in the charge that the falling
-vctrl draws through the bias's input, a fraction of a uA either way),
-start_run_us, start_step_ps and start_us (the slowest); a band that fails is printed as a comment
+vctrl draws through the bias's input, a fraction of a uA either way, startup_off_b{k}_ua,
+startup_peak_b{k}_ua), start_run_us, start_step_ps, start_us (the slowest) and startup_off_ua
+(the largest); a band that fails is printed as a comment
 line '# start_b{k} failed: ...' and the bench then exits non-zero. It prints none of the other
 rows' figures. `python3 benches/ring.py --start-table RUNS_DIR OUT.md ["what was run"]` writes the
 study's table from signoff sim's run folders (one a corner, CORNER_start_study_1.0, each with its
@@ -65,15 +82,26 @@ Figures (name = number): fmin_mhz (band 0 at the slow end), fmax_mhz (band 7 at 
 overlap_min_pct (smallest overlap of adjacent bands: band k's highest frequency minus band
 k+1's lowest, as a share of the middle of that overlap), vsup_pct_per_pct (largest magnitude over
 bands and 400-700 MHz points), start_us (the slowest of START_BANDS); and, for information, the
-start-up's figures in each of START_BANDS (as in the study), per band fmin/fmax, KVCO at
-700 MHz and 400 MHz (secant over the sweep points around it), the bias voltages and supply
-currents at the point nearest 700 MHz. The tuning table (band, vctrl, frequency, peak of
+start-up's figures in each of START_BANDS (as in the study) and startup_off_ua (the largest of
+them), per band fmin/fmax, KVCO at 700 MHz and 400 MHz (secant over the sweep points around
+it), the bias voltages and supply currents at the point nearest 700 MHz; the start-up's current
+with the bias up over each band's sweep points (startup_sweep_b{k}_ua, the largest of the band's
+points, and startup_sweep_ua, the largest of all); the bias loop's AC figures per band
+(ac_b{k}_vctrl_v, the vctrl of its AC run; peak_b{k}_db and peak_b{k}_mhz, the peaking and
+its frequency, 0 dB where the response never rises; bias_bw_b{k}_mhz), bias_peak_db (the worst
+band's peaking, the project's own target of at most 1 dB), bias_peak_band and
+bias_bw_min_mhz. The tuning table (band, vctrl, frequency, peak of
 s1p - s1n, ring, bias and converter input stages' supply currents, vbn, vbp) goes to
 ring_tuning.csv in SIGNOFF_DIR.
 Any failed simulation, missing output or unmeasurable figure exits non-zero.
 
-Cost (user CPU of one core, ngspice 45, `signoff sim` at nice 19 on this machine beside 14 to 22
-other jobs on its 8 cores, 2026-12-21): at tt 7.5 minutes in 13 ngspice processes (sweep 1.3,
+Cost: with the bias's MIM on vbn, the supply runs settle 60 ns (were 25) and the sweep points at
+least 40 ns (were 10; docs/failures/bias-mim-settling.md): at tt 171119 time points and 604242
+Newton iterations against 120444 and 415341 before (ss 174689 and 593584 against 119825 and
+390397, ff 168889 and 637557 against 112126 and 422887), 4.4 minutes of one core at tt against
+2.9 (`signoff sim` one corner at a time, 2026-12-22 18:38-19:51 UTC, beside 2 to 4 other jobs).
+Earlier (user CPU of one core, ngspice 45, `signoff sim` at nice 19 on this machine beside 14 to
+22 other jobs on its 8 cores, 2026-12-21): at tt 7.5 minutes in 13 ngspice processes (sweep 1.3,
 supply runs 4.5, start-up 1.6), against 12.8 minutes in 62 processes of the bench before these
 changes (sweep 4.2, supply 4.2, start-up 4.3); at ss 6.9 and at ff 7.5 minutes
 (docs/tables/loop_cost.md, section "Ring, div and model benches made cheaper"). Each ngspice
@@ -98,11 +126,21 @@ VCTRL_MIN = 0.5              # V, fast end of the usable control range
 VCTRL_BELOW_VDD_MAX = 0.6    # V, slow end: vctrl = vdd - this (the pump's compliance)
 SWEEP_POINTS = 4             # control voltages per band (coarse: the curves are smooth)
 SETTLE_CYCLES = 6            # cycles left to settle before the frequency is taken
-SETTLE_MIN = 10e-9           # s, and at least this long (the bias settles too)
-VSUP_SETTLE = 25e-9          # s, settling time of the supply runs (the frequency to 0.01 %)
+# Each run starts from the operating point with the ring at its balance point; as the ring
+# starts, its tails and loads kick vbn and vbp (vbn about 12 mV down at tt, band 5, vctrl
+# vdd - 0.6 V, without vbn's MIM), which the bias loop then takes back at its own speed: with
+# the MIM on vbn its closed-loop bandwidth is down to about 16 MHz at the slow end of the
+# control range (tt, band 7), so a run there needs about 40 ns to come within 0.05 % of its
+# settled frequency and 60 ns to give the supply sensitivity within 0.002 %/% of a 110 ns
+# window (scratch runs of the bias on the ring and the four converters at tt, band 6 and at
+# ff, band 7, vctrl vdd - 0.6 V, 2026-12-22 19:20-19:35 UTC; with 25 ns the supply
+# sensitivity read 0.204 against 0.143 %/% at tt and 0.247 against 0.149 at ff).
+SETTLE_MIN = 40e-9           # s, and at least this long (the bias settles too)
+VSUP_SETTLE = 60e-9          # s, settling time of the supply runs
 MEASURE_CYCLES = 10          # cycles the frequency is taken over
 STEPS_PER_CYCLE = 50         # maximum time step: this many per cycle
 STEP_MAX = 50e-12            # s, and never more than this
+RUN_POINT_TRIES = 5          # runs of one point at most (run_point)
 MIN_SWING = 0.3              # V, smallest peak differential swing that counts as running
 F_LO, F_HI = 400e6, 700e6    # the output frequencies the supply row is judged over
 VSUP_STEP = 0.01             # relative supply step (+1 %)
@@ -121,12 +159,12 @@ EN_RISE = 5e-9               # s, en rises here in the start-up runs
 # last 50 ns (scratch runs ring/explore, 2026-12-20).
 START_STOP = 1.00001e-6      # s, run length
 START_STEP = 20e-12          # s, its maximum time step (10 ps: 1.7 % earlier, tt, band 0, scratch)
-# The bands run in the bench: band 7 is the slowest to start at ss and ff and the slowest of all
-# (ss); at tt band 6 starts 2 % later than band 7 (0.248 against 0.244 us,
-# docs/tables/ring_start.md), left out for the bench's cost: at tt the band 7 run took 4.6 of
-# the bench's 13.4 minutes (2026-12-20). That study ran with the four converters on the ring;
-# with their input stages alone (ring_loads()) band 7's start at tt came out 0.2427 us against
-# 0.2439 us with the converters (2026-12-21); the study has not been run again with them.
+# The bands run in the bench: band 7, the slowest to start at every corner in the start study of
+# the present ring and bias (the study's start-up deck, the ring loaded as ring_loads() has it;
+# signoff sim of bench ring with start_study = 1 at tt, ss and ff, 2026-12-22 19:45-19:58 UTC:
+# 0.236-0.261 us at tt, 0.324-0.375 us at ss, 0.127-0.155 us at ff, rising from band 0 to
+# band 7 at each). The study of docs/tables/ring_start.md (the earlier ring and bias, the four
+# converters on the ring) had band 6 2 % later than band 7 at tt.
 START_BANDS = (7,)
 SWING_SETTLE_WINDOW = 50e-9  # s, the swing counts as settled where its settled peak moved by
 SWING_SETTLE_MAX = 0.001     # at most this share over the last SWING_SETTLE_WINDOW of the run
@@ -136,6 +174,22 @@ D2S_LOAD = 20e-15            # F, load on each converter output (supply runs: ri
 D2S_OUTPUTS = ("i", "q", "fbclk")   # the converters with an output (the dummy has none)
 NOISE = "Inoise s1p 0 dc 0 trrandom(2 50p 0 0.2u 0)\n"
 NODES = ["v(s1p)", "v(s1n)", "i(vring)", "i(vbias)", "i(vd2s)", "v(vbn)", "v(vbp)", "v(vctrl)"]
+# The start-up's devices that draw from vdd (qclk_bias): the pull-up Xsul of its node sy, the
+# preset Xsup, the inverter Xsyp that drives Xsul's gate and the enable Xsue in series with the
+# follower Xsui that lifts vbn. Their drain currents (BSIM4 operating values of the kit's inner
+# devices) summed are the start-up's supply current.
+STARTUP_DEVS = (("xbias.xsul", "pfet_01v8"), ("xbias.xsup", "pfet_01v8"),
+                ("xbias.xsyp", "pfet_01v8"), ("xbias.xsue", "nfet_01v8"))
+STARTUP_VECS = [f"@m.{inst}.msky130_fd_pr__{model}[id]" for inst, model in STARTUP_DEVS]
+# The start-up's current once the bias is up (in every sweep point and after each start-up run),
+# at most this: the latch leaves only leakage (0.05-0.26 nA at tt, ss and ff, bench ring and its
+# start study, 2026-12-22 19:38-19:58 UTC); the start-up before it drew 1.4 uA at all times
+# (tt).
+STARTUP_OFF_MAX = 0.01e-6    # A
+# AC run of the bias loop (vctrl's small signal to vbn) in each band, from the operating point of
+# the band's 700 MHz point or, where the band does not reach 700 MHz, the control range's middle:
+AC_START, AC_STOP, AC_PER_DECADE = 1e4, 1e10, 40
+BIAS_PEAK_TARGET_DB = 1.0    # the project's own target for the peaking (no locked row reads it)
 
 
 def circuit(env, band, preset=False, full=True):
@@ -190,17 +244,26 @@ def point_deck(env, band, vddb, voff, ten, t_stop, step, start, out, preset=Fals
         f".param vddb={vddb:.6f} voff={voff:.6f} ten={ten}")
     text += start
     text += ".control\n" + spice.control_header() + "set rndseed=7\n"
+    text += save_line()
     text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
-    text += f"wrdata {out} " + " ".join(NODES) + "\n"
+    text += f"wrdata {out} " + " ".join(NODES + STARTUP_VECS) + "\n"
     text += ".endc\n.end\n"
     return text
 
 
+def save_line():
+    """The .control line that keeps every node and adds the start-up's device currents."""
+    return "save all " + " ".join(STARTUP_VECS) + "\n"
+
+
 def run_point(env, band, vddb, voff, f_guess, tag):
     """Run one operating point long enough for SETTLE_CYCLES + MEASURE_CYCLES at f_guess
-    (again, longer, if the ring turns out slower); return (f, swing, means, t_stop, step)."""
+    (again, longer, if the ring turns out slower: from its measured frequency, or at half the
+    guess where the run held too few cycles to be measured at all); return (f, swing, means,
+    t_stop, step)."""
     work = env["dir"]
-    for _ in range(3):
+    last = None
+    for _ in range(RUN_POINT_TRIES):
         period = 1.0 / f_guess
         step = min(STEP_MAX, period / STEPS_PER_CYCLE)
         t_settle = max(SETTLE_MIN, SETTLE_CYCLES * period)
@@ -209,11 +272,17 @@ def run_point(env, band, vddb, voff, f_guess, tag):
         spice.run(point_deck(env, band, vddb, voff, 0, t_stop, step, start, tag + ".txt"),
                   work, tag, expect=[tag + ".txt"])
         data = spice.read_wrdata(work / f"{tag}.txt")
-        f, sw, mean, cycles = measure(data, t_settle)
+        try:
+            f, sw, mean, cycles = measure(data, t_settle)
+        except wave.MeasurementError as exc:
+            last = exc
+            f_guess *= 0.5
+            continue
         if cycles >= MEASURE_CYCLES - 2 and f <= 1.25 * f_guess:
             return f, sw, mean, t_stop, step, t_settle
         f_guess = f if f > f_guess else 0.9 * f
-    raise wave.MeasurementError(f"band {band}: frequency did not settle into the run length")
+    raise wave.MeasurementError(f"band {band}: frequency did not settle into the run length"
+                                + (f" (last: {last})" if last else ""))
 
 
 def batch_deck(env, runs, tag, full=False):
@@ -227,18 +296,9 @@ def batch_deck(env, runs, tag, full=False):
     if not runs or len({r[1] for r in runs}) != 1:
         raise ValueError("a batch needs one or more runs at one supply")
     band0, vddb, voff0 = runs[0][:3]
-    text = f"qclk ring bench, batch {tag}\n" + decks.header(env)
-    text += f"Vdd vdd 0 dc {vddb:.6f}\nVss vss 0 0\n"
-    text += "Vring vddr vdd 0\nVbias vddi vdd 0\nVd2s vddc vdd 0\n"
-    text += f"Vctl vctls vdd dc {-voff0:.6f}\n"
-    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n"
-    text += f"Ven en 0 dc {vddb:.6f}\n"
-    text += "".join(f"Vband{k} band{k} 0 dc {((band0 >> k) & 1) * vddb:.6f}\n" for k in range(3))
-    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vddi vss qclk_bias\n"
-             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n")
-    text += ring_loads(full)
+    text = f"qclk ring bench, batch {tag}\n" + batch_circuit(env, band0, vddb, voff0, full)
     text += f".ic v(s1p)={vddb:.4f} v(s1n)={vddb - 0.6:.4f}\n"
-    text += ".control\n" + spice.control_header() + "set rndseed=7\n"
+    text += ".control\n" + spice.control_header() + "set rndseed=7\n" + save_line()
     for k, (band, _, voff, t_stop, step) in enumerate(runs):
         if k:
             text += "destroy all\n"
@@ -246,9 +306,106 @@ def batch_deck(env, runs, tag, full=False):
                             for j in range(3))
             text += f"alter vctl dc = {-voff:.6f}\n"
         text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
-        text += f"wrdata {tag}_{k}.txt " + " ".join(NODES) + "\n"
+        text += f"wrdata {tag}_{k}.txt " + " ".join(NODES + STARTUP_VECS) + "\n"
     text += ".endc\n.end\n"
     return text
+
+
+def batch_circuit(env, band, vddb, voff, full=False, ac=False):
+    """The circuit of a batch (batch_deck, ac_deck): supply vddb, en high, the band's bits and
+    vctrl = vddb - voff from a source referenced to vdd behind the kit resistor (ac: with a
+    unit AC amplitude on that source), the ring loaded as ring_loads(full) has it."""
+    text = decks.header(env)
+    text += f"Vdd vdd 0 dc {vddb:.6f}\nVss vss 0 0\n"
+    text += "Vring vddr vdd 0\nVbias vddi vdd 0\nVd2s vddc vdd 0\n"
+    text += f"Vctl vctls vdd dc {-voff:.6f}" + (" ac 1" if ac else "") + "\n"
+    text += f"Xrctl vctls vctrl vdd sky130_fd_pr__res_high_po w=0.35 l={VCTRL_R_LEN:g}\n"
+    text += f"Ven en 0 dc {vddb:.6f}\n"
+    text += "".join(f"Vband{k} band{k} 0 dc {((band >> k) & 1) * vddb:.6f}\n" for k in range(3))
+    text += ("Xbias vctrl en band0 band1 band2 vbn vbp vddi vss qclk_bias\n"
+             "Xring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vddr vss qclk_ring\n")
+    text += ring_loads(full)
+    return text
+
+
+def ac_deck(env, runs, tag):
+    """One ngspice process for the bias loop's AC runs: runs = [(band, voff)] at the corner's
+    vdd, each from its own operating point (the ring at its balance point: the devices are
+    silent), vctrl's source carrying the small signal; run k writes {tag}_{k}.txt: the
+    frequency and |v(vbn) / v(vctrl)| (the resistor in front of vctrl divides out)."""
+    if not runs:
+        raise ValueError("no AC runs")
+    vdd = env["vdd"]
+    band0, voff0 = runs[0]
+    text = f"qclk ring bench, bias loop AC {tag}\n" + batch_circuit(env, band0, vdd, voff0, ac=True)
+    text += ".control\n" + spice.control_header()
+    for k, (band, voff) in enumerate(runs):
+        if k:
+            text += "destroy all\n"
+            text += "".join(f"alter vband{j} dc = {((band >> j) & 1) * vdd:.6f}\n"
+                            for j in range(3))
+            text += f"alter vctl dc = {-voff:.6f}\n"
+        text += f"ac dec {AC_PER_DECADE} {AC_START:.4e} {AC_STOP:.4e}\n"
+        text += "let hvbn = mag(v(vbn) / v(vctrl))\n"
+        text += f"wrdata {tag}_{k}.txt hvbn\n"
+    text += ".endc\n.end\n"
+    return text
+
+
+def peaking(f, mag):
+    """Of a closed-loop magnitude response |H(f)| (f rising, from well below the loop's
+    bandwidth): (peak_db, f_peak, bw): the largest |H| over its value at the first frequency, in
+    dB (0 where it never rises), the frequency of that largest value, and the -3 dB bandwidth
+    (the first frequency where |H| falls below 1/sqrt(2) of its first value, log-interpolated).
+    Raises MeasurementError on a response that does not start positive, has a non-finite value,
+    is not on rising frequencies or does not fall 3 dB within the run."""
+    f, mag = np.asarray(f, float), np.asarray(mag, float)
+    if f.size < 3 or f.size != mag.size:
+        raise wave.MeasurementError("too few points in the AC response")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(mag))):
+        raise wave.MeasurementError("non-finite values in the AC response")
+    if np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise wave.MeasurementError("the AC response is not on rising positive frequencies")
+    if mag[0] <= 0:
+        raise wave.MeasurementError("the AC response starts at zero")
+    k = int(np.argmax(mag))
+    peak_db = 20.0 * np.log10(mag[k] / mag[0])
+    below = np.nonzero(mag < mag[0] / np.sqrt(2.0))[0]
+    if below.size == 0:
+        raise wave.MeasurementError("the AC response does not fall 3 dB within the run")
+    j = below[0]
+    x = np.log([f[j - 1], f[j]])
+    y = np.log([mag[j - 1], mag[j]])
+    bw = float(np.exp(np.interp(np.log(mag[0] / np.sqrt(2.0)), y[::-1], x[::-1])))
+    return float(peak_db), float(f[k]), bw
+
+
+def ac_vctrl(points, target, v_mid):
+    """vctrl of a band's AC run: where its sweep points [(vctrl, f)] (in sweep order) cross
+    target, linearly between the two points around it; else v_mid (the band does not reach
+    target)."""
+    for (v0, f0), (v1, f1) in zip(points[:-1], points[1:]):
+        if min(f0, f1) <= target <= max(f0, f1) and f0 != f1:
+            return v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+    return v_mid
+
+
+def bias_ac(env, vctrls, tag="ac"):
+    """The bias loop's AC runs, one a band at vctrls[band]: {band: (peak_db, f_peak, bw)}."""
+    work = env["dir"]
+    vdd = env["vdd"]
+    bands = sorted(vctrls)
+    runs = [(b, vdd - vctrls[b]) for b in bands]
+    names = [f"{tag}_{k}.txt" for k in range(len(runs))]
+    spice.run(ac_deck(env, runs, tag), work, tag, expect=names)
+    out = {}
+    for b, name in zip(bands, names):
+        data = spice.read_wrdata(work / name)
+        try:
+            out[b] = peaking(data["time"], data["hvbn"])
+        except wave.MeasurementError as exc:
+            raise spice.SimulationError(f"bias loop AC, band {b}: {exc}") from exc
+    return out
 
 
 def run_batch(env, runs, tag, full=False):
@@ -362,7 +519,37 @@ def measure(data, t_from):
     edges = wave.window(wave.diff_crossings(t, data["v(s1p)"], data["v(s1n)"], "rise"), t_from)
     f = wave.frequency(edges, min_cycles=4)
     mean = {k: float(np.mean(data[k][keep])) for k in NODES[2:]}
+    if all(v in data for v in STARTUP_VECS):
+        mean["i_startup"] = startup_current(data, t_from)
     return f, a2, mean, edges.size - 1
+
+
+def startup_current(data, t_from):
+    """Mean supply current (A) of the start-up's devices (STARTUP_VECS, summed by magnitude)
+    over t >= t_from. Raises MeasurementError where a vector is missing or no sample is left."""
+    missing = [v for v in STARTUP_VECS if v not in data]
+    if missing:
+        raise wave.MeasurementError("no start-up device current in the run: " + ", ".join(missing))
+    keep = data["time"] >= t_from
+    if np.count_nonzero(keep) < 2:
+        raise wave.MeasurementError("no samples of the start-up's current after " f"{t_from:.3e} s")
+    total = sum(np.abs(data[v][keep]) for v in STARTUP_VECS)
+    return float(np.mean(total))
+
+
+def startup_peak(data, t_from):
+    """Largest supply current (A) of the start-up's devices at t >= t_from (shows it fired)."""
+    keep = data["time"] >= t_from
+    return float(np.max(sum(np.abs(data[v][keep]) for v in STARTUP_VECS)))
+
+
+def check_startup_off(i_a, where):
+    """Raise SimulationError where the start-up's current once the bias is up exceeds
+    STARTUP_OFF_MAX (the start-up did not turn itself off)."""
+    if not np.isfinite(i_a) or i_a > STARTUP_OFF_MAX:
+        raise spice.SimulationError(
+            f"{where}: the start-up draws {i_a * 1e6:.4f} uA once the bias is up "
+            f"(at most {STARTUP_OFF_MAX * 1e6:g} uA): it has not turned itself off")
 
 
 def half_cycle_peaks(data, t_rise):
@@ -455,9 +642,15 @@ def run_start(env, band, tag):
     work = env["dir"]
     spice.run(start_deck(env, band, tag), work, tag, expect=[tag + ".txt"])
     try:
-        return start_result(spice.read_wrdata(work / f"{tag}.txt"), env["vdd"])
+        data = spice.read_wrdata(work / f"{tag}.txt")
+        res = start_result(data, env["vdd"])
+        res["startup_off_a"] = startup_current(data, data["time"][-1] - SWING_SETTLE_WINDOW)
+        res["startup_peak_a"] = startup_peak(data, EN_RISE)
     except wave.MeasurementError as exc:
         raise spice.SimulationError(f"start-up, band {band}: {exc}") from exc
+    check_startup_off(res["startup_off_a"], f"start-up, band {band}, over the run's last "
+                      f"{SWING_SETTLE_WINDOW * 1e9:.0f} ns")
+    return res
 
 
 def start_figures(band, res):
@@ -467,6 +660,8 @@ def start_figures(band, res):
     spice.figure(f"start_vctrl_end_b{band}_v", res["vctrl_end_v"])
     spice.figure(f"start_swing_change_b{band}_pct", res["swing_change_pct"])
     spice.figure(f"start_f_end_b{band}_mhz", res["f_end_hz"] / 1e6)
+    spice.figure(f"startup_off_b{band}_ua", res["startup_off_a"] * 1e6)
+    spice.figure(f"startup_peak_b{band}_ua", res["startup_peak_a"] * 1e6)
 
 
 def study_requested():
@@ -482,7 +677,7 @@ def start_study(env):
     study then exits non-zero."""
     spice.figure("start_run_us", START_STOP * 1e6)
     spice.figure("start_step_ps", START_STEP * 1e12)
-    starts, failed = [], []
+    starts, offs, failed = [], [], []
     for b in range(8):
         try:
             res = run_start(env, b, f"start_b{b}")
@@ -493,8 +688,10 @@ def start_study(env):
             continue
         start_figures(b, res)
         starts.append(res["start_s"])
+        offs.append(res["startup_off_a"])
     if starts:
         spice.figure("start_us", max(starts) * 1e6)
+        spice.figure("startup_off_ua", max(offs) * 1e6)
     if failed:
         raise spice.SimulationError(f"start-up failed in band(s) {failed}")
     return 0
@@ -582,7 +779,9 @@ def study_table(runs, stamp):
     run_us, step_ps = same("start_run_us"), same("start_step_ps")
     lines = ["<!-- generated by benches/ring.py --start-table (make ring-start); do not edit -->",
              "# Bias start-up from the filter's power-up state, every band and corner", "",
-             "Schematic transistors, bench ring's start-up deck in every band (signoff sim of "
+             "The ring as extracted from its layout (capacitance only; signoff/qclk.toml's "
+             "layout key), the other blocks schematics; bench ring's start-up deck in every "
+             "band (signoff sim of "
              "bench ring with start_study = 1 at tt, ss and ff): qclk_lpf with hold high, vctrl "
              "and its C1 plate at vdd by .ic, qclk_bias, qclk_ring and the four converters; en "
              f"rises at {EN_RISE * 1e9:g} ns from the power-down state; run {run_us:.2f} us at a "
@@ -703,6 +902,34 @@ def main():
         spice.figure(f"overlap_b{b}_b{b + 1}_pct", o)
     spice.figure("overlap_min_pct", min(overlaps))
 
+    # the start-up's current at every sweep point (the bias up, every band and vctrl)
+    sweep_off = {}
+    for b in bands:
+        vals = [r[3].get("i_startup") for r in table[b]]
+        if any(v is None for v in vals):
+            raise spice.SimulationError(f"band {b}: no start-up current in the sweep's runs")
+        sweep_off[b] = max(vals)
+        spice.figure(f"startup_sweep_b{b}_ua", sweep_off[b] * 1e6)
+        check_startup_off(sweep_off[b], f"band sweep, band {b}")
+    spice.figure("startup_sweep_ua", max(sweep_off.values()) * 1e6)
+
+    # the bias loop's peaking: vctrl's small signal to vbn, one AC run a band
+    v_mid = 0.5 * (VCTRL_MIN + vmax)
+    vac = {b: ac_vctrl([(r[0], r[1]) for r in table[b]], 700e6, v_mid) for b in bands}
+    ac = bias_ac(env, vac)
+    for b in bands:
+        spice.figure(f"ac_b{b}_vctrl_v", vac[b])
+        spice.figure(f"peak_b{b}_db", ac[b][0])
+        spice.figure(f"peak_b{b}_mhz", ac[b][1] / 1e6)
+        spice.figure(f"bias_bw_b{b}_mhz", ac[b][2] / 1e6)
+    worst_peak = max(bands, key=lambda b: ac[b][0])
+    spice.figure("bias_peak_db", ac[worst_peak][0])
+    spice.figure("bias_peak_band", worst_peak)
+    spice.figure("bias_bw_min_mhz", min(ac[b][2] for b in bands) / 1e6)
+    if ac[worst_peak][0] > BIAS_PEAK_TARGET_DB:
+        log_note(f"the bias loop peaks {ac[worst_peak][0]:.2f} dB in band {worst_peak}, above "
+                 f"the project's own target of {BIAS_PEAK_TARGET_DB:g} dB")
+
     for target, name in ((700e6, "700"), (400e6, "400")):
         for b in bands:
             k = kvco_at([r[0] for r in table[b]], [r[1] for r in table[b]], target)
@@ -738,12 +965,14 @@ def main():
     spice.figure("vsup_pct_per_pct", abs(worst))
 
     # 3. start-up from the power-down state, vctrl from the filter's power-up state
-    starts = []
+    starts, offs = [], []
     for b in START_BANDS:
         res = run_start(env, b, f"start_b{b}")
         start_figures(b, res)
         starts.append(res["start_s"])
+        offs.append(res["startup_off_a"])
     spice.figure("start_us", max(starts) * 1e6)
+    spice.figure("startup_off_ua", max(offs) * 1e6)
     return 0
 
 

@@ -40,7 +40,9 @@ def source_of(spec, netlists):
         return "model" if not spec.get("about", "").startswith("estimate") else "estimate (model)"
     if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
         return "RTL / flow"
-    return ", ".join(sorted(netlists)) if netlists else "schematic"
+    # signoff's netlist "layout": the drawn ring's extraction, the other blocks' schematics
+    names = {"layout": "extracted ring"}
+    return ", ".join(sorted(names.get(n, n) for n in netlists)) if netlists else "schematic"
 
 
 LOOP_FIGURES = [("locked", "locked", "{:.0f}"), ("freq_err_ppm", "frequency error (ppm)", "{:+.2f}"),
@@ -62,7 +64,8 @@ def loop_figures(loop_dir):
         vals = read_figures(log)      # a figure that is not a number stops the table
         cols.append(log.parent.name.replace("_fout_mhz_", " ").replace(".0", "") + " MHz")
         found.append(vals)
-    out = ["", "Bench loop, the figures under the lock rows (schematic; each run's command.log; "
+    out = ["", "Bench loop, the figures under the lock rows (the drawn ring's extraction and the "
+           "other blocks' schematics; each run's command.log; "
            "the window is the last 100 reference cycles of each run; settled: the last reference "
            "edge whose offset lies more than 5 ps from the window's mean offset; the model's "
            "settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's "

@@ -115,3 +115,14 @@ def test_code_levels_lsb_first_and_range():
         decks.code_levels("x", 64, 6)
     with pytest.raises(ValueError):
         decks.code_levels("x", -1, 6)
+
+
+def test_netlist_source(tmp_path):
+    f = tmp_path / "cells.spice"
+    f.write_text("* The cells of bench ring\n* qclk_ring, extracted by Magic\n.subckt qclk_ring a\n"
+                 ".ends\n* qclk_bias\n.subckt qclk_bias a\n.ends\n")
+    assert decks.netlist_source({"netlist": str(f)}).startswith("the ring as extracted")
+    f.write_text("* The cells of bench ring\n* qclk_ring\n.subckt qclk_ring a\n.ends\n")
+    assert decks.netlist_source({"netlist": str(f)}).startswith("schematics")
+    with pytest.raises(OSError):
+        decks.netlist_source({"netlist": str(tmp_path / "missing.spice")})

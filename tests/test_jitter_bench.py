@@ -289,3 +289,18 @@ def test_vbp_step_run_length_follows_the_period(tmp_path, monkeypatch):
     assert "Ivbp 0 vbp dc 3.0000e-06" in decks_seen[0]
     assert f == pytest.approx(570e6, rel=2e-4)
     assert v == pytest.approx(0.8, abs=2e-4)
+
+
+def test_ring_netlist_kind():
+    sch = (ROOT / "analog" / "qclk_ring.spice").read_text()
+    assert jitter.ring_is_extracted(sch) is False
+    flat = (".subckt qclk_ring vbn vbp s1p s1n s2p s2n s3p s3n s4p s4n vdd vss\n"
+            "X0 xs1_tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3\n"
+            "X1 s1n s4n xs1_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3\n"
+            "C0 s1p vss 1f\n.ends\n")
+    assert jitter.ring_is_extracted(flat) is True
+    # neither four stages nor stage 1's tail: fails
+    with pytest.raises(spice.SimulationError):
+        jitter.ring_is_extracted(flat.replace("xs1_tail", "t1"))
+    with pytest.raises(spice.SimulationError):
+        jitter.ring_is_extracted("* no ring here\n")

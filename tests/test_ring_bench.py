@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 import ring  # noqa: E402
-from qclk_meas import wave  # noqa: E402
+from qclk_meas import spice, wave  # noqa: E402
 
 
 def wave_data(f, amp, t_stop=40e-9, n=40001, grow=None, offset=1.3):
@@ -240,9 +240,12 @@ def test_accepted_and_point_length():
     assert t_settle == pytest.approx(ring.SETTLE_MIN)
     assert t_stop == pytest.approx(ring.SETTLE_MIN + (ring.MEASURE_CYCLES + 1) * 1e-9)
     assert step == pytest.approx(1e-9 / ring.STEPS_PER_CYCLE)
-    t_settle, _, step = ring.point_length(200e6)                # slow: capped step, 6 cycles
+    t_settle, _, step = ring.point_length(200e6)                # slow: capped step
     assert step == pytest.approx(ring.STEP_MAX)
-    assert t_settle == pytest.approx(ring.SETTLE_CYCLES * 5e-9)
+    assert t_settle == pytest.approx(max(ring.SETTLE_CYCLES * 5e-9, ring.SETTLE_MIN))
+    t_settle, _, _ = ring.point_length(100e6)                   # slower still: the cycles count
+    assert t_settle == pytest.approx(max(ring.SETTLE_CYCLES * 10e-9, ring.SETTLE_MIN))
+    assert ring.SETTLE_CYCLES * 10e-9 != ring.SETTLE_MIN
 
 
 def write_study(folder, corner, figs, extra=""):
@@ -347,3 +350,84 @@ def test_supply_runs_one_batch_a_sign_at_the_shifted_supply(monkeypatch, tmp_pat
         assert voff0 == pytest.approx(VDD - 0.8)          # vctrl's offset below nominal vdd
         assert stop0 == pytest.approx(ring.VSUP_SETTLE + ring.MEASURE_CYCLES / 500e6)
         assert step0 == 20e-12
+
+
+# ---- the bias's peaking, its AC run's control voltages and the start-up's current ----
+
+def second_order(f, f0, zeta, k=0.2):
+    s = 1j * f / f0
+    return np.abs(k / (s * s + 2 * zeta * s + 1))
+
+
+def test_peaking_known_answer():
+    f = np.logspace(4, 10, 2401)
+    zeta = 0.2
+    pk, fpk, bw = ring.peaking(f, second_order(f, 100e6, zeta))
+    want = -20 * np.log10(2 * zeta * np.sqrt(1 - zeta ** 2))      # 8.14 dB
+    assert pk == pytest.approx(want, abs=0.02)
+    assert fpk == pytest.approx(100e6 * np.sqrt(1 - 2 * zeta ** 2), rel=0.01)
+    # -3 dB bandwidth of a second-order low-pass
+    x = 1 - 2 * zeta ** 2
+    assert bw == pytest.approx(100e6 * np.sqrt(x + np.sqrt(x * x + 1)), rel=0.01)
+
+
+def test_peaking_none_and_factor_two():
+    f = np.logspace(4, 10, 2401)
+    pk, fpk, bw = ring.peaking(f, second_order(f, 50e6, 1.0))      # two real poles at 50 MHz
+    assert pk == pytest.approx(0.0, abs=1e-9) and fpk == f[0]
+    assert bw == pytest.approx(50e6 * np.sqrt(np.sqrt(2) - 1), rel=0.01)
+    _, _, bw2 = ring.peaking(f, second_order(f, 100e6, 1.0))
+    assert bw2 == pytest.approx(2 * bw, rel=0.01)
+
+
+def test_peaking_rejects_garbled_input():
+    f = np.logspace(4, 10, 100)
+    with pytest.raises(wave.MeasurementError):
+        ring.peaking(f, np.ones_like(f))                     # never falls 3 dB
+    with pytest.raises(wave.MeasurementError):
+        ring.peaking(f[::-1], second_order(f, 1e8, 0.5))     # frequencies not rising
+    bad = second_order(f, 1e8, 0.5); bad[5] = np.nan
+    with pytest.raises(wave.MeasurementError):
+        ring.peaking(f, bad)
+    with pytest.raises(wave.MeasurementError):
+        ring.peaking(f[:2], second_order(f[:2], 1e8, 0.5))
+    z = second_order(f, 1e8, 0.5); z[0] = 0
+    with pytest.raises(wave.MeasurementError):
+        ring.peaking(f, z)
+
+
+def test_ac_vctrl_interpolates_either_order_and_falls_back():
+    pts = [(0.5, 900e6), (0.7, 700e6 + 100e6), (0.9, 600e6), (1.1, 400e6)]
+    assert ring.ac_vctrl(pts, 700e6, 0.8) == pytest.approx(0.7 + 0.2 * (100 / 200))
+    assert ring.ac_vctrl(pts[::-1], 700e6, 0.8) == pytest.approx(0.8)
+    assert ring.ac_vctrl([(0.5, 500e6), (1.1, 300e6)], 700e6, 0.85) == pytest.approx(0.85)
+
+
+def startup_data(i_on=300e-6, i_off=1e-12, t_off=20e-9, n=2001):
+    t = np.linspace(0, 100e-9, n)
+    i = np.where(t < t_off, i_on, i_off)
+    d = {"time": t}
+    shares = (0.1, 0.2, 0.3, 0.4)
+    for v, sh in zip(ring.STARTUP_VECS, shares):
+        d[v] = sh * i * (-1 if "pfet" in v else 1)
+    return d
+
+
+def test_startup_current_known_answer_and_missing():
+    d = startup_data()
+    assert ring.startup_current(d, 50e-9) == pytest.approx(1e-12, rel=1e-6)
+    assert ring.startup_current(d, 0.0) == pytest.approx(0.2 * 300e-6, rel=0.02)
+    assert ring.startup_peak(d, 0.0) == pytest.approx(300e-6)
+    d.pop(ring.STARTUP_VECS[2])
+    with pytest.raises(wave.MeasurementError):
+        ring.startup_current(d, 50e-9)
+    with pytest.raises(wave.MeasurementError):
+        ring.startup_current(startup_data(), 200e-9)         # no samples left
+
+
+def test_check_startup_off_limit():
+    ring.check_startup_off(0.5 * ring.STARTUP_OFF_MAX, "x")
+    with pytest.raises(spice.SimulationError):
+        ring.check_startup_off(1.4e-6, "x")                  # the earlier start-up's standing current
+    with pytest.raises(spice.SimulationError):
+        ring.check_startup_off(float("nan"), "x")
