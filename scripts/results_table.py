@@ -35,14 +35,32 @@ def limit_text(spec):
     return text
 
 
-def source_of(spec, netlists):
+def source_of(spec, netlists, extracted=()):
+    """The table's source of a row: model, RTL / flow, or the netlists signoff ran; "extracted
+    ring" where the row's bench ran the drawn ring's extraction (its bench in `extracted`), which
+    signoff's values.csv calls "schematic" as long as any other cell of the bench is one."""
     if spec["figure"].startswith("model."):
         return "model" if not spec.get("about", "").startswith("estimate") else "estimate (model)"
     if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
         return "RTL / flow"
-    # signoff's netlist "layout": the drawn ring's extraction, the other blocks' schematics
-    names = {"layout": "extracted ring"}
-    return ", ".join(sorted(names.get(n, n) for n in netlists)) if netlists else "schematic"
+    if spec["figure"].split(".")[0] in extracted:
+        return "extracted ring"
+    return ", ".join(sorted(netlists)) if netlists else "schematic"
+
+
+RING_EXTRACTED = "* qclk_ring, extracted by Magic"
+
+
+def extracted_benches(spec_dir):
+    """The benches whose every run folder under spec_dir (BENCH/RUN/cells.spice, as signoff
+    leaves them) holds the drawn ring's extraction ('* qclk_ring, extracted by Magic', the
+    line signoff writes above that cell's netlist)."""
+    out = set()
+    for bench in sorted(p for p in pathlib.Path(spec_dir).iterdir() if p.is_dir()):
+        cells = sorted(bench.glob("*/cells.spice"))
+        if cells and all(RING_EXTRACTED in c.read_text() for c in cells):
+            out.add(bench.name)
+    return out
 
 
 LOOP_FIGURES = [("locked", "locked", "{:.0f}"), ("freq_err_ppm", "frequency error (ppm)", "{:+.2f}"),
@@ -104,6 +122,8 @@ def main(report_path, readme_path):
         "| row | limit | unit | tt | ss | ff | source | status |",
         "|---|---|---|---|---|---|---|---|",
     ]
+    spec_dir = report_path.parent / "spec"
+    extracted = extracted_benches(spec_dir) if spec_dir.is_dir() else set()
     for spec in limits["spec"]:
         name = spec["name"]
         vals = values.get(name, {})
@@ -122,7 +142,8 @@ def main(report_path, readme_path):
             text = text[:87] + "..."
         lines.append(f"| {name} | {limit_text(spec)} | {spec.get('unit', '')} | "
                      + " | ".join(cells)
-                     + f" | {source_of(spec, netlists.get(name, set()))} | {st}: {text} |")
+                     + f" | {source_of(spec, netlists.get(name, set()), extracted)} | "
+                     f"{st}: {text} |")
     lines += loop_figures(report_path.parent / "spec" / "loop")
     readme = pathlib.Path(readme_path)
     text = readme.read_text()

@@ -35,45 +35,47 @@ extracted by signoff from its GDS (capacitance only), with every other block as 
 junction areas and estimated wire loads; "schematic" the blocks' schematics alone; "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the clean-clone `.ci/run` of commit a671599 (empty HOME,
-2026-12-22 17:02-17:30 UTC, 28.3 minutes, the machine to itself; `signoff run -j 8` 1672 s of
-wall and 187 minutes of user CPU, on a machine on which the benches not changed since the run of
-456cc1f took 2.3 to 3.4 times less; the runs' times in docs/attempts/ci-time.md): SIGNOFF OPEN,
-every failure on signoff/pending.
+logic's benches. The table below is of the clean-clone `.ci/run` of commit 54e77ae (empty HOME,
+the machine to itself, 2026-12-22 21:19-21:58 UTC, 39.5 minutes: tests 387 passed in 21 s;
+`signoff run -j 8 signoff/qclk.toml` 2201 s of wall and 235 minutes of user CPU, SIGNOFF OPEN
+with every failure on signoff/pending; `signoff run -j 8 signoff/qclk_ring.toml` 108 s, SIGNOFF
+PASS: DRC and LVS of the drawn ring, its extraction, row drawn_spacing 0.0047 deg at tt, 0.0029
+at ss and 0.0012 at ff, and the layout fault caught; the runs' times and counts in
+docs/attempts/ci-time.md).
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-22 17:30 UTC, verdict OPEN, on commit a671599.
+From `signoff run signoff/qclk.toml`, report of 2026-12-22 21:56 UTC, verdict OPEN, on commit 54e77ae.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
-| lock_tt | >= 1 |  | 1 | - | - | schematic | pass: 1 (at least 1) at tt fout_mhz=700 |
-| lock_pvt | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
-| lock_400 | >= 1 |  | 1 | 1 | 1 | schematic | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
-| power | <= 10 | mW | 3.898 | - | - | schematic | pass: 3.89831 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 12.18 | 9.113 | 13.9 | schematic | pass: 13.9039 % (at most 20) at ff fout_mhz=700; 3 values from 9.1132 to 13.904 |
-| reference_spur | <= -35 (stretch) | dBc | -51.57 | - | - | schematic | not run:  |
-| range_low | <= 400 | MHz | 212.7 | 185.2 | 289.4 | schematic | pass: 289.394 MHz (at most 400) at ff; 3 values from 185.17 to 289.39 |
-| range_high | >= 700 | MHz | 1615 | 1354 | 2099 | schematic | pass: 1353.75 MHz (at least 700) at ss; 3 values from 1353.8 to 2099.4 |
-| band_overlap | >= 5 | % | 66.56 | 59.06 | 66.58 | schematic | pass: 59.0594 % (at least 5) at ss; 3 values from 59.059 to 66.582 |
-| supply_sensitivity | <= 0.2 | %/% | 0.1192 | 0.07393 | 0.1037 | schematic | pass: 0.119158 %/% (at most 0.2) at tt; 3 values from 0.07393 to 0.11916 |
-| bias_start | <= 1 | us | 0.2427 | 0.3422 | 0.1561 | schematic | pass: 0.342181 us (at most 1) at ss; 3 values from 0.15615 to 0.34218 |
-| divider_margin | >= 10 | % | 145.2 | 111.3 | 147.3 | schematic | pass: 111.308 % (at least 10) at ss; 3 values from 111.31 to 147.33 |
-| quad_error | <= 2 | deg | 0.7193 / 0.3874 / 0.7152 / 0.3179 / 0.5526 / 0.4237 / 0.3259 / 0.09236 / 1.245 / 0.08346 / 0.32 / 0.5722 / 0.3726 / 0.333 / 0.8454 / 0.09806 | - | - | schematic | pass: 1.24473 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.083459 to 1.2447 |
-| quad_error_pvt | <= 2 | deg | 0.03132 / 0.01976 | 0.02611 / 0.04563 | 0.2451 / 0.03415 | schematic | pass: 0.245111 deg (at most 2) at ff fout_mhz=400; 6 values from 0.019763 to 0.24511 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.7193 / 0.3874 / 0.7152 / 0.3179 / 0.5526 / 0.4237 / 0.3259 / 0.09236 / 1.245 / 0.08346 / 0.32 / 0.5722 / 0.3726 / 0.333 / 0.8454 / 0.09806 | - | - | schematic | not run:  |
-| quad_error_raw | reported (stretch) | deg | 0.1668 / 1.103 / 2.922 / 2.93 / 4.053 / 2.935 / 4.292 / 2.605 / 0.1899 / 1.819 / 1.704 / 3.728 / 4.189 / 2.154 / 4.6 / 4.688 | - | - | schematic | not run:  |
-| spacing_rise | reported (stretch) | deg | 91.05 / 90.88 / 90.64 / 89.58 / 90.04 / 89.28 / 89.91 / 90 / 91.94 / 90.63 / 90.28 / 89.78 / 89.59 / 89.19 / 90.91 / 90.64 | - | - | schematic | not run:  |
-| spacing_fall | reported (stretch) | deg | 90.39 / 89.89 / 90.79 / 91.05 / 91.06 / 89.87 / 90.74 / 89.82 / 90.55 / 89.54 / 90.36 / 91.37 / 91.15 / 90.14 / 90.78 / 89.17 | - | - | schematic | not run:  |
-| duty_i | >= 49 and <= 51 | % | 49.82 / 49.76 / 49.73 / 49.44 / 49.63 / 49.52 / 49.74 / 49.8 / 49.69 / 49.55 / 49.4 / 49.26 / 49.2 / 49.29 / 49.47 / 50.02 | - | - | schematic | pass: 49.2029 % (at least 49, at most 51) at tt fout_mhz=700 sample 5; 16 values from 49.203 ... |
-| duty_q | >= 49 and <= 51 | % | 49.63 / 49.49 / 49.77 / 49.84 / 49.92 / 49.69 / 49.97 / 49.75 / 49.3 / 49.25 / 49.42 / 49.7 / 49.64 / 49.55 / 49.43 / 49.61 | - | - | schematic | pass: 49.2519 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.252 ... |
-| duty_i_pvt | >= 49 and <= 51 | % | 49.65 / 49.46 | 49.86 / 49.97 | 49.66 / 49.33 | schematic | pass: 49.331 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.331 to 49.967 |
-| duty_q_pvt | >= 49 and <= 51 | % | 49.65 / 49.46 | 49.86 / 49.97 | 49.65 / 49.33 | schematic | pass: 49.3334 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.333 to 49.966 |
-| cold_start | <= 50 | us | 30.8 | 30.8 | 31.12 | model | pass: 31.12 us (at most 50) at ff; 3 values from 30.8 to 31.12 |
-| bandwidth_min | >= 1 | MHz | 2.902 | 3.327 | 2.85 | model | pass: 2.85004 MHz (at least 1) at ff; 3 values from 2.85 to 3.3266 |
-| bandwidth_max | <= 5 | MHz | 3.552 | 4.069 | 3.489 | model | pass: 4.06854 MHz (at most 5) at ss; 3 values from 3.4886 to 4.0685 |
-| phase_margin | >= 50 | deg | 60.69 | 63.09 | 55.05 | model | pass: 55.0474 deg (at least 50) at ff; 3 values from 55.047 to 63.087 |
-| jitter | <= 10 | ps rms | 42.38 | - | - | estimate (model) | fail: 42.3773 ps rms (at most 10) at tt |
-| jitter_pvt | <= 10 (stretch) | ps rms | 42.38 | 39.42 | 52.18 | model | not run:  |
+| lock_tt | >= 1 |  | 1 | - | - | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700 |
+| lock_pvt | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
+| lock_400 | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
+| power | <= 10 | mW | 4.731 | - | - | extracted ring | pass: 4.73116 mW (at most 10) at tt fout_mhz=700 |
+| model_agreement | <= 20 | % | 14.84 | 10.92 | 14.44 | extracted ring | pass: 14.843 % (at most 20) at tt fout_mhz=700; 3 values from 10.922 to 14.843 |
+| reference_spur | <= -35 (stretch) | dBc | -48.88 | - | - | extracted ring | not run:  |
+| range_low | <= 400 | MHz | 156.1 | 137.4 | 224.6 | extracted ring | pass: 224.603 MHz (at most 400) at ff; 3 values from 137.38 to 224.6 |
+| range_high | >= 700 | MHz | 1116 | 931.7 | 1470 | extracted ring | pass: 931.688 MHz (at least 700) at ss; 3 values from 931.69 to 1470.5 |
+| band_overlap | >= 5 | % | 74.24 | 64.35 | 73.43 | extracted ring | pass: 64.3457 % (at least 5) at ss; 3 values from 64.346 to 74.244 |
+| supply_sensitivity | <= 0.2 | %/% | 0.08765 | 0.05162 | 0.1341 | extracted ring | pass: 0.134116 %/% (at most 0.2) at ff; 3 values from 0.051624 to 0.13412 |
+| bias_start | <= 1 | us | 0.2671 | 0.389 | 0.1571 | extracted ring | pass: 0.388955 us (at most 1) at ss; 3 values from 0.1571 to 0.38895 |
+| divider_margin | >= 10 | % | 255 | 210.6 | 256.9 | extracted ring | pass: 210.648 % (at least 10) at ss; 3 values from 210.65 to 256.94 |
+| quad_error | <= 2 | deg | 0.9695 / 0.2226 / 0.01312 / 0.2861 / 0.2118 / 0.3045 / 0.213 / 0.08144 / 1.81 / 0.2209 / 0.3499 / 0.3266 / 0.3754 / 0.4581 / 0.2727 / 0.1067 | - | - | extracted ring | pass: 1.80994 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013123 to 1.8099 |
+| quad_error_pvt | <= 2 | deg | 0.1273 / 0.03483 | 0.005689 / 0.03739 | 0.1137 / 0.03409 | extracted ring | pass: 0.127273 deg (at most 2) at tt fout_mhz=400; 6 values from 0.0056887 to 0.12727 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.9695 / 0.2226 / 0.01312 / 0.2861 / 0.2118 / 0.3045 / 0.213 / 0.08144 / 1.81 / 0.2209 / 0.3499 / 0.3266 / 0.3754 / 0.4581 / 0.2727 / 0.1067 | - | - | extracted ring | not run:  |
+| quad_error_raw | reported (stretch) | deg | 1.335 / 0.186 / 1.358 / 3.39 / 0.6151 / 1.335 / 1.117 / 0.5299 / 0.1696 / 0.06037 / 1.705 / 2.511 / 1.217 / 0.7429 / 2.018 / 0.9578 | - | - | extracted ring | not run:  |
+| spacing_rise | reported (stretch) | deg | 90.95 / 90.46 / 89.86 / 90.22 / 89.72 / 89.47 / 90.33 / 90.19 / 92.84 / 90.63 / 89.73 / 90.07 / 89.83 / 89.72 / 90.42 / 90.3 | - | - | extracted ring | not run:  |
+| spacing_fall | reported (stretch) | deg | 90.99 / 89.98 / 90.11 / 90.35 / 90.71 / 89.92 / 90.1 / 89.98 / 90.78 / 89.81 / 90.97 / 90.59 / 90.92 / 89.37 / 90.12 / 89.91 | - | - | extracted ring | not run:  |
+| duty_i | >= 49 and <= 51 | % | 49.65 / 49.85 / 49.68 / 49.63 / 49.6 / 49.62 / 49.76 / 49.8 / 50.07 / 49.54 / 49.35 / 49.49 / 49.23 / 49.46 / 49.69 / 49.61 | - | - | extracted ring | pass: 49.235 % (at least 49, at most 51) at tt fout_mhz=700 sample 5; 16 values from 49.235 t... |
+| duty_q | >= 49 and <= 51 | % | 49.67 / 49.72 / 49.75 / 49.67 / 49.87 / 49.74 / 49.7 / 49.74 / 49.5 / 49.31 / 49.69 / 49.64 / 49.54 / 49.37 / 49.6 / 49.5 | - | - | extracted ring | pass: 49.3122 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.312 ... |
+| duty_i_pvt | >= 49 and <= 51 | % | 49.69 / 49.5 | 49.98 / 50.2 | 49.6 / 49.39 | extracted ring | pass: 49.3888 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.389 to 50.198 |
+| duty_q_pvt | >= 49 and <= 51 | % | 49.73 / 49.44 | 49.93 / 50.15 | 49.62 / 49.28 | extracted ring | pass: 49.2802 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.28 to 50.153 |
+| cold_start | <= 50 | us | 30.8 | 31.12 | 31.12 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
+| bandwidth_min | >= 1 | MHz | 2.958 | 3.288 | 2.68 | model | pass: 2.67951 MHz (at least 1) at ff; 3 values from 2.6795 to 3.2876 |
+| bandwidth_max | <= 5 | MHz | 4.159 | 4.54 | 3.417 | model | pass: 4.53963 MHz (at most 5) at ss; 3 values from 3.417 to 4.5396 |
+| phase_margin | >= 50 | deg | 60.95 | 63.05 | 53.79 | model | pass: 53.787 deg (at least 50) at ff; 3 values from 53.787 to 63.047 |
+| jitter | <= 10 | ps rms | 32.35 | - | - | estimate (model) | fail: 32.3454 ps rms (at most 10) at tt |
+| jitter_pvt | <= 10 (stretch) | ps rms | 32.35 | 31.27 | 37.23 | model | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
@@ -87,20 +89,20 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-22 17:30 UTC, verdict OP
 | flow_derate | >= 5 | % | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 | flow_clock | >= 100 | MHz | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 
-Bench loop, the figures under the lock rows (schematic; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
+Bench loop, the figures under the lock rows (the drawn ring's extraction and the other blocks' schematics; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
 
 | figure | ff 400 MHz | ff 700 MHz | ss 400 MHz | ss 700 MHz | tt 400 MHz | tt 700 MHz |
 |---|---|---|---|---|---|---|
 | locked | 1 | 1 | 1 | 1 | 1 | 1 |
-| frequency error (ppm) | -0.51 | +2.14 | +3.89 | +2.00 | +0.42 | -1.47 |
-| offset movement (ps p-p) | 1.09 | 3.15 | 0.77 | 0.72 | 0.71 | 3.33 |
-| static offset (ps) | -19.2 | -36.5 | +72.0 | +72.0 | +22.8 | +21.0 |
-| settled (us) | 0.85 | 1.17 | 0.94 | 0.89 | 0.73 | 0.81 |
-| power (mW) | 2.82 | 4.14 | 2.33 | 3.54 | 2.56 | 3.90 |
-| band | 0 | 4 | 2 | 6 | 2 | 6 |
-| vctrl (V) | 1.099 | 1.022 | 0.776 | 0.815 | 0.932 | 0.950 |
-| model's settling (us) | 1.17 | 1.31 | 1.39 | 1.36 | 1.09 | 1.17 |
-| run (us) | 2.21 | 2.35 | 2.43 | 2.40 | 2.13 | 2.20 |
+| frequency error (ppm) | +1.57 | +4.02 | +4.02 | +1.42 | +0.22 | +0.83 |
+| offset movement (ps p-p) | 0.20 | 7.54 | 3.15 | 0.52 | 2.63 | 0.19 |
+| static offset (ps) | -20.3 | -38.0 | +63.6 | +62.9 | +21.3 | +32.8 |
+| settled (us) | 0.92 | 0.93 | 1.22 | 1.14 | 0.82 | 0.62 |
+| power (mW) | 3.12 | 4.89 | 2.66 | 4.30 | 2.98 | 4.73 |
+| band | 1 | 6 | 5 | 7 | 4 | 7 |
+| vctrl (V) | 0.982 | 0.973 | 0.831 | 0.729 | 0.863 | 0.856 |
+| model's settling (us) | 1.29 | 1.27 | 1.38 | 1.41 | 1.11 | 0.89 |
+| run (us) | 2.33 | 2.31 | 2.42 | 2.45 | 2.15 | 1.93 |
 <!-- results:end -->
 Bench quad is in the sign-off, and runs bench det's measurement inside each run. Bench quad
 (benches/quad.py) first measures the detectors' balance points on bench det's deck
@@ -232,8 +234,8 @@ Two commands do all set-up on a fresh machine:
 - `make loop`: the main job. It installs the Python packages and runs the whole transistor loop
   at the typical corner at 700 MHz (`signoff sim signoff/qclk.toml loop --corner tt --at
   fout_mhz=700 --out build/signoff/qclk.sim.loop`), 15-60 minutes here as the machine's speed
-  goes (14.1 minutes in the clean-clone `.ci/run` of a671599 and 48.7 in that of 456cc1f, both
-  2026-12-22, eight runs at once on the machine's 8 cores). It shows the bench's stages as they pass (from the
+  goes (14.4 minutes in the clean-clone `.ci/run` of 54e77ae, 14.1 in that of a671599 and 48.7 in
+  that of 456cc1f, all 2026-12-22, eight runs at once on the machine's 8 cores). It shows the bench's stages as they pass (from the
   run folder's command.log); signoff sim's summary and rows follow at the end, make exits with
   its status, and Ctrl-C stops the run. It then plots the lock transient to
   build/plots/lock_tt_700.png (the last line names the plot; `make plots` writes docs/plots/

@@ -216,3 +216,50 @@ slow day, like that of the run of 456cc1f, the same work is estimated at 75-85 m
 the 80 minutes that a slow host's run should keep. The loop's six closed loops (311 of those
 560 minutes there) are now most of it; the output path's calibration in bench quad is 0.75 M
 time points over its 22 runs.
+
+## The clean-clone run of 54e77ae: the drawn ring in every bench
+
+`.ci/run` on a clean clone of 54e77ae (empty HOME, ../shared beside it, the machine to itself,
+2026-12-22 21:19-21:58 UTC): 39.5 minutes in all; tests 387 passed in 21 s; `make layout`;
+`signoff run -j 8 signoff/qclk.toml` 2201 s of wall (spec group 28.6 minutes, faults 8.0) and
+234.8 minutes of user CPU, SIGNOFF OPEN with every failure on signoff/pending, faults 3 of 3;
+then `signoff run -j 8 signoff/qclk_ring.toml` (the drawn ring's DRC, LVS, extraction, bench
+ringcell at three corners and the layout fault) 108 s of wall and 4.6 minutes of CPU, SIGNOFF
+PASS. What changed since the run of a671599 besides the layout: the bias (a MIM on vbn, after
+which bench ring waits longer for the bias to settle: its SETTLE_MIN 10 to 40 ns and VSUP_SETTLE
+25 to 60 ns), the bands (6 + 2, 4, 8 replica units) and the pump table. scripts/bench_times.py's
+figures of the two runs, side by side (each run one core; points and iterations are ngspice's
+counts, the same on any host):
+
+| bench | runs | sum (min), a671599 | sum (min), 54e77ae | longest (min), a671599 / 54e77ae | time points (M), a671599 / 54e77ae | iterations (M), a671599 / 54e77ae |
+|---|---:|---:|---:|---:|---:|---:|
+| loop | 6 | 91.8 | 103.6 | 18.2 / 21.9 | 0.690 / 0.691 | 3.235 / 3.196 |
+| quad | 22 | 57.5 | 71.2 | 3.2 / 3.9 | 0.748 / 0.748 | 3.375 / 3.372 |
+| ring | 3 | 8.8 | 23.4 | - / 9.2 | 0.352 / 0.497 | 1.274 / 1.835 |
+| div | 3 | 6.2 | 6.4 | - / 2.4 | 0.066 / 0.070 | 0.235 / 0.250 |
+| model | 3 | 7.7 | 11.8 | - / 4.0 | 0.209 / 0.218 | 0.814 / 0.828 |
+| logic | 1 | 1.3 | 1.2 | - | - | - |
+| faults | 3 | 10.6 | 13.8 | 5.3 / 8.0 | 0.265 / 0.280 | 1.041 / 1.072 |
+| all runs | | 199.9 | 252.0 | | 2.330 / 2.504 | 9.974 / 10.553 |
+
+What the drawn ring costs:
+- **Counts.** Over every bench but bench ring the time points rose 1.5 % (1.978 to 2.007 M) and
+  the Newton iterations 0.2 % (8.700 to 8.718 M): within the 5 % that the drawn ring may add.
+  With bench ring the sign-off's counts rose 7.5 % and 5.8 %, which is over it; bench ring's own
+  41 % and 44 % come from its longer settling for the compensated bias (above), which the MIM
+  on vbn needs at the slow end of the range (docs/failures/bias-mim-settling.md), not from the
+  layout.
+- **Devices.** The extracted ring is 144 MOS instances (112 fingers and 32 dummies, each drawn
+  finger its own instance, against the schematic's 28 with m) and 98 capacitors, so the core's
+  771 MOS instances became 887 (+15 %). ngspice's cost follows the instances, so each time
+  point costs more: bench loop's six runs took 13 % more CPU and bench quad's 22 runs 24 % more
+  at the same counts, and the whole sign-off 26 % more CPU (252.0 against 199.9 minutes of
+  runs) and 32 % more wall (2201 against 1672 s), with the longest loop run (ff, 400 MHz) at
+  21.9 minutes.
+- **A slow day.** Scaled to the machine of the run of 456cc1f as attempt 5 did (its runs 2.3 to
+  3.4 times slower), this run's 252 minutes of runs become about 700 minutes and its 39.5
+  minutes about 95-110 minutes: an estimate from this run's figures, not a run, over the
+  project's bounds of 650 minutes and 100 minutes and over the 80 minutes that a slow host's run
+  should keep, though within CI's 120. Not attempted yet: fewer extracted instances (the tail
+  as 8 fingers of 2.2 um with the bias's units of the same finger, 32 instances fewer; the
+  dummies are kept, as the silicon needs them), and a shorter settling for bench ring.
