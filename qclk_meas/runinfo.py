@@ -101,3 +101,25 @@ def run_env(run_dir, work):
     work.mkdir(parents=True, exist_ok=True)
     return {"header": str(header), "netlist": str(cells), "vdd": float(m.group(1)),
             "temp": float(t.group(1)), "corner": c.group(1), "dir": work}
+
+
+RING_EXTRACTED = "* qclk_ring, extracted by Magic"
+
+
+def netlist_words(folders):
+    """What the run folders' cells.spice (as signoff leaves them) held, in words for a plot's
+    title: 'extracted ring, other blocks schematic' where every one holds the drawn ring's
+    extraction, 'schematic transistors' where none does. A folder without cells.spice, or a mix,
+    fails (ValueError)."""
+    kinds = set()
+    for f in folders:
+        cells = pathlib.Path(f) / "cells.spice"
+        if not cells.is_file():
+            raise ValueError(f"{cells} is missing")
+        kinds.add(RING_EXTRACTED in cells.read_text())
+    if kinds == {True}:
+        return "extracted ring, other blocks schematic"
+    if kinds == {False}:
+        return "schematic transistors"
+    raise ValueError("the runs hold the ring's extraction in some folders and not in others"
+                     if kinds else "no run folder")

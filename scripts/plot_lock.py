@@ -45,7 +45,8 @@ def main(folder, out):
     a2.grid(alpha=0.3)
     a2.set_ylim(max(min(o), -1600), min(max(o), 1600))
     run = f"bench loop, {src.parent.name}: {runinfo.run_stamp(src.parent, 'command.log')}"
-    fig.suptitle(f"qclk loop lock transient, schematic transistors\n{run}", fontsize=8)
+    fig.suptitle(f"qclk loop lock transient, {runinfo.netlist_words([src.parent])}\n{run}",
+                 fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
     print(f"lock-transient plot: {pathlib.Path(out).resolve()} (from {src})")

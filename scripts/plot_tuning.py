@@ -42,7 +42,8 @@ def main(folder, out):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=7, ncol=2)
-    fig.suptitle("qclk ring and bias tuning curves per band, schematic transistors; shaded: "
+    fig.suptitle("qclk ring and bias tuning curves per band, "
+                 f"{runinfo.netlist_words([folder / c for c in ('tt', 'ss', 'ff')])}; shaded: "
                  f"400-700 MHz\nbench ring at tt, ss and ff: {runinfo.run_stamp(folder)}",
                  fontsize=8)
     fig.tight_layout()

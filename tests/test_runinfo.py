@@ -45,3 +45,17 @@ def test_a_folder_without_logs_fails(tmp_path):
         runinfo.run_stamp(tmp_path)
     with pytest.raises(ValueError):
         runinfo.run_stamp(tmp_path / "missing")
+
+
+def test_netlist_words(tmp_path):
+    a, b = tmp_path / "a", tmp_path / "b"
+    a.mkdir()
+    b.mkdir()
+    (a / "cells.spice").write_text(f"* cells\n{runinfo.RING_EXTRACTED}\n.subckt qclk_ring x\n.ends\n")
+    (b / "cells.spice").write_text("* cells\n* qclk_ring\n.subckt qclk_ring x\n.ends\n")
+    assert runinfo.netlist_words([a]).startswith("extracted ring")
+    assert runinfo.netlist_words([b]) == "schematic transistors"
+    with pytest.raises(ValueError):
+        runinfo.netlist_words([a, b])
+    with pytest.raises(ValueError):
+        runinfo.netlist_words([tmp_path / "missing"])
