@@ -11,6 +11,10 @@ own supply (vddl), so the IP's power is what its own vdd source delivers.
 import os
 import pathlib
 import re
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+from qclk_meas import runinfo  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORE = ROOT / "analog" / "qclk_core.spice"
@@ -103,8 +107,7 @@ def netlist_source(env):
     """What the corner's netlist holds, in words for a figure's source: the drawn ring's
     extraction (signoff marks that cell's netlist 'qclk_ring, extracted by Magic') beside the
     other blocks' schematics, or schematics alone."""
-    text = pathlib.Path(env["netlist"]).read_text()
-    if re.search(r"^\*\s*qclk_ring, extracted\b", text, re.M):
+    if runinfo.ring_extracted(pathlib.Path(env["netlist"]).read_text()):
         return ("the ring as extracted from its layout (capacitance only), the other blocks "
                 "schematics")
     return "schematics (the ring without its layout's wiring)"

@@ -159,12 +159,11 @@ EN_RISE = 5e-9               # s, en rises here in the start-up runs
 # last 50 ns (scratch runs ring/explore, 2026-12-20).
 START_STOP = 1.00001e-6      # s, run length
 START_STEP = 20e-12          # s, its maximum time step (10 ps: 1.7 % earlier, tt, band 0, scratch)
-# The bands run in the bench: band 7, the slowest to start at every corner in the start study of
-# the present ring and bias (the study's start-up deck, the ring loaded as ring_loads() has it;
-# signoff sim of bench ring with start_study = 1 at tt, ss and ff, 2026-12-22 19:45-19:58 UTC:
-# 0.236-0.261 us at tt, 0.324-0.375 us at ss, 0.127-0.155 us at ff, rising from band 0 to
-# band 7 at each). The study of docs/tables/ring_start.md (the earlier ring and bias, the four
-# converters on the ring) had band 6 2 % later than band 7 at tt.
+# The bands run in the bench: band 7, the slowest to start at tt and ss in the start study on the
+# drawn ring's extraction (make ring-start, 2026-12-22 21:18 UTC, docs/tables/ring_start.md:
+# 0.246-0.267 us at tt, 0.347-0.389 us at ss, rising from band 0 to band 7); at ff band 6 came
+# out slowest, 0.1573 us against band 7's 0.1571 us (0.1 %), which the bench's start_us does
+# not cover.
 START_BANDS = (7,)
 SWING_SETTLE_WINDOW = 50e-9  # s, the swing counts as settled where its settled peak moved by
 SWING_SETTLE_MAX = 0.001     # at most this share over the last SWING_SETTLE_WINDOW of the run
@@ -301,14 +300,19 @@ def batch_deck(env, runs, tag, full=False):
     text += ".control\n" + spice.control_header() + "set rndseed=7\n" + save_line()
     for k, (band, _, voff, t_stop, step) in enumerate(runs):
         if k:
-            text += "destroy all\n"
-            text += "".join(f"alter vband{j} dc = {((band >> j) & 1) * vddb:.6f}\n"
-                            for j in range(3))
-            text += f"alter vctl dc = {-voff:.6f}\n"
+            text += next_point(band, vddb, voff)
         text += f"tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n"
         text += f"wrdata {tag}_{k}.txt " + " ".join(NODES + STARTUP_VECS) + "\n"
     text += ".endc\n.end\n"
     return text
+
+
+def next_point(band, vddb, voff):
+    """The .control lines between two runs of a batch (batch_deck, ac_deck): the last run's
+    vectors dropped, the band's bits and vctrl's offset below vdd set for the next."""
+    return ("destroy all\n"
+            + "".join(f"alter vband{j} dc = {((band >> j) & 1) * vddb:.6f}\n" for j in range(3))
+            + f"alter vctl dc = {-voff:.6f}\n")
 
 
 def batch_circuit(env, band, vddb, voff, full=False, ac=False):
@@ -341,10 +345,7 @@ def ac_deck(env, runs, tag):
     text += ".control\n" + spice.control_header()
     for k, (band, voff) in enumerate(runs):
         if k:
-            text += "destroy all\n"
-            text += "".join(f"alter vband{j} dc = {((band >> j) & 1) * vdd:.6f}\n"
-                            for j in range(3))
-            text += f"alter vctl dc = {-voff:.6f}\n"
+            text += next_point(band, vdd, voff)
         text += f"ac dec {AC_PER_DECADE} {AC_START:.4e} {AC_STOP:.4e}\n"
         text += "let hvbn = mag(v(vbn) / v(vctrl))\n"
         text += f"wrdata {tag}_{k}.txt hvbn\n"

@@ -15,8 +15,8 @@ The rest of the circuit is schematic, included from analog/ as qclk_core wires i
 - no mismatch: the ring, the bias and the converters are the corner's nominal devices.
 
 The bias is held at the corner's 700 MHz point: the band is chosen as a band search does
-(bisection over the bands at the filter's preset voltage, vdd - HOLD_BELOW_VDD, the band whose
-frequency is nearest 700 MHz on a log scale), then secant steps on vctrl bring the ring within
+(bench loop's choose_band: bisection over the bands at the filter's preset voltage, vdd -
+HOLD_BELOW_VDD, the band whose frequency is nearest 700 MHz on a log scale), then secant steps on vctrl bring the ring within
 TOLERANCE of 700 MHz (at most SECANT_STEPS runs). Each run starts from the operating point with
 s1p - s1n held at 0.6 V (.ic) and runs SETTLE_CYCLES + MEASURE_CYCLES cycles at STEPS_PER_CYCLE
 steps a cycle; the frequency comes from the crossings of s1p - s1n after the settling time.
@@ -38,6 +38,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
 import decks  # noqa: E402
+import loop  # noqa: E402
 import loop_codes  # noqa: E402
 import outpath  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
@@ -153,20 +154,6 @@ class Runs:
         raise wave.MeasurementError(f"band {band}: too few cycles after {self.n} runs")
 
 
-def choose_band(f_of_band, f_want, bands=8):
-    """The band whose frequency (at the preset voltage) is nearest f_want on a log scale, by
-    bisection over bands whose frequency rises with the band code (as bench loop chooses it)."""
-    lo, hi = 0, bands - 1
-    while lo < hi:
-        m = (lo + hi) // 2
-        if f_of_band(m) >= f_want:
-            hi = m
-        else:
-            lo = m + 1
-    cands = [b for b in (lo - 1, lo) if 0 <= b < bands]
-    return min(cands, key=lambda b: abs(math.log(f_of_band(b) / f_want)))
-
-
 def main():
     env = spice.corner_env()
     vdd = env["vdd"]
@@ -180,7 +167,7 @@ def main():
             print(f"band{b}_mid_mhz = {f_mid[b] / 1e6:.6g}")
         return f_mid[b]
 
-    band = choose_band(f_band, F_WANT)
+    band = loop.choose_band(f_band, F_WANT)
     v0, f0 = v_mid, f_band(band)
     v1 = v0 + float(np.clip(math.log(F_WANT / f0) / LOG_SLOPE_GUESS, -MAX_FIRST_DV, MAX_FIRST_DV))
     f1, data, t_settle = runs.run(band, v1, f0)

@@ -103,7 +103,14 @@ def run_env(run_dir, work):
             "temp": float(t.group(1)), "corner": c.group(1), "dir": work}
 
 
+# The line signoff writes above a drawn cell's extracted netlist in a run's cells.spice.
 RING_EXTRACTED = "* qclk_ring, extracted by Magic"
+
+
+def ring_extracted(text):
+    """True where a netlist (a run's cells.spice, or $SIGNOFF_NETLIST) holds the drawn ring's
+    extraction: signoff's line RING_EXTRACTED above it."""
+    return any(line.strip() == RING_EXTRACTED for line in text.splitlines())
 
 
 def netlist_words(folders):
@@ -116,7 +123,7 @@ def netlist_words(folders):
         cells = pathlib.Path(f) / "cells.spice"
         if not cells.is_file():
             raise ValueError(f"{cells} is missing")
-        kinds.add(RING_EXTRACTED in cells.read_text())
+        kinds.add(ring_extracted(cells.read_text()))
     if kinds == {True}:
         return "extracted ring, other blocks schematic"
     if kinds == {False}:

@@ -48,17 +48,13 @@ def source_of(spec, netlists, extracted=()):
     return ", ".join(sorted(netlists)) if netlists else "schematic"
 
 
-RING_EXTRACTED = "* qclk_ring, extracted by Magic"
-
-
 def extracted_benches(spec_dir):
     """The benches whose every run folder under spec_dir (BENCH/RUN/cells.spice, as signoff
-    leaves them) holds the drawn ring's extraction ('* qclk_ring, extracted by Magic', the
-    line signoff writes above that cell's netlist)."""
+    leaves them) holds the drawn ring's extraction (runinfo.ring_extracted)."""
     out = set()
     for bench in sorted(p for p in pathlib.Path(spec_dir).iterdir() if p.is_dir()):
         cells = sorted(bench.glob("*/cells.spice"))
-        if cells and all(RING_EXTRACTED in c.read_text() for c in cells):
+        if cells and all(runinfo.ring_extracted(c.read_text()) for c in cells):
             out.add(bench.name)
     return out
 
@@ -82,8 +78,8 @@ def loop_figures(loop_dir):
         vals = read_figures(log)      # a figure that is not a number stops the table
         cols.append(log.parent.name.replace("_fout_mhz_", " ").replace(".0", "") + " MHz")
         found.append(vals)
-    out = ["", "Bench loop, the figures under the lock rows (the drawn ring's extraction and the "
-           "other blocks' schematics; each run's command.log; "
+    ran = runinfo.netlist_words(log.parent for log in runs)
+    out = ["", f"Bench loop, the figures under the lock rows ({ran}; each run's command.log; "
            "the window is the last 100 reference cycles of each run; settled: the last reference "
            "edge whose offset lies more than 5 ps from the window's mean offset; the model's "
            "settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's "

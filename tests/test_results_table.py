@@ -7,6 +7,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 sys.path.insert(0, ROOT)
 import results_table as rt  # noqa: E402
+from qclk_meas import runinfo  # noqa: E402
 
 
 def test_extracted_benches(tmp_path):
@@ -15,7 +16,7 @@ def test_extracted_benches(tmp_path):
         for run, ext in runs.items():
             d = tmp_path / bench / run
             d.mkdir(parents=True)
-            head = rt.RING_EXTRACTED if ext else "* qclk_ring"
+            head = runinfo.RING_EXTRACTED if ext else "* qclk_ring"
             (d / "cells.spice").write_text(f"* The cells\n{head}\n.subckt qclk_ring a\n.ends\n")
         (tmp_path / bench).mkdir(exist_ok=True)
     # every run of ring holds the extraction; one of div's does not; logic has no cells

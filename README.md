@@ -89,7 +89,7 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-22 21:56 UTC, verdict OP
 | flow_derate | >= 5 | % | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 | flow_clock | >= 100 | MHz | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
 
-Bench loop, the figures under the lock rows (the drawn ring's extraction and the other blocks' schematics; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
+Bench loop, the figures under the lock rows (extracted ring, other blocks schematic; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
 
 | figure | ff 400 MHz | ff 700 MHz | ss 400 MHz | ss 700 MHz | tt 400 MHz | tt 700 MHz |
 |---|---|---|---|---|---|---|
