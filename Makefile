@@ -70,7 +70,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -177,6 +177,10 @@ logic: $(STAMP)
 
 reset: $(STAMP)
 	signoff sim $(CONFIG) reset
+
+# the logic's place and route on the stock OpenROAD flow (bench flow; flow/run.py)
+flow: $(STAMP)
+	signoff sim $(CONFIG) flow
 
 # the output path's calibration on transistors at tt, 700 MHz (bench quad)
 quad: $(STAMP) $(GDS)

@@ -136,6 +136,20 @@ class LoopSim:
         self._fb_out = [x for x in self._fb_out if x >= t_end]
         return out
 
+    def run_until(self, t_s):
+        """Simulates up to t_s (s) with no reference edge (a stopped reference) and returns the
+        fb rising-edge times (s) before t_s, in order. Codes set meanwhile act from the time
+        reached, so a caller that steps a gap in slices sees the logic's asynchronous outputs
+        (hold) act within a slice."""
+        t_s = float(t_s)
+        if self.t is None:
+            raise ValueError("run_until before the first reference edge")
+        if t_s > self.t:
+            self._run_to(t_s)
+        out = [x for x in self._fb_out if x < t_s]
+        self._fb_out = [x for x in self._fb_out if x >= t_s]
+        return out
+
     # ------------------------------------------------------------------------------------------
     def _push(self, t, kind):
         heapq.heappush(self._events, (t, self._seq, kind))

@@ -2,18 +2,22 @@
 //
 // What it does
 //   Wires the sequencer (qclk_seq), the feedback counter and lock detector (qclk_lockdet), the
-//   band search (qclk_band), the output calibration (qclk_cal) and the register block
-//   (qclk_regs). Loop codes: en, hold, band (search result, or the BAND register with
-//   band_ovr), ratio and icp (the pump table entry of the ratio). Output trims ixt, qxt, qdt
+//   reference monitor (qclk_refmon), the band search (qclk_band), the output calibration
+//   (qclk_cal) and the register block (qclk_regs). Loop codes: en, hold, band (search result,
+//   or the BAND register with band_ovr), ratio and icp (the pump table entry of the ratio);
+//   band, ratio and icp are flops that load only while the sequencer holds the loop (`held`:
+//   hold is high), so a register write never switches a running loop's codes (a write that
+//   changes them restarts the sequence: qclk_regs). Output trims ixt, qxt, qdt
 //   (6 bits, mid-code 32; the calibration's, or the registers' with trim_ovr), det_en (the
 //   detectors on during calibration), det_chop (the detectors' chop), cmp_clk (reference / 8,
 //   during calibration). Status: locked, lost_lock (sticky), lock_fail (the sequencer gave up:
-//   no lock in its attempts), cal_done, cal_fail.
+//   no lock in its attempts), cal_done, cal_fail, ref_lost (the reference is absent now: a
+//   flop of the fb domain, qclk_refmon).
 //   The outputs that switch the analog core's state, en (ring parked), hold (filter preset and
 //   PFD reset), det_en (detectors), det_chop (their chop) and cmp_clk (the comparators'
 //   clock), come straight from flops, with no gate between flop and pin: they can't glitch.
-//   The codes (band, ratio, icp, trims) are static levels chosen by register bits through a
-//   multiplexer; they change only at a register write, a band trial or a calibration step.
+//   band, ratio and icp come from flops too; the trims are static levels chosen by register
+//   bits through a multiplexer: they change only at a register write or a calibration step.
 //
 // Clocks and reset
 //   clk is the reference (100 MHz). rst_n is asynchronous: it clears every flop at once; its
@@ -21,7 +25,12 @@
 //   domain (a 6-bit self-correcting Johnson counter in qclk_lockdet) takes the same reset,
 //   asynchronous to fb; its state is sampled on the falling edge of clk and crosses through a
 //   2-flop synchroniser. The three comparator outputs enter the reference domain through
-//   2-flop synchronisers; the bus inputs are synchronous to clk.
+//   2-flop synchronisers; the bus inputs are synchronous to clk (qclk_regs: the bus's timing).
+//   The reference monitor (qclk_refmon) runs on fb: while the reference is stopped it clears
+//   locked and det_en and sets hold asynchronously through ref_ok, which is released
+//   synchronously to clk; the sequencer restarts once the reference has returned (lost_ev).
+//   The fb domain thus holds the Johnson counter and the monitor's Gray-count synchroniser,
+//   miss count and flags.
 //
 // Timing: cold start from the release of rst_n to cal_done, at 100 MHz and the default
 //   settle of 8: 2 (reset synchroniser) + 1 (OFF) + 128 (PRESET) + 385 (band search, 8 bands
@@ -31,9 +40,9 @@
 //   acquisition at 700 MHz is given by benches/logic/cold_start.py. A loop that never locks:
 //   the sequencer gives up after 3 attempts of 25.6 us (lock_fail).
 //
-// What changed and why (this version): the output lock_fail (new, with STATUS[7]); the
-//   commands cal_start and relock moved to the command register CMD (0xC); en, hold, det_en
-//   and det_chop are flops (they were decoded from state); see each module's header.
+// What changed and why (this version): the reference monitor and the output ref_lost (a
+//   stopped reference went unseen while it lasted); band, ratio and icp are flops loaded while
+//   the loop is held (a write switched them live); see each module's header.
 `timescale 1ns / 1ps
 module qclk_ctrl (
     input  logic       clk,
@@ -63,7 +72,8 @@ module qclk_ctrl (
     output logic       lost_lock,
     output logic       lock_fail,
     output logic       cal_done,
-    output logic       cal_fail
+    output logic       cal_fail,
+    output logic       ref_lost
 );
     // ---- reset synchroniser (asynchronous assertion, synchronous release) -------------------
     logic [1:0] rsync;
@@ -82,14 +92,27 @@ module qclk_ctrl (
     logic       cal_start, cal_abort, cal_busy, cal_done_p, cal_fail_f;
     logic [2:0] cal_fail_bits;
     logic [5:0] ixt_cal, qxt_cal, qdt_cal;
-    logic       band_ovr, trim_ovr, auto_cal, relock_req, cal_req, clr_lost;
+    logic       band_ovr, trim_ovr, auto_cal, relock_req, cal_req, code_req;
     logic [2:0] band_val, state;
+    logic [1:0] ratio_reg;
+    logic [3:0] pump_cur;
     logic [5:0] ixt_val, qxt_val, qdt_val;
     logic [7:0] settle;
+    logic       ref_ok, ref_ev, held, lock_p, loss_p;
+
+    qclk_refmon u_refmon (
+        .clk      (clk),
+        .rst_n    (rst_q),
+        .fb       (fb),
+        .ref_lost (ref_lost),
+        .ref_ok   (ref_ok),
+        .lost_ev  (ref_ev)
+    );
 
     qclk_lockdet u_lockdet (
         .clk    (clk),
         .rst_n  (rst_q),
+        .clr_n  (ref_ok),
         .fb     (fb),
         .en     (lock_en),
         .fb_inc (fb_inc),
@@ -133,7 +156,9 @@ module qclk_ctrl (
         .rst_n       (rst_q),
         .relock_req  (relock_req),
         .cal_req     (cal_req),
-        .clr_lost    (clr_lost),
+        .code_req    (code_req),
+        .ref_ok      (ref_ok),
+        .ref_ev      (ref_ev),
         .auto_cal    (auto_cal),
         .band_ovr    (band_ovr),
         .trim_ovr    (trim_ovr),
@@ -150,13 +175,31 @@ module qclk_ctrl (
         .cal_abort   (cal_abort),
         .det_en      (det_en),
         .state       (state),
-        .lost_lock   (lost_lock),
+        .held        (held),
+        .lock_p      (lock_p),
+        .loss_p      (loss_p),
         .lock_fail   (lock_fail),
         .cal_done    (cal_done),
         .cal_fail    (cal_fail)
     );
 
-    assign band   = band_ovr ? band_val : band_srch;
+    // ---- the loop codes in use: flops, loaded only while the loop is held -------------------
+    // the pump table's reset values (icp's reset value is N = 7's entry, as the ratio's is 3)
+    /* verilator lint_off UNUSEDPARAM */
+    `include "qclk_pump_table.svh"
+    /* verilator lint_on UNUSEDPARAM */
+    always_ff @(posedge clk or negedge rst_q) begin
+        if (!rst_q) begin
+            ratio <= 2'd3;
+            icp   <= PUMP_CODE_N7;
+            band  <= 3'd4;
+        end else if (held) begin
+            ratio <= ratio_reg;
+            icp   <= pump_cur;
+            band  <= band_ovr ? band_val : band_srch;
+        end
+    end
+
     assign ixt    = trim_ovr ? ixt_val : ixt_cal;
     assign qxt    = trim_ovr ? qxt_val : qxt_cal;
     assign qdt    = trim_ovr ? qdt_val : qdt_cal;
@@ -171,8 +214,8 @@ module qclk_ctrl (
         .paddr         (paddr),
         .pwdata        (pwdata),
         .prdata        (prdata),
-        .ratio         (ratio),
-        .icp           (icp),
+        .ratio         (ratio_reg),
+        .pump_cur      (pump_cur),
         .band_ovr      (band_ovr),
         .band_val      (band_val),
         .trim_ovr      (trim_ovr),
@@ -183,9 +226,12 @@ module qclk_ctrl (
         .settle        (settle),
         .relock_req    (relock_req),
         .cal_req       (cal_req),
-        .clr_lost      (clr_lost),
+        .code_req      (code_req),
+        .lost_lock     (lost_lock),
+        .lock_p        (lock_p),
+        .loss_p        (loss_p),
+        .ref_ev        (ref_ev),
         .st_locked     (ld_locked),
-        .st_lost       (lost_lock),
         .st_lock_fail  (lock_fail),
         .st_cal_done   (cal_done),
         .st_cal_fail   (cal_fail),

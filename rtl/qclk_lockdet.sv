@@ -32,17 +32,24 @@
 //     within +/-1, i.e. a frequency error below 1/(K W) = 0.4 %.
 //   - Locked: every window's slip (count - W) is added to an accumulator, which counts the
 //     cycles the feedback has slipped against the reference since lock. It leaks: after LEAK
-//     windows in a row without a slip, it moves one count toward zero (LEAK = 32 windows:
-//     1024 reference cycles, 10.24 us). Loss of lock: a window whose count is off by more than
+//     windows in a row without a slip, it moves one count toward zero (LEAK = 64 windows:
+//     2048 reference cycles, 20.48 us). Loss of lock: a window whose count is off by more than
 //     2, or an accumulator beyond +/-1 after a window's slip. So one slip is forgiven after
-//     10.24 us without another; two slips of the same sign less than LEAK windows apart drop
-//     lock, two that are more than LEAK windows apart do not. A frequency error is caught
-//     after two slips when it slips at least one cycle every LEAK windows (an error of at
-//     least 1/(LEAK W) = 0.1 %: below it the leak keeps up, and the error is not flagged; the
-//     lock criterion above already holds the loop within 0.4 %). Then `loss` pulses for one
+//     20.48 us without another; two slips of the same sign less than LEAK windows apart drop
+//     lock, two that are more than LEAK windows apart do not. Then `loss` pulses for one
 //     cycle, `locked` falls and acquisition starts again.
+//   - Resolution. Lock is entered at a frequency error below 1/(K W) = 1/256 (0.39 %); a steady
+//     error is flagged once it slips one cycle in less than LEAK windows, i.e. at an error of
+//     1/(LEAK W) = 1/2048 (0.049 %) or more, after its second slip: a 0.1 % error slips every
+//     1000 cycles and is flagged within about 2000 cycles and a window. A steady error below
+//     0.049 % is not flagged (the leak keeps up); a gross error (a window off by 3 counts or
+//     more, 9 % in one window) is flagged at the end of that window. A loop that locks and
+//     loses lock again and again (an error between the two) shows in the register block's
+//     counts of locks and losses.
 //   - en = 0 clears the windows, the accumulator and `locked` (the sequencer holds it low while
-//     hold presets the loop); fb_inc runs regardless (the band search uses it).
+//     hold presets the loop); so does clr_n low, at once and with no clock (qclk_refmon's
+//     ref_ok: the reference found absent, and reset); fb_inc runs regardless (the band search
+//     uses it).
 //
 // Timing (clk = reference, 100 MHz)
 //   fb_inc lags fb by 3.5 reference cycles (the falling-edge sample, 2 synchroniser flops and
@@ -53,21 +60,20 @@
 //   The fb domain's counter takes the same asynchronous reset; its release is asynchronous to
 //   fb, and one next to an fb edge can lose that one edge, which only shifts the first count.
 //
-// What changed and why (this version): the Johnson counter is self-correcting (an upset could
-//   leave it in one of five other cycles, which only rst_n ended, and the lock time-outs would
-//   have repeated for ever); the accumulator leaks, and tolerates +/-1 instead of +/-2 (before,
-//   it never leaked, so slips however far apart added up to a loss, and two close together did
-//   not: it took three); the count is sampled on the falling edge of clk (before: the rising
-//   edge, next to the locked fb edges), which makes the locked count exact and the tighter
-//   tolerance safe.
+// What changed and why (this version): LEAK 64 windows (was 32, which forgave one slip in 33
+//   windows, so that a steady error of 0.1 % was flagged only at the margin and one just below
+//   never); clr_n clears the windows and `locked` asynchronously while the reference is found
+//   absent (before, `locked` stayed high while the reference was stopped, since every flop here
+//   runs on it).
 `timescale 1ns / 1ps
 module qclk_lockdet #(
     parameter int unsigned W    = 32,   // window length (reference cycles)
     parameter int unsigned K    = 8,    // good windows for lock
-    parameter int unsigned LEAK = 32    // windows without a slip before the accumulator leaks
+    parameter int unsigned LEAK = 64    // windows without a slip before the accumulator leaks
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       clr_n,       // clears the windows and `locked` at once (ref_ok)
     input  logic       fb,
     input  logic       en,
     output logic [3:0] fb_inc,
@@ -152,8 +158,8 @@ module qclk_lockdet #(
     assign acc1    = (acc_new >= -1) && (acc_new <= 1);
     assign acc_leak = (acc > 0) ? acc - 6'sd1 : acc + 6'sd1;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge clr_n) begin
+        if (!clr_n) begin
             cyc    <= '0;
             cnt    <= '0;
             good   <= '0;

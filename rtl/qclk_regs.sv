@@ -34,15 +34,39 @@
 //   0xC   CMD     write 1 to act, reads 0 (no state): [0] cal_start: calibrate now (in RUN,
 //                 without trim_ovr; ignored elsewhere); [1] relock: restart the sequence (from
 //                 any state); [7:2] ignored
-//   0xD-F         read 0
+//   0xD   LOCKS   read [7:0] locks since cleared (entries into CAL or RUN from LOCK), held at
+//                 255; a write (any data) clears it
+//   0xE   LOSSES  read [7:0] losses since cleared (a loss of lock in CAL or RUN, by the lock
+//                 detector or by a reference loss: each time lost_lock is set), held at 255; a
+//                 write clears it
+//   0xF   REFMON  [0] ref_lost: the reference was found absent (sticky, write 1 to clear; the
+//                 pin ref_lost is high while it is absent); [7:1] read 0
 //
-// Timing: every register is a flop on clk (the reference); the requests (relock, cal_start,
-// clr_lost) are high during the write's access phase and act at its closing edge.
+// Bus timing: the bus is synchronous to clk (APB's PCLK is the reference): its inputs are
+// sampled at clk's rising edge, with the setup and hold that the flow's constraints give them,
+// and it can't be used while the reference is stopped (the sticky REFMON[0], STATUS[1] and the
+// counts tell of it afterwards). Every register is a flop on clk. A write takes effect at the
+// edge that ends its access phase. The requests to the sequencer (relock, cal_start, and
+// code_req) are flops set at that edge: they act one edge later, so a read that follows at
+// once sees the registers written but the sequencer's state of the edge before it acted; the
+// next read sees that too. The sticky flags and counts are cleared at the write's own edge.
 //
-// What changed and why (this version): cal_start and relock moved from CTRL[5] and CTRL[6] to
-// the command register CMD (0xC): in CTRL, a write that started a calibration or a relock also
-// wrote the ratio and the overrides (a calibration command with ratio 0 set N = 4 and
-// relocked); STATUS[7] reads lock_fail.
+// Writes to a running loop: the loop codes in use (ratio, icp, band: flops in qclk_ctrl) change
+// only while the sequencer holds the loop (hold high). A write that changes them restarts the
+// sequence: a new ratio (relock_req, from any state, as the relock command), and, through
+// code_req (the sequencer restarts on it in LOCK, CAL and RUN, where hold is low): a CTRL write
+// that changes band_ovr, a BAND write of another value while band_ovr is set, a write of
+// another pump code into the entry of the ratio in use. lost_lock is not set by such a
+// restart. Writes of the trims (IXT, QXT, QDT with trim_ovr), of auto_cal and of SETTLE don't
+// touch the loop and act at once (SETTLE at the next wait of a calibration); setting trim_ovr
+// during a calibration aborts it (qclk_seq).
+//
+// What changed and why (this version): the requests come from flops (they were decoded from the
+// bus pins straight into the sequencer's next state); writes that change the loop's codes
+// restart it (code_req; before, a pump code, BAND or band_ovr write switched a locked loop's
+// codes live); lost_lock moved here from the sequencer (set by its loss_p) with the counts LOCKS
+// and LOSSES and the sticky ref_lost (REFMON); the bus is declared synchronous to the
+// reference, with its timing above.
 `timescale 1ns / 1ps
 module qclk_regs (
     input  logic       clk,
@@ -54,8 +78,8 @@ module qclk_regs (
     input  logic [7:0] pwdata,
     output logic [7:0] prdata,
     // to the logic
-    output logic [1:0] ratio,
-    output logic [3:0] icp,
+    output logic [1:0] ratio,         // the register (qclk_ctrl loads the one in use)
+    output logic [3:0] pump_cur,      // the pump table's entry of that ratio
     output logic       band_ovr,
     output logic [2:0] band_val,
     output logic       trim_ovr,
@@ -66,10 +90,14 @@ module qclk_regs (
     output logic [7:0] settle,
     output logic       relock_req,
     output logic       cal_req,
-    output logic       clr_lost,
+    output logic       code_req,
+    output logic       lost_lock,
+    // events from the sequencer and the reference monitor
+    input  logic       lock_p,
+    input  logic       loss_p,
+    input  logic       ref_ev,
     // read back
     input  logic       st_locked,
-    input  logic       st_lost,
     input  logic       st_lock_fail,
     input  logic       st_cal_done,
     input  logic       st_cal_fail,
@@ -87,6 +115,9 @@ module qclk_regs (
     logic wr, rd;
     assign wr = psel && penable && pwrite;
     assign rd = psel && !penable && !pwrite;
+
+    logic [7:0] locks, losses;
+    logic       ref_lost_st;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -127,20 +158,50 @@ module qclk_regs (
         end
     end
 
-    // one-cycle requests, in the access phase of the write itself: they act at the same edge
-    // as the write, so a read that follows at once sees their effect
-    assign cal_req    = wr && (paddr == 4'hC) && pwdata[0];
-    assign relock_req = (wr && (paddr == 4'hC) && pwdata[1]) ||
-                        (wr && (paddr == 4'h0) && (pwdata[1:0] != ratio));
-    assign clr_lost   = wr && (paddr == 4'h1) && pwdata[1];
+    // requests to the sequencer: flops, set at the edge that ends the write's access phase
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            relock_req <= 1'b0;
+            cal_req    <= 1'b0;
+            code_req   <= 1'b0;
+        end else begin
+            cal_req    <= wr && (paddr == 4'hC) && pwdata[0];
+            relock_req <= wr && (((paddr == 4'hC) && pwdata[1]) ||
+                                 ((paddr == 4'h0) && (pwdata[1:0] != ratio)));
+            code_req   <= wr && (((paddr == 4'h0) && (pwdata[2] != band_ovr)) ||
+                                 ((paddr == 4'h2) && band_ovr && (pwdata[2:0] != band_val)) ||
+                                 ((paddr == 4'(3 + ratio)) && (pwdata[3:0] != pump_cur)));
+        end
+    end
 
-    assign icp = pump[ratio];
+    // sticky flags and counts: set by the events, cleared by their writes (an event and a clear
+    // at one edge: the event wins)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            lost_lock   <= 1'b0;
+            ref_lost_st <= 1'b0;
+            locks       <= '0;
+            losses      <= '0;
+        end else begin
+            if (loss_p)                                           lost_lock <= 1'b1;
+            else if (wr && (paddr == 4'h1) && pwdata[1])          lost_lock <= 1'b0;
+            if (ref_ev)                                           ref_lost_st <= 1'b1;
+            else if (wr && (paddr == 4'hF) && pwdata[0])          ref_lost_st <= 1'b0;
+            if (lock_p && (locks != 8'hFF))                       locks <= locks + 1'b1;
+            else if (!lock_p && wr && (paddr == 4'hD))            locks <= '0;
+            if (loss_p && (losses != 8'hFF))                      losses <= losses + 1'b1;
+            else if (!loss_p && wr && (paddr == 4'hE))            losses <= '0;
+        end
+    end
+
+    assign pump_cur = pump[ratio];
 
     logic [7:0] rdata;
     always_comb begin
         case (paddr)
             4'h0:    rdata = {3'b000, auto_cal, trim_ovr, band_ovr, ratio};
-            4'h1:    rdata = {st_lock_fail, st_state, st_cal_fail, st_cal_done, st_lost, st_locked};
+            4'h1:    rdata = {st_lock_fail, st_state, st_cal_fail, st_cal_done, lost_lock,
+                              st_locked};
             4'h2:    rdata = {1'b0, band_val, 1'b0, band_use};
             4'h3:    rdata = {4'h0, pump[0]};
             4'h4:    rdata = {4'h0, pump[1]};
@@ -151,6 +212,9 @@ module qclk_regs (
             4'h9:    rdata = {2'b00, qdt_use};
             4'hA:    rdata = settle;
             4'hB:    rdata = {4'h0, cal_busy, cal_fail_bits};
+            4'hD:    rdata = locks;
+            4'hE:    rdata = losses;
+            4'hF:    rdata = {7'h00, ref_lost_st};
             default: rdata = 8'h00;
         endcase
     end

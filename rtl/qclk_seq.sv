@@ -19,11 +19,22 @@
 //             as in OFF), hold = 1 (the filter preset, the PFD held reset), the detectors off. It
 //             stays there until relock_req (the relock command or a ratio change) or reset.
 //   A failed attempt before the last goes back to PRESET (a new preset and band search); the
-//   attempt count is cleared by a lock and by every restart (relock_req, loss of lock).
-//   In CAL or RUN a loss of lock (from qclk_lockdet) sets the sticky flag lost_lock and
-//   restarts from PRESET (relock: band search, lock, calibration); a calibration under way is
-//   aborted. relock_req restarts from PRESET (from any state, FAIL included) without setting
-//   lost_lock, and clears lock_fail. lost_lock clears on clr_lost (STATUS write) or reset.
+//   attempt count is cleared by a lock and by every restart.
+//   Restarts (to PRESET: band search, lock, calibration; a calibration under way is aborted):
+//   - a loss of lock (from qclk_lockdet) in CAL or RUN;
+//   - a reference loss (ref_ev from qclk_refmon, once the reference has returned) in PRESET,
+//     BAND, LOCK, CAL or RUN (in OFF and FAIL the ring is parked and no loss can be seen);
+//   - relock_req (the relock command or a ratio change) from any state, FAIL included; it
+//     clears lock_fail;
+//   - code_req (a register write that changed the band or pump code the loop uses) in LOCK,
+//     CAL or RUN, where hold is low; elsewhere the new code reaches the loop while hold is high
+//     (qclk_ctrl loads the codes in use only while `held`).
+//   A loss of lock in CAL or RUN, and a reference loss there, pulse loss_p for one cycle (the
+//   register block sets the sticky lost_lock and counts it); every entry into CAL or RUN from
+//   LOCK pulses lock_p (the register block counts it). So lock and loss that cycle for ever
+//   show in the counts.
+//   trim_ovr set during CAL aborts the calibration (the detectors off at once, RUN without
+//   cal_done): the trims then come from the registers.
 //   cal_done is set when a calibration ends and cleared when a new one starts or the sequence
 //   restarts; cal_fail is the calibration's fail flag while cal_done is set.
 //
@@ -32,7 +43,12 @@
 //   flop and pin: a change of several state bits, LOCK 3 -> CAL 4, can't glitch en low on a
 //   locked loop or hold high). en parks the ring, hold presets the filter and resets the PFD
 //   (qclk_core wires the PFD's rst to hold), det_en enables the detectors. hold is high
-//   whenever en is low (OFF, FAIL).
+//   whenever en is low (OFF, FAIL). While ref_ok is low (qclk_refmon: the reference found
+//   absent, and in reset) hold is set and det_en cleared asynchronously, with no clock: the
+//   loop is held at the preset while the reference is away.
+//   `held` (not a pin) is high in the states where hold is high (OFF, PRESET, BAND, FAIL), a
+//   decode of the state flop: qclk_ctrl loads the loop codes in use (ratio, icp, band) only
+//   while it is high.
 //
 // Timing (clk = reference, 100 MHz), reset release to cal_done, no override:
 //   OFF 1 + PRESET 128 (1.28 us) + BAND 384 + 1 (3.85 us) + LOCK: the loop's acquisition plus
@@ -43,11 +59,12 @@
 //   cycles (25.6 us), so the sequencer gives up LOCK_TRIES x 25.6 us = 76.8 us after the start
 //   of the first attempt.
 //
-// What changed and why (this version): en, hold and det_en became flops (they were decoded
-//   from the binary state, and LOCK -> CAL flips three state bits); the LOCK time-out's
-//   retries are limited (LOCK_TRIES), with the FAIL state and lock_fail (they retried without
-//   limit, and no status said so); BAND is bounded by BAND_TO (it waited for a band_done that
-//   never came when band_ovr was cleared during an override).
+// What changed and why (this version): the reference loss (ref_ev restarts, ref_ok holds the
+//   loop while the reference is away); the requests arrive from flops (qclk_regs) and code_req
+//   restarts a loop whose band or pump code was written; trim_ovr during CAL aborts it (before,
+//   the calibration and the detectors ran on with the trims overridden); lost_lock moved to the
+//   register block, fed by loss_p, and lock_p counts locks (before, each lock and each loss
+//   cleared the try count and only the sticky lost_lock showed that lock and loss cycled).
 `timescale 1ns / 1ps
 module qclk_seq #(
     parameter int unsigned PRESET_CYC  = 128,
@@ -60,7 +77,9 @@ module qclk_seq #(
     input  logic       rst_n,
     input  logic       relock_req,
     input  logic       cal_req,
-    input  logic       clr_lost,
+    input  logic       code_req,
+    input  logic       ref_ok,
+    input  logic       ref_ev,
     input  logic       auto_cal,
     input  logic       band_ovr,
     input  logic       trim_ovr,
@@ -77,7 +96,9 @@ module qclk_seq #(
     output logic       cal_abort,
     output logic       det_en,
     output logic [2:0] state,
-    output logic       lost_lock,
+    output logic       held,
+    output logic       lock_p,
+    output logic       loss_p,
     output logic       lock_fail,
     output logic       cal_done,
     output logic       cal_fail
@@ -90,15 +111,20 @@ module qclk_seq #(
     state_t st, st_n;
     logic [11:0]   tmr, tmr_n;
     logic [NW-1:0] tries, tries_n;    // failed attempts so far in this sequence
-    logic        band_start_n, cal_start_n, cal_abort_n, cal_done_n, lock_fail_n;
+    logic        band_start_n, cal_start_n, cal_abort_n, cal_done_n, lock_fail_n, lock_p_n;
     logic        attempt_over;        // this cycle's BAND or LOCK time-out
 
     assign state    = st;
     assign lock_en  = (st == S_LOCK) || (st == S_CAL) || (st == S_RUN);
     assign cal_fail = cal_done && cal_fail_in;
 
-    logic lose;
-    assign lose = loss && ((st == S_CAL) || (st == S_RUN));
+    logic locked_st, lose, restart;
+    assign locked_st = (st == S_CAL) || (st == S_RUN);
+    assign lose      = (loss || ref_ev) && locked_st;
+    assign restart   = relock_req || lose ||
+                       (ref_ev && (st != S_OFF) && (st != S_FAIL)) ||
+                       (code_req && ((st == S_LOCK) || locked_st));
+    assign held      = (st == S_OFF) || (st == S_PRESET) || (st == S_BAND) || (st == S_FAIL);
 
     // a failed attempt: back to PRESET for another, or FAIL after the last
     logic last_try;
@@ -115,7 +141,8 @@ module qclk_seq #(
         cal_done_n   = cal_done;
         lock_fail_n  = lock_fail;
         attempt_over = 1'b0;
-        if (relock_req || lose) begin
+        lock_p_n     = 1'b0;
+        if (restart) begin
             cal_abort_n = (st == S_CAL);
             cal_done_n  = 1'b0;
             lock_fail_n = 1'b0;
@@ -149,8 +176,9 @@ module qclk_seq #(
                 end
                 S_LOCK: begin
                     if (locked) begin
-                        tmr_n   = '0;
-                        tries_n = '0;
+                        tmr_n    = '0;
+                        tries_n  = '0;
+                        lock_p_n = 1'b1;
                         if (auto_cal && !trim_ovr) begin
                             st_n        = S_CAL;
                             cal_start_n = 1'b1;
@@ -165,7 +193,10 @@ module qclk_seq #(
                     end
                 end
                 S_CAL: begin
-                    if (cal_done_p) begin
+                    if (trim_ovr) begin
+                        st_n        = S_RUN;
+                        cal_abort_n = 1'b1;
+                    end else if (cal_done_p) begin
                         st_n       = S_RUN;
                         cal_done_n = 1'b1;
                     end
@@ -206,12 +237,11 @@ module qclk_seq #(
             band_start <= 1'b0;
             cal_start  <= 1'b0;
             cal_abort  <= 1'b0;
-            lost_lock  <= 1'b0;
             lock_fail  <= 1'b0;
             cal_done   <= 1'b0;
+            lock_p     <= 1'b0;
+            loss_p     <= 1'b0;
             en         <= 1'b0;
-            hold       <= 1'b1;
-            det_en     <= 1'b0;
         end else begin
             st         <= st_n;
             tmr        <= tmr_n;
@@ -221,12 +251,21 @@ module qclk_seq #(
             cal_abort  <= cal_abort_n;
             lock_fail  <= lock_fail_n;
             cal_done   <= cal_done_n;
-            if (lose)          lost_lock <= 1'b1;
-            else if (clr_lost) lost_lock <= 1'b0;
+            lock_p     <= lock_p_n;
+            loss_p     <= lose;
             en         <= (st_n != S_OFF) && (st_n != S_FAIL);
-            hold       <= (st_n == S_OFF) || (st_n == S_PRESET) || (st_n == S_BAND) ||
-                          (st_n == S_FAIL);
-            det_en     <= (st_n == S_CAL);
+        end
+    end
+
+    // hold and det_en: also set (cleared) at once while ref_ok is low, which it is in reset too
+    always_ff @(posedge clk or negedge ref_ok) begin
+        if (!ref_ok) begin
+            hold   <= 1'b1;
+            det_en <= 1'b0;
+        end else begin
+            hold   <= (st_n == S_OFF) || (st_n == S_PRESET) || (st_n == S_BAND) ||
+                      (st_n == S_FAIL);
+            det_en <= (st_n == S_CAL);
         end
     end
 endmodule

@@ -70,3 +70,52 @@ def test_yosys_failure(tmp_path):
     (tmp_path / "bad.sv").write_text("module t (input logic a; endmodule\n")
     with pytest.raises(netcheck.NetError):
         netcheck.synth_json([tmp_path / "bad.sv"], tmp_path / "w", "t")
+
+
+CONE_SV = """module c (input logic clk, input logic rst_n, input logic a, input logic b,
+          input logic e, output logic q1, output logic q2, output logic q3);
+    logic r1, r2, r3;
+    always_ff @(posedge clk or negedge rst_n) if (!rst_n) r1 <= 1'b0; else r1 <= a & b;
+    always_ff @(posedge clk or negedge rst_n) if (!rst_n) r2 <= 1'b0; else r2 <= r1 ^ e;
+    always_ff @(posedge clk or negedge rst_n) if (!rst_n) r3 <= 1'b0; else if (e) r3 <= r2;
+    assign q1 = r1;
+    assign q2 = r2;
+    assign q3 = r3;
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def cone_netlist(tmp_path_factory):
+    d = tmp_path_factory.mktemp("cone")
+    (d / "c.sv").write_text(CONE_SV)
+    return netcheck.synth_json([d / "c.sv"], d / "w", "c")
+
+
+def _names(cone):
+    return sorted(n for names in cone.values() for n in names)
+
+
+def test_input_cone(cone_netlist):
+    # a reaches r1 only (r2 sees it through the flop r1, which ends the cone)
+    got = netcheck.input_cone_flops(cone_netlist, "c", ["a"])
+    assert len(got) == 1 and "q1" in _names(got)
+    # e reaches r2 (data) and r3 (enable), not r1; the order of the ports does not matter
+    got = netcheck.input_cone_flops(cone_netlist, "c", ["e"])
+    assert len(got) == 2 and "q2" in _names(got) and "q3" in _names(got)
+    assert "q1" not in _names(got)
+    both = netcheck.input_cone_flops(cone_netlist, "c", ["e", "a"])
+    assert both == netcheck.input_cone_flops(cone_netlist, "c", ["a", "e"])
+    assert len(both) == 3
+
+
+def test_input_cone_bad(tmp_path, cone_netlist):
+    with pytest.raises(netcheck.NetError):
+        netcheck.input_cone_flops(tmp_path / "none.json", "c", ["a"])
+    (tmp_path / "g.json").write_text(cone_netlist.read_text()[:200])
+    with pytest.raises(netcheck.NetError):
+        netcheck.input_cone_flops(tmp_path / "g.json", "c", ["a"])
+    with pytest.raises(netcheck.NetError):
+        netcheck.input_cone_flops(cone_netlist, "c", ["q1"])     # an output
+    with pytest.raises(netcheck.NetError):
+        netcheck.input_cone_flops(cone_netlist, "c", ["nosuchport"])

@@ -104,7 +104,7 @@ def _copy_rtl(tmp_path):
 def test_reset_bench_clean(tmp_path):
     figs, bad = reset_test.run(ROOT / "rtl", tmp_path / "w")
     assert figs["x_bits"] == 0 and bad == []
-    assert figs["bits"] == 45
+    assert figs["bits"] == 46
 
 
 def test_reset_bench_catches_unreset_flop(tmp_path):

@@ -187,3 +187,28 @@ def test_hold_drops_reset_under_way():
     sim.set_codes(1, 1, 6, 3, 3)
     assert not (sim.up or sim.dn or sim._reset_pending)
     assert not any(e[2] == "reset" for e in sim._events)
+
+
+def test_run_until_gap_keeps_fb_and_hold_acts():
+    """A stopped reference (run_until): under hold the fb edges keep their period N/f; with hold
+    low and no reference edge the PFD sees fb alone, dn pushes vctrl up, and setting hold in
+    the gap brings vctrl back to the hold voltage. run_until before any edge fails."""
+    p = load()
+    sim = LoopSim(p)
+    with pytest.raises(ValueError):
+        sim.run_until(1e-9)
+    sim.set_codes(1, 1, 4, 3, 3)
+    edges = []
+    for k in range(40):
+        edges += sim.ref_edge(k * T)
+    gap = sim.run_until(40 * T + 500e-9)              # held: the period stays N/f
+    assert len(gap) > 20 and all(x < 40 * T + 500e-9 for x in gap)
+    assert np.allclose(np.diff(gap), 7 / p.freq(4, p.hold_v), rtol=1e-6)
+    assert gap[0] > edges[-1]
+    sim.set_codes(1, 0, 4, 3, 3)                     # released, no reference edge
+    v0 = sim.vctrl
+    sim.run_until(40 * T + 700e-9)
+    assert sim.vctrl > v0 + 0.01                     # dn alone: vctrl pushed up
+    sim.set_codes(1, 1, 4, 3, 3)                     # held again within the gap
+    sim.run_until(40 * T + 700e-9 + 20 * p.hold_tau_s)
+    assert sim.vctrl == pytest.approx(p.hold_v, abs=1e-6)

@@ -10,11 +10,13 @@ One coroutine steps the whole bench in time order, one reference cycle at a time
   output path's detectors follow the trims and det_chop for one period (while det_en is low
   they sit at their disabled reading); when cmp_clk rose at this cycle's rising edge, the
   comparator decisions are driven on cmp_duty_i, cmp_duty_q, cmp_quad.
-The bus (APB) is driven at falling edges. A stopped reference leaves a gap without clk edges;
-LoopSim simulates the gap when the reference resumes and returns the gap's feedback edges,
-which lie in the past then and are dropped (no logic clock ran meanwhile; only the fb-domain
-counter would have moved). LoopSim's period T is set to the bench's integer-picosecond period
-(and set again on a frequency step), since the bench's edges must fall one T apart.
+The bus (APB) is driven at falling edges. A stopped reference leaves a gap without clk edges:
+the harness steps LoopSim through it in slices of a quarter of the reference period
+(LoopSim.run_until), drives each slice's feedback edges on fb (the fb-domain logic runs on
+them), and after each slice reads en, hold, band, ratio and icp again and hands them to LoopSim
+(the logic's reference monitor sets hold with no reference edge). LoopSim's period T is set to
+the bench's integer-picosecond period (and set again on a frequency step), since the bench's
+edges must fall one T apart.
 """
 import dataclasses
 import heapq
@@ -37,6 +39,7 @@ S_OFF, S_PRESET, S_BAND, S_LOCK, S_CAL, S_RUN, S_FAIL = range(7)
 # registers
 A_CTRL, A_STATUS, A_BAND, A_PUMP4, A_PUMP5, A_PUMP6, A_PUMP7 = range(7)
 A_IXT, A_QXT, A_QDT, A_SETTLE, A_CALRES, A_CMD = 7, 8, 9, 10, 11, 12
+A_LOCKS, A_LOSSES, A_REFMON = 13, 14, 15
 CMD_CAL, CMD_RELOCK = 0x01, 0x02     # CMD bits: calibrate now, restart the sequence
 WB = 32          # band search window (reference cycles), as qclk_band
 
@@ -91,6 +94,12 @@ class Harness:
         self.last_edges = []
         self.cal_trace = []         # (ixt, qxt, qdt, det_chop) at each change while calibrating
         self.cmp_rises = []         # times (ps) of the reference edges that raised cmp_clk
+        self.gap_trace = []         # (t_ps, hold, ref_lost, locked, vctrl) at each gap slice
+        self.fb_skip = None         # fb_drop: the first fb pulse from this time (ps) is dropped
+        self.fb_skip_fall = False
+        self.dropped_pulses = 0
+        self.fb_log = None          # a list: the times (ps) of the fb rising edges driven
+        self.code_changes_unheld = []   # (t_ps, (band, ratio, icp) before, after) with hold low
         self.log = dut._log
 
     # ---- time ----------------------------------------------------------------------------------
@@ -105,8 +114,19 @@ class Harness:
             t, v = heapq.heappop(self.fb_events)
             if t < self.now:
                 continue
+            if v == 1 and self.fb_skip is not None and t >= self.fb_skip:
+                # fb_drop: this pulse does not reach the logic (its falling edge neither)
+                self.fb_skip = None
+                self.fb_skip_fall = True
+                self.dropped_pulses += 1
+                continue
+            if v == 0 and self.fb_skip_fall:
+                self.fb_skip_fall = False
+                continue
             await self._goto(t)
             self.dut.fb.value = v
+            if v == 1 and self.fb_log is not None:
+                self.fb_log.append(t)
 
     async def start(self, reset_cycles=4):
         """Time zero: every input at rest, reset asserted for a few cycles, then released."""
@@ -138,25 +158,59 @@ class Harness:
         self.t_release = self.now
         await self.run(2)
 
-    # ---- one reference cycle -------------------------------------------------------------------
-    async def cycle(self):
-        d = self.dut
-        t_rise = self.next_rise
-        await self._fb_until(t_rise, inclusive=False)
-        await self._goto(t_rise)
-        d.clk.value = 1
-        edges = self.sim.ref_edge(t_rise * 1e-12)
-        self.last_edges = list(edges)
+    # ---- a stopped reference ---------------------------------------------------------------------
+    def _push_fb(self, edges, t_min):
         nd = self.sim.n_div
         f = self.sim.freq
         half = int(round(0.5e12 * nd / f)) if f > 0 else self.T // 2
         for x in edges:
             t = int(round(x * 1e12))
-            if t < t_rise:
+            if t < t_min:
                 self.dropped_fb += 1
                 continue
             heapq.heappush(self.fb_events, (t, 1))
             heapq.heappush(self.fb_events, (t + max(half, 1), 0))
+
+    def _codes(self):
+        d = self.dut
+        self.en = int(d.en.value)
+        self.hold = int(d.hold.value)
+        self.band = int(d.band.value)
+        self.ratio = int(d.ratio.value)
+        self.icp = int(d.icp.value)
+        self.sim.set_codes(self.en, self.hold, self.band, self.ratio, self.icp)
+
+    async def _gap(self, t_rise):
+        """The loop from the time LoopSim has reached to t_rise without a reference edge, in
+        slices of T/4: each slice's fb edges are driven, then the codes are read again."""
+        if self.sim.t is None:
+            return
+        step = max(self.T // 4, 1)
+        t = int(round(self.sim.t * 1e12))
+        while t < t_rise:
+            t_next = min(t + step, t_rise)
+            self._push_fb(self.sim.run_until(t_next * 1e-12), self.now)
+            await self._fb_until(t_next, inclusive=False)
+            await self._goto(t_next)
+            self._codes()
+            self.gap_trace.append((t_next, self.hold, self.sig("ref_lost"), self.sig("locked"),
+                                   self.sim.vctrl))
+            t = t_next
+
+    # ---- one reference cycle -------------------------------------------------------------------
+    async def cycle(self):
+        d = self.dut
+        t_rise = self.next_rise
+        prev = (getattr(self, "hold", 1), getattr(self, "band", None),
+                getattr(self, "ratio", None), getattr(self, "icp", None))
+        if self.sim.t is not None and t_rise - int(round(self.sim.t * 1e12)) > 1:
+            await self._gap(t_rise)
+        await self._fb_until(t_rise, inclusive=False)
+        await self._goto(t_rise)
+        d.clk.value = 1
+        edges = self.sim.ref_edge(t_rise * 1e-12)
+        self.last_edges = list(edges)
+        self._push_fb(edges, t_rise)
         await self._fb_until(t_rise, inclusive=True)
         t_fall = t_rise + self.T // 2
         await self._fb_until(t_fall, inclusive=False)
@@ -164,12 +218,11 @@ class Harness:
         d.clk.value = 0
         await self._fb_until(t_fall, inclusive=True)
         # outputs as the rising edge left them
-        self.en = int(d.en.value)
-        self.hold = int(d.hold.value)
-        self.band = int(d.band.value)
-        self.ratio = int(d.ratio.value)
-        self.icp = int(d.icp.value)
-        self.sim.set_codes(self.en, self.hold, self.band, self.ratio, self.icp)
+        self._codes()
+        if prev[0] == 0 and prev[1:] != (self.band, self.ratio, self.icp):
+            # a loop code changed at an edge before which hold was low
+            self.code_changes_unheld.append((t_rise, prev[1:], (self.band, self.ratio,
+                                                                 self.icp)))
         ixt, qxt, qdt = int(d.ixt.value), int(d.qxt.value), int(d.qdt.value)
         chop = int(d.det_chop.value)
         det_en = int(d.det_en.value)
@@ -214,6 +267,12 @@ class Harness:
         t = self.now + int(at_ps)
         heapq.heappush(self.fb_events, (t, 1))
         heapq.heappush(self.fb_events, (t + int(width_ps), 0))
+
+    def fb_drop(self, at_ps=0):
+        """The first fb pulse from at_ps picoseconds after the current time on does not reach
+        the logic's fb input (LoopSim's PFD still sees its edge): the fb counter counts one edge
+        fewer, a slip of the other sign."""
+        self.fb_skip = self.now + int(at_ps)
 
     # ---- reference disturbances ----------------------------------------------------------------
     async def stop_ref(self, ps):

@@ -9,6 +9,11 @@ no glitch).
                                           a bit that is an input of the module ("input", name)
   is_flop(cell_type)                      a Yosys flip-flop cell (generic $_DFF..., $_SDFF...,
                                           $_DFFE..., $_DFFSR..., $_ALDFF..., or coarse $dff ...)
+  input_cone_flops(json_path, top, ports) {flop cell: the names of its Q nets} for every flop
+                                          that the inputs reach through gates alone (at any of
+                                          its inputs: data, enable, clock, set or reset): the
+                                          bench's check that the bus pins reach the register
+                                          block's flops and no other
 
 A missing, empty or garbled netlist, a module or port that is not in it, and a bit that no cell
 drives raise NetError: a check that can't be made is never a pass.
@@ -54,7 +59,7 @@ def synth_json(paths, work, top, includes=()):
     return out
 
 
-def port_drivers(json_path, top, ports):
+def _module(json_path, top):
     p = pathlib.Path(json_path)
     if not p.is_file():
         raise NetError(f"{p}: no netlist")
@@ -65,7 +70,59 @@ def port_drivers(json_path, top, ports):
         raise NetError(f"{p}: not a Yosys JSON netlist: {exc}") from exc
     if top not in mods:
         raise NetError(f"{p}: no module {top}")
-    mod = mods[top]
+    return p, mods[top]
+
+
+def input_cone_flops(json_path, top, ports):
+    p, mod = _module(json_path, top)
+    mports = mod.get("ports", {})
+    start = []
+    for port in ports:
+        if port not in mports:
+            raise NetError(f"{p}: module {top} has no port {port}")
+        if mports[port].get("direction") != "input":
+            raise NetError(f"{p}: {top}.{port} is not an input")
+        start += [b for b in mports[port].get("bits", []) if isinstance(b, int)]
+    sinks = {}
+    for name, cell in mod.get("cells", {}).items():
+        dirs = cell.get("port_directions", {})
+        if not dirs:
+            raise NetError(f"{p}: cell {name} has no port directions")
+        for pin, bits in cell.get("connections", {}).items():
+            if dirs.get(pin) == "input":
+                for b in bits:
+                    if isinstance(b, int):
+                        sinks.setdefault(b, []).append(name)
+    qnames = {}
+    for net, nd in mod.get("netnames", {}).items():
+        for b in nd.get("bits", []):
+            if isinstance(b, int):
+                qnames.setdefault(b, []).append(net)
+    cells = mod.get("cells", {})
+    seen_bits, seen_cells, out = set(start), set(), {}
+    todo = list(start)
+    while todo:
+        b = todo.pop()
+        for name in sinks.get(b, []):
+            if name in seen_cells:
+                continue
+            seen_cells.add(name)
+            cell = cells[name]
+            outs = [x for pin, bits in cell["connections"].items()
+                    if cell["port_directions"].get(pin) == "output" for x in bits
+                    if isinstance(x, int)]
+            if is_flop(cell["type"]):
+                out[name] = sorted({n for x in outs for n in qnames.get(x, [])})
+                continue
+            for x in outs:
+                if x not in seen_bits:
+                    seen_bits.add(x)
+                    todo.append(x)
+    return out
+
+
+def port_drivers(json_path, top, ports):
+    p, mod = _module(json_path, top)
     mports = mod.get("ports", {})
     drivers = {}
     for name, cell in mod.get("cells", {}).items():

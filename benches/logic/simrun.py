@@ -7,7 +7,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 RTL = ROOT / "rtl"
-SOURCES = ["qclk_ctrl.sv", "qclk_seq.sv", "qclk_lockdet.sv", "qclk_band.sv", "qclk_cal.sv",
+SOURCES = ["qclk_ctrl.sv", "qclk_seq.sv", "qclk_lockdet.sv", "qclk_refmon.sv", "qclk_band.sv", "qclk_cal.sv",
            "qclk_regs.sv"]
 TOP = "qclk_ctrl"
 

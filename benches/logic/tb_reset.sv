@@ -3,18 +3,19 @@
 // output bit at each falling edge of clk from the 2nd to the 8th cycle of reset and for
 // RUN_CYC cycles after its release (through the preset and the band search, into the lock
 // wait); a bit that is ever x or z is counted once. Prints one line per unknown bit, then
-// `x_bits = N` and `bits = M`. Bit 44 (lock_fail, the newest output) is the last.
+// `x_bits = N` and `bits = M`. Bit 45 (ref_lost, the newest output) is the last. fb is unknown
+// and has no edge, so the reference monitor's fb-domain flops hold their reset values.
 `timescale 1ns / 1ps
 module tb_reset;
     localparam int RUN_CYC = 700;
-    localparam int M = 45;
+    localparam int M = 46;
 
     logic clk, rst_n, psel, penable, pwrite, fb, cmp_duty_i, cmp_duty_q, cmp_quad;
     logic [3:0] paddr;
     logic [7:0] pwdata;
     wire  [7:0] prdata;
     wire        cmp_clk, en, hold, det_en, det_chop, locked, lost_lock, lock_fail, cal_done;
-    wire        cal_fail;
+    wire        cal_fail, ref_lost;
     wire  [2:0] band;
     wire  [1:0] ratio;
     wire  [3:0] icp;
@@ -26,12 +27,13 @@ module tb_reset;
         .cmp_duty_q(cmp_duty_q), .cmp_quad(cmp_quad), .cmp_clk(cmp_clk), .en(en), .hold(hold),
         .band(band), .ratio(ratio), .icp(icp), .ixt(ixt), .qxt(qxt), .qdt(qdt),
         .det_en(det_en), .det_chop(det_chop), .locked(locked), .lost_lock(lost_lock),
-        .lock_fail(lock_fail), .cal_done(cal_done), .cal_fail(cal_fail)
+        .lock_fail(lock_fail), .cal_done(cal_done), .cal_fail(cal_fail),
+        .ref_lost(ref_lost)
     );
 
     // output bits, named in the order of the vector below (LSB first)
-    wire [M-1:0] outs = {lock_fail, cal_fail, cal_done, lost_lock, locked, det_chop, det_en, qdt,
-                         qxt, ixt, icp, ratio, band, hold, en, cmp_clk, prdata};
+    wire [M-1:0] outs = {ref_lost, lock_fail, cal_fail, cal_done, lost_lock, locked, det_chop,
+                         det_en, qdt, qxt, ixt, icp, ratio, band, hold, en, cmp_clk, prdata};
     reg  [M-1:0] bad;
     integer checks;
 

@@ -7,16 +7,23 @@ upset (counter_upset_recovers), the outputs to the analog core from flops (outpu
 the lock attempts' limit (lock_never_gives_up), the bound of BAND (band_override_cleared), the
 command register (command_register_keeps_ratio), the lock detector's leak (slips_leak), the
 range judged on the mean (cal_edge_mean), and a reset between clock edges
-(reset_between_edges). Each but the last misses on a copy of the logic with its repair undone.
+(reset_between_edges). Each of those up to cal_edge_mean misses on a copy of the logic with its
+repair undone. The last three, and loss_ref_stopped as it stands now, hold the repairs of the
+reference monitor's version of the logic: the bus's requests from flops
+(bus_requests_from_flops), writes to a locked loop (writes_to_locked_loop), a steady frequency
+error and the counts of lock and loss (steady_error_flagged), the reference loss seen while the
+reference is stopped (loss_ref_stopped). They were not run on the logic before those repairs,
+whose ports and registers differ (the pin ref_lost, the registers LOCKS, LOSSES and REFMON).
 Trim errors and offsets are given in codes of the converters' steps (qclk_model.outpath)."""
 import os
 import pathlib
 
 import cocotb
 
-from harness import (A_BAND, A_CALRES, A_CMD, A_CTRL, A_IXT, A_PUMP4, A_QDT, A_QXT,
-                     A_SETTLE, A_STATUS, CMD_CAL, CMD_RELOCK, S_BAND, S_CAL, S_FAIL, S_LOCK,
-                     S_OFF, S_PRESET, S_RUN, Harness, expected_bands, load_params, pump_table)
+from harness import (A_BAND, A_CALRES, A_CMD, A_CTRL, A_IXT, A_LOCKS, A_LOSSES, A_PUMP4,
+                     A_QDT, A_QXT, A_REFMON, A_SETTLE, A_STATUS, CMD_CAL, CMD_RELOCK, S_BAND,
+                     S_CAL, S_FAIL, S_LOCK, S_OFF, S_PRESET, S_RUN, Harness, expected_bands,
+                     load_params, pump_table)
 from qclk_model.outpath import OutPath, duty_step_pct, spacing_step_deg
 
 COLD_LIMIT_US = 50.0
@@ -173,20 +180,60 @@ async def wait_lost(h, max_us):
 
 @cocotb.test()
 async def loss_ref_stopped(dut):
-    """Locked at N = 7, the reference stops for 3 us: loss of lock is flagged when it resumes,
-    the loop relocks and recalibrates; lost_lock stays until written 1 to clear."""
+    """Locked at N = 7, the reference stops for 3 us. The reference monitor, on fb, must find it
+    absent within MISS + 5 = 21 fb edges of the last reference edge (and not before its count
+    of 16) and then, with no reference edge: ref_lost high, locked low, hold high (the loop
+    held at the preset), so that vctrl ends the gap within 10 mV of the hold voltage (without
+    the monitor it ran to 1.311 V against 0.947 V). When the reference returns: ref_lost falls, the
+    sequence restarts within 4 reference cycles, lost_lock and REFMON's ref_lost are set,
+    LOSSES counts 1, and the loop relocks and recalibrates; the flags stay until cleared."""
     h, op, params, _ = await cold_start(dut, "tt", seed=18)
+    v_locked = h.sim.vctrl
+    losses0 = await h.read(A_LOSSES)
+    t_stop = h.next_rise                 # the first reference edge that does not come
+    h.gap_trace = []
+    h.fb_log = []
     await h.stop_ref(3_000_000)
-    cyc = await wait_lost(h, 2.0)
-    check(cyc is not None, f"no lost_lock within 2 us of the reference's return "
-                           f"(vctrl {h.sim.vctrl:.3f} V)")
-    dut._log.info("lost_lock %d cycles after the reference returned (vctrl %.3f V)", cyc,
-                  h.sim.vctrl)
-    check(h.sig("locked") == 0, "locked still high after the loss")
+    await h.cycle()                      # the gap, then the first edge after it
+    tr = h.gap_trace
+    check(tr, "no gap was simulated")
+    lost_at = next((t for t, hold, rl, lk, v in tr if rl), None)
+    check(lost_at is not None, "ref_lost never rose while the reference was stopped")
+    # fb edges from the last reference edge (its falling edge, T/2 before t_stop, changed the
+    # monitor's Gray count last) to the slice in which ref_lost was seen
+    t_last = t_stop - h.T // 2
+    n_fb = sum(1 for t in h.fb_log if t_last < t <= lost_at)
+    check(n_fb <= 21, f"ref_lost {n_fb} fb edges after the last reference edge, bound 21")
+    check(n_fb >= 16, f"ref_lost after {n_fb} fb edges, before the monitor's count of 16")
+    after = [(hold, lk) for t, hold, rl, lk, v in tr if t >= lost_at]
+    check(all(hold == 1 and lk == 0 for hold, lk in after),
+          "hold low or locked high while ref_lost was set")
+    v_end = tr[-1][4]
+    check(abs(v_end - params.hold_v) < 0.010,
+          f"vctrl {v_end:.3f} V at the end of the gap, hold voltage {params.hold_v:.3f} V "
+          f"(locked at {v_locked:.3f} V)")
+    v_peak = max(v for t, hold, rl, lk, v in tr)
+    dut._log.info("reference stopped: ref_lost %.1f ns (%d fb edges) after the last edge, "
+                  "vctrl at most %.3f V before the hold, %.3f V at the end of the gap (hold "
+                  "%.3f V, locked %.3f V)", (lost_at - t_last) / 1e3, n_fb, v_peak, v_end,
+                  params.hold_v, v_locked)
+    h.fb_log = None
+    seen, cyc = await run_states(h, 3, stop=lambda x: x.state() == S_PRESET)
+    check(h.state() == S_PRESET, f"no restart within 4 cycles of the return (states {seen})")
+    await h.run(5)
+    check(h.sig("ref_lost") == 0, "ref_lost still high 6 reference cycles after the return")
+    check(h.sig("lost_lock") == 1, "lost_lock not set by the reference loss")
+    refmon = await h.read(A_REFMON)
+    check(refmon == 0x01, f"REFMON {refmon:#04x} after the loss, expected 0x01")
+    losses = await h.read(A_LOSSES)
+    check(losses == losses0 + 1, f"LOSSES {losses}, was {losses0}: one loss expected")
     cyc = await h.wait_cal_done(60)
     check(cyc is not None, "no relock and calibration after the loss")
     check(h.sig("lost_lock") == 1, "lost_lock did not stay set")
     await check_locked_run(h, 7, params)
+    await h.write(A_REFMON, 0x01)
+    refmon = await h.read(A_REFMON)
+    check(refmon == 0x00, f"REFMON {refmon:#04x} after writing 1 to clear")
     # STATUS is read-only but for lost_lock's write-1-to-clear: a write of every other bit
     # (0xfd) changes nothing, a write of bit 1 clears lost_lock alone
     await h.write(A_STATUS, 0xFD)
@@ -246,8 +293,8 @@ async def registers(dut):
     await expect(A_SETTLE, 8, "SETTLE reset")
     await expect(A_CALRES, 0, "CALRES reset")
     await expect(A_CMD, 0, "CMD reads 0")
-    for a in range(13, 16):
-        await expect(a, 0, "unmapped")
+    for a, nm in ((A_LOCKS, "LOCKS"), (A_LOSSES, "LOSSES"), (A_REFMON, "REFMON")):
+        await expect(a, 0, f"{nm} reset")
     if h.sig("icp") != pt[7]:
         errs.append(f"icp {h.sig('icp')} at reset, pump code for N=7 is {pt[7]}")
     # pump table
@@ -286,8 +333,9 @@ async def registers(dut):
     await expect(A_SETTLE, 0x2A, "SETTLE written")
     await h.write(A_CALRES, 0xFF)
     await expect(A_CALRES, 0x00, "CALRES is read-only")
-    await h.write(13, 0xFF)
-    await expect(13, 0x00, "unmapped after a write")
+    for a, nm in ((A_LOCKS, "LOCKS"), (A_LOSSES, "LOSSES"), (A_REFMON, "REFMON")):
+        await h.write(a, 0xFF)
+        await expect(a, 0x00, f"{nm} after a write of 0xff (counts cleared, no flag set)")
     await h.write(A_CMD, 0xFC)
     await expect(A_CMD, 0x00, "CMD after writing its unused bits")
     # STATUS: each bit as the status outputs and the sequencer's state give it, before and
@@ -372,7 +420,7 @@ async def calibration_fails(dut):
 # ---- reset in the middle ----------------------------------------------------------------------------
 RESET_VALUES = {"en": 0, "hold": 1, "band": 4, "ratio": 3, "ixt": 32, "qxt": 32, "qdt": 32,
                 "det_en": 0, "det_chop": 0, "cmp_clk": 0, "locked": 0, "lost_lock": 0,
-                "lock_fail": 0, "cal_done": 0, "cal_fail": 0, "prdata": 0}
+                "lock_fail": 0, "cal_done": 0, "cal_fail": 0, "prdata": 0, "ref_lost": 0}
 
 
 @cocotb.test()
@@ -596,14 +644,15 @@ async def counter_upset_recovers(dut):
 # ---- outputs to the analog core straight from flops ------------------------------------------
 @cocotb.test()
 async def outputs_from_flops(dut):
-    """en, hold, det_en, det_chop and cmp_clk switch the analog core's state: in the logic
-    synthesised (Yosys, flattened, generic cells), every bit of each comes from a flop's Q
-    with no gate between (a decode of the state could glitch, e.g. en low on LOCK -> CAL)."""
+    """en, hold, det_en, det_chop and cmp_clk switch the analog core's state, and band, ratio
+    and icp are the loop's codes: in the logic synthesised (Yosys, flattened, generic cells),
+    every bit of each, and of the status pin ref_lost, comes from a flop's Q with no gate
+    between (a decode of the state could glitch, e.g. en low on LOCK -> CAL)."""
     import netcheck
     from simrun import ROOT, RTL, TOP, sources
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic") / "netcheck"
     net = netcheck.synth_json(sources(), work, TOP, includes=[RTL])
-    ports = ["en", "hold", "det_en", "det_chop", "cmp_clk"]
+    ports = ["en", "hold", "det_en", "det_chop", "cmp_clk", "band", "ratio", "icp", "ref_lost"]
     drv = netcheck.port_drivers(net, TOP, ports)
     bad = {p: d for p, d in drv.items()
            if not all(netcheck.is_flop(t) and pin == "Q" for t, pin in d)}
@@ -647,6 +696,7 @@ async def lock_never_gives_up(dut):
     h.set_period(100e6)
     await h.write(A_CTRL, 0x18 | 3)
     await h.write(A_CMD, CMD_RELOCK)
+    await h.run(1)                                  # the request flop acts one edge later
     check(h.state() == S_PRESET and h.sig("lock_fail") == 0,
           f"relock from FAIL: state {h.state()}, lock_fail {h.sig('lock_fail')}")
     cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
@@ -700,6 +750,9 @@ async def command_register_keeps_ratio(dut):
     check(not seen and h.state() == S_RUN, f"a CTRL write of bits 7:5 moved the sequence: "
                                            f"states {seen}, now {h.state()}")
     await h.write(A_CMD, CMD_CAL)
+    check(h.state() == S_RUN, f"state {h.state()} at the write's own edge: the request acts "
+                              "one edge later")
+    await h.run(1)
     check(h.state() == S_CAL, f"state {h.state()} after CMD cal_start, not CAL")
     seen, cyc = await run_states(h, 4000, stop=lambda x: x.sig("cal_done") == 1)
     check(h.sig("cal_done") == 1, f"calibration did not finish (states {seen})")
@@ -710,6 +763,7 @@ async def command_register_keeps_ratio(dut):
     check(ctrl == 0x11, f"CTRL {ctrl:#04x} after the calibration, expected 0x11")
     check_trims(h, h.op)
     await h.write(A_CMD, CMD_RELOCK)
+    await h.run(1)
     check(h.state() == S_PRESET, f"state {h.state()} after CMD relock, not PRESET")
     check(h.sig("ratio") == 1, f"ratio {h.sig('ratio')} after the relock")
     cmd = await h.read(A_CMD)
@@ -726,15 +780,15 @@ async def slip(h):
 @cocotb.test()
 async def slips_leak(dut):
     """Locked in RUN, single extra pulses on the logic's fb input (each a slip of one cycle as
-    the lock detector counts): two slips 36 windows apart (11.5 us, more than the leak's 32
-    windows) keep lock, and a third 36 windows later too; then two slips 8 windows apart
+    the lock detector counts): two slips 68 windows apart (21.8 us, more than the leak's 64
+    windows) keep lock, and a third 68 windows later too; then two slips 8 windows apart
     (2.6 us) drop it."""
     params = load_params("tt")
     h = Harness(dut, params, OutPath(seed=None))
     await h.start()
     await to_run_trims_held(h)
     await h.run(4 * 32)
-    far = 36 * 32
+    far = 68 * 32
     for k in range(3):
         await slip(h)
         await h.run(far)
@@ -835,3 +889,217 @@ async def reset_between_edges(dut):
     check(sts[:2] == [S_OFF, S_OFF] and sts[2] in (S_OFF, S_PRESET),
           f"states after the release {sts}: OFF for two rising edges expected")
     await to_run_trims_held(h)
+
+
+# ---- the bus: synchronous to the reference, requests from flops ----------------------------
+# Q nets of the register block's flops (qclk_regs, as qclk_ctrl names them once flattened)
+REGS_NETS = {"ratio_reg", "band_ovr", "band_val", "trim_ovr", "auto_cal", "ixt_val",
+             "qxt_val", "qdt_val", "settle", "relock_req", "cal_req", "code_req", "lost_lock",
+             "prdata"}
+BUS_PINS = ["psel", "penable", "pwrite", "paddr", "pwdata"]
+
+
+@cocotb.test()
+async def bus_requests_from_flops(dut):
+    """The bus is synchronous to the reference and its requests come from flops. In the logic
+    synthesised (Yosys, flattened, generic cells) the bus pins reach through gates alone only
+    the register block's flops (registers, request flops, sticky flags, counts and prdata),
+    none of the sequencer's, the calibration's or another block's, and the request flops
+    relock_req, cal_req and code_req are among them. In simulation the relock command acts one
+    edge after the edge that ends the write: the sequencer is still in RUN at that edge and in
+    PRESET at the next."""
+    import netcheck
+    from simrun import ROOT, RTL, TOP, sources
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic") / "netbus"
+    net = netcheck.synth_json(sources(), work, TOP, includes=[RTL])
+    cone = netcheck.input_cone_flops(net, TOP, BUS_PINS)
+    names = {n for ns in cone.values() for n in ns}
+    bad = {c: ns for c, ns in cone.items()
+           if not any(n in REGS_NETS or n.startswith("u_regs.") for n in ns)}
+    check(not bad, "bus pins reach flops outside the register block through gates: "
+          + ", ".join(f"{c} ({'/'.join(ns) or 'unnamed'})" for c, ns in bad.items()))
+    need = {"relock_req", "cal_req", "code_req"}
+    check(need <= names, f"premise: the request flops {sorted(need - names)} not in the bus "
+                         f"pins' cone ({len(cone)} flops)")
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    await h.write(A_CMD, CMD_RELOCK)
+    at_write = h.state()
+    await h.run(1)
+    check(at_write == S_RUN and h.state() == S_PRESET,
+          f"states {at_write} at the write's closing edge and {h.state()} one edge later: "
+          f"RUN then PRESET expected")
+    dut._log.info("bus pins reach %d flops, all of the register block", len(cone))
+
+
+# ---- writes to a locked loop ---------------------------------------------------------------
+async def expect_restart(h, what):
+    """The write just made must restart the sequence one edge after its closing edge, without
+    lost_lock; then the loop locks again in RUN."""
+    at_write = h.state()
+    await h.run(1)
+    check(at_write in (S_LOCK, S_CAL, S_RUN) and h.state() == S_PRESET,
+          f"{what}: states {at_write} at the write and {h.state()} one edge later, expected a "
+          f"restart to PRESET")
+    check(h.sig("lost_lock") == 0, f"{what}: lost_lock set by a restart that a write asked for")
+    cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                      max_cycles=3000)
+    check(cyc is not None, f"{what}: no lock within 3000 cycles of the restart "
+                           f"(state {h.state()})")
+
+
+async def expect_no_restart(h, what, n=64):
+    seen, _ = await run_states(h, n)
+    check(not seen and h.state() == S_RUN and h.sig("locked") == 1,
+          f"{what}: the sequence moved ({seen}, now {h.state()}), locked {h.sig('locked')}")
+
+
+@cocotb.test()
+async def writes_to_locked_loop(dut):
+    """Locked in RUN at N = 7 (trims held by the registers): no loop code (band, ratio, icp)
+    ever changes at an edge before which hold was low, all through the case. Writes that leave
+    the loop's codes alone don't move it: another ratio's pump entry (PUMP4), BAND while
+    band_ovr is clear, the same pump code again. Writes that change them restart it (PRESET one
+    edge after the write, no lost_lock) and the new code reaches the loop only while hold is
+    high: another pump code for N = 7; band_ovr set (BAND holding the band in use); another
+    BAND value while band_ovr is set; band_ovr cleared. Then trim_ovr set during a calibration
+    aborts it: the detectors off and RUN one edge later, cal_done low, the trims from the
+    registers."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=61, f_mhz=700.0))
+    await h.start()
+    await to_run_trims_held(h)
+    pt = pump_table()
+    band0 = h.sig("band")
+    h.code_changes_unheld = []
+    await h.write(A_PUMP4, (pt[4] + 1) % 16)
+    await expect_no_restart(h, "PUMP4 written")
+    await h.write(A_BAND, (band0 + 1) % 8)
+    await expect_no_restart(h, "BAND written with band_ovr clear")
+    await h.write(A_PUMP4 + 3, pt[7])
+    await expect_no_restart(h, "PUMP7 written with its own code")
+    await h.write(A_PUMP4 + 3, pt[7] + 1)
+    check(h.sig("icp") == pt[7], f"icp {h.sig('icp')} at the write's edge, not {pt[7]}")
+    await expect_restart(h, "PUMP7 written with another code")
+    check(h.sig("icp") == pt[7] + 1, f"icp {h.sig('icp')} after the relock, not {pt[7] + 1}")
+    await h.write(A_BAND, band0)
+    await expect_no_restart(h, "BAND written with band_ovr clear")
+    await h.write(A_CTRL, 0x1C | 3)                  # band_ovr set, trims held, N = 7
+    await expect_restart(h, "band_ovr set")
+    check(h.sig("band") == band0, f"band {h.sig('band')} under the override, not {band0}")
+    other = band0 - 1 if band0 > 0 else band0 + 1
+    await h.write(A_BAND, other)
+    at_write = h.state()
+    await h.run(1)
+    check(at_write == S_RUN and h.state() == S_PRESET,
+          f"BAND {other} written under band_ovr: states {at_write}, {h.state()}")
+    await h.run(200)                                 # the override's band reaches the loop
+    check(h.sig("band") == other, f"band {h.sig('band')} under the override, not {other}")
+    await h.write(A_BAND, band0)
+    cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                      max_cycles=9000)
+    check(cyc is not None and h.sig("band") == band0,
+          f"no lock in band {band0} after BAND was written back (state {h.state()}, band "
+          f"{h.sig('band')})")
+    await h.write(A_CTRL, 0x18 | 3)                  # band_ovr cleared: a new search
+    await expect_restart(h, "band_ovr cleared")
+    check(not h.code_changes_unheld, "loop codes changed with hold low: "
+          + ", ".join(f"{b} -> {a} at {t} ps" for t, b, a in h.code_changes_unheld))
+    # trim_ovr set during a calibration
+    await h.write(A_CTRL, 0x10 | 3)                  # trims from the calibration
+    await h.write(A_CMD, CMD_CAL)
+    cyc = await h.run(until=lambda x: x.state() == S_CAL, max_cycles=10)
+    check(cyc is not None, "no calibration started")
+    await h.run(400)
+    check(h.sig("det_en") == 1 and h.state() == S_CAL, "calibration not running")
+    for a, v in ((A_IXT, 20), (A_QXT, 40), (A_QDT, 44)):
+        await h.write(a, v)
+    await h.write(A_CTRL, 0x18 | 3)                  # trim_ovr set
+    at_write = h.state()
+    await h.run(1)
+    check(at_write == S_CAL and h.state() == S_RUN, f"trim_ovr set in CAL: states {at_write}, "
+                                                     f"{h.state()}: RUN expected")
+    await h.run(2)
+    outs = {k: h.sig(k) for k in ("det_en", "cmp_clk", "cal_done", "det_chop", "locked")}
+    check(outs == {"det_en": 0, "cmp_clk": 0, "cal_done": 0, "det_chop": 0, "locked": 1},
+          f"after trim_ovr aborted the calibration: {outs}")
+    check(trims(h) == (20, 40, 44), f"trims {trims(h)} under trim_ovr, not (20, 40, 44)")
+    await expect_no_restart(h, "after the abort", n=200)
+    dut._log.info("writes to the locked loop: band %d, restarts as expected, no code change "
+                  "with hold low", band0)
+
+
+# ---- a steady frequency error, and lock and loss counted ------------------------------------
+async def run_counting(h, n):
+    """Run n cycles; returns (rises, falls) of `locked` seen on the pin."""
+    rises = falls = 0
+    prev = h.sig("locked")
+    for _ in range(n):
+        await h.cycle()
+        now = h.sig("locked")
+        rises += int(now and not prev)
+        falls += int(prev and not now)
+        prev = now
+    return rises, falls
+
+
+@cocotb.test()
+async def steady_error_flagged(dut):
+    """Locked in RUN at N = 7 (trims held), the logic's fb input runs 0.1 % fast: an extra
+    pulse every 1000 reference cycles (the loop itself stays locked: LoopSim's PFD does not see
+    them). The lock detector (resolution 1/2048 = 0.049 %) must flag it within 1100 cycles of
+    the first extra pulse (at its second slip), and lock and loss then cycle: over 12 000
+    cycles LOCKS and LOSSES, cleared at the start, read the rises and falls of `locked` on the
+    pin, at least 3 of each. Then the same with the fb input 0.1 % slow (a pulse dropped every
+    1000 cycles), and an error of 0.0625 % (a pulse every 1600 cycles), flagged at its second
+    slip too."""
+    params = load_params("tt")
+    h = Harness(dut, params, OutPath(seed=None))
+    await h.start()
+    await to_run_trims_held(h)
+    for sign in (+1, -1):
+        check(h.state() == S_RUN and h.sig("locked") == 1, f"premise: locked in RUN ({sign:+d})")
+        await h.write(A_STATUS, 0x02)
+        await h.write(A_LOCKS, 0)
+        await h.write(A_LOSSES, 0)
+        rises = falls = 0
+        flagged = None
+        for k in range(12):
+            if sign > 0:
+                h.fb_glitch(h.T // 4)
+            else:
+                h.fb_drop(0)
+            r, f = await run_counting(h, 1000)
+            rises += r
+            falls += f
+            if flagged is None and h.sig("lost_lock"):
+                flagged = k
+        locks = await h.read(A_LOCKS)
+        losses = await h.read(A_LOSSES)
+        dut._log.info("fb %+.1f %%: lost_lock after extra pulse %s, locked rose %d and fell %d "
+                      "times; LOCKS %d, LOSSES %d (pulses dropped %d)", 0.1 * sign,
+                      None if flagged is None else flagged + 1, rises, falls, locks, losses,
+                      h.dropped_pulses)
+        check(flagged == 1, f"fb {0.1 * sign:+.1f} %: lost_lock "
+                            + ("never set" if flagged is None else
+                               f"set in the 1000 cycles after pulse {flagged + 1}, not the 2nd"))
+        check(locks == rises and losses == falls and rises >= 3 and falls >= 3,
+              f"fb {0.1 * sign:+.1f} %: LOCKS {locks} and LOSSES {losses} against {rises} rises "
+              f"and {falls} falls of locked (at least 3 of each expected)")
+        # the error removed: the loop locks again
+        cyc = await h.run(until=lambda x: x.state() == S_RUN and x.sig("locked") == 1,
+                          max_cycles=4000)
+        check(cyc is not None, f"no lock after the error was removed ({sign:+d})")
+    # an error of 0.0625 % (a pulse every 1600 cycles, 50 windows), above the resolution: it
+    # is flagged too, at its second slip
+    await h.write(A_STATUS, 0x02)
+    flagged = None
+    for k in range(3):
+        h.fb_glitch(h.T // 4)
+        await h.run(1600)
+        if flagged is None and h.sig("lost_lock"):
+            flagged = k
+    check(flagged == 1, "fb +0.0625 %: lost_lock "
+                        + ("never set" if flagged is None else f"after pulse {flagged + 1}"))

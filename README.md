@@ -22,7 +22,8 @@ I comes from stage 1 and Q from stage 3.
           Q <- D2S Q (xtrim, dtrim) <- stage 3
           I, Q -> DDET x2 -> CMP x2 ;  I, Q -> QDET -> CMP   (enabled by det_en, chopped by chop;
                                                                comparators clocked by the logic)
-          CTRL (SystemVerilog, on ref): sequencer, lock detect, registers, band search, calibration
+          CTRL (SystemVerilog, on ref): sequencer, lock detect, registers, band search, calibration;
+               reference monitor (on fb)
 ```
 
 ## Results
@@ -220,8 +221,11 @@ quad_beyond; not run again on this bench). The ring is drawn: layout/qclk_ring.p
 writes its GDS from the sizes in analog/qclk_ring.spice, signoff/qclk_ring.toml judges its DRC
 (Magic's full rules and the kit's KLayout deck), its LVS (netgen) and its I-to-Q spacing as drawn
 (bench ringcell, row drawn_spacing), and every bench of signoff/qclk.toml that holds the ring
-simulates its extraction (docs/tables/ring_extracted.md: schematic against extracted). Not built
-yet: the flow script, the datasheet, the second output pair. Missed: the jitter estimate (three
+simulates its extraction (docs/tables/ring_extracted.md: schematic against extracted). The
+logic goes through the kit's stock OpenROAD flow (flow/, bench flow: routed, with its slack at
+the slow and fast corners under a 5 % derate), and watches its reference from the feedback clock
+(rtl/qclk_refmon.sv). Not built yet: the datasheet beyond its control-logic section
+(docs/datasheet.md), the second output pair. Missed: the jitter estimate (three
 attempts recorded in docs/attempts/jitter.md); the detectors' residual after the chop's mean
 against the project's own tenth of the limits; under mismatch I's crossing trim falls
 at its middle carry in one of two samples (xt_carry_mismatch). signoff/pending lists each of these with its reason and figure; the cost of each
@@ -250,7 +254,7 @@ extraction, `make plots` the tuning
 curves, lock transient and phase noise by source from the last whole sign-off, `make results`
 the table above from its report, `make tables` the gm/ID and delay tables, `make step-study` the
 ring's numerical jitter against the simulator's time step. One bench at one corner: `make model`
-(bench model at tt), `make logic` (the cocotb bench), `make reset` (the Icarus reset test),
+(bench model at tt), `make logic` (the cocotb bench), `make reset` (the Icarus reset test), `make flow` (the logic through the stock OpenROAD flow),
 `make quad` (the output path at tt, 700 MHz). Studies outside CI, whose results are recorded in
 docs/tables/: `make ring-start` (the bias's start from the filter's power-up state in every band
 and corner), `make loop-margin` (after `make loop`: the closed loop started about 5 % slow),
@@ -284,7 +288,8 @@ any host (scripts/bench_times.py), and prints signoff/pending.
 |---|---|
 | analog/ | one block a file, hand-written SPICE subcircuits; `qclk_core.spice` wires them |
 | layout/ | `qclk_ring.py`, the ring's layout (gdstk; writes build/gds/qclk_ring.gds, never committed), and `plot_ring.py`, its picture (docs/plots/ring_layout.png) |
-| rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
+| rtl/ | the SystemVerilog logic: `qclk_ctrl` with `qclk_seq`, `qclk_lockdet`, `qclk_refmon`, `qclk_regs`, `qclk_band`, `qclk_cal`; the generated pump table |
+| flow/ | the logic's place and route on the kit's stock OpenROAD flow: `config.mk`, `constraint.sdc` and `run.py` (bench `flow`: runs the flow outside the tracked tree and prints its figures) |
 | qclk_model/ | the loop model: parameters, sampled loop (`linear`, `sampled`), event loop for the logic bench (`sim`), pump table, noise, output-path model |
 | benches/ | the benches run by signoff: `ring.py`, `ringcell.py` (the drawn ring alone, for signoff/qclk_ring.toml), `div.py`, `loop.py`, `model.py` (with `blockparams.py`, `jitter.py`), `logic/` (cocotb bench, cold start, reset test), `quad.py` (with `quad_search.py`), `det.py` (the detectors' balance points as their drivers' readings; bench quad runs its measurement), `outpath.py` and `decks.py` (the output path's deck and the core's own lines), `conv_spread.py`, `trim_sweep.py` and `det_check.py` (studies only); `tables.py`, `step_study.py`, `loop_margin.py` |
 | qclk_meas/ | measurement code of the benches (ngspice runs, edges, lock criterion, power, step error, spur, quadrature, the detectors' readings at their drivers' inputs) |
@@ -305,24 +310,40 @@ any host (scripts/bench_times.py), and prints signoff/pending.
 | `qclk_ddet` | `clk s0 s1 outp outn vdd vss` (s1: reads the inverted clock; s0 = s1 = 0: off, static) |
 | `qclk_qdet` | `i q s0 s1 chop chopb outp outn vdd vss` (s1, chop: i and q exchanged at the front, XOR and XNOR outputs exchanged) |
 | `qclk_core` | `refin iref ratio0 ratio1 band0..2 ic0..3 en hold det_en chop ixt0..5 qxt0..5 qdt0..5 cmpclk i q fb cmpi cmpq cmpqd vdd vss` (hold presets the filter and resets the PFD; det_en enables the detectors) |
-| `qclk_ctrl` | as the block table, with `ixt[5:0] qxt[5:0] qdt[5:0]`, the output `det_chop` (to the core's `chop`) and the status output `lock_fail` |
+| `qclk_ctrl` | as the block table, with `ixt[5:0] qxt[5:0] qdt[5:0]`, the output `det_chop` (to the core's `chop`) and the status outputs `lock_fail` and `ref_lost` (high while the reference is found absent) |
 
-The other blocks keep the ports of the block table. `fb` is a second clock into `qclk_ctrl`
-(up to about 530 MHz / N): it clocks only a 6-flop self-correcting Johnson counter whose state is
-sampled on the falling edge of the reference and crosses through 2-flop synchronisers; the
-comparators' decisions cross through 2-flop synchronisers; `rst_n` is asserted asynchronously
-and released through a 2-flop synchroniser. en, hold, det_en and det_chop come from flops.
+The other blocks keep the ports of the block table. `fb` is a second clock into `qclk_ctrl`: the
+ring's highest frequency in the sign-off (1470.5 MHz, ff, top band, control at its limit) over the
+smallest ratio 4 gives at most 367.6 MHz, and flow/constraint.sdc times the fb domain at 400 MHz.
+It clocks a 6-flop self-correcting Johnson counter, whose state is sampled on the falling edge of
+the reference and crosses through 2-flop synchronisers, and the reference monitor
+(rtl/qclk_refmon.sv): a 4-bit Gray count of the reference (falling edge) crosses into the fb
+domain through 2 flops, and 16 fb edges in a row without a change raise `ref_lost`, which at
+once (with no reference edge) clears `locked` and `det_en` and sets `hold` (the loop held at the
+preset) through a chain that releases synchronously to the reference; once the reference has
+returned, the sequencer restarts. The comparators' decisions cross through 2-flop synchronisers;
+`rst_n` is asserted asynchronously and released through a 2-flop synchroniser. en, hold, det_en,
+det_chop, band, ratio, icp and ref_lost come from flops; band, ratio and icp load only while hold
+is high. The bus is synchronous to the reference (APB's PCLK is the reference clock); its timing,
+the lock detector's resolution and the reference monitor's are in the datasheet's control-logic
+section (docs/datasheet.md).
 
 ## Registers (APB subset: 4-bit address, 8-bit data, no wait states)
 
 | addr | name | bits (reset) |
 |---|---|---|
-| 0x0 | CTRL | [1:0] ratio, N = 4 + ratio (3); [2] band_ovr (0); [3] trim_ovr (0); [4] auto_cal (1); [7:5] read 0, writes ignored. Writing another ratio restarts the sequence |
+| 0x0 | CTRL | [1:0] ratio, N = 4 + ratio (3); [2] band_ovr (0); [3] trim_ovr (0); [4] auto_cal (1); [7:5] read 0, writes ignored. Writing another ratio restarts the sequence; changing band_ovr restarts a running loop; setting trim_ovr during a calibration aborts it |
 | 0x1 | STATUS (r) | [0] locked, [1] lost_lock (write 1 to clear), [2] cal_done, [3] cal_fail, [6:4] state (0 off, 1 preset, 2 band, 3 lock, 4 cal, 5 run, 6 fail), [7] lock_fail (the sequencer gave up after 3 lock attempts; cleared by a relock or a ratio change) |
-| 0x2 | BAND | write [2:0] override value (4); read [2:0] band in use, [6:4] override value |
-| 0x3-0x6 | PUMP4-PUMP7 | [3:0] pump code for N = 4..7 (reset values from rtl/qclk_pump_table.svh) |
+| 0x2 | BAND | write [2:0] override value (4); read [2:0] band in use, [6:4] override value. Another value while band_ovr is set restarts a running loop |
+| 0x3-0x6 | PUMP4-PUMP7 | [3:0] pump code for N = 4..7 (reset values from rtl/qclk_pump_table.svh). Another code in the entry of the ratio in use restarts a running loop |
 | 0x7, 0x8, 0x9 | IXT, QXT, QDT | write [5:0] override value (32); read [5:0] trim in use (the calibration's result while trim_ovr = 0) |
 | 0xA | SETTLE | [7:0] comparator-clock cycles waited after each trim change (8; 0 acts as 1) |
 | 0xB | CALRES (r) | [0] ixt, [1] qxt, [2] qdt out of range (the mean of the trim's two chop searches at an end of the range); [3] calibration busy |
 | 0xC | CMD (w) | [0] cal_start (write 1: calibrate now, in RUN without trim_ovr), [1] relock (write 1: restart the sequence from any state); reads 0 |
-| 0xD-0xF | - | read 0 |
+| 0xD | LOCKS (r) | [7:0] locks since cleared (entries into CAL or RUN), held at 255; a write clears it |
+| 0xE | LOSSES (r) | [7:0] losses of lock since cleared (by the lock detector or a reference loss, in CAL or RUN), held at 255; a write clears it |
+| 0xF | REFMON | [0] ref_lost: the reference was found absent (write 1 to clear); [7:1] read 0 |
+
+The requests (CMD, a ratio change, a write that changes a running loop's band or pump code) are
+flops set at the edge that ends the write: they act one edge later. A restart that a write asks
+for does not set lost_lock. The loop's codes in use never change while hold is low.

@@ -1,0 +1,88 @@
+# qclk datasheet
+
+Only the control logic's section is written so far; the datasheet's other sections (the clocks'
+figures, the analog pins, power, the layout) are not written yet and stand on signoff/pending
+(key `datasheet`). The register map and the pins are in the README.
+
+## Control logic (`qclk_ctrl`)
+
+Every figure of this section is from the RTL (rtl/) or from its place and route on the kit's stock
+OpenROAD flow (flow/, bench `flow`), as each line says.
+
+### Clocks
+
+| clock | pin | frequency | timed at (flow/constraint.sdc) |
+|---|---|---|---|
+| reference | `clk` | 100 MHz | 100 MHz |
+| divided feedback | `fb` | up to 367.6 MHz: the ring's highest frequency in the sign-off (1470.5 MHz, ff, top band, control at its limit) over the smallest ratio, 4 | 400 MHz |
+
+`rst_n` is asserted asynchronously (every flop clears at once) and released through a 2-flop
+synchroniser on `clk`; the fb domain takes the synchronised reset.
+
+### Register bus
+
+APB subset: `psel penable pwrite paddr[3:0] pwdata[7:0]` in, `prdata[7:0]` out, no wait states,
+no error response. The bus is **synchronous to the reference**: APB's PCLK is `clk`. The flow
+times it with these budgets at its pins, counted from the reference's rising edge as the flow's
+clock tree delivers it to the registers (the 10 ns period):
+
+| | figure |
+|---|---|
+| inputs settled after the edge (the master's share, at most) | 4.0 ns: a setup of 6.0 ns before the next edge |
+| inputs held after the edge (at least) | 0.5 ns |
+| `prdata` valid after the edge (at most) | 6.0 ns (4.0 ns of the period left to the master) |
+| `prdata` held after the edge (at least) | 0 ns |
+
+A write acts at the edge that ends its access phase. The requests to the sequencer (CMD's relock
+and cal_start, a ratio change, a write that changes the band or pump code of a running loop) are
+flops set at that edge and act one edge later: a read that follows at once sees the registers
+written and the sticky flags and counts cleared, but the sequencer's state of the edge before the
+request acted. While the reference is stopped the bus can't be used; REFMON[0], STATUS[1] and the
+count LOSSES tell of the loss afterwards, and the pin `ref_lost` while it lasts.
+
+### Writes to a running loop
+
+The loop's codes in use (`band`, `ratio`, `icp`) are flops that load only while the sequencer
+holds the loop (`hold` high: OFF, PRESET, BAND, FAIL). A write that changes them restarts the
+sequence (preset, band search, lock, calibration), without setting lost_lock:
+
+| write | effect on a running loop (LOCK, CAL, RUN) |
+|---|---|
+| CTRL with another ratio | restart (from any state, as the relock command) |
+| CTRL with band_ovr changed | restart |
+| BAND with another value while band_ovr is set | restart |
+| PUMPn of the ratio in use with another code | restart |
+| PUMPn of another ratio; BAND while band_ovr is clear | none (reaches the loop at the next hold) |
+| CTRL with trim_ovr set during CAL | the calibration is aborted (detectors off, RUN without cal_done); trims from IXT, QXT, QDT |
+| IXT, QXT, QDT under trim_ovr; auto_cal; SETTLE | at once (SETTLE at a calibration's next wait); the loop is not touched |
+
+### Lock detector (`qclk_lockdet`)
+
+The feedback's rising edges are counted against the reference over windows of 32 reference
+cycles (the fb count sampled on the reference's falling edge, exact at lock).
+
+| | figure (RTL) |
+|---|---|
+| lock entered | 8 windows in a row within +/-1 count and their summed slip within +/-1: a frequency error below 1/256 (0.39 %); 2.56 us |
+| loss: gross error | a window off by 3 counts or more (9 % in one window), flagged at that window's end (at most 36 cycles) |
+| loss: steady error | two slips of the same sign less than 64 windows (2048 cycles, 20.48 us) apart: an error of 1/2048 (0.049 %) or more is flagged at its second slip; 0.1 % within about 2000 cycles and a window (bench logic's case steady_error_flagged) |
+| not flagged | a steady error below 0.049 % |
+
+A loop whose error lies between the two (it locks, then loses lock) cycles through lock and loss;
+LOCKS and LOSSES count both.
+
+### Reference monitor (`qclk_refmon`)
+
+Runs on `fb`, which keeps running while the ring does (en high); in OFF and FAIL the ring is
+parked and the monitor sees nothing, and nothing acts on the loop either.
+
+| | figure (RTL) |
+|---|---|
+| reference found absent | 16 fb edges in a row without a change of the reference's Gray count: within 20 fb periods (to within one) of the reference's last falling edge; 200 ns at lock (fb at 100 MHz). Bench logic's case loss_ref_stopped: 20 fb edges, 250 ns (the feedback slowed while vctrl ran up) |
+| then, with no reference edge | `ref_lost` high, `locked` low, `det_en` low, `hold` high (the filter preset, the PFD held reset) |
+| no false loss | a reference that runs changes the count every period: at most 5 fb edges in a row without a change at 400 MHz of fb against 100 MHz |
+| after the reference returns | `ref_lost` falls at the fourth fb edge after its first falling edge; the sequencer restarts at the third rising edge; lost_lock (if it was locked), REFMON[0] and LOSSES record the loss |
+
+### Place and route
+
+Not written yet: the flow's figures (area, cells, slack) from the sign-off's run.
