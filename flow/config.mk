@@ -73,7 +73,9 @@ export OR_SEED   = 7
 #   global route repairs with diodes alone, at a 30 % margin on the ratios; the repair after
 #   detailed route stays as it is.
 # - The last hook writes each corner's worst paths (every clock and path group, setup and
-#   hold) from the final extraction into the flow's reports (6_corners.rpt).
+#   hold) from the final extraction into the flow's reports (6_corners.rpt), and the reference
+#   clock's latency to the registers at each corner (6_latency.rpt: the clock tree's insertion
+#   delay, from which the port budgets count).
 # The hooks are short Tcl files that this configuration writes into the work folder when make
 # reads it ($(value ...) keeps each text as written).
 QCLK_HOOKS := $(abspath $(or $(WORK_HOME),.))/qclk_hooks
@@ -101,20 +103,29 @@ check_antennas -report_file $::env(REPORTS_DIR)/grt_antennas_diodes.log
 endef
 
 define QCLK_CORNERS_TCL
-set qclk_rpt $::env(REPORTS_DIR)/6_corners.rpt
-set qclk_f [open $qclk_rpt w]
-puts $qclk_f "qclk per-corner timing, final extraction"
-close $qclk_f
-foreach qclk_c $::env(CORNERS) {
-  set qclk_f [open $qclk_rpt a]
-  puts $qclk_f "==== corner $qclk_c"
-  close $qclk_f
-  report_checks -scenes $qclk_c -path_delay max -group_path_count 1 -format end -digits 3 -no_line_splits >> $qclk_rpt
-  report_checks -scenes $qclk_c -path_delay min -group_path_count 1 -format end -digits 3 -no_line_splits >> $qclk_rpt
+# one report a file: a title, then `==== corner NAME` and the commands' output for each corner,
+# then `==== end` (flow/run.py reads each corner's part and fails on a file cut short)
+proc qclk_by_corner {file title cmds} {
+  set f [open $file w]
+  puts $f $title
+  close $f
+  foreach c $::env(CORNERS) {
+    set f [open $file a]
+    puts $f "==== corner $c"
+    close $f
+    foreach cmd $cmds { eval "$cmd -scenes $c >> $file" }
+  }
+  set f [open $file a]
+  puts $f "==== end"
+  close $f
 }
-set qclk_f [open $qclk_rpt a]
-puts $qclk_f "==== end"
-close $qclk_f
+qclk_by_corner $::env(REPORTS_DIR)/6_corners.rpt "qclk per-corner timing, final extraction" {
+  {report_checks -path_delay max -group_path_count 1 -format end -digits 3 -no_line_splits}
+  {report_checks -path_delay min -group_path_count 1 -format end -digits 3 -no_line_splits}
+}
+qclk_by_corner $::env(REPORTS_DIR)/6_latency.rpt "qclk reference clock's latency to the registers per corner, final extraction" {
+  {report_clock_latency -clock ref -digits 3}
+}
 endef
 
 $(file >$(QCLK_HOOKS)/pad.tcl,$(value QCLK_PAD_TCL))

@@ -13,6 +13,11 @@ empty start, and prints from the flow's own reports and outputs, one line each:
   derate_pct                  the smallest of the early and late derates on cell and net delays,
                               as the flow's final SDC (6_final.sdc) holds them
   clock_mhz, fb_clock_mhz     the reference's and the feedback's frequency, from that SDC
+  ref_latency_slow_min_ns ... ref_latency_fast_max_ns   the reference clock's earliest and
+                              latest latency from the pin clk to the registers (rise to rise)
+                              at each corner, from the latency report that the flow's final
+                              step writes (6_latency.rpt): the port budgets count from the
+                              registers' clock, so these give the bus's timing at the pins
   cells, area_um2             the routed design's standard cells and their area, from the final
                               report's cell usage: fill and tap cells are not counted
                               (antenna diodes are)
@@ -77,19 +82,32 @@ ROW = re.compile(r"^(\S+)(?: \([^)]*\))?\s+(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(-?\d+\
 GROUP = re.compile(r"^(max_delay/setup|min_delay/hold) group (.+?)\s*$")
 
 
+def corner_parts(text, what):
+    """[(corner, its part of the report)], in the report's order: the flow's last hook writes
+    `==== corner NAME` before each corner's part and `==== end` after the last. A report cut
+    short, a corner twice and a corner of CORNERS missing raise FlowError."""
+    if not re.search(r"^==== end\s*$", text, re.M):
+        raise FlowError(f"the {what} has no end (cut short)")
+    parts = []
+    for block in re.split(r"^==== corner ", text, flags=re.M)[1:]:
+        name, _, body = block.partition("\n")
+        name = name.strip()
+        if name in (n for n, _ in parts):
+            raise FlowError(f"corner {name} appears twice in the {what}")
+        parts.append((name, body))
+    for corner in CORNERS:
+        if corner not in (n for n, _ in parts):
+            raise FlowError(f"no corner {corner} in the {what}")
+    return parts
+
+
 def corner_slacks(text):
     """{corner: {"setup": ns, "hold": ns}}: the worst slack of each corner's sections.
 
     The report holds, for each corner, `==== corner NAME` and report_checks -format end for max
     and for min paths (a section per path group), and ends with `==== end`."""
-    if not re.search(r"^==== end\s*$", text, re.M):
-        raise FlowError("the per-corner timing report has no end (cut short)")
     result = {}
-    for block in re.split(r"^==== corner ", text, flags=re.M)[1:]:
-        name, _, body = block.partition("\n")
-        name = name.strip()
-        if name in result:
-            raise FlowError(f"corner {name} appears twice in the timing report")
+    for name, body in corner_parts(text, "per-corner timing report"):
         if "No paths found" in body:
             raise FlowError(f"corner {name}: no paths found")
         worst = {}
@@ -120,9 +138,34 @@ def corner_slacks(text):
             if need not in worst:
                 raise FlowError(f"corner {name}: no {need} section")
         result[name] = worst
-    for corner in CORNERS:
-        if corner not in result:
-            raise FlowError(f"no corner {corner} in the timing report")
+    return result
+
+
+LAT = re.compile(r"^\s*(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+latency\s*$")
+
+
+def ref_latency(text):
+    """{corner: (min_ns, max_ns)}: the rise-to-rise latency of each corner's section of the
+    latency report (report_clock_latency under `==== corner NAME`, ended by `==== end`)."""
+    result = {}
+    for name, body in corner_parts(text, "latency report"):
+        if "Clock ref" not in body:
+            raise FlowError(f"corner {name}: no latency of clock ref")
+        rise = body.split("rise -> rise", 1)
+        if len(rise) != 2:
+            raise FlowError(f"corner {name}: no rise-to-rise latency")
+        for line in rise[1].splitlines():
+            m = LAT.match(line)
+            if m:
+                lo, hi = float(m.group(1)), float(m.group(2))
+                if lo < 0 or hi < lo:
+                    raise FlowError(f"corner {name}: latency {lo} to {hi} does not parse")
+                result[name] = (lo, hi)
+                break
+            if line.startswith(("fall ->", "====")):
+                break
+        if name not in result:
+            raise FlowError(f"corner {name}: no latency line")
     return result
 
 
@@ -259,6 +302,7 @@ def main():
         drc = route_violations(route_log)
         ant = antenna_violations(route_log)
         slacks = corner_slacks(read(reports / "6_corners.rpt"))
+        latency = ref_latency(read(reports / "6_latency.rpt"))
         sdc = read(results / "6_final.sdc")
         derate = derate_pct(sdc)
         ref_mhz, fb_mhz = clock_mhz(sdc, "ref"), clock_mhz(sdc, "fb")
@@ -276,6 +320,10 @@ def main():
     print(f"derate_pct = {derate:.2f}")
     print(f"clock_mhz = {ref_mhz:.2f}")
     print(f"fb_clock_mhz = {fb_mhz:.2f}")
+    for corner in CORNERS:
+        lo, hi = latency[corner]
+        print(f"ref_latency_{corner}_min_ns = {lo:.3f}")
+        print(f"ref_latency_{corner}_max_ns = {hi:.3f}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.1f}")
     ru = resource.getrusage(resource.RUSAGE_SELF)

@@ -184,6 +184,38 @@ def test_cell_usage_garbled():
         flow.cell_usage(text.replace("  Total ", "  Sum "))
 
 
+# ---- the reference clock's latency ------------------------------------------------------------
+def test_latency_known():
+    # rise to rise: slow 1.070-1.211, fast 0.425-0.483 (the fall-to-fall lines are not read)
+    got = flow.ref_latency(case("flow_latency.rpt"))
+    assert got == {"slow": (1.070, 1.211), "fast": (0.425, 0.483)}
+
+
+def test_latency_corners_swapped():
+    text = case("flow_latency.rpt")
+    head, rest = text.split("==== corner slow\n", 1)
+    slow, fast = rest.split("==== corner fast\n", 1)
+    fast, end = fast.split("==== end", 1)
+    swapped = head + "==== corner fast\n" + fast + "==== corner slow\n" + slow + "==== end" + end
+    assert flow.ref_latency(swapped) == flow.ref_latency(text)
+
+
+def test_latency_missing_or_garbled():
+    text = case("flow_latency.rpt")
+    with pytest.raises(FlowError):                       # cut short
+        flow.ref_latency(text.replace("==== end", ""))
+    with pytest.raises(FlowError):                       # a corner missing
+        flow.ref_latency(text[:text.index("==== corner fast")] + "==== end\n")
+    with pytest.raises(FlowError):                       # no rise-to-rise section
+        flow.ref_latency(text.replace("rise -> rise", "rise -> fall"))
+    with pytest.raises(FlowError):                       # the latency line lost
+        flow.ref_latency(text.replace("  1.070   1.211 latency", "  1.070   1.211 lat"))
+    with pytest.raises(FlowError):                       # max below min
+        flow.ref_latency(text.replace("  0.425   0.483 latency", "  0.483   0.425 latency"))
+    with pytest.raises(FlowError):                       # another clock's report
+        flow.ref_latency(text.replace("Clock ref", "Clock fb"))
+
+
 # ---- run.py on a stand-in flow ----------------------------------------------------------------
 BASE = "sky130hd/qclk_ctrl/base"
 MAKEFILE = """finish:
@@ -191,6 +223,7 @@ MAKEFILE = """finish:
 \tcp {c}/flow_route.log $(WORK_HOME)/logs/{b}/5_2_route.log
 \tcp {c}/flow_report.log $(WORK_HOME)/logs/{b}/6_report.log
 \tcp {c}/flow_corners.rpt $(WORK_HOME)/reports/{b}/6_corners.rpt
+\tcp {c}/flow_latency.rpt $(WORK_HOME)/reports/{b}/6_latency.rpt
 \tcp {c}/flow_final.sdc $(WORK_HOME)/results/{b}/6_final.sdc
 """
 
@@ -211,7 +244,9 @@ def test_run_prints_every_figure(tmp_path):
     for want in ("drc = 2", "route_violations = 2", "antenna_violations = 2", "antenna = 2",
                  "setup_slow_ns = 0.007", "setup_fast_ns = 1.141", "hold_slow_ns = 0.320",
                  "hold_fast_ns = -0.045", "derate_pct = 5.00", "clock_mhz = 100.00",
-                 "fb_clock_mhz = 400.00", "cells = 2099", "area_um2 = 21280.4"):
+                 "fb_clock_mhz = 400.00", "cells = 2099", "area_um2 = 21280.4",
+                 "ref_latency_slow_min_ns = 1.070", "ref_latency_slow_max_ns = 1.211",
+                 "ref_latency_fast_min_ns = 0.425", "ref_latency_fast_max_ns = 0.483"):
         assert want in lines, want
     assert any(ln.startswith("bench time: ") and ln.endswith(" s CPU") for ln in lines)
 

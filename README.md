@@ -36,16 +36,16 @@ extracted by signoff from its GDS (capacitance only), with every other block as 
 junction areas and estimated wire loads; "schematic" the blocks' schematics alone; "model" is the loop model fed by the block simulations that bench
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
-logic's benches. The table below is of the clean-clone `.ci/run` of commit 54e77ae (empty HOME,
-the machine to itself, 2026-12-22 21:19-21:58 UTC, 39.5 minutes: tests 387 passed in 21 s;
-`signoff run -j 8 signoff/qclk.toml` 2201 s of wall and 235 minutes of user CPU, SIGNOFF OPEN
-with every failure on signoff/pending; `signoff run -j 8 signoff/qclk_ring.toml` 108 s, SIGNOFF
-PASS: DRC and LVS of the drawn ring, its extraction, row drawn_spacing 0.0047 deg at tt, 0.0029
-at ss and 0.0012 at ff, and the layout fault caught; the runs' times and counts in
-docs/attempts/ci-time.md).
+logic's benches and its place and route. The table below is of the clean-clone `.ci/run` of
+commit d0ae0c9 (empty HOME, the machine to itself, 2026-12-23 01:00-01:47 UTC, 47.1 minutes:
+tests 412 passed in 23 s; `signoff run -j 8 signoff/qclk.toml` 2708 s of wall and 276 minutes of
+user CPU, SIGNOFF OPEN with every failure on signoff/pending; `signoff run -j 8
+signoff/qclk_ring.toml` 94 s, SIGNOFF PASS: DRC and LVS of the drawn ring, its extraction, row
+drawn_spacing 0.0047 deg at tt, 0.0029 at ss and 0.0012 at ff, and the layout fault caught; the
+runs' times and counts in docs/attempts/ci-time.md).
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-22 21:56 UTC, verdict OPEN, on commit 54e77ae.
+From `signoff run signoff/qclk.toml`, report of 2026-12-23 01:45 UTC, verdict OPEN, on commit d0ae0c9.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
@@ -71,24 +71,24 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-22 21:56 UTC, verdict OP
 | duty_q | >= 49 and <= 51 | % | 49.67 / 49.72 / 49.75 / 49.67 / 49.87 / 49.74 / 49.7 / 49.74 / 49.5 / 49.31 / 49.69 / 49.64 / 49.54 / 49.37 / 49.6 / 49.5 | - | - | extracted ring | pass: 49.3122 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.312 ... |
 | duty_i_pvt | >= 49 and <= 51 | % | 49.69 / 49.5 | 49.98 / 50.2 | 49.6 / 49.39 | extracted ring | pass: 49.3888 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.389 to 50.198 |
 | duty_q_pvt | >= 49 and <= 51 | % | 49.73 / 49.44 | 49.93 / 50.15 | 49.62 / 49.28 | extracted ring | pass: 49.2802 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.28 to 50.153 |
-| cold_start | <= 50 | us | 30.8 | 31.12 | 31.12 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
+| cold_start | <= 50 | us | 30.8 | 31.12 | 30.8 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
 | bandwidth_min | >= 1 | MHz | 2.958 | 3.288 | 2.68 | model | pass: 2.67951 MHz (at least 1) at ff; 3 values from 2.6795 to 3.2876 |
 | bandwidth_max | <= 5 | MHz | 4.159 | 4.54 | 3.417 | model | pass: 4.53963 MHz (at most 5) at ss; 3 values from 3.417 to 4.5396 |
 | phase_margin | >= 50 | deg | 60.95 | 63.05 | 53.79 | model | pass: 53.787 deg (at least 50) at ff; 3 values from 53.787 to 63.047 |
 | jitter | <= 10 | ps rms | 32.35 | - | - | estimate (model) | fail: 32.3454 ps rms (at most 10) at tt |
 | jitter_pvt | <= 10 (stretch) | ps rms | 32.35 | 31.27 | 37.23 | model | not run:  |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
-| logic_cases | >= 6 |  | 23 | - | - | RTL / flow | pass: 23 (at least 6) at tt |
+| logic_cases | >= 6 |  | 26 | - | - | RTL / flow | pass: 26 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
-| reset_checked | >= 16 |  | 45 | - | - | RTL / flow | pass: 45 (at least 16) at tt |
-| route_violations | <= 0 |  | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| antenna_violations | <= 0 |  | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| setup_slow | >= 0 | ns | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| setup_fast | >= 0 | ns | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| hold_slow | >= 0 | ns | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| hold_fast | >= 0 | ns | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| flow_derate | >= 5 | % | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
-| flow_clock | >= 100 | MHz | - | - | - | RTL / flow | fail: there is no [[bench]] named flow yet |
+| reset_checked | >= 16 |  | 46 | - | - | RTL / flow | pass: 46 (at least 16) at tt |
+| route_violations | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
+| antenna_violations | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
+| setup_slow | >= 0 | ns | 0.059 | - | - | RTL / flow | pass: 0.059 ns (at least 0) at tt |
+| setup_fast | >= 0 | ns | 1.096 | - | - | RTL / flow | pass: 1.096 ns (at least 0) at tt |
+| hold_slow | >= 0 | ns | 0.146 | - | - | RTL / flow | pass: 0.146 ns (at least 0) at tt |
+| hold_fast | >= 0 | ns | 0.097 | - | - | RTL / flow | pass: 0.097 ns (at least 0) at tt |
+| flow_derate | >= 5 | % | 5 | - | - | RTL / flow | pass: 5 % (at least 5) at tt |
+| flow_clock | >= 100 | MHz | 100 | - | - | RTL / flow | pass: 100 MHz (at least 100) at tt |
 
 Bench loop, the figures under the lock rows (extracted ring, other blocks schematic; each run's command.log; the window is the last 100 reference cycles of each run; settled: the last reference edge whose offset lies more than 5 ps from the window's mean offset; the model's settling: to the bench's bound, benches/loop.py SETTLE_BOUND_S, from which the run's length is set):
 

@@ -23,15 +23,26 @@ synchroniser on `clk`; the fb domain takes the synchronised reset.
 
 APB subset: `psel penable pwrite paddr[3:0] pwdata[7:0]` in, `prdata[7:0]` out, no wait states,
 no error response. The bus is **synchronous to the reference**: APB's PCLK is `clk`. The flow
-times it with these budgets at its pins, counted from the reference's rising edge as the flow's
-clock tree delivers it to the registers (the 10 ns period):
+times it with the budgets of flow/constraint.sdc, which count from the reference's edge as the
+registers see it: the clock tree's insertion delay L after the edge at pin `clk`. Bench flow
+prints L (rise to rise, earliest and latest register): 1.070 to 1.211 ns at the slow corner and
+0.425 to 0.483 ns at the fast (bench flow in the clean-clone `.ci/run` named under Place and
+route below). At the pins, each figure below takes the L of the corner and register that makes
+it strictest:
 
-| | figure |
-|---|---|
-| inputs settled after the edge (the master's share, at most) | 4.0 ns: a setup of 6.0 ns before the next edge |
-| inputs held after the edge (at least) | 0.5 ns |
-| `prdata` valid after the edge (at most) | 6.0 ns (4.0 ns of the period left to the master) |
-| `prdata` held after the edge (at least) | 0 ns |
+| | from the edge at the registers | from the edge at pin `clk` |
+|---|---|---|
+| inputs settled after the edge, at most | 4.0 ns (a setup of 6.0 ns) | 4.0 ns + 0.425 ns = 4.43 ns (a setup of 5.57 ns before the next edge) |
+| inputs held after the edge, at least | 0.5 ns | 0.5 ns + 1.211 ns = 1.71 ns |
+| `prdata` valid after the edge, at most | 6.0 ns (4.0 ns of the period left to the master) | 6.0 ns + 1.211 ns = 7.21 ns |
+| `prdata` held after the edge, at least | 0 ns | 0.43 ns |
+
+A master whose own clock tree has an insertion delay near L meets these with the register-side
+figures; one clocked straight from the reference's root must hold its outputs 1.71 ns.
+`rst_n`, `cmp_duty_i`, `cmp_duty_q` and `cmp_quad` are timed with the same input budgets (each
+enters through a 2-flop synchroniser); the outputs to the analog core and the status outputs
+settle within 7.0 ns of the edge at the registers (3.0 ns of the period left for their wires),
+`ref_lost` within 1.75 ns of the fb edge at its flop.
 
 A write acts at the edge that ends its access phase. The requests to the sequencer (CMD's relock
 and cal_start, a ratio change, a write that changes the band or pump code of a running loop) are
@@ -85,4 +96,25 @@ parked and the monitor sees nothing, and nothing acts on the loop either.
 
 ### Place and route
 
-Not written yet: the flow's figures (area, cells, slack) from the sign-off's run.
+From bench flow (`make flow`; flow/run.py on the kit's stock OpenROAD flow, sky130hd, seed 7) in
+the clean-clone `.ci/run` of d0ae0c9, 2026-12-23 01:00-01:47 UTC. The slack is the flow's own,
+on its own extraction, worst over both clocks and every path group (setup, recovery and the
+crossings' max delay; hold and removal), with a 5 % derate early and late on cells and nets;
+slow is the kit's ss 100 C 1.60 V view, fast its ff -40 C 1.95 V view (flow/config.mk gives why
+they bound the IP's 1.71-1.89 V and -20 to 105 C).
+
+| figure | value |
+|---|---|
+| die | 217.6 x 217.6 um (47 365 um2), core 45 576 um2, 49 % used by standard cells |
+| standard cells (no fill or tap cells) | 2133, 21 582 um2: 319 flops (8 033 um2), 1429 other logic cells, 87 inverters, 227 repair buffers, 49 clock buffers and 21 clock inverters, 1 antenna diode; 600 tap cells beside them |
+| detailed-route violations, antenna violations | 0, 0 |
+| worst setup slack, slow / fast | 0.059 ns (the output ref_lost against its fb-domain budget) / 1.096 ns |
+| worst hold slack, slow / fast | 0.146 ns / 0.097 ns |
+| clocks | reference 100 MHz, feedback 400 MHz; the tree's setup skew 0.21 ns |
+| bench's time | 493.6 s of wall, 493.9 s of CPU (one thread) |
+
+The bus's budgets above count from the registers' mean clock arrival (the clock tree's insertion
+delay from `clk` lies between the pin and that point; the flow's reports read here do not print
+it, so the setup and hold at the pin itself are not given yet). Not run: a DRC or LVS of the
+routed logic outside the router (the drc figure is the detailed router's count), and a sign-off
+STA on minimum and maximum RC.

@@ -263,3 +263,45 @@ What the drawn ring costs:
   should keep, though within CI's 120. Not attempted yet: fewer extracted instances (the tail
   as 8 fingers of 2.2 um with the bias's units of the same finger, 32 instances fewer; the
   dummies are kept, as the silicon needs them), and a shorter settling for bench ring.
+
+## The clean-clone run of d0ae0c9: the logic's flow and its repairs
+
+The clean-clone `.ci/run` of d0ae0c9 (empty HOME, the machine to itself, 2026-12-23 01:00-01:47
+UTC, 47.1 minutes): tests 412 passed in 23 s; `signoff run -j 8 signoff/qclk.toml` 2708 s of
+wall and 276 minutes of user CPU, SIGNOFF OPEN with every failure on signoff/pending; then
+`signoff run -j 8 signoff/qclk_ring.toml` 94 s, SIGNOFF PASS. What changed since the run of
+54e77ae: the logic (the reference monitor and the other repairs; bench logic 26 cases), a new
+bench, flow (the logic's place and route on the stock OpenROAD flow, one thread), and a fourth
+fault in the logic; no circuit. scripts/bench_times.py's figures of the two runs, side by side:
+
+| bench | runs | sum (min), 54e77ae | sum (min), d0ae0c9 | time points (M), 54e77ae / d0ae0c9 | iterations (M), 54e77ae / d0ae0c9 |
+|---|---:|---:|---:|---:|---:|
+| loop | 6 | 103.6 | 131.8 | 0.691 / 0.691 | 3.196 / 3.196 |
+| quad | 22 | 71.2 | 78.5 | 0.748 / 0.748 | 3.372 / 3.372 |
+| ring | 3 | 23.4 | 25.1 | 0.497 / 0.497 | 1.835 / 1.835 |
+| div | 3 | 6.4 | 6.7 | 0.070 / 0.070 | 0.250 / 0.250 |
+| model | 3 | 11.8 | 10.1 | 0.218 / 0.218 | 0.828 / 0.828 |
+| logic | 1 | 1.2 | 1.4 | - | - |
+| flow | 1 | - | 8.2 | - | - |
+| faults | 3 / 4 | 13.8 | 12.7 | 0.280 / 0.280 | 1.072 / 1.072 |
+| all runs | | 252.0 | 292.6 | 2.504 / 2.504 | 10.553 / 10.553 |
+
+- **Counts.** Every ngspice count is the same in the two runs: the circuits and benches did not
+  change. The runs took longer on this day's host: bench loop's six 27 % longer (131.8 against
+  103.6 minutes) at the same time points and iterations, bench quad's 10 %.
+- **The flow.** Bench flow took 8.2 minutes of one core (its own count: 493.6 s of wall, 493.9 s
+  of CPU), 2.8 % of the runs' 292.6 minutes, inside the twentieth that it may take; bench logic
+  1.4 minutes for 26 cases (23 before), the new fault (refmon_hold_unwired: bench logic on the
+  planted copy) 1.3.
+- **Wall.** The sign-off's wall rose from 2201 to 2708 s: its spec group took 2313 s and its
+  four faults 394 s after it; the longest loop run took 26.3 minutes against 21.9. How much of
+  the rise is the host's day and how much the added runs was not measured apart (the two runs
+  were not made side by side).
+- **A slow day.** The work added to 54e77ae's is about 9.7 minutes of one core (the flow 8.2,
+  the new fault 1.3, bench logic's new cases 0.2); on the slow day
+  of the run of 456cc1f, scaled as above, that is about 27 minutes more of CPU, about 730 in all,
+  and the wall of 95-110 minutes estimated for 54e77ae's work grows by what the added runs put
+  on the tail: they run beside the loops on the cores that the loops leave, so about 100-115
+  minutes. An estimate from the two runs' figures, not a run: over the project's bounds of 650
+  minutes and 100 minutes and over the 80 minutes that a slow host's run should keep, within
+  CI's 120. ci_time stays on signoff/pending.
