@@ -37,15 +37,17 @@ junction areas and estimated wire loads; "schematic" the blocks' schematics alon
 model made in the same run at that corner; "estimate (model)" is device noise from `.noise` and
 simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the
 logic's benches and its place and route. The table below is of the clean-clone `.ci/run` of
-commit d0ae0c9 (empty HOME, the machine to itself, 2026-12-23 01:00-01:47 UTC, 47.1 minutes:
-tests 412 passed in 23 s; `signoff run -j 8 signoff/qclk.toml` 2708 s of wall and 276 minutes of
-user CPU, SIGNOFF OPEN with every failure on signoff/pending; `signoff run -j 8
-signoff/qclk_ring.toml` 94 s, SIGNOFF PASS: DRC and LVS of the drawn ring, its extraction, row
-drawn_spacing 0.0047 deg at tt, 0.0029 at ss and 0.0012 at ff, and the layout fault caught; the
-runs' times and counts in docs/attempts/ci-time.md).
+commit 545688e (empty HOME, none of this project's other runs on the machine, 2026-12-23
+02:04-03:26 UTC, 82.2 minutes on a slow day: tests 415 passed in 21 s; `signoff run -j 8
+signoff/qclk.toml` 4807 s of wall and 284 minutes of user CPU, SIGNOFF OPEN with every failure
+on signoff/pending; `signoff run -j 8 signoff/qclk_ring.toml` 100 s, SIGNOFF PASS: DRC and LVS
+of the drawn ring, its extraction, row drawn_spacing 0.0047 deg at tt, 0.0029 at ss and 0.0012
+at ff, and the layout fault caught; the runs' times and counts in docs/attempts/ci-time.md). The
+run of d0ae0c9 before it (the same figures but for bench flow's latency lines, which it did not
+print yet) took 47.1 minutes.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-23 01:45 UTC, verdict OPEN, on commit d0ae0c9.
+From `signoff run signoff/qclk.toml`, report of 2026-12-23 03:24 UTC, verdict OPEN, on commit 545688e.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|

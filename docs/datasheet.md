@@ -97,7 +97,8 @@ parked and the monitor sees nothing, and nothing acts on the loop either.
 ### Place and route
 
 From bench flow (`make flow`; flow/run.py on the kit's stock OpenROAD flow, sky130hd, seed 7) in
-the clean-clone `.ci/run` of d0ae0c9, 2026-12-23 01:00-01:47 UTC. The slack is the flow's own,
+the clean-clone `.ci/run` of 545688e, 2026-12-23 02:04-03:26 UTC (the run of d0ae0c9 before it,
+01:00-01:47 UTC, gave the same figures but the latency, which it did not print yet). The slack is the flow's own,
 on its own extraction, worst over both clocks and every path group (setup, recovery and the
 crossings' max delay; hold and removal), with a 5 % derate early and late on cells and nets;
 slow is the kit's ss 100 C 1.60 V view, fast its ff -40 C 1.95 V view (flow/config.mk gives why
@@ -111,7 +112,7 @@ they bound the IP's 1.71-1.89 V and -20 to 105 C).
 | worst setup slack, slow / fast | 0.059 ns (the output ref_lost against its fb-domain budget) / 1.096 ns |
 | worst hold slack, slow / fast | 0.146 ns / 0.097 ns |
 | clocks | reference 100 MHz, feedback 400 MHz; the tree's setup skew 0.21 ns |
-| bench's time | 493.6 s of wall, 493.9 s of CPU (one thread) |
+| bench's time | 573.7 s of wall, 571.9 s of CPU (one thread; 493.9 s of CPU in the run of d0ae0c9) |
 
 The bus's budgets above count from the registers' mean clock arrival (the clock tree's insertion
 delay from `clk` lies between the pin and that point; the flow's reports read here do not print

@@ -305,3 +305,21 @@ fault in the logic; no circuit. scripts/bench_times.py's figures of the two runs
   minutes. An estimate from the two runs' figures, not a run: over the project's bounds of 650
   minutes and 100 minutes and over the 80 minutes that a slow host's run should keep, within
   CI's 120. ci_time stays on signoff/pending.
+
+## The clean-clone run of 545688e: the same work on a slow day
+
+The clean-clone `.ci/run` of 545688e (bench flow's latency lines added to d0ae0c9's work; empty
+HOME, none of this project's other runs on the machine, 2026-12-23 02:04-03:26 UTC): 82.2
+minutes. Tests 415 passed in 21 s; `signoff run -j 8 signoff/qclk.toml` 4807 s of wall and 284
+minutes of user CPU (its spec group 4339 s, its four faults 468 s), SIGNOFF OPEN with every
+failure on signoff/pending; `signoff run -j 8 signoff/qclk_ring.toml` 100 s, SIGNOFF PASS.
+Against the run of d0ae0c9, an hour before it on the same machine: the same ngspice counts in
+every bench, and 3 % more user CPU (284 against 276 minutes), but 1.9 times its runs' wall
+(559.5 minutes of runs against 292.6: bench loop 173.4 against 131.8, quad 217.1 against 78.5,
+ring 89.3 against 25.1, flow 9.6 against 8.2). Each run had about half a core, with the same
+processes as before (bench quad's 22 runs each hold two ngspice processes at once, its balance
+points and its calibration, in both runs): what took the other half lay outside this run and
+was not measured.
+So this is a slow day measured, not estimated: 82.2 minutes for the whole `.ci/run`, over the
+80 minutes a slow host's run should keep and within CI's 120. Bench flow took 571.9 s of CPU,
+3.4 % of the sign-off's 284 minutes.
