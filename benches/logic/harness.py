@@ -158,7 +158,7 @@ class Harness:
         self.t_release = self.now
         await self.run(2)
 
-    # ---- a stopped reference ---------------------------------------------------------------------
+    # ---- feedback edges, the codes, and a stopped reference --------------------------------------
     def _push_fb(self, edges, t_min):
         nd = self.sim.n_div
         f = self.sim.freq
