@@ -7,7 +7,9 @@ figures, the analog pins, power, the layout) are not written yet and stand on si
 ## Control logic (`qclk_ctrl`)
 
 Every figure of this section is from the RTL (rtl/) or from its place and route on the kit's stock
-OpenROAD flow (flow/, bench `flow`), as each line says.
+OpenROAD flow (flow/, bench `flow`), as each line says. The figures of bench logic's cases
+(loss_ref_stopped, steady_error_flagged) are from bench logic (`make logic`) in the clean-clone
+`.ci/run` of 545688e, 2026-12-23 02:04-03:26 UTC.
 
 ### Clocks
 
