@@ -9,5 +9,5 @@ one of 0.1 % (a slip every 31.25 windows) only just. It enters lock at +/-1 coun
 
 **Fix.** LEAK = 64 windows (2048 cycles): an error of 1/2048 (0.049 %) or more is flagged at its
 second slip. The resolution is stated in the datasheet's control-logic section. Case
-steady_error_flagged: the logic's fb input 0.1 % fast and 0.1 % slow is flagged at the second
+steady_error_flagged (bench logic in the clean-clone .ci/run of 545688e): the logic's fb input 0.1 % fast and 0.1 % slow is flagged at the second
 slip, and so is 0.0625 %; case slips_leak takes slips 68 windows apart for the leak.

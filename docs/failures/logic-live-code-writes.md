@@ -11,6 +11,6 @@ trims already taken from the registers.
 **Fix.** band, ratio and icp are flops that load only while the sequencer holds the loop (hold
 high). A write that changes the band or pump code in use raises code_req, and the sequencer
 restarts a running loop (LOCK, CAL, RUN) on it, without lost_lock; trim_ovr set during CAL
-aborts the calibration (detectors off, RUN without cal_done). Case writes_to_locked_loop: no
+aborts the calibration (detectors off, RUN without cal_done). Case writes_to_locked_loop (bench logic in the clean-clone .ci/run of 545688e): no
 loop code changes at an edge before which hold was low, the writes that change the loop restart
 it and the others leave it alone.

@@ -15,5 +15,6 @@ asynchronously and releases on the reference's edges, it clears `locked` and det
 hold at once, with no reference edge; once the reference returns the sequencer restarts, sets
 lost_lock (in CAL or RUN) and REFMON's sticky ref_lost, and counts the loss. The bench steps the
 loop model through the gap and drives its feedback edges (benches/logic/harness.py). Case
-loss_ref_stopped since: ref_lost 20 fb edges (250 ns) after the last reference edge, vctrl at
+loss_ref_stopped since (bench logic in the clean-clone .ci/run of 545688e, 2026-12-23 02:04-03:26
+UTC): ref_lost 20 fb edges (250 ns) after the last reference edge, vctrl at
 most 1.201 V before the hold and 0.922 V (the hold voltage) at the end of the gap.

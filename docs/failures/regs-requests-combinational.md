@@ -15,5 +15,5 @@ with its setup and hold from the flow's constraints in the datasheet. The reques
 cal_start, code_req) are flops set at the edge that ends the write, and act one edge later. The
 sticky flags (lost_lock, REFMON's ref_lost) and the counts moved into the register block, which
 clears them at the write's own edge, so a read right after a clear sees it. Case
-bus_requests_from_flops: the bus pins reach only the register block's flops through gates (79
+bus_requests_from_flops (bench logic in the clean-clone .ci/run of 545688e): the bus pins reach only the register block's flops through gates (79
 flops in the synthesised logic) and the relock acts one edge after the write.

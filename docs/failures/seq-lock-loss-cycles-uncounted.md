@@ -8,5 +8,5 @@ that it had lost lock at all.
 
 **Fix.** The sequencer pulses lock_p at every lock and loss_p at every loss of lock in CAL or
 RUN (by the lock detector or a reference loss), and the register block counts them in LOCKS
-(0xD) and LOSSES (0xE), held at 255 and cleared by a write. Case steady_error_flagged: with the
+(0xD) and LOSSES (0xE), held at 255 and cleared by a write. Case steady_error_flagged (bench logic in the clean-clone .ci/run of 545688e): with the
 fb input 0.1 % off, lock and loss cycled 6 times in 12 000 cycles, and both registers read 6.
