@@ -4,6 +4,9 @@
 #                  stages shown as they pass), and its lock-transient plot in build/plots/
 #   make test      set-up, then the tests of the project's own measurement code (pytest)
 #   make signoff   the whole sign-off: signoff run on each configuration in signoff/
+#   make release   the release bars: signoff run --release on each configuration in signoff/ (a
+#                  whole sign-off of each, as long as CI's; not in CI), into build/signoff/release/;
+#                  its verdict says what still stands in the way of a release
 #   make layout    the ring's layout, build/gds/qclk_ring.gds, from layout/qclk_ring.py and the
 #                  sizes in analog/qclk_ring.spice (never committed; every target that simulates
 #                  the ring builds it first, since the benches run its extracted netlist)
@@ -70,7 +73,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -147,6 +150,21 @@ test: $(STAMP)
 signoff: $(STAMP) $(GDS)
 	signoff run $(RING_CONFIG)
 	signoff run $(CONFIG)
+
+# The release bars on each configuration, as CI orders them (signoff/qclk.toml, then the drawn
+# ring's), each into a folder of its own under build/signoff/release/ with signoff's output
+# beside it (NAME.txt, printed when its run ends); both run whatever the first's verdict, and
+# make exits with the first failing status. An open item (a row of signoff/pending that is not
+# out of reach) fails here.
+REL_OUT := build/signoff/release
+release: $(STAMP) $(GDS)
+	@mkdir -p $(REL_OUT); s=0; \
+	for c in $(CONFIG) $(RING_CONFIG); do \
+		n=$$(basename $$c .toml); \
+		echo "signoff run -j 8 --release --out $(REL_OUT)/$$n $$c"; \
+		signoff run -j 8 --release --out $(REL_OUT)/$$n $$c > $(REL_OUT)/$$n.txt 2>&1; \
+		r=$$?; cat $(REL_OUT)/$$n.txt; [ $$s -ne 0 ] || s=$$r; \
+	done; exit $$s
 
 tables: $(STAMP)
 	$(PYTHON) benches/tables.py
