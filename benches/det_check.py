@@ -57,7 +57,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import outpath  # noqa: E402
 import quad  # noqa: E402
-import quad_search  # noqa: E402
+from qclk_model import quad_search  # noqa: E402
 from qclk_meas import pipe, runinfo, spice, wave  # noqa: E402
 
 WAIT_CLOCKS = 8               # the logic's settle count (rtl/qclk_cal.sv, register default)

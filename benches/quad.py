@@ -24,7 +24,7 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
 3. Before trim: every trim at mid-code 32, det_en low, the comparators idle (as in use before a
    calibration): RAW_CYCLES cycles of I and Q.
 4. The calibration in the model, deciding from the transistors: the logic's search
-   (benches/quad_search.py, held equal to rtl/qclk_cal.sv over every decision sequence of each
+   (qclk_model/quad_search.py, held equal to rtl/qclk_cal.sv over every decision sequence of each
    search by tests/test_cal_equivalence.py) proposes codes; det_en is high and the comparators'
    clock runs, as in a calibration. For each decision the codes go to the output path, which
    runs until the quantity of the trim under search (I's duty for ixt, Q's duty for qxt, the
@@ -67,7 +67,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import outpath  # noqa: E402
-import quad_search  # noqa: E402
+from qclk_model import quad_search  # noqa: E402
 from qclk_meas import pipe, spice, wave  # noqa: E402
 
 RAW_CYCLES = 4             # cycles of I and Q before trim
@@ -101,7 +101,7 @@ CROSS_MARGIN = {"duty_i": 0.1, "duty_q": 0.1, "space": 0.12}
 RUN_GUARD_S = 3600         # a hung session is stopped after this
 KEYS = ("duty_i", "duty_q", "space")     # the quantity each detector reads, READS order
 DETS = ("ddi", "ddq", "qd")              # bench det's names, READS order
-CODES_SOURCE = ("codes: the calibration's search in the model (benches/quad_search.py, held "
+CODES_SOURCE = ("codes: the calibration's search in the model (qclk_model/quad_search.py, held "
                 "equal to rtl/qclk_cal.sv by tests/test_cal_equivalence.py), each decision "
                 "taken from this run's output path in transistors (each detector's own reading "
                 "of the converters' edges, at its drivers' inputs) against the balance points "
@@ -231,7 +231,7 @@ SEARCHES = [f"{t}{c}" for t in quad_search.TRIMS for c in (0, 1)]
 
 def trace_searches(rows):
     """The calibration's searches in a decision trace (quad_trace.csv's rows: codes in columns
-    0-3, the three decisions in 4-6, trace_decisions), replayed through benches/quad_search.py:
+    0-3, the three decisions in 4-6, trace_decisions), replayed through qclk_model/quad_search.py:
     {"ixt0": {"trim", "chop", "codes" (ixt, qxt, qdt at its first decision), "end" (the code
     it found), "rows"}, ...}. A trace that does not make a whole calibration fails."""
     state = quad_search.start()

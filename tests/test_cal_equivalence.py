@@ -1,4 +1,4 @@
-"""The calibration's search in the model (benches/quad_search.py) against the logic's
+"""The calibration's search in the model (qclk_model/quad_search.py) against the logic's
 (rtl/qclk_cal.sv), over every decision sequence of each search.
 
 rtl/qclk_cal.sv is compiled with Verilator around the testbench tests/cases/cal_tb.cpp (with
@@ -30,8 +30,8 @@ import time
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import quad_search as qs  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from qclk_model import quad_search as qs  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 SOURCES = [CASES / "cal_tb_top.sv", ROOT / "rtl" / "qclk_cal.sv"]

@@ -10,7 +10,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 import det_check  # noqa: E402
 import quad  # noqa: E402
-import quad_search as qs  # noqa: E402
+from qclk_model import quad_search as qs  # noqa: E402
 from qclk_meas.wave import MeasurementError  # noqa: E402
 
 

@@ -1,12 +1,12 @@
-"""Tests of the calibration search (benches/quad_search.py) against known answers."""
+"""Tests of the calibration search (qclk_model/quad_search.py) against known answers."""
 import os
 import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import quad_search as qs  # noqa: E402
+from qclk_model import quad_search as qs  # noqa: E402
 
 
 def plant(x_i, x_q, x_d, off_i=0.0, off_q=0.0, off_d=0.0):

@@ -451,7 +451,7 @@ async def reset_mid_sequence(dut):
         await h.reset(3)
 
 
-# ---- the same search in Python (benches/quad_search.py, bench quad's) ----------------------------
+# ---- the same search in Python (qclk_model/quad_search.py, bench quad's) -------------------------
 def split_zero_trials(trace):
     """The logic's calibration trace without its range-check trials at code 0 (a search that
     read "too high" at every step tries code 0 itself): such an entry follows a trial at code
@@ -478,12 +478,10 @@ async def search_matches_quad_search(dut):
     quad_search but keep their codes in qclk_cal until their search begins, so each entry is
     compared on the trim under search (quad_search's state at that entry), the trims already
     done and det_chop."""
-    import sys
     from harness import ROOT
-    path = ROOT / "benches" / "quad_search.py"
-    check(path.is_file(), "benches/quad_search.py is not there")
-    sys.path.insert(0, str(path.parent))
-    import quad_search
+    path = ROOT / "qclk_model" / "quad_search.py"
+    check(path.is_file(), "qclk_model/quad_search.py is not there")
+    from qclk_model import quad_search
     params = load_params("tt")
     cases = [OutPath(seed=31, f_mhz=700.0, tau_s=1e-12),
              OutPath(seed=32, f_mhz=700.0, tau_s=1e-12,

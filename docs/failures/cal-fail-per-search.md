@@ -13,5 +13,5 @@ copy, 2026-12-20 18:32 UTC, its folder not kept).
 **Fix.** A trim is out of range only when a search ran out and the rounded mean of the two is
 the end code itself. The case passes since (a run of bench logic, 2026-12-20 18:32 UTC, its
 folder not kept: trims 60 and 3, the means of the searches' codes, no cal_fail; balances
-beyond the ends still flagged, CALRES 0x05). benches/quad_search.py, the same search in Python
+beyond the ends still flagged, CALRES 0x05). qclk_model/quad_search.py, the same search in Python
 for bench quad, still flags a search that ran out.

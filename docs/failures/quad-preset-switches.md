@@ -15,7 +15,7 @@ duty detectors with their comparators drew the same mismatch (two decks, the sam
 **Cause.** An RC detector settles in hundreds of nanoseconds, and 36 decisions of it cannot be
 afforded in a transient of the whole output path; the presets stood in for that settling.
 
-**Fix.** The calibration's search runs in the model of the logic (benches/quad_search.py, held
+**Fix.** The calibration's search runs in the model of the logic (qclk_model/quad_search.py, held
 equal to rtl/qclk_cal.sv over every decision sequence by tests/test_cal_equivalence.py); each
 decision is taken from the output path in transistors at the proposed codes (benches/outpath.py:
 the duty or spacing from I's and Q's edges) against the balance points that bench det's
