@@ -48,7 +48,8 @@ def main(folder, out):
     fig.suptitle(f"qclk loop lock transient, {runinfo.netlist_words([src.parent])}\n{run}",
                  fontsize=8)
     fig.tight_layout()
-    fig.savefig(out)
+    # the run, also in the PNG's Description (scripts/datasheet.py names each plot's run from it)
+    fig.savefig(out, metadata={"Description": run})
     print(f"lock-transient plot: {pathlib.Path(out).resolve()} (from {src})")
 
 

@@ -69,7 +69,8 @@ def main():
     fig.text(0.01, 0.005, "\n".join(foot), fontsize=5.5, color="0.3")
     fig.tight_layout(rect=(0, 0.018 * len(foot) + 0.005, 1, 1))
     out.parent.mkdir(parents=True, exist_ok=True)
-    fig.savefig(out)
+    # the run, also in the PNG's Description (scripts/datasheet.py names each plot's run from it)
+    fig.savefig(out, metadata={"Description": run})
     print(f"wrote {out}")
 
 

@@ -42,12 +42,13 @@ def main(folder, out):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("ring frequency (MHz)")
     axes[-1].legend(fontsize=7, ncol=2)
+    run = f"bench ring at tt, ss and ff: {runinfo.run_stamp(folder)}"
     fig.suptitle("qclk ring and bias tuning curves per band, "
                  f"{runinfo.netlist_words([folder / c for c in ('tt', 'ss', 'ff')])}; shaded: "
-                 f"400-700 MHz\nbench ring at tt, ss and ff: {runinfo.run_stamp(folder)}",
-                 fontsize=8)
+                 f"400-700 MHz\n{run}", fontsize=8)
     fig.tight_layout()
-    fig.savefig(out)
+    # the run, also in the PNG's Description (scripts/datasheet.py names each plot's run from it)
+    fig.savefig(out, metadata={"Description": run})
     print(f"wrote {out}")
 
 
