@@ -25,6 +25,7 @@ from harness import (A_BAND, A_CALRES, A_CMD, A_CTRL, A_IXT, A_LOCKS, A_LOSSES, 
                      S_CAL, S_FAIL, S_LOCK, S_OFF, S_PRESET, S_RUN, Harness, expected_bands,
                      load_params, pump_table)
 from qclk_model.outpath import OutPath, duty_step_pct, spacing_step_deg
+from timeline import write_timeline
 
 COLD_LIMIT_US = 50.0
 SD700 = duty_step_pct(700.0)        # duty (%) a crossing code at 700 MHz
@@ -51,15 +52,91 @@ def check_trims(h, op, tol=1):
     return got
 
 
-async def cold_start(dut, corner_or_path, n=7, seed=1, f_ref=None, op=None):
+STATE_NAMES = {S_OFF: "OFF", S_PRESET: "PRESET", S_BAND: "BAND", S_LOCK: "LOCK", S_CAL: "CAL",
+               S_RUN: "RUN", S_FAIL: "FAIL"}
+TRIM_NAMES = ("ixt", "qxt", "qdt")
+
+
+class ColdTimeline:
+    """Records a cold start's events into rows (t_us, cycles, event) from the release of reset:
+    each state the sequencer enters (and a restart into PRESET from PRESET, seen as its timer
+    starting again), `locked` rising, each of the calibration's six searches beginning (qclk_cal's
+    trim and chop phase), a search's check of code 0, and cal_done rising. It hooks the
+    harness's cycle() on this harness alone: after each reference cycle it reads signals and
+    drives nothing, so the run is the one it would be without it. An event's time is that of
+    the falling edge after the rising edge at which it took effect (the time
+    us_since_release() gives there), its count the rising edges since the release."""
+
+    def __init__(self, h, rows):
+        self.h = h
+        self.rows = rows
+        self.st = S_OFF                  # the state in reset
+        self.tmr = 0
+        self.locked = 0
+        self.cal_done = 0
+        self.search = None
+        self.zero = False
+        rows.append((0.0, 0, "reset release (OFF)"))
+        self._cycle = h.cycle
+        h.cycle = self._hooked
+        self.mark()                      # the reset synchroniser's cycles inside h.start()
+
+    async def _hooked(self):
+        await self._cycle()
+        self.mark()
+
+    def stop(self):
+        self.h.cycle = self._cycle
+
+    def mark(self):
+        h = self.h
+        d = h.dut
+        t_us = h.us_since_release()
+        cycles = int(round((h.now - h.t_release) / h.T))
+        ev = []
+        st = h.state()
+        tmr = int(d.u_seq.tmr.value)
+        if st != self.st:
+            name = STATE_NAMES.get(st, f"state {st}")
+            ev.append(f"{name} (band {h.sig('band')})" if st == S_LOCK else name)
+        elif st == S_PRESET and tmr < self.tmr:
+            ev.append("PRESET (restart)")
+        self.st, self.tmr = st, tmr
+        locked = h.sig("locked")
+        if locked and not self.locked:
+            ev.append("locked")
+        self.locked = locked
+        if int(d.u_cal.busy.value):
+            search = (int(d.u_cal.trim.value), int(d.u_cal.phase.value))
+            if search != self.search:
+                ev.append(f"search {TRIM_NAMES[search[0]]} chop {search[1]}")
+            zero = int(d.u_cal.st.value) == 2          # qclk_cal's ST_ZERO
+            if zero and not self.zero:
+                ev.append(f"search {TRIM_NAMES[search[0]]} chop {search[1]}: code 0 tried")
+            self.search, self.zero = search, zero
+        else:
+            self.search, self.zero = None, False
+        cal_done = h.sig("cal_done")
+        if cal_done and not self.cal_done:
+            ev.append("cal_done")
+        self.cal_done = cal_done
+        self.rows.extend((t_us, cycles, e) for e in ev)
+
+
+async def cold_start(dut, corner_or_path, n=7, seed=1, f_ref=None, op=None, timeline=None):
+    """From reset to cal_done. timeline: a list, which receives the cold start's events
+    (ColdTimeline) when given; the run is the same either way."""
     params = load_params(corner_or_path, f_ref)
     op = op or OutPath(seed=seed, f_mhz=n * params.f_ref / 1e6)
     h = Harness(dut, params, op)
     await h.start()
+    rec = ColdTimeline(h, timeline) if timeline is not None else None
     if n != 7:
         # the ratio is written right after reset: the sequence restarts from PRESET
         await h.write(A_CTRL, 0x10 | (n - 4))
     cyc = await h.wait_cal_done(COLD_LIMIT_US + 20)
+    if rec is not None:
+        rec.stop()
     check(cyc is not None, f"no cal_done within {COLD_LIMIT_US + 20} us "
                            f"(state {h.state()}, locked {h.sig('locked')})")
     t_us = h.us_since_release()
@@ -117,13 +194,19 @@ async def cold_start_ff(dut):
 
 @cocotb.test(skip=os.environ.get("QCLK_PARAMS") is None)
 async def cold_start_from_params(dut):
-    """Cold start with the parameters file QCLK_PARAMS (cold_start.py); prints the time."""
+    """Cold start with the parameters file QCLK_PARAMS (cold_start.py): writes the time to
+    QCLK_COLD_OUT and the timeline of its events to QCLK_COLD_TIMELINE (timeline.py's format)."""
     n = int(os.environ.get("QCLK_N", "7"))
-    h, op, params, t_us = await cold_start(dut, os.environ["QCLK_PARAMS"], n=n, seed=1)
+    rows = []
+    h, op, params, t_us = await cold_start(dut, os.environ["QCLK_PARAMS"], n=n, seed=1,
+                                           timeline=rows)
     out = os.environ.get("QCLK_COLD_OUT")
     if out:
         with open(out, "w") as f:
             f.write(f"{t_us:.4f}\n")
+    tl = os.environ.get("QCLK_COLD_TIMELINE")
+    if tl:
+        write_timeline(tl, rows)
     check(h.sig("locked") == 1, "not locked at cal_done")
 
 
