@@ -125,7 +125,7 @@
 *     pump/runs/orighead_tt_c3_0.9). The dummies were balanced
 *     on an earlier bench (pfdcp/quick.py: 50 ps edges, an ideal iref, the PFD of then), which
 *     gave +1 ps at tt, +55 ps at ss and -60 ps at ff.
-*   On bench model's own PFD-and-pump deck (benches/blockparams.py pump_dc and pfd_gain, called
+*   On bench model's own PFD-and-pump deck (qclk_decks/blockparams.py pump_dc and pfd_gain, called
 *     from a scratch script on the corner headers: code 3, out vdd - 0.9 V, offsets -10 and
 *     +10 ps, 5 cycles; run folders pump/runs/bp_<corner>, 20:08-20:10 UTC), the figures the
 *     loop model is given: gain near zero 1.198 / 1.133 / 1.253 of nominal and static offset

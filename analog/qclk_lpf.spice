@@ -159,7 +159,7 @@
 *   signoff's ss and ff (0.315, 0.171). From 0.5 V: 0.208 / 0.230 / 0.200 us (0.209 / 0.227 /
 *   0.205); from 1.2 V: 0.222 / 0.311 / 0.178 us (0.227 / 0.310 / 0.181). nc1 arrives 9-12 ns
 *   before vctrl.
-*   Bench model's measurement (benches/blockparams.py hold_preset on the same files): 0.9216 V
+*   Bench model's measurement (qclk_decks/blockparams.py hold_preset on the same files): 0.9216 V
 *   and 124 ns at tt, 0.8800 V and 206 ns at ss, 0.9646 V and 73 ns at ff (127, 207, 75 ns). Its
 *   deck starts with `uic`, from which vctrl starts near 2.07 V rather than at 0.3 V, so its time
 *   constant is the approach from above.

@@ -70,7 +70,7 @@
 *
 * Figures with the rst pin (schematic, scratch runs of 2026-12-20 18:18-18:23 UTC, their folders
 * not kept, against the design before the pin started by .ic as before: the PFD-and-pump deck
-* of benches/blockparams.py, pfd_deck and pfd_gain, code 3
+* of qclk_decks/blockparams.py, pfd_deck and pfd_gain, code 3
 * pump of analog/qclk_cp.spice as committed then, out held at vdd - 0.9 V, ref and fb at 100 MHz
 * with 100 ps edges behind 200 ohm, offsets -10 and +10 ps, rst released at 1 ns):
 *   corner                 minimum pulse   gain near zero (of nominal)   static offset   delay

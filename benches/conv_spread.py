@@ -3,7 +3,7 @@ I-to-Q spacing before trim, one run for each corner, frequency and mismatch samp
 
 Run by signoff sim as a command bench at one corner and one output frequency
 (SIGNOFF_FOUT_MHZ), under a mismatch sample where signoff sim is given --samples. Cells: those
-of the output path's deck (benches/outpath.py): qclk_ring, qclk_bias, the four converters,
+of the output path's deck (qclk_decks/outpath.py): qclk_ring, qclk_bias, the four converters,
 qclk_div, qclk_lpf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp.
 
 Circuit: the output path as qclk_core wires it, from the core's own lines (outpath.deck): the
@@ -36,7 +36,7 @@ import time
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import outpath  # noqa: E402
+from qclk_decks import outpath  # noqa: E402
 from qclk_meas import pipe, spice, wave  # noqa: E402
 
 WIDTH = outpath.WIDTH

@@ -141,7 +141,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import decks  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 from qclk_meas import detread, netlist, pipe, quad, spice, wave  # noqa: E402
 
 F_REF = 100e6
@@ -193,7 +193,7 @@ AIM_STRIDE = 2               # the aims' fits take every other period's sample
 CODE_STEP = {"duty": (0.17, 0.25), "quad": (0.26, 0.39)}
 DETS = (("ddi", "ddip", "ddin", "cmpi"), ("ddq", "ddqp", "ddqn", "cmpq"),
         ("qd", "qdp", "qdn", "cmpqd"))
-# each detector's drivers' inputs (qclk_meas.detread), as benches/outpath.py reads them
+# each detector's drivers' inputs (qclk_meas.detread), as qclk_decks/outpath.py reads them
 DRIVERS = {"ddi": ("xddi.n1", "xddi.n2"), "ddq": ("xddq.n1", "xddq.n2"),
            "qd": ("xqdet.dpb", "xqdet.dnb")}
 RUN_GUARD_S = 3600

@@ -6,7 +6,7 @@ against balance points that its detector stage measured on bench det's deck. Thi
 CI, clocks the IP's own detectors and comparators instead. For one case (a run of bench quad:
 its folder from signoff sim, holding the corner's header, its cells, quad_trace.csv and the
 figures it printed), each of the calibration's six searches (ixt, qxt and qdt, each at chop 0
-and chop 1) is replayed on the output path in transistors (benches/outpath.py's deck, the deck
+and chop 1) is replayed on the output path in transistors (qclk_decks/outpath.py's deck, the deck
 bench quad ran, under the same header and so the same mismatch draw): the ring held at the row's
 frequency as bench quad holds it, the other trims at the codes they had in that search, det_en
 high, chop at the search's state, the comparators clocked at the logic's 12.5 MHz; the searched
@@ -55,8 +55,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import outpath  # noqa: E402
 import quad  # noqa: E402
+from qclk_decks import outpath  # noqa: E402
 from qclk_model import quad_search  # noqa: E402
 from qclk_meas import pipe, runinfo, spice, wave  # noqa: E402
 

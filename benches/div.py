@@ -58,7 +58,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import decks  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
 RATIOS = (0, 1, 2, 3)          # N = 4 + ratio

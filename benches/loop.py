@@ -9,7 +9,7 @@ Run by signoff as a command bench (every block a cell) at one corner, with SIGNO
    frequency, and secant steps find the control voltage for it within TOLERANCE. The same runs
    give the band's tuning points, the ring's gain at the lock voltage and the divider's delay.
 2. Block parameters of the loop model at the corner, only those this band and ratio need, by
-   the model bench's own functions (benches/blockparams.py; this bench runs them itself): the
+   the model bench's own functions (qclk_decks/blockparams.py; this bench runs them itself): the
    filter, the hold preset, the pump's currents, and the PFD and pump's gain and static offset
    at this ratio's pump code. With the tuning points of step 1 they make a LoopParams.
 3. Closed loop: analog/qclk_core.spice itself, every block in (the three comparators too),
@@ -39,7 +39,6 @@ Run by signoff as a command bench (every block a cell) at one corner, with SIGNO
 Every simulation failure, missing file, missing model or unmeasurable figure exits non-zero.
 """
 import csv
-import json
 import math
 import os
 import pathlib
@@ -51,11 +50,9 @@ import numpy as np
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import blockparams  # noqa: E402
-import decks  # noqa: E402
-import loop_codes  # noqa: E402
+from qclk_decks import blockparams, decks, loop_codes  # noqa: E402
+from qclk_decks.loop_codes import choose_band, pump_code  # noqa: E402
 from qclk_meas import lock, spice, spur, step, wave  # noqa: E402
 
 F_REF = 100e6
@@ -111,44 +108,11 @@ REFBUF_ALLOW = 0.25e-9       # the reference buffer's delay, added to the step f
 LOOP_GUARD_S = 4 * 3600      # a hung ngspice is stopped after this; the run's length is its step count
 PRE_RUN_CYCLES = 1.5         # reference periods of the run that finds the first feedback edge
 PFD_OFFSETS = (-8e-12, 8e-12)  # s, ref-ahead offsets of the PFD-and-pump gain runs
-PUMP_TABLE = os.path.join(ROOT, "qclk_model", "pump_table.json")
-PUMP_SVH = os.path.join(ROOT, "rtl", "qclk_pump_table.svh")
 
 
 def stage(name, t0):
     """Print how long a stage of the bench took (wall clock of this process), as a comment."""
     print(f"# loop: {name} took {time.time() - t0:.1f} s", flush=True)
-
-
-def pump_code(n_div, path=PUMP_TABLE, svh=PUMP_SVH):
-    """The pump code for ratio N, and where it came from: the model's pump table
-    (qclk_model/pump_table.json: {"7": 3, ...}, {"N7": 3, ...}, or either under "codes"), or,
-    where that file is not there yet, the register table's reset values that the logic loads
-    (rtl/qclk_pump_table.svh, `localparam logic [3:0] PUMP_CODE_N7 = 4'd3;`). A garbled table,
-    or neither file, fails."""
-    if os.path.isfile(path):
-        try:
-            table = json.loads(open(path).read())
-        except json.JSONDecodeError as exc:
-            raise spice.SimulationError(f"{path}: not JSON: {exc}") from exc
-        if isinstance(table, dict) and isinstance(table.get("codes"), dict):
-            table = table["codes"]
-        if not isinstance(table, dict):
-            raise spice.SimulationError(f"{path}: not a table of codes")
-        for key in (str(n_div), f"N{n_div}"):
-            if key in table:
-                code = table[key]
-                if isinstance(code, int) and 0 <= code <= 15:
-                    return code, path
-                raise spice.SimulationError(f"{path}: code {code!r} for N = {n_div} is not 0..15")
-        raise spice.SimulationError(f"{path}: no code for N = {n_div}")
-    if not os.path.isfile(svh):
-        raise spice.SimulationError(f"neither {path} nor {svh} is there: no pump code")
-    m = re.findall(rf"^\s*localparam\s+logic\s*\[3:0\]\s*PUMP_CODE_N{n_div}\s*=\s*4'd(\d+)\s*;",
-                   open(svh).read(), re.M)
-    if len(m) != 1 or not 0 <= int(m[0]) <= 15:
-        raise spice.SimulationError(f"{svh}: no single 4-bit PUMP_CODE_N{n_div}")
-    return int(m[0]), svh
 
 
 def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None, options=""):
@@ -187,7 +151,7 @@ def open_loop_deck(env, band, vctrl, ratio, t_stop, files, step=None, options=""
 def measure_open(folder, name, t_from):
     """Ring frequency (from the feedback converter's rising edges after t_from), the divided
     clock's rising edges, and the divider's delays (stage 2's differential rising crossing to
-    the fb edge it causes, as benches/blockparams.py takes it)."""
+    the fb edge it causes, as qclk_decks/blockparams.py takes it)."""
     d = spice.read_wrdata(folder / name)
     t = d["time"]
     for key in ("v(fbclk)", "v(fb)", "v(s2p)", "v(s2n)"):
@@ -215,21 +179,6 @@ def run_open(env, runs, tag, ratio):
     deck = open_loop_deck(env, runs[0][0], runs[0][1], ratio, OPEN_STOP, files)
     spice.run(deck, env["dir"], tag, expect=list(files))
     return [measure_open(env["dir"], n, OPEN_FROM) for n in files]
-
-
-def choose_band(f_of_band, f_want, bands=8):
-    """The band whose frequency (at the mid-range voltage) is nearest f_want on a log scale, by
-    bisection over bands whose frequency rises with the band code. f_of_band(b) runs (and
-    remembers) one measurement. Returns the chosen band."""
-    lo, hi = 0, bands - 1
-    while lo < hi:
-        m = (lo + hi) // 2
-        if f_of_band(m) >= f_want:
-            hi = m
-        else:
-            lo = m + 1
-    cands = [b for b in (lo - 1, lo) if 0 <= b < bands]
-    return min(cands, key=lambda b: abs(math.log(f_of_band(b) / f_want)))
 
 
 def preset(env, f_want, ratio):

@@ -23,6 +23,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import loop  # noqa: E402
+from qclk_decks import loop_codes  # noqa: E402
 from qclk_meas import runinfo, spice, wave  # noqa: E402
 
 START_OFFSET_V = 0.040
@@ -47,7 +48,7 @@ def main():
     wall = time.time() - t0
     from qclk_model import sampled
     n_div = int(round(args.mhz / 100))
-    code, _ = loop.pump_code(n_div)
+    code, _ = loop_codes.pump_code(n_div)
     k_nom = sampled.settling_cycles(params, band, n_div, code, vpre,
                                     -(loop.PHASE_STEP + loop.REFBUF_ALLOW), loop.SETTLE_BOUND_S,
                                     max_cycles=loop.MAX_RUN_CYCLES)

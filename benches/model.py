@@ -2,7 +2,7 @@
 
 Run by signoff as a command bench (every block a cell) at each corner:
 
-1. benches/blockparams.py measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (ring
+1. qclk_decks/blockparams.py measures the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST (ring
    tuning per band, pump currents, PFD and pump gain near zero offset, filter, hold preset,
    divider and PFD delays) and the corner's parameters go to $SIGNOFF_DIR/params.json.
 2. With the pump table's code for each ratio (qclk_model/pump_table.json, the same codes as
@@ -12,7 +12,7 @@ Run by signoff as a command bench (every block a cell) at each corner:
    to 2 ps (qclk_model.sampled) for information.
 3. cold_start_us: `python3 benches/logic/cold_start.py PARAMS.json` (qclk_ctrl on Verilator
    around LoopSim with these parameters).
-4. jitter_ps: benches/jitter.py's estimate(env, params, folder) (.noise and simulated impulse
+4. jitter_ps: qclk_decks/jitter.py's estimate(env, params, folder) (.noise and simulated impulse
    sensitivities through the model).
 
 Any failed simulation, missing input or unmeasurable figure exits non-zero (every row of the
@@ -41,15 +41,14 @@ for _v in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, ".."))
-sys.path.insert(0, HERE)
 
-import blockparams  # noqa: E402
+from qclk_decks import blockparams  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 from qclk_model import linear, pump_table, sampled  # noqa: E402
 from qclk_model.params import RATIOS, ParamsError  # noqa: E402
 
 COLD_START = os.path.join(HERE, "logic", "cold_start.py")
-JITTER = os.path.join(HERE, "jitter.py")
+JITTER = os.path.join(os.path.dirname(HERE), "qclk_decks", "jitter.py")
 COLD_TIMEOUT_S = 1800        # guards against a hung process only
 PHASE_STEP = pump_table.PHASE_STEP
 SETTLE_BOUND = pump_table.SETTLE_BOUND

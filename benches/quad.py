@@ -17,7 +17,7 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
    a property of the drivers, the low-pass and the comparator, which do not see what edges reach
    the detector; how the detector reads the converters' own edges is read here, in the output
    path (docs/failures/det-balance-stimulus-edges.md).
-2. The output path in transistors (benches/outpath.py: the bias, the ring, the four converters,
+2. The output path in transistors (qclk_decks/outpath.py: the bias, the ring, the four converters,
    the filter on vctrl, the detectors and comparators, as qclk_core wires them; I and Q loaded as
    in the loop; every pin the logic drives from a kit inverter), held within outpath's
    TOLERANCE_HOLD of N x 100 MHz by secant steps on vctrl.
@@ -66,7 +66,7 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import outpath  # noqa: E402
+from qclk_decks import outpath  # noqa: E402
 from qclk_model import quad_search  # noqa: E402
 from qclk_meas import pipe, spice, wave  # noqa: E402
 

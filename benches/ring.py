@@ -117,9 +117,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import decks  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 from qclk_meas import runinfo, spice, wave  # noqa: E402
 
 VCTRL_MIN = 0.5              # V, fast end of the usable control range

@@ -15,11 +15,12 @@ The rest of the circuit is schematic, included from analog/ as qclk_core wires i
 - no mismatch: the ring, the bias and the converters are the corner's nominal devices.
 
 The bias is held at the corner's 700 MHz point: the band is chosen as a band search does
-(bench loop's choose_band: bisection over the bands at the filter's preset voltage, vdd -
-HOLD_BELOW_VDD, the band whose frequency is nearest 700 MHz on a log scale), then secant steps on vctrl bring the ring within
-TOLERANCE of 700 MHz (at most SECANT_STEPS runs). Each run starts from the operating point with
-s1p - s1n held at 0.6 V (.ic) and runs SETTLE_CYCLES + MEASURE_CYCLES cycles at STEPS_PER_CYCLE
-steps a cycle; the frequency comes from the crossings of s1p - s1n after the settling time.
+(bench loop's choose_band, qclk_decks/loop_codes.py: bisection over the bands at the filter's
+preset voltage, vdd - HOLD_BELOW_VDD, the band whose frequency is nearest 700 MHz on a log
+scale), then secant steps on vctrl bring the ring within TOLERANCE of 700 MHz (at most
+SECANT_STEPS runs). Each run starts from the operating point with s1p - s1n held at 0.6 V (.ic)
+and runs SETTLE_CYCLES + MEASURE_CYCLES cycles at STEPS_PER_CYCLE steps a cycle; the frequency
+comes from the crossings of s1p - s1n after the settling time.
 
 Figure: spacing_err_deg = |(rise + fall) / 2 - 90|, where rise is the mean over the measured
 cycles of the time from each rising crossing of s1p - s1n to the next rising crossing of
@@ -34,13 +35,9 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 
-import decks  # noqa: E402
-import loop  # noqa: E402
-import loop_codes  # noqa: E402
-import outpath  # noqa: E402
+from qclk_decks import decks, loop_codes, outpath  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -167,7 +164,7 @@ def main():
             print(f"band{b}_mid_mhz = {f_mid[b] / 1e6:.6g}")
         return f_mid[b]
 
-    band = loop.choose_band(f_band, F_WANT)
+    band = loop_codes.choose_band(f_band, F_WANT)
     v0, f0 = v_mid, f_band(band)
     v1 = v0 + float(np.clip(math.log(F_WANT / f0) / LOG_SLOPE_GUESS, -MAX_FIRST_DV, MAX_FIRST_DV))
     f1, data, t_settle = runs.run(band, v1, f0)

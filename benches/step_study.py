@@ -36,8 +36,8 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import blockparams  # noqa: E402
 import loop  # noqa: E402
+from qclk_decks import blockparams  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
 F_REF = 100e6

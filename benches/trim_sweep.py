@@ -1,5 +1,5 @@
 """Benches `trim_sweep` and `trim_settle` (studies, outside CI): the output converters' trims code
-by code, and their settling after a code step, on the output path's deck (benches/outpath.py),
+by code, and their settling after a code step, on the output path's deck (qclk_decks/outpath.py),
 one transient a run, at one corner and output frequency (SIGNOFF_FOUT_MHZ), under a mismatch
 sample where signoff sim is given --samples.
 
@@ -49,7 +49,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import conv_spread  # noqa: E402
-import outpath  # noqa: E402
+from qclk_decks import outpath  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
 MID = outpath.MID

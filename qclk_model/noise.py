@@ -4,7 +4,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 jitter of qclk is estimated, not simulated: the ring's impulse sensitivity function (ISF) comes
 from charge kicks in a transient, the device noise from `.noise` at bias points of the cycle, and
 the loop's shaping from the model's transfer functions (qclk_model.linear). This module holds the
-combination math only; benches/jitter.py makes the simulations.
+combination math only; qclk_decks/jitter.py makes the simulations.
 
 References (cited by title):
 - A. Hajimiri and T. H. Lee, "A General Theory of Phase Noise in Electrical Oscillators",

@@ -1,6 +1,6 @@
 """Block parameters of the qclk loop at one corner: LoopParams, read and written as JSON.
 
-Every figure comes from a block simulation at the corner (benches/blockparams.py, run by bench
+Every figure comes from a block simulation at the corner (qclk_decks/blockparams.py, run by bench
 `model`), or, in the example files of tests/cases/, was typed in from the last whole sign-off's
 figures; `source` says which.
 

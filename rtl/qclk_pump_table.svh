@@ -6,22 +6,22 @@
 // Block parameters from:
 //   tt: `signoff sim signoff/qclk.toml model --corner tt` (make pump-table) in a checkout of
 //     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
-//     (its folder is not kept): bench model, benches/blockparams.py, corner tt (1.8 V, 25 C),
-//     the ring as extracted from its layout (capacitance only), the other blocks schematics; C2
-//     includes the pump's and the bias's capacitance on vctrl (filter alone: 1.043 pF);
-//     ring_start_s is an upper bound, not simulated here
+//     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner tt (1.8 V, 25
+//     C), the ring as extracted from its layout (capacitance only), the other blocks
+//     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
+//     1.043 pF); ring_start_s is an upper bound, not simulated here
 //   ss: `signoff sim signoff/qclk.toml model --corner ss` (make pump-table) in a checkout of
 //     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
-//     (its folder is not kept): bench model, benches/blockparams.py, corner ss (1.71 V, 105 C),
-//     the ring as extracted from its layout (capacitance only), the other blocks schematics; C2
-//     includes the pump's and the bias's capacitance on vctrl (filter alone: 1.183 pF);
-//     ring_start_s is an upper bound, not simulated here
+//     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner ss (1.71 V, 105
+//     C), the ring as extracted from its layout (capacitance only), the other blocks
+//     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
+//     1.183 pF); ring_start_s is an upper bound, not simulated here
 //   ff: `signoff sim signoff/qclk.toml model --corner ff` (make pump-table) in a checkout of
 //     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
-//     (its folder is not kept): bench model, benches/blockparams.py, corner ff (1.89 V, -20 C),
-//     the ring as extracted from its layout (capacitance only), the other blocks schematics; C2
-//     includes the pump's and the bias's capacitance on vctrl (filter alone: 0.912 pF);
-//     ring_start_s is an upper bound, not simulated here
+//     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner ff (1.89 V, -20
+//     C), the ring as extracted from its layout (capacitance only), the other blocks
+//     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
+//     0.912 pF); ring_start_s is an upper bound, not simulated here
 //   N = 4: codes 2, 3 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
 //     settlings of a 1.25 ns step to 2 ps of 144, 112 reference cycles; codes 3 keep 10 %
 //     inside the rows (1.1-4.5 MHz, >= 55 deg); code 3 is the fastest of them: 3.09-4.10 MHz,

@@ -1,4 +1,4 @@
-"""Tests of the model bench's own measurements (benches/blockparams.py, benches/model.py)."""
+"""Tests of the model bench's own measurements (qclk_decks/blockparams.py, benches/model.py)."""
 import math
 import os
 import sys
@@ -7,9 +7,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
-import blockparams as bp  # noqa: E402
+from qclk_decks import blockparams as bp  # noqa: E402
 from qclk_meas import spice  # noqa: E402
 
 

@@ -5,9 +5,9 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-import decks  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 
 CELL = """.subckt cellx A VGND VNB VPB VPWR X
 X0 VPWR n1 X VPB pmos_a w=1e+06u l=150000u

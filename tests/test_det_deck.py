@@ -9,8 +9,8 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-import decks  # noqa: E402
 import det  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 
 D2S = os.path.join(ROOT, "analog", "qclk_d2s.spice")
 
@@ -95,7 +95,7 @@ def test_the_comparator_clock_is_a_logic_driver_with_a_pulse_source(tmp_path):
 
 
 def test_bench_det_reads_and_saves_the_nodes_that_bench_quad_reads(tmp_path):
-    import outpath
+    from qclk_decks import outpath
     assert det.DRIVERS == outpath.DRIVERS
     assert det.KIND == outpath.DET_KIND
     _, saves = deck(tmp_path)

@@ -1,4 +1,5 @@
-"""Tests of the measurement code of benches/jitter.py (the kick shifts, the trim nodes, edges)."""
+"""Tests of the measurement code of qclk_decks/jitter.py (the kick shifts, the trim nodes,
+edges)."""
 import pathlib
 import re
 import sys
@@ -7,9 +8,9 @@ import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import jitter  # noqa: E402
+from qclk_decks import jitter  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 from qclk_model import noise  # noqa: E402
 

@@ -1,14 +1,16 @@
-"""Known-answer tests of bench loop's own helpers (benches/loop.py): the band bisection, the
-preset's tuning points and gain, the pump code's source, and the open-loop preset deck's
-converters."""
+"""Known-answer tests of bench loop's own helpers: the band bisection and the pump code's source
+(qclk_decks/loop_codes.py), the preset's tuning points and gain, and the open-loop preset deck's
+converters (benches/loop.py)."""
 import math
 import os
 import sys
 
 import pytest
 
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import loop  # noqa: E402
+from qclk_decks import loop_codes  # noqa: E402
 from qclk_meas.spice import SimulationError  # noqa: E402
 
 BANDS = [346.8e6, 379.6e6, 419.6e6, 469.5e6, 534.0e6, 622.1e6, 752.5e6, 971.0e6]
@@ -27,7 +29,7 @@ def counting(freqs):
                                         (1.2e9, 7), (680e6, 5), (690e6, 6)])
 def test_choose_band_nearest_on_log_scale(want, band):
     f, seen = counting(BANDS)
-    assert loop.choose_band(f, want) == band
+    assert loop_codes.choose_band(f, want) == band
     assert band == min(range(8), key=lambda b: abs(math.log(BANDS[b] / want)))
     assert len(set(seen)) <= 4                  # a bisection, not a sweep of all eight
 
@@ -57,33 +59,33 @@ def test_pump_code_from_json_then_svh(tmp_path):
     svh.write_text("// generated\n" + "".join(
         f"localparam logic [3:0] PUMP_CODE_N{n} = 4'd{c};\n" for n, c in zip(range(4, 8),
                                                                              (5, 4, 3, 2))))
-    assert loop.pump_code(4, str(js), str(svh)) == (5, str(svh))
-    assert loop.pump_code(7, str(js), str(svh)) == (2, str(svh))
+    assert loop_codes.pump_code(4, str(js), str(svh)) == (5, str(svh))
+    assert loop_codes.pump_code(7, str(js), str(svh)) == (2, str(svh))
     js.write_text('{"4": 9, "5": 8, "6": 7, "7": 6}')
-    assert loop.pump_code(7, str(js), str(svh)) == (6, str(js))
+    assert loop_codes.pump_code(7, str(js), str(svh)) == (6, str(js))
     js.write_text('{"codes": {"N4": 1, "N7": 11}}')
-    assert loop.pump_code(7, str(js), str(svh)) == (11, str(js))
+    assert loop_codes.pump_code(7, str(js), str(svh)) == (11, str(js))
 
 
 def test_pump_code_garbled_or_missing_fails(tmp_path):
     js = tmp_path / "pump_table.json"
     svh = tmp_path / "none.svh"
     with pytest.raises(SimulationError):
-        loop.pump_code(7, str(js), str(svh))
+        loop_codes.pump_code(7, str(js), str(svh))
     js.write_text('{"7": 16}')
     with pytest.raises(SimulationError):
-        loop.pump_code(7, str(js), str(svh))
+        loop_codes.pump_code(7, str(js), str(svh))
     js.write_text('{"7": 3')
     with pytest.raises(SimulationError):
-        loop.pump_code(7, str(js), str(svh))
+        loop_codes.pump_code(7, str(js), str(svh))
     js.unlink()
     svh.write_text("localparam logic [3:0] PUMP_CODE_N4 = 4'd3;\n")
     with pytest.raises(SimulationError):
-        loop.pump_code(7, str(js), str(svh))
+        loop_codes.pump_code(7, str(js), str(svh))
 
 
 def test_open_loop_deck_wires_the_converters_as_the_core(tmp_path):
-    import decks
+    from qclk_decks import decks
     for corner, ratio, step in (("tt", 3, "2.5000e-11"), ("ff", 0, "2.0000e-11")):
         env = {"dir": tmp_path, "header": "h.spice", "netlist": "c.spice", "vdd": 1.8,
                "corner": corner}

@@ -10,7 +10,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 import loop  # noqa: E402
-import loop_codes  # noqa: E402
+from qclk_decks import loop_codes  # noqa: E402
 from qclk_meas import spice  # noqa: E402
 
 CORE = os.path.join(ROOT, "analog", "qclk_core.spice")

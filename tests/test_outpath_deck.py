@@ -1,4 +1,4 @@
-"""Tests of benches/outpath.py: the output path's deck (the core's own lines, no ideal element on
+"""Tests of qclk_decks/outpath.py: the output path's deck (the core's own lines, no ideal element on
 an IP net), the time step, and the cycle figures from edge times."""
 import os
 import re
@@ -8,9 +8,8 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-import decks  # noqa: E402
-import outpath  # noqa: E402
+sys.path[:0] = [ROOT]
+from qclk_decks import decks, outpath  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 
 

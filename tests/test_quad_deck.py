@@ -1,4 +1,4 @@
-"""Tests of the output path's deck (benches/outpath.py, deck), which bench quad runs: the
+"""Tests of the output path's deck (qclk_decks/outpath.py, deck), which bench quad runs: the
 blocks wired as qclk_core wires them, with the detectors' shared decode on det_en and chop."""
 import os
 import re
@@ -7,8 +7,8 @@ import sys
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-import outpath  # noqa: E402
+sys.path[:0] = [ROOT]
+from qclk_decks import outpath  # noqa: E402
 
 
 def ports(name):

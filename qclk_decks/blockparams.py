@@ -50,7 +50,7 @@ import time
 
 import numpy as np
 
-import decks
+from qclk_decks import decks
 from qclk_meas import spice, wave
 
 F_REF = 100e6
@@ -694,7 +694,7 @@ def measure(env, ring_start_s=0.1e-6):
         static_offset_s=off, r1=r1, c1=c1, c2=c2l, div_delay_s=div_delay,
         pfd_delay_s=pfd_delay, reset_delay_s=reset, hold_v=hv, hold_tau_s=tau,
         vctrl_lo=vlo, vctrl_hi=vhi, ring_start_s=ring_start_s,
-        source=(f"bench model, benches/blockparams.py, corner {env['corner']} "
+        source=(f"bench model, qclk_decks/blockparams.py, corner {env['corner']} "
                 f"({env['vdd']} V, {env['temp']:g} C), {decks.netlist_source(env)}; "
                 f"C2 includes the pump's and the bias's capacitance on vctrl (filter alone: "
                 f"{c2 * 1e12:.3f} pF); ring_start_s is an upper bound, not simulated here"))

@@ -100,10 +100,8 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
 
-import blockparams  # noqa: E402
-import decks  # noqa: E402
+from qclk_decks import blockparams, decks  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 from qclk_model import noise  # noqa: E402
 
@@ -666,8 +664,8 @@ def vbp_sensitivity(env, folder, band, vctrl, period):
 def pump_code():
     """The pump code for N = 7 as the loop bench reads it (the model's pump table, or the
     register table's reset values): (code, the file it came from)."""
-    import loop  # noqa: E402  (benches/loop.py)
-    return loop.pump_code(N_DIV)
+    from qclk_decks import loop_codes
+    return loop_codes.pump_code(N_DIV)
 
 
 def pump_noise(env, folder, vctrl, code, f):

@@ -82,17 +82,17 @@ def kit_cell(name, folder):
         raise FileNotFoundError(f"{name} is not in {KIT_HD}")
     out = pathlib.Path(folder) / f"{name}.spice"
     out.write_text(f"* {name}, from the kit's library at run time, its equal parallel fingers "
-                   f"merged (benches/decks.py merge_fingers)\n{merge_fingers(m.group(0))}")
+                   f"merged (qclk_decks/decks.py merge_fingers)\n{merge_fingers(m.group(0))}")
     return out
 
 
 # The options of the output path's and the loop's transient decks (benches loop, quad, det and
-# the studies on benches/outpath.py): trapezoidal integration, and ngspice's KLU solver in place
-# of its default Sparse 1.3, whose matrix factor and solve cost about twice KLU's on these decks
-# (measurements: docs/attempts/ci-time.md, attempt 4). A ring started from its .ic leaves its
-# unstable start on round-off, which the solvers round differently, so each bench takes its
-# start from its own run. Never on a .noise deck (KLU breaks .noise here: benches/jitter.py asks
-# for Sparse there).
+# the studies on qclk_decks/outpath.py): trapezoidal integration, and ngspice's KLU solver in
+# place of its default Sparse 1.3, whose matrix factor and solve cost about twice KLU's on these
+# decks (measurements: docs/attempts/ci-time.md, attempt 4). A ring started from its .ic leaves
+# its unstable start on round-off, which the solvers round differently, so each bench takes its
+# start from its own run. Never on a .noise deck (KLU breaks .noise here: qclk_decks/jitter.py
+# asks for Sparse there).
 TRAN_OPTIONS = ".options method=trap klu"
 
 

@@ -42,9 +42,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import decks  # noqa: E402
+from qclk_decks import decks  # noqa: E402
 from qclk_meas import detread, quad, spice, wave  # noqa: E402
 
 WIDTH = 6

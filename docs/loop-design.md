@@ -1,7 +1,7 @@
 # Loop design: the loop model, the filter and the pump table
 
 The loop's figures here come from the project's loop model, the Python package `qclk_model`,
-fed by block simulations that bench `model` makes at each corner (`benches/blockparams.py`,
+fed by block simulations that bench `model` makes at each corner (`qclk_decks/blockparams.py`,
 schematic with junction areas and estimated wire loads). Each figure names the run that made
 it; their source is "model" unless it says otherwise. The specification's rows on the loop
 (bandwidth_min, bandwidth_max, phase_margin, cold_start, jitter) are judged by bench `model`
@@ -42,7 +42,7 @@ operating point vdd - 0.9 V, the PFD and pump's small-signal gain near zero offs
 a share of Icp x offset) and its static offset (where that charge is zero), R1, C1 and C2 from an
 .ac of qclk_lpf alone (C2 with the pump's output and the bias's input added), the divider's delay
 (stage 2's crossing to fb, through the converter and the divider), the PFD's delay and minimum
-pulse, the hold preset and its time constant, the pump's compliance. `benches/blockparams.py`
+pulse, the hold preset and its time constant, the pump's compliance. `qclk_decks/blockparams.py`
 says how each is simulated.
 
 **Sampled loop** (`qclk_model.linear`; F. M. Gardner, Charge-Pump Phase-Lock Loops, IEEE
@@ -226,5 +226,5 @@ against the clean run's 60.4; the present patch has not been run through bench m
 - No extracted ring: the gain will fall after extraction (an extracted ring may run at 0.45 to
   0.8 of its schematic frequency), and the table must then be made again from the extracted
   blocks.
-- Noise and jitter are the jitter estimate's (benches/jitter.py, qclk_model.noise); the model
+- Noise and jitter are the jitter estimate's (qclk_decks/jitter.py, qclk_model.noise); the model
   gives it the transfers only.

@@ -110,9 +110,9 @@ changed; figures from each run's `rusage all`):
   under KLU and at 4.87 ns under Sparse. Bench loop places the reference on the edge of its own
   run, so the start's phase error stays the bench's (1.404 ns against 1.403 ns).
 
-Adopted (benches/decks.py, TRAN_OPTIONS): benches loop, quad and det and the studies on the
+Adopted (qclk_decks/decks.py, TRAN_OPTIONS): benches loop, quad and det and the studies on the
 output path's deck run their transients under KLU. Not on a `.noise` deck: KLU breaks `.noise`
-here, and benches/jitter.py asks for Sparse there. Benches ring, div and model are unchanged
+here, and qclk_decks/jitter.py asks for Sparse there. Benches ring, div and model are unchanged
 and were not tried under KLU (with the logic 50.9 minutes of the 686 minutes of runs in the
 clean-clone run of 1e18932, the faults on div and model 19.7 more).
 

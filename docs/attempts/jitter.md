@@ -2,7 +2,7 @@
 
 The row asks for at most 10 ps rms, 10 kHz-50 MHz at 700 MHz, tt. The figure is an estimate:
 device noise from `.noise` and simulated impulse sensitivities, carried through the loop model
-(benches/jitter.py `estimate`); it is not a simulated random jitter. Starting point: 44.9 ps rms
+(qclk_decks/jitter.py `estimate`); it is not a simulated random jitter. Starting point: 44.9 ps rms
 (bias 40.5 ps, the ring's own devices 19.4 ps, filter resistor 2.0 ps, pump 0.7 ps; the
 failure note "Jitter estimate: 43-49 ps rms against the specification's 10 ps").
 

@@ -80,7 +80,7 @@ pump's out held by a source, iref 10 uA from vdd with 10 Mohm beside it (as deck
 trap, 10 ps maximum step, 6 reference cycles with the charge taken over the last 2. Static offset:
 where the net charge a cycle crosses zero (interpolated); gain: the slope of the charge against
 offset divided by the mean of the DC up and dn currents at that code and out. DC: the pump alone
-with up (dn) held on, out swept by a source (as benches/blockparams.py pump_dc). Pulse test: the
+with up (dn) held on, out swept by a source (as qclk_decks/blockparams.py pump_dc). Pulse test: the
 pump alone, one side driven by complementary pulses of 200, 400 and 600 ps (50 ps edges behind 200
 ohm), the charge a period against width. The variants S1 and S2 were made by scratch scripts; all
 ran with qclk_pfd as it stood at 18:26 UTC with its rst pin (md5 7c727ebd08), schematic, at the

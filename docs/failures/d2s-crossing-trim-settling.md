@@ -1,6 +1,6 @@
 # qclk_d2s: the crossing trim's switched DAC units kicked their own reference
 
-**Seen.** On the output path's deck (benches/outpath.py: the output path as qclk_core wires it,
+**Seen.** On the output path's deck (qclk_decks/outpath.py: the output path as qclk_core wires it,
 every pin the logic drives from a kit inverter; tt, 700 MHz, no mismatch, det_en high, schematic;
 scratch runs on copies of the working tree at commit 8fb4ce6, 2026-12-21 13:40-13:47 UTC) I's
 duty cycle by cycle after a step of ixt from 32 to 16 went 47.99, 45.38, 45.06 (undershoot),

@@ -1,6 +1,6 @@
 # qclk_d2s: the delay trim's gates were held by whatever drove them
 
-**Seen.** On the output path's deck (benches/outpath.py: every pin the logic drives from a kit
+**Seen.** On the output path's deck (qclk_decks/outpath.py: every pin the logic drives from a kit
 inverter, sky130_fd_sc_hd__inv_1, as the logic's flops drive them; tt, 700 MHz, no mismatch,
 schematic; scratch runs on copies of the working tree at commit 8fb4ce6, 2026-12-21 13:40-13:45
 UTC) the I-to-Q spacing at mid-code read 86.71 deg and Q's duty 50.67 % (I's 50.23 %); with Q's

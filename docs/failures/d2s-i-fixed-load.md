@@ -20,7 +20,7 @@ as in Q: I then gave 51.54 % against Q's 51.54 % and 89.97 deg on the same deck.
 
 **Seen (second).** That match held only with Q's delay bits from ideal sources: Q's NMOS gates
 sat on its dt pins, held by whatever drove them, while I's sat at the rail. On the output path's
-deck, with every trim bit from the logic's kit inverter (benches/outpath.py; tt, 700 MHz, no
+deck, with every trim bit from the logic's kit inverter (qclk_decks/outpath.py; tt, 700 MHz, no
 mismatch; scratch runs 2026-12-21 13:40-13:45 UTC on a copy of the working tree at commit
 8fb4ce6), the spacing at mid-code read 86.71 deg and Q's duty 50.67 % against I's 50.23 %
 (docs/failures/d2s-delay-trim-gates.md).

@@ -71,7 +71,7 @@ spread out of the trim's step; it needs a bias port that the converters do not h
 
 **The trim's reference from the ring's bias (2026-12-21, later).** Tried: the crossing DACs'
 reference taken from the ring's tail bias vbn (a new port of qclk_d2s and qclk_d2s_i, wired in
-analog/qclk_core.spice and benches/decks.py converters()): Mrq, an NMOS of the ring's tail
+analog/qclk_core.spice and qclk_decks/decks.py converters()): Mrq, an NMOS of the ring's tail
 length (0.3 um) with its gate on vbn, into the PMOS diode Mgq (vq, the pull-down DAC's gate),
 and through Mqr (Mgq's size) into a new NMOS diode Mgr (16 units of 0.42/1; vr, the pull-up
 DAC's gate, in place of nbias). The ring's period is its swing times its load over its tail

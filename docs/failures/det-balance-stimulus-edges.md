@@ -25,7 +25,7 @@ clean-clone .ci/run of a671599), 0.25 to 0.5 % lower.
 The duty detectors read a duty at their input gates' switching threshold, not at vdd/2, so
 what they read of a given duty at vdd/2 depends on the edges' shape. The converters' own output
 edges are slower than the stimulus's: at I, 156 ps rising and 147 ps falling (10-90 %) in the
-output path at tt, 700 MHz (a scratch run of benches/outpath.py's deck in a checkout of c567d32, 2026-12-22 17:36 UTC, not kept: every trim at mid-code, det_en low), against 106 and 92 ps behind the pulse sources (bench det's measurement in bench quad's run under sample 2 at tt, 700 MHz, signoff sim in a checkout of d092133, 2026-12-22 14:49-14:53 UTC),
+output path at tt, 700 MHz (a scratch run of qclk_decks/outpath.py's deck in a checkout of c567d32, 2026-12-22 17:36 UTC, not kept: every trim at mid-code, det_en low), against 106 and 92 ps behind the pulse sources (bench det's measurement in bench quad's run under sample 2 at tt, 700 MHz, signoff sim in a checkout of d092133, 2026-12-22 14:49-14:53 UTC),
 since the converters' output
 inverters are driven from the crossing trim's current-starved stage, not from a 120 ps ramp. The
 same threshold offset therefore moves the reading about half as much again in the output path as

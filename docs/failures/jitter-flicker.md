@@ -1,6 +1,6 @@
 # Jitter estimate: 43-49 ps rms against the specification's 10 ps
 
-**Seen.** The jitter estimate (benches/jitter.py, an estimate from `.noise` and simulated
+**Seen.** The jitter estimate (qclk_decks/jitter.py, an estimate from `.noise` and simulated
 impulse sensitivities through the loop model) gave 44.9 ps rms at tt, 700 MHz, 10 kHz-50 MHz
 (42.6 ps at ss, 49.3 ps at ff), in scratch runs of estimate() outside signoff: the schematic's
 devices, the loop's shaping from the example loop parameters of tests/cases (params_tt.json,

@@ -10,7 +10,7 @@ UTC). Its reference ring ran at 704.8 MHz and the -3 uA run at 718.3 MHz: not a 
 in the failing run it came 0.9 of a period into the window. tt had passed by the phase of its
 edges alone.
 
-**Fix.** The window follows the reference run's measured period (benches/jitter.py:
+**Fix.** The window follows the reference run's measured period (qclk_decks/jitter.py:
 VBP_SETTLE_CYCLES = 6 periods before it, VBP_CYCLES + VBP_SPARE_CYCLES = 10 periods long), so 8
 whole cycles fall inside at any phase while a step run's period stays within 10/9 of the
 reference's (the step runs moved it by about 2 % at tt and ss and 4 % at ff). Tests in

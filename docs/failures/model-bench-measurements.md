@@ -1,6 +1,6 @@
 # Bench model: three block measurements that failed on the way
 
-Bench `model`'s block simulations (benches/blockparams.py), while the bench was being built.
+Bench `model`'s block simulations (qclk_decks/blockparams.py), while the bench was being built.
 
 ## The PFD and pump charge at a 20 ps step
 

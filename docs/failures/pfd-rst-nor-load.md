@@ -8,7 +8,7 @@ the inverter's equal (NMOS 1.26 on dl0 and 1.26 on rst in parallel, a PMOS stack
 for the inverter's pull-up), with wire-load estimates added on n0, dl0 and rst, the minimum
 pulse grew from 208.7 ps to 234.8 ps at tt and the gain near zero (PFD and pump at code 3,
 offsets -10 and +10 ps) fell from 1.203 to 1.081 of nominal. Schematic, scratch runs on the
-PFD-and-pump deck of benches/blockparams.py (pfd_deck, pfd_gain), 2026-12-20 18:18 UTC, the new
+PFD-and-pump deck of qclk_decks/blockparams.py (pfd_deck, pfd_gain), 2026-12-20 18:18 UTC, the new
 design against the old one on the same deck (folders not kept).
 
 **Cause.** The reset's assertion runs n0 falling, dl0 rising, rstb falling. The doubled PMOS

@@ -17,7 +17,7 @@ afforded in a transient of the whole output path; the presets stood in for that 
 
 **Fix.** The calibration's search runs in the model of the logic (qclk_model/quad_search.py, held
 equal to rtl/qclk_cal.sv over every decision sequence by tests/test_cal_equivalence.py); each
-decision is taken from the output path in transistors at the proposed codes (benches/outpath.py:
+decision is taken from the output path in transistors at the proposed codes (qclk_decks/outpath.py:
 the duty or spacing from I's and Q's edges) against the balance points that bench det's
 measurement (benches/det.py) finds in the same run for that detector and chop state, on a deck of
 the detectors and comparators in transistors whose mismatch draw is the same as the output

@@ -344,12 +344,12 @@ What changed:
   frequency of each ratio in the old search were judged the same at the new length and step.
   11 probes at tt in place of 13, each about 0.6 of the cost. Its ring run (benches/ring.py's
   run_point) has the input-stage loads.
-- Bench model (benches/blockparams.py, ring tuning): I's and Q's converters replaced by input
+- Bench model (qclk_decks/blockparams.py, ring tuning): I's and Q's converters replaced by input
   stages (qclk_d2s_dum) on s1 and s3, the feedback converter kept on s2 (it drives the divider
   in the divider's delay run); the same 5 plateaus a band. Fewer plateaus were not taken:
   through 3 of the 5 plateaus (every other one) Kvco moved by up to 6 % at tt (the CI run's
   tuning table), against 1.7 % for the new loads. The PFD, pump, filter and hold runs, which
-  bench loop shares, are unchanged, as is benches/jitter.py (not changed here).
+  bench loop shares, are unchanged, as is qclk_decks/jitter.py (not changed here).
 
 Cost, user CPU minutes of one core (`/usr/bin/time` of each `signoff sim`; bench model's own
 bench_cpu_s and blockparams_cpu_s agree with it within a few seconds):
@@ -366,7 +366,7 @@ bench_cpu_s and blockparams_cpu_s agree with it within a few seconds):
 
 Bench model's "before" is bench_cpu_s and blockparams_cpu_s of the clean-clone CI run of 20c2b3e
 (at nice 10 beside 15 other runs, from 00:36 UTC). After, the rest of bench model: cold start
-0.7-0.8 minutes, jitter estimate 2.9-3.3 (benches/jitter.py is not changed here: the tt run had
+0.7-0.8 minutes, jitter estimate 2.9-3.3 (qclk_decks/jitter.py is not changed here: the tt run had
 the working tree's jitter.py of 01:28 UTC, being changed at the time; the ss run had commit
 20c2b3e's, because the working tree's then stopped at ss with "7 whole cycles found, at least 8
 needed" in its new vbp step runs (run new3_model_ss), and the ff run's snapshot got 20c2b3e's
@@ -453,7 +453,7 @@ The loops run at nice 0 and ring, div and model at nice 10 beside them, so those
 the two cores that the loops leave and their wall times are not their cost (5.5-7.5 minutes of
 one core a corner alone, section above). The closed-loop deck is the core (714 MOS) and the two
 clock-tree roots, now 4 instances each (the kit cell's 40 equal fingers merged,
-benches/decks.py merge_fingers); its transient at tt, 700 MHz: 2.210 us in 3498.5 s. The two
+qclk_decks/decks.py merge_fingers); its transient at tt, 700 MHz: 2.210 us in 3498.5 s. The two
 circuit faults' six runs took 5.3-6.8 minutes each, run after the spec group on the 8 cores.
 
 ## The clean-clone run of 2fc1f30: bench quad in the sign-off
