@@ -46,7 +46,7 @@
 #                  at a time), into docs/tables/det.md
 #   make det-check  bench quad at tt and ss, 700 MHz, without mismatch and under the rows' first
 #                  mismatch sample at tt, then each run's six searches replayed with the IP's own
-#                  detectors and comparators clocked at the logic's timing (benches/det_check.py,
+#                  detectors and comparators clocked at the logic's timing (studies/det_check.py,
 #                  six sessions of about 2 us of the output path at a time; not in CI), into
 #                  docs/tables/det_check.md
 #   make quad-beyond  bench quad under 12 mismatch draws at ss and at ff, 400 and 700 MHz (48
@@ -167,7 +167,7 @@ release: $(STAMP) $(GDS)
 	done; exit $$s
 
 tables: $(STAMP)
-	$(PYTHON) benches/tables.py
+	$(PYTHON) studies/tables.py
 
 # plots from the last whole signoff run (make signoff): its run folders hold each bench's output
 plots: $(STAMP)
@@ -182,12 +182,12 @@ results:
 # the div bench at tt leaves the corner's header and the ring, bias, converter and divider cells
 step-study: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) div --corner tt
-	$(PYTHON) benches/step_study.py --from build/signoff/qclk.sim.div/spec/div/tt \
+	$(PYTHON) studies/step_study.py --from build/signoff/qclk.sim.div/spec/div/tt \
 		--out docs/tables/step_jitter.md
 
 # bench loop's run folder from make loop holds the corner's header and every cell
 loop-margin: $(STAMP) $(GDS)
-	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/qclk.sim.loop/spice $(PYTHON) benches/loop_margin.py \
+	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/qclk.sim.loop/spice $(PYTHON) studies/loop_margin.py \
 		--from build/signoff/qclk.sim.loop/spec/loop/tt_fout_mhz_700.0 --out docs/tables/loop_margin.md
 
 logic: $(STAMP)
@@ -247,7 +247,7 @@ det-pvt: $(STAMP)
 
 # The IP's own detectors against bench quad's decisions: bench quad at tt, 700 MHz (without
 # mismatch and under samples 1 and 2: signoff sim takes two samples at least) and at ss, 700 MHz,
-# the four runs at once; then each case's six searches replayed side by side (benches/
+# the four runs at once; then each case's six searches replayed side by side (studies/
 # det_check.py: the end code and one code either side, each held for the logic's 8 comparator
 # clocks), the cases one after another: tt, ss, tt sample 1. signoff sim exits 1 when a row
 # is missed (the residual rows are, signoff/pending), so only a higher status stops the target;
@@ -263,9 +263,9 @@ det-check: $(STAMP) $(GDS)
 	[ $$s1 -le 1 ] && [ $$s2 -le 1 ] || exit 2; \
 	for c in quad_tt/spec/quad/tt_fout_mhz_700.0 quad_ss/spec/quad/ss_fout_mhz_700.0 \
 		quad_tt/spec/quad/tt_fout_mhz_700.0_sample_1; do \
-		$(PYTHON) benches/det_check.py run $(DET_CHECK)/$$c --out $(DET_CHECK)/$$(basename $$c) --jobs 6 || exit 1; \
+		$(PYTHON) studies/det_check.py run $(DET_CHECK)/$$c --out $(DET_CHECK)/$$(basename $$c) --jobs 6 || exit 1; \
 	done; \
-	$(PYTHON) benches/det_check.py table $(DET_CHECK)/tt_fout_mhz_700.0 $(DET_CHECK)/ss_fout_mhz_700.0 \
+	$(PYTHON) studies/det_check.py table $(DET_CHECK)/tt_fout_mhz_700.0 $(DET_CHECK)/ss_fout_mhz_700.0 \
 		$(DET_CHECK)/tt_fout_mhz_700.0_sample_1 --out docs/tables/det_check.md \
 		--how "The runs: make det-check (bench quad's four runs at once, then each case's six searches side by side)."
 

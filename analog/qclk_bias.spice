@@ -204,7 +204,7 @@
 *     strong enough to lift vbn and its 0.9 pF within a few ns.
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: python3 benches/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
+*   Command: python3 studies/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
 *   2026-12-22 21:03 UTC): the ring bench's circuit in band 7 (no leg: 6 replica units) at
 *   vctrl = 0.875 V, where bench loop's open-loop preset puts the extracted ring at 700 MHz at tt
 *   (qclk_ring's header); .op with the ring at its balance point. The bias has no DC path from

@@ -98,7 +98,7 @@
 * Transistors: 100 (four flops of 18, NOR2 x2, NAND2, NAND3, five inverters).
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: python3 benches/oppoint.py (from the repository root): qclk_div at N = 7 with clk
+*   Command: python3 studies/oppoint.py (from the repository root): qclk_div at N = 7 with clk
 *   held at the switching point of its first clock inverter (0.810 V, from a self-biased copy
 *   of that inverter), so that both clock inverters sit at theirs; self-biased copies of the
 *   other inverter sizes; and four copies with clk and Q1 held low or high (static states set

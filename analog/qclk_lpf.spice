@@ -172,9 +172,9 @@
 *   9.9 kohm at 1 MHz, 7.9 kohm at 3 MHz, 6.9 kohm at 10 MHz, 1.49 kohm at 100 MHz at tt.
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: the filter part of python3 benches/oppoint.py, run as a scratch copy with MDP2 in place
+*   Command: the filter part of python3 studies/oppoint.py, run as a scratch copy with MDP2 in place
 *   of MNP1 in its device list (2026-12-20 22:37 UTC, on the working tree's snapshot of 20:46 UTC;
-*   the copy is not kept, and benches/oppoint.py now lists MDP2): qclk_lpf with hold high, .op
+*   the copy is not kept, and studies/oppoint.py now lists MDP2): qclk_lpf with hold high, .op
 *   (nothing loads vctrl at DC, so the preset has settled: vctrl = nc1 = tap = 0.9216 V), and the
 *   first point of the preset from vctrl = nc1 held at either end of the control range (0.5 V and
 *   vdd - 0.6 V = 1.2 V, by .ic). Table: docs/tables/gmid_tt.md (|VDS| = 0.9 V, VSB = 0).

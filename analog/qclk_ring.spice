@@ -42,7 +42,7 @@
 *   capacitance (Operating point, below; docs/tables/ring_extracted.md).
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: python3 benches/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
+*   Command: python3 studies/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
 *   2026-12-22 21:03 UTC): the ring bench's circuit (qclk_bias, qclk_ring, the four converters
 *   at mid-code trims) in band 7 at vctrl = 0.875 V, where bench loop's open-loop preset puts
 *   the extracted ring at 700 MHz at tt (its run of 2026-12-22 20:25 UTC, before the bias's

@@ -1,4 +1,4 @@
-"""Tests of bench conv_spread's own inputs (benches/conv_spread.py codes_from_env,
+"""Tests of bench conv_spread's own inputs (studies/conv_spread.py codes_from_env,
 det_en_from_env; its figures are outpath.figures_of's, tested in tests/test_outpath_deck.py) and
 of the table of its runs (scripts/conv_spread_table.py)."""
 import os
@@ -9,7 +9,7 @@ import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "studies"))
 import conv_spread  # noqa: E402
 from qclk_meas import spice  # noqa: E402
 

@@ -1,5 +1,5 @@
 """Tests of the checks that a bench's netlist holds the four converters that its deck wires
-(benches/div.py has_ring, benches/step_study.py run_env), on known netlists."""
+(benches/div.py has_ring, studies/step_study.py run_env), on known netlists."""
 import os
 import sys
 
@@ -8,6 +8,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "studies"))
 import div  # noqa: E402
 import step_study  # noqa: E402
 from qclk_meas import spice  # noqa: E402

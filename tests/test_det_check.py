@@ -1,4 +1,4 @@
-"""Tests of make det-check's own code (benches/det_check.py): the searches replayed from a decision
+"""Tests of make det-check's own code (studies/det_check.py): the searches replayed from a decision
 trace, the codes checked, where the IP's readings flip, its end code, bench quad's rule on the
 check's readings and the threshold it uses."""
 import os
@@ -7,7 +7,7 @@ import sys
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "studies"), os.path.join(ROOT, "benches")]
 import det_check  # noqa: E402
 import quad  # noqa: E402
 from qclk_model import quad_search as qs  # noqa: E402

@@ -1,4 +1,4 @@
-"""Tests of benches/trim_sweep.py's measurement: the per-cycle figures of a code step from edge
+"""Tests of studies/trim_sweep.py's measurement: the per-cycle figures of a code step from edge
 times with a known answer, the settling time of a known decay, and the inputs that must fail."""
 import os
 import sys
@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
+sys.path[:0] = [ROOT, os.path.join(ROOT, "studies")]
 import trim_sweep  # noqa: E402
 from qclk_meas import spice, wave  # noqa: E402
 

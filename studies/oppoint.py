@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Operating points of the key devices of qclk_stage (in qclk_ring), qclk_bias, qclk_div and
 qclk_lpf at tt (1.80 V, 25 C), simulated on the SKY130 kit with ngspice, set against the gm/ID
-tables in docs/tables/gmid_tt.md (made by benches/tables.py).
+tables in docs/tables/gmid_tt.md (made by studies/tables.py).
 
 For each device it prints a Markdown row: W (times m) and L as simulated, id, gm/ID, ID/W,
 |VGS|, |VDS|, the model's vdsat, the region (off: id < 1 nA with |VGS| < Vth; sat: |VDS| > vdsat;
@@ -9,7 +9,7 @@ else triode, where W/gds, the on resistance times W, is added), gm/gds, Vth, and
 device, from the gm/ID table of its model and L: the nearest gm/ID row, and the table's ID/W and
 fT at the measured gm/ID (log-interpolated between rows; the table is at |VDS| = 0.9 V, VSB = 0,
 so body effect and other drain voltages show as a difference in ID/W).  Quantities are the inner
-BSIM4 devices' operating-point values (`@m.<instance path>.m<model>[gm]`, as benches/tables.py
+BSIM4 devices' operating-point values (`@m.<instance path>.m<model>[gm]`, as studies/tables.py
 reads them); id, gm and gds include the instance's m.  Operating points:
 
   ring and bias  the ring bench's circuit (benches/ring.py circuit(): qclk_bias drives
@@ -35,7 +35,7 @@ reads them); id, gm and gds include the instance's m.  Operating points:
                  from vctrl = nc1 held at each end of the control range (the t = 0 point of a
                  transient whose .ic holds them there).
 
-Usage (from the repository root):  python3 benches/oppoint.py [--band B] [--vctrl V] [--keep DIR]
+Usage (from the repository root):  python3 studies/oppoint.py [--band B] [--vctrl V] [--keep DIR]
 It writes nothing into the repository (decks and logs go to a temporary folder, or DIR).
 Three ngspice runs, one at a time, each bounded by its .op or a fixed .tran stop time and step.
 """
@@ -412,7 +412,7 @@ def main(argv=None):
         f.write(kit_header())
     net = netlist(work)
     tables = read_table()
-    print("# Operating points at tt (%.2f V, %g C), command `python3 benches/oppoint.py`"
+    print("# Operating points at tt (%.2f V, %g C), command `python3 studies/oppoint.py`"
           % (VDD, TEMP))
     ring_bias(work, hdr, net, tables, args.band, args.vctrl)
     divider(work, hdr, net, tables)

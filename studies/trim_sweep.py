@@ -3,8 +3,8 @@ by code, and their settling after a code step, on the output path's deck (qclk_d
 one transient a run, at one corner and output frequency (SIGNOFF_FOUT_MHZ), under a mismatch
 sample where signoff sim is given --samples.
 
-    python3 benches/trim_sweep.py sweep     (bench trim_sweep)
-    python3 benches/trim_sweep.py settle    (bench trim_settle)
+    python3 studies/trim_sweep.py sweep     (bench trim_sweep)
+    python3 studies/trim_sweep.py settle    (bench trim_settle)
 
 The deck, the lock and det_en are bench conv_spread's (conv_spread.start): the output path as
 qclk_core wires it, every pin the logic drives from a kit inverter, the ring held within

@@ -34,7 +34,6 @@ import sys
 import time
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from qclk_decks import outpath  # noqa: E402
 from qclk_meas import pipe, spice, wave  # noqa: E402

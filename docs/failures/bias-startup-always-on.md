@@ -2,7 +2,7 @@
 
 **Seen.** While the ring ran, the start-up's weak pull-up Xsul (0.42/8, its gate at enb, on
 whenever en was high) carried 1.4 uA into the detector Xsud, which held the start-up's node sy at
-4.5 mV (python3 benches/oppoint.py, tt, band 5, vctrl 0.819 V; qclk_bias's earlier header).
+4.5 mV (python3 studies/oppoint.py, tt, band 5, vctrl 0.819 V; qclk_bias's earlier header).
 
 **Cause.** The start-up sensed vbn with a ratioed pair (the detector against a constant pull-up):
 once the bias was up the detector held sy low against the pull-up for as long as en stayed high.

@@ -7,7 +7,7 @@ Every figure here is of the schematic (transistors with junction areas and estim
 Bench quad took each of the calibration's decisions in Python: the output path's duty (or
 spacing) at vdd/2, from I's and Q's edges, against the balance point that bench det's
 measurement had found on its own deck, where pulse sources behind 300 ohm drive copies of the
-converters' output inverters. make det-check (benches/det_check.py) replays each search on the
+converters' output inverters. make det-check (studies/det_check.py) replays each search on the
 output path with the IP's own detectors and comparators clocked at the logic's timing, each code
 held for the logic's 8 clocks. On that bench's run at ss, 700 MHz without mismatch (checkout of
 d092133; docs/tables/det_check.md, its last case) the IP's comparator flipped one code lower

@@ -1,6 +1,6 @@
 # bench loop: started 5 % slow, the closed loop does not lock within the run
 
-**Seen.** `make loop-margin` (benches/loop_margin.py on the tt, 700 MHz run folder of the
+**Seen.** `make loop-margin` (studies/loop_margin.py on the tt, 700 MHz run folder of the
 clean-clone run of af10fd0, 2026-12-20 04:03-05:13 UTC; docs/tables/loop_margin.md): the closed
 loop started 40 mV above the preset control voltage (the ring 5.56 % slow), with the bench's own
 run length (2.02 us). Over the last 100 reference cycles the offset moved 21.6 ps peak to peak

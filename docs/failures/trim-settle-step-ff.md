@@ -12,7 +12,7 @@ of 0.0007 % and 0.0025 deg over the last 4 cycles; at 20 ps, with the frequency 
 1e-5 (the secant steps left it 9e-5 off), it failed on the same step with the same spread
 (0.0211 %). The circuit does not depend on the step; the tail did.
 
-**Fix.** Bench trim_settle steps at 10 ps at ff (benches/trim_sweep.py, STEP_BY_CORNER, since also the sweep's).
+**Fix.** Bench trim_settle steps at 10 ps at ff (studies/trim_sweep.py, STEP_BY_CORNER, since also the sweep's).
 make trim-settle in a checkout of 931ce81 (05:36-05:42 UTC, docs/tables/trim_settle.md): every
 step settles within 11.1 ns at every corner, 400 and 700 MHz. make trim-sweep's sweep at ff,
 700 MHz had stopped at code 34 on the same kind of tail (checkout of e1b4f0c: I's duty moved

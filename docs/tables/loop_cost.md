@@ -214,7 +214,7 @@ bypass=1 moved the ring by +0.24 % at 400 MHz and -0.37 % at 700 MHz at tt and l
 ps of wander, against 0.017 and 0.73 at the default; at ff 10.4 and 4.4 ps against 5.9 and 2.3.
 xmu=0.4 moved the ring at ff by +0.5 % (400 MHz) and +0.9 % (700 MHz). Neither is taken.
 
-Open loop at ff (benches/step_study.py from the ff, 400 MHz run's folder; scratch runs with
+Open loop at ff (studies/step_study.py from the ff, 400 MHz run's folder; scratch runs with
 several lists of settings, wall seconds of each 400 ns run beside the others):
 
 | output | max step (ps) | setting | divided period rms (ps) | wander p-p (ps) | wall (s) |
@@ -235,7 +235,7 @@ clean-clone run of af10fd0 (below) the ff, 400 MHz closed loop at 20 ps moved 7.
 window (locked).
 
 docs/tables/step_jitter.md now holds the study at tt with the 25 ps step and the settings
-reltol=3e-3, bypass=1 and trtol=3 (benches/step_study.py from the div bench's tt folder of the
+reltol=3e-3, bypass=1 and trtol=3 (studies/step_study.py from the div bench's tt folder of the
 clean-clone run of 02af84f, whose cells the present circuits equal; 2026-12-20 from 00:46 UTC).
 
 ## The clean-clone run of af10fd0
