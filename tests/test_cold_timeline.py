@@ -12,7 +12,7 @@ GOOD = """t_us,cycles,event
 0.0000,0,reset release (OFF)
 0.0300,3,PRESET
 1.3100,131,BAND
-5.1700,517,LOCK (band 6)
+5.1700,517,LOCK
 8.0600,806,CAL
 8.0700,807,search ixt chop 0
 31.1200,3112,RUN
@@ -30,7 +30,7 @@ def test_known_answer(tmp_path):
     rows = read_timeline(put(tmp_path, GOOD))
     assert len(rows) == 8
     assert rows[0] == (0.0, 0, "reset release (OFF)")
-    assert rows[3] == (5.17, 517, "LOCK (band 6)")
+    assert rows[3] == (5.17, 517, "LOCK")
     assert rows[-1] == (31.12, 3112, "cal_done")
     assert all(isinstance(t, float) and isinstance(c, int) for t, c, _ in rows)
 

@@ -97,8 +97,7 @@ class ColdTimeline:
         st = h.state()
         tmr = int(d.u_seq.tmr.value)
         if st != self.st:
-            name = STATE_NAMES.get(st, f"state {st}")
-            ev.append(f"{name} (band {h.sig('band')})" if st == S_LOCK else name)
+            ev.append(STATE_NAMES.get(st, f"state {st}"))
         elif st == S_PRESET and tmr < self.tmr:
             ev.append("PRESET (restart)")
         self.st, self.tmr = st, tmr
