@@ -6,17 +6,17 @@ converters (analog/qclk_d2s.spice), qclk_lpf, qclk_div (its clock inverter cell)
 qclk_ddet, qclk_qdet, qclk_cmp.
 
 What it does, in one run (one mismatch sample, one corner, one frequency):
-1. The detectors' balance points: bench det's measurement (benches/det.py, balance()) on its own
-   deck, the detectors and comparators in transistors fed with clocks of set duty and spacing:
-   for each detector (I's and Q's duty detectors, the quadrature detector) and each chop state,
-   the drivers' reading (qclk_meas.detread, taken at the detector's drivers' inputs) at which its
+1. The detectors' balance points: bench det's measurement (qclk_decks/detdeck.py, balance()) on its
+   own deck, the detectors and comparators in transistors fed with clocks of set duty and spacing:
+   for each detector (I's and Q's duty detectors, the quadrature detector) and each chop state, the
+   drivers' reading (qclk_meas.detread, taken at the detector's drivers' inputs) at which its
    comparator's decision flips once the detector's low-pass has settled; the comparators'
    thresholds; the detectors' settling after det_en rises and after one code's step. Both decks
    start with the same detector block (decks.DETECTOR_BLOCK), so under a mismatch sample the
-   detectors and comparators are the same draw in both. A balance point as a drivers' reading is
-   a property of the drivers, the low-pass and the comparator, which do not see what edges reach
-   the detector; how the detector reads the converters' own edges is read here, in the output
-   path (docs/failures/det-balance-stimulus-edges.md).
+   detectors and comparators are the same draw in both. A balance point as a drivers' reading is a
+   property of the drivers, the low-pass and the comparator, which do not see what edges reach the
+   detector; how the detector reads the converters' own edges is read here, in the output path
+   (docs/failures/det-balance-stimulus-edges.md).
 2. The output path in transistors (qclk_decks/outpath.py: the bias, the ring, the four converters,
    the filter on vctrl, the detectors and comparators, as qclk_core wires them; I and Q loaded as
    in the loop; every pin the logic drives from a kit inverter), held within outpath's
@@ -64,7 +64,6 @@ import time
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from qclk_decks import outpath  # noqa: E402
 from qclk_model import quad_search  # noqa: E402
@@ -295,8 +294,8 @@ def main():
     vdd = env["vdd"]
     f_mhz, n_div, f_row = outpath.output_point()
     # 1. the detectors' balance points, from bench det's measurement on its own deck
-    import det      # bench det's measurement (benches/det.py)
-    dm = det.balance(env, f_row, work)
+    from qclk_decks import detdeck      # bench det's measurement
+    dm = detdeck.balance(env, f_row, work)
     ybal = dm["ybal"]
     for name in DETS:
         if name not in ybal or len(ybal[name]) != 2:
@@ -360,8 +359,8 @@ def main():
         for chop in (0, 1):
             spice.figure(f"ybal_{name}_chop{chop}_{unit}", ybal[name][chop])
         spice.figure(f"thr_{name}_mv", 1e3 * dm["thr"][name])
-    spice.figure("settle_en_clocks_max", det.worst_clocks(dm["settle_en"])[0])
-    spice.figure("settle_step_clocks_max", det.worst_clocks(dm["settle_step"])[0])
+    spice.figure("settle_en_clocks_max", detdeck.worst_clocks(dm["settle_en"])[0])
+    spice.figure("settle_step_clocks_max", detdeck.worst_clocks(dm["settle_step"])[0])
     spice.figure("det_tran_points", dm["stats"]["tran_points"])
     spice.figure("det_tran_iterations", dm["stats"]["tran_iterations"])
     # the output path's own balance points (the quantity at which each search's detector's

@@ -1,6 +1,6 @@
-"""Tests of bench det's deck (benches/det.py, circuit): the detector block first and in order, as
-qclk_core has it; no ideal element in the deck and no source on a net of the IP; the stimulus's
-output stage is the converter's own lines."""
+"""Tests of bench det's deck (qclk_decks/detdeck.py, circuit): the detector block first and in
+order, as qclk_core has it; no ideal element in the deck and no source on a net of the IP; the
+stimulus's output stage is the converter's own lines."""
 import os
 import re
 import sys
@@ -8,17 +8,16 @@ import sys
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-import det  # noqa: E402
-from qclk_decks import decks  # noqa: E402
+sys.path[:0] = [ROOT]
+from qclk_decks import decks, detdeck  # noqa: E402
 
 D2S = os.path.join(ROOT, "analog", "qclk_d2s.spice")
 
 
 def deck(tmp_path, f=700e6, vdd=1.8):
     env = {"dir": tmp_path, "header": "h.spice", "netlist": D2S, "vdd": vdd}
-    stim = det.Stimulus(f, vdd)
-    text, saves = det.circuit(env, f, stim, 80e-9)
+    stim = detdeck.Stimulus(f, vdd)
+    text, saves = detdeck.circuit(env, f, stim, 80e-9)
     return text, saves
 
 
@@ -77,8 +76,8 @@ def test_the_stage_is_the_converters_own_output_inverters(tmp_path):
     # a netlist without the converter's back end fails
     bad = tmp_path / "bad.spice"
     bad.write_text(".subckt qclk_other a b\nR1 a b 1k\n.ends\n")
-    with pytest.raises(det.spice.SimulationError):
-        det.stage_lines(bad)
+    with pytest.raises(detdeck.spice.SimulationError):
+        detdeck.stage_lines(bad)
 
 
 def test_the_comparator_clock_is_a_logic_driver_with_a_pulse_source(tmp_path):
@@ -96,10 +95,10 @@ def test_the_comparator_clock_is_a_logic_driver_with_a_pulse_source(tmp_path):
 
 def test_bench_det_reads_and_saves_the_nodes_that_bench_quad_reads(tmp_path):
     from qclk_decks import outpath
-    assert det.DRIVERS == outpath.DRIVERS
-    assert det.KIND == outpath.DET_KIND
+    assert detdeck.DRIVERS == outpath.DRIVERS
+    assert detdeck.KIND == outpath.DET_KIND
     _, saves = deck(tmp_path)
-    for pair in det.DRIVERS.values():
+    for pair in detdeck.DRIVERS.values():
         for node in pair:
             assert f"v({node})" in saves
     # the stimulus is sine sources: no pulse source, whose corners would be breakpoints

@@ -58,7 +58,7 @@ one core. Kept: it is the fastest of the three orders tried.
 
 ## Attempt 3: bench det's measurement in fewer comparator clocks
 
-balance() (benches/det.py) is more than half of a bench quad run (docs/tables/quad_cost.md):
+balance() (qclk_decks/detdeck.py) is more than half of a bench quad run (docs/tables/quad_cost.md):
 ten comparator clocks of 80 ns. Two shorter schedules were run with `signoff sim
 signoff/qclk.toml det --corner C --at fout_mhz=700 --samples 0` on the working tree of 530e594
 with only the CLOCKS_* constants changed (2026-12-22 01:45-02:05 UTC, beside make quad-beyond's

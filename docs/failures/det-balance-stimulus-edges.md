@@ -39,10 +39,10 @@ own reading at their drivers' inputs (qclk_meas/detread.py: qclk_ddet's n1 and n
 dpb and dnb; the share of a period that each driver's output is high, in % of duty or degrees).
 Everything from there on (the drivers, the RC low-pass, the comparator) is the same circuit in
 bench det's deck and in the output path, so a balance point as a reading is a property of those
-alone; bench det measures it (benches/det.py), and bench quad reads the same nodes in the output
+alone; bench det measures it (qclk_decks/detdeck.py), and bench quad reads the same nodes in the output
 path, where the IP's detectors read the converters' own edges, and decides against it. In the
 same change bench det's stimulus became sine sources (no breakpoints) and its measurement four
-comparator clocks (benches/det.py's docstring).
+comparator clocks (qclk_decks/detdeck.py's docstring).
 
 Two findings on the way:
 - The drivers' outputs (dp, dn) are not a usable place to read: their levels sag by the

@@ -19,7 +19,7 @@ afforded in a transient of the whole output path; the presets stood in for that 
 equal to rtl/qclk_cal.sv over every decision sequence by tests/test_cal_equivalence.py); each
 decision is taken from the output path in transistors at the proposed codes (qclk_decks/outpath.py:
 the duty or spacing from I's and Q's edges) against the balance points that bench det's
-measurement (benches/det.py) finds in the same run for that detector and chop state, on a deck of
+measurement (qclk_decks/detdeck.py) finds in the same run for that detector and chop state, on a deck of
 the detectors and comparators in transistors whose mismatch draw is the same as the output
 path's. No bench element sits on an IP net; the logic's pins come from kit inverters; the figures
 after trim are taken with det_en low and the comparators idle. The detectors' settling within
