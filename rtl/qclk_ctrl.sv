@@ -33,9 +33,9 @@
 //   miss count and flags.
 //
 // Timing: cold start from the release of rst_n to cal_done, at 100 MHz and the default
-//   settle of 8: 2 (reset synchroniser) + 1 (OFF) + 128 (PRESET) + 385 (band search, 8 bands
-//   x (16 + 32)) + the loop's acquisition + 256 (8 lock windows of 32) + 2304 (calibration:
-//   6 searches x 6 decisions x 64) + 3 (hand-overs) = 3079 cycles = 30.8 us plus the
+//   settle of 8: 2 (reset synchroniser) + 1 (OFF) + 128 (PRESET) + 386 (band search, 8 bands
+//   x (16 + 32) + 2) + the loop's acquisition + 256 (8 lock windows of 32) + 2304 (calibration:
+//   6 searches x 6 decisions x 64) + 3 (hand-overs) = 3080 cycles = 30.8 us plus the
 //   acquisition (and 0.64 us for each search that ends at code 0); the loop model's
 //   acquisition at 700 MHz is given by benches/logic/cold_start.py. A loop that never locks:
 //   the sequencer gives up after 3 attempts of 25.6 us (lock_fail).

@@ -51,12 +51,12 @@
 //   while it is high.
 //
 // Timing (clk = reference, 100 MHz), reset release to cal_done, no override:
-//   OFF 1 + PRESET 128 (1.28 us) + BAND 384 + 1 (3.85 us) + LOCK: the loop's acquisition plus
+//   OFF 1 + PRESET 128 (1.28 us) + BAND 384 + 2 (3.86 us) + LOCK: the loop's acquisition plus
 //   8 windows of 32 (2.56 us) + CAL 2304 (23.04 us at settle 8) + a few cycles of hand-over:
 //   30.7 us plus the acquisition time (the loop model gives it; cold_start.py measures the
 //   whole). LOCK_TO = 2048 cycles (20.48 us); BAND_TO = 512 cycles (5.12 us; the search takes
-//   385 from band_start); an attempt that never locks lasts PRESET_CYC + 385 + LOCK_TO = 2561
-//   cycles (25.6 us), so the sequencer gives up LOCK_TRIES x 25.6 us = 76.8 us after the start
+//   386 from entering BAND); an attempt that never locks lasts PRESET_CYC + 386 + LOCK_TO = 2562
+//   cycles (25.62 us), so the sequencer gives up LOCK_TRIES x 25.62 us = 76.86 us after the start
 //   of the first attempt.
 //
 // What changed and why (this version): the reference loss (ref_ev restarts, ref_ok holds the

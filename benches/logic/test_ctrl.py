@@ -755,7 +755,7 @@ async def lock_never_gives_up(dut):
                             f"{params.vctrl_hi} V, not above 105 MHz")
     h = Harness(dut, params, OutPath(seed=None))
     await h.start()
-    attempt = 2561                          # PRESET 128 + BAND 385 + LOCK_TO 2048 cycles
+    attempt = 2562                          # PRESET 128 + BAND 386 + LOCK_TO 2048 cycles
     seen, cyc = await run_states(h, 3 * attempt + 200, stop=lambda x: x.state() == S_FAIL)
     check(h.state() == S_FAIL, f"no FAIL within {3 * attempt + 200} cycles (states {seen})")
     check(seen.count(S_LOCK) == 3 and S_RUN not in seen and S_CAL not in seen,
