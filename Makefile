@@ -29,6 +29,10 @@
 #   make loop-margin  after make loop: bench loop's run length with the closed loop started 40 mV
 #                  high (about 5 % slow) at tt, 700 MHz: does it still lock (not in CI), into
 #                  docs/tables/loop_margin.md
+#   make power-blocks  after make loop (or a whole sign-off, with POWER_FROM and POWER_INIT set to
+#                  its run folder of bench loop at tt, 700 MHz and its spice/ folder): bench loop's
+#                  closed loop at that preset with the core's supply split by block, one run of
+#                  about 15-40 minutes of one core (not in CI), into docs/tables/power_blocks.md
 #   make logic     the logic bench: lint, synthesis and the cocotb cases of qclk_ctrl around the
 #                  loop model (signoff sim of bench logic)
 #   make reset     the Icarus reset test of qclk_ctrl (signoff sim of bench reset)
@@ -73,7 +77,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -189,6 +193,13 @@ step-study: $(STAMP) $(GDS)
 loop-margin: $(STAMP) $(GDS)
 	SPICE_USERINIT_DIR=$(CURDIR)/build/signoff/qclk.sim.loop/spice $(PYTHON) studies/loop_margin.py \
 		--from build/signoff/qclk.sim.loop/spec/loop/tt_fout_mhz_700.0 --out docs/tables/loop_margin.md
+
+# power by block from a run of bench loop: its header, cells and printed preset (studies/power_blocks.py)
+POWER_FROM ?= build/signoff/qclk.sim.loop/spec/loop/tt_fout_mhz_700.0
+POWER_INIT ?= build/signoff/qclk.sim.loop/spice
+power-blocks: $(STAMP)
+	SPICE_USERINIT_DIR=$(abspath $(POWER_INIT)) $(PYTHON) studies/power_blocks.py \
+		--from $(POWER_FROM) --out docs/tables/power_blocks.md
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic
