@@ -940,12 +940,14 @@ def estimate(env, params, folder):
     l_out = {k: noise.ssb_from_phase(v) for k, v in s_out.items()}
     l_total = noise.ssb_from_phase(s_total)
     jitter = noise.jitter_rms_s(f, l_total, F_OUT)
+    # the parameters' source up to its corner's conditions: "bench model, ..., corner tt (1.8 V, 25 C)"
+    source = params.source.split(")")[0] + ")" if ")" in params.source else params.source
     with open(folder / "phase_noise.csv", "w", newline="") as fh:
         w = csv.writer(fh)
         w.writerow(["# estimate: device noise (.noise) and simulated impulse sensitivity through "
                     f"the loop model; corner {env.get('corner', '?')}, 700 MHz, N = 7, band "
                     f"{band}, pump code {code} ({pathlib.Path(code_from).name}); loop parameters: "
-                    f"{params.source[:60]}; dBc/Hz; each source and total after the loop, "
+                    f"{source}; dBc/Hz; each source and total after the loop, "
                     "ring_free_running before it (the ring's devices, the bias and the vbp "
                     "buffer, no loop)"])
         names = list(l_out) + ["total", "ring_free_running"]
