@@ -129,6 +129,17 @@ def block_powers(data, blocks, vdd, t0, t1):
     return out
 
 
+def uw(p):
+    """A power in uW to a tenth, a mean that rounds to zero without its sign."""
+    text = f"{p * 1e6:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
+def share(p, total):
+    text = f"{p / total * 100:.1f}"
+    return "0.0" if text == "-0.0" else text
+
+
 def table(powers, total_ref_w, source, stamp, what, corner, mhz):
     """The table's Markdown: each group's power and share, each instance, the sum against
     bench loop's figure."""
@@ -150,12 +161,12 @@ def table(powers, total_ref_w, source, stamp, what, corner, mhz):
             continue
         seen.update(have)
         p = sum(powers[i] for i in have)
-        lines.append(f"| {label} | {', '.join(have)} | {p * 1e6:.1f} | {p / total * 100:.1f} % |")
+        lines.append(f"| {label} | {', '.join(have)} | {uw(p)} | {share(p, total)} % |")
     for i in sorted(set(powers) - seen - {"vdd"}):
-        lines.append(f"| {i} | {i} | {powers[i] * 1e6:.1f} | {powers[i] / total * 100:.1f} % |")
+        lines.append(f"| {i} | {i} | {uw(powers[i])} | {share(powers[i], total)} % |")
     lines.append(f"| the pump's reference current source (outside the IP, on the bench's vdd) "
-                 f"| - | {powers['vdd'] * 1e6:.1f} | {powers['vdd'] / total * 100:.1f} % |")
-    lines += [f"| sum | | {total * 1e6:.1f} | 100 % |",
+                 f"| - | {uw(powers['vdd'])} | {share(powers['vdd'], total)} % |")
+    lines += [f"| sum | | {uw(total)} | 100 % |",
               "",
               f"Bench loop's own figure from its run, the IP's one vdd source: "
               f"{total_ref_w * 1e6:.1f} uW (the sum lies {(total / total_ref_w - 1) * 100:+.2f} % "

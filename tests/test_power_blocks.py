@@ -79,3 +79,8 @@ def test_table_groups_and_sum():
     assert "| xnew | xnew | 100.0 | 2.4 % |" in text          # an instance of no group is listed
     assert "| sum | | 4100.0 | 100 % |" in text
     assert "+0.00 %" in text
+
+
+def test_table_gives_a_mean_that_rounds_to_zero_without_its_sign():
+    text = pb.table({"xring": 1e-3, "xlpf": -2e-11, "vdd": 0.0}, 1e-3, "a", "b", "E", "tt", 700)
+    assert "| loop filter | xlpf | 0.0 | 0.0 % |" in text
