@@ -18,6 +18,9 @@
 #                  and the phase-noise estimate by source at tt, from the last whole signoff
 #                  run, into docs/plots/
 #   make results   the README's table of results, from the last signoff run's report
+#   make datasheet  docs/datasheet.md from the last whole sign-off's reports (signoff/qclk.toml's
+#                  and the drawn ring's), the hand-written parts in docs/datasheet/ and the
+#                  committed tables and plots (after make plots from the same sign-off)
 #   make pump-table  bench model at tt, ss and ff, one at a time (4-6 minutes of one core each
 #                  here, 2026-12-21), then the pump table from their block parameters into
 #                  rtl/qclk_pump_table.svh and qclk_model/pump_table.json, whose provenance names
@@ -77,7 +80,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -182,6 +185,10 @@ plots: $(STAMP)
 
 results:
 	$(PYTHON) scripts/results_table.py build/signoff/qclk/report.json README.md
+
+datasheet:
+	$(PYTHON) scripts/datasheet.py --report build/signoff/qclk/report.json \
+		--ring-report build/signoff/qclk_ring/report.json --out docs/datasheet.md
 
 # the div bench at tt leaves the corner's header and the ring, bias, converter and divider cells
 step-study: $(STAMP) $(GDS)

@@ -5,12 +5,14 @@ Usage: python3 scripts/results_table.py build/signoff/qclk/report.json README.md
 Reads the report (row statuses), the per-corner values that signoff wrote beside it
 (spec/values.csv: row, corner, value, unit, netlist) and the locked limits, and replaces the text
 between the README's results markers. This file's output in the README is generated: edit this
-script, not the table.
+script, not the table. loop_figures (bench loop's figures under the lock rows) is the
+datasheet's (scripts/datasheet.py).
 """
 import csv
 import datetime
 import json
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -21,6 +23,25 @@ from qclk_meas.spice import read_figures  # noqa: E402
 START = "<!-- results:start -->"
 END = "<!-- results:end -->"
 CORNERS = ("tt", "ss", "ff")
+
+
+class ReportError(RuntimeError):
+    """A report that the tables can't be written from."""
+
+
+def spec_items(rep, path="report"):
+    """{row: item} of the report's spec check; a stretch row, which the check notes in place of
+    an item ("stretch row NAME, VERDICT: text"), as {"name", "status": VERDICT, "text"}."""
+    spec = rep["checks"].get("spec")
+    if not spec or "items" not in spec:
+        raise ReportError(f"{path}: no spec check")
+    out = {i["name"]: i for i in spec["items"]}
+    for note in spec.get("notes", []):
+        m = re.match(r"stretch row (\w+), ([^:]+): (.*)$", note)
+        if m:
+            out.setdefault(m.group(1), {"name": m.group(1), "status": m.group(2),
+                                        "text": m.group(3), "stretch": True})
+    return out
 
 
 def limit_text(spec):
@@ -40,7 +61,7 @@ def source_of(spec, netlists, extracted=()):
     ring" where the row's bench ran the drawn ring's extraction (its bench in `extracted`), which
     signoff's values.csv calls "schematic" as long as any other cell of the bench is one."""
     if spec["figure"].startswith("model."):
-        return "model" if not spec.get("about", "").startswith("estimate") else "estimate (model)"
+        return "estimate (model)" if "estimate" in spec.get("about", "") else "model"
     if spec["figure"].split(".")[0] in ("logic", "reset", "flow"):
         return "RTL / flow"
     if spec["figure"].split(".")[0] in extracted:
@@ -105,7 +126,7 @@ def main(report_path, readme_path):
             values.setdefault(row["row"], {}).setdefault(row["where"], []).append(row["value"])
             netlists.setdefault(row["row"], set()).add(row.get("netlist") or "schematic")
     limits = tomllib.loads(pathlib.Path("signoff/qclk.limits.toml").read_text())
-    status = {i["name"]: i for i in report["checks"].get("spec", {}).get("items", [])}
+    status = spec_items(report, report_path)
     # the commit of the checkout whose sign-off wrote the report (ROOT/build/signoff/NAME/),
     # which need not be this one
     run_root = report_path.resolve().parents[3]
@@ -140,7 +161,6 @@ def main(report_path, readme_path):
                      + " | ".join(cells)
                      + f" | {source_of(spec, netlists.get(name, set()), extracted)} | "
                      f"{st}: {text} |")
-    lines += loop_figures(report_path.parent / "spec" / "loop")
     readme = pathlib.Path(readme_path)
     text = readme.read_text()
     if START not in text or END not in text:

@@ -29,3 +29,8 @@ def test_source_of():
     assert rt.source_of(ring, {"schematic"}, {"div"}) == "schematic"
     assert rt.source_of({"figure": "model.pm_min_deg"}, set(), {"model"}) == "model"
     assert rt.source_of({"figure": "logic.failures"}, set(), {"logic"}) == "RTL / flow"
+    # an estimate's row, binding or stretch, says so by its about
+    est = {"figure": "model.jitter_ps", "about": "stretch: the same jitter estimate at every corner"}
+    assert rt.source_of(est, set(), set()) == "estimate (model)"
+    assert rt.source_of({"figure": "model.jitter_ps", "about": "estimate: jitter"}, set(),
+                        set()) == "estimate (model)"

@@ -1,0 +1,131 @@
+# qclk: the design block by block, and the output path's benches
+
+For a designer: what each block is, the ports of the blocks, and how the output path's
+calibration is measured, bench by bench and run by run. An integrator reads the datasheet
+(docs/datasheet.md); each bench's and study's own docstring gives its method.
+
+## The blocks
+
+| block | what it is (schematic, in analog/) |
+|---|---|
+| qclk_stage, qclk_ring | NMOS pair (LVT, 2 x 2/0.3 um a side), symmetric loads of 2 x 2/0.15 um diode PMOS beside 2 x 2/0.15 um PMOS biased at vbp, 16/0.3 um tail at vbn; four stages, one twist |
+| qclk_bias | replica-feedback bias: half-stage replica whose load is biased at vbp, a one-stage amplifier setting vbn so that the replica's output sits at vctrl, vbp buffered by a diode-loaded half-stage (control-voltage buffering); band legs switch the replica's tail units; a res_high_po beside the replica's load adds a current linear in vdd - vctrl, which lowers the ring's gain to about 1.0 GHz/V at 700 MHz |
+| qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim (xt: a current-starved inverter whose pull-up and pull-down currents come from one PMOS steering DAC, every unit always on and steered between the two mirrors' diodes by saturated switches, so that a code change does not kick its reference, which comes mostly from the ring's tail bias vbn so that the trim's step follows the ring's period) and a 6-bit delay trim (dt: switched transmission-gate loads on the output stage's inner node, each bit's gates held by local inverters scaled with the bit); I's (qclk_d2s_i) with the crossing trim and a fixed load built of Q's delay-trim parts at mid-code; the feedback converter (qclk_d2s_fb) with a plain inverter to the divider; the dummy (qclk_d2s_dum) the input stage alone; 192 MOS for the four |
+| qclk_div | two cascaded divide-by-2/3 cells, static transmission-gate flops, LVT NMOS in the first cell: N = 4 + ratio |
+| qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |
+| qclk_cp | cascoded pump with the current sources at the output and the switches at the rails, unit cells of iref / 4: Icp = iref (1 + code) / 4; its inner nodes share charge with the output after each pulse (gain near zero about 1.2 of nominal, static offset -15 to +87 ps over the corners); the repairs tried are in docs/failures/cp-intermediate-node-charge.md, none adopted |
+| qclk_lpf | R1 8.0 kOhm (res_high_po) in series with C1 24.4 pF, and C2 1.03 pF (cap_mim_m3_1), returned to vdd (zero 0.82 MHz; sizes from the model's filter scan, docs/tables/filter_scan.md); hold presets C1's plate through an LVT pass device with a charge-cancelling dummy, and vctrl follows through R1, so that hold's fall leaves vctrl where it was |
+| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; one enable and chop decode for the three detectors; two duty detectors (two equal input nands read the clock at chop 0 and its complement at chop 1 into paths that differ by one gate, then drivers into a three-section low-pass of kit resistors and MIM capacitors: slow mode 25 ns at tt, 35 ns at ss) and an XOR quadrature detector with the same low-pass, enabled by det_en (calibration only) and chopped (the signal inverts, the offsets after the input gates and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 244 MOS for the detector block |
+
+qclk_core wires them: 771 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
+counts them; tests/test_netlist.py holds the core to at most 780). The
+pump table (one code per ratio, the register table's reset values in rtl/qclk_pump_table.svh)
+is chosen by the loop model from block parameters simulated at tt, ss and ff (`make pump-table`:
+bench model at each corner, then `python3 -m qclk_model.pump_table --write`; the table names
+those runs by their commit and time; docs/loop-design.md), so that bandwidth and phase margin hold
+in every band and ratio at every corner; the filter's values are in docs/loop-design.md. Each
+block's header gives its topology, its sizes and their reasons; the gm/ID and delay tables are
+in docs/tables/ (`make tables`). Design failures met on the way, with cause and fix, are in
+docs/failures/.
+
+## Ports of the blocks
+
+| block | ports (signals, then `vdd vss`; bus bits LSB first) |
+|---|---|
+| `qclk_d2s` | `inp inn vbn xt0..xt5 dt0..dt5 out vdd vss` (Q's converter; 6-bit trims, mid-code 32; vbn: the ring's tail bias, the crossing trim's reference) |
+| `qclk_d2s_i` | `inp inn vbn xt0..xt5 out vdd vss` (I's converter; the delay trim's mid-code load fixed) |
+| `qclk_d2s_fb` | `inp inn out vdd vss` (the feedback converter, to the divider) |
+| `qclk_d2s_dum` | `inp inn vdd vss` (the dummy's input stage on stage 4) |
+| `qclk_pfd` | `ref fb rst up upb dn dnb vdd vss` (`rst` high: both flops reset, up = dn = 0) |
+| `qclk_detdec` | `en chop s0 s1 chopb vdd vss` (s0 = en and not chop, s1 = en and chop) |
+| `qclk_ddet` | `clk s0 s1 outp outn vdd vss` (s1: reads the inverted clock; s0 = s1 = 0: off, static) |
+| `qclk_qdet` | `i q s0 s1 chop chopb outp outn vdd vss` (s1, chop: i and q exchanged at the front, XOR and XNOR outputs exchanged) |
+| `qclk_core` | `refin iref ratio0 ratio1 band0..2 ic0..3 en hold det_en chop ixt0..5 qxt0..5 qdt0..5 cmpclk i q fb cmpi cmpq cmpqd vdd vss` (hold presets the filter and resets the PFD; det_en enables the detectors) |
+| `qclk_ctrl` | as the block table, with `ixt[5:0] qxt[5:0] qdt[5:0]`, the output `det_chop` (to the core's `chop`) and the status outputs `lock_fail` and `ref_lost` (high while the reference is found absent) |
+
+The other blocks keep the ports of the block table. `fb` is a second clock into `qclk_ctrl`: the
+ring's highest frequency in the sign-off (1470.5 MHz, ff, top band, control at its limit) over the
+smallest ratio 4 gives at most 367.6 MHz, and flow/constraint.sdc times the fb domain at 400 MHz.
+It clocks a 6-flop self-correcting Johnson counter, whose state is sampled on the falling edge of
+the reference and crosses through 2-flop synchronisers, and the reference monitor
+(rtl/qclk_refmon.sv): a 4-bit Gray count of the reference (falling edge) crosses into the fb
+domain through 2 flops, and 16 fb edges in a row without a change raise `ref_lost`, which at
+once (with no reference edge) clears `locked` and `det_en` and sets `hold` (the loop held at the
+preset) through a chain that releases synchronously to the reference; once the reference has
+returned, the sequencer restarts. The comparators' decisions cross through 2-flop synchronisers;
+`rst_n` is asserted asynchronously and released through a 2-flop synchroniser. en, hold, det_en,
+det_chop, band, ratio, icp and ref_lost come from flops; band, ratio and icp load only while hold
+is high. The bus is synchronous to the reference (APB's PCLK is the reference clock); its timing,
+the lock detector's resolution and the reference monitor's are in the datasheet's control-logic
+section (docs/datasheet.md).
+
+## The output path's calibration, run by run
+
+Bench quad is in the sign-off, and runs bench det's measurement inside each run. Bench quad
+(benches/quad.py) first measures the detectors' balance points on bench det's deck
+(qclk_decks/detdeck.py: the detector block in transistors, fed through copies of the converters' output
+inverters from sine sources: for each detector and chop state, the detector's own reading at its
+drivers' inputs, qclk_meas/detread.py, at which its comparator flips once the low-pass has
+settled), then runs the output path in transistors as qclk_core wires it (bias, ring, the four
+converters, the filter's network on vctrl, the detectors and comparators; every pin the logic
+drives from a kit inverter; no bench element on an IP net), with the calibration's search in the
+model (held equal to rtl/qclk_cal.sv over every decision sequence of each search by
+tests/test_cal_equivalence.py), each decision taken from the IP's own detector reading the
+converters' own edges in the output path, at the same nodes, against its balance point; the
+figures after trim are taken with det_en low and the comparators idle. A balance point taken as
+a duty at vdd/2 on bench det's pulse sources, as before, did not carry to the converters'
+slower edges (docs/failures/det-balance-stimulus-edges.md). `make det-check` replays each of the
+calibration's searches on the output path with the IP's own detectors and comparators clocked
+at the logic's timing (schematic, checkout of 3e9dfca, 2026-12-22 16:06-16:41 UTC,
+docs/tables/det_check.md): at tt and ss, 700 MHz without mismatch and under the rows' first
+sample at tt, 13 of the 18 searches end on the IP's end code and 5 one code away, each where
+bench quad's own reading lay within 0.3-1.8 mV (of the detector's output) of its balance point;
+the bench before missed by a code in 3 of 6 searches at ss, 700 MHz, 3.4-5.4 mV away, and put
+the duties after trim 0.25-0.5 % higher at tt (49.96 and 49.71 % in the clean-clone `.ci/run` of
+456cc1f, 49.46 and 49.46 % in that of a671599). One disagreement stays on the check's settled
+readings: the quadrature detector at chop 0 under that sample reads its balance 0.21 deg above
+bench det's (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
+the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a checkout of c0db4cd,
+2026-12-22 16:51-17:00 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the locked rows'
+8 mismatch samples at tt, quadrature error after trim 0.092-0.719 deg at 400 MHz and 0.083-1.245
+deg at 700 MHz (4.29 and 4.69 deg at most before), duties 49.20-50.02 % (46.69-53.66 % before);
+without mismatch at tt, ss and ff 0.020-0.245 deg and 49.33-49.97 %; cal_fail 0 in every run.
+Side by side with the bench before on one machine (docs/tables/quad_cost.md) a run at tt, 700
+MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
+comparator clocks in place of ten, on a deck without breakpoints.
+
+The detectors themselves (make det-pvt, docs/tables/det.md; schematic, checkout of 3e9dfca,
+2026-12-22 16:07-16:14 UTC): balance points 49.94-50.09 % and 89.85-90.18 deg as readings,
+within 0.07 % and 0.13 deg of each other at chop 0 and chop 1 (the drivers, the low-pass and the
+comparator do not see the chop); settling within 0.1 mV in 3-5 comparator clocks from det_en
+rising and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
+det_settle_step, read in bench quad's runs: 3-5 and 2-3 clocks). What the chop's mean leaves in
+the output path, where the detectors read the converters' edges (the residual, the project's own
+target a tenth of the specification's limits, 0.1 % and 0.2 deg), is missed: -0.52 to +0.10 %
+(I) and -0.58 to +0.12 % (Q) without mismatch from ff to ss, 700 MHz, and up to -0.60 % and
++1.82 deg under the rows' samples at tt; the duty detectors' input gates read the duty at their
+switching threshold, which moves with the corners and with the edges' slope (the converters'
+edges at I: 156 and 147 ps, 10-90 %, at tt, 700 MHz, against 106 and 92 ps behind bench det's
+former pulse sources: docs/failures/det-balance-stimulus-edges.md names the runs). These
+residuals are most of what the
+calibration leaves: at ff, 700 MHz both duties end at 49.33 % after trim (signoff/pending lists
+each row with its figure).
+
+The converters' spread before trim (bench conv_spread, 24 samples at each corner,
+docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The
+trims, code by code (make trim-sweep, schematic, checkout of 456cc1f, 2026-12-22 10:25-11:25
+UTC, docs/tables/trim_sweep.md; no mismatch): at tt the crossing trim runs 38.6-62.4 % at 400 MHz
+and 32.5-72.5 % at 700 MHz (0.18 and 0.25 % a code), the delay trim 77.1-101.0 deg and
+69.3-106.1 deg (0.38 and 0.59 deg a code), every step positive at every corner; both reach four
+sigma of each corner's own spread plus a code at every corner at 400 and 700 MHz (at ff the
+sweep steps at 10 ps: at 20 ps it had stopped at code 34 at 700 MHz on its settling tolerance,
+docs/failures/trim-settle-step-ff.md). Under 2 mismatch samples at tt, ss and ff, 700 MHz (the
+make target's second part, the same checkout) the crossing trims ran through every code;
+I's falls from code 31 to 32 in sample 2 at every corner (by 0.24-0.36 %, against a step of
++0.25-0.27 % without mismatch): the binary DAC's middle carry, on signoff/pending as
+xt_carry_mismatch (docs/failures/d2s-crossing-trim-carry-mismatch.md). Their settling after a step of
+1, 8 or 16 codes (make trim-settle in a checkout of 931ce81, 2026-12-22 05:36-05:42 UTC,
+docs/tables/trim_settle.md): within 11.1 ns at every corner, 400 and 700 MHz, against the
+logic's wait of 640 ns (at ff the bench steps at 10 ps: at 20 ps its runs there had failed on
+the integration's tail, not the circuit's).
+
