@@ -38,8 +38,8 @@ attempts at unmet rows in docs/attempts/, and what is not met or not built in si
 The table is written by scripts/results_table.py (`make results`) from the report of a whole
 `signoff run signoff/qclk.toml` (build/signoff/qclk/report.json, with the values and run
 folders beside it); its first line names the report's time, its verdict and the commit of the
-checkout that ran it. It is of the clean-clone `.ci/run` of commit 545688e (empty HOME,
-2026-12-23 02:04-03:26 UTC, 82.2 minutes on a slow day: SIGNOFF OPEN with every failure on
+checkout that ran it. It is of the clean-clone `.ci/run` of commit bfa50e1 (empty HOME,
+2026-12-23 07:07-08:01 UTC, 53.9 minutes: tests 454 passed; SIGNOFF OPEN with every failure on
 signoff/pending; signoff/qclk_ring.toml SIGNOFF PASS; the runs' times and counts in
 docs/attempts/ci-time.md).
 
@@ -53,7 +53,7 @@ jitter, so this is never a simulated jitter. "RTL / flow": the logic's benches (
 the model, the Icarus reset test) and its place and route on the kit's stock OpenROAD flow.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-23 06:42 UTC, verdict FAIL, on commit d797c2b.
+From `signoff run signoff/qclk.toml`, report of 2026-12-23 07:59 UTC, verdict OPEN, on commit bfa50e1.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +107,8 @@ out of reach in the locked limits, not done yet) and the project's own rows on t
 residual (`det_resid_duty_i`, `det_resid_duty_q`, `det_resid_quad` and their `_pvt` rows,
 against a tenth of the duty and quadrature limits; no attempt yet); the four faults caught.
 signoff/qclk_ring.toml **SIGNOFF PASS**. The commits since d797c2b moved files and wrote docs
-and change no bench's deck (the clean-clone `.ci/run` named above gives every bench's counts).
+and change no bench's deck: the clean-clone `.ci/run` of bfa50e1 above gives every bench the
+same ngspice counts.
 
 ## Using it
 

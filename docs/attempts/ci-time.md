@@ -323,3 +323,34 @@ was not measured.
 So this is a slow day measured, not estimated: 82.2 minutes for the whole `.ci/run`, over the
 80 minutes a slow host's run should keep and within CI's 120. Bench flow took 571.9 s of CPU,
 3.4 % of the sign-off's 284 minutes.
+
+## The clean-clone run of bfa50e1: the house moved, the datasheet's work
+
+The clean-clone `.ci/run` of bfa50e1 (the benches that signoff runs in benches/, the studies in
+studies/, the shared decks in qclk_decks/, the calibration's search in qclk_model/; the cold
+start's timeline written beside bench model's figures; empty HOME, none of this project's other
+runs on the machine, 2026-12-23 07:07-08:01 UTC): 53.9 minutes. Tests 454 passed in 30 s;
+`signoff run -j 8 signoff/qclk.toml` 3092 s of wall and 360 minutes of user CPU (its spec group
+44.2 minutes, its four faults 7.3), SIGNOFF OPEN with every failure on signoff/pending; `signoff
+run -j 8 signoff/qclk_ring.toml` 109 s, SIGNOFF PASS. `make release` ran the same sign-off on a
+clean clone of d797c2b, before the moves, an hour before it on the same machine (05:55-06:45
+UTC, 49 minutes, with other work of this project beside it). scripts/bench_times.py's figures of
+the two, side by side:
+
+| bench | runs | sum (min), d797c2b (make release) | sum (min), bfa50e1 | longest (min), d797c2b / bfa50e1 | time points (M), both | iterations (M), both |
+|---|---:|---:|---:|---:|---:|---:|
+| loop | 6 | 145.8 | 188.6 | 28.5 / 36.5 | 0.691 | 3.196 |
+| quad | 22 | 77.9 | 89.7 | 4.3 / 5.2 | 0.748 | 3.372 |
+| ring | 3 | 36.7 | 30.6 | 18.1 / 12.9 | 0.497 | 1.835 |
+| div | 3 | 7.3 | 9.3 | 2.8 / 3.2 | 0.070 | 0.250 |
+| model | 3 | 11.4 | 12.2 | 3.9 / 4.3 | 0.218 | 0.828 |
+| logic | 1 | 1.6 | 1.6 | - | - | - |
+| flow | 1 | 16.2 | 12.5 | - | - | - |
+| faults | 4 | 16.3 | 14.3 | 8.6 / 7.3 | 0.280 | 1.072 |
+| all runs | | 336.5 | 379.1 | | 2.504 | 10.553 |
+
+Every bench's ngspice time points and Newton iterations are the same in both, and the same as in
+the clean-clone runs of 54e77ae and 545688e (bench ringcell of signoff/qclk_ring.toml: 0.069 M
+points and 0.265 M iterations in both): the moves changed no deck. The times differ by the
+machine's load, not by the work: 53.9 minutes, over CI's aim of 30 and within the 80 a slow
+host's run should keep; a slow day (the run of 545688e) took 82.2.

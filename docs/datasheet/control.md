@@ -94,7 +94,10 @@ parked and the monitor sees nothing, and nothing acts on the loop either.
 
 From bench flow (`make flow`; flow/run.py on the kit's stock OpenROAD flow, sky130hd, seed 7) in
 the clean-clone `.ci/run` of 545688e, 2026-12-23 02:04-03:26 UTC (the run of d0ae0c9 before it,
-01:00-01:47 UTC, gave the same figures but the latency, which it did not print yet). The slack is the flow's own,
+01:00-01:47 UTC, gave the same figures but the latency, which it did not print yet; the
+clean-clone `.ci/run` of bfa50e1, 07:07-08:01 UTC, printed each of its figures unchanged: slack,
+latency, 2133 cells, 21 581.9 um2; the table's other lines were read from 545688e's reports and
+not read again). The slack is the flow's own,
 on its own extraction, worst over both clocks and every path group (setup, recovery and the
 crossings' max delay; hold and removal), with a 5 % derate early and late on cells and nets;
 slow is the kit's ss 100 C 1.60 V view, fast its ff -40 C 1.95 V view (flow/config.mk gives why
