@@ -405,6 +405,34 @@ def closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, lpf_nodes, t_st
     return text
 
 
+def first_edge_deck(env, band, ratio, icp, vpre, f_out):
+    """The first-edge run: the closed-loop deck for PRE_RUN_CYCLES reference periods with the
+    reference's first edge out of reach (at 1 s), recording fb into first.txt."""
+    return closed_loop_deck(env, band, ratio, icp, vpre, 1.0, f_out, loop_codes.LPF_NODES,
+                            t_stop=PRE_RUN_CYCLES / F_REF, record=("first.txt", "v(fb)"))
+
+
+def reference_start(folder, vdd):
+    """The reference's first edge for the closed loop: PHASE_STEP after the divider's first
+    rising edge (after 0.2 ns) in the first-edge run's first.txt, so that the feedback leads."""
+    d0 = spice.read_wrdata(pathlib.Path(folder) / "first.txt")
+    fb0 = wave.window(wave.crossings(d0["time"], d0["v(fb)"], vdd / 2, "rise"), 0.2e-9)
+    if fb0.size < 1:
+        raise spice.SimulationError(f"no feedback edge in the first "
+                                    f"{PRE_RUN_CYCLES / F_REF * 1e9:.0f} ns")
+    return float(fb0[0]) + PHASE_STEP
+
+
+def judge_run(d, n_div, vdd):
+    """The reference's, feedback's and I's rising edges of a closed-loop run's record d, and
+    the lock criterion over its last WINDOW_CYCLES reference cycles: (ref, fb, out, verdict)."""
+    t, half = d["time"], vdd / 2
+    ref = wave.crossings(t, d["v(xcore.ref)"], half, "rise")
+    fb = wave.crossings(t, d["v(fb)"], half, "rise")
+    out = wave.crossings(t, d["v(i)"], half, "rise")
+    return ref, fb, out, lock.judge(ref, fb, out, n_div, F_REF, cycles=WINDOW_CYCLES)
+
+
 def run_cycles(params, band, n_div, code, vpre):
     """Reference cycles of the closed-loop run: the model's settling from the preset and the
     start error, then the window and the guard."""
@@ -462,15 +490,9 @@ def run(env, f_out, start_offset_v=0.0):
     # deck to another. A short run of the same closed-loop deck with the reference held low
     # gives the first feedback edge: until that edge the PFD sees nothing and the pump is idle,
     # so the full run follows the same path up to it.
-    t_pre = PRE_RUN_CYCLES / F_REF
-    deck = closed_loop_deck(env, band, ratio, icp, v_start, 1.0, f_out, loop_codes.LPF_NODES,
-                            t_stop=t_pre, record=("first.txt", "v(fb)"))
-    spice.run(deck, env["dir"], "first", expect=["first.txt"])
-    d0 = spice.read_wrdata(env["dir"] / "first.txt")
-    fb0 = wave.window(wave.crossings(d0["time"], d0["v(fb)"], vdd / 2, "rise"), 0.2e-9)
-    if fb0.size < 1:
-        raise spice.SimulationError(f"no feedback edge in the first {t_pre * 1e9:.0f} ns")
-    t_ref0 = float(fb0[0]) + PHASE_STEP
+    spice.run(first_edge_deck(env, band, ratio, icp, v_start, f_out), env["dir"], "first",
+              expect=["first.txt"])
+    t_ref0 = reference_start(env["dir"], vdd)
     stage("first-edge run", t0)
 
     t0 = time.time()
@@ -482,11 +504,7 @@ def run(env, f_out, start_offset_v=0.0):
     stage(f"closed-loop run ({t_stop * 1e6:.3f} us)", t0)
     d = spice.read_wrdata(env["dir"] / "loop.txt")
     t = d["time"]
-    half = vdd / 2
-    ref = wave.crossings(t, d["v(xcore.ref)"], half, "rise")
-    fb = wave.crossings(t, d["v(fb)"], half, "rise")
-    out = wave.crossings(t, d["v(i)"], half, "rise")
-    r = lock.judge(ref, fb, out, n_div, F_REF, cycles=WINDOW_CYCLES)
+    ref, fb, out, r = judge_run(d, n_div, vdd)
     t0, t1 = r.window_ns[0] * 1e-9, r.window_ns[1] * 1e-9
     power = wave.mean_power(t, -d["i(vdd)"], vdd, t0, t1)
     vctrl_end = float(np.mean(d["v(xcore.vctrl)"][(t >= t0) & (t <= t1)]))

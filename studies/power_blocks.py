@@ -33,7 +33,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 import loop  # noqa: E402  (benches/loop.py)
 from qclk_decks import decks, loop_codes  # noqa: E402
-from qclk_meas import lock, runinfo, spice, wave  # noqa: E402
+from qclk_meas import netlist, runinfo, spice, wave  # noqa: E402
 
 SPLIT = "qclk_core_split"
 SUM_TOLERANCE = 0.01        # the blocks' sum against bench loop's power_mw, relative
@@ -46,57 +46,35 @@ GROUPS = (("ring", ("xring",)), ("bias", ("xbias",)),
           ("comparators (idle)", ("xcmpi", "xcmpq", "xcmpqd")))
 
 
-def core_lines(text, name="qclk_core"):
-    """The lines of subcircuit `name` in text, from its .subckt line to its .ends, with each '+'
-    continuation joined to its line. A text without exactly one such subcircuit, or one that
-    does not end, fails (spice.SimulationError)."""
-    lines, out, inside, found = text.splitlines(), [], False, 0
-    for ln in lines:
-        if re.match(rf"\.subckt\s+{name}\s", ln + " ", re.I):
-            inside, found = True, found + 1
-        if inside:
-            if ln.startswith("+") and out:
-                out[-1] += " " + ln[1:].strip()
-            else:
-                out.append(ln)
-            if re.match(r"\.ends\b", ln, re.I):
-                inside = False
-    if found != 1:
-        raise spice.SimulationError(f"{found} .subckt {name} lines, not 1")
-    if inside:
-        raise spice.SimulationError(f".subckt {name} has no .ends")
-    return out
-
-
-def split_core(text):
-    """(qclk_core_split's text, its block instances in order) from qclk_core's text: every X
-    instance's node `vdd` becomes vdd_<instance> (lower case), and those nodes are added to the
-    subcircuit's pins after its own. An instance without a vdd node, or one with two, fails; so
-    does a core without instances."""
-    lines = core_lines(text)
-    head, body = lines[0].split(), lines[1:]
+def split_core(path):
+    """(qclk_core_split's text, its block instances in order) from the file that defines
+    qclk_core (its pins as benches/loop.py's core_pins reads them, its lines as
+    qclk_meas.netlist reads them): every X instance's node `vdd` becomes vdd_<instance> (lower
+    case), and those nodes are added to the subcircuit's pins after its own. An instance without
+    a vdd node, or one with two, fails; so does a core without instances."""
+    try:
+        body = netlist.read_subckts([path]).get("qclk_core")
+    except netlist.NetlistError as exc:
+        raise spice.SimulationError(str(exc)) from None
+    if body is None:
+        raise spice.SimulationError(f"{path} does not define qclk_core")
+    pins = loop.core_pins(path)
     blocks, out = [], []
-    for ln in body:
-        words = ln.split()
-        if words and words[0][0] in "xX":
+    for words in body:
+        if words[0][0] in "xX":
             nodes = words[1:-1]
             if nodes.count("vdd") != 1:
                 raise spice.SimulationError(f"instance {words[0]} has {nodes.count('vdd')} vdd "
                                             f"nodes, not 1")
             inst = words[0].lower()
             blocks.append(inst)
-            nodes = [f"vdd_{inst}" if n == "vdd" else n for n in nodes]
-            out.append(" ".join([words[0]] + nodes + [words[-1]]))
-        else:
-            out.append(ln)
+            words = [words[0]] + [f"vdd_{inst}" if n == "vdd" else n for n in nodes] + [words[-1]]
+        out.append(" ".join(words))
     if not blocks:
         raise spice.SimulationError("qclk_core has no block instance")
-    pins = [w for w in head[2:] if "=" not in w]
-    first = " ".join([".subckt", SPLIT] + pins)
-    extra = "+ " + " ".join(f"vdd_{b}" for b in blocks)
-    out[-1] = re.sub(r"(?i)^\.ends\b.*", f".ends {SPLIT}", out[-1])
+    head = [" ".join([".subckt", SPLIT] + list(pins)), "+ " + " ".join(f"vdd_{b}" for b in blocks)]
     return ("* qclk_core with a supply pin of its own for each block (studies/power_blocks.py)\n"
-            + "\n".join([first, extra] + out) + "\n"), blocks
+            + "\n".join(head + out + [f".ends {SPLIT}"]) + "\n"), blocks
 
 
 def split_deck(deck, core_path, split_path, blocks, vdd):
@@ -180,32 +158,21 @@ def run(env, figs):
     ratio, vdd = n_div - 4, env["vdd"]
     band, icp, vpre = int(figs["band"]), int(figs["icp_code"]), figs["vctrl_preset_v"]
     decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", env["dir"])
-    text, blocks = split_core(decks.CORE.read_text())
+    text, blocks = split_core(decks.CORE)
     split_path = env["dir"] / f"{SPLIT}.spice"
     split_path.write_text(text)
     f_out = n_div * loop.F_REF
-    t_pre = loop.PRE_RUN_CYCLES / loop.F_REF
-    deck = loop.closed_loop_deck(env, band, ratio, icp, vpre, 1.0, f_out, loop_codes.LPF_NODES,
-                                 t_stop=t_pre, record=("first.txt", "v(fb)"))
+    deck = loop.first_edge_deck(env, band, ratio, icp, vpre, f_out)
     spice.run(split_deck(deck, decks.CORE, split_path, blocks, vdd), env["dir"], "first",
               expect=["first.txt"])
-    d0 = spice.read_wrdata(env["dir"] / "first.txt")
-    fb0 = wave.window(wave.crossings(d0["time"], d0["v(fb)"], vdd / 2, "rise"), 0.2e-9)
-    if fb0.size < 1:
-        raise spice.SimulationError(f"no feedback edge in the first {t_pre * 1e9:.0f} ns")
-    t_ref0 = float(fb0[0]) + loop.PHASE_STEP
-    t_stop = figs["run_us"] * 1e-6
+    t_ref0 = loop.reference_start(env["dir"], vdd)
     vecs = "v(xcore.ref) v(fb) v(i) i(vdd) " + " ".join(f"i(vdd_{b})" for b in blocks)
     deck = loop.closed_loop_deck(env, band, ratio, icp, vpre, t_ref0, f_out, loop_codes.LPF_NODES,
-                                 t_stop=t_stop, record=("power.txt", vecs))
+                                 t_stop=figs["run_us"] * 1e-6, record=("power.txt", vecs))
     spice.run(split_deck(deck, decks.CORE, split_path, blocks, vdd), env["dir"], "power",
               expect=["power.txt"], timeout_s=loop.LOOP_GUARD_S)
     d = spice.read_wrdata(env["dir"] / "power.txt")
-    t = d["time"]
-    ref = wave.crossings(t, d["v(xcore.ref)"], vdd / 2, "rise")
-    fb = wave.crossings(t, d["v(fb)"], vdd / 2, "rise")
-    out = wave.crossings(t, d["v(i)"], vdd / 2, "rise")
-    r = lock.judge(ref, fb, out, n_div, loop.F_REF, cycles=loop.WINDOW_CYCLES)
+    _, _, _, r = loop.judge_run(d, n_div, vdd)
     if not r.locked:
         raise spice.SimulationError("the split run did not lock: its power is not the IP's at lock")
     t0, t1 = r.window_ns[0] * 1e-9, r.window_ns[1] * 1e-9

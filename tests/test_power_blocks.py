@@ -20,8 +20,14 @@ Cw n1 vss 2f
 """
 
 
-def test_split_core_known_answer():
-    text, blocks = pb.split_core(CORE)
+def core_file(tmp_path, text):
+    path = tmp_path / "qclk_core.spice"
+    path.write_text(text)
+    return path
+
+
+def test_split_core_known_answer(tmp_path):
+    text, blocks = pb.split_core(core_file(tmp_path, CORE))
     assert blocks == ["xone", "xtwo"]
     lines = [ln for ln in text.splitlines() if not ln.startswith("*")]
     assert lines == [".subckt qclk_core_split a b vdd vss", "+ vdd_xone vdd_xtwo",
@@ -29,17 +35,23 @@ def test_split_core_known_answer():
                      "Cw n1 vss 2f", ".ends qclk_core_split"]
 
 
-def test_split_core_refuses_a_core_it_cannot_split():
-    with pytest.raises(SimulationError):
-        pb.split_core(CORE.replace("Xtwo n1 b vdd vss", "Xtwo n1 b vss vss"))   # no vdd node
-    with pytest.raises(SimulationError):
-        pb.split_core(CORE.replace("Xone a n1 vdd vss", "Xone vdd n1 vdd vss"))  # two
-    with pytest.raises(SimulationError):
-        pb.split_core(CORE.replace(".ends qclk_core\n", ""))                     # no .ends
-    with pytest.raises(SimulationError):
-        pb.split_core(CORE + CORE)                                               # two cores
-    with pytest.raises(SimulationError):
-        pb.split_core("* nothing\n")
+def test_split_core_refuses_a_core_it_cannot_split(tmp_path):
+    for bad in (CORE.replace("Xtwo n1 b vdd vss", "Xtwo n1 b vss vss"),    # no vdd node
+                CORE.replace("Xone a n1 vdd vss", "Xone vdd n1 vdd vss"),  # two
+                CORE.replace(".ends qclk_core\n", ""),                     # no .ends
+                CORE + CORE,                                               # two cores
+                "* nothing\n",
+                CORE.replace("Xone a n1 vdd vss cell_a\nXtwo n1 b vdd vss cell_b\n", "")):
+        with pytest.raises(SimulationError):
+            pb.split_core(core_file(tmp_path, bad))
+
+
+def test_split_core_of_the_core_itself():
+    """analog/qclk_core.spice: every block instance split, the pins as bench loop wires them."""
+    text, blocks = pb.split_core(ROOT / "analog" / "qclk_core.spice")
+    assert "xring" in blocks and "xd2si" in blocks and len(blocks) == 18
+    first = text.splitlines()[1].split()
+    assert first[:2] == [".subckt", "qclk_core_split"] and first[-2:] == ["vdd", "vss"]
 
 
 def test_split_deck_known_answer():
