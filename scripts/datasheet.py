@@ -24,7 +24,6 @@ A missing report, report section, run folder, value or hand-written part fails (
 nothing is left out silently.
 """
 import argparse
-import csv
 import datetime
 import json
 import pathlib
@@ -53,28 +52,12 @@ PLOTS = (("tuning.png", "Tuning curves: the ring and bias, every band, at tt, ss
          ("ring_layout.png", "The ring's layout (layout/qclk_ring.py, drawn by KLayout)", False))
 
 
-class DatasheetError(RuntimeError):
-    """An input that the datasheet can't be written from."""
+class DatasheetError(results_table.ReportError):
+    """An input that the datasheet can't be written from (a report that can't be read raises
+    results_table's ReportError, of which this is one)."""
 
 
 # ---- inputs ------------------------------------------------------------------------------------
-def read_report(path):
-    """The report as a dict, with 'checks' and 'verdict'; a missing or garbled file fails."""
-    p = pathlib.Path(path)
-    if not p.is_file():
-        raise DatasheetError(f"{p} is missing: run a whole sign-off first (make signoff)")
-    try:
-        rep = json.loads(p.read_text())
-    except json.JSONDecodeError as exc:
-        raise DatasheetError(f"{p}: not JSON ({exc})") from None
-    if not isinstance(rep, dict) or "verdict" not in rep or "checks" not in rep:
-        raise DatasheetError(f"{p}: no verdict or checks: not a sign-off report")
-    if rep.get("not_run"):
-        raise DatasheetError(f"{p}: a partial run (not run: {', '.join(rep['not_run'])}); the "
-                             f"datasheet takes a whole sign-off")
-    return rep
-
-
 def run_name(report_path, rep):
     """'signoff run signoff/NAME.toml, report of DATE UTC, verdict V, in a checkout of C': the
     commit of the checkout that holds the report (ROOT/build/signoff/NAME/report.json), which
@@ -85,27 +68,6 @@ def run_name(report_path, rep):
     return (f"`signoff run signoff/{rep.get('name', p.parent.name)}.toml`, report of "
             f"{stamp:%Y-%m-%d %H:%M} UTC, verdict {rep['verdict']}, in a checkout of {commit}",
             commit)
-
-
-def read_values(spec_dir):
-    """{row: {where: [value, ...]}} and {row: {netlist, ...}} from signoff's spec/values.csv."""
-    path = pathlib.Path(spec_dir) / "values.csv"
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    values, netlists = {}, {}
-    with open(path, newline="") as fh:
-        rows = list(csv.DictReader(fh))
-    for r in rows:
-        if not {"row", "where", "value"} <= set(r) or r["row"] is None:
-            raise DatasheetError(f"{path}: a line without row, where and value: {r}")
-        try:
-            v = float(r["value"])
-        except (TypeError, ValueError):
-            raise DatasheetError(f"{path}: row {r['row']}: value {r['value']!r} is not a "
-                                 f"number") from None
-        values.setdefault(r["row"], {}).setdefault(r["where"], []).append(v)
-        netlists.setdefault(r["row"], set()).add(r.get("netlist") or "schematic")
-    return values, netlists
 
 
 def png_description(path):
@@ -185,8 +147,8 @@ def status_text(spec, item):
 def rows_part(limits, project, ring_limits, rep, ring_rep, spec_dir, run, ring_spec_dir):
     """The figures: every row with its limit, its figures at each corner, its source and its
     bench's runs; the drawn ring's rows from its own sign-off (ring_spec_dir)."""
-    values, netlists = read_values(spec_dir)
-    ring_values, _ = read_values(ring_spec_dir)
+    values, netlists = results_table.read_values(spec_dir)
+    ring_values, _ = results_table.read_values(ring_spec_dir)
     items = results_table.spec_items(rep)
     ring_items = results_table.spec_items(ring_rep, "the ring's report")
     extracted = results_table.extracted_benches(spec_dir)
@@ -416,7 +378,7 @@ def hand_part(name, folder=HAND):
 
 
 def build(report, ring_report, limits_path, config_path, ring_limits_path, pending):
-    rep, ring_rep = read_report(report), read_report(ring_report)
+    rep, ring_rep = results_table.read_report(report), results_table.read_report(ring_report)
     run, commit = run_name(report, rep)
     ring_run, _ = run_name(ring_report, ring_rep)
     spec_dir = pathlib.Path(report).parent / "spec"
@@ -454,7 +416,7 @@ def main(argv=None):
         text = build(args.report, args.ring_report, ROOT / "signoff" / "qclk.limits.toml",
                      ROOT / "signoff" / "qclk.toml", ROOT / "signoff" / "qclk_ring.limits.toml",
                      ROOT / "signoff" / "pending")
-    except (DatasheetError, results_table.ReportError) as exc:
+    except results_table.ReportError as exc:
         print(f"datasheet: {exc}", file=sys.stderr)
         return 1
     pathlib.Path(args.out).write_text(text)

@@ -44,6 +44,44 @@ def spec_items(rep, path="report"):
     return out
 
 
+def read_report(path):
+    """The report as a dict, with 'checks' and 'verdict'; a missing or garbled file fails."""
+    p = pathlib.Path(path)
+    if not p.is_file():
+        raise ReportError(f"{p} is missing: run a whole sign-off first (make signoff)")
+    try:
+        rep = json.loads(p.read_text())
+    except json.JSONDecodeError as exc:
+        raise ReportError(f"{p}: not JSON ({exc})") from None
+    if not isinstance(rep, dict) or "verdict" not in rep or "checks" not in rep:
+        raise ReportError(f"{p}: no verdict or checks: not a sign-off report")
+    if rep.get("not_run"):
+        raise ReportError(f"{p}: a partial run (not run: {', '.join(rep['not_run'])}); the "
+                             f"datasheet takes a whole sign-off")
+    return rep
+
+
+def read_values(spec_dir):
+    """{row: {where: [value, ...]}} and {row: {netlist, ...}} from signoff's spec/values.csv."""
+    path = pathlib.Path(spec_dir) / "values.csv"
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
+    values, netlists = {}, {}
+    with open(path, newline="") as fh:
+        rows = list(csv.DictReader(fh))
+    for r in rows:
+        if not {"row", "where", "value"} <= set(r) or r["row"] is None:
+            raise ReportError(f"{path}: a line without row, where and value: {r}")
+        try:
+            v = float(r["value"])
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}: row {r['row']}: value {r['value']!r} is not a "
+                                 f"number") from None
+        values.setdefault(r["row"], {}).setdefault(r["where"], []).append(v)
+        netlists.setdefault(r["row"], set()).add(r.get("netlist") or "schematic")
+    return values, netlists
+
+
 def limit_text(spec):
     parts = []
     if "min" in spec:
@@ -117,14 +155,8 @@ def loop_figures(loop_dir):
 
 def main(report_path, readme_path):
     report_path = pathlib.Path(report_path)
-    report = json.loads(report_path.read_text())
-    values_path = report_path.parent / "spec" / "values.csv"
-    values = {}
-    netlists = {}
-    if values_path.is_file():
-        for row in csv.DictReader(open(values_path)):
-            values.setdefault(row["row"], {}).setdefault(row["where"], []).append(row["value"])
-            netlists.setdefault(row["row"], set()).add(row.get("netlist") or "schematic")
+    report = read_report(report_path)
+    values, netlists = read_values(report_path.parent / "spec")
     limits = tomllib.loads(pathlib.Path("signoff/qclk.limits.toml").read_text())
     status = spec_items(report, report_path)
     # the commit of the checkout whose sign-off wrote the report (ROOT/build/signoff/NAME/),

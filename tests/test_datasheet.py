@@ -85,28 +85,29 @@ def test_spec_items_reads_stretch_rows_from_the_notes():
 
 
 def test_read_report_refuses_partial_and_garbled(tmp_path):
+    """scripts/results_table.py's readers, which the README's table and the datasheet share."""
     p = tmp_path / "report.json"
     p.write_text(json.dumps(report([])))
-    assert ds.read_report(p)["verdict"] == "OPEN"
+    assert rt.read_report(p)["verdict"] == "OPEN"
     p.write_text(json.dumps(report([], not_run=["spec"])))
-    with pytest.raises(ds.DatasheetError):
-        ds.read_report(p)
+    with pytest.raises(rt.ReportError):
+        rt.read_report(p)
     p.write_text("{ not json")
-    with pytest.raises(ds.DatasheetError):
-        ds.read_report(p)
+    with pytest.raises(rt.ReportError):
+        rt.read_report(p)
     p.write_text(json.dumps({"checks": {}}))
-    with pytest.raises(ds.DatasheetError):
-        ds.read_report(p)
-    with pytest.raises(ds.DatasheetError):
-        ds.read_report(tmp_path / "none.json")
+    with pytest.raises(rt.ReportError):
+        rt.read_report(p)
+    with pytest.raises(rt.ReportError):
+        rt.read_report(tmp_path / "none.json")
 
 
 def test_read_values_refuses_a_garbled_value(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\npower,tt,4.7x,mW,s\n")
-    with pytest.raises(ds.DatasheetError):
-        ds.read_values(tmp_path)
-    with pytest.raises(ds.DatasheetError):
-        ds.read_values(tmp_path / "missing")
+    with pytest.raises(rt.ReportError):
+        rt.read_values(tmp_path)
+    with pytest.raises(rt.ReportError):
+        rt.read_values(tmp_path / "missing")
 
 
 def ring_folder(tmp_path):
