@@ -100,6 +100,7 @@ class Harness:
         self.dropped_pulses = 0
         self.fb_log = None          # a list: the times (ps) of the fb rising edges driven
         self.code_changes_unheld = []   # (t_ps, (band, ratio, icp) before, after) with hold low
+        self.after_cycle = []       # functions called with no argument at the end of each cycle
         self.log = dut._log
 
     # ---- time ----------------------------------------------------------------------------------
@@ -243,6 +244,8 @@ class Harness:
             self.op.disable()
         self.cycles += 1
         self.next_rise = t_rise + self.T
+        for f in self.after_cycle:
+            f()
 
     async def run(self, n=1, until=None, max_cycles=None):
         """Run n cycles; or, with until (a function of the harness), up to max_cycles cycles

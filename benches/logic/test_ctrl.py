@@ -61,9 +61,9 @@ class ColdTimeline:
     """Records a cold start's events into rows (t_us, cycles, event) from the release of reset:
     each state the sequencer enters (and a restart into PRESET from PRESET, seen as its timer
     starting again), `locked` rising, each of the calibration's six searches beginning (qclk_cal's
-    trim and chop phase), a search's check of code 0, and cal_done rising. It hooks the
-    harness's cycle() on this harness alone: after each reference cycle it reads signals and
-    drives nothing, so the run is the one it would be without it. An event's time is that of
+    trim and chop phase), a search's check of code 0, and cal_done rising. It is one of the
+    harness's after_cycle functions: after each reference cycle it reads signals and drives
+    nothing, so the run is the one it would be without it. An event's time is that of
     the falling edge after the rising edge at which it took effect (the time
     us_since_release() gives there), its count the rising edges since the release."""
 
@@ -77,16 +77,11 @@ class ColdTimeline:
         self.search = None
         self.zero = False
         rows.append((0.0, 0, "reset release (OFF)"))
-        self._cycle = h.cycle
-        h.cycle = self._hooked
+        h.after_cycle.append(self.mark)
         self.mark()                      # the reset synchroniser's cycles inside h.start()
 
-    async def _hooked(self):
-        await self._cycle()
-        self.mark()
-
     def stop(self):
-        self.h.cycle = self._cycle
+        self.h.after_cycle.remove(self.mark)
 
     def mark(self):
         h = self.h
