@@ -30,7 +30,6 @@ import pathlib
 import re
 import sys
 import tomllib
-import zlib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts"), str(ROOT / "benches" / "logic")]
@@ -71,34 +70,22 @@ def run_name(report_path, rep):
 
 
 def png_description(path):
-    """The Description text of a PNG's tEXt (or zTXt, iTXt) chunks; a file that is not a PNG,
-    or a PNG without one, fails."""
+    """The Description text that a plot's PNG carries (its run); a file that is not a PNG, or a
+    PNG without one, fails."""
+    from PIL import Image, UnidentifiedImageError   # matplotlib's own dependency
     p = pathlib.Path(path)
     if not p.is_file():
         raise DatasheetError(f"{p} is missing")
-    data = p.read_bytes()
-    if data[:8] != b"\x89PNG\r\n\x1a\n":
-        raise DatasheetError(f"{p}: not a PNG")
-    k = 8
-    while k + 8 <= len(data):
-        n = int.from_bytes(data[k:k + 4], "big")
-        kind, body = data[k + 4:k + 8], data[k + 8:k + 8 + n]
-        if len(body) != n:
-            break
-        if kind in (b"tEXt", b"zTXt", b"iTXt") and b"\0" in body:
-            key, rest = body.split(b"\0", 1)
-            if key == b"Description":
-                if kind == b"tEXt":
-                    return rest.decode("latin-1")
-                if kind == b"zTXt":
-                    return zlib.decompress(rest[1:]).decode("latin-1")
-                flag, _method = rest[0], rest[1]
-                _lang, _tkey, text = rest[2:].split(b"\0", 2)
-                return (zlib.decompress(text) if flag else text).decode("utf-8")
-        if kind == b"IEND":
-            break
-        k += 12 + n
-    raise DatasheetError(f"{p}: no Description in the PNG: draw it again (make plots)")
+    try:
+        with Image.open(p) as im:
+            kind, desc = im.format, im.info.get("Description")
+    except (UnidentifiedImageError, OSError) as exc:
+        raise DatasheetError(f"{p}: not an image ({exc})") from None
+    if kind != "PNG":
+        raise DatasheetError(f"{p}: not a PNG ({kind})")
+    if not desc:
+        raise DatasheetError(f"{p}: no Description in the PNG: draw it again (make plots)")
+    return desc
 
 
 # ---- the rows ----------------------------------------------------------------------------------
@@ -210,15 +197,15 @@ def power_part(table_path=ROOT / "docs" / "tables" / "power_blocks.md"):
 
 
 def pump_part(path=ROOT / "qclk_model" / "pump_table.json"):
-    """The pump table: the code per ratio (the register table's reset values), the current at
-    iref = 10 uA, and the model's figures that chose it."""
-    p = pathlib.Path(path)
-    if not p.is_file():
-        raise DatasheetError(f"{p} is missing")
-    d = json.loads(p.read_text())
-    codes, reasons = d.get("codes"), d.get("reasons")
-    if not codes or not reasons or sorted(codes) != ["4", "5", "6", "7"]:
-        raise DatasheetError(f"{p}: no code for each N = 4..7")
+    """The pump table: the code per ratio (qclk_model.pump_table.load_table, the register
+    table's reset values), the current at iref = 10 uA, and the model's figures that chose it."""
+    from qclk_model.pump_table import load_table
+    try:
+        codes = load_table(path)
+    except (OSError, ValueError, KeyError) as exc:
+        raise DatasheetError(f"the pump table: {exc}") from None
+    d = json.loads(pathlib.Path(path).read_text())
+    reasons = d.get("reasons") or {}
     out = ["## Pump table", "",
            f"One pump code per divide ratio, for every corner (the logic can't know the corner): "
            f"the reset values of PUMP4-PUMP7, Icp = iref (1 + code) / 4. Chosen by the loop model "
@@ -227,12 +214,9 @@ def pump_part(path=ROOT / "qclk_model" / "pump_table.json"):
            + "; ".join(d.get("inputs", [])[:1]) + " (and the same for ss and ff).", "",
            "| N | output | code | Icp at iref = 10 uA | why (the loop model, every band that "
            "reaches N x 100 MHz at every corner) |", "|---|---|---|---|---|"]
-    for n in ("4", "5", "6", "7"):
-        c = codes[n]
-        if not isinstance(c, int) or not 0 <= c <= 15:
-            raise DatasheetError(f"{p}: code {c!r} for N = {n}")
-        out.append(f"| {n} | {int(n) * 100} MHz | {c} | {IREF_UA * (1 + c) / 4:.1f} uA | "
-                   f"{reasons.get(n, '').replace('|', '/')} |")
+    for n, c in sorted(codes.items()):
+        out.append(f"| {n} | {n * 100} MHz | {c} | {IREF_UA * (1 + c) / 4:.1f} uA | "
+                   f"{reasons.get(str(n), '').replace('|', '/')} |")
     return out
 
 
