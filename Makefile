@@ -80,7 +80,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup flicker-table layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -175,6 +175,12 @@ release: $(STAMP) $(GDS)
 
 tables: $(STAMP)
 	$(PYTHON) studies/tables.py
+
+# the current sources' flicker table (docs/tables/flicker_tt.md); the runs read the .spiceinit
+# that a sign-off run wrote (FLICKER_INIT, by default the last whole sign-off's)
+FLICKER_INIT ?= build/signoff/qclk/spice
+flicker-table: $(STAMP)
+	$(PYTHON) studies/flicker.py --init $(FLICKER_INIT)
 
 # plots from the last whole signoff run (make signoff): its run folders hold each bench's output
 plots: $(STAMP)

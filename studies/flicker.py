@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Flicker table of the ring's and the bias's NMOS current sources (a sizing study, not a bench).
+
+The ring's frequency follows its tails' current, and the bias's replica sets that current through
+vbn, so each source's current noise relative to its current is what the jitter estimate sees of
+it. For each candidate (fingers x W/L of sky130_fd_pr__nfet_01v8, source and body at 0 V) this
+finds the gate voltage that carries the source's current at a given drain voltage (.dc sweep, 1 mV
+steps, interpolated), then at that point reads the model's threshold, vdsat, gm and gds (.op) and
+the drain current noise (.noise of the drain current through a 0 V source, read by a unit
+transresistance, at 100 kHz and 1 MHz: almost all flicker there):
+
+  in/I          drain current noise over the drain current, ppb/rtHz (1e-9 / rtHz)
+  gds/I         output conductance over the current, 1/V: what moves the source with its drain
+
+Rows: the ring's tail (16 fingers, 150 uA, its drain at 0.25 V: the balance point of the
+extracted ring at 700 MHz, tt, and at 0.45 V), and the replica's base units (48 fingers, 690 uA,
+drain 0.9 V). Usage (from the repository root, make flicker-table): python3 studies/flicker.py
+--init DIR [--out FILE] (default docs/tables/flicker_tt.md); DIR holds the sign-off's .spiceinit
+(signoff writes it under build/signoff/NAME/spice/), which every run here reads. One ngspice process at a time, each bounded by its sweep
+points; the corner is tt (kit section tt, 25 C), the kit loaded as studies/tables.py loads it.
+"""
+import argparse
+import os
+import pathlib
+import sys
+import tempfile
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import tables  # noqa: E402
+from qclk_meas import spice  # noqa: E402
+
+MODEL = "sky130_fd_pr__nfet_01v8"
+COMMAND = "python3 studies/flicker.py"
+# (label, fingers, w, l, current A, drain V)
+ROWS = [
+    ("ring tail", 16, 1.1, 0.3, 150e-6, 0.25),
+    ("ring tail", 16, 2.2, 0.6, 150e-6, 0.25),
+    ("ring tail", 16, 3.3, 0.9, 150e-6, 0.25),
+    ("ring tail", 16, 2.2, 0.9, 150e-6, 0.25),
+    ("ring tail", 16, 4.4, 1.2, 150e-6, 0.25),
+    ("ring tail", 16, 6.6, 1.8, 150e-6, 0.25),
+    ("ring tail", 16, 1.1, 0.3, 150e-6, 0.45),
+    ("ring tail", 16, 3.3, 0.9, 150e-6, 0.45),
+    ("replica base", 6, 1.1, 0.3, 86e-6, 0.9),
+    ("replica base", 48, 1.1, 0.3, 690e-6, 0.9),
+    ("replica base", 48, 3.3, 0.9, 690e-6, 0.9),
+]
+OP_QTY = ("vth", "vdsat", "gm", "gds")
+
+
+def device(w, l, m, d="d", g="g"):
+    return tables.mos("X1", d, g, "0", "0", MODEL, w, l, m)
+
+
+def gate_voltage(folder, w, l, m, i_want, vd):
+    """VGS (V) at which the device carries i_want at VDS = vd, from a 1 mV .dc sweep."""
+    text = (f"flicker: dc\n{tables.header('tt')}Vd d 0 {vd}\nVg g 0 0.5\n{device(w, l, m)}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            "dc Vg 0.2 1.5 0.001\nwrdata dc.txt -i(Vd)\n.endc\n.end\n")
+    spice.run(text, folder, "dc", expect=["dc.txt"])
+    d = spice.read_wrdata(folder / "dc.txt")
+    vg, i = np.asarray(d["v-sweep"]), np.asarray(d[[k for k in d if k != "v-sweep"][0]])
+    return crossing(vg, i, i_want)
+
+
+def crossing(v, i, i_want):
+    """The first v at which i reaches i_want, interpolated; i must rise through it."""
+    k = np.nonzero(i >= i_want)[0]
+    if len(k) == 0 or k[0] == 0:
+        raise spice.SimulationError(f"the sweep never carries {i_want * 1e6:.1f} uA from below")
+    j = k[0]
+    return float(v[j - 1] + (i_want - i[j - 1]) * (v[j] - v[j - 1]) / (i[j] - i[j - 1]))
+
+
+def point(folder, w, l, m, vg, vd):
+    """The model's operating-point quantities and the drain current noise (A/rtHz) at 100 kHz
+    and 1 MHz, at VGS = vg, VDS = vd."""
+    ref = f"@m.x1.m{MODEL}"
+    text = (f"flicker: op and noise\n{tables.header('tt')}Vd dd 0 {vd}\nVs dd d 0\nHs hs 0 Vs 1\n"
+            f"Vg g 0 {vg:.6f} ac 1\n{device(w, l, m)}\n"
+            ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+            "noise v(hs) Vg dec 10 1e5 1e6\nsetplot noise1\nwrdata noise.txt onoise_spectrum\n"
+            "save " + " ".join(f"{ref}[{q}]" for q in OP_QTY) + "\n"
+            f"dc Vg {vg:.6f} {vg + 2e-6:.6f} 1e-6\nwrdata op.txt "
+            + " ".join(f"{ref}[{q}]" for q in OP_QTY) + "\n.endc\n.end\n")
+    spice.run(text, folder, "op", expect=["op.txt", "noise.txt"])
+    op = spice.read_wrdata(folder / "op.txt")
+    vals = {q: float(np.asarray(op[f"{ref}[{q}]"])[0]) for q in OP_QTY}
+    nz = spice.read_wrdata(folder / "noise.txt")
+    f, s = np.asarray(nz["frequency"]), np.asarray(nz["onoise_spectrum"])
+    vals["in_100k"] = float(np.interp(5.0, np.log10(f), s))
+    vals["in_1m"] = float(np.interp(6.0, np.log10(f), s))
+    return vals
+
+
+def table(results):
+    lines = [f"Generated by studies/flicker.py (command `{COMMAND}`, from the repository root) at "
+             "corner tt (kit section tt, 25 C); schematic-level device simulations on the SKY130 "
+             "kit with ngspice; do not edit.", "",
+             "# Flicker of the NMOS current sources, corner tt (25 C)", "",
+             f"{MODEL}, source and body at 0 V, ad = as = 0.29 W, pd = ps = 2 (W + 0.29) a finger. "
+             "VGS carries the row's current at its drain voltage; in/I is the drain current noise "
+             "over the current (ppb/rtHz = 1e-9/rtHz), gds/I the output conductance over the "
+             "current. Area is the gate area of all fingers.", "",
+             "| source | fingers x W/L (um) | area (um2) | I (uA) | VDS (V) | VGS (V) | Vth (V) | "
+             "vdsat (V) | gm/ID (1/V) | gds/I (1/V) | in/I 100 kHz | in/I 1 MHz |",
+             "|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|"]
+    for (label, m, w, l, i, vd), vg, r in results:
+        lines.append(f"| {label} | {m} x {w:g}/{l:g} | {m * w * l:.1f} | {i * 1e6:.0f} | {vd:.2f} | "
+                     f"{vg:.3f} | {r['vth']:.3f} | {r['vdsat']:.3f} | {r['gm'] / i:.1f} | "
+                     f"{r['gds'] / i:.2f} | {r['in_100k'] / i * 1e9:.0f} | "
+                     f"{r['in_1m'] / i * 1e9:.1f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default="docs/tables/flicker_tt.md")
+    ap.add_argument("--init", required=True, help="folder of the sign-off's .spiceinit")
+    a = ap.parse_args(argv)
+    init = pathlib.Path(a.init).resolve()
+    if not (init / ".spiceinit").is_file():
+        raise SystemExit(f"{init} holds no .spiceinit: run the sign-off (or signoff sim) first")
+    os.environ["SPICE_USERINIT_DIR"] = str(init)
+    results = []
+    with tempfile.TemporaryDirectory(prefix="qclk_flicker_") as tmp:
+        for k, row in enumerate(ROWS):
+            _, m, w, l, i, vd = row
+            folder = pathlib.Path(tmp) / f"r{k}"
+            folder.mkdir()
+            vg = gate_voltage(folder, w, l, m, i, vd)
+            results.append((row, vg, point(folder, w, l, m, vg, vd)))
+    pathlib.Path(a.out).write_text(table(results))
+    print(f"wrote {a.out} ({len(results)} rows)")
+
+
+if __name__ == "__main__":
+    main()
