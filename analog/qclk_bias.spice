@@ -2,13 +2,14 @@
 * band legs, enable and start-up. J. G. Maneatis, Precise Delay Generation Using Coupled
 * Oscillators, section 3.3.5 (Figures 3-5 to 3-8) and section 4.2.1 (Figure 4-10).
 *
-* Changed (this version): the replica's count 6 + 2, 4, 8 units (was 8 + 3, 6, 12) and a leak
-* Xfrx for the supply, both for the drawn ring's extraction; every MOS off the kit's model-bin
-* edges (Bin edges, below); the replica's and the vbp buffer's tails built from the ring tail's own finger (nfet_01v8 1.1/0.3)
-* and the buffer's diodes from the ring load's finger (pfet_01v8 2.2/0.15), so that each current
-* ratio between them and the ring is a count of identical fingers; the band legs' transmission
-* gates 2.2/0.15 (were 0.46 and 0.42 wide); a MIM on vbn compensates the loop, which peaked
-* 8.5 dB; the start-up latches itself off once vbn is up (it drew 1.4 uA at all times).
+* Changed (this version), for the flicker noise that set the jitter estimate (Noise, below):
+* every tail finger is the ring tail's new finger, nfet_01v8 3.3/0.9 (was 1.1/0.3); the replica
+* and the amplifier eight times wider (the replica 48 + 16, 32, 64 units with its loads and
+* resistors, was 6 + 2, 4, 8; the amplifier's pair 8 x 1.1/0.15), the amplifier's mirror 16 x
+* 2.2/1.2 (was 2 x 2.2/0.55), the vbp buffer twice as wide (16 tail fingers, was 8); the band
+* legs' transmission gates 16 x 2.2/0.15 for the legs' larger gates; XCvbn 24 MIM units (was 3)
+* for the loop's stability; the supply leak Xfrx 16 x (0.35 x 400), twice the eighth-scaled
+* leak, for the longer tails' lower output conductance (Supply compensation).
 *
 * Ports: vctrl  control voltage, referenced to vdd (the loop filter returns to vdd); lower vctrl
 *               gives a higher frequency; it drives one PMOS gate only (Xaa).
@@ -28,10 +29,10 @@
 *     3.5 GHz/V at 700 MHz; scratch run ring/s1 sweep1.py); the part linear in (vdd - vctrl)
 *     flattens each band to about 2.5:1 and KVCO to about 0.9 GHz/V at 700 MHz.
 *   Bands: the replica is built of units, each a pair device (lvt 0.42/0.3) on a tail finger of
-*     the ring's tail (nfet_01v8 1.1/0.3; the ring's tail is 16 of them a stage); 6 units always
-*     on, legs of 2, 4 and 8 units switched on when band bit 0, 1, 2 is 0. A larger replica
+*     the ring's tail (nfet_01v8 3.3/0.9; the ring's tail is 16 of them a stage); 48 units always
+*     on, legs of 16, 32 and 64 units switched on when band bit 0, 1, 2 is 0. A larger replica
 *     takes a larger share of the replica current, so the ring gets less: band 7 (no leg, ring
-*     to replica 16:6) is the fastest, band 0 (20 units) the slowest. A leg is switched at its
+*     to replica 16:48) is the fastest, band 0 (160 units) the slowest. A leg is switched at its
 *     tail gate only (transmission gate to vbn, or pulled to vss): no switch carries current and
 *     none is in the ring's bias lines. Pair and tail are split per unit, so the replica's tail
 *     sees the same drain voltage in every band. The count: with 8 + 3, 6, 12 units (the count
@@ -40,9 +41,15 @@
 *     fast end of the range for 700 MHz there; 6 + 2, 4, 8 gives the ring 1.33 (band 7) to 1.45
 *     (band 0) times the current at a given vctrl and puts the bands at 147-939 MHz at ss,
 *     168-1124 at tt and 243-1479 at ff with at least 59 % overlap (bench ring on the extracted
-*     ring at each corner, 2026-12-22 20:18-20:24 UTC, before Xfrx). At a given frequency the
+*     ring at each corner, 2026-12-22 20:18-20:24 UTC, before Xfrx). The replica is now eight
+*     times that count, its loads and resistors eight times wider, so that at a given vctrl the
+*     ring's share is what it was while the replica's own current is eight times larger (Noise).
+*     With the tails of 3.3/0.9 and the drawn ring's four tail rows the bands lie at 115.7-881.8
+*     MHz at ss, 116.7-1049.5 at tt and 176.7-1381.0 at ff, overlapping by at least 70.4 % (bench
+*     ring, signoff sim at each corner, 2026-12-23 10:27-10:36 UTC). At a given frequency the
 *     ring's current and vbn are the same in any band; only vctrl differs.
-*   Supply compensation: Xfrx (res_high_po 0.35 x 400, as Xfrr's material) leaks rep to vss.
+*   Supply compensation: Xfrx (16 x res_high_po 0.35 x 400, as Xfrr's material) leaks rep to
+*     vss. What follows first describes the sizes before the tails of 3.3/0.9 (one 0.35 x 400).
 *     The ring's outputs hang from vdd, so its tails' drains (the stages' common-source nodes,
 *     0.43-0.75 V over the cycle at the slow end) rise with vdd and, with vbn and vbp held, the
 *     extracted ring's current rises 0.41 %/% and its frequency 0.58 %/% (ff, band 6, vctrl vdd -
@@ -60,19 +67,38 @@
 *     (band 6, vctrl 0.733 V), 0.131 at ff (band 7, vctrl 1.29 V), 0.052 at ss (band 7, vctrl
 *     0.907 V; its fast end -0.045, band 1, 0.5 V), against 0.179, 0.224 and 0.117 without Xfrx
 *     (signoff sim of bench ring at tt, ff and ss, 2026-12-22 20:38-20:53 UTC).
-*   vbp buffer (Figure 3-8): a half stage at vbn, tail Xbrt 8 ring-tail fingers (half a ring
-*     stage's 16), with both load devices diode-connected: Xbrl 2 ring-load fingers 2.2/0.15
-*     (half of the 4 fingers of a ring output's two load devices), so that vbp is the load's
+*     Longer tails, why the sensitivity rose with their length: with the tails of 3.3/0.9 and
+*     the replica eight times wider but Xfrx only scaled with it (8 x 0.35 x 400), bench ring at
+*     tt gave 0.149 %/% (band 7, vctrl 0.733 V, 690 MHz; signoff sim, 2026-12-23 10:00 UTC, the
+*     ring's tail in two rows). Split at that point (scratch runs of bench ring's supply deck, 160
+*     ns, vdd 1.8 V +/- 1 %, vctrl held below vdd; the ring alone with vbn held and vbp held
+*     below vdd by sources, a design analysis, no bench; 2026-12-23 10:20 UTC): the ring alone
+*     moves 0.242 %/% with the new tails against 0.332 with the old (its tails' gds/I at 0.25 V
+*     0.35 against 0.53 /V, the flicker table), but the loop's answer, vbn lowered by 0.186 mV a
+*     percent of vdd against 0.366 mV, halved: the replica's tails, whose drains rise with vdd at
+*     about 0.9 V, lost more of their output conductance to the length (gds/I 0.07 against 0.16
+*     /V there) than the ring's tails did at 0.25 V, so the replica's cancellation fell by more
+*     than the ring's own rise (0.149 against 0.145 %/% for the old sizes at that point; the
+*     worst point moved to where 700 MHz now lies). Twice the leak (16 x 0.35 x 400) lowers vbn
+*     by 0.236 mV a percent there (0.100 %/%; 24 units: 0.284 mV, 0.056 %/%, but -0.016 %/% in
+*     band 5 at 0.733 V and more overcompensation at ss). Bench ring's supply row with 16 units
+*     and the four-row ring: 0.052 %/% at tt (band 2, vctrl 0.5 V, -0.052), 0.086 at ss (band 2,
+*     0.5 V, -0.086) and 0.110 at ff (band 0, vctrl 0.737 V) (signoff sim at each corner,
+*     2026-12-23 10:27-10:36 UTC).
+*   vbp buffer (Figure 3-8): a half stage at vbn, tail Xbrt 16 ring-tail fingers (a ring
+*     stage's 16), with both load devices diode-connected: Xbrl 4 ring-load fingers 2.2/0.15
+*     (the 4 fingers of a ring output's two load devices), so that vbp is the load's
 *     gate voltage at which a ring output carries its whole tail current, and the ring's load
 *     gates do not load the filter. Xbrx (0.46/0.15) widens that load by 10.5 % (as 0.42 did on
 *     4 um before), so that a ring load's biased device carries a little less than half the
 *     tail current: with exactly half, the short-channel PMOS is in triode at the ring's balance
 *     point, the stage gain there is below the 2 that four stages need, and the ring stayed at
 *     its balance point at the highest currents (band 7, vctrl 0.5 V, tt; scratch runs v5, v6,
-*     v7). At 700 MHz (tt, band 5) the biased device carries 43 % of its tail's current (28.4
-*     of 66.0 uA), as before.
-*   Amplifier: a PMOS pair (Xaa at vctrl, Xab at rep, 1.1/0.15) from the supply through the
-*     switch Xasw, with an NMOS mirror load (2 x 2.2/0.55) on Xab's side, output vbn. The pair has
+*     v7). At 700 MHz (tt, band 7, the ring at its balance point) the biased device carries
+*     43 % of its tail's current (78.6 of 184.4 uA). The buffer was half a stage (8 and 2
+*     fingers) before: a whole stage halves its flicker's share (Noise).
+*   Amplifier: a PMOS pair (Xaa at vctrl, Xab at rep, 8 x 1.1/0.15 each) from the supply
+*     through the switch Xasw, with an NMOS mirror load (16 x 2.2/1.2) on Xab's side, output vbn. The pair has
 *     no tail current source: with the kit's PMOS threshold (0.54 V at 0.15 um) a tail leaves no
 *     headroom for inputs up to vdd - 0.6 V, and an NMOS pair none for inputs down to 0.5 V.
 *     The balance point is rep = vctrl whatever the common mode; the amplifier's current follows
@@ -114,8 +140,9 @@
 *     ring: 0.243, 0.342 and 0.156 us in band 7, bench ring 2026-12-22 18:38-18:50 UTC); the
 *     start-up's current over each run's last 50 ns 0.07-0.10 nA at tt, 0.25-0.26 nA at ss,
 *     0.05-0.07 nA at ff.)
-*   Compensation: the loop (vbn, the replica's tails, rep, Xab, the mirror, vbn) has its dominant
-*     pole at vbn, the amplifier's output (about 12 uS at 700 MHz, tt, band 5) against vbn's
+*   Compensation (the figures up to the last two sentences are for the sizes before this version:
+*     tails of 1.1/0.3, the replica and the amplifier an eighth as wide, 3 MIM units): the loop
+*     (vbn, the replica's tails, rep, Xab, the mirror, vbn) has its dominant pole at vbn, the amplifier's output (about 12 uS at 700 MHz, tt, band 5) against vbn's
 *     capacitance (the ring's 64 tail fingers, the replica's and the buffer's: about 0.29 pF), and
 *     its second at the replica's output (rep and the replica tails' drains, about 9 kohm against
 *     about 60 fF: near 300 MHz at tt, band 5), below the mirror's (about 1 GHz). Without a
@@ -145,7 +172,38 @@
 *     band 7, vctrl vdd - 0.6 V), where the amplifier's current is small, against the
 *     phase-locked loop's bandwidth of 1-5 MHz; the start takes up to 33 ns longer (above), and a ring started from its balance point
 *     needs about 40 ns, not 10, before its frequency is within 0.05 %
-*     (docs/failures/bias-mim-settling.md).
+*     (docs/failures/bias-mim-settling.md). This version: the replica and the amplifier eight
+*     times wider keep the loop's gain and poles where they were (every conductance and current
+*     eight times larger), but vbn's capacitance is now mostly the tails' gates (64 ring, 48-160
+*     replica and 16 buffer fingers of 3.3/0.9, about 2-4 pF) and the longer mirror's gate
+*     (35.2/1.2 um a side) brings its pole down towards the crossing: with 16 MIM units the
+*     small signal of vctrl to vbn peaked 1.5 dB (band 7, 0.852 V) and 3.0 dB (band 0, 0.5 V),
+*     with 24 and the legs' gates 16 x 2.2/0.15 0.36 and 1.41 dB, with 32 0.0 and 1.07 dB (tt,
+*     scratch .ac of the bias with the extracted ring of two tail rows, 2026-12-23 10:10 UTC).
+*     24 units (about 4.9 pF at tt) it is: bench ring's AC runs at most 1.26 dB at tt (band 3),
+*     0.91 dB at ss and 1.02 dB at ff, the bias's bandwidth at least 168, 133 and 169 MHz at the
+*     700 MHz points (signoff sim at each corner, 2026-12-23 10:27-10:36 UTC).
+*   Noise (the reason for this version's sizes): the replica loop holds the replica's current at
+*     what vctrl sets, so a noise current of the replica's own tail moves vbn by what cancels it,
+*     and every ring tail's current moves by the same share of its own: the ring's frequency
+*     noise follows the replica tail's noise relative to the replica's current, plus the
+*     amplifier's input noise, which rep, and so vbn, follows. Both are flicker at the loop's
+*     offsets. The kit's flicker at a given current falls with L, not with W (the flicker table,
+*     docs/tables/flicker_tt.md), and relative to the current it falls as one over the square
+*     root of the current at a given current density. So the finger is longer (3.3/0.9, the same
+*     W/L: 690 uA in 48 fingers 52.6 ppb/rtHz at 1 MHz against 116 for 1.1/0.3), the replica
+*     and the amplifier eight times wider at the same density, and the mirror longer (its noise
+*     falls with L squared at a given current, referred to the input through the pair's gm).
+*     The bias's noise at vbn referred to vctrl at 1 MHz (.noise of the bias with the extracted
+*     ring at its balance point, tt, band 7; scratch runs, 2026-12-23 10:05-10:38 UTC): 224.5
+*     nV/rtHz for the sizes before (the replica's tail 75 %, the mirror 21 %), 143.9 with the
+*     tails of 3.3/0.9 alone, 72.5 with the replica and amplifier four times wider, 42.5 eight
+*     times with the mirror 16 x 2.2/1.2 (1.8 gave 38.0, but the rep offset at vctrl 0.5 V grew
+*     to 75 mV with a narrower 1.1/1.8, and the mirror's pole raised the peaking); this version
+*     40.8 nV/rtHz at vctrl 0.787 V (the replica's tail 54 %, the mirror 32 %, the amplifier's
+*     pair 8 %, the buffer's tail 2 %). The cost is current: 1.12 mA in the bias at that point
+*     against 0.17 mA (oppoint below), within the power row. The estimate's figures are in
+*     docs/attempts/jitter.md.
 *
 * Bin edges: every W and L lies at least 2 % inside its bin of the kit's model tables (the
 *   lmin, lmax, wmin and wmax of each sky130_fd_pr model's bins) from every edge that two bins
@@ -167,79 +225,86 @@
 *   enable and band inverters: PMOS 1.1/0.15 (was 1/0.15, on the 1.0 edge; bin 1.0-1.26, 10 %
 *     and 13 % inside), NMOS 0.5/0.15 (bin 0.42-0.52, 3.8 % inside): static logic, no speed
 *     needed; the PMOS about twice the NMOS for a mid-rail threshold.
-*   band legs: transmission gates Xtgn/Xtgp 2.2/0.15 (bin 2.0-3.0): at vbn (0.70-0.76 V) the
+*   band legs: transmission gates Xtgn/Xtgp 16 x 2.2/0.15 (bin 2.0-3.0; 16 fingers for the
+*     legs' gates, 16-64 fingers of 3.3/0.9, Compensation): at vbn (0.70-0.76 V) the
 *     NMOS is only 0.21 V over its threshold (0.85 V with its body effect) and the PMOS below its
 *     own (0.93 V; tt, band 5, 0.858 V), and the gate carries the leg's gate charge inside the
-*     loop (Compensation): 1.3 kohm on against 8.9 kohm for the earlier 0.46/0.15 and 0.42/0.15
-*     (tt, band 3, vctrl 0.5 V, leg 2);
+*     loop (Compensation): one finger 1.3 kohm on against 8.9 kohm for the earlier 0.46/0.15
+*     and 0.42/0.15 (tt, band 3, vctrl 0.5 V, leg 2);
 *     pull-downs Xlgd 0.46/0.15 (was 0.42, on the 0.39|0.42 edge; bin 0.42-0.52, 9.5 % and 11.5 %
 *     inside): a leg off only needs its gates held at vss.
-*   replica: pair units lvt 0.42/0.3 (unchanged; a switch in triode, so that the replica tail's
-*     drain sits about 50 mV under rep, docs/failures/bias-replica-pair.md); tail units 1.1/0.3,
-*     the ring tail's finger (bin W 1.0-1.26, L 0.25-0.5, 20 % inside; were 1/0.3 on the 1.0
-*     edge); loads Xfrld/Xfrlb 0.5/0.15 (bin 0.42-0.55, 9 % inside; unchanged); resistor Xfrr
-*     0.35 x 16.5: 17.36 kohm at tt, 25 C, 20.00 kohm at ss (res high, 105 C), 15.03 kohm at ff
+*   replica: pair units lvt 0.42/0.3 (a switch in triode, so that the replica tail's drain sits
+*     about 100 mV under rep, docs/failures/bias-replica-pair.md); tail units 3.3/0.9, the ring
+*     tail's finger (W 10 % above the edge at 3 um, L 10 % below the edge at 1 um); the counts
+*     48 + 16, 32, 64 (Noise); loads Xfrld/Xfrlb 8 x 0.5/0.15 each (bin 0.42-0.55, 9 % inside);
+*     resistor Xfrr 8 x (0.35 x 16.5), each 0.35 x 16.5 being 17.36 kohm at tt, 25 C, 20.00 kohm at ss (res high, 105 C), 15.03 kohm at ff
 *     (res low, -20 C): the kit's model of Xfrr alone, body at its vdd end, DC operating points
 *     at 0.3 to 1.2 V across it, the same within 0.01 % (scratch deck ring/res, ngspice with
 *     the corner headers that signoff sim writes, 2026-12-20).
-*   supply leak Xfrx 0.35 x 400 (res_high_po, the width and material of Xfrr, 24 times its length),
+*   supply leak Xfrx 16 x (0.35 x 400) (res_high_po, the width and material of Xfrr, 24 times its
+*     length; the count: Supply compensation),
 *     to vss through Xfrxs (nfet_01v8 0.46/0.15, gate enh): without the switch Xfrr and Xfrx
 *     drew 4.3 uA from vdd while parked (make ring-start's parked current, 2026-12-22 21:06 UTC;
 *     with the switch -0.024 to -0.033 uA, 21:18 UTC);
-*     on, Xfrxs is a switch in triode of a few kohm against Xfrx's 420 kohm at tt:
+*     on, Xfrxs is a switch in triode of a few kohm against Xfrx's 26 kohm (16 x 420 kohm) at tt,
+*     part of the leak that Supply compensation sized; for one 0.35 x 400 before:
 *     scratch runs at ff, band 7, vdd - 0.6 V gave 0.220 %/% without it, 0.085 with 0.35 x 300
 *     (the ring's current there 13 % lower); 400 keeps about half that cut and more current.
-*   vbp buffer: pair lvt 2/0.3 (bin 1.65-3.0, unchanged; a switch at enh); tail 8 x 1.1/0.3 and
-*     diodes 2 x 2.2/0.15 (were 4 x 2/0.3 and 2 x 2/0.15, on the 2.0 edges), Xbrx 0.46/0.15 (was
-*     0.42/0.15; bin 0.42-0.55), Xbru 1.1/0.15 (was 1/0.15): above.
-*   amplifier: pair 1.1/0.15 (was 1/0.15, on the 1.0 edge); switch Xasw 2.2/0.15 (was 2/0.15,
-*     on the 2.0 edge); mirror Xand/Xano 2 x 2.2/0.55 (was 2 x 2/0.5, W and L on edges; the same
-*     W/L of 4, bin W 2.0-3.0, L 0.5-1.0, 10 % inside), whose diode voltage stays near vbn at the
-*     amplifier's current (docs/failures/bias-amp-mirror.md); Xapd 0.46/0.15 (was 0.42).
-*   compensation: XCvbn 3 x MIM 10 x 10 (Compensation).
+*   vbp buffer: pair lvt 2 x 2/0.3 (bin 1.65-3.0; a switch at enh); tail 16 x 3.3/0.9 and
+*     diodes 4 x 2.2/0.15, Xbrx 2 x 0.46/0.15 (bin 0.42-0.55), Xbru 1.1/0.15: above (a whole
+*     ring stage's fingers, Noise).
+*   amplifier: pair 8 x 1.1/0.15 (L at the kit's minimum for the PMOS threshold, Topology;
+*     eight fingers for its share of the noise); switch Xasw 8 x 2.2/0.15 (in triode, 49 mV at
+*     279 uA); mirror Xand/Xano 16 x 2.2/1.2 (bin W 2.0-3.0, L 1.0-2.0, 10 % and 20 % inside), a
+*     long mirror for its flicker (Noise) whose diode voltage stays near vbn at the amplifier's
+*     current (0.772 V against 0.751 V, oppoint below; docs/failures/bias-amp-mirror.md); Xapd
+*     0.46/0.15.
+*   compensation: XCvbn 24 x MIM 10 x 10 (Compensation).
 *   start-up: Xsup 0.42/0.15 (the PMOS table's lowest W; it only holds sy while parked); Xsul
 *     0.42/10 (was 0.42/8, on the 8 edge; bin 8-20, 25 % inside): a weak pull-up, about 1 uA,
 *     so that Xsud releases the start-up just above its threshold; Xsud lvt 2/0.3 (unchanged);
 *     the inverter Xsyp 0.42/0.15, Xsyn 0.46/0.15; Xsue and Xsui 1.1/0.15 (Xsui was 1/0.15):
-*     strong enough to lift vbn and its 0.9 pF within a few ns.
+*     strong enough to lift vbn and its 0.9 pF of the sizes before this version within a few
+*     ns; with this version's 7-9 pF on vbn bench ring's start (bias_start) is 0.264 us at tt,
+*     0.381 us at ss and 0.145 us at ff (signoff sim at each corner, 2026-12-23 10:27-10:36 UTC)
+*     against 0.267, 0.389 and 0.157 us before.
 *
 * Operating point and gm/ID (tt, from the tables)
-*   Command: python3 studies/oppoint.py --band 7 --vctrl 0.875 (from the repository root,
-*   2026-12-22 21:03 UTC): the ring bench's circuit in band 7 (no leg: 6 replica units) at
-*   vctrl = 0.875 V, where bench loop's open-loop preset puts the extracted ring at 700 MHz at tt
-*   (qclk_ring's header); .op with the ring at its balance point. The bias has no DC path from
-*   the ring, and the extraction adds capacitance only, so these are its values while the
-*   extracted ring runs (apart from ripple). Tables: docs/tables/gmid_tt.md (|VDS| = 0.9 V,
-*   VSB = 0).
-*   vbn 0.806 V, vbp 0.821 V, rep - vctrl = +13.0 mV. Currents: ring 596 uA at the balance point
-*   (149 uA a stage), bias 173 uA.
-*   amplifier pair Xaa/Xab 1.1/0.15: gm/ID 7.1 /V, 10.3 uA/um (11.3 uA each): pfet_01v8 L = 0.15
-*       um, the gm/ID = 8 row (12.3 uA/um at this gm/ID there, fT 12.5 GHz): saturated (|VDS|
-*       0.95 V, vdsat 0.24 V). Speed and headroom over gain: gm/gds 8.1, and the gain at vbn,
-*       gm(Xaa) / (gds(Xaa) + gds(Xano)), is 7.3.
-*   supply switch Xasw 2.2/0.15: triode, 31 mV at 22.6 uA (on resistance x W 3.1 kohm um).
-*   mirror Xand/Xano 4.4/0.55: gm/ID 15.1 /V, 2.6 uA/um: nfet_01v8 (no table at L = 0.55; the
-*       L = 0.5 table's gm/ID = 15 row gives 3.0 uA/um): diode at 0.711 V against vbn 0.806 V on
-*       the output side, both saturated (vdsat 0.11 V); gm/gds 135-145: gain and a 1:1 mirror
-*       over speed.
-*   replica pair units Xfrp (6 x 0.42/0.3, lvt; leg units the same): gate at vdd, triode by
-*       design (|VDS| 112 mV, 25.5 uA/um, on resistance x W 5.6 kohm um, below the table's rows).
-*   replica tail units Xfrt (6 x 1.1/0.3; leg units the same): gm/ID 11.2 /V, 9.7 uA/um
-*       (64.2 uA): nfet_01v8 L = 0.3 um, the gm/ID = 12 row (11.8 uA/um at this gm/ID):
-*       saturated (VDS 0.77 V, vdsat 0.13 V). The ring's tail, the same fingers at the same vbn,
-*       runs at 8.5 uA/um at its balance point (VDS 0.25 V).
-*   replica loads Xfrld/Xfrlb 0.5/0.15: gm/ID 7.1 and 5.9 /V, 11.1 and 16.7 uA/um (5.5 and
-*       8.4 uA) at |VDS| = vdd - rep = 0.90 V: pfet_01v8 L = 0.15 um, the gm/ID = 8 and 5 rows;
-*       saturated. The resistors Xfrr and Xfrx carry the rest of the replica's 64.2 uA.
-*   vbp buffer pair Xbrp 2/0.3 (lvt, gate enh at vdd): triode by design (|VDS| 132 mV).
-*   vbp buffer tail Xbrt 8.8/0.3: gm/ID 11.2 /V, 9.6 uA/um (84.2 uA): the gm/ID = 12 row of
-*       nfet_01v8 L = 0.3 um (11.7 uA/um): saturated (VDS 0.68 V).
-*   vbp buffer diodes Xbrl 4.4/0.15 and Xbrx 0.46/0.15: gm/ID 5.8 and 6.0 /V, 17.4 and 16.7
-*       uA/um (76.5 + 7.7 uA): pfet_01v8 L = 0.15 um, the gm/ID = 5 row (19.4 uA/um): VSG
-*       0.975 V gives vbp; a ring load's biased device at that VSG and its lower |VDS| (0.75 V)
-*       carries 14.8 uA/um, 64.9 uA, 44 % of its tail's 149 uA.
-*   start-up: Xsud 2/0.3 (lvt) at VGS = vbn, 0.25 V over its 0.556 V threshold: triode, holding
-*       sy at 0 V; Xsui off (VGS = -0.62 V); Xsul off (0.4 pA).
+*   Command: python3 studies/oppoint.py --band 7 --vctrl 0.787 (from the repository root,
+*   2026-12-23 10:38 UTC): the ring bench's circuit in band 7 (no leg: 48 replica units) at
+*   vctrl = 0.787 V, where bench model's tuning puts the extracted ring at 700 MHz at tt (its
+*   run of 2026-12-23 10:29 UTC; the jitter estimate's point); .op with the ring at its balance
+*   point. The bias has no DC path from the ring, and the extraction adds capacitance only, so
+*   these are its values while the extracted ring runs (apart from ripple). Tables:
+*   docs/tables/gmid_tt.md (|VDS| = 0.9 V, VSB = 0; rows at L = 0.15, 0.3, 0.5 and 1 um only) and
+*   docs/tables/flicker_tt.md (the tails' finger).
+*   vbn 0.751 V, vbp 0.791 V, rep - vctrl = -2.9 mV. Currents: ring 738 uA at the balance point
+*   (184 uA a stage), bias 1116 uA (the amplifier 279, the replica 606, the vbp buffer 201).
+*   amplifier pair Xaa/Xab 8.8/0.15: gm/ID 5.9 /V, 15.8 uA/um (139 uA each): pfet_01v8 L = 0.15
+*       um, the gm/ID = 5 row (18.6 uA/um at this gm/ID there, fT 15.3 GHz): saturated (|VDS|
+*       0.97-0.99 V, vdsat 0.29 V). gm/gds 8.1; the gain at vbn, gm(Xaa) / (gds(Xaa) +
+*       gds(Xano)), is 7.3.
+*   supply switch Xasw 17.6/0.15: triode, 49 mV at 279 uA (on resistance x W 3.2 kohm um).
+*   mirror Xand/Xano 35.2/1.2: gm/ID 9.7 /V, 3.97 uA/um: nfet_01v8 (no table at L = 1.2):
+*       diode at 0.772 V against vbn 0.751 V on the output side, both saturated (vdsat 0.18 V);
+*       gm/gds 125-128.
+*   replica pair units Xfrp (48 x 0.42/0.3, lvt): gate at vdd, triode by design (|VDS| 99 mV,
+*       30.1 uA/um, on resistance x W 3.9 kohm um).
+*   replica tail units Xfrt (48 x 3.3/0.9): gm/ID 11.2 /V, 3.83 uA/um (606 uA): nfet_01v8
+*       (no table at L = 0.9; the flicker table's 48 x 3.3/0.9 row at 690 uA: VGS 0.761 V, gds/I
+*       0.07 /V): saturated (VDS 0.68 V, vdsat 0.15 V). The ring's tail, the same fingers at the
+*       same vbn, runs at 3.49 uA/um at its balance point (VDS 0.21 V).
+*   replica loads Xfrld/Xfrlb 4/0.15: gm/ID 5.3 and 5.4 /V, 21.3 and 20.5 uA/um (85 and 82
+*       uA) at |VDS| = vdd - rep = 1.00 V: pfet_01v8 L = 0.15 um, the gm/ID = 5 row; saturated.
+*       The resistors Xfrr and Xfrx carry the rest of the replica's 606 uA.
+*   vbp buffer pair Xbrp 4/0.3 (lvt, gate enh at vdd): triode by design (|VDS| 144 mV).
+*   vbp buffer tail Xbrt 52.8/0.9: gm/ID 11.2 /V, 3.81 uA/um (201 uA): saturated (VDS 0.64 V).
+*   vbp buffer diodes Xbrl 8.8/0.15 and Xbrx 0.92/0.15: gm/ID 5.3 and 5.5 /V, 20.8 and 19.9
+*       uA/um (183 + 18 uA): pfet_01v8 L = 0.15 um, the gm/ID = 5 row (22.8 uA/um): VSG 1.00 V
+*       gives vbp; a ring load's biased device at that VSG and its lower |VDS| (0.78 V) carries
+*       17.9 uA/um, 78.6 uA, 43 % of its tail's 184 uA.
+*   start-up: Xsud 2/0.3 (lvt) at VGS = vbn, 0.20 V over its 0.556 V threshold: triode, holding
+*       sy at 0 V; Xsui off; Xsul off (0.4 pA).
 *
 * Junction areas: each finger of width W has ad = as = 0.29*W um^2 and pd = ps = 2*(W+0.29) um;
 * parallel fingers by mult = m. Wire load: Cwrep, the replica output (about 20 um), 2 fF.
@@ -265,44 +330,44 @@ Xib2an lon2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145
 Xib2bp loff2 lon2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 Xib2bn loff2 lon2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * feedback replica (half stage): pair device on, tail at vbn (base plus band legs), load as the ring's
-Xfrp rep vdd frs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=6 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrt frs vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=6 m=6 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xfrq0 rep vdd fru0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrl0 fru0 lg0 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=2 m=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xtgn0 vbn lon0 lg0 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xtgp0 vbn loff0 lg0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xfrp rep vdd frs vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=48 m=48 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrt frs vbn vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.9 mult=48 m=48 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xfrq0 rep vdd fru0 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl0 fru0 lg0 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.9 mult=16 m=16 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xtgn0 vbn lon0 lg0 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xtgp0 vbn loff0 lg0 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xlgd0 lg0 loff0 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-Xfrq1 rep vdd fru1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrl1 fru1 lg1 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=4 m=4 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xtgn1 vbn lon1 lg1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xtgp1 vbn loff1 lg1 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xfrq1 rep vdd fru1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl1 fru1 lg1 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.9 mult=32 m=32 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xtgn1 vbn lon1 lg1 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xtgp1 vbn loff1 lg1 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xlgd1 lg1 loff1 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-Xfrq2 rep vdd fru2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xfrl2 fru2 lg2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=8 m=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xtgn2 vbn lon2 lg2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xtgp2 vbn loff2 lg2 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xfrq2 rep vdd fru2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 mult=64 m=64 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xfrl2 fru2 lg2 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.9 mult=64 m=64 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xtgn2 vbn lon2 lg2 vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xtgp2 vbn loff2 lg2 vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xlgd2 lg2 loff2 vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
-Xfrld rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfrlb rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xfrr vdd rep vdd sky130_fd_pr__res_high_po w=0.35 l=16.5
+Xfrld rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfrlb rep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 mult=8 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xfrr vdd rep vdd sky130_fd_pr__res_high_po w=0.35 l=16.5 mult=8 m=8
 * supply compensation: a leak from rep to vss (Supply compensation, above)
-Xfrx rep frxs vss sky130_fd_pr__res_high_po w=0.35 l=400
+Xfrx rep frxs vss sky130_fd_pr__res_high_po w=0.35 l=400 mult=16 m=16
 Xfrxs frxs enh vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 * vbp buffer replica (Figure 3-8): half stage with both load devices diode-connected
-Xbrp vbp enh brs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xbrt brs vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.3 mult=8 m=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xbrl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xbrx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
+Xbrp vbp enh brs vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.3 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xbrt brs vbn vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.9 mult=16 m=16 ad=0.957 as=0.957 pd=7.18 ps=7.18
+Xbrl vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=4 m=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xbrx vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.46 l=0.15 mult=2 m=2 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 Xbru vbp enh vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
 * amplifier: PMOS pair from the supply (switched), NMOS mirror; output vbn
-Xasw asrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xaa vbn vctrl asrc vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xab nd rep asrc vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 ad=0.319 as=0.319 pd=2.78 ps=2.78
-Xand nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.55 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-Xano vbn nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.55 mult=2 m=2 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xasw asrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 mult=8 m=8 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xaa vbn vctrl asrc vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 mult=8 m=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+Xab nd rep asrc vdd sky130_fd_pr__pfet_01v8 w=1.1 l=0.15 mult=8 m=8 ad=0.319 as=0.319 pd=2.78 ps=2.78
+Xand nd nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.2 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xano vbn nd vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=1.2 mult=16 m=16 ad=0.638 as=0.638 pd=4.98 ps=4.98
 Xapd vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 * compensation: MIM from vbn to vss (top plate c0 on vbn, bottom plate c1 on vss)
-XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=3 m=3
+XCvbn vbn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=24 m=24
 * start-up: sy preset high while parked; at en rising Xsui lifts vbn until Xsud pulls sy low,
 * then syb turns Xsul off and the start-up stays off (latched) until en falls
 Xsup sy enh vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

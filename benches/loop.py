@@ -82,7 +82,11 @@ def max_step(ratio, corner):
 # the 13.3 ps step the preset used before, 700.00 MHz at 0.95012 V at 20 ps; with the ring's
 # 1.0 GHz/V that is 0.04 % faster at 13.3 ps; docs/tables/loop_cost.md). The period settles
 # within about 6 ring cycles of the start from .ic; the frequency is taken from OPEN_FROM on.
-OPEN_STOP = 30e-9
+# OPEN_STOP leaves at least 6 whole cycles after OPEN_FROM in the slowest run the band search
+# makes, band 3 at the mid-range voltage (its bisection's first probe): about 304 MHz at tt and
+# 277 MHz at ss with the ring's tails of 3.3/0.9 (bench model's tuning runs, 2026-12-23 10:29
+# UTC), 7 whole cycles at ss; 30 ns left 5 at tt.
+OPEN_STOP = 36e-9
 OPEN_FROM = 8e-9
 TOLERANCE = 2e-4             # relative frequency error that ends the secant search
 SECANT_STEPS = 5             # at most this many secant steps for the control voltage

@@ -47,8 +47,14 @@ What is drawn, and why (the I-to-Q spacing rests on every stage and every ring n
   0.021 fF more than the other, the input on the upper gate run 0.016 fF more; giving the higher
   runs to outn and inp, which lie on different ring nets of a stage (sKn is stage K's outn and stage
   K+1's inn), cancels them to 0.003-0.007 fF between sKp and sKn of the inner stages.
-  Tail (nfet_01v8): m fingers in two rows of m/2 with sources on vss, the gates of both rows joined
-  in one poly bar between them on the vbn line.
+  Tail (nfet_01v8): m fingers in four rows of m/4 (m a multiple of 8, so that each row's
+  diffusions, vss vss tail vss ... tail vss vss, are mirror-symmetric and both dummies lie between
+  vss regions), sources on vss, drains on the tail, in two pairs of rows, bottom to top T4 T3 |
+  T2 T1: the gates of a pair's two rows are joined in one poly bar between them on a vbn line, and
+  each row's dummies have their gate contacts on the side away from that bar (between the pairs,
+  T3's and T2's face each other). With l = 0.9 a row of m/4 = 4 fingers and its two dummies is
+  7.36 um long and still sets the stage's width (the loads' row 5.24 um, the pair's rows 3.15 um);
+  in two rows of m/2 it was 12.08 um.
 - Bus: the eight ring nets run on met3 as full-width horizontal tracks across the whole block in
   the band between the NMOS and PMOS, in the order vss s1p s1n vss s2p s2n vss s3p s3n vss s4p s4n
   vss: a vss shield between pairs and at both edges, so every signal track has the same length, one
@@ -74,20 +80,33 @@ What is drawn, and why (the I-to-Q spacing rests on every stage and every ring n
   wide met1 vss rail over its bottom side; an n-tap ring (nsdm) around each stage's PMOS in one
   n-well across the block, on vdd, with a wide met1 vdd rail over its top side. Each row's rail
   track ends on the sides of its ring.
-- Bias: vbn (met1, between the two tail rows) and vbp (met1, above the loads) run across the whole
-  block and reach every stage alike.
-- Extraction (signoff extract signoff/qclk_ring.toml qclk_ring, capacitance only, 2026-12-22 19:48
+- Bias: vbn (met1, two lines, one between the rows of each tail pair) and vbp (met1, above the
+  loads) run across the whole block and reach every stage alike. The two vbn lines are joined in
+  every stage by a met2 strap on each side of its p-tap ring (a via1 on each line), so that
+  neighbouring stages share a strap and every stage, the end ones too, has one on either side.
+  The tail's met2 column at the axis crosses both lines and meets its four rows' tail tracks.
+- Extraction (signoff extract signoff/qclk_ring.toml qclk_ring, capacitance only, 2026-12-23 10:20
   UTC; each figure the sum of the capacitors on the net in build/extracted/qclk_ring.spice): each
-  ring net has 14.86-14.92 fF of wiring (spread 0.061 fF, 0.4 %; inner stages 14.860-14.868 fF),
-  of which 4.5 fF to its complement; every ring net has 2.616 um2 of drain diffusion (two pair
-  regions of 0.56 um2 and the loads' 1.496 um2). The mirrored pair had 12.98-13.01 fF (spread
-  0.024 fF) and 2.056 um2 (one pair region): the cross-quad adds 1.9 fF of wiring and 0.56 um2 of
-  drain to every ring net, since its second row lengthens every column of the stage by 3.2 um (in a
-  trial, extending a net's output and input columns by 2 um each into the NMOS added 0.64 fF,
-  about 0.16 fF per um of column), the crossing runs add met1 over the pair, and each output now
-  has a drain region in each row. A wider bus spacing (0.36 um for 0.30) would take back only
-  0.24 fF for 0.72 um more height, and was not kept. Cell 28.53 x
-  24.97 um (712 um2; the mirrored pair's 28.53 x 21.74 um, 620 um2).
+  ring net has 15.99-16.04 fF of wiring (spread 0.044 fF, 0.3 %; inner stages 15.992-16.000 fF),
+  of which 5.0 fF to its complement; every ring net has 2.616 um2 of drain diffusion (two pair
+  regions of 0.56 um2 and the loads' 1.496 um2). vbn has 42.3 fF, vbp 9.0 fF, each stage's tail
+  9.18-9.20 fF (the end stages' 0.022 fF more: 0.09 fF more to vss, where an inner stage's tail
+  couples 0.06 fF to each neighbouring stage's). Cell 33.65 x 37.99 um (1278 um2).
+  A ring net's wiring grows with the cell's width, mostly along its met3 track: with the tail of
+  l = 0.9 in two rows of m/2 (cell 52.53 x 29.37 um, 1543 um2) each ring net had 20.19-20.28 fF
+  and bench ringcell's band 7 ran at 540.9 MHz at tt at the preset control voltage (its
+  band7_mid_mhz), where the four rows give 608.5 MHz. Eight rows of m/8 in four pairs (TAIL_PAIRS
+  = 4, drawn in a trial, DRC and LVS clean) leave the width to the loads: 25.17 x 55.23 um
+  (1390 um2), 14.12-14.21 fF a ring net (spread 0.091 fF), 643.5 MHz, for 17 um more height, as
+  many dummies as fingers and 54.3 fF on vbn, 10.1 fF on each tail. Measured on earlier drawings,
+  with the tail of 1.1/0.3 um in two rows (cell 28.53 wide): the cross-quad pair gave each ring
+  net 14.86-14.92 fF and the mirrored pair 12.98-13.01 fF (2.056 um2 of drain, one pair region):
+  the cross-quad adds 1.9 fF of wiring and 0.56 um2 of drain to every ring net, since its second
+  row lengthens every column of the stage by 3.2 um (in a trial, extending a net's output and
+  input columns by 2 um each into the NMOS added 0.64 fF, about 0.16 fF per um of column), the
+  crossing runs add met1 over the pair, and each output has a drain region in each row. A wider
+  bus spacing (0.36 um for 0.30) would take back only 0.24 fF for 0.72 um more height, and was not
+  kept.
 - Layers: diff, tap, nwell, poly, npc, licon1, li1, mcon, met1, via, met2, via2, met3, nsdm, psdm,
   lvtn; port labels on met1 (vbn vbp vdd vss, at the left edge) and met3 (s1p ... s4n, at the right
   edge), text on the label purpose over a pin-purpose shape, in the top cell.
@@ -139,6 +158,7 @@ GATE_RUN_PITCH = 0.43    # the two gate runs above R2
 X_IN = 0.70         # the input columns' distance from the stage's axis
 X_OUT = 1.74        # the output columns'; both chosen by extraction (header, Bus)
 LVTN_ENC = 0.18
+TAIL_PAIRS = 2      # the tail's rows come in pairs, each pair's gates on one vbn bar
 
 
 def fail(message):
@@ -211,8 +231,9 @@ def stage_sizes(devices):
     if size["Xm1"] != size["Xm2"] or len({size[f"Xml{i}"] for i in range(1, 5)}) != 1:
         fail("the pair's halves or the four loads differ in size; the stage is drawn symmetric")
     pair, tail, load = size["Xm1"], size["Xmt"], size["Xml1"]
-    if pair[2] % 2 or load[2] % 2 or tail[2] % 4:
-        fail(f"finger counts m: pair {pair[2]} and loads {load[2]} must be even, tail {tail[2]} a multiple of 4")
+    if pair[2] % 2 or load[2] % 2 or tail[2] % (4 * TAIL_PAIRS):
+        fail(f"finger counts m: pair {pair[2]} and loads {load[2]} must be even, tail {tail[2]} a multiple of"
+             f" {4 * TAIL_PAIRS} ({2 * TAIL_PAIRS} rows of an even count each, mirror-symmetric)")
     if pair[0] < 2 * 0.3 + 2 * PAIR_TRACK_PITCH:
         fail(f"the pair's w = {pair[0]} is too narrow for three met1 tracks over it")
     for name, (w, l, m) in (("pair", pair), ("tail", tail), ("load", load)):
@@ -384,26 +405,34 @@ def build(sizes):
     d = Drawing(st)
     nreg = lambda l: 0.34 if l < 0.27 else 0.28  # room for gate contacts of neighbouring fingers
 
-    # ---- NMOS: two tail rows (T2 below, T1 above) and the pair, inside a p-tap ring ----
-    per_row = tm // 2
+    # ---- NMOS: the tail's rows in pairs (T4, T3 below; T2, T1 above) and the pair, in a p-tap ring ----
+    per_row = tm // (2 * TAIL_PAIRS)
     t_regions = ["vss"] + [("tail" if i % 2 else "vss") for i in range(per_row + 1)] + ["vss"]
     t_gates = ["vss"] + ["vbn"] * per_row + ["vss"]
+    last = len(t_gates) - 1
     ring_n0 = 0.0
     # the ring's li1 top, li1 spacing, then a dummy's gate contact below the row
-    t2_y0 = snap(ring_n0 + RING_TAP - (RING_TAP - CUT) / 2 + 0.17 + HEAD_C + 0.17 + 0.045)  # poly contact to p-tap 0.235
-    t2 = Row(d, t2_y0, tw, tl, t_regions, t_gates, nreg(tl))
-    bar_y = t2.y1 + HEAD_C
-    t1 = Row(d, bar_y + HEAD_C, tw, tl, t_regions, t_gates, nreg(tl))
-    last = len(t_gates) - 1
-    bar_contacts = [x for x in t1.rx[1:-1] if t1.fx[1] - 0.0 <= x <= t1.fx[last - 1]]
-    # one poly bar joins the gates of both rows: T1's fingers reach down into it, T2's up
-    t2.bar(1, last - 1, 1, bar_contacts)
-    for i in range(1, last):
-        t1.finger(i, down=bar_y)
-    t2.dummy(0, 0, -1)
-    t2.dummy(last, last + 1, -1)
-    t1.dummy(0, 0, 1)
-    t1.dummy(last, last + 1, 1)
+    y0 = snap(ring_n0 + RING_TAP - (RING_TAP - CUT) / 2 + 0.17 + HEAD_C + 0.17 + 0.045)  # poly contact to p-tap 0.235
+    t_rows, bars = [], []  # the rows bottom to top (T4 T3 T2 T1); (y, contacts) of each pair's vbn bar
+    for _ in range(TAIL_PAIRS):
+        lower = Row(d, y0, tw, tl, t_regions, t_gates, nreg(tl))
+        bar_y = lower.y1 + HEAD_C
+        upper = Row(d, bar_y + HEAD_C, tw, tl, t_regions, t_gates, nreg(tl))
+        contacts = [x for x in upper.rx[1:-1] if upper.fx[1] <= x <= upper.fx[last - 1]]
+        # one poly bar joins the gates of the pair's rows: the upper row's fingers reach down into it
+        lower.bar(1, last - 1, 1, contacts)
+        for i in range(1, last):
+            upper.finger(i, down=bar_y)
+        lower.dummy(0, 0, -1)
+        lower.dummy(last, last + 1, -1)
+        upper.dummy(0, 0, 1)
+        upper.dummy(last, last + 1, 1)
+        t_rows += [lower, upper]
+        bars.append((bar_y, contacts))
+        # the next pair's lower row: its dummies' gate contacts below it, poly spacing from this
+        # pair's upper dummies' contacts
+        y0 = snap(upper.y1 + 2 * (HEAD_GAP + HEAD_H) + POLY_SPACE + 0.02)
+    t1 = t_rows[-1]
 
     # the pair: a cross-quad in two rows, R1 (below) A | B and R2 (above) B | A, kq = m / 2 fingers
     # of each device in each row; half(drain) lists the regions of one device's kq fingers and of
@@ -474,15 +503,19 @@ def build(sizes):
     x_ring = snap(max(t1.right, pair_right, load_half) + DIFF_TO_RING + RING_TAP / 2)
 
     # met1 tracks: rails to the ring's sides, the tail joined on a met2 column at x = 0
-    for row in (t1, t2):
+    for row in t_rows:
         row.track(row.track_lo, "vss", -x_ring, x_ring)
         row.track(row.track_hi, "tail")
-    d.box("met1", -x_ring - 0.145, bar_y - TRACK_H / 2, x_ring + 0.145, bar_y + TRACK_H / 2)  # vbn
-    for x in bar_contacts:
-        d.li_to_m1(x, bar_y)
-    for y in (t1.track_lo, t2.track_lo):
-        d.li_to_m1(-x_ring, y)
-        d.li_to_m1(x_ring, y)
+        d.li_to_m1(-x_ring, row.track_lo)
+        d.li_to_m1(x_ring, row.track_lo)
+    for bar_y, contacts in bars:  # the vbn lines, each across the stage
+        d.box("met1", -x_ring - 0.145, bar_y - TRACK_H / 2, x_ring + 0.145, bar_y + TRACK_H / 2)
+        for x in contacts:
+            d.li_to_m1(x, bar_y)
+    for x in (-x_ring, x_ring):  # joined on the ring's sides by a met2 strap each, shared by neighbours
+        for bar_y, _ in bars:
+            d.m1_to_m2(x, bar_y)  # the pad: met1 enclosure where the line ends
+        d.box("met2", x - COL_W / 2, bars[0][0] - 0.16, x + COL_W / 2, bars[-1][0] + 0.16)
     # the pair's wiring. Each output's column meets its R1 drains, on its own side, with a short
     # met1 run over R1, and its R2 drains, on the far side, with a met1 run across R2: outn's on
     # R2's top track, outp's one track lower (both above R2's tail track). Each input's column meets
@@ -528,9 +561,9 @@ def build(sizes):
             run(net, y, pads)
             for x in pads:  # the gate contacts' li1 up to the run: mcons
                 d.li_to_m1(x, y)
-    for y in (t1.track_hi, t2.track_hi):
-        d.m1_to_m2(0, y, pad=False)
-    d.box("met2", -COL_W / 2, t2.track_hi - 0.16, COL_W / 2, r2.track_lo + 0.16)
+    for row in t_rows:  # with two fingers a row, the tail's track is one strip's mcon: a pad
+        d.m1_to_m2(0, row.track_hi, pad=per_row == 2)
+    d.box("met2", -COL_W / 2, t_rows[0].track_hi - 0.16, COL_W / 2, r2.track_lo + 0.16)
     out_bottom = min(vias["outn"] + vias["outp"]) - 0.16  # both output columns start there
     in_bottom = min(vias["inp"] + vias["inn"]) - 0.16
 
@@ -639,7 +672,7 @@ def build(sizes):
     for name, y in zip(tracks, track_y):
         if name != "vss":
             label(name, "met3", x_right - 0.2, y)
-    label("vbn", "met1", -x_ring + 0.1, bar_y)
+    label("vbn", "met1", -x_ring + 0.1, bars[-1][0])
     label("vbp", "met1", -x_ring + 0.1, top_y)
     label("vss", "met1", -x_ring + 0.1, ring_n0 - 0.1)
     label("vdd", "met1", -x_ring + 0.1, ring_p1 + 0.1)

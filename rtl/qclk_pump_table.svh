@@ -5,39 +5,39 @@
 // the fastest settling of a 1.25 ns phase step to 2 ps of those keeping 10 % inside the rows.
 // Block parameters from:
 //   tt: `signoff sim signoff/qclk.toml model --corner tt` (make pump-table) in a checkout of
-//     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
+//     c218d83 with uncommitted changes to tracked files, its log ended 2026-12-23 10:29 UTC
 //     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner tt (1.8 V, 25
 //     C), the ring as extracted from its layout (capacitance only), the other blocks
 //     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
 //     1.043 pF); ring_start_s is an upper bound, not simulated here
 //   ss: `signoff sim signoff/qclk.toml model --corner ss` (make pump-table) in a checkout of
-//     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
+//     c218d83 with uncommitted changes to tracked files, its log ended 2026-12-23 10:29 UTC
 //     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner ss (1.71 V, 105
 //     C), the ring as extracted from its layout (capacitance only), the other blocks
 //     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
 //     1.183 pF); ring_start_s is an upper bound, not simulated here
 //   ff: `signoff sim signoff/qclk.toml model --corner ff` (make pump-table) in a checkout of
-//     fa6141b with uncommitted changes to tracked files, its log ended 2026-12-22 21:03 UTC
+//     c218d83 with uncommitted changes to tracked files, its log ended 2026-12-23 10:29 UTC
 //     (its folder is not kept): bench model, qclk_decks/blockparams.py, corner ff (1.89 V, -20
 //     C), the ring as extracted from its layout (capacitance only), the other blocks
 //     schematics; C2 includes the pump's and the bias's capacitance on vctrl (filter alone:
 //     0.912 pF); ring_start_s is an upper bound, not simulated here
 //   N = 4: codes 2, 3 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
-//     settlings of a 1.25 ns step to 2 ps of 144, 112 reference cycles; codes 3 keep 10 %
-//     inside the rows (1.1-4.5 MHz, >= 55 deg); code 3 is the fastest of them: 3.09-4.10 MHz,
-//     phase margin >= 56.6 deg, 112 cycles
-//   N = 5: codes 2, 3, 4 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
-//     settlings of a 1.25 ns step to 2 ps of 153, 125, 112 reference cycles; NO code keeps 10 %
-//     inside the rows; code 3 keeps the most (its nearest figure 1.099 of its limit): 2.84-3.84
-//     MHz, phase margin >= 55.0 deg, 125 cycles
+//     settlings of a 1.25 ns step to 2 ps of 150, 121 reference cycles; NO code keeps 10 %
+//     inside the rows; code 3 keeps the most (its nearest figure 1.099 of its limit): 2.91-4.55
+//     MHz, phase margin >= 55.4 deg, 121 cycles
+//   N = 5: codes 3 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
+//     settlings of a 1.25 ns step to 2 ps of 135 reference cycles; NO code keeps 10 % inside
+//     the rows; code 3 keeps the most (its nearest figure 1.071 of its limit): 2.65-4.11 MHz,
+//     phase margin >= 53.6 deg, 135 cycles
 //   N = 6: codes 3, 4 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
-//     settlings of a 1.25 ns step to 2 ps of 142, 116 reference cycles; codes 4 keep 10 %
-//     inside the rows (1.1-4.5 MHz, >= 55 deg); code 4 is the fastest of them: 2.97-4.54 MHz,
-//     phase margin >= 55.9 deg, 116 cycles
+//     settlings of a 1.25 ns step to 2 ps of 141, 112 reference cycles; NO code keeps 10 %
+//     inside the rows; code 4 keeps the most (its nearest figure 1.055 of its limit): 3.00-4.74
+//     MHz, phase margin >= 56.0 deg, 112 cycles
 //   N = 7: codes 3, 4 meet 1-5 MHz and >= 50 deg in every band at every corner, with slowest
-//     settlings of a 1.25 ns step to 2 ps of 154, 134 reference cycles; NO code keeps 10 %
-//     inside the rows; code 4 keeps the most (its nearest figure 1.076 of its limit): 2.68-4.19
-//     MHz, phase margin >= 53.8 deg, 134 cycles
+//     settlings of a 1.25 ns step to 2 ps of 141, 112 reference cycles; codes 4 keep 10 %
+//     inside the rows (1.1-4.5 MHz, >= 55 deg); code 4 is the fastest of them: 2.99-4.32 MHz,
+//     phase margin >= 55.9 deg, 112 cycles
 localparam logic [3:0] PUMP_CODE_N4 = 4'd3;
 localparam logic [3:0] PUMP_CODE_N5 = 4'd3;
 localparam logic [3:0] PUMP_CODE_N6 = 4'd4;

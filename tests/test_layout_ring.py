@@ -40,7 +40,8 @@ def test_reads_the_project_schematic():
                                       ("mult=16 m=16", "mult=16"),         # no m
                                       ("mult=16 m=16", "mult=8 m=16"),     # mult and m differ
                                       ("Xm2 outp inn", "Xm2 outn inn"),    # another topology
-                                      ("m=2\nXml4", "m=4\nXml4")])         # loads of two sizes
+                                      ("m=2\nXml4", "m=4\nXml4"),          # loads of two sizes
+                                      ("mult=16 m=16", "mult=12 m=12")])   # a tail not in four even rows
 def test_fails_loudly(tmp_path, old, new):
     f = tmp_path / "ring.spice"
     f.write_text(STAGE.replace(old, new, 1))

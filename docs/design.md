@@ -8,8 +8,8 @@ calibration is measured, bench by bench and run by run. An integrator reads the 
 
 | block | what it is (schematic, in analog/) |
 |---|---|
-| qclk_stage, qclk_ring | NMOS pair (LVT, 2 x 2/0.3 um a side), symmetric loads of 2 x 2/0.15 um diode PMOS beside 2 x 2/0.15 um PMOS biased at vbp, 16/0.3 um tail at vbn; four stages, one twist |
-| qclk_bias | replica-feedback bias: half-stage replica whose load is biased at vbp, a one-stage amplifier setting vbn so that the replica's output sits at vctrl, vbp buffered by a diode-loaded half-stage (control-voltage buffering); band legs switch the replica's tail units; a res_high_po beside the replica's load adds a current linear in vdd - vctrl, which lowers the ring's gain to about 1.0 GHz/V at 700 MHz |
+| qclk_stage, qclk_ring | NMOS pair (LVT, 2 x 2/0.3 um a side), symmetric loads of 2 x 2.2/0.15 um diode PMOS beside 2 x 2.2/0.15 um PMOS biased at vbp, a tail of 16 x 3.3/0.9 um at vbn (long for its flicker noise); four stages, one twist; drawn (layout/qclk_ring.py), the tail in four rows |
+| qclk_bias | replica-feedback bias: half-stage replica whose load is biased at vbp, a one-stage amplifier setting vbn so that the replica's output sits at vctrl, vbp buffered by a diode-loaded half-stage (control-voltage buffering); band legs switch the replica's tail units; a res_high_po beside the replica's load adds a current linear in vdd - vctrl, which lowers the ring's gain to about 1.0 GHz/V at 700 MHz; the replica's tail units are the ring tail's finger, and the replica and the amplifier are sized for flicker noise (the replica 48 units and legs of 16, 32 and 64, its current eight times the first sizes', a long mirror): about 1.1 mA at 700 MHz, tt |
 | qclk_d2s, qclk_d2s_i, qclk_d2s_fb, qclk_d2s_dum | one input stage (NMOS pair with resistor loads and cross-coupled restoring inverters) on every ring stage, so that each sees the same load; Q's converter (qclk_d2s) with a 6-bit crossing trim (xt: a current-starved inverter whose pull-up and pull-down currents come from one PMOS steering DAC, every unit always on and steered between the two mirrors' diodes by saturated switches, so that a code change does not kick its reference, which comes mostly from the ring's tail bias vbn so that the trim's step follows the ring's period) and a 6-bit delay trim (dt: switched transmission-gate loads on the output stage's inner node, each bit's gates held by local inverters scaled with the bit); I's (qclk_d2s_i) with the crossing trim and a fixed load built of Q's delay-trim parts at mid-code; the feedback converter (qclk_d2s_fb) with a plain inverter to the divider; the dummy (qclk_d2s_dum) the input stage alone; 192 MOS for the four |
 | qclk_div | two cascaded divide-by-2/3 cells, static transmission-gate flops, LVT NMOS in the first cell: N = 4 + ratio |
 | qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |

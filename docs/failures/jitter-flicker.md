@@ -41,3 +41,10 @@ strong inversion), the ring's tail and the replica tail longer where the headroo
 crossing allows (qclk_ring's header: 0.6 um raised the supply sensitivity), or a wider loop
 within the specification's 5 MHz. Bench model runs the estimate at each corner
 (`signoff sim signoff/qclk.toml model --corner tt`), so any change is judged there.
+
+**Fix (made).** Every tail's finger 3.3/0.9 (the kit's flicker at a given current falls with L,
+not W: docs/tables/flicker_tt.md), the replica and the amplifier eight times wider, the
+amplifier's mirror 16 x 2.2/1.2, the vbp buffer a whole ring stage, and the ring's tail drawn in
+four rows (docs/attempts/jitter.md, attempt 4). Bench model: 8.82 ps rms at tt, 9.30 ps at ss,
+9.13 ps at ff (estimates; signoff sim at each corner, 2026-12-23 10:29 UTC), from 32.3, 31.3 and
+37.2 ps on the drawn ring before.
