@@ -36,6 +36,12 @@
 #                  its run folder of bench loop at tt, 700 MHz and its spice/ folder): bench loop's
 #                  closed loop at that preset with the core's supply split by block, one run of
 #                  about 15-40 minutes of one core (not in CI), into docs/tables/power_blocks.md
+#   make supply-step  after make loop (or a whole sign-off, with SUPPLY_FROM and SUPPLY_INIT set to
+#                  its run folder of bench loop at tt, 700 MHz and its spice/ folder): bench loop's
+#                  closed loop at that preset, locked, then its supply stepped from 1.80 to 1.75 V
+#                  over 5 ns and run 150 reference cycles more: the peak phase excursion and the
+#                  cycles to settle, one run of about 30 minutes of one core (not in CI), into
+#                  docs/tables/supply_step.md
 #   make logic     the logic bench: lint, synthesis and the cocotb cases of qclk_ctrl around the
 #                  loop model (signoff sim of bench logic)
 #   make reset     the Icarus reset test of qclk_ctrl (signoff sim of bench reset)
@@ -80,7 +86,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle
+.PHONY: setup layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle supply-step
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -207,6 +213,14 @@ POWER_INIT ?= build/signoff/qclk.sim.loop/spice
 power-blocks: $(STAMP)
 	SPICE_USERINIT_DIR=$(abspath $(POWER_INIT)) $(PYTHON) studies/power_blocks.py \
 		--from $(POWER_FROM) --out docs/tables/power_blocks.md
+
+# the loop's response to a supply step from a run of bench loop: its header, cells and printed
+# preset and settling (studies/supply_step.py)
+SUPPLY_FROM ?= build/signoff/qclk.sim.loop/spec/loop/tt_fout_mhz_700.0
+SUPPLY_INIT ?= build/signoff/qclk.sim.loop/spice
+supply-step: $(STAMP)
+	SPICE_USERINIT_DIR=$(abspath $(SUPPLY_INIT)) $(PYTHON) studies/supply_step.py \
+		--from $(SUPPLY_FROM) --out docs/tables/supply_step.md
 
 logic: $(STAMP)
 	signoff sim $(CONFIG) logic
