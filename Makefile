@@ -40,7 +40,7 @@
 #                  its run folder of bench loop at tt, 700 MHz and its spice/ folder): bench loop's
 #                  closed loop at that preset, locked, then its supply stepped from 1.80 to 1.75 V
 #                  over 5 ns and run 150 reference cycles more: the peak phase excursion and the
-#                  cycles to settle, one run of about 30 minutes of one core (not in CI), into
+#                  cycles to settle, one run of about 20 minutes of one core (not in CI), into
 #                  docs/tables/supply_step.md
 #   make logic     the logic bench: lint, synthesis and the cocotb cases of qclk_ctrl around the
 #                  loop model (signoff sim of bench logic)

@@ -22,8 +22,9 @@ taken where the node crosses half of the supply at that instant, so that the thr
 the step): the phase at each reference edge (feedback or I minus reference), relative to the
 locked phase (its mean over the WINDOW_CYCLES edges before the step); the peak excursion after
 the step (the deviation of largest magnitude, with its sign); the final phase (the mean over
-the last FINAL_CYCLES edges) and the reference cycles from the step until the phase stays
-within SETTLE_BAND_S of it (response()). The peak of either against TARGET_PEAK_S, the
+the last FINAL_CYCLES edges, with how far it moves over them: what is left of its settling)
+and the reference cycles from the step until the phase stays within SETTLE_BAND_S of it
+(response()). The peak of either against TARGET_PEAK_S, the
 project's own target for this step, is printed as met or not met.
 
 Usage (make supply-step, after make loop):
@@ -70,12 +71,14 @@ BENCH_OFFSET_TOLERANCE_S = 10e-12   # the locked phase against bench loop's stat
 class Response:
     """A phase response to a step (seconds): the locked phase before it, the peak deviation
     from it after the step (signed) and the edge of that peak (1 for the first reference edge
-    after the step), the final phase, the cycles until the phase stays within the band of it
-    (0: it never left), and the edges after the step."""
+    after the step), the final phase and how far the phase moves over the edges it is the mean
+    of (peak to peak), the cycles until the phase stays within the band of it (0: it never
+    left), and the edges after the step."""
     locked_s: float
     peak_s: float
     peak_cycle: int
     final_s: float
+    final_pp_s: float
     settle_cycles: int
     after_edges: int
 
@@ -122,14 +125,16 @@ def response(t_ref, offsets, t_step, pre_cycles=WINDOW_CYCLES, final_cycles=FINA
     locked = float(np.mean(e[before[-pre_cycles:]]))
     dev = e[after] - locked
     k = int(np.argmax(np.abs(dev)))
-    final = float(np.mean(e[after[-final_cycles:]]))
+    tail = e[after[-final_cycles:]]
+    final = float(np.mean(tail))
     away = np.nonzero(np.abs(e[after] - final) > band_s)[0]
     settle = int(away[-1]) + 1 if away.size else 0
     if settle > after.size - final_cycles:
         raise wave.MeasurementError(
             f"the phase is still more than {band_s * 1e12:g} ps from its final value in the last "
             f"{final_cycles} reference cycles: the record ends before it settles")
-    return Response(locked, float(dev[k]), k + 1, final, settle, int(after.size))
+    return Response(locked, float(dev[k]), k + 1, final, float(np.ptp(tail)), settle,
+                    int(after.size))
 
 
 def edge_offsets(t_ref, edges, period, centre):
@@ -315,6 +320,8 @@ def table(m, runs, figs, env, source, study, step_cycle):
              f"| at reference edge (from the step) | {res['fb'].peak_cycle} | "
              f"{res['i'].peak_cycle} |",
              f"| final phase shift (ps) | {ps(res['fb'].shift_s)} | {ps(res['i'].shift_s)} |",
+             f"| the phase's movement over the last {FINAL_CYCLES} edges (ps p-p) | "
+             f"{res['fb'].final_pp_s * 1e12:.2f} | {res['i'].final_pp_s * 1e12:.2f} |",
              f"| reference cycles to stay within {SETTLE_BAND_S * 1e12:g} ps of the final phase "
              f"| {res['fb'].settle_cycles} | {res['i'].settle_cycles} |",
              f"| the project's target: peak within {TARGET_PEAK_S * 1e12:g} ps | "

@@ -42,6 +42,7 @@ def test_response_known_answer():
     assert r.final_s == pytest.approx(35 * PS, abs=1e-15)
     assert r.shift_s == pytest.approx(5 * PS, abs=1e-15)
     assert r.settle_cycles == 5
+    assert r.final_pp_s == pytest.approx(0.0, abs=1e-15)
     assert r.after_edges == len(BUMP)
 
 
@@ -62,6 +63,14 @@ def test_response_picks_the_worst_in_either_order(post, peak, cycle):
     r = ss.response(t, e, t_step)
     assert r.peak_s == pytest.approx(peak * PS, abs=1e-15)
     assert r.peak_cycle == cycle
+
+
+def test_response_final_movement():
+    """A tail still moving 4 ps over the final window: its mean and its movement."""
+    t, e, t_step = series(100, np.concatenate([[40] * 10, 8 - 4 * np.linspace(0, 1, 40)]) * PS)
+    r = ss.response(t, e, t_step, final_cycles=20)
+    assert r.final_pp_s == pytest.approx(4 * PS * 19 / 39, rel=1e-9)
+    assert r.settle_cycles == 10
 
 
 def test_response_without_a_disturbance():
@@ -261,6 +270,7 @@ def test_table_judges_the_target_on_the_worst_of_both(tmp_path):
     assert "| the project's target: peak within 50 ps | not met | not met |" in text
     assert "| peak excursion after the step (ps) | +60.0 | +90.0 |" in text
     assert "ring as extracted from its layout" in text
+    assert "| the phase's movement over the last 20 edges (ps p-p) | 0.00 | 0.00 |" in text
     assert "| stepped closed-loop run: ngspice time points, Newton iterations, wall time | 2, 3, " \
            "30.0 minutes |" in text
     text, met = table_of(0.6 * BUMP, tmp_path)     # feedback +36 ps, I +54 ps
