@@ -110,6 +110,14 @@ signoff/qclk_ring.toml **SIGNOFF PASS**. The commits since d797c2b moved files a
 and change no bench's deck: the clean-clone `.ci/run` of bfa50e1 above gives every bench the
 same ngspice counts.
 
+**Supply step** (the project's own figure, outside CI): `make supply-step` (studies/supply_step.py)
+runs bench loop's closed loop at tt, 700 MHz, locked, and steps the IP's supply from 1.80 to
+1.75 V in 5 ns. On bench loop's run of the circuit of 06d3b6f (the extracted ring, the other
+blocks schematics; the study's run 2026-12-23 10:54-11:14 UTC, a noiseless transistor run,
+docs/tables/supply_step.md) the feedback's phase peaks +93.6 ps and I's +77.2 ps, and both stay
+within 10 ps of their final phase after 57 and 58 reference cycles. The project's target of a
+50 ps peak is missed and listed in signoff/pending.
+
 ## Using it
 
 Two commands do all set-up on a fresh machine:

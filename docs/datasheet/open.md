@@ -1,7 +1,6 @@
 <!-- The plain words for each row of signoff/pending, one entry a key: "- `KEY`: words".
 scripts/datasheet.py fails where a key of signoff/pending has no entry here or an entry names a
 key that signoff/pending does not hold; signoff/pending keeps the figures and the runs. -->
-- `qclk:spec:jitter`: the integrated jitter at 700 MHz and tt, 10 kHz to 50 MHz, is estimated at about three times the specification's 10 ps rms. Flicker noise of the bias's replica and of the ring's tail devices sets it; three attempts at it are recorded, none adopted. An estimate from `.noise` and simulated sensitivities through the loop model, not a simulated random jitter.
 - `qclk:spec:det_resid_duty_i`: under mismatch, I's duty detector reads its balance up to about 0.6 % away from 50 % (the project's own target is a tenth of the duty limit, 0.1 %). The duty after trim still meets the specification's 50 +/- 1 %.
 - `qclk:spec:det_resid_duty_q`: the same for Q's duty detector.
 - `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 1.8 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees, with little margin in the worst sample.
@@ -14,3 +13,5 @@ key that signoff/pending does not hold; signoff/pending keeps the figures and th
 - `second_pair`: the second output pair, which the register block shifts by an eighth of a cycle, is not built.
 - `loop_margin`: started about 5 % slow in frequency, the transistor loop does not settle within the loop bench's run; a longer run was not affordable in CI's time.
 - `ci_time`: CI's whole run takes longer than its aim of 30 minutes, and on a slow day longer than the 80 minutes a slow host's run should keep (still within CI's hard limit of 120).
+- `supply_step`: when the supply steps from 1.80 to 1.75 V in 5 ns while locked (tt, 700 MHz), the output's phase moves by up to about 94 ps before the loop pulls it back within about 57 reference cycles; the project's own target is 50 ps. A noiseless transistor run of the closed loop.
+- `run_stamp_commit`: some generated tables name the commit that held the checkout when the table was written rather than the one the runs ran in; the circuits simulated are the same, but the named commit can be a later one.
