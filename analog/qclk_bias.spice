@@ -118,11 +118,15 @@
 *     When en rises, Xsue turns on and Xsui, its gate sy at vdd, lifts vbn; once vbn passes the
 *     lvt detector Xsud's threshold, Xsud pulls sy down against the weak Xsul, syb rises and turns
 *     Xsul off, and sy stays low: Xsui is off and the start-up draws leakage only, until en falls
-*     and presets it again. Bench ring's start-up run (tt, band 7): vbn at 0.59 V and the latch
-*     set within about 10 ns of en, a peak start-up current of 322 uA (charging vbn's 0.9 pF),
-*     then 0.10 nA over the run's last 50 ns, and at most 0.06 nA at every sweep point (every band
-*     and the whole control range; figures startup_off_b7_ua, startup_sweep_b{k}_ua; at ss 0.26
-*     and 0.21 nA, at ff 0.07 and 0.06 nA; the runs of 2026-12-22 19:38-19:51 UTC). The loop
+*     and presets it again. Bench ring's start-up run (tt, band 7), for the sizes before this
+*     version: vbn at 0.59 V and the latch set within about 10 ns of en, a peak start-up current
+*     of 322 uA (charging vbn's 0.9 pF), then 0.10 nA over the run's last 50 ns, and at most 0.06
+*     nA at every sweep point (every band and the whole control range; figures
+*     startup_off_b7_ua, startup_sweep_b{k}_ua; at ss 0.26 and 0.21 nA, at ff 0.07 and 0.06 nA;
+*     the runs of 2026-12-22 19:38-19:51 UTC). This version: a peak of 333 uA at tt (216 at ss,
+*     471 at ff), then 0.08 nA (0.25, 0.07) over the run's last 50 ns, at most 0.04 nA (0.19,
+*     0.03) at every sweep point (signoff sim of bench ring at each corner, 2026-12-23
+*     10:27-10:36 UTC). The loop
 *     itself has no stable zero-current state inside the control range (vctrl at most vdd -
 *     0.6 V): the amplifier is biased from vctrl, and with vbn forced and swept from 0 to 1.2 V
 *     the bias's current into vbn crosses zero once (ff, band 1, vdd + 1 %, vctrl 0.8633 V below

@@ -38,8 +38,8 @@ attempts at unmet rows in docs/attempts/, and what is not met or not built in si
 The table is written by scripts/results_table.py (`make results`) from the report of a whole
 `signoff run signoff/qclk.toml` (build/signoff/qclk/report.json, with the values and run
 folders beside it); its first line names the report's time, its verdict and the commit of the
-checkout that ran it. It is of the clean-clone `.ci/run` of commit bfa50e1 (empty HOME,
-2026-12-23 07:07-08:01 UTC, 53.9 minutes: tests 454 passed; SIGNOFF OPEN with every failure on
+checkout that ran it. It is of the clean-clone `.ci/run` of commit 979155e (empty HOME,
+2026-12-23 11:15-11:51 UTC, 36.4 minutes: tests 481 passed; SIGNOFF OPEN with every failure on
 signoff/pending; signoff/qclk_ring.toml SIGNOFF PASS; the runs' times and counts in
 docs/attempts/ci-time.md).
 
@@ -53,21 +53,21 @@ jitter, so this is never a simulated jitter. "RTL / flow": the logic's benches (
 the model, the Icarus reset test) and its place and route on the kit's stock OpenROAD flow.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-23 07:59 UTC, verdict OPEN, on commit bfa50e1.
+From `signoff run signoff/qclk.toml`, report of 2026-12-23 11:46 UTC, verdict OPEN, on commit 979155e.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
 | lock_tt | >= 1 |  | 1 | - | - | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700 |
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
-| power | <= 10 | mW | 4.731 | - | - | extracted ring | pass: 4.73116 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 14.84 | 10.92 | 14.44 | extracted ring | pass: 14.843 % (at most 20) at tt fout_mhz=700; 3 values from 10.922 to 14.843 |
-| reference_spur | <= -35 (stretch) | dBc | -48.88 | - | - | extracted ring | met on the schematic: -48.8752 dBc (at most -35) at tt fout_mhz=700 |
-| range_low | <= 400 | MHz | 156.1 | 137.4 | 224.6 | extracted ring | pass: 224.603 MHz (at most 400) at ff; 3 values from 137.38 to 224.6 |
-| range_high | >= 700 | MHz | 1116 | 931.7 | 1470 | extracted ring | pass: 931.688 MHz (at least 700) at ss; 3 values from 931.69 to 1470.5 |
-| band_overlap | >= 5 | % | 74.24 | 64.35 | 73.43 | extracted ring | pass: 64.3457 % (at least 5) at ss; 3 values from 64.346 to 74.244 |
-| supply_sensitivity | <= 0.2 | %/% | 0.08765 | 0.05162 | 0.1341 | extracted ring | pass: 0.134116 %/% (at most 0.2) at ff; 3 values from 0.051624 to 0.13412 |
-| bias_start | <= 1 | us | 0.2671 | 0.389 | 0.1571 | extracted ring | pass: 0.388955 us (at most 1) at ss; 3 values from 0.1571 to 0.38895 |
+| power | <= 10 | mW | 6.416 | - | - | extracted ring | pass: 6.41613 mW (at most 10) at tt fout_mhz=700 |
+| model_agreement | <= 20 | % | 14.61 | 10.83 | 15.39 | extracted ring | pass: 15.3946 % (at most 20) at ff fout_mhz=700; 3 values from 10.832 to 15.395 |
+| reference_spur | <= -35 (stretch) | dBc | -48.48 | - | - | extracted ring | met on the schematic: -48.4819 dBc (at most -35) at tt fout_mhz=700 |
+| range_low | <= 400 | MHz | 116.7 | 115.7 | 176.7 | extracted ring | pass: 176.688 MHz (at most 400) at ff; 3 values from 115.65 to 176.69 |
+| range_high | >= 700 | MHz | 1049 | 881.8 | 1381 | extracted ring | pass: 881.805 MHz (at least 700) at ss; 3 values from 881.8 to 1381 |
+| band_overlap | >= 5 | % | 82.82 | 70.41 | 84.84 | extracted ring | pass: 70.4082 % (at least 5) at ss; 3 values from 70.408 to 84.839 |
+| supply_sensitivity | <= 0.2 | %/% | 0.05248 | 0.08576 | 0.1097 | extracted ring | pass: 0.109719 %/% (at most 0.2) at ff; 3 values from 0.052478 to 0.10972 |
+| bias_start | <= 1 | us | 0.2639 | 0.3808 | 0.1452 | extracted ring | pass: 0.380787 us (at most 1) at ss; 3 values from 0.14518 to 0.38079 |
 | route_violations | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | antenna_violations | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | setup_slow | >= 0 | ns | 0.059 | - | - | RTL / flow | pass: 0.059 ns (at least 0) at tt |
@@ -76,39 +76,38 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-23 07:59 UTC, verdict OP
 | hold_fast | >= 0 | ns | 0.097 | - | - | RTL / flow | pass: 0.097 ns (at least 0) at tt |
 | flow_derate | >= 5 | % | 5 | - | - | RTL / flow | pass: 5 % (at least 5) at tt |
 | flow_clock | >= 100 | MHz | 100 | - | - | RTL / flow | pass: 100 MHz (at least 100) at tt |
-| divider_margin | >= 10 | % | 255 | 210.6 | 256.9 | extracted ring | pass: 210.648 % (at least 10) at ss; 3 values from 210.65 to 256.94 |
-| quad_error | <= 2 | deg | 0.9695 / 0.2226 / 0.01312 / 0.2861 / 0.2118 / 0.3045 / 0.213 / 0.08144 / 1.81 / 0.2209 / 0.3499 / 0.3266 / 0.3754 / 0.4581 / 0.2727 / 0.1067 | - | - | extracted ring | pass: 1.80994 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.013123 to 1.8099 |
-| quad_error_pvt | <= 2 | deg | 0.1273 / 0.03483 | 0.005689 / 0.03739 | 0.1137 / 0.03409 | extracted ring | pass: 0.127273 deg (at most 2) at tt fout_mhz=400; 6 values from 0.0056887 to 0.12727 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.9695 / 0.2226 / 0.01312 / 0.2861 / 0.2118 / 0.3045 / 0.213 / 0.08144 / 1.81 / 0.2209 / 0.3499 / 0.3266 / 0.3754 / 0.4581 / 0.2727 / 0.1067 | - | - | extracted ring | missed on the schematic: 1.80994 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.013123 to 1.8099,... |
-| quad_error_raw | reported (stretch) | deg | 1.335 / 0.186 / 1.358 / 3.39 / 0.6151 / 1.335 / 1.117 / 0.5299 / 0.1696 / 0.06037 / 1.705 / 2.511 / 1.217 / 0.7429 / 2.018 / 0.9578 | - | - | extracted ring | measured on the schematic: 1.33535 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.060367 to 3.3902 |
-| spacing_rise | reported (stretch) | deg | 90.95 / 90.46 / 89.86 / 90.22 / 89.72 / 89.47 / 90.33 / 90.19 / 92.84 / 90.63 / 89.73 / 90.07 / 89.83 / 89.72 / 90.42 / 90.3 | - | - | extracted ring | measured on the schematic: 90.9506 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.469 to 92.845 |
-| spacing_fall | reported (stretch) | deg | 90.99 / 89.98 / 90.11 / 90.35 / 90.71 / 89.92 / 90.1 / 89.98 / 90.78 / 89.81 / 90.97 / 90.59 / 90.92 / 89.37 / 90.12 / 89.91 | - | - | extracted ring | measured on the schematic: 90.9884 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.368 to 90.988 |
-| duty_i | >= 49 and <= 51 | % | 49.65 / 49.85 / 49.68 / 49.63 / 49.6 / 49.62 / 49.76 / 49.8 / 50.07 / 49.54 / 49.35 / 49.49 / 49.23 / 49.46 / 49.69 / 49.61 | - | - | extracted ring | pass: 49.235 % (at least 49, at most 51) at tt fout_mhz=700 sample 5; 16 values from 49.235 t... |
-| duty_q | >= 49 and <= 51 | % | 49.67 / 49.72 / 49.75 / 49.67 / 49.87 / 49.74 / 49.7 / 49.74 / 49.5 / 49.31 / 49.69 / 49.64 / 49.54 / 49.37 / 49.6 / 49.5 | - | - | extracted ring | pass: 49.3122 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.312 ... |
-| duty_i_pvt | >= 49 and <= 51 | % | 49.69 / 49.5 | 49.98 / 50.2 | 49.6 / 49.39 | extracted ring | pass: 49.3888 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.389 to 50.198 |
-| duty_q_pvt | >= 49 and <= 51 | % | 49.73 / 49.44 | 49.93 / 50.15 | 49.62 / 49.28 | extracted ring | pass: 49.2802 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.28 to 50.153 |
+| divider_margin | >= 10 | % | 277.6 | 228.2 | 280 | extracted ring | pass: 228.198 % (at least 10) at ss; 3 values from 228.2 to 279.95 |
+| quad_error | <= 2 | deg | 0.7015 / 0.1478 / 0.264 / 0.3086 / 0.1453 / 0.2136 / 0.1536 / 0.1166 / 1.584 / 0.4183 / 0.6045 / 0.7974 / 0.3409 / 0.5915 / 0.3463 / 0.2919 | - | - | extracted ring | pass: 1.58393 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.11663 to 1.5839 |
+| quad_error_pvt | <= 2 | deg | 0.02211 / 0.1138 | 0.08661 / 0.02852 | 0.05338 / 0.01142 | extracted ring | pass: 0.113825 deg (at most 2) at tt fout_mhz=700; 6 values from 0.011423 to 0.11382 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.7015 / 0.1478 / 0.264 / 0.3086 / 0.1453 / 0.2136 / 0.1536 / 0.1166 / 1.584 / 0.4183 / 0.6045 / 0.7974 / 0.3409 / 0.5915 / 0.3463 / 0.2919 | - | - | extracted ring | missed on the schematic: 1.58393 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.11663 to 1.5839, ... |
+| quad_error_raw | reported (stretch) | deg | 4.378 / 1.4 / 0.6501 / 2.86 / 1.513 / 1.205 / 2.813 / 0.8281 / 5.366 / 2.378 / 0.09383 / 3.263 / 1.901 / 1.192 / 3.443 / 0.9955 | - | - | extracted ring | measured on the schematic: 4.37801 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.093831 to 5.3658 |
+| spacing_rise | reported (stretch) | deg | 90.64 / 90.43 / 89.85 / 90.36 / 89.72 / 90.03 / 89.73 / 90.38 / 92.84 / 92.01 / 89.84 / 91.48 / 89.68 / 89.87 / 91.08 / 91.09 | - | - | extracted ring | measured on the schematic: 90.637 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.684 to 92.839 |
+| spacing_fall | reported (stretch) | deg | 90.77 / 89.86 / 90.67 / 90.25 / 90.57 / 89.54 / 90.58 / 89.85 / 90.33 / 88.83 / 91.37 / 90.12 / 91 / 88.95 / 89.61 / 89.5 | - | - | extracted ring | measured on the schematic: 90.766 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 88.828 to 91.37 |
+| duty_i | >= 49 and <= 51 | % | 49.79 / 49.77 / 49.49 / 49.72 / 49.63 / 49.67 / 49.49 / 49.78 / 50.06 / 50.05 / 49.31 / 49.79 / 49.39 / 49.46 / 49.89 / 49.77 | - | - | extracted ring | pass: 49.3098 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.31 t... |
+| duty_q | >= 49 and <= 51 | % | 49.82 / 49.61 / 49.72 / 49.69 / 49.87 / 49.53 / 49.73 / 49.63 / 49.37 / 49.16 / 49.73 / 49.41 / 49.76 / 49.2 / 49.48 / 49.33 | - | - | extracted ring | pass: 49.1638 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.164 ... |
+| duty_i_pvt | >= 49 and <= 51 | % | 49.7 / 49.62 | 49.8 / 49.93 | 49.67 / 49.41 | extracted ring | pass: 49.4125 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.413 to 49.932 |
+| duty_q_pvt | >= 49 and <= 51 | % | 49.64 / 49.32 | 50.04 / 49.9 | 49.74 / 49.34 | extracted ring | pass: 49.3179 % (at least 49, at most 51) at tt fout_mhz=700; 6 values from 49.318 to 50.036 |
 | cold_start | <= 50 | us | 30.8 | 31.12 | 30.8 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
-| bandwidth_min | >= 1 | MHz | 2.958 | 3.288 | 2.68 | model | pass: 2.67951 MHz (at least 1) at ff; 3 values from 2.6795 to 3.2876 |
-| bandwidth_max | <= 5 | MHz | 4.159 | 4.54 | 3.417 | model | pass: 4.53963 MHz (at most 5) at ss; 3 values from 3.417 to 4.5396 |
-| phase_margin | >= 50 | deg | 60.95 | 63.05 | 53.79 | model | pass: 53.787 deg (at least 50) at ff; 3 values from 53.787 to 63.047 |
-| jitter | <= 10 | ps rms | 32.35 | - | - | estimate (model) | fail: 32.3454 ps rms (at most 10) at tt |
-| jitter_pvt | <= 10 (stretch) | ps rms | 32.35 | 31.27 | 37.23 | estimate (model) | missed on the schematic: 37.2293 ps rms (at most 10) at ff; 3 values from 31.265 to 37.229, 3 outside |
+| bandwidth_min | >= 1 | MHz | 3.078 | 3.512 | 2.655 | model | pass: 2.65483 MHz (at least 1) at ff; 3 values from 2.6548 to 3.5124 |
+| bandwidth_max | <= 5 | MHz | 4.492 | 4.738 | 3.881 | model | pass: 4.73789 MHz (at most 5) at ss; 3 values from 3.8812 to 4.7379 |
+| phase_margin | >= 50 | deg | 61.4 | 63.02 | 53.55 | model | pass: 53.5545 deg (at least 50) at ff; 3 values from 53.554 to 63.018 |
+| jitter | <= 10 | ps rms | 8.815 | - | - | estimate (model) | pass: 8.81523 ps rms (at most 10) at tt |
+| jitter_pvt | <= 10 (stretch) | ps rms | 8.815 | 9.303 | 9.13 | estimate (model) | met on the schematic: 9.30283 ps rms (at most 10) at ss; 3 values from 8.8152 to 9.3028 |
 | logic_bench | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | logic_cases | >= 6 |  | 26 | - | - | RTL / flow | pass: 26 (at least 6) at tt |
 | reset_unknown | <= 0 |  | 0 | - | - | RTL / flow | pass: 0 (at most 0) at tt |
 | reset_checked | >= 16 |  | 46 | - | - | RTL / flow | pass: 46 (at least 16) at tt |
 <!-- results:end -->
 
-**Release.** `make release` (`signoff run --release` on each configuration, outside CI) in a
-clean clone of d797c2b, 2026-12-23 05:55-06:45 UTC: signoff/qclk.toml **SIGNOFF FAIL**, what
-stands in the way being the spec check's seven open rows, `jitter` (an estimate of 32.3 ps rms
-against 10; three attempts recorded in docs/attempts/jitter.md, which lets a review mark the row
-out of reach in the locked limits, not done yet) and the project's own rows on the detectors'
-residual (`det_resid_duty_i`, `det_resid_duty_q`, `det_resid_quad` and their `_pvt` rows,
-against a tenth of the duty and quadrature limits; no attempt yet); the four faults caught.
-signoff/qclk_ring.toml **SIGNOFF PASS**. The commits since d797c2b moved files and wrote docs
-and change no bench's deck: the clean-clone `.ci/run` of bfa50e1 above gives every bench the
-same ngspice counts.
+**Release.** `make release` (`signoff run --release` on each configuration, outside CI) was
+last run in a clean clone of d797c2b, 2026-12-23 05:55-06:45 UTC: signoff/qclk.toml **SIGNOFF
+FAIL** on the spec check's seven open rows then, `jitter` (an estimate of 32.3 ps rms against
+10) and the project's own rows on the detectors' residual (`det_resid_duty_i`,
+`det_resid_duty_q`, `det_resid_quad` and their `_pvt` rows, against a tenth of the duty and
+quadrature limits; no attempt yet); the four faults caught; signoff/qclk_ring.toml **SIGNOFF
+PASS**. The jitter row is met since (the table above: 8.82 ps rms at tt, an estimate, with the
+tails and the bias sized for flicker, docs/attempts/jitter.md); `make release` was not run
+again, so the six detector rows are what the table shows standing in its way.
 
 **Supply step** (the project's own figure, outside CI): `make supply-step` (studies/supply_step.py)
 runs bench loop's closed loop at tt, 700 MHz, locked, and steps the IP's supply from 1.80 to

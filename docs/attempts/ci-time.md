@@ -354,3 +354,38 @@ the clean-clone runs of 54e77ae and 545688e (bench ringcell of signoff/qclk_ring
 points and 0.265 M iterations in both): the moves changed no deck. The times differ by the
 machine's load, not by the work: 53.9 minutes, over CI's aim of 30 and within the 80 a slow
 host's run should keep; a slow day (the run of 545688e) took 82.2.
+
+## The clean-clone run of 979155e: the tails and the bias sized for flicker
+
+The clean-clone `.ci/run` of 979155e (the ring's tails, the replica's and the vbp buffer's of
+3.3/0.9, the replica and the amplifier eight times wider, the ring's tail drawn in four rows,
+bench loop's preset runs 36 ns; empty HOME, none of this project's other runs on the machine,
+2026-12-23 11:15-11:51 UTC): 36.4 minutes. Tests 481 passed in 21 s; `signoff run -j 8
+signoff/qclk.toml` 1859 s of wall and 197 minutes of user CPU (its spec group 24.2 minutes, its
+four faults 6.7), SIGNOFF OPEN with every failure on signoff/pending; `signoff run -j 8
+signoff/qclk_ring.toml` 94 s, SIGNOFF PASS. scripts/bench_times.py's figures beside those of the
+clean-clone run of bfa50e1:
+
+| bench | runs | sum (min), bfa50e1 / 979155e | longest (min), bfa50e1 / 979155e | time points (M), bfa50e1 / 979155e | iterations (M), bfa50e1 / 979155e |
+|---|---:|---:|---:|---:|---:|
+| loop | 6 | 188.6 / 80.4 | 36.5 / 16.2 | 0.691 / 0.674 | 3.196 / 3.103 |
+| quad | 22 | 89.7 / 56.1 | 5.2 / 3.2 | 0.748 / 0.777 | 3.372 / 3.480 |
+| ring | 3 | 30.6 / 20.9 | 12.9 / 9.0 | 0.497 / 0.485 | 1.835 / 1.762 |
+| div | 3 | 9.3 / 5.6 | 3.2 / 2.1 | 0.070 / 0.070 | 0.250 / 0.249 |
+| model | 3 | 12.2 / 10.3 | 4.3 / 3.5 | 0.218 / 0.233 | 0.828 / 0.876 |
+| logic | 1 | 1.6 / 1.3 | - | - | - |
+| flow | 1 | 12.5 / 7.6 | - | - | - |
+| faults | 4 | 14.3 / 12.6 | 7.3 / 6.7 | 0.280 / 0.295 | 1.072 / 1.119 |
+| all runs | | 379.1 / 212.8 | | 2.504 / 2.534 | 10.553 / 10.589 |
+
+Bench ringcell of signoff/qclk_ring.toml: 0.069 / 0.082 M points and 0.265 / 0.314 M iterations.
+
+The counts moved by the circuit: bench loop's six runs 2.9 % fewer iterations (at 400 MHz the
+model's settling from the preset, which sets the run's length, is shorter, 0.83 against 1.11 us
+at tt, the loop being wider; at 700 MHz it is a little longer, 0.94 against 0.89 us), bench
+quad's 3.2 % more and bench model's 5.8 % more (not analysed run by run), in all 0.3 % more
+iterations and 1.2 % more time points. The extracted ring holds 168 MOS instances (56 of them
+the shorted dummies of the four tail rows) against 152. The times fell far more than the counts
+moved: this host ran the same kind of work at about half of bfa50e1's CPU time a count, so the
+36.4 minutes are a fast day's figure, and the comparison of cost is the counts'. The aim of 30
+minutes is still missed.
