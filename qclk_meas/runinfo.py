@@ -103,6 +103,23 @@ def run_env(run_dir, work):
             "temp": float(t.group(1)), "corner": c.group(1), "dir": work}
 
 
+
+def loop_run_figures(run_dir, need):
+    """The figures that bench loop printed in one of its run folders (its command.log), with
+    f_out_mhz from the folder's name (CORNER_fout_mhz_F); a figure of `need` missing, or a name
+    without fout_mhz, fails (qclk_meas.spice.SimulationError): not a finished bench loop run; a
+    figure line that does not parse raises ValueError (read_figures)."""
+    from qclk_meas.spice import SimulationError, read_figures
+    run_dir = pathlib.Path(run_dir)
+    figs = read_figures(run_dir / "command.log")
+    m = re.search(r"fout_mhz_([0-9.]+)", run_dir.name)
+    missing = [k for k in need if k not in figs]
+    if missing or not m:
+        raise SimulationError(f"{run_dir}: not a finished bench loop run (no "
+                              f"{', '.join(missing) or 'fout_mhz in its name'})")
+    figs["f_out_mhz"] = float(m.group(1))
+    return figs
+
 # The line signoff writes above a drawn cell's extracted netlist in a run's cells.spice.
 RING_EXTRACTED = "* qclk_ring, extracted by Magic"
 

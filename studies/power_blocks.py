@@ -24,7 +24,6 @@ command.log that the bench printed), e.g. build/signoff/qclk.sim.loop/spec/loop/
 """
 import argparse
 import pathlib
-import re
 import sys
 import time
 
@@ -187,14 +186,8 @@ def main():
     args = ap.parse_args()
     src = pathlib.Path(args.run)
     env = runinfo.run_env(src, args.work)
-    figs = spice.read_figures(src / "command.log")
-    m = re.search(r"fout_mhz_([0-9.]+)", src.name)
-    need = ("band", "icp_code", "vctrl_preset_v", "run_us", "power_mw")
-    missing = [k for k in need if k not in figs]
-    if missing or not m:
-        raise spice.SimulationError(f"{src}: not a finished bench loop run (no "
-                                    f"{', '.join(missing) or 'fout_mhz in its name'})")
-    figs["f_out_mhz"] = float(m.group(1))
+    figs = runinfo.loop_run_figures(
+        src, ("band", "icp_code", "vctrl_preset_v", "run_us", "power_mw"))
     t0 = time.time()
     powers = run(env, figs)
     total, ref_w = sum(powers.values()), figs["power_mw"] * 1e-3

@@ -39,7 +39,6 @@ import dataclasses
 import datetime
 import os
 import pathlib
-import re
 import subprocess
 import sys
 import time
@@ -362,16 +361,10 @@ def main():
     if abs(env["vdd"] - STEP_FROM_V) > 1e-6:
         raise spice.SimulationError(f"the run's supply is {env['vdd']} V: the step is from "
                                     f"{STEP_FROM_V} V")
-    figs = spice.read_figures(src / "command.log")
-    m = re.search(r"fout_mhz_([0-9.]+)", src.name)
-    need = ("band", "icp_code", "vctrl_preset_v", "model_settle_us", "static_offset_ps", "locked")
-    missing = [k for k in need if k not in figs]
-    if missing or not m:
-        raise spice.SimulationError(f"{src}: not a finished bench loop run (no "
-                                    f"{', '.join(missing) or 'fout_mhz in its name'})")
+    figs = runinfo.loop_run_figures(src, ("band", "icp_code", "vctrl_preset_v",
+                                         "model_settle_us", "static_offset_ps", "locked"))
     if figs["locked"] != 1:
         raise spice.SimulationError(f"{src}: bench loop's run did not lock")
-    figs["f_out_mhz"] = float(m.group(1))
     state = checkout_state()
     t0 = time.time()
     d, t_step, n_div, runs = run(env, figs, pathlib.Path(env["dir"]))

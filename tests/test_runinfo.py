@@ -59,3 +59,35 @@ def test_netlist_words(tmp_path):
         runinfo.netlist_words([a, b])
     with pytest.raises(ValueError):
         runinfo.netlist_words([tmp_path / "missing"])
+
+
+def loop_run(root, name, text):
+    d = root / name
+    d.mkdir()
+    (d / "command.log").write_text(text)
+    return d
+
+
+def test_loop_run_figures_known_answer(tmp_path):
+    d = loop_run(tmp_path, "tt_fout_mhz_700.0", "band = 7\nicp_code = 4\npower_mw = 6.41613\n")
+    figs = runinfo.loop_run_figures(d, ("band", "power_mw"))
+    assert figs["band"] == 7 and figs["power_mw"] == pytest.approx(6.41613)
+    assert figs["f_out_mhz"] == pytest.approx(700.0)
+    d = loop_run(tmp_path, "ss_fout_mhz_400", "band = 5\n")
+    assert runinfo.loop_run_figures(d, ("band",))["f_out_mhz"] == pytest.approx(400.0)
+
+
+def test_loop_run_figures_missing_figure_or_name_fails(tmp_path):
+    from qclk_meas.spice import SimulationError
+    d = loop_run(tmp_path, "tt_fout_mhz_700", "band = 7\n")
+    with pytest.raises(SimulationError, match="no power_mw"):
+        runinfo.loop_run_figures(d, ("band", "power_mw"))
+    d = loop_run(tmp_path, "tt_700", "band = 7\n")
+    with pytest.raises(SimulationError, match="fout_mhz"):
+        runinfo.loop_run_figures(d, ("band",))
+
+
+def test_loop_run_figures_garbled_log_fails(tmp_path):
+    d = loop_run(tmp_path, "tt_fout_mhz_700", "band = seven\n")
+    with pytest.raises(ValueError, match="not a number"):
+        runinfo.loop_run_figures(d, ("band",))
