@@ -55,6 +55,10 @@
 #   make quad-pvt  bench quad without mismatch at tt, ss and ff, 400 and 700 MHz, six runs at
 #                  once (the sign-off's runs of it, outside the sign-off); its table goes to
 #                  docs/tables/quad_pvt.md
+#   make quad-skew  bench quad without mismatch at the kit's skew corners sf and fs, each at 1.8 V
+#                  and 25 C, 1.71 V and 105 C, 1.89 V and -20 C, 400 and 700 MHz (12 runs, six at a
+#                  time; a study of the project's own on studies/quad_skew.toml, outside the
+#                  sign-off; not in CI), into docs/tables/quad_skew.md
 #   make det-pvt   bench det at tt, ss and ff, 400 and 700 MHz without mismatch (six runs, three
 #                  at a time), into docs/tables/det.md
 #   make det-check  bench quad at tt and ss, 700 MHz, without mismatch and under the rows' first
@@ -86,7 +90,7 @@ STAMP := build/.setup
 # bench that holds the ring simulates its extraction
 GDS := build/gds/qclk_ring.gds
 
-.PHONY: setup flicker-table layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle supply-step
+.PHONY: setup flicker-table layout release ring-layout-plot ring-extracted loop test signoff tables plots results datasheet step-study logic reset flow loop-margin power-blocks quad quad-samples quad-pvt quad-skew quad-beyond det-pvt det-check model conv-spread pump-table trim-sweep trim-settle supply-step
 
 $(STAMP): requirements.txt .ci/setup
 	bash .ci/setup
@@ -259,6 +263,19 @@ quad-pvt: $(STAMP) $(GDS)
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md quad-pvt \
 		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
+	exit $$status
+
+# the kit's skew corners sf and fs without mismatch (studies/quad_skew.toml, a configuration of the
+# project's own outside signoff/, with the limits of the sign-off's quadrature and duty rows):
+# each at three supplies and temperatures, 400 and 700 MHz, 12 runs, six at a time. As quad-pvt,
+# the table is written whatever the verdict (a failed run and a figure outside the limits are
+# listed); make exits with signoff sim's status.
+SKEW_CONFIG := studies/quad_skew.toml
+quad-skew: $(STAMP) $(GDS)
+	signoff sim $(SKEW_CONFIG) quad --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_skew; \
+	status=$$?; \
+	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_skew/spec/quad docs/tables/quad_skew.md quad-skew \
+		"Extracted ring, other blocks schematic, bench quad (make quad-skew: signoff sim studies/quad_skew.toml quad --at fout_mhz=400,700 --samples 0 -j 6), the kit's skew corners sf and fs, each at 1.8 V and 25 C, 1.71 V and 105 C, 1.89 V and -20 C (res and cap nominal; the corner's name gives its supply and temperature), without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
 # beyond the rows' samples: 12 mismatch draws at ss and at ff, 400 and 700 MHz (48 runs, and signoff

@@ -36,18 +36,22 @@ class RunFolderError(ValueError):
     """A folder of signoff sim's runs that can't be read as one."""
 
 
-RUN_FOLDER = re.compile(r"^(tt|ss|ff)_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
+# A run folder of signoff sim: CORNER_fout_mhz_F[_sample_K], CORNER a configuration's corner
+# name (tt, ss and ff in signoff/qclk.toml; the skew corners of studies/quad_skew.toml, such as
+# sf_1v80_25c, hold underscores of their own).
+RUN_FOLDER = re.compile(r"^([A-Za-z][A-Za-z0-9]*(?:_(?!fout_mhz_)[A-Za-z0-9]+)*)"
+                        r"_fout_mhz_([0-9.]+?)(?:\.0)?(?:_sample_([0-9]+))?$")
 
 
 def collect_runs(runs_dir, key, names):
     """The runs of one bench in signoff sim's folder RUNS_DIR (one folder a run, named
-    CORNER_fout_mhz_F[_sample_K], each with the command.log that the bench printed), as
-    [(corner, fout, sample or None, figures or None, last log line)], sorted by corner, fout
-    and sample (the run without mismatch first). A run whose log has no `key` figure failed: its
-    figures are None and its last log line says why; a run that has `key` must have every
-    figure of `names`. Raises RunFolderError when the folder holds no run, a folder is not a run
-    folder, a run folder has no command.log, a figure line does not parse or a figure is
-    missing."""
+    CORNER_fout_mhz_F[_sample_K] as RUN_FOLDER reads it, each with the command.log that the
+    bench printed), as [(corner, fout, sample or None, figures or None, last log line)], sorted
+    by corner, fout and sample (the run without mismatch first). A run whose log has no `key`
+    figure failed: its figures are None and its last log line says why; a run that has `key`
+    must have every figure of `names`. Raises RunFolderError when the folder holds no run, a
+    folder is not a run folder, a run folder has no command.log, a figure line does not parse or
+    a figure is missing."""
     from qclk_meas.spice import read_figures
     runs_dir = pathlib.Path(runs_dir)
     if not runs_dir.is_dir():
