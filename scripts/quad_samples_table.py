@@ -18,6 +18,11 @@ corner that the folder holds). A figure outside the specification's limits (LIMI
 after trim at most 2 deg, each duty after trim 49-51 %, as the sign-off's quadrature and duty rows
 hold them) is marked in the run's last column and listed under the tables with its run, as is each
 failed run; the worst rows count them.
+Where a corner and frequency hold at least three finished runs under mismatch draws, a
+spread table follows: each detector's residual after the chop's mean and the quadrature error
+after trim, their mean and sample standard deviation over the draws (the runs without mismatch
+left out), and |mean| + 4 sigma against the project's own targets on the residuals (0.1 % of
+duty, 0.2 deg), a miss marked MISS.
 The run that made it is named under the description: the commit of the checkout that holds
 RUNS_DIR and the times at which the runs' command.logs were last written (their ends).
 It is a report, not a check: the sign-off's rows judge bench quad where it is configured.
@@ -62,6 +67,15 @@ LIMITS = [("qerr_deg", "error after trim", None, 2.0, "deg"),
           ("duty_i_pct", "duty I after trim", 49.0, 51.0, "%"),
           ("duty_q_pct", "duty Q after trim", 49.0, 51.0, "%")]
 MISSES_HEAD = "outside the limits"
+# the project's own targets on the detectors' residuals after the chop's mean (a tenth of the
+# specification's duty and quadrature limits), held at 4 sigma of the spread over mismatch draws:
+# (figure, words, target, unit); SPREAD adds the quadrature error after trim, without a target
+RESID_TARGETS = [("det_resid_duty_i_pct", "I's duty detector's residual", 0.1, "%"),
+                 ("det_resid_duty_q_pct", "Q's duty detector's residual", 0.1, "%"),
+                 ("det_resid_quad_deg", "the quadrature detector's residual", 0.2, "deg")]
+SPREAD = RESID_TARGETS + [("qerr_deg", "the quadrature error after trim", None, "deg")]
+SIGMAS = 4.0
+MIN_DRAWS = 3
 # codes: their range over the runs; every other figure: its worst, the largest |x - 90| for
 # spacings, |x - 50| for duties, the largest value for the rest
 RANGED = ("ixt_code", "qxt_code", "qdt_code")
@@ -112,6 +126,33 @@ def misses(figs):
     return out
 
 
+def spread(values):
+    """(mean, sample standard deviation) of a list of at least MIN_DRAWS numbers."""
+    a = [float(v) for v in values]
+    if len(a) < MIN_DRAWS:
+        raise TableError(f"a spread needs at least {MIN_DRAWS} draws, not {len(a)}")
+    m = sum(a) / len(a)
+    return m, (sum((x - m) ** 2 for x in a) / (len(a) - 1)) ** 0.5
+
+
+def spread_rows(runs):
+    """For each corner and frequency with at least MIN_DRAWS finished runs under mismatch draws:
+    [(corner, fout, draws, [(figure, mean, sigma, |mean| + SIGMAS sigma, target)])], the
+    runs without mismatch left out (they are not draws)."""
+    out = []
+    for corner, fout in sorted({(r[0], r[1]) for r in runs}):
+        done = [r[3] for r in runs if r[0] == corner and r[1] == fout and r[2] is not None
+                and r[3] is not None]
+        if len(done) < MIN_DRAWS:
+            continue
+        cells = []
+        for fig, _, target, _ in SPREAD:
+            m, sd = spread([f[fig] for f in done])
+            cells.append((fig, m, sd, abs(m) + SIGMAS * sd, target))
+        out.append((corner, fout, len(done), cells))
+    return out
+
+
 def limits_words():
     """LIMITS in words, for the line above the list of misses."""
     return "; ".join(f"{words} " + (f"{lo:g}-{hi:g} {unit}" if lo is not None and hi is not None
@@ -158,6 +199,21 @@ def render(runs, what, target):
         else:
             row += " - |" * len(COLUMNS)
         lines.append(row + f" {missed} |")
+    rows = spread_rows(runs)
+    if rows:
+        lines += ["", f"Spread over the mismatch draws at each corner and frequency (finished runs "
+                  f"under a sample only; mean and sample standard deviation; the detectors' "
+                  f"residuals against the project's own targets, {', '.join(f'{t:g} {u}' for _, _, t, u in RESID_TARGETS)} "
+                  f"at {SIGMAS:g} sigma, |mean| + {SIGMAS:g} sigma):", "",
+                  "| corner | fout (MHz) | draws | " + " | ".join(
+                      f"{w}: mean, sigma, |mean| + {SIGMAS:g} sigma ({u})" for _, w, _, u in SPREAD) +
+                  " | targets at 4 sigma |", "|---|---:|---:|" + "---|" * len(SPREAD) + "---|"]
+        for corner, fout, n, cells in rows:
+            missed = [f"{fig} {x:.3f} > {t:g}" for fig, _, _, x, t in cells
+                      if t is not None and x > t]
+            lines.append(f"| {corner} | {fout:.0f} | {n} | " + " | ".join(
+                f"{m:+.3f}, {sd:.3f}, {x:.3f}" for _, m, sd, x, _ in cells) + " | " +
+                (f"MISS: {'; '.join(missed)}" if missed else "met") + " |")
     lines += ["", f"Misses of the specification's limits ({limits_words()}) and failed runs: "
               + (f"{len(listed)} listed:" if listed else "none."), ""]
     if listed:

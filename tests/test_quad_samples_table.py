@@ -127,3 +127,40 @@ def test_signed_residual_worst_is_the_largest_magnitude_in_either_order():
     assert qst.worst([0.08, -0.12, 0.05], "det_resid_duty_i_pct") == -0.12
     assert qst.worst([-0.3, 0.4], "det_resid_quad_deg") == 0.4
     assert qst.worst([0.4, -0.3], "det_resid_quad_deg") == 0.4
+
+
+def spread_line(text):
+    tail = text.split("Spread over the mismatch draws", 1)[1]
+    rows = [x for x in tail.splitlines() if x.startswith("| ss | 700 |")]
+    assert len(rows) == 1
+    return [c.strip() for c in rows[0].strip("|").split("|")]
+
+
+def test_spread_over_draws_known_answer_and_targets(tmp_path):
+    # I's residuals 0.01, 0.03, 0.05: mean 0.03, sigma 0.02, |mean| + 4 sigma 0.11 > 0.1 (a miss);
+    # the quadrature's -0.02, 0.00, +0.02: mean 0, sigma 0.02, 0.08 within 0.2; the run without
+    # mismatch (residual 5) is not a draw and stays out
+    for k, (ri, rq) in enumerate([(0.01, -0.02), (0.03, 0.0), (0.05, 0.02)], start=1):
+        write(tmp_path, f"ss_fout_mhz_700_sample_{k}", figures(
+            det_resid_duty_i_pct=ri, det_resid_duty_q_pct=0.0, det_resid_quad_deg=rq))
+    write(tmp_path, "ss_fout_mhz_700", figures(det_resid_duty_i_pct=5.0))
+    cells = spread_line(qst.render(qst.collect(tmp_path), "what", "quad-beyond"))
+    assert cells[2] == "3"
+    assert cells[3] == "+0.030, 0.020, 0.110"
+    assert cells[5] == "+0.000, 0.020, 0.080"
+    assert cells[-1] == "MISS: det_resid_duty_i_pct 0.110 > 0.1"
+    # a negative mean counts by its magnitude: the same residuals with the sign swapped
+    other = tmp_path / "neg"
+    for k, ri in enumerate([-0.01, -0.03, -0.05], start=1):
+        write(other, f"ss_fout_mhz_700_sample_{k}", figures(det_resid_duty_i_pct=ri))
+    cells = spread_line(qst.render(qst.collect(other), "what", "quad-beyond"))
+    assert cells[3] == "-0.030, 0.020, 0.110"
+
+
+def test_spread_needs_three_draws(tmp_path):
+    for k in (1, 2):
+        write(tmp_path, f"ss_fout_mhz_700_sample_{k}", figures())
+    text = qst.render(qst.collect(tmp_path), "what", "quad-beyond")
+    assert "Spread over the mismatch draws" not in text
+    with pytest.raises(qst.TableError):
+        qst.spread([0.1, 0.2])
