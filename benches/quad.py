@@ -9,14 +9,16 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
 1. The detectors' balance points: bench det's measurement (qclk_decks/detdeck.py, balance()) on its
    own deck, the detectors and comparators in transistors fed with clocks of set duty and spacing:
    for each detector (I's and Q's duty detectors, the quadrature detector) and each chop state, the
-   drivers' reading (qclk_meas.detread, taken at the detector's drivers' inputs) at which its
-   comparator's decision flips once the detector's low-pass has settled; the comparators'
-   thresholds; the detectors' settling after det_en rises and after one code's step. Both decks
-   start with the same detector block (decks.DETECTOR_BLOCK), so under a mismatch sample the
-   detectors and comparators are the same draw in both. A balance point as a drivers' reading is a
-   property of the drivers, the low-pass and the comparator, which do not see what edges reach the
-   detector; how the detector reads the converters' own edges is read here, in the output path
-   (docs/failures/det-balance-stimulus-edges.md).
+   detector's own reading of its input (qclk_meas.detread: a duty detector's clock mean at its
+   input, 100 mean / vdd % at chop 0 and 100 less that at chop 1; the quadrature detector's
+   drivers' reading, taken at its drivers' inputs) at which its comparator's decision flips once
+   the detector's low-pass has settled; the comparators' thresholds; the detectors' settling
+   after det_en rises and after one code's step. Both decks start with the same detector block
+   (decks.DETECTOR_BLOCK), so under a mismatch sample the detectors and comparators are the same
+   draw in both. A balance point as a reading is a property of what comes after the reading (a
+   duty detector's low-pass, reference and exchange, the quadrature detector's drivers and
+   low-pass, the comparator), which does not see what edges reach the detector; how the detector
+   reads the converters' own edges is read here, in the output path.
 2. The output path in transistors (qclk_decks/outpath.py: the bias, the ring, the four converters,
    the filter on vctrl, the detectors and comparators, as qclk_core wires them; I and Q loaded as
    in the loop; every pin the logic drives from a kit inverter), held within outpath's
@@ -30,7 +32,7 @@ What it does, in one run (one mismatch sample, one corner, one frequency):
    runs until the quantity of the trim under search (I's duty for ixt, Q's duty for qxt, the
    spacing for qdt) has settled, or the detector's reading lies far from its balance point, or
    has crossed it on the first cycle (decide()); the decision of the comparator that the search
-   reads is then its detector's drivers' reading (over the cycles of I that settled, else the
+   reads is then its detector's own reading (over the cycles of I that settled, else the
    last one) against that detector's balance point from step 1 in the chop state of the
    decision: a 1 where it lies above (the reading holds the chop's inversion). The two other
    comparators, whose decisions the search does not use, are not read (the trace marks them
@@ -45,7 +47,8 @@ before trim; space_rise_deg, space_fall_deg, duty_i_pct, duty_q_pct after trim, 
 space_rise_raw_deg, space_fall_raw_deg, duty_i_raw_pct, duty_q_raw_pct before; the codes found
 (ixt_code, qxt_code, qdt_code and each search's chop-0 and chop-1 codes), offset_*_codes (half the
 difference of the chop-1 and chop-0 codes), cal_fail; the balance points used (ybal_ddi_chop0_pct
-..., ybal_qd_chop1_deg: drivers' readings) and the comparators' thresholds (thr_ddi_mv, ...);
+..., ybal_qd_chop1_deg: the detectors' readings) and the comparators' thresholds (thr_ddi_mv,
+...);
 bench det's settling figures (settle_en_clocks_max, settle_step_clocks_max) and its session's
 counts (det_tran_points, det_tran_iterations); the output path's own balance points
 (obal_ddi_chop0_pct ... obal_qd_chop1_deg: the duty or spacing at which each search's detector
@@ -83,19 +86,22 @@ CODE_WAIT_S = 0.3e-9       # after a code change, before the first cycle that co
 # settled; a decision within TOL of its balance point is one that the detector could take either
 # way (a 24th of a delay-trim step, a 30th of a crossing-trim step at 700 MHz)
 TOL = {"duty_i": 0.008, "duty_q": 0.008, "space": 0.04}     # % of duty, degrees
-# the same for the detector's drivers' reading, which moves about 1.3 (duty) and 1.5 (spacing)
-# times the quantity (qclk_ddet's and qclk_qdet's headers)
-TOL_READ = {"duty_i": 0.01, "duty_q": 0.01, "space": 0.06}
+# the same for the detector's own reading, which moves about 1.0 (a duty detector's clock mean)
+# and 1.5 (the quadrature detector's drivers' reading) times the quantity (qclk_decks/detdeck.py's
+# K_NOMINAL)
+TOL_READ = {"duty_i": 0.008, "duty_q": 0.008, "space": 0.06}
 LAG = 1
 FINAL_LAG = 2              # the figures after trim: settled over two cycles
 FAR_FACTOR = 4.0
 FINAL_WAIT_S = 1e-9        # after the final codes and det_en low, before settling is checked
 # a decision is taken on the first cycle after a code change where the detector's reading has
 # crossed its balance point from the previous decision's reading (in the same search) by more
-# than CROSS_MARGIN (three times a cycle's scatter of the reading, about 0.03 % and 0.04 deg at
-# tt, 700 MHz in bench det's runs): the trims settle without overshoot, their first cycle lagging
-# the settled value (make trim-settle, docs/tables/trim_settle.md), so the settled reading lies
-# further on that side
+# than CROSS_MARGIN (above a cycle's scatter of the reading: the duty detectors' clock mean
+# 0.003 % rms, 0.010 % peak to peak over 150 cycles of a held stimulus in bench det's run at tt,
+# 700 MHz; the quadrature detector's drivers' reading about 0.04 deg in bench det's runs at tt,
+# 700 MHz, three times which its margin is): the trims settle without overshoot, their first
+# cycle lagging the settled value (make trim-settle, docs/tables/trim_settle.md), so the settled
+# reading lies further on that side
 CROSS_MARGIN = {"duty_i": 0.1, "duty_q": 0.1, "space": 0.12}
 RUN_GUARD_S = 3600         # a hung session is stopped after this
 KEYS = ("duty_i", "duty_q", "space")     # the quantity each detector reads, READS order
@@ -103,17 +109,18 @@ DETS = ("ddi", "ddq", "qd")              # bench det's names, READS order
 CODES_SOURCE = ("codes: the calibration's search in the model (qclk_model/quad_search.py, held "
                 "equal to rtl/qclk_cal.sv by tests/test_cal_equivalence.py), each decision "
                 "taken from this run's output path in transistors (each detector's own reading "
-                "of the converters' edges, at its drivers' inputs) against the balance points "
+                "of the converters' edges: a duty detector's clock mean, the quadrature "
+                "detector's drivers' reading) against the balance points "
                 "that bench det's measurement found in this run for that detector, chop state "
                 "and sample")
 
 
 def decision(reading, balance):
-    """A comparator's decision on its detector's drivers' reading (qclk_meas.detread: % of duty,
+    """A comparator's decision on its detector's own reading (qclk_meas.detread: % of duty,
     degrees of spacing) against the detector's balance point at that chop state, as bench det
     measured it: 1 when the reading lies above it. The reading holds the chop's inversion, so
     the rule is the same at chop 0 and chop 1: the comparator reads 1 when the settled outp -
-    outn, which the drivers' fractions set, lies above its threshold."""
+    outn, which the reading sets, lies above its threshold."""
     for v in (reading, balance):
         if v is None or not np.isfinite(v):
             raise ValueError("a reading or balance point is not a finite number")
@@ -132,11 +139,11 @@ UNREAD = "-"        # the trace's mark for a comparator whose detector a decisio
 def decide(b, codes, read, ybal, log, prev=None):
     """Apply codes (ixt, qxt, qdt, det_chop) to the output path and run until the quantity of
     detector `read` (I's duty, Q's duty or the spacing) can be decided: it has settled
-    (outpath's lag test within TOL), or that detector's drivers' reading lies further from its
+    (outpath's lag test within TOL), or that detector's own reading lies further from its
     balance point than FAR_FACTOR times its move over the lag plus TOL_READ, or, on the first
     cycle, the reading has crossed the balance point from `prev` (the previous decision's
     reading in the same search) by more than CROSS_MARGIN. Returns (the decisions in READS
-    order: the read detector's from its drivers' reading against its balance point at this
+    order: the read detector's from its own reading against its balance point at this
     chop state, 1 where the reading lies above, the two other detectors' 0, which the search
     does not use, and which the trace marks UNREAD; the read detector's reading)."""
     key = KEYS[read]
@@ -352,7 +359,7 @@ def main():
     spice.figure("f_mhz", f / 1e6)
     spice.figure("band", band)
     spice.figure("vctrl_v", v)
-    # bench det's measurement: the balance points as drivers' readings, the comparators'
+    # bench det's measurement: the balance points as the detectors' readings, the comparators'
     # thresholds, the settling within the logic's wait, and that session's counts
     for name in DETS:
         unit = "deg" if name == "qd" else "pct"

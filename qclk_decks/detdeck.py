@@ -1,6 +1,6 @@
 """Bench `det`'s deck and measurement: the output path's detectors and comparators on
-transistors, and their balance points at chop 0 and chop 1, taken at the detectors' drivers'
-inputs.
+transistors, and their balance points at chop 0 and chop 1, taken as the detectors' own readings
+of their inputs (qclk_meas.detread).
 
 Bench det's entry point, studies/det.py (main()), is run by signoff sim as a command bench at one
 corner and one output frequency (SIGNOFF_FOUT_MHZ), once for each mismatch sample where the row
@@ -9,22 +9,24 @@ qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp (the detector block), and qclk_d2s, 
 whose output inverters the stimulus copies. Bench quad calls balance() inside its own run
 (benches share no results).
 
-What is measured, and why at the drivers. Each detector ends in two drivers, dp and dn, into an
-RC low-pass with no DC load, so that its settled outp - outn is the mean of v(dp) less that of
-v(dn): what the low-pass and the comparator decide on is fixed by the shares of a period that
-dp and dn are driven high, which their inputs give (qclk_ddet's n1 and n2, qclk_qdet's dpb and
-dnb: logic-level nodes that only the drivers' gates load, so that, unlike the drivers' outputs,
-they hardly depend on the low-pass's charge). The drivers' reading (qclk_meas.detread: 50 + 50
-(fp - fn) % for a duty detector, 90 + 90 (fp - fn) deg for the quadrature detector) is therefore
-the detector's own reading of its input, taken after everything that reads the input's edges
-(the input gates' threshold, the chop's paths). A detector's balance point here is the drivers'
-reading at which its comparator's decision flips once the low-pass has settled, at chop 0 and
-at chop 1: a property of the drivers, the low-pass and the comparator, which do not depend on
-what edges reach the detector. Bench quad reads the same nodes in the output path, where the
-IP's detectors read the converters' own edges, and decides against these points. (The balance
-points were taken before in the stimulus's own duty at node i; the IP's detectors in the output
-path did not flip where those said, since the converters' edges are not the stimulus's:
-docs/failures/det-balance-stimulus-edges.md.)
+What is measured. Each detector's own reading of its input (qclk_meas.detread), the quantity
+that its low-pass and comparator decide on:
+- a duty detector (qclk_ddet, kind "duty_mean"): its clock drives an RC low-pass with no DC load
+  directly, no gate reading it, so that its settled outp - outn is vdd (m - 1/2) at chop 0 and
+  vdd (1/2 - m) at chop 1, m the clock's mean over vdd; the reading is the clock's mean at the
+  detector's input (node i or q, INPUTS) over whole periods, 100 m % at chop 0 and 100 - 100 m
+  at chop 1, the chop state the one the bench has set;
+- the quadrature detector (qclk_qdet, kind "quad"): it ends in two drivers, dp and dn, into an RC
+  low-pass with no DC load, so that its settled outp - outn is fixed by the shares of a period
+  that dp and dn are driven high, which their inputs dpb and dnb give (DRIVERS: logic-level nodes
+  that only the drivers' gates load); the drivers' reading is 90 + 90 (fp - fn) deg, taken after
+  everything that reads the input's edges (the input gates' threshold, the chop's paths).
+A detector's balance point here is its reading at which its comparator's decision flips once the
+low-pass has settled, at chop 0 and at chop 1: a property of what comes after the reading (a
+duty detector's low-pass, reference and exchange; the quadrature detector's drivers and
+low-pass; the comparator), which does not depend on what edges reach the detector. Bench quad
+takes the same readings in the output path, where the IP's detectors read the converters' own
+edges, and decides against these points.
 
 Circuit. First in the deck, before any other device, qclk_core's own lines of the detector block
 (decks.core_lines(decks.DETECTOR_BLOCK): the shared decode, qclk_ddet on I and on Q, qclk_qdet,
@@ -59,32 +61,37 @@ the comparator's clock edge crosses vdd/2 at the comparator's pin, and the compa
 decision d_k (DECIDE_S after the edge). A decision d_k = 1 says v_k lies above the comparator's
 threshold, d_k = 0 below it: each one brackets the threshold, whatever the detector's state,
 settled or not (bracket()). The sequence (CLOCKS_*):
-  det_en rises at T_EN_S (chop 0), the stimulus at its nominal point (50 %, 50 %, 90 deg);
+  det_en rises at T_EN_S (chop 0), the stimulus at its nominal point (50 %, 50 %, 90 deg), once
+  the duty detectors' signal ladders, on the clocks from the operating point on, have settled at
+  the clocks' means, as in the IP, where the clocks run long before a calibration;
   AIM0_S after det_en, before any clock, the settling from det_en rising is fitted by two
   exponentials on the samples of v at the comparator's phase in every period from
-  SETTLE_EN_FROM_S after det_en (fit_two_exponentials): det_en rising is a step of the low-pass's
-  input (from the disabled outputs at the rails to the switching drivers' mean), so the fit
-  gives the low-pass's response to a step, its two slower modes' time constants and shares of
-  the step (Run.response()), besides settle_en;
+  SETTLE_EN_FROM_S after det_en (fit_two_exponentials): det_en rising is a step of a low-pass's
+  input (a duty detector's: its reference ladder's, from vss to its divider's tap at about
+  vdd/2, while its signal ladder stays on the clock, a step of v of about -vdd/2 at chop 0; the
+  quadrature detector's: from the disabled drivers' outputs at the rails to the switching
+  drivers' mean), so the fit gives the low-pass's response to a step, its two slower modes'
+  time constants and shares of the step (Run.response()), besides settle_en (a duty detector's
+  two ladders are the same sections, so the reference's step response is the signal's);
   then, at AIM0_S, at AIM1_S and after every clock but the last, the stimulus is moved so that
   v at the next clock lands in the middle of the threshold's bracket (aim(); +-PRIOR_HALF_MV
   before any decision): the settled value now and the transient that will be left at the next
   clock come from a fit of the two modes since the last move (SETTLE_AIM_FROM_S after it), the
-  move's own transient there from the step response (step_target()); the wanted drivers'
-  reading from the wanted settled value through the back end's gain and offset (back_offset(),
+  move's own transient there from the step response (step_target()); the wanted reading from
+  the wanted settled value through the back end's gain and offset (back_offset(),
   reading_for(): the settled value less the gain times the reading's distance from its centre),
-  the gain the drivers' nominal one (qclk_meas.detread.gain_v) until the first move, which is
-  large, measures it (gain_update); the move itself through the front end's gain (reading per
+  the gain the nominal one (qclk_meas.detread.gain_v) until the first move, which is large,
+  measures it (gain_update); the move itself through the front end's gain (reading per
   unit of the stimulus), K_NOMINAL until a move measures it, and SERVO_PERIODS periods after a
   move the reading is taken and the stimulus moved once more by what it still lacks, so that
   each aim rests on the detector's own reading;
   clock 1 at least FIRST_CLOCK_S after det_en; clocks 1 and 2 at chop 0; after clock 2 chop
-  rises (the reading inverts, the back end from the drivers' inputs on does not) and, once
+  rises (the reading inverts, the back end after the reading does not) and, once
   CHOP_WAIT_PERIODS have passed, the stimulus is moved as above from its reading at chop 1;
   clocks 3 and 4 at chop 1. balance() ends at clock 4; main() (studies/det.py) goes on: one
   step of the converter's trim on each stimulus, held for clocks 5 to 7 (the settling after a
   real code step).
-The balance point of a detector at a chop state (balance_point()) is the drivers' reading at
+The balance point of a detector at a chop state (balance_point()) is the detector's reading at
 which the settled v would sit at the comparator's threshold: y_b = y + (threshold - S) / G,
 with y the reading over the whole periods since the last move before that state's last clock
 (2 and 4), S the settled value of v there (settled_value(): the samples of v at the comparator's
@@ -105,7 +112,7 @@ figure.
 
 Figures (name = number), for each detector tag (ddi: I's duty detector, ddq: Q's, qd: the
 quadrature detector; duty in %, spacing in deg):
-  ybal_<tag>_chop0, ybal_<tag>_chop1 (the balance points as drivers' readings),
+  ybal_<tag>_chop0, ybal_<tag>_chop1 (the balance points as the detector's readings),
   yoff_<tag> (half their difference: the back end's part that depends on the chop, nominally
   none); bal_<tag>_chop0, bal_<tag>_chop1, bal_<tag>_mean (the stimulus at node i or q, its duty
   or spacing at vdd/2, at which the reading sits at the balance point, on this deck's own
@@ -153,7 +160,17 @@ STEP_MAX = 20e-12            # s, the largest maximum time step (a 10 ps step re
 STIM_R = 300.0               # ohm, between each sine source and its output stage's input
 STIM_SWING = 0.5             # the sines' amplitude, a share of vdd (a full swing about vdd/2)
 LOGIC_IN_F = 5e-15           # the logic's input and its route on each comparator output
-T_EN_S = 2e-9                # det_en rises here (at the first instant of Stimulus.flat_low)
+T_EN_S = 300e-9              # det_en rises here (at the first instant of Stimulus.flat_low after
+                             # it): the duty detectors' signal ladders start from the operating
+                             # point's clocks (I low, Q high at t = 0), a step of vdd/2 from the
+                             # clocks' means, which their slow mode (35.5 ns at tt) leaves
+                             # within 0.3 mV by then (a scratch run of this deck with det_en held
+                             # low, tt, 700 MHz: I's and Q's ladders 127 mV apart at 100 ns, 6.8 at
+                             # 200, 0.51 at 300, 0.14 at 350), so that det_en rising is a step of
+                             # the reference ladders alone, whose fit the settling figures and the
+                             # aims rest on (with det_en a few ns in, the two ladders' steps
+                             # would cancel in I's detector, which starts low, and add in Q's,
+                             # which starts high)
 SAMPLE_LEAD_S = 20e-12       # v is read this long before the clock edge crosses vdd/2
 DECIDE_S = 3e-9              # the decision is read this long after the clock edge
 EDGE_SLACK_S = 0.5e-9        # the edge at the pin lags its source by the logic inverter's delay
@@ -161,7 +178,7 @@ EDGE_SLACK_S = 0.5e-9        # the edge at the pin lags its source by the logic 
 SAMPLE_PHASE = 0.6           # the comparator edge lies this far into I's period (from I's
                              # rising edge), the same at every clock
 NOMINAL = {"ddi": 50.0, "ddq": 50.0, "qd": 90.0}
-KIND = {"ddi": "duty", "ddq": "duty", "qd": "quad"}
+KIND = {"ddi": "duty_mean", "ddq": "duty_mean", "qd": "quad"}
 FIRST_CLOCK_S = 115e-9       # the comparators' first clock comes at least this long after det_en
 AIM0_S = 55e-9               # the first aim: this long after det_en (before any clock's kick)
 AIM1_S = 85e-9               # and the second, before the first clock
@@ -176,10 +193,11 @@ KICK_WINDOW_S = 3e-9
 SERVO_PERIODS = 3            # after a move, periods run before the reading is taken
 CHOP_WAIT_PERIODS = 6        # after the chop's change, before the reading at the new state
 READ_PERIODS = 2             # the periods a reading is taken over
-# the front end's gain at chop 0, drivers' reading per unit of the input (qclk_ddet's header:
-# 45.6 mV per % against the drivers' 36; qclk_qdet's: 30.4 mV per deg against 20), for the
-# first move and the scaled code step
-K_NOMINAL = {"ddi": 1.27, "ddq": 1.27, "qd": 1.5}
+# the front end's gain at chop 0, the detector's reading per unit of the input, for the first
+# move and the scaled code step: a duty detector's reading is its clock's mean, which moves about
+# one for one with the stimulus's duty (bench det at tt, 700 MHz: 1.04); qclk_qdet's header:
+# 30.4 mV per deg against the drivers' 20
+K_NOMINAL = {"ddi": 1.0, "ddq": 1.0, "qd": 1.5}
 K_MOVE_MIN = 0.05            # a move whose reading changed less than this (% or deg) leaves the
                              # front end's gain as it was
 G_MOVE_MIN = 1.0             # the back end's gain is taken from two clocks' settled states
@@ -189,17 +207,19 @@ AIM_STRIDE = 2               # the aims' fits take every other period's sample
 # one step of the converters' trims (analog/qclk_d2s.spice, tt, no mismatch): the crossing trim
 # 0.249 % of duty a code at 704 MHz and 0.169 % at 400 MHz, the delay trim 0.391 and 0.260 deg;
 # straight lines between, as qclk_model/outpath.py has them
-CODE_STEP = {"duty": (0.17, 0.25), "quad": (0.26, 0.39)}
+CODE_STEP = {"duty_mean": (0.17, 0.25), "quad": (0.26, 0.39)}
 DETS = (("ddi", "ddip", "ddin", "cmpi"), ("ddq", "ddqp", "ddqn", "cmpq"),
         ("qd", "qdp", "qdn", "cmpqd"))
-# each detector's drivers' inputs (qclk_meas.detread), as qclk_decks/outpath.py reads them
-DRIVERS = {"ddi": ("xddi.n1", "xddi.n2"), "ddq": ("xddq.n1", "xddq.n2"),
-           "qd": ("xqdet.dpb", "xqdet.dnb")}
+# what each detector's reading is taken from (qclk_meas.detread), as qclk_decks/outpath.py reads
+# it: a duty detector's input, whose mean it reads; the quadrature detector's drivers' inputs
+INPUTS = {"ddi": "i", "ddq": "q"}
+DRIVERS = {"qd": ("xqdet.dpb", "xqdet.dnb")}
 RUN_GUARD_S = 3600
 
 
 def code_step(kind, f_hz):
-    """One trim code's step of the stimulus at f_hz: % of duty (kind "duty") or deg ("quad")."""
+    """One trim code's step of the stimulus at f_hz: % of duty (kind "duty_mean") or deg
+    ("quad")."""
     lo, hi = CODE_STEP[kind]
     return lo + (hi - lo) * (f_hz / 1e6 - 400.0) / 300.0
 
@@ -494,7 +514,7 @@ def back_offset(settled, reading, centre, gain):
 
 
 def reading_for(settled, offset, centre, gain):
-    """The drivers' reading at which the low-pass settles at `settled`, given the back end's
+    """The detector's reading at which the low-pass settles at `settled`, given the back end's
     offset (back_offset()) and gain."""
     if not gain or not np.isfinite(gain):
         raise wave.MeasurementError(f"gain {gain!r}")
@@ -649,7 +669,7 @@ def circuit(env, f_hz, stim, first_clock):
     text += decks.TRAN_OPTIONS + "\n"
     saves = ["v(i)", "v(q)", "v(cmpclk)", "i(vdd)"]
     for tag, p, n, out in DETS:
-        saves += [f"v({p})", f"v({n})", f"v({out})"] + [f"v({d})" for d in DRIVERS[tag]]
+        saves += [f"v({p})", f"v({n})", f"v({out})"] + [f"v({d})" for d in DRIVERS.get(tag, ())]
     text += ".save " + " ".join(saves) + "\n.end\n"
     return text, saves
 
@@ -720,14 +740,23 @@ class Run:
         self.n_meas += 1
         return self.s.crossing(f"m{self.n_meas}", node, self.vdd / 2, kind, t_from, n)
 
+    def integ(self, node, t0, t1):
+        """The integral of v(node) over [t0, t1] (V s), ngspice's INTEG measure."""
+        return self.meas(f"integ v({node}) from={t0:.9e} to={t1:.9e}")
+
     def reading(self, tag, t1, periods=READ_PERIODS):
-        """The drivers' reading of detector `tag` over the `periods` whole periods that end at
-        t1 (the transient has reached it)."""
+        """Detector `tag`'s own reading (qclk_meas.detread) over the `periods` whole periods
+        that end at t1 (the transient has reached it): a duty detector's its input's mean at the
+        chop state the bench has set, the quadrature detector's its drivers' reading."""
+        t0 = t1 - periods * self.period
         try:
-            return detread.reading_from(self.edge, KIND[tag], DRIVERS[tag],
-                                        t1 - periods * self.period, t1, 0.3 * self.period)
+            if tag in INPUTS:
+                return detread.mean_reading_from(self.integ, INPUTS[tag], t0, t1, self.vdd,
+                                                 self.chop)
+            return detread.reading_from(self.edge, KIND[tag], DRIVERS[tag], t0, t1,
+                                        0.3 * self.period)
         except wave.MeasurementError as exc:
-            raise spice.SimulationError(f"{tag}'s drivers before {t1:.6e} s: {exc}") from exc
+            raise spice.SimulationError(f"{tag}'s reading before {t1:.6e} s: {exc}") from exc
 
     def phase_fit(self, tag, t0, t1, modes=None):
         """The samples of v at the comparator's phase in every AIM_STRIDE-th period within [t0,
@@ -936,9 +965,13 @@ class Run:
                 "ddq": duty_pct(d["time"], d["v(q)"], half, t0, t1),
                 "qd": spacing_mean_deg(d["time"], d["v(i)"], d["v(q)"], half, t0, t1)}
 
-    def reading_wave(self, tag, t0, t1):
-        """The drivers' reading over [t0, t1) (whole periods) from the saved waveforms."""
+    def reading_wave(self, tag, t0, t1, chop):
+        """Detector `tag`'s own reading over [t0, t1) (whole periods) from the saved waveforms,
+        a duty detector's at chop state `chop` (the one the bench had set there)."""
         d, half = self.data, self.vdd / 2
+        if tag in INPUTS:
+            return detread.mean_reading_wave(d["time"], d[f"v({INPUTS[tag]})"], t0, t1,
+                                             self.vdd, chop)
         fr = [1.0 - high_fraction_wave(d["time"], d[f"v({n})"], half, t0, t1)
               for n in DRIVERS[tag]]
         return detread.reading(KIND[tag], *fr)
@@ -973,7 +1006,8 @@ class Run:
                 settled, fit = settled_value(t, v, start, t_end, self.period, phase_t,
                                              fit_from=0.0, modes=(t1, t2))
                 n_per = int(np.floor((t_end - t_mv - 2e-9) / self.period))
-                y = self.reading_wave(tag, t_end - n_per * self.period, t_end)
+                y = self.reading_wave(tag, t_end - n_per * self.period, t_end,
+                                      self.chops[end - 1])
                 yb = balance_point(y, settled, thr, g)
                 x = self.stim_measured(t_mv + 2e-9, t_end)[tag]
                 xb = x + (yb - y) / self.k[(tag, chop)]
@@ -1015,13 +1049,14 @@ def balance(env, f_hz, work):
     draws it as bench quad's deck does) through clock CLOCKS_BALANCE only, and returns
     {"ybal": {"ddi": (y0, y1), "ddq": (y0, y1), "qd": (y0, y1)}, "thr": {tag: volts},
     "settle_en": {tag: clocks}, "settle_step": {tag: clocks}, "stats": ngspice's counts}: for
-    each detector the drivers' reading (qclk_meas.detread: % of duty for the duty detectors,
-    degrees for the quadrature detector) at which its comparator's decision flips once the
+    each detector its own reading (qclk_meas.detread: the clock's mean in % of duty for the duty
+    detectors, the drivers' reading in degrees for the quadrature detector) at which its
+    comparator's decision flips once the
     detector has settled, at chop 0 and at chop 1 (the comparator reads 1 above it in both
     states: the reading already holds the chop's inversion); the comparator's threshold (V of
     outp - outn); the settling counts of the module's docstring. Raises
     qclk_meas.spice.SimulationError or qclk_meas.wave.MeasurementError when a simulation or a
-    measure fails. Cost: one ngspice session of CLOCKS_BALANCE comparator clocks (about 0.41 us
+    measure fails. Cost: one ngspice session of CLOCKS_BALANCE comparator clocks (about 0.71 us
     of simulated time)."""
     r = Run(env, f_hz, work, name="det_balance")
     r.sequence(CLOCKS_BALANCE)

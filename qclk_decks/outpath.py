@@ -33,8 +33,10 @@ duty of I and of Q, the spacing of Q's rising edge after I's and of its falling 
 in degrees of I's period, and their mean. After a change of codes, settle() measures one window
 after another until the quantity asked for moves by less than its tolerance from one window to
 the next (the converters' trim currents settle in a few nanoseconds), at most MAX_WINDOWS. Each
-detector's own reading of its input, at its drivers' inputs (DRIVERS, saved in every deck;
-qclk_meas.detread), is reading(), over whole cycles of I: what bench quad decides on.
+detector's own reading of its input (qclk_meas.detread) is reading(), over whole cycles of I:
+what bench quad decides on; a duty detector's is its clock's mean at its input (INPUTS: the
+core's i and q) at the chop state the bench has set, the quadrature detector's its drivers'
+reading at their inputs (DRIVERS); both saved in every deck.
 """
 import os
 import sys
@@ -75,14 +77,16 @@ START_BAND = {400: 4, 500: 5, 600: 6, 700: 7}
 # the pins of the core that the logic drives, in the order the deck drives them
 LOGIC_PINS = (["en", "hold", "band0", "band1", "band2", "det_en", "chop"]
               + [f"{p}{k}" for p in ("ixt", "qxt", "qdt") for k in range(WIDTH)])
-# each detector's two drivers' inputs (qclk_ddet's n1 and n2, qclk_qdet's dpb and dnb, inner nets
-# of the core's instances: dp is driven high while the first is low, dn while the second is),
-# its outputs into its comparator, and what it reads (qclk_meas.detread)
-DRIVERS = {"ddi": ("xddi.n1", "xddi.n2"), "ddq": ("xddq.n1", "xddq.n2"),
-           "qd": ("xqdet.dpb", "xqdet.dnb")}
+# what each detector's reading is taken from (qclk_meas.detread): a duty detector's input, the
+# clock whose mean it reads (the core's nets i and q, qclk_ddet's clk); the quadrature detector's
+# two drivers' inputs (qclk_qdet's dpb and dnb, inner nets of the core's instance: dp is driven
+# high while the first is low, dn while the second is); each detector's outputs into its
+# comparator, and what it reads
+INPUTS = {"ddi": "i", "ddq": "q"}
+DRIVERS = {"qd": ("xqdet.dpb", "xqdet.dnb")}
 DET_OUTS = {"ddi": ("ddip", "ddin", "cmpi"), "ddq": ("ddqp", "ddqn", "cmpq"),
             "qd": ("qdp", "qdn", "cmpqd")}
-DET_KIND = {"ddi": "duty", "ddq": "duty", "qd": "quad"}
+DET_KIND = {"ddi": "duty_mean", "ddq": "duty_mean", "qd": "quad"}
 CORE_PARTS = ("Xlpf", "Xbias", "Xring", "Xd2si", "Xd2sq", "Xd2sf", "Xd2sd",
               "Cwvctrl", "Cwvbn", "Cwvbp", "Cwfbclk")
 
@@ -152,8 +156,8 @@ def deck(env, band, vctrl, codes=(MID, MID, MID), det_en=0, chop=0, title="qclk 
          saves=()):
     """The output path's deck (module docstring), trims at `codes` (ixt, qxt, qdt), the
     comparators' clock idle. The kit cells (the clock-tree root and the logic's inverter) are
-    written into env['dir']. Saved: I, Q, vctrl and the detectors' drivers (DRIVERS), and the
-    nodes `saves` besides."""
+    written into env['dir']. Saved: I and Q (the duty detectors' inputs, INPUTS), vctrl, the
+    quadrature detector's drivers' inputs (DRIVERS), and the nodes `saves` besides."""
     vdd = env["vdd"]
     work = env["dir"]
     cells = [decks.kit_cell("sky130_fd_sc_hd__clkbuf_16", work),
@@ -298,13 +302,21 @@ class Bench:
         self.n_meas += 1
         return self.s.crossing(f"m{self.n_meas}", node, self.half, kind, t_from, n)
 
+    def integ(self, node, t0, t1):
+        """The integral of v(node) over [t0, t1] (V s), ngspice's INTEG measure."""
+        return self.meas(f"integ v({node}) from={t0:.9e} to={t1:.9e}")
+
     def reading(self, tag, t0, t1):
         """Detector `tag`'s own reading of its input over [t0, t1) (a whole number of its
-        input's periods), taken at its drivers' inputs (qclk_meas.detread); the transient has
-        reached t1."""
+        input's periods; qclk_meas.detread): a duty detector's its clock's mean at the chop
+        state the bench has set on the pin, the quadrature detector's its drivers' reading; the
+        transient has reached t1."""
         if self.t < t1:
             raise spice.SimulationError(f"a reading up to {t1:.6e} s asked at {self.t:.6e} s")
         try:
+            if tag in INPUTS:
+                return detread.mean_reading_from(self.integ, INPUTS[tag], t0, t1,
+                                                 self.env["vdd"], self.levels["chop"])
             return detread.reading_from(self.edge, DET_KIND[tag], DRIVERS[tag], t0, t1,
                                         0.3 * self.period)
         except wave.MeasurementError as exc:

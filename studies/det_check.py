@@ -19,10 +19,11 @@ code:
   each edge (the decision at the last clock is the one the logic takes);
 - the quantity the search trims (I's duty, Q's duty or the mean of the rising-edge and
   falling-edge spacings, from I's and Q's edges at vdd/2: outpath.figures_of) and the searched
-  detector's own reading at its drivers (qclk_meas.detread), both over the FIG_CYCLES cycles of
-  I that end before the last clock edge.
+  detector's own reading (qclk_meas.detread: a duty detector's clock mean at the search's chop
+  state, the quadrature detector's drivers' reading), both over the FIG_CYCLES cycles of I that
+  end before the last clock edge.
 From these (table()): the IP's decision at each code against bench quad's decision there (the
-run's own rule, applied to this check's readings: the drivers' reading against the run's
+run's own rule, applied to this check's readings: the detector's reading against the run's
 balance reading where the run printed one, else the quantity against its balance point); the
 code at which the IP's decisions flip against the code at which bench quad's search ended; and
 the output path's own balance point (the quantity at which the settled output crosses the
@@ -259,7 +260,7 @@ def ip_end(readings):
 
 def quad_decision(case_figs, tag, chop, r):
     """Bench quad's decision (as the search takes it: 1 = code too high) at a reading of this
-    check, by the run's own rule: the drivers' reading against the run's balance reading
+    check, by the run's own rule: the detector's reading against the run's balance reading
     (ybal_*) where the run printed it, else the quantity against the balance point (bal_*)."""
     u = UNIT[tag]
     yk = f"ybal_{tag}_chop{chop}_{u}"
@@ -307,7 +308,7 @@ def case_rows(case_dir):
     case = json.loads((case_dir / "case.json").read_text())
     figs = case["figures"]
     lines = [f"### {case['run']}", "", f"Bench quad's run: {case['stamp']}.", ""]
-    head = ("| search | code | quantity | drivers' reading | v at the 8th clock (mV) | "
+    head = ("| search | code | quantity | detector's reading | v at the 8th clock (mV) | "
             "clocks 6-8 p-p (mV) | IP decides | bench quad decides |")
     lines += [head, "|---|---:|---:|---:|---:|---:|---:|---:|"]
     summary = ["", "| search | bench quad's end code | the IP's end code | the IP's flip "
@@ -359,7 +360,7 @@ def case_rows(case_dir):
                     f"time points, {s['tran_iterations']:.0f} iterations, {s['wall_s'] / 60:.1f} "
                     f"minutes")
     lines += summary
-    lines += ["", "Bench quad's decision rule: " + ("the drivers' reading against the run's "
+    lines += ["", "Bench quad's decision rule: " + ("the detector's reading against the run's "
               "balance reading" if rule == "reading" else "the quantity against bench det's "
               "balance point") + ". Sessions: " + "; ".join(cost) + ".", ""]
     return lines
@@ -376,7 +377,7 @@ def table(dirs, out, how):
              "inverted at chop 1); 'bench quad decides' is bench quad's rule on the same "
              "readings. The last column: where bench quad's end code and the IP's differ, the value "
              "bench quad decided on at the code between them, less its balance point, from its "
-             "own run (its drivers' reading in % or degrees; the quantity itself in the bench "
+             "own run (its detector's reading in % or degrees; the quantity itself in the bench "
              "before). The IP's end code is the highest code of the window at which it decides "
              "0 ('or above', 'below': every code of the window decides alike). The IP's flip is "
              "where v at the 8th clock crosses the comparator's threshold, in codes (beyond the "

@@ -57,7 +57,9 @@ def test_one_decode_drives_the_three_detectors_from_det_en_and_chop():
     for inst, clk in (("Xddi", "i"), ("Xddq", "q")):
         sub, p = core[inst]
         assert sub == "qclk_ddet"
-        assert (p["clk"], p["s0"], p["s1"]) == (clk, d["s0"], d["s1"])
+        # the dividers' ends from the decode's s0b and s1b, the exchange from chop and chopb
+        assert (p["clk"], p["s0b"], p["s1b"], p["chop"], p["chopb"]) == \
+            (clk, d["s0b"], d["s1b"], "chop", d["chopb"])
     sub, p = core["Xqdet"]
     assert sub == "qclk_qdet"
     assert (p["i"], p["q"], p["s0"], p["s1"], p["chop"], p["chopb"]) == \

@@ -96,12 +96,51 @@ def test_the_comparator_clock_is_a_logic_driver_with_a_pulse_source(tmp_path):
 def test_bench_det_reads_and_saves_the_nodes_that_bench_quad_reads(tmp_path):
     from qclk_decks import outpath
     assert detdeck.DRIVERS == outpath.DRIVERS
+    assert detdeck.INPUTS == outpath.INPUTS == {"ddi": "i", "ddq": "q"}
     assert detdeck.KIND == outpath.DET_KIND
+    # the duty detectors are read at their inputs (the clock's mean), the quadrature detector at
+    # its drivers' inputs; every detector by one of the two
+    assert set(detdeck.INPUTS) | set(detdeck.DRIVERS) == {t for t, *_ in detdeck.DETS}
+    assert not set(detdeck.INPUTS) & set(detdeck.DRIVERS)
     _, saves = deck(tmp_path)
     for pair in detdeck.DRIVERS.values():
         for node in pair:
             assert f"v({node})" in saves
+    for node in detdeck.INPUTS.values():
+        assert f"v({node})" in saves
     # the stimulus is sine sources: no pulse source, whose corners would be breakpoints
     text, _ = deck(tmp_path)
     assert all("pulse(" not in ln for ln in text.splitlines() if ln.startswith("V_st_"))
     assert sum(ln.startswith("V_st_") and " sin(" in ln for ln in text.splitlines()) == 2
+
+
+class _IntegSession:
+    """A session whose INTEG measures give a clock of mean `mean` V over any window."""
+
+    def __init__(self, mean):
+        self.mean = mean
+        self.specs = []
+
+    def meas(self, name, spec):
+        self.specs.append(spec)
+        w = dict(x.split("=") for x in spec.split() if "=" in x)
+        return self.mean * (float(w["to"]) - float(w["from"]))
+
+
+def test_a_duty_detectors_reading_is_its_inputs_mean_at_the_runs_chop(tmp_path):
+    env = {"dir": tmp_path, "header": "h.spice", "netlist": D2S, "vdd": 1.71}
+    r = detdeck.Run(env, 700e6, tmp_path)
+    r.s = _IntegSession(0.8208)                   # 48 % of 1.71 V
+    t1 = 300e-9
+    assert r.reading("ddi", t1) == pytest.approx(48.0)
+    t0 = t1 - detdeck.READ_PERIODS / 700e6
+    assert r.s.specs[-1] == f"integ v(i) from={t0:.9e} to={t1:.9e}"
+    assert r.reading("ddq", t1) == pytest.approx(48.0)
+    assert r.s.specs[-1].startswith("integ v(q) ")
+    r.chop = 1
+    assert r.reading("ddi", t1) == pytest.approx(52.0)
+    # the back end's nominal gain: vdd / 100 per %
+    assert r.g["ddi"] == pytest.approx(0.0171)
+    r.s.mean = -0.1
+    with pytest.raises(detdeck.spice.SimulationError):
+        r.reading("ddi", t1)

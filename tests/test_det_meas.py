@@ -191,7 +191,7 @@ def test_step_divides_the_period_and_frequency_checks():
     assert detdeck.n_div(700e6) == 7
     with pytest.raises(detdeck.spice.SimulationError):
         detdeck.n_div(650e6)
-    assert detdeck.code_step("duty", 700e6) == pytest.approx(0.25)
+    assert detdeck.code_step("duty_mean", 700e6) == pytest.approx(0.25)
     assert detdeck.code_step("quad", 400e6) == pytest.approx(0.26)
 
 

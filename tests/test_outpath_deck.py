@@ -194,25 +194,73 @@ def test_settle_all_waits_for_every_figure_in_the_same_cycle():
             {"a": 0.5, "b": 0.5}, lag=1, max_cycles=6)
 
 
-def test_the_drivers_inputs_are_the_detectors_own_nets_and_are_saved(tmp_path):
+def test_the_read_nodes_are_the_detectors_own_nets_and_are_saved(tmp_path):
     from qclk_meas import netlist
     root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-    subs = netlist.read_subckts([os.path.join(root, "analog", f)
-                                 for f in ("qclk_ddet.spice", "qclk_qdet.spice")])
-    cells = {"ddi": "qclk_ddet", "ddq": "qclk_ddet", "qd": "qclk_qdet"}
-    drivers = {"qclk_ddet": ("XMpn", "XMnn"), "qclk_qdet": ("XMdpn", "XMdnn")}
+    subs = netlist.read_subckts([os.path.join(root, "analog", "qclk_qdet.spice")])
     core = {w.split()[0].lower(): w.split() for w in
             decks.core_lines(decks.DETECTOR_BLOCK).splitlines()}
-    for tag, (p, n) in outpath.DRIVERS.items():
-        inst, net_p = p.split(".")
-        _, net_n = n.split(".")
-        assert inst in core and core[inst][-1] == cells[tag]
-        # each is the gate of its driver (dp's, then dn's), inside the detector's own subcircuit
-        lines = {w[0]: w for w in subs[cells[tag]]}
-        assert lines[drivers[cells[tag]][0]][2] == net_p
-        assert lines[drivers[cells[tag]][1]][2] == net_n
+    # the quadrature detector: each node the gate of its driver (dp's, then dn's), inside the
+    # detector's own subcircuit
+    assert set(outpath.DRIVERS) == {"qd"}
+    p, n = outpath.DRIVERS["qd"]
+    inst, net_p = p.split(".")
+    _, net_n = n.split(".")
+    assert inst in core and core[inst][-1] == "qclk_qdet"
+    lines = {w[0]: w for w in subs["qclk_qdet"]}
+    assert lines["XMdpn"][2] == net_p
+    assert lines["XMdnn"][2] == net_n
+    # the duty detectors: each read at the net on its clk port (its first), the core's i and q
+    assert outpath.INPUTS == {"ddi": "i", "ddq": "q"}
+    with open(os.path.join(root, "analog", "qclk_ddet.spice")) as fh:
+        head = re.search(r"^\.subckt qclk_ddet (.*)$", fh.read(), re.M).group(1).split()
+    assert head[0] == "clk"
+    for tag, inst in (("ddi", "xddi"), ("ddq", "xddq")):
+        assert core[inst][-1] == "qclk_ddet" and core[inst][1] == outpath.INPUTS[tag]
     text = deck_text(tmp_path)
     save = next(ln for ln in text.splitlines() if ln.startswith(".save "))
-    for pair in outpath.DRIVERS.values():
-        for node in pair:
-            assert f"v({node})" in save.split()
+    for node in [x for pair in outpath.DRIVERS.values() for x in pair] + \
+            list(outpath.INPUTS.values()):
+        assert f"v({node})" in save.split()
+
+
+class _IntegSession:
+    """A session whose INTEG measures give a clock of mean `mean` V over any window, and which
+    takes the logic's alter commands."""
+
+    def __init__(self, mean):
+        self.mean = mean
+        self.specs, self.cmds = [], []
+
+    def meas(self, name, spec):
+        self.specs.append(spec)
+        w = dict(x.split("=") for x in spec.split() if "=" in x)
+        assert spec.split()[0] == "integ"
+        return self.mean * (float(w["to"]) - float(w["from"]))
+
+    def cmd(self, text):
+        self.cmds.append(text)
+        return ""
+
+
+def test_a_duty_detectors_reading_is_its_inputs_mean_at_the_chop_the_bench_set():
+    s = _IntegSession(0.9216)                    # 51.2 % of 1.8 V
+    b = outpath.Bench({"vdd": 1.8}, s, 1e-11, 6)
+    b.period = 1 / 700e6
+    b.t = 200e-9
+    t0, t1 = 100e-9, 100e-9 + 2 * b.period
+    assert b.reading("ddi", t0, t1) == pytest.approx(51.2)
+    assert s.specs[-1] == f"integ v(i) from={t0:.9e} to={t1:.9e}"
+    assert b.reading("ddq", t0, t1) == pytest.approx(51.2)
+    assert s.specs[-1].startswith("integ v(q) ")
+    # the chop set on the pin (by the codes or by itself) inverts the reading about 50 %
+    b.set_codes(32, 32, 32, 1)
+    assert b.reading("ddi", t0, t1) == pytest.approx(48.8)
+    b.set_pins({"chop": 0})
+    assert b.reading("ddi", t0, t1) == pytest.approx(51.2)
+    # a reading past the transient, or a garbled mean, fails
+    with pytest.raises(spice.SimulationError):
+        b.reading("ddi", t0, 300e-9)
+    s.mean = 2.5
+    with pytest.raises(spice.SimulationError):
+        b.reading("ddi", t0, t1)

@@ -59,7 +59,8 @@ def test_detectors_share_one_decode_on_det_en_and_chop(tmp_path):
     for name, clk in (("Xddi", "i"), ("Xddq", "q")):
         p = dict(zip(ports("qclk_ddet"), inst[name][0]))
         assert p["clk"] == clk
-        assert (p["s0"], p["s1"]) == (dec["s0"], dec["s1"])
+        assert (p["s0b"], p["s1b"]) == (dec["s0b"], dec["s1b"])
+        assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
     p = dict(zip(ports("qclk_qdet"), inst["Xqdet"][0]))
     assert (p["i"], p["q"], p["s0"], p["s1"]) == ("i", "q", dec["s0"], dec["s1"])
     assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
