@@ -14,14 +14,16 @@
 *
 * Topology (this version).  No gate reads the clock: the clock drives a three-section RC low-pass
 * of the kit's parts (the signal ladder: R1p two units of 0.35 x 88.83 um in parallel, 44.6
-* kohm at 0.9 V across at tt, C1p cap_mim_m3_1 12 x 12 um (0.295 pF), R2p 0.35 x 7.93 um (8.8
-* kohm), C2p 8.5 x 8.5 um (0.150 pF), R3p 0.35 x 34.9 um (35.7 kohm), C3p 10 x 10 um (0.206 pF)),
-* whose output pp settles at the clock's mean.  The reference ladder is the same ladder with its
+* kohm at 0.9 V across at tt, C1p cap_mim_m3_1 10 x 10 um (0.206 pF), R2p 0.35 x 16.92 um (about
+* 20 kohm), C2p 8.5 x 8.5 um (0.150 pF), R3p 0.35 x 16.92 um, and the last section's capacitor
+* Cop 12 x 12 um (0.295 pF) at the comparator's input, after the exchange), whose node pp settles
+* at the clock's mean.  The reference ladder is the same ladder with its
 * two first units taken to the two ends ea and eb of a divider instead of to the clock: ea = not
 * s0b and eb = not s1b (inverters Mea*, Meb*), so that at chop 0 the unit R1a runs from vdd and
 * R1b to vss, at chop 1 R1a to vss and R1b from vdd; its output pn settles at the divider's tap.
 * Four transmission gates (Mt1..Mt4, on chop and chopb) take pp to outp and pn to outn at chop 0
-* and the other way round at chop 1.  With det_en low (s0b = s1b = 1) both ends of the divider
+* and the other way round at chop 1; outp and outn each carry the last section's capacitor (Cop,
+* Con), so that the comparator's inputs sit on 0.3 pF, not behind a gate's resistance.  With det_en low (s0b = s1b = 1) both ends of the divider
 * are at vss, so pn settles to vss and no static current flows; the signal ladder stays on the
 * clock, whose load is the same in calibration and in use.
 *
@@ -61,18 +63,26 @@
 *       the clock and two in the divider, so that both ladders have the same first section
 *       (the divider's two units in parallel from the supply rails as the signal's two from the
 *       clock) and the same time constants.
-*   C1p..C3p, R2p, R3p: a state-space study of the ladder from an ideal source (a scratch script,
-*       2026-12-23) put its slow mode at 37.6 ns and the ripple at the output, the square
-*       wave's first four odd harmonics, at 0.74 mV peak to peak at 400 MHz; C3p at 0.21 pF
-*       carries the comparator's kickback.  The logic waits 8 comparator clocks (640 ns) after
-*       det_en rises and after each code: the reference's step from vss to vdd/2 settles within
-*       0.1 mV in 9 slow time constants, about 340 ns at tt.
+*   C1p, C2p, Cop, R2p, R3p: a state-space study of the ladder from an ideal source (a scratch
+*       script, 2026-12-23) put its slow mode at 39.2 ns and the ripple at the output, the square
+*       wave's first four odd harmonics, at 0.85 mV peak to peak at 400 MHz (the ripple's value
+*       at the comparator's sampling phase is not cancelled by the chop: up to half of it, 0.02 %
+*       of duty).  The logic waits 8 comparator clocks (640 ns) after det_en rises and after each
+*       code: the reference's step from vss to vdd/2 settles within 0.1 mV in 9 slow time
+*       constants, about 350 ns at tt.  Cop and Con at the comparator's inputs: with the last
+*       capacitor (0.21 pF) before the transmission gates (0.84 um), the comparator's kickback
+*       (outp - outn jumping 26-38 mV within 3 ns of its clock edge) reached its inputs through
+*       the gates' resistance, and under the kit's mismatch its own share of it set the
+*       detectors' thresholds more than 10 mV off in 14 of the rows' 16 samples, where bench
+*       det's measurement could not bracket them (docs/failures/ddet-kick-behind-gate.md).
 *   Mea*, Meb* NMOS 4/0.15, PMOS 16/0.15: static (they change only with chop and det_en); wide
 *       so that their on-resistances (about 100 and 150 ohm at tt with 0.1 mV across) are small
 *       against the divider's 178 kohm (second item above).
-*   Mt1..Mt4 0.84/0.84 (NMOS/PMOS): they carry the comparator's kickback only.
+*   Mt1..Mt4 2/2 um (NMOS/PMOS): they carry the comparator's kickback and recharge Cop and Con
+*       after the chop changes (about 1 kohm against 0.3 pF).
 *
-* Figures (scratch runs of this detector, 2026-12-23, each of the clock from a sine behind 300
+* Figures (scratch runs of this detector with the last section at 0.35 x 34.9 um and 0.21 pF
+* before the gates, the same first units and divider, 2026-12-23, each of the clock from a sine behind 300
 * ohm into a copy of the converter's output inverters Mi3 and Mi4 loaded by 100 fF of wire and a
 * clkbuf_16 with 200 fF behind it, as bench det drives it, its duty near 52 %; settled means over
 * 10 periods after 400 ns):
@@ -94,11 +104,10 @@
 * signal ladder: the clock's own low-pass
 XR1pa clk c1p vss sky130_fd_pr__res_high_po_0p35 l=88.83
 XR1pb clk c1p vss sky130_fd_pr__res_high_po_0p35 l=88.83
-XC1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR2p c1p c2p vss sky130_fd_pr__res_high_po_0p35 l=7.93
+XC1p c1p vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XR2p c1p c2p vss sky130_fd_pr__res_high_po_0p35 l=16.92
 XC2p c2p vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XR3p c2p pp vss sky130_fd_pr__res_high_po_0p35 l=34.9
-XC3p pp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XR3p c2p pp vss sky130_fd_pr__res_high_po_0p35 l=16.92
 * divider ends: ea = not s0b (high at en and not chop), eb = not s1b (high at en and chop)
 XMean ea s0b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMeap ea s0b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -107,24 +116,26 @@ XMebp eb s1b vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.5
 * reference ladder: the divider's two units into the same sections
 XR1na ea c1n vss sky130_fd_pr__res_high_po_0p35 l=88.83
 XR1nb eb c1n vss sky130_fd_pr__res_high_po_0p35 l=88.83
-XC1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XR2n c1n c2n vss sky130_fd_pr__res_high_po_0p35 l=7.93
+XC1n c1n vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XR2n c1n c2n vss sky130_fd_pr__res_high_po_0p35 l=16.92
 XC2n c2n vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-XR3n c2n pn vss sky130_fd_pr__res_high_po_0p35 l=34.9
-XC3n pn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XR3n c2n pn vss sky130_fd_pr__res_high_po_0p35 l=16.92
 * exchange at the comparator: chop 0 outp = pp, outn = pn; chop 1 outp = pn, outn = pp
-XMt1n pp chopb outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt1p pp chop outp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt2n pn chopb outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt2p pn chop outn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt3n pn chop outp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt3p pn chopb outp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt4n pp chop outn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMt4p pp chopb outn vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMt1n pp chopb outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt1p pp chop outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt2n pn chopb outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt2p pn chop outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt3n pn chop outp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt3p pn chopb outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt4n pp chop outn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMt4p pp chopb outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cwea ea vss 1f
 Cweb eb vss 1f
 Cwpp pp vss 1f
 Cwpn pn vss 1f
 Cwop outp vss 1f
 Cwon outn vss 1f
+* the last section's capacitors at the comparator's inputs, after the exchange
+XCop outp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCon outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends qclk_ddet
