@@ -184,8 +184,11 @@ AIM0_S = 55e-9               # the first aim: this long after det_en (before any
 AIM1_S = 85e-9               # and the second, before the first clock
 CLOCKS_CHOP0 = 2             # the last clock at chop 0
 CLOCKS_BALANCE = 4           # the last clock at chop 1, and of balance()
-PRIOR_HALF_MV = 12.0         # the threshold's bracket before any decision: +-12 mV (3.6 times
-                             # the comparator's offset sigma, qclk_cmp's header)
+PRIOR_HALF_MV = 20.0         # the threshold's bracket before any decision: +-20 mV (6 times the
+                             # comparator's offset sigma, qclk_cmp's header); +-12 mV left a
+                             # duty detector's threshold at about +8 mV unbracketed after four
+                             # clocks where the first aim at 400 MHz landed 10 mV short
+                             # (docs/failures/det-prior-bracket.md)
 SETTLE_EN_FROM_S = 20e-9     # the fit of the settling from det_en starts this long after it
 SETTLE_FIT_FROM_S = 15e-9    # settled_value() fits the samples from this long after a move
 SETTLE_BOUND_V = 0.1e-3      # the settling figures count clocks until within this
