@@ -13,11 +13,13 @@
 *        With en low, s0b = s1b = 1: both ends of each duty detector's divider are at vss and it
 *        draws no current (see the detectors' headers).
 *
-* Topology: chopb = not chop (inverter); s0b = nand(en, chopb), s1b = nand(en, chop).
+* Topology: enb = not en, chopb = not chop (inverters); s0 = nor(enb, chop), s1 = nor(enb, chopb)
+* (the decode that the quadrature detector's input nands have had); s0b = not s0, s1b = not s1.
 *
 * Sizes and reasons: static levels only (they change only when the logic steps chop or det_en,
 * after which the detectors' RC low-passes take a few hundred ns to settle), so near-minimum
-* devices: inverter NMOS 0.42 / PMOS 0.84, nands NMOS stack 0.84 + 0.84, PMOS 0.84.  s0b and s1b
+* devices: inverters NMOS 0.42 / PMOS 0.42 (enb, chopb) and 0.42 / 0.84 (s0b, s1b), nors NMOS
+* 0.42 and PMOS stack 0.84 + 0.84.  s0b and s1b
 * each drive the gates of one divider end in each duty detector (NMOS 4 + PMOS 16 um, two of
 * them: about 40 um of gate, 60 fF with the routes), chopb and chop the detectors' transmission
 * gates (about 20 um of gate): with these devices they settle within a few nanoseconds (an
@@ -28,24 +30,27 @@
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal): s0b and s1b run to the two
 * duty detectors (about 80 um each), chopb to the three detectors (about 80 um).
 .subckt qclk_detdec en chop s0b s1b s0 s1 chopb vdd vss
-* s0 = not s0b, s1 = not s1b: for qclk_qdet's input nands (this version of it)
-XMi0n s0 s0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMi0p s0 s0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMi1n s1 s1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMi1p s1 s1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMicn chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMicp chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs0n1 s0b en s0x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs0n2 s0x chopb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs0p1 s0b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs0p2 s0b chopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1n1 s1b en s1x vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1n2 s1x chop vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1p1 s1b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMs1p2 s1b chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMicp chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs0n1 s0 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs0n2 s0 chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs0p1 s0x enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs0p2 s0 chop s0x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs1n1 s1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1n2 s1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs1p1 s1x enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMs1p2 s1 chopb s1x vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* s0b = not s0, s1b = not s1: the duty detectors' divider ends
+XMi0n s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi0p s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMi1n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMi1p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cws0 s0 vss 8f
+Cws1 s1 vss 8f
 Cws0b s0b vss 8f
 Cws1b s1b vss 8f
 Cwchopb chopb vss 8f
-Cws0 s0 vss 3f
-Cws1 s1 vss 3f
+Cwenb enb vss 0.5f
 .ends qclk_detdec
