@@ -1,0 +1,41 @@
+# The detectors' residual rows (the project's own targets; attempts)
+
+The rows det_resid_duty_i, det_resid_duty_q and det_resid_quad (under the locked rows' 8
+mismatch samples at tt, 400 and 700 MHz) and their _pvt rows (tt, ss and ff without mismatch)
+hold what the calibration's mean of its two chop searches leaves of each detector's error in
+the output path: the duty or spacing at which the detector, reading the converters' own edges,
+reads its balance point, less 50 % or 90 deg. The targets are the project's own, a tenth of the
+specification's duty and quadrature limits: 0.1 % and 0.2 deg. Every figure below is bench
+quad's (benches/quad.py) unless it says otherwise: the extracted ring, the other blocks'
+schematics.
+
+## Duty detectors
+
+### Attempt 1: input nands sized against the corners (the version before)
+The input nands read the duty at their switching threshold, their PMOS sized to centre the
+residual between ss and ff (docs/failures/ddet-threshold-offset.md,
+docs/failures/ddet-chop-path-skew.md). Clean-clone .ci/run of 979155e (2026-12-23 11:15-11:51
+UTC): up to 0.578 % (I) and 0.700 % (Q) under the samples at tt, 700 MHz; without mismatch 0.511
+and 0.571 % at ff, 700 MHz. At the kit's sf corner (make quad-skew's configuration, one run at
+1.8 V, 25 C, 700 MHz, in a checkout of 9fe3d5a) the residual was -1.080 and -1.036 %, and the
+duties after trim 48.97 and 48.90 %: the duty rows' limits were missed there.
+
+### Attempt 2: a differential slicer against vdd/2 (not adopted)
+Six variants of an NMOS pair reading the clock against a chopped mid-supply divider, in scratch
+runs of the detector alone (tt, 700 MHz, 2026-12-23): the front end's error after the chop's mean
+was -6.0 to -28.1 %, since the pair's two saturated states differ when one input swings rail to
+rail and the other sits at vdd/2 (docs/failures/ddet-slicer-headroom.md). Not built further.
+
+### Attempt 3: the clock's own low-pass against a chopped divider (adopted)
+No gate reads the clock (qclk_ddet's header): its low-pass settles at its mean, against a divider
+whose units exchange their rails with the chop, the two exchanged at the comparator. What is left
+is the clock's area against its duty at vdd/2, which rests on how unlike the converter's rising
+and falling edges are. Runs (no mismatch, 2026-12-23):
+- bench quad at tt, ss and ff, 700 MHz, in a checkout of fe38588: +0.060 / +0.070 % (I / Q) at
+  tt, -0.070 / -0.043 % at ss, +0.074 / +0.086 % at ff (-0.280 / -0.505, +0.123 / +0.149 and
+  -0.511 / -0.571 % in attempt 1's run);
+- make quad-skew (the kit's sf and fs corners, 12 runs in a checkout of 075375b, 14:12-14:23 UTC,
+  docs/tables/quad_skew.md): -0.067 to +0.198 %, the most at sf, 1.89 V, -20 C, 700 MHz (whose
+  NMOS is the fast one); every duty after trim 49.54-50.07 %.
+The figures under the rows' samples and at the sign-off's corners are those of the sign-off's
+own runs (signoff/pending names the run).
