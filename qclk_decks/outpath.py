@@ -60,7 +60,8 @@ VCTRL_R_LEN = 2.0          # um, res_high_po 5.73 um wide: about 0.15 kohm befor
 VCTRL_MIN = 0.5            # V, fast end of the usable control range
 VCTRL_BELOW_VDD_MAX = 0.6  # V, slow end: vctrl = vdd - this
 VCTRL_MID_BELOW_VDD = 0.9  # V, where a new band starts
-SECANT_STEPS = 10
+SECANT_STEPS = 14          # a run under the rows' sample 8 at tt, 400 MHz ended 10 steps 0.12 % off
+                           # (docs/failures/quad-hold-steps.md)
 FIRST_SLOPE = 1.4          # 1/V: -(df/f)/dvctrl for the lock's first step (tt, 700 MHz)
 START_S = 8e-9             # first run: the ring starts and the bias settles
 SETTLE_S = 3e-9            # after each change of vctrl or band

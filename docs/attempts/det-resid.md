@@ -39,3 +39,25 @@ and falling edges are. Runs (no mismatch, 2026-12-23):
   NMOS is the fast one); every duty after trim 49.54-50.07 %.
 The figures under the rows' samples and at the sign-off's corners are those of the sign-off's
 own runs (signoff/pending names the run).
+
+## Quadrature detector
+
+### Attempt 1: the two sides exchanged ahead of the rails, the XOR and XNOR outputs exchanged (present)
+qclk_qdet as it stands: the chop exchanges which side carries i and which q, through four input
+nands, and exchanges the XOR and XNOR networks' outputs. It cancels what lies on a side and after
+the output exchange; the input nands, the two networks and the output transmission gates read i
+or q with a different device at each chop state (docs/failures/qdet-mismatch-residual.md). Up to
+1.623 deg under the rows' samples at tt, 700 MHz in the clean-clone .ci/run of 979155e, 0.34 deg
+at ss, 700 MHz without mismatch in the present runs. With the duty detectors of attempt 3 beside
+it, bench det's measurement of its balance moved by up to 0.3 deg with the duty detectors' own
+dynamics, and by up to 2.2 deg under one sample with a change of its s0 and s1 lines' drive: bench
+quad at tt, 700 MHz under the rows' sample 4 (signoff sim quad, 2026-12-23) put the spacing after
+trim at 2.003 deg with s0 and s1 from inverters of the duty detectors' s0b and s1b (15:21-15:50
+UTC) and at 1.198 deg with the nor gates and wire loads that they had before (15:49-15:54 UTC),
+which the decode keeps.
+
+### Attempt 2: exchange and inversion in the same chop state (not built)
+An exchange of i and q ahead of the first gate, with one side's rails swapped in the same chop
+state, so that the networks' pins see the same waveforms at both states and every device after
+the exchange serves both: studied in scratch runs, not built in analog/ and not run in any bench
+(signoff/pending, qdet_chop).
