@@ -4,7 +4,7 @@ key that signoff/pending does not hold; signoff/pending keeps the figures and th
 - `qclk:spec:det_resid_duty_i`: under mismatch, I's duty detector reads its balance up to about 0.14 % away from 50 % (the project's own target is a tenth of the duty limit, 0.1 %); without mismatch it is within 0.1 %. The duty after trim still meets the specification's 50 +/- 1 %, at the kit's skew corners too.
 - `qclk:spec:det_resid_duty_q`: the same for Q's duty detector.
 - `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 1.4 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees.
-- `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.34 degrees from 90 at the slow corner (target 0.2 degrees).
+- `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.32 degrees from 90 at the typical corner, 700 MHz (target 0.2 degrees).
 - `xt_carry_mismatch`: under one of two mismatch samples, I's crossing trim steps backwards at its middle code (31 to 32), so the trim is not monotonic there; it was seen on the schematic ring and not run again on the drawn one.
 - `quad_beyond`: beyond the rows' own mismatch samples, one draw of 48 at ss, 700 MHz missed the 2 degree quadrature limit (2.5 degrees) on an earlier version of the calibration bench; the present bench has not been run on those draws.
 - `det_check_qd`: for one detector under one mismatch sample, the calibration bench and the IP's own detector disagree on the balance by about 0.2 degrees; the cause is not found.
