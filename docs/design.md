@@ -64,9 +64,9 @@ section (docs/datasheet.md).
 Bench quad is in the sign-off, and runs bench det's measurement inside each run. Bench quad
 (benches/quad.py) first measures the detectors' balance points on bench det's deck
 (qclk_decks/detdeck.py: the detector block in transistors, fed through copies of the converters' output
-inverters from sine sources: for each detector and chop state, the detector's own reading at its
-drivers' inputs, qclk_meas/detread.py, at which its comparator flips once the low-pass has
-settled), then runs the output path in transistors as qclk_core wires it (bias, ring, the four
+inverters from sine sources: for each detector and chop state, the detector's own reading, at
+which its comparator flips once the low-pass has settled: a duty detector's clock mean, the
+quadrature detector's drivers' reading at their inputs, qclk_meas/detread.py), then runs the output path in transistors as qclk_core wires it (bias, ring, the four
 converters, the filter's network on vctrl, the detectors and comparators; every pin the logic
 drives from a kit inverter; no bench element on an IP net), with the calibration's search in the
 model (held equal to rtl/qclk_cal.sv over every decision sequence of each search by
@@ -94,22 +94,22 @@ Side by side with the bench before on one machine (docs/tables/quad_cost.md) a r
 MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
 comparator clocks in place of ten, on a deck without breakpoints.
 
-The detectors themselves (make det-pvt, docs/tables/det.md; schematic, checkout of 3e9dfca,
-2026-12-22 16:07-16:14 UTC): balance points 49.94-50.09 % and 89.85-90.18 deg as readings,
-within 0.07 % and 0.13 deg of each other at chop 0 and chop 1 (the drivers, the low-pass and the
-comparator do not see the chop); settling within 0.1 mV in 3-5 comparator clocks from det_en
-rising and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
-det_settle_step, read in bench quad's runs: 3-5 and 2-3 clocks). What the chop's mean leaves in
+The detectors themselves (make det-pvt, docs/tables/det.md; the duty detectors that read the
+clock's own low-pass, in a checkout of 075375b, before their last section moved to the
+comparator's inputs, 2026-12-23 14:45-14:49 UTC): balance points within 0.07 % and 0.13 deg of
+their centres as readings at chop 0 and chop 1, and settling within 0.1 mV in 4-6 comparator
+clocks from det_en rising and 2-3 after a code step, against the logic's wait of 8 (the rows
+det_settle_enable and det_settle_step, read in bench quad's runs). What the chop's mean leaves in
 the output path, where the detectors read the converters' edges (the residual, the project's own
-target a tenth of the specification's limits, 0.1 % and 0.2 deg), is missed: -0.52 to +0.10 %
-(I) and -0.58 to +0.12 % (Q) without mismatch from ff to ss, 700 MHz, and up to -0.60 % and
-+1.82 deg under the rows' samples at tt; the duty detectors' input gates read the duty at their
-switching threshold, which moves with the corners and with the edges' slope (the converters'
-edges at I: 156 and 147 ps, 10-90 %, at tt, 700 MHz, against 106 and 92 ps behind bench det's
-former pulse sources: docs/failures/det-balance-stimulus-edges.md names the runs). These
-residuals are most of what the
-calibration leaves: at ff, 700 MHz both duties end at 49.33 % after trim (signoff/pending lists
-each row with its figure).
+target a tenth of the specification's limits, 0.1 % and 0.2 deg), in the clean-clone .ci/run of
+eeb2703: within 0.087 % for both duty detectors without mismatch at tt, ss and ff (the rows met),
+up to 0.130 % (I) and 0.121 % (Q) under the rows' samples at tt, 400 MHz; the duty detectors now
+read the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling
+edges are (qclk_ddet's header; -0.07 to +0.20 % at the kit's sf and fs corners, make quad-skew,
+docs/tables/quad_skew.md). The quadrature detector's residual stays missed: 0.32 deg at tt, 700
+MHz without mismatch and up to 1.36 deg under the samples (its input nands, XOR networks and
+transmission gates are not reached by its chop; docs/attempts/det-resid.md). signoff/pending
+lists each row with its figure.
 
 The converters' spread before trim (bench conv_spread, 24 samples at each corner,
 docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The

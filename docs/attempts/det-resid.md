@@ -37,8 +37,12 @@ and falling edges are. Runs (no mismatch, 2026-12-23):
 - make quad-skew (the kit's sf and fs corners, 12 runs in a checkout of 075375b, 14:12-14:23 UTC,
   docs/tables/quad_skew.md): -0.067 to +0.198 %, the most at sf, 1.89 V, -20 C, 700 MHz (whose
   NMOS is the fast one); every duty after trim 49.54-50.07 %.
-The figures under the rows' samples and at the sign-off's corners are those of the sign-off's
-own runs (signoff/pending names the run).
+- the clean-clone .ci/run of eeb2703 (2026-12-23, from 16:41 UTC): under the rows' 8 samples at
+  tt up to 0.130 / 0.121 % (I / Q) at 400 MHz and 0.085 / 0.089 % at 700 MHz (0.297 / 0.300 and
+  0.578 / 0.700 % in attempt 1's run); without mismatch within 0.087 % at tt, ss and ff, so the
+  rows without mismatch are met; the duties after trim 49.78-50.14 %.
+The rows under mismatch stay missed; the residual is the edges' own asymmetry, which no size of
+this detector moves.
 
 ## Quadrature detector
 
