@@ -23,8 +23,9 @@
 * R1b to vss, at chop 1 R1a to vss and R1b from vdd; its output pn settles at the divider's tap.
 * Four transmission gates (Mt1..Mt4, on chop and chopb) take pp to outp and pn to outn at chop 0
 * and the other way round at chop 1; outp and outn each carry the last section's capacitor (Cop,
-* Con), so that the comparator's inputs sit on 0.3 pF, not behind a gate's resistance.  With det_en low (s0b = s1b = 1) both ends of the divider
-* are at vss, so pn settles to vss and no static current flows; the signal ladder stays on the
+* Con), so that the comparator's inputs sit on 0.3 pF, not behind a gate's resistance.  With
+* det_en low (s0b = s1b = 1) both ends of the divider are at vss, so pn settles to vss and no
+* static current flows; the signal ladder stays on the
 * clock, whose load is the same in calibration and in use.
 *
 * Why the reading does not rest on the ratio of PMOS to NMOS strength.  An RC low-pass with no

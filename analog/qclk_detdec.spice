@@ -28,7 +28,9 @@
 *
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal): s0b and s1b run to the two
-* duty detectors (about 80 um each), chopb to the three detectors (about 80 um).
+* duty detectors (about 80 um each), s0 and s1 to the quadrature detector's input nands (8 fF
+* each, the estimate they had before s0b and s1b were added), chopb to the three detectors
+* (about 80 um), enb inside the block (5 um).
 .subckt qclk_detdec en chop s0b s1b s0 s1 chopb vdd vss
 XMien enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMiep enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
