@@ -301,10 +301,11 @@ det-pvt: $(STAMP)
 	exit $$status
 
 # The IP's own detectors against bench quad's decisions: bench quad at tt, 700 MHz (without
-# mismatch and under samples 1 and 2: signoff sim takes two samples at least) and at ss, 700 MHz,
-# the four runs at once; then each case's six searches replayed side by side (studies/
-# det_check.py: the end code and one code either side, each held for the logic's 8 comparator
-# clocks), the cases one after another: tt, ss, tt sample 1. signoff sim exits 1 when a row
+# mismatch and under samples 1 and 2: signoff sim takes two samples at least), at ss, 700 MHz,
+# and at the kit's sf corner, 1.8 V, 25 C, 700 MHz (studies/quad_skew.toml), the five runs at
+# once; then each case's six searches replayed side by side (studies/det_check.py: the end code
+# and one code either side, each held for the logic's 8 comparator clocks), the cases one after
+# another: tt, ss, tt sample 1, sf. signoff sim exits 1 when a row
 # is missed (the residual rows are, signoff/pending), so only a higher status stops the target;
 # a case whose sessions fail stops it before the table (their session.txt says why). A session
 # holds about 2 GB over its 97 000 time points (about 21 kB a point, as much as the deck's 3 341
@@ -314,15 +315,16 @@ DET_CHECK := build/signoff/det_check
 det-check: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt --at fout_mhz=700 --samples 2 -j 3 --out $(DET_CHECK)/quad_tt & p1=$$!; \
 	signoff sim $(CONFIG) quad --corner ss --at fout_mhz=700 --samples 0 -j 1 --out $(DET_CHECK)/quad_ss & p2=$$!; \
-	wait $$p1; s1=$$?; wait $$p2; s2=$$?; \
-	[ $$s1 -le 1 ] && [ $$s2 -le 1 ] || exit 2; \
+	signoff sim $(SKEW_CONFIG) quad --corner sf_1v80_25c --at fout_mhz=700 --samples 0 -j 1 --out $(DET_CHECK)/quad_sf & p3=$$!; \
+	wait $$p1; s1=$$?; wait $$p2; s2=$$?; wait $$p3; s3=$$?; \
+	[ $$s1 -le 1 ] && [ $$s2 -le 1 ] && [ $$s3 -le 1 ] || exit 2; \
 	for c in quad_tt/spec/quad/tt_fout_mhz_700.0 quad_ss/spec/quad/ss_fout_mhz_700.0 \
-		quad_tt/spec/quad/tt_fout_mhz_700.0_sample_1; do \
+		quad_tt/spec/quad/tt_fout_mhz_700.0_sample_1 quad_sf/spec/quad/sf_1v80_25c_fout_mhz_700.0; do \
 		$(PYTHON) studies/det_check.py run $(DET_CHECK)/$$c --out $(DET_CHECK)/$$(basename $$c) --jobs 6 || exit 1; \
 	done; \
 	$(PYTHON) studies/det_check.py table $(DET_CHECK)/tt_fout_mhz_700.0 $(DET_CHECK)/ss_fout_mhz_700.0 \
-		$(DET_CHECK)/tt_fout_mhz_700.0_sample_1 --out docs/tables/det_check.md \
-		--how "The runs: make det-check (bench quad's four runs at once, then each case's six searches side by side)."
+		$(DET_CHECK)/tt_fout_mhz_700.0_sample_1 $(DET_CHECK)/sf_1v80_25c_fout_mhz_700.0 --out docs/tables/det_check.md \
+		--how "The runs: make det-check (bench quad's five runs at once: tt and ss from signoff/qclk.toml, the kit's sf corner at 1.8 V, 25 C from studies/quad_skew.toml; then each case's six searches side by side)."
 
 # the converters before trim: 24 mismatch samples and a run without mismatch at tt, ss and ff,
 # 400 and 700 MHz (150 runs of 1-2 minutes, three at a time); not in CI. The table is written

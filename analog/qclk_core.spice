@@ -22,7 +22,7 @@
 *         that every ring stage sees the same converter load and the four phases stay evenly
 *         spaced
 *   i -> qclk_ddet, q -> qclk_ddet, (i, q) -> qclk_qdet, enabled by det_en and chopped by chop
-*         through one shared decode (qclk_detdec: dets0b, dets1b, dets0, dets1, chopb); each read by
+*         (the duty detectors through qclk_detdec: dets0b, dets1b, chopb); each read by
 *         a qclk_cmp on cmpclk (cmpi: I's duty above 50 %, cmpq: Q's, cmpqd: spacing above 90 deg,
 *         at chop = 0; at chop = 1 the signal each comparator sees is inverted, the offsets not)
 *
@@ -52,12 +52,12 @@ Xd2sd s4p s4n vdd vss qclk_d2s_dum
 
 Xdiv fbclk ratio0 ratio1 fb vdd vss qclk_div
 
-* one enable and chop decode for the three detectors: dets0b = not (det_en and not chop),
-* dets1b = not (det_en and chop), dets0 and dets1 their complements, chopb = not chop
-Xdetdec det_en chop dets0b dets1b dets0 dets1 chopb vdd vss qclk_detdec
+* the duty detectors' enable and chop decode: dets0b = not (det_en and not chop), dets1b = not
+* (det_en and chop), chopb = not chop; the quadrature detector takes det_en and chop itself
+Xdetdec det_en chop dets0b dets1b chopb vdd vss qclk_detdec
 Xddi i dets0b dets1b chop chopb ddip ddin vdd vss qclk_ddet
 Xddq q dets0b dets1b chop chopb ddqp ddqn vdd vss qclk_ddet
-Xqdet i q dets0 dets1 chop chopb qdp qdn vdd vss qclk_qdet
+Xqdet i q det_en chop qdp qdn vdd vss qclk_qdet
 Xcmpi cmpclk ddip ddin cmpi vdd vss qclk_cmp
 Xcmpq cmpclk ddqp ddqn cmpq vdd vss qclk_cmp
 Xcmpqd cmpclk qdp qdn cmpqd vdd vss qclk_cmp

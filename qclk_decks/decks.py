@@ -213,7 +213,7 @@ def converters(ixt=None, qxt=None, qdt=None, vdd="vdd", vss="vss", vbn="vbn"):
 # The benches of the output path (bench det, bench quad) take the instance and wire-load lines of
 # the blocks they hold from analog/qclk_core.spice itself, so that their circuit is the core's
 # wiring, not a copy of it. Their node names are the core's: its pins (det_en, chop, cmpclk, i,
-# q, ixt0.., vctrl is internal) and its inner nets (dets0, dets1, chopb, ddip, ...).
+# q, ixt0.., vctrl is internal) and its inner nets (dets0b, dets1b, chopb, ddip, ...).
 # ngspice draws a device's mismatch in the order the instances come in the deck, so the detectors
 # and comparators come first in every deck that holds them, in DETECTOR_BLOCK's order: under one
 # mismatch sample they are the same draw in bench det's deck and in bench quad's.

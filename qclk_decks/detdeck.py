@@ -198,8 +198,10 @@ CHOP_WAIT_PERIODS = 6        # after the chop's change, before the reading at th
 READ_PERIODS = 2             # the periods a reading is taken over
 # the front end's gain at chop 0, the detector's reading per unit of the input, for the first
 # move and the scaled code step: a duty detector's reading is its clock's mean, which moves about
-# one for one with the stimulus's duty (bench det at tt, 700 MHz: 1.04); qclk_qdet's header:
-# 30.4 mV per deg against the drivers' 20
+# one for one with the stimulus's duty (bench det at tt, 700 MHz: 1.04); the quadrature
+# detector's reading moves about one for one with the spacing (bench det at tt, 700 MHz: 0.93),
+# and 1.5 (its version before) is kept: a larger scaled step than the real one, so that the
+# scaled settling is not the quicker
 K_NOMINAL = {"ddi": 1.0, "ddq": 1.0, "qd": 1.5}
 K_MOVE_MIN = 0.05            # a move whose reading changed less than this (% or deg) leaves the
                              # front end's gain as it was

@@ -62,9 +62,9 @@ def test_one_decode_drives_the_three_detectors_from_det_en_and_chop():
             (clk, d["s0b"], d["s1b"], "chop", d["chopb"])
     sub, p = core["Xqdet"]
     assert sub == "qclk_qdet"
-    assert (p["i"], p["q"], p["s0"], p["s1"], p["chop"], p["chopb"]) == \
-        ("i", "q", d["s0"], d["s1"], "chop", d["chopb"])
-    # no detector reads en (the loop's enable) any more
+    # the quadrature detector's first gates read det_en itself, its exchanges chop (local lines)
+    assert (p["i"], p["q"], p["en"], p["chop"]) == ("i", "q", "det_en", "chop")
+    # no detector reads en (the loop's enable)
     for inst in ("Xddi", "Xddq", "Xqdet", decs[0]):
         assert "en" not in core[inst][1].values()
 

@@ -1,6 +1,7 @@
 """Tests of make det-check's own code (studies/det_check.py): the searches replayed from a decision
 trace, the codes checked, where the IP's readings flip, its end code, bench quad's rule on the
 check's readings and the threshold it uses."""
+import json
 import os
 import sys
 
@@ -116,3 +117,23 @@ def test_margin_at_the_code_where_the_ends_differ():
     assert det_check.margin_text(search, "ixt", 34, "35 or above") == "code 35: -0.116"
     assert det_check.margin_text(search, "ixt", 34, "34") == "-"
     assert det_check.margin_text(search, "ixt", 36, "37") == "-"      # 37 was not tried
+
+
+def test_the_table_names_the_cases_netlist_and_fails_on_a_mix_or_none(tmp_path):
+    def case(name, netlist):
+        d = tmp_path / name
+        d.mkdir()
+        body = {"run": name, "stamp": "s", "figures": {}}
+        if netlist is not None:
+            body["netlist"] = netlist
+        (d / "case.json").write_text(json.dumps(body))
+        return d
+    a = case("a", "extracted ring, other blocks schematic")
+    b = case("b", "extracted ring, other blocks schematic")
+    assert det_check.netlist_of([a, b]) == "extracted ring, other blocks schematic"
+    c = case("c", "schematic transistors")
+    with pytest.raises(ValueError):
+        det_check.netlist_of([a, c])
+    d = case("d", None)
+    with pytest.raises(ValueError):
+        det_check.netlist_of([a, d])

@@ -57,7 +57,9 @@ def test_core_flattens_to_at_most_780_mos():
     # (analog/qclk_d2s.spice's header); the detectors' three-section low-pass and matched chop
     # paths (analog/qclk_ddet.spice, qclk_qdet.spice) made 771, later 775; the duty detectors'
     # RC low-pass of the clock itself against a chopped divider (12 MOS a detector against 34)
-    # and the decode's complements for the dividers' ends (14 MOS against 12) made 733
+    # and the decode's complements for the dividers' ends (14 MOS against 12) made 733; the
+    # quadrature detector's exchange ahead of its first gates (84 MOS against 80) and the decode
+    # without the nor gates it fed (12 MOS against 16) keep 733
     files = sorted(glob.glob(os.path.join(ROOT, "analog", "*.spice")))
     n = netlist.mos_count(netlist.flat_counts(files, "qclk_core"))
     assert 400 < n <= 780, f"qclk_core flattens to {n} MOS instances"

@@ -62,8 +62,7 @@ def test_detectors_share_one_decode_on_det_en_and_chop(tmp_path):
         assert (p["s0b"], p["s1b"]) == (dec["s0b"], dec["s1b"])
         assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
     p = dict(zip(ports("qclk_qdet"), inst["Xqdet"][0]))
-    assert (p["i"], p["q"], p["s0"], p["s1"]) == ("i", "q", dec["s0"], dec["s1"])
-    assert (p["chop"], p["chopb"]) == ("chop", dec["chopb"])
+    assert (p["i"], p["q"], p["en"], p["chop"]) == ("i", "q", "det_en", "chop")
     # det_en and chop come from the logic's drivers (kit inverters), low at the start
     assert "V_lg_det_en lg_det_en 0 1.7100" in text.splitlines()
     assert "V_lg_chop lg_chop 0 1.7100" in text.splitlines()
