@@ -15,7 +15,7 @@ calibration is measured, bench by bench and run by run. An integrator reads the 
 | qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |
 | qclk_cp | cascoded pump with the current sources at the output and the switches at the rails, unit cells of iref / 4: Icp = iref (1 + code) / 4; its inner nodes share charge with the output after each pulse (gain near zero about 1.2 of nominal, static offset -15 to +87 ps over the corners); the repairs tried are in docs/failures/cp-intermediate-node-charge.md, none adopted |
 | qclk_lpf | R1 8.0 kOhm (res_high_po) in series with C1 24.4 pF, and C2 1.03 pF (cap_mim_m3_1), returned to vdd (zero 0.82 MHz; sizes from the model's filter scan, docs/tables/filter_scan.md); hold presets C1's plate through an LVT pass device with a charge-cancelling dummy, and vctrl follows through R1, so that hold's fall leaves vctrl where it was |
-| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; one enable and chop decode for the three detectors; two duty detectors (no gate reads the clock: its own three-section low-pass of kit resistors and MIM capacitors, slow mode about 35 ns at tt, against the same ladder from a divider whose two units exchange their rails with the chop, the two ladders exchanged at the comparator; the reading is the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling edges are) and an XOR quadrature detector with a low-pass of its own, enabled by det_en (calibration only) and chopped (the signal inverts, the offsets after the exchange and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 202 MOS for the detector block |
+| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; the duty detectors' enable and chop decode; two duty detectors (no gate reads the clock: its own three-section low-pass of kit resistors and MIM capacitors, slow mode about 35 ns at tt, against the same ladder from a divider whose two units exchange their rails with the chop, the two ladders exchanged at the comparator; the reading is the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling edges are) and an XOR quadrature detector with a low-pass of its own, enabled by det_en (calibration only) and chopped ahead of its first gates (i and q exchanged, one side's rails exchanged: the signal inverts, every offset after the exchange and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 206 MOS for the detector block |
 
 qclk_core wires them: 733 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
 counts them; tests/test_netlist.py holds the core to at most 780). The
@@ -37,9 +37,9 @@ docs/failures/.
 | `qclk_d2s_fb` | `inp inn out vdd vss` (the feedback converter, to the divider) |
 | `qclk_d2s_dum` | `inp inn vdd vss` (the dummy's input stage on stage 4) |
 | `qclk_pfd` | `ref fb rst up upb dn dnb vdd vss` (`rst` high: both flops reset, up = dn = 0) |
-| `qclk_detdec` | `en chop s0b s1b s0 s1 chopb vdd vss` (s0b = not (en and not chop), s1b = not (en and chop), s0 and s1 their complements) |
+| `qclk_detdec` | `en chop s0b s1b chopb vdd vss` (s0b = not (en and not chop), s1b = not (en and chop): the duty detectors' dividers, from nor gates and inverters; chopb = not chop) |
 | `qclk_ddet` | `clk s0b s1b chop chopb outp outn vdd vss` (the clock's low-pass on outp and the reference's on outn at chop 0, exchanged at chop 1; s0b = s1b = 1: the divider off, no static current) |
-| `qclk_qdet` | `i q s0 s1 chop chopb outp outn vdd vss` (s1, chop: i and q exchanged at the front, XOR and XNOR outputs exchanged) |
+| `qclk_qdet` | `i q en chop outp outn vdd vss` (en: the core's det_en on the first gates; chop: i and q exchanged ahead of the first gates and side b's rails exchanged, no output exchange) |
 | `qclk_core` | `refin iref ratio0 ratio1 band0..2 ic0..3 en hold det_en chop ixt0..5 qxt0..5 qdt0..5 cmpclk i q fb cmpi cmpq cmpqd vdd vss` (hold presets the filter and resets the PFD; det_en enables the detectors) |
 | `qclk_ctrl` | as the block table, with `ixt[5:0] qxt[5:0] qdt[5:0]`, the output `det_chop` (to the core's `chop`) and the status outputs `lock_fail` and `ref_lost` (high while the reference is found absent) |
 
