@@ -253,7 +253,7 @@ quad-samples: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt --samples 8 -j 6 --out build/signoff/quad_mc; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_mc/spec/quad docs/tables/quad_samples.md quad-samples \
-		"Schematic transistors, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
+		"Extracted ring, other blocks schematic, bench quad (make quad-samples), tt, the locked rows' 8 mismatch samples and a run without mismatch at each frequency." || exit 1; \
 	exit $$status
 
 # the rows' corners without mismatch: tt, ss and ff at 400 and 700 MHz, six runs at once.
@@ -262,7 +262,7 @@ quad-pvt: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 6 --out build/signoff/quad_pvt; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_pvt/spec/quad docs/tables/quad_pvt.md quad-pvt \
-		"Schematic transistors, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
+		"Extracted ring, other blocks schematic, bench quad (make quad-pvt), tt, ss and ff without mismatch at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
 # the kit's skew corners sf and fs without mismatch (studies/quad_skew.toml, a configuration of the
@@ -286,7 +286,7 @@ quad-beyond: $(STAMP) $(GDS)
 	signoff sim $(CONFIG) quad --corner ss,ff --at fout_mhz=400,700 --samples 12 -j 6 --out build/signoff/quad_beyond; \
 	status=$$?; \
 	$(PYTHON) scripts/quad_samples_table.py build/signoff/quad_beyond/spec/quad docs/tables/quad_beyond.md quad-beyond \
-		"Schematic transistors, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, six runs at a time." || exit 1; \
+		"Extracted ring, other blocks schematic, bench quad (make quad-beyond), ss and ff under 12 mismatch draws each at 400 and 700 MHz, six runs at a time." || exit 1; \
 	exit $$status
 
 # bench det at every corner, 400 and 700 MHz, without mismatch (the sign-off's runs of it,

@@ -44,8 +44,8 @@
 * its rising-edge and falling-edge spacings.  What the chop does not cancel:
 *   - the input transmission gates: i reaches side a through Mxia at chop 0 and side b through
 *     Mxib at chop 1 (q through Mxqb and Mxqa): half the difference of the two pairs' delays
-*     (about 25 ps each at tt, 700 MHz) stays;
-*   - side b's rail gates: Mr1, Mr2 at chop 0 and Mr3, Mr4 at chop 1 (about 20 ps each);
+*     (about 20 ps each at tt, 700 MHz, i's or q's crossing to a's or b's) stays;
+*   - side b's rail gates: Mr1, Mr2 at chop 0 and Mr3, Mr4 at chop 1 (about 30 ps each);
 *   - the first gates read i and q at their switching threshold, not at vdd/2: where I's and Q's
 *     edges differ in rate, the spacing read at the threshold differs from that at vdd/2 by the
 *     threshold's offset from vdd/2 times the difference of the two clocks' inverse edge rates,
@@ -58,32 +58,33 @@
 * output channel's DC offset with a feedback loop of two buffers and 10 pF capacitors; chopping
 * needs no large capacitor and fits a calibration that already searches each trim.
 *
-* Sizes and reasons.  Scratch runs: bench det's stimulus (i and q from copies of the converters'
-* output inverters behind 300 ohm, each on 100 fF and a clkbuf_16), tt, 700 MHz, the detector and
-* the decode alone, the reading (the drivers' inputs' shares, qclk_meas/detread.py) at chop 0 and
-* chop 1 against the spacing at i and q at vdd/2 over 8 periods; the residual is what the mean of
-* the two states' balance points leaves; mismatch from the kit's models with fixed seeds 1-16.
+* Sizes and reasons.  Scratch runs (with the sign-off's .spiceinit): bench det's stimulus (i and q
+* from copies of the converters' output inverters behind 300 ohm, each on 100 fF and a
+* clkbuf_16), tt, 700 MHz, the detector and the decode alone, the reading (the drivers' inputs'
+* shares, qclk_meas/detread.py) at chop 0 and chop 1 against the spacing at i and q at vdd/2 over
+* 8 periods; the residual is what the mean of the two states' balance points leaves; mismatch
+* from the kit's models with fixed seeds 1-7 (a variant with the same device list draws the
+* same devices, so its draws compare one for one).
 *   local chop lines Mc1*, Mc2* NMOS 2 / PMOS 4 (84 MOS in all): with the exchange gates' gates on
 *       the decode's chopb and the logic's chop (80 MOS), i's and q's edges, coupled through the
-*       gates' overlaps onto those weakly driven lines, left a residual of 0.256 deg without
-*       mismatch (seeds 1-16: mean +0.259, sigma 0.137 deg); with these lines 0.016 deg (mean
-*       +0.046, sigma 0.093; other draws, since the device list changed).  NMOS 4 / PMOS 8 moved
-*       each draw by under 0.02 deg (the same draws).
+*       gates' overlaps onto those weakly driven lines, left a residual of 0.520 deg without
+*       mismatch (seeds 1-7: mean +0.398, sigma 0.079 deg); with these lines 0.017 deg (mean
+*       +0.087, sigma 0.110; other draws, since the device list changed).  NMOS 4 / PMOS 8 moved
+*       each draw by at most 0.010 deg (docs/failures/qdet-chop-line-coupling.md).
 *   input exchange gates Mx* NMOS 4.5 / PMOS 3.8: their junctions and channels shape i's and q's
 *       edges, which the duty detectors read by area (their clock mean); their NMOS-to-PMOS ratio
-*       sets that shape's asymmetry.  i's mean less its duty at vdd/2 (the same stimulus): -0.326
-*       % with no quadrature detector on i, -0.336 % with this detector's version before (input
-*       nands), -0.409 % with gates NMOS 2 / PMOS 4, -0.341 % with 2 / 2, -0.280 % with 4 / 2,
-*       -0.331 % with 4.5 / 3.8; at 400 MHz -0.188 % with none, -0.196 % before, -0.239 % with
-*       2 / 4 and -0.196 % with 4.5 / 3.8.  The ratio
-*       is one that leaves the edges as no load would at tt; the kit's skew corners are make
-*       quad-skew's (docs/tables/quad_skew.md).  NMOS 6 / PMOS 5 moved each draw's residual by
-*       under 0.04 deg (sigma 0.088 against 0.093), so their mismatch is not what sets the spread.
+*       sets that shape's asymmetry.  i's mean less its duty at vdd/2 on the same stimulus at tt,
+*       700 MHz: -0.326 % with no quadrature detector on i, -0.336 % with this detector's version
+*       before (input nands), -0.414 % with gates NMOS 2 / PMOS 4, -0.344 % with 2 / 2, -0.288 %
+*       with 4 / 2 and -0.328 % with 4.5 / 3.8; at ss (1.71 V, 105 C) -0.277, -0.250 and -0.233 %
+*       (none, before, 4.5 / 3.8), at ff (1.89 V, -20 C) -0.310, -0.300 and -0.308 %.  NMOS 6 /
+*       PMOS 5 moved each draw's residual by at most 0.022 deg (sigma 0.101 against 0.110);
+*       NMOS 2.2 / PMOS 1.9 raised the sigma to 0.129 against 0.095 (12 draws of another batch).
 *   first gates Mna*, Mnb* PMOS 4, NMOS 2.8 (in series with en's): they see I's and Q's slow edges
 *       and drive a rail inverter and two rail gates; the same nand reads one side in both states.
 *   rail inverters Mt* NMOS 2 / PMOS 4.5; rail gates Mk*, Mr* NMOS 1.5 / PMOS 2.9: each drives one
-*       line inverter's gate (about 6.5 um).  With NMOS 3 / PMOS 6 each draw moved by under 0.1
-*       deg (sigma 0.083, mean +0.073).
+*       line inverter's gate (about 6.5 um).  With NMOS 3.1 / PMOS 5.8 each draw moved by at most
+*       0.053 deg (mean +0.112 against +0.087, sigma 0.087 against 0.110).
 *   line inverters Ml* NMOS 2 / PMOS 4.5: each drives its line's eight XOR and XNOR gates (6.2 um
 *       of gate) and keeps its rail's edges sharp.  With the rail gates driving the lines
 *       directly (no line inverters, 68 MOS), side b ran 71 ps behind side a at tt, 700 MHz (the
@@ -97,8 +98,10 @@
 *       duty detector's drivers of an earlier version, for the first resistor of 7 kohm): the
 *       inverters' ratio sets the drivers' duty and so the outputs' common mode.
 *   In these runs the reading sat 4.25 deg above the spacing at both chop states without
-*   mismatch (the XOR outputs' edge shapes against the drivers' thresholds): the chop-0 and
-*   chop-1 searches end about 8.5 deg (22 codes) apart, within the delay trim's range.
+*   mismatch (the XOR outputs' edge shapes against the drivers' thresholds), the part the chop's
+*   mean cancels: in bench quad's output path without mismatch the two states' balance points
+*   lie 3.7-10.8 deg apart and the chop-0 and chop-1 searches end 11-17 codes apart, within the
+*   delay trim's range (make quad-pvt, docs/tables/quad_pvt.md).
 * Figures: bench det at every corner, docs/tables/det.md (make det-pvt); the residual in the
 * output path, docs/tables/quad_pvt.md, quad_samples.md, quad_skew.md and quad_beyond.md, each
 * naming its run.

@@ -58,7 +58,8 @@ def test_core_flattens_to_at_most_780_mos():
     # paths (analog/qclk_ddet.spice, qclk_qdet.spice) made 771, later 775; the duty detectors'
     # RC low-pass of the clock itself against a chopped divider (12 MOS a detector against 34)
     # and the decode's complements for the dividers' ends (14 MOS against 12) made 733; the
-    # quadrature detector's exchange ahead of its first gates (84 MOS against 80) made 737
+    # quadrature detector's exchange ahead of its first gates (84 MOS against 80) made 739 (735
+    # before it)
     files = sorted(glob.glob(os.path.join(ROOT, "analog", "*.spice")))
     n = netlist.mos_count(netlist.flat_counts(files, "qclk_core"))
     assert 400 < n <= 780, f"qclk_core flattens to {n} MOS instances"

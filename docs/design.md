@@ -15,9 +15,9 @@ calibration is measured, bench by bench and run by run. An integrator reads the 
 | qclk_pfd | tri-state PFD of two static flip-flops with a delayed reset (no dead band) and a reset input `rst` (the core drives it from hold: the PFD is reset and the pump idle while the filter is preset, and the loop starts from the circuit's own reset) |
 | qclk_cp | cascoded pump with the current sources at the output and the switches at the rails, unit cells of iref / 4: Icp = iref (1 + code) / 4; its inner nodes share charge with the output after each pulse (gain near zero about 1.2 of nominal, static offset -15 to +87 ps over the corners); the repairs tried are in docs/failures/cp-intermediate-node-charge.md, none adopted |
 | qclk_lpf | R1 8.0 kOhm (res_high_po) in series with C1 24.4 pF, and C2 1.03 pF (cap_mim_m3_1), returned to vdd (zero 0.82 MHz; sizes from the model's filter scan, docs/tables/filter_scan.md); hold presets C1's plate through an LVT pass device with a charge-cancelling dummy, and vctrl follows through R1, so that hold's fall leaves vctrl where it was |
-| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; the duty detectors' enable and chop decode; two duty detectors (no gate reads the clock: its own three-section low-pass of kit resistors and MIM capacitors, slow mode about 35 ns at tt, against the same ladder from a divider whose two units exchange their rails with the chop, the two ladders exchanged at the comparator; the reading is the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling edges are) and an XOR quadrature detector with a low-pass of its own, enabled by det_en (calibration only) and chopped ahead of its first gates (i and q exchanged, one side's rails exchanged: the signal inverts, every offset after the exchange and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 206 MOS for the detector block |
+| qclk_refbuf, qclk_detdec, qclk_ddet, qclk_qdet, qclk_cmp | reference buffer; the duty detectors' enable and chop decode; two duty detectors (no gate reads the clock: its own three-section low-pass of kit resistors and MIM capacitors, slow mode about 35 ns at tt, against the same ladder from a divider whose two units exchange their rails with the chop, the two ladders exchanged at the comparator; the reading is the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling edges are) and an XOR quadrature detector with a low-pass of its own, enabled by det_en (calibration only) and chopped ahead of its first gates (i and q exchanged, one side's rails exchanged: the signal inverts, every offset after the exchange and the comparator's keep their sign, so the calibration's mean of the two searches cancels them); StrongARM comparator with a NOR latch, its tail and internal nodes held at vdd while its clock is low; 208 MOS for the detector block |
 
-qclk_core wires them: 733 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
+qclk_core wires them: 739 MOS instances flattened (`python3 -m qclk_meas.netlist qclk_core analog/*.spice`
 counts them; tests/test_netlist.py holds the core to at most 780). The
 pump table (one code per ratio, the register table's reset values in rtl/qclk_pump_table.svh)
 is chosen by the loop model from block parameters simulated at tt, ss and ff (`make pump-table`:
@@ -94,22 +94,21 @@ Side by side with the bench before on one machine (docs/tables/quad_cost.md) a r
 MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
 comparator clocks in place of ten, on a deck without breakpoints.
 
-The detectors themselves (make det-pvt, docs/tables/det.md; the duty detectors that read the
-clock's own low-pass, in a checkout of 075375b, before their last section moved to the
-comparator's inputs, 2026-12-23 14:45-14:49 UTC): balance points within 0.07 % and 0.13 deg of
-their centres as readings at chop 0 and chop 1, and settling within 0.1 mV in 4-6 comparator
-clocks from det_en rising and 2-3 after a code step, against the logic's wait of 8 (the rows
-det_settle_enable and det_settle_step, read in bench quad's runs). What the chop's mean leaves in
-the output path, where the detectors read the converters' edges (the residual, the project's own
-target a tenth of the specification's limits, 0.1 % and 0.2 deg), in the clean-clone .ci/run of
-eeb2703: within 0.087 % for both duty detectors without mismatch at tt, ss and ff (the rows met),
-up to 0.130 % (I) and 0.121 % (Q) under the rows' samples at tt, 400 MHz; the duty detectors now
-read the clock's mean, which lies off its duty at vdd/2 by how unlike its rising and falling
-edges are (qclk_ddet's header; -0.07 to +0.20 % at the kit's sf and fs corners, make quad-skew,
-docs/tables/quad_skew.md). The quadrature detector's residual stays missed: 0.32 deg at tt, 700
-MHz without mismatch and up to 1.36 deg under the samples (its input nands, XOR networks and
-transmission gates are not reached by its chop; docs/attempts/det-resid.md). signoff/pending
-lists each row with its figure.
+The detectors themselves (make det-pvt, docs/tables/det.md, in a checkout of ceab87a,
+2026-12-23 23:12-23:15 UTC): balance points within 0.20 % and 0.20 deg of their centres as
+readings at chop 0 and chop 1, and settling within 0.1 mV in 4-6 comparator clocks from det_en
+rising and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
+det_settle_step, read in bench quad's runs). What the chop's mean leaves in the output path,
+where the detectors read the converters' edges (the residual, the project's own target a tenth
+of the specification's limits, 0.1 % and 0.2 deg; make quad-pvt and make quad-samples in the
+same checkout, docs/tables/quad_pvt.md and quad_samples.md): within 0.090 % for both duty
+detectors without mismatch at tt, ss and ff (the rows met), up to 0.103 % (I) and 0.139 % (Q)
+under the rows' samples at tt, 400 MHz; the duty detectors read the clock's mean, which lies off
+its duty at vdd/2 by how unlike its rising and falling edges are (qclk_ddet's header). The
+quadrature detector exchanges i and q ahead of its first gates and one side's rails (qclk_qdet's
+header): 0.209 deg at most without mismatch (ss, 700 MHz) and up to 0.223 deg under the samples
+(1.36 deg with the detector before; docs/attempts/det-resid.md). The kit's skew corners are make
+quad-skew's (docs/tables/quad_skew.md). signoff/pending lists each row with its figure.
 
 The converters' spread before trim (bench conv_spread, 24 samples at each corner,
 docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The

@@ -46,13 +46,13 @@ this detector moves.
 
 ## Quadrature detector
 
-### Attempt 1: the two sides exchanged ahead of the rails, the XOR and XNOR outputs exchanged (present)
-qclk_qdet as it stands: the chop exchanges which side carries i and which q, through four input
+### Attempt 1: the two sides exchanged ahead of the rails, the XOR and XNOR outputs exchanged (the version before)
+The chop exchanges which side carries i and which q, through four input
 nands, and exchanges the XOR and XNOR networks' outputs. It cancels what lies on a side and after
 the output exchange; the input nands, the two networks and the output transmission gates read i
 or q with a different device at each chop state (docs/failures/qdet-mismatch-residual.md). Up to
 1.623 deg under the rows' samples at tt, 700 MHz in the clean-clone .ci/run of 979155e, 0.34 deg
-at ss, 700 MHz without mismatch in the present runs. With the duty detectors of attempt 3 beside
+at ss, 700 MHz without mismatch in its last runs. With the duty detectors of attempt 3 beside
 it, bench det's measurement of its balance moved by up to 0.3 deg with the duty detectors' own
 dynamics, and by up to 2.2 deg under one sample with a change of its s0 and s1 lines' drive: bench
 quad at tt, 700 MHz under the rows' sample 4 (signoff sim quad, 2026-12-23) put the spacing after
@@ -60,8 +60,22 @@ trim at 2.003 deg with s0 and s1 from inverters of the duty detectors' s0b and s
 UTC) and at 1.198 deg with the nor gates and wire loads that they had before (15:49-15:54 UTC),
 which the decode keeps.
 
-### Attempt 2: exchange and inversion in the same chop state (not built)
-An exchange of i and q ahead of the first gate, with one side's rails swapped in the same chop
-state, so that the networks' pins see the same waveforms at both states and every device after
-the exchange serves both: studied in scratch runs, not built in analog/ and not run in any bench
-(signoff/pending, qdet_chop).
+### Attempt 2: i and q exchanged ahead of the first gates, one side's rails exchanged (present)
+qclk_qdet as it stands (its header): four equal transmission gates exchange i and q ahead of the
+first gates, and side b's true and complement rails are exchanged by the chop, so that the XOR
+reads XOR(q, not-i) at chop 1 and every device after the exchange carries the same function at
+both states; local chop lines for the exchange gates; no output exchange. Not cancelled: the
+input exchange gates and side b's rail gates (a different gate carries the signal at each
+state), the first gates' reading at their threshold where I's and Q's edges differ, and coupling
+between the sides. Steps on the way, each with a failure note: the rails exchanged straight onto
+the XOR lines (side b 71 ps behind side a, docs/failures/qdet-rail-exchange-load.md), the
+exchange gates on the shared chop lines (0.26 deg without mismatch in scratch runs,
+docs/failures/qdet-chop-line-coupling.md), and a two-nand decode beside it
+(docs/failures/detdec-nand-order.md). Bench quad under the rows' 8 samples at tt (make
+quad-samples in a checkout of ceab87a, 2026-12-23 23:01-23:11 UTC, docs/tables/quad_samples.md):
+up to 0.223 deg at 700 MHz (sample 5) and 0.199 deg at 400 MHz (sample 3), 1.358 and 0.835 deg
+in attempt 1's clean-clone run; a sigma of 0.135 and 0.097 deg over the 8 draws (|mean| + 4 sigma
+0.598 and 0.440 deg); the quadrature error after trim at most 0.389 deg. Without mismatch (make
+quad-pvt, the same checkout, 23:00-23:02 UTC, docs/tables/quad_pvt.md): within 0.174 deg at tt
+and ff, 0.209 deg at ss, 700 MHz (0.32 deg at tt, 700 MHz in attempt 1's run).
+

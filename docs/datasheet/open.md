@@ -1,14 +1,14 @@
 <!-- The plain words for each row of signoff/pending, one entry a key: "- `KEY`: words".
 scripts/datasheet.py fails where a key of signoff/pending has no entry here or an entry names a
 key that signoff/pending does not hold; signoff/pending keeps the figures and the runs. -->
-- `qclk:spec:det_resid_duty_i`: under mismatch, I's duty detector reads its balance up to about 0.14 % away from 50 % (the project's own target is a tenth of the duty limit, 0.1 %); without mismatch it is within 0.1 %. The duty after trim still meets the specification's 50 +/- 1 %, at the kit's skew corners too.
-- `qclk:spec:det_resid_duty_q`: the same for Q's duty detector.
-- `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 1.4 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees.
-- `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.32 degrees from 90 at the typical corner, 700 MHz (target 0.2 degrees).
+- `qclk:spec:det_resid_duty_i`: under mismatch, I's duty detector reads its balance up to about 0.10 % away from 50 % (the project's own target is a tenth of the duty limit, 0.1 %); without mismatch it is within 0.1 %. The duty after trim still meets the specification's 50 +/- 1 %, at the kit's skew corners too.
+- `qclk:spec:det_resid_duty_q`: the same for Q's duty detector, up to about 0.14 % under mismatch.
+- `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 0.22 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees.
+- `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.21 degrees from 90 at the slow corner, 700 MHz (target 0.2 degrees).
 - `xt_carry_mismatch`: under one of two mismatch samples, I's crossing trim steps backwards at its middle code (31 to 32), so the trim is not monotonic there; it was seen on the schematic ring and not run again on the drawn one.
-- `quad_beyond`: beyond the rows' own mismatch samples, one draw of 48 at ss, 700 MHz missed the 2 degree quadrature limit (2.5 degrees) on an earlier version of the calibration bench; the present bench has not been run on those draws.
-- `det_check_qd`: for one detector under one mismatch sample, the calibration bench and the IP's own detector disagree on the balance by about 0.2 degrees; the cause is not found.
-- `qdet_chop`: a quadrature detector whose chop cancels every device that reads I or Q is not built yet.
+- `quad_beyond`: the calibration bench beyond the rows' own mismatch samples (12 draws each at ss and ff) on the present detectors was still running when this list was written; an earlier version missed the 2 degree limit in one draw of 48.
+- `det_check_qd`: the replay of the calibration's searches on the IP's own detectors and comparators was still running on the present detectors when this list was written; on the detectors before, one detector under one mismatch sample disagreed with the calibration bench by about 0.2 degrees.
+- `det_resid_4sigma`: at four standard deviations of the mismatch spread, the detectors' balance errors exceed the project's own targets (about 0.14-0.25 % for the duty detectors and 0.6 degrees for the quadrature detector, against 0.1 % and 0.2 degrees); every draw still meets the specification after trim.
 - `second_pair`: the second output pair, which the register block shifts by an eighth of a cycle, is not built.
 - `loop_margin`: started about 5 % slow in frequency, the transistor loop does not settle within the loop bench's run; a longer run was not affordable in CI's time.
 - `ci_time`: CI's whole run takes longer than its aim of 30 minutes, and on a slow day longer than the 80 minutes a slow host's run should keep (still within CI's hard limit of 120).

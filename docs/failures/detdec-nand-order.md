@@ -17,5 +17,5 @@ after chop and ea stops at two, with the nor gates and inverters ea stops at two
 at three. The detectors' low-passes carry the kick of that change into the readings at chop 1,
 and a kick of the reference ladder's first node settles along its slow modes.
 
-**Fix.** The decode before, with s0 and s1 as inner nodes (16 MOS; the detector block 206 MOS,
+**Fix.** The decode before, with s0 and s1 as inner nodes (16 MOS; the detector block 208 MOS,
 fewer than the 244 before the duty detectors were rebuilt, four more than with the nands).
