@@ -82,20 +82,17 @@
 *   Mt1..Mt4 2/2 um (NMOS/PMOS): they carry the comparator's kickback and recharge Cop and Con
 *       after the chop changes (about 1 kohm against 0.3 pF).
 *
-* Figures (scratch runs of this detector with the last section at 0.35 x 34.9 um and 0.21 pF
-* before the gates, the same first units and divider, 2026-12-23, each of the clock from a sine behind 300
-* ohm into a copy of the converter's output inverters Mi3 and Mi4 loaded by 100 fF of wire and a
-* clkbuf_16 with 200 fF behind it, as bench det drives it, its duty near 52 %; settled means over
-* 10 periods after 400 ns):
-*   corner (vdd, temperature), fout    area - duty at vdd/2   pn - vdd/2 (both chops)   ripple
-*   tt (1.80 V, 25 C) 700 MHz          -0.25 %                -0.07 mV                  0.07 mV
-*   tt 400 MHz                         -0.10 %                -0.07 mV                  0.52 mV
-*   ss (1.71 V, 105 C) 700 / 400 MHz   -0.17 / -0.08 %        +0.14 mV                  0.05 / 0.43
-*   ff (1.89 V, -20 C) 700 / 400 MHz   -0.23 / -0.03 %        -0.17 mV                  0.11 / 0.72
-*   sf (1.80 V, 25 C) 700 MHz          -0.35 %                -0.19 mV                  0.08
-*   fs (1.80 V, 25 C) 700 MHz          -0.13 %                +0.05 mV                  0.07
-*   outp - outn at chop 1 was the negative of that at chop 0 to within 0.01 mV in every run.
-*   Bench det and bench quad figures: docs/tables/det.md and docs/tables/quad_samples.md.
+* Figures (this version):
+*   the clock's mean less its duty at vdd/2 on bench det's stimulus (the clock from a sine behind
+*   300 ohm into a copy of the converter's output inverters Mi3 and Mi4, on 100 fF of wire and a
+*   clkbuf_16 with 200 fF behind it, its duty near 52 %, the quadrature detector on the same
+*   clock; scratch runs with the sign-off's .spiceinit, 8 periods after 43 ns, 2026-12-23):
+*   -0.328 % at tt (1.80 V, 25 C), -0.233 % at ss (1.71 V, 105 C), -0.308 % at ff (1.89 V,
+*   -20 C), 700 MHz;
+*   the residual in the output path, where the detector reads the converters' own edges: bench
+*   quad, docs/tables/quad_pvt.md (tt, ss and ff), quad_samples.md (the rows' samples),
+*   quad_skew.md (the kit's sf and fs corners); its balance points and settling on bench det's
+*   stimulus: docs/tables/det.md.
 *
 * Junction areas: every finger of width W has ad = as = 0.29*W um^2, pd = ps = 2*(W+0.29) um.
 * Wire loads Cw* are estimates (about 0.1 fF per um of first metal; ea, eb 10 um, pp, pn, outp,
