@@ -53,16 +53,16 @@ jitter, so this is never a simulated jitter. "RTL / flow": the logic's benches (
 the model, the Icarus reset test) and its place and route on the kit's stock OpenROAD flow.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-23 11:46 UTC, verdict OPEN, on commit 979155e.
+From `signoff run signoff/qclk.toml`, report of 2026-12-24 00:34 UTC, verdict OPEN, on commit a4cf38a.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
 | lock_tt | >= 1 |  | 1 | - | - | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700 |
 | lock_pvt | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=700; 3 values from 1 to 1 |
 | lock_400 | >= 1 |  | 1 | 1 | 1 | extracted ring | pass: 1 (at least 1) at tt fout_mhz=400; 3 values from 1 to 1 |
-| power | <= 10 | mW | 6.416 | - | - | extracted ring | pass: 6.41613 mW (at most 10) at tt fout_mhz=700 |
-| model_agreement | <= 20 | % | 14.61 | 10.83 | 15.39 | extracted ring | pass: 15.3946 % (at most 20) at ff fout_mhz=700; 3 values from 10.832 to 15.395 |
-| reference_spur | <= -35 (stretch) | dBc | -48.48 | - | - | extracted ring | met on the schematic: -48.4819 dBc (at most -35) at tt fout_mhz=700 |
+| power | <= 10 | mW | 6.52 | - | - | extracted ring | pass: 6.5196 mW (at most 10) at tt fout_mhz=700 |
+| model_agreement | <= 20 | % | 14.76 | 10.86 | 15.47 | extracted ring | pass: 15.4678 % (at most 20) at ff fout_mhz=700; 3 values from 10.86 to 15.468 |
+| reference_spur | <= -35 (stretch) | dBc | -48.5 | - | - | extracted ring | met on the schematic: -48.4961 dBc (at most -35) at tt fout_mhz=700 |
 | range_low | <= 400 | MHz | 116.7 | 115.7 | 176.7 | extracted ring | pass: 176.688 MHz (at most 400) at ff; 3 values from 115.65 to 176.69 |
 | range_high | >= 700 | MHz | 1049 | 881.8 | 1381 | extracted ring | pass: 881.805 MHz (at least 700) at ss; 3 values from 881.8 to 1381 |
 | band_overlap | >= 5 | % | 82.82 | 70.41 | 84.84 | extracted ring | pass: 70.4082 % (at least 5) at ss; 3 values from 70.408 to 84.839 |
@@ -77,16 +77,16 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-23 11:46 UTC, verdict OP
 | flow_derate | >= 5 | % | 5 | - | - | RTL / flow | pass: 5 % (at least 5) at tt |
 | flow_clock | >= 100 | MHz | 100 | - | - | RTL / flow | pass: 100 MHz (at least 100) at tt |
 | divider_margin | >= 10 | % | 277.6 | 228.2 | 280 | extracted ring | pass: 228.198 % (at least 10) at ss; 3 values from 228.2 to 279.95 |
-| quad_error | <= 2 | deg | 0.7015 / 0.1478 / 0.264 / 0.3086 / 0.1453 / 0.2136 / 0.1536 / 0.1166 / 1.584 / 0.4183 / 0.6045 / 0.7974 / 0.3409 / 0.5915 / 0.3463 / 0.2919 | - | - | extracted ring | pass: 1.58393 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.11663 to 1.5839 |
-| quad_error_pvt | <= 2 | deg | 0.02211 / 0.1138 | 0.08661 / 0.02852 | 0.05338 / 0.01142 | extracted ring | pass: 0.113825 deg (at most 2) at tt fout_mhz=700; 6 values from 0.011423 to 0.11382 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.7015 / 0.1478 / 0.264 / 0.3086 / 0.1453 / 0.2136 / 0.1536 / 0.1166 / 1.584 / 0.4183 / 0.6045 / 0.7974 / 0.3409 / 0.5915 / 0.3463 / 0.2919 | - | - | extracted ring | missed on the schematic: 1.58393 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.11663 to 1.5839, ... |
-| quad_error_raw | reported (stretch) | deg | 4.378 / 1.4 / 0.6501 / 2.86 / 1.513 / 1.205 / 2.813 / 0.8281 / 5.366 / 2.378 / 0.09383 / 3.263 / 1.901 / 1.192 / 3.443 / 0.9955 | - | - | extracted ring | measured on the schematic: 4.37801 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.093831 to 5.3658 |
-| spacing_rise | reported (stretch) | deg | 90.64 / 90.43 / 89.85 / 90.36 / 89.72 / 90.03 / 89.73 / 90.38 / 92.84 / 92.01 / 89.84 / 91.48 / 89.68 / 89.87 / 91.08 / 91.09 | - | - | extracted ring | measured on the schematic: 90.637 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.684 to 92.839 |
-| spacing_fall | reported (stretch) | deg | 90.77 / 89.86 / 90.67 / 90.25 / 90.57 / 89.54 / 90.58 / 89.85 / 90.33 / 88.83 / 91.37 / 90.12 / 91 / 88.95 / 89.61 / 89.5 | - | - | extracted ring | measured on the schematic: 90.766 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 88.828 to 91.37 |
-| duty_i | >= 49 and <= 51 | % | 49.79 / 49.77 / 49.49 / 49.72 / 49.63 / 49.67 / 49.49 / 49.78 / 50.06 / 50.05 / 49.31 / 49.79 / 49.39 / 49.46 / 49.89 / 49.77 | - | - | extracted ring | pass: 49.3098 % (at least 49, at most 51) at tt fout_mhz=700 sample 3; 16 values from 49.31 t... |
-| duty_q | >= 49 and <= 51 | % | 49.82 / 49.61 / 49.72 / 49.69 / 49.87 / 49.53 / 49.73 / 49.63 / 49.37 / 49.16 / 49.73 / 49.41 / 49.76 / 49.2 / 49.48 / 49.33 | - | - | extracted ring | pass: 49.1638 % (at least 49, at most 51) at tt fout_mhz=700 sample 2; 16 values from 49.164 ... |
-| duty_i_pvt | >= 49 and <= 51 | % | 49.7 / 49.62 | 49.8 / 49.93 | 49.67 / 49.41 | extracted ring | pass: 49.4125 % (at least 49, at most 51) at ff fout_mhz=700; 6 values from 49.413 to 49.932 |
-| duty_q_pvt | >= 49 and <= 51 | % | 49.64 / 49.32 | 50.04 / 49.9 | 49.74 / 49.34 | extracted ring | pass: 49.3179 % (at least 49, at most 51) at tt fout_mhz=700; 6 values from 49.318 to 50.036 |
+| quad_error | <= 2 | deg | 0.02089 / 0.01141 / 0.3622 / 0.0502 / 0.05283 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1007 / 0.2388 / 0.1226 / 0.2802 / 0.2191 / 0.1342 / 0.09799 | - | - | extracted ring | pass: 0.389435 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
+| quad_error_pvt | <= 2 | deg | 0.007506 / 0.007888 | 0.007201 / 0.5683 | 0.02151 / 0.08085 | extracted ring | pass: 0.568254 deg (at most 2) at ss fout_mhz=700; 6 values from 0.0072015 to 0.56825 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.02089 / 0.01141 / 0.3622 / 0.0502 / 0.05283 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1007 / 0.2388 / 0.1226 / 0.2802 / 0.2191 / 0.1342 / 0.09799 | - | - | extracted ring | met on the schematic: 0.389435 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
+| quad_error_raw | reported (stretch) | deg | 1.567 / 1.477 / 2.308 / 0.4842 / 3.448 / 0.7822 / 0.4404 / 0.01554 / 1.562 / 1.373 / 2.358 / 0.04927 / 3.816 / 0.8294 / 0.9956 / 0.01733 | - | - | extracted ring | measured on the schematic: 1.56732 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.015536 to 3.8157 |
+| spacing_rise | reported (stretch) | deg | 89.81 / 90.41 / 89.97 / 89.99 / 89.82 / 90.15 / 90.24 / 90.11 / 90.4 / 89.75 / 89.82 / 90.04 / 90.56 / 89.77 / 90.05 / 90.21 | - | - | extracted ring | measured on the schematic: 89.8148 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.753 to 90.562 |
+| spacing_fall | reported (stretch) | deg | 90.16 / 89.61 / 90.75 / 90.11 / 90.07 / 89.77 / 89.84 / 89.86 / 90.38 / 90.45 / 90.66 / 90.21 / 90 / 89.79 / 90.22 / 89.6 | - | - | extracted ring | measured on the schematic: 90.1589 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.598 to 90.751 |
+| duty_i | >= 49 and <= 51 | % | 49.91 / 50.07 / 49.93 / 49.9 / 50.04 / 50.05 / 50.08 / 50.03 / 50.01 / 49.91 / 49.85 / 50.03 / 50.06 / 50.08 / 49.88 / 50.23 | - | - | extracted ring | pass: 50.2284 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.855 ... |
+| duty_q | >= 49 and <= 51 | % | 50.01 / 49.85 / 50.15 / 49.93 / 50.11 / 49.94 / 49.97 / 49.96 / 50 / 50.11 / 50.09 / 50.08 / 49.91 / 50.09 / 49.93 / 50.06 | - | - | extracted ring | pass: 49.8497 % (at least 49, at most 51) at tt fout_mhz=400 sample 2; 16 values from 49.85 t... |
+| duty_i_pvt | >= 49 and <= 51 | % | 50.11 / 49.91 | 49.83 / 49.69 | 50.02 / 50.17 | extracted ring | pass: 49.6935 % (at least 49, at most 51) at ss fout_mhz=700; 6 values from 49.694 to 50.169 |
+| duty_q_pvt | >= 49 and <= 51 | % | 50.06 / 49.87 | 49.8 / 49.97 | 49.93 / 49.85 | extracted ring | pass: 49.7988 % (at least 49, at most 51) at ss fout_mhz=400; 6 values from 49.799 to 50.057 |
 | cold_start | <= 50 | us | 30.8 | 31.12 | 30.8 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
 | bandwidth_min | >= 1 | MHz | 3.078 | 3.512 | 2.655 | model | pass: 2.65483 MHz (at least 1) at ff; 3 values from 2.6548 to 3.5124 |
 | bandwidth_max | <= 5 | MHz | 4.492 | 4.738 | 3.881 | model | pass: 4.73789 MHz (at most 5) at ss; 3 values from 3.8812 to 4.7379 |
@@ -106,8 +106,9 @@ FAIL** on the spec check's seven open rows then, `jitter` (an estimate of 32.3 p
 `det_resid_duty_q`, `det_resid_quad` and their `_pvt` rows, against a tenth of the duty and
 quadrature limits; no attempt yet); the four faults caught; signoff/qclk_ring.toml **SIGNOFF
 PASS**. The jitter row is met since (the table above: 8.82 ps rms at tt, an estimate, with the
-tails and the bias sized for flicker, docs/attempts/jitter.md); `make release` was not run
-again, so the six detector rows are what the table shows standing in its way.
+tails and the bias sized for flicker, docs/attempts/jitter.md), and so are the duty detectors'
+rows without mismatch (`det_resid_duty_i_pvt`, `det_resid_duty_q_pvt`); `make release` was not
+run again, so the four detector rows the table shows missed are what stands in its way.
 
 **Supply step** (the project's own figure, outside CI): `make supply-step` (studies/supply_step.py)
 runs bench loop's closed loop at tt, 700 MHz, locked, and steps the IP's supply from 1.80 to
