@@ -85,11 +85,14 @@ the duties after trim 0.25-0.5 % higher at tt (49.96 and 49.71 % in the clean-cl
 456cc1f, 49.46 and 49.46 % in that of a671599). One disagreement stays on the check's settled
 readings: the quadrature detector at chop 0 under that sample reads its balance 0.21 deg above
 bench det's (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
-the sign-off (schematic, `make quad-samples` and `make quad-pvt` in a checkout of c0db4cd,
-2026-12-22 16:51-17:00 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the locked rows'
-8 mismatch samples at tt, quadrature error after trim 0.092-0.719 deg at 400 MHz and 0.083-1.245
-deg at 700 MHz (4.29 and 4.69 deg at most before), duties 49.20-50.02 % (46.69-53.66 % before);
-without mismatch at tt, ss and ff 0.020-0.245 deg and 49.33-49.97 %; cal_fail 0 in every run.
+the sign-off (the extracted ring, `make quad-samples` and `make quad-pvt` in a checkout of
+ceab87a, 2026-12-23 23:00-23:11 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the
+locked rows' 8 mismatch samples at tt, quadrature error after trim 0.011-0.362 deg at 400 MHz and
+0.098-0.389 deg at 700 MHz, duties 49.85-50.23 %; without mismatch at tt, ss and ff
+0.007-0.568 deg and 49.69-50.17 %; cal_fail 0 in every run. `make quad-beyond` (12 draws each at
+ss and ff, 400 and 700 MHz, the same checkout, docs/tables/quad_beyond.md): the 48 finished
+draws at most 0.593 deg and 49.40-50.19 %; four runs failed in the bench (signoff/pending,
+quad_beyond).
 Side by side with the bench before on one machine (docs/tables/quad_cost.md) a run at tt, 700
 MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
 comparator clocks in place of ten, on a deck without breakpoints.

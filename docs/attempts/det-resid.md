@@ -77,5 +77,11 @@ up to 0.223 deg at 700 MHz (sample 5) and 0.199 deg at 400 MHz (sample 3), 1.358
 in attempt 1's clean-clone run; a sigma of 0.135 and 0.097 deg over the 8 draws (|mean| + 4 sigma
 0.598 and 0.440 deg); the quadrature error after trim at most 0.389 deg. Without mismatch (make
 quad-pvt, the same checkout, 23:00-23:02 UTC, docs/tables/quad_pvt.md): within 0.174 deg at tt
-and ff, 0.209 deg at ss, 700 MHz (0.32 deg at tt, 700 MHz in attempt 1's run).
+and ff, 0.209 deg at ss, 700 MHz (0.32 deg at tt, 700 MHz in attempt 1's run). make quad-beyond (12 draws each at ss and ff, 400 and 700 MHz, the
+same checkout, 2026-12-23 23:15 to 2026-12-24 01:02 UTC, docs/tables/quad_beyond.md): up to
++0.618 deg (ss, 700 MHz), a sigma of 0.089-0.209 deg at its four points, the quadrature error
+after trim at most 0.593 deg in the 48 runs that finished (four failed in the bench, listed in
+the table). The 4-sigma target (0.2 deg) is missed at every point (signoff/pending,
+det_resid_4sigma). The clean-clone .ci/run of a4cf38a (2026-12-23 23:39 to 2026-12-24 00:36 UTC)
+gave the same rows' figures as make quad-samples and make quad-pvt.
 
