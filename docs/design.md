@@ -76,15 +76,11 @@ figures after trim are taken with det_en low and the comparators idle. A balance
 a duty at vdd/2 on bench det's pulse sources, as before, did not carry to the converters'
 slower edges (docs/failures/det-balance-stimulus-edges.md). `make det-check` replays each of the
 calibration's searches on the output path with the IP's own detectors and comparators clocked
-at the logic's timing (schematic, checkout of 3e9dfca, 2026-12-22 16:06-16:41 UTC,
-docs/tables/det_check.md): at tt and ss, 700 MHz without mismatch and under the rows' first
-sample at tt, 13 of the 18 searches end on the IP's end code and 5 one code away, each where
-bench quad's own reading lay within 0.3-1.8 mV (of the detector's output) of its balance point;
-the bench before missed by a code in 3 of 6 searches at ss, 700 MHz, 3.4-5.4 mV away, and put
-the duties after trim 0.25-0.5 % higher at tt (49.96 and 49.71 % in the clean-clone `.ci/run` of
-456cc1f, 49.46 and 49.46 % in that of a671599). One disagreement stays on the check's settled
-readings: the quadrature detector at chop 0 under that sample reads its balance 0.21 deg above
-bench det's (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
+at the logic's timing (the extracted ring, bench quad's runs in a checkout of ceab87a, the
+replay 2026-12-24 00:33-01:58 UTC, docs/tables/det_check.md): at tt and ss, 700 MHz without
+mismatch, under the rows' first sample at tt and at the kit's sf corner, 1.8 V, 25 C, 700 MHz,
+22 of the 24 searches end on the IP's end code and 2 one code away, where bench quad decided on
+a value 0.008 deg and 0.044 % from its balance point (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
 the sign-off (the extracted ring, `make quad-samples` and `make quad-pvt` in a checkout of
 ceab87a, 2026-12-23 23:00-23:11 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the
 locked rows' 8 mismatch samples at tt, quadrature error after trim 0.011-0.362 deg at 400 MHz and
