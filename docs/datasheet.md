@@ -544,8 +544,8 @@ As signoff/pending lists them (it gives each one's figures and runs); CI prints 
 | `supply_step` | not built or not met yet | when the supply steps from 1.80 to 1.75 V in 5 ns while locked (tt, 700 MHz), the output's phase moves by up to about 94 ps before the loop pulls it back within about 57 reference cycles; the project's own target is 50 ps. A noiseless transistor run of the closed loop. |
 | `run_stamp_commit` | not built or not met yet | some generated tables name the commit that held the checkout when the table was written rather than the one the runs ran in; the circuits simulated are the same, but the named commit can be a later one. |
 | `xt_carry_mismatch` | not built or not met yet | under one of two mismatch samples, I's crossing trim steps backwards at its middle code (31 to 32), so the trim is not monotonic there; it was seen on the schematic ring and not run again on the drawn one. |
-| `quad_beyond` | not built or not met yet | the calibration bench beyond the rows' own mismatch samples (12 draws each at ss and ff) on the present detectors was still running when this list was written; an earlier version missed the 2 degree limit in one draw of 48. |
-| `det_check_qd` | not built or not met yet | the replay of the calibration's searches on the IP's own detectors and comparators was still running on the present detectors when this list was written; on the detectors before, one detector under one mismatch sample disagreed with the calibration bench by about 0.2 degrees. |
+| `quad_beyond` | not built or not met yet | beyond the rows' own mismatch samples (12 draws each at ss and ff), every draw that finished meets the specification after trim (at most 0.6 degrees), but four of the 52 calibration-bench runs failed in the bench itself, and one of those failures (at ss, 700 MHz) is not yet explained. |
+| `det_check_qd` | not built or not met yet | replayed on the IP's own detectors and comparators, 22 of the calibration's 24 searches end on the same code as the calibration bench and two end one code away; whether that lies within the bench's reading scatter is not measured yet. |
 | `det_resid_4sigma` | not built or not met yet | at four standard deviations of the mismatch spread, the detectors' balance errors exceed the project's own targets (about 0.14-0.25 % for the duty detectors and 0.6 degrees for the quadrature detector, against 0.1 % and 0.2 degrees); every draw still meets the specification after trim. |
 | `second_pair` | not built or not met yet | the second output pair, which the register block shifts by an eighth of a cycle, is not built. |
 | `loop_margin` | not built or not met yet | started about 5 % slow in frequency, the transistor loop does not settle within the loop bench's run; a longer run was not affordable in CI's time. |
