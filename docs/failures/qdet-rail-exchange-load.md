@@ -7,8 +7,8 @@ reached its lines 71 ps after side a (i rising to side a's true line 129 ps, q r
 200 ps), and bench det put the two chop states' balance points at 72.9 and 107.3 deg: a
 per-state offset of 17 deg, which the chop's mean took down to 0.11 deg. The same version's
 input exchange gates (NMOS 2 / PMOS 4 um) moved the clock's mean against its duty at vdd/2 by
--0.08 % on i and q, and bench quad's duty detectors' residual at tt, 700 MHz without mismatch
-rose from 0.085 to 0.160 %, past the project's 0.1 %.
+-0.09 % on i (scratch runs on bench det's stimulus, tt, 700 MHz), and bench quad's duty
+detectors' residual at tt, 700 MHz without mismatch rose from 0.085 to 0.160 %, past the project's 0.1 %.
 
 **Cause.** Each gate's channel and junctions load the rail that drives it: side b's rails carried
 an exchange gate that was on and one that was off, and behind the on gate the eight XOR and XNOR
@@ -21,4 +21,4 @@ slower near vdd than near the ground, which the duty detectors read by area.
 gates held on), so that each gate drives one inverter's gate and the sides match; the per-state
 offset fell to 4.3 deg (bench det, 86.0 and 94.2 deg). The input exchange gates are NMOS 4.5 /
 PMOS 3.8 um, whose load leaves i's mean against its duty within 0.01 % of i without the detector
-(scratch runs at 400 and 700 MHz; the header's sizes).
+at tt, 700 MHz, and within 0.05 % at ss and ff (scratch runs; the header's sizes).
