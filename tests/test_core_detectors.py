@@ -48,7 +48,7 @@ def test_pfd_reset_is_hold():
     assert (p["ref"], p["fb"], p["rst"]) == ("ref", "fb", "hold")
 
 
-def test_one_decode_drives_the_three_detectors_from_det_en_and_chop():
+def test_one_decode_drives_the_duty_detectors_and_the_quadrature_detector_reads_det_en_and_chop():
     core = pins()
     decs = [k for k, (s, _) in core.items() if s == "qclk_detdec"]
     assert len(decs) == 1

@@ -49,7 +49,7 @@ def test_every_instance_matches_its_subcircuits_ports(tmp_path):
     assert len(nodes[:-1]) != len(ports(sub))
 
 
-def test_detectors_share_one_decode_on_det_en_and_chop(tmp_path):
+def test_duty_detectors_share_one_decode_and_the_quadrature_detector_reads_det_en_and_chop(tmp_path):
     text = deck(tmp_path, vdd=1.71)
     inst = instances(text)
     decs = [k for k, (_, s) in inst.items() if s == "qclk_detdec"]
