@@ -140,9 +140,11 @@ def decide(b, codes, read, ybal, log, prev=None):
     """Apply codes (ixt, qxt, qdt, det_chop) to the output path and run until the quantity of
     detector `read` (I's duty, Q's duty or the spacing) can be decided: it has settled
     (outpath's lag test within TOL), or that detector's own reading lies further from its
-    balance point than FAR_FACTOR times its move over the lag plus TOL_READ, or, on the first
-    cycle, the reading has crossed the balance point from `prev` (the previous decision's
-    reading in the same search) by more than CROSS_MARGIN. Returns (the decisions in READS
+    balance point than FAR_FACTOR times its move over the lag plus TOL_READ, or it repeats
+    every other cycle within TOL (alternating(): the reading then the mean of the last two
+    cycles'), or, on the first cycle, the reading has crossed the balance point from `prev` (the
+    previous decision's reading in the same search) by more than CROSS_MARGIN. Returns (the
+    decisions in READS
     order: the read detector's from its own reading against its balance point at this
     chop state, 1 where the reading lies above, the two other detectors' 0, which the search
     does not use, and which the trace marks UNREAD; the read detector's reading)."""
@@ -166,6 +168,8 @@ def decide(b, codes, read, ybal, log, prev=None):
             rule = "settled"
         elif abs(ys[-1] - bal) > FAR_FACTOR * y_move + TOL_READ[key]:
             rule = "far"
+        elif alternating(seen, key, TOL[key]):
+            rule = "alternating"
         if rule:
             break
         if len(seen) >= outpath.MAX_WINDOWS:
@@ -178,7 +182,12 @@ def decide(b, codes, read, ybal, log, prev=None):
     # the read detector's reading: over the settled cycles (those within TOL of the last one's
     # quantity, which the detector's low-pass would average) where the quantity settled, else
     # the last cycle's
-    y = settled_mean(seen, ys, key, TOL[key]) if rule == "settled" else ys[-1]
+    if rule == "settled":
+        y = settled_mean(seen, ys, key, TOL[key])
+    elif rule == "alternating":
+        y = float(np.mean(ys[-2:]))
+    else:
+        y = ys[-1]
     d = decision(y, bal)
     log.append(list(codes) + [d if k == read else UNREAD for k in range(3)]
                + [f"{seen[-1][key]:.5f}", f"{y:.5f}", f"{bal:.5f}", len(seen), rule,
@@ -198,6 +207,22 @@ def trace_decisions(row):
         else:
             raise ValueError(f"a decision is 0, 1 or {UNREAD}, not {x!r}")
     return tuple(out)
+
+
+def alternating(figs, key, tol):
+    """Whether figure `key` of the last four cycles (figs, one a cycle, in order) repeats every
+    other cycle: each of the last two lies within tol of its value two cycles before. A cycle-to-
+    cycle alternation larger than TOL stood for 40 cycles at ff, 700 MHz under make
+    quad-beyond's draws 2 and 5 (Q's duty 50.122 and 50.157 % in turn, the spacing and I's duty
+    alike; with the maximum time step halved Q's alternation fell to 0.002 %, so most of it is
+    the transient's step pattern against the edges; docs/failures/quad-two-cycle-pattern.md):
+    a settled quantity that the lag of one cycle never finds settled."""
+    if len(figs) < 4:
+        return False
+    v = [float(f[key]) for f in figs[-4:]]
+    if not all(np.isfinite(v)):
+        raise ValueError(f"figure {key} is not a finite number in the last four cycles")
+    return abs(v[3] - v[1]) < tol and abs(v[2] - v[0]) < tol
 
 
 def settled_mean(figs, readings, key, tol):

@@ -82,8 +82,8 @@ settled or not (bracket()). The sequence (CLOCKS_*):
   reading_for(): the settled value less the gain times the reading's distance from its centre),
   the gain the nominal one (qclk_meas.detread.gain_v) until the first move, which is large,
   measures it (gain_update); the move itself through the front end's gain (reading per
-  unit of the stimulus), K_NOMINAL until a move measures it, and SERVO_PERIODS periods after a
-  move the reading is taken and the stimulus moved once more by what it still lacks, so that
+  unit of the stimulus), K_NOMINAL until a move measures it (front_gain_update: a gain within
+  K_WINDOW only), and SERVO_PERIODS periods after a move the reading is taken and the stimulus moved once more by what it still lacks, so that
   each aim rests on the detector's own reading;
   clock 1 at least FIRST_CLOCK_S after det_en; clocks 1 and 2 at chop 0; after clock 2 chop
   rises (the reading inverts, the back end after the reading does not) and, once
@@ -205,6 +205,16 @@ READ_PERIODS = 2             # the periods a reading is taken over
 K_NOMINAL = {"ddi": 1.0, "ddq": 1.0, "qd": 1.5}
 K_MOVE_MIN = 0.05            # a move whose reading changed less than this (% or deg) leaves the
                              # front end's gain as it was
+K_WINDOW = (0.5, 2.0)        # nor does a move whose gain's size lies outside this (reading per
+                             # unit of the stimulus, the window that gain_update() keeps about the
+                             # back end's nominal gain): the readings move about one for one
+                             # (above), and a gain far from that is a move confounded by the
+                             # others made at the same time (bench quad at ss, 700 MHz, make
+                             # quad-beyond's draw 5: the duty detectors' first aim moved both
+                             # duties by about 12 %, the quadrature detector's reading moved 0.14
+                             # deg for a move of 3.5 deg, and the gain of 0.04 so taken sent the
+                             # next move to 126 deg; at ff, 700 MHz without mismatch gains of
+                             # 5.4 and 3.0 were taken; docs/failures/det-servo-gain.md)
 G_MOVE_MIN = 1.0             # the back end's gain is taken from two clocks' settled states
                              # whose readings lie further apart than this (the first move)
 SETTLE_AIM_FROM_S = 8e-9     # the aims' fits start this long after a move (two modes)
@@ -535,6 +545,21 @@ def gain_update(gain, nominal, prev, now, min_move):
         return gain
     g = (s1 - s0) / (y1 - y0)
     return g if 0.5 < g / nominal < 2.0 else gain
+
+
+def front_gain_update(k, y_before, y_after, dx, min_move=K_MOVE_MIN, window=K_WINDOW):
+    """The front end's gain (reading per unit of the stimulus) after a move of the stimulus by
+    dx that took the reading from y_before to y_after: their slope where the reading moved by
+    more than min_move, the slope has the sign of k (the chop state's) and its size lies within
+    window; else k as it was."""
+    if not k or not np.isfinite(k):
+        raise wave.MeasurementError(f"gain {k!r}")
+    if not all(np.isfinite(v) for v in (y_before, y_after, dx)):
+        raise wave.MeasurementError(f"move {dx!r} from {y_before!r} to {y_after!r}")
+    if abs(y_after - y_before) <= min_move or not dx:
+        return k
+    g = (y_after - y_before) / dx
+    return g if g * k > 0 and window[0] < abs(g) < window[1] else k
 
 
 def step_settle_clocks(fit_en, t_from, ds_en, ds_step, p_cmp, clocks=32):
@@ -944,10 +969,7 @@ class Run:
         for tag, (y_now, y_want) in plan.items():
             y = self.reading(tag, t_read)
             dx = self.stim.x[tag] - x0[tag]
-            if abs(y - y_now) > K_MOVE_MIN and dx:
-                g = (y - y_now) / dx
-                if g * self.k[(tag, self.chop)] > 0:          # the sign the chop state gives
-                    self.k[(tag, self.chop)] = g
+            self.k[(tag, self.chop)] = front_gain_update(self.k[(tag, self.chop)], y_now, y, dx)
             self.stim.x[tag] += (y_want - y) / self.k[(tag, self.chop)]
         self.move(k, self.t)
 

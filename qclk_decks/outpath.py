@@ -63,6 +63,8 @@ VCTRL_MID_BELOW_VDD = 0.9  # V, where a new band starts
 SECANT_STEPS = 14          # a run under the rows' sample 8 at tt, 400 MHz ended 10 steps 0.12 % off
                            # (docs/failures/quad-hold-steps.md)
 FIRST_SLOPE = 1.4          # 1/V: -(df/f)/dvctrl for the lock's first step (tt, 700 MHz)
+SLOPE_WINDOW = (0.5, 2.0)  # a secant's slope is taken within these times FIRST_SLOPE (ff, 700
+                           # MHz: 1.9 from two points 30 mV apart), else a step on FIRST_SLOPE
 START_S = 8e-9             # first run: the ring starts and the bias settles
 SETTLE_S = 3e-9            # after each change of vctrl or band
 PERIOD_CYCLES = 3          # cycles of I a period is taken over
@@ -425,6 +427,27 @@ class Bench:
             + ", ".join(f"{key} {moves[key]:.4g} (tolerance {tol})" for key, tol in tols.items()))
 
 
+def next_vctrl(pts, f_want, slope=FIRST_SLOPE, window=SLOPE_WINDOW):
+    """The next vctrl of the frequency hold from its points [(vctrl, f), ...] since the last
+    band move: the secant through the last two where their slope -(df / f) / dvctrl lies within
+    window times `slope`, else a step from the last point on `slope` (the ring's C1 branch
+    follows each step for about 200 ns, so two points a few ns apart can show almost no change
+    of f, whose secant would step far: ff, 700 MHz, make quad-beyond's draw 8, where 0.15 mV
+    gave 0.001 MHz and the next step went 26 mV and 27 MHz away; docs/failures/quad-hold-steps.md)."""
+    if not pts:
+        raise ValueError("no point to step from")
+    v1, f1 = pts[-1]
+    if not (np.isfinite(v1) and np.isfinite(f1) and f1 > 0):
+        raise ValueError(f"point {pts[-1]!r}")
+    if len(pts) >= 2:
+        v0, f0 = pts[-2]
+        if v1 != v0:
+            s_meas = -(f1 - f0) / (0.5 * (f0 + f1) * (v1 - v0))
+            if window[0] * slope < s_meas < window[1] * slope:
+                return v1 + (f_want - f1) * (v1 - v0) / (f1 - f0)
+    return v1 + (f1 - f_want) / (slope * f1)
+
+
 def lock_frequency(b, f_want, band, v, accept=None):
     """Secant steps on vctrl (and band moves) until I runs within TOLERANCE_HOLD of f_want;
     returns (band, vctrl, f). accept: where given, once SECANT_STEPS steps have not brought the
@@ -443,11 +466,7 @@ def lock_frequency(b, f_want, band, v, accept=None):
         pts.append((v, f))
         if abs(f / f_want - 1) < TOLERANCE_HOLD:
             return band, v, f
-        if len(pts) >= 2 and pts[-1][1] != pts[-2][1]:
-            (v0, f0), (v1, f1) = pts[-2], pts[-1]
-            v_new = v1 + (f_want - f1) * (v1 - v0) / (f1 - f0)
-        else:
-            v_new = v + (f - f_want) / (FIRST_SLOPE * f)
+        v_new = next_vctrl(pts, f_want)
         seen.add(band)
         if v_new > vmax + 0.05 or v_new < VCTRL_MIN - 0.05:
             band = band - 1 if v_new > vmax else band + 1

@@ -264,6 +264,33 @@ def test_gain_update_from_a_large_move_only_in_either_order():
     assert detdeck.gain_update(nom, nom, (0.0, 48.0), (-0.05, 50.0), 1.0) == nom
 
 
+def test_front_gain_update_takes_a_one_for_one_slope_in_either_direction():
+    # a move of -3.46 deg that moved the reading by -3.2 deg: 0.925 deg per deg
+    assert detdeck.front_gain_update(1.5, 97.5, 94.3, -3.46) == pytest.approx(3.2 / 3.46)
+    # the same move back, and a chop-1 gain (negative) from a move of +2
+    assert detdeck.front_gain_update(1.5, 94.3, 97.5, 3.46) == pytest.approx(3.2 / 3.46)
+    assert detdeck.front_gain_update(-1.0, 50.0, 47.9, 2.0) == pytest.approx(-1.05)
+
+
+def test_front_gain_update_keeps_the_gain_for_a_confounded_or_small_move():
+    # the move at ss, 700 MHz, draw 5: 0.14 deg of reading for 3.46 deg (0.04) is not taken
+    assert detdeck.front_gain_update(1.5, 97.5, 97.36, -3.46) == 1.5
+    # nor a slope of 5 or 2.5 (a move at ff confounded the other way), nor one of the wrong
+    # sign, nor a reading that moved 0.05 or less
+    assert detdeck.front_gain_update(1.0, 50.0, 55.0, 1.0) == 1.0
+    assert detdeck.front_gain_update(-1.0, 50.0, 45.0, 2.0) == -1.0
+    assert detdeck.front_gain_update(1.0, 50.0, 49.0, 1.0) == 1.0
+    assert detdeck.front_gain_update(1.0, 50.0, 50.04, 1.0) == 1.0
+    assert detdeck.front_gain_update(1.0, 50.0, 51.0, 0.0) == 1.0
+
+
+def test_front_gain_update_fails_on_a_garbled_input():
+    with pytest.raises(MeasurementError):
+        detdeck.front_gain_update(1.0, 50.0, float("nan"), 1.0)
+    with pytest.raises(MeasurementError):
+        detdeck.front_gain_update(0.0, 50.0, 51.0, 1.0)
+
+
 def test_step_settle_clocks_scales_the_det_en_step():
     # det_en's step of 1.8 V leaves 1.2 V in its slow mode 20 ns on (tau 25 ns)
     fit = (0.0, 1.2, 25e-9, 0.0)

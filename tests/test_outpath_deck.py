@@ -264,3 +264,27 @@ def test_a_duty_detectors_reading_is_its_inputs_mean_at_the_chop_the_bench_set()
     s.mean = 2.5
     with pytest.raises(spice.SimulationError):
         b.reading("ddi", t0, t1)
+
+
+def test_next_vctrl_takes_a_secant_within_the_window_only():
+    # two points on f = 700 MHz (1 - 1.4 (v - 0.95)): the secant lands on 0.95
+    line = lambda v: 700e6 * (1 - 1.4 * (v - 0.95))
+    pts = [(0.96, line(0.96)), (0.955, line(0.955))]
+    assert outpath.next_vctrl(pts, 700e6) == pytest.approx(0.95)
+    assert outpath.next_vctrl(pts[::-1], 700e6) == pytest.approx(0.95)
+    # ff, 700 MHz, draw 8: 0.15 mV apart, 0.001 MHz apart (a slope of 0.01 /V); the step is
+    # taken on FIRST_SLOPE from the last point: (700.136 - 700) / 700.136 / 1.4 V up
+    lag = [(0.85159, 700.135e6), (0.85174, 700.136e6)]
+    want = 0.85174 + (700.136 - 700.0) / (700.136 * outpath.FIRST_SLOPE)
+    assert outpath.next_vctrl(lag, 700e6) == pytest.approx(want)
+    # one point: the same step; a slope of the wrong sign is not taken either
+    assert outpath.next_vctrl(lag[1:], 700e6) == pytest.approx(want)
+    wrong = [(0.95, 700e6), (0.96, 705e6)]
+    assert outpath.next_vctrl(wrong, 700e6) == pytest.approx(0.96 + 5 / (705 * 1.4))
+
+
+def test_next_vctrl_fails_on_a_garbled_point():
+    with pytest.raises(ValueError):
+        outpath.next_vctrl([], 700e6)
+    with pytest.raises(ValueError):
+        outpath.next_vctrl([(0.95, float("nan"))], 700e6)

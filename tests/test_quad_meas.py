@@ -171,3 +171,24 @@ def test_settled_mean_takes_the_cycles_within_tolerance_of_the_last():
                                                                              + 50.2) / 4)
     with pytest.raises(ValueError):
         quad_bench.settled_mean(figs, ys[:-1], "duty_i", 0.01)
+
+
+def test_alternating_finds_a_two_cycle_pattern_in_either_phase():
+    # Q's duty at ff, 700 MHz, draw 2: 50.1546, 50.1206, 50.1549, ... in turn
+    seq = [50.1671, 50.1249, 50.1546, 50.1206, 50.1549]
+    figs = [{"duty_q": v} for v in seq]
+    assert not quad_bench.alternating(figs[:4], "duty_q", 0.008)    # 50.1546 vs 50.1671
+    assert quad_bench.alternating(figs, "duty_q", 0.008)
+    # the pattern starting on its low cycle or on its high one
+    for four in ((50.1206, 50.1549, 50.1209, 50.1552), (50.1549, 50.1206, 50.1552, 50.1209)):
+        assert quad_bench.alternating([{"duty_q": v} for v in four], "duty_q", 0.008)
+    # a tail that moves 0.03 a cycle does not repeat every other cycle; three cycles are too few
+    assert not quad_bench.alternating([{"duty_q": 50.0 + 0.03 * k} for k in range(6)],
+                                      "duty_q", 0.008)
+    assert not quad_bench.alternating(figs[:3], "duty_q", 0.008)
+
+
+def test_alternating_fails_on_a_garbled_figure():
+    figs = [{"space": v} for v in (88.0, 88.02, float("nan"), 88.02)]
+    with pytest.raises(ValueError):
+        quad_bench.alternating(figs, "space", 0.04)

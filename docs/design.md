@@ -80,7 +80,17 @@ at the logic's timing (the extracted ring, bench quad's runs in a checkout of ce
 replay 2026-12-24 00:33-01:58 UTC, docs/tables/det_check.md): at tt and ss, 700 MHz without
 mismatch, under the rows' first sample at tt and at the kit's sf corner, 1.8 V, 25 C, 700 MHz,
 22 of the 24 searches end on the IP's end code and 2 one code away, where bench quad decided on
-a value 0.008 deg and 0.044 % from its balance point (signoff/pending, det_check_qd). Bench quad's runs at the sign-off's points, outside
+a value 0.008 deg and 0.044 % from its balance point. Both lie within what bench quad knows of
+that balance point: bench det's stage brackets the comparator's threshold between its four
+decisions and takes the bracket's middle, so the balance point stands within half the bracket
+over the back end's gain. From the stage's trace of the same two runs in the clean-clone .ci/run
+of a4cf38a (device lines and benches those of ceab87a, no mismatch, so the same runs): the
+quadrature detector at tt, 700 MHz bracketed between -1.72 and -0.17 mV, +-0.039 deg at its
+nominal 20 mV per deg; Q's duty detector at ss, 700 MHz between -0.93 and +4.11 mV, +-0.15 %
+at its nominal 17.1 mV per % at 1.71 V. The first lies within a cycle's scatter of the
+quadrature detector's reading too (about 0.04 deg, benches/quad.py's CROSS_MARGIN); the second
+is 15 times the duty reading's scatter of 0.003 % rms, so there the end code rests on the
+balance point's bracket, not on the reading. Bench quad's runs at the sign-off's points, outside
 the sign-off (the extracted ring, `make quad-samples` and `make quad-pvt` in a checkout of
 ceab87a, 2026-12-23 23:00-23:11 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the
 locked rows' 8 mismatch samples at tt, quadrature error after trim 0.011-0.362 deg at 400 MHz and

@@ -85,3 +85,25 @@ the table). The 4-sigma target (0.2 deg) is missed at every point (signoff/pendi
 det_resid_4sigma). The clean-clone .ci/run of a4cf38a (2026-12-23 23:39 to 2026-12-24 00:36 UTC)
 gave the same rows' figures as make quad-samples and make quad-pvt.
 
+### Attempt 3: twice the gate area on what the chop does not reach (not adopted)
+qclk_qdet's header names the devices that carry i or q through a different gate at each chop
+state: the input exchange gates (Mx*) and side b's rail gates (Mr*). Their widths were doubled
+(Mx* NMOS 9 / PMOS 7.6, Mr* and side a's matching Mk* NMOS 3 / PMOS 5.8, lengths kept; the
+device list the same, so each draw is the same draw scaled by the kit's area law), with the
+junction areas of the wider fingers. Bench quad at tt, 700 MHz, the rows' 8 samples and a run
+without mismatch (signoff sim quad --corner tt --at fout_mhz=700 --samples 8, in a checkout of
+23da120 with the change, 2026-12-24 02:43-02:51 UTC): the quadrature residual under the samples
++0.04 to +0.390 deg (sample 5; attempt 2: -0.183 to +0.223), a mean of +0.127 and a sigma of
+0.114 deg (attempt 2: +0.058 and 0.135), |mean| + 4 sigma 0.583 deg; without mismatch +0.198
+deg (attempt 2: +0.030). The duty residuals grew too: up to 0.116 / 0.132 % (I / Q) under the
+samples and 0.099 / 0.096 % without mismatch (attempt 2: 0.074 / 0.095 and 0.062 / 0.062 %),
+the wider exchange gates' junctions on i and q changing the edges that the duty detectors read
+by area. The draws' spread fell by about a sixth, which a mismatch share of the exchange and rail
+gates alone would make larger, and the part that all draws share rose by 0.17 deg: the wider
+gates' junctions slow the edges at the first gates' inputs, and the first gates read at their
+threshold, where a slower edge turns the threshold's offset from vdd/2 and the difference of I's
+and Q's edges into a larger spacing error, the same at both chop states. The residual of the rows
+is thus set by two parts that pull the exchange gates' size in opposite directions: their
+mismatch (larger gates) and the first gates' threshold reading on the edges that they shape
+(smaller gates); neither part reaches 0.2 deg at 4 sigma at the present sizes, and the rows
+stay missed with attempt 2's figures.

@@ -7,7 +7,6 @@ key that signoff/pending does not hold; signoff/pending keeps the figures and th
 - `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.21 degrees from 90 at the slow corner, 700 MHz (target 0.2 degrees).
 - `xt_carry_mismatch`: under one of two mismatch samples, I's crossing trim steps backwards at its middle code (31 to 32), so the trim is not monotonic there; it was seen on the schematic ring and not run again on the drawn one.
 - `quad_beyond`: beyond the rows' own mismatch samples (12 draws each at ss and ff), every draw that finished meets the specification after trim (at most 0.6 degrees), but four of the 52 calibration-bench runs failed in the bench itself, and one of those failures (at ss, 700 MHz) is not yet explained.
-- `det_check_qd`: replayed on the IP's own detectors and comparators, 22 of the calibration's 24 searches end on the same code as the calibration bench and two end one code away; whether that lies within the bench's reading scatter is not measured yet.
 - `det_resid_4sigma`: at four standard deviations of the mismatch spread, the detectors' balance errors exceed the project's own targets (about 0.14-0.25 % for the duty detectors and 0.6 degrees for the quadrature detector, against 0.1 % and 0.2 degrees); every draw still meets the specification after trim.
 - `second_pair`: the second output pair, which the register block shifts by an eighth of a cycle, is not built.
 - `loop_margin`: started about 5 % slow in frequency, the transistor loop does not settle within the loop bench's run; a longer run was not affordable in CI's time.

@@ -75,5 +75,6 @@ the rows' first sample, 5.1 mV below its threshold where bench quad's rule read 
 high. There the output path puts the detector's balance 0.21 deg of reading (about 4 mV) above
 where bench det put it, and 0.09 deg at chop 1; the search's end code still fell on the IP's,
 its own reading at the code having lain on the IP's side. Why the quadrature detector's back end
-reads differently on the two decks under that draw is not found yet (signoff/pending,
-det_check_qd).
+reads differently on the two decks under that draw was not found on those detectors. The
+quadrature detector was rebuilt since (qclk_qdet's header); on the present detectors all six
+searches under that draw end on the IP's code (make det-check, docs/tables/det_check.md).
