@@ -92,32 +92,37 @@ quadrature detector's reading too (about 0.04 deg, benches/quad.py's CROSS_MARGI
 is 15 times the duty reading's scatter of 0.003 % rms, so there the end code rests on the
 balance point's bracket, not on the reading. Bench quad's runs at the sign-off's points, outside
 the sign-off (the extracted ring, `make quad-samples` and `make quad-pvt` in a checkout of
-ceab87a, 2026-12-23 23:00-23:11 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the
+4344d24, 2026-12-24 03:54-04:09 UTC; docs/tables/quad_samples.md and quad_pvt.md): under the
 locked rows' 8 mismatch samples at tt, quadrature error after trim 0.011-0.362 deg at 400 MHz and
 0.098-0.389 deg at 700 MHz, duties 49.85-50.23 %; without mismatch at tt, ss and ff
-0.007-0.568 deg and 49.69-50.17 %; cal_fail 0 in every run. `make quad-beyond` (12 draws each at
-ss and ff, 400 and 700 MHz, the same checkout, docs/tables/quad_beyond.md): the 48 finished
-draws at most 0.593 deg and 49.40-50.19 %; four runs failed in the bench (signoff/pending,
-quad_beyond).
+0.007-0.568 deg and 49.69-50.16 %; cal_fail 0 in every run. `make quad-beyond` (12 draws each at
+ss and ff, 400 and 700 MHz, the same checkout, 2026-12-24 03:18-03:54 UTC,
+docs/tables/quad_beyond.md): all 52 runs finished, at most 0.593 deg and 49.40-50.20 %. Its four
+failed runs in the checkout of ceab87a were the benches' own faults, each mended with a failure
+note: bench det's servo taking a gain from a confounded move (docs/failures/det-servo-gain.md),
+a decision that a two-cycle pattern kept from settling (docs/failures/quad-two-cycle-pattern.md)
+and the frequency hold's secant through points too close (docs/failures/quad-hold-steps.md).
 Side by side with the bench before on one machine (docs/tables/quad_cost.md) a run at tt, 700
 MHz took 59 % of its CPU and 44 % of its time points: bench det's measurement in four
 comparator clocks in place of ten, on a deck without breakpoints.
 
-The detectors themselves (make det-pvt, docs/tables/det.md, in a checkout of ceab87a,
-2026-12-23 23:12-23:15 UTC): balance points within 0.20 % and 0.20 deg of their centres as
+The detectors themselves (make det-pvt, docs/tables/det.md, in a checkout of 4344d24,
+2026-12-24 04:19-04:23 UTC): balance points within 0.20 % and 0.20 deg of their centres as
 readings at chop 0 and chop 1, and settling within 0.1 mV in 4-6 comparator clocks from det_en
 rising and 2-3 after a code step, against the logic's wait of 8 (the rows det_settle_enable and
 det_settle_step, read in bench quad's runs). What the chop's mean leaves in the output path,
 where the detectors read the converters' edges (the residual, the project's own target a tenth
 of the specification's limits, 0.1 % and 0.2 deg; make quad-pvt and make quad-samples in the
-same checkout, docs/tables/quad_pvt.md and quad_samples.md): within 0.090 % for both duty
+checkout of 4344d24, docs/tables/quad_pvt.md and quad_samples.md): within 0.090 % for both duty
 detectors without mismatch at tt, ss and ff (the rows met), up to 0.103 % (I) and 0.139 % (Q)
 under the rows' samples at tt, 400 MHz; the duty detectors read the clock's mean, which lies off
 its duty at vdd/2 by how unlike its rising and falling edges are (qclk_ddet's header). The
 quadrature detector exchanges i and q ahead of its first gates and one side's rails (qclk_qdet's
-header): 0.209 deg at most without mismatch (ss, 700 MHz) and up to 0.223 deg under the samples
-(1.36 deg with the detector before; docs/attempts/det-resid.md). The kit's skew corners are make
-quad-skew's (docs/tables/quad_skew.md). signoff/pending lists each row with its figure.
+header): 0.209 deg at most without mismatch (ss, 700 MHz) and up to 0.250 deg under the samples
+(1.36 deg with the detector before; docs/attempts/det-resid.md, which also records a third attempt,
+not adopted). The kit's skew corners are make quad-skew's (docs/tables/quad_skew.md, the same
+checkout, 2026-12-24 04:09-04:19 UTC): all 12 points meet the duty and quadrature rows, at most
+0.215 deg and 49.50-50.20 % after trim. signoff/pending lists each row with its figure.
 
 The converters' spread before trim (bench conv_spread, 24 samples at each corner,
 docs/tables/conv_spread.md): duty sigma 1.2-2.2 % and I-to-Q spacing sigma 2.0-2.8 deg. The

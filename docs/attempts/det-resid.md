@@ -83,7 +83,13 @@ same checkout, 2026-12-23 23:15 to 2026-12-24 01:02 UTC, docs/tables/quad_beyond
 after trim at most 0.593 deg in the 48 runs that finished (four failed in the bench, listed in
 the table). The 4-sigma target (0.2 deg) is missed at every point (signoff/pending,
 det_resid_4sigma). The clean-clone .ci/run of a4cf38a (2026-12-23 23:39 to 2026-12-24 00:36 UTC)
-gave the same rows' figures as make quad-samples and make quad-pvt.
+gave the same rows' figures as make quad-samples and make quad-pvt. With the benches' three
+faults mended (bench det's servo, bench quad's two-cycle decisions and frequency hold; a checkout
+of 4344d24, 2026-12-24 03:18-04:09 UTC, the tables above run again): up to 0.250 deg under the
+rows' samples at 700 MHz (sample 5; sigma 0.139 deg, |mean| + 4 sigma 0.617) and 0.199 deg at
+400 MHz; 0.209 deg at ss, 700 MHz and 0.141 deg at ff, 700 MHz without mismatch; make
+quad-beyond's 52 runs all finished, the residual up to +0.618 deg (ss, 700 MHz, sigma 0.199 deg
+there), the quadrature error after trim at most 0.593 deg.
 
 ### Attempt 3: twice the gate area on what the chop does not reach (not adopted)
 qclk_qdet's header names the devices that carry i or q through a different gate at each chop

@@ -3,11 +3,10 @@ scripts/datasheet.py fails where a key of signoff/pending has no entry here or a
 key that signoff/pending does not hold; signoff/pending keeps the figures and the runs. -->
 - `qclk:spec:det_resid_duty_i`: under mismatch, I's duty detector reads its balance up to about 0.10 % away from 50 % (the project's own target is a tenth of the duty limit, 0.1 %); without mismatch it is within 0.1 %. The duty after trim still meets the specification's 50 +/- 1 %, at the kit's skew corners too.
 - `qclk:spec:det_resid_duty_q`: the same for Q's duty detector, up to about 0.14 % under mismatch.
-- `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 0.22 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees.
+- `qclk:spec:det_resid_quad`: under mismatch, the quadrature detector reads its balance up to about 0.25 degrees away from 90 (the project's target is 0.2 degrees). The spacing after trim still meets the specification's 2 degrees.
 - `qclk:spec:det_resid_quad_pvt`: without mismatch, the quadrature detector reads up to about 0.21 degrees from 90 at the slow corner, 700 MHz (target 0.2 degrees).
 - `xt_carry_mismatch`: under one of two mismatch samples, I's crossing trim steps backwards at its middle code (31 to 32), so the trim is not monotonic there; it was seen on the schematic ring and not run again on the drawn one.
-- `quad_beyond`: beyond the rows' own mismatch samples (12 draws each at ss and ff), every draw that finished meets the specification after trim (at most 0.6 degrees), but four of the 52 calibration-bench runs failed in the bench itself, and one of those failures (at ss, 700 MHz) is not yet explained.
-- `det_resid_4sigma`: at four standard deviations of the mismatch spread, the detectors' balance errors exceed the project's own targets (about 0.14-0.25 % for the duty detectors and 0.6 degrees for the quadrature detector, against 0.1 % and 0.2 degrees); every draw still meets the specification after trim.
+- `det_resid_4sigma`: at four standard deviations of the mismatch spread, the detectors' balance errors exceed the project's own targets (about 0.12-0.25 % for the duty detectors and 0.4-0.9 degrees for the quadrature detector, against 0.1 % and 0.2 degrees); every draw, beyond the rows' own samples too, still meets the specification after trim.
 - `second_pair`: the second output pair, which the register block shifts by an eighth of a cycle, is not built.
 - `loop_margin`: started about 5 % slow in frequency, the transistor loop does not settle within the loop bench's run; a longer run was not affordable in CI's time.
 - `ci_time`: CI's whole run takes longer than its aim of 30 minutes, and on a slow day longer than the 80 minutes a slow host's run should keep (still within CI's hard limit of 120).

@@ -26,8 +26,14 @@ it was. The same scratch run then ended with the balance points at 89.68 and 89.
 and 1) and the duty detectors' at 49.91 / 49.95 % and 50.34 / 50.37 %. The duty detectors'
 first aim, which moves both duties by 6-12 % in every run (bench det's trace), is not changed.
 
-Bench quad on that draw with the fix (benches/quad.py run again in a copy of the failed run's
-folder, with the environment that signoff sim had set for it, in a checkout of 23da120 with the
-fix, 2026-12-24 02:47-02:50 UTC): cal_fail 0, the quadrature error after trim 0.164 deg (rising
-90.49, falling 89.84 deg), duties after trim 49.83 / 49.65 %, the residuals +0.171 deg and
--0.082 / -0.066 %. make quad-beyond's table was not run again; it still lists the draw as failed.
+The scratch run above and the run of bench quad below took the window at a quarter to four
+times; it was narrowed to half and twice, the window that gain_update() keeps, once a run at ff,
+700 MHz without mismatch showed gains of 5.4 and 3.0 taken. Bench quad on that draw with the
+first window (benches/quad.py run again in a copy of the failed run's folder, with the
+environment that signoff sim had set for it, in a checkout of 23da120 with the fix, 2026-12-24
+02:47-02:50 UTC): cal_fail 0, the quadrature error after trim 0.164 deg (rising 90.49, falling
+89.84 deg), duties after trim 49.83 / 49.65 %, the residuals +0.171 deg and -0.082 / -0.066 %.
+make quad-beyond in a checkout of 4344d24 (2026-12-24 03:18-03:54 UTC, the final window, with the
+two other faults of that run mended, docs/failures/quad-two-cycle-pattern.md and
+quad-hold-steps.md): all 52 runs finished, this draw at 0.164 deg after trim, the quadrature
+residual +0.163 deg (docs/tables/quad_beyond.md).

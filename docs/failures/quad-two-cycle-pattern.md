@@ -17,7 +17,8 @@ balance point, meets neither, and the decision hits the cap of 40 cycles. The ou
 deck has no divider; with the transient's maximum time step halved (10 ps, a scratch run of the
 same draw) Q's alternation at a later code was 0.002 % and I's 0.006 %, so most of the pattern
 is the transient's step pattern against the edges, which the step's division of the row's
-period does not keep the same from one cycle to the next at that draw.
+period does not keep the same from one cycle to the next at that draw (a reading of the two
+runs, not a measured split).
 
 **Fix.** decide() also takes the quantity as settled when each of its last two cycles lies
 within TOL of its value two cycles before (benches/quad.py, alternating()), and then decides on
@@ -25,4 +26,7 @@ the mean of the last two cycles' readings. Run again (signoff sim quad --corner 
 fout_mhz=700 --samples 8, a checkout of 23da120 with the fix, 2026-12-24 03:04 UTC): draw 2
 decided that code on the new rule at its 6th cycle and ended with the quadrature error after
 trim 0.084 deg, duties 50.01 / 50.03 %; draw 5 likewise, 0.319 deg, 50.10 / 49.97 %; the rule
-fired once in each of those two runs and in no other run of that batch.
+fired once in each of those two runs and in no other run of that batch (bench det's servo then
+took gains within a quarter to four times one for one, docs/failures/det-servo-gain.md). make
+quad-beyond in a checkout of 4344d24 (2026-12-24 03:18-03:54 UTC, every fix in): draws 2 and 5
+at 0.092 and 0.319 deg after trim (docs/tables/quad_beyond.md), all 52 runs finished.

@@ -3,13 +3,13 @@
 
 Schematic transistors, bench det (studies/det.py, on qclk_decks/detdeck.py's deck): qclk_core's detector block (qclk_detdec, qclk_ddet on I and on Q, qclk_qdet, three qclk_cmp) driven by copies of the converters' output inverters from sine sources, I and Q each on 100 fF and a clkbuf_16, det_en, chop and the comparator clock (fout / 8 N) from kit inverters. yb0 and yb1: the balance points that bench quad decides against, the detector's own reading (the duty detectors' clock mean, 100 mean / vdd % at chop 0 and 100 less that at chop 1; the quadrature detector's drivers' reading in degrees) at which each comparator's decision flips once its detector's low-pass has settled, at chop 0 and chop 1. b0 and b1: the stimulus at which the reading sits at yb0 and yb1 on this deck's own stimulus (duty of I or Q at its node from its edges at vdd/2; the mean of the rising-edge and falling-edge I-to-Q spacings), and resid (b0 + b1) / 2 - 50 % or - 90 deg: the detectors' residual on this stimulus. The residual rows read the output path's own balance points in bench quad, where the detectors read the converters' edges, not these. The settling: from det_en rising, after one code's step scaled from it (the figure bench quad's rows read), and after a real code step.
 
-Command: `make det-pvt: signoff sim signoff/qclk.toml det --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3`; runs in a checkout of ceab87a, ended 2026-12-23 23:12 to 2026-12-23 23:15 UTC.
+Command: `make det-pvt: signoff sim signoff/qclk.toml det --corner tt,ss,ff --at fout_mhz=400,700 --samples 0 -j 3`; runs in a checkout of 4344d24, ended 2026-12-24 04:20 to 2026-12-24 04:22 UTC.
 
 | corner | fout (MHz) | sample | I yb0 (%) | I yb1 (%) | Q yb0 (%) | Q yb1 (%) | quad yb0 (deg) | quad yb1 (deg) | I b0 (%) | I b1 (%) | I resid (%) | Q b0 (%) | Q b1 (%) | Q resid (%) | quad b0 (deg) | quad b1 (deg) | quad resid (deg) | I thr bracket (mV) | quad thr bracket (mV) | I back end (mV/%) | tau from det_en (ns) | clocks to 0.1 mV from det_en (slowest) | clocks to 0.1 mV, code step scaled (slowest) | clocks to 0.1 mV, code step (slowest) | I kick left (mV) | I hysteresis (mV) | I ripple (mV pp) | quad ripple (mV pp) | I kick (mV) | supply (uA) | simulated (ns) | time points | transient (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff | 400 | - | 49.967 | 49.942 | 50.059 | 49.997 | 89.820 | 89.937 | 50.134 | 50.230 | +0.182 | 50.236 | 50.172 | +0.204 | 88.477 | 91.954 | +0.216 | 2.13 | 6.91 | 19.0 | 30.4 | 4 | 2 | 2 | -0.020 | 0.00 | 1.86 | 0.38 | 5.9 | 364 | 903 | 46938 | 120 |
-| ff | 700 | - | 49.970 | 49.953 | 50.021 | 50.030 | 90.082 | 90.046 | 50.229 | 50.347 | +0.288 | 50.316 | 50.264 | +0.290 | 87.125 | 92.961 | +0.043 | 2.24 | 4.91 | 18.4 | 33.4 | 5 | 3 | 2 | -0.013 | 0.00 | 0.37 | 0.07 | 5.1 | 509 | 900 | 48312 | 139 |
-| ss | 400 | - | 50.026 | 50.071 | 50.013 | 50.057 | 89.864 | 89.901 | 50.190 | 50.021 | +0.105 | 50.181 | 50.036 | +0.109 | 86.405 | 93.494 | -0.050 | 4.81 | 5.89 | 15.8 | 52.2 | 6 | 3 | 3 | +0.002 | -0.36 | 0.30 | 0.07 | 10.3 | 302 | 903 | 45278 | 102 |
-| ss | 700 | - | 50.048 | 50.087 | 50.041 | 50.076 | 89.892 | 89.809 | 50.333 | 50.061 | +0.197 | 50.328 | 50.083 | +0.206 | 83.682 | 96.210 | -0.054 | 5.28 | 7.70 | 16.1 | 52.2 | 6 | 3 | 3 | +0.014 | -1.32 | 0.06 | 0.01 | 10.9 | 439 | 900 | 45513 | 117 |
-| tt | 400 | - | 50.168 | 50.086 | 50.193 | 50.095 | 89.992 | 90.102 | 50.342 | 50.083 | +0.213 | 50.367 | 50.073 | +0.220 | 87.630 | 92.314 | -0.028 | 3.88 | 3.99 | 17.4 | 40.0 | 5 | 2 | 3 | +0.032 | -1.76 | 0.74 | 0.15 | 7.3 | 328 | 903 | 45279 | 108 |
-| tt | 700 | - | 49.987 | 49.998 | 49.983 | 49.998 | 89.936 | 89.985 | 50.307 | 50.278 | +0.293 | 50.302 | 50.276 | +0.289 | 85.701 | 94.324 | +0.012 | 0.87 | 1.55 | 17.7 | 40.0 | 5 | 2 | 3 | +0.026 | 0.00 | 0.14 | 0.03 | 7.3 | 469 | 900 | 45508 | 119 |
+| ff | 400 | - | 49.967 | 49.942 | 50.059 | 49.997 | 89.820 | 89.937 | 50.134 | 50.230 | +0.182 | 50.236 | 50.172 | +0.204 | 88.477 | 91.954 | +0.216 | 2.13 | 6.91 | 19.0 | 30.4 | 4 | 2 | 2 | -0.020 | 0.00 | 1.86 | 0.38 | 5.9 | 364 | 903 | 46938 | 98 |
+| ff | 700 | - | 49.959 | 49.946 | 50.019 | 50.033 | 89.959 | 89.997 | 50.224 | 50.352 | +0.288 | 50.313 | 50.256 | +0.284 | 86.981 | 93.010 | -0.005 | 2.57 | 3.54 | 18.5 | 33.4 | 5 | 3 | 2 | -0.014 | 0.00 | 0.37 | 0.07 | 5.1 | 509 | 900 | 48382 | 106 |
+| ss | 400 | - | 50.026 | 50.071 | 50.013 | 50.057 | 89.864 | 89.901 | 50.190 | 50.021 | +0.105 | 50.181 | 50.036 | +0.109 | 86.405 | 93.494 | -0.050 | 4.81 | 5.89 | 15.8 | 52.2 | 6 | 3 | 3 | +0.002 | -0.36 | 0.30 | 0.07 | 10.3 | 302 | 903 | 45278 | 85 |
+| ss | 700 | - | 50.048 | 50.087 | 50.041 | 50.076 | 89.892 | 89.809 | 50.333 | 50.061 | +0.197 | 50.328 | 50.083 | +0.206 | 83.682 | 96.210 | -0.054 | 5.28 | 7.70 | 16.1 | 52.2 | 6 | 3 | 3 | +0.014 | -1.32 | 0.06 | 0.01 | 10.9 | 439 | 900 | 45513 | 93 |
+| tt | 400 | - | 50.168 | 50.086 | 50.193 | 50.095 | 89.992 | 90.102 | 50.342 | 50.083 | +0.213 | 50.367 | 50.073 | +0.220 | 87.630 | 92.314 | -0.028 | 3.88 | 3.99 | 17.4 | 40.0 | 5 | 2 | 3 | +0.032 | -1.76 | 0.74 | 0.15 | 7.3 | 328 | 903 | 45279 | 83 |
+| tt | 700 | - | 49.987 | 49.998 | 49.983 | 49.998 | 89.936 | 89.985 | 50.307 | 50.278 | +0.293 | 50.302 | 50.276 | +0.289 | 85.701 | 94.324 | +0.012 | 0.87 | 1.55 | 17.7 | 40.0 | 5 | 2 | 3 | +0.026 | 0.00 | 0.14 | 0.03 | 7.3 | 469 | 900 | 45508 | 94 |
