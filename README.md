@@ -38,10 +38,10 @@ attempts at unmet rows in docs/attempts/, and what is not met or not built in si
 The table is written by scripts/results_table.py (`make results`) from the report of a whole
 `signoff run signoff/qclk.toml` (build/signoff/qclk/report.json, with the values and run
 folders beside it); its first line names the report's time, its verdict and the commit of the
-checkout that ran it. It is of the clean-clone `.ci/run` of commit 979155e (empty HOME,
-2026-12-23 11:15-11:51 UTC, 36.4 minutes: tests 481 passed; SIGNOFF OPEN with every failure on
+checkout that ran it. It is of the clean-clone `.ci/run` of commit c7e6eb9 (empty HOME,
+2026-12-24 04:24-05:20 UTC, 56.1 minutes: tests 513 passed; SIGNOFF OPEN with every failure on
 signoff/pending; signoff/qclk_ring.toml SIGNOFF PASS; the runs' times and counts in
-docs/attempts/ci-time.md).
+signoff/pending under ci_time, and the earlier runs' in docs/attempts/ci-time.md).
 
 Each row's source says what was simulated. "extracted ring": the ring as drawn
 (layout/qclk_ring.py), extracted by signoff from its GDS (capacitance only), with every other
@@ -53,7 +53,7 @@ jitter, so this is never a simulated jitter. "RTL / flow": the logic's benches (
 the model, the Icarus reset test) and its place and route on the kit's stock OpenROAD flow.
 
 <!-- results:start -->
-From `signoff run signoff/qclk.toml`, report of 2026-12-24 00:34 UTC, verdict OPEN, on commit a4cf38a.
+From `signoff run signoff/qclk.toml`, report of 2026-12-24 05:15 UTC, verdict OPEN, on commit c7e6eb9.
 
 | row | limit | unit | tt | ss | ff | source | status |
 |---|---|---|---|---|---|---|---|
@@ -77,16 +77,16 @@ From `signoff run signoff/qclk.toml`, report of 2026-12-24 00:34 UTC, verdict OP
 | flow_derate | >= 5 | % | 5 | - | - | RTL / flow | pass: 5 % (at least 5) at tt |
 | flow_clock | >= 100 | MHz | 100 | - | - | RTL / flow | pass: 100 MHz (at least 100) at tt |
 | divider_margin | >= 10 | % | 277.6 | 228.2 | 280 | extracted ring | pass: 228.198 % (at least 10) at ss; 3 values from 228.2 to 279.95 |
-| quad_error | <= 2 | deg | 0.02089 / 0.01141 / 0.3622 / 0.0502 / 0.05283 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1007 / 0.2388 / 0.1226 / 0.2802 / 0.2191 / 0.1342 / 0.09799 | - | - | extracted ring | pass: 0.389435 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
-| quad_error_pvt | <= 2 | deg | 0.007506 / 0.007888 | 0.007201 / 0.5683 | 0.02151 / 0.08085 | extracted ring | pass: 0.568254 deg (at most 2) at ss fout_mhz=700; 6 values from 0.0072015 to 0.56825 |
-| quad_error_fine | <= 1 (stretch) | deg | 0.02089 / 0.01141 / 0.3622 / 0.0502 / 0.05283 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1007 / 0.2388 / 0.1226 / 0.2802 / 0.2191 / 0.1342 / 0.09799 | - | - | extracted ring | met on the schematic: 0.389435 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
-| quad_error_raw | reported (stretch) | deg | 1.567 / 1.477 / 2.308 / 0.4842 / 3.448 / 0.7822 / 0.4404 / 0.01554 / 1.562 / 1.373 / 2.358 / 0.04927 / 3.816 / 0.8294 / 0.9956 / 0.01733 | - | - | extracted ring | measured on the schematic: 1.56732 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.015536 to 3.8157 |
-| spacing_rise | reported (stretch) | deg | 89.81 / 90.41 / 89.97 / 89.99 / 89.82 / 90.15 / 90.24 / 90.11 / 90.4 / 89.75 / 89.82 / 90.04 / 90.56 / 89.77 / 90.05 / 90.21 | - | - | extracted ring | measured on the schematic: 89.8148 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.753 to 90.562 |
-| spacing_fall | reported (stretch) | deg | 90.16 / 89.61 / 90.75 / 90.11 / 90.07 / 89.77 / 89.84 / 89.86 / 90.38 / 90.45 / 90.66 / 90.21 / 90 / 89.79 / 90.22 / 89.6 | - | - | extracted ring | measured on the schematic: 90.1589 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.598 to 90.751 |
-| duty_i | >= 49 and <= 51 | % | 49.91 / 50.07 / 49.93 / 49.9 / 50.04 / 50.05 / 50.08 / 50.03 / 50.01 / 49.91 / 49.85 / 50.03 / 50.06 / 50.08 / 49.88 / 50.23 | - | - | extracted ring | pass: 50.2284 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.855 ... |
-| duty_q | >= 49 and <= 51 | % | 50.01 / 49.85 / 50.15 / 49.93 / 50.11 / 49.94 / 49.97 / 49.96 / 50 / 50.11 / 50.09 / 50.08 / 49.91 / 50.09 / 49.93 / 50.06 | - | - | extracted ring | pass: 49.8497 % (at least 49, at most 51) at tt fout_mhz=400 sample 2; 16 values from 49.85 t... |
-| duty_i_pvt | >= 49 and <= 51 | % | 50.11 / 49.91 | 49.83 / 49.69 | 50.02 / 50.17 | extracted ring | pass: 49.6935 % (at least 49, at most 51) at ss fout_mhz=700; 6 values from 49.694 to 50.169 |
-| duty_q_pvt | >= 49 and <= 51 | % | 50.06 / 49.87 | 49.8 / 49.97 | 49.93 / 49.85 | extracted ring | pass: 49.7988 % (at least 49, at most 51) at ss fout_mhz=400; 6 values from 49.799 to 50.057 |
+| quad_error | <= 2 | deg | 0.01284 / 0.01141 / 0.3622 / 0.0502 / 0.3537 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1004 / 0.2388 / 0.1227 / 0.281 / 0.2185 / 0.1278 / 0.0977 | - | - | extracted ring | pass: 0.389435 deg (at most 2) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
+| quad_error_pvt | <= 2 | deg | 0.007506 / 0.007755 | 0.00749 / 0.5683 | 0.3233 / 0.08512 | extracted ring | pass: 0.568254 deg (at most 2) at ss fout_mhz=700; 6 values from 0.0074904 to 0.56825 |
+| quad_error_fine | <= 1 (stretch) | deg | 0.01284 / 0.01141 / 0.3622 / 0.0502 / 0.3537 / 0.04149 / 0.04005 / 0.01686 / 0.3894 / 0.1004 / 0.2388 / 0.1227 / 0.281 / 0.2185 / 0.1278 / 0.0977 | - | - | extracted ring | met on the schematic: 0.389435 deg (at most 1) at tt fout_mhz=700 sample 1; 16 values from 0.011411 to 0.38943 |
+| quad_error_raw | reported (stretch) | deg | 1.576 / 1.477 / 2.308 / 0.4842 / 3.447 / 0.7822 / 0.4404 / 0.01554 / 1.562 / 1.374 / 2.359 / 0.05147 / 3.802 / 0.8339 / 0.9975 / 0.01568 | - | - | extracted ring | measured on the schematic: 1.57617 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 0.015536 to 3.8022 |
+| spacing_rise | reported (stretch) | deg | 89.87 / 90.41 / 89.97 / 89.99 / 90.24 / 90.15 / 90.24 / 90.11 / 90.4 / 89.75 / 89.82 / 90.04 / 90.56 / 89.78 / 90.04 / 90.21 | - | - | extracted ring | measured on the schematic: 89.8678 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.751 to 90.563 |
+| spacing_fall | reported (stretch) | deg | 90.14 / 89.61 / 90.75 / 90.11 / 90.46 / 89.77 / 89.84 / 89.86 / 90.38 / 90.45 / 90.66 / 90.21 / 90 / 89.79 / 90.21 / 89.6 | - | - | extracted ring | measured on the schematic: 90.1424 deg (no limit) at tt fout_mhz=400 sample 1; 16 values from 89.599 to 90.751 |
+| duty_i | >= 49 and <= 51 | % | 49.92 / 50.07 / 49.93 / 49.9 / 50.05 / 50.05 / 50.08 / 50.03 / 50.01 / 49.91 / 49.86 / 50.03 / 50.06 / 50.08 / 49.87 / 50.23 | - | - | extracted ring | pass: 50.2282 % (at least 49, at most 51) at tt fout_mhz=700 sample 8; 16 values from 49.855 ... |
+| duty_q | >= 49 and <= 51 | % | 50 / 49.85 / 50.15 / 49.93 / 50.11 / 49.94 / 49.97 / 49.96 / 50 / 50.11 / 50.09 / 50.08 / 49.91 / 50.09 / 49.92 / 50.06 | - | - | extracted ring | pass: 49.8497 % (at least 49, at most 51) at tt fout_mhz=400 sample 2; 16 values from 49.85 t... |
+| duty_i_pvt | >= 49 and <= 51 | % | 50.11 / 49.91 | 49.83 / 49.69 | 50.02 / 50.16 | extracted ring | pass: 49.6935 % (at least 49, at most 51) at ss fout_mhz=700; 6 values from 49.694 to 50.164 |
+| duty_q_pvt | >= 49 and <= 51 | % | 50.06 / 49.87 | 49.8 / 49.97 | 49.94 / 49.85 | extracted ring | pass: 49.7985 % (at least 49, at most 51) at ss fout_mhz=400; 6 values from 49.798 to 50.057 |
 | cold_start | <= 50 | us | 30.8 | 31.12 | 30.8 | model | pass: 31.12 us (at most 50) at ss; 3 values from 30.8 to 31.12 |
 | bandwidth_min | >= 1 | MHz | 3.078 | 3.512 | 2.655 | model | pass: 2.65483 MHz (at least 1) at ff; 3 values from 2.6548 to 3.5124 |
 | bandwidth_max | <= 5 | MHz | 4.492 | 4.738 | 3.881 | model | pass: 4.73789 MHz (at most 5) at ss; 3 values from 3.8812 to 4.7379 |
