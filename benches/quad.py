@@ -144,10 +144,9 @@ def decide(b, codes, read, ybal, log, prev=None):
     every other cycle within TOL (alternating(): the reading then the mean of the last two
     cycles'), or, on the first cycle, the reading has crossed the balance point from `prev` (the
     previous decision's reading in the same search) by more than CROSS_MARGIN. Returns (the
-    decisions in READS
-    order: the read detector's from its own reading against its balance point at this
-    chop state, 1 where the reading lies above, the two other detectors' 0, which the search
-    does not use, and which the trace marks UNREAD; the read detector's reading)."""
+    decisions in READS order: the read detector's from its own reading against its balance
+    point at this chop state, 1 where the reading lies above, the two other detectors' 0, which
+    the search does not use, and which the trace marks UNREAD; the read detector's reading)."""
     key = KEYS[read]
     tag = DETS[read]
     ixt, qxt, qdt, chop = codes
@@ -180,8 +179,8 @@ def decide(b, codes, read, ybal, log, prev=None):
         seen += b.cycles(1, from_last=True)
         ys.append(b.reading(tag, *b.windows[-1]))
     # the read detector's reading: over the settled cycles (those within TOL of the last one's
-    # quantity, which the detector's low-pass would average) where the quantity settled, else
-    # the last cycle's
+    # quantity, which the detector's low-pass would average) where the quantity settled, over
+    # the last two cycles where it alternates, else the last cycle's
     if rule == "settled":
         y = settled_mean(seen, ys, key, TOL[key])
     elif rule == "alternating":

@@ -83,8 +83,8 @@ settled or not (bracket()). The sequence (CLOCKS_*):
   the gain the nominal one (qclk_meas.detread.gain_v) until the first move, which is large,
   measures it (gain_update); the move itself through the front end's gain (reading per
   unit of the stimulus), K_NOMINAL until a move measures it (front_gain_update: a gain within
-  K_WINDOW only), and SERVO_PERIODS periods after a move the reading is taken and the stimulus moved once more by what it still lacks, so that
-  each aim rests on the detector's own reading;
+  K_WINDOW only), and SERVO_PERIODS periods after a move the reading is taken and the stimulus
+  moved once more by what it still lacks, so that each aim rests on the detector's own reading;
   clock 1 at least FIRST_CLOCK_S after det_en; clocks 1 and 2 at chop 0; after clock 2 chop
   rises (the reading inverts, the back end after the reading does not) and, once
   CHOP_WAIT_PERIODS have passed, the stimulus is moved as above from its reading at chop 1;

@@ -25,6 +25,6 @@ stepped to 0.82535 V and 727.7 MHz, and later secants through points as close wa
 that need not follow the change of vctrl; the secant then divides by almost nothing.
 
 **Fix.** next_vctrl() takes the secant only where its slope lies within half and twice
-FIRST_SLOPE (the ring's -(df / f) / dvctrl, 1.4 /V at tt, 1.9 /V at ff from that run's first two
-points), and otherwise steps from the last point on FIRST_SLOPE. The same draw then held the
+FIRST_SLOPE (the ring's -(df / f) / dvctrl, 1.4 /V at tt, 1.9 /V at ff from that run's second
+and third points, 30 mV apart), and otherwise steps from the last point on FIRST_SLOPE. The same draw then held the
 ring at 700.05 MHz on the ninth step (a scratch run, 2026-12-24 03:14 UTC).
