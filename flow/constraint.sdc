@@ -8,11 +8,13 @@
 # keep it a number.)
 create_clock -name ref -period 10.0 [get_ports clk]
 set qclk_period(ref) 10.0
-# The divided feedback. The ring's highest frequency in the sign-off is 1470.5 MHz (ff, top band,
-# control voltage at its limit; the band search meets no higher one), and the smallest ratio is
-# 4: at most 367.6 MHz. It is constrained at 400 MHz, 8.8 % above that, which leaves room for a
-# ring that runs faster than the one simulated (its extraction, its mismatch) and is a round
-# figure.
+# The divided feedback. Over the control range that the band search and the locked loop use
+# (vctrl at 0.5 V and above), the ring's highest frequency in the sign-off is 1381.1 MHz (ff, band
+# 7, vctrl at 0.5 V; the band search meets no higher one), and the smallest ratio is 4: at most
+# 345.3 MHz. It is constrained at 400 MHz, 15.8 % above that, which leaves room for a ring that
+# runs faster than the one simulated (its mismatch) and is a round figure. Below 0.5 V, with the
+# control pulled nearer ground (the loop does not do this in normal operation), the ring runs
+# faster and fb can exceed 400 MHz (the datasheet's control-logic section, Clocks).
 create_clock -name fb -period 2.5 [get_ports fb]
 set qclk_period(fb) 2.5
 # Margin for the clocks' jitter and for the flow's extraction against sign-off's.

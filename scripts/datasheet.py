@@ -149,7 +149,11 @@ def rows_part(limits, project, ring_limits, rep, ring_rep, spec_dir, run, ring_s
            f"\"model\" the loop model fed by bench model's block simulations at that corner; "
            f"\"estimate (model)\" device noise from `.noise` and simulated sensitivities through "
            f"the model, not a simulated random jitter; \"RTL / flow\" the logic's benches and its "
-           f"place and route. A stretch row is printed and gates nothing.", "",
+           f"place and route. A stretch row is printed and gates nothing. The rows after trim "
+           f"(quad_error, quad_error_pvt, quad_error_fine, spacing_rise, spacing_fall, duty_i, "
+           f"duty_q, duty_i_pvt, duty_q_pvt) are each of a calibration that bench quad ran at that "
+           f"corner, at its supply and temperature; with trims held at another temperature or "
+           f"supply the duty can leave these limits (Sequences, Calibration).", "",
            "| row | limit | unit | tt | ss | ff | source | bench (runs) | verdict |",
            "|---|---|---|---|---|---|---|---|---|"]
     for group, specs in (("specification", limits), ("project", project)):

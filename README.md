@@ -1,9 +1,13 @@
 # qclk: quadrature clock generator for SKY130
 
 qclk is product IP for the PHY of a wide stacked-memory interface: a charge-pump PLL that makes
-I and Q clocks, 90 degrees apart, at 400 to 700 MHz from a 100 MHz reference (divide ratio
-N = 4 to 7), on SKY130 at 1.8 V +/- 5 % from -20 to 105 C. I and Q centre the data strobes on
-hundreds of pins, so an output calibration trims their duty cycle and their spacing after lock.
+I and Q clocks, 90 degrees apart, at 400 to 700 MHz from a 100 MHz reference (divide ratio N = 4
+to 7), on SKY130 at 1.8 V +/- 5 % from -20 to 105 C. I and Q centre the data strobes on hundreds
+of pins, so an output calibration trims their duty cycle and their spacing after lock. It finds
+the trims at the temperature and supply where it runs, and they are then held: held codes do not
+keep the duty within 50 +/- 1 % as the temperature moves across -20 to 105 C, so the calibration
+is to be run again (CMD cal_start) after the temperature or supply has moved, and the outputs'
+duty and spacing step while it runs (the datasheet's Calibration, under Sequences).
 
 What sets it apart is the oscillator: a ring of four differential stages with Maneatis'
 symmetric loads (a source-coupled pair loaded by a diode-connected PMOS beside a PMOS biased at
@@ -43,14 +47,17 @@ checkout that ran it. It is of the clean-clone `.ci/run` of commit c7e6eb9 (empt
 signoff/pending; signoff/qclk_ring.toml SIGNOFF PASS; the runs' times and counts in
 signoff/pending under ci_time, and the earlier runs' in docs/attempts/ci-time.md).
 
-Each row's source says what was simulated. "extracted ring": the ring as drawn
-(layout/qclk_ring.py), extracted by signoff from its GDS (capacitance only), with every other
-block as its schematic. "schematic": the blocks' schematics alone, each with junction areas and
-estimated wire loads. "model": the loop model (qclk_model/), fed by the block simulations that
-bench model made in the same run at that corner. "estimate (model)": device noise from `.noise`
-and simulated sensitivities carried through the model; a noiseless transient holds no random
-jitter, so this is never a simulated jitter. "RTL / flow": the logic's benches (cocotb around
-the model, the Icarus reset test) and its place and route on the kit's stock OpenROAD flow.
+The rows after trim (quad_error, quad_error_pvt, quad_error_fine, spacing_rise, spacing_fall,
+duty_i, duty_q, duty_i_pvt, duty_q_pvt) are each of a calibration that bench quad ran at that
+corner, at its supply and temperature. Each row's source says what was simulated. "extracted
+ring": the ring as drawn (layout/qclk_ring.py), extracted by signoff from its GDS (capacitance
+only), with every other block as its schematic. "schematic": the blocks' schematics alone, each
+with junction areas and estimated wire loads. "model": the loop model (qclk_model/), fed by the
+block simulations that bench model made in the same run at that corner. "estimate (model)":
+device noise from `.noise` and simulated sensitivities carried through the model; a noiseless
+transient holds no random jitter, so this is never a simulated jitter. "RTL / flow": the logic's
+benches (cocotb around the model, the Icarus reset test) and its place and route on the kit's
+stock OpenROAD flow.
 
 <!-- results:start -->
 From `signoff run signoff/qclk.toml`, report of 2026-12-24 05:15 UTC, verdict OPEN, on commit c7e6eb9.

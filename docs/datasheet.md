@@ -97,7 +97,7 @@ straight from a flop):
 
 ## Figures
 
-From `signoff run signoff/qclk.toml`, report of 2026-12-24 05:15 UTC, verdict OPEN, in a checkout of c7e6eb9. Each row is one of the specification's (the locked limits), the project's own (its configuration) or the drawn ring's; a figure at a corner is the row's value there, or its least and greatest value with their count where the row runs at several frequencies or mismatch samples. Source: "extracted ring" is the ring as drawn and extracted (capacitance only), every other block a schematic with junction areas and estimated wire loads; "schematic" the schematics alone; "model" the loop model fed by bench model's block simulations at that corner; "estimate (model)" device noise from `.noise` and simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the logic's benches and its place and route. A stretch row is printed and gates nothing.
+From `signoff run signoff/qclk.toml`, report of 2026-12-24 05:15 UTC, verdict OPEN, in a checkout of c7e6eb9. Each row is one of the specification's (the locked limits), the project's own (its configuration) or the drawn ring's; a figure at a corner is the row's value there, or its least and greatest value with their count where the row runs at several frequencies or mismatch samples. Source: "extracted ring" is the ring as drawn and extracted (capacitance only), every other block a schematic with junction areas and estimated wire loads; "schematic" the schematics alone; "model" the loop model fed by bench model's block simulations at that corner; "estimate (model)" device noise from `.noise` and simulated sensitivities through the model, not a simulated random jitter; "RTL / flow" the logic's benches and its place and route. A stretch row is printed and gates nothing. The rows after trim (quad_error, quad_error_pvt, quad_error_fine, spacing_rise, spacing_fall, duty_i, duty_q, duty_i_pvt, duty_q_pvt) are each of a calibration that bench quad ran at that corner, at its supply and temperature; with trims held at another temperature or supply the duty can leave these limits (Sequences, Calibration).
 
 | row | limit | unit | tt | ss | ff | source | bench (runs) | verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -216,7 +216,7 @@ bus). Reset values in parentheses; the pump codes' reset values are the pump tab
 | 0x7, 0x8, 0x9 | IXT, QXT, QDT | write [5:0] override value (32); read [5:0] trim in use (the calibration's result while trim_ovr = 0) |
 | 0xA | SETTLE | [7:0] comparator-clock cycles waited after each trim change (8; 0 acts as 1) |
 | 0xB | CALRES (r) | [0] ixt, [1] qxt, [2] qdt out of range (the mean of the trim's two chop searches at an end of the range); [3] calibration busy |
-| 0xC | CMD (w) | [0] cal_start (write 1: calibrate now, in RUN without trim_ovr), [1] relock (write 1: restart the sequence from any state); reads 0 |
+| 0xC | CMD (w) | [0] cal_start (write 1: calibrate now, in RUN without trim_ovr; the trims hold only at the temperature and supply where a calibration found them, so write it again once either has moved; the outputs' duty and spacing step while it runs: Sequences, Calibration), [1] relock (write 1: restart the sequence from any state); reads 0 |
 | 0xD | LOCKS (r) | [7:0] locks since cleared (entries into CAL or RUN), held at 255; a write clears it |
 | 0xE | LOSSES (r) | [7:0] losses of lock since cleared (by the lock detector or a reference loss, in CAL or RUN), held at 255; a write clears it |
 | 0xF | REFMON | [0] ref_lost: the reference was found absent (write 1 to clear); [7:1] read 0 |
@@ -237,7 +237,28 @@ OpenROAD flow (flow/, bench `flow`), as each line says. The figures of bench log
 | clock | pin | frequency | timed at (flow/constraint.sdc) |
 |---|---|---|---|
 | reference | `clk` | 100 MHz | 100 MHz |
-| divided feedback | `fb` | up to 367.6 MHz: the ring's highest frequency in the sign-off (1470.5 MHz, ff, top band, control at its limit) over the smallest ratio, 4 | 400 MHz |
+| divided feedback | `fb` | up to 345.3 MHz over the control range that the band search and the locked loop use (`vctrl` at 0.5 V and above): the ring's highest frequency there (1381.1 MHz: ff, band 7, `vctrl` at 0.5 V) over the smallest ratio, 4. Below 0.5 V the ring runs faster and fb can exceed 400 MHz (below) | 400 MHz |
+
+fb's bound holds over the control range that the band search and the locked loop use: the band
+search counts at the filter's preset (`vctrl` at vdd - 0.9 V), and the locked loop sits at 0.676 to
+1.007 V in bench loop's six runs (Figures). Below 0.5 V, with the control pulled nearer ground
+(the loop does not do this in normal operation: lock loss, reference loss and every band search
+preset the filter), the ring runs faster and fb can exceed the 400 MHz at which the fb domain is
+timed. Two scratch runs of bench ring's deck in band 7 (the drawn ring's extraction, the bias as
+its schematic, each stage loaded by a converter's input stage; in a checkout of 5d2f5ef,
+2026-12-24 UTC) give the ring's frequency, of which fb is a quarter at N = 4:
+
+- bench ring's own point runs, each started at its control voltage (21:38): at ff 1381.1 MHz at
+  0.5 V (the bound above; the sign-off's range_high at ff is the same point, 1381 MHz), 1538.9
+  MHz at 0.4 V and 1792.4 MHz at 0.3 V, so fb passes 400 MHz between 0.4 and 0.3 V; at tt
+  1048.7, 1183.8, 1418.6 and 1725.0 MHz at 0.5, 0.4, 0.3 and 0.2 V. A ring started at 0.2 V at
+  ff, or at 0.1 V at tt, did not oscillate in these runs (the runs went no lower);
+- the ring started at `vctrl` = 0.5 V, the control then ramped to 0 V over 200 ns and held there
+  (21:40-21:41): at 0 V the ring runs 2339.7 MHz at ff, fb 584.9 MHz, and 1841.4 MHz at tt, fb
+  460.4 MHz.
+
+The divider divides there: bench div's highest clock at which every ratio divides right is 3.8
+times the ring's highest frequency at ff (divider_margin, Figures).
 
 `rst_n` is asserted asynchronously (every flop clears at once) and released through a 2-flop
 synchroniser on `clk`; the fb domain takes the synchronised reset.
@@ -447,6 +468,39 @@ The cold-start timeline's searches began at these counts after CAL (806). Each p
   and the trim under search (back to its code when its two searches began) at the next, and
   `cmp_clk` stops by the one after; the trims already searched keep their new codes, cal_done
   stays low (trim_ovr: RUN, trims from the registers).
+
+**Where the trims hold.** The calibration finds the trims at the temperature and supply at which
+it runs, and they are then held: it runs once after lock and again only on CMD cal_start, and
+nothing in the logic watches the temperature or the supply. The converters' crossing moves with
+both while the codes stay put, so held codes do not keep the duty within 50 +/- 1 % as the
+temperature moves across -20 to 105 C; the spacing holds. Run the calibration again (CMD
+cal_start) once the temperature or the supply has moved. While it runs, the trim under search
+steps through the search's codes (from 32 out towards either end of its range), so I's and Q's
+duty and their spacing step with it on the live outputs until cal_done.
+
+Held codes where they were not found: bench conv_spread (studies/conv_spread.py, the output path
+at set codes: the drawn ring's extraction, the other blocks schematics, I and Q each into 100 fF
+and a sky130_fd_sc_hd__clkbuf_16, det_en low and the comparators idle as outside a calibration;
+no mismatch) at the kit's tt process with the codes that bench quad's calibration found at 25 C
+and 1.80 V (docs/tables/quad_pvt.md: ixt 36, qxt 36, qdt 32 at 700 MHz; 40, 40, 32 at 400 MHz)
+set by SIGNOFF_IXT, SIGNOFF_QXT, SIGNOFF_QDT and SIGNOFF_DET_EN = 0, at the temperatures and
+supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, one scratch
+configuration holding those corners. Duty of I / Q, %:
+
+| held codes run at | 700 MHz | 400 MHz |
+|---|---|---|
+| 25 C, 1.80 V (where they were found) | 49.943 / 49.904 | 50.108 / 50.053 |
+| 105 C, 1.80 V | 47.965 / 47.934 | 48.416 / 48.385 |
+| -20 C, 1.80 V | 51.357 / 51.310 | 51.589 / 51.511 |
+| 25 C, 1.71 V | 51.096 / 51.055 | 50.898 / 50.845 |
+| 25 C, 1.89 V | 48.996 / 48.956 | 49.504 / 49.460 |
+| 105 C, 1.71 V | 48.841 / 48.809 | 48.841 / 48.822 |
+| -20 C, 1.89 V | 50.246 / 50.196 | 50.719 / 50.648 |
+
+Eight of the twelve points away from where the codes were found miss 49-51 %, for I and for Q
+alike; across -20 to 105 C at 1.80 V the duty moves 3.39 % at 700 MHz and 3.17 % at 400 MHz.
+The I-to-Q spacing (the mean of the rising and falling edges' spacings) stays within 0.023 deg of
+90 at every point.
 
 ### Reference loss (`qclk_refmon`)
 

@@ -43,9 +43,12 @@ docs/failures/.
 | `qclk_core` | `refin iref ratio0 ratio1 band0..2 ic0..3 en hold det_en chop ixt0..5 qxt0..5 qdt0..5 cmpclk i q fb cmpi cmpq cmpqd vdd vss` (hold presets the filter and resets the PFD; det_en enables the detectors) |
 | `qclk_ctrl` | as the block table, with `ixt[5:0] qxt[5:0] qdt[5:0]`, the output `det_chop` (to the core's `chop`) and the status outputs `lock_fail` and `ref_lost` (high while the reference is found absent) |
 
-The other blocks keep the ports of the block table. `fb` is a second clock into `qclk_ctrl`: the
-ring's highest frequency in the sign-off (1470.5 MHz, ff, top band, control at its limit) over the
-smallest ratio 4 gives at most 367.6 MHz, and flow/constraint.sdc times the fb domain at 400 MHz.
+The other blocks keep the ports of the block table. `fb` is a second clock into `qclk_ctrl`: over
+the control range that the band search and the locked loop use (`vctrl` at 0.5 V and above), the
+ring's highest frequency (1381.1 MHz: ff, band 7, `vctrl` at 0.5 V) over the smallest ratio 4
+gives at most 345.3 MHz, and flow/constraint.sdc times the fb domain at 400 MHz. Below 0.5 V,
+with the control pulled nearer ground (the loop does not do this in normal operation), the ring
+runs faster and fb can exceed 400 MHz (the datasheet's control-logic section, Clocks).
 It clocks a 6-flop self-correcting Johnson counter, whose state is sampled on the falling edge of
 the reference and crosses through 2-flop synchronisers, and the reference monitor
 (rtl/qclk_refmon.sv): a 4-bit Gray count of the reference (falling edge) crosses into the fb

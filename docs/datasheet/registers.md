@@ -12,7 +12,7 @@ bus). Reset values in parentheses; the pump codes' reset values are the pump tab
 | 0x7, 0x8, 0x9 | IXT, QXT, QDT | write [5:0] override value (32); read [5:0] trim in use (the calibration's result while trim_ovr = 0) |
 | 0xA | SETTLE | [7:0] comparator-clock cycles waited after each trim change (8; 0 acts as 1) |
 | 0xB | CALRES (r) | [0] ixt, [1] qxt, [2] qdt out of range (the mean of the trim's two chop searches at an end of the range); [3] calibration busy |
-| 0xC | CMD (w) | [0] cal_start (write 1: calibrate now, in RUN without trim_ovr), [1] relock (write 1: restart the sequence from any state); reads 0 |
+| 0xC | CMD (w) | [0] cal_start (write 1: calibrate now, in RUN without trim_ovr; the trims hold only at the temperature and supply where a calibration found them, so write it again once either has moved; the outputs' duty and spacing step while it runs: Sequences, Calibration), [1] relock (write 1: restart the sequence from any state); reads 0 |
 | 0xD | LOCKS (r) | [7:0] locks since cleared (entries into CAL or RUN), held at 255; a write clears it |
 | 0xE | LOSSES (r) | [7:0] losses of lock since cleared (by the lock detector or a reference loss, in CAL or RUN), held at 255; a write clears it |
 | 0xF | REFMON | [0] ref_lost: the reference was found absent (write 1 to clear); [7:1] read 0 |

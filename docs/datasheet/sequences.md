@@ -100,6 +100,39 @@ The cold-start timeline's searches began at these counts after CAL (806). Each p
   `cmp_clk` stops by the one after; the trims already searched keep their new codes, cal_done
   stays low (trim_ovr: RUN, trims from the registers).
 
+**Where the trims hold.** The calibration finds the trims at the temperature and supply at which
+it runs, and they are then held: it runs once after lock and again only on CMD cal_start, and
+nothing in the logic watches the temperature or the supply. The converters' crossing moves with
+both while the codes stay put, so held codes do not keep the duty within 50 +/- 1 % as the
+temperature moves across -20 to 105 C; the spacing holds. Run the calibration again (CMD
+cal_start) once the temperature or the supply has moved. While it runs, the trim under search
+steps through the search's codes (from 32 out towards either end of its range), so I's and Q's
+duty and their spacing step with it on the live outputs until cal_done.
+
+Held codes where they were not found: bench conv_spread (studies/conv_spread.py, the output path
+at set codes: the drawn ring's extraction, the other blocks schematics, I and Q each into 100 fF
+and a sky130_fd_sc_hd__clkbuf_16, det_en low and the comparators idle as outside a calibration;
+no mismatch) at the kit's tt process with the codes that bench quad's calibration found at 25 C
+and 1.80 V (docs/tables/quad_pvt.md: ixt 36, qxt 36, qdt 32 at 700 MHz; 40, 40, 32 at 400 MHz)
+set by SIGNOFF_IXT, SIGNOFF_QXT, SIGNOFF_QDT and SIGNOFF_DET_EN = 0, at the temperatures and
+supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, one scratch
+configuration holding those corners. Duty of I / Q, %:
+
+| held codes run at | 700 MHz | 400 MHz |
+|---|---|---|
+| 25 C, 1.80 V (where they were found) | 49.943 / 49.904 | 50.108 / 50.053 |
+| 105 C, 1.80 V | 47.965 / 47.934 | 48.416 / 48.385 |
+| -20 C, 1.80 V | 51.357 / 51.310 | 51.589 / 51.511 |
+| 25 C, 1.71 V | 51.096 / 51.055 | 50.898 / 50.845 |
+| 25 C, 1.89 V | 48.996 / 48.956 | 49.504 / 49.460 |
+| 105 C, 1.71 V | 48.841 / 48.809 | 48.841 / 48.822 |
+| -20 C, 1.89 V | 50.246 / 50.196 | 50.719 / 50.648 |
+
+Eight of the twelve points away from where the codes were found miss 49-51 %, for I and for Q
+alike; across -20 to 105 C at 1.80 V the duty moves 3.39 % at 700 MHz and 3.17 % at 400 MHz.
+The I-to-Q spacing (the mean of the rising and falling edges' spacings) stays within 0.023 deg of
+90 at every point.
+
 ### Reference loss (`qclk_refmon`)
 
 | step | what happens (RTL) |
