@@ -237,28 +237,28 @@ OpenROAD flow (flow/, bench `flow`), as each line says. The figures of bench log
 | clock | pin | frequency | timed at (flow/constraint.sdc) |
 |---|---|---|---|
 | reference | `clk` | 100 MHz | 100 MHz |
-| divided feedback | `fb` | up to 345.3 MHz over the control range that the band search and the locked loop use (`vctrl` at 0.5 V and above): the ring's highest frequency there (1381.1 MHz: ff, band 7, `vctrl` at 0.5 V) over the smallest ratio, 4. Below 0.5 V the ring runs faster and fb can exceed 400 MHz (below) | 400 MHz |
+| divided feedback | `fb` | up to 345.3 MHz while `vctrl` is at 0.5 V or above, the range that the band search and the locked loop use: the ring's highest frequency there (1381.1 MHz: ff, band 7, `vctrl` at 0.5 V) over the smallest ratio, 4. Faster below 0.5 V (under this table) | 400 MHz |
 
-fb's bound holds over the control range that the band search and the locked loop use: the band
-search counts at the filter's preset (`vctrl` at vdd - 0.9 V), and the locked loop sits at 0.676 to
-1.007 V in bench loop's six runs (Figures). Below 0.5 V, with the control pulled nearer ground
-(the loop does not do this in normal operation: lock loss, reference loss and every band search
-preset the filter), the ring runs faster and fb can exceed the 400 MHz at which the fb domain is
-timed. Two scratch runs of bench ring's deck in band 7 (the drawn ring's extraction, the bias as
-its schematic, each stage loaded by a converter's input stage; in a checkout of 5d2f5ef,
-2026-12-24 UTC) give the ring's frequency, of which fb is a quarter at N = 4:
+The band search counts at the filter's preset (`vctrl` at vdd - 0.9 V), and the locked loop
+sits at 0.676 to 1.007 V in bench loop's six runs (Figures). The 1381.1 MHz is bench div's
+ring_fmax_mhz at ff (bench ring's own point run at band 7 and 0.5 V) in the clean-clone `.ci/run`
+of 76daf04, 2026-12-24 21:44-22:37 UTC. With the control pulled below 0.5 V, nearer ground (the
+loop does not do this in normal operation: lock loss, reference loss and every band search preset
+the filter), the ring runs faster and fb can exceed the 400 MHz at which the fb domain is timed.
+Scratch runs of the same deck in band 7 (the drawn ring's extraction, the bias as its schematic,
+each stage loaded by a converter's input stage; in a checkout of 5d2f5ef, 2026-12-24 UTC; their
+configuration is not committed) give the ring's frequency, of which fb is a quarter at N = 4:
 
-- bench ring's own point runs, each started at its control voltage (21:38): at ff 1381.1 MHz at
-  0.5 V (the bound above; the sign-off's range_high at ff is the same point, 1381 MHz), 1538.9
-  MHz at 0.4 V and 1792.4 MHz at 0.3 V, so fb passes 400 MHz between 0.4 and 0.3 V; at tt
-  1048.7, 1183.8, 1418.6 and 1725.0 MHz at 0.5, 0.4, 0.3 and 0.2 V. A ring started at 0.2 V at
-  ff, or at 0.1 V at tt, did not oscillate in these runs (the runs went no lower);
+- point runs, each started at its control voltage (21:38): at ff 1381.1 MHz at 0.5 V, 1538.9 MHz
+  at 0.4 V and 1792.4 MHz at 0.3 V, so fb passes 400 MHz between 0.4 and 0.3 V; at tt 1048.7,
+  1183.8, 1418.6 and 1725.0 MHz at 0.5, 0.4, 0.3 and 0.2 V. A ring started at 0.2 V at ff, or at
+  0.1 V at tt, did not oscillate in these runs (the runs went no lower);
 - the ring started at `vctrl` = 0.5 V, the control then ramped to 0 V over 200 ns and held there
   (21:40-21:41): at 0 V the ring runs 2339.7 MHz at ff, fb 584.9 MHz, and 1841.4 MHz at tt, fb
   460.4 MHz.
 
-The divider divides there: bench div's highest clock at which every ratio divides right is 3.8
-times the ring's highest frequency at ff (divider_margin, Figures).
+The divider divides there: in the same `.ci/run`, bench div's highest clock at which every ratio
+divides right is 5247.7 MHz at ff (divider_margin 280 %, Figures).
 
 `rst_n` is asserted asynchronously (every flop clears at once) and released through a 2-flop
 synchroniser on `clk`; the fb domain takes the synchronised reset.
@@ -484,8 +484,8 @@ and a sky130_fd_sc_hd__clkbuf_16, det_en low and the comparators idle as outside
 no mismatch) at the kit's tt process with the codes that bench quad's calibration found at 25 C
 and 1.80 V (docs/tables/quad_pvt.md: ixt 36, qxt 36, qdt 32 at 700 MHz; 40, 40, 32 at 400 MHz)
 set by SIGNOFF_IXT, SIGNOFF_QXT, SIGNOFF_QDT and SIGNOFF_DET_EN = 0, at the temperatures and
-supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, one scratch
-configuration holding those corners. Duty of I / Q, %:
+supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, from a scratch
+configuration of those corners that is not committed. Duty of I / Q, %:
 
 | held codes run at | 700 MHz | 400 MHz |
 |---|---|---|

@@ -115,8 +115,8 @@ and a sky130_fd_sc_hd__clkbuf_16, det_en low and the comparators idle as outside
 no mismatch) at the kit's tt process with the codes that bench quad's calibration found at 25 C
 and 1.80 V (docs/tables/quad_pvt.md: ixt 36, qxt 36, qdt 32 at 700 MHz; 40, 40, 32 at 400 MHz)
 set by SIGNOFF_IXT, SIGNOFF_QXT, SIGNOFF_QDT and SIGNOFF_DET_EN = 0, at the temperatures and
-supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, one scratch
-configuration holding those corners. Duty of I / Q, %:
+supplies below; runs in a checkout of 5d2f5ef, 2026-12-24 21:37-21:40 UTC, from a scratch
+configuration of those corners that is not committed. Duty of I / Q, %:
 
 | held codes run at | 700 MHz | 400 MHz |
 |---|---|---|
